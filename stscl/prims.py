@@ -1,0 +1,166 @@
+"""Device and contact primitives built only from the rule table (nm units)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .geom import Cell, Rect, box
+from .rules import r
+
+# magic layer (type) names of the sky130A tech file
+NDIFF, PDIFF, NTAP = "ndiff", "pdiff", "nsubdiff"
+NDC, PDC, NTAPC = "ndiffc", "pdiffc", "nsubdiffcont"
+POLY, PC, LI, MCON, M1, NWELL, PWELL = "poly", "polycont", "locali", "viali", "metal1", "nwell", "pwell"
+FET = {"sky130_fd_pr__nfet_01v8_lvt": "nfetlvt", "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
+
+
+def licon_column(x1: int, y1: int, y2: int) -> list[Rect]:
+    """As many licons as fit between y1..y2 (already inside the enclosure), centred."""
+    c, sp = r("licon.1"), r("licon.2")
+    n = max(1, (y2 - y1 + sp) // (c + sp))
+    used = n * c + (n - 1) * sp
+    y = y1 + ((y2 - y1 - used) // 2 // 5) * 5
+    out = []
+    for _ in range(n):
+        out.append(Rect(x1, y, x1 + c, y + c))
+        y += c + sp
+    return out
+
+
+def fet_type(model: str) -> str:
+    try:
+        return FET[model]
+    except KeyError:
+        raise ValueError(f"no Magic device type for model '{model}'") from None
+
+
+@dataclass
+class Strip:
+    """A horizontal diffusion strip: contact columns and vertical gates alternate."""
+
+    contacts: dict[int, tuple[str, Rect, Rect]] = field(default_factory=dict)  # idx -> (net, licon-span, li pad)
+    gates: dict[int, tuple[str, Rect]] = field(default_factory=dict)  # idx -> (net, gate rect)
+    extent: Rect | None = None
+
+
+def nstrip(cell: Cell, x0: int, yd: int, w: int, items: list[tuple]) -> Strip:
+    """Draw an n-diffusion strip from x0 with bottom at yd and width (height) w.
+
+    items: ("c", net) contact columns and ("g", net, L, model) gates, starting and
+    ending with a contact.  Gate poly gets its endcap below; the caller extends
+    it upward.  Returns positions of every contact and gate.
+    """
+    if items[0][0] != "c" or items[-1][0] != "c":
+        raise ValueError("a strip starts and ends with a contact column")
+    if w < r("difftap.2"):
+        raise ValueError(f"transistor width {w} nm < difftap.2 {r('difftap.2')} nm")
+    c, g2c, enc1 = r("licon.1"), r("licon.11"), r("licon.5c")
+    s = Strip()
+    x = x0
+    diff_rects, gate_rects = [], []
+    for i, it in enumerate(items):
+        if it[0] == "c":
+            left = enc1 if i == 0 else g2c
+            right = enc1 if i == len(items) - 1 else g2c
+            col = Rect(x, yd, x + left + c + right, yd + w)
+            lic = licon_column(x + left, yd + r("licon.5a"), yd + w - r("licon.5a"))
+            span = lic[0].union(lic[-1])
+            pad = Rect(span.x1, span.y1 - r("li.5"), span.x2, span.y2 + r("li.5"))
+            s.contacts[i] = (it[1], span, pad)
+            diff_rects.append(col)
+            x = col.x2
+            for l in lic:
+                gate_rects.append((NDC, l))
+        else:
+            _, net, length, model = it
+            g = Rect(x, yd, x + length, yd + w)
+            s.gates[i] = (net, g)
+            diff_rects.append(g)
+            x = g.x2
+    for d in diff_rects:
+        cell.paint(NDIFF, d)
+    for i, (net, g) in s.gates.items():
+        model = items[i][3]
+        cell.paint(POLY, Rect(g.x1, g.y1 - r("poly.8"), g.x2, g.y2))
+        cell.paint(fet_type(model), g)
+    for t, l in gate_rects:
+        cell.paint(t, l)
+    for i, (net, span, pad) in s.contacts.items():
+        cell.paint(LI, pad)
+    s.extent = Rect(x0, yd, x, yd + w)
+    if r("licon.5c") + c + g2c < r("poly.7"):
+        raise ValueError("end contact column shorter than poly.7")
+    return s
+
+
+def poly_contact(cell: Cell, cx: int, y1: int) -> tuple[Rect, Rect, Rect]:
+    """A poly contact with its poly pad (licon.8/8a) and li pad (li.5).
+
+    Returns (licon, poly pad, li pad); licon centred on cx, bottom at y1.
+    """
+    c = r("licon.1")
+    lic = Rect(cx - c // 2, y1, cx - c // 2 + c, y1 + c)
+    pad = Rect(lic.x1 - r("licon.8a"), lic.y1 - r("licon.8"), lic.x2 + r("licon.8a"), lic.y2 + r("licon.8"))
+    li = Rect(lic.x1, lic.y1 - r("li.5"), lic.x2, lic.y2 + r("li.5"))
+    cell.paint(POLY, pad)
+    cell.paint(PC, lic)
+    cell.paint(LI, li)
+    return lic, pad, li
+
+
+def mcon(cell: Cell, cx: int, cy: int) -> Rect:
+    c = r("ct.1")
+    m = Rect(cx - c // 2, cy - c // 2, cx - c // 2 + c, cy - c // 2 + c)
+    cell.paint(MCON, m)
+    return m
+
+
+@dataclass
+class Load:
+    island: Rect
+    drain_pad: Rect  # li pad over drain + n-tap (the output node)
+    source_pad: Rect
+    gate: Rect  # gate poly (the caller joins gates into the VBP bar)
+    tap: Rect | None  # the n-tap tying bulk to drain
+
+
+def pfet_island(cell: Cell, xc: int, y_src: int, w: int, length: int, bulk_tap: bool = True) -> Load:
+    """A pfet_01v8 load with vertical channel: source contact centred on y_src
+    (the VPWR rail), gate below, drain below the gate and, if bulk_tap, an
+    n-tap butted to the drain so that bulk = drain (own n-well island)."""
+    c = r("licon.1")
+    half = w // 2
+    src = Rect(xc - c // 2, y_src - c // 2, xc - c // 2 + c, y_src - c // 2 + c)
+    gate_top = src.y1 - r("licon.11")
+    gate = Rect(xc - half, gate_top - length, xc - half + w, gate_top)
+    drn = Rect(src.x1, gate.y1 - r("licon.11") - c, src.x2, gate.y1 - r("licon.11"))
+    pd_top = src.y2 + r("licon.5c")
+    # butted junction: licon.2 between the p- and n-contacts, split evenly
+    half_sp = -(-r("licon.2") // 2 // 5) * 5 if (r("licon.2") // 2) % 5 else r("licon.2") // 2
+    half_sp = max(half_sp, r("licon.5b"))
+    junction = drn.y1 - half_sp
+    pd = Rect(xc - half, junction, xc - half + w, pd_top)
+    cell.paint(PDIFF, pd)
+    if bulk_tap:
+        tap_lic = Rect(src.x1, junction - half_sp - c, src.x2, junction - half_sp)
+        tap_bot = min(tap_lic.y1 - r("licon.5c"), junction - r("difftap.4"))
+        tap = Rect(xc - half, tap_bot, xc - half + w, junction)
+        cell.paint(NTAP, tap)
+        cell.paint(NTAPC, tap_lic)
+        bottom = tap.y1
+        the_tap = tap
+        drain_pad = Rect(src.x1, tap_lic.y1 - r("li.5"), src.x2, drn.y2 + r("li.5"))
+    else:
+        bottom = pd.y1
+        the_tap = None
+        drain_pad = Rect(src.x1, drn.y1 - r("li.5"), src.x2, drn.y2 + r("li.5"))
+    cell.paint(POLY, Rect(gate.x1 - r("poly.8"), gate.y1, gate.x2 + r("poly.8"), gate.y2))
+    cell.paint(FET[("sky130_fd_pr__pfet_01v8")], gate)
+    cell.paint(PDC, src)
+    cell.paint(PDC, drn)
+    src_pad = Rect(src.x1, src.y1 - r("li.5"), src.x2, src.y2 + r("li.5"))
+    cell.paint(LI, drain_pad)
+    cell.paint(LI, src_pad)
+    enc = r("difftap.8")
+    iw = max(r("nwell.1"), w + 2 * enc)
+    isl = Rect(xc - iw // 2, bottom - r("difftap.10"), xc - iw // 2 + iw, pd.y2 + enc)
+    return Load(isl, drain_pad, src_pad, gate, the_tap)
