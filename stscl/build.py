@@ -67,7 +67,7 @@ select top cell
 
 
 def bulk_nets(spice: Path) -> list[tuple[str, str, str]]:
-    """(drain, source, bulk) of every pfet in a flat extracted netlist."""
+    """(diffusion 1, diffusion 2, bulk) of every pfet in a flat extracted netlist."""
     out = []
     for line in spice.read_text().splitlines():
         if line.startswith("X") and "pfet_01v8" in line:

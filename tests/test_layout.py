@@ -44,8 +44,11 @@ def test_load_bulk_on_own_output(built, name):
     pf = r["pfets"]
     assert pf, f"{name}: no pfet in the extracted netlist"
     want = celltable.cell(name).load
-    for drain, source, bulk in pf:
+    for t1, t2, bulk in pf:
         if want == "island":
-            assert bulk == drain and bulk != "VPWR", f"{name}: load {drain}/{source} has bulk on {bulk}"
+            assert bulk in (t1, t2) and bulk != "VPWR", f"{name}: load {t1}/{t2} has its bulk on {bulk}"
         else:
-            assert bulk == "VPWR", f"{name}: load {drain}/{source} has bulk on {bulk}, expected VPWR"
+            assert bulk == "VPWR", f"{name}: load {t1}/{t2} has its bulk on {bulk}, expected VPWR"
+    if want == "island":
+        bulks = [b for _, _, b in pf]
+        assert len(set(bulks)) == len(bulks), f"{name}: load islands share a net (merged wells?): {bulks}"
