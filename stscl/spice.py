@@ -1,0 +1,185 @@
+"""A small ngspice runner for the schematic-level benches.
+
+Every run writes its deck into a fresh temporary directory, runs
+``ngspice -b`` there and parses the results.  Nothing is written into the
+source tree.
+
+* Models: ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>``.
+  The plain corner sections (``tt``, ``ss`` ...) of that combined library set
+  ``MC_MM_SWITCH=0`` themselves (only the ``*_mm`` sections switch mismatch
+  on); the deck repeats ``.param mc_mm_switch=0`` after the ``.lib`` line so
+  a run is deterministic whatever the library does.
+* ``.option gmin=1e-15`` (the default 1e-12 S swamps pA..nA currents) and a
+  tight ``abstol``.
+* Results: every ``.meas``/``meas`` result and every line ``RES <name> <value>``
+  printed with ``echo`` is collected.  A run that stops with an error, does not
+  converge or lacks a requested measurement raises :class:`SpiceError` naming
+  the cell, the corner and the offending ngspice line -- never a default value.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+ROOT = Path(__file__).resolve().parent.parent
+CDL_DIR = ROOT / "cdl"
+CORNERS = ("tt", "ss")
+TEMP = 27.0
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# ngspice output lines that mean the run is not to be trusted
+_FATAL = (
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"^\s*error", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"no convergence", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"gmin stepping failed", re.I),
+    re.compile(r"source stepping failed", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"unable to find definition", re.I),
+    re.compile(r"measure.*failed|failed.*measure", re.I),
+    re.compile(r"^\s*\w+\s*=\s*failed", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"fatal", re.I),
+)
+_BENIGN = (
+    re.compile(r"error on line.*\.option", re.I),
+)
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUM})(?:\s|$)")
+_RES = re.compile(rf"^\s*RES\s+([A-Za-z_]\w*)\s+({_NUM})\s*$")
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, did not converge, or a measurement is missing."""
+
+    def __init__(self, cell: str, corner: str, line: str, msg: str = ""):
+        self.cell, self.corner, self.line = cell, corner, line
+        super().__init__(f"[{cell} @ {corner}] {msg or 'ngspice failed'}: {line.strip()}")
+
+
+@dataclass
+class Result:
+    values: dict  # name -> float
+    data: dict  # wrdata file name -> ndarray
+    log: str
+
+    def __getitem__(self, k: str) -> float:
+        return self.values[k]
+
+
+def header(corner: str, temp: float = TEMP) -> str:
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"unsupported corner {corner!r}")
+    return (
+        f".lib {LIB} {corner}\n"
+        ".param mc_mm_switch=0\n"
+        ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
+        f".temp {temp}\n"
+    )
+
+
+def include_cdl(*cells: str) -> str:
+    """.include lines for hand-written CDL netlists (deduplicated)."""
+    seen = []
+    for c in cells:
+        if c not in seen:
+            seen.append(c)
+    out = []
+    for c in seen:
+        p = CDL_DIR / f"{c}.cdl"
+        if not p.exists():
+            raise FileNotFoundError(p)
+        out.append(f".include {p}")
+    return "\n".join(out) + "\n"
+
+
+def run(
+    body: str,
+    control: str,
+    *,
+    cell: str,
+    corner: str,
+    want: tuple[str, ...] = (),
+    files: tuple[str, ...] = (),
+    timeout: float = 240.0,
+    temp: float = TEMP,
+    keep: Path | None = None,
+) -> Result:
+    """Run one deck.
+
+    body: netlist lines (devices, sources, includes, .meas);
+    control: commands placed in a ``.control`` block (analyses, ``meas``,
+    ``echo RES name $&vec``, ``wrdata file vec``).  ``want`` lists the
+    measurement names that must be present; ``files`` lists wrdata outputs to
+    load (columns as written).
+    """
+    if shutil.which("ngspice") is None:
+        raise SpiceError(cell, corner, "ngspice not found on PATH")
+    deck = (
+        f"* stscl bench {cell} {corner}\n"
+        + header(corner, temp)
+        + body.rstrip()
+        + "\n.control\nset noaskquit\n"
+        + control.rstrip()
+        + "\nquit\n.endc\n.end\n"
+    )
+    with tempfile.TemporaryDirectory(prefix="stscl_sp_") as td:
+        d = Path(td)
+        (d / ".spiceinit").write_text(SPICEINIT)
+        (d / "deck.sp").write_text(deck)
+        if keep is not None:
+            keep.mkdir(parents=True, exist_ok=True)
+            (keep / f"{cell}_{corner}.sp").write_text(deck)
+        try:
+            p = subprocess.run(
+                ["ngspice", "-b", "deck.sp"],
+                cwd=d,
+                capture_output=True,
+                text=True,
+                timeout=timeout,
+            )
+        except subprocess.TimeoutExpired:
+            raise SpiceError(cell, corner, f"timeout after {timeout} s") from None
+        log = p.stdout + "\n" + p.stderr
+        for ln in log.splitlines():
+            if any(b.search(ln) for b in _BENIGN):
+                continue
+            if any(f.search(ln) for f in _FATAL):
+                raise SpiceError(cell, corner, ln)
+        if p.returncode != 0:
+            tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
+            raise SpiceError(cell, corner, tail[0], f"ngspice exit {p.returncode}")
+        values: dict[str, float] = {}
+        for ln in log.splitlines():
+            m = _RES.match(ln) or _MEAS.match(ln)
+            if m:
+                values[m.group(1).lower()] = float(m.group(2))
+        for w in want:
+            if w.lower() not in values:
+                cand = [ln for ln in log.splitlines() if w.lower() in ln.lower()]
+                raise SpiceError(
+                    cell, corner, cand[-1] if cand else f"(no line mentions {w})",
+                    f"measurement '{w}' missing",
+                )
+        data = {}
+        for f in files:
+            fp = d / f
+            if not fp.exists():
+                raise SpiceError(cell, corner, f"wrdata file {f} not written", "missing data")
+            arr = np.loadtxt(fp, ndmin=2)
+            if arr.size == 0 or not np.all(np.isfinite(arr)):
+                raise SpiceError(cell, corner, f"wrdata file {f} empty or not finite", "bad data")
+            data[f] = arr
+    return Result(values=values, data=data, log=log)
