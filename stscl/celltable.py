@@ -53,19 +53,137 @@ class Cell:
     sizes: dict = field(default_factory=dict)  # role -> Device
 
 
-# Sizes of the plain core (ISS = 10 nA, VDD = 1.0 V, VSW = 200 mV).
-CORE = {
-    "pair": Device(NFET_LVT, w=0.42, l=0.15),
-    "tail": Device(NFET_LVT, w=0.42, l=1.0),
-    "load": Device(PFET, w=0.42, l=0.5),
-}
+# Sizes (ISS = 10 nA, VDD = 1.0 V, VSW = 200 mV; see reports/circuit.md).
+# W is per finger; m fingers in parallel.  Every W <= 0.84 um, pair L in
+# 0.15..0.5, tail L <= 2, load L <= 1.2; all inside the sky130 model bins.
+#
+# * pair: L = 0.35 gives n ~ 1.32 (L = 0.15 has n ~ 1.57 from DIBL).
+# * tail: one unit = 2 fingers of W = 0.42, L = 2; the replica-bias VBN diode
+#   is the same unit, so a tail carries IREF = 10 nA.
+# * load: pfet W = 0.42, L = 0.5, drain = bulk; VBP ~ 0.34 V (tt) sets 10 nA
+#   at VSD ~ 0.23 V.
+# * SFB cells: the core load is longer (``load`` = L 0.7) so that, at the same
+#   VBP, the core swing is ~ 1.4x and the follower output (gain ~ 0.85 with
+#   bulk on VNB) still exceeds 200 mV at tt and ss.  Follower ``sf`` is fixed
+#   (W 0.84, L 0.35, m 2); the follower tail is ``sfb`` units of ``sftail``.
+PAIR = Device(NFET_LVT, w=0.42, l=0.35)
+TAIL = Device(NFET_LVT, w=0.42, l=2.0, m=2)
+LOAD = Device(PFET, w=0.42, l=0.5)
+LOAD_SFB = Device(PFET, w=0.42, l=0.7)
+SF = Device(NFET_LVT, w=0.84, l=0.35, m=2)
+SFTAIL = Device(NFET_LVT, w=0.42, l=2.0, m=2)  # one unit (10 nA)
 
+CORE = {"pair": PAIR, "tail": TAIL, "load": LOAD}
+# In SFB cells "load" is the core load (longer, raised swing) and
+# "load_sfb" names the same device explicitly.
+CORE_SFB = {"pair": PAIR, "tail": TAIL, "load": LOAD_SFB, "load_sfb": LOAD_SFB,
+            "sf": SF, "sftail": SFTAIL}
+
+# BDD pair networks.  Inner nodes: N0, N1.  Current into X_P makes X low.
 BUF_PAIRS = (Pair("A", "TAIL", drain_p="X_N", drain_n="X_P"),)
+# X = A & B: B at the bottom; B low -> X_P pulled (X low); B high -> A pair.
+AND2_PAIRS = (
+    Pair("B", "TAIL", drain_p="N1", drain_n="X_P"),
+    Pair("A", "N1", drain_p="X_N", drain_n="X_P"),
+)
+# X = S ? B : A  (S high selects B, S low selects A); S at the bottom.
+MUX2_PAIRS = (
+    Pair("S", "TAIL", drain_p="N1", drain_n="N0"),
+    Pair("B", "N1", drain_p="X_N", drain_n="X_P"),
+    Pair("A", "N0", drain_p="X_N", drain_n="X_P"),
+)
+# X = A ^ B: B at the bottom; on N1 (B high) the A pair is crossed (X = !A),
+# on N0 (B low) straight (X = A).
+XOR2_PAIRS = (
+    Pair("B", "TAIL", drain_p="N1", drain_n="N0"),
+    Pair("A", "N1", drain_p="X_P", drain_n="X_N"),
+    Pair("A", "N0", drain_p="X_N", drain_n="X_P"),
+)
+
+_LOGIC = (
+    ("buf", "A_P", ("A",), BUF_PAIRS),
+    ("and2", "A_P & B_P", ("A", "B"), AND2_PAIRS),
+    ("mux2", "S_P ? B_P : A_P", ("A", "B", "S"), MUX2_PAIRS),
+    ("xor2", "A_P ^ B_P", ("A", "B"), XOR2_PAIRS),
+)
 
 CELLS: dict[str, Cell] = {
     c.name: c
     for c in (
-        Cell("scl_buf", "A_P", ("A",), BUF_PAIRS, sizes=CORE),
+        *(Cell(f"scl_{n}", f, i, p, sizes=CORE) for n, f, i, p in _LOGIC),
+        *(Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB) for n, f, i, p in _LOGIC),
+        Cell("scl_buf_vpwr", "A_P", ("A",), BUF_PAIRS, load="vpwr", sizes=CORE),
+    )
+}
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """A non-STSCL cell: pins and devices (name, d, g, s, b, Device)."""
+
+    name: str
+    pins: tuple[str, ...]
+    devices: tuple[tuple[str, str, str, str, str, Device], ...]
+    function: str = ""
+
+
+NFET = "sky130_fd_pr__nfet_01v8"
+_INV_N = Device(NFET, w=0.42, l=0.15)
+_INV_P = Device(PFET, w=0.42, l=0.15)
+_MIR_P = Device(PFET, w=0.42, l=1.0)
+_OTA_P = Device(PFET, w=0.84, l=0.5, m=2)
+
+CIRCUITS: dict[str, Circuit] = {
+    c.name: c
+    for c in (
+        # Replica bias: IREF diode -> pfet mirror -> VBN diode; replica half
+        # circuit (tail, on-pair device, load); swing reference n*UT*ln(512)
+        # built from source followers MS1 (m 16) / MS2 (m 1, 2x current) and a
+        # 5T OTA with MB (m 16) / MA (m 1); stage 2 pfet into diode MD = VBP;
+        # dominant-pole MOS cap MC on O1.
+        Circuit("scl_replica_bias", ("IREF", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
+            ("MR1", "IREF", "IREF", "VGND", "VNB", TAIL),
+            ("MR2", "PB", "IREF", "VGND", "VNB", TAIL),
+            ("PR1", "PB", "PB", "VPWR", "VPWR", _MIR_P),
+            ("PR2", "VBN", "PB", "VPWR", "VPWR", _MIR_P),
+            ("MR3", "VBN", "VBN", "VGND", "VNB", TAIL),
+            ("MT1", "RT", "VBN", "VGND", "VNB", TAIL),
+            ("MP1", "REP", "VPWR", "RT", "VNB", PAIR),
+            ("ML1", "REP", "VBP", "VPWR", "REP", LOAD),
+            ("MS1", "VPWR", "REP", "S1", "VNB", Device(NFET_LVT, 0.42, 0.35, m=16)),
+            ("MS1T", "S1", "VBN", "VGND", "VNB", TAIL),
+            ("MS2", "VPWR", "VPWR", "S2", "VNB", PAIR),
+            ("MS2T", "S2", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.42, 2.0, m=4)),
+            ("MA", "DA", "S2", "CS", "VNB", PAIR),
+            ("MB", "O1", "S1", "CS", "VNB", Device(NFET_LVT, 0.42, 0.35, m=16)),
+            ("MOT", "CS", "VBN", "VGND", "VNB", TAIL),
+            ("PA", "DA", "DA", "VPWR", "VPWR", _OTA_P),
+            ("PB", "O1", "DA", "VPWR", "VPWR", _OTA_P),
+            ("P2", "VBP", "O1", "VPWR", "VPWR", _OTA_P),
+            ("MD", "VBP", "VBP", "VGND", "VNB", PAIR),
+            ("MC", "VGND", "O1", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=8)),
+        )),
+        Circuit("cmos2scl", ("A", "X_P", "X_N", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
+            ("IP", "AB", "A", "VPWR", "VPWR", _INV_P),
+            ("IN", "AB", "A", "VGND", "VNB", _INV_N),
+            ("MT", "TAIL", "VBN", "VGND", "VNB", TAIL),
+            ("MAP", "X_N", "A", "TAIL", "VNB", PAIR),
+            ("MAN", "X_P", "AB", "TAIL", "VNB", PAIR),
+            ("LP", "X_P", "VBP", "VPWR", "X_P", LOAD),
+            ("LN", "X_N", "VBP", "VPWR", "X_N", LOAD),
+        ), function="A"),
+        Circuit("scl2cmos", ("A_P", "A_N", "X", "VBN", "VGND", "VNB", "VPWR"), (
+            ("MT", "TAIL", "VBN", "VGND", "VNB", TAIL),
+            ("MAP", "D", "A_P", "TAIL", "VNB", PAIR),
+            ("MAN", "VPWR", "A_N", "TAIL", "VNB", PAIR),
+            ("PD", "D", "D", "VPWR", "VPWR", _MIR_P),
+            ("PO", "O", "D", "VPWR", "VPWR", Device(PFET, 0.42, 1.0, m=2)),
+            ("MS", "O", "VBN", "VGND", "VNB", TAIL),
+            ("I1P", "OB", "O", "VPWR", "VPWR", _INV_P),
+            ("I1N", "OB", "O", "VGND", "VNB", _INV_N),
+            ("I2P", "X", "OB", "VPWR", "VPWR", _INV_P),
+            ("I2N", "X", "OB", "VGND", "VNB", _INV_N),
+        ), function="A_P"),
     )
 }
 
