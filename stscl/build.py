@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CDL = ROOT / "cdl"
 
-LAYOUT_CELLS = ["scl_buf"]
+LAYOUT_CELLS = ["scl_buf", "scl_and2", "scl_mux2", "scl_xor2", "scl_buf_vpwr"]
 
 
 def log(msg: str) -> None:

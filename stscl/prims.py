@@ -42,12 +42,13 @@ class Strip:
     extent: Rect | None = None
 
 
-def nstrip(cell: Cell, x0: int, yd: int, w: int, items: list[tuple]) -> Strip:
+def nstrip(cell: Cell, x0: int, yd: int, w: int, items: list[tuple], gap=None) -> Strip:
     """Draw an n-diffusion strip from x0 with bottom at yd and width (height) w.
 
     items: ("c", net) contact columns and ("g", net, L, model) gates, starting and
     ending with a contact.  Gate poly gets its endcap below; the caller extends
-    it upward.  Returns positions of every contact and gate.
+    it upward.  gap(gate_item) gives the contact-to-gate distance beside that
+    gate (default licon.11).  Returns positions of every contact and gate.
     """
     if items[0][0] != "c" or items[-1][0] != "c":
         raise ValueError("a strip starts and ends with a contact column")
@@ -59,8 +60,9 @@ def nstrip(cell: Cell, x0: int, yd: int, w: int, items: list[tuple]) -> Strip:
     diff_rects, gate_rects = [], []
     for i, it in enumerate(items):
         if it[0] == "c":
-            left = enc1 if i == 0 else g2c
-            right = enc1 if i == len(items) - 1 else g2c
+            gp = gap or (lambda _it: g2c)
+            left = enc1 if i == 0 else gp(items[i - 1])
+            right = enc1 if i == len(items) - 1 else gp(items[i + 1])
             col = Rect(x, yd, x + left + c + right, yd + w)
             lic = licon_column(x + left, yd + r("licon.5a"), yd + w - r("licon.5a"))
             span = lic[0].union(lic[-1])
@@ -123,44 +125,48 @@ class Load:
     tap: Rect | None  # the n-tap tying bulk to drain
 
 
-def pfet_island(cell: Cell, xc: int, y_src: int, w: int, length: int, bulk_tap: bool = True) -> Load:
+def pfet_island(cell: Cell, xc: int, y_src: int, w: int, length: int, bulk: str = "drain") -> Load:
     """A pfet_01v8 load with vertical channel: source contact centred on y_src
-    (the VPWR rail), gate below, drain below the gate and, if bulk_tap, an
-    n-tap butted to the drain so that bulk = drain (own n-well island)."""
+    (the VPWR rail), gate below, drain below the gate, all in its own n-well
+    island.  bulk="drain": an n-tap butted below the drain shares its li1 pad
+    (bulk = drain).  bulk="vpwr": the n-tap is butted above the source and
+    shares the source pad (bulk = VPWR, the comparison variant)."""
+    if bulk not in ("drain", "vpwr"):
+        raise ValueError(f"pfet load bulk must be 'drain' or 'vpwr', not {bulk!r}")
     c = r("licon.1")
     half = w // 2
     src = Rect(xc - c // 2, y_src - c // 2, xc - c // 2 + c, y_src - c // 2 + c)
     gate_top = src.y1 - r("licon.11")
     gate = Rect(xc - half, gate_top - length, xc - half + w, gate_top)
     drn = Rect(src.x1, gate.y1 - r("licon.11") - c, src.x2, gate.y1 - r("licon.11"))
-    pd_top = src.y2 + r("licon.5c")
-    # butted junction: licon.2 between the p- and n-contacts, split evenly
-    half_sp = -(-r("licon.2") // 2 // 5) * 5 if (r("licon.2") // 2) % 5 else r("licon.2") // 2
-    half_sp = max(half_sp, r("licon.5b"))
-    junction = drn.y1 - half_sp
-    pd = Rect(xc - half, junction, xc - half + w, pd_top)
-    cell.paint(PDIFF, pd)
-    if bulk_tap:
+    # butted junctions: licon.2 between the p- and n-contacts, split evenly (>= licon.5b)
+    half_sp = max(-(-r("licon.2") // 2 // 5) * 5, r("licon.5b"))
+    if bulk == "drain":
+        junction = drn.y1 - half_sp
+        pd = Rect(xc - half, junction, xc - half + w, src.y2 + r("licon.5c"))
         tap_lic = Rect(src.x1, junction - half_sp - c, src.x2, junction - half_sp)
-        tap_bot = min(tap_lic.y1 - r("licon.5c"), junction - r("difftap.4"))
-        tap = Rect(xc - half, tap_bot, xc - half + w, junction)
-        cell.paint(NTAP, tap)
-        cell.paint(NTAPC, tap_lic)
-        bottom = tap.y1
-        the_tap = tap
+        tap = Rect(xc - half, min(tap_lic.y1 - r("licon.5c"), junction - r("difftap.4")), xc - half + w, junction)
         drain_pad = Rect(src.x1, tap_lic.y1 - r("li.5"), src.x2, drn.y2 + r("li.5"))
+        src_pad = Rect(src.x1, src.y1 - r("li.5"), src.x2, src.y2 + r("li.5"))
     else:
-        bottom = pd.y1
-        the_tap = None
+        junction = src.y2 + half_sp
+        pd = Rect(xc - half, drn.y1 - r("licon.5c"), xc - half + w, junction)
+        tap_lic = Rect(src.x1, junction + half_sp, src.x2, junction + half_sp + c)
+        tap = Rect(xc - half, junction, xc - half + w, max(tap_lic.y2 + r("licon.5c"), junction + r("difftap.4")))
         drain_pad = Rect(src.x1, drn.y1 - r("li.5"), src.x2, drn.y2 + r("li.5"))
+        src_pad = Rect(src.x1, src.y1 - r("li.5"), src.x2, tap_lic.y2 + r("li.5"))
+    cell.paint(PDIFF, pd)
+    cell.paint(NTAP, tap)
+    cell.paint(NTAPC, tap_lic)
     cell.paint(POLY, Rect(gate.x1 - r("poly.8"), gate.y1, gate.x2 + r("poly.8"), gate.y2))
-    cell.paint(FET[("sky130_fd_pr__pfet_01v8")], gate)
+    cell.paint(FET["sky130_fd_pr__pfet_01v8"], gate)
     cell.paint(PDC, src)
     cell.paint(PDC, drn)
-    src_pad = Rect(src.x1, src.y1 - r("li.5"), src.x2, src.y2 + r("li.5"))
     cell.paint(LI, drain_pad)
     cell.paint(LI, src_pad)
     enc = r("difftap.8")
     iw = max(r("nwell.1"), w + 2 * enc)
-    isl = Rect(xc - iw // 2, bottom - r("difftap.10"), xc - iw // 2 + iw, pd.y2 + enc)
-    return Load(isl, drain_pad, src_pad, gate, the_tap)
+    lo = min(pd.y1 - enc, tap.y1 - r("difftap.10"))
+    hi = max(pd.y2 + enc, tap.y2 + r("difftap.10"))
+    isl = Rect(xc - iw // 2, lo, xc - iw // 2 + iw, hi)
+    return Load(isl, drain_pad, src_pad, gate, tap)
