@@ -1,21 +1,26 @@
 """One generator for the STSCL family (double height, SITE unithddbl).
 
-Floorplan:
+Floorplan (x grows to the right):
 
-  y=2*row  VGND =================================================
-           stub |  top row: follower strip of SFB cells,        | stub
-                |  upper met1 bar levels (inner nodes)           |
-  y=row    VPWR ======= [load island] ===== [load island] ========
-           stub |  lower met1 bar levels (outputs, inner nodes)  | stub
-                |  input pins (poly contacts + li1 strips)       |
-  y=0      VGND == root strip: Dp|G_P|TAIL|VBN|VGND|VBN|TAIL|G_N|Dn ==
-                   then the other pairs of the BDD, chained so that
-                   strips share a diffusion where their end nets agree
+  y=2*row VGND ==========================================================
+          stub | [SF a] [island a]  [tail block: VBN plate]  [island b] [SF b] | stub
+  y=row   VPWR ========= loads straddle the rail, source on it ==============
+          stub |   met1 bar levels; VBP bar and contact between the islands   | stub
+               |   input pins: poly contacts + li1 strips on the gates       |
+  y=0     VGND == pair strips: root Dp|G_P|TAIL|G_N|Dn, then the BDD chain ===
 
-Every diffusion net with more than one terminal is joined by a met1 bar; its
-contacts reach the bar by vertical li1 stubs.  The tail is folded into the
-root pair's strip so that its node is one li1 bar above the VGND contact.
-A cell differs from another only by its row in ``celltable`` (BDD, sizes).
+* the pair network is the cell's BDD (``celltable``), one strip per pair,
+  chained where strips share an end net;
+* the tail block holds every VBN device as a vertical-channel column under
+  one poly plate: the core tail (TAIL) and, in SFB cells, the follower tails
+  (X_P, X_N); long L fits the row height instead of the cell width;
+* SFB cells add source followers (gate on the core output Y_*, drain on the
+  VPWR rail, source on X_*) beside their islands; drive comes only from the
+  follower tail multiplier ``sfb``;
+* every net with more than one terminal is joined by li1 stubs and a met1 bar
+  (``route.Router``).
+
+A cell differs from another only by its row in ``celltable``.
 """
 from __future__ import annotations
 
@@ -24,7 +29,9 @@ from dataclasses import dataclass
 from . import celltable
 from .frame import frame, stub_x2
 from .geom import Cell, Rect
-from .prims import LI, M1, MCON, POLY, PWELL, NWELL, nstrip, pfet_island, poly_contact, mcon
+from .prims import (LI, MCON, NWELL, POLY, PWELL, licon_row, mcon, nstrip, pfet_island, poly_contact,
+                    vfet_columns, NDIFF, NDC, PDC, fet_type)
+from .route import Router, RouteError, Term
 from .rules import ceil_to, nm, r
 
 
@@ -51,50 +58,37 @@ def gate_clearance(length: int) -> int:
 
 
 # ---------------------------------------------------------------------------
-# strips
+# pair strips
 
 
-def _pair_items(p: celltable.Pair, pair: celltable.Device) -> list[tuple]:
+def _pair_items(p: celltable.Pair, pair: celltable.Device, rename) -> list[tuple]:
     L = nm(pair.l)
-    return [("c", p.drain_p), ("g", f"{p.gate}_P", L, pair.model), ("c", p.source),
-            ("g", f"{p.gate}_N", L, pair.model), ("c", p.drain_n)]
-
-
-def _root_items(p: celltable.Pair, pair: celltable.Device, tail: celltable.Device) -> list[tuple]:
-    if tail.m % 2:
-        raise LayoutError(f"tail m={tail.m}: the tail is folded in pairs of fingers around VGND")
-    Lp, Lt = nm(pair.l), nm(tail.l)
-    mid: list[tuple] = []
-    for k in range(tail.m // 2):
-        if k:
-            mid += [("c", p.source)]
-        mid += [("g", "VBN", Lt, tail.model), ("c", "VGND"), ("g", "VBN", Lt, tail.model)]
-    return ([("c", p.drain_p), ("g", f"{p.gate}_P", Lp, pair.model), ("c", p.source)] + mid +
-            [("c", p.source), ("g", f"{p.gate}_N", Lp, pair.model), ("c", p.drain_n)])
+    return [("c", rename(p.drain_p)), ("g", f"{p.gate}_P", L, pair.model), ("c", p.source),
+            ("g", f"{p.gate}_N", L, pair.model), ("c", rename(p.drain_n))]
 
 
 def _flip(items):
     return list(reversed(items))
 
 
-def chains(c: celltable.Cell) -> list[list[tuple]]:
-    """Strips of the cell: root first, then the other pairs chained on shared end nets."""
-    pair, tail = c.sizes["pair"], c.sizes["tail"]
+def chains(c: celltable.Cell, rename=lambda n: n) -> list[list[tuple]]:
+    """Strips of the cell: root (the pair on TAIL) first, then the other pairs
+    chained where their end nets agree (shared diffusion)."""
+    pair = c.sizes["pair"]
     roots = [p for p in c.pairs if p.source == "TAIL"]
     if len(roots) != 1:
         raise LayoutError(f"{c.name}: the BDD needs exactly one pair on TAIL, has {len(roots)}")
-    rest = [_pair_items(p, pair) for p in c.pairs if p is not roots[0]]
-    out = [_root_items(roots[0], pair, tail)]
+    rest = [_pair_items(p, pair, rename) for p in c.pairs if p is not roots[0]]
+    out = [_pair_items(roots[0], pair, rename)]
     cur: list[tuple] = []
     while rest:
         if not cur:
             cur = rest.pop(0)
             continue
         for i, s in enumerate(rest):
-            # prefer a strip that shares the end net and puts equal gates side by side
             cands = [(cur, s), (cur, _flip(s)), (s, cur), (_flip(s), cur)]
             ok = [(a, b) for a, b in cands if a[-1][1] == b[0][1]]
-            if ok:
+            if ok:  # prefer equal gates side by side (one poly bridge instead of a routed net)
                 ok.sort(key=lambda ab: ab[0][-2][1] != ab[1][1][1])
                 a, b = ok[0]
                 cur = a + b[1:]
@@ -108,134 +102,215 @@ def chains(c: celltable.Cell) -> list[list[tuple]]:
     return out
 
 
-def strip_width(items, s_in: int) -> int:
-    c, e, g2c = r("licon.1"), r("licon.5c"), r("licon.11")
+def strip_width(items, gap) -> int:
+    c, e = r("licon.1"), r("licon.5c")
     w = 0
     for i, it in enumerate(items):
         if it[0] == "c":
-            left = e if i == 0 else _gap(items[i - 1], s_in)
-            right = e if i == len(items) - 1 else _gap(items[i + 1], s_in)
-            w += left + c + right
+            w += (e if i == 0 else gap(items[i - 1])) + c + (e if i == len(items) - 1 else gap(items[i + 1]))
         else:
             w += it[2]
     return w
 
 
-def _gap(gate_item, s_in: int) -> int:
-    return s_in if gate_item[1] != "VBN" else r("licon.11")
-
-
 # ---------------------------------------------------------------------------
+# top row: tail block and followers
 
 
 @dataclass
-class Term:
-    net: str
-    x: int  # centre
-    y_top: int  # top of its li pad
-    kind: str  # "c" contact, "g" poly contact, "i" island drain pad
-    pad: Rect
+class TopPlan:
+    """x extents (nm) of the top-row objects for one trial placement."""
+    order: list  # [(kind, net, x1, x2)] left to right; kind in sf, island, block
+
+
+def _block_columns(c: celltable.Cell, left_net: str, right_net: str) -> list[str]:
+    """Net of each tail-block column, left to right: follower tails of the left
+    output, the core tail, follower tails of the right output."""
+    tail = c.sizes["tail"]
+    cols = ["TAIL"] * tail.m
+    if c.sfb:
+        n = c.sfb * c.sizes["sftail"].m
+        cols = [left_net] * n + cols + [right_net] * n
+    return cols
 
 
 def scl_core(c: celltable.Cell) -> Cell:
-    if c.sfb:
-        raise NotImplementedError(f"{c.name}: SFB layout not generated yet")
     pair, tail, load = (c.sizes[k] for k in ("pair", "tail", "load"))
-    wp, wt = nm(pair.w), nm(tail.w)
-    if wp != wt:
-        raise LayoutError(f"{c.name}: pair W {pair.w} and tail finger W {tail.w} must match (one strip)")
+    sfb = c.sfb
+    if sfb:
+        sf, sft = c.sizes["sf"], c.sizes["sftail"]
+        if (nm(sft.w), nm(sft.l), sft.model) != (nm(tail.w), nm(tail.l), tail.model):
+            raise LayoutError(f"{c.name}: follower tail unit must equal the core tail device (one VBN plate)")
+    core = (lambda n: {"X_P": "Y_P", "X_N": "Y_N"}.get(n, n)) if sfb else (lambda n: n)
+    outs = [core("X_N"), core("X_P")]
     rh, site = r("row.h"), r("site.w")
+    wp = nm(pair.w)
     s_in = gate_clearance(nm(pair.l))
+    gap = lambda it: s_in  # noqa: E731  every strip gate carries a pin
 
-    # --- vertical plan -----------------------------------------------------
+    # --- vertical plan ---------------------------------------------------------
     yd = ceil_to(max(r("lvtn.4b") + r("lvtn.2") // 2,
                      r("rail.li") // 2 + r("li.3") + r("li.5") - (wp - r("licon.1")) // 2), 10)
     dt = yd + wp
     pbar = (dt + r("poly.4"), dt + r("poly.4") + r("poly.1a"))
-    pc_y = dt + r("licon.14")  # input poly contacts right above the strips
-    # pin strips span their poly contact's li pad and cover the two met1 tracks around it
+    pc_y = dt + r("licon.14")
     pad_lo, pad_hi = pc_y - r("li.5"), pc_y + r("licon.1") + r("li.5")
-    pin_lo = tracks_cover(pad_hi, up=False)
+    pin_lo = min(tracks_cover(pad_hi, up=False), pad_lo)
     pin_hi = max(pad_hi, tracks_cover(pin_lo))
-    pin_lo = min(pin_lo, pad_lo)
     half_m1 = r("ct.1") // 2 + r("met1.4")
     m1_pitch = 2 * half_m1 + r("met1.2")
-    lo = pin_hi + r("met1.2") + half_m1
-    hi = rh - r("rail.w") // 2 - r("met1.2") - half_m1
-    levels = list(range(lo, hi + 1, m1_pitch))
-    n_low = len(levels)  # levels below the VPWR rail (outputs reach the islands there)
-    lo2 = rh + r("rail.w") // 2 + r("met1.2") + half_m1
-    hi2 = 2 * rh - r("rail.w") // 2 - r("met1.2") - half_m1
-    levels += list(range(lo2, hi2 + 1, m1_pitch))
+    rail_half = r("rail.w") // 2
+    levels = list(range(pin_hi + r("met1.2") + half_m1, rh - rail_half - r("met1.2") - half_m1 + 1, m1_pitch))
+    levels += list(range(rh + rail_half + r("met1.2") + half_m1,
+                         2 * rh - rail_half - r("met1.2") - half_m1 + 1, m1_pitch))
+    # tail block: vertical channel from under the VPWR rail to under the top VGND rail
+    wt, lt = nm(tail.w), nm(tail.l)
+    top_diff = 2 * rh - r("difftap.3") // 2
+    lic_top_y = top_diff - r("licon.5c") - r("licon.1")
+    lic_bot_y = lic_top_y - r("licon.11") - lt - r("licon.11") - r("licon.1")
+    if lic_top_y - r("licon.11") + r("lvtn.4b") > 2 * rh - r("lvtn.2") // 2:
+        raise LayoutError(f"{c.name}: tail gate top leaves no lvtn.2 to a mirrored row")
+    block_diff_bot = lic_bot_y - r("licon.5c")
 
-    # --- horizontal plan ---------------------------------------------------
-    strips = chains(c)
-    widths = [strip_width(s, s_in) for s in strips]
-    edge = r("difftap.3")  # keep diffusion a full spacing from our edge
-    iw = max(r("nwell.1"), nm(load.w) + 2 * r("difftap.8"))
-    sx2 = stub_x2()
+    # --- horizontal plan: cell width grows until everything fits ---------------
+    strips = chains(c, core)
+    widths = [strip_width(s, gap) for s in strips]
     core_w = sum(widths) + r("difftap.3") * (len(strips) - 1)
-    island_span = 2 * iw + r("nwell.2a")
-    need = max(core_w + 2 * edge + 2 * site, 2 * (sx2 + r("nwell.2a")) + island_span)
-    W = ceil_to(need, site)
-    cx = W // 2
+    iw = max(r("nwell.1"), nm(load.w) + 2 * r("difftap.8"))
+    nd_nw = r("difftap.9")
+    sx2 = stub_x2()
+    ncols = len(_block_columns(c, outs[0], outs[1]))
+    block_w = ncols * wt + (ncols - 1) * r("difftap.3")
+    vbn_side = r("licon.14") + r("licon.1") + r("licon.8a")  # VBN contact left of the block
+    if sfb:
+        wsf = nm(sf.w)
+        sf_w = sf.m * wsf + (sf.m - 1) * r("difftap.3")
+        sf_side = r("licon.14") + r("licon.1") + r("li.3")  # Y contact outside the followers
+    # top-row sequence (left to right): tail block, then the loads with their
+    # followers; the VBP bar and its contact sit in the gap between the islands
+    seq = [("gap", None, vbn_side), ("block", None, block_w), ("gap", None, nd_nw)]
+    if sfb:
+        seq += [("sf", outs[0], sf_side + sf_w), ("gap", None, nd_nw)]
+    seq += [("island", outs[0], iw), ("gap", None, r("nwell.2a")), ("island", outs[1], iw)]
+    if sfb:
+        seq += [("gap", None, nd_nw), ("sf", outs[1], sf_w + sf_side)]
+    top_w = sum(w for _, _, w in seq)
+    edge_gap = r("li.3") if sfb else r("nwell.2a")
+    vbn_room = sx2 + r("difftap.9") - vbn_side  # left of the block's VBN contact
+    W = ceil_to(max(core_w + 2 * (r("difftap.3") + site), vbn_room + top_w + sx2 + edge_gap), site)
+
+    plan = locals()
+    last = None
+    for _attempt in range(12):
+        offsets = _offsets(c, W, plan)
+        for pos in offsets[:40]:
+            try:
+                return _draw(c, W, plan, pos)
+            except (LayoutError, RouteError) as e:
+                last = e
+        if not offsets:
+            last = LayoutError(f"{c.name}: no top-row position keeps the load islands clear of the pair stubs")
+        W += site
+    raise LayoutError(f"{c.name}: no placement up to {(W - site) / 1000} um wide: {last}")
+
+
+def _strip_positions(p, W):
+    """x0 of the strips and the centre x of every contact and gate, by net."""
+    strips, widths, core_w, gap = p["strips"], p["widths"], p["core_w"], p["gap"]
+    x0 = W // 2 - p["core_w"] // 2
+    x0 -= x0 % 5
+    contacts, gates = [], []
+    xx = x0
+    for items, w in zip(strips, widths):
+        xc = xx
+        for i, it in enumerate(items):
+            if it[0] == "c":
+                left = r("licon.5c") if i == 0 else gap(items[i - 1])
+                contacts.append((it[1], xc + left + r("licon.1") // 2))
+                xc += left + r("licon.1") + (r("licon.5c") if i == len(items) - 1 else gap(items[i + 1]))
+            else:
+                gates.append((it[1], xc + it[2] // 2))
+                xc += it[2]
+        xx += w + r("difftap.3")
+    return x0, contacts, gates
+
+
+def _offsets(c, W, p) -> list:
+    """Trial top-row placements, best first: islands clear of every other net's
+    stub column, as close as possible to their own outputs."""
+    sx2, seq, top_w, sfb = p["sx2"], p["seq"], p["top_w"], p["sfb"]
+    keep = r("li.3") + r("li.1")
+    x0, contacts, gates = _strip_positions(p, W)
+    multi = {n for n, _ in gates if sum(1 for m, _ in gates if m == n) > 1}
+    busy = contacts + [(n, x) for n, x in gates if n in multi]
+    lo_x = sx2 + r("difftap.9") - p["vbn_side"]
+    hi_x = W - sx2 - (r("li.3") if sfb else r("nwell.2a")) - top_w
+    out = []
+    for off in range(lo_x - lo_x % 5, hi_x + 1, 10):
+        pos, x = [], off
+        for kind, net, w in seq:
+            pos.append((kind, net, x, x + w))
+            x += w
+        isl = [(net, (a + b) // 2) for kind, net, a, b in pos if kind == "island"]
+        if all(abs(xc - bx) >= keep for net, xc in isl for bn, bx in busy if bn != net):
+            k = sum(min([abs(xc - bx) for bn, bx in contacts if bn == net] or [0]) for net, xc in isl)
+            out.append((k, off, pos))
+    out.sort(key=lambda t: (t[0], t[1]))
+    # keep trials at least a quarter site apart
+    picked = []
+    for k, off, pos in out:
+        if all(abs(off - o) >= r("site.w") // 4 for o, _ in picked):
+            picked.append((off, pos))
+    return [pos for _, pos in picked]
+
+
+def _draw(c, W, p, pos) -> Cell:
+    """Draw the cell at width W with the top row placed at pos (p: the plan of scl_core)."""
+    rh, site = r("row.h"), r("site.w")
+    strips, widths, core_w, gap = p["strips"], p["widths"], p["core_w"], p["gap"]
+    seq, top_w, outs, sfb = p["seq"], p["top_w"], p["outs"], p["sfb"]
+    yd, wp, dt, pbar, pc_y = p["yd"], p["wp"], p["dt"], p["pbar"], p["pc_y"]
+    pin_lo, pin_hi, levels = p["pin_lo"], p["pin_hi"], p["levels"]
+    iw, sx2, keep = p["iw"], p["sx2"], r("li.3") + r("li.1")
+    x0, _, _ = _strip_positions(p, W)
+
     cell = Cell(c.name, W, 2 * rh)
     frame(cell, rows=2)
+    router = Router(cell, levels)
+    for layer, rect in list(cell.shapes):
+        if layer == LI:  # rail stubs at the edges are obstacles for every net
+            router.li.append((rect, "VPWR/VGND"))
+    terms: dict[str, list[Term]] = {}
 
-    x = cx - core_w // 2
-    x = x - x % 5
-    drawn = []
+    def term(net, pad):
+        terms.setdefault(net, []).append(Term(net, pad))
+
+    # --- pair strips ------------------------------------------------------------
+    xx = x0
+    gates: dict[str, list[Rect]] = {}
+    first = last = None
     for items, w in zip(strips, widths):
-        s = nstrip(cell, x, yd, wp, items, gap=lambda it: _gap(it, s_in))
-        drawn.append((items, s))
-        x += w + r("difftap.3")
-    ext = drawn[0][1].extent.union(drawn[-1][1].extent)
+        s = nstrip(cell, xx, yd, wp, items, gap=gap)
+        first = first or s.extent
+        last = s.extent
+        for i, (net, span, pad) in s.contacts.items():
+            router.li.append((pad, net))
+            term(net, pad)
+        for i, (net, g) in s.gates.items():
+            gates.setdefault(net, []).append(g)
+        xx += w + r("difftap.3")
+    ext = first.union(last)
     cell.paint(PWELL, ext)
     cell.port("VNB", PWELL, ext, "bidirectional", "ground")
 
-    terms: list[Term] = []
-    gates: dict[str, list[Rect]] = {}
-    for items, s in drawn:
-        for i, (net, span, pad) in s.contacts.items():
-            terms.append(Term(net, pad.cx, pad.y2, "c", pad))
-        for i, (net, g) in s.gates.items():
-            gates.setdefault(net, []).append(g)
-
-    # --- root: VGND down to the rail, TAIL bar, VBN bar and pin -------------
-    root_items, root = drawn[0]
-    for t in [t for t in terms if t.net == "VGND"]:
-        # the rail mcon sits on the hd mcon grid so that it coincides with a
-        # neighbour row's mcon instead of overlapping it (ct.1)
-        k = round((t.pad.x1 - r("rail.mcon.offset")) / r("rail.mcon.pitch"))
-        xg = r("rail.mcon.offset") + k * r("rail.mcon.pitch")
-        cell.paint(LI, Rect(t.pad.x1, -r("rail.li") // 2, t.pad.x2, t.pad.y2))
-        cell.paint(LI, Rect(min(t.pad.x1, xg), -r("rail.li") // 2, max(t.pad.x2, xg + r("ct.1")), r("rail.li") // 2))
-        mcon(cell, xg + r("ct.1") // 2, 0)
-    src = c.pairs[0].source if c.pairs[0].source == "TAIL" else "TAIL"
-    tt = [t for t in terms if t.net == src]
-    tb1 = max(t.y_top for t in tt) + r("li.3")
-    tbar = cell.paint(LI, Rect(min(t.pad.x1 for t in tt), tb1, max(t.pad.x2 for t in tt), tb1 + r("li.1")))
-    for t in tt:
-        cell.paint(LI, Rect(t.pad.x1, t.y_top, t.pad.x2, tbar.y2))
-    vbn = gates.pop("VBN")
-    for g in vbn:
-        cell.paint(POLY, Rect(g.x1, g.y2, g.x2, pbar[1]))
-    cell.paint(POLY, Rect(vbn[0].x1, pbar[0], vbn[-1].x2, pbar[1]))
-    gnd_x = min((t.x for t in terms if t.net == "VGND"), key=lambda v: abs(v - (vbn[0].x1 + vbn[-1].x2) // 2))
-    vlic, vpad, vli = poly_contact(cell, gnd_x, tbar.y2 + r("li.3") + r("li.5"))
-    cell.paint(POLY, Rect(gnd_x - r("poly.1a") // 2, pbar[1], gnd_x - r("poly.1a") // 2 + r("poly.1a"), vpad.y1))
-    vbn_pin = cell.paint(LI, Rect(vli.x1, vli.y1, vli.x2, max(vli.y2, tracks_cover(vli.y1))))
-    cell.port("VBN", LI, vbn_pin, "input", "signal")
-    terms = [t for t in terms if t.net not in ("VGND", src)]
-
-    # --- input gates: poly contact on each, bridge neighbours of one net ----
-    pin_x: list[int] = [vbn_pin.cx]
+    # input gates: a poly contact and pin strip on each group of one net
+    pin_x = []
     for net, gl in sorted(gates.items()):
         gl.sort(key=lambda g: g.x1)
         groups, cur = [], [gl[0]]
         for g in gl[1:]:
-            if g.x1 - cur[-1].x2 <= r("licon.1") + 2 * s_in + 2 * r("licon.5c"):
-                cur.append(g)  # neighbours across one contact: a poly bridge above the strip
+            if g.x1 - cur[-1].x2 <= r("licon.1") + 2 * p["s_in"] + 2 * r("licon.5c"):
+                cur.append(g)  # neighbours across one contact: one poly bridge above the strip
             else:
                 groups.append(cur)
                 cur = [g]
@@ -248,104 +323,170 @@ def scl_core(c: celltable.Cell) -> Cell:
             g = grp[0]
             lic, ppad, li = poly_contact(cell, g.cx - g.cx % 5, pc_y)
             cell.paint(POLY, Rect(g.x1, g.y2, g.x2, ppad.y2))
-            pin = cell.paint(LI, Rect(li.x1, pin_lo, li.x2, pin_hi))
+            pin = router.add_li(Rect(li.x1, pin_lo, li.x2, pin_hi), net)
             pin_x.append(pin.cx)
             if gi == 0:
                 cell.port(net, LI, pin, "input", "signal")
             if len(groups) > 1:
-                terms.append(Term(net, pin.cx, pin.y2, "g", pin))
+                term(net, pin)
 
-    # --- loads: two islands on the VPWR rail --------------------------------
-    outs = {"X_P": [t.x for t in terms if t.net == "X_P"], "X_N": [t.x for t in terms if t.net == "X_N"]}
-    xmin, xmax = sx2 + r("nwell.2a") + iw // 2, W - sx2 - r("nwell.2a") - iw // 2
-    keep = r("li.3") + r("li.1")  # centre distance of two li1 strips
-
-    def clear(xc, mine):
-        return all(abs(xc - t.x) >= keep for t in terms if t.net not in mine) and \
-            all(abs(xc - px) >= keep for px in pin_x)
-
-    cands = {n: [x for x in range(xmin, xmax + 1, 10) if clear(x, (n,))] for n in outs}
-
-    def cost(n, xc):
-        return min(abs(xc - v) for v in outs[n]) if outs[n] else 0
-
-    best = None
-    for a in cands["X_N"]:
-        ca = cost("X_N", a)
-        for b in cands["X_P"]:
-            if abs(a - b) < iw + r("nwell.2a"):
-                continue
-            k = ca + cost("X_P", b)
-            if best is None or k < best[0]:
-                best = (k, a, b)
-    if best is None:
-        raise LayoutError(f"{c.name}: no place for the two load islands (X_N at {outs['X_N']}, "
-                          f"X_P at {outs['X_P']}, allowed {xmin}..{xmax} nm)")
-    island = {"X_N": best[1], "X_P": best[2]}
+    # --- loads --------------------------------------------------------------------
     loads = {}
-    for net, xc in island.items():
-        ld = pfet_island(cell, xc, rh, nm(load.w), nm(load.l), bulk=("drain" if c.load == "island" else "vpwr"))
+    for kind, net, a, b in pos:
+        if kind != "island":
+            continue
+        xc = (a + b) // 2
+        xc -= xc % 5
+        y_src = rh + r("rail.w") // 2 - r("met1.4") - r("licon.1") // 2
+        ld = pfet_island(cell, xc, y_src, nm(p["load"].w), nm(p["load"].l),
+                         bulk=("drain" if c.load == "island" else "vpwr"))
         if ld.island.y1 < dt + r("difftap.9"):
             raise LayoutError(f"{c.name}: load island at y={ld.island.y1} nm is closer than difftap.9 to the nfets")
         cell.paint(NWELL, ld.island)
-        if ld.tap is not None and c.load == "island":
-            e = r("nsd.5a")
+        if c.load == "island":
+            e = r("nsd.5a")  # join the tap's nsdm to the row's nsdm band (nsdm.1)
             cell.hint("NSDM", Rect(ld.tap.x1 - e, r("hd.nsdm.top") - e, ld.tap.x2 + e, ld.tap.y1))
-        mcon(cell, ld.source_pad.cx, rh)
+        mcon(cell, ld.source_pad.cx, y_src)
+        router.li.append((ld.source_pad, "VPWR"))
+        router.li.append((ld.drain_pad, net))
+        term(net, ld.drain_pad)
         loads[net] = ld
-        terms.append(Term(net, xc, ld.drain_pad.y1, "i", ld.drain_pad))
 
-    # VBP: one poly bar over both load gates; contact where no stub passes
-    gl, gr = sorted((loads["X_N"].gate, loads["X_P"].gate), key=lambda g: g.x1)
+    # --- tail block (top row) -------------------------------------------------
+    bx1 = next(a for kind, net, a, b in pos if kind == "block")
+    col_nets = _block_columns(c, outs[0], outs[1])
+    wt = p["wt"]
+    xs = [bx1 + wt // 2 + k * (wt + r("difftap.3")) for k in range(len(col_nets))]
+    cols = vfet_columns(cell, xs, wt, p["lic_bot_y"], p["lt"], p["tail"].model)
+    if cols[0].diff.y1 != p["block_diff_bot"]:
+        raise AssertionError("tail block geometry")
+    # nsdm over the whole block, up into the top nsdm band and across to the
+    # edge stub if the gap would be narrower than nsdm.1
+    e = r("nsd.5a")
+    nx1 = cols[0].diff.x1 - e
+    if nx1 - sx2 < r("nsdm.1"):
+        nx1 = sx2
+    cell.hint("NSDM", Rect(nx1, cols[0].diff.y1 - e, cols[-1].diff.x2 + e, 2 * rh - r("hd.nsdm.top")))
+    # top contacts to the top VGND rail: one li strip along the rail, mcons on the hd grid
+    top = 2 * rh
+    for col in cols:
+        cell.paint(LI, Rect(col.top_pad.x1, col.top_pad.y1, col.top_pad.x2, top + r("rail.li") // 2))
+    gx1 = cols[0].top_pad.x1
+    gx2 = cols[-1].top_pad.x2
+    k1 = -(-(gx1 - r("rail.mcon.offset")) // r("rail.mcon.pitch"))
+    k2 = (gx2 - r("ct.1") - r("rail.mcon.offset")) // r("rail.mcon.pitch")
+    if k2 < k1:
+        k2 = k1
+    mx1 = r("rail.mcon.offset") + k1 * r("rail.mcon.pitch")
+    mx2 = r("rail.mcon.offset") + k2 * r("rail.mcon.pitch") + r("ct.1")
+    cell.paint(LI, Rect(min(gx1, mx1), top - r("rail.li") // 2, max(gx2, mx2), top + r("rail.li") // 2))
+    for k in range(k1, k2 + 1):
+        mcon(cell, r("rail.mcon.offset") + k * r("rail.mcon.pitch") + r("ct.1") // 2, top)
+    router.li.append((Rect(min(gx1, mx1), cols[0].top_pad.y1, max(gx2, mx2), top + r("rail.li") // 2), "VGND"))
+    # bottom contacts: one li bar per group of one net
+    groups: list[list] = []
+    for net, col in zip(col_nets, cols):
+        if groups and groups[-1][0] == net:
+            groups[-1][1].append(col)
+        else:
+            groups.append([net, [col]])
+    for net, gc in groups:
+        bar = Rect(gc[0].bot_pad.x1, gc[0].bot_pad.y1, gc[-1].bot_pad.x2, gc[0].bot_pad.y2)
+        cell.paint(LI, bar)
+        router.li.append((bar, net))
+        mid = (bar.x1 + bar.x2) // 2
+        mid -= mid % 5
+        term(net, Rect(mid - r("li.1") // 2, bar.y1, mid - r("li.1") // 2 + r("li.1"), bar.y2))
+    # VBN: poly contact on the plate's left end, pin strip covering two tracks
+    plate_y1 = cols[0].gate.y1
+    c0 = cols[0].diff.x1 - r("licon.14") - r("licon.1") // 2
+    c0 -= c0 % 5
+    vy = tracks_cover(plate_y1 + r("licon.8"), n=1) - r("ct.1")  # licon centred on a track
+    vlic, vpad, vli = poly_contact(cell, c0, vy)
+    cell.paint(POLY, Rect(vpad.x1, cols[0].gate.y1, cols[0].diff.x1, cols[0].gate.y2))
+    vbn_pin = router.add_li(Rect(vli.x1, vli.y1, vli.x2, max(vli.y2, tracks_cover(vli.y1))), "VBN")
+    cell.port("VBN", LI, vbn_pin, "input", "signal")
+
+    # --- followers (SFB) ---------------------------------------------------------
+    sf_out = {}
+    if sfb:
+        sf = p["sf"]
+        wsf = p["wsf"]
+        for kind, net, a, b in pos:
+            if kind != "sf":
+                continue
+            xnet = {"Y_P": "X_P", "Y_N": "X_N"}[net]
+            left_of_island = a < next(x1 for k2_, n2, x1, x2 in pos if k2_ == "island" and n2 == net)
+            # columns next to the island, Y contact on the far side
+            if left_of_island:
+                cx1 = b - p["sf_w"]
+            else:
+                cx1 = a
+            sxs = [cx1 + wsf // 2 + k * (wsf + r("difftap.3")) for k in range(sf.m)]
+            v_y1 = rh + r("rail.w") // 2 - r("met1.4") - r("licon.1")
+            g_y1 = v_y1 + r("licon.1") + r("licon.11")
+            for x in sxs:
+                x1 = x - wsf // 2
+                lic_v = licon_row(x1 + r("licon.5a"), x1 + wsf - r("licon.5a"), v_y1)
+                lic_x = licon_row(x1 + r("licon.5a"), x1 + wsf - r("licon.5a"), g_y1 + nm(sf.l) + r("licon.11"))
+                diff = Rect(x1, lic_v[0].y1 - r("licon.5c"), x1 + wsf, lic_x[0].y2 + r("licon.5c"))
+                cell.paint(NDIFF, diff)
+                gate = Rect(x1, g_y1, x1 + wsf, g_y1 + nm(sf.l))
+                cell.paint(POLY, Rect(x1 - r("poly.8"), gate.y1, x1 + wsf + r("poly.8"), gate.y2))
+                cell.paint(fet_type(sf.model), gate)
+                for l in lic_v + lic_x:
+                    cell.paint(NDC, l)
+                vp = Rect(lic_v[0].x1, lic_v[0].y1 - r("li.5"), lic_v[-1].x2, lic_v[0].y2 + r("li.5"))
+                xp = Rect(lic_x[0].x1, lic_x[0].y1 - r("li.5"), lic_x[-1].x2, lic_x[0].y2 + r("li.5"))
+                cell.paint(LI, vp)
+                router.li.append((vp, "VPWR"))
+                for l in lic_v:
+                    mcon(cell, l.cx, l.cy)
+                sf_out.setdefault(xnet, []).append(xp)
+                sf_out.setdefault(net, []).append(gate)
+            # source (X) pads joined; gates joined by poly; Y contact on the far side
+            xps = sf_out[xnet]
+            xbar = Rect(xps[0].x1, xps[0].y1, xps[-1].x2, xps[0].y2)
+            cell.paint(LI, xbar)
+            router.li.append((xbar, xnet))
+            gts = sf_out[net]
+            gy = (gts[0].y1, gts[0].y2)
+            if left_of_island:
+                pcx = gts[0].x1 - r("licon.14") - r("licon.1") // 2
+            else:
+                pcx = gts[-1].x2 + r("licon.14") + r("licon.1") // 2
+            pcx -= pcx % 5
+            ylic, ypad, yli = poly_contact(cell, pcx, (gy[0] + gy[1]) // 2 - r("licon.1") // 2)
+            cell.paint(POLY, Rect(min(ypad.x1, gts[0].x1 - r("poly.8")), gy[0], max(ypad.x2, gts[-1].x2 + r("poly.8")), gy[1]))
+            router.li.append((yli, net))
+            term(net, yli)
+            # output pin: a strip up from the source bar over two met1 tracks
+            mx = (xbar.x1 + xbar.x2) // 2
+            mx -= mx % 5
+            pin = router.add_li(Rect(mx - r("li.1") // 2, xbar.y1, mx - r("li.1") // 2 + r("li.1"),
+                                     tracks_cover(xbar.y2 - r("ct.1"))), xnet)
+            cell.port(xnet, LI, pin, "output", "signal")
+            term(xnet, pin)
+
+    # --- VBP: one poly bar across both load gates, contact in the gap between them
+    gl, gr = sorted((ld.gate for ld in loads.values()), key=lambda g: g.x1)
     cell.paint(POLY, Rect(gl.x1 - r("poly.8"), gl.y1, gr.x2 + r("poly.8"), gl.y2))
-    vbp_y1 = gl.y1 - r("licon.8") - r("licon.1")
-    cand = [x for x in range(gl.x2 + r("poly.8") + 200, gr.x1 - r("poly.8") - 200, 5)]
-    cand.sort(key=lambda v: abs(v - (gl.x2 + gr.x1) // 2))
-    vx = next((v for v in cand if all(abs(v - t.x) >= keep for t in terms if t.kind != "i")
-               and all(abs(v - px) >= keep for px in pin_x)), None)
-    if vx is None:
-        raise LayoutError(f"{c.name}: no column for the VBP contact between the loads")
-    plic, ppad, pli = poly_contact(cell, vx, vbp_y1)
-    vbp_pin = cell.paint(LI, Rect(pli.x1, max(pin_hi + r("li.3"), tracks_cover(pli.y2, up=False)), pli.x2, pli.y2))
+    # contact on the bar itself, pin strip up into the empty top row between the islands
+    vx = (gl.x2 + gr.x1) // 2
+    vx -= vx % 5
+    vy = (gl.y1 + gl.y2) // 2 - r("licon.1") // 2
+    vy -= vy % 5
+    plic, ppad, pli = poly_contact(cell, vx, vy)
+    vbp_pin = router.add_li(Rect(pli.x1, pli.y1, pli.x2, max(pli.y2, tracks_cover(rh + r("rail.w") // 2))), "VBP")
     cell.port("VBP", LI, vbp_pin, "input", "signal")
 
-    # --- nets: stubs up to met1 bars on levels (left-edge assignment) ------
-    nets: dict[str, list[Term]] = {}
-    for t in terms:
-        nets.setdefault(t.net, []).append(t)
-    order = sorted(nets, key=lambda n: (not n.startswith("X_"), min(t.x for t in nets[n])))
-    level_end: dict[int, int] = {}
-    ext_m1 = r("ct.1") // 2 + r("met1.5")
-    for n in order:
-        ts = nets[n]
-        xs = [t.x for t in ts]
-        span = (min(xs) - ext_m1, max(xs) + ext_m1)
-        short = ceil_to(-(-r("met1.6") // (2 * half_m1)), 10) - (span[1] - span[0])
-        if short > 0:  # met1.6: stretch a short bar to the minimum area
-            span = (span[0] - short // 2, span[1] + short // 2)
-        lv = levels[:n_low] if n.startswith("X_") else levels
-        for li_, y in enumerate(lv):
-            if level_end.get(li_, -10**9) + r("met1.2") <= span[0]:
-                break
-        else:
-            raise LayoutError(f"{c.name}: net {n} finds no free met1 bar level ({len(levels)} levels)")
-        level_end[li_] = span[1]
-        bar = Rect(span[0], y - half_m1, span[1], y + half_m1)
-        if len(ts) > 1:
-            cell.paint(M1, bar)
-        for t in ts:
-            if t.kind == "i":
-                if not (t.pad.y1 <= y - r("ct.1") // 2 and y + r("ct.1") // 2 <= t.pad.y2):
-                    # extend the island pad down to the level
-                    cell.paint(LI, Rect(t.pad.x1, y - r("ct.1") // 2, t.pad.x2, t.pad.y1))
-            else:
-                cell.paint(LI, Rect(t.pad.x1, t.pad.y1, t.pad.x2, y + r("ct.1") // 2))
-            if len(ts) > 1:
-                mcon(cell, t.x, y)
-        if n in ("X_P", "X_N"):
-            stub = [t for t in ts if t.kind == "c"]
-            s0 = min(stub, key=lambda t: abs(t.x - island[n]))
-            cell.port(n, LI, Rect(s0.pad.x1, s0.pad.y1, s0.pad.x2, y + r("ct.1") // 2), "output", "signal")
+    # --- route every net with more than one terminal -------------------------------
+    router.route_all({n: ts for n, ts in terms.items() if len(ts) > 1})
+    if not sfb:
+        for net in outs:  # plain cells: the output pin is the stub of the contact nearest its island
+            stubs = [rect for rect, n in router.li if n == net and rect.h > 4 * r("li.1")]
+            pin = min(stubs, key=lambda s: (s.y1, abs(s.cx - loads[net].drain_pad.cx)))
+            cell.port(net, LI, pin, "output", "signal")
     return cell
 
 

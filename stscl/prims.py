@@ -170,3 +170,52 @@ def pfet_island(cell: Cell, xc: int, y_src: int, w: int, length: int, bulk: str 
     hi = max(pd.y2 + enc, tap.y2 + r("difftap.10"))
     isl = Rect(xc - iw // 2, lo, xc - iw // 2 + iw, hi)
     return Load(isl, drain_pad, src_pad, gate, tap)
+
+
+def licon_row(x1: int, x2: int, y1: int) -> list[Rect]:
+    """As many licons as fit between x1..x2 (already inside the enclosure), centred, bottom at y1."""
+    return [Rect(l.y1, y1, l.y2, y1 + r("licon.1")) for l in licon_column(0, x1, x2)]
+
+
+@dataclass
+class Column:
+    x: int
+    diff: Rect
+    bot_pad: Rect
+    top_pad: Rect
+    gate: Rect
+
+
+def vfet_columns(cell: Cell, xs: list[int], w: int, lic_bot_y: int, length: int, model: str) -> list[Column]:
+    """nfets with vertical channel, one per column centre in xs: a contact row at
+    the bottom (licon bottom at lic_bot_y), the gate (length L upward) and a
+    contact row at the top.  One poly plate across all columns joins the gates."""
+    if w < r("difftap.2"):
+        raise ValueError(f"transistor width {w} nm < difftap.2 {r('difftap.2')} nm")
+    c, e1, g2c = r("licon.1"), r("licon.5c"), r("licon.11")
+    out = []
+    g_y1 = lic_bot_y + c + g2c
+    g_y2 = g_y1 + length
+    lic_top_y = g_y2 + g2c
+    for x in xs:
+        x1 = x - w // 2
+        diff = Rect(x1, lic_bot_y - e1, x1 + w, lic_top_y + c + e1)
+        gate = Rect(x1, g_y1, x1 + w, g_y2)
+        cell.paint(NDIFF, diff)
+        out.append((x, diff, gate))
+    plate = Rect(out[0][2].x1 - r("poly.8"), g_y1, out[-1][2].x2 + r("poly.8"), g_y2)
+    cell.paint(POLY, plate)
+    cols = []
+    for x, diff, gate in out:
+        cell.paint(fet_type(model), gate)
+        pads = []
+        for ly in (lic_bot_y, lic_top_y):
+            row = licon_row(diff.x1 + r("licon.5a"), diff.x2 - r("licon.5a"), ly)
+            for l in row:
+                cell.paint(NDC, l)
+            span = row[0].union(row[-1])
+            pad = Rect(span.x1, span.y1 - r("li.5"), span.x2, span.y2 + r("li.5"))
+            cell.paint(LI, pad)
+            pads.append(pad)
+        cols.append(Column(x, diff, pads[0], pads[1], gate))
+    return cols
