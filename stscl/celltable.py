@@ -62,14 +62,17 @@ class Cell:
 #   is the same unit, so a tail carries IREF = 10 nA.
 # * load: pfet W = 0.42, L = 0.5, drain = bulk; VBP ~ 0.34 V (tt) sets 10 nA
 #   at VSD ~ 0.23 V.
-# * SFB cells: the core load is longer (``load`` = L 0.7) so that, at the same
-#   VBP, the core swing is ~ 1.4x and the follower output (gain ~ 0.85 with
+# * SFB cells: the core load is longer (``load`` = L 0.6) so that, at the same
+#   VBP, the core swing is ~ 1.2x and the follower output (gain ~ 0.85 with
 #   bulk on VNB) still exceeds 200 mV at tt and ss.  Follower ``sf`` is fixed
 #   (W 0.84, L 0.35, m 2); the follower tail is ``sfb`` units of ``sftail``.
 PAIR = Device(NFET_LVT, w=0.42, l=0.35)
 TAIL = Device(NFET_LVT, w=0.42, l=2.0, m=2)
 LOAD = Device(PFET, w=0.42, l=0.5)
-LOAD_SFB = Device(PFET, w=0.42, l=0.7)
+LOAD_SFB = Device(PFET, w=0.42, l=0.6)
+# bulk-on-VPWR comparison load: a current source rather than a resistor; at
+# the shared VBP it needs L = 0.32 (swing poorly controlled: report).
+LOAD_VPWR = Device(PFET, w=0.42, l=0.32)
 SF = Device(NFET_LVT, w=0.84, l=0.35, m=2)
 SFTAIL = Device(NFET_LVT, w=0.42, l=2.0, m=2)  # one unit (10 nA)
 
@@ -112,7 +115,8 @@ CELLS: dict[str, Cell] = {
     for c in (
         *(Cell(f"scl_{n}", f, i, p, sizes=CORE) for n, f, i, p in _LOGIC),
         *(Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB) for n, f, i, p in _LOGIC),
-        Cell("scl_buf_vpwr", "A_P", ("A",), BUF_PAIRS, load="vpwr", sizes=CORE),
+        Cell("scl_buf_vpwr", "A_P", ("A",), BUF_PAIRS, load="vpwr",
+             sizes={"pair": PAIR, "tail": TAIL, "load": LOAD_VPWR}),
     )
 }
 
@@ -173,9 +177,13 @@ CIRCUITS: dict[str, Circuit] = {
             ("LN", "X_N", "VBP", "VPWR", "X_N", LOAD),
         ), function="A"),
         Circuit("scl2cmos", ("A_P", "A_N", "X", "VBN", "VGND", "VNB", "VPWR"), (
+            ("SP", "VPWR", "A_P", "AP2", "VNB", PAIR),
+            ("SN", "VPWR", "A_N", "AN2", "VNB", PAIR),
+            ("STP", "AP2", "VBN", "VGND", "VNB", TAIL),
+            ("STN", "AN2", "VBN", "VGND", "VNB", TAIL),
             ("MT", "TAIL", "VBN", "VGND", "VNB", TAIL),
-            ("MAP", "D", "A_P", "TAIL", "VNB", PAIR),
-            ("MAN", "VPWR", "A_N", "TAIL", "VNB", PAIR),
+            ("MAP", "D", "AP2", "TAIL", "VNB", PAIR),
+            ("MAN", "VPWR", "AN2", "TAIL", "VNB", PAIR),
             ("PD", "D", "D", "VPWR", "VPWR", _MIR_P),
             ("PO", "O", "D", "VPWR", "VPWR", Device(PFET, 0.42, 1.0, m=2)),
             ("MS", "O", "VBN", "VGND", "VNB", TAIL),
