@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CDL = ROOT / "cdl"
 
-LAYOUT_CELLS = ["scl_buf", "scl_and2", "scl_mux2", "scl_xor2", "scl_buf_vpwr"]
+LAYOUT_CELLS = [c for c in celltable.CELLS if c.startswith("scl_") and celltable.CELLS[c].pairs]
 
 
 def log(msg: str) -> None:

@@ -191,7 +191,7 @@ def scl_core(c: celltable.Cell) -> Cell:
     seq = [("gap", None, vbn_side), ("block", None, block_w), ("gap", None, nd_nw)]
     if sfb:
         seq += [("sf", outs[0], sf_side + sf_w), ("gap", None, nd_nw)]
-    seq += [("island", outs[0], iw), ("gap", None, r("nwell.2a")), ("island", outs[1], iw)]
+    seq += [("island", outs[0], iw), ("igap", None, r("nwell.2a")), ("island", outs[1], iw)]
     if sfb:
         seq += [("gap", None, nd_nw), ("sf", outs[1], sf_w + sf_side)]
     top_w = sum(w for _, _, w in seq)
@@ -201,9 +201,9 @@ def scl_core(c: celltable.Cell) -> Cell:
 
     plan = locals()
     last = None
-    for _attempt in range(12):
+    for _attempt in range(24):
         offsets = _offsets(c, W, plan)
-        for pos in offsets[:40]:
+        for pos in offsets:
             try:
                 return _draw(c, W, plan, pos)
             except (LayoutError, RouteError) as e:
@@ -244,24 +244,31 @@ def _offsets(c, W, p) -> list:
     multi = {n for n, _ in gates if sum(1 for m, _ in gates if m == n) > 1}
     busy = contacts + [(n, x) for n, x in gates if n in multi]
     lo_x = sx2 + r("difftap.9") - p["vbn_side"]
-    hi_x = W - sx2 - (r("li.3") if sfb else r("nwell.2a")) - top_w
-    out = []
-    for off in range(lo_x - lo_x % 5, hi_x + 1, 10):
-        pos, x = [], off
-        for kind, net, w in seq:
-            pos.append((kind, net, x, x + w))
-            x += w
-        isl = [(net, (a + b) // 2) for kind, net, a, b in pos if kind == "island"]
-        if all(abs(xc - bx) >= keep for net, xc in isl for bn, bx in busy if bn != net):
-            k = sum(min([abs(xc - bx) for bn, bx in contacts if bn == net] or [0]) for net, xc in isl)
-            out.append((k, off, pos))
-    out.sort(key=lambda t: (t[0], t[1]))
-    # keep trials at least a quarter site apart
-    picked = []
-    for k, off, pos in out:
-        if all(abs(off - o) >= r("site.w") // 4 for o, _ in picked):
-            picked.append((off, pos))
-    return [pos for _, pos in picked]
+    trials = []
+    # the gap between the islands may widen into a corridor where pair stubs
+    # cross the rail to the top-row bar levels
+    for extra in range(0, W, r("site.w")):
+        hi_x = W - sx2 - (r("li.3") if sfb else r("nwell.2a")) - top_w - extra
+        if hi_x < lo_x:
+            break
+        out = []
+        for off in range(lo_x - lo_x % 5, hi_x + 1, 10):
+            pos, x = [], off
+            for kind, net, w in seq:
+                w += extra if kind == "igap" else 0
+                pos.append((kind, net, x, x + w))
+                x += w
+            isl = [(net, (a + b) // 2) for kind, net, a, b in pos if kind == "island"]
+            if all(abs(xc - bx) >= keep for net, xc in isl for bn, bx in busy if bn != net):
+                k = sum(min([abs(xc - bx) for bn, bx in contacts if bn == net] or [0]) for net, xc in isl)
+                out.append((k, off, pos))
+        out.sort(key=lambda t: (t[0], t[1]))
+        picked = []  # trials at least a quarter site apart
+        for k, off, pos in out:
+            if all(abs(off - o) >= r("site.w") // 4 for o, _ in picked):
+                picked.append((off, pos))
+        trials += [pos for _, pos in picked[:12]]
+    return trials
 
 
 def _draw(c, W, p, pos) -> Cell:
@@ -354,7 +361,8 @@ def _draw(c, W, p, pos) -> Cell:
 
     # --- tail block (top row) -------------------------------------------------
     bx1 = next(a for kind, net, a, b in pos if kind == "block")
-    col_nets = _block_columns(c, outs[0], outs[1])
+    fol = {"Y_N": "X_N", "Y_P": "X_P"}  # follower output of each core output
+    col_nets = _block_columns(c, fol.get(outs[0], outs[0]), fol.get(outs[1], outs[1]))
     wt = p["wt"]
     xs = [bx1 + wt // 2 + k * (wt + r("difftap.3")) for k in range(len(col_nets))]
     cols = vfet_columns(cell, xs, wt, p["lic_bot_y"], p["lt"], p["tail"].model)
@@ -440,8 +448,11 @@ def _draw(c, W, p, pos) -> Cell:
                 xp = Rect(lic_x[0].x1, lic_x[0].y1 - r("li.5"), lic_x[-1].x2, lic_x[0].y2 + r("li.5"))
                 cell.paint(LI, vp)
                 router.li.append((vp, "VPWR"))
-                for l in lic_v:
-                    mcon(cell, l.cx, l.cy)
+                pitch = r("ct.1") + r("ct.2")
+                n = max(1, (vp.w + r("ct.2")) // pitch)
+                mx0 = vp.cx - ((n - 1) * pitch) // 2
+                for k in range(n):  # mcons to the VPWR rail, ct.2 apart
+                    mcon(cell, mx0 + k * pitch, lic_v[0].cy)
                 sf_out.setdefault(xnet, []).append(xp)
                 sf_out.setdefault(net, []).append(gate)
             # source (X) pads joined; gates joined by poly; Y contact on the far side

@@ -95,7 +95,7 @@ class Router:
         out.sort(key=lambda p: abs(p[0] - ymid))
         return out
 
-    def route_all(self, nets: dict[str, list[Term]], budget: int = 20000) -> dict[str, int]:
+    def route_all(self, nets: dict[str, list[Term]], budget: int = 1500) -> dict[str, int]:
         """Route every net, backtracking over the level chosen for each; paint the result."""
         order = sorted(nets, key=lambda n: -(max(t.x for t in nets[n]) - min(t.x for t in nets[n])))
         chosen: dict[str, tuple] = {}
