@@ -24,3 +24,6 @@ test-quick: $(STAMP)
 
 clean:
 	rm -rf build
+
+# further targets of the views/flow work
+-include mk/*.mk

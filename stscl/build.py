@@ -16,7 +16,7 @@ import time
 from pathlib import Path
 
 from . import celltable, context
-from .layout_scl import generate
+from . import layout_scl
 from .mag import write_mag
 from .tools import ToolError, klayout_drc, magic, MAGIC_DRC_TCL, netgen_lvs, parse_magic_drc, pdk_root
 
@@ -24,7 +24,23 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CDL = ROOT / "cdl"
 
-LAYOUT_CELLS = [c for c in celltable.CELLS if c.startswith("scl_") and celltable.CELLS[c].pairs]
+STSCL_CELLS = list(celltable.CELLS)
+try:  # layouts of the non-STSCL cells (bias cell, converters), where a generator exists
+    from . import layout_circuits
+    CIRCUIT_CELLS = [n for n in celltable.CIRCUITS if n in layout_circuits.GENERATORS]
+except ImportError:
+    layout_circuits = None
+    CIRCUIT_CELLS = []
+LAYOUT_CELLS = STSCL_CELLS + CIRCUIT_CELLS
+
+
+def generate(name: str):
+    """The layout of any cell: the STSCL template or a circuit's own generator."""
+    if name in celltable.CELLS:
+        return layout_scl.generate(name)
+    if name in CIRCUIT_CELLS:
+        return layout_circuits.GENERATORS[name](name)
+    raise KeyError(f"unknown cell '{name}' (known: {', '.join(LAYOUT_CELLS)})")
 
 
 def log(msg: str) -> None:
@@ -77,7 +93,8 @@ def bulk_nets(spice: Path) -> list[tuple[str, str, str]]:
 
 
 def build_cell(name: str) -> dict:
-    c = celltable.cell(name)
+    if name not in LAYOUT_CELLS:
+        raise KeyError(f"unknown cell '{name}' (known: {', '.join(LAYOUT_CELLS)})")
     pdk_root()
     final, d = BUILD / name, BUILD / f"{name}.tmp"
     if final.exists():
@@ -116,7 +133,7 @@ def build_cell(name: str) -> dict:
     res["lvs"] = {"match": lvs.match, "log": str(final / lvs.log.name)}
     step("netgen_lvs")
     res["pfets"] = bulk_nets(d / f"{name}_lvs.spice")
-    res["load"] = c.load
+    res["load"] = celltable.CELLS[name].load if name in celltable.CELLS else None
     res["times_s"] = times
     (d / "result.json").write_text(json.dumps(res, indent=1, sort_keys=True))
     d.rename(final)
@@ -133,7 +150,8 @@ def result(name: str) -> dict:
 def main(argv: list[str]) -> int:
     names = argv or LAYOUT_CELLS
     for n in names:
-        celltable.cell(n)  # unknown names stop here, before any work
+        if n not in LAYOUT_CELLS:  # unknown names stop here, before any work
+            raise KeyError(f"unknown cell '{n}' (known: {', '.join(LAYOUT_CELLS)})")
     t0 = time.time()
     failed = []
     for i, n in enumerate(names, 1):

@@ -37,7 +37,7 @@ def test_lvs_matches_hand_cdl(built, name):
     assert r["lvs"]["match"], f"{name}: netgen LVS against cdl/{name}.cdl does not match uniquely; see {r['lvs']['log']}"
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", build.STSCL_CELLS)
 def test_load_bulk_on_own_output(built, name):
     """Each load's bulk is its own drain (island), or VPWR for the comparison variant."""
     r = built(name)
