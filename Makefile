@@ -15,6 +15,7 @@ $(STAMP): pyproject.toml
 
 cells: $(STAMP)
 	$(PYTHON) -m stscl.build
+	$(PYTHON) -m stscl.library
 
 test: cells
 	$(PYTHON) -m pytest -q -ra

@@ -71,7 +71,8 @@ def abutment_array(name: str, w: int, h: int) -> list[Place]:
 def magic_tcl(top: str, places: list[Place]) -> str:
     lines = [f"load {top} -silent"]
     for p in places:
-        orient = ("h " if p.mirror_x else "") + ("v " if p.flip_y else "")
+        # Magic's "h v" does not compose into a rotation: use "180" for both flips
+        orient = "180 " if (p.mirror_x and p.flip_y) else ("h " if p.mirror_x else "") + ("v " if p.flip_y else "")
         px = p.x + (p.w if p.mirror_x else 0)
         py = p.y + (p.h if p.flip_y else 0)
         lines.append(f"getcell {p.cell} {orient}child 0um 0um parent {px / 1000:.3f}um {py / 1000:.3f}um")

@@ -26,11 +26,16 @@ def frame(cell: Cell, rows: int = 2) -> None:
         m1 = cell.paint(M1, Rect(0, y - rail_h, W, y + rail_h))
         use = "power" if net == "VPWR" else "ground"
         cell.port(net, M1, m1, "bidirectional", use, abutment=True)
-        for x1, x2 in ((0, sx2), (W - sx2, W)):
+        # VGND: a full-width li1 rail with mcons on the hd grid, as hd cells, so
+        # that abutting cells' li1 on the rail merges; VPWR: li1 only on the
+        # edge stubs, li1 stubs of the cell cross under the VPWR met1 rail
+        full = net == "VGND"
+        spans = ((0, W),) if full else ((0, sx2), (W - sx2, W))
+        for x1, x2 in spans:
             cell.paint(LI, Rect(x1, y - lih, x2, y + lih))
         x = r("rail.mcon.offset")
         while x + r("ct.1") <= W:
-            if x + r("ct.1") <= sx2 or x >= W - sx2:
+            if full or x + r("ct.1") <= sx2 or x >= W - sx2:
                 mcon(cell, x + r("ct.1") // 2, y)
             x += r("rail.mcon.pitch")
     # well stubs on the VPWR rail, each with an n-tap to VPWR (nwell.4),

@@ -1,0 +1,18 @@
+# Cells: size and checks
+
+Written by `python -m stscl.library` from the build (build/<cell>/result.json); do not edit.
+Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
+
+| cell | sites x rows | W x H (um) | area (um^2) | nearest hd | ratio | devices | Magic taps | Magic array | KLayout array | LVS |
+|---|---|---|---|---|---|---|---|---|---|---|
+| scl_buf | 16 x 2 | 7.36 x 5.44 | 40.04 | buf_1 | 10.7 | 6 | 0 | 0 | 0 | match |
+| scl_and2 | 17 x 2 | 7.82 x 5.44 | 42.54 | and2_1 | 6.8 | 8 | 0 | 0 | 0 | match |
+| scl_mux2 | 19 x 2 | 8.74 x 5.44 | 47.55 | mux2_1 | 4.2 | 10 | 0 | 0 | 0 | match |
+| scl_xor2 | 24 x 2 | 11.04 x 5.44 | 60.06 | xor2_1 | 6.9 | 10 | 0 | 0 | 0 | match |
+| scl_buf_sfb_1 | 32 x 2 | 14.72 x 5.44 | 80.08 | buf_1 | 21.3 | 14 | 0 | 0 | 0 | match |
+| scl_and2_sfb_1 | 33 x 2 | 15.18 x 5.44 | 82.58 | and2_1 | 13.2 | 16 | 0 | 0 | 0 | match |
+| scl_mux2_sfb_1 | 33 x 2 | 15.18 x 5.44 | 82.58 | mux2_1 | 7.3 | 18 | 0 | 0 | 0 | match |
+| scl_xor2_sfb_1 | 46 x 2 | 21.16 x 5.44 | 115.11 | xor2_1 | 13.1 | 18 | 0 | 0 | 0 | match |
+| scl_buf_vpwr | 16 x 2 | 7.36 x 5.44 | 40.04 | buf_1 | 10.7 | 6 | 0 | 0 | 0 | match |
+
+Library abutment array (all 9 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
