@@ -1,0 +1,62 @@
+"""Checks can fail: damaged copies (in a temporary folder) are caught for the right reason."""
+from functools import partial
+
+import pytest
+
+from stscl import build, damage, xorcheck
+
+pytestmark = pytest.mark.layout
+
+
+def test_planted_mux2_select_swapped_with_data_input(tmp_path):
+    o = damage.check_copy("scl_mux2", partial(damage.swap_pins, pairs={"S_P": "A_P", "S_N": "A_N"}), tmp_path)
+    assert not o["lvs_match"]
+    assert "S_P **Mismatch**" in o["lvs_text"] and "A_P **Mismatch**" in o["lvs_text"], o["lvs_text"][-2000:]
+
+
+def test_planted_and2_input_pair_swapped(tmp_path):
+    o = damage.check_copy("scl_and2", partial(damage.swap_pins, pairs={"A_P": "A_N"}), tmp_path)
+    assert not o["lvs_match"]
+    assert "A_P **Mismatch**" in o["lvs_text"] and "A_N **Mismatch**" in o["lvs_text"], o["lvs_text"][-2000:]
+
+
+def test_planted_load_drain_bulk_tie_cut(tmp_path):
+    o = damage.check_copy("scl_buf", damage.cut_bulk_tie, tmp_path)
+    assert not o["lvs_match"] and "Netlists do not match" in o["lvs_text"]
+    floating = [l for l in o["extracted"].splitlines() if "pfet_01v8" in l and l.split()[4] not in l.split()[1:4]]
+    assert floating, "extraction should show a load whose bulk is none of its terminals"
+
+
+def test_damage_only_contact_of_a_node_removed(tmp_path):
+    o = damage.check_copy("scl_buf", partial(damage.remove_only_contact, pin="A_P"), tmp_path)
+    assert not o["lvs_match"]
+    assert "(no matching pin)" in o["lvs_text"] and "A_P" in o["lvs_text"], o["lvs_text"][-2000:]
+
+
+def test_damage_spacing_cut_below_rule(tmp_path):
+    o = damage.check_copy("scl_buf", partial(damage.cut_spacing, pin="A_P", by=5), tmp_path, drc=True)
+    assert any("(li.3)" in k for k in o["magic"]["rules"]), o["magic"]
+    assert "li.3" in o["klayout"]["rules"], o["klayout"]
+
+
+def test_no_project_cell_equals_a_kit_cell(built):
+    for n in build.LAYOUT_CELLS:
+        built(n)
+    found = xorcheck.copies([build.BUILD / n / f"{n}.gds" for n in build.LAYOUT_CELLS])
+    assert not found, "\n".join(found)
+
+
+def test_xor_check_catches_a_kit_cell_copy(tmp_path):
+    """A kit cell instanced (flattened, renamed, mirrored) into a temporary layout is found."""
+    import klayout.db as db
+
+    kit = db.Layout()
+    kit.read(str(xorcheck.kit_gds()))
+    ly = db.Layout()
+    ly.dbu = kit.dbu
+    top = ly.create_cell("scl_fake")
+    top.copy_tree(kit.cell("sky130_fd_sc_hd__mux2_1"))
+    top.transform(db.Trans(db.Trans.M90, 5000, 0))
+    ly.write(str(tmp_path / "fake.gds"))
+    found = xorcheck.copies([tmp_path / "fake.gds"])
+    assert any("equals kit cell sky130_fd_sc_hd__mux2_1" in f for f in found), found
