@@ -32,3 +32,22 @@ def test_damage_lef_pin_moved_off_its_shape(built, tmp_path):
     (tmp_path / "bad.lef").write_text(bad)
     probs = lefcheck.check(tmp_path / "bad.lef", gds_for)
     assert any("scl_buf: pin X_P" in p and "not on the cell's own X_P shape" in p for p in probs), probs
+
+
+@pytest.mark.parametrize("name", build.LAYOUT_CELLS)
+def test_signal_pins_cross_two_met1_tracks(built, name):
+    """Each li1 signal pin is a vertical strip spanning >= 2 met1 tracks (y = 0.17 + 0.34 k),
+    with room for an mcon (0.17) centred on each, so the router finds access points."""
+    built(name)
+    pins = lefcheck.parse_lef(library.LEF.read_text()).get(name, {})
+    for pin, rects in pins.items():
+        li = [r for layer, r in rects if layer == "li1"]
+        if not li:
+            continue
+        best = 0
+        for x1, y1, x2, y2 in li:
+            tracks = [0.17 + 0.34 * k for k in range(int(y2 / 0.34) + 2)]
+            n = sum(1 for t in tracks if y1 <= t - 0.085 + 1e-9 and t + 0.085 <= y2 + 1e-9)
+            if x2 - x1 >= 0.17 - 1e-9:
+                best = max(best, n)
+        assert best >= 2, f"{name}: pin {pin} li1 {li} crosses {best} met1 track(s), want >= 2"
