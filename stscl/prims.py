@@ -186,10 +186,13 @@ class Column:
     gate: Rect
 
 
-def vfet_columns(cell: Cell, xs: list[int], w: int, lic_bot_y: int, length: int, model: str) -> list[Column]:
+def vfet_columns(cell: Cell, xs: list[int], w: int, lic_bot_y: int, length: int, model: str,
+                 pad_dir: str = "y") -> list[Column]:
     """nfets with vertical channel, one per column centre in xs: a contact row at
     the bottom (licon bottom at lic_bot_y), the gate (length L upward) and a
-    contact row at the top.  One poly plate across all columns joins the gates."""
+    contact row at the top.  One poly plate across all columns joins the gates.
+    pad_dir="x" puts the li.5 enclosure of the contact pads left/right (short
+    channels, where pads grown up/down would come within li.3 of each other)."""
     if w < r("difftap.2"):
         raise ValueError(f"transistor width {w} nm < difftap.2 {r('difftap.2')} nm")
     c, e1, g2c = r("licon.1"), r("licon.5c"), r("licon.11")
@@ -214,7 +217,12 @@ def vfet_columns(cell: Cell, xs: list[int], w: int, lic_bot_y: int, length: int,
             for l in row:
                 cell.paint(NDC, l)
             span = row[0].union(row[-1])
-            pad = Rect(span.x1, span.y1 - r("li.5"), span.x2, span.y2 + r("li.5"))
+            if pad_dir == "x":
+                pw = max(span.w + 2 * r("li.5"), -(-r("li.6") // span.h) + 1)
+                pw = -(-pw // 10) * 10  # even, on the 5 nm grid either side
+                pad = Rect(span.cx - pw // 2, span.y1, span.cx - pw // 2 + pw, span.y2)
+            else:
+                pad = Rect(span.x1, span.y1 - r("li.5"), span.x2, span.y2 + r("li.5"))
             cell.paint(LI, pad)
             pads.append(pad)
         cols.append(Column(x, diff, pads[0], pads[1], gate))
