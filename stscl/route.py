@@ -97,7 +97,13 @@ class Router:
 
     def route_all(self, nets: dict[str, list[Term]], budget: int = 1500) -> dict[str, int]:
         """Route every net, backtracking over the level chosen for each; paint the result."""
-        order = sorted(nets, key=lambda n: -(max(t.x for t in nets[n]) - min(t.x for t in nets[n])))
+        first = {n: self._candidates(n, ts) for n, ts in nets.items()}
+        dead = [n for n, c in first.items() if not c]
+        if dead:  # a net with no level even on an empty board: fail fast
+            raise RouteError(f"{self.cell.name}: net {dead[0]} finds no free met1 bar level for stubs at "
+                             f"x={[t.x / 1000 for t in nets[dead[0]]]} um")
+        # most constrained first, then the widest
+        order = sorted(nets, key=lambda n: (len(first[n]), -(max(t.x for t in nets[n]) - min(t.x for t in nets[n]))))
         chosen: dict[str, tuple] = {}
         count = [0]
 
