@@ -71,13 +71,16 @@ puts MAGIC_DONE""", d, f"{name}_views", f"{name}: Magic extraction/GDS/LEF")
             raise ToolError(f"{name}: Magic wrote no {f} (log {d / (name + '_views.log')})")
 
 
-def magic_context_drc(name: str, top: str, places, d: Path) -> dict:
+def magic_context_drc(name: str, top: str, places, d: Path, after: str = "") -> dict:
+    """Magic drc(full) on a flattened copy of the arrangement; `after` is more
+    Tcl run on the flattened copy in the same session (e.g. an extraction)."""
     out = magic(context.magic_tcl(top, places) + f"""
 select top cell
 flatten {top}_flat
 load {top}_flat
 select top cell
-""" + MAGIC_DRC_TCL, d, top, f"{name}: Magic drc(full) on {top}")
+""" + MAGIC_DRC_TCL.replace("puts MAGIC_DONE", after + "\nputs MAGIC_DONE"), d, top,
+                f"{name}: Magic drc(full) on {top}")
     res = parse_magic_drc(out)
     return {"count": res.count, "rules": res.rules, "summary": res.summary()}
 

@@ -92,14 +92,33 @@ def check_array(names: list[str]) -> dict:
         (d / f"{n}.mag").write_text(src.read_text())
     places = library_array(names, sizes)
     t = time.time()
-    mres = build.magic_context_drc("library", "stscl_array", places, d)
+    mres = build.magic_context_drc("library", "stscl_array", places, d, after="""
+extract all
+ext2spice lvs
+ext2spice -o stscl_array_flat.spice""")
     gds = context.klayout_gds("stscl_array", places, {n: build.BUILD / n / f"{n}.gds" for n in names},
                               d / "stscl_array.gds")
     k = klayout_drc(gds, "stscl_array", d, "library: KLayout DRC on the abutment array")
     out = {"cells": names, "magic": mres, "klayout": {"count": k.count, "rules": k.rules, "summary": k.summary()},
-           "seconds": round(time.time() - t, 1)}
+           "wells": array_wells(d), "seconds": round(time.time() - t, 1)}
     (d / "result.json").write_text(json.dumps(out, indent=1, sort_keys=True))
     return out
+
+
+def array_wells(d: Path) -> dict:
+    """From the extracted flattened library array (written by the DRC session):
+    every island load keeps its own bulk net (touching wells would merge
+    silently, DRC cannot see it)."""
+    bulks, merged = [], []
+    for line in (d / "stscl_array_flat.spice").read_text().splitlines():
+        f = line.split()
+        # our loads are sky130_fd_pr__pfet_01v8 (hd uses _hvt); bulk-to-VPWR loads are not islands
+        if line.startswith("X") and len(f) > 5 and f[5] == "sky130_fd_pr__pfet_01v8" and not f[4].endswith(("VPWR", "VPB")):
+            bulks.append(f[4])
+            if f[4] not in (f[1], f[3]):
+                merged.append(line.strip())
+    dup = sorted({b for b in bulks if bulks.count(b) > 1})
+    return {"islands": len(bulks), "shared": dup, "bulk_not_terminal": merged[:10]}
 
 
 def device_count(name: str) -> int:

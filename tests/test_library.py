@@ -32,3 +32,11 @@ def test_library_array_magic_drc(array):
 def test_library_array_klayout_drc(array):
     k = array["klayout"]
     assert k["count"] == 0, f"library abutment array: KLayout sky130A_mr.drc {k['count']} errors: {k['summary']}"
+
+
+def test_library_array_islands_not_merged(array):
+    """Extraction of the flattened array: no two loads share a bulk net, each bulk is its own drain."""
+    w = array["wells"]
+    assert w["islands"] > 0, "no island loads found in the extracted array"
+    assert not w["shared"], f"island wells merged across cells: bulk nets {w['shared'][:10]}"
+    assert not w["bulk_not_terminal"], f"load bulk is not its own drain: {w['bulk_not_terminal']}"
