@@ -122,14 +122,30 @@ class Ctx:
             x1 = snap(pad.cx - width // 2)
             x2 = x1 + width
         rc = box(x1, min(pad.y1, y - h), x2, max(pad.y2, y + h))
+        if net == "VPWR":  # merge with a frame stub's rail li1 rather than pass it at < li.3
+            sx2 = stub_x2()
+            if rc.x1 < sx2 + r("li.3"):
+                self.li(Rect(sx2 - r("li.1"), y - h, rc.x2, y + h), net)
+            if rc.x2 > self.W - sx2 - r("li.3"):
+                self.li(Rect(rc.x1, y - h, self.W - sx2 + r("li.1"), y + h), net)
         if not self.router.li_free(rc, net):
             raise LayoutError(f"{self.name}: {net} rail stub at x={pad.cx / 1000} um hits another net")
         self.li(rc, net)
         if net == "VPWR":
-            m = mcon(self.cell, snap(rc.cx), y)
-            if any(m.grow(r("ct.2")).overlaps(o) for o, _ in self.router.mcons):
-                raise LayoutError(f"{self.name}: VPWR rail mcon at x={m.cx / 1000} um too close to another")
-            self.router.mcons.append((m, net))
+            cx = snap(rc.cx)
+            m = Rect(cx - r("ct.1") // 2, y - r("ct.1") // 2, cx - r("ct.1") // 2 + r("ct.1"), y + r("ct.1") // 2)
+            near = [o for o, n in self.router.mcons if m.grow(r("ct.2")).overlaps(o)]
+            if near and all(n == "VPWR" and o.cy == y for o, n in self.router.mcons if m.grow(r("ct.2")).overlaps(o)):
+                o = near[0]  # share the neighbour's rail mcon: li1 along the rail
+                j = box(min(rc.x1, o.x1), y - h, max(rc.x2, o.x2), y + h)
+                if not self.router.li_free(j, net):
+                    raise LayoutError(f"{self.name}: VPWR rail li1 at x={cx / 1000} um hits another net")
+                self.li(j, net)
+            elif near:
+                raise LayoutError(f"{self.name}: VPWR rail mcon at x={cx / 1000} um too close to another")
+            else:
+                mcon(self.cell, cx, y)
+                self.router.mcons.append((m, net))
         return rc
 
     def route(self):
@@ -225,12 +241,13 @@ def strip(ctx: Ctx, loc: Local, x0: int, yd: int, w: int, items: list[tuple], pc
             lic, ppad, li = poly_contact(loc, snap(g.cx), dt + r("licon.14"))
             loc.paint(POLY, Rect(g.x1, g.y2, g.x2, ppad.y2))
         else:
+            d2pc = max(r("licon.14"), r("licon.9")) if loc.swap else r("licon.14")
             if where == "left":
-                cx = snap(s.extent.x1 - r("licon.14") - c // 2)
+                cx = snap(s.extent.x1 - d2pc - c // 2)
                 lic, ppad, li = poly_contact(loc, cx, pbar[0])
                 bx1 = ppad.x1
             else:
-                cx = snap(s.extent.x2 + r("licon.14") + c // 2) + 5
+                cx = snap(s.extent.x2 + d2pc + c // 2) + 5
                 lic, ppad, li = poly_contact(loc, cx, pbar[0])
                 bx2 = ppad.x2
         loc.paint(POLY, Rect(bx1, pbar[0], bx2, pbar[1]))
@@ -261,9 +278,9 @@ def strip_width(items: list[tuple], pc: dict | None = None) -> int:
     return w
 
 
-def end_pc_room() -> int:
+def end_pc_room(p: bool = False) -> int:
     """x room a 'left'/'right' poly contact takes beyond the strip end."""
-    return r("licon.14") + r("licon.1") + r("licon.8a") + 5
+    return max(r("licon.14"), r("licon.9") if p else 0) + r("licon.1") + r("licon.8a") + 5
 
 
 def nsdm_join(ctx: Ctx, rc: Rect, top: bool) -> None:
@@ -281,6 +298,43 @@ def vpwr_well(ctx: Ctx, x1: int, x2: int) -> Rect:
     w = Rect(x1, r("hd.nwell.y"), x2, ctx.H - r("hd.nwell.y"))
     ctx.cell.paint(NWELL, w)
     return w
+
+
+@dataclass
+class Inv:
+    pc: Rect  # li1 pad of the input poly contact
+    out: Rect  # li1 strip joining the drains
+    x2: int  # where a neighbour's poly may start (poly contact pad, or poly.2 past the gate bar)
+    pdiff: Rect
+    lic: Rect  # input poly contact licon
+    vpwr: Rect  # li1 from the pfet source to the VPWR rail
+
+
+def inverter(ctx: Ctx, xi: int, nin: str, nout: str, pfet, nfet, hang: bool = True) -> Inv:
+    """A static inverter as two vertical columns at x centre xi: the nfet on the
+    bottom VGND rail, the pfet hanging from VPWR (its diffusion stays
+    difftap.3/2 below the rail line, so a p-strip standing on the rail above
+    keeps difftap.3); gates joined by a poly bar on the right with the input
+    poly contact on a met1 track.  The caller draws the VPWR n-well."""
+    cell, c = ctx.cell, r("licon.1")
+    lb = r("difftap.3") // 2 + r("licon.5c")
+    ncol = vfet_columns(Local(cell, 0, 1), [xi], nm(nfet.w), lb, nm(nfet.l), nfet.model, pad_dir="x")[0]
+    lp = Local(cell, RH, -1, p=True)
+    pcol = vfet_columns(lp, [xi], nm(pfet.w), lb, nm(pfet.l), pfet.model, pad_dir="x")[0]
+    nd, pd = ncol.diff, lp.t(pcol.diff)
+    ng, pg = ncol.gate, lp.t(pcol.gate)
+    x2d = max(nd.x2, pd.x2)
+    bx1 = x2d + r("poly.4")
+    cell.paint(POLY, Rect(bx1, ng.y1, bx1 + r("poly.1a"), pg.y2))
+    # on a track, poly.2 above the gate ends of a neighbouring inverter
+    pcy = tracks_cover(max(ng.y2 + r("licon.14"), ng.y2 + r("poly.2") + r("licon.8")), n=1) - c
+    lic, ppad, pli = poly_contact(cell, snap(x2d + r("licon.14") + c // 2), pcy)
+    ctx.obst(pli, nin)
+    ptop = lp.t(pcol.top_pad)
+    out = ctx.li(Rect(ncol.top_pad.x1, ncol.top_pad.y1, ncol.top_pad.x2, ptop.y2), nout)
+    ctx.to_rail(ncol.bot_pad, "VGND")
+    vp = ctx.to_rail(lp.t(pcol.bot_pad), "VPWR")
+    return Inv(pli, out, max(ppad.x2, bx1 + r("poly.1a") + r("poly.2") + r("poly.8")), pd, lic, vp)
 
 
 # ---------------------------------------------------------------------------
@@ -385,6 +439,167 @@ def _cmos2scl(name: str, sites: int) -> Cell:
     return cell
 
 
+# ---------------------------------------------------------------------------
+# scl2cmos
+
+
+def scl2cmos(name: str) -> Cell:
+    last = None
+    for sites in range(24, 40):  # the narrowest that fits and routes
+        for jit in range(0, 12):
+            try:
+                return _scl2cmos(name, sites, jit)
+            except (LayoutError, RouteError) as e:
+                last = e
+    raise LayoutError(f"{name}: no layout up to 40 sites: {last}")
+
+
+def _scl2cmos(name: str, sites: int, jit: int = 0) -> Cell:
+    """Left: VPWR well with the two inverters (O -> OB -> X) hanging from VPWR
+    and the p-mirror strip D|VPWR|O|VPWR (PD, PO x2) standing on it; the source
+    followers below it near VGND.  Right: the VBN block (STP, STN, MT, MS
+    columns) in the top row, the pair strip VPWR|AN2|TAIL|AP2|D below it."""
+    ctx = Ctx(name, sites)
+    cell, W, H = ctx.cell, ctx.W, ctx.H
+    D = {n: dev(name, n) for n, *_ in celltable.CIRCUITS[name].devices}
+    sx2, c = stub_x2(), r("licon.1")
+    # --- inverters beside the left stub
+    xi = snap(sx2 + r("nsd.5a") + nm(D["I2N"].w) // 2)
+    i2 = inverter(ctx, xi, "OB", "X", D["I2P"], D["I2N"])
+    ctx.pin("X", i2.out, "output")
+    xi1 = snap(max(i2.x2, i2.lic.x2 + r("licon.14")) + nm(D["I1N"].w) // 2 + 5)
+    i1 = inverter(ctx, xi1, "O", "OB", D["I1P"], D["I1N"])
+    ctx.term("OB", i1.out)
+    ctx.term("OB", i2.pc)
+    ctx.term("O", i1.pc)
+    # --- p mirror strip standing on VPWR (top row): D|D|VPWR|D|O|D|VPWR
+    pd, po = D["PD"], D["PO"]
+    Lp = nm(pd.l)
+    pitems = [("c", "D"), ("g", "D", Lp, pd.model), ("c", "VPWR"), ("g", "D", Lp, po.model), ("c", "O"),
+              ("g", "D", Lp, po.model), ("c", "VPWR")]
+    px0 = snap(sx2 + r("nsd.5a") + end_pc_room(p=True))
+    ploc = Local(cell, RH, 1, p=True)
+    ps = strip(ctx, ploc, px0, 255, nm(pd.w), pitems, pc={"D": "left"})
+    dpad = dict(ps.contacts)["D"]
+    ctx.li(box(ps.pcs["D"].x1, min(ps.pcs["D"].y1, dpad.y1), dpad.x2, max(ps.pcs["D"].y2, dpad.y2)), "D")
+    ctx.term("D", dpad)
+    for net, pad in ps.contacts:
+        if net == "VPWR":
+            ctx.to_rail(pad, "VPWR")
+        elif net == "O":
+            ctx.term("O", pad)
+    well = vpwr_well(ctx, -r("hd.nwell.ovh"), max(ps.extent.x2, i1.pdiff.x2) + r("difftap.8"))
+    # --- followers near the bottom VGND rail, under the well
+    yd = 380
+    sp, sn = D["SP"], D["SN"]
+    Ls = nm(sp.l)
+    fitems = [("c", "AP2"), ("g", "A_P", Ls, sp.model), ("c", "VPWR"), ("g", "A_N", Ls, sn.model), ("c", "AN2")]
+    fx0 = snap(max(i1.x2 + r("poly.4"), i1.lic.x2 + r("licon.14"), i1.pc.x2 + r("li.3") - r("licon.5c")) + 5
+               + jit * r("site.w") // 4)
+    fs = strip(ctx, Local(cell, 0, 1), fx0, yd, nm(sp.w), fitems)
+    for net, pad in fs.contacts:
+        if net == "VPWR":
+            ctx.to_rail(pad, "VPWR")
+        else:
+            ctx.term(net, pad)
+    for net in ("A_P", "A_N"):
+        ctx.pin(net, pin_strip(fs.pcs[net]))
+    # --- VBN block in the top row, right of the well
+    cols_net = ["AP2"] * D["STP"].m + ["AN2"] * D["STN"].m + ["TAIL"] * D["MT"].m + ["O"] * D["MS"].m
+    tail = D["MT"]
+    # the gate contact may sit over the well; the first column keeps difftap.9
+    blk = vbn_block(ctx, max(well.x2 + r("difftap.9") - r("licon.14") - c - r("licon.8a"),
+                             ps.extent.x2 + r("licon.9") - r("licon.8a")), cols_net, tail, top=True)
+    if blk.x2 + r("difftap.9") > W - sx2:
+        raise LayoutError(f"{name}: VBN block does not fit in {sites} sites")
+    # --- pair strip near the bottom VGND rail: VPWR|AN2|TAIL|AP2|D
+    pr = D["MAP"]
+    Lq = nm(pr.l)
+    qitems = [("c", "VPWR"), ("g", "AN2", Lq, pr.model), ("c", "TAIL"), ("g", "AP2", Lq, pr.model), ("c", "D")]
+    qw = strip_width(qitems)
+    qx0 = snap(fs.extent.x2 + r("difftap.3"))
+    qs = strip(ctx, Local(cell, 0, 1), qx0, yd, nm(pr.w), qitems)
+    for net, pad in qs.contacts:
+        if net == "VPWR":
+            ctx.to_rail(pad, "VPWR")
+        else:
+            ctx.term(net, pad)
+    for net, pc in qs.pcs.items():
+        ctx.term(net, pc)
+    ext = fs.extent.union(qs.extent)
+    cell.paint(PWELL, ext)
+    cell.port("VNB", PWELL, ext, "bidirectional", "ground")
+    ctx.route()
+    return cell
+
+
+@dataclass
+class Block:
+    x1: int
+    x2: int
+
+
+def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str = "VBN",
+              pin: bool = True, xs_gap: int | None = None) -> Block:
+    """Long-channel nfets as vertical columns under one poly plate filling one row
+    (top=True: the top row, sources on the top VGND rail; else the bottom row),
+    drains grouped by net on li1 bars (router terminals), the gate's poly
+    contact left of the block (x1 = its left end), a pin strip on it if pin."""
+    cell, c = ctx.cell, r("licon.1")
+    wt, lt = nm(d.w), nm(d.l)
+    loc = Local(cell, ctx.H, -1) if top else Local(cell, 0, 1)
+    # local: source row on the rail side, drains toward VPWR
+    lic_src = r("difftap.3") // 2 + r("licon.5c")
+    lic_drn = lic_src + c + r("licon.11") + lt + r("licon.11")
+    if lic_drn + c + r("licon.5c") > RH - r("difftap.3") // 2 + r("difftap.3"):
+        raise LayoutError(f"{ctx.name}: L = {lt} nm columns do not fit one row")
+    pcx = snap(x1 + r("licon.8a") + c // 2)
+    cx0 = pcx + c // 2 + r("licon.14") + wt // 2
+    step = wt + (xs_gap or r("difftap.3"))
+    xs = [cx0 + k * step for k in range(len(nets))]
+    cols = vfet_columns(loc, xs, wt, lic_src, lt, d.model)
+    # sources to the rail
+    for col in cols:
+        ctx.to_rail(loc.t(col.bot_pad), "VGND")
+    # drains grouped
+    groups: list = []
+    for net, col in zip(nets, cols):
+        if groups and groups[-1][0] == net:
+            groups[-1][1].append(col)
+        else:
+            groups.append([net, [col]])
+    for net, gc in groups:
+        bar = loc.t(Rect(gc[0].top_pad.x1, gc[0].top_pad.y1, gc[-1].top_pad.x2, gc[0].top_pad.y2))
+        ctx.li(bar, net)
+        mid = snap(bar.cx)
+        ctx.term(net, Rect(mid - r("li.1") // 2, bar.y1, mid - r("li.1") // 2 + r("li.1"), bar.y2))
+    # gate contact on a track, left of the plate
+    g0 = loc.t(cols[0].gate)
+    vy = tracks_cover(g0.y1 + r("licon.8"), n=1) - r("ct.1")
+    vlic, vpad, vli = poly_contact(cell, pcx, vy)
+    cell.paint(POLY, Rect(vpad.x1, g0.y1, cols[0].diff.x1, g0.y2))
+    ctx.obst(vli, gate)
+    if pin:
+        ctx.pin(gate, Rect(vli.x1, vli.y1, vli.x2, max(vli.y2, tracks_cover(vli.y1))))
+    else:
+        ctx.term(gate, vli)
+    # nsdm over the block, joined to the row's band and bridged to a close stub
+    e = r("nsd.5a")
+    d0, d1 = loc.t(cols[0].diff), loc.t(cols[-1].diff)
+    nx1, nx2 = d0.x1 - e, d1.x2 + e
+    sx2 = stub_x2()
+    if nx1 - sx2 < r("nsdm.1"):
+        nx1 = sx2
+    if ctx.W - sx2 - nx2 < r("nsdm.1"):
+        nx2 = ctx.W - sx2
+    if top:
+        ctx.cell.hint("NSDM", Rect(nx1, d0.y1 - e, nx2, ctx.H - r("hd.nsdm.top")))
+    else:
+        ctx.cell.hint("NSDM", Rect(nx1, r("hd.nsdm.top"), nx2, d0.y2 + e))
+    return Block(vpad.x1, d1.x2)
+
+
 GENERATORS: dict[str, Callable[[str], Cell]] = {
     "cmos2scl": cmos2scl,
+    "scl2cmos": scl2cmos,
 }
