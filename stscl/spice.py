@@ -183,3 +183,40 @@ def run(
                 raise SpiceError(cell, corner, f"wrdata file {f} empty or not finite", "bad data")
             data[f] = arr
     return Result(values=values, data=data, log=log)
+
+
+# --------------------------------------------------------------------------
+# netlists with their own port order (Magic-extracted or hand CDL)
+# --------------------------------------------------------------------------
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
+
+
+def subckt_ports(path: Path, name: str) -> list[str]:
+    """Port names of ``.subckt name`` in ``path``, in their order (continuation
+    lines ``+`` followed).  A missing file or subcircuit is a clear error."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"netlist {path} missing")
+    lines = path.read_text().splitlines()
+    for k, ln in enumerate(lines):
+        m = _SUBCKT.match(ln)
+        if m and m.group(1).lower() == name.lower():
+            ports = m.group(2).split()
+            for nxt in lines[k + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise KeyError(f"no .subckt {name} in {path}")
+
+
+def instance(iname: str, name: str, path: Path, conn: dict) -> str:
+    """An X line for subcircuit ``name`` of ``path`` with ports connected by
+    name (``conn``: port -> net).  Every port must be given, and every given
+    port must exist, whatever order the netlist uses."""
+    ports = subckt_ports(path, name)
+    missing = [p for p in ports if p not in conn]
+    extra = [p for p in conn if p not in ports]
+    if missing or extra:
+        raise KeyError(f"{name} ({path}): ports not connected {missing}, unknown ports {extra}")
+    return f"X{iname} " + " ".join(conn[p] for p in ports) + f" {name}\n"
