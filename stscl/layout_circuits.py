@@ -57,6 +57,44 @@ def snap(v: int) -> int:
 # drawing context
 
 
+def base(net: str) -> str:
+    """A net split into row parts for the router ("O1#t", "O1#b") is one net."""
+    return net.split("#")[0]
+
+
+class XRouter(Router):
+    """route.Router where the row parts of one net (joined by a riser) are one net
+    for spacing: "N#b" and "N#t" may touch each other and N's li1."""
+
+    def li_free(self, rect: Rect, net: str) -> bool:
+        g = r("li.3")
+        return not any(o.grow(g).overlaps(rect) for o, n in self.li if base(n) != base(net))
+
+    def plan(self, net: str, terms: list[Term], allowed=None):
+        half = r("ct.1") // 2 + r("met1.4")
+        ext = r("ct.1") // 2 + r("met1.5")
+        xs = [t.x for t in terms]
+        span = [min(xs) - ext, max(xs) + ext]
+        short = ceil_to(-(-r("met1.6") // (2 * half)), 10) - (span[1] - span[0])
+        if short > 0:  # met1.6
+            span = [span[0] - short // 2, span[1] + short - short // 2]
+        ymid = sum(t.pad.cy for t in terms) // len(terms)
+        for y in sorted(allowed or self.levels, key=lambda v: abs(v - ymid)):
+            if any(a - r("met1.2") < span[1] and span[0] < b + r("met1.2") for a, b in self.bars.get(y, [])):
+                continue
+            stubs = [self._stub(t, y) for t in terms]
+            if not all(self.li_free(st, net) for st, _ in stubs):
+                continue
+            if any(m.grow(r("ct.2")).overlaps(o) for _, m in stubs for o, n in self.mcons if base(n) != base(net)):
+                continue
+            # same-net mcons (other row part, other stubs) keep ct.2 unless they coincide
+            if any(m.grow(r("ct.2")).overlaps(o) and m != o for _, m in stubs for o, n in self.mcons
+                   if base(n) == base(net) and n != net):
+                continue
+            return y, span, stubs
+        return None
+
+
 class Local:
     """Row-local drawing: y_real = y0 + s * y.  Behaves as a Cell for the
     primitives (they only call paint); p=True turns n-diffusion into p."""
@@ -82,14 +120,14 @@ class Ctx:
     cell: Cell = None
     router: Router = None
     terms: dict = field(default_factory=dict)
-    rail_mcons: list = field(default_factory=list)
+    risers: dict = field(default_factory=dict)
 
     def __post_init__(self):
         W = self.sites * r("site.w")
         self.W, self.H = W, 2 * RH
         self.cell = Cell(self.name, W, self.H)
         frame(self.cell, rows=2)
-        self.router = Router(self.cell, levels())
+        self.router = XRouter(self.cell, levels())
         for layer, rc in list(self.cell.shapes):
             if layer == LI:
                 self.router.li.append((rc, "VPWR" if rc.y1 < RH < rc.y2 else "VGND"))
@@ -148,9 +186,34 @@ class Ctx:
                 self.router.mcons.append((m, net))
         return rc
 
+    def riser(self, net: str, x: int) -> Rect:
+        """A vertical li1 strip at x from the lowest to the highest bar level: the
+        net is routed as two parts, one per row, both ending on the riser."""
+        lv = levels()
+        h = r("ct.1") // 2
+        rc = Rect(snap(x - r("li.1") // 2), lv[0] - h, snap(x - r("li.1") // 2) + r("li.1"), lv[-1] + h)
+        if not self.router.li_free(rc, net):
+            raise LayoutError(f"{self.name}: riser of {net} at x={x / 1000} um hits another net")
+        self.li(rc, net)
+        self.risers[net] = rc
+        return rc
+
     def route(self):
+        self.split_risers()
         nets = {n: ts for n, ts in self.terms.items() if len(ts) > 1}
-        return self.router.route_all(nets, budget=20000)
+        return self.router.route_all(nets, budget=200000)
+
+    def split_risers(self):
+        for net, rc in self.risers.items():
+            if net not in self.terms:
+                continue
+            ts = [t for t in self.terms.pop(net, []) if not t.pad.overlaps(rc)]  # on the riser already
+            for t in ts:
+                part = f"{net}#{'b' if t.pad.cy < RH else 't'}"
+                self.terms.setdefault(part, []).append(Term(part, t.pad))
+            for part in (f"{net}#b", f"{net}#t"):
+                if part in self.terms:
+                    self.terms[part].append(Term(part, rc))
 
 
 def levels() -> list[int]:
@@ -229,6 +292,7 @@ def strip(ctx: Ctx, loc: Local, x0: int, yd: int, w: int, items: list[tuple], pc
             groups.append((net, [g], i))
     pcs = {}
     c = r("licon.1")
+    d2pc = max(r("licon.14"), r("licon.9")) if loc.swap else r("licon.14")
     for net, gl, _ in groups:
         if net in pcs:
             raise LayoutError(f"{ctx.name}: gate net {net} in two groups of one strip")
@@ -236,12 +300,19 @@ def strip(ctx: Ctx, loc: Local, x0: int, yd: int, w: int, items: list[tuple], pc
             loc.paint(POLY, Rect(g.x1, g.y2, g.x2, pbar[1]))
         bx1, bx2 = gl[0].x1, gl[-1].x2
         where = pc.get(net, "gate")
-        if where == "gate":
+        if isinstance(where, int):  # above contact item `where`, joined to it by li1 (diode)
+            cnet, _span, cpad = s.contacts[where]
+            if cnet != net:
+                raise LayoutError(f"{ctx.name}: poly contact of {net} over a {cnet} contact")
+            lic, ppad, li = poly_contact(loc, snap(cpad.cx), dt + d2pc)
+            bx1, bx2 = min(bx1, ppad.x1), max(bx2, ppad.x2)
+            li = Rect(min(li.x1, cpad.x1), cpad.y1, max(li.x2, cpad.x2), li.y2)
+            loc.paint(LI, li)
+        elif where == "gate":
             g = gl[0]
-            lic, ppad, li = poly_contact(loc, snap(g.cx), dt + r("licon.14"))
+            lic, ppad, li = poly_contact(loc, snap(g.cx), dt + d2pc)
             loc.paint(POLY, Rect(g.x1, g.y2, g.x2, ppad.y2))
         else:
-            d2pc = max(r("licon.14"), r("licon.9")) if loc.swap else r("licon.14")
             if where == "left":
                 cx = snap(s.extent.x1 - d2pc - c // 2)
                 lic, ppad, li = poly_contact(loc, cx, pbar[0])
@@ -335,6 +406,44 @@ def inverter(ctx: Ctx, xi: int, nin: str, nout: str, pfet, nfet, hang: bool = Tr
     ctx.to_rail(ncol.bot_pad, "VGND")
     vp = ctx.to_rail(lp.t(pcol.bot_pad), "VPWR")
     return Inv(pli, out, max(ppad.x2, bx1 + r("poly.1a") + r("poly.2") + r("poly.8")), pd, lic, vp)
+
+
+def ptap(ctx: Ctx, xt: int, top: bool) -> Rect:
+    """A p-tap site (one site wide, as the kit's tapvpwrvgnd_1 bottom half) at
+    xt in the bottom (or top) nfet band, for LU.2 in wide cells.  Its li1 pad
+    is a VNB port (the cell's nfet body; VGND is not tied to it in the cell).
+    The row's nsdm band is cut around a psdm site (hd tap geometry)."""
+    site, c, H = r("site.w"), r("licon.1"), ctx.H
+    loc = Local(ctx.cell, H, -1) if top else Local(ctx.cell, 0, 1)
+    tx1 = xt + r("rail.mcon.offset")
+    th = max(c + 2 * r("licon.7"), ceil_to(-(-r("psd.10b") // c) + 1, 10))
+    ty = r("hd.impl.ovh") + r("nsd.5a")  # its psdm (nsd.5a) clear of the nsdm under the rail
+    tap = Rect(tx1, ty, tx1 + c, ty + th)
+    lic_y = snap(tap.cy - c // 2)
+    lic = Rect(tx1, lic_y, tx1 + c, lic_y + c)
+    if lic_y - r("li.5") < r("rail.li") // 2 + r("li.3"):
+        raise LayoutError(f"{ctx.name}: p-tap li1 too close to the VGND li1 rail")
+    pad = Rect(tx1, lic_y - r("li.5"), tx1 + c, lic_y + c + r("li.5"))
+    loc.paint(PSDIFF, tap)
+    loc.paint(PSDC, lic)
+    loc.paint(LI, pad)
+    rp = loc.t(pad)
+    ctx.obst(rp, "VNB")
+    ctx.cell.port("VNB", LI, rp, "bidirectional", "ground")
+    # implants: split the band hint, psdm over the tap site
+    band = Rect(0, -r("hd.impl.ovh"), ctx.W, r("hd.nsdm.top"))
+    band = loc.t(band) if top else band
+    hs = ctx.cell.hints["NSDM"]
+    for i, h in enumerate(hs):
+        if h.x1 <= xt and h.x2 >= xt + site and h.y1 == band.y1 and h.y2 == band.y2:
+            hs[i:i + 1] = [Rect(h.x1, h.y1, xt, h.y2), Rect(xt + site, h.y1, h.x2, h.y2)]
+            break
+    else:
+        raise LayoutError(f"{ctx.name}: no nsdm band to cut for a p-tap at x={xt / 1000} um")
+    io = r("hd.impl.ovh")  # as the tap cell: nsdm under the rail up to 0.19, psdm above
+    ctx.cell.hint("NSDM", loc.t(Rect(xt, -io, xt + site, io)))
+    ctx.cell.hint("PSDM", loc.t(Rect(xt, io, xt + site, r("hd.tap.psdm.y"))))
+    return Rect(xt, 0, xt + site, 0)
 
 
 # ---------------------------------------------------------------------------
@@ -540,7 +649,7 @@ class Block:
 
 
 def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str = "VBN",
-              pin: bool = True, xs_gap: int | None = None) -> Block:
+              pin: bool = True, xs_gap: int | None = None) -> "Block":
     """Long-channel nfets as vertical columns under one poly plate filling one row
     (top=True: the top row, sources on the top VGND rail; else the bottom row),
     drains grouped by net on li1 bars (router terminals), the gate's poly
@@ -569,6 +678,10 @@ def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str
         else:
             groups.append([net, [col]])
     for net, gc in groups:
+        if net == "VGND":  # drain on the source rail: li1 over the channel
+            for col in gc:
+                ctx.li(loc.t(Rect(col.top_pad.x1, col.bot_pad.y1, col.top_pad.x2, col.top_pad.y2)), net)
+            continue
         bar = loc.t(Rect(gc[0].top_pad.x1, gc[0].top_pad.y1, gc[-1].top_pad.x2, gc[0].top_pad.y2))
         ctx.li(bar, net)
         mid = snap(bar.cx)
@@ -580,7 +693,9 @@ def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str
     cell.paint(POLY, Rect(vpad.x1, g0.y1, cols[0].diff.x1, g0.y2))
     ctx.obst(vli, gate)
     if pin:
-        ctx.pin(gate, Rect(vli.x1, vli.y1, vli.x2, max(vli.y2, tracks_cover(vli.y1))))
+        pr = ctx.pin(gate, Rect(vli.x1, vli.y1, vli.x2, max(vli.y2, tracks_cover(vli.y1))))
+        if gate in nets:  # diode-connected columns: the pin joins their drains
+            ctx.term(gate, pr)
     else:
         ctx.term(gate, vli)
     # nsdm over the block, joined to the row's band and bridged to a close stub
@@ -599,7 +714,205 @@ def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str
     return Block(vpad.x1, d1.x2)
 
 
+# ---------------------------------------------------------------------------
+# scl_replica_bias
+
+
+def scl_replica_bias(name: str) -> Cell:
+    last = None
+    for extra in range(0, 12):
+        for jit in range(0, 6):
+            try:
+                return _bias(name, extra, jit)
+            except (LayoutError, RouteError) as e:
+                last = e
+    raise LayoutError(f"{name}: no layout found: {last}")
+
+
+def _bias(name: str, extra: int, jit: int) -> Cell:
+    """Bottom row: the follower strip MS1 (m 16) hanging from VPWR over the OTA
+    pair strip MB (m 16) + MA near VGND; then risers (nets crossing the rows),
+    MP1 and MS2 hanging from VPWR over a p-tap, the load island ML1 (bulk REP),
+    the VBN block (MR3, MOT, MS1T, MS2T, MT1).  Top row: the p-fets PR1/PR2,
+    PA/PB, P2 standing on VPWR in a VPWR well (merged with the left stub), MD
+    and a p-tap above them, then the MOS cap MC and the IREF block (MR1, MR2)."""
+    D = {n: dev(name, n) for n, *_ in celltable.CIRCUITS[name].devices}
+    site, c, sx2 = r("site.w"), r("licon.1"), stub_x2()
+    L = nm(D["MS1"].l)
+    lvt = D["MS1"].model
+    yd = near_rail_yd()
+    # hanging n-strips keep difftap.9 to the VPWR well standing on the rail above
+    yh = r("difftap.9") + r("difftap.8") - r("difftap.3") // 2
+    # --- geometry plan (x) -------------------------------------------------------
+    ms_items = [("c", "VPWR")]
+    for k in range(D["MS1"].m):
+        ms_items += [("g", "REP", L, lvt), ("c", "S1" if k % 2 == 0 else "VPWR")]
+    ms_pc = {"REP": "right"}
+    mb_items = [("c", "CS")]
+    for k in range(D["MB"].m):
+        mb_items += [("g", "S1", L, lvt), ("c", "O1" if k % 2 == 0 else "CS")]
+    mb_items += [("g", "S2", nm(D["MA"].l), lvt), ("c", "DA")]
+    mb_pc = {"S1": "left", "S2": "gate"}
+    x_ms = sx2 + r("difftap.9")
+    x_mb = x_ms + end_pc_room() + (jit % 3) * site // 2
+    ms_w = strip_width(ms_items, ms_pc)
+    mb_w = strip_width(mb_items, mb_pc)
+    ctx = None
+    w_guess = 0
+    # region 2 (after the strips)
+    r2 = max(x_ms + ms_w + end_pc_room(), x_mb + mb_w) + r("li.3")
+    risers = ["O1", "VBN"]  # DA rises from MB's end contact
+    rpitch = r("ct.1") + 2 * r("met1.5") + r("met1.2") + (jit // 3) * 10  # bars ending on risers keep met1.2
+    rx = [r2 + r("li.1") // 2 + k * rpitch for k in range(len(risers))]
+    x_mp = rx[-1] + r("li.1") // 2 + r("li.3") + 5
+    mp_items = [("c", "REP"), ("g", "VPWR", nm(D["MP1"].l), lvt), ("c", "RT")]
+    m2_items = [("c", "S2"), ("g", "VPWR", nm(D["MS2"].l), lvt), ("c", "VPWR")]
+    mp_w = strip_width(mp_items, {"VPWR": "right"})
+    x_m2 = x_mp + mp_w + end_pc_room() + r("li.3")
+    m2_w = strip_width(m2_items, {"VPWR": "left"})
+    x_m2 += end_pc_room()
+    r2_end = x_m2 + m2_w
+    # top row p-strips
+    pr_items = [("c", "PB"), ("g", "PB", nm(D["PR1"].l), D["PR1"].model), ("c", "VPWR"),
+                ("g", "PB", nm(D["PR2"].l), D["PR2"].model), ("c", "VBN")]
+    Lo = nm(D["PA"].l)
+    pm = D["PA"].model
+    pa_items = [("c", "O1"), ("g", "DA", Lo, pm), ("c", "VPWR"), ("g", "DA", Lo, pm), ("c", "DA"),
+                ("g", "DA", Lo, pm), ("c", "VPWR"), ("g", "DA", Lo, pm), ("c", "O1")]
+    p2_items = [("c", "VBP"), ("g", "O1", Lo, pm), ("c", "VPWR"), ("g", "O1", Lo, pm), ("c", "VBP")]
+    x_pr = sx2 + r("nsd.5a")
+    x_pa = x_pr + strip_width(pr_items, {"PB": 0}) + r("difftap.3")
+    x_p2 = x_pa + strip_width(pa_items, {"DA": 4}) + r("difftap.3")
+    p_end = x_p2 + strip_width(p2_items, {"O1": "right"})
+    well_x2 = p_end + r("difftap.8")
+    # island and blocks
+    iw = r("nwell.1")
+    # the VBP poly contact left of the island's diffusion keeps licon.14 to the strips
+    pc_out = r("licon.9") + c + nm(D["ML1"].w) // 2 - r("nwell.1") // 2
+    isl_x1 = max(r2_end + r("difftap.9"), r2_end + r("licon.14") + pc_out,
+                 well_x2 + r("nwell.2a")) + extra * site // 2
+    isl_xc = snap(isl_x1 + iw // 2)
+    isl_x2 = isl_xc - iw // 2 + iw
+    pdx2 = isl_xc + nm(D["ML1"].w) // 2
+    # block plate poly.2 from the island's gate poly; block nsdm nsdm.1 from the island's psdm
+    blk_d1 = max(isl_x2 + r("difftap.9"), pdx2 + r("licon.9") + c + r("licon.14"),
+                 pdx2 + r("poly.8") + r("poly.2") + c + r("licon.14") + r("licon.8a"),
+                 pdx2 + 2 * r("nsd.5a") + r("nsdm.1"))
+    blk_x1 = blk_d1 - (c + r("licon.14") + r("licon.8a"))
+    nb = len(["x"] * (D["MR3"].m + D["MOT"].m + D["MS1T"].m + D["MS2T"].m + D["MT1"].m))
+    tw = nm(D["MT1"].w)
+    blk_w = r("licon.8a") + c + r("licon.14") + nb * tw + (nb - 1) * r("difftap.3")
+    mcw = nm(D["MC"].w)
+    mc_w = r("licon.8a") + c + r("licon.14") + D["MC"].m * mcw + (D["MC"].m - 1) * r("difftap.3")
+    ir_w = r("licon.8a") + c + r("licon.14") + 4 * tw + 3 * r("difftap.3")
+    # top-row blocks start past the bottom block: their rail-side pads would face its drains
+    mc_x1 = blk_x1 + blk_w + r("difftap.3") - (c + r("licon.14") + r("licon.8a"))
+    top_end = mc_x1 + mc_w + r("poly.8") + r("poly.2") + ir_w
+    W = ceil_to(max(blk_x1 + blk_w, top_end) + r("difftap.9") + sx2, site)
+    ctx = Ctx(name, W // site)
+    cell, H = ctx.cell, ctx.H
+    bot, hang = Local(cell, 0, 1), Local(cell, RH, -1)
+    # --- bottom row strips --------------------------------------------------------
+    ms = strip(ctx, hang, x_ms, yh, nm(D["MS1"].w), ms_items, ms_pc)
+    for net, pad in ms.contacts:
+        if net == "VPWR":
+            ctx.to_rail(pad, "VPWR")
+        else:
+            ctx.term(net, pad)
+    ctx.term("REP", ms.pcs["REP"])
+    e = r("nsd.5a")
+    if ms.extent.x1 - e - sx2 < r("nsdm.1"):  # bridge its nsdm to the stub's tap nsdm
+        cell.hint("NSDM", Rect(sx2, ms.extent.y1 - e, ms.extent.x1, ms.extent.y2 + e))
+    mb = strip(ctx, bot, x_mb, yd, nm(D["MB"].w), mb_items, mb_pc)
+    for net, pad in mb.contacts:
+        ctx.term(net, pad)
+    for net, pcl in mb.pcs.items():
+        ctx.term(net, pcl)
+    ext = mb.extent
+    cell.paint(PWELL, ext)
+    cell.port("VNB", PWELL, ext, "bidirectional", "ground")
+    for net, x in zip(risers, rx):
+        ctx.riser(net, x)
+    ctx.riser("DA", dict(mb.contacts)["DA"].cx)
+    mp = strip(ctx, hang, x_mp, yh, nm(D["MP1"].w), mp_items, {"VPWR": "right"})
+    m2 = strip(ctx, hang, x_m2, yh, nm(D["MS2"].w), m2_items, {"VPWR": "left"})
+    for st in (mp, m2):
+        for net, pad in st.contacts:
+            if net == "VPWR":
+                ctx.to_rail(pad, "VPWR")
+            else:
+                ctx.term(net, pad)
+        ctx.to_rail(st.pcs["VPWR"], "VPWR")
+    ptap(ctx, snap(x_mp - x_mp % site) + site, top=False)
+    # --- load island ML1 (bulk = drain = REP), hanging from VPWR ---------------------
+    ml = D["ML1"]
+    y_src = RH + r("rail.w") // 2 - r("met1.4") - c // 2
+    ld = pfet_island(cell, isl_xc, y_src, nm(ml.w), nm(ml.l), bulk="drain")
+    cell.paint(NWELL, ld.island)
+    e = r("nsd.5a")
+    cell.hint("NSDM", Rect(ld.tap.x1 - e, r("hd.nsdm.top") - e, ld.tap.x2 + e, ld.tap.y1))
+    mcon(cell, ld.source_pad.cx, y_src)
+    ctx.router.mcons.append((Rect(ld.source_pad.cx - c // 2, y_src - c // 2, ld.source_pad.cx + c // 2, y_src + c // 2), "VPWR"))
+    ctx.obst(ld.source_pad, "VPWR")
+    ctx.obst(ld.drain_pad, "REP")
+    ctx.term("REP", ld.drain_pad)
+    g = ld.gate  # VBP: poly to a contact left of the island's diffusion, pin strip up
+    pcx = snap(g.x1 - r("licon.9") - c // 2)
+    vy = snap(g.cy - c // 2)
+    _, vpp, vli = poly_contact(cell, pcx, vy)
+    cell.paint(POLY, Rect(vpp.x2 - r("poly.1a"), g.y1, g.x1, g.y2))
+    vbp = ctx.pin("VBP", Rect(vli.x1, vli.y1, vli.x2, max(vli.y2, tracks_cover(vli.y1))))
+    ctx.term("VBP", vbp)
+    # --- VBN block, bottom row --------------------------------------------------------
+    cols = (["VBN"] * D["MR3"].m + ["CS"] * D["MOT"].m + ["S1"] * D["MS1T"].m + ["S2"] * D["MS2T"].m
+            + ["RT"] * D["MT1"].m)
+    vb = vbn_block(ctx, blk_x1, cols, D["MT1"], top=False, gate="VBN", pin=True)
+    # --- top row: p-fets on VPWR -------------------------------------------------------
+    up = Local(cell, RH, 1, p=True)
+    # pads li.3 above the rail li1 of the strips hanging below (VPWR stubs end at the rail's li1 top)
+    ypd = r("rail.li") // 2 + r("li.3")
+    pr = strip(ctx, up, x_pr, ypd, nm(D["PR1"].w), pr_items, {"PB": 0})
+    pa = strip(ctx, up, x_pa, ypd, nm(D["PA"].w), pa_items, {"DA": 4})
+    p2 = strip(ctx, up, x_p2, ypd, nm(D["P2"].w), p2_items, {"O1": "right"})
+    for st in (pr, pa, p2):
+        for net, pad in st.contacts:
+            if net == "VPWR":
+                ctx.to_rail(pad, "VPWR")
+            elif net not in st.pcs:
+                ctx.term(net, pad)
+        for net, pcl in st.pcs.items():
+            ctx.term(net, pcl)
+    pwell = Rect(-r("hd.nwell.ovh"), RH + ypd - r("difftap.8"), well_x2, H - r("hd.nwell.y"))
+    cell.paint(NWELL, pwell)
+    if pwell.y1 < ms.extent.y2 + r("difftap.9"):
+        raise AssertionError("VPWR well too close to the hanging strips")
+    # MD (diode VBP) and a p-tap in the top band above the p-fets
+    md_items = [("c", "VBP"), ("g", "VBP", nm(D["MD"].l), D["MD"].model), ("c", "VGND")]
+    top = Local(cell, H, -1)
+    x_md = x_mp
+    md = strip(ctx, top, x_md, yd, nm(D["MD"].w), md_items, {"VBP": 0})
+    ctx.term("VBP", md.pcs["VBP"])
+    ctx.to_rail(dict(md.contacts)["VGND"], "VGND")
+    ptap(ctx, ceil_to(md.extent.x2 + r("nsd.5a"), site), top=True)
+    # --- top row blocks: MC (gate O1, d = s = VGND), IREF (MR1 diode, MR2 -> PB) ----------
+    mcb = vbn_block(ctx, mc_x1, ["VGND"] * D["MC"].m, D["MC"], top=True, gate="O1", pin=False)
+    vbn_block(ctx, mcb.x2 + r("poly.8") + r("poly.2"),
+              ["IREF"] * D["MR1"].m + ["PB"] * D["MR2"].m, D["MR1"], top=True, gate="IREF", pin=True)
+    # p-taps for LU.2 under the top blocks and above the bottom block
+    ptap(ctx, ceil_to(mc_x1, site) + 2 * site, top=False)
+    ptap(ctx, ceil_to(blk_x1, site) + 2 * site, top=True)
+    ctx.route()
+    return cell
+
+
+def near_rail_yd() -> int:
+    """Bottom of an n-strip beside a VGND rail (as the STSCL pair strips): the
+    gate's lvtn (lvtn.4b) keeps lvtn.2 to a copy mirrored across the rail."""
+    return ceil_to(r("lvtn.4b") + r("lvtn.2") // 2, 10)
+
+
 GENERATORS: dict[str, Callable[[str], Cell]] = {
+    "scl_replica_bias": scl_replica_bias,
     "cmos2scl": cmos2scl,
     "scl2cmos": scl2cmos,
 }

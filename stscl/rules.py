@@ -83,6 +83,8 @@ TABLE: dict[str, tuple[int, str]] = {
     "hd.tap.nsdm.y": (1395, "L tapvpwrvgnd_1 nsdm bottom over the n-tap"),
     "hd.impl.ovh": (190, "L hd implant overhang past the row edge"),
     "hd.hvtp.y": (1250, "L hd hvtp band bottom"),
+    "hd.tap.psdm.y": (975, "L tapvpwrvgnd_1 psdm top over the p-tap (psdm y 0.19..0.975)"),
+    "psd.10b": (70110, "M p-tap minimum area, nm^2 (0.07011 um^2)"),
 }
 
 
