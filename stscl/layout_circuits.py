@@ -768,7 +768,7 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     mp_items = [("c", "REP"), ("g", "VPWR", nm(D["MP1"].l), lvt), ("c", "RT")]
     m2_items = [("c", "S2"), ("g", "VPWR", nm(D["MS2"].l), lvt), ("c", "VPWR")]
     mp_w = strip_width(mp_items, {"VPWR": "right"})
-    x_m2 = x_mp + mp_w + end_pc_room() + r("li.3")
+    x_m2 = x_mp + mp_w + end_pc_room() + max(r("li.3"), r("poly.2"))
     m2_w = strip_width(m2_items, {"VPWR": "left"})
     x_m2 += end_pc_room()
     r2_end = x_m2 + m2_w
@@ -789,7 +789,10 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     iw = r("nwell.1")
     # the VBP poly contact left of the island's diffusion keeps licon.14 to the strips
     pc_out = r("licon.9") + c + nm(D["ML1"].w) // 2 - r("nwell.1") // 2
+    # and its n-tap's nsdm keeps nsdm.1 to the strips' nsdm
+    tap_in = r("nwell.1") // 2 - nm(D["ML1"].w) // 2 - r("nsd.5a")
     isl_x1 = max(r2_end + r("difftap.9"), r2_end + r("licon.14") + pc_out,
+                 r2_end + r("nsd.5a") + r("nsdm.1") - tap_in,
                  well_x2 + r("nwell.2a")) + extra * site // 2
     isl_xc = snap(isl_x1 + iw // 2)
     isl_x2 = isl_xc - iw // 2 + iw
