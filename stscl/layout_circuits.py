@@ -28,7 +28,7 @@ from . import celltable
 from .frame import frame, stub_x2
 from .geom import Cell, Rect, box
 from .layout_scl import gate_clearance, tracks_cover
-from .prims import (LI, M1, MCON, NDC, NDIFF, NTAP, NTAPC, NWELL, PDC, PDIFF, POLY, PWELL, mcon, nstrip,
+from .prims import (LI, MCON, NDC, NDIFF, NWELL, PDC, PDIFF, POLY, PWELL, mcon, nstrip,
                     pfet_island, poly_contact, vfet_columns)
 from .route import Router, RouteError, Term
 from .rules import ceil_to, nm, r
@@ -426,8 +426,10 @@ def ptap(ctx: Ctx, xt: int, top: bool) -> Rect:
     pad = Rect(tx1, lic_y - r("li.5"), tx1 + c, lic_y + c + r("li.5"))
     loc.paint(PSDIFF, tap)
     loc.paint(PSDC, lic)
-    loc.paint(LI, pad)
+    # the VNB pin covers two met1 tracks like every li1 pin
     rp = loc.t(pad)
+    rp = pin_strip(rp, up=not top)
+    ctx.cell.paint(LI, rp)
     ctx.obst(rp, "VNB")
     ctx.cell.port("VNB", LI, rp, "bidirectional", "ground")
     # implants: split the band hint, psdm over the tap site
@@ -757,8 +759,6 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     x_mb = x_ms + end_pc_room() + (jit % 3) * site // 2
     ms_w = strip_width(ms_items, ms_pc)
     mb_w = strip_width(mb_items, mb_pc)
-    ctx = None
-    w_guess = 0
     # region 2 (after the strips)
     r2 = max(x_ms + ms_w + end_pc_room(), x_mb + mb_w) + r("li.3")
     risers = ["O1", "VBN"]  # DA rises from MB's end contact
