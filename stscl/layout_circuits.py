@@ -489,7 +489,7 @@ def _cmos2scl(name: str, sites: int) -> Cell:
     # --- pair strip near the bottom VGND rail
     L = nm(pair.l)
     items = [("c", "X_N"), ("g", "A", L, pair.model), ("c", "TAIL"), ("g", "AB", L, pair.model), ("c", "X_P")]
-    yd = 380
+    yd = near_rail_yd()
     px0 = snap(max(ppad.x2 + r("poly.4"), nd.x2 + r("difftap.3"), lic.x2 + r("licon.14"),
                    pli.x2 + r("li.3") - r("licon.5c")) + 5)
     ps = strip(ctx, Local(cell, 0, 1), px0, yd, nm(pair.w), items)
@@ -590,7 +590,7 @@ def _scl2cmos(name: str, sites: int, jit: int = 0) -> Cell:
               ("g", "D", Lp, po.model), ("c", "VPWR")]
     px0 = snap(sx2 + r("nsd.5a") + end_pc_room(p=True))
     ploc = Local(cell, RH, 1, p=True)
-    ps = strip(ctx, ploc, px0, 255, nm(pd.w), pitems, pc={"D": "left"})
+    ps = strip(ctx, ploc, px0, r("rail.li") // 2 + r("li.3"), nm(pd.w), pitems, pc={"D": "left"})
     dpad = dict(ps.contacts)["D"]
     ctx.li(box(ps.pcs["D"].x1, min(ps.pcs["D"].y1, dpad.y1), dpad.x2, max(ps.pcs["D"].y2, dpad.y2)), "D")
     ctx.term("D", dpad)
@@ -601,7 +601,7 @@ def _scl2cmos(name: str, sites: int, jit: int = 0) -> Cell:
             ctx.term("O", pad)
     well = vpwr_well(ctx, -r("hd.nwell.ovh"), max(ps.extent.x2, i1.pdiff.x2) + r("difftap.8"))
     # --- followers near the bottom VGND rail, under the well
-    yd = 380
+    yd = near_rail_yd()
     sp, sn = D["SP"], D["SN"]
     Ls = nm(sp.l)
     fitems = [("c", "AP2"), ("g", "A_P", Ls, sp.model), ("c", "VPWR"), ("g", "A_N", Ls, sn.model), ("c", "AN2")]
