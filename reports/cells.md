@@ -14,5 +14,8 @@ Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
 | scl_mux2_sfb_1 | 33 x 2 | 15.18 x 5.44 | 82.58 | mux2_1 | 7.3 | 18 | 0 | 0 | 0 | match |
 | scl_xor2_sfb_1 | 46 x 2 | 21.16 x 5.44 | 115.11 | xor2_1 | 13.1 | 18 | 0 | 0 | 0 | match |
 | scl_buf_vpwr | 16 x 2 | 7.36 x 5.44 | 40.04 | buf_1 | 10.7 | 6 | 0 | 0 | 0 | match |
+| scl_replica_bias | 86 x 2 | 39.56 x 5.44 | 215.21 | - | - | 69 | 0 | 0 | 0 | match |
+| cmos2scl | 17 x 2 | 7.82 x 5.44 | 42.54 | - | - | 8 | 0 | 0 | 0 | match |
+| scl2cmos | 27 x 2 | 12.42 x 5.44 | 67.56 | - | - | 19 | 0 | 0 | 0 | match |
 
-Library abutment array (all 9 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
+Library abutment array (all 12 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
