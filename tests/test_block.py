@@ -1,0 +1,135 @@
+"""The generated blocks and the OpenROAD block flow (stscl/block.py, stscl/flow.py)."""
+import itertools
+import json
+
+import pytest
+
+from stscl import block, celltable, flow
+
+
+@pytest.fixture(scope="module")
+def wake():
+    return block.wake_block()
+
+
+def test_wake_uses_every_row_cell(wake):
+    used = wake.cells_used()
+    missing = [c for c in celltable.CELLS if c not in used]
+    assert not missing, f"stscl_wake (stscl/block.py) does not instantiate {missing}"
+    assert used[block.BIAS] == 1, "stscl_wake needs exactly one scl_replica_bias"
+    assert used[block.C2S] == len(wake.inputs) and used[block.S2C] == len(wake.outputs)
+
+
+def test_wake_bias_nets_reach_every_gate(wake):
+    bias = [i for i in wake.insts if i.cell == block.BIAS][0]
+    for i in wake.insts:
+        if i is bias:
+            continue
+        assert i.conn.get("VBN") == bias.conn["VBN"], f"{i.name} ({i.cell}) VBN not on the bias net"
+        if "VBP" in flow.pins_of(i.cell):
+            assert i.conn.get("VBP") == bias.conn["VBP"], f"{i.name} ({i.cell}) VBP not on the bias net"
+
+
+def test_wake_netlist_model_matches_spec(wake):
+    for bits in itertools.product((0, 1), repeat=len(wake.inputs)):
+        v = dict(zip(wake.inputs, bits))
+        got = {k: bool(x) for k, x in wake.expected(v).items()}
+        want = {k: bool(x) for k, x in block.wake_reference(v).items()}
+        assert got == want, f"stscl_wake netlist computes {got} for {v}, specification {want}"
+
+
+def test_level_rules_are_enforced():
+    b = block.Block("t")
+    b.add_bias(0)
+    a = b.cmos_in("A")
+    s = b.gate("scl_buf_sfb_1", "s", A=a)
+    with pytest.raises(block.BlockError, match="scl2cmos"):
+        b.cmos_out("X", s)
+    with pytest.raises(block.BlockError, match="mix levels"):
+        b.gate("scl_and2", "m", A=a, B=s)
+    with pytest.raises(block.BlockError, match="scl_buf_vpwr"):
+        b.gate("scl_buf_vpwr", "v", A=s)
+
+
+def test_array_block_size_and_clusters():
+    b = block.array_block(200, 20)
+    assert len(b.gates()) >= 200
+    assert b.cells_used()[block.BIAS] == 10
+    assert set(celltable.CELLS) <= set(b.cells_used()), "array block misses row cells"
+
+
+def test_floorplan_whole_double_rows():
+    die, core = flow.floorplan(1000.0, 39.56, 0.45)
+    h = core[3] - core[1]
+    assert abs(h / (2 * flow.ROW_H) - round(h / (2 * flow.ROW_H))) < 1e-6
+    assert abs((core[2] - core[0]) / flow.SITE_W - round((core[2] - core[0]) / flow.SITE_W)) < 1e-6
+
+
+@pytest.mark.circuit
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_wake_schematic_function_and_swing(wake, corner):
+    r = block.schematic_check(wake, corner)
+    assert not r["bad"], f"stscl_wake (hand CDL, {corner}) logic errors: {r['bad'][:4]}"
+    low = {g: round(1000 * s) for g, s in r["swing"].items() if s < 0.200}
+    assert not low, f"stscl_wake (hand CDL, {corner}) gates below 200 mV swing (mV): {low}"
+
+
+# ---------------------------------------------------------------------------
+# the routed block (slow: runs the flow once per session if build/block has no result)
+
+
+@pytest.fixture(scope="session")
+def routed():
+    res_file = flow.BUILD / "block" / "result.json"
+    if res_file.is_file():
+        return json.loads(res_file.read_text())
+    b = block.wake_block()
+    try:
+        return flow.run_block(b, flow.Config(b.name, flow.BUILD / "block"))
+    except (flow.FlowError, flow.tools.ToolError) as e:
+        return {"error": str(e)}
+
+
+def _ok(routed):
+    assert "error" not in routed, f"block flow (stscl/flow.py, build/block/) failed: {routed.get('error')}"
+
+
+@pytest.mark.slow
+def test_block_routes_clean(routed):
+    _ok(routed)
+    r = routed["route"]
+    assert r["violations"] == 0, f"stscl_wake: {r['violations']} detailed-route violations (build/block/route_drc.rpt)"
+
+
+@pytest.mark.slow
+def test_block_sta_both_corners(routed):
+    _ok(routed)
+    for c, s in routed["sta"].items():
+        assert s["unlinked"] == 0, f"OpenSTA {c}: unlinked {s['unlinked_cells']} (build/block/sta_{c}.log)"
+        assert s["worst_ns"] is not None and s["worst_ns"] > 0, f"OpenSTA {c}: no worst path (build/block/sta_{c}.log)"
+        if s["spef"]:
+            assert s["not_annotated"] == 0, f"OpenSTA {c}: {s['not_annotated']} arcs not annotated"
+
+
+@pytest.mark.slow
+def test_block_drc_magic_and_klayout(routed):
+    _ok(routed)
+    assert routed["magic"]["drc"] == 0, f"stscl_wake Magic drc(full): {routed['magic']['summary']} (build/block/magic.log)"
+    assert routed["klayout"]["drc"] == 0, \
+        f"stscl_wake KLayout: {routed['klayout']['summary']} (build/block/stscl_wake.lyrdb)"
+
+
+@pytest.mark.slow
+def test_block_lvs(routed):
+    _ok(routed)
+    assert routed["lvs"]["match"], f"stscl_wake LVS: {routed['lvs']['final']} ({routed['lvs']['log']})"
+
+
+@pytest.mark.slow
+def test_block_bias_reach_and_swing(routed):
+    _ok(routed)
+    bz = routed["bias"]
+    assert not bz["bad"] and bz["rails_separate"], f"stscl_wake bias nets (extracted): {bz['bad'][:5]}"
+    sp = routed["spice"]
+    assert not sp["bad_logic"], f"stscl_wake extracted ngspice logic: {sp['bad_logic']}"
+    assert not sp["low"], f"stscl_wake extracted ngspice: gates below 200 mV: {sp['low']}"
