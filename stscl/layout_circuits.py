@@ -66,33 +66,8 @@ class XRouter(Router):
     """route.Router where the row parts of one net (joined by a riser) are one net
     for spacing: "N#b" and "N#t" may touch each other and N's li1."""
 
-    def li_free(self, rect: Rect, net: str) -> bool:
-        g = r("li.3")
-        return not any(o.grow(g).overlaps(rect) for o, n in self.li if base(n) != base(net))
-
-    def plan(self, net: str, terms: list[Term], allowed=None):
-        half = r("ct.1") // 2 + r("met1.4")
-        ext = r("ct.1") // 2 + r("met1.5")
-        xs = [t.x for t in terms]
-        span = [min(xs) - ext, max(xs) + ext]
-        short = ceil_to(-(-r("met1.6") // (2 * half)), 10) - (span[1] - span[0])
-        if short > 0:  # met1.6
-            span = [span[0] - short // 2, span[1] + short - short // 2]
-        ymid = sum(t.pad.cy for t in terms) // len(terms)
-        for y in sorted(allowed or self.levels, key=lambda v: abs(v - ymid)):
-            if any(a - r("met1.2") < span[1] and span[0] < b + r("met1.2") for a, b in self.bars.get(y, [])):
-                continue
-            stubs = [self._stub(t, y) for t in terms]
-            if not all(self.li_free(st, net) for st, _ in stubs):
-                continue
-            if any(m.grow(r("ct.2")).overlaps(o) for _, m in stubs for o, n in self.mcons if base(n) != base(net)):
-                continue
-            # same-net mcons (other row part, other stubs) keep ct.2 unless they coincide
-            if any(m.grow(r("ct.2")).overlaps(o) and m != o for _, m in stubs for o, n in self.mcons
-                   if base(n) == base(net) and n != net):
-                continue
-            return y, span, stubs
-        return None
+    def same(self, a: str, b: str) -> bool:
+        return base(a) == base(b)
 
 
 class Local:

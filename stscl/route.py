@@ -42,9 +42,22 @@ class Router:
         self.li.append((rect, net))
         return rect
 
+    def same(self, a: str, b: str) -> bool:
+        """Whether two net names are one net (subclasses may join row parts)."""
+        return a == b
+
     def li_free(self, rect: Rect, net: str) -> bool:
         g = r("li.3")
-        return not any(o.grow(g).overlaps(rect) for o, n in self.li if n != net)
+        return not any(o.grow(g).overlaps(rect) for o, n in self.li if not self.same(n, net))
+
+    def mcons_free(self, stubs, net: str) -> bool:
+        """ct.2 to every other net's mcon, and to this net's mcons of another
+        name (row parts) unless they coincide."""
+        for _, m in stubs:
+            for o, n in self.mcons:
+                if m.grow(r("ct.2")).overlaps(o) and (not self.same(n, net) or (n != net and m != o)):
+                    return False
+        return True
 
     def _stub(self, t: Term, y: int) -> tuple[Rect, Rect]:
         h = r("ct.1") // 2
@@ -65,9 +78,7 @@ class Router:
             if any(a - r("met1.2") < span[1] and span[0] < b + r("met1.2") for a, b in self.bars.get(y, [])):
                 continue
             stubs = [self._stub(t, y) for t in terms]
-            if not all(self.li_free(s, net) for s, _ in stubs):
-                continue
-            if any(m.grow(r("ct.2")).overlaps(o) for _, m in stubs for o, n in self.mcons if n != net):
+            if not all(self.li_free(s, net) for s, _ in stubs) or not self.mcons_free(stubs, net):
                 continue
             return y, span, stubs
         return None
