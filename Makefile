@@ -6,7 +6,10 @@ PYTHON ?= python3
 STAMP  := build/.deps
 
 .PHONY: all cells test test-quick clean
+# `make` also installs the regenerated LEF and cells report into views/ and reports/;
+# `make test` regenerates into build/ only and compares with the committed files
 all: cells
+	$(PYTHON) -m stscl.library --install
 
 $(STAMP): pyproject.toml
 	@mkdir -p build

@@ -17,6 +17,7 @@ def array():
 
 
 def test_committed_lef_equals_regenerated():
+    """views/lef/stscl.lef (committed; `make test` never writes it) equals the LEF merged from this build."""
     want = library.merged_lef(build.LAYOUT_CELLS)
     have = library.LEF.read_text() if library.LEF.is_file() else ""
     assert have == want, (f"{library.LEF} differs from the LEF regenerated from build/: run `make` and commit it"
