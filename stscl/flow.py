@@ -246,6 +246,7 @@ class Config:
     grt_adjust: dict = field(default_factory=lambda: {})  # layer -> adjustment
     reassign_bias: bool = False
     pa_iters: int = 8
+    extra_m1_y: tuple = (85, 255)  # nm offsets of extra met1 y-track patterns (pitch 0.34)
     moves: dict = field(default_factory=dict)  # instance -> (mirror 0/1, sites to move)
 
 
@@ -371,6 +372,11 @@ def openroad_tcl(cfg: Config, verilog: Path, lef: Path, libs: dict, b: blk.Block
         "M4PITCH": f"{max(20.0, min(50.0, (core[2] - core[0]) / 2)):.2f}", "M4OFFSET": "5.0",
         "PREPLACE": preplace_tcl(b, core, sizes), "POSTGPL": BIAS_TCL if cfg.reassign_bias else "",
         "GRT_ADJUST": "\n".join(f"set_global_routing_layer_adjustment {k} {v}" for k, v in cfg.grt_adjust.items()),
+        "EXTRA_TRACKS": ("# extra met1 y-track patterns: more access candidates on the tight li1 pins\n"
+                         "set tg [[ord::get_db_block] findTrackGrid [[ord::get_db_tech] findLayer met1]]\n"
+                         f"foreach off {{{' '.join(str(o) for o in cfg.extra_m1_y)}}} "
+                         "{ $tg addGridPatternY $off [expr {int(" f"{die[3]}" " / 0.34)}] 340 }")
+        if cfg.extra_m1_y else "",
         "DRT_ITERS": str(cfg.drt_iters), "PA_REPAIR": PA_REPAIR_TCL.replace("@MOVES@", " ".join(f"{n} {v[0]} {v[1]}" for n, v in cfg.moves.items())), "OUT": str(cfg.run),
     }
     text = (FLOW_DIR / "openroad.tcl").read_text()
