@@ -59,8 +59,11 @@ LOADS_PF = (0.001, 0.01, 0.03, 0.1)
 REF_SLEW_NS, REF_LOAD_PF = 200.0, 0.01  # the point quoted in reports and specify blocks
 
 T_EDGE1 = 2e-6
+TMAX = None  # transient step limit (None: a quarter of the fastest input slew)
 BIAS_GROUP = 4  # DUT copies sharing one bias cell (one per slew row: the copies of a row switch together)
-T_SETTLE = 20e-6  # after the slowest ramp ends, before the next edge
+T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge
+# the bulk-on-VPWR load is a current source: 100 fF settles in ~50 us, not ~10
+T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
 
 LOGIC_CELLS = tuple(celltable.CELLS)  # STSCL cells
 CIRCUIT_CELLS = ("cmos2scl", "scl2cmos")  # converters (logic, CMOS on one side)
@@ -185,17 +188,22 @@ class Netlists:
     def __init__(self, cells, allow_cdl_bias: bool = True):
         self.dir = Path(tempfile.mkdtemp(prefix="stscl_char_"))
         self.paths: dict[str, Path] = {}
+        self.results: dict[str, dict] = {}  # build/<cell>/result.json, read now
         for name in cells:
             src = pex_path(name)
             if not src.is_file():
                 raise CharError(name, "-", f"extracted netlist {src} missing (run `python3 -m stscl.build {name}`)")
             res = BUILD / name / "result.json"
-            if res.is_file() and not json.loads(res.read_text()).get("lvs", {}).get("match", False):
+            if not res.is_file():
+                raise CharError(name, "-", f"{res} missing (cell being rebuilt?)")
+            self.results[name] = json.loads(res.read_text())
+            if not self.results[name].get("lvs", {}).get("match", False):
                 raise CharError(name, "-", f"LVS of {name} did not match ({res}): extraction not trusted")
             self.paths[name] = self.dir / src.name
             shutil.copyfile(src, self.paths[name])
         if extracted_bias_available():
             self.bias_kind = "extracted"
+            self.results[BIAS] = json.loads((BUILD / BIAS / "result.json").read_text())
             self.paths[BIAS] = self.dir / pex_path(BIAS).name
             shutil.copyfile(pex_path(BIAS), self.paths[BIAS])
         elif allow_cdl_bias:
@@ -326,8 +334,9 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
     Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
     hi, lo = lv if c.in_diff else (VDD, 0.0)
     tr_max = max(slews) * 1e-9 / 0.6
-    t1, t2 = T_EDGE1, T_EDGE1 + tr_max + T_SETTLE
-    tstop = t2 + tr_max + T_SETTLE
+    settle = T_SETTLE_CELL.get(c.name, T_SETTLE)
+    t1, t2 = T_EDGE1, T_EDGE1 + tr_max + settle
+    tstop = t2 + tr_max + settle
     body = nl.includes(c.name) + "Vdd vdd 0 DC 1.0\n"
     vecs = []
     combos = list(itertools.product(slews, loads))
@@ -361,7 +370,8 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
         qp = f"i(v{i.lower()}p{k})" if c.in_diff else f"i(v{i.lower()}{k})"
         qn = f"i(v{i.lower()}n{k})" if c.in_diff else qp
         vecs += [vin, vout, f"i(vdd{k})", qp, qn]
-    ctl = f"tran 5n {tstop:.6e} 0 {min(slews) * 1e-9 / 4:.6e}\n"
+    tmax = TMAX or min(slews) * 1e-9 / 4
+    ctl = f"tran 5n {tstop:.6e} 0 {tmax:.6e}\n"
     # wrdata: one file per copy keeps lines short
     for k in range(len(combos)):
         ctl += f"wrdata w{k}.txt " + " ".join(vecs[5 * k:5 * k + 5]) + "\n"
@@ -379,6 +389,10 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
             before = vout[np.searchsorted(t, ta) - 1]
             after = vout[np.searchsorted(t, tb - 1e-9) - 1]
             tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
+            drift = abs(after - vout[np.searchsorted(t, tb - 2e-6) - 1])
+            if drift > 1e-3:
+                raise CharError(c.name, corner, f"{tag}: output still moves {1e3 * drift:.2f} mV in the last "
+                                "2 us before the next edge (settling window too short)")
             if c.out_diff and min(abs(before), abs(after)) < VSW_MIN:
                 raise CharError(c.name, corner, f"{tag}: |X_P-X_N| settles at "
                                 f"{1e3 * min(abs(before), abs(after)):.1f} mV < 200 mV")
@@ -484,9 +498,8 @@ def _table(kind: str, template: str, t: np.ndarray, ind: str) -> list[str]:
     return L
 
 
-def area_of(name: str) -> float:
-    r = json.loads((BUILD / name / "result.json").read_text())
-    return r["width_um"] * r["height_um"]
+def area_of(result: dict) -> float:
+    return result["width_um"] * result["height_um"]
 
 
 def when_of(c: CCell, st: dict) -> str:
@@ -671,6 +684,20 @@ def bias_static(nl: Netlists, corner: str) -> dict:
 # --------------------------------------------------------------------------
 # driver: every available cell, both corners, 2 workers
 # --------------------------------------------------------------------------
+def wait_for_rebuilds(timeout: float = 600.0, log=print) -> None:
+    """build.py rebuilds a cell in build/<cell>.tmp with build/<cell> removed:
+    wait until no cell of ours is half-built, so none is taken for missing."""
+    t0 = time.time()
+    while True:
+        busy = [n for n in ALL_CELLS if (BUILD / f"{n}.tmp").exists()]
+        if not busy:
+            return
+        if time.time() - t0 > timeout:
+            raise CharError(busy[0], "-", f"still being rebuilt after {timeout:.0f} s ({BUILD / busy[0]}.tmp)")
+        log(f"waiting for the rebuild of {', '.join(busy)}", flush=True)
+        time.sleep(10)
+
+
 def available_cells() -> tuple[list[str], list[str]]:
     have, missing = [], []
     for n in ALL_CELLS:
@@ -684,6 +711,9 @@ def lib_path(corner: str) -> Path:
 
 def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = None, log=print) -> dict:
     t0 = time.time()
+    # ngspice's OpenMP threads do not pay off on cells this small: one core per worker
+    os.environ["OMP_NUM_THREADS"] = "1"
+    wait_for_rebuilds(log=log)
     have, missing = available_cells()
     for n in ("scl_buf", "scl_buf_sfb_1"):  # the level drivers
         if n not in have:
@@ -691,6 +721,8 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
     cells = [n for n in (cells or have) if n != BIAS or n in have]
     logic = [n for n in cells if n != BIAS]
     nl = Netlists(sorted(set(logic) | {"scl_buf", "scl_buf_sfb_1"}))
+    if BIAS in cells and nl.bias_kind != "extracted":
+        raise CharError(BIAS, "-", "extracted netlist vanished while starting")
     try:
         levels = {}
         with ThreadPoolExecutor(max_workers=workers) as ex:
@@ -722,7 +754,7 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
                 for g in fut:
                     g.cancel()
                 raise
-        areas = {n: area_of(n) for n in cells}
+        areas = {n: area_of(nl.results[n]) for n in cells}
         texts = {corner: liberty(corner, results[corner], areas, nl.bias_kind, missing) for corner in corners}
         out_dir = out_dir or LIB_DIR
         out_dir.mkdir(parents=True, exist_ok=True)
@@ -735,6 +767,53 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
                 "missing": missing, "texts": texts}
     finally:
         nl.cleanup()
+
+
+# --------------------------------------------------------------------------
+# spot check: one arc per cell re-simulated against the committed tables
+# --------------------------------------------------------------------------
+def resimulate_arcs(corners=CORNERS, workers: int = 2) -> dict:
+    """For every cell in the Liberty files: input 1, its first sensitising
+    state, both edges, one copy at (REF_SLEW_NS, REF_LOAD_PF) -- a deck of its
+    own (one DUT, its own bias cell).  Returns {corner: [entry]} with entry =
+    dict(cell, related (X_P's related pin), table (cell_rise/cell_fall), delay_ns)."""
+    have = [n for n in available_cells()[0] if n != BIAS]
+    nl = Netlists(sorted(set(have) | {"scl_buf", "scl_buf_sfb_1"}))
+    try:
+        def one(corner, name, levels):
+            c = ccell(name)
+            i = c.inputs[0]
+            ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i)[0],
+                          slews=(REF_SLEW_NS,), loads=(REF_LOAD_PF,))
+            rel = f"{i}_P" if c.in_diff else i
+            return [{"cell": name, "corner": corner, "related": rel, "table": f"cell_{e['out_edge']}",
+                     "in_edge": e["in_edge"], "delay_ns": e["delay"] * 1e9} for e in ev]
+
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            lv = {corner: {k: ex.submit(driver_levels, nl, corner, k == "sfb") for k in ("plain", "sfb")}
+                  for corner in corners}
+            lv = {corner: {k: f.result() for k, f in d.items()} for corner, d in lv.items()}
+            futs = {(corner, n): ex.submit(one, corner, n, lv[corner]) for corner in corners for n in have}
+            out = {corner: [] for corner in corners}
+            for (corner, n), f in futs.items():
+                out[corner] += f.result()
+        return out
+    finally:
+        nl.cleanup()
+
+
+def compare_arcs(lib, entries, tol: float = 0.10) -> list[str]:
+    """Entries whose re-simulated delay is not within tol of the table entry."""
+    from . import libparse
+    bad = []
+    for e in entries:
+        out = "X_P" if ccell(e["cell"]).out_diff else "X"
+        t = libparse.arc(lib, e["cell"], out, e["related"]).one(e["table"])
+        v = libparse.lookup(t, REF_SLEW_NS, REF_LOAD_PF)
+        if abs(v - e["delay_ns"]) > tol * e["delay_ns"]:
+            bad.append(f"{e['cell']} @ {e['corner']}: {e['related']} -> {out} {e['table']}: table {v:.4g} ns, "
+                       f"re-simulated {e['delay_ns']:.4g} ns ({100 * (v / e['delay_ns'] - 1):+.1f} %)")
+    return bad
 
 
 def main(argv: list[str]) -> int:

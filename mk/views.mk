@@ -1,0 +1,23 @@
+# Views that a flow reads (issue 5): Liberty from ngspice on the extracted
+# cells, Verilog models with specify delays from that Liberty, OpenSTA check.
+#   make views          regenerate views/lib/*.lib and views/verilog/*.v (needs build/: `make cells`)
+#   make views-verilog  only the Verilog models (from the committed Liberty)
+#   make sta            OpenSTA reads both Liberty files and times tests/cases/sta_block.v
+#   make pexcheck       post-extraction logic check table (every cell, tt and ss)
+.PHONY: views views-lib views-verilog sta pexcheck
+
+views:
+	$(PYTHON) -m stscl.charlib
+	$(PYTHON) -m stscl.verilog
+
+views-lib:
+	$(PYTHON) -m stscl.charlib
+
+views-verilog:
+	$(PYTHON) -m stscl.verilog
+
+sta:
+	$(PYTHON) -m stscl.sta
+
+pexcheck:
+	$(PYTHON) -m stscl.pexcheck

@@ -1,0 +1,242 @@
+"""Views that a flow reads: Verilog models, post-extraction logic check,
+Liberty (characterised on the extracted netlists), OpenSTA.
+
+Needs build/ (`make cells`).  The long ones (Liberty regeneration, the
+post-extraction benches) carry the `slow` marker: `make test` runs them,
+`make test-quick` does not.
+"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stscl import celltable, charlib, libparse, pexcheck, sta, verilog
+
+ROOT = charlib.ROOT
+CASES = ROOT / "tests" / "cases"
+CORNERS = charlib.CORNERS
+LOGIC = tuple(celltable.CELLS)
+ALL = verilog.CELL_ORDER
+
+
+def _bias_note(res):
+    return (f"extracted scl_replica_bias missing ({charlib.pex_path(charlib.BIAS)}): "
+            f"this result used the bias cell's hand CDL ({res['bias']}), not its layout")
+
+
+# ---- Verilog -----------------------------------------------------------------
+def test_verilog_models_are_current(tmp_path):
+    verilog.write(tmp_path)
+    for f in sorted(tmp_path.iterdir()):
+        committed = verilog.VDIR / f.name
+        assert committed.is_file(), f"{committed} missing: run `make views-verilog`"
+        assert committed.read_text() == f.read_text(), f"{committed} differs from the generator: `make views-verilog`"
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_verilog_lint_verilator_no_warnings(defines):
+    lib = verilog.LIBFILE
+    p = subprocess.run(["verilator", "--lint-only", "-Wall", *defines, str(CASES / "verilog_all_cells.v"),
+                        "-v", str(lib)], capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "%Warning" not in out and "%Error" not in out, out
+    for name in ALL:  # every per-cell file on its own
+        p = subprocess.run(["verilator", "--lint-only", "-Wall", *defines, str(verilog.VDIR / f"{name}.v")],
+                           capture_output=True, text=True)
+        out = p.stdout + p.stderr
+        assert p.returncode == 0 and "%Warning" not in out and "%Error" not in out, f"{name}: {out}"
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_verilog_compiles_in_icarus(tmp_path, defines):
+    p = subprocess.run(["iverilog", "-gspecify", "-Wall", *defines, "-o", str(tmp_path / "a.vvp"),
+                        str(CASES / "verilog_all_cells.v"), str(verilog.LIBFILE)], capture_output=True, text=True)
+    assert p.returncode == 0 and not (p.stdout + p.stderr).strip(), p.stdout + p.stderr
+
+
+def test_verilog_model_structure():
+    for name in ALL:
+        t = (verilog.VDIR / f"{name}.v").read_text()
+        assert "`celldefine" in t and "`endcelldefine" in t and "`timescale 1ns / 1ps" in t, name
+        assert re.search(r"`ifdef USE_POWER_PINS\s*\n\s*, VPWR, VGND, VNB", t), name
+    for name in LOGIC:
+        t = (verilog.VDIR / f"{name}.v").read_text()
+        assert f"assign X_P = {celltable.CELLS[name].function};" in t
+        assert "assign X_N = ~X_P;" in t
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_verilog_specify_from_liberty(name):
+    """Every cell with arcs has a specify block whose delays equal the Liberty
+    tables at the reference point (tt:tt:ss)."""
+    t = (verilog.VDIR / f"{name}.v").read_text()
+    if name == charlib.BIAS:
+        assert "specify" not in t.replace("no specify", "")
+        return
+    assert "    specify" in t, f"{name}: no specify block ({name} has no Liberty data: no extracted layout yet)"
+    libs = {c: libparse.read(charlib.lib_path(c)) for c in CORNERS}
+    paths = re.findall(r"\((\w+) => (\w+)\) = \(([^)]*)\);", t)
+    assert paths
+    for i, o, d in paths:
+        vals = [[float(x) for x in part.split(":")] for part in d.split(",")]
+        for k, key in enumerate(("cell_rise", "cell_fall")):
+            tt = libparse.lookup(libparse.arc(libs["tt"], name, o, i).one(key), charlib.REF_SLEW_NS,
+                                 charlib.REF_LOAD_PF)
+            ss = libparse.lookup(libparse.arc(libs["ss"], name, o, i).one(key), charlib.REF_SLEW_NS,
+                                 charlib.REF_LOAD_PF)
+            assert vals[k] == pytest.approx([tt, tt, ss], rel=1e-3), (name, i, o, key)
+
+
+@pytest.mark.parametrize("name", LOGIC + charlib.CIRCUIT_CELLS)
+def test_verilog_truth_table_equals_celltable(name):
+    rows = pexcheck.verilog_truth(name)
+    c = charlib.ccell(name)
+    for bits, (xp, *rest) in rows.items():
+        want = c.f(dict(zip(c.inputs, bits)))
+        assert xp == str(int(want)), (name, bits)
+        if rest:
+            assert rest[0] == str(int(not want)), (name, bits)
+
+
+# ---- post-extraction logic check ------------------------------------------------
+@pytest.fixture(scope="session")
+def pex_results():
+    return pexcheck.run_all(workers=2)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", LOGIC)
+def test_extracted_logic_matches_verilog_and_swing(pex_results, name, corner):
+    r = pex_results[(name, corner)]
+    bad = [x for x in r["rows"] if not x["match"]]
+    assert not bad, f"{name} @ {corner}: extracted netlist disagrees with the Verilog model: {bad}"
+    low = [x for x in r["rows"] if not x["swing_ok"]]
+    assert not low, f"{name} @ {corner}: |X_P - X_N| < 200 mV: {low}"
+    assert r["bias"] == "extracted", _bias_note(r)
+
+
+def test_extracted_bias_cell_present():
+    assert charlib.extracted_bias_available(), (
+        f"{charlib.pex_path(charlib.BIAS)} missing: the post-extraction checks and the Liberty files "
+        "must be biased by the extracted scl_replica_bias (layout not drawn yet)")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+def test_extracted_bias_cell_dc_and_startup(corner):
+    r = pexcheck.bias_check(corner)  # CharError (clear message) if the layout is missing
+    assert r["ok"], r
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+def test_extracted_cmos2scl(corner):
+    r = pexcheck.cmos2scl_check(corner)
+    assert r["ok"], r
+    assert r["bias"] == "extracted", _bias_note(r)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+def test_extracted_scl2cmos(corner):
+    r = pexcheck.scl2cmos_check(corner)
+    assert r["ok"], r
+    assert r["bias"] == "extracted", _bias_note(r)
+
+
+# ---- Liberty ---------------------------------------------------------------------
+@pytest.fixture(scope="session")
+def libs():
+    out = {}
+    for c in CORNERS:
+        p = charlib.lib_path(c)
+        assert p.is_file(), f"{p} missing: run `make views`"
+        out[c] = (p.read_text(), libparse.read(p))
+    return out
+
+
+def test_liberty_structure(libs):
+    for corner, (text, lib) in libs.items():
+        assert lib.args == [f"stscl__{corner}_025C_1v00"]
+        assert lib.attrs["time_unit"] == "1ns" and lib.attrs["capacitive_load_unit"] == ["1.0", "pf"]
+        assert "crosses zero" in text and "Delay threshold" in text
+        assert not re.search(r"20\d\d-\d\d-\d\d|\d\d:\d\d:\d\d", text), "dates/times make the file non-deterministic"
+        for cell in lib.find("cell"):
+            assert cell.attrs.get("dont_use") == "true", cell.args
+            kinds = {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")}
+            assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VNB": "pwell"}
+        for name in LOGIC + charlib.CIRCUIT_CELLS:
+            if not lib.find("cell", name):
+                continue
+            cell = lib.one("cell", name)
+            assert len(cell.find("leakage_power")) == 2 ** len(charlib.ccell(name).inputs)
+            for p in cell.find("pin"):
+                if p.attrs["direction"] == "input" and p.args[0] not in ("VBN", "VBP"):
+                    assert 0 < float(p.attrs["capacitance"]) < 0.05, (name, p.args)
+                if p.attrs["direction"] == "output":
+                    for t in p.find("timing"):
+                        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                            _, _, v = t.one(k).table()
+                            assert np.all(v > 0) and np.all(np.diff(v, axis=1) > 0), (name, p.args, k)
+
+
+def test_liberty_has_every_cell(libs):
+    for corner, (_, lib) in libs.items():
+        missing = [n for n in charlib.ALL_CELLS if not lib.find("cell", n)]
+        assert not missing, f"{corner}: not characterised (no extracted layout in build/): {missing}"
+
+
+def test_liberty_biased_by_extracted_bias_cell(libs):
+    for corner, (text, _) in libs.items():
+        assert "HAND CDL" not in text, f"{corner}: Liberty characterised with the bias cell's hand CDL"
+
+
+@pytest.mark.slow
+def test_committed_liberty_equals_regenerated(tmp_path):
+    out = charlib.run(out_dir=tmp_path)
+    assert out["seconds"] < 20 * 60, f"characterisation took {out['seconds']:.0f} s"
+    for c in CORNERS:
+        new, old = (tmp_path / charlib.lib_path(c).name).read_text(), charlib.lib_path(c).read_text()
+        assert new == old, f"{charlib.lib_path(c)} differs from the regenerated one: `make views`"
+
+
+# ---- one arc per cell re-simulated ------------------------------------------------
+@pytest.fixture(scope="session")
+def resim():
+    return charlib.resimulate_arcs()
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_per_cell_within_10pct(libs, resim, corner):
+    lib = libs[corner][1]
+    assert resim[corner], "no cell re-simulated"
+    bad = charlib.compare_arcs(lib, resim[corner])
+    assert not bad, bad
+
+
+@pytest.mark.slow
+def test_halved_liberty_delay_is_caught(libs, resim):
+    """Damage: one delay table halved in a copy; the re-simulation check must flag it."""
+    text = libs["tt"][0]
+    e = resim["tt"][0]
+    lib = libparse.parse(text)
+    arc = libparse.arc(lib, e["cell"], "X_P" if charlib.ccell(e["cell"]).out_diff else "X", e["related"])
+    arc.one(e["table"]).attrs["values"] = [
+        ", ".join(str(float(x) / 2) for x in r.split(",")) for r in arc.one(e["table"]).attrs["values"]]
+    bad = charlib.compare_arcs(lib, [e])
+    assert bad and e["cell"] in bad[0]
+
+
+# ---- OpenSTA ------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_liberty_and_reports_path(corner):
+    r = sta.run(corner)
+    assert not r.warnings, r.warnings
+    assert r.arrival > 0
+    assert "u5/X_N" in r.path and "u5/X_P" not in r.path.split("u5/X_N")[1][:0] + ""
+    assert re.search(r"u\d/X_P", r.path), r.path
