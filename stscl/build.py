@@ -64,7 +64,7 @@ ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -o {name}_pex.spice
 gds write {name}.gds
-lef write {name}.lef -hide
+lef write {name}.lef
 puts MAGIC_DONE""", d, f"{name}_views", f"{name}: Magic extraction/GDS/LEF")
     for f in (f"{name}_lvs.spice", f"{name}_pex.spice", f"{name}.gds", f"{name}.lef"):
         if not (d / f).is_file() or (d / f).stat().st_size == 0:

@@ -30,7 +30,7 @@ from .geom import Cell, Rect, box
 from .layout_scl import gate_clearance, tracks_cover
 from .prims import (LI, MCON, NDC, NDIFF, NWELL, PDC, PDIFF, POLY, PWELL, mcon, nstrip,
                     pfet_island, poly_contact, vfet_columns)
-from .route import Router, RouteError, Term
+from .route import Router, RouteError, Term, track_levels
 from .rules import ceil_to, nm, r
 
 
@@ -122,6 +122,7 @@ class Ctx:
 
     def pin(self, net: str, rc: Rect, cls: str = "input") -> Rect:
         self.li(rc, net)
+        self.router.reserve_access(rc, net, n=1, top=True)
         self.cell.port(net, LI, rc, cls, "signal")
         return rc
 
@@ -192,26 +193,9 @@ class Ctx:
 
 
 def levels() -> list[int]:
-    """met1 bar centres: bottom row and top row, clear of the rails (met1.2)."""
-    half = r("ct.1") // 2 + r("met1.4")
-    pitch = 2 * half + r("met1.2")
-    rail = r("rail.w") // 2
-    lo = rail + r("met1.2") + half
-    out = []
-    for base in (0, RH):
-        y = base + RH - rail - r("met1.2") - half  # just under the next rail
-        ys = []
-        while y >= base + lo:
-            ys.append(y)
-            y -= pitch
-        out += ys
-    # the top row's levels hang from the VPWR rail side as well
-    top = []
-    y = RH + lo
-    while y <= 2 * RH - lo:
-        top.append(y)
-        y += pitch
-    return sorted(set([v for v in out if v < RH] + top))
+    """met1 bar levels: the met1 tracks of both rows, clear of the rails (met1.2)."""
+    rail, gap = r("rail.w") // 2, r("met1.2")
+    return track_levels(rail + gap, RH - rail - gap) + track_levels(RH + rail + gap, 2 * RH - rail - gap)
 
 
 def pin_strip(li: Rect, up: bool = True) -> Rect:
@@ -428,7 +412,13 @@ def ptap(ctx: Ctx, xt: int, top: bool) -> Rect:
 
 
 def cmos2scl(name: str) -> Cell:
-    return _cmos2scl(name, 17)
+    last = None
+    for sites in range(17, 32):  # the narrowest that fits and routes
+        try:
+            return _cmos2scl(name, sites)
+        except (LayoutError, RouteError) as e:
+            last = e
+    raise LayoutError(f"{name}: no layout up to 32 sites: {last}")
 
 
 def _cmos2scl(name: str, sites: int) -> Cell:

@@ -31,7 +31,7 @@ from .frame import frame, stub_x2
 from .geom import Cell, Rect
 from .prims import (LI, MCON, NWELL, POLY, PWELL, licon_row, mcon, nstrip, pfet_island, poly_contact,
                     vfet_columns, NDIFF, NDC, PDC, fet_type)
-from .route import Router, RouteError, Term
+from .route import Router, RouteError, Term, track_levels
 from .rules import ceil_to, nm, r
 
 
@@ -157,12 +157,9 @@ def scl_core(c: celltable.Cell) -> Cell:
     pad_lo, pad_hi = pc_y - r("li.5"), pc_y + r("licon.1") + r("li.5")
     pin_lo = min(tracks_cover(pad_hi, up=False), pad_lo)
     pin_hi = max(pad_hi, tracks_cover(pin_lo))
-    half_m1 = r("ct.1") // 2 + r("met1.4")
-    m1_pitch = 2 * half_m1 + r("met1.2")
-    rail_half = r("rail.w") // 2
-    levels = list(range(pin_hi + r("met1.2") + half_m1, rh - rail_half - r("met1.2") - half_m1 + 1, m1_pitch))
-    levels += list(range(rh + rail_half + r("met1.2") + half_m1,
-                         2 * rh - rail_half - r("met1.2") - half_m1 + 1, m1_pitch))
+    rail_half, m1sp = r("rail.w") // 2, r("met1.2")
+    levels = track_levels(rail_half + m1sp, rh - rail_half - m1sp) + \
+        track_levels(rh + rail_half + m1sp, 2 * rh - rail_half - m1sp)
     # tail block: vertical channel from under the VPWR rail to under the top VGND rail
     wt, lt = nm(tail.w), nm(tail.l)
     top_diff = 2 * rh - r("difftap.3") // 2
@@ -331,6 +328,7 @@ def _draw(c, W, p, pos) -> Cell:
             lic, ppad, li = poly_contact(cell, g.cx - g.cx % 5, pc_y)
             cell.paint(POLY, Rect(g.x1, g.y2, g.x2, ppad.y2))
             pin = router.add_li(Rect(li.x1, pin_lo, li.x2, pin_hi), net)
+            router.reserve_access(pin, net)
             pin_x.append(pin.cx)
             if gi == 0:
                 cell.port(net, LI, pin, "input", "signal")
@@ -413,6 +411,7 @@ def _draw(c, W, p, pos) -> Cell:
     vlic, vpad, vli = poly_contact(cell, c0, vy)
     cell.paint(POLY, Rect(vpad.x1, cols[0].gate.y1, cols[0].diff.x1, cols[0].gate.y2))
     vbn_pin = router.add_li(Rect(vli.x1, vli.y1, vli.x2, max(vli.y2, tracks_cover(vli.y1))), "VBN")
+    router.reserve_access(vbn_pin, "VBN")
     cell.port("VBN", LI, vbn_pin, "input", "signal")
 
     # --- followers (SFB) ---------------------------------------------------------
@@ -476,6 +475,7 @@ def _draw(c, W, p, pos) -> Cell:
             mx -= mx % 5
             pin = router.add_li(Rect(mx - r("li.1") // 2, xbar.y1, mx - r("li.1") // 2 + r("li.1"),
                                      tracks_cover(xbar.y2 - r("ct.1"))), xnet)
+            router.reserve_access(pin, xnet)
             cell.port(xnet, LI, pin, "output", "signal")
             term(xnet, pin)
 
@@ -489,6 +489,7 @@ def _draw(c, W, p, pos) -> Cell:
     vy -= vy % 5
     plic, ppad, pli = poly_contact(cell, vx, vy)
     vbp_pin = router.add_li(Rect(pli.x1, pli.y1, pli.x2, max(pli.y2, tracks_cover(rh + r("rail.w") // 2))), "VBP")
+    router.reserve_access(vbp_pin, "VBP")
     cell.port("VBP", LI, vbp_pin, "input", "signal")
 
     # --- route every net with more than one terminal -------------------------------

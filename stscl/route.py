@@ -1,10 +1,13 @@
 """A small router for cell-internal nets: vertical li1 stubs from each
 terminal's pad to a horizontal met1 bar on one of a set of levels.
 
-Obstacles are every li1 shape already drawn (with its net); a stub may not
-come within li.3 of another net's li1, mcons keep ct.2, and bars on one level
-keep met1.2 apart.  Nets are routed in the given order; a net that finds no
-level is a LayoutError naming the net.
+A bar is a met1 line of minimum width (met1.1) with an mcon pad (ct.1 with
+met1.4/met1.5 enclosure) where each stub lands, so bars fit on neighbouring
+met1 tracks.  Obstacles: every li1 shape already drawn (li.3 to another
+net), every met1 shape (met1.2), every mcon (ct.2), and the met1 access
+windows reserved for pins (`reserve_access`), which keep the block router's
+via landing spots free.  `route_all` backtracks over the level of each net;
+a net that finds none is a RouteError naming it.
 """
 from __future__ import annotations
 
@@ -12,7 +15,7 @@ from dataclasses import dataclass, field
 
 from .geom import Cell, Rect
 from .prims import LI, M1, MCON
-from .rules import ceil_to, r
+from .rules import r
 
 
 class RouteError(ValueError):
@@ -29,13 +32,50 @@ class Term:
         return self.pad.cx
 
 
+def mcon_pad(x: int, y: int) -> Rect:
+    """met1 around an mcon centred at (x, y): met1.5 along x, met1.4 along y."""
+    h = r("ct.1") // 2
+    return Rect(x - h - r("met1.5"), y - h - r("met1.4"), x + h + r("met1.5"), y + h + r("met1.4"))
+
+
+def track_levels(y_lo: int, y_hi: int) -> list[int]:
+    """met1 tracks whose mcon pads stay within y_lo..y_hi."""
+    p, o = r("track.m1.pitch"), r("track.m1.offset")
+    h = r("ct.1") // 2 + r("met1.4")
+    return [t for t in range(o, y_hi + 1, p) if t - h >= y_lo and t + h <= y_hi]
+
+
 @dataclass
 class Router:
     cell: Cell
     levels: list[int]  # y centres of the met1 bar levels
     li: list[tuple[Rect, str]] = field(default_factory=list)
     mcons: list[tuple[Rect, str]] = field(default_factory=list)
-    bars: dict[int, list[tuple[int, int]]] = field(default_factory=dict)
+    m1: list[tuple[Rect, str]] = field(default_factory=list)
+    keep: list[tuple[Rect, str]] = field(default_factory=list)  # met1 access windows of pins
+
+    def __post_init__(self):
+        for layer, rect in self.cell.shapes:  # rails and any met1 drawn before routing
+            if layer == M1:
+                self.m1.append((rect, "VPWR/VGND"))
+
+    def reserve_access(self, pin: Rect, net: str, n: int = 2, top: bool = False) -> list[int]:
+        """Keep met1 clear where the block router will drop its via (L1M1_PR: an
+        mcon with its met1 pad) on n met1 tracks the li1 pin strip covers (the
+        lowest, or the highest with top=True), away from the power rails."""
+        p, o = r("track.m1.pitch"), r("track.m1.offset")
+        h = r("ct.1") // 2
+        rh = r("row.h")
+        rail = r("rail.w") // 2 + r("met1.2") + h + r("met1.4")
+
+        def free(t):  # not under (or within met1.2 of) a met1 power rail
+            return all(abs(t - k * rh) >= rail for k in range(self.cell.height // rh + 1))
+
+        ts = [t for t in range(o, pin.y2 + 1, p) if pin.y1 <= t - h and t + h <= pin.y2 and free(t)]
+        ts = ts[-n:] if top else ts[:n]
+        for t in ts:
+            self.keep.append((mcon_pad(pin.cx, t), net))
+        return ts
 
     def add_li(self, rect: Rect, net: str) -> Rect:
         self.cell.paint(LI, rect)
@@ -54,10 +94,17 @@ class Router:
         """ct.2 to every other net's mcon, and to this net's mcons of another
         name (row parts) unless they coincide."""
         for _, m in stubs:
+            if m is None:
+                continue
             for o, n in self.mcons:
                 if m.grow(r("ct.2")).overlaps(o) and (not self.same(n, net) or (n != net and m != o)):
                     return False
         return True
+
+    def m1_free(self, rects, net: str) -> bool:
+        g = r("met1.2")
+        return not any(rr.grow(g).overlaps(o) for rr in rects
+                       for o, n in self.m1 + self.keep if not self.same(n, net))
 
     def _stub(self, t: Term, y: int) -> tuple[Rect, Rect]:
         h = r("ct.1") // 2
@@ -65,43 +112,60 @@ class Router:
         m = Rect(t.x - h, y - h, t.x - h + r("ct.1"), y + h)
         return stub, m
 
+    def _metal(self, terms, y) -> list[Rect]:
+        """The bar (met1.1 wide) and an mcon pad per stub; a short bar grows to met1.6."""
+        w = r("met1.1")
+        pads = [mcon_pad(t.x, y) for t in terms]
+        x1, x2 = min(p.x1 for p in pads), max(p.x2 for p in pads)
+        area = (x2 - x1) * w + sum(p.w * (p.h - w) for p in pads)
+        if area < r("met1.6"):
+            grow = -(-(r("met1.6") - area) // w // 10) * 10
+            x1, x2 = x1 - grow // 2, x2 + grow - grow // 2
+        return [Rect(x1, y - w // 2, x2, y - w // 2 + w)] + pads
+
+    def _landings(self, terms, y):
+        """Stubs and mcons of one net at level y.  Terminals closer than one mcon
+        pitch (ct.1 + ct.2) share the first one's mcon: the others reach it by an
+        li1 jog at the level, so no two mcons of the net sit closer than ct.2."""
+        pitch = r("ct.1") + r("ct.2")
+        out, anchors = [], []
+        h = r("ct.1") // 2
+        for t in sorted(terms, key=lambda t: t.x):
+            stub, m = self._stub(t, y)
+            a = next((a for a in anchors if abs(a - t.x) < pitch), None)
+            if a is None:
+                anchors.append(t.x)
+                out.append((stub, m))
+            else:  # jog to the anchor's mcon; the anchor's entry carries the mcon
+                jog = Rect(min(a, t.x) - h, y - h, max(a, t.x) + h, y + h)
+                out.append((stub, None))
+                out.append((jog, None))
+        return out, anchors
+
     def plan(self, net: str, terms: list[Term], allowed=None):
-        half = r("ct.1") // 2 + r("met1.4")
-        ext = r("ct.1") // 2 + r("met1.5")
-        xs = [t.x for t in terms]
-        span = [min(xs) - ext, max(xs) + ext]
-        short = ceil_to(-(-r("met1.6") // (2 * half)), 10) - (span[1] - span[0])
-        if short > 0:  # met1.6: stretch a short bar to the minimum area
-            span = [span[0] - short // 2, span[1] + short - short // 2]
         ymid = sum(t.pad.cy for t in terms) // len(terms)
         for y in sorted(allowed or self.levels, key=lambda v: abs(v - ymid)):
-            if any(a - r("met1.2") < span[1] and span[0] < b + r("met1.2") for a, b in self.bars.get(y, [])):
+            landings, anchors = self._landings(terms, y)
+            metal = self._metal([Term(net, Rect(a - 1, y, a + 1, y)) for a in anchors], y)
+            if not self.m1_free(metal, net):
                 continue
-            stubs = [self._stub(t, y) for t in terms]
+            stubs = landings
             if not all(self.li_free(s, net) for s, _ in stubs) or not self.mcons_free(stubs, net):
                 continue
-            return y, span, stubs
+            return y, metal, stubs
         return None
 
-    def _commit(self, net, plan, paint):
-        y, span, stubs = plan
-        self.bars.setdefault(y, []).append(tuple(span))
+    def _commit(self, net, plan):
+        y, metal, stubs = plan
+        for m in metal:
+            self.m1.append((m, net))
         for st, m in stubs:
             self.li.append((st, net))
-            self.mcons.append((m, net))
-        if paint:
-            half = r("ct.1") // 2 + r("met1.4")
-            self.cell.paint(M1, Rect(span[0], y - half, span[1], y + half))
-            for st, m in stubs:
-                self.cell.paint(LI, st)
-                self.cell.paint(MCON, m)
+            if m is not None:
+                self.mcons.append((m, net))
 
     def _candidates(self, net, terms):
-        out = []
-        for y in self.levels:
-            p = self.plan(net, terms, [y])
-            if p:
-                out.append(p)
+        out = [p for y in self.levels if (p := self.plan(net, terms, [y]))]
         ymid = sum(t.pad.cy for t in terms) // len(terms)
         out.sort(key=lambda p: abs(p[0] - ymid))
         return out
@@ -126,14 +190,14 @@ class Router:
                 return False
             net = order[i]
             for p in self._candidates(net, nets[net]):
-                nli, nm_, nb = len(self.li), len(self.mcons), {k: list(v) for k, v in self.bars.items()}
-                self._commit(net, p, False)
+                sizes = len(self.li), len(self.mcons), len(self.m1)
+                self._commit(net, p)
                 chosen[net] = p
                 if dfs(i + 1):
                     return True
-                del self.li[nli:]
-                del self.mcons[nm_:]
-                self.bars = nb
+                del self.li[sizes[0]:]
+                del self.mcons[sizes[1]:]
+                del self.m1[sizes[2]:]
                 chosen.pop(net, None)
             return False
 
@@ -141,12 +205,12 @@ class Router:
             worst = order[max(0, min(len(order) - 1, len(chosen)))]
             raise RouteError(f"{self.cell.name}: nets {order} find no met1 bar levels together "
                              f"(first stuck: {worst}, stubs at x={[t.x / 1000 for t in nets[worst]]} um)")
-        # repaint from a clean state
         for net in order:
-            y, span, stubs = chosen[net]
-            half = r("ct.1") // 2 + r("met1.4")
-            self.cell.paint(M1, Rect(span[0], y - half, span[1], y + half))
+            y, metal, stubs = chosen[net]
+            for m in metal:
+                self.cell.paint(M1, m)
             for st, m in stubs:
                 self.cell.paint(LI, st)
-                self.cell.paint(MCON, m)
+                if m is not None:
+                    self.cell.paint(MCON, m)
         return {n: chosen[n][0] for n in order}

@@ -51,3 +51,14 @@ def test_signal_pins_cross_two_met1_tracks(built, name):
             if x2 - x1 >= 0.17 - 1e-9:
                 best = max(best, n)
         assert best >= 2, f"{name}: pin {pin} li1 {li} crosses {best} met1 track(s), want >= 2"
+
+
+@pytest.mark.parametrize("name", build.LAYOUT_CELLS)
+def test_openroad_reaches_every_pin(built, name):
+    """OpenROAD's pin_access finds an access point on every signal pin, in both row orientations."""
+    from stscl import pinaccess
+
+    built(name)
+    res = pinaccess.check(name, build.BUILD / name / f"{name}.lef")
+    fails = {o: p for o, p in res.items() if p}
+    assert not fails, f"{name}: pins without an OpenROAD access point: {fails} (LEF {build.BUILD / name / name}.lef)"
