@@ -81,16 +81,23 @@ def nets(cell: Cell) -> dict[str, dict[str, list[Rect]]]:
     return out
 
 
-def pads(kind: str, x: int, y: int) -> list[tuple[str, Rect]]:
-    """mcon (kind "li") + via1 with their met1/met2 pads, centred on (x, y)."""
-    v, d = r("via1.m") // 2, r("via1.dir")
+def pads(kind: str, x: int, y: int, xv: int | None = None, orient: str = "v") -> list[tuple[str, Rect]]:
+    """mcon (kind "li") at (x, y) + via1 at (xv, y) (xv = x: stacked), with
+    one met1 pad over both and the via's met2 pad; the via1's one-direction
+    overlap (via1.dir) is vertical (orient "v") or horizontal ("h")."""
+    v = r("via1.m") // 2
+    d, e = (r("via1.dir"), 0) if orient == "v" else (0, r("via1.dir"))
+    xv = x if xv is None else xv
     sh = []
     if kind == "li":
         c = r("ct.1")
         sh.append((CT, Rect(x - c // 2, y - c // 2, x - c // 2 + c, y - c // 2 + c)))
-    sh.append((M1, Rect(x - v, y - v - d, x + v, y + v + d)))
-    sh.append((V1, Rect(x - v, y - v, x + v, y + v)))
-    sh.append((M2, Rect(x - v, y - v - d, x + v, y + v + d)))
+    sh.append((M1, Rect(min(x, xv) - v - e, y - v - d, max(x, xv) + v + e, y + v + d)))
+    if kind == "li" and orient == "h":  # the mcon's own met1.5 overlap, vertical
+        m = r("ct.1") // 2 + r("met1.5")
+        sh.append((M1, Rect(x - r("ct.1") // 2 - r("met1.4"), y - m, x + r("ct.1") // 2 + r("met1.4"), y + m)))
+    sh.append((V1, Rect(xv - v, y - v, xv + v, y + v)))
+    sh.append((M2, Rect(xv - v - e, y - v - d, xv + v + e, y + v + d)))
     return sh
 
 
@@ -101,8 +108,11 @@ def _ok_m1(pad: Rect, own: list[Rect], other: list[Rect]) -> bool:
     return all(touch(pad, o) or gap(pad, o) >= s for o in own)
 
 
-def candidates(cell: Cell, nt: dict, pin: str, step: int = 20) -> list[tuple[str, int, int]]:
-    """Legal landings (kind, x, y) of ``pin`` anywhere on its net, on a grid."""
+def candidates(cell: Cell, nt: dict, pin: str, step: int = 20,
+               jogs: tuple[int, ...] = (0, -20, 20, -60, 60, -120, 120, -200, 200, -340, 340)
+               ) -> list[tuple[str, int, int, int]]:
+    """Legal landings (kind, x, y, via x) of ``pin`` anywhere on its net, on a
+    grid; the via may sit beside the mcon (a short met1 jog, ``jogs``)."""
     own = nt[pin]
     other_m1 = [rc for n, d in nt.items() if n != pin for rc in d.get(M1, [])]
     cts = [rc for l, rc in cell.shapes if l == CT]
@@ -114,19 +124,24 @@ def candidates(cell: Cell, nt: dict, pin: str, step: int = 20) -> list[tuple[str
         for x in range(rc.x1 + c // 2, rc.x2 - c // 2 + 1, step):
             for y in range(rc.y1 + c // 2, rc.y2 - c // 2 + 1, step):
                 x5, y5 = x - x % 5, y - y % 5
-                sh = dict(pads("li", x5, y5))
-                ct = sh[CT]
+                ct = dict(pads("li", x5, y5))[CT]
                 if not (rc.x1 <= ct.x1 and ct.x2 <= rc.x2 and rc.y1 <= ct.y1 and ct.y2 <= rc.y2):
                     continue
                 if any(gap(ct, o) < r("ct.2") for o in cts):
                     continue
-                if _ok_m1(sh[M1], own.get(M1, []), other_m1):
-                    out.append(("li", x5, y5))
+                for dx in jogs:
+                    for o in ("v", "h"):
+                        m1s = [s for l, s in pads("li", x5, y5, x5 + dx, o) if l == M1]
+                        if all(_ok_m1(m, own.get(M1, []), other_m1) for m in m1s):
+                            out.append(("li", x5, y5, x5 + dx, o))
     for rc in own.get(M1, []):
         for x in range(rc.x1 + r("via1.m") // 2, rc.x2 - r("via1.m") // 2 + 1, step):
-            x5, y5 = x - x % 5, rc.cy - rc.cy % 5
-            if _ok_m1(dict(pads("m1", x5, y5))[M1], own.get(M1, []), other_m1):
-                out.append(("m1", x5, y5))
+            for y in range(rc.y1 - 100, rc.y2 + 101, step):
+                x5, y5 = x - x % 5, y - y % 5
+                for o in ("v", "h"):
+                    m1 = dict(pads("m1", x5, y5, x5, o))[M1]
+                    if touch(m1, rc) and m1.overlaps(rc) and _ok_m1(m1, own.get(M1, []), other_m1):
+                        out.append(("m1", x5, y5, x5, o))
     return out
 
 
@@ -189,17 +204,16 @@ def plan(cell: Cell, reqs: list[PinReq], channel_pitch: int = 350, per_pin: int 
     for q in reqs:
         if q.pin not in nt:
             raise PinAccessError(f"{cell.name}: no net for pin {q.pin}")
-        best: dict[int, tuple] = {}
+        best: dict[tuple[int, int], tuple] = {}
         for k in candidates(cell, nt, q.pin):
-            if q.direction == "rail" and not (min(k[2], q.end) <= q.end):
-                continue
-            key = abs(k[2] - q.end)
-            if k[1] not in best or key < best[k[1]][0]:
-                best[k[1]] = (key, k)
+            key = abs(k[2] - q.end) + 2 * abs(k[3] - k[1])
+            b = (k[3], k[2] // 100)  # one landing per via x and 100 nm of y
+            if b not in best or key < best[b][0]:
+                best[b] = (key, k)
         if not best:
             raise PinAccessError(f"{cell.name}: pin {q.pin} has no legal landing")
         ks = sorted(best.values(), key=lambda t: t[0])[:per_pin]
-        cands[q.pin] = [Landing(q.pin, q.net, q.direction, k[1], k[2], k[0], q.end, pads(*k)) for _, k in ks]
+        cands[q.pin] = [Landing(q.pin, q.net, q.direction, k[3], k[2], k[0], q.end, pads(*k)) for _, k in ks]
     order = sorted(reqs, key=lambda q: len(cands[q.pin]))
     chosen: list[Landing] = []
     budget = [200000]
