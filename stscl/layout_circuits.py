@@ -522,19 +522,24 @@ def _cmos2scl(name: str, sites: int) -> Cell:
 def scl2cmos(name: str) -> Cell:
     last = None
     for sites in range(24, 40):  # the narrowest that fits and routes
-        for jit in range(0, 12):
+        # the p-mirror strip's shift (10 nm steps) decides where its O contact
+        # comes down into the bottom row, between the followers' VPWR stub and
+        # A_N pin; the followers' shift where the pair strip meets the VBN block
+        for jit, pj in [(j, p) for p in range(0, 30, 2) for j in range(0, 12)]:
             try:
-                return _scl2cmos(name, sites, jit)
+                return _scl2cmos(name, sites, jit, pj)
             except (LayoutError, RouteError) as e:
                 last = e
     raise LayoutError(f"{name}: no layout up to 40 sites: {last}")
 
 
-def _scl2cmos(name: str, sites: int, jit: int = 0) -> Cell:
+def _scl2cmos(name: str, sites: int, jit: int = 0, pj: int = 0) -> Cell:
     """Left: VPWR well with the two inverters (O -> OB -> X) hanging from VPWR
     and the p-mirror strip D|VPWR|O|VPWR (PD, PO x2) standing on it; the source
     followers below it near VGND.  Right: the VBN block (STP, STN, MT, MS
-    columns) in the top row, the pair strip VPWR|AN2|TAIL|AP2|D below it."""
+    columns) in the top row, the pair strip VPWR|AN2|TAIL|AP2|D below it.
+    jit shifts the followers (and the pair strip) right by quarter sites, pj
+    the p-mirror strip (and so its O contact) by 5 nm steps."""
     ctx = Ctx(name, sites)
     cell, W, H = ctx.cell, ctx.W, ctx.H
     D = {n: dev(name, n) for n, *_ in celltable.CIRCUITS[name].devices}
@@ -553,7 +558,7 @@ def _scl2cmos(name: str, sites: int, jit: int = 0) -> Cell:
     Lp = nm(pd.l)
     pitems = [("c", "D"), ("g", "D", Lp, pd.model), ("c", "VPWR"), ("g", "D", Lp, po.model), ("c", "O"),
               ("g", "D", Lp, po.model), ("c", "VPWR")]
-    px0 = snap(sx2 + r("nsd.5a") + end_pc_room(p=True))
+    px0 = snap(sx2 + r("nsd.5a") + end_pc_room(p=True)) + pj * 5
     ploc = Local(cell, RH, 1, p=True)
     ps = strip(ctx, ploc, px0, r("rail.li") // 2 + r("li.3"), nm(pd.w), pitems, pc={"D": "left"})
     dpad = dict(ps.contacts)["D"]
