@@ -64,7 +64,7 @@ VARIANTS = {
     "sfb_g033": ("scl_mux2_sfb_1p5", 1.5),
     "sfb_g010": ("scl_mux2_sfb_5", 5.0),
 }
-LOADS_FF = (0, 10, 25, 50, 100, 200)  # target C_L per node (fF), 0 = own load
+LOADS_FF = (0, 10, 25, 50, 100, 200, 400)  # target C_L per node (fF), 0 = own load
 CAP_W = 4000  # cap cell width (nm), the same in every macro
 RING_ONLY = {"scl_mux2_sfb_5": (5, 2), "scl_mux2_sfb_1p5": (3, 1)}  # sfb columns, sftail fingers
 
