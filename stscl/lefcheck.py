@@ -37,6 +37,9 @@ def parse_lef(text: str) -> dict[str, dict[str, list[tuple[str, tuple[float, ...
 
 
 def check_macro(name: str, pins: dict, gds: Path) -> list[str]:
+    """Every li1/met1 rectangle of every LEF pin must lie on drawn shapes of the
+    net that carries the pin's label (connectivity li1-mcon-met1 extracted by
+    KLayout), not merely on some shape."""
     import klayout.db as db
 
     ly = db.Layout()
@@ -44,28 +47,37 @@ def check_macro(name: str, pins: dict, gds: Path) -> list[str]:
     cell = ly.cell(name)
     if cell is None:
         return [f"{name}: GDS {gds} has no cell {name}"]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+    lay = {}
+    for key, (dl, dd) in (("li1", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20))):
+        lay[key] = l2n.make_layer(ly.layer(dl, dd), key)
+    text = {k: l2n.make_text_layer(ly.layer(*PIN_LAYERS[k][1]), k + "_lbl") for k in PIN_LAYERS}
+    for k in lay.values():
+        l2n.connect(k)
+    l2n.connect(lay["li1"], lay["mcon"])
+    l2n.connect(lay["mcon"], lay["met1"])
+    for k in PIN_LAYERS:
+        l2n.connect(lay[k], text[k])
+    l2n.extract_netlist()
     dbu = ly.dbu
     problems = []
     for pin, rects in pins.items():
         for layer, (x1, y1, x2, y2) in rects:
             if layer not in PIN_LAYERS:
-                continue  # wells (VNB/VPB) are not checked here
-            (dl, dd), (ll, ld) = PIN_LAYERS[layer]
-            li = ly.find_layer(dl, dd)
-            lab = ly.find_layer(ll, ld)
-            shapes = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
-            labels = [] if lab is None else [
-                s.text for s in cell.shapes(lab).each() if s.is_text() and s.text.string == pin]
-            own = db.Region()
-            for poly in shapes.each():
-                if any(poly.inside(db.Point(t.x, t.y)) or poly.bbox().contains(db.Point(t.x, t.y)) for t in labels):
-                    own.insert(poly)
+                continue  # wells (VNB, islands) are not checked here
             box = db.Region(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
-            if not labels:
-                problems.append(f"{name}: pin {pin}: no {layer} label {pin} in {gds.name}")
-            elif not (box - own).is_empty():
-                problems.append(f"{name}: pin {pin}: LEF rect {layer} ({x1} {y1} {x2} {y2}) is not on the "
-                                f"cell's own {pin} shape in {gds.name}")
+            where = f"LEF rect {layer} ({x1} {y1} {x2} {y2})"
+            net = l2n.probe_net(lay[layer], db.DPoint((x1 + x2) / 2, (y1 + y2) / 2))
+            if net is None:
+                problems.append(f"{name}: pin {pin}: {where} lies on no drawn {layer} in {gds.name}")
+                continue
+            if net.expanded_name() != pin:
+                problems.append(f"{name}: pin {pin}: {where} is not on the cell's own {pin} shape "
+                                f"(it is on net {net.expanded_name()}) in {gds.name}")
+                continue
+            own = l2n.shapes_of_net(net, lay[layer], True)
+            if not (box - own).is_empty():
+                problems.append(f"{name}: pin {pin}: {where} is not on the cell's own {pin} shape in {gds.name}")
     return problems
 
 

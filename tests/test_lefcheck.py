@@ -22,35 +22,45 @@ def test_lef_pins_on_own_shapes(built, name):
 
 
 def test_damage_lef_pin_moved_off_its_shape(built, tmp_path):
-    """Damaged copy: scl_buf's X_P rectangle shifted 1 um sideways."""
+    """Damaged copy: scl_buf's first li1 X_P rectangle shifted 1 um sideways."""
     built("scl_buf")
     text = (build.BUILD / "scl_buf" / "scl_buf.lef").read_text()
-    i = text.index("PIN X_P")
+    i = text.index("LAYER li1", text.index("PIN X_P"))
     m = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;").search(text, i)
     x1, y1, x2, y2 = (float(v) for v in m.groups())
     bad = text[:m.start()] + f"RECT {x1 + 1:.3f} {y1:.3f} {x2 + 1:.3f} {y2:.3f} ;" + text[m.end():]
     (tmp_path / "bad.lef").write_text(bad)
     probs = lefcheck.check(tmp_path / "bad.lef", gds_for)
-    assert any("scl_buf: pin X_P" in p and "not on the cell's own X_P shape" in p for p in probs), probs
+    assert any("scl_buf: pin X_P: LEF rect li1" in p and ("not on the cell's own X_P shape" in p or
+               "lies on no drawn li1" in p) for p in probs), probs
 
 
 @pytest.mark.parametrize("name", build.LAYOUT_CELLS)
 def test_signal_pins_cross_two_met1_tracks(built, name):
-    """Each li1 signal pin is a vertical strip spanning >= 2 met1 tracks (y = 0.17 + 0.34 k),
-    with room for an mcon (0.17) centred on each, so the router finds access points."""
+    """Each li1 signal pin holds a vertical strip spanning >= 2 met1 tracks (y = 0.17 + 0.34 k),
+    with room for an mcon (0.17) centred on each at one x, so the router finds access points."""
+    import klayout.db as db
+
     built(name)
     pins = lefcheck.parse_lef(library.LEF.read_text()).get(name, {})
     for pin, rects in pins.items():
         li = [r for layer, r in rects if layer == "li1"]
-        if not li:
+        if not li or pin in ("VPWR", "VGND"):
             continue
+        reg = db.Region()
+        for x1, y1, x2, y2 in li:
+            reg.insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+        reg.merge()
         best = 0
         for x1, y1, x2, y2 in li:
-            tracks = [0.17 + 0.34 * k for k in range(int(y2 / 0.34) + 2)]
-            n = sum(1 for t in tracks if y1 <= t - 0.085 + 1e-9 and t + 0.085 <= y2 + 1e-9)
-            if x2 - x1 >= 0.17 - 1e-9:
-                best = max(best, n)
-        assert best >= 2, f"{name}: pin {pin} li1 {li} crosses {best} met1 track(s), want >= 2"
+            cx = round((x1 + x2) * 500)
+            n = 0
+            for k in range(0, 17):
+                t = 170 + 340 * k
+                if (db.Region(db.Box(cx - 85, t - 85, cx + 85, t + 85)) - reg).is_empty():
+                    n += 1
+            best = max(best, n)
+        assert best >= 2, f"{name}: pin {pin} li1 {li} crosses {best} met1 track(s) at one x, want >= 2"
 
 
 @pytest.mark.parametrize("name", build.LAYOUT_CELLS)
