@@ -78,15 +78,8 @@ stage detailed_route
 
 set nviol [detailed_route_num_drvs]
 puts "ROUTE_VIOLATIONS $nviol"
-puts "DESIGN_AREA [report_design_area]"
 report_design_area
 set block [ord::get_db_block]
-set wl 0
-foreach net [$block getNets] {
-    set w [$net getWire]
-    if {$w ne "NULL"} { set wl [expr {$wl + [$w getLength]}] }
-}
-puts [format "WIRELENGTH_UM %.1f" [expr {$wl / 1000.0}]]
 set die [$block getDieArea]
 puts [format "DIE_UM %.2f %.2f" [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1000.0}]]
 set core [$block getCoreArea]

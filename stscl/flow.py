@@ -392,11 +392,11 @@ def parse_openroad(out: str) -> dict:
     r: dict = {"stages": {k: float(v) for k, v in re.findall(r"^STAGE (\S+) ([\d.]+)", out, re.M)}}
     m = re.search(r"^ROUTE_VIOLATIONS (\d+)", out, re.M)
     r["violations"] = int(m.group(1)) if m else None
-    m = re.search(r"Design area ([\d.]+) u\^2 (\d+)% utilization", out)
+    m = re.search(r"Design area ([\d.]+) u(?:m)?\^2 (\d+)% utilization", out)
     if m:
         r["cell_area"], r["utilisation"] = float(m.group(1)), int(m.group(2))
-    m = re.search(r"^WIRELENGTH_UM ([\d.]+)", out, re.M)
-    r["wirelength_um"] = float(m.group(1)) if m else None
+    wl = re.findall(r"^Total wire length = ([\d.]+) um", out, re.M)  # the detailed router's last report
+    r["wirelength_um"] = float(wl[-1]) if wl else None
     m = re.search(r"^DIE_UM ([\d.]+) ([\d.]+)", out, re.M)
     r["die_um"] = (float(m.group(1)), float(m.group(2))) if m else None
     m = re.search(r"^CORE_UM ([\d.]+) ([\d.]+)", out, re.M)
@@ -486,11 +486,10 @@ set_output_delay 0 -clock vclk [all_outputs]
 set_input_transition 50 [all_inputs]
 set_load 0.005 [all_outputs]
 report_checks -path_delay max -fields {{slew cap input_pins}} -digits 2
-set worst [get_property [lindex [find_timing_paths -path_delay max -sort_by_slack] 0] arrival]
-puts "WORST_ARRIVAL_NS $worst"
 set p [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]
-puts "WORST_FROM [get_full_name [get_property [get_property $p startpoint] pin]]"
-puts "WORST_TO [get_full_name [get_property [get_property $p endpoint] pin]]"
+puts "WORST_ARRIVAL_NS [get_property [lindex [get_property $p points] end] arrival]"
+puts "WORST_FROM [get_full_name [get_property $p startpoint]]"
+puts "WORST_TO [get_full_name [get_property $p endpoint]]"
 {annot}
 puts STA_DONE
 exit
@@ -500,8 +499,13 @@ exit
 def run_sta(run: Path, top: str, libs: dict, corner: str) -> dict:
     spef = run / f"{top}.spef"
     tcl = run / f"sta_{corner}.tcl"
+    # timing sees the logic: the physical-only kit cells (tap, fill) have no Liberty
+    routed = (run / f"{top}_route.v").read_text()
+    logic = re.sub(rf"^\s*(?:{'|'.join(FILLS)}|{HD}__tapvpwrvgnd_1)\s+\S+\s*\([^;]*\);\s*$", "", routed,
+                   flags=re.M | re.S)
+    (run / f"{top}_sta.v").write_text(logic)
     tcl.write_text(STA_TCL.format(
-        hdlib=hd_lib(corner), ourlib=libs[corner], verilog=run / f"{top}_route.v", top=top,
+        hdlib=hd_lib(corner), ourlib=libs[corner], verilog=run / f"{top}_sta.v", top=top,
         spef=f"read_spef {spef}" if spef.is_file() else "",
         annot="report_annotated_delay -list_not_annotated -max_lines 20" if spef.is_file() else ""))
     out = tools.run([tools.tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], run,
@@ -606,6 +610,10 @@ def verilog_to_spice(vfile: Path, out: Path, cells) -> Path:
         if cell in ("input", "output", "wire", "inout", "assign"):
             continue
         conn = dict(re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", conns))
+        if cell in FILLS:
+            continue  # fill cells hold no devices: nothing to compare
+        conn.setdefault("VPB", conn.get("VPWR", ""))  # kit well pins tie to the rails (global connect)
+        conn.setdefault("VNB", conn.get("VGND", ""))
         if cell in ports_of:
             order = ports_of[cell]
         else:
@@ -728,7 +736,14 @@ def post_route_spice(run: Path, top: str, b: blk.Block, corner: str = "tt") -> d
             conn[p] = p.lower()
         else:
             conn[p] = p.lower()
-    body = f".include {pex}\nVdd vdd 0 1.0\n"
+    # Magic names block nets "inst/PIN" and "inst/a_1_2#": ngspice reads "/" as a
+    # division in expressions, so simulate a copy with those characters replaced
+    def safe(n: str) -> str:
+        return n.replace("/", "__").replace("#", "_h")
+
+    sim = run / f"{top}_pex_sim.spice"
+    sim.write_text(re.sub(r"\S*[/#]\S*", lambda m: safe(m.group(0)), pex.read_text()))
+    body = f".include {sim}\nVdd vdd 0 1.0\n"
     for p in ports:
         if p.upper().startswith("IREF"):
             body += f"I{p} vdd {p.lower()} 10n\n"
@@ -742,9 +757,11 @@ def post_route_spice(run: Path, top: str, b: blk.Block, corner: str = "tt") -> d
     body += f"Xblk {' '.join(conn[p] for p in ports)} {top}\n"
     gates = [(n, c, m) for n, c, m in insts if c in celltable.CELLS]
     ctl = "tran 0.1u 140u\n"
+    for n, c, m in gates:  # control-mode meas takes a vector, not v(a,b)
+        ctl += f"let d_{_id(n)} = v(xblk.{safe(m['X_P'])}) - v(xblk.{safe(m['X_N'])})\n"
     for k, (t, _) in enumerate(STATES):
         for n, c, m in gates:
-            ctl += f"meas tran sw_{k}_{_id(n)} FIND v(xblk.{m['X_P']},xblk.{m['X_N']}) AT={t}u\n"
+            ctl += f"meas tran sw_{k}_{_id(n)} FIND d_{_id(n)} AT={t}u\n"
         for o in b.outputs:
             ctl += f"meas tran out_{k}_{o.lower()} FIND v({o.lower()}) AT={t}u\n"
     r = spice.run(body, ctl, cell=top, corner=corner, timeout=900)

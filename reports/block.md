@@ -1,15 +1,28 @@
 # Block place and route
 
-Written by `python -m stscl.flow` (make block); do not edit.
+Written by `python -m stscl.flow` (make block); do not edit.  Nothing routed is committed: the DEF, ODB,
+GDS and extracted netlists stay in `build/block/`.
 
-## stscl_wake: FLOW FAILED
+## stscl_wake (`stscl/block.py`)
 
-19 instances (11 STSCL gates): cmos2scl x5, scl2cmos x2, scl_and2 x1, scl_and2_sfb_1 x1, scl_buf x2, scl_buf_sfb_1 x1, scl_buf_vpwr x1, scl_mux2 x1, scl_mux2_sfb_1 x1, scl_replica_bias x1, scl_xor2 x2, scl_xor2_sfb_1 x1.
+WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1). CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells (plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias whose VBN/VBP are routed signal nets to every gate.
 
-The flow stopped with:
-
-```
-stscl_wake: pins without an access point after 8 placement repairs: out_wake0/A_N x1s/VBP (the cells' li1 pins need room for an mcon; log /work/main/build/block/openroad.log)
-```
-
-Run time before the stop: 41 s.  Logs in `build/block/`.
+| item | value |
+|---|---|
+| instances (logic) | 19 (11 STSCL gates) |
+| cells | cmos2scl x5, scl2cmos x2, scl_and2 x1, scl_and2_sfb_1 x1, scl_buf x2, scl_buf_sfb_1 x1, scl_buf_vpwr x1, scl_mux2 x1, scl_mux2_sfb_1 x1, scl_replica_bias x1, scl_xor2 x2, scl_xor2_sfb_1 x1 |
+| die / core (um) | 63.02 x 65.28 / 51.98 x 54.40 |
+| cell area (um^2, with taps/fill-free) | 1296 |
+| utilisation | 46 % |
+| wirelength (um) | 1055 |
+| detailed-route violations | 0 |
+| pin-access repair | none needed |
+| Liberty | development (dev_stscl_tt.lib, dev_stscl_ss.lib) |
+| OpenSTA tt: worst path | 7000.0 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
+| OpenSTA ss: worst path | 7000.0 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
+| Magic drc(full), flattened block | 0 (-) |
+| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
+| netgen LVS (extracted vs write_verilog -include_pwr_gnd + CDL + hd spice) | match |
+| bias reach (extracted) | 18 gates/converters on the VBN/VBP of 1 bias cell(s); 0 wrong; rails separate: True |
+| ngspice tt, extracted block with routing C | min gate swing 212.5 mV over 11 gates x 3 input states; logic errors 0 |
+| run time (s) | openroad 60.4, sta 1.1, magic 6.2, klayout 5.3, lvs 1.0, spice 10.1, total 84.7 |
