@@ -267,6 +267,9 @@ def floorplan(area: float, widest: float, util: float) -> tuple[tuple, tuple]:
 BIAS_TCL = r"""
 # bias clusters: reconnect every gate's VBN/VBP to the nearest bias cell
 set block [ord::get_db_block]
+# bias nets are dont_touch (no buffering); lift it while the gates are re-wired
+set bias_nets [get_nets -quiet {vbn_* vbp_*}]
+if {[llength $bias_nets]} { unset_dont_touch $bias_nets }
 set biases {}
 foreach inst [$block getInsts] {
     if {[[$inst getMaster] getName] eq "scl_replica_bias"} {
@@ -301,6 +304,7 @@ foreach inst [$block getInsts] {
     }
 }
 puts "BIAS_REASSIGNED $moved"
+if {[llength $bias_nets]} { set_dont_touch $bias_nets }
 foreach b $biases {
     puts "BIAS_FANOUT [lindex $b 4] [[lindex $b 2] getITermCount]"
 }
