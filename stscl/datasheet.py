@@ -31,6 +31,16 @@ LN2 = math.log(2)
 # measurement
 
 
+def _try(fn, *a, **k) -> dict:
+    """A ring that does not oscillate is a result (recorded), not a crash."""
+    try:
+        return fn(*a, **k)
+    except ringsim.spice.SpiceError as e:
+        if "does not oscillate" not in str(e):
+            raise
+        return {"error": str(e)}
+
+
 def measure(workers: int = 6) -> dict:
     ex = ThreadPoolExecutor(max_workers=workers)
     fut = {}
@@ -40,7 +50,7 @@ def measure(workers: int = 6) -> dict:
             fut[("cc", v, c)] = ex.submit(ringsim.cell_currents, v, c)
         for cl in ring.LOADS_FF:
             for v in ring.VARIANTS:
-                fut[("osc", v, cl, c)] = ex.submit(ringsim.oscillate, v, cl, c)
+                fut[("osc", v, cl, c)] = ex.submit(_try, ringsim.oscillate, v, cl, c)
                 fut[("cap", v, cl, c)] = ex.submit(ringsim.node_caps, v, cl, c)
         fut[("vtc", c)] = ex.submit(design.buf_transfer, c)
         for ours, hd in cellbench.PAIRS:
@@ -57,7 +67,7 @@ def measure(workers: int = 6) -> dict:
             iv = fut[("cc", v, c)].result()
             ir = ring.ISS * iv["i_stage_a"] / ip["i_stage_a"]
             for cl in ring.LOADS_FF:
-                fut[("oscm", v, cl, c)] = ex.submit(ringsim.oscillate, "plain", cl, c, iref=ir)
+                fut[("oscm", v, cl, c)] = ex.submit(_try, ringsim.oscillate, "plain", cl, c, iref=ir)
     out = {"loads_ff": list(ring.LOADS_FF), "corners": list(CORNERS), "variants": list(ring.VARIANTS)}
     res = {}
     for k, f in fut.items():
@@ -111,20 +121,23 @@ def analyse(m: dict) -> dict:
             for cl in m["loads_ff"]:
                 sp, ss_ = g(m, "oscm", v, cl, c), g(m, "osc", v, cl, c)
                 cp, cs = g(m, "cap", "plain", cl, c), g(m, "cap", v, cl, c)
+                osc_ok = "error" not in ss_
                 vsw = sp["swing_x_v"]
-                vsw2 = ss_["swing_y_v"]
+                vsw2 = ss_["swing_y_v"] if osc_ok else None
                 clp, cls, cm = cp["c_out"], cs["c_out"], cs["c_m"]
                 rl1 = vsw / cc["i_stage_a"]
-                rl2 = vsw2 / cc["i_core_a"]
-                eq6 = LN2 * clp * rl1 / (LN2 * cm * rl2 + 1.6 * cls * n * ut / ib)
+                eq6 = None
+                if osc_ok:
+                    rl2 = vsw2 / cc["i_core_a"]
+                    eq6 = LN2 * clp * rl1 / (LN2 * cm * rl2 + 1.6 * cls * n * ut / ib)
                 alpha = 3.2 * n * ut / (LN2 * vsw)
                 gc = cm / cls
                 eq7c = gi / ((1 + gi) * (gc + alpha * gi))
                 eq7p = gi / (1 + gi) / (gc + alpha / gi)
                 eq9 = 1 / (math.sqrt(gc) + math.sqrt(alpha)) ** 2
                 rows.append({"cl": cl, "bank_ff": bank_ff(m, cl), "clp_ff": clp * 1e15, "cls_ff": cls * 1e15,
-                             "cm_ff": cm * 1e15, "td_plain": sp["td_s"], "td_sfb": ss_["td_s"],
-                             "gd": sp["td_s"] / ss_["td_s"], "eq6": eq6, "eq7c": eq7c, "eq7p": eq7p, "eq9": eq9,
+                             "cm_ff": cm * 1e15, "td_plain": sp["td_s"], "td_sfb": ss_.get("td_s"),
+                             "gd": sp["td_s"] / ss_["td_s"] if osc_ok else None, "eq6": eq6, "eq7c": eq7c, "eq7p": eq7p, "eq9": eq9,
                              "gi_opt": math.sqrt(gc / alpha), "alpha": alpha, "vsw": vsw, "vsw_core": vsw2,
                              "i_plain": sp["iref_a"]})
             cm_mean = float(np.mean([r["cm_ff"] for r in rows]))
@@ -142,6 +155,8 @@ def analyse(m: dict) -> dict:
 
 def _crossing(x, y):
     """C_L where y crosses 1 (log-linear interpolation), or None outside the range."""
+    pts = [(a, b) for a, b in zip(x, y) if b is not None]
+    x, y = [p[0] for p in pts], [p[1] for p in pts]
     for k in range(len(x) - 1):
         if (y[k] - 1) * (y[k + 1] - 1) <= 0 and y[k] != y[k + 1]:
             lx = math.log(x[k]) + (1 - y[k]) * (math.log(x[k + 1]) - math.log(x[k])) / (y[k + 1] - y[k])
@@ -160,7 +175,8 @@ def plots(m: dict, A: dict) -> list[Path]:
         for k, v in enumerate(SFB):
             a = A[(v, c)]
             x = [r["clp_ff"] for r in a["rows"]]
-            ser.append({"x": x, "y": [r["gd"] for r in a["rows"]], "style": "marker", "color": k + 1,
+            ok = [r for r in a["rows"] if r["gd"] is not None]
+            ser.append({"x": [r["clp_ff"] for r in ok], "y": [r["gd"] for r in ok], "style": "marker", "color": k + 1,
                         "label": f"MEAS G_I={a['gamma_i']:.2f}"})
             xs = np.geomspace(min(x), max(x), 60)
             gi, al, cm = a["gamma_i"], a["alpha"], a["cm_ff"]
@@ -180,7 +196,11 @@ def plots(m: dict, A: dict) -> list[Path]:
     for k, v in enumerate(ring.VARIANTS):
         for c, st in (("tt", "marker"), ("ss", "dash")):
             x = [g(m, "cap", "plain", cl, c)["c_out"] * 1e15 for cl in m["loads_ff"]]
-            y = [g(m, "osc", v, cl, c)["freq_hz"] / 1e3 for cl in m["loads_ff"]]
+            y = [g(m, "osc", v, cl, c).get("freq_hz", 0) / 1e3 for cl in m["loads_ff"]]
+            x = [a for a, b in zip(x, y) if b > 0]
+            y = [b for b in y if b > 0]
+            if not y:
+                continue
             lab = v.upper().replace("SFB_G0", "SFB G_I=0.") + " " + c.upper()
             ser.append({"x": x, "y": y, "style": st, "color": k, "label": lab})
     p = ring.BUILD / "ring_freq.png"
@@ -246,7 +266,9 @@ def report(m: dict, A: dict) -> str:
         row = f"| {bank_ff(m, cl):.1f} | {g(m, 'cap', 'plain', cl, 'tt')['c_out'] * 1e15:.1f} |"
         for v in ring.VARIANTS:
             t, s = g(m, "osc", v, cl, "tt"), g(m, "osc", v, cl, "ss")
-            row += f" {t['freq_hz'] / 1e3:.2f} / {s['freq_hz'] / 1e3:.2f} | {_t(t['td_s'])} |"
+            ft = f"{t['freq_hz'] / 1e3:.2f}" if "error" not in t else "no osc."
+            fs = f"{s['freq_hz'] / 1e3:.2f}" if "error" not in s else "no osc."
+            row += f" {ft} / {fs} | {_t(t['td_s']) if 'error' not in t else '-'} |"
         L.append(row)
     L += ["", "### Delay ratio γ_d = t_d(plain) / t_d(SFB) at equal total current", "",
           "Plain reference ring biased with IREF = 10 nA × I_stage(SFB)/I_stage(plain) (the replica sets VBP for "
@@ -259,7 +281,7 @@ def report(m: dict, A: dict) -> str:
             row = f"| {A[(SFB[0], c)]['rows'][k]['clp_ff']:.1f} |"
             for v in SFB:
                 r = A[(v, c)]["rows"][k]
-                row += f" {r['gd']:.2f} / {r['eq6']:.2f} / {r['eq7c']:.2f} / {r['eq7p']:.3f} |"
+                row += f" {_f(r['gd'], 2)} / {_f(r['eq6'], 2)} / {r['eq7c']:.2f} / {r['eq7p']:.3f} |"
             L.append(row)
         L.append("")
     L += ["| corner | γ_I (nominal → measured) | C_M (fF, extracted) | n | α = 3.2nU_T/(ln2·V_SW) | "
@@ -275,6 +297,8 @@ def report(m: dict, A: dict) -> str:
           "outputs' own-load difference.  Plots: `build/ring/gamma_d_tt.png`, `gamma_d_ss.png` (Fig. 3(c)/5(b) "
           "style, measured points and corrected eq. (7) per γ_I, eq. (9) envelope), `build/ring/ring_freq.png`.", ""]
     L += DERIVATION
+    chk = {f"plain_c{cl:03d}_tt_hz": g(m, "osc", "plain", cl, "tt")["freq_hz"] for cl in m["loads_ff"]}
+    L += [f"<!-- ring-check {json.dumps(chk)} -->"]
     return "\n".join(L) + "\n"
 
 
