@@ -59,8 +59,12 @@ LOADS_PF = (0.001, 0.01, 0.03, 0.1)
 REF_SLEW_NS, REF_LOAD_PF = 200.0, 0.01  # the point quoted in reports and specify blocks
 
 T_EDGE1 = 2e-6
+CUBIC = True  # cubic interpolation of the crossings
 TMAX = None  # transient step limit (None: a quarter of the fastest input slew)
-BIAS_GROUP = 4  # DUT copies sharing one bias cell (one per slew row: the copies of a row switch together)
+# DUT copies sharing one extracted bias cell (a flow gives one bias cell ~10
+# gates); here all of them switch at once.  Versus a bias cell per copy the
+# delays move < 1 % (measured on scl_buf / scl_xor2 with 4 and 16).
+BIAS_GROUP = 8
 T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge
 # the bulk-on-VPWR load is a current source: 100 fF settles in ~50 us, not ~10
 T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
@@ -324,12 +328,34 @@ def _cross(t, y, level, t_from, rising):
     if not len(k):
         return None
     j = k[0]
-    return float(tt[j] - yy[j] * (tt[j + 1] - tt[j]) / (yy[j + 1] - yy[j]))
+    tl = float(tt[j] - yy[j] * (tt[j + 1] - tt[j]) / (yy[j + 1] - yy[j]))
+    if not CUBIC or j < 1 or j + 2 >= len(tt):
+        return tl
+    # cubic through the 4 points around the crossing (ngspice's own time points
+    # are accurate; a straight line between sparse points is not)
+    ts = tt[j - 1:j + 3]
+    x0, sc = ts[1], ts[2] - ts[1]
+    pc = np.polyfit((ts - x0) / sc, yy[j - 1:j + 3], 3)
+    lo, hi = 0.0, 1.0
+    flo = np.polyval(pc, lo)
+    if flo * np.polyval(pc, hi) > 0:
+        return tl
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        fm = np.polyval(pc, mid)
+        if (fm > 0) == (flo > 0):
+            lo, flo = mid, fm
+        else:
+            hi = mid
+    return float(x0 + 0.5 * (lo + hi) * sc)
 
 
-def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
+def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
              slews=SLEWS_NS, loads=LOADS_PF):
-    """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every (slew, load).
+    """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every
+    (state of the other inputs in ``sides``, slew, load): one DUT copy each,
+    all in one deck (an ngspice start costs seconds), BIAS_GROUP copies per
+    bias cell.
 
     Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
     hi, lo = lv if c.in_diff else (VDD, 0.0)
@@ -339,8 +365,9 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
     tstop = t2 + tr_max + settle
     body = nl.includes(c.name) + "Vdd vdd 0 DC 1.0\n"
     vecs = []
-    combos = list(itertools.product(slews, loads))
-    for k, (s, cl) in enumerate(combos):
+    combos = list(itertools.product(range(len(sides)), slews, loads))
+    for k, (si, s, cl) in enumerate(combos):
+        side = sides[si]
         tr = s * 1e-9 / 0.6  # linear ramp: 20..80 % takes 0.6 of it
         btag = f"_{k // BIAS_GROUP}"
         body += f"Vdd{k} vdd{k} 0 DC 1.0\n"
@@ -370,7 +397,9 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
         qp = f"i(v{i.lower()}p{k})" if c.in_diff else f"i(v{i.lower()}{k})"
         qn = f"i(v{i.lower()}n{k})" if c.in_diff else qp
         vecs += [vin, vout, f"i(vdd{k})", qp, qn]
-    tmax = TMAX or min(slews) * 1e-9 / 4
+    # step limit: a quarter of the fastest edge in the deck (input ramp or a
+    # 1 fF output, ~100 ns); longer steps cost up to 8 % in delay (measured)
+    tmax = TMAX or min(min(slews), 100.0) * 1e-9 / 4
     ctl = f"tran 5n {tstop:.6e} 0 {tmax:.6e}\n"
     # wrdata: one file per copy keeps lines short
     for k in range(len(combos)):
@@ -379,7 +408,8 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
                   files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=TEMP, timeout=1200)
     in_mid = 0.0 if c.in_diff else VDD / 2
     events = []
-    for k, (s, cl) in enumerate(combos):
+    for k, (si, s, cl) in enumerate(combos):
+        side = sides[si]
         a = r.data[f"w{k}.txt"]
         t = a[:, 0]
         vin, vout, idd, ip, inn = a[:, 1], a[:, 3], -a[:, 5], a[:, 7], a[:, 9]
@@ -390,7 +420,8 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, side: dict,
             after = vout[np.searchsorted(t, tb - 1e-9) - 1]
             tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
             drift = abs(after - vout[np.searchsorted(t, tb - 2e-6) - 1])
-            if drift > 1e-3:
+            # settled: < 1 % of the swing in the last 2 us (shifts a 50 % crossing by < 1 % of tau)
+            if drift > 0.01 * abs(after - before) / 2:
                 raise CharError(c.name, corner, f"{tag}: output still moves {1e3 * drift:.2f} mV in the last "
                                 "2 us before the next edge (settling window too short)")
             if c.out_diff and min(abs(before), abs(after)) < VSW_MIN:
@@ -433,8 +464,7 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict) -> dict:
     arcs = {}
     for i in c.inputs:
         ev = []
-        for side in sensitising(c, i):
-            ev += arc_deck(nl, c, corner, lv, i, side)
+        ev += arc_deck(nl, c, corner, lv, i, sensitising(c, i))
         arcs[i] = ev
     dv = (lv[0] - lv[1]) if c.in_diff else VDD
     return {"cell": name, "corner": corner, "levels": lv, "static": static, "arcs": arcs,
@@ -689,7 +719,16 @@ def wait_for_rebuilds(timeout: float = 600.0, log=print) -> None:
     wait until no cell of ours is half-built, so none is taken for missing."""
     t0 = time.time()
     while True:
-        busy = [n for n in ALL_CELLS if (BUILD / f"{n}.tmp").exists()]
+        now = time.time()
+        busy = []
+        for n in ALL_CELLS:  # a .tmp folder untouched for a minute is a failed build, not a running one
+            d = BUILD / f"{n}.tmp"
+            try:
+                latest = max([d.stat().st_mtime] + [f.stat().st_mtime for f in d.iterdir()])
+            except (FileNotFoundError, ValueError):
+                continue
+            if now - latest < 60:
+                busy.append(n)
         if not busy:
             return
         if time.time() - t0 > timeout:
@@ -733,7 +772,12 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
         for corner in corners:
             log(f"levels {corner}: plain {levels[corner]['plain'][0]:.4f}/{levels[corner]['plain'][1]:.4f} V, "
                 f"sfb {levels[corner]['sfb'][0]:.4f}/{levels[corner]['sfb'][1]:.4f} V", flush=True)
-        jobs = [(n, corner) for corner in corners for n in cells]
+        def cost(n):  # longest first, for an even finish on 2 workers
+            if n == BIAS:
+                return 0.0
+            c = ccell(n)
+            return sum(len(sensitising(c, i)) for i in c.inputs) * T_SETTLE_CELL.get(n, T_SETTLE) / T_SETTLE
+        jobs = sorted(((n, corner) for corner in corners for n in cells), key=lambda j: -cost(j[0]))
         results: dict = {corner: {} for corner in corners}
         with ThreadPoolExecutor(max_workers=workers) as ex:
             fut = {}
@@ -783,7 +827,7 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2) -> dict:
         def one(corner, name, levels):
             c = ccell(name)
             i = c.inputs[0]
-            ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i)[0],
+            ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i)[:1],
                           slews=(REF_SLEW_NS,), loads=(REF_LOAD_PF,))
             rel = f"{i}_P" if c.in_diff else i
             return [{"cell": name, "corner": corner, "related": rel, "table": f"cell_{e['out_edge']}",
