@@ -60,3 +60,18 @@ def test_xor_check_catches_a_kit_cell_copy(tmp_path):
     ly.write(str(tmp_path / "fake.gds"))
     found = xorcheck.copies([tmp_path / "fake.gds"])
     assert any("equals kit cell sky130_fd_sc_hd__mux2_1" in f for f in found), found
+
+
+def test_planted_mux2_swap_caught_by_post_extraction_logic_check(tmp_path, monkeypatch):
+    """The same damaged scl_mux2 (S and A pins swapped), extracted with parasitics and simulated
+    against its Verilog model: some input combination no longer matches."""
+    from stscl import charlib, pexcheck
+
+    damage.check_copy("scl_mux2", partial(damage.swap_pins, pairs={"S_P": "A_P", "S_N": "A_N"}), tmp_path)
+    bad = tmp_path / "scl_mux2_pex.spice"
+    assert bad.is_file()
+    real = charlib.pex_path
+    monkeypatch.setattr(charlib, "pex_path", lambda n: bad if n == "scl_mux2" else real(n))
+    r = pexcheck.logic_check("scl_mux2", "tt")
+    wrong = [row["in"] for row in r["rows"] if not row["match"]]
+    assert not r["match"] and wrong, "the post-extraction logic check did not catch the swapped select"
