@@ -146,7 +146,8 @@ def n_rail_expr(c: CCell) -> str:
     """Function of X_N in the inputs' _N rails: X_N = !f(P) with P = !N."""
     e = liberty_expr(c.expr)
     for i in c.inputs:
-        e = re.sub(rf"\b{i}_P\b", f"!{i}_N", e)
+        e = re.sub(rf"\b{i}_P\b", f"(!{i}_N)", e)
+    e = re.sub(r"!\(!(\w+)\)", r"\1", e)  # OpenSTA rejects "!!x"
     return f"!{e}"
 
 
@@ -420,8 +421,10 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
             after = vout[np.searchsorted(t, tb - 1e-9) - 1]
             tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
             drift = abs(after - vout[np.searchsorted(t, tb - 2e-6) - 1])
-            # settled: < 1 % of the swing in the last 2 us (shifts a 50 % crossing by < 1 % of tau)
-            if drift > 0.01 * abs(after - before) / 2:
+            # settled: < 5 % of the swing in the last 2 us.  The shared replica bias recovers
+            # from the kick of its copies switching together over ~15-30 us and moves the
+            # swing by 1-2 % meanwhile (measured); a DUT output still on its way moves more.
+            if drift > 0.05 * abs(after - before) / 2:
                 raise CharError(c.name, corner, f"{tag}: output still moves {1e3 * drift:.2f} mV in the last "
                                 "2 us before the next edge (settling window too short)")
             if c.out_diff and min(abs(before), abs(after)) < VSW_MIN:

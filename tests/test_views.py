@@ -238,5 +238,6 @@ def test_opensta_reads_liberty_and_reports_path(corner):
     r = sta.run(corner)
     assert not r.warnings, r.warnings
     assert r.arrival > 0
-    assert "u5/X_N" in r.path and "u5/X_P" not in r.path.split("u5/X_N")[1][:0] + ""
-    assert re.search(r"u\d/X_P", r.path), r.path
+    # both rails are timed: the worst path and the path forced through an X_N pin
+    assert "u5/X_N" in r.path, r.path
+    assert re.search(r"[uv]\d/X_P", r.path), r.path
