@@ -68,7 +68,7 @@ def verilog_truth(name: str, vfile: str | None = None) -> dict:
           "    end\n    $finish;\n  end\nendmodule\n")
     with tempfile.TemporaryDirectory(prefix="stscl_iv_") as td:
         (Path(td) / "tb.v").write_text(tb)
-        p = subprocess.run(["iverilog", "-o", "tb.vvp", "tb.v", str(vfile)], cwd=td, capture_output=True, text=True)
+        p = subprocess.run(["iverilog", "-Ttyp", "-o", "tb.vvp", "tb.v", str(vfile)], cwd=td, capture_output=True, text=True)
         if p.returncode or p.stderr.strip():
             raise RuntimeError(f"iverilog on {vfile}: {p.stdout}{p.stderr}")
         p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=td, capture_output=True, text=True)

@@ -71,7 +71,9 @@ def _specify(name: str, libs: dict) -> list[str]:
             if o == "X" and i.endswith("_N"):
                 continue
             paths.append((i, o))
-    L = ["    specify", f"        // ns at input slew {charlib.fmt(charlib.REF_SLEW_NS)} ns, load "
+    L = ["    // timing paths are for event simulators; the linter would only report ignoring them",
+         "    /* verilator lint_off SPECIFYIGN */",
+         "    specify", f"        // ns at input slew {charlib.fmt(charlib.REF_SLEW_NS)} ns, load "
          f"{charlib.fmt(charlib.REF_LOAD_PF * 1000)} fF from views/lib: (tt:tt:ss)"]
     for i, o in paths:
         d = {}
@@ -82,7 +84,7 @@ def _specify(name: str, libs: dict) -> list[str]:
         tt, ss = d.get("tt", d.get("ss")), d.get("ss", d.get("tt"))
         rf = ", ".join(f"{charlib.fmt(tt[k])}:{charlib.fmt(tt[k])}:{charlib.fmt(ss[k])}" for k in (0, 1))
         L.append(f"        ({i} => {o}) = ({rf});")
-    L.append("    endspecify")
+    L += ["    endspecify", "    /* verilator lint_on SPECIFYIGN */"]
     return L
 
 

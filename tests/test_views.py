@@ -52,7 +52,7 @@ def test_verilog_lint_verilator_no_warnings(defines):
 
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_verilog_compiles_in_icarus(tmp_path, defines):
-    p = subprocess.run(["iverilog", "-gspecify", "-Wall", *defines, "-o", str(tmp_path / "a.vvp"),
+    p = subprocess.run(["iverilog", "-Ttyp", "-gspecify", "-Wall", *defines, "-o", str(tmp_path / "a.vvp"),
                         str(CASES / "verilog_all_cells.v"), str(verilog.LIBFILE)], capture_output=True, text=True)
     assert p.returncode == 0 and not (p.stdout + p.stderr).strip(), p.stdout + p.stderr
 
@@ -181,7 +181,11 @@ def test_liberty_structure(libs):
                     for t in p.find("timing"):
                         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                             _, _, v = t.one(k).table()
-                            assert np.all(v > 0) and np.all(np.diff(v, axis=1) > 0), (name, p.args, k)
+                            assert np.all(np.diff(v, axis=1) > 0), (name, p.args, k)
+                            # a CMOS input (cmos2scl A) crosses 50 % VPWR after its inverter has
+                            # switched on the slowest ramps: negative delays there are real
+                            if charlib.ccell(name).in_diff or k.endswith("transition"):
+                                assert np.all(v > 0), (name, p.args, k)
 
 
 def test_liberty_has_every_cell(libs):

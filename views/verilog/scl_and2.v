@@ -30,6 +30,8 @@ module scl_and2 (
     assign X_P = A_P & B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (208.5:208.5:217.2, 204.2:204.2:213.5);
@@ -37,5 +39,6 @@ module scl_and2 (
         (A_N => X_N) = (204.2:204.2:213.5, 208.5:208.5:217.2);
         (B_N => X_N) = (225.3:225.3:233.9, 249.1:249.1:263);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

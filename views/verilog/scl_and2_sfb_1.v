@@ -30,6 +30,8 @@ module scl_and2_sfb_1 (
     assign X_P = A_P & B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (150.8:150.8:154.9, 147.9:147.9:152.2);
@@ -37,5 +39,6 @@ module scl_and2_sfb_1 (
         (A_N => X_N) = (147.9:147.9:152.2, 150.8:150.8:154.9);
         (B_N => X_N) = (158.1:158.1:157.8, 193:193:205.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

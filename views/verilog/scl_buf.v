@@ -28,10 +28,13 @@ module scl_buf (
     assign X_P = A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (201.6:201.6:209.8, 201.5:201.5:209.7);
         (A_N => X_N) = (201.5:201.5:209.7, 201.6:201.6:209.8);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

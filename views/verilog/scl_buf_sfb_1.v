@@ -28,10 +28,13 @@ module scl_buf_sfb_1 (
     assign X_P = A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (145.6:145.6:148.1, 147.8:147.8:150.6);
         (A_N => X_N) = (147.8:147.8:150.6, 145.6:145.6:148.1);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

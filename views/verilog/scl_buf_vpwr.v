@@ -28,10 +28,13 @@ module scl_buf_vpwr (
     assign X_P = A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (216.6:216.6:362.4, 215.8:215.8:361);
         (A_N => X_N) = (215.8:215.8:361, 216.6:216.6:362.4);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

@@ -32,6 +32,8 @@ module scl_mux2 (
     assign X_P = S_P ? B_P : A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (202.8:202.8:211.3, 201.4:201.4:209.4);
@@ -41,5 +43,6 @@ module scl_mux2 (
         (B_N => X_N) = (203.2:203.2:211.4, 205:205:213.6);
         (S_N => X_N) = (253.9:253.9:266.2, 255.2:255.2:267.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

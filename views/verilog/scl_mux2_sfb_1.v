@@ -32,6 +32,8 @@ module scl_mux2_sfb_1 (
     assign X_P = S_P ? B_P : A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (152.4:152.4:156.7, 159.4:159.4:164.9);
@@ -41,5 +43,6 @@ module scl_mux2_sfb_1 (
         (B_N => X_N) = (160.1:160.1:165.5, 153.1:153.1:157.3);
         (S_N => X_N) = (205:205:215.4, 196.9:196.9:206.3);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

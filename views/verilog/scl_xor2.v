@@ -30,6 +30,8 @@ module scl_xor2 (
     assign X_P = A_P ^ B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (207.8:207.8:216.8, 210.3:210.3:219.8);
@@ -37,5 +39,6 @@ module scl_xor2 (
         (A_N => X_N) = (210.3:210.3:219.8, 207.8:207.8:216.8);
         (B_N => X_N) = (272.6:272.6:285.9, 272.6:272.6:285.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

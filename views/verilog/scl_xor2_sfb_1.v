@@ -30,6 +30,8 @@ module scl_xor2_sfb_1 (
     assign X_P = A_P ^ B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (161.9:161.9:168.9, 162.2:162.2:168.4);
@@ -37,5 +39,6 @@ module scl_xor2_sfb_1 (
         (A_N => X_N) = (162.2:162.2:168.4, 161.9:161.9:168.9);
         (B_N => X_N) = (214.3:214.3:224.4, 215.5:215.5:226.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

@@ -29,11 +29,14 @@ module scl_buf (
     assign X_P = A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (201.6:201.6:209.8, 201.5:201.5:209.7);
         (A_N => X_N) = (201.5:201.5:209.7, 201.6:201.6:209.8);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -69,6 +72,8 @@ module scl_and2 (
     assign X_P = A_P & B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (208.5:208.5:217.2, 204.2:204.2:213.5);
@@ -76,6 +81,7 @@ module scl_and2 (
         (A_N => X_N) = (204.2:204.2:213.5, 208.5:208.5:217.2);
         (B_N => X_N) = (225.3:225.3:233.9, 249.1:249.1:263);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -113,6 +119,8 @@ module scl_mux2 (
     assign X_P = S_P ? B_P : A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (202.8:202.8:211.3, 201.4:201.4:209.4);
@@ -122,6 +130,7 @@ module scl_mux2 (
         (B_N => X_N) = (203.2:203.2:211.4, 205:205:213.6);
         (S_N => X_N) = (253.9:253.9:266.2, 255.2:255.2:267.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -157,6 +166,8 @@ module scl_xor2 (
     assign X_P = A_P ^ B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (207.8:207.8:216.8, 210.3:210.3:219.8);
@@ -164,6 +175,7 @@ module scl_xor2 (
         (A_N => X_N) = (210.3:210.3:219.8, 207.8:207.8:216.8);
         (B_N => X_N) = (272.6:272.6:285.9, 272.6:272.6:285.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -197,11 +209,14 @@ module scl_buf_sfb_1 (
     assign X_P = A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (145.6:145.6:148.1, 147.8:147.8:150.6);
         (A_N => X_N) = (147.8:147.8:150.6, 145.6:145.6:148.1);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -237,6 +252,8 @@ module scl_and2_sfb_1 (
     assign X_P = A_P & B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (150.8:150.8:154.9, 147.9:147.9:152.2);
@@ -244,6 +261,7 @@ module scl_and2_sfb_1 (
         (A_N => X_N) = (147.9:147.9:152.2, 150.8:150.8:154.9);
         (B_N => X_N) = (158.1:158.1:157.8, 193:193:205.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -281,6 +299,8 @@ module scl_mux2_sfb_1 (
     assign X_P = S_P ? B_P : A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (152.4:152.4:156.7, 159.4:159.4:164.9);
@@ -290,6 +310,7 @@ module scl_mux2_sfb_1 (
         (B_N => X_N) = (160.1:160.1:165.5, 153.1:153.1:157.3);
         (S_N => X_N) = (205:205:215.4, 196.9:196.9:206.3);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -325,6 +346,8 @@ module scl_xor2_sfb_1 (
     assign X_P = A_P ^ B_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (161.9:161.9:168.9, 162.2:162.2:168.4);
@@ -332,6 +355,7 @@ module scl_xor2_sfb_1 (
         (A_N => X_N) = (162.2:162.2:168.4, 161.9:161.9:168.9);
         (B_N => X_N) = (214.3:214.3:224.4, 215.5:215.5:226.9);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -365,11 +389,14 @@ module scl_buf_vpwr (
     assign X_P = A_P;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (216.6:216.6:362.4, 215.8:215.8:361);
         (A_N => X_N) = (215.8:215.8:361, 216.6:216.6:362.4);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -434,11 +461,14 @@ module cmos2scl (
     assign X_P = A;
     assign X_N = ~X_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A => X_P) = (229.8:229.8:259.3, 158.7:158.7:167);
         (A => X_N) = (158.7:158.7:167, 229.8:229.8:259.3);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -469,9 +499,12 @@ module scl2cmos (
 
     assign X = A_P;
 
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X) = (575.3:575.3:726.1, 399.1:399.1:428.3);
     endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
