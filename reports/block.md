@@ -17,12 +17,12 @@ WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1
 | wirelength (um) | 1055 |
 | detailed-route violations | 0 |
 | pin-access repair | none needed |
-| Liberty | development (dev_stscl_tt.lib, dev_stscl_ss.lib) |
-| OpenSTA tt: worst path | 7000.0 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
-| OpenSTA ss: worst path | 7000.0 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
+| Liberty | library (stscl__tt_025C_1v00.lib, stscl__ss_025C_1v00.lib) |
+| OpenSTA tt: worst path | 1116.6 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
+| OpenSTA ss: worst path | 1359.8 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
 | Magic drc(full), flattened block | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (extracted vs write_verilog -include_pwr_gnd + CDL + hd spice) | match |
 | bias reach (extracted) | 18 gates/converters on the VBN/VBP of 1 bias cell(s); 0 wrong; rails separate: True |
 | ngspice tt, extracted block with routing C | min gate swing 212.5 mV over 11 gates x 3 input states; logic errors 0 |
-| run time (s) | openroad 60.4, sta 1.1, magic 6.2, klayout 5.3, lvs 1.0, spice 10.1, total 84.7 |
+| run time (s) | openroad 43.7, sta 0.8, magic 4.8, klayout 4.0, lvs 0.8, spice 8.3, total 62.7 |
