@@ -422,6 +422,13 @@ def build_macro(variant: str, cl_ff: int, cal: dict | None = None) -> dict:
     d.mkdir(parents=True)
     t0 = time.time()
     info = write_views(variant, cl_ff, d, cal)
+    extract = f"""
+extract all
+ext2spice lvs
+ext2spice -o {name}_lvs.spice
+ext2spice cthresh 0
+ext2spice -o {name}_pex.spice
+"""
     out = tools.magic(f"""
 load {name}
 select top cell
@@ -430,22 +437,8 @@ lef write {name}.lef -hide
 flatten {name}_flat
 load {name}_flat
 select top cell
-drc style drc(full)
-drc euclidean on
-drc check
-drc catchup
-set n [drc list count total]
-puts "DRC_TOTAL $n"
-foreach {{msg boxes}} [drc listall why] {{
-    set b [lindex $boxes 0]
-    puts "DRC_RULE [llength $boxes] {{[lindex $b 0] [lindex $b 1]}} $msg"
-}}
-extract all
-ext2spice lvs
-ext2spice -o {name}_lvs.spice
-ext2spice cthresh 0
-ext2spice -o {name}_pex.spice
-puts MAGIC_DONE""", d, f"{name}_magic", f"{name}: Magic")
+""" + tools.MAGIC_DRC_TCL.replace("puts MAGIC_DONE", extract + "puts MAGIC_DONE"), d, f"{name}_magic",
+        f"{name}: Magic")
     drc = tools.parse_magic_drc(out)
     info["magic_drc"] = {"count": drc.count, "summary": drc.summary()}
     k = tools.klayout_drc(d / f"{name}.gds", name, d, f"{name}: KLayout DRC")
