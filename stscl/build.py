@@ -18,7 +18,7 @@ from pathlib import Path
 from . import celltable, context
 from . import layout_scl
 from .mag import write_mag
-from .tools import ToolError, klayout_drc, magic, MAGIC_DRC_TCL, netgen_lvs, parse_magic_drc, pdk_root
+from .tools import ToolError, canonical_pex, klayout_drc, magic, MAGIC_DRC_TCL, netgen_lvs, parse_magic_drc, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -69,6 +69,7 @@ puts MAGIC_DONE""", d, f"{name}_views", f"{name}: Magic extraction/GDS/LEF")
     for f in (f"{name}_lvs.spice", f"{name}_pex.spice", f"{name}.gds", f"{name}.lef"):
         if not (d / f).is_file() or (d / f).stat().st_size == 0:
             raise ToolError(f"{name}: Magic wrote no {f} (log {d / (name + '_views.log')})")
+    canonical_pex(d / f"{name}_pex.spice")
 
 
 def magic_context_drc(name: str, top: str, places, d: Path, after: str = "") -> dict:

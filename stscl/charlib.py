@@ -512,7 +512,9 @@ def pin_caps(res: dict, i: str) -> dict:
 def fmt(x: float) -> str:
     """Fixed number format of every Liberty value (4 significant digits)."""
     s = f"{x:.4g}"
-    if "e" in s:
+    if "e" in s and abs(x) >= 1:  # 12345.678 -> "12350", not 1.235e+04 nor all its digits
+        s = f"{float(s):.0f}"
+    elif "e" in s:
         s = f"{x:.6f}".rstrip("0").rstrip(".") if abs(x) >= 1e-6 else "0"
     return "0" if s in ("-0", "0.0") else s
 

@@ -572,6 +572,8 @@ puts "MAGIC_MS [expr {{[tcl::clock::milliseconds] - $t0}}]"
 puts MAGIC_DONE
 """
     out = tools.magic(script, run, "magic", f"{top}: Magic DEF read / DRC / extraction")
+    if (run / f"{top}_pex.spice").is_file():
+        tools.canonical_pex(run / f"{top}_pex.spice")
     drc = tools.parse_magic_drc(out)
     miss = re.findall(r"(?:Cell|cell) (\S+) (?:couldn't be read|not found)", out)
     if miss:

@@ -439,6 +439,7 @@ load {name}_flat
 select top cell
 """ + tools.MAGIC_DRC_TCL.replace("puts MAGIC_DONE", extract + "puts MAGIC_DONE"), d, f"{name}_magic",
         f"{name}: Magic")
+    tools.canonical_pex(d / f"{name}_pex.spice")
     drc = tools.parse_magic_drc(out)
     info["magic_drc"] = {"count": drc.count, "summary": drc.summary()}
     k = tools.klayout_drc(d / f"{name}.gds", name, d, f"{name}: KLayout DRC")

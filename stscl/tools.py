@@ -65,6 +65,36 @@ def magic(script: str, cwd: Path, name: str, what: str) -> str:
     return out
 
 
+def canonical_pex(path: Path) -> None:
+    """Magic's ext2spice writes the coupling capacitors in hash-table order, which
+    changes from run to run; ngspice then sums the matrix in another order and the
+    last digits of a characterisation move.  Sort the capacitor lines of every
+    subcircuit by (node, node, value) and renumber them, so one layout always gives
+    one netlist text.  Rewritten in place through a temporary file."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    out, caps = [], []
+
+    def flush():
+        caps.sort(key=lambda f: (f[1], f[2], f[3:]))
+        out.extend(" ".join([f"C{i}"] + f[1:]) for i, f in enumerate(caps))
+        caps.clear()
+
+    for ln in lines:
+        f = ln.split()
+        if f and f[0][:1] in ("C", "c") and f[0][1:].isdigit() and len(f) >= 4:
+            caps.append(f)
+            continue
+        if caps:
+            flush()
+        out.append(ln)
+    if caps:
+        flush()
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text("\n".join(out) + "\n")
+    tmp.replace(path)
+
+
 @dataclass
 class DrcResult:
     count: int
