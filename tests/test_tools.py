@@ -37,3 +37,21 @@ def test_failed_build_leaves_no_stale_views(monkeypatch, tmp_path):
     with pytest.raises(tools.ToolError, match="scl_buf: no hand-written reference"):
         build.build_cell("scl_buf")
     assert not old.exists()
+
+
+def test_canonical_pex_orders_capacitors(tmp_path):
+    """Two extractions of one layout that differ only in Magic's capacitor order
+    become one text (the characterisation then repeats to the last digit)."""
+    head = [".subckt c A B VGND", "X0 A B VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35",
+            "R0 A A.t0 12.5"]
+    caps = ["A B 0.1f", "B VGND 0.2f", "A VGND 0.3f", "A.t0 B 0"]
+    texts = []
+    for order in (caps, caps[::-1]):
+        p = tmp_path / f"o{len(texts)}.spice"
+        p.write_text("\n".join(head + [f"C{i} {c}" for i, c in enumerate(order)] + [".ends"]) + "\n")
+        tools.canonical_pex(p)
+        texts.append(p.read_text())
+    assert texts[0] == texts[1]
+    lines = texts[0].splitlines()
+    assert lines[:3] == head and lines[-1] == ".ends"
+    assert lines[3:7] == ["C0 A B 0.1f", "C1 A VGND 0.3f", "C2 A.t0 B 0", "C3 B VGND 0.2f"]
