@@ -65,17 +65,35 @@ def magic(script: str, cwd: Path, name: str, what: str) -> str:
     return out
 
 
+PEX_CAP_DIGITS = 3
+
+
+def _round_cap(v: str) -> str:
+    """A capacitor value to PEX_CAP_DIGITS significant digits ("0.95242f" -> "0.952f").
+    Magic's sums of area and fringe terms move in the 5th digit from run to run
+    (seen: 0.95242f / 0.95241f); three digits are well inside what the
+    extraction model can claim."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
+    if not m:
+        return v
+    x = float(m.group(1))
+    s = "0" if x == 0 else f"{float(f'{x:.{PEX_CAP_DIGITS}g}'):.12g}"
+    return s + m.group(2)
+
+
 def canonical_pex(path: Path) -> None:
     """Magic's ext2spice writes the coupling capacitors in hash-table order, which
     changes from run to run; ngspice then sums the matrix in another order and the
     last digits of a characterisation move.  Sort the capacitor lines of every
-    subcircuit by (node, node, value) and renumber them, so one layout always gives
+    subcircuit by (node, node, value), rounded by _round_cap, and renumber them, so one layout gives
     one netlist text.  Rewritten in place through a temporary file."""
     path = Path(path)
     lines = path.read_text().splitlines()
     out, caps = [], []
 
     def flush():
+        for f in caps:
+            f[3] = _round_cap(f[3])
         caps.sort(key=lambda f: (f[1], f[2], f[3:]))
         out.extend(" ".join([f"C{i}"] + f[1:]) for i, f in enumerate(caps))
         caps.clear()

@@ -44,7 +44,7 @@ def test_canonical_pex_orders_capacitors(tmp_path):
     become one text (the characterisation then repeats to the last digit)."""
     head = [".subckt c A B VGND", "X0 A B VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35",
             "R0 A A.t0 12.5"]
-    caps = ["A B 0.1f", "B VGND 0.2f", "A VGND 0.3f", "A.t0 B 0"]
+    caps = ["A B 0.1f", "B VGND 0.20004f", "A VGND 0.3f", "A.t0 B 0"]
     texts = []
     for order in (caps, caps[::-1]):
         p = tmp_path / f"o{len(texts)}.spice"
