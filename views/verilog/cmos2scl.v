@@ -31,8 +31,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (229.8:229.8:259.3, 158.7:158.7:167);
-        (A => X_N) = (158.7:158.7:167, 229.8:229.8:259.3);
+        (A => X_P) = (229.8:229.8:259.3, 158.6:158.6:167);
+        (A => X_N) = (158.6:158.6:167, 229.8:229.8:259.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -29,7 +29,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (575.3:575.3:726.1, 399.1:399.1:428.3);
+        (A_P => X) = (575.2:575.2:726.1, 399.1:399.1:428.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

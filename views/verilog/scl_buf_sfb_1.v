@@ -32,8 +32,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (145.6:145.6:148.1, 147.8:147.8:150.6);
-        (A_N => X_N) = (147.8:147.8:150.6, 145.6:145.6:148.1);
+        (A_P => X_P) = (145.5:145.5:148.1, 147.8:147.8:150.6);
+        (A_N => X_N) = (147.8:147.8:150.6, 145.5:145.5:148.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

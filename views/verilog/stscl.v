@@ -124,10 +124,10 @@ module scl_mux2 (
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
         (A_P => X_P) = (202.8:202.8:211.3, 201.4:201.4:209.4);
-        (B_P => X_P) = (205:205:213.6, 203.2:203.2:211.4);
+        (B_P => X_P) = (205:205:213.6, 203.2:203.2:211.3);
         (S_P => X_P) = (255.2:255.2:267.9, 253.9:253.9:266.2);
         (A_N => X_N) = (201.4:201.4:209.4, 202.8:202.8:211.3);
-        (B_N => X_N) = (203.2:203.2:211.4, 205:205:213.6);
+        (B_N => X_N) = (203.2:203.2:211.3, 205:205:213.6);
         (S_N => X_N) = (253.9:253.9:266.2, 255.2:255.2:267.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -213,8 +213,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (145.6:145.6:148.1, 147.8:147.8:150.6);
-        (A_N => X_N) = (147.8:147.8:150.6, 145.6:145.6:148.1);
+        (A_P => X_P) = (145.5:145.5:148.1, 147.8:147.8:150.6);
+        (A_N => X_N) = (147.8:147.8:150.6, 145.5:145.5:148.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -303,11 +303,11 @@ module scl_mux2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (152.4:152.4:156.7, 159.4:159.4:164.9);
-        (B_P => X_P) = (153.1:153.1:157.3, 160.1:160.1:165.5);
+        (A_P => X_P) = (152.4:152.4:156.7, 159.4:159.4:164.8);
+        (B_P => X_P) = (153.1:153.1:157.3, 160.1:160.1:165.4);
         (S_P => X_P) = (196.9:196.9:206.3, 205:205:215.4);
-        (A_N => X_N) = (159.4:159.4:164.9, 152.4:152.4:156.7);
-        (B_N => X_N) = (160.1:160.1:165.5, 153.1:153.1:157.3);
+        (A_N => X_N) = (159.4:159.4:164.8, 152.4:152.4:156.7);
+        (B_N => X_N) = (160.1:160.1:165.4, 153.1:153.1:157.3);
         (S_N => X_N) = (205:205:215.4, 196.9:196.9:206.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -465,8 +465,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (229.8:229.8:259.3, 158.7:158.7:167);
-        (A => X_N) = (158.7:158.7:167, 229.8:229.8:259.3);
+        (A => X_P) = (229.8:229.8:259.3, 158.6:158.6:167);
+        (A => X_N) = (158.6:158.6:167, 229.8:229.8:259.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -503,7 +503,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (575.3:575.3:726.1, 399.1:399.1:428.3);
+        (A_P => X) = (575.2:575.2:726.1, 399.1:399.1:428.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
