@@ -21,8 +21,9 @@ Verilog models), `make block` (the OpenROAD block, reports/block.md), `make bloc
 (200-gate bias-distribution block, outside CI), `make ring` (ring-oscillator macros,
 measurements and reports/datasheet.md, ~20 min).
 The committed Liberty must equal the regenerated one character for character: the build
-sorts the capacitors of each extracted netlist (Magic writes them in hash order, which moved
-the 4th digit of some table entries between builds), and ngspice runs single-threaded.
+sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
+(Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th
+digit of some table entries), and ngspice runs single-threaded.
 `python3 -m stscl.build scl_mux2` rebuilds one cell (progress and DRC/LVS counts printed);
 `python3 -m stscl.library` merges the LEF, checks the library abutment array and rewrites
 `reports/cells.md`.
