@@ -54,17 +54,24 @@ BIAS = "scl_replica_bias"
 
 # table indices (time_unit 1 ns, capacitive_load_unit 1 pF).  A 10 nA gate
 # has R ~ VSW/ISS = 20 Mohm: 10 fF gives tau ~ 0.3 us.
-SLEWS_NS = (50.0, 200.0, 800.0, 3000.0)
+# The fastest edge a cell of the family drives is ~80 ns (1 fF load), so the
+# slew index starts at 100 ns: the step limit (a quarter of the fastest edge)
+# is then 25 ns, half of what a 50 ns index costs.  Versus a 6.25 ns limit the
+# delays move < 1 % and transitions < 2 % (measured on scl_buf, scl_xor2_sfb_1).
+SLEWS_NS = (100.0, 300.0, 1000.0, 3000.0)
 LOADS_PF = (0.001, 0.01, 0.03, 0.1)
-REF_SLEW_NS, REF_LOAD_PF = 200.0, 0.01  # the point quoted in reports and specify blocks
+REF_SLEW_NS, REF_LOAD_PF = 300.0, 0.01  # the point quoted in reports and specify blocks (a grid point)
 
 T_EDGE1 = 2e-6
 CUBIC = True  # cubic interpolation of the crossings
 TMAX = None  # transient step limit (None: a quarter of the fastest input slew)
 # DUT copies sharing one extracted bias cell (a flow gives one bias cell ~10
 # gates); here all of them switch at once.  Versus a bias cell per copy the
-# delays move < 1 % (measured on scl_buf / scl_xor2 with 4 and 16).
-BIAS_GROUP = 8
+# delays move < 1 % (measured on scl_buf / scl_xor2 with 4 and 16); 16 versus
+# 8 moves them < 0.7 % (scl_mux2, scl_buf_sfb_1) and saves a fifth of the run:
+# the 69-transistor bias cell outweighs 8 small gates.  16 = one (slew, load)
+# table, so each sensitising state has its own bias cell.
+BIAS_GROUP = 16
 T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge
 # the bulk-on-VPWR load is a current source: 100 fF settles in ~50 us, not ~10
 T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
@@ -405,7 +412,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
     # wrdata: one file per copy keeps lines short
     for k in range(len(combos)):
         ctl += f"wrdata w{k}.txt " + " ".join(vecs[5 * k:5 * k + 5]) + "\n"
-    r = spice.run(body, ctl, cell=f"{c.name}({i} arc)", corner=corner,
+    r = spice.run(body, ctl, cell=f"{c.name}({i} arc)", corner=corner, klu=True,
                   files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=TEMP, timeout=1200)
     in_mid = 0.0 if c.in_diff else VDD / 2
     events = []

@@ -4,11 +4,27 @@ Every run writes its deck into a fresh temporary directory, runs
 ``ngspice -b`` there and parses the results.  Nothing is written into the
 source tree.
 
-* Models: ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>``.
+* Models: the ``<corner>`` section of
+  ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, cut down to the
+  devices the cells use (:data:`DEVICES`) by :func:`model_file`: the
+  section's ``.param`` lines and its parameter / global includes, then the
+  kit's own ``.subckt`` text of each device, read from the kit at run time
+  into a cache folder outside the repository.  ngspice parses the whole
+  section in ~8 s per deck; the cut-down file in 0.1 s, and gives the same
+  waveforms to the last digit (measured on a 32-copy transient deck and an
+  operating point; ``tests/test_tools.py`` checks it).  A deck with another
+  device fails in ngspice, naming the missing subcircuit.  ``full_models=True``
+  uses the whole ``.lib`` section.
   The plain corner sections (``tt``, ``ss`` ...) of that combined library set
   ``MC_MM_SWITCH=0`` themselves (only the ``*_mm`` sections switch mismatch
-  on); the deck repeats ``.param mc_mm_switch=0`` after the ``.lib`` line so
-  a run is deterministic whatever the library does.
+  on); the deck repeats ``.param mc_mm_switch=0`` after the models so a run
+  is deterministic whatever the library does.
+* ``klu=True`` adds ``.option klu``: the KLU sparse solver, not ngspice's
+  default Sparse 1.3.  On a 32-copy characterisation deck it is 3.8x faster
+  (131 s -> 35 s, measured), the delays move < 3e-4 relative, and two runs
+  give identical waveforms.  It is for the big transient decks only: on some
+  hand-CDL operating points its gmin stepping fails (source stepping then
+  converges), and such a warning stays fatal here.
 * ``.option gmin=1e-15`` (the default 1e-12 S swamps pA..nA currents) and a
   tight ``abstol``.
 * Results: every ``.meas``/``meas`` result and every line ``RES <name> <value>``
@@ -18,11 +34,13 @@ source tree.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,13 +97,56 @@ class Result:
         return self.values[k]
 
 
-def header(corner: str, temp: float = TEMP) -> str:
+DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")  # ours + the hd cells of the datasheet
+MODEL_CACHE = Path(tempfile.gettempdir()) / f"stscl-models-{os.getuid()}"
+
+
+def model_file(corner: str) -> Path:
+    """The corner's section of the kit's combined library, with only
+    :data:`DEVICES` (see the module notes).  Rewritten when the kit's files
+    change; written atomically, so a concurrent reader never sees half a file."""
+    if not LIB.is_file():
+        raise FileNotFoundError(f"{LIB}: sky130A models missing (is PDK_ROOT={PDK_ROOT} right?)")
+    fet = LIB.parent / "continuous" / "models_fet.spice"
+    key = hashlib.sha1(repr((corner, DEVICES, [(f.stat().st_size, f.stat().st_mtime_ns) for f in (LIB, fet)])).encode())
+    out = MODEL_CACHE / f"sky130_{corner}_{key.hexdigest()[:12]}.spice"
+    if out.is_file():
+        return out
+    lib = LIB.read_text()
+    m = re.search(rf"^\.lib\s+{corner}\s*\n(.*?)^\.endl\s+{corner}\b", lib, re.S | re.M)
+    if not m:
+        raise ValueError(f"{LIB}: no section '.lib {corner}'")
+    lines = [f"* {LIB} section {corner}, only {', '.join(DEVICES)} (written by stscl.spice.model_file)"]
+    for ln in m.group(1).splitlines():
+        if ln.lower().startswith(".param"):
+            lines.append(ln)
+        inc = re.match(r"\.include\s+(continuous/(?:parameters_\w+|models_global)\.spice)\s*$", ln)
+        if inc:
+            lines.append(f".include {LIB.parent / inc.group(1)}")
+    if not any("parameters_fet" in ln for ln in lines):
+        raise ValueError(f"{LIB}: section '.lib {corner}' includes no continuous/parameters_fet_*.spice")
+    text = fet.read_text()
+    for d in DEVICES:
+        sub = re.search(rf"^\.subckt\s+sky130_fd_pr__{d}\s.*?^\.ends\s+sky130_fd_pr__{d}\s*$", text, re.S | re.M)
+        if not sub:
+            raise ValueError(f"{fet}: no subcircuit sky130_fd_pr__{d}")
+        lines.append(sub.group(0))
+    MODEL_CACHE.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    os.replace(tmp, out)
+    return out
+
+
+def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool = False) -> str:
     if corner not in ("tt", "ss", "ff", "sf", "fs"):
         raise ValueError(f"unsupported corner {corner!r}")
+    models = f".lib {LIB} {corner}" if full_models else f".include {model_file(corner)}"
     return (
-        f".lib {LIB} {corner}\n"
+        f"{models}\n"
         ".param mc_mm_switch=0\n"
-        ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
+        + (".option klu\n" if klu else "")
+        + ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
         f".temp {temp}\n"
     )
 
@@ -116,6 +177,8 @@ def run(
     timeout: float = 240.0,
     temp: float = TEMP,
     keep: Path | None = None,
+    klu: bool = False,
+    full_models: bool = False,
 ) -> Result:
     """Run one deck.
 
@@ -129,7 +192,7 @@ def run(
         raise SpiceError(cell, corner, "ngspice not found on PATH")
     deck = (
         f"* stscl bench {cell} {corner}\n"
-        + header(corner, temp)
+        + header(corner, temp, klu, full_models)
         + body.rstrip()
         + "\n.control\nset noaskquit\n"
         + control.rstrip()
@@ -158,6 +221,9 @@ def run(
                 continue
             if any(f.search(ln) for f in _FATAL):
                 raise SpiceError(cell, corner, ln)
+        if klu and "Using KLU" not in log and p.returncode == 0:
+            # another solver gives other last digits: the committed Liberty would not regenerate
+            raise SpiceError(cell, corner, "(no 'Using KLU' line)", "this ngspice was built without KLU")
         if p.returncode != 0:
             tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
             raise SpiceError(cell, corner, tail[0], f"ngspice exit {p.returncode}")

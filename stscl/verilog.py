@@ -11,7 +11,7 @@ views/verilog/stscl.v (all cells, in celltable order).
   ``VPWR``, ``VGND``, ``VNB`` are ports only under ``USE_POWER_PINS`` as in
   sky130_fd_sc_hd.
 * ``specify`` delays come from the Liberty tables (views/lib/): the entry at
-  input slew 200 ns and load 10 fF (a grid point), as (min:typ:max) =
+  input slew 300 ns and load 10 fF (a grid point), as (min:typ:max) =
   (tt:tt:ss) in ns.  Paths: every ``<in>_P => X_P`` and ``<in>_N => X_N``
   (the arcs of the Liberty files).  A cell missing from the Liberty files
   gets no specify block and says so.

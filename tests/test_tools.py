@@ -55,3 +55,32 @@ def test_canonical_pex_orders_capacitors(tmp_path):
     lines = texts[0].splitlines()
     assert lines[:3] == head and lines[-1] == ".ends"
     assert lines[3:7] == ["C0 A B 0.1f", "C1 A VGND 0.3f", "C2 A.t0 B 0", "C3 B VGND 0.2f"]
+
+
+# ---- the cut-down model file ------------------------------------------------------
+def _device_deck(corner):
+    from stscl import spice
+    body = "Vd d 0 DC 0.6\nVg g 0 DC 0.3\nVp dp 0 DC 0.4\n"
+    ctl = "op\n"
+    for k, dev in enumerate(spice.DEVICES):
+        p = "pfet" in dev
+        d, g = ("dp", "dp") if p else ("d", "g")
+        body += f"Vm{k} {d} m{k} DC 0\n"
+        # a p-fet with source at 1 V on n-well 1 V, gate 0.4 V; an n-fet in subthreshold at 0.3 V
+        src = f"Vs{k} s{k} 0 DC 1.0\n" if p else ""
+        body += src + (f"X{k} m{k} {g} s{k} s{k} sky130_fd_pr__{dev} w=1 l=0.5\n" if p
+                       else f"X{k} m{k} {g} 0 0 sky130_fd_pr__{dev} w=1 l=0.5\n")
+        ctl += f"echo RES i{k} $&i(vm{k})\n"
+    return body, ctl
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_cut_down_models_equal_the_kit_section(corner):
+    from stscl import spice
+    body, ctl = _device_deck(corner)
+    want = tuple(f"i{k}" for k in range(len(spice.DEVICES)))
+    cut = spice.run(body, ctl, cell="models", corner=corner, want=want)
+    full = spice.run(body, ctl, cell="models", corner=corner, want=want, full_models=True)
+    assert all(abs(cut[w]) > 1e-12 for w in want), cut.values  # every device conducts
+    for w in want:
+        assert cut[w] == full[w], f"{corner} {w}: cut-down {cut[w]!r} vs kit section {full[w]!r}"
