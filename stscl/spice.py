@@ -53,7 +53,11 @@ CDL_DIR = ROOT / "cdl"
 CORNERS = ("tt", "ss")
 TEMP = 27.0
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# num_threads=1: ngspice built with OpenMP runs 2 threads whatever OMP_NUM_THREADS says
+# (its spinit default); two workers on 2 cores then oversubscribe them, which made the
+# characterisation up to 5x slower (measured: scl_buf_vpwr 25 s alone, 135 s beside a
+# second deck).  One thread gives the same waveforms to the last digit.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice output lines that mean the run is not to be trusted
 _FATAL = (

@@ -30,9 +30,9 @@ module cmos2scl (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (229.8:229.8:259.3, 158.6:158.6:167);
-        (A => X_N) = (158.6:158.6:167, 229.8:229.8:259.3);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A => X_P) = (236.4:236.4:267.6, 159.2:159.2:175.5);
+        (A => X_N) = (159.2:159.2:175.5, 236.4:236.4:267.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

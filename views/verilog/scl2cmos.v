@@ -28,8 +28,8 @@ module scl2cmos (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (575.2:575.2:726.1, 399.1:399.1:428.3);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X) = (599.2:599.2:758.5, 400.2:400.2:425.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -33,11 +33,11 @@ module scl_and2 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (208.5:208.5:217.2, 204.2:204.2:213.5);
-        (B_P => X_P) = (249.1:249.1:263, 225.3:225.3:233.9);
-        (A_N => X_N) = (204.2:204.2:213.5, 208.5:208.5:217.2);
-        (B_N => X_N) = (225.3:225.3:233.9, 249.1:249.1:263);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (219.4:219.4:226.9, 214.4:214.4:222.9);
+        (B_P => X_P) = (256.5:256.5:270.2, 230.4:230.4:237.9);
+        (A_N => X_N) = (214.4:214.4:222.9, 219.4:219.4:226.9);
+        (B_N => X_N) = (230.4:230.4:237.9, 256.5:256.5:270.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

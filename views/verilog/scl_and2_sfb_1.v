@@ -33,11 +33,11 @@ module scl_and2_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (150.8:150.8:154.9, 147.9:147.9:152.2);
-        (B_P => X_P) = (193:193:205.9, 158.1:158.1:157.8);
-        (A_N => X_N) = (147.9:147.9:152.2, 150.8:150.8:154.9);
-        (B_N => X_N) = (158.1:158.1:157.8, 193:193:205.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (159.5:159.5:163.4, 155.9:155.9:159.4);
+        (B_P => X_P) = (203.5:203.5:218, 161.1:161.1:160.4);
+        (A_N => X_N) = (155.9:155.9:159.4, 159.5:159.5:163.4);
+        (B_N => X_N) = (161.1:161.1:160.4, 203.5:203.5:218);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -31,9 +31,9 @@ module scl_buf (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (201.6:201.6:209.8, 201.5:201.5:209.7);
-        (A_N => X_N) = (201.5:201.5:209.7, 201.6:201.6:209.8);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (210.7:210.7:218.3, 210.6:210.6:218.8);
+        (A_N => X_N) = (210.6:210.6:218.8, 210.7:210.7:218.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -31,9 +31,9 @@ module scl_buf_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (145.5:145.5:148.1, 147.8:147.8:150.6);
-        (A_N => X_N) = (147.8:147.8:150.6, 145.5:145.5:148.1);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (152.5:152.5:155.4, 154.7:154.7:157.8);
+        (A_N => X_N) = (154.7:154.7:157.8, 152.5:152.5:155.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -31,9 +31,9 @@ module scl_buf_vpwr (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (216.6:216.6:362.4, 215.8:215.8:361);
-        (A_N => X_N) = (215.8:215.8:361, 216.6:216.6:362.4);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (220.2:220.2:363.3, 219.4:219.4:361.8);
+        (A_N => X_N) = (219.4:219.4:361.8, 220.2:220.2:363.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -35,13 +35,13 @@ module scl_mux2 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (202.8:202.8:211.3, 201.4:201.4:209.4);
-        (B_P => X_P) = (205:205:213.6, 203.2:203.2:211.3);
-        (S_P => X_P) = (255.2:255.2:267.9, 253.9:253.9:266.2);
-        (A_N => X_N) = (201.4:201.4:209.4, 202.8:202.8:211.3);
-        (B_N => X_N) = (203.2:203.2:211.3, 205:205:213.6);
-        (S_N => X_N) = (253.9:253.9:266.2, 255.2:255.2:267.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (214.1:214.1:221.3, 213.4:213.4:220.8);
+        (B_P => X_P) = (215.6:215.6:223, 214.7:214.7:222.1);
+        (S_P => X_P) = (259.6:259.6:272.4, 258.6:258.6:270.9);
+        (A_N => X_N) = (213.4:213.4:220.8, 214.1:214.1:221.3);
+        (B_N => X_N) = (214.7:214.7:222.1, 215.6:215.6:223);
+        (S_N => X_N) = (258.6:258.6:270.9, 259.6:259.6:272.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

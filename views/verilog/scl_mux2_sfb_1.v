@@ -35,13 +35,13 @@ module scl_mux2_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (152.4:152.4:156.7, 159.4:159.4:164.8);
-        (B_P => X_P) = (153.1:153.1:157.3, 160.1:160.1:165.4);
-        (S_P => X_P) = (196.9:196.9:206.3, 205:205:215.4);
-        (A_N => X_N) = (159.4:159.4:164.8, 152.4:152.4:156.7);
-        (B_N => X_N) = (160.1:160.1:165.4, 153.1:153.1:157.3);
-        (S_N => X_N) = (205:205:215.4, 196.9:196.9:206.3);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (161.1:161.1:164.9, 167.5:167.5:172.4);
+        (B_P => X_P) = (161.6:161.6:165.4, 168:168:172.9);
+        (S_P => X_P) = (203.5:203.5:213.6, 211.5:211.5:223);
+        (A_N => X_N) = (167.5:167.5:172.4, 161.1:161.1:164.9);
+        (B_N => X_N) = (168:168:172.9, 161.6:161.6:165.4);
+        (S_N => X_N) = (211.5:211.5:223, 203.5:203.5:213.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -33,11 +33,11 @@ module scl_xor2 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (207.8:207.8:216.8, 210.3:210.3:219.8);
-        (B_P => X_P) = (272.6:272.6:285.9, 272.6:272.6:285.9);
-        (A_N => X_N) = (210.3:210.3:219.8, 207.8:207.8:216.8);
-        (B_N => X_N) = (272.6:272.6:285.9, 272.6:272.6:285.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (219.4:219.4:226.8, 221:221:228.8);
+        (B_P => X_P) = (276.7:276.7:290, 276.6:276.6:290.2);
+        (A_N => X_N) = (221:221:228.8, 219.4:219.4:226.8);
+        (B_N => X_N) = (276.6:276.6:290.2, 276.7:276.7:290);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

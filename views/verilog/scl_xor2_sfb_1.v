@@ -33,11 +33,11 @@ module scl_xor2_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (161.9:161.9:168.9, 162.2:162.2:168.4);
-        (B_P => X_P) = (215.5:215.5:226.9, 214.3:214.3:224.4);
-        (A_N => X_N) = (162.2:162.2:168.4, 161.9:161.9:168.9);
-        (B_N => X_N) = (214.3:214.3:224.4, 215.5:215.5:226.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (169.2:169.2:175.1, 169.8:169.8:174.3);
+        (B_P => X_P) = (222.8:222.8:237.1, 222.1:222.1:233.6);
+        (A_N => X_N) = (169.8:169.8:174.3, 169.2:169.2:175.1);
+        (B_N => X_N) = (222.1:222.1:233.6, 222.8:222.8:237.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

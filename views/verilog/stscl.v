@@ -32,9 +32,9 @@ module scl_buf (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (201.6:201.6:209.8, 201.5:201.5:209.7);
-        (A_N => X_N) = (201.5:201.5:209.7, 201.6:201.6:209.8);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (210.7:210.7:218.3, 210.6:210.6:218.8);
+        (A_N => X_N) = (210.6:210.6:218.8, 210.7:210.7:218.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -75,11 +75,11 @@ module scl_and2 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (208.5:208.5:217.2, 204.2:204.2:213.5);
-        (B_P => X_P) = (249.1:249.1:263, 225.3:225.3:233.9);
-        (A_N => X_N) = (204.2:204.2:213.5, 208.5:208.5:217.2);
-        (B_N => X_N) = (225.3:225.3:233.9, 249.1:249.1:263);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (219.4:219.4:226.9, 214.4:214.4:222.9);
+        (B_P => X_P) = (256.5:256.5:270.2, 230.4:230.4:237.9);
+        (A_N => X_N) = (214.4:214.4:222.9, 219.4:219.4:226.9);
+        (B_N => X_N) = (230.4:230.4:237.9, 256.5:256.5:270.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -122,13 +122,13 @@ module scl_mux2 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (202.8:202.8:211.3, 201.4:201.4:209.4);
-        (B_P => X_P) = (205:205:213.6, 203.2:203.2:211.3);
-        (S_P => X_P) = (255.2:255.2:267.9, 253.9:253.9:266.2);
-        (A_N => X_N) = (201.4:201.4:209.4, 202.8:202.8:211.3);
-        (B_N => X_N) = (203.2:203.2:211.3, 205:205:213.6);
-        (S_N => X_N) = (253.9:253.9:266.2, 255.2:255.2:267.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (214.1:214.1:221.3, 213.4:213.4:220.8);
+        (B_P => X_P) = (215.6:215.6:223, 214.7:214.7:222.1);
+        (S_P => X_P) = (259.6:259.6:272.4, 258.6:258.6:270.9);
+        (A_N => X_N) = (213.4:213.4:220.8, 214.1:214.1:221.3);
+        (B_N => X_N) = (214.7:214.7:222.1, 215.6:215.6:223);
+        (S_N => X_N) = (258.6:258.6:270.9, 259.6:259.6:272.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -169,11 +169,11 @@ module scl_xor2 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (207.8:207.8:216.8, 210.3:210.3:219.8);
-        (B_P => X_P) = (272.6:272.6:285.9, 272.6:272.6:285.9);
-        (A_N => X_N) = (210.3:210.3:219.8, 207.8:207.8:216.8);
-        (B_N => X_N) = (272.6:272.6:285.9, 272.6:272.6:285.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (219.4:219.4:226.8, 221:221:228.8);
+        (B_P => X_P) = (276.7:276.7:290, 276.6:276.6:290.2);
+        (A_N => X_N) = (221:221:228.8, 219.4:219.4:226.8);
+        (B_N => X_N) = (276.6:276.6:290.2, 276.7:276.7:290);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -212,9 +212,9 @@ module scl_buf_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (145.5:145.5:148.1, 147.8:147.8:150.6);
-        (A_N => X_N) = (147.8:147.8:150.6, 145.5:145.5:148.1);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (152.5:152.5:155.4, 154.7:154.7:157.8);
+        (A_N => X_N) = (154.7:154.7:157.8, 152.5:152.5:155.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -255,11 +255,11 @@ module scl_and2_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (150.8:150.8:154.9, 147.9:147.9:152.2);
-        (B_P => X_P) = (193:193:205.9, 158.1:158.1:157.8);
-        (A_N => X_N) = (147.9:147.9:152.2, 150.8:150.8:154.9);
-        (B_N => X_N) = (158.1:158.1:157.8, 193:193:205.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (159.5:159.5:163.4, 155.9:155.9:159.4);
+        (B_P => X_P) = (203.5:203.5:218, 161.1:161.1:160.4);
+        (A_N => X_N) = (155.9:155.9:159.4, 159.5:159.5:163.4);
+        (B_N => X_N) = (161.1:161.1:160.4, 203.5:203.5:218);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -302,13 +302,13 @@ module scl_mux2_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (152.4:152.4:156.7, 159.4:159.4:164.8);
-        (B_P => X_P) = (153.1:153.1:157.3, 160.1:160.1:165.4);
-        (S_P => X_P) = (196.9:196.9:206.3, 205:205:215.4);
-        (A_N => X_N) = (159.4:159.4:164.8, 152.4:152.4:156.7);
-        (B_N => X_N) = (160.1:160.1:165.4, 153.1:153.1:157.3);
-        (S_N => X_N) = (205:205:215.4, 196.9:196.9:206.3);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (161.1:161.1:164.9, 167.5:167.5:172.4);
+        (B_P => X_P) = (161.6:161.6:165.4, 168:168:172.9);
+        (S_P => X_P) = (203.5:203.5:213.6, 211.5:211.5:223);
+        (A_N => X_N) = (167.5:167.5:172.4, 161.1:161.1:164.9);
+        (B_N => X_N) = (168:168:172.9, 161.6:161.6:165.4);
+        (S_N => X_N) = (211.5:211.5:223, 203.5:203.5:213.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -349,11 +349,11 @@ module scl_xor2_sfb_1 (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (161.9:161.9:168.9, 162.2:162.2:168.4);
-        (B_P => X_P) = (215.5:215.5:226.9, 214.3:214.3:224.4);
-        (A_N => X_N) = (162.2:162.2:168.4, 161.9:161.9:168.9);
-        (B_N => X_N) = (214.3:214.3:224.4, 215.5:215.5:226.9);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (169.2:169.2:175.1, 169.8:169.8:174.3);
+        (B_P => X_P) = (222.8:222.8:237.1, 222.1:222.1:233.6);
+        (A_N => X_N) = (169.8:169.8:174.3, 169.2:169.2:175.1);
+        (B_N => X_N) = (222.1:222.1:233.6, 222.8:222.8:237.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -392,9 +392,9 @@ module scl_buf_vpwr (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (216.6:216.6:362.4, 215.8:215.8:361);
-        (A_N => X_N) = (215.8:215.8:361, 216.6:216.6:362.4);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X_P) = (220.2:220.2:363.3, 219.4:219.4:361.8);
+        (A_N => X_N) = (219.4:219.4:361.8, 220.2:220.2:363.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -464,9 +464,9 @@ module cmos2scl (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (229.8:229.8:259.3, 158.6:158.6:167);
-        (A => X_N) = (158.6:158.6:167, 229.8:229.8:259.3);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A => X_P) = (236.4:236.4:267.6, 159.2:159.2:175.5);
+        (A => X_N) = (159.2:159.2:175.5, 236.4:236.4:267.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -502,8 +502,8 @@ module scl2cmos (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 200 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (575.2:575.2:726.1, 399.1:399.1:428.3);
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A_P => X) = (599.2:599.2:758.5, 400.2:400.2:425.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
