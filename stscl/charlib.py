@@ -54,17 +54,17 @@ BIAS = "scl_replica_bias"
 
 # table indices (time_unit 1 ns, capacitive_load_unit 1 pF).  A 10 nA gate
 # has R ~ VSW/ISS = 20 Mohm: 10 fF gives tau ~ 0.3 us.
-# The fastest edge a cell of the family drives is ~80 ns (1 fF load), so the
-# slew index starts at 100 ns: the step limit (a quarter of the fastest edge)
-# is then 25 ns, half of what a 50 ns index costs.  Versus a 6.25 ns limit the
-# delays move < 1 % and transitions < 2 % (measured on scl_buf, scl_xor2_sfb_1).
-SLEWS_NS = (100.0, 300.0, 1000.0, 3000.0)
+# The fastest edge an STSCL cell drives is ~84 ns (scl_buf, 1 fF load), so the
+# slew index starts at 80 ns: the step limit (a quarter of the fastest edge, see
+# arc_deck) is then 20 ns, not the 12.5 ns a 50 ns index costs.  Versus a 4x finer
+# step the delays move < 1 % and transitions < 2 % (measured on scl_buf, scl_xor2_sfb_1).
+SLEWS_NS = (80.0, 300.0, 1000.0, 3000.0)
 LOADS_PF = (0.001, 0.01, 0.03, 0.1)
 REF_SLEW_NS, REF_LOAD_PF = 300.0, 0.01  # the point quoted in reports and specify blocks (a grid point)
 
 T_EDGE1 = 2e-6
 CUBIC = True  # cubic interpolation of the crossings
-TMAX = None  # transient step limit (None: a quarter of the fastest input slew)
+TMAX = None  # transient step limit (None: see arc_deck, a quarter of the fastest edge)
 # DUT copies sharing one extracted bias cell (a flow gives one bias cell ~10
 # gates); here all of them switch at once.  Versus a bias cell per copy the
 # delays move < 1 % (measured on scl_buf / scl_xor2 with 4 and 16); 16 versus
@@ -405,62 +405,76 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
         qp = f"i(v{i.lower()}p{k})" if c.in_diff else f"i(v{i.lower()}{k})"
         qn = f"i(v{i.lower()}n{k})" if c.in_diff else qp
         vecs += [vin, vout, f"i(vdd{k})", qp, qn]
-    # step limit: a quarter of the fastest edge in the deck (input ramp or a
-    # 1 fF output, ~100 ns); longer steps cost up to 8 % in delay (measured)
+    # step limit: a quarter of the fastest edge in the deck.  First a quarter of the
+    # fastest input ramp (20 ns; plain outputs at 1 fF are >= 84 ns); a cell whose own
+    # output is faster (the converters' CMOS sides: 6..60 ns) is run again at a sixth of
+    # its fastest measured transition.  Longer steps cost up to 8 % in delay and 40 % in
+    # a fast transition; a third of a CMOS-driven edge still 7 % (measured on scl_buf,
+    # cmos2scl, scl2cmos against a 0.5 ns step).
+    def simulate(tmax):
+        ctl = f"tran 5n {tstop:.6e} 0 {tmax:.6e}\n"
+        # wrdata: one file per copy keeps lines short
+        for k in range(len(combos)):
+            ctl += f"wrdata w{k}.txt " + " ".join(vecs[5 * k:5 * k + 5]) + "\n"
+        r = spice.run(body, ctl, cell=f"{c.name}({i} arc)", corner=corner, klu=True,
+                      files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=TEMP, timeout=1200)
+        in_mid = 0.0 if c.in_diff else VDD / 2
+        events = []
+        for k, (si, s, cl) in enumerate(combos):
+            side = sides[si]
+            a = r.data[f"w{k}.txt"]
+            t = a[:, 0]
+            vin, vout, idd, ip, inn = a[:, 1], a[:, 3], -a[:, 5], a[:, 7], a[:, 9]
+            tr = s * 1e-9 / 0.6
+            for edge, (ta, tb) in (("rise", (t1, t2)), ("fall", (t2, tstop))):
+                tin = _cross(t, vin, in_mid, ta - 1e-12, edge == "rise")
+                before = vout[np.searchsorted(t, ta) - 1]
+                after = vout[np.searchsorted(t, tb - 1e-9) - 1]
+                tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
+                drift = abs(after - vout[np.searchsorted(t, tb - 2e-6) - 1])
+                # settled: < 5 % of the swing in the last 2 us.  The shared replica bias recovers
+                # from the kick of its copies switching together over ~15-30 us and moves the
+                # swing by 1-2 % meanwhile (measured); a DUT output still on its way moves more.
+                if drift > 0.05 * abs(after - before) / 2:
+                    raise CharError(c.name, corner, f"{tag}: output still moves {1e3 * drift:.2f} mV in the last "
+                                    "2 us before the next edge (settling window too short)")
+                if c.out_diff and min(abs(before), abs(after)) < VSW_MIN:
+                    raise CharError(c.name, corner, f"{tag}: |X_P-X_N| settles at "
+                                    f"{1e3 * min(abs(before), abs(after)):.1f} mV < 200 mV")
+                if not c.out_diff and abs(after - before) < 0.8 * VDD:
+                    raise CharError(c.name, corner, f"{tag}: X moves only {after - before:.3f} V")
+                out_rise = after > before
+                mid = 0.0 if c.out_diff else VDD / 2
+                tout = _cross(t, vout, mid, ta, out_rise)
+                v20, v80 = before + 0.2 * (after - before), before + 0.8 * (after - before)
+                t20 = _cross(t, vout, v20, ta, out_rise)
+                t80 = _cross(t, vout, v80, ta, out_rise)
+                if tin is None or tout is None or t20 is None or t80 is None or tout > tb:
+                    raise CharError(c.name, corner, f"{tag}: output does not cross within the window")
+                # energy from VPWR beyond the static current (before the output crossing: the old
+                # state's current; after it: the new state's)
+                m = (t >= ta) & (t <= tb)
+                i0, i1 = idd[np.searchsorted(t, ta) - 1], idd[np.searchsorted(t, tb - 1e-9) - 1]
+                base = np.where(t[m] < tout, i0, i1)
+                energy = VDD * float(np.trapezoid(idd[m] - base, t[m]))
+                # input charge over the ramp and its settling (the mid (slew, load) copy is used)
+                w = (t >= ta) & (t <= ta + tr + 5 * (tout - tin) + 1e-6)
+                q_p = float(np.trapezoid(ip[w], t[w]))
+                q_n = float(np.trapezoid(inn[w], t[w]))
+                events.append({"slew": s, "load": cl, "in_edge": edge, "out_edge": "rise" if out_rise else "fall",
+                               "delay": tout - tin, "trans": t80 - t20, "energy": energy,
+                               "q_p": q_p, "q_n": q_n, "swing": min(abs(before), abs(after)), "side": side})
+        return events
+
     tmax = TMAX or min(min(slews), 100.0) * 1e-9 / 4
-    ctl = f"tran 5n {tstop:.6e} 0 {tmax:.6e}\n"
-    # wrdata: one file per copy keeps lines short
-    for k in range(len(combos)):
-        ctl += f"wrdata w{k}.txt " + " ".join(vecs[5 * k:5 * k + 5]) + "\n"
-    r = spice.run(body, ctl, cell=f"{c.name}({i} arc)", corner=corner, klu=True,
-                  files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=TEMP, timeout=1200)
-    in_mid = 0.0 if c.in_diff else VDD / 2
-    events = []
-    for k, (si, s, cl) in enumerate(combos):
-        side = sides[si]
-        a = r.data[f"w{k}.txt"]
-        t = a[:, 0]
-        vin, vout, idd, ip, inn = a[:, 1], a[:, 3], -a[:, 5], a[:, 7], a[:, 9]
-        tr = s * 1e-9 / 0.6
-        for edge, (ta, tb) in (("rise", (t1, t2)), ("fall", (t2, tstop))):
-            tin = _cross(t, vin, in_mid, ta - 1e-12, edge == "rise")
-            before = vout[np.searchsorted(t, ta) - 1]
-            after = vout[np.searchsorted(t, tb - 1e-9) - 1]
-            tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
-            drift = abs(after - vout[np.searchsorted(t, tb - 2e-6) - 1])
-            # settled: < 5 % of the swing in the last 2 us.  The shared replica bias recovers
-            # from the kick of its copies switching together over ~15-30 us and moves the
-            # swing by 1-2 % meanwhile (measured); a DUT output still on its way moves more.
-            if drift > 0.05 * abs(after - before) / 2:
-                raise CharError(c.name, corner, f"{tag}: output still moves {1e3 * drift:.2f} mV in the last "
-                                "2 us before the next edge (settling window too short)")
-            if c.out_diff and min(abs(before), abs(after)) < VSW_MIN:
-                raise CharError(c.name, corner, f"{tag}: |X_P-X_N| settles at "
-                                f"{1e3 * min(abs(before), abs(after)):.1f} mV < 200 mV")
-            if not c.out_diff and abs(after - before) < 0.8 * VDD:
-                raise CharError(c.name, corner, f"{tag}: X moves only {after - before:.3f} V")
-            out_rise = after > before
-            mid = 0.0 if c.out_diff else VDD / 2
-            tout = _cross(t, vout, mid, ta, out_rise)
-            v20, v80 = before + 0.2 * (after - before), before + 0.8 * (after - before)
-            t20 = _cross(t, vout, v20, ta, out_rise)
-            t80 = _cross(t, vout, v80, ta, out_rise)
-            if tin is None or tout is None or t20 is None or t80 is None or tout > tb:
-                raise CharError(c.name, corner, f"{tag}: output does not cross within the window")
-            # energy from VPWR beyond the static current (before the output crossing: the old
-            # state's current; after it: the new state's)
-            m = (t >= ta) & (t <= tb)
-            i0, i1 = idd[np.searchsorted(t, ta) - 1], idd[np.searchsorted(t, tb - 1e-9) - 1]
-            base = np.where(t[m] < tout, i0, i1)
-            energy = VDD * float(np.trapezoid(idd[m] - base, t[m]))
-            # input charge over the ramp and its settling (the mid (slew, load) copy is used)
-            w = (t >= ta) & (t <= ta + tr + 5 * (tout - tin) + 1e-6)
-            q_p = float(np.trapezoid(ip[w], t[w]))
-            q_n = float(np.trapezoid(inn[w], t[w]))
-            events.append({"slew": s, "load": cl, "in_edge": edge, "out_edge": "rise" if out_rise else "fall",
-                           "delay": tout - tin, "trans": t80 - t20, "energy": energy,
-                           "q_p": q_p, "q_n": q_n, "swing": min(abs(before), abs(after)), "side": side})
-    return events
+    for _ in range(3):
+        events = simulate(tmax)
+        fastest = min(e["trans"] for e in events)
+        if TMAX or tmax <= fastest / 4:
+            return events
+        tmax = fastest / 6
+    raise CharError(c.name, corner, f"{i}: the step limit never reached a quarter of the fastest "
+                    f"transition ({1e9 * fastest:.3g} ns)")
 
 
 # --------------------------------------------------------------------------
@@ -788,7 +802,9 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             if n == BIAS:
                 return 0.0
             c = ccell(n)
-            return sum(len(sensitising(c, i)) for i in c.inputs) * T_SETTLE_CELL.get(n, T_SETTLE) / T_SETTLE
+            # a CMOS output (6 ns edges) runs again at a ~1 ns step: ~15x a plain deck (measured)
+            fine = 1.0 if c.out_diff else 15.0
+            return fine * sum(len(sensitising(c, i)) for i in c.inputs) * T_SETTLE_CELL.get(n, T_SETTLE) / T_SETTLE
         jobs = sorted(((n, corner) for corner in corners for n in cells), key=lambda j: -cost(j[0]))
         results: dict = {corner: {} for corner in corners}
         with ThreadPoolExecutor(max_workers=workers) as ex:

@@ -31,8 +31,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (236.4:236.4:267.6, 159.2:159.2:175.5);
-        (A => X_N) = (159.2:159.2:175.5, 236.4:236.4:267.6);
+        (A => X_P) = (236.6:236.6:268.8, 161.7:161.7:175.9);
+        (A => X_N) = (161.7:161.7:175.9, 236.6:236.6:268.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

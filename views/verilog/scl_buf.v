@@ -32,8 +32,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (210.7:210.7:218.3, 210.6:210.6:218.8);
-        (A_N => X_N) = (210.6:210.6:218.8, 210.7:210.7:218.3);
+        (A_P => X_P) = (210.7:210.7:218.2, 210.5:210.5:218.7);
+        (A_N => X_N) = (210.5:210.5:218.7, 210.7:210.7:218.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -32,8 +32,8 @@ module scl_buf_vpwr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (220.2:220.2:363.3, 219.4:219.4:361.8);
-        (A_N => X_N) = (219.4:219.4:361.8, 220.2:220.2:363.3);
+        (A_P => X_P) = (220.3:220.3:363.4, 219.5:219.5:361.9);
+        (A_N => X_N) = (219.5:219.5:361.9, 220.3:220.3:363.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

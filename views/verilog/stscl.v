@@ -33,8 +33,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (210.7:210.7:218.3, 210.6:210.6:218.8);
-        (A_N => X_N) = (210.6:210.6:218.8, 210.7:210.7:218.3);
+        (A_P => X_P) = (210.7:210.7:218.2, 210.5:210.5:218.7);
+        (A_N => X_N) = (210.5:210.5:218.7, 210.7:210.7:218.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -76,10 +76,10 @@ module scl_and2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (219.4:219.4:226.9, 214.4:214.4:222.9);
-        (B_P => X_P) = (256.5:256.5:270.2, 230.4:230.4:237.9);
-        (A_N => X_N) = (214.4:214.4:222.9, 219.4:219.4:226.9);
-        (B_N => X_N) = (230.4:230.4:237.9, 256.5:256.5:270.2);
+        (A_P => X_P) = (219.4:219.4:226.9, 214.3:214.3:222.8);
+        (B_P => X_P) = (256.4:256.4:270.2, 230.3:230.3:237.9);
+        (A_N => X_N) = (214.3:214.3:222.8, 219.4:219.4:226.9);
+        (B_N => X_N) = (230.3:230.3:237.9, 256.4:256.4:270.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -123,12 +123,12 @@ module scl_mux2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (214.1:214.1:221.3, 213.4:213.4:220.8);
-        (B_P => X_P) = (215.6:215.6:223, 214.7:214.7:222.1);
-        (S_P => X_P) = (259.6:259.6:272.4, 258.6:258.6:270.9);
-        (A_N => X_N) = (213.4:213.4:220.8, 214.1:214.1:221.3);
-        (B_N => X_N) = (214.7:214.7:222.1, 215.6:215.6:223);
-        (S_N => X_N) = (258.6:258.6:270.9, 259.6:259.6:272.4);
+        (A_P => X_P) = (214:214:221.2, 213.4:213.4:220.7);
+        (B_P => X_P) = (215.5:215.5:222.9, 214.6:214.6:222);
+        (S_P => X_P) = (259.6:259.6:272.3, 258.6:258.6:270.8);
+        (A_N => X_N) = (213.4:213.4:220.7, 214:214:221.2);
+        (B_N => X_N) = (214.6:214.6:222, 215.5:215.5:222.9);
+        (S_N => X_N) = (258.6:258.6:270.8, 259.6:259.6:272.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -170,10 +170,10 @@ module scl_xor2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (219.4:219.4:226.8, 221:221:228.8);
-        (B_P => X_P) = (276.7:276.7:290, 276.6:276.6:290.2);
-        (A_N => X_N) = (221:221:228.8, 219.4:219.4:226.8);
-        (B_N => X_N) = (276.6:276.6:290.2, 276.7:276.7:290);
+        (A_P => X_P) = (219.4:219.4:226.7, 221:221:228.7);
+        (B_P => X_P) = (276.6:276.6:290, 276.6:276.6:290.1);
+        (A_N => X_N) = (221:221:228.7, 219.4:219.4:226.7);
+        (B_N => X_N) = (276.6:276.6:290.1, 276.6:276.6:290);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -213,8 +213,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (152.5:152.5:155.4, 154.7:154.7:157.8);
-        (A_N => X_N) = (154.7:154.7:157.8, 152.5:152.5:155.4);
+        (A_P => X_P) = (152.5:152.5:155.4, 154.8:154.8:157.8);
+        (A_N => X_N) = (154.8:154.8:157.8, 152.5:152.5:155.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -256,10 +256,10 @@ module scl_and2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (159.5:159.5:163.4, 155.9:155.9:159.4);
-        (B_P => X_P) = (203.5:203.5:218, 161.1:161.1:160.4);
-        (A_N => X_N) = (155.9:155.9:159.4, 159.5:159.5:163.4);
-        (B_N => X_N) = (161.1:161.1:160.4, 203.5:203.5:218);
+        (A_P => X_P) = (159.6:159.6:163.4, 156:156:159.4);
+        (B_P => X_P) = (203.4:203.4:217.8, 161.2:161.2:160.4);
+        (A_N => X_N) = (156:156:159.4, 159.6:159.6:163.4);
+        (B_N => X_N) = (161.2:161.2:160.4, 203.4:203.4:217.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -303,12 +303,12 @@ module scl_mux2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (161.1:161.1:164.9, 167.5:167.5:172.4);
-        (B_P => X_P) = (161.6:161.6:165.4, 168:168:172.9);
-        (S_P => X_P) = (203.5:203.5:213.6, 211.5:211.5:223);
-        (A_N => X_N) = (167.5:167.5:172.4, 161.1:161.1:164.9);
-        (B_N => X_N) = (168:168:172.9, 161.6:161.6:165.4);
-        (S_N => X_N) = (211.5:211.5:223, 203.5:203.5:213.6);
+        (A_P => X_P) = (161.2:161.2:164.9, 167.6:167.6:172.3);
+        (B_P => X_P) = (161.6:161.6:165.4, 168.1:168.1:172.9);
+        (S_P => X_P) = (203.4:203.4:213.5, 211.5:211.5:222.8);
+        (A_N => X_N) = (167.6:167.6:172.3, 161.2:161.2:164.9);
+        (B_N => X_N) = (168.1:168.1:172.9, 161.6:161.6:165.4);
+        (S_N => X_N) = (211.5:211.5:222.8, 203.4:203.4:213.5);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -350,10 +350,10 @@ module scl_xor2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (169.2:169.2:175.1, 169.8:169.8:174.3);
-        (B_P => X_P) = (222.8:222.8:237.1, 222.1:222.1:233.6);
-        (A_N => X_N) = (169.8:169.8:174.3, 169.2:169.2:175.1);
-        (B_N => X_N) = (222.1:222.1:233.6, 222.8:222.8:237.1);
+        (A_P => X_P) = (169.3:169.3:175.2, 169.9:169.9:174.3);
+        (B_P => X_P) = (222.7:222.7:237, 222:222:233.5);
+        (A_N => X_N) = (169.9:169.9:174.3, 169.3:169.3:175.2);
+        (B_N => X_N) = (222:222:233.5, 222.7:222.7:237);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -393,8 +393,8 @@ module scl_buf_vpwr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (220.2:220.2:363.3, 219.4:219.4:361.8);
-        (A_N => X_N) = (219.4:219.4:361.8, 220.2:220.2:363.3);
+        (A_P => X_P) = (220.3:220.3:363.4, 219.5:219.5:361.9);
+        (A_N => X_N) = (219.5:219.5:361.9, 220.3:220.3:363.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -465,8 +465,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (236.4:236.4:267.6, 159.2:159.2:175.5);
-        (A => X_N) = (159.2:159.2:175.5, 236.4:236.4:267.6);
+        (A => X_P) = (236.6:236.6:268.8, 161.7:161.7:175.9);
+        (A => X_N) = (161.7:161.7:175.9, 236.6:236.6:268.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -503,7 +503,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (599.2:599.2:758.5, 400.2:400.2:425.7);
+        (A_P => X) = (598.3:598.3:757.9, 400.6:400.6:426.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
