@@ -24,10 +24,12 @@ The committed Liberty must equal the regenerated one character for character: th
 sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
 (Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th
 digit of some table entries), and ngspice runs single-threaded.
-Characterisation takes ~16 min on 2 cores: the transient decks use ngspice's KLU solver,
-every deck loads a cut-down copy of the kit's corner section (only the four FETs the cells
-and the hd comparison cells use; same results to the last digit, 0.4 s instead of 8 s to
-load), and the slew index starts at 100 ns so the 25 ns step limit holds (`stscl/charlib.py`).
+Characterisation takes ~15 min on 2 cores: ngspice runs one thread per deck (its default of
+two threads oversubscribed the two workers, up to 5x slower), transient decks use the KLU
+solver, every deck loads a cut-down copy of the kit's corner section (only the four FETs the
+cells and the hd comparison cells use; same results to the last digit, 0.4 s instead of 8 s
+to load), and the step limit is a quarter of the fastest edge, checked after each run
+(`stscl/charlib.py`).
 `python3 -m stscl.build scl_mux2` rebuilds one cell (progress and DRC/LVS counts printed);
 `python3 -m stscl.library` merges the LEF, checks the library abutment array and rewrites
 `reports/cells.md`.
