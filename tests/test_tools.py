@@ -58,7 +58,7 @@ def test_canonical_pex_orders_capacitors(tmp_path):
 
 
 # ---- the cut-down model file ------------------------------------------------------
-def _device_deck(corner):
+def _device_deck():
     from stscl import spice
     body = "Vd d 0 DC 0.6\nVg g 0 DC 0.3\nVp dp 0 DC 0.4\n"
     ctl = "op\n"
@@ -77,7 +77,7 @@ def _device_deck(corner):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_cut_down_models_equal_the_kit_section(corner):
     from stscl import spice
-    body, ctl = _device_deck(corner)
+    body, ctl = _device_deck()
     want = tuple(f"i{k}" for k in range(len(spice.DEVICES)))
     cut = spice.run(body, ctl, cell="models", corner=corner, want=want)
     full = spice.run(body, ctl, cell="models", corner=corner, want=want, full_models=True)
