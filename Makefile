@@ -9,7 +9,7 @@ STAMP  := build/.deps
 # `make` also installs the regenerated LEF and cells report into views/ and reports/;
 # `make test` regenerates into build/ only and compares with the committed files
 all: cells
-	$(PYTHON) -m stscl.library --install
+	$(PYTHON) -m stscl.views.library --install
 
 $(STAMP): pyproject.toml
 	@mkdir -p build
@@ -18,7 +18,7 @@ $(STAMP): pyproject.toml
 
 cells: $(STAMP)
 	$(PYTHON) -m stscl.build
-	$(PYTHON) -m stscl.library
+	$(PYTHON) -m stscl.views.library
 
 test: cells
 	$(PYTHON) -m pytest -q -ra

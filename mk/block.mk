@@ -6,7 +6,7 @@ BLOCK_CLUSTER ?= 20
 
 .PHONY: block block-big
 block: $(STAMP)
-	$(PYTHON) -m stscl.flow
+	$(PYTHON) -m stscl.flow.pnr
 
 block-big: $(STAMP)
-	$(PYTHON) -m stscl.flow big $(BLOCK_GATES) $(BLOCK_CLUSTER)
+	$(PYTHON) -m stscl.flow.pnr big $(BLOCK_GATES) $(BLOCK_CLUSTER)

@@ -9,7 +9,7 @@
 ring: cells ring-macros ring-datasheet
 
 ring-macros: $(STAMP)
-	$(PYTHON) -m stscl.ring build
+	$(PYTHON) -m stscl.macros.ring build
 
 ring-datasheet: $(STAMP)
-	$(PYTHON) -m stscl.datasheet all
+	$(PYTHON) -m stscl.macros.datasheet all

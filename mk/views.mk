@@ -7,17 +7,17 @@
 .PHONY: views views-lib views-verilog sta pexcheck
 
 views:
-	$(PYTHON) -m stscl.charlib
-	$(PYTHON) -m stscl.verilog
+	$(PYTHON) -m stscl.characterize.charlib
+	$(PYTHON) -m stscl.views.verilog
 
 views-lib:
-	$(PYTHON) -m stscl.charlib
+	$(PYTHON) -m stscl.characterize.charlib
 
 views-verilog:
-	$(PYTHON) -m stscl.verilog
+	$(PYTHON) -m stscl.views.verilog
 
 sta:
-	$(PYTHON) -m stscl.sta
+	$(PYTHON) -m stscl.flow.sta
 
 pexcheck:
-	$(PYTHON) -m stscl.pexcheck
+	$(PYTHON) -m stscl.characterize.pexcheck

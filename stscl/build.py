@@ -15,18 +15,19 @@ import sys
 import time
 from pathlib import Path
 
-from . import celltable, context
-from . import layout_scl
-from .mag import write_mag
-from .tools import ToolError, canonical_pex, klayout_drc, magic, MAGIC_DRC_TCL, netgen_lvs, parse_magic_drc, pdk_root
+from stscl.cells import celltable
+from stscl.verify import context
+from stscl.layout import scl as layout_scl
+from stscl.layout.mag import write_mag
+from stscl.verify.tools import ToolError, canonical_pex, klayout_drc, magic, MAGIC_DRC_TCL, netgen_lvs, parse_magic_drc, pdk_root
 
-ROOT = Path(__file__).resolve().parent.parent
+from stscl.tech.paths import ROOT  # noqa: E402
 BUILD = ROOT / "build"
 CDL = ROOT / "cdl"
 
 STSCL_CELLS = list(celltable.CELLS)
 try:  # layouts of the non-STSCL cells (bias cell, converters), where a generator exists
-    from . import layout_circuits
+    from stscl.layout import circuits as layout_circuits
     CIRCUIT_CELLS = [n for n in celltable.CIRCUITS if n in layout_circuits.GENERATORS]
 except ImportError:
     layout_circuits = None

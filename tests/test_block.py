@@ -4,7 +4,9 @@ import json
 
 import pytest
 
-from stscl import block, celltable, flow
+from stscl.flow import block
+from stscl.cells import celltable
+from stscl.flow import pnr as flow
 
 
 @pytest.fixture(scope="module")

@@ -6,7 +6,9 @@ tests below only check the results.  DUTs are the hand-written CDL in cdl/.
 import numpy as np
 import pytest
 
-from stscl import celltable, design, spice
+from stscl.cells import celltable
+from stscl.characterize import design
+from stscl.characterize import spice
 
 pytestmark = pytest.mark.circuit
 CORNERS = spice.CORNERS

@@ -3,7 +3,9 @@ from functools import partial
 
 import pytest
 
-from stscl import build, damage, xorcheck
+from stscl import build
+from stscl.verify import damage
+from stscl.verify import xorcheck
 
 pytestmark = pytest.mark.layout
 
@@ -65,7 +67,8 @@ def test_xor_check_catches_a_kit_cell_copy(tmp_path):
 def test_planted_mux2_swap_caught_by_post_extraction_logic_check(tmp_path, monkeypatch):
     """The same damaged scl_mux2 (S and A pins swapped), extracted with parasitics and simulated
     against its Verilog model: some input combination no longer matches."""
-    from stscl import charlib, pexcheck
+    from stscl.characterize import charlib
+    from stscl.characterize import pexcheck
 
     damage.check_copy("scl_mux2", partial(damage.swap_pins, pairs={"S_P": "A_P", "S_N": "A_N"}), tmp_path)
     bad = tmp_path / "scl_mux2_pex.spice"

@@ -1,7 +1,8 @@
 """Layout checks, one test id per cell and check."""
 import pytest
 
-from stscl import build, celltable
+from stscl import build
+from stscl.cells import celltable
 
 pytestmark = pytest.mark.layout
 CELLS = build.LAYOUT_CELLS

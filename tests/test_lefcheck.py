@@ -3,7 +3,9 @@ import re
 
 import pytest
 
-from stscl import build, lefcheck, library
+from stscl import build
+from stscl.verify import lefcheck
+from stscl.views import library
 
 pytestmark = pytest.mark.layout
 
@@ -66,7 +68,7 @@ def test_signal_pins_cross_two_met1_tracks(built, name):
 @pytest.mark.parametrize("name", build.LAYOUT_CELLS)
 def test_openroad_reaches_every_pin(built, name):
     """OpenROAD's pin_access finds an access point on every signal pin, in both row orientations."""
-    from stscl import pinaccess
+    from stscl.verify import pinaccess
 
     built(name)
     res = pinaccess.check(name, build.BUILD / name / f"{name}.lef")

@@ -3,7 +3,8 @@ import json
 
 import pytest
 
-from stscl import build, library
+from stscl import build
+from stscl.views import library
 
 pytestmark = pytest.mark.layout
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from stscl import ring, ringsim
+from stscl.macros import ring
+from stscl.macros import ringsim
 
 pytestmark = [pytest.mark.slow, pytest.mark.layout]
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,9 +1,10 @@
 """Rule table and bad-input handling (quick)."""
 import pytest
 
-from stscl import celltable, rules
-from stscl.geom import Cell, Rect
-from stscl.mag import mag_text, write_mag
+from stscl.cells import celltable
+from stscl.tech import rules
+from stscl.layout.geom import Cell, Rect
+from stscl.layout.mag import mag_text, write_mag
 
 
 def test_every_rule_on_grid_and_cited():

@@ -1,7 +1,8 @@
 """Drivers fail with a clear line naming the problem (quick)."""
 import pytest
 
-from stscl import build, tools
+from stscl import build
+from stscl.verify import tools
 
 
 def test_missing_pdk_root(monkeypatch):
@@ -59,7 +60,7 @@ def test_canonical_pex_orders_capacitors(tmp_path):
 
 # ---- the cut-down model file ------------------------------------------------------
 def _device_deck():
-    from stscl import spice
+    from stscl.characterize import spice
     body = "Vd d 0 DC 0.6\nVg g 0 DC 0.3\nVp dp 0 DC 0.4\n"
     ctl = "op\n"
     for k, dev in enumerate(spice.DEVICES):
@@ -76,7 +77,7 @@ def _device_deck():
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_cut_down_models_equal_the_kit_section(corner):
-    from stscl import spice
+    from stscl.characterize import spice
     body, ctl = _device_deck()
     want = tuple(f"i{k}" for k in range(len(spice.DEVICES)))
     cut = spice.run(body, ctl, cell="models", corner=corner, want=want)

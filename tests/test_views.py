@@ -13,7 +13,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stscl import celltable, charlib, libparse, pexcheck, sta, verilog
+from stscl.cells import celltable
+from stscl.characterize import charlib
+from stscl.characterize import libparse
+from stscl.characterize import pexcheck
+from stscl.flow import sta
+from stscl.views import verilog
 
 ROOT = charlib.ROOT
 CASES = ROOT / "tests" / "cases"

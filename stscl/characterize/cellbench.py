@@ -1,0 +1,143 @@
+"""One delay / current bench for our extracted cells and the kit's hd cells
+(datasheet, issue 6).  Same supply, corner, load and arc for both families.
+
+* ours: the Magic-extracted cell (``build/<cell>/<cell>_pex.spice``) biased by
+  the ``scl_replica_bias`` CDL at IREF = 10 nA; driven by an extracted
+  ``scl_buf`` fed from ideal differential steps (VDD / VDD - 0.2 V); load = one
+  extracted ``scl_buf`` + C_LOAD on each output rail.  Delay: differential
+  zero crossing of the DUT input to that of its output.
+* hd: the kit's netlist (``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice``,
+  the subcircuit copied into the temporary deck only), driven by an hd buf_1
+  fed from ideal 0 / VDD steps; load = one hd buf_1 + C_LOAD.  Delay: 50 % to
+  50 %.
+* arcs: buf A; and2 A (B = 1); mux2 A / A0 (S = 0); xor2 A (B = 0).
+* static current: the DUT's own supply, mean over the two input states of the
+  arc; energy: the DUT supply charge over one full input period x VDD.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from stscl.characterize import spice
+
+from stscl.tech.paths import ROOT  # noqa: E402
+BUILD = ROOT / "build"
+HD_SPICE = spice.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+HD_LEF = spice.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+C_LOAD = 10e-15
+IREF = 10e-9
+VSW = 0.2
+PAIRS = (("scl_buf", "buf_1"), ("scl_and2", "and2_1"), ("scl_mux2", "mux2_1"), ("scl_xor2", "xor2_1"))
+HD = "sky130_fd_sc_hd__"
+
+
+def hd_subckt(name: str) -> str:
+    text = HD_SPICE.read_text()
+    m = re.search(rf"^\.subckt {HD}{name} .*?^\.ends.*?$", text, re.M | re.S | re.I)
+    if not m:
+        raise KeyError(f"{HD_SPICE}: no subckt {HD}{name}")
+    return m.group(0) + "\n"
+
+
+def hd_area(name: str) -> float:
+    text = HD_LEF.read_text()
+    m = re.search(rf"^MACRO {HD}{name}\n.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def ours_pex(cell: str) -> Path:
+    p = BUILD / cell / f"{cell}_pex.spice"
+    if not p.is_file():
+        raise FileNotFoundError(f"{p} missing: run `make cells` first")
+    return p
+
+
+# arc: DUT input pin driven, other pins -> logic value; our pins are differential
+ARCS = {
+    "scl_buf": ("A", {}), "scl_and2": ("A", {"B": 1}), "scl_mux2": ("A", {"S": 0, "B": 0}),
+    "scl_xor2": ("A", {"B": 0}),
+    "buf_1": ("A", {}), "and2_1": ("A", {"B": 1}), "mux2_1": ("A0", {"S": 0, "A1": 0}),
+    "xor2_1": ("A", {"B": 0}),
+}
+
+
+def ours(cell: str, corner: str, vdd: float = 1.0, half: float = 40e-6) -> dict:
+    p = ours_pex(cell)
+    buf = ours_pex("scl_buf")
+    body = f".include {p}\n" + (f".include {buf}\n" if cell != "scl_buf" else "") + spice.include_cdl("scl_replica_bias")
+    body += (f"Vdd vdd 0 DC {vdd}\nVdut vdut 0 DC {vdd}\nIref vdd iref DC {IREF}\n"
+             "Xbias iref vbn vbp 0 0 vdd scl_replica_bias\n")
+    hi, lo = vdd, vdd - VSW
+    body += (f"Vip ip 0 PULSE({lo} {hi} {half} 10n 10n {half} {2 * half})\n"
+             f"Vin in 0 PULSE({hi} {lo} {half} 10n 10n {half} {2 * half})\n")
+    sup = {"VGND": "0", "VNB": "0", "VBN": "vbn", "VBP": "vbp"}
+    body += spice.instance("drv", "scl_buf", buf, {**sup, "VPWR": "vdd", "A_P": "ip", "A_N": "in",
+                                                   "X_P": "ap", "X_N": "an"})
+    pin, others = ARCS[cell]
+    conn = {**sup, "VPWR": "vdut", f"{pin}_P": "ap", f"{pin}_N": "an", "X_P": "xp", "X_N": "xn"}
+    for o, v in others.items():
+        conn[f"{o}_P"], conn[f"{o}_N"] = ("vdd", "lo") if v else ("lo", "vdd")
+    body += f"Vlo lo 0 DC {lo}\n"
+    body += spice.instance("dut", cell, p, conn)
+    body += spice.instance("fan", "scl_buf", buf, {**sup, "VPWR": "vdd", "A_P": "xp", "A_N": "xn",
+                                                   "X_P": "fp", "X_N": "fn"})
+    body += f"Clp xp 0 {C_LOAD}\nCln xn 0 {C_LOAD}\nBa da 0 V=v(ap)-v(an)\nBx dx 0 V=v(xp)-v(xn)\n"
+    t1, t2 = half, 2 * half
+    ctl = (f"tran {half / 2000:.4g} {3 * half:.4g} 0 {half / 500:.4g}\n"
+           f"meas tran tr TRIG v(da) VAL=0 RISE=1 TD={t1 * 0.5:.4g} TARG v(dx) VAL=0 RISE=1 TD={t1 * 0.5:.4g}\n"
+           f"meas tran tf TRIG v(da) VAL=0 FALL=1 TD={t1 * 0.5:.4g} TARG v(dx) VAL=0 FALL=1 TD={t1 * 0.5:.4g}\n"
+           f"meas tran i0 AVG i(Vdut) FROM={t1 * 0.8:.4g} TO={t1 * 0.98:.4g}\n"
+           f"meas tran i1 AVG i(Vdut) FROM={t2 * 0.9:.4g} TO={t2 * 0.99:.4g}\n"
+           f"meas tran ph MAX v(xp) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
+           f"meas tran pl MIN v(xp) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
+           f"meas tran q INTEG i(Vdut) FROM={t1 * 0.9:.4g} TO={t1 * 0.9 + 2 * half:.4g}\n")
+    r = spice.run(body, ctl, cell=f"{cell} bench", corner=corner, want=("tr", "tf", "i0", "i1", "ph", "pl", "q"))
+    istat = -(r["i0"] + r["i1"]) / 2
+    td = (r["tr"] + r["tf"]) / 2
+    return {"cell": cell, "corner": corner, "vdd": vdd, "td_s": td, "tr_s": r["tr"], "tf_s": r["tf"],
+            "istat_a": istat, "swing_v": r["ph"] - r["pl"], "e_cycle_j": -r["q"] * vdd,
+            "pdp_j": vdd * istat * td}
+
+
+def hd(cell: str, corner: str, vdd: float = 1.0, half: float = 20e-9) -> dict:
+    sub = hd_subckt(cell) + (hd_subckt("buf_1") if cell != "buf_1" else "")
+    body = sub + f"Vdd vdd 0 DC {vdd}\nVdut vdut 0 DC {vdd}\n"
+    body += f"Vi i 0 PULSE(0 {vdd} {half} 20p 20p {half} {2 * half})\n"
+    body += f"Xdrv i 0 0 vdd vdd a {HD}buf_1\n"
+    pin, others = ARCS[cell]
+    ports = spice.subckt_ports(_tmp_hd(cell), f"{HD}{cell}")
+    conn = {"VGND": "0", "VNB": "0", "VPB": "vdut", "VPWR": "vdut", pin: "a", "X": "x"}
+    for o, v in others.items():
+        conn[o] = "vdd" if v else "0"
+    body += f"Xdut {' '.join(conn[p] for p in ports)} {HD}{cell}\n"
+    body += f"Xfan x 0 0 vdd vdd f {HD}buf_1\nCl x 0 {C_LOAD}\n"
+    t1, t2 = half, 2 * half
+    h = vdd / 2
+    ctl = (f"tran {half / 4000:.4g} {3 * half:.4g} 0 {half / 2000:.4g}\n"
+           f"meas tran tr TRIG v(a) VAL={h} RISE=1 TARG v(x) VAL={h} RISE=1\n"
+           f"meas tran tf TRIG v(a) VAL={h} FALL=1 TARG v(x) VAL={h} FALL=1\n"
+           f"meas tran i0 AVG i(Vdut) FROM={t1 * 0.8:.4g} TO={t1 * 0.98:.4g}\n"
+           f"meas tran i1 AVG i(Vdut) FROM={t2 * 0.9:.4g} TO={t2 * 0.99:.4g}\n"
+           f"meas tran ph MAX v(x) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
+           f"meas tran pl MIN v(x) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
+           f"meas tran q INTEG i(Vdut) FROM={t1 * 0.9:.4g} TO={t1 * 0.9 + 2 * half:.4g}\n")
+    r = spice.run(body, ctl, cell=f"hd {cell} bench", corner=corner, want=("tr", "tf", "i0", "i1", "ph", "pl", "q"))
+    istat = -(r["i0"] + r["i1"]) / 2
+    td = (r["tr"] + r["tf"]) / 2
+    return {"cell": cell, "corner": corner, "vdd": vdd, "td_s": td, "tr_s": r["tr"], "tf_s": r["tf"],
+            "istat_a": istat, "swing_v": r["ph"] - r["pl"], "e_cycle_j": -r["q"] * vdd,
+            "pdp_j": -r["q"] * vdd / 2}
+
+
+_HD_TMP: dict[str, Path] = {}
+
+
+def _tmp_hd(cell: str) -> Path:
+    """The hd subckt in a temporary file (for the port-order reader)."""
+    import tempfile
+    if cell not in _HD_TMP:
+        f = Path(tempfile.mkstemp(prefix=f"hd_{cell}_", suffix=".spice")[1])
+        f.write_text(hd_subckt(cell))
+        _HD_TMP[cell] = f
+    return _HD_TMP[cell]

@@ -1,0 +1,243 @@
+"""Post-extraction checks: ngspice on build/<cell>/<cell>_pex.spice (R and C)
+at tt and ss, 1.0 V, biased by scl_replica_bias fed by an ideal 10 nA IREF.
+
+* logic cells: every input combination against the Verilog model
+  (views/verilog/<cell>.v simulated with Icarus Verilog, not a hard-coded
+  table), and |X_P - X_N| >= 200 mV on every state.  Inputs come from
+  extracted drivers of the same family (scl_buf for plain cells,
+  scl_buf_sfb_1 for SFB cells) fed with ideal 1.0 / 0.8 V; each output
+  drives one gate of its own kind.
+* cmos2scl, scl2cmos: DC levels and a transient edge each way;
+  scl_replica_bias: DC point and start-up transient.
+
+The bias cell is the extracted one when ``build/scl_replica_bias/`` exists,
+else its hand CDL; every result records which (``bias``), and the tests
+fail while it is the CDL.
+
+    python -m stscl.characterize.pexcheck        # prints a table of every cell and corner
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from stscl.cells import celltable
+from stscl.characterize import charlib
+from stscl.characterize import spice
+from stscl.views import verilog
+
+VDD = 1.0
+VSW = 0.200
+VIH, VIL = VDD, VDD - VSW
+TEMP = charlib.TEMP
+LOGIC = tuple(celltable.CELLS)
+
+
+# --------------------------------------------------------------------------
+# the Verilog model's truth table (Icarus Verilog)
+# --------------------------------------------------------------------------
+@lru_cache(maxsize=None)
+def verilog_truth(name: str, vfile: str | None = None) -> dict:
+    """{input bits (tuple, celltable input order): (X_P, X_N)} from simulating
+    the cell's Verilog model."""
+    if shutil.which("iverilog") is None:
+        raise RuntimeError("iverilog not on PATH")
+    vfile = Path(vfile) if vfile else verilog.VDIR / f"{name}.v"
+    ins, outs, bias, _ = verilog.ports(name)
+    base = [p[:-2] for p in ins if p.endswith("_P")] or ins
+    diff = any(p.endswith("_P") for p in ins)
+    n = len(base)
+    conns = []
+    for k, b in enumerate(base):
+        if diff:
+            conns += [f".{b}_P(v[{k}])", f".{b}_N(~v[{k}])"]
+        else:
+            conns.append(f".{b}(v[{k}])")
+    conns += [f".{p}(1'b1)" for p in bias] + [f".{o}({o.lower()})" for o in outs]
+    tb = (f"`timescale 1ns / 1ps\nmodule tb;\n  reg [{max(n - 1, 0)}:0] v;\n"
+          + "".join(f"  wire {o.lower()};\n" for o in outs)
+          + f"  {name} dut ({', '.join(conns)});\n  integer i;\n  initial begin\n"
+          f"    for (i = 0; i < {2 ** n}; i = i + 1) begin\n      v = i;\n      #100000;\n"
+          f"      $display(\"ROW %b {' '.join('%b' for _ in outs)}\", v, {', '.join(o.lower() for o in outs)});\n"
+          "    end\n    $finish;\n  end\nendmodule\n")
+    with tempfile.TemporaryDirectory(prefix="stscl_iv_") as td:
+        (Path(td) / "tb.v").write_text(tb)
+        p = subprocess.run(["iverilog", "-Ttyp", "-o", "tb.vvp", "tb.v", str(vfile)], cwd=td, capture_output=True, text=True)
+        if p.returncode or p.stderr.strip():
+            raise RuntimeError(f"iverilog on {vfile}: {p.stdout}{p.stderr}")
+        p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=td, capture_output=True, text=True)
+    rows = {}
+    for m in re.finditer(r"^ROW (\d+) (.*)$", p.stdout, re.M):
+        bits = tuple(int(c) for c in reversed(m.group(1)))  # v[0] is the first input
+        rows[bits] = tuple(m.group(2).split())
+    if len(rows) != 2 ** n:
+        raise RuntimeError(f"{name}: Verilog model gave {len(rows)} rows:\n{p.stdout}{p.stderr}")
+    return rows
+
+
+# --------------------------------------------------------------------------
+# logic cells
+# --------------------------------------------------------------------------
+def logic_check(name: str, corner: str) -> dict:
+    c = celltable.cell(name)
+    sfb = c.sfb > 0
+    drv = "scl_buf_sfb_1" if sfb else "scl_buf"
+    nl = charlib.Netlists(sorted({name, drv}))
+    try:
+        body = nl.includes(name, drv) + "Vdd vdd 0 DC 1.0\nVdut vdut 0 DC 1.0\n" + nl.bias("")
+        dc = charlib.ccell(drv)
+        ins = {}
+        for i in c.inputs:
+            li = i.lower()
+            body += f"V{i}p {li}p_in 0 DC {VIL}\nV{i}n {li}n_in 0 DC {VIH}\n"
+            body += nl.inst(f"drv{i}", drv, charlib.conn_of(dc, "", "vdd", {"A_P": f"{li}p_in", "A_N": f"{li}n_in"},
+                                                             {"X_P": f"{li}p", "X_N": f"{li}n"}, ""))
+            ins.update({f"{i}_P": f"{li}p", f"{i}_N": f"{li}n"})
+        body += nl.inst("dut", name, charlib.conn_of(charlib.ccell(name), "", "vdut", ins,
+                                                     {"X_P": "xp", "X_N": "xn"}, ""))
+        body += nl.inst("fan", drv, charlib.conn_of(dc, "", "vdd", {"A_P": "xp", "A_N": "xn"},
+                                                    {"X_P": "fp", "X_N": "fn"}, ""))
+        ctl, states = "", list(itertools.product((0, 1), repeat=len(c.inputs)))
+        for k, bits in enumerate(states):
+            for i, b in zip(c.inputs, bits):
+                ctl += f"alter V{i}p={VIH if b else VIL}\nalter V{i}n={VIL if b else VIH}\n"
+            ctl += (f"op\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES i{k} $&i(vdut)\n")
+            for i in c.inputs:
+                ctl += f"let di=v({i.lower()}p)-v({i.lower()}n)\necho RES in{i.lower()}{k} $&di\n"
+        want = tuple(f"{p}{k}" for k in range(len(states)) for p in "di")
+        r = spice.run(body, ctl, cell=f"{name}(pex)", corner=corner, want=want, temp=TEMP)
+    finally:
+        nl.cleanup()
+    model = verilog_truth(name)
+    rows = []
+    for k, bits in enumerate(states):
+        xp, xn = model[bits]
+        d = r[f"d{k}"]
+        rows.append({"in": dict(zip(c.inputs, bits)), "model_xp": xp, "model_xn": xn, "vdiff": d,
+                     "in_diff": {i: r[f"in{i.lower()}{k}"] for i in c.inputs}, "idd": -r[f"i{k}"],
+                     "match": (xp, xn) == (("1", "0") if d > 0 else ("0", "1")), "swing_ok": abs(d) >= VSW})
+    return {"cell": name, "corner": corner, "bias": nl.bias_kind, "rows": rows,
+            "min_swing": min(abs(x["vdiff"]) for x in rows), "idd": max(x["idd"] for x in rows),
+            "match": all(x["match"] for x in rows), "swing_ok": all(x["swing_ok"] for x in rows)}
+
+
+# --------------------------------------------------------------------------
+# converters and the bias cell
+# --------------------------------------------------------------------------
+def cmos2scl_check(corner: str) -> dict:
+    nl = charlib.Netlists(["cmos2scl", "scl_buf"])
+    try:
+        conn = charlib.conn_of(charlib.ccell("cmos2scl"), "", "vdut", {"A": "a"}, {"X_P": "xp", "X_N": "xn"}, "")
+        fan = charlib.conn_of(charlib.ccell("scl_buf"), "", "vdd", {"A_P": "xp", "A_N": "xn"},
+                              {"X_P": "fp", "X_N": "fn"}, "")
+        base = (nl.includes("cmos2scl", "scl_buf") + "Vdd vdd 0 DC 1.0\nVdut vdut 0 DC 1.0\n" + nl.bias("")
+                + nl.inst("dut", "cmos2scl", conn) + nl.inst("fan", "scl_buf", fan))
+        ctl = ""
+        for k, va in enumerate((0.0, VDD)):
+            ctl += f"alter Va={va}\nop\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES i{k} $&i(vdut)\n"
+        r = spice.run(base + "Va a 0 DC 0\n", ctl, cell="cmos2scl(pex)", corner=corner,
+                      want=("d0", "d1", "i0", "i1"), temp=TEMP)
+        tb = base + "Va a 0 PULSE(0 1.0 20u 10n 10n 40u 80u)\nBdx dx 0 V=v(xp)-v(xn)\n"
+        tc = ("tran 20n 100u\nmeas tran tr TRIG v(a) VAL=0.5 RISE=1 TARG v(dx) VAL=0 RISE=1\n"
+              "meas tran tf TRIG v(a) VAL=0.5 FALL=1 TARG v(dx) VAL=0 FALL=1\n"
+              "meas tran dhi FIND v(dx) AT=55u\nmeas tran dlo FIND v(dx) AT=95u\n")
+        t = spice.run(tb, tc, cell="cmos2scl(pex tran)", corner=corner, want=("tr", "tf", "dhi", "dlo"), temp=TEMP)
+    finally:
+        nl.cleanup()
+    return {"cell": "cmos2scl", "corner": corner, "bias": nl.bias_kind, "d_low": r["d0"], "d_high": r["d1"],
+            "idd": max(-r["i0"], -r["i1"]), "tpd_r": t["tr"], "tpd_f": t["tf"], "tran_hi": t["dhi"],
+            "tran_lo": t["dlo"],
+            "ok": r["d0"] <= -VSW and r["d1"] >= VSW and t["dhi"] >= VSW and t["dlo"] <= -VSW}
+
+
+def scl2cmos_check(corner: str) -> dict:
+    nl = charlib.Netlists(["scl2cmos", "scl_buf"])
+    try:
+        drv = charlib.conn_of(charlib.ccell("scl_buf"), "", "vdd", {"A_P": "ap", "A_N": "an"},
+                              {"X_P": "bp", "X_N": "bn"}, "")
+        conn = charlib.conn_of(charlib.ccell("scl2cmos"), "", "vdut", {"A_P": "bp", "A_N": "bn"}, {"X": "x"}, "")
+        base = (nl.includes("scl2cmos", "scl_buf") + "Vdd vdd 0 DC 1.0\nVdut vdut 0 DC 1.0\n" + nl.bias("")
+                + nl.inst("drv", "scl_buf", drv) + nl.inst("dut", "scl2cmos", conn) + "Cl x 0 5f\n")
+        ctl = ""
+        for k, b in enumerate((0, 1)):
+            ctl += (f"alter Vp={VIH if b else VIL}\nalter Vn={VIL if b else VIH}\n"
+                    f"op\necho RES x{k} $&v(x)\necho RES i{k} $&i(vdut)\n")
+        r = spice.run(base + f"Vp ap 0 DC {VIL}\nVn an 0 DC {VIH}\n", ctl, cell="scl2cmos(pex)", corner=corner,
+                      want=("x0", "x1", "i0", "i1"), temp=TEMP)
+        tb = base + (f"Vp ap 0 PULSE({VIL} {VIH} 50u 10n 10n 100u 200u)\n"
+                     f"Vn an 0 PULSE({VIH} {VIL} 50u 10n 10n 100u 200u)\nBdb db 0 V=v(bp)-v(bn)\n")
+        tc = ("tran 20n 200u\nmeas tran tr TRIG v(db) VAL=0 RISE=1 TARG v(x) VAL=0.5 RISE=1\n"
+              "meas tran tf TRIG v(db) VAL=0 FALL=1 TARG v(x) VAL=0.5 FALL=1\n"
+              "meas tran xhi FIND v(x) AT=145u\nmeas tran xlo FIND v(x) AT=195u\n")
+        t = spice.run(tb, tc, cell="scl2cmos(pex tran)", corner=corner, want=("tr", "tf", "xhi", "xlo"), temp=TEMP)
+    finally:
+        nl.cleanup()
+    return {"cell": "scl2cmos", "corner": corner, "bias": nl.bias_kind, "x_low": r["x0"], "x_high": r["x1"],
+            "idd": max(-r["i0"], -r["i1"]), "tpd_r": t["tr"], "tpd_f": t["tf"],
+            "ok": r["x0"] < 0.1 * VDD and r["x1"] > 0.9 * VDD and t["xhi"] > 0.9 * VDD and t["xlo"] < 0.1 * VDD}
+
+
+def bias_check(corner: str) -> dict:
+    """DC point of the extracted bias cell and its start-up (VDD ramps in 10 us)
+    while biasing one extracted scl_buf, whose swing must reach 200 mV."""
+    nl = charlib.Netlists(["scl_buf"], allow_cdl_bias=False)
+    try:
+        buf = charlib.conn_of(charlib.ccell("scl_buf"), "", "vdd", {"A_P": "ap", "A_N": "an"},
+                              {"X_P": "xp", "X_N": "xn"}, "")
+        dc = nl.includes("scl_buf") + "Vdd vdd 0 DC 1.0\n" + nl.bias("") + nl.inst("b", "scl_buf", buf)
+        dc += f"Vap ap 0 DC {VIH}\nVan an 0 DC {VIL}\n"
+        r = spice.run(dc, "op\necho RES vbn $&v(vbn)\necho RES vbp $&v(vbp)\necho RES idd $&i(vdd)\n"
+                      "let dd=v(xp)-v(xn)\necho RES dd $&dd\n", cell="scl_replica_bias(pex)", corner=corner,
+                      want=("vbn", "vbp", "idd", "dd"), temp=TEMP)
+        tr = dc.replace("Vdd vdd 0 DC 1.0", "Vdd vdd 0 PWL(0 0 10u 1.0)")
+        t = spice.run(tr, "tran 0.1u 100u\nwrdata w.txt v(xp)-v(xn)\n", cell="scl_replica_bias(pex tran)",
+                      corner=corner, files=("w.txt",), temp=TEMP)
+    finally:
+        nl.cleanup()
+    a = t.data["w.txt"]
+    tt, d = a[:, 0], a[:, 1]
+    final = float(d[tt > 90e-6].mean())
+    bad = np.nonzero(np.abs(d - final) > 5e-3)[0]
+    return {"cell": "scl_replica_bias", "corner": corner, "bias": "extracted", "vbn": r["vbn"], "vbp": r["vbp"],
+            "idd_with_buf": -r["idd"], "buf_swing": r["dd"], "tran_swing": final,
+            "t_settle": float(tt[bad[-1] + 1]) if len(bad) and bad[-1] + 1 < len(tt) else 0.0,
+            "ok": r["dd"] >= VSW and final >= VSW}
+
+
+def run_all(workers: int = 2, cells=None) -> dict:
+    jobs = {}
+    for corner in charlib.CORNERS:
+        for n in cells or LOGIC:
+            jobs[(n, corner)] = (logic_check, n, corner)
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def main(argv: list[str]) -> int:
+    res = run_all()
+    print("| cell | corner | bias | min swing (mV) | I (nA) | model match |")
+    print("|---|---|---|---|---|---|")
+    for (n, corner), r in res.items():
+        print(f"| {n} | {corner} | {r['bias']} | {r['min_swing'] * 1e3:.1f} | {r['idd'] * 1e9:.2f} | "
+              f"{'yes' if r['match'] else 'NO'} |")
+    for f in (cmos2scl_check, scl2cmos_check, bias_check):
+        for corner in charlib.CORNERS:
+            try:
+                print(f(corner))
+            except charlib.CharError as e:
+                print(f"{f.__name__} {corner}: {e}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(sys.argv[1:]))

@@ -1,0 +1,292 @@
+"""A small ngspice runner for the schematic-level benches.
+
+Every run writes its deck into a fresh temporary directory, runs
+``ngspice -b`` there and parses the results.  Nothing is written into the
+source tree.
+
+* Models: the ``<corner>`` section of
+  ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, cut down to the
+  devices the cells use (:data:`DEVICES`) by :func:`model_file`: the
+  section's ``.param`` lines and its parameter / global includes, then the
+  kit's own ``.subckt`` text of each device, read from the kit at run time
+  into a cache folder outside the repository.  ngspice parses the whole
+  section in ~8 s per deck; the cut-down file in 0.1 s, and gives the same
+  waveforms to the last digit (measured on a 32-copy transient deck and an
+  operating point; ``tests/test_tools.py`` checks it).  A deck with another
+  device fails in ngspice, naming the missing subcircuit.  ``full_models=True``
+  uses the whole ``.lib`` section.
+  The plain corner sections (``tt``, ``ss`` ...) of that combined library set
+  ``MC_MM_SWITCH=0`` themselves (only the ``*_mm`` sections switch mismatch
+  on); the deck repeats ``.param mc_mm_switch=0`` after the models so a run
+  is deterministic whatever the library does.
+* ``klu=True`` adds ``.option klu``: the KLU sparse solver, not ngspice's
+  default Sparse 1.3.  On a 32-copy characterisation deck it is 3.8x faster
+  (131 s -> 35 s, measured), the delays move < 3e-4 relative, and two runs
+  give identical waveforms.  It is for the big transient decks only: on some
+  hand-CDL operating points its gmin stepping fails (source stepping then
+  converges), and such a warning stays fatal here.
+* ``.option gmin=1e-15`` (the default 1e-12 S swamps pA..nA currents) and a
+  tight ``abstol``.
+* Results: every ``.meas``/``meas`` result and every line ``RES <name> <value>``
+  printed with ``echo`` is collected.  A run that stops with an error, does not
+  converge or lacks a requested measurement raises :class:`SpiceError` naming
+  the cell, the corner and the offending ngspice line -- never a default value.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+from stscl.tech.paths import ROOT  # noqa: E402
+CDL_DIR = ROOT / "cdl"
+CORNERS = ("tt", "ss")
+TEMP = 27.0
+
+# num_threads=1: ngspice built with OpenMP runs 2 threads whatever OMP_NUM_THREADS says
+# (its spinit default); two workers on 2 cores then oversubscribe them, which made the
+# characterisation up to 5x slower (measured: scl_buf_vpwr 25 s alone, 135 s beside a
+# second deck).  One thread gives the same waveforms to the last digit.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# ngspice output lines that mean the run is not to be trusted
+_FATAL = (
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"^\s*error", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"no convergence", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"gmin stepping failed", re.I),
+    re.compile(r"source stepping failed", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"unable to find definition", re.I),
+    re.compile(r"measure.*failed|failed.*measure", re.I),
+    re.compile(r"^\s*\w+\s*=\s*failed", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"fatal", re.I),
+)
+_BENIGN = (
+    re.compile(r"error on line.*\.option", re.I),
+)
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUM})(?:\s|$)")
+_RES = re.compile(rf"^\s*RES\s+([A-Za-z_]\w*)\s+({_NUM})\s*$")
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, did not converge, or a measurement is missing."""
+
+    def __init__(self, cell: str, corner: str, line: str, msg: str = ""):
+        self.cell, self.corner, self.line = cell, corner, line
+        super().__init__(f"[{cell} @ {corner}] {msg or 'ngspice failed'}: {line.strip()}")
+
+
+@dataclass
+class Result:
+    values: dict  # name -> float
+    data: dict  # wrdata file name -> ndarray
+    log: str
+
+    def __getitem__(self, k: str) -> float:
+        return self.values[k]
+
+
+DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")  # ours + the hd cells of the datasheet
+MODEL_CACHE = Path(tempfile.gettempdir()) / f"stscl-models-{os.getuid()}"
+
+
+def model_file(corner: str) -> Path:
+    """The corner's section of the kit's combined library, with only
+    :data:`DEVICES` (see the module notes).  Rewritten when the kit's files
+    change; written atomically, so a concurrent reader never sees half a file."""
+    if not LIB.is_file():
+        raise FileNotFoundError(f"{LIB}: sky130A models missing (is PDK_ROOT={PDK_ROOT} right?)")
+    fet = LIB.parent / "continuous" / "models_fet.spice"
+    key = hashlib.sha1(repr((corner, DEVICES, [(f.stat().st_size, f.stat().st_mtime_ns) for f in (LIB, fet)])).encode())
+    out = MODEL_CACHE / f"sky130_{corner}_{key.hexdigest()[:12]}.spice"
+    if out.is_file():
+        return out
+    lib = LIB.read_text()
+    m = re.search(rf"^\.lib\s+{corner}\s*\n(.*?)^\.endl\s+{corner}\b", lib, re.S | re.M)
+    if not m:
+        raise ValueError(f"{LIB}: no section '.lib {corner}'")
+    lines = [f"* {LIB} section {corner}, only {', '.join(DEVICES)} (written by stscl.spice.model_file)"]
+    for ln in m.group(1).splitlines():
+        if ln.lower().startswith(".param"):
+            lines.append(ln)
+        inc = re.match(r"\.include\s+(continuous/(?:parameters_\w+|models_global)\.spice)\s*$", ln)
+        if inc:
+            lines.append(f".include {LIB.parent / inc.group(1)}")
+    if not any("parameters_fet" in ln for ln in lines):
+        raise ValueError(f"{LIB}: section '.lib {corner}' includes no continuous/parameters_fet_*.spice")
+    text = fet.read_text()
+    for d in DEVICES:
+        sub = re.search(rf"^\.subckt\s+sky130_fd_pr__{d}\s.*?^\.ends\s+sky130_fd_pr__{d}\s*$", text, re.S | re.M)
+        if not sub:
+            raise ValueError(f"{fet}: no subcircuit sky130_fd_pr__{d}")
+        lines.append(sub.group(0))
+    MODEL_CACHE.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    os.replace(tmp, out)
+    return out
+
+
+def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool = False) -> str:
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"unsupported corner {corner!r}")
+    models = f".lib {LIB} {corner}" if full_models else f".include {model_file(corner)}"
+    return (
+        f"{models}\n"
+        ".param mc_mm_switch=0\n"
+        + (".option klu\n" if klu else "")
+        + ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
+        f".temp {temp}\n"
+    )
+
+
+def include_cdl(*cells: str) -> str:
+    """.include lines for hand-written CDL netlists (deduplicated)."""
+    seen = []
+    for c in cells:
+        if c not in seen:
+            seen.append(c)
+    out = []
+    for c in seen:
+        p = CDL_DIR / f"{c}.cdl"
+        if not p.exists():
+            raise FileNotFoundError(p)
+        out.append(f".include {p}")
+    return "\n".join(out) + "\n"
+
+
+def run(
+    body: str,
+    control: str,
+    *,
+    cell: str,
+    corner: str,
+    want: tuple[str, ...] = (),
+    files: tuple[str, ...] = (),
+    timeout: float = 240.0,
+    temp: float = TEMP,
+    keep: Path | None = None,
+    klu: bool = False,
+    full_models: bool = False,
+) -> Result:
+    """Run one deck.
+
+    body: netlist lines (devices, sources, includes, .meas);
+    control: commands placed in a ``.control`` block (analyses, ``meas``,
+    ``echo RES name $&vec``, ``wrdata file vec``).  ``want`` lists the
+    measurement names that must be present; ``files`` lists wrdata outputs to
+    load (columns as written).
+    """
+    if shutil.which("ngspice") is None:
+        raise SpiceError(cell, corner, "ngspice not found on PATH")
+    deck = (
+        f"* stscl bench {cell} {corner}\n"
+        + header(corner, temp, klu, full_models)
+        + body.rstrip()
+        + "\n.control\nset noaskquit\n"
+        + control.rstrip()
+        + "\nquit\n.endc\n.end\n"
+    )
+    with tempfile.TemporaryDirectory(prefix="stscl_sp_") as td:
+        d = Path(td)
+        (d / ".spiceinit").write_text(SPICEINIT)
+        (d / "deck.sp").write_text(deck)
+        if keep is not None:
+            keep.mkdir(parents=True, exist_ok=True)
+            (keep / f"{cell}_{corner}.sp").write_text(deck)
+        try:
+            p = subprocess.run(
+                ["ngspice", "-b", "deck.sp"],
+                cwd=d,
+                capture_output=True,
+                text=True,
+                timeout=timeout,
+            )
+        except subprocess.TimeoutExpired:
+            raise SpiceError(cell, corner, f"timeout after {timeout} s") from None
+        log = p.stdout + "\n" + p.stderr
+        for ln in log.splitlines():
+            if any(b.search(ln) for b in _BENIGN):
+                continue
+            if any(f.search(ln) for f in _FATAL):
+                raise SpiceError(cell, corner, ln)
+        if klu and "Using KLU" not in log and p.returncode == 0:
+            # another solver gives other last digits: the committed Liberty would not regenerate
+            raise SpiceError(cell, corner, "(no 'Using KLU' line)", "this ngspice was built without KLU")
+        if p.returncode != 0:
+            tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
+            raise SpiceError(cell, corner, tail[0], f"ngspice exit {p.returncode}")
+        values: dict[str, float] = {}
+        for ln in log.splitlines():
+            m = _RES.match(ln) or _MEAS.match(ln)
+            if m:
+                values[m.group(1).lower()] = float(m.group(2))
+        for w in want:
+            if w.lower() not in values:
+                cand = [ln for ln in log.splitlines() if w.lower() in ln.lower()]
+                raise SpiceError(
+                    cell, corner, cand[-1] if cand else f"(no line mentions {w})",
+                    f"measurement '{w}' missing",
+                )
+        data = {}
+        for f in files:
+            fp = d / f
+            if not fp.exists():
+                raise SpiceError(cell, corner, f"wrdata file {f} not written", "missing data")
+            arr = np.loadtxt(fp, ndmin=2)
+            if arr.size == 0 or not np.all(np.isfinite(arr)):
+                raise SpiceError(cell, corner, f"wrdata file {f} empty or not finite", "bad data")
+            data[f] = arr
+    return Result(values=values, data=data, log=log)
+
+
+# --------------------------------------------------------------------------
+# netlists with their own port order (Magic-extracted or hand CDL)
+# --------------------------------------------------------------------------
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
+
+
+def subckt_ports(path: Path, name: str) -> list[str]:
+    """Port names of ``.subckt name`` in ``path``, in their order (continuation
+    lines ``+`` followed).  A missing file or subcircuit is a clear error."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"netlist {path} missing")
+    lines = path.read_text().splitlines()
+    for k, ln in enumerate(lines):
+        m = _SUBCKT.match(ln)
+        if m and m.group(1).lower() == name.lower():
+            ports = m.group(2).split()
+            for nxt in lines[k + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise KeyError(f"no .subckt {name} in {path}")
+
+
+def instance(iname: str, name: str, path: Path, conn: dict) -> str:
+    """An X line for subcircuit ``name`` of ``path`` with ports connected by
+    name (``conn``: port -> net).  Every port must be given, and every given
+    port must exist, whatever order the netlist uses."""
+    ports = subckt_ports(path, name)
+    missing = [p for p in ports if p not in conn]
+    extra = [p for p in conn if p not in ports]
+    if missing or extra:
+        raise KeyError(f"{name} ({path}): ports not connected {missing}, unknown ports {extra}")
+    return f"X{iname} " + " ".join(conn[p] for p in ports) + f" {name}\n"

@@ -1,0 +1,352 @@
+"""Structural Verilog blocks built from the library (input to the OpenROAD flow).
+
+Two generated blocks:
+
+* ``stscl_wake`` (the small block, run in CI): a mode-selectable 2-bit
+  match detector for an always-on wake-up path.  CMOS inputs ``A[1:0]``,
+  ``B[1:0]``, ``MODE`` enter through ``cmos2scl``; CMOS outputs leave through
+  ``scl2cmos``::
+
+      WAKE0 = MODE ? (A == B)     : (A0 ^ B0) ^ (A1 ^ B1)
+      WAKE1 = MODE ? (A1 == B1)   : (A1 ^ B1)
+
+  It instantiates every row cell of the library at least once (plain and
+  SFB), one ``scl_replica_bias`` (IREF from the block port ``IREF``) whose
+  VBN/VBP nets reach every gate as ordinary signal nets.
+
+* ``stscl_array<N>`` (the scaling block, ``make block-big``): N >= 200 STSCL
+  gates in parallel lanes of random logic, one bias cell per cluster of gates
+  (``cluster`` gates share one ``scl_replica_bias``; each bias cell has its own
+  IREF port ``IREF[k]``, i.e. the chip's reference supplies one mirrored
+  10 nA branch per cluster).  The flow reassigns each gate to the nearest bias
+  cell after global placement (:mod:`stscl.flow`).
+
+Signal levels (reports/circuit.md and the level bench in
+``tests/test_block.py``): a plain output (1.0 V / 0.77 V) drives plain and SFB
+inputs; an SFB output (levels ~0.3 / 0.55 V) drives SFB inputs and plain
+``scl_buf``/``scl_and2``/... inputs (measured 213 mV swing after one plain
+stage), but never ``scl2cmos`` (its input followers need plain levels) nor
+``scl_buf_vpwr``.  Every gate sees all its inputs at one level.  The
+generators enforce these rules (:func:`Block.gate` raises).
+
+Inversion is free: a differential signal is a pair of rails; ``~s`` swaps
+them.
+"""
+from __future__ import annotations
+
+import random
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from stscl.cells import celltable
+
+from stscl.tech.paths import ROOT  # noqa: E402
+BUILD = ROOT / "build"
+
+BIAS = "scl_replica_bias"
+C2S = "cmos2scl"
+S2C = "scl2cmos"
+ROW_CELLS = tuple(celltable.CELLS)  # every STSCL row cell
+PLAIN, SFB = "plain", "sfb"
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sig:
+    """A differential signal: two rails, a level family, and a polarity."""
+
+    p: str
+    n: str
+    level: str
+
+    def __invert__(self) -> "Sig":
+        return Sig(self.n, self.p, self.level)
+
+
+@dataclass
+class Inst:
+    name: str
+    cell: str
+    conn: dict  # pin -> net
+    cluster: int = 0
+
+
+@dataclass
+class Block:
+    name: str
+    inputs: list = field(default_factory=list)  # CMOS input ports
+    outputs: list = field(default_factory=list)  # CMOS output ports
+    irefs: list = field(default_factory=list)  # IREF ports (one per bias cell)
+    insts: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    n_clusters: int = 1
+    cur_cluster: int = 0
+    # logical model for checking: net name -> python callable of input dict
+    model: dict = field(default_factory=dict)
+
+    # -- nets -------------------------------------------------------------
+    def wire(self, name: str) -> str:
+        if name in self.wires:
+            raise BlockError(f"{self.name}: net {name} declared twice")
+        self.wires.append(name)
+        return name
+
+    def bias_nets(self, k: int) -> tuple[str, str]:
+        return (f"vbn_{k}", f"vbp_{k}")
+
+    def add_bias(self, k: int) -> None:
+        port = "IREF" if self.n_clusters == 1 else f"IREF_{k}"
+        self.irefs.append(port)
+        vbn, vbp = self.wire(self.bias_nets(k)[0]), self.wire(self.bias_nets(k)[1])
+        self.insts.append(Inst(f"bias_{k}", BIAS, {"IREF": port, "VBN": vbn, "VBP": vbp}, k))
+
+    def _bias_conn(self, cell: str) -> dict:
+        vbn, vbp = self.bias_nets(self.cur_cluster)
+        if cell == S2C:
+            return {"VBN": vbn}
+        return {"VBN": vbn, "VBP": vbp}
+
+    # -- cells ------------------------------------------------------------
+    def cmos_in(self, port: str) -> Sig:
+        self.inputs.append(port)
+        p, n = self.wire(f"{port.lower()}_p"), self.wire(f"{port.lower()}_n")
+        self.insts.append(Inst(f"in_{port.lower()}", C2S, {"A": port, "X_P": p, "X_N": n,
+                                                          **self._bias_conn(C2S)}, self.cur_cluster))
+        self.model[p] = lambda v, port=port: v[port]
+        return Sig(p, n, PLAIN)
+
+    def cmos_out(self, port: str, s: Sig) -> None:
+        if s.level != PLAIN:
+            raise BlockError(f"{self.name}: {S2C} driving {port} needs plain levels, {s.p} is {s.level}")
+        self.outputs.append(port)
+        self.insts.append(Inst(f"out_{port.lower()}", S2C, {"A_P": s.p, "A_N": s.n, "X": port,
+                                                           **self._bias_conn(S2C)}, self.cur_cluster))
+
+    def value(self, s: Sig, v: dict) -> bool:
+        if s.p in self.model:
+            return self.model[s.p](v)
+        return not self.model[s.n](v)
+
+    def gate(self, cell: str, name: str, **ins: Sig) -> Sig:
+        c = celltable.cell(cell)
+        if set(ins) != set(c.inputs):
+            raise BlockError(f"{self.name}/{name}: {cell} takes {c.inputs}, got {sorted(ins)}")
+        levels = {s.level for s in ins.values()}
+        if len(levels) != 1:
+            raise BlockError(f"{self.name}/{name}: {cell} inputs mix levels {sorted(levels)}")
+        if cell == "scl_buf_vpwr" and levels != {PLAIN}:
+            raise BlockError(f"{self.name}/{name}: scl_buf_vpwr needs plain-level inputs")
+        conn = {}
+        for i, s in ins.items():
+            conn[f"{i}_P"], conn[f"{i}_N"] = s.p, s.n
+        xp, xn = self.wire(f"{name}_p"), self.wire(f"{name}_n")
+        conn.update({"X_P": xp, "X_N": xn, **self._bias_conn(cell)})
+        self.insts.append(Inst(name, cell, conn, self.cur_cluster))
+        fn = c.function
+        ins_c = dict(ins)
+
+        def f(v, fn=fn, ins_c=ins_c):
+            env = {f"{k}_P": int(self.value(s, v)) for k, s in ins_c.items()}
+            from stscl.characterize.design import eval_function
+            return eval_function(fn, {k[:-2]: b for k, b in env.items()})
+
+        self.model[xp] = f
+        return Sig(xp, xn, SFB if c.sfb else PLAIN)
+
+    # -- views ------------------------------------------------------------
+    def gates(self) -> list[Inst]:
+        return [i for i in self.insts if i.cell in celltable.CELLS]
+
+    def cells_used(self) -> dict[str, int]:
+        out: dict[str, int] = {}
+        for i in self.insts:
+            out[i.cell] = out.get(i.cell, 0) + 1
+        return out
+
+    def verilog(self) -> str:
+        ports = self.inputs + self.irefs + self.outputs
+        L = [f"// {self.name}: generated by stscl.block; do not edit", f"module {self.name} ("]
+        L.append(",\n".join(f"    {p}" for p in ports))
+        L.append(");")
+        L += [f"  input {p};" for p in self.inputs + self.irefs]
+        L += [f"  output {p};" for p in self.outputs]
+        L += [f"  wire {w};" for w in self.wires]
+        for i in self.insts:
+            pins = ", ".join(f".{p}({n})" for p, n in i.conn.items())
+            L.append(f"  {i.cell} {i.name} ({pins});")
+        L.append("endmodule")
+        return "\n".join(L) + "\n"
+
+    def expected(self, v: dict) -> dict:
+        """Expected CMOS outputs for input values ``v`` (port -> bool)."""
+        out = {}
+        for i in self.insts:
+            if i.cell == S2C:
+                out[i.conn["X"]] = self.value(Sig(i.conn["A_P"], i.conn["A_N"], PLAIN), v)
+        return out
+
+
+# ---------------------------------------------------------------------------
+# the small block
+
+
+def wake_block() -> Block:
+    b = Block("stscl_wake")
+    b.add_bias(0)
+    a0, a1, b0, b1, mode = (b.cmos_in(p) for p in ("A0", "A1", "B0", "B1", "MODE"))
+    # bit 0 in plain cells
+    x0 = b.gate("scl_xor2", "x0", A=a0, B=b0)  # A0 ^ B0
+    # bit 1 in SFB cells (plain-level inputs into SFB cores)
+    x1s = b.gate("scl_xor2_sfb_1", "x1s", A=a1, B=b1)  # A1 ^ B1, SFB levels
+    ms = b.gate("scl_buf_sfb_1", "ms", A=mode)  # MODE, SFB levels
+    g1 = b.gate("scl_and2_sfb_1", "g1", A=~x1s, B=ms)  # MODE & (A1 == B1)
+    h1 = b.gate("scl_mux2_sfb_1", "h1", S=ms, A=x1s, B=g1)  # MODE ? A1 == B1 : A1 ^ B1
+    # SFB -> plain bridges (scl_buf)
+    x1 = b.gate("scl_buf", "x1", A=x1s)
+    w1 = b.gate("scl_buf", "w1", A=h1)
+    eq = b.gate("scl_and2", "eq", A=~x0, B=~x1)  # A == B
+    par = b.gate("scl_xor2", "par", A=x0, B=x1)  # parity of the mismatch
+    w0 = b.gate("scl_mux2", "w0", S=mode, A=par, B=eq)
+    w0b = b.gate("scl_buf_vpwr", "w0b", A=w0)
+    b.cmos_out("WAKE0", w0b)
+    b.cmos_out("WAKE1", w1)
+    missing = set(ROW_CELLS) - set(b.cells_used())
+    if missing:
+        raise BlockError(f"stscl_wake misses row cells {sorted(missing)}")
+    return b
+
+
+def wake_reference(v: dict) -> dict:
+    """The block's specification, independent of the netlist model."""
+    A = v["A0"] + 2 * v["A1"]
+    B = v["B0"] + 2 * v["B1"]
+    d0, d1 = v["A0"] ^ v["B0"], v["A1"] ^ v["B1"]
+    return {"WAKE0": (A == B) if v["MODE"] else bool(d0 ^ d1),
+            "WAKE1": (not d1) if v["MODE"] else bool(d1)}
+
+
+# ---------------------------------------------------------------------------
+# the scaling block
+
+_TWO_IN = ("scl_and2", "scl_xor2")
+_TWO_IN_SFB = ("scl_and2_sfb_1", "scl_xor2_sfb_1")
+
+
+def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int = 7) -> Block:
+    """``lanes`` parallel lanes of random STSCL logic, ``n_gates`` gates in all,
+    one bias cell per ``cluster`` gates (clusters follow lanes: gate k of the
+    netlist belongs to cluster k // cluster, re-assigned after placement)."""
+    if n_gates < 20:
+        raise BlockError("array block needs at least 20 gates")
+    rnd = random.Random(seed)
+    n_cl = max(1, round(n_gates / cluster))
+    b = Block(f"stscl_array{n_gates}", n_clusters=n_cl)
+    for k in range(n_cl):
+        b.add_bias(k)
+    per_lane = n_gates // lanes
+    count = 0
+    for ln in range(lanes):
+        b.cur_cluster = min(n_cl - 1, count // cluster)
+        ins = [b.cmos_in(f"I{ln}_{j}") for j in range(3)]
+        pool = list(ins)  # plain-level signals
+        spool: list[Sig] = []  # SFB-level signals
+        todo = per_lane + (n_gates - per_lane * lanes if ln == lanes - 1 else 0)
+        for g in range(todo):
+            b.cur_cluster = min(n_cl - 1, count // cluster)
+            name = f"g{ln}_{g}"
+            pick = lambda pl: [~s if rnd.random() < 0.5 else s for s in rnd.sample(pl[-6:], 1)][0]  # noqa: E731
+            kind = rnd.random()
+            if len(spool) >= 2 and kind < 0.25:  # SFB -> SFB
+                cell = rnd.choice(_TWO_IN_SFB + ("scl_mux2_sfb_1",))
+                c = celltable.cell(cell)
+                s = b.gate(cell, name, **{i: pick(spool) for i in c.inputs})
+                spool.append(s)
+            elif kind < 0.4:  # plain -> SFB
+                cell = rnd.choice(("scl_buf_sfb_1",) + _TWO_IN_SFB)
+                c = celltable.cell(cell)
+                s = b.gate(cell, name, **{i: pick(pool) for i in c.inputs})
+                spool.append(s)
+            elif spool and kind < 0.5:  # SFB -> plain bridge
+                s = b.gate("scl_buf", name, A=pick(spool))
+                pool.append(s)
+            else:
+                cell = rnd.choice(_TWO_IN + ("scl_mux2", "scl_buf", "scl_buf_vpwr"))
+                c = celltable.cell(cell)
+                s = b.gate(cell, name, **{i: pick(pool) for i in c.inputs})
+                pool.append(s)
+            count += 1
+        b.cmos_out(f"O{ln}", pool[-1])
+    return b
+
+
+# ---------------------------------------------------------------------------
+
+
+def write(b: Block, out_dir: Path) -> Path:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    p = out_dir / f"{b.name}.v"
+    p.write_text(b.verilog())
+    return p
+
+
+def main(argv: list[str]) -> int:
+    which = argv[0] if argv else "wake"
+    if which == "wake":
+        b = wake_block()
+        p = write(b, BUILD / "block")
+    else:
+        n = int(argv[1]) if len(argv) > 1 else 200
+        cl = int(argv[2]) if len(argv) > 2 else 20
+        b = array_block(n, cl)
+        p = write(b, BUILD / "block_big")
+    print(f"{p}: {len(b.insts)} instances, {len(b.gates())} STSCL gates, cells {b.cells_used()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
+
+
+def schematic_check(b: Block, corner: str) -> dict:
+    """DC operating point of the block's hand-CDL netlist (replica bias fed
+    10 nA) for every input combination: CMOS outputs against the netlist
+    model, and the smallest |X_P - X_N| of every gate."""
+    import itertools
+
+    from stscl.characterize import spice
+    cells = sorted({i.cell for i in b.insts})
+    body = spice.include_cdl(*cells) + "Vdd vpwr 0 1.0\n"
+    for p in b.irefs:
+        body += f"I{p} vpwr {p.lower()} 10n\n"
+    for i in b.insts:
+        conn = {k: v.lower() for k, v in i.conn.items()}
+        conn.update(VPWR="vpwr", VGND="0", VNB="0")
+        body += spice.instance(i.name, i.cell, spice.CDL_DIR / f"{i.cell}.cdl", conn)
+    for p in b.inputs:
+        body += f"V{p} {p.lower()} 0 0\n"
+    combos = list(itertools.product((0, 1), repeat=len(b.inputs)))
+    ctl = ""
+    for k, bits in enumerate(combos):
+        for p, v in zip(b.inputs, bits):
+            ctl += f"alter V{p}={float(v)}\n"
+        ctl += "op\n"
+        for o in b.outputs:
+            ctl += f"echo RES o_{o.lower()}_{k} $&v({o.lower()})\n"
+        for g in b.gates():
+            ctl += f"let d=abs(v({g.conn['X_P']})-v({g.conn['X_N']}))\necho RES s_{g.name}_{k} $&d\n"
+    r = spice.run(body, ctl, cell=b.name, corner=corner, timeout=600)
+    bad, swing = [], {}
+    for k, bits in enumerate(combos):
+        v = dict(zip(b.inputs, bits))
+        exp = b.expected(v)
+        for o in b.outputs:
+            got = r[f"o_{o.lower()}_{k}"] > 0.5
+            if got != bool(exp[o]):
+                bad.append(f"{o} for {v}: {r[f'o_{o.lower()}_{k}']:.3f} V, expected {int(exp[o])}")
+        for g in b.gates():
+            swing[g.name] = min(swing.get(g.name, 9.0), r[f"s_{g.name}_{k}"])
+    return {"corner": corner, "bad": bad, "swing": swing}

@@ -1,0 +1,93 @@
+"""OpenSTA on the stscl Liberty files: read, link a small structural block,
+report the worst path.
+
+    python -m stscl.flow.sta [netlist.v top]     (default: tests/cases/sta_block.v)
+
+How the differential pins are modelled (see the Liberty header): OpenSTA
+ignores ``complementary_pin``, so both rails are explicit outputs: X_P has
+the cell function on the inputs' _P rails and arcs from the _P inputs; X_N
+has the complementary function on the _N rails and arcs from the _N inputs
+(same tables, rise and fall exchanged).  A netlist wires _P to _P and _N to
+_N, so OpenSTA times the two rails as two parallel graphs and reports both.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from stscl.characterize import charlib
+
+ROOT = charlib.ROOT
+BLOCK = ROOT / "tests" / "cases" / "sta_block.v"
+_WARN = re.compile(r"^\s*(warning|error)\b.*$", re.I | re.M)
+
+
+@dataclass
+class StaResult:
+    corner: str
+    log: str
+    warnings: list
+    arrival: float  # ns, worst data arrival time
+    path: str  # the report_checks text
+
+
+def script(lib: Path, netlist: Path, top: str, slew_ns: float, load_pf: float) -> str:
+    return f"""
+read_liberty {lib}
+read_verilog {netlist}
+link_design {top}
+create_clock -name vclk -period 100000
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition {slew_ns} [all_inputs]
+set_load {load_pf} [all_outputs]
+puts "STA_REPORT_BEGIN"
+report_checks -path_delay max -fields {{slew cap input_pins}} -digits 3
+report_checks -path_delay max -through [get_pins u5/X_N] -digits 3
+puts "STA_REPORT_END"
+exit
+"""
+
+
+def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | None = None,
+        slew_ns: float = charlib.REF_SLEW_NS, load_pf: float = charlib.REF_LOAD_PF) -> StaResult:
+    if shutil.which("sta") is None:
+        raise RuntimeError("OpenSTA (sta) not on PATH")
+    lib = lib or charlib.lib_path(corner)
+    if not Path(lib).is_file():
+        raise FileNotFoundError(f"{lib} missing: run `make views`")
+    with tempfile.TemporaryDirectory(prefix="stscl_sta_") as td:
+        tcl = Path(td) / "run.tcl"
+        tcl.write_text(script(Path(lib), Path(netlist), top, slew_ns, load_pf))
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                           text=True, timeout=300, cwd=td)
+    log = p.stdout + p.stderr
+    if p.returncode != 0 or "STA_REPORT_END" not in log:
+        raise RuntimeError(f"sta failed (exit {p.returncode}) on {lib}:\n{log[-3000:]}")
+    rep = log.split("STA_REPORT_BEGIN", 1)[1].split("STA_REPORT_END", 1)[0]
+    arr = [float(x) for x in re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", rep, re.M)]
+    if not arr:
+        raise RuntimeError(f"no path reported on {lib}:\n{rep}")
+    return StaResult(corner, log, _WARN.findall(log) and [m.group(0) for m in _WARN.finditer(log)], arr[0], rep)
+
+
+def main(argv: list[str]) -> int:
+    netlist, top = (Path(argv[0]), argv[1]) if len(argv) >= 2 else (BLOCK, "sta_block")
+    rc = 0
+    for corner in charlib.CORNERS:
+        r = run(corner, netlist, top)
+        print(f"== {corner}: worst arrival {r.arrival:.3f} ns; warnings: {len(r.warnings)}")
+        for w in r.warnings:
+            print("   " + w)
+        print(r.path)
+        rc |= bool(r.warnings)
+    return rc
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(sys.argv[1:]))

@@ -1,0 +1,60 @@
+"""Write a Cell as a Magic .mag file (sky130A, magscale 1 2: 1 unit = 5 nm).
+
+Shapes are painted in list order when Magic reads the file, so later shapes
+win where types of one plane overlap (contacts over diffusion, explicit
+transistor types over poly/diffusion).  Each shape gets its own section
+header so that order is kept exactly.
+"""
+from __future__ import annotations
+
+import os
+import tempfile
+from pathlib import Path
+
+from stscl.layout.geom import Cell, Rect
+from stscl.tech.rules import MAG_UNIT
+
+
+def _u(v: int) -> int:
+    if v % MAG_UNIT:
+        raise ValueError(f"coordinate {v} nm is off the {MAG_UNIT} nm Magic grid")
+    return v // MAG_UNIT
+
+
+def _rect(r: Rect) -> str:
+    return f"{_u(r.x1)} {_u(r.y1)} {_u(r.x2)} {_u(r.y2)}"
+
+
+def mag_text(cell: Cell) -> str:
+    out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    last = None
+    for layer, r in cell.shapes:
+        if layer != last:
+            out.append(f"<< {layer} >>")
+            last = layer
+        out.append(f"rect {_rect(r)}")
+    out.append("<< labels >>")
+    for p in cell.ports:
+        use = f"{p.use} {p.cls}" + (" abutment" if p.abutment else "")
+        out.append(f"flabel {p.layer} s {_rect(p.rect)} 0 FreeSans 200 0 0 0 {p.name}")
+        out.append(f"port {p.index} nsew {use}")
+    out.append("<< properties >>")
+    out.append(f"string FIXED_BBOX 0 0 {_u(cell.width)} {_u(cell.height)}")
+    for k, v in cell.props.items():
+        out.append(f"string {k} {v}")
+    for layer, rs in sorted(cell.hints.items()):
+        out.append(f"string MASKHINTS_{layer} " + " ".join(_rect(r) for r in rs))
+    out.append("<< end >>")
+    return "\n".join(out) + "\n"
+
+
+def write_mag(cell: Cell, path: Path) -> Path:
+    """Write atomically: a failed write never leaves a half file where a good one stood."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = mag_text(cell)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+    return path

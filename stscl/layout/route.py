@@ -1,0 +1,216 @@
+"""A small router for cell-internal nets: vertical li1 stubs from each
+terminal's pad to a horizontal met1 bar on one of a set of levels.
+
+A bar is a met1 line of minimum width (met1.1) with an mcon pad (ct.1 with
+met1.4/met1.5 enclosure) where each stub lands, so bars fit on neighbouring
+met1 tracks.  Obstacles: every li1 shape already drawn (li.3 to another
+net), every met1 shape (met1.2), every mcon (ct.2), and the met1 access
+windows reserved for pins (`reserve_access`), which keep the block router's
+via landing spots free.  `route_all` backtracks over the level of each net;
+a net that finds none is a RouteError naming it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from stscl.layout.geom import Cell, Rect
+from stscl.layout.prims import LI, M1, MCON
+from stscl.tech.rules import r
+
+
+class RouteError(ValueError):
+    pass
+
+
+@dataclass
+class Term:
+    net: str
+    pad: Rect  # li1 pad the stub grows from
+
+    @property
+    def x(self) -> int:
+        return self.pad.cx
+
+
+def mcon_pad(x: int, y: int) -> Rect:
+    """met1 around an mcon centred at (x, y): met1.5 along x, met1.4 along y."""
+    h = r("ct.1") // 2
+    return Rect(x - h - r("met1.5"), y - h - r("met1.4"), x + h + r("met1.5"), y + h + r("met1.4"))
+
+
+def track_levels(y_lo: int, y_hi: int) -> list[int]:
+    """met1 tracks whose mcon pads stay within y_lo..y_hi."""
+    p, o = r("track.m1.pitch"), r("track.m1.offset")
+    h = r("ct.1") // 2 + r("met1.4")
+    return [t for t in range(o, y_hi + 1, p) if t - h >= y_lo and t + h <= y_hi]
+
+
+@dataclass
+class Router:
+    cell: Cell
+    levels: list[int]  # y centres of the met1 bar levels
+    li: list[tuple[Rect, str]] = field(default_factory=list)
+    mcons: list[tuple[Rect, str]] = field(default_factory=list)
+    m1: list[tuple[Rect, str]] = field(default_factory=list)
+    keep: list[tuple[Rect, str]] = field(default_factory=list)  # met1 access windows of pins
+
+    def __post_init__(self):
+        for layer, rect in self.cell.shapes:  # rails and any met1 drawn before routing
+            if layer == M1:
+                self.m1.append((rect, "VPWR/VGND"))
+
+    def reserve_access(self, pin: Rect, net: str, n: int = 2, top: bool = False) -> list[int]:
+        """Keep met1 clear where the block router will drop its via (L1M1_PR: an
+        mcon with its met1 pad) on n met1 tracks the li1 pin strip covers (the
+        lowest, or the highest with top=True), away from the power rails."""
+        p, o = r("track.m1.pitch"), r("track.m1.offset")
+        h = r("ct.1") // 2
+        rh = r("row.h")
+        rail = r("rail.w") // 2 + r("met1.2") + h + r("met1.4")
+
+        def free(t):  # not under (or within met1.2 of) a met1 power rail
+            return all(abs(t - k * rh) >= rail for k in range(self.cell.height // rh + 1))
+
+        ts = [t for t in range(o, pin.y2 + 1, p) if pin.y1 <= t - h and t + h <= pin.y2 and free(t)]
+        ts = ts[-n:] if top else ts[:n]
+        for t in ts:
+            self.keep.append((mcon_pad(pin.cx, t), net))
+        return ts
+
+    def add_li(self, rect: Rect, net: str) -> Rect:
+        self.cell.paint(LI, rect)
+        self.li.append((rect, net))
+        return rect
+
+    def same(self, a: str, b: str) -> bool:
+        """Whether two net names are one net (subclasses may join row parts)."""
+        return a == b
+
+    def li_free(self, rect: Rect, net: str) -> bool:
+        g = r("li.3")
+        return not any(o.grow(g).overlaps(rect) for o, n in self.li if not self.same(n, net))
+
+    def mcons_free(self, stubs, net: str) -> bool:
+        """ct.2 to every other net's mcon, and to this net's mcons of another
+        name (row parts) unless they coincide."""
+        for _, m in stubs:
+            if m is None:
+                continue
+            for o, n in self.mcons:
+                if m.grow(r("ct.2")).overlaps(o) and (not self.same(n, net) or (n != net and m != o)):
+                    return False
+        return True
+
+    def m1_free(self, rects, net: str) -> bool:
+        g = r("met1.2")
+        return not any(rr.grow(g).overlaps(o) for rr in rects
+                       for o, n in self.m1 + self.keep if not self.same(n, net))
+
+    def _stub(self, t: Term, y: int) -> tuple[Rect, Rect]:
+        h = r("ct.1") // 2
+        stub = Rect(t.pad.x1, min(t.pad.y1, y - h), t.pad.x2, max(t.pad.y2, y + h))
+        m = Rect(t.x - h, y - h, t.x - h + r("ct.1"), y + h)
+        return stub, m
+
+    def _metal(self, terms, y) -> list[Rect]:
+        """The bar (met1.1 wide) and an mcon pad per stub; a short bar grows to met1.6."""
+        w = r("met1.1")
+        pads = [mcon_pad(t.x, y) for t in terms]
+        x1, x2 = min(p.x1 for p in pads), max(p.x2 for p in pads)
+        area = (x2 - x1) * w + sum(p.w * (p.h - w) for p in pads)
+        if area < r("met1.6"):
+            grow = -(-(r("met1.6") - area) // w // 10) * 10
+            x1, x2 = x1 - grow // 2, x2 + grow - grow // 2
+        return [Rect(x1, y - w // 2, x2, y - w // 2 + w)] + pads
+
+    def _landings(self, terms, y):
+        """Stubs and mcons of one net at level y.  Terminals closer than one mcon
+        pitch (ct.1 + ct.2) share the first one's mcon: the others reach it by an
+        li1 jog at the level, so no two mcons of the net sit closer than ct.2."""
+        pitch = r("ct.1") + r("ct.2")
+        out, anchors = [], []
+        h = r("ct.1") // 2
+        for t in sorted(terms, key=lambda t: t.x):
+            stub, m = self._stub(t, y)
+            a = next((a for a in anchors if abs(a - t.x) < pitch), None)
+            if a is None:
+                anchors.append(t.x)
+                out.append((stub, m))
+            else:  # jog to the anchor's mcon; the anchor's entry carries the mcon
+                jog = Rect(min(a, t.x) - h, y - h, max(a, t.x) + h, y + h)
+                out.append((stub, None))
+                out.append((jog, None))
+        return out, anchors
+
+    def plan(self, net: str, terms: list[Term], allowed=None):
+        ymid = sum(t.pad.cy for t in terms) // len(terms)
+        for y in sorted(allowed or self.levels, key=lambda v: abs(v - ymid)):
+            landings, anchors = self._landings(terms, y)
+            metal = self._metal([Term(net, Rect(a - 1, y, a + 1, y)) for a in anchors], y)
+            if not self.m1_free(metal, net):
+                continue
+            stubs = landings
+            if not all(self.li_free(s, net) for s, _ in stubs) or not self.mcons_free(stubs, net):
+                continue
+            return y, metal, stubs
+        return None
+
+    def _commit(self, net, plan):
+        y, metal, stubs = plan
+        for m in metal:
+            self.m1.append((m, net))
+        for st, m in stubs:
+            self.li.append((st, net))
+            if m is not None:
+                self.mcons.append((m, net))
+
+    def _candidates(self, net, terms):
+        out = [p for y in self.levels if (p := self.plan(net, terms, [y]))]
+        ymid = sum(t.pad.cy for t in terms) // len(terms)
+        out.sort(key=lambda p: abs(p[0] - ymid))
+        return out
+
+    def route_all(self, nets: dict[str, list[Term]], budget: int = 1500) -> dict[str, int]:
+        """Route every net, backtracking over the level chosen for each; paint the result."""
+        first = {n: self._candidates(n, ts) for n, ts in nets.items()}
+        dead = [n for n, c in first.items() if not c]
+        if dead:  # a net with no level even on an empty board: fail fast
+            raise RouteError(f"{self.cell.name}: net {dead[0]} finds no free met1 bar level for stubs at "
+                             f"x={[t.x / 1000 for t in nets[dead[0]]]} um")
+        # most constrained first, then the widest
+        order = sorted(nets, key=lambda n: (len(first[n]), -(max(t.x for t in nets[n]) - min(t.x for t in nets[n]))))
+        chosen: dict[str, tuple] = {}
+        count = [0]
+
+        def dfs(i):
+            if i == len(order):
+                return True
+            count[0] += 1
+            if count[0] > budget:
+                return False
+            net = order[i]
+            for p in self._candidates(net, nets[net]):
+                sizes = len(self.li), len(self.mcons), len(self.m1)
+                self._commit(net, p)
+                chosen[net] = p
+                if dfs(i + 1):
+                    return True
+                del self.li[sizes[0]:]
+                del self.mcons[sizes[1]:]
+                del self.m1[sizes[2]:]
+                chosen.pop(net, None)
+            return False
+
+        if not dfs(0):
+            worst = order[max(0, min(len(order) - 1, len(chosen)))]
+            raise RouteError(f"{self.cell.name}: nets {order} find no met1 bar levels together "
+                             f"(first stuck: {worst}, stubs at x={[t.x / 1000 for t in nets[worst]]} um)")
+        for net in order:
+            y, metal, stubs = chosen[net]
+            for m in metal:
+                self.cell.paint(M1, m)
+            for st, m in stubs:
+                self.cell.paint(LI, st)
+                if m is not None:
+                    self.cell.paint(MCON, m)
+        return {n: chosen[n][0] for n in order}

@@ -1,0 +1,78 @@
+"""Damaged copies of a cell, checked by the real checks (for the fault tests).
+
+Each mutation takes the generated geom.Cell and returns a damaged one; the
+copy is written, extracted, DRC-checked and compared by LVS in a folder the
+caller gives (never in build/ or the sources).
+"""
+from __future__ import annotations
+
+from dataclasses import replace
+from pathlib import Path
+
+from stscl import build
+from stscl.verify import context
+from stscl.layout.geom import Cell, Rect
+from stscl.layout.mag import write_mag
+from stscl.layout.prims import LI, NTAPC, NTAP, PC, POLY
+from stscl.tech.rules import r
+from stscl.verify.tools import klayout_drc, netgen_lvs
+
+
+def swap_pins(cell: Cell, pairs: dict[str, str]) -> Cell:
+    """Exchange pin labels (e.g. S_P<->A_P): the wiring stays, the names move."""
+    m = {**pairs, **{v: k for k, v in pairs.items()}}
+    cell.ports = [replace(p, name=m.get(p.name, p.name)) for p in cell.ports]
+    return cell
+
+
+def cut_bulk_tie(cell: Cell) -> Cell:
+    """Remove the contact of the first load island's n-tap: its well no longer
+    reaches the drain (the drain-bulk tie is cut)."""
+    isl_taps = [(i, rr) for i, (l, rr) in enumerate(cell.shapes) if l == NTAPC and rr.x1 > 1000 and
+                rr.x2 < cell.width - 1000]
+    if not isl_taps:
+        raise ValueError(f"{cell.name}: no island tap contact to cut")
+    i, rr = isl_taps[0]
+    cell.shapes[i] = (NTAP, rr)
+    return cell
+
+
+def remove_only_contact(cell: Cell, pin: str) -> Cell:
+    """Turn the poly contact under an input pin's strip into plain poly: the pin's
+    only contact to its gates is gone (an open)."""
+    p = next(p for p in cell.ports if p.name == pin)
+    for i, (l, rr) in enumerate(cell.shapes):
+        if l == PC and p.rect.overlaps(rr):
+            cell.shapes[i] = (POLY, rr)
+            return cell
+    raise ValueError(f"{cell.name}: no poly contact under pin {pin}")
+
+
+def cut_spacing(cell: Cell, pin: str, by: int = 5) -> Cell:
+    """Move an input pin's li1 strip sideways until it sits `by` nm under li.3
+    from its neighbour (the pin strips are drawn exactly li.3 from the stubs)."""
+    k = next(k for k, p in enumerate(cell.ports) if p.name == pin)
+    p = cell.ports[k]
+    moved = Rect(p.rect.x1 - by, p.rect.y1, p.rect.x2 - by, p.rect.y2)
+    cell.shapes = [(l, rr) for l, rr in cell.shapes if not (l == LI and rr == p.rect)] + [(LI, moved)]
+    cell.ports[k] = replace(p, rect=moved)
+    return cell
+
+
+def check_copy(name: str, mutate, d: Path, drc: bool = False) -> dict:
+    """Generate `name`, damage it, and run extraction + LVS (+ DRC) in folder d."""
+    d = Path(d)
+    d.mkdir(parents=True, exist_ok=True)
+    cell = mutate(build.generate(name))
+    write_mag(cell, d / f"{name}.mag")
+    build.magic_views(name, d)
+    out = {}
+    lvs = netgen_lvs(d / f"{name}_lvs.spice", name, build.CDL / f"{name}.cdl", name, d, f"{name} (damaged): LVS")
+    out["lvs_match"], out["lvs_text"] = lvs.match, lvs.text
+    out["extracted"] = (d / f"{name}_lvs.spice").read_text()
+    if drc:
+        places = context.tap_context(name, cell.width, cell.height)
+        out["magic"] = build.magic_context_drc(name, f"{name}_taps", places, d)
+        k = klayout_drc(d / f"{name}.gds", name, d, f"{name} (damaged): KLayout DRC")
+        out["klayout"] = {"count": k.count, "rules": k.rules}
+    return out
