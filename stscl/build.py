@@ -15,15 +15,15 @@ import sys
 import time
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.cells import celltable
 from stscl.verify import context
 from stscl.layout import scl as layout_scl
 from stscl.layout.mag import write_mag
 from stscl.verify.tools import ToolError, canonical_pex, klayout_drc, magic, MAGIC_DRC_TCL, netgen_lvs, parse_magic_drc, pdk_root
 
-from stscl.tech.paths import ROOT  # noqa: E402
-BUILD = ROOT / "build"
-CDL = ROOT / "cdl"
+BUILD = paths.BUILD
+CDL = paths.CDL
 
 STSCL_CELLS = list(celltable.CELLS)
 try:  # layouts of the non-STSCL cells (bias cell, converters), where a generator exists

@@ -7,13 +7,13 @@ from stscl.verify import tools
 
 def test_missing_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(tools.ToolError, match="PDK_ROOT is not set"):
+    with pytest.raises(tools.KitError, match="PDK_ROOT is not set"):
         tools.pdk_root()
 
 
 def test_pdk_root_without_sky130a(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(tools.ToolError, match="has no sky130A"):
+    with pytest.raises(tools.KitError, match="has no sky130A"):
         tools.pdk_root()
 
 

@@ -20,28 +20,25 @@ import re
 from pathlib import Path
 
 from stscl.characterize import spice
+from stscl.tech import paths
+from stscl.tech.oppoint import IREF, VSW
 
-from stscl.tech.paths import ROOT  # noqa: E402
-BUILD = ROOT / "build"
-HD_SPICE = spice.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-HD_LEF = spice.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+BUILD = paths.BUILD
 C_LOAD = 10e-15
-IREF = 10e-9
-VSW = 0.2
 PAIRS = (("scl_buf", "buf_1"), ("scl_and2", "and2_1"), ("scl_mux2", "mux2_1"), ("scl_xor2", "xor2_1"))
 HD = "sky130_fd_sc_hd__"
 
 
 def hd_subckt(name: str) -> str:
-    text = HD_SPICE.read_text()
+    text = paths.hd_spice().read_text()
     m = re.search(rf"^\.subckt {HD}{name} .*?^\.ends.*?$", text, re.M | re.S | re.I)
     if not m:
-        raise KeyError(f"{HD_SPICE}: no subckt {HD}{name}")
+        raise KeyError(f"{paths.hd_spice()}: no subckt {HD}{name}")
     return m.group(0) + "\n"
 
 
 def hd_area(name: str) -> float:
-    text = HD_LEF.read_text()
+    text = paths.hd_lef().read_text()
     m = re.search(rf"^MACRO {HD}{name}\n.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
     return float(m.group(1)) * float(m.group(2))
 

@@ -39,18 +39,15 @@ from pathlib import Path
 
 import numpy as np
 
+from stscl.tech import paths
 from stscl.cells import celltable
 from stscl.characterize import spice
+from stscl.tech.oppoint import CORNERS, IREF, TEMP, VDD, VSW as VSW_MIN
 
-ROOT = spice.ROOT
-BUILD = ROOT / "build"
-LIB_DIR = ROOT / "views" / "lib"
+from stscl.tech.paths import ROOT
+BUILD = paths.BUILD
+LIB_DIR = paths.LIB_DIR
 LIBRARY = "stscl"
-VDD = 1.0
-IREF = 10e-9
-TEMP = 25.0  # the Liberty corner names say 025C
-CORNERS = ("tt", "ss")
-VSW_MIN = 0.200
 BIAS = "scl_replica_bias"
 
 # table indices (time_unit 1 ns, capacitive_load_unit 1 pF).  A 10 nA gate

@@ -17,20 +17,18 @@ from pathlib import Path
 
 import numpy as np
 
+from stscl.tech import paths
 from stscl.cells import celltable
 from stscl.characterize import spice
+from stscl.tech.oppoint import ISS, NM_PAPER, VDD, VSW
+from stscl.tech.oppoint import CORNERS
 
-VDD = 1.0
-ISS = 10e-9
-VSW = 0.200
 VIH, VIL = VDD, VDD - VSW  # plain-cell input levels
-NM_PAPER = 0.130
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
-CORNERS = spice.CORNERS
 LOGIC = ("scl_buf", "scl_and2", "scl_mux2", "scl_xor2",
          "scl_buf_sfb_1", "scl_and2_sfb_1", "scl_mux2_sfb_1", "scl_xor2_sfb_1",
          "scl_buf_vpwr")
-REPORT = spice.ROOT / "reports" / "circuit.md"
+REPORT = paths.REPORTS / "circuit.md"
 
 
 def ut(temp_c: float = spice.TEMP) -> float:

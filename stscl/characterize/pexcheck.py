@@ -34,11 +34,10 @@ from stscl.cells import celltable
 from stscl.characterize import charlib
 from stscl.characterize import spice
 from stscl.views import verilog
+from stscl.tech.oppoint import VDD, VSW
+from stscl.tech.oppoint import TEMP
 
-VDD = 1.0
-VSW = 0.200
 VIH, VIL = VDD, VDD - VSW
-TEMP = charlib.TEMP
 LOGIC = tuple(celltable.CELLS)
 
 

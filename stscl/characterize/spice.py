@@ -45,13 +45,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from stscl.tech.oppoint import CORNERS, TEMP
+from stscl.tech.paths import CDL as CDL_DIR, ROOT, models_lib
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-from stscl.tech.paths import ROOT  # noqa: E402
-CDL_DIR = ROOT / "cdl"
-CORNERS = ("tt", "ss")
-TEMP = 27.0
 
 # num_threads=1: ngspice built with OpenMP runs 2 threads whatever OMP_NUM_THREADS says
 # (its spinit default); two workers on 2 cores then oversubscribe them, which made the
@@ -109,8 +105,7 @@ def model_file(corner: str) -> Path:
     """The corner's section of the kit's combined library, with only
     :data:`DEVICES` (see the module notes).  Rewritten when the kit's files
     change; written atomically, so a concurrent reader never sees half a file."""
-    if not LIB.is_file():
-        raise FileNotFoundError(f"{LIB}: sky130A models missing (is PDK_ROOT={PDK_ROOT} right?)")
+    LIB = models_lib()  # names PDK_ROOT when the kit is missing
     fet = LIB.parent / "continuous" / "models_fet.spice"
     key = hashlib.sha1(repr((corner, DEVICES, [(f.stat().st_size, f.stat().st_mtime_ns) for f in (LIB, fet)])).encode())
     out = MODEL_CACHE / f"sky130_{corner}_{key.hexdigest()[:12]}.spice"
@@ -145,7 +140,7 @@ def model_file(corner: str) -> Path:
 def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool = False) -> str:
     if corner not in ("tt", "ss", "ff", "sf", "fs"):
         raise ValueError(f"unsupported corner {corner!r}")
-    models = f".lib {LIB} {corner}" if full_models else f".include {model_file(corner)}"
+    models = f".lib {models_lib()} {corner}" if full_models else f".include {model_file(corner)}"
     return (
         f"{models}\n"
         ".param mc_mm_switch=0\n"

@@ -39,10 +39,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.cells import celltable
 
-from stscl.tech.paths import ROOT  # noqa: E402
-BUILD = ROOT / "build"
+BUILD = paths.BUILD
 
 BIAS = "scl_replica_bias"
 C2S = "cmos2scl"

@@ -42,17 +42,18 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.flow import block as blk
 from stscl.cells import celltable
 from stscl.verify import tools
+from stscl.tech.paths import ROOT
+from stscl.tech.oppoint import CORNERS
 
-from stscl.tech.paths import ROOT  # noqa: E402
-BUILD = ROOT / "build"
+BUILD = paths.BUILD
 FLOW_DIR = ROOT / "flow"
-LIB_DIR = ROOT / "views" / "lib"
-CDL_DIR = ROOT / "cdl"
-REPORT = ROOT / "reports" / "block.md"
-CORNERS = ("tt", "ss")
+LIB_DIR = paths.LIB_DIR
+CDL_DIR = paths.CDL
+REPORT = paths.REPORTS / "block.md"
 SITE_W, ROW_H = 0.46, 2.72
 HD = "sky130_fd_sc_hd"
 TAP = f"{HD}__tapvpwrvgnd_1"
@@ -912,7 +913,7 @@ def failure_report(b: blk.Block, err: Exception, secs: float) -> str:
         f"Run time before the stop: {secs:.0f} s.  Logs in `build/block/`.", ""])
 
 
-BIG_REPORT = ROOT / "reports" / "block_big.md"
+BIG_REPORT = paths.REPORTS / "block_big.md"
 
 
 def main(argv: list[str]) -> int:

@@ -20,10 +20,11 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.characterize import charlib
 
-ROOT = charlib.ROOT
-BLOCK = ROOT / "tests" / "cases" / "sta_block.v"
+from stscl.tech.paths import ROOT
+BLOCK = paths.CASES / "sta_block.v"
 _WARN = re.compile(r"^\s*(warning|error)\b.*$", re.I | re.M)
 
 

@@ -17,16 +17,16 @@ from pathlib import Path
 
 import numpy as np
 
+from stscl.tech import paths
 from stscl.characterize import cellbench
 from stscl.characterize import design
 from stscl.macros import pngplot
 from stscl.macros import ring
 from stscl.macros import ringsim
+from stscl.tech.oppoint import CORNERS
 
-from stscl.tech.paths import ROOT  # noqa: E402
 MEAS = ring.BUILD / "measure.json"
-REPORT = ROOT / "reports" / "datasheet.md"
-CORNERS = ("tt", "ss")
+REPORT = paths.REPORTS / "datasheet.md"
 SFB = [v for v in ring.VARIANTS if v != "plain"]
 LN2 = math.log(2)
 
@@ -93,7 +93,7 @@ def measure(workers: int = 6) -> dict:
 
 
 def _our_area(cell: str) -> float:
-    r = json.loads((ROOT / "build" / cell / "result.json").read_text())
+    r = json.loads((paths.BUILD / cell / "result.json").read_text())
     return r["width_um"] * r["height_um"]
 
 

@@ -42,6 +42,7 @@ from dataclasses import replace
 from functools import lru_cache
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.macros import capcell
 from stscl.cells import celltable
 from stscl.layout import scl as layout_scl
@@ -50,11 +51,10 @@ from stscl.layout.geom import Cell, Rect
 from stscl.layout.mag import mag_text, write_mag
 from stscl.macros.ringpins import M1, M2, V1, Landing, PinReq, plan
 from stscl.tech.rules import r
+from stscl.tech.oppoint import ISS  # total current per stage
 
-from stscl.tech.paths import ROOT  # noqa: E402
-BUILD = ROOT / "build" / "ring"
-CDL = ROOT / "cdl"
-ISS = 10e-9  # total current per stage
+BUILD = paths.BUILD / "ring"
+CDL = paths.CDL
 STAGES = 8
 BIAS = "scl_replica_bias"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"

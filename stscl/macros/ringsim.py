@@ -30,8 +30,8 @@ import numpy as np
 
 from stscl.macros import ring
 from stscl.characterize import spice
+from stscl.tech.oppoint import VDD
 
-VDD = 1.0
 T_KICK = 20e-6
 
 

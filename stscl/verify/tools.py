@@ -5,7 +5,6 @@ raises ToolError naming the cell and the rule/net on failure.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -13,25 +12,21 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
+from stscl.tech.paths import KitError, pdk_root  # noqa: F401  (re-exported for the verify modules)
+
 
 class ToolError(RuntimeError):
     pass
 
 
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ToolError("PDK_ROOT is not set: point it at the folder that holds sky130A")
-    p = Path(root) / "sky130A"
-    if not p.is_dir():
-        raise ToolError(f"PDK_ROOT={root} has no sky130A folder")
-    return Path(root)
+class MissingTool(ToolError):
+    """A tool the flow needs is not installed."""
 
 
 def tool(name: str) -> str:
     path = shutil.which(name)
     if not path:
-        raise ToolError(f"tool '{name}' is not on PATH")
+        raise MissingTool(f"tool '{name}' is not on PATH")
     return path
 
 

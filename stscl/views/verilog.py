@@ -21,12 +21,13 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.cells import celltable
 from stscl.characterize import charlib
 from stscl.characterize import libparse
 
-ROOT = charlib.ROOT
-VDIR = ROOT / "views" / "verilog"
+from stscl.tech.paths import ROOT
+VDIR = paths.VERILOG_DIR
 LIBFILE = VDIR / "stscl.v"
 CELL_ORDER = tuple(celltable.CELLS) + tuple(celltable.CIRCUITS)
 POWER = ("VPWR", "VGND", "VNB")

@@ -1,0 +1,26 @@
+"""The one operating point: supply, reference current, swing, temperature, corners.
+
+Every bench, the Liberty header, the post-extraction check, the ring
+measurements and the datasheet read these values from here.  The Liberty
+corner name (``tt_025C_1v00``) is built from them, so the name says what was
+simulated.
+
+Sources: the request (``../shared/references/user-request.md``: 10 nA tail,
+1.0 V, tt and ss, 200 mV swing); the paper's DC noise margin (130 mV) is a
+comparison figure, not a pass mark.
+"""
+from __future__ import annotations
+
+VDD = 1.0  # V, VPWR of the STSCL cells
+IREF = 10e-9  # A, reference current = one tail unit (ISS of a plain gate)
+ISS = IREF  # A, tail current of a plain gate (the bias cell mirrors IREF 1:1)
+VSW = 0.200  # V, the swing every output must reach (target and pass mark)
+TEMP = 25.0  # degC, every simulation
+CORNERS = ("tt", "ss")  # the characterised process corners
+NM_PAPER = 0.130  # V, DC noise margin the paper reports (comparison only)
+
+
+def corner_name(corner: str, temp: float = TEMP, vdd: float = VDD) -> str:
+    """Kit-style corner name: ('tt', 25, 1.0) -> 'tt_025C_1v00', ('ss', -40, 0.7) -> 'ss_n40C_0v70'."""
+    t = f"n{abs(round(temp)):02d}" if temp < 0 else f"{round(temp):03d}"
+    return f"{corner}_{t}C_{vdd:.2f}".replace(".", "v")
