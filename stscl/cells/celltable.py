@@ -51,6 +51,7 @@ class Cell:
     load: str = "island"  # "island" (drain-bulk tie) or "vpwr" (bulk on VPWR)
     sfb: int = 0  # 0: plain; n: source-follower buffers, buffer tail = n units
     sizes: dict = field(default_factory=dict)  # role -> Device
+    hd: str | None = None  # nearest sky130_fd_sc_hd cell (datasheet, area ratio), e.g. "and2_1"
 
 
 # Sizes (ISS = 10 nA, VDD = 1.0 V, VSW = 200 mV; see reports/circuit.md).
@@ -82,7 +83,7 @@ CORE = {"pair": PAIR, "tail": TAIL, "load": LOAD}
 CORE_SFB = {"pair": PAIR, "tail": TAIL, "load": LOAD_SFB, "load_sfb": LOAD_SFB,
             "sf": SF, "sftail": SFTAIL}
 
-# BDD pair networks.  Inner nodes: N0, N1.  Current into X_P makes X low.
+# BDD pair networks.  Inner nodes: N0, N1, N2.  Current into X_P makes X low.
 BUF_PAIRS = (Pair("A", "TAIL", drain_p="X_N", drain_n="X_P"),)
 # X = A & B: B at the bottom; B low -> X_P pulled (X low); B high -> A pair.
 AND2_PAIRS = (
@@ -103,20 +104,40 @@ XOR2_PAIRS = (
     Pair("A", "N0", drain_p="X_N", drain_n="X_P"),
 )
 
+# X = A & B & C: C at the bottom, then B, then A (a three-high stack); any
+# low input pulls X_P (X low).
+AND3_PAIRS = (
+    Pair("C", "TAIL", drain_p="N2", drain_n="X_P"),
+    Pair("B", "N2", drain_p="N1", drain_n="X_P"),
+    Pair("A", "N1", drain_p="X_N", drain_n="X_P"),
+)
+# X = maj(A, B, C), reduced BDD: A at the bottom; on N1 (A high) B high gives
+# X high, on N0 (A low) B low gives X low; A != B meets on N2 and C decides.
+MAJ3_PAIRS = (
+    Pair("A", "TAIL", drain_p="N1", drain_n="N0"),
+    Pair("B", "N1", drain_p="X_N", drain_n="N2"),
+    Pair("B", "N0", drain_p="N2", drain_n="X_P"),
+    Pair("C", "N2", drain_p="X_N", drain_n="X_P"),
+)
+
+# One row per logic function: (name, function on the P rails, inputs, BDD, nearest hd cell).
+# Each row gives a plain cell scl_<name> and an SFB x1 cell scl_<name>_sfb_1.
 _LOGIC = (
-    ("buf", "A_P", ("A",), BUF_PAIRS),
-    ("and2", "A_P & B_P", ("A", "B"), AND2_PAIRS),
-    ("mux2", "S_P ? B_P : A_P", ("A", "B", "S"), MUX2_PAIRS),
-    ("xor2", "A_P ^ B_P", ("A", "B"), XOR2_PAIRS),
+    ("buf", "A_P", ("A",), BUF_PAIRS, "buf_1"),
+    ("and2", "A_P & B_P", ("A", "B"), AND2_PAIRS, "and2_1"),
+    ("mux2", "S_P ? B_P : A_P", ("A", "B", "S"), MUX2_PAIRS, "mux2_1"),
+    ("xor2", "A_P ^ B_P", ("A", "B"), XOR2_PAIRS, "xor2_1"),
+    ("and3", "A_P & B_P & C_P", ("A", "B", "C"), AND3_PAIRS, "and3_1"),
+    ("maj3", "(A_P & B_P) | (A_P & C_P) | (B_P & C_P)", ("A", "B", "C"), MAJ3_PAIRS, "maj3_1"),
 )
 
 CELLS: dict[str, Cell] = {
     c.name: c
     for c in (
-        *(Cell(f"scl_{n}", f, i, p, sizes=CORE) for n, f, i, p in _LOGIC),
-        *(Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB) for n, f, i, p in _LOGIC),
+        *(Cell(f"scl_{n}", f, i, p, sizes=CORE, hd=h) for n, f, i, p, h in _LOGIC),
+        *(Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB, hd=h) for n, f, i, p, h in _LOGIC),
         Cell("scl_buf_vpwr", "A_P", ("A",), BUF_PAIRS, load="vpwr",
-             sizes={"pair": PAIR, "tail": TAIL, "load": LOAD_VPWR}),
+             sizes={"pair": PAIR, "tail": TAIL, "load": LOAD_VPWR}, hd="buf_1"),
     )
 }
 

@@ -25,9 +25,7 @@ from stscl.tech.oppoint import CORNERS
 
 VIH, VIL = VDD, VDD - VSW  # plain-cell input levels
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
-LOGIC = ("scl_buf", "scl_and2", "scl_mux2", "scl_xor2",
-         "scl_buf_sfb_1", "scl_and2_sfb_1", "scl_mux2_sfb_1", "scl_xor2_sfb_1",
-         "scl_buf_vpwr")
+LOGIC = tuple(celltable.CELLS)  # every STSCL cell of the table
 REPORT = paths.REPORTS / "circuit.md"
 
 

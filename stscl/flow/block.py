@@ -9,6 +9,8 @@ Two generated blocks:
 
       WAKE0 = MODE ? (A == B)     : (A0 ^ B0) ^ (A1 ^ B1)
       WAKE1 = MODE ? (A1 == B1)   : (A1 ^ B1)
+      WAKE2 = MODE & ((A == B) & A0  |  (A0 ^ B0))
+              (through maj3/and3 in SFB and plain form: see wake_block)
 
   It instantiates every row cell of the library at least once (plain and
   SFB), one ``scl_replica_bias`` (IREF from the block port ``IREF``) whose
@@ -212,8 +214,16 @@ def wake_block() -> Block:
     par = b.gate("scl_xor2", "par", A=x0, B=x1)  # parity of the mismatch
     w0 = b.gate("scl_mux2", "w0", S=mode, A=par, B=eq)
     w0b = b.gate("scl_buf_vpwr", "w0b", A=w0)
+    # WAKE2: the three-input cells.  t = maj(A0, B0, A1); u = t & MODE & (A1 == B1)
+    # (SFB); v = u & (A0 == B0) & MODE (plain); WAKE2 = maj(v, MODE, A0 ^ B0).
+    t = b.gate("scl_maj3_sfb_1", "t2", A=a0, B=b0, C=a1)
+    u = b.gate("scl_and3_sfb_1", "u2", A=t, B=ms, C=~x1s)
+    ub = b.gate("scl_buf", "u2b", A=u)
+    v = b.gate("scl_and3", "v2", A=ub, B=~x0, C=mode)
+    w2 = b.gate("scl_maj3", "w2", A=v, B=mode, C=x0)
     b.cmos_out("WAKE0", w0b)
     b.cmos_out("WAKE1", w1)
+    b.cmos_out("WAKE2", w2)
     missing = set(ROW_CELLS) - set(b.cells_used())
     if missing:
         raise BlockError(f"stscl_wake misses row cells {sorted(missing)}")
@@ -226,14 +236,16 @@ def wake_reference(v: dict) -> dict:
     B = v["B0"] + 2 * v["B1"]
     d0, d1 = v["A0"] ^ v["B0"], v["A1"] ^ v["B1"]
     return {"WAKE0": (A == B) if v["MODE"] else bool(d0 ^ d1),
-            "WAKE1": (not d1) if v["MODE"] else bool(d1)}
+            "WAKE1": (not d1) if v["MODE"] else bool(d1),
+            "WAKE2": bool(v["MODE"]) and ((A == B and bool(v["A0"])) or bool(d0))}
 
 
 # ---------------------------------------------------------------------------
 # the scaling block
 
-_TWO_IN = ("scl_and2", "scl_xor2")
-_TWO_IN_SFB = ("scl_and2_sfb_1", "scl_xor2_sfb_1")
+# the cell table decides which cells the random lanes draw from
+_SFB = tuple(n for n, c in celltable.CELLS.items() if c.sfb)
+_PLAIN = tuple(n for n, c in celltable.CELLS.items() if not c.sfb)
 
 
 def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int = 7) -> Block:
@@ -261,12 +273,12 @@ def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int
             pick = lambda pl: [~s if rnd.random() < 0.5 else s for s in rnd.sample(pl[-6:], 1)][0]  # noqa: E731
             kind = rnd.random()
             if len(spool) >= 2 and kind < 0.25:  # SFB -> SFB
-                cell = rnd.choice(_TWO_IN_SFB + ("scl_mux2_sfb_1",))
+                cell = rnd.choice(_SFB)
                 c = celltable.cell(cell)
                 s = b.gate(cell, name, **{i: pick(spool) for i in c.inputs})
                 spool.append(s)
             elif kind < 0.4:  # plain -> SFB
-                cell = rnd.choice(("scl_buf_sfb_1",) + _TWO_IN_SFB)
+                cell = rnd.choice(_SFB)
                 c = celltable.cell(cell)
                 s = b.gate(cell, name, **{i: pick(pool) for i in c.inputs})
                 spool.append(s)
@@ -274,7 +286,7 @@ def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int
                 s = b.gate("scl_buf", name, A=pick(spool))
                 pool.append(s)
             else:
-                cell = rnd.choice(_TWO_IN + ("scl_mux2", "scl_buf", "scl_buf_vpwr"))
+                cell = rnd.choice(_PLAIN)
                 c = celltable.cell(cell)
                 s = b.gate(cell, name, **{i: pick(pool) for i in c.inputs})
                 pool.append(s)

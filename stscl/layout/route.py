@@ -140,7 +140,36 @@ class Router:
                 jog = Rect(min(a, t.x) - h, y - h, max(a, t.x) + h, y + h)
                 out.append((stub, None))
                 out.append((jog, None))
+                fill = self._notch_fill(stub, [s for s, _ in out[:-2]], y)
+                if fill is not None:
+                    out.append((fill, None))
         return out, anchors
+
+    @staticmethod
+    def _notch_fill(stub: Rect, others: list[Rect], y: int) -> Rect | None:
+        """Two stubs of one net joined by a jog at level y form a U; if their
+        facing edges are closer than li.3 the notch between them is a spacing
+        error within the net (Magic and KLayout check li.3 on notches too).
+        Fill the notch over the height both stubs face each other, up to the jog."""
+        h = r("ct.1") // 2
+        best = None
+        for o in others:
+            if o.x2 <= stub.x1:
+                a, b = o.x2, stub.x1
+            elif stub.x2 <= o.x1:
+                a, b = stub.x2, o.x1
+            else:
+                continue
+            if not 0 < b - a < r("li.3"):
+                continue
+            lo = max(o.y1, stub.y1)
+            hi = max(y + h, min(o.y2, stub.y2))
+            if lo >= hi:
+                continue
+            f = Rect(a, lo, b, hi)
+            if best is None or f.h * f.w > best.h * best.w:
+                best = f
+        return best
 
     def plan(self, net: str, terms: list[Term], allowed=None):
         ymid = sum(t.pad.cy for t in terms) // len(terms)

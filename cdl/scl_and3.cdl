@@ -1,0 +1,14 @@
+* scl_and3 -- STSCL AND3, X = A & B & C.  Hand-written LVS reference.
+* BDD: C pair on TAIL (C_P -> N2, C_N -> X_P), B pair on N2 (B_P -> N1, B_N -> X_P),
+* A pair on N1 (A_P -> X_N, A_N -> X_P).  Tail m=2.
+.SUBCKT scl_and3 A_P A_N B_P B_N C_P C_N X_P X_N VBN VBP VGND VNB VPWR
+XMT TAIL VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
+XMCP N2 C_P TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMCN X_P C_N TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMBP N1 B_P N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMBN X_P B_N N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMAP X_N A_P N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMAN X_P A_N N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XLP X_P VBP VPWR X_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+XLN X_N VBP VPWR X_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+.ENDS scl_and3
