@@ -1,4 +1,4 @@
-"""Schematic-level circuit design benches (ngspice, sky130A tt/ss, 27 C).
+"""Schematic-level circuit design benches (ngspice, sky130A, the operating point of stscl.tech.oppoint).
 
 Every bench uses the hand-written CDL in ``cdl/`` as the device under test,
 biased by the ``scl_replica_bias`` CDL.  Ideal sources are used only for the
@@ -20,8 +20,7 @@ import numpy as np
 from stscl.tech import paths
 from stscl.cells import celltable
 from stscl.characterize import spice
-from stscl.tech.oppoint import ISS, NM_PAPER, VDD, VSW
-from stscl.tech.oppoint import CORNERS
+from stscl.tech.oppoint import CORNERS, ISS, NM_PAPER, TEMP, VDD, VSW
 
 VIH, VIL = VDD, VDD - VSW  # plain-cell input levels
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
@@ -278,8 +277,8 @@ def _fmt_dev(d: celltable.Device) -> str:
 
 def report(res: dict) -> str:
     L = ["# Circuit design report (schematic level)", "",
-         "Produced by `python -m stscl.characterize.design report` (ngspice, sky130A combined models, 27 °C, "
-         f"VDD = {VDD} V, IREF = ISS = {ISS*1e9:.0f} nA).  DUTs are the hand-written CDL in `cdl/`, "
+         "Produced by `python -m stscl.characterize.design report` (ngspice, sky130A combined models, "
+         f"{TEMP:g} °C, VDD = {VDD} V, IREF = ISS = {ISS*1e9:.0f} nA).  DUTs are the hand-written CDL in `cdl/`, "
          "biased by the `scl_replica_bias` CDL; ideal sources only for supply, IREF and inputs.", ""]
     L += ["## Slope factor (nfet_01v8_lvt, pair size, Vds = 1 V, fit 10 pA..1 nA)", "",
           "| corner | n | 4·n·UT (mV) | design VSW (mV) | VSW > 4nUT |", "|---|---|---|---|---|"]
@@ -309,7 +308,7 @@ def report(res: dict) -> str:
           "|---|---|---|---|---|---|---|"]
     for name in LOGIC:
         a, b = res[(name, "tt")], res[(name, "ss")]
-        L.append(f"| {name} | `{celltable.cell(name).function}` | {a['min_swing']*1e3:.1f} | "
+        L.append(f"| {name} | `{celltable.cell(name).function.replace('|', chr(92) + '|')}` | {a['min_swing']*1e3:.1f} | "
                  f"{b['min_swing']*1e3:.1f} | {a['idd']*1e9:.2f} | {b['idd']*1e9:.2f} | "
                  f"{'pass' if a['ok'] and b['ok'] else 'FAIL'} |")
     L += ["", "Plain cells are driven at 1.0/0.8 V; SFB cells by scl_buf_sfb_1 drivers (SFB levels). "

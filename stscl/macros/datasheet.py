@@ -23,7 +23,7 @@ from stscl.characterize import design
 from stscl.macros import pngplot
 from stscl.macros import ring
 from stscl.macros import ringsim
-from stscl.tech.oppoint import CORNERS
+from stscl.tech.oppoint import CORNERS, TEMP
 
 MEAS = ring.BUILD / "measure.json"
 REPORT = paths.REPORTS / "datasheet.md"
@@ -228,7 +228,7 @@ def _t(s):  # seconds -> readable
 def report(m: dict, A: dict) -> str:
     L = ["# Datasheet: STSCL cells beside sky130_fd_sc_hd, and the ring-oscillator macros", "",
          "Written by `python -m stscl.macros.datasheet` (`make ring`) from ngspice runs on the Magic-extracted "
-         "layouts (ours) and on the kit's hd netlists; sky130A, 27 °C, do not edit.  Paper: Tajalli, Alioto, "
+         f"layouts (ours) and on the kit's hd netlists; sky130A, {TEMP:g} °C, do not edit.  Paper: Tajalli, Alioto, "
          "Leblebici, TCAS-II 2009 (`../shared/references/README.md`).", ""]
     # ---- cells
     L += ["## Cells vs the nearest hd cell (VDD = 1.0 V, same bench, load = one buffer of the family + 10 fF)", "",
