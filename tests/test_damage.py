@@ -67,14 +67,14 @@ def test_xor_check_catches_a_kit_cell_copy(tmp_path):
 def test_planted_mux2_swap_caught_by_post_extraction_logic_check(tmp_path, monkeypatch):
     """The same damaged scl_mux2 (S and A pins swapped), extracted with parasitics and simulated
     against its Verilog model: some input combination no longer matches."""
-    from stscl.characterize import charlib
+    from stscl.characterize import netlists
     from stscl.characterize import pexcheck
 
     damage.check_copy("scl_mux2", partial(damage.swap_pins, pairs={"S_P": "A_P", "S_N": "A_N"}), tmp_path)
     bad = tmp_path / "scl_mux2_pex.spice"
     assert bad.is_file()
-    real = charlib.pex_path
-    monkeypatch.setattr(charlib, "pex_path", lambda n: bad if n == "scl_mux2" else real(n))
+    real = netlists.pex_path
+    monkeypatch.setattr(netlists, "pex_path", lambda n: bad if n == "scl_mux2" else real(n))
     r = pexcheck.logic_check("scl_mux2", "tt")
     wrong = [row["in"] for row in r["rows"] if not row["match"]]
     assert not r["match"] and wrong, "the post-extraction logic check did not catch the swapped select"

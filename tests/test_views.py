@@ -14,21 +14,23 @@ import numpy as np
 import pytest
 
 from stscl.cells import celltable
-from stscl.characterize import charlib
+from stscl.tech import oppoint, paths
+from stscl.cells import logic
+from stscl.characterize import arcs, charlib, liberty, netlists
 from stscl.characterize import libparse
 from stscl.characterize import pexcheck
 from stscl.flow import sta
 from stscl.views import verilog
 
-ROOT = charlib.ROOT
+ROOT = paths.ROOT
 CASES = ROOT / "tests" / "cases"
-CORNERS = charlib.CORNERS
+CORNERS = oppoint.CORNERS
 LOGIC = tuple(celltable.CELLS)
 ALL = verilog.CELL_ORDER
 
 
 def _bias_note(res):
-    return (f"extracted scl_replica_bias missing ({charlib.pex_path(charlib.BIAS)}): "
+    return (f"extracted scl_replica_bias missing ({netlists.pex_path(netlists.BIAS)}): "
             f"this result used the bias cell's hand CDL ({res['bias']}), not its layout")
 
 
@@ -78,27 +80,27 @@ def test_verilog_specify_from_liberty(name):
     """Every cell with arcs has a specify block whose delays equal the Liberty
     tables at the reference point (tt:tt:ss)."""
     t = (verilog.VDIR / f"{name}.v").read_text()
-    if name == charlib.BIAS:
+    if name == netlists.BIAS:
         assert "specify" not in t.replace("no specify", "")
         return
     assert "    specify" in t, f"{name}: no specify block ({name} has no Liberty data: no extracted layout yet)"
-    libs = {c: libparse.read(charlib.lib_path(c)) for c in CORNERS}
+    libs = {c: libparse.read(liberty.lib_path(c)) for c in CORNERS}
     paths = re.findall(r"\((\w+) => (\w+)\) = \(([^)]*)\);", t)
     assert paths
     for i, o, d in paths:
         vals = [[float(x) for x in part.split(":")] for part in d.split(",")]
         for k, key in enumerate(("cell_rise", "cell_fall")):
-            tt = libparse.lookup(libparse.arc(libs["tt"], name, o, i).one(key), charlib.REF_SLEW_NS,
-                                 charlib.REF_LOAD_PF)
-            ss = libparse.lookup(libparse.arc(libs["ss"], name, o, i).one(key), charlib.REF_SLEW_NS,
-                                 charlib.REF_LOAD_PF)
+            tt = libparse.lookup(libparse.arc(libs["tt"], name, o, i).one(key), arcs.REF_SLEW_NS,
+                                 arcs.REF_LOAD_PF)
+            ss = libparse.lookup(libparse.arc(libs["ss"], name, o, i).one(key), arcs.REF_SLEW_NS,
+                                 arcs.REF_LOAD_PF)
             assert vals[k] == pytest.approx([tt, tt, ss], rel=1e-3), (name, i, o, key)
 
 
-@pytest.mark.parametrize("name", LOGIC + charlib.CIRCUIT_CELLS)
+@pytest.mark.parametrize("name", LOGIC + logic.CIRCUIT_CELLS)
 def test_verilog_truth_table_equals_celltable(name):
     rows = pexcheck.verilog_truth(name)
-    c = charlib.ccell(name)
+    c = logic.ccell(name)
     for bits, (xp, *rest) in rows.items():
         want = c.f(dict(zip(c.inputs, bits)))
         assert xp == str(int(want)), (name, bits)
@@ -125,8 +127,8 @@ def test_extracted_logic_matches_verilog_and_swing(pex_results, name, corner):
 
 
 def test_extracted_bias_cell_present():
-    assert charlib.extracted_bias_available(), (
-        f"{charlib.pex_path(charlib.BIAS)} missing: the post-extraction checks and the Liberty files "
+    assert netlists.extracted_bias_available(), (
+        f"{netlists.pex_path(netlists.BIAS)} missing: the post-extraction checks and the Liberty files "
         "must be biased by the extracted scl_replica_bias (layout not drawn yet)")
 
 
@@ -158,7 +160,7 @@ def test_extracted_scl2cmos(corner):
 def libs():
     out = {}
     for c in CORNERS:
-        p = charlib.lib_path(c)
+        p = liberty.lib_path(c)
         assert p.is_file(), f"{p} missing: run `make views`"
         out[c] = (p.read_text(), libparse.read(p))
     return out
@@ -166,7 +168,7 @@ def libs():
 
 def test_liberty_structure(libs):
     for corner, (text, lib) in libs.items():
-        assert lib.args == [f"stscl__{corner}_025C_1v00"]
+        assert lib.args == [f"stscl__{oppoint.corner_name(corner)}"]
         assert lib.attrs["time_unit"] == "1ns" and lib.attrs["capacitive_load_unit"] == ["1.0", "pf"]
         assert "crosses zero" in text and "Delay threshold" in text
         assert not re.search(r"20\d\d-\d\d-\d\d|\d\d:\d\d:\d\d", text), "dates/times make the file non-deterministic"
@@ -174,11 +176,11 @@ def test_liberty_structure(libs):
             assert cell.attrs.get("dont_use") == "true", cell.args
             kinds = {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")}
             assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VNB": "pwell"}
-        for name in LOGIC + charlib.CIRCUIT_CELLS:
+        for name in LOGIC + logic.CIRCUIT_CELLS:
             if not lib.find("cell", name):
                 continue
             cell = lib.one("cell", name)
-            assert len(cell.find("leakage_power")) == 2 ** len(charlib.ccell(name).inputs)
+            assert len(cell.find("leakage_power")) == 2 ** len(logic.ccell(name).inputs)
             for p in cell.find("pin"):
                 if p.attrs["direction"] == "input" and p.args[0] not in ("VBN", "VBP"):
                     assert 0 < float(p.attrs["capacitance"]) < 0.05, (name, p.args)
@@ -189,13 +191,13 @@ def test_liberty_structure(libs):
                             assert np.all(np.diff(v, axis=1) > 0), (name, p.args, k)
                             # a CMOS input (cmos2scl A) crosses 50 % VPWR after its inverter has
                             # switched on the slowest ramps: negative delays there are real
-                            if charlib.ccell(name).in_diff or k.endswith("transition"):
+                            if logic.ccell(name).in_diff or k.endswith("transition"):
                                 assert np.all(v > 0), (name, p.args, k)
 
 
 def test_liberty_has_every_cell(libs):
     for corner, (_, lib) in libs.items():
-        missing = [n for n in charlib.ALL_CELLS if not lib.find("cell", n)]
+        missing = [n for n in netlists.ALL_CELLS if not lib.find("cell", n)]
         assert not missing, f"{corner}: not characterised (no extracted layout in build/): {missing}"
 
 
@@ -209,8 +211,8 @@ def test_committed_liberty_equals_regenerated(tmp_path):
     out = charlib.run(out_dir=tmp_path)
     assert out["seconds"] < 20 * 60, f"characterisation took {out['seconds']:.0f} s"
     for c in CORNERS:
-        new, old = (tmp_path / charlib.lib_path(c).name).read_text(), charlib.lib_path(c).read_text()
-        assert new == old, f"{charlib.lib_path(c)} differs from the regenerated one: `make views`"
+        new, old = (tmp_path / liberty.lib_path(c).name).read_text(), liberty.lib_path(c).read_text()
+        assert new == old, f"{liberty.lib_path(c)} differs from the regenerated one: `make views`"
 
 
 # ---- one arc per cell re-simulated ------------------------------------------------
@@ -234,7 +236,7 @@ def test_halved_liberty_delay_is_caught(libs, resim):
     text = libs["tt"][0]
     e = resim["tt"][0]
     lib = libparse.parse(text)
-    arc = libparse.arc(lib, e["cell"], "X_P" if charlib.ccell(e["cell"]).out_diff else "X", e["related"])
+    arc = libparse.arc(lib, e["cell"], "X_P" if logic.ccell(e["cell"]).out_diff else "X", e["related"])
     arc.one(e["table"]).attrs["values"] = [
         ", ".join(str(float(x) / 2) for x in r.split(",")) for r in arc.one(e["table"]).attrs["values"]]
     bad = charlib.compare_arcs(lib, [e])

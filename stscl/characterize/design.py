@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import itertools
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +18,7 @@ import numpy as np
 
 from stscl.tech import paths
 from stscl.cells import celltable
+from stscl.cells.logic import eval_function  # the one evaluator (block.py reads design.eval_function)
 from stscl.characterize import spice
 from stscl.tech.oppoint import ISS, NM_PAPER, VDD, VSW
 from stscl.tech.oppoint import CORNERS
@@ -79,17 +79,6 @@ def bias_lines(vdd_src: str = f"DC {VDD}") -> str:
     return (f"Vdd vdd 0 {vdd_src}\n"
             f"Iref vdd iref {ISS}\n"
             "Xbias iref vbn vbp 0 0 vdd scl_replica_bias\n")
-
-
-def eval_function(expr: str, values: dict) -> bool:
-    """Evaluate a table function (Verilog expression on the _P rails)."""
-    py = expr
-    m = re.fullmatch(r"\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*", py)
-    if m:
-        py = f"({m.group(2)} if {m.group(1)} else {m.group(3)})"
-    py = py.replace("~", " not ")
-    env = {f"{k}_P": int(v) for k, v in values.items()}
-    return bool(eval(py, {"__builtins__": {}}, env))  # noqa: S307 - table text
 
 
 # --------------------------------------------------------------------------

@@ -1,11 +1,12 @@
 """Post-extraction checks: ngspice on build/<cell>/<cell>_pex.spice (R and C)
-at tt and ss, 1.0 V, biased by scl_replica_bias fed by an ideal 10 nA IREF.
+at tt and ss, biased by scl_replica_bias fed by an ideal IREF, at the operating point of
+stscl.tech.oppoint (1.0 V, 10 nA, 25 C; each check takes vdd, iref and temp).
 
 * logic cells: every input combination against the Verilog model
   (views/verilog/<cell>.v simulated with Icarus Verilog, not a hard-coded
   table), and |X_P - X_N| >= 200 mV on every state.  Inputs come from
   extracted drivers of the same family (scl_buf for plain cells,
-  scl_buf_sfb_1 for SFB cells) fed with ideal 1.0 / 0.8 V; each output
+  scl_buf_sfb_1 for SFB cells) fed with ideal VDD / VDD - VSW; each output
   drives one gate of its own kind.
 * cmos2scl, scl2cmos: DC levels and a transient edge each way;
   scl_replica_bias: DC point and start-up transient.
@@ -31,13 +32,12 @@ from pathlib import Path
 import numpy as np
 
 from stscl.cells import celltable
-from stscl.characterize import charlib
+from stscl.cells.logic import ccell
+from stscl.characterize.netlists import CharError, Netlists, conn_of, supply
 from stscl.characterize import spice
 from stscl.views import verilog
-from stscl.tech.oppoint import VDD, VSW
-from stscl.tech.oppoint import TEMP
+from stscl.tech.oppoint import CORNERS, IREF, TEMP, VDD, VSW
 
-VIH, VIL = VDD, VDD - VSW
 LOGIC = tuple(celltable.CELLS)
 
 
@@ -86,34 +86,35 @@ def verilog_truth(name: str, vfile: str | None = None) -> dict:
 # --------------------------------------------------------------------------
 # logic cells
 # --------------------------------------------------------------------------
-def logic_check(name: str, corner: str) -> dict:
+def logic_check(name: str, corner: str, vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
     c = celltable.cell(name)
     sfb = c.sfb > 0
     drv = "scl_buf_sfb_1" if sfb else "scl_buf"
-    nl = charlib.Netlists(sorted({name, drv}))
+    vih, vil = vdd, vdd - VSW
+    nl = Netlists(sorted({name, drv}), iref=iref)
     try:
-        body = nl.includes(name, drv) + "Vdd vdd 0 DC 1.0\nVdut vdut 0 DC 1.0\n" + nl.bias("")
-        dc = charlib.ccell(drv)
+        body = nl.includes(name, drv) + supply("vdd", "vdut", vdd=vdd) + nl.bias("")
+        dc = ccell(drv)
         ins = {}
         for i in c.inputs:
             li = i.lower()
-            body += f"V{i}p {li}p_in 0 DC {VIL}\nV{i}n {li}n_in 0 DC {VIH}\n"
-            body += nl.inst(f"drv{i}", drv, charlib.conn_of(dc, "", "vdd", {"A_P": f"{li}p_in", "A_N": f"{li}n_in"},
+            body += f"V{i}p {li}p_in 0 DC {vil}\nV{i}n {li}n_in 0 DC {vih}\n"
+            body += nl.inst(f"drv{i}", drv, conn_of(dc, "", "vdd", {"A_P": f"{li}p_in", "A_N": f"{li}n_in"},
                                                              {"X_P": f"{li}p", "X_N": f"{li}n"}, ""))
             ins.update({f"{i}_P": f"{li}p", f"{i}_N": f"{li}n"})
-        body += nl.inst("dut", name, charlib.conn_of(charlib.ccell(name), "", "vdut", ins,
+        body += nl.inst("dut", name, conn_of(ccell(name), "", "vdut", ins,
                                                      {"X_P": "xp", "X_N": "xn"}, ""))
-        body += nl.inst("fan", drv, charlib.conn_of(dc, "", "vdd", {"A_P": "xp", "A_N": "xn"},
+        body += nl.inst("fan", drv, conn_of(dc, "", "vdd", {"A_P": "xp", "A_N": "xn"},
                                                     {"X_P": "fp", "X_N": "fn"}, ""))
         ctl, states = "", list(itertools.product((0, 1), repeat=len(c.inputs)))
         for k, bits in enumerate(states):
             for i, b in zip(c.inputs, bits):
-                ctl += f"alter V{i}p={VIH if b else VIL}\nalter V{i}n={VIL if b else VIH}\n"
+                ctl += f"alter V{i}p={vih if b else vil}\nalter V{i}n={vil if b else vih}\n"
             ctl += (f"op\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES i{k} $&i(vdut)\n")
             for i in c.inputs:
                 ctl += f"let di=v({i.lower()}p)-v({i.lower()}n)\necho RES in{i.lower()}{k} $&di\n"
         want = tuple(f"{p}{k}" for k in range(len(states)) for p in "di")
-        r = spice.run(body, ctl, cell=f"{name}(pex)", corner=corner, want=want, temp=TEMP)
+        r = spice.run(body, ctl, cell=f"{name}(pex)", corner=corner, want=want, temp=temp)
     finally:
         nl.cleanup()
     model = verilog_truth(name)
@@ -132,24 +133,24 @@ def logic_check(name: str, corner: str) -> dict:
 # --------------------------------------------------------------------------
 # converters and the bias cell
 # --------------------------------------------------------------------------
-def cmos2scl_check(corner: str) -> dict:
-    nl = charlib.Netlists(["cmos2scl", "scl_buf"])
+def cmos2scl_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
+    nl = Netlists(["cmos2scl", "scl_buf"], iref=iref)
     try:
-        conn = charlib.conn_of(charlib.ccell("cmos2scl"), "", "vdut", {"A": "a"}, {"X_P": "xp", "X_N": "xn"}, "")
-        fan = charlib.conn_of(charlib.ccell("scl_buf"), "", "vdd", {"A_P": "xp", "A_N": "xn"},
+        conn = conn_of(ccell("cmos2scl"), "", "vdut", {"A": "a"}, {"X_P": "xp", "X_N": "xn"}, "")
+        fan = conn_of(ccell("scl_buf"), "", "vdd", {"A_P": "xp", "A_N": "xn"},
                               {"X_P": "fp", "X_N": "fn"}, "")
-        base = (nl.includes("cmos2scl", "scl_buf") + "Vdd vdd 0 DC 1.0\nVdut vdut 0 DC 1.0\n" + nl.bias("")
+        base = (nl.includes("cmos2scl", "scl_buf") + supply("vdd", "vdut", vdd=vdd) + nl.bias("")
                 + nl.inst("dut", "cmos2scl", conn) + nl.inst("fan", "scl_buf", fan))
         ctl = ""
-        for k, va in enumerate((0.0, VDD)):
+        for k, va in enumerate((0.0, vdd)):
             ctl += f"alter Va={va}\nop\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES i{k} $&i(vdut)\n"
         r = spice.run(base + "Va a 0 DC 0\n", ctl, cell="cmos2scl(pex)", corner=corner,
-                      want=("d0", "d1", "i0", "i1"), temp=TEMP)
-        tb = base + "Va a 0 PULSE(0 1.0 20u 10n 10n 40u 80u)\nBdx dx 0 V=v(xp)-v(xn)\n"
-        tc = ("tran 20n 100u\nmeas tran tr TRIG v(a) VAL=0.5 RISE=1 TARG v(dx) VAL=0 RISE=1\n"
-              "meas tran tf TRIG v(a) VAL=0.5 FALL=1 TARG v(dx) VAL=0 FALL=1\n"
+                      want=("d0", "d1", "i0", "i1"), temp=temp)
+        tb = base + f"Va a 0 PULSE(0 {vdd} 20u 10n 10n 40u 80u)\nBdx dx 0 V=v(xp)-v(xn)\n"
+        tc = (f"tran 20n 100u\nmeas tran tr TRIG v(a) VAL={vdd / 2} RISE=1 TARG v(dx) VAL=0 RISE=1\n"
+              f"meas tran tf TRIG v(a) VAL={vdd / 2} FALL=1 TARG v(dx) VAL=0 FALL=1\n"
               "meas tran dhi FIND v(dx) AT=55u\nmeas tran dlo FIND v(dx) AT=95u\n")
-        t = spice.run(tb, tc, cell="cmos2scl(pex tran)", corner=corner, want=("tr", "tf", "dhi", "dlo"), temp=TEMP)
+        t = spice.run(tb, tc, cell="cmos2scl(pex tran)", corner=corner, want=("tr", "tf", "dhi", "dlo"), temp=temp)
     finally:
         nl.cleanup()
     return {"cell": "cmos2scl", "corner": corner, "bias": nl.bias_kind, "d_low": r["d0"], "d_high": r["d1"],
@@ -158,48 +159,50 @@ def cmos2scl_check(corner: str) -> dict:
             "ok": r["d0"] <= -VSW and r["d1"] >= VSW and t["dhi"] >= VSW and t["dlo"] <= -VSW}
 
 
-def scl2cmos_check(corner: str) -> dict:
-    nl = charlib.Netlists(["scl2cmos", "scl_buf"])
+def scl2cmos_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
+    vih, vil = vdd, vdd - VSW
+    nl = Netlists(["scl2cmos", "scl_buf"], iref=iref)
     try:
-        drv = charlib.conn_of(charlib.ccell("scl_buf"), "", "vdd", {"A_P": "ap", "A_N": "an"},
+        drv = conn_of(ccell("scl_buf"), "", "vdd", {"A_P": "ap", "A_N": "an"},
                               {"X_P": "bp", "X_N": "bn"}, "")
-        conn = charlib.conn_of(charlib.ccell("scl2cmos"), "", "vdut", {"A_P": "bp", "A_N": "bn"}, {"X": "x"}, "")
-        base = (nl.includes("scl2cmos", "scl_buf") + "Vdd vdd 0 DC 1.0\nVdut vdut 0 DC 1.0\n" + nl.bias("")
+        conn = conn_of(ccell("scl2cmos"), "", "vdut", {"A_P": "bp", "A_N": "bn"}, {"X": "x"}, "")
+        base = (nl.includes("scl2cmos", "scl_buf") + supply("vdd", "vdut", vdd=vdd) + nl.bias("")
                 + nl.inst("drv", "scl_buf", drv) + nl.inst("dut", "scl2cmos", conn) + "Cl x 0 5f\n")
         ctl = ""
         for k, b in enumerate((0, 1)):
-            ctl += (f"alter Vp={VIH if b else VIL}\nalter Vn={VIL if b else VIH}\n"
+            ctl += (f"alter Vp={vih if b else vil}\nalter Vn={vil if b else vih}\n"
                     f"op\necho RES x{k} $&v(x)\necho RES i{k} $&i(vdut)\n")
-        r = spice.run(base + f"Vp ap 0 DC {VIL}\nVn an 0 DC {VIH}\n", ctl, cell="scl2cmos(pex)", corner=corner,
-                      want=("x0", "x1", "i0", "i1"), temp=TEMP)
-        tb = base + (f"Vp ap 0 PULSE({VIL} {VIH} 50u 10n 10n 100u 200u)\n"
-                     f"Vn an 0 PULSE({VIH} {VIL} 50u 10n 10n 100u 200u)\nBdb db 0 V=v(bp)-v(bn)\n")
-        tc = ("tran 20n 200u\nmeas tran tr TRIG v(db) VAL=0 RISE=1 TARG v(x) VAL=0.5 RISE=1\n"
-              "meas tran tf TRIG v(db) VAL=0 FALL=1 TARG v(x) VAL=0.5 FALL=1\n"
+        r = spice.run(base + f"Vp ap 0 DC {vil}\nVn an 0 DC {vih}\n", ctl, cell="scl2cmos(pex)", corner=corner,
+                      want=("x0", "x1", "i0", "i1"), temp=temp)
+        tb = base + (f"Vp ap 0 PULSE({vil} {vih} 50u 10n 10n 100u 200u)\n"
+                     f"Vn an 0 PULSE({vih} {vil} 50u 10n 10n 100u 200u)\nBdb db 0 V=v(bp)-v(bn)\n")
+        tc = (f"tran 20n 200u\nmeas tran tr TRIG v(db) VAL=0 RISE=1 TARG v(x) VAL={vdd / 2} RISE=1\n"
+              f"meas tran tf TRIG v(db) VAL=0 FALL=1 TARG v(x) VAL={vdd / 2} FALL=1\n"
               "meas tran xhi FIND v(x) AT=145u\nmeas tran xlo FIND v(x) AT=195u\n")
-        t = spice.run(tb, tc, cell="scl2cmos(pex tran)", corner=corner, want=("tr", "tf", "xhi", "xlo"), temp=TEMP)
+        t = spice.run(tb, tc, cell="scl2cmos(pex tran)", corner=corner, want=("tr", "tf", "xhi", "xlo"), temp=temp)
     finally:
         nl.cleanup()
     return {"cell": "scl2cmos", "corner": corner, "bias": nl.bias_kind, "x_low": r["x0"], "x_high": r["x1"],
             "idd": max(-r["i0"], -r["i1"]), "tpd_r": t["tr"], "tpd_f": t["tf"],
-            "ok": r["x0"] < 0.1 * VDD and r["x1"] > 0.9 * VDD and t["xhi"] > 0.9 * VDD and t["xlo"] < 0.1 * VDD}
+            "ok": r["x0"] < 0.1 * vdd and r["x1"] > 0.9 * vdd and t["xhi"] > 0.9 * vdd and t["xlo"] < 0.1 * vdd}
 
 
-def bias_check(corner: str) -> dict:
+def bias_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
     """DC point of the extracted bias cell and its start-up (VDD ramps in 10 us)
     while biasing one extracted scl_buf, whose swing must reach 200 mV."""
-    nl = charlib.Netlists(["scl_buf"], allow_cdl_bias=False)
+    vih, vil = vdd, vdd - VSW
+    nl = Netlists(["scl_buf"], allow_cdl_bias=False, iref=iref)
     try:
-        buf = charlib.conn_of(charlib.ccell("scl_buf"), "", "vdd", {"A_P": "ap", "A_N": "an"},
+        buf = conn_of(ccell("scl_buf"), "", "vdd", {"A_P": "ap", "A_N": "an"},
                               {"X_P": "xp", "X_N": "xn"}, "")
-        dc = nl.includes("scl_buf") + "Vdd vdd 0 DC 1.0\n" + nl.bias("") + nl.inst("b", "scl_buf", buf)
-        dc += f"Vap ap 0 DC {VIH}\nVan an 0 DC {VIL}\n"
+        dc = nl.includes("scl_buf") + supply("vdd", vdd=vdd) + nl.bias("") + nl.inst("b", "scl_buf", buf)
+        dc += f"Vap ap 0 DC {vih}\nVan an 0 DC {vil}\n"
         r = spice.run(dc, "op\necho RES vbn $&v(vbn)\necho RES vbp $&v(vbp)\necho RES idd $&i(vdd)\n"
                       "let dd=v(xp)-v(xn)\necho RES dd $&dd\n", cell="scl_replica_bias(pex)", corner=corner,
-                      want=("vbn", "vbp", "idd", "dd"), temp=TEMP)
-        tr = dc.replace("Vdd vdd 0 DC 1.0", "Vdd vdd 0 PWL(0 0 10u 1.0)")
+                      want=("vbn", "vbp", "idd", "dd"), temp=temp)
+        tr = dc.replace(supply("vdd", vdd=vdd), f"Vdd vdd 0 PWL(0 0 10u {vdd})\n")
         t = spice.run(tr, "tran 0.1u 100u\nwrdata w.txt v(xp)-v(xn)\n", cell="scl_replica_bias(pex tran)",
-                      corner=corner, files=("w.txt",), temp=TEMP)
+                      corner=corner, files=("w.txt",), temp=temp)
     finally:
         nl.cleanup()
     a = t.data["w.txt"]
@@ -214,7 +217,7 @@ def bias_check(corner: str) -> dict:
 
 def run_all(workers: int = 2, cells=None) -> dict:
     jobs = {}
-    for corner in charlib.CORNERS:
+    for corner in CORNERS:
         for n in cells or LOGIC:
             jobs[(n, corner)] = (logic_check, n, corner)
     with ThreadPoolExecutor(max_workers=workers) as ex:
@@ -230,10 +233,10 @@ def main(argv: list[str]) -> int:
         print(f"| {n} | {corner} | {r['bias']} | {r['min_swing'] * 1e3:.1f} | {r['idd'] * 1e9:.2f} | "
               f"{'yes' if r['match'] else 'NO'} |")
     for f in (cmos2scl_check, scl2cmos_check, bias_check):
-        for corner in charlib.CORNERS:
+        for corner in CORNERS:
             try:
                 print(f(corner))
-            except charlib.CharError as e:
+            except CharError as e:
                 print(f"{f.__name__} {corner}: {e}")
     return 0
 

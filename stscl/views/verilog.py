@@ -23,7 +23,10 @@ from pathlib import Path
 
 from stscl.tech import paths
 from stscl.cells import celltable
-from stscl.characterize import charlib
+from stscl.characterize.arcs import REF_LOAD_PF, REF_SLEW_NS
+from stscl.characterize.liberty import fmt, lib_path
+from stscl.characterize.netlists import BIAS
+from stscl.tech.oppoint import CORNERS
 from stscl.characterize import libparse
 
 from stscl.tech.paths import ROOT
@@ -35,8 +38,8 @@ POWER = ("VPWR", "VGND", "VNB")
 
 def _libs() -> dict:
     out = {}
-    for corner in charlib.CORNERS:
-        p = charlib.lib_path(corner)
+    for corner in CORNERS:
+        p = lib_path(corner)
         if p.is_file():
             out[corner] = libparse.read(p)
     return out
@@ -52,7 +55,7 @@ def ports(name: str) -> tuple[list[str], list[str], list[str], str]:
             kind += ", pfet load bulk on VPWR (comparison variant)"
         return ins, ["X_P", "X_N"], ["VBN", "VBP"], f"{kind}, X = {c.function}"
     c = celltable.CIRCUITS[name]
-    if name == charlib.BIAS:
+    if name == BIAS:
         return ["IREF"], ["VBN", "VBP"], [], "replica bias: IREF (10 nA) -> VBN, VBP"
     ins = [p for p in c.pins if p in ("A", "A_P", "A_N")]
     outs = [p for p in c.pins if p in ("X", "X_P", "X_N")]
@@ -61,7 +64,7 @@ def ports(name: str) -> tuple[list[str], list[str], list[str], str]:
 
 
 def _specify(name: str, libs: dict) -> list[str]:
-    if name == charlib.BIAS:
+    if name == BIAS:
         return ["    // bias cell: no timing arcs"]
     ins, outs, _, _ = ports(name)
     if not libs or any(not l.find("cell", name) for l in libs.values()):
@@ -76,16 +79,16 @@ def _specify(name: str, libs: dict) -> list[str]:
             paths.append((i, o))
     L = ["    // timing paths are for event simulators; the linter would only report ignoring them",
          "    /* verilator lint_off SPECIFYIGN */",
-         "    specify", f"        // ns at input slew {charlib.fmt(charlib.REF_SLEW_NS)} ns, load "
-         f"{charlib.fmt(charlib.REF_LOAD_PF * 1000)} fF from views/lib: (tt:tt:ss)"]
+         "    specify", f"        // ns at input slew {fmt(REF_SLEW_NS)} ns, load "
+         f"{fmt(REF_LOAD_PF * 1000)} fF from views/lib: (tt:tt:ss)"]
     for i, o in paths:
         d = {}
         for corner, lib in libs.items():
             a = libparse.arc(lib, name, o, i)
-            d[corner] = [libparse.lookup(a.one(k), charlib.REF_SLEW_NS, charlib.REF_LOAD_PF)
+            d[corner] = [libparse.lookup(a.one(k), REF_SLEW_NS, REF_LOAD_PF)
                          for k in ("cell_rise", "cell_fall")]
         tt, ss = d.get("tt", d.get("ss")), d.get("ss", d.get("tt"))
-        rf = ", ".join(f"{charlib.fmt(tt[k])}:{charlib.fmt(tt[k])}:{charlib.fmt(ss[k])}" for k in (0, 1))
+        rf = ", ".join(f"{fmt(tt[k])}:{fmt(tt[k])}:{fmt(ss[k])}" for k in (0, 1))
         L.append(f"        ({i} => {o}) = ({rf});")
     L += ["    endspecify", "    /* verilator lint_on SPECIFYIGN */"]
     return L
@@ -96,7 +99,7 @@ def model(name: str, libs: dict) -> str:
     if name in celltable.CELLS:
         body = [f"    assign X_P = {celltable.CELLS[name].function};", "    assign X_N = ~X_P;"]
         unused = [p for p in ins if p.endswith("_N")] + bias
-    elif name == charlib.BIAS:
+    elif name == BIAS:
         body = ["    // bias voltages carry no logic: modelled as present (1) whenever the cell is there",
                 "    assign VBN = 1'b1;", "    assign VBP = 1'b1;"]
         unused = ["IREF"]

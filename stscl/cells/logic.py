@@ -1,0 +1,117 @@
+"""Boolean logic and ports of the cells, as benches and views see them.
+
+One evaluator of the celltable functions (Verilog syntax: ``& | ^ ~ !`` and
+``s ? b : a``), their Liberty spelling, unateness and sensitising states, and
+:class:`CCell`: a logic cell or converter with its input/output pins.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+
+from stscl.cells import celltable
+
+CIRCUIT_CELLS = ("cmos2scl", "scl2cmos")  # converters (logic, CMOS on one side)
+
+_TERNARY = re.compile(r"^\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*$")
+
+
+def eval_expr(expr: str, env: dict) -> bool:
+    """Evaluate a celltable function (Verilog: & | ^ ~ ! and a ? b : c) on pin values ``env``."""
+    m = _TERNARY.match(expr)
+    py = f"({m.group(2)} if {m.group(1)} else {m.group(3)})" if m else expr
+    py = py.replace("~", " not ").replace("!", " not ")
+    return bool(eval(py, {"__builtins__": {}}, {k: int(v) for k, v in env.items()}))  # noqa: S307
+
+
+def eval_function(expr: str, values: dict) -> bool:
+    """Evaluate a function on the _P rails from input base names: ``{"A": 1}`` sets ``A_P``."""
+    return eval_expr(expr, {f"{k}_P": v for k, v in values.items()})
+
+
+def liberty_expr(expr: str) -> str:
+    """The celltable function in Liberty syntax (``!``, ``&``, ``|``, ``^``)."""
+    m = _TERNARY.match(expr)
+    if m:
+        s, b, a = m.groups()
+        return f"(({s} & {b}) | (!{s} & {a}))"
+    return "(" + expr.replace("~", "!") + ")"
+
+
+@dataclass(frozen=True)
+class CCell:
+    name: str
+    inputs: tuple[str, ...]  # base names
+    in_diff: bool  # inputs are _P/_N pairs
+    out_diff: bool  # output X_P/X_N (else single X)
+    sfb: bool  # SFB input levels
+    expr: str  # function on the P rails / plain pins (Verilog syntax)
+    pins: tuple[str, ...]  # every port of the cell (hand CDL order)
+
+    def in_pins(self, i: str) -> tuple[str, ...]:
+        return (f"{i}_P", f"{i}_N") if self.in_diff else (i,)
+
+    @property
+    def out_pins(self) -> tuple[str, ...]:
+        return ("X_P", "X_N") if self.out_diff else ("X",)
+
+    def f(self, bits: dict) -> bool:
+        return eval_expr(self.expr, {(f"{k}_P" if self.in_diff else k): v for k, v in bits.items()})
+
+    @property
+    def states(self) -> list[dict]:
+        return [dict(zip(self.inputs, b)) for b in itertools.product((0, 1), repeat=len(self.inputs))]
+
+
+def ccell(name: str) -> CCell:
+    if name in celltable.CELLS:
+        from stscl.characterize import spice  # the hand CDL's port order (a text parser)
+        c = celltable.CELLS[name]
+        pins = spice.subckt_ports(spice.CDL_DIR / f"{name}.cdl", name)
+        return CCell(name, c.inputs, True, True, c.sfb > 0, c.function, tuple(pins))
+    if name in CIRCUIT_CELLS:
+        c = celltable.CIRCUITS[name]
+        in_diff = "A_P" in c.pins
+        return CCell(name, ("A",), in_diff, "X_P" in c.pins, False, c.function, c.pins)
+    raise KeyError(f"not a logic cell: {name}")
+
+
+def n_rail_expr(c: CCell) -> str:
+    """Function of X_N in the inputs' _N rails: X_N = !f(P) with P = !N."""
+    e = liberty_expr(c.expr)
+    for i in c.inputs:
+        e = re.sub(rf"\b{i}_P\b", f"(!{i}_N)", e)
+    e = re.sub(r"!\(!(\w+)\)", r"\1", e)  # OpenSTA rejects "!!x"
+    return f"!{e}"
+
+
+def when_of(c: CCell, st: dict) -> str:
+    """Liberty ``when`` condition of an input state."""
+    pins = [(f"{i}_P" if c.in_diff else i) for i in c.inputs]
+    return "&".join((p if st[i] else f"!{p}") for p, i in zip(pins, c.inputs))
+
+
+def sense(c: CCell, i: str) -> str:
+    """positive_unate / negative_unate / non_unate of the output in input i."""
+    ups = downs = 0
+    for st in c.states:
+        if st[i]:
+            continue
+        lo, hi = c.f(st), c.f({**st, i: 1})
+        ups += hi and not lo
+        downs += lo and not hi
+    if ups and not downs:
+        return "positive_unate"
+    if downs and not ups:
+        return "negative_unate"
+    return "non_unate"
+
+
+def sensitising(c: CCell, i: str) -> list[dict]:
+    """States of the other inputs for which input i flips the output."""
+    out = []
+    for st in c.states:
+        if st[i] == 0 and c.f(st) != c.f({**st, i: 1}):
+            out.append({k: v for k, v in st.items() if k != i})
+    return out

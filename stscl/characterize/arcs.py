@@ -1,0 +1,339 @@
+"""Decks and measurements: driver levels, static states, transient arcs and
+the tables made from them.
+
+Every simulation uses the extracted netlists of :mod:`netlists`.  Delay
+threshold: a differential pin pair switches when its difference (``X_P -
+X_N``, ``A_P - A_N``) crosses zero; a single-ended CMOS pin (cmos2scl ``A``,
+scl2cmos ``X``) at 50 % of VPWR.  Transitions are 20 %..80 % of the swing of
+the difference (or of the CMOS pin).  Inputs are ideal linear ramps between
+the levels a real driver of the same family produces (measured per corner on
+the extracted scl_buf / scl_buf_sfb_1); plain cells are driven at plain
+levels, SFB cells at SFB levels.
+
+The operating point (``vdd``, ``temp``; IREF is the :class:`Netlists`') is a
+parameter of every deck, defaulting to :mod:`stscl.tech.oppoint`.
+"""
+from __future__ import annotations
+
+import itertools
+import time
+
+import numpy as np
+
+from stscl.cells.logic import CCell, ccell, sense, sensitising
+from stscl.characterize import spice
+from stscl.characterize.netlists import BIAS, CharError, Netlists, conn_of, supply
+from stscl.tech.oppoint import TEMP, VDD, VSW as VSW_MIN
+
+# table indices (time_unit 1 ns, capacitive_load_unit 1 pF).  A 10 nA gate
+# has R ~ VSW/ISS = 20 Mohm: 10 fF gives tau ~ 0.3 us.
+# The fastest edge an STSCL cell drives is ~84 ns (scl_buf, 1 fF load), so the
+# slew index starts at 80 ns: the step limit (a quarter of the fastest edge, see
+# arc_deck) is then 20 ns, not the 12.5 ns a 50 ns index costs.  Versus a 4x finer
+# step the delays move < 1 % and transitions < 2 % (measured on scl_buf, scl_xor2_sfb_1).
+SLEWS_NS = (80.0, 300.0, 1000.0, 3000.0)
+LOADS_PF = (0.001, 0.01, 0.03, 0.1)
+REF_SLEW_NS, REF_LOAD_PF = 300.0, 0.01  # the point quoted in reports and specify blocks (a grid point)
+
+T_EDGE1 = 2e-6
+CUBIC = True  # cubic interpolation of the crossings
+TMAX = None  # transient step limit (None: see arc_deck, a quarter of the fastest edge)
+# DUT copies sharing one extracted bias cell (a flow gives one bias cell ~10
+# gates); here all of them switch at once.  Versus a bias cell per copy the
+# delays move < 1 % (measured on scl_buf / scl_xor2 with 4 and 16); 16 versus
+# 8 moves them < 0.7 % (scl_mux2, scl_buf_sfb_1) and saves a fifth of the run:
+# the 69-transistor bias cell outweighs 8 small gates.  16 = one (slew, load)
+# table, so each sensitising state has its own bias cell.
+BIAS_GROUP = 16
+T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge
+# the bulk-on-VPWR load is a current source: 100 fF settles in ~50 us, not ~10
+T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
+
+
+# --------------------------------------------------------------------------
+# driver levels: what a real extracted scl_buf / scl_buf_sfb_1 puts out
+# --------------------------------------------------------------------------
+def driver_levels(nl: Netlists, corner: str, sfb: bool,
+                  vdd: float = VDD, temp: float = TEMP) -> tuple[float, float]:
+    drv = "scl_buf_sfb_1" if sfb else "scl_buf"
+    body = nl.includes(drv) + supply("vdd", vdd=vdd) + nl.bias("")
+    body += f"Vap ap 0 DC {vdd}\nVan an 0 DC {vdd - VSW_MIN}\n"
+    body += nl.inst("drv", drv, conn_of(ccell(drv), "", "vdd", {"A_P": "ap", "A_N": "an"},
+                                        {"X_P": "xp", "X_N": "xn"}, ""))
+    body += nl.inst("fan", drv, conn_of(ccell(drv), "", "vdd", {"A_P": "xp", "A_N": "xn"},
+                                        {"X_P": "fp", "X_N": "fn"}, ""))
+    r = spice.run(body, "op\necho RES hi $&v(xp)\necho RES lo $&v(xn)\n", cell=f"{drv}(levels)",
+                  corner=corner, want=("hi", "lo"), temp=temp)
+    hi, lo = r["hi"], r["lo"]
+    if hi - lo < VSW_MIN:
+        raise CharError(drv, corner, f"driver swing {1e3 * (hi - lo):.1f} mV < 200 mV")
+    return hi, lo
+
+
+# --------------------------------------------------------------------------
+# DC: static current per input state
+# --------------------------------------------------------------------------
+def static_states(nl: Netlists, c: CCell, corner: str, lv: tuple[float, float],
+                  vdd: float = VDD, temp: float = TEMP) -> list[dict]:
+    hi, lo = lv if c.in_diff else (vdd, 0.0)
+    body = nl.includes(c.name) + supply("vdd", "vdut", vdd=vdd) + nl.bias("")
+    ins = {}
+    for i in c.inputs:
+        if c.in_diff:
+            body += f"V{i}p {i.lower()}p 0 DC {lo}\nV{i}n {i.lower()}n 0 DC {hi}\n"
+            ins.update({f"{i}_P": f"{i.lower()}p", f"{i}_N": f"{i.lower()}n"})
+        else:
+            body += f"V{i} {i.lower()} 0 DC 0\n"
+            ins[i] = i.lower()
+    outs = {p: p.lower() for p in c.out_pins}
+    body += nl.inst("dut", c.name, conn_of(c, "", "vdut", ins, outs, ""))
+    ctl = ""
+    for k, st in enumerate(c.states):
+        for i, b in st.items():
+            if c.in_diff:
+                ctl += f"alter V{i}p={hi if b else lo}\nalter V{i}n={lo if b else hi}\n"
+            else:
+                ctl += f"alter V{i}={vdd if b else 0.0}\n"
+        out = "v(x_p)-v(x_n)" if c.out_diff else "v(x)"
+        ctl += f"op\nlet o{k}={out}\necho RES o{k} $&o{k}\necho RES i{k} $&i(vdut)\n"
+    want = tuple(f"{p}{k}" for k in range(len(c.states)) for p in "oi")
+    r = spice.run(body, ctl, cell=c.name, corner=corner, want=want, temp=temp)
+    rows = []
+    for k, st in enumerate(c.states):
+        o, exp = r[f"o{k}"], c.f(st)
+        if c.out_diff:
+            ok = (o > 0) == exp
+            if abs(o) < VSW_MIN:
+                raise CharError(c.name, corner, f"state {st}: |X_P-X_N| = {1e3 * abs(o):.1f} mV < 200 mV")
+        else:
+            ok = (o > vdd / 2) == exp
+        if not ok:
+            raise CharError(c.name, corner, f"state {st}: output {o:.4f} V disagrees with {c.expr}")
+        rows.append({"state": st, "out": o, "idd": -r[f"i{k}"]})
+    return rows
+
+
+# --------------------------------------------------------------------------
+# transient arcs: one deck per (input, sensitising state), one DUT copy per
+# (slew, load), each with its own supply and bias cell
+# --------------------------------------------------------------------------
+def _pwl(t1: float, t2: float, tr: float, v0: float, v1: float) -> str:
+    return f"PWL(0 {v0} {t1:.6e} {v0} {t1 + tr:.6e} {v1} {t2:.6e} {v1} {t2 + tr:.6e} {v0})"
+
+
+def _cross(t, y, level, t_from, rising):
+    """First time after t_from where y crosses level in the given direction (linear interpolation)."""
+    m = t >= t_from
+    idx = np.nonzero(m)[0]
+    if len(idx) < 2:
+        return None
+    tt, yy = t[idx], y[idx] - level
+    if rising:
+        k = np.nonzero((yy[:-1] < 0) & (yy[1:] >= 0))[0]
+    else:
+        k = np.nonzero((yy[:-1] > 0) & (yy[1:] <= 0))[0]
+    if not len(k):
+        return None
+    j = k[0]
+    tl = float(tt[j] - yy[j] * (tt[j + 1] - tt[j]) / (yy[j + 1] - yy[j]))
+    if not CUBIC or j < 1 or j + 2 >= len(tt):
+        return tl
+    # cubic through the 4 points around the crossing (ngspice's own time points
+    # are accurate; a straight line between sparse points is not)
+    ts = tt[j - 1:j + 3]
+    x0, sc = ts[1], ts[2] - ts[1]
+    pc = np.polyfit((ts - x0) / sc, yy[j - 1:j + 3], 3)
+    lo, hi = 0.0, 1.0
+    flo = np.polyval(pc, lo)
+    if flo * np.polyval(pc, hi) > 0:
+        return tl
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        fm = np.polyval(pc, mid)
+        if (fm > 0) == (flo > 0):
+            lo, flo = mid, fm
+        else:
+            hi = mid
+    return float(x0 + 0.5 * (lo + hi) * sc)
+
+
+def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
+             slews=SLEWS_NS, loads=LOADS_PF, vdd: float = VDD, temp: float = TEMP):
+    """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every
+    (state of the other inputs in ``sides``, slew, load): one DUT copy each,
+    all in one deck (an ngspice start costs seconds), BIAS_GROUP copies per
+    bias cell.
+
+    Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
+    hi, lo = lv if c.in_diff else (vdd, 0.0)
+    tr_max = max(slews) * 1e-9 / 0.6
+    settle = T_SETTLE_CELL.get(c.name, T_SETTLE)
+    t1, t2 = T_EDGE1, T_EDGE1 + tr_max + settle
+    tstop = t2 + tr_max + settle
+    body = nl.includes(c.name) + supply("vdd", vdd=vdd)
+    vecs = []
+    combos = list(itertools.product(range(len(sides)), slews, loads))
+    for k, (si, s, cl) in enumerate(combos):
+        side = sides[si]
+        tr = s * 1e-9 / 0.6  # linear ramp: 20..80 % takes 0.6 of it
+        btag = f"_{k // BIAS_GROUP}"
+        body += supply(f"vdd{k}", vdd=vdd)
+        if k % BIAS_GROUP == 0:
+            body += nl.bias(btag)
+        ins = {}
+        for j in c.inputs:
+            if c.in_diff:
+                pn = {"P": (lo, hi), "N": (hi, lo)}
+                for r, (a, b) in pn.items():
+                    if j == i:
+                        src = _pwl(t1, t2, tr, a, b)
+                    else:
+                        src = f"DC {b if side[j] else a}"
+                    body += f"V{j}{r.lower()}{k} {j.lower()}{r.lower()}{k} 0 {src}\n"
+                    ins[f"{j}_{r}"] = f"{j.lower()}{r.lower()}{k}"
+            else:
+                src = _pwl(t1, t2, tr, 0.0, vdd) if j == i else f"DC {vdd if side[j] else 0.0}"
+                body += f"V{j}{k} {j.lower()}{k} 0 {src}\n"
+                ins[j] = f"{j.lower()}{k}"
+        outs = {p: f"{p.lower()}{k}" for p in c.out_pins}
+        for p in c.out_pins:
+            body += f"C{p}{k} {p.lower()}{k} 0 {cl * 1e-12:.6e}\n"
+        body += nl.inst(f"dut{k}", c.name, conn_of(c, "", f"vdd{k}", ins, outs, btag))
+        vin = f"v({i.lower()}p{k})-v({i.lower()}n{k})" if c.in_diff else f"v({i.lower()}{k})"
+        vout = f"v(x_p{k})-v(x_n{k})" if c.out_diff else f"v(x{k})"
+        qp = f"i(v{i.lower()}p{k})" if c.in_diff else f"i(v{i.lower()}{k})"
+        qn = f"i(v{i.lower()}n{k})" if c.in_diff else qp
+        vecs += [vin, vout, f"i(vdd{k})", qp, qn]
+    # step limit: a quarter of the fastest edge in the deck.  First a quarter of the
+    # fastest input ramp (20 ns; plain outputs at 1 fF are >= 84 ns); a cell whose own
+    # output is faster (the converters' CMOS sides: 6..60 ns) is run again at a sixth of
+    # its fastest measured transition.  Longer steps cost up to 8 % in delay and 40 % in
+    # a fast transition; a third of a CMOS-driven edge still 7 % (measured on scl_buf,
+    # cmos2scl, scl2cmos against a 0.5 ns step).
+    def simulate(tmax):
+        ctl = f"tran 5n {tstop:.6e} 0 {tmax:.6e}\n"
+        # wrdata: one file per copy keeps lines short
+        for k in range(len(combos)):
+            ctl += f"wrdata w{k}.txt " + " ".join(vecs[5 * k:5 * k + 5]) + "\n"
+        r = spice.run(body, ctl, cell=f"{c.name}({i} arc)", corner=corner, klu=True,
+                      files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=temp, timeout=1200)
+        in_mid = 0.0 if c.in_diff else vdd / 2
+        events = []
+        for k, (si, s, cl) in enumerate(combos):
+            side = sides[si]
+            a = r.data[f"w{k}.txt"]
+            t = a[:, 0]
+            vin, vout, idd, ip, inn = a[:, 1], a[:, 3], -a[:, 5], a[:, 7], a[:, 9]
+            tr = s * 1e-9 / 0.6
+            for edge, (ta, tb) in (("rise", (t1, t2)), ("fall", (t2, tstop))):
+                tin = _cross(t, vin, in_mid, ta - 1e-12, edge == "rise")
+                before = vout[np.searchsorted(t, ta) - 1]
+                after = vout[np.searchsorted(t, tb - 1e-9) - 1]
+                tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
+                drift = abs(after - vout[np.searchsorted(t, tb - 2e-6) - 1])
+                # settled: < 5 % of the swing in the last 2 us.  The shared replica bias recovers
+                # from the kick of its copies switching together over ~15-30 us and moves the
+                # swing by 1-2 % meanwhile (measured); a DUT output still on its way moves more.
+                if drift > 0.05 * abs(after - before) / 2:
+                    raise CharError(c.name, corner, f"{tag}: output still moves {1e3 * drift:.2f} mV in the last "
+                                    "2 us before the next edge (settling window too short)")
+                if c.out_diff and min(abs(before), abs(after)) < VSW_MIN:
+                    raise CharError(c.name, corner, f"{tag}: |X_P-X_N| settles at "
+                                    f"{1e3 * min(abs(before), abs(after)):.1f} mV < 200 mV")
+                if not c.out_diff and abs(after - before) < 0.8 * vdd:
+                    raise CharError(c.name, corner, f"{tag}: X moves only {after - before:.3f} V")
+                out_rise = after > before
+                mid = 0.0 if c.out_diff else vdd / 2
+                tout = _cross(t, vout, mid, ta, out_rise)
+                v20, v80 = before + 0.2 * (after - before), before + 0.8 * (after - before)
+                t20 = _cross(t, vout, v20, ta, out_rise)
+                t80 = _cross(t, vout, v80, ta, out_rise)
+                if tin is None or tout is None or t20 is None or t80 is None or tout > tb:
+                    raise CharError(c.name, corner, f"{tag}: output does not cross within the window")
+                # energy from VPWR beyond the static current (before the output crossing: the old
+                # state's current; after it: the new state's)
+                m = (t >= ta) & (t <= tb)
+                i0, i1 = idd[np.searchsorted(t, ta) - 1], idd[np.searchsorted(t, tb - 1e-9) - 1]
+                base = np.where(t[m] < tout, i0, i1)
+                energy = vdd * float(np.trapezoid(idd[m] - base, t[m]))
+                # input charge over the ramp and its settling (the mid (slew, load) copy is used)
+                w = (t >= ta) & (t <= ta + tr + 5 * (tout - tin) + 1e-6)
+                q_p = float(np.trapezoid(ip[w], t[w]))
+                q_n = float(np.trapezoid(inn[w], t[w]))
+                events.append({"slew": s, "load": cl, "in_edge": edge, "out_edge": "rise" if out_rise else "fall",
+                               "delay": tout - tin, "trans": t80 - t20, "energy": energy,
+                               "q_p": q_p, "q_n": q_n, "swing": min(abs(before), abs(after)), "side": side})
+        return events
+
+    tmax = TMAX or min(min(slews), 100.0) * 1e-9 / 4
+    for _ in range(3):
+        events = simulate(tmax)
+        fastest = min(e["trans"] for e in events)
+        if TMAX or tmax <= fastest / 4:
+            return events
+        tmax = fastest / 6
+    raise CharError(c.name, corner, f"{i}: the step limit never reached a quarter of the fastest "
+                    f"transition ({1e9 * fastest:.3g} ns)")
+
+
+# --------------------------------------------------------------------------
+# one cell at one corner
+# --------------------------------------------------------------------------
+def characterise(nl: Netlists, name: str, corner: str, levels: dict,
+                 vdd: float = VDD, temp: float = TEMP) -> dict:
+    c = ccell(name)
+    lv = levels["sfb" if c.sfb else "plain"]
+    t0 = time.time()
+    static = static_states(nl, c, corner, lv, vdd=vdd, temp=temp)
+    arcs = {}
+    for i in c.inputs:
+        ev = []
+        ev += arc_deck(nl, c, corner, lv, i, sensitising(c, i), vdd=vdd, temp=temp)
+        arcs[i] = ev
+    dv = (lv[0] - lv[1]) if c.in_diff else vdd
+    return {"cell": name, "corner": corner, "levels": lv, "static": static, "arcs": arcs,
+            "sense": {i: sense(c, i) for i in c.inputs}, "dv_in": dv, "seconds": time.time() - t0}
+
+
+def tables(res: dict, i: str) -> dict:
+    """cell_rise / cell_fall / rise_transition / fall_transition / rise_power / fall_power tables
+    of input i (worst case over the sensitising states and input edges), [slew][load]."""
+    out = {}
+    for q, key in (("cell", "delay"), ("transition", "trans"), ("power", "energy")):
+        for oe in ("rise", "fall"):
+            t = np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
+            for e in res["arcs"][i]:
+                if e["out_edge"] != oe:
+                    continue
+                a, b = SLEWS_NS.index(e["slew"]), LOADS_PF.index(e["load"])
+                v = e[key] * (1e9 if key != "energy" else 1e12)  # ns; pJ
+                t[a, b] = v if np.isnan(t[a, b]) else max(t[a, b], v)
+            if np.isnan(t).any():
+                raise CharError(res["cell"], res["corner"], f"no {oe} event for input {i}")
+            name = f"{q}_{oe}" if q == "cell" else f"{oe}_{q}"
+            out[name] = t
+    return out
+
+
+def pin_caps(res: dict, i: str) -> dict:
+    """Input capacitance (pF) of i's pins from the charge drawn during the
+    reference (slew, load) edges: C = |Q| / dV."""
+    ref = [e for e in res["arcs"][i] if e["slew"] == REF_SLEW_NS and e["load"] == REF_LOAD_PF]
+    caps = {}
+    for pin, key in (("P", "q_p"), ("N", "q_n")):
+        rise = [abs(e[key]) for e in ref if (e["in_edge"] == "rise") == (pin == "P")]
+        fall = [abs(e[key]) for e in ref if (e["in_edge"] == "rise") != (pin == "P")]
+        caps[pin] = (max(rise) / res["dv_in"] * 1e12, max(fall) / res["dv_in"] * 1e12)
+    return caps
+
+
+# --------------------------------------------------------------------------
+# the bias cell: DC only (no arcs)
+# --------------------------------------------------------------------------
+def bias_static(nl: Netlists, corner: str, vdd: float = VDD, temp: float = TEMP) -> dict:
+    body = nl.includes() + supply("vdd", vdd=vdd) + nl.bias("")
+    r = spice.run(body, "op\necho RES vbn $&v(vbn)\necho RES vbp $&v(vbp)\necho RES idd $&i(vdd)\n",
+                  cell=BIAS, corner=corner, want=("vbn", "vbp", "idd"), temp=temp)
+    return {"cell": BIAS, "corner": corner, "vbn": r["vbn"], "vbp": r["vbp"], "idd": -r["idd"]}
+
+
