@@ -19,28 +19,35 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from stscl.cells import celltable, logic
+from stscl.cells import hd as hdref
 from stscl.characterize import spice
 from stscl.tech import paths
 from stscl.tech.oppoint import IREF, VSW
 
 BUILD = paths.BUILD
 C_LOAD = 10e-15
-PAIRS = (("scl_buf", "buf_1"), ("scl_and2", "and2_1"), ("scl_mux2", "mux2_1"), ("scl_xor2", "xor2_1"))
-HD = "sky130_fd_sc_hd__"
+# every plain cell of the table with a nearest hd cell (the datasheet's rows)
+PAIRS = tuple((n, c.hd) for n, c in celltable.CELLS.items() if c.hd and not c.sfb and c.load == "island")
+HD = hdref.PREFIX
+HD_PIN = {"mux2_1": {"A": "A0", "B": "A1"}}  # hd pin names where they differ from ours
+hd_subckt, hd_area = hdref.subckt, hdref.area
 
 
-def hd_subckt(name: str) -> str:
-    text = paths.hd_spice().read_text()
-    m = re.search(rf"^\.subckt {HD}{name} .*?^\.ends.*?$", text, re.M | re.S | re.I)
-    if not m:
-        raise KeyError(f"{paths.hd_spice()}: no subckt {HD}{name}")
-    return m.group(0) + "\n"
+def _arcs() -> dict:
+    """Arc of each bench: input A driven, the other inputs in the first state that
+    sensitises it (cells.logic); the hd cell gets the same arc under its pin names."""
+    out = {}
+    for ours, h in PAIRS:
+        side = logic.sensitising(logic.ccell(ours), "A")[0]
+        out[ours] = ("A", side)
+        ren = HD_PIN.get(h, {})
+        out[h] = (ren.get("A", "A"), {ren.get(k, k): v for k, v in side.items()})
+    return out
 
 
-def hd_area(name: str) -> float:
-    text = paths.hd_lef().read_text()
-    m = re.search(rf"^MACRO {HD}{name}\n.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
-    return float(m.group(1)) * float(m.group(2))
+# arc: DUT input pin driven, other pins -> logic value; our pins are differential
+ARCS = _arcs()
 
 
 def ours_pex(cell: str) -> Path:
@@ -51,12 +58,6 @@ def ours_pex(cell: str) -> Path:
 
 
 # arc: DUT input pin driven, other pins -> logic value; our pins are differential
-ARCS = {
-    "scl_buf": ("A", {}), "scl_and2": ("A", {"B": 1}), "scl_mux2": ("A", {"S": 0, "B": 0}),
-    "scl_xor2": ("A", {"B": 0}),
-    "buf_1": ("A", {}), "and2_1": ("A", {"B": 1}), "mux2_1": ("A0", {"S": 0, "A1": 0}),
-    "xor2_1": ("A", {"B": 0}),
-}
 
 
 def ours(cell: str, corner: str, vdd: float = 1.0, half: float = 40e-6) -> dict:
