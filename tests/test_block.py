@@ -1,4 +1,4 @@
-"""The generated blocks and the OpenROAD block flow (stscl/block.py, stscl/flow.py)."""
+"""The generated blocks and the OpenROAD block flow (stscl/flow/block.py, stscl/flow/run.py)."""
 import itertools
 import json
 
@@ -6,7 +6,8 @@ import pytest
 
 from stscl.flow import block
 from stscl.cells import celltable
-from stscl.flow import pnr as flow
+from stscl.flow import pnr, run, views
+from stscl.verify import tools
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +29,7 @@ def test_wake_bias_nets_reach_every_gate(wake):
         if i is bias:
             continue
         assert i.conn.get("VBN") == bias.conn["VBN"], f"{i.name} ({i.cell}) VBN not on the bias net"
-        if "VBP" in flow.pins_of(i.cell):
+        if "VBP" in views.pins_of(i.cell):
             assert i.conn.get("VBP") == bias.conn["VBP"], f"{i.name} ({i.cell}) VBP not on the bias net"
 
 
@@ -61,10 +62,10 @@ def test_array_block_size_and_clusters():
 
 
 def test_floorplan_whole_double_rows():
-    die, core = flow.floorplan(1000.0, 39.56, 0.45)
+    die, core = pnr.floorplan(1000.0, 39.56, 0.45)
     h = core[3] - core[1]
-    assert abs(h / (2 * flow.ROW_H) - round(h / (2 * flow.ROW_H))) < 1e-6
-    assert abs((core[2] - core[0]) / flow.SITE_W - round((core[2] - core[0]) / flow.SITE_W)) < 1e-6
+    assert abs(h / (2 * views.ROW_H) - round(h / (2 * views.ROW_H))) < 1e-6
+    assert abs((core[2] - core[0]) / views.SITE_W - round((core[2] - core[0]) / views.SITE_W)) < 1e-6
 
 
 @pytest.mark.circuit
@@ -82,18 +83,18 @@ def test_wake_schematic_function_and_swing(wake, corner):
 
 @pytest.fixture(scope="session")
 def routed():
-    res_file = flow.BUILD / "block" / "result.json"
+    res_file = views.BUILD / "block" / "result.json"
     if res_file.is_file():
         return json.loads(res_file.read_text())
     b = block.wake_block()
     try:
-        return flow.run_block(b, flow.Config(b.name, flow.BUILD / "block"))
-    except (flow.FlowError, flow.tools.ToolError) as e:
+        return run.run_block(b, pnr.Config(b.name, views.BUILD / "block"))
+    except (views.FlowError, tools.ToolError) as e:
         return {"error": str(e)}
 
 
 def _ok(routed):
-    assert "error" not in routed, f"block flow (stscl/flow.py, build/block/) failed: {routed.get('error')}"
+    assert "error" not in routed, f"block flow (stscl/flow/run.py, build/block/) failed: {routed.get('error')}"
 
 
 @pytest.mark.slow

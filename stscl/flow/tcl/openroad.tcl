@@ -1,6 +1,13 @@
 # Place and route of a generated STSCL block with plain OpenROAD.
-# Filled in by stscl/flow.py (the fields in at-signs); run as `openroad -exit -no_init flow.tcl`.
+# stscl/flow/pnr.py writes the run's flow.tcl: a preamble of `set` lines (the
+# parameters below) followed by this file; run as `openroad -exit -no_init flow.tcl`.
 # Each stage prints "STAGE <name> <seconds>" for the report.
+#
+# Parameters: threads, tlef, hd_lef, our_lef, hd_lib, our_lib, verilog, top,
+# dont_touch (nets), die_area, core_area (um boxes), extra_m1_y (nm offsets),
+# die_top (um), preplace ({inst x y} in DBU), tap_distance, m4_pitch, m4_offset,
+# density, reassign_bias (0/1), moves ({inst flip sites}), grt_adjust
+# ({layer adjustment}), drt_iters, out (run folder), tcl_dir (this folder).
 
 proc stage {name} {
     global t0
@@ -9,33 +16,44 @@ proc stage {name} {
     set t0 $t
 }
 set t0 [expr {[clock milliseconds] / 1000.0}]
-set_thread_count @THREADS@
+set_thread_count $threads
 
-read_lef @TLEF@
-read_lef @HDLEF@
-read_lef @OURLEF@
-read_liberty @HDLIB@
-read_liberty @OURLIB@
-read_verilog @VERILOG@
-link_design @TOP@
+read_lef $tlef
+read_lef $hd_lef
+read_lef $our_lef
+read_liberty $hd_lib
+read_liberty $our_lib
+read_verilog $verilog
+link_design $top
 
 # differential and bias nets stay as drawn: no buffers, no resizing
 # (never dont_touch instances: global_connect would skip them)
-set_dont_touch [get_nets {@DONT_TOUCH@}]
+set_dont_touch [get_nets $dont_touch]
 
 initialize_floorplan -site unithd -additional_sites unithddbl \
-    -die_area {@DIE@} -core_area {@CORE@}
+    -die_area $die_area -core_area $core_area
 make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
 make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
 make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
 make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
-@EXTRA_TRACKS@
+if {[llength $extra_m1_y]} {
+    # extra met1 y-track patterns: more access candidates on the tight li1 pins
+    set tg [[ord::get_db_block] findTrackGrid [[ord::get_db_tech] findLayer met1]]
+    foreach off $extra_m1_y { $tg addGridPatternY $off [expr {int($die_top / 0.34)}] 340 }
+}
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
-@PREPLACE@
+# bias cells are placed first (FIRM) on a grid; taps and gates go around them
+set block [ord::get_db_block]
+foreach {n x y} $preplace {
+    set i [$block findInst $n]
+    $i setOrient R0
+    $i setLocation $x $y
+    $i setPlacementStatus FIRM
+}
 
-tapcell -distance @TAPDIST@ -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+tapcell -distance $tap_distance -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 stage floorplan
 
 # power: met1 follow-pins on the rails, met4 stripes, block pins on met4
@@ -47,33 +65,33 @@ global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name core -pins {met4}
 add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch @M4PITCH@ -offset @M4OFFSET@ -extend_to_core_ring
+add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch $m4_pitch -offset $m4_offset -extend_to_core_ring
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 stage pdn
 
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1
-global_placement -density @DENSITY@ -pad_left 1 -pad_right 1
+global_placement -density $density -pad_left 1 -pad_right 1
 stage global_place
 
-@POSTGPL@
+if {$reassign_bias} { source [file join $tcl_dir bias.tcl] }
 
 detailed_placement
 optimize_mirroring
 check_placement -verbose
-@PA_REPAIR@
+source [file join $tcl_dir pa_repair.tcl]
 filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
 check_placement
-write_db @OUT@/place.odb
+write_db $out/place.odb
 stage detailed_place
 
 set_routing_layers -signal met1-met4
-@GRT_ADJUST@
+foreach {layer adjustment} $grt_adjust { set_global_routing_layer_adjustment $layer $adjustment }
 global_route -congestion_iterations 50 -allow_congestion -verbose
 stage global_route
 
 detailed_route \
-    -output_drc @OUT@/route_drc.rpt -droute_end_iter @DRT_ITERS@ -verbose 1
+    -output_drc $out/route_drc.rpt -droute_end_iter $drt_iters -verbose 1
 stage detailed_route
 
 set nviol [detailed_route_num_drvs]
@@ -85,9 +103,9 @@ puts [format "DIE_UM %.2f %.2f" [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1
 set core [$block getCoreArea]
 puts [format "CORE_UM %.2f %.2f" [expr {[$core dx] / 1000.0}] [expr {[$core dy] / 1000.0}]]
 
-write_def @OUT@/@TOP@.def
-write_db @OUT@/@TOP@.odb
-write_verilog @OUT@/@TOP@_route.v
-write_verilog -include_pwr_gnd @OUT@/@TOP@_pg.v
+write_def $out/$top.def
+write_db $out/$top.odb
+write_verilog $out/${top}_route.v
+write_verilog -include_pwr_gnd $out/${top}_pg.v
 stage write
 puts FLOW_DONE

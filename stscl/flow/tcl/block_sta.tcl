@@ -1,0 +1,27 @@
+# OpenSTA on the routed block (stscl/flow/timing.py writes the `set` preamble):
+# hd_lib, our_lib (Liberty of the corner), verilog (the routed netlist without
+# tap/fill cells), top, spef (a SPEF file, or empty when there is none).
+read_liberty $hd_lib
+read_liberty $our_lib
+read_verilog $verilog
+link_design $top
+set n 0
+foreach inst [get_cells *] {
+    set ref [get_property $inst ref_name]
+    if {[llength [get_lib_cells -quiet */$ref]] == 0} { puts "UNLINKED [get_name $inst] $ref"; incr n }
+}
+puts "UNLINKED_COUNT $n"
+if {$spef ne ""} { read_spef $spef }
+create_clock -name vclk -period 1000000
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 50 [all_inputs]
+set_load 0.005 [all_outputs]
+report_checks -path_delay max -fields {slew cap input_pins} -digits 2
+set p [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]
+puts "WORST_ARRIVAL_NS [get_property [lindex [get_property $p points] end] arrival]"
+puts "WORST_FROM [get_full_name [get_property $p startpoint]]"
+puts "WORST_TO [get_full_name [get_property $p endpoint]]"
+if {$spef ne ""} { report_annotated_delay -list_not_annotated -max_lines 20 }
+puts STA_DONE
+exit

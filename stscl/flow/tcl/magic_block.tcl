@@ -1,0 +1,29 @@
+# Magic on the routed block (stscl/flow/signoff.py writes the `set` preamble):
+# cell_dirs (folders of our cells' .mag), tlef, def_file, top, drc_script (the
+# drc(full) count of stscl.verify.tools, evaluated on the flattened copy).
+foreach d $cell_dirs { addpath $d }
+set t0 [tcl::clock::milliseconds]
+lef read $tlef
+def read $def_file
+load $top
+select top cell
+expand
+save $top.mag
+gds write $top.gds
+puts "GDS_WRITTEN"
+# extraction (hierarchical: cells as subcircuits)
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o ${top}_lvs.spice
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o ${top}_pex.spice
+puts "EXTRACTED"
+# DRC on a flattened copy (subcell-alone errors that vanish in context are not counted twice)
+flatten ${top}_flat
+load ${top}_flat
+select top cell
+eval $drc_script
+puts "MAGIC_MS [expr {[tcl::clock::milliseconds] - $t0}]"
+puts MAGIC_DONE

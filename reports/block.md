@@ -3,7 +3,7 @@
 Written by `python -m stscl.flow` (make block); do not edit.  Nothing routed is committed: the DEF, ODB,
 GDS and extracted netlists stay in `build/block/`.
 
-## stscl_wake (`stscl/block.py`)
+## stscl_wake (`stscl/flow/block.py`)
 
 WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1). CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells (plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias whose VBN/VBP are routed signal nets to every gate.
 
@@ -18,11 +18,11 @@ WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1
 | detailed-route violations | 0 |
 | pin-access repair | none needed |
 | Liberty | library (stscl__tt_025C_1v00.lib, stscl__ss_025C_1v00.lib) |
-| OpenSTA tt: worst path | 1116.6 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
-| OpenSTA ss: worst path | 1359.8 ns, B1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
+| OpenSTA tt: worst path | 1132.8 ns, A1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
+| OpenSTA ss: worst path | 1364.1 ns, A1 -> WAKE0 (unlinked 0, not annotated no SPEF) |
 | Magic drc(full), flattened block | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (extracted vs write_verilog -include_pwr_gnd + CDL + hd spice) | match |
 | bias reach (extracted) | 18 gates/converters on the VBN/VBP of 1 bias cell(s); 0 wrong; rails separate: True |
-| ngspice tt, extracted block with routing C | min gate swing 212.5 mV over 11 gates x 3 input states; logic errors 0 |
-| run time (s) | openroad 43.7, sta 0.8, magic 4.8, klayout 4.0, lvs 0.8, spice 8.3, total 62.7 |
+| ngspice tt, extracted block with routing C | min gate swing 211.1 mV over 11 gates x 3 input states; logic errors 0 |
+| run time (s) | openroad 65.2, sta 1.2, magic 7.6, klayout 6.4, lvs 0.9, spice 8.6, total 90.5 |
