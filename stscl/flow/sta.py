@@ -21,7 +21,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from stscl.tech import paths
-from stscl.characterize import charlib
+from stscl.characterize.arcs import REF_LOAD_PF, REF_SLEW_NS
+from stscl.characterize.liberty import lib_path
+from stscl.tech.oppoint import CORNERS
 
 from stscl.tech.paths import ROOT
 BLOCK = paths.CASES / "sta_block.v"
@@ -56,10 +58,10 @@ exit
 
 
 def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | None = None,
-        slew_ns: float = charlib.REF_SLEW_NS, load_pf: float = charlib.REF_LOAD_PF) -> StaResult:
+        slew_ns: float = REF_SLEW_NS, load_pf: float = REF_LOAD_PF) -> StaResult:
     if shutil.which("sta") is None:
         raise RuntimeError("OpenSTA (sta) not on PATH")
-    lib = lib or charlib.lib_path(corner)
+    lib = lib or lib_path(corner)
     if not Path(lib).is_file():
         raise FileNotFoundError(f"{lib} missing: run `make views`")
     with tempfile.TemporaryDirectory(prefix="stscl_sta_") as td:
@@ -80,7 +82,7 @@ def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | 
 def main(argv: list[str]) -> int:
     netlist, top = (Path(argv[0]), argv[1]) if len(argv) >= 2 else (BLOCK, "sta_block")
     rc = 0
-    for corner in charlib.CORNERS:
+    for corner in CORNERS:
         r = run(corner, netlist, top)
         print(f"== {corner}: worst arrival {r.arrival:.3f} ns; warnings: {len(r.warnings)}")
         for w in r.warnings:
