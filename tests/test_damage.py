@@ -70,8 +70,8 @@ def test_planted_mux2_swap_caught_by_post_extraction_logic_check(tmp_path, monke
     from stscl.characterize import charlib
     from stscl.characterize import pexcheck
 
-    damage.check_copy("scl_mux2", partial(damage.swap_pins, pairs={"S_P": "A_P", "S_N": "A_N"}), tmp_path)
-    bad = tmp_path / "scl_mux2_pex.spice"
+    o = damage.check_copy("scl_mux2", partial(damage.swap_pins, pairs={"S_P": "A_P", "S_N": "A_N"}), tmp_path)
+    bad = o["folder"] / "scl_mux2_pex.spice"
     assert bad.is_file()
     real = charlib.pex_path
     monkeypatch.setattr(charlib, "pex_path", lambda n: bad if n == "scl_mux2" else real(n))

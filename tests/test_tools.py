@@ -23,9 +23,11 @@ def test_missing_tool(monkeypatch):
         tools.tool("magic")
 
 
-def test_unknown_cell_stops_before_any_work(capsys):
-    with pytest.raises(KeyError, match="unknown cell"):
-        build.main(["scl_nosuchcell"])
+def test_unknown_cell_stops_before_any_work(capsys, monkeypatch):
+    monkeypatch.setattr(build, "build_cell", lambda n: pytest.fail("built despite an unknown name"))
+    assert build.cli(build.main, ["scl_buf", "scl_nosuchcell"]) == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.count("\n") == 1 and "unknown cell 'scl_nosuchcell'" in err, err
 
 
 def test_failed_build_leaves_no_stale_views(monkeypatch, tmp_path):

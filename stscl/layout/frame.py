@@ -3,7 +3,7 @@ edge well stubs tapped to VPWR, hd-compatible implant bands at the edges."""
 from __future__ import annotations
 
 from stscl.layout.geom import Cell, Rect
-from stscl.layout.prims import LI, M1, MCON, NTAP, NTAPC, NWELL, mcon
+from stscl.layout.prims import LI, M1, NTAP, NTAPC, NWELL, mcon
 from stscl.tech.rules import GRID, ceil_to, r
 
 

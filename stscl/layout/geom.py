@@ -4,6 +4,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 
+class LayoutError(ValueError):
+    """A generator found no layout that fits (the message names the cell and what did not fit)."""
+
+
 @dataclass(frozen=True)
 class Rect:
     x1: int
@@ -69,8 +73,39 @@ class Port:
     abutment: bool = False
 
 
+@dataclass(frozen=True)
+class Label:
+    """A text label on a shape that is not a port (e.g. a net name on a macro's wire)."""
+    layer: str
+    rect: Rect
+    text: str
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A placed copy of another cell, occupying x..x+w, y..y+h in the parent:
+    mirror_x mirrors it left-right, flip_y turns it upside down (both: 180)."""
+    cell: str  # the child cell's name
+    name: str  # the instance name
+    x: int
+    y: int
+    w: int  # the child's width and height
+    h: int
+    mirror_x: bool = False
+    flip_y: bool = False
+
+    def transform(self) -> tuple[int, int, int, int, int, int]:
+        """(a, b, c, d, e, f): child (u, v) lands on parent (a u + b v + c, d u + e v + f)."""
+        a, c = (-1, self.x + self.w) if self.mirror_x else (1, self.x)
+        e, f = (-1, self.y + self.h) if self.flip_y else (1, self.y)
+        return a, 0, c, 0, e, f
+
+
 @dataclass
 class Cell:
+    """A cell under construction: shapes, ports, implant hints, properties, and
+    instances of other cells and plain labels (macros).  Its bounding box is
+    x0..x0+width, y0..y0+height (x0 = y0 = 0 for a standard cell)."""
     name: str
     width: int
     height: int
@@ -78,6 +113,24 @@ class Cell:
     ports: list[Port] = field(default_factory=list)
     hints: dict[str, list[Rect]] = field(default_factory=dict)
     props: dict[str, str] = field(default_factory=dict)
+    instances: list[Instance] = field(default_factory=list)
+    labels: list[Label] = field(default_factory=list)
+    x0: int = 0
+    y0: int = 0
+
+    @property
+    def bbox(self) -> Rect:
+        return Rect(self.x0, self.y0, self.x0 + self.width, self.y0 + self.height)
+
+    def use(self, cell: str, name: str, x: int, y: int, w: int, h: int,
+            mirror_x: bool = False, flip_y: bool = False) -> Instance:
+        """Place cell `cell` (w x h) as instance `name` at x..x+w, y..y+h."""
+        inst = Instance(cell, name, x, y, w, h, mirror_x, flip_y)
+        self.instances.append(inst)
+        return inst
+
+    def label(self, layer: str, r: Rect, text: str) -> None:
+        self.labels.append(Label(layer, r, text))
 
     def paint(self, layer: str, r: Rect) -> Rect:
         if r.w <= 0 or r.h <= 0:

@@ -3,7 +3,9 @@
 Shapes are painted in list order when Magic reads the file, so later shapes
 win where types of one plane overlap (contacts over diffusion, explicit
 transistor types over poly/diffusion).  Each shape gets its own section
-header so that order is kept exactly.
+header so that order is kept exactly.  Instances become ``use`` blocks (the
+child's .mag is written beside the parent by the caller), plain labels
+``rlabel`` lines, ports ``flabel`` + ``port`` lines.
 """
 from __future__ import annotations
 
@@ -33,13 +35,20 @@ def mag_text(cell: Cell) -> str:
             out.append(f"<< {layer} >>")
             last = layer
         out.append(f"rect {_rect(r)}")
+    for i in cell.instances:
+        a, b, c, d, e, f = i.transform()
+        out += [f"use {i.cell}  {i.name}", "timestamp 0",
+                f"transform {a} {b} {_u(c)} {d} {e} {_u(f)}",
+                f"box {_rect(Rect(0, 0, i.w, i.h))}"]
     out.append("<< labels >>")
+    for lb in cell.labels:
+        out.append(f"rlabel {lb.layer} {_rect(lb.rect)} 0 {lb.text}")
     for p in cell.ports:
         use = f"{p.use} {p.cls}" + (" abutment" if p.abutment else "")
         out.append(f"flabel {p.layer} s {_rect(p.rect)} 0 FreeSans 200 0 0 0 {p.name}")
         out.append(f"port {p.index} nsew {use}")
     out.append("<< properties >>")
-    out.append(f"string FIXED_BBOX 0 0 {_u(cell.width)} {_u(cell.height)}")
+    out.append(f"string FIXED_BBOX {_rect(cell.bbox)}")
     for k, v in cell.props.items():
         out.append(f"string {k} {v}")
     for layer, rs in sorted(cell.hints.items()):

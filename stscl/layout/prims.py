@@ -3,8 +3,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from stscl.layout.geom import Cell, Rect, box
-from stscl.tech.rules import r
+from stscl.layout.geom import Cell, Rect
+from stscl.tech.rules import GRID, ceil_to, r, snap
 
 # magic layer (type) names of the sky130A tech file
 NDIFF, PDIFF, NTAP = "ndiff", "pdiff", "nsubdiff"
@@ -18,7 +18,7 @@ def licon_column(x1: int, y1: int, y2: int) -> list[Rect]:
     c, sp = r("licon.1"), r("licon.2")
     n = max(1, (y2 - y1 + sp) // (c + sp))
     used = n * c + (n - 1) * sp
-    y = y1 + ((y2 - y1 - used) // 2 // 5) * 5
+    y = y1 + snap((y2 - y1 - used) // 2)
     out = []
     for _ in range(n):
         out.append(Rect(x1, y, x1 + c, y + c))
@@ -140,7 +140,7 @@ def pfet_island(cell: Cell, xc: int, y_src: int, w: int, length: int, bulk: str 
     gate = Rect(xc - half, gate_top - length, xc - half + w, gate_top)
     drn = Rect(src.x1, gate.y1 - r("licon.11") - c, src.x2, gate.y1 - r("licon.11"))
     # butted junctions: licon.2 between the p- and n-contacts, split evenly (>= licon.5b)
-    half_sp = max(-(-r("licon.2") // 2 // 5) * 5, r("licon.5b"))
+    half_sp = max(ceil_to(-(-r("licon.2") // 2)), r("licon.5b"))
     if bulk == "drain":
         junction = drn.y1 - half_sp
         pd = Rect(xc - half, junction, xc - half + w, src.y2 + r("licon.5c"))
@@ -219,7 +219,7 @@ def vfet_columns(cell: Cell, xs: list[int], w: int, lic_bot_y: int, length: int,
             span = row[0].union(row[-1])
             if pad_dir == "x":
                 pw = max(span.w + 2 * r("li.5"), -(-r("li.6") // span.h) + 1)
-                pw = -(-pw // 10) * 10  # even, on the 5 nm grid either side
+                pw = ceil_to(pw, 2 * GRID)  # even, on the grid either side
                 pad = Rect(span.cx - pw // 2, span.y1, span.cx - pw // 2 + pw, span.y2)
             else:
                 pad = Rect(span.x1, span.y1 - r("li.5"), span.x2, span.y2 + r("li.5"))
@@ -227,3 +227,14 @@ def vfet_columns(cell: Cell, xs: list[int], w: int, lic_bot_y: int, length: int,
             pads.append(pad)
         cols.append(Column(x, diff, pads[0], pads[1], gate))
     return cols
+
+
+def column_groups(nets: list[str], cols: list[Column]) -> list[tuple[str, list[Column]]]:
+    """Runs of neighbouring columns of one net, left to right: (net, columns)."""
+    groups: list[tuple[str, list[Column]]] = []
+    for net, col in zip(nets, cols):
+        if groups and groups[-1][0] == net:
+            groups[-1][1].append(col)
+        else:
+            groups.append((net, [col]))
+    return groups

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 
 from stscl.layout.geom import Cell, Rect
 from stscl.layout.prims import LI, M1, MCON
-from stscl.tech.rules import r
+from stscl.tech.rules import GRID, ceil_to, r
 
 
 class RouteError(ValueError):
@@ -119,7 +119,7 @@ class Router:
         x1, x2 = min(p.x1 for p in pads), max(p.x2 for p in pads)
         area = (x2 - x1) * w + sum(p.w * (p.h - w) for p in pads)
         if area < r("met1.6"):
-            grow = -(-(r("met1.6") - area) // w // 10) * 10
+            grow = ceil_to(-(-(r("met1.6") - area) // w), 2 * GRID)
             x1, x2 = x1 - grow // 2, x2 + grow - grow // 2
         return [Rect(x1, y - w // 2, x2, y - w // 2 + w)] + pads
 

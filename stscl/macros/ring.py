@@ -34,23 +34,22 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from functools import lru_cache
 from pathlib import Path
 
+from stscl import build
 from stscl.tech import paths
 from stscl.macros import capcell
 from stscl.cells import celltable
 from stscl.layout import scl as layout_scl
 from stscl.verify import tools
 from stscl.layout.geom import Cell, Rect
-from stscl.layout.mag import mag_text, write_mag
+from stscl.layout.mag import write_mag
 from stscl.macros.ringpins import M1, M2, V1, Landing, PinReq, plan
-from stscl.tech.rules import r
+from stscl.tech.rules import GRID, r, snap
 from stscl.tech.oppoint import ISS  # total current per stage
 
 BUILD = paths.BUILD / "ring"
@@ -183,7 +182,7 @@ def calibrate_caps(force: bool = False) -> dict:
 
 def cap_length(cl_ff: int, cal: dict) -> int:
     L = (cl_ff * 1e-15 - cal["a_F"]) / cal["b_F_per_nm"]
-    L = max(1000, int(round(L / 10.0)) * 10)
+    L = max(1000, int(round(L / (2 * GRID))) * 2 * GRID)
     return L
 
 
@@ -191,36 +190,7 @@ def cap_length(cl_ff: int, cal: dict) -> int:
 # assembly
 
 
-class Top:
-    """The macro's own shapes, labels and instances."""
-
-    def __init__(self, name: str):
-        self.cell = Cell(name, 0, 0)
-        self.uses: list[tuple[str, str, tuple, Rect]] = []
-        self.labels: list[tuple[str, Rect, str]] = []
-
-    def use(self, child: str, inst: str, x: int, y: int, w: int, h: int, flip_y: bool = False):
-        tr = (1, 0, x, 0, -1, y + h) if flip_y else (1, 0, x, 0, 1, y)
-        self.uses.append((child, inst, tr, Rect(0, 0, w, h)))
-
-    def paint(self, layer: str, rc: Rect):
-        self.cell.paint(layer, rc)
-
-    def text(self, bbox: Rect) -> str:
-        t = mag_text(self.cell)
-        u = []
-        for child, inst, tr, bx in self.uses:
-            tr_u = tuple(v // 5 if k in (2, 5) else v for k, v in enumerate(tr))
-            u += [f"use {child}  {inst}", "timestamp 0",
-                  "transform " + " ".join(str(v) for v in tr_u),
-                  f"box {bx.x1 // 5} {bx.y1 // 5} {bx.x2 // 5} {bx.y2 // 5}"]
-        lab = [f"rlabel {l} {rc.x1 // 5} {rc.y1 // 5} {rc.x2 // 5} {rc.y2 // 5} 0 {n}" for l, rc, n in self.labels]
-        t = t.replace("<< labels >>\n", "\n".join(u) + "\n<< labels >>\n" + "\n".join(lab) + ("\n" if lab else ""))
-        t = re.sub(r"string FIXED_BBOX .*", f"string FIXED_BBOX {bbox.x1 // 5} {bbox.y1 // 5} {bbox.x2 // 5} {bbox.y2 // 5}", t)
-        return t
-
-
-def via2(top: Top, x: int, y: int) -> None:
+def via2(top: Cell, x: int, y: int) -> None:
     """via2 centred on (x, y) with its met2 pad (vertical one-direction overlap) and met3 pad."""
     v, d, e = r("via2.m") // 2, r("via2.dir"), r("met3.4")
     top.paint(M2, Rect(x - v, y - v - d, x + v, y + v + d))
@@ -228,7 +198,7 @@ def via2(top: Top, x: int, y: int) -> None:
     top.paint(M3, Rect(x - v - e, y - v - e, x + v + e, y + v + e))
 
 
-def via1(top: Top, x: int, y: int) -> None:
+def via1(top: Cell, x: int, y: int) -> None:
     v, d = r("via1.m") // 2, r("via1.dir")
     top.paint(M1, Rect(x - v, y - v - d, x + v, y + v + d))
     top.paint(V1, Rect(x - v, y - v, x + v, y + v))
@@ -257,11 +227,11 @@ def assign_tracks(spans: dict[str, tuple[int, int]]) -> dict[str, int]:
     return out
 
 
-def assemble(variant: str, cl_ff: int, cal: dict | None = None) -> tuple[Top, dict[str, Cell], dict]:
+def assemble(variant: str, cl_ff: int, cal: dict | None = None) -> tuple[Cell, dict[str, Cell], dict]:
     """The macro: top shapes and instances, the child cells to write, and info."""
     mux, _k = VARIANTS[variant]
     name = macro_name(variant, cl_ff)
-    top = Top(name)
+    top = Cell(name, 0, 0)
     site = r("site.w")
     rh = r("row.h")
     children = {mux: layout(mux), BIAS: layout(BIAS)}
@@ -323,12 +293,12 @@ def assemble(variant: str, cl_ff: int, cal: dict | None = None) -> tuple[Top, di
                 caps[f"n{i}{pol}"] = (cx + j * (CAP_W + 600), cc)
         links = {}
         for net, (capx, cc_) in caps.items():
-            cand = [xx for xx in range(capx + 300, capx + CAP_W - 300, 10)
+            cand = [xx for xx in range(capx + 300, capx + CAP_W - 300, 2 * GRID)
                     if all(abs(xx - w) >= 2 * WIRE_PITCH for w in all_wx)
                     and all(abs(xx - l) >= 2 * WIRE_PITCH for l in links.values())]
             if not cand:
                 raise ValueError(f"{name}: no free x for the cap link of {net}")
-            links[net] = cand[len(cand) // 2] - cand[len(cand) // 2] % 10
+            links[net] = snap(cand[len(cand) // 2], 2 * GRID)
     else:
         links = {}
 
@@ -345,7 +315,7 @@ def assemble(variant: str, cl_ff: int, cal: dict | None = None) -> tuple[Top, di
         y = ty[net]
         a, b = spans[net]
         top.paint(M3, Rect(a + 250, y - TRACK_W // 2, b - 250, y + TRACK_W // 2))
-        top.labels.append((M3, Rect(a + 250, y - TRACK_W // 2, a + 600, y + TRACK_W // 2), net))
+        top.label(M3, Rect(a + 250, y - TRACK_W // 2, a + 600, y + TRACK_W // 2), net)
         for wx in xs:
             top.paint(M2, Rect(wx - w2, y, wx + w2, 0))
             via2(top, wx, y)
@@ -382,25 +352,24 @@ def assemble(variant: str, cl_ff: int, cal: dict | None = None) -> tuple[Top, di
         x1 = 0 if net == "IREF" else a + 250
         top.paint(M3, Rect(x1, y - TRACK_W // 2, b - 250, y + TRACK_W // 2))
         if net != "IREF":
-            top.labels.append((M3, Rect(a + 250, y - TRACK_W // 2, a + 600, y + TRACK_W // 2), net))
+            top.label(M3, Rect(a + 250, y - TRACK_W // 2, a + 600, y + TRACK_W // 2), net)
         for wx in xs:
             top.paint(M2, Rect(wx - w2, H, wx + w2, y))
             via2(top, wx, y)
     ytop = H + CH_GAP + (max(trk_t.values())) * TRACK_PITCH + TRACK_W // 2
     iy = H + CH_GAP + trk_t["IREF"] * TRACK_PITCH
-    top.cell.port("IREF", M3, Rect(0, iy - TRACK_W // 2, 600, iy + TRACK_W // 2), "input", "signal")
+    top.port("IREF", M3, Rect(0, iy - TRACK_W // 2, 600, iy + TRACK_W // 2), "input", "signal")
     # supply ports on the rails (painted again at top level so the label has paint)
     hr = r("rail.w") // 2
     for y, n in ((0, "VGND"), (rh, "VPWR"), (H, "VGND")):
         rc = Rect(0, y - hr, W, y + hr)
         top.paint(M1, rc)
-        top.cell.port(n, M1, rc, "inout", "power" if n == "VPWR" else "ground")
-    bbox = Rect(0, bottom, W, ytop)
-    top.cell.width, top.cell.height = W, ytop - bottom
+        top.port(n, M1, rc, "inout", "power" if n == "VPWR" else "ground")
+    top.width, top.height, top.y0 = W, ytop - bottom, bottom
+    bbox = top.bbox
     info.update({"width_um": W / 1000, "height_um": (ytop - bottom) / 1000,
                  "area_um2": W * (ytop - bottom) / 1e6, "bbox_nm": [bbox.x1, bbox.y1, bbox.x2, bbox.y2],
                  "iref_A": iref(variant), "gamma_i_nominal": gamma_i(variant)})
-    top.bbox = bbox
     return top, children, info
 
 
@@ -409,52 +378,19 @@ def assemble(variant: str, cl_ff: int, cal: dict | None = None) -> tuple[Top, di
 
 
 def write_views(variant: str, cl_ff: int, d: Path, cal: dict | None = None) -> dict:
+    """Only the .mag files of a macro (children, then the macro) into d; its info."""
     top, children, info = assemble(variant, cl_ff, cal)
-    for c in children.values():
+    for c in [*children.values(), top]:
         write_mag(c, d / f"{c.name}.mag")
-    (d / f"{top.cell.name}.mag").write_text(top.text(top.bbox))
     return info
 
 
 def build_macro(variant: str, cl_ff: int, cal: dict | None = None) -> dict:
-    name = macro_name(variant, cl_ff)
-    final, d = BUILD / name, BUILD / f"{name}.tmp"
-    for p in (final, d):
-        if p.exists():
-            shutil.rmtree(p)
-    d.mkdir(parents=True)
-    t0 = time.time()
-    info = write_views(variant, cl_ff, d, cal)
-    extract = f"""
-extract all
-ext2spice lvs
-ext2spice -o {name}_lvs.spice
-ext2spice cthresh 0
-ext2spice -o {name}_pex.spice
-"""
-    out = tools.magic(f"""
-load {name}
-select top cell
-gds write {name}.gds
-lef write {name}.lef -hide
-flatten {name}_flat
-load {name}_flat
-select top cell
-""" + tools.MAGIC_DRC_TCL.replace("puts MAGIC_DONE", extract + "puts MAGIC_DONE"), d, f"{name}_magic",
-        f"{name}: Magic")
-    tools.canonical_pex(d / f"{name}_pex.spice")
-    drc = tools.parse_magic_drc(out)
-    info["magic_drc"] = {"count": drc.count, "summary": drc.summary()}
-    k = tools.klayout_drc(d / f"{name}.gds", name, d, f"{name}: KLayout DRC")
-    info["klayout_drc"] = {"count": k.count, "summary": k.summary()}
-    lvs_ref = CDL / f"ring8_{variant}.cdl"
-    lvs = tools.netgen_lvs(d / f"{name}_lvs.spice", f"{name}_flat", lvs_ref, f"ring8_{variant}", d,
-                           f"{name}: netgen LVS")
-    info["lvs"] = {"match": lvs.match, "log": str(final / lvs.log.name)}
-    info["build_s"] = round(time.time() - t0, 1)
-    (d / "result.json").write_text(json.dumps(info, indent=1))
-    d.rename(final)
-    return info
+    """The macro through the build pipeline (stscl.build): Magic views and DRC on
+    the flattened macro, KLayout DRC, LVS against cdl/ring8_<variant>.cdl."""
+    top, children, info = assemble(variant, cl_ff, cal)
+    steps = build.macro_steps(top.name, CDL / f"ring8_{variant}.cdl", f"ring8_{variant}")
+    return build.pipeline(top.name, BUILD / top.name, [*children.values(), top], steps, info)
 
 
 def result(variant: str, cl_ff: int) -> dict:
@@ -481,16 +417,25 @@ def build_all(variants=None, loads=LOADS_FF, workers: int = 4) -> list[dict]:
 
 def main(argv: list[str]) -> int:
     if argv[:1] == ["build"]:
-        res = build_all(argv[1:] or None)
-        return 0 if all(x["magic_drc"]["count"] == 0 and x["klayout_drc"]["count"] == 0 and x["lvs"]["match"]
-                        for x in res) else 1
-    if argv[:1] == ["one"] and len(argv) == 3:
+        unknown = [v for v in argv[1:] if v not in VARIANTS]
+        if unknown:
+            raise build.UnknownCell(f"unknown ring variant '{unknown[0]}' (known: {', '.join(VARIANTS)})")
+        build.need_tools()
+        fails = [f for x in build_all(argv[1:] or None) for f in build.failures(x)]
+    elif argv[:1] == ["one"] and len(argv) == 3:
+        if argv[1] not in VARIANTS:
+            raise build.UnknownCell(f"unknown ring variant '{argv[1]}' (known: {', '.join(VARIANTS)})")
+        build.need_tools()
         x = build_macro(argv[1], int(argv[2]))
         print(json.dumps(x, indent=1))
-        return 0
-    print(__doc__, file=sys.stderr)
-    return 2
+        fails = build.failures(x)
+    else:
+        print(__doc__, file=sys.stderr)
+        return 2
+    for f in fails:
+        print(f"FAIL {f}", flush=True)
+    return 1 if fails else 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main(sys.argv[1:]))
+    raise SystemExit(build.cli(main, sys.argv[1:]))

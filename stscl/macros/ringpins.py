@@ -22,7 +22,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from stscl.layout.geom import Cell, Rect
-from stscl.tech.rules import r
+from stscl.tech.rules import r, snap
 
 LI, M1, CT, M2, V1 = "locali", "metal1", "viali", "metal2", "via1"
 
@@ -123,7 +123,7 @@ def candidates(cell: Cell, nt: dict, pin: str, step: int = 20,
             continue
         for x in range(rc.x1 + c // 2, rc.x2 - c // 2 + 1, step):
             for y in range(rc.y1 + c // 2, rc.y2 - c // 2 + 1, step):
-                x5, y5 = x - x % 5, y - y % 5
+                x5, y5 = snap(x), snap(y)
                 ct = dict(pads("li", x5, y5))[CT]
                 if not (rc.x1 <= ct.x1 and ct.x2 <= rc.x2 and rc.y1 <= ct.y1 and ct.y2 <= rc.y2):
                     continue
@@ -137,7 +137,7 @@ def candidates(cell: Cell, nt: dict, pin: str, step: int = 20,
     for rc in own.get(M1, []):
         for x in range(rc.x1 + r("via1.m") // 2, rc.x2 - r("via1.m") // 2 + 1, step):
             for y in range(rc.y1 - 100, rc.y2 + 101, step):
-                x5, y5 = x - x % 5, y - y % 5
+                x5, y5 = snap(x), snap(y)
                 for o in ("v", "h"):
                     m1 = dict(pads("m1", x5, y5, x5, o))[M1]
                     if touch(m1, rc) and m1.overlaps(rc) and _ok_m1(m1, own.get(M1, []), other_m1):

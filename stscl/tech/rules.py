@@ -137,5 +137,11 @@ def nm(v_um: float) -> int:
     return int(round(v_um * 1000.0 / GRID)) * GRID
 
 
-def ceil_to(v: int, step: int) -> int:
+def snap(v: int, step: int = GRID) -> int:
+    """v rounded down to a multiple of step (the manufacturing grid unless told)."""
+    return v - v % step
+
+
+def ceil_to(v: int, step: int = GRID) -> int:
+    """v rounded up to a multiple of step (the manufacturing grid unless told)."""
     return -(-v // step) * step

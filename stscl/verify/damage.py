@@ -1,8 +1,8 @@
 """Damaged copies of a cell, checked by the real checks (for the fault tests).
 
 Each mutation takes the generated geom.Cell and returns a damaged one; the
-copy is written, extracted, DRC-checked and compared by LVS in a folder the
-caller gives (never in build/ or the sources).
+copy goes through the build pipeline (written, extracted, DRC-checked and
+compared by LVS) in a folder the caller gives (never in build/ or the sources).
 """
 from __future__ import annotations
 
@@ -10,12 +10,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from stscl import build
-from stscl.verify import context
 from stscl.layout.geom import Cell, Rect
-from stscl.layout.mag import write_mag
 from stscl.layout.prims import LI, NTAPC, NTAP, PC, POLY
-from stscl.tech.rules import r
-from stscl.verify.tools import klayout_drc, netgen_lvs
 
 
 def swap_pins(cell: Cell, pairs: dict[str, str]) -> Cell:
@@ -60,19 +56,16 @@ def cut_spacing(cell: Cell, pin: str, by: int = 5) -> Cell:
 
 
 def check_copy(name: str, mutate, d: Path, drc: bool = False) -> dict:
-    """Generate `name`, damage it, and run extraction + LVS (+ DRC) in folder d."""
+    """Generate `name`, damage it, and run it through the build pipeline
+    (stscl.build.build_cell) in folder d/<name>: extraction, DRC, LVS."""
     d = Path(d)
     d.mkdir(parents=True, exist_ok=True)
-    cell = mutate(build.generate(name))
-    write_mag(cell, d / f"{name}.mag")
-    build.magic_views(name, d)
-    out = {}
-    lvs = netgen_lvs(d / f"{name}_lvs.spice", name, build.CDL / f"{name}.cdl", name, d, f"{name} (damaged): LVS")
-    out["lvs_match"], out["lvs_text"] = lvs.match, lvs.text
-    out["extracted"] = (d / f"{name}_lvs.spice").read_text()
+    res = build.build_cell(name, cell=mutate(build.generate(name)), folder=d / name)
+    out = {"result": res, "folder": d / name, "failures": build.failures(res)}
+    out["lvs_match"] = res["lvs"]["match"]
+    out["lvs_text"] = Path(res["lvs"]["log"]).read_text(errors="replace")
+    out["extracted"] = (d / name / f"{name}_lvs.spice").read_text()
     if drc:
-        places = context.tap_context(name, cell.width, cell.height)
-        out["magic"] = build.magic_context_drc(name, f"{name}_taps", places, d)
-        k = klayout_drc(d / f"{name}.gds", name, d, f"{name} (damaged): KLayout DRC")
-        out["klayout"] = {"count": k.count, "rules": k.rules}
+        out["magic"] = res["drc_taps"]
+        out["klayout"] = res["klayout_array"]
     return out

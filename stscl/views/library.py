@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import sys
 import tempfile
 import time
@@ -154,15 +153,40 @@ def report(names: list[str], arr: dict) -> str:
     return "\n".join(rows)
 
 
+def array_failures(arr: dict) -> list[str]:
+    """One line per failed check of the library array, naming its report."""
+    out = []
+    d = LIB_DIR
+    for key, check, f in (("magic", "Magic DRC", d / "stscl_array.log"),
+                          ("klayout", "KLayout DRC", d / "stscl_array.lyrdb")):
+        if arr[key]["count"] > 0:
+            out.append(f"library array: {check}: {arr[key]['count']} errors: {arr[key]['summary']} ({f})")
+    w = arr["wells"]
+    if w["shared"] or w["bulk_not_terminal"]:
+        out.append(f"library array: island wells: shared bulks {w['shared']}, bulk not a terminal "
+                   f"{w['bulk_not_terminal'][:2]} ({d / 'stscl_array_flat.spice'})")
+    return out
+
+
 def main(argv: list[str]) -> int:
     names = build.LAYOUT_CELLS
-    atomic_write(NEW_LEF, merged_lef(names))
-    print(f"library: wrote {NEW_LEF.relative_to(ROOT)} ({len(names)} macros)", flush=True)
-    print(f"library: abutment array of {len(names)} cells: Magic drc(full) + KLayout ...", flush=True)
-    arr = check_array(names)
+    build.need_tools()
+    try:
+        atomic_write(NEW_LEF, merged_lef(names))
+        print(f"library: wrote {NEW_LEF.relative_to(ROOT)} ({len(names)} macros)", flush=True)
+        print(f"library: abutment array of {len(names)} cells: Magic drc(full) + KLayout ...", flush=True)
+        arr = check_array(names)
+    except (ToolError, FileNotFoundError) as e:  # a view missing, a tool run that failed
+        print(f"FAIL {str(e).splitlines()[0]}", flush=True)
+        return 1
     print(f"library: array Magic {arr['magic']['count']}, KLayout {arr['klayout']['count']}, islands "
           f"{arr['wells']['islands']} (shared {len(arr['wells']['shared'])}) ({arr['seconds']} s)", flush=True)
     atomic_write(NEW_REPORT, report(names, arr))
+    fails = array_failures(arr)
+    for f in fails:
+        print(f"FAIL {f}", flush=True)
+    if fails:
+        return 1
     if "--install" in argv:
         atomic_write(LEF, NEW_LEF.read_text())
         atomic_write(REPORT, NEW_REPORT.read_text())
@@ -171,4 +195,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(build.cli(main, sys.argv[1:]))

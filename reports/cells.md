@@ -1,6 +1,6 @@
 # Cells: size and checks
 
-Written by `python -m stscl.library` from the build (build/<cell>/result.json); do not edit.
+Written by `python -m stscl.views.library` from the build (build/<cell>/result.json); do not edit.
 Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
 
 | cell | sites x rows | W x H (um) | area (um^2) | nearest hd | ratio | devices | Magic taps | Magic array | KLayout array | LVS |
