@@ -11,7 +11,7 @@ import pytest
 from stscl import build
 from stscl.verify import damage
 
-ROOT = Path(__file__).resolve().parent.parent
+from stscl.tech.paths import ROOT
 
 
 def run(*args, **env):

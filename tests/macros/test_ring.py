@@ -12,7 +12,7 @@ from stscl.macros import ring
 from stscl.macros import ringsim
 
 pytestmark = [pytest.mark.slow, pytest.mark.layout]
-ROOT = Path(__file__).resolve().parent.parent
+from stscl.tech.paths import ROOT
 CHECK_CL = 10
 
 
