@@ -32,7 +32,7 @@ from stscl.characterize import spice
 from stscl.characterize.arcs import (REF_LOAD_PF, REF_SLEW_NS, T_SETTLE, T_SETTLE_CELL, arc_deck, bias_static,
                                      characterise, driver_levels)
 from stscl.characterize.liberty import LIB_DIR, area_of, liberty, lib_path
-from stscl.characterize.netlists import (BIAS, CharError, Netlists, available_cells, pex_path,
+from stscl.characterize.netlists import (ALL_CELLS, BIAS, CharError, Netlists, available_cells, pex_path,
                                          wait_for_rebuilds)
 from stscl.tech.oppoint import CORNERS, IREF, TEMP, VDD
 
@@ -168,6 +168,10 @@ def main(argv: list[str]) -> int:
     out = None
     if argv and argv[0] == "--out":
         out, argv = Path(argv[1]), argv[2:]
+    unknown = [c for c in argv if c not in ALL_CELLS]
+    if unknown:
+        print(f"error: unknown cell(s) {', '.join(unknown)} (known: {', '.join(ALL_CELLS)})", file=sys.stderr)
+        return 2
     try:
         run(cells=argv or None, out_dir=out, log=lambda *a, **k: print(*a, flush=True))
     except (CharError, spice.SpiceError) as e:
