@@ -81,21 +81,9 @@ def ours(cell: str, corner: str, vdd: float = 1.0, half: float = 40e-6) -> dict:
     body += spice.instance("fan", "scl_buf", buf, {**sup, "VPWR": "vdd", "A_P": "xp", "A_N": "xn",
                                                    "X_P": "fp", "X_N": "fn"})
     body += f"Clp xp 0 {C_LOAD}\nCln xn 0 {C_LOAD}\nBa da 0 V=v(ap)-v(an)\nBx dx 0 V=v(xp)-v(xn)\n"
-    t1, t2 = half, 2 * half
-    ctl = (f"tran {half / 2000:.4g} {3 * half:.4g} 0 {half / 500:.4g}\n"
-           f"meas tran tr TRIG v(da) VAL=0 RISE=1 TD={t1 * 0.5:.4g} TARG v(dx) VAL=0 RISE=1 TD={t1 * 0.5:.4g}\n"
-           f"meas tran tf TRIG v(da) VAL=0 FALL=1 TD={t1 * 0.5:.4g} TARG v(dx) VAL=0 FALL=1 TD={t1 * 0.5:.4g}\n"
-           f"meas tran i0 AVG i(Vdut) FROM={t1 * 0.8:.4g} TO={t1 * 0.98:.4g}\n"
-           f"meas tran i1 AVG i(Vdut) FROM={t2 * 0.9:.4g} TO={t2 * 0.99:.4g}\n"
-           f"meas tran ph MAX v(xp) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
-           f"meas tran pl MIN v(xp) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
-           f"meas tran q INTEG i(Vdut) FROM={t1 * 0.9:.4g} TO={t1 * 0.9 + 2 * half:.4g}\n")
-    r = spice.run(body, ctl, cell=f"{cell} bench", corner=corner, want=("tr", "tf", "i0", "i1", "ph", "pl", "q"))
-    istat = -(r["i0"] + r["i1"]) / 2
-    td = (r["tr"] + r["tf"]) / 2
-    return {"cell": cell, "corner": corner, "vdd": vdd, "td_s": td, "tr_s": r["tr"], "tf_s": r["tf"],
-            "istat_a": istat, "swing_v": r["ph"] - r["pl"], "e_cycle_j": -r["q"] * vdd,
-            "pdp_j": vdd * istat * td}
+    r = _measure(body, half, 2000, 500, "v(da) VAL=0", "v(dx) VAL=0", "v(xp)", True, f"{cell} bench", corner)
+    istat, td = -(r["i0"] + r["i1"]) / 2, (r["tr"] + r["tf"]) / 2
+    return _result(cell, corner, vdd, r, pdp=vdd * istat * td)
 
 
 def hd(cell: str, corner: str, vdd: float = 1.0, half: float = 20e-9) -> dict:
@@ -110,22 +98,32 @@ def hd(cell: str, corner: str, vdd: float = 1.0, half: float = 20e-9) -> dict:
         conn[o] = "vdd" if v else "0"
     body += f"Xdut {' '.join(conn[p] for p in ports)} {HD}{cell}\n"
     body += f"Xfan x 0 0 vdd vdd f {HD}buf_1\nCl x 0 {C_LOAD}\n"
-    t1, t2 = half, 2 * half
     h = vdd / 2
-    ctl = (f"tran {half / 4000:.4g} {3 * half:.4g} 0 {half / 2000:.4g}\n"
-           f"meas tran tr TRIG v(a) VAL={h} RISE=1 TARG v(x) VAL={h} RISE=1\n"
-           f"meas tran tf TRIG v(a) VAL={h} FALL=1 TARG v(x) VAL={h} FALL=1\n"
+    r = _measure(body, half, 4000, 2000, f"v(a) VAL={h}", f"v(x) VAL={h}", "v(x)", False, f"hd {cell} bench", corner)
+    return _result(cell, corner, vdd, r, pdp=-r["q"] * vdd / 2)
+
+
+def _measure(body: str, half: float, step_div: int, tmax_div: int, vin: str, vout: str, node: str,
+             delayed: bool, label: str, corner: str) -> dict:
+    """One input period: rise and fall delay (vin -> vout crossings), static current in
+    both states, the output's extremes and the supply charge over one period."""
+    t1, t2 = half, 2 * half
+    td = f" TD={t1 * 0.5:.4g}" if delayed else ""
+    ctl = (f"tran {half / step_div:.4g} {3 * half:.4g} 0 {half / tmax_div:.4g}\n"
+           f"meas tran tr TRIG {vin} RISE=1{td} TARG {vout} RISE=1{td}\n"
+           f"meas tran tf TRIG {vin} FALL=1{td} TARG {vout} FALL=1{td}\n"
            f"meas tran i0 AVG i(Vdut) FROM={t1 * 0.8:.4g} TO={t1 * 0.98:.4g}\n"
            f"meas tran i1 AVG i(Vdut) FROM={t2 * 0.9:.4g} TO={t2 * 0.99:.4g}\n"
-           f"meas tran ph MAX v(x) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
-           f"meas tran pl MIN v(x) FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
+           f"meas tran ph MAX {node} FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
+           f"meas tran pl MIN {node} FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
            f"meas tran q INTEG i(Vdut) FROM={t1 * 0.9:.4g} TO={t1 * 0.9 + 2 * half:.4g}\n")
-    r = spice.run(body, ctl, cell=f"hd {cell} bench", corner=corner, want=("tr", "tf", "i0", "i1", "ph", "pl", "q"))
-    istat = -(r["i0"] + r["i1"]) / 2
-    td = (r["tr"] + r["tf"]) / 2
+    return spice.run(body, ctl, cell=label, corner=corner, want=("tr", "tf", "i0", "i1", "ph", "pl", "q"))
+
+
+def _result(cell: str, corner: str, vdd: float, r: dict, pdp: float) -> dict:
+    istat, td = -(r["i0"] + r["i1"]) / 2, (r["tr"] + r["tf"]) / 2
     return {"cell": cell, "corner": corner, "vdd": vdd, "td_s": td, "tr_s": r["tr"], "tf_s": r["tf"],
-            "istat_a": istat, "swing_v": r["ph"] - r["pl"], "e_cycle_j": -r["q"] * vdd,
-            "pdp_j": -r["q"] * vdd / 2}
+            "istat_a": istat, "swing_v": r["ph"] - r["pl"], "e_cycle_j": -r["q"] * vdd, "pdp_j": pdp}
 
 
 _HD_TMP: dict[str, Path] = {}

@@ -81,6 +81,14 @@ def bias_lines(vdd_src: str = f"DC {VDD}") -> str:
 # --------------------------------------------------------------------------
 # logic cells: every input combination, swing, static current
 # --------------------------------------------------------------------------
+def diff_state(bits: dict, hi: float, lo: float) -> dict:
+    """Source values of differential inputs V<i>p/V<i>n for logic values ``bits``."""
+    out = {}
+    for i, b in bits.items():
+        out[f"V{i}p"], out[f"V{i}n"] = (hi, lo) if b else (lo, hi)
+    return out
+
+
 def logic_bench(name: str, corner: str) -> dict:
     c = celltable.cell(name)
     sfb = c.sfb > 0
@@ -88,7 +96,7 @@ def logic_bench(name: str, corner: str) -> dict:
     fan = "scl_buf_sfb_1" if sfb else "scl_buf"
     body = spice.include_cdl("scl_replica_bias", name, fan, *( [drv] if drv else []))
     body += bias_lines()
-    body += "Vdut vdut 0 DC 1.0\n"
+    body += f"Vdut vdut 0 DC {VDD}\n"
     for i in c.inputs:
         body += f"V{i}p {i.lower()}p_in 0 DC {VIL}\nV{i}n {i.lower()}n_in 0 DC {VIH}\n"
         if drv:  # SFB cells are driven by SFB outputs (shifted levels)
@@ -98,14 +106,9 @@ def logic_bench(name: str, corner: str) -> dict:
     ins = " ".join(f"{i.lower()}p {i.lower()}n" for i in c.inputs)
     body += f"Xdut {ins} xp xn vbn vbp 0 0 vdut {name}\n"
     body += f"Xfan xp xn fp fn vbn vbp 0 0 vdd {fan}\n"
-    ctl, combos = "", []
-    for k, bits in enumerate(itertools.product((0, 1), repeat=len(c.inputs))):
-        vals = dict(zip(c.inputs, bits))
-        combos.append(vals)
-        for i, b in vals.items():
-            ctl += f"alter V{i}p={VIH if b else VIL}\nalter V{i}n={VIL if b else VIH}\n"
-        ctl += (f"op\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES h{k} $&v(xp)\necho RES l{k} $&v(xn)\n"
-                f"echo RES i{k} $&i(vdut)\n")
+    combos = [dict(zip(c.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(c.inputs))]
+    ctl = spice.op_states([diff_state(v, VIH, VIL) for v in combos],
+                          {"d": "v(xp)-v(xn)", "h": "v(xp)", "l": "v(xn)", "i": "i(vdut)"})
     want = tuple(f"{p}{k}" for k in range(len(combos)) for p in "dhli")
     r = spice.run(body, ctl, cell=name, corner=corner, want=want)
     rows = []
@@ -201,18 +204,13 @@ def buf_transfer(corner: str, name: str = "scl_buf") -> dict:
 # --------------------------------------------------------------------------
 def cmos2scl_bench(corner: str) -> dict:
     body = spice.include_cdl("scl_replica_bias", "cmos2scl", "scl_buf") + bias_lines()
-    body += ("Vdut vdut 0 DC 1.0\nVa a 0 DC 0\n"
+    body += (f"Vdut vdut 0 DC {VDD}\nVa a 0 DC 0\n"
              "Xdut a xp xn vbn vbp 0 0 vdut cmos2scl\n"
              "Xfan xp xn fp fn vbn vbp 0 0 vdd scl_buf\nBdx dx 0 V=v(xp)-v(xn)\n")
-    ctl = ""
-    for k, va in enumerate((0.0, VDD)):
-        ctl += f"alter Va={va}\nop\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES i{k} $&i(vdut)\n"
+    ctl = spice.op_states([{"Va": 0.0}, {"Va": VDD}], {"d": "v(xp)-v(xn)", "i": "i(vdut)"})
     r = spice.run(body, ctl, cell="cmos2scl", corner=corner, want=("d0", "d1", "i0", "i1"))
-    tb = body.replace("Va a 0 DC 0", "Va a 0 PULSE(0 1.0 20u 10n 10n 40u 80u)")
-    tc = ("tran 20n 100u\n"
-          "meas tran tr TRIG v(a) VAL=0.5 RISE=1 TARG v(dx) VAL=0 RISE=1\n"
-          "meas tran tf TRIG v(a) VAL=0.5 FALL=1 TARG v(dx) VAL=0 FALL=1\n")
-    t = spice.run(tb, tc, cell="cmos2scl(tran)", corner=corner, want=("tr", "tf"))
+    tb = body.replace("Va a 0 DC 0", f"Va a 0 PULSE(0 {VDD} 20u 10n 10n 40u 80u)")
+    t = spice.edges(tb, "100u", f"v(a) VAL={VDD / 2}", "v(dx) VAL=0", "cmos2scl(tran)", corner)
     return {"d_low": r["d0"], "d_high": r["d1"], "idd": max(-r["i0"], -r["i1"]),
             "tpd_r": t["tr"], "tpd_f": t["tf"],
             "ok": r["d0"] <= -VSW and r["d1"] >= VSW}
@@ -221,20 +219,14 @@ def cmos2scl_bench(corner: str) -> dict:
 def scl2cmos_bench(corner: str) -> dict:
     body = spice.include_cdl("scl_replica_bias", "scl2cmos", "scl_buf") + bias_lines()
     # driven by a scl_buf (real STSCL levels); load: 5 fF
-    body += (f"Vp ap 0 DC {VIL}\nVn an 0 DC {VIH}\nVdut vdut 0 DC 1.0\n"
+    body += (f"Vp ap 0 DC {VIL}\nVn an 0 DC {VIH}\nVdut vdut 0 DC {VDD}\n"
              "Xdrv ap an bp bn vbn vbp 0 0 vdd scl_buf\n"
              "Xdut bp bn x vbn 0 0 vdut scl2cmos\nCl x 0 5f\nBdb db 0 V=v(bp)-v(bn)\n")
-    ctl = ""
-    for k, b in enumerate((0, 1)):
-        ctl += (f"alter Vp={VIH if b else VIL}\nalter Vn={VIL if b else VIH}\n"
-                f"op\necho RES x{k} $&v(x)\necho RES i{k} $&i(vdut)\n")
+    ctl = spice.op_states([{"Vp": VIL, "Vn": VIH}, {"Vp": VIH, "Vn": VIL}], {"x": "v(x)", "i": "i(vdut)"})
     r = spice.run(body, ctl, cell="scl2cmos", corner=corner, want=("x0", "x1", "i0", "i1"))
     tb = body.replace(f"Vp ap 0 DC {VIL}", f"Vp ap 0 PULSE({VIL} {VIH} 50u 10n 10n 100u 200u)")
     tb = tb.replace(f"Vn an 0 DC {VIH}", f"Vn an 0 PULSE({VIH} {VIL} 50u 10n 10n 100u 200u)")
-    tc = ("tran 20n 200u\n"
-          "meas tran tr TRIG v(db) VAL=0 RISE=1 TARG v(x) VAL=0.5 RISE=1\n"
-          "meas tran tf TRIG v(db) VAL=0 FALL=1 TARG v(x) VAL=0.5 FALL=1\n")
-    t = spice.run(tb, tc, cell="scl2cmos(tran)", corner=corner, want=("tr", "tf"))
+    t = spice.edges(tb, "200u", "v(db) VAL=0", f"v(x) VAL={VDD / 2}", "scl2cmos(tran)", corner)
     return {"x_low": r["x0"], "x_high": r["x1"], "idd": max(-r["i0"], -r["i1"]),
             "tpd_r": t["tr"], "tpd_f": t["tf"],
             "ok": r["x0"] < 0.1 * VDD and r["x1"] > 0.9 * VDD}
@@ -300,19 +292,16 @@ def report(res: dict) -> str:
         L.append(f"| {name} | `{celltable.cell(name).function.replace('|', chr(92) + '|')}` | {a['min_swing']*1e3:.1f} | "
                  f"{b['min_swing']*1e3:.1f} | {a['idd']*1e9:.2f} | {b['idd']*1e9:.2f} | "
                  f"{'pass' if a['ok'] and b['ok'] else 'FAIL'} |")
-    L += ["", "Plain cells are driven at 1.0/0.8 V; SFB cells by scl_buf_sfb_1 drivers (SFB levels). "
+    L += ["", f"Plain cells are driven at {VIH:.1f}/{VIL:.1f} V; SFB cells by scl_buf_sfb_1 drivers (SFB levels). "
           "Each DUT drives one buffer of its own kind.", ""]
     L += ["## scl_buf DC transfer (differential, input CM 0.9 V)", "",
           "| cell, corner | gain | VIL_d (mV) | VIH_d (mV) | VOL_d (mV) | VOH_d (mV) | NM (mV) | paper NM (mV, comparison only) |",
           "|---|---|---|---|---|---|---|---|"]
-    for c in CORNERS:
-        v = res[("vtc", c)]
-        L.append(f"| scl_buf {c} | {v['gain']:.2f} | {v['vil']*1e3:.0f} | {v['vih']*1e3:.0f} | {v['vol']*1e3:.0f} | "
-                 f"{v['voh']*1e3:.0f} | {v['nm']*1e3:.0f} | {NM_PAPER*1e3:.0f} |")
-    for c in CORNERS:
-        v = res[("vtc_vpwr", c)]
-        L.append(f"| scl_buf_vpwr {c} | {v['gain']:.2f} | {v['vil']*1e3:.0f} | {v['vih']*1e3:.0f} | {v['vol']*1e3:.0f} | "
-                 f"{v['voh']*1e3:.0f} | {v['nm']*1e3:.0f} | {NM_PAPER*1e3:.0f} |")
+    for key, cell in (("vtc", "scl_buf"), ("vtc_vpwr", "scl_buf_vpwr")):
+        for c in CORNERS:
+            v = res[(key, c)]
+            L.append(f"| {cell} {c} | {v['gain']:.2f} | {v['vil']*1e3:.0f} | {v['vih']*1e3:.0f} | "
+                     f"{v['vol']*1e3:.0f} | {v['voh']*1e3:.0f} | {v['nm']*1e3:.0f} | {NM_PAPER*1e3:.0f} |")
     L += ["", "Differential definitions: gain = max d(X_P−X_N)/d(A_P−A_N); VIL_d/VIH_d are the "
           "unity-gain points; NM = min(VOH_d − VIH_d, VIL_d − VOL_d).  The bulk-on-VPWR load behaves as a "
           "current source rather than a resistor: its swing is set by the pair running out of headroom, "

@@ -35,6 +35,7 @@ from stscl.cells import celltable
 from stscl.cells.logic import ccell
 from stscl.characterize.netlists import CharError, Netlists, conn_of, supply
 from stscl.characterize import spice
+from stscl.characterize.design import diff_state
 from stscl.views import verilog
 from stscl.tech.oppoint import CORNERS, IREF, TEMP, VDD, VSW
 
@@ -106,13 +107,10 @@ def logic_check(name: str, corner: str, vdd: float = VDD, iref: float = IREF, te
                                                      {"X_P": "xp", "X_N": "xn"}, ""))
         body += nl.inst("fan", drv, conn_of(dc, "", "vdd", {"A_P": "xp", "A_N": "xn"},
                                                     {"X_P": "fp", "X_N": "fn"}, ""))
-        ctl, states = "", list(itertools.product((0, 1), repeat=len(c.inputs)))
-        for k, bits in enumerate(states):
-            for i, b in zip(c.inputs, bits):
-                ctl += f"alter V{i}p={vih if b else vil}\nalter V{i}n={vil if b else vih}\n"
-            ctl += (f"op\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES i{k} $&i(vdut)\n")
-            for i in c.inputs:
-                ctl += f"let di=v({i.lower()}p)-v({i.lower()}n)\necho RES in{i.lower()}{k} $&di\n"
+        states = list(itertools.product((0, 1), repeat=len(c.inputs)))
+        probes = {"d": "v(xp)-v(xn)", "i": "i(vdut)",
+                  **{f"in{i.lower()}": f"v({i.lower()}p)-v({i.lower()}n)" for i in c.inputs}}
+        ctl = spice.op_states([diff_state(dict(zip(c.inputs, b)), vih, vil) for b in states], probes)
         want = tuple(f"{p}{k}" for k in range(len(states)) for p in "di")
         r = spice.run(body, ctl, cell=f"{name}(pex)", corner=corner, want=want, temp=temp)
     finally:
@@ -141,16 +139,12 @@ def cmos2scl_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: floa
                               {"X_P": "fp", "X_N": "fn"}, "")
         base = (nl.includes("cmos2scl", "scl_buf") + supply("vdd", "vdut", vdd=vdd) + nl.bias("")
                 + nl.inst("dut", "cmos2scl", conn) + nl.inst("fan", "scl_buf", fan))
-        ctl = ""
-        for k, va in enumerate((0.0, vdd)):
-            ctl += f"alter Va={va}\nop\nlet dd=v(xp)-v(xn)\necho RES d{k} $&dd\necho RES i{k} $&i(vdut)\n"
+        ctl = spice.op_states([{"Va": 0.0}, {"Va": vdd}], {"d": "v(xp)-v(xn)", "i": "i(vdut)"})
         r = spice.run(base + "Va a 0 DC 0\n", ctl, cell="cmos2scl(pex)", corner=corner,
                       want=("d0", "d1", "i0", "i1"), temp=temp)
         tb = base + f"Va a 0 PULSE(0 {vdd} 20u 10n 10n 40u 80u)\nBdx dx 0 V=v(xp)-v(xn)\n"
-        tc = (f"tran 20n 100u\nmeas tran tr TRIG v(a) VAL={vdd / 2} RISE=1 TARG v(dx) VAL=0 RISE=1\n"
-              f"meas tran tf TRIG v(a) VAL={vdd / 2} FALL=1 TARG v(dx) VAL=0 FALL=1\n"
-              "meas tran dhi FIND v(dx) AT=55u\nmeas tran dlo FIND v(dx) AT=95u\n")
-        t = spice.run(tb, tc, cell="cmos2scl(pex tran)", corner=corner, want=("tr", "tf", "dhi", "dlo"), temp=temp)
+        t = spice.edges(tb, "100u", f"v(a) VAL={vdd / 2}", "v(dx) VAL=0", "cmos2scl(pex tran)", corner, temp,
+                        at=(("dhi", "55u"), ("dlo", "95u")))
     finally:
         nl.cleanup()
     return {"cell": "cmos2scl", "corner": corner, "bias": nl.bias_kind, "d_low": r["d0"], "d_high": r["d1"],
@@ -168,18 +162,13 @@ def scl2cmos_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: floa
         conn = conn_of(ccell("scl2cmos"), "", "vdut", {"A_P": "bp", "A_N": "bn"}, {"X": "x"}, "")
         base = (nl.includes("scl2cmos", "scl_buf") + supply("vdd", "vdut", vdd=vdd) + nl.bias("")
                 + nl.inst("drv", "scl_buf", drv) + nl.inst("dut", "scl2cmos", conn) + "Cl x 0 5f\n")
-        ctl = ""
-        for k, b in enumerate((0, 1)):
-            ctl += (f"alter Vp={vih if b else vil}\nalter Vn={vil if b else vih}\n"
-                    f"op\necho RES x{k} $&v(x)\necho RES i{k} $&i(vdut)\n")
+        ctl = spice.op_states([{"Vp": vil, "Vn": vih}, {"Vp": vih, "Vn": vil}], {"x": "v(x)", "i": "i(vdut)"})
         r = spice.run(base + f"Vp ap 0 DC {vil}\nVn an 0 DC {vih}\n", ctl, cell="scl2cmos(pex)", corner=corner,
                       want=("x0", "x1", "i0", "i1"), temp=temp)
         tb = base + (f"Vp ap 0 PULSE({vil} {vih} 50u 10n 10n 100u 200u)\n"
                      f"Vn an 0 PULSE({vih} {vil} 50u 10n 10n 100u 200u)\nBdb db 0 V=v(bp)-v(bn)\n")
-        tc = (f"tran 20n 200u\nmeas tran tr TRIG v(db) VAL=0 RISE=1 TARG v(x) VAL={vdd / 2} RISE=1\n"
-              f"meas tran tf TRIG v(db) VAL=0 FALL=1 TARG v(x) VAL={vdd / 2} FALL=1\n"
-              "meas tran xhi FIND v(x) AT=145u\nmeas tran xlo FIND v(x) AT=195u\n")
-        t = spice.run(tb, tc, cell="scl2cmos(pex tran)", corner=corner, want=("tr", "tf", "xhi", "xlo"), temp=temp)
+        t = spice.edges(tb, "200u", "v(db) VAL=0", f"v(x) VAL={vdd / 2}", "scl2cmos(pex tran)", corner, temp,
+                        at=(("xhi", "145u"), ("xlo", "195u")))
     finally:
         nl.cleanup()
     return {"cell": "scl2cmos", "corner": corner, "bias": nl.bias_kind, "x_low": r["x0"], "x_high": r["x1"],

@@ -285,3 +285,30 @@ def instance(iname: str, name: str, path: Path, conn: dict) -> str:
     if missing or extra:
         raise KeyError(f"{name} ({path}): ports not connected {missing}, unknown ports {extra}")
     return f"X{iname} " + " ".join(conn[p] for p in ports) + f" {name}\n"
+
+
+def edges(deck: str, tstop: str, trig: str, targ: str, label: str, corner: str, temp: float = TEMP,
+          at: tuple = ()) -> "Result":
+    """A transient to ``tstop`` (20 ns output step): rise and fall delay ``tr``/``tf``
+    from the ``trig`` crossing to the ``targ`` crossing (``"v(node) VAL=x"``), and
+    the targ node's value at each (name, time) of ``at``."""
+    node = targ.split()[0]
+    tc = (f"tran 20n {tstop}\nmeas tran tr TRIG {trig} RISE=1 TARG {targ} RISE=1\n"
+          f"meas tran tf TRIG {trig} FALL=1 TARG {targ} FALL=1\n")
+    tc += "".join(f"meas tran {n} FIND {node} AT={t}\n" for n, t in at)
+    return run(deck, tc, cell=label, corner=corner, want=("tr", "tf", *(n for n, _ in at)), temp=temp)
+
+
+def op_states(states: list[dict], probes: dict) -> str:
+    """Control lines for a sweep of operating points: for state k, ``alter`` each
+    source to its value, ``op``, then print ``RES <probe><k>`` for every probe
+    (name -> expression, e.g. ``{"d": "v(xp)-v(xn)", "i": "i(vdut)"}``)."""
+    ctl = ""
+    for k, st in enumerate(states):
+        ctl += "".join(f"alter {src}={val}\n" for src, val in st.items()) + "op\n"
+        for name, expr in probes.items():
+            if re.fullmatch(r"[vi]\([\w#]+\)", expr):
+                ctl += f"echo RES {name}{k} $&{expr}\n"
+            else:
+                ctl += f"let p_{name}={expr}\necho RES {name}{k} $&p_{name}\n"
+    return ctl
