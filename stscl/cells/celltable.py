@@ -20,7 +20,7 @@ sinks current from the *X_N* side to make X high.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -141,6 +141,19 @@ CELLS: dict[str, Cell] = {
     )
 }
 
+
+# Ring-only variants (the ring-oscillator macros of stscl.macros.ring; not row cells of the
+# library, no Liberty): scl_mux2_sfb_1 with another follower tail, sfb columns x sftail
+# fingers per column: x5 = 5 x 2 fingers (gamma_I 0.10), x1.5 = 3 x 1 finger (gamma_I 0.33).
+RING_CELLS: dict[str, Cell] = {
+    c.name: c
+    for c in (
+        replace(CELLS["scl_mux2_sfb_1"], name="scl_mux2_sfb_5", sfb=5,
+                sizes={**CORE_SFB, "sftail": replace(SFTAIL, m=2)}),
+        replace(CELLS["scl_mux2_sfb_1"], name="scl_mux2_sfb_1p5", sfb=3,
+                sizes={**CORE_SFB, "sftail": replace(SFTAIL, m=1)}),
+    )
+}
 
 @dataclass(frozen=True)
 class Circuit:

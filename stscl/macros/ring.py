@@ -36,7 +36,6 @@ import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -68,7 +67,6 @@ VARIANTS = {
 }
 LOADS_FF = (0, 10, 25, 50, 100, 200, 400)  # target C_L per node (fF), 0 = own load
 CAP_W = 4000  # cap cell width (nm), the same in every macro
-RING_ONLY = {"scl_mux2_sfb_5": (5, 2), "scl_mux2_sfb_1p5": (3, 1)}  # sfb columns, sftail fingers
 
 
 def gamma_i(variant: str) -> float | None:
@@ -93,12 +91,8 @@ def macro_name(variant: str, cl: int) -> str:
 def ring_cell(name: str) -> celltable.Cell:
     if name in celltable.CELLS:
         return celltable.CELLS[name]
-    if name in RING_ONLY:
-        cols, fingers = RING_ONLY[name]
-        base = celltable.cell("scl_mux2_sfb_1")
-        sz = dict(base.sizes)
-        sz["sftail"] = replace(celltable.SFTAIL, m=fingers)
-        return replace(base, name=name, sfb=cols, sizes=sz)
+    if name in celltable.RING_CELLS:
+        return celltable.RING_CELLS[name]
     raise KeyError(f"unknown ring cell {name}")
 
 
