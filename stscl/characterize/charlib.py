@@ -123,21 +123,24 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
 # --------------------------------------------------------------------------
 def resimulate_arcs(corners=CORNERS, workers: int = 2,
                     vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
-    """For every cell in the Liberty files: input 1, its first sensitising
-    state, both edges, one copy at (REF_SLEW_NS, REF_LOAD_PF) -- a deck of its
-    own (one DUT, its own bias cell).  Returns {corner: [entry]} with entry =
-    dict(cell, related (X_P's related pin), table (cell_rise/cell_fall), delay_ns)."""
+    """For every cell in the Liberty files: input 1 in every state of the other
+    inputs that sensitises it, both edges, one copy each at (REF_SLEW_NS,
+    REF_LOAD_PF) -- a deck of its own (its own bias cell).  The table holds the
+    worst case over those states and edges (arcs.tables), so every state is
+    re-simulated and compare_arcs takes the same worst case.  Returns
+    {corner: [entry]} with entry = dict(cell, related (X_P's related pin), table
+    (cell_rise/cell_fall), in_edge, side, delay_ns)."""
     have = [n for n in available_cells()[0] if n != BIAS]
     nl = Netlists(sorted(set(have) | {"scl_buf", "scl_buf_sfb_1"}), iref=iref)
     try:
         def one(corner, name, levels):
             c = ccell(name)
             i = c.inputs[0]
-            ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i)[:1],
+            ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i),
                           slews=(REF_SLEW_NS,), loads=(REF_LOAD_PF,), vdd=vdd, temp=temp)
             rel = f"{i}_P" if c.in_diff else i
             return [{"cell": name, "corner": corner, "related": rel, "table": f"cell_{e['out_edge']}",
-                     "in_edge": e["in_edge"], "delay_ns": e["delay"] * 1e9} for e in ev]
+                     "in_edge": e["in_edge"], "side": e["side"], "delay_ns": e["delay"] * 1e9} for e in ev]
 
         with ThreadPoolExecutor(max_workers=workers) as ex:
             lv = driver_levels_all(ex, nl, corners, vdd, temp)
@@ -151,10 +154,16 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
 
 
 def compare_arcs(lib, entries, tol: float = 0.10) -> list[str]:
-    """Entries whose re-simulated delay is not within tol of the table entry."""
+    """Table entries not within tol of the re-simulated delay: per (cell, related
+    pin, table), the worst re-simulated case, as the table was built."""
     from stscl.characterize import libparse
-    bad = []
+    worst: dict = {}
     for e in entries:
+        k = (e["cell"], e["related"], e["table"])
+        if k not in worst or e["delay_ns"] > worst[k]["delay_ns"]:
+            worst[k] = e
+    bad = []
+    for e in worst.values():
         out = "X_P" if ccell(e["cell"]).out_diff else "X"
         t = libparse.arc(lib, e["cell"], out, e["related"]).one(e["table"])
         v = libparse.lookup(t, REF_SLEW_NS, REF_LOAD_PF)
