@@ -23,7 +23,7 @@ from stscl.cells import celltable, logic
 from stscl.cells import hd as hdref
 from stscl.characterize import spice
 from stscl.tech import paths
-from stscl.tech.oppoint import IREF, VSW
+from stscl.tech.oppoint import IREF, VDD, VSW
 
 BUILD = paths.BUILD
 C_LOAD = 10e-15
@@ -60,7 +60,7 @@ def ours_pex(cell: str) -> Path:
 # arc: DUT input pin driven, other pins -> logic value; our pins are differential
 
 
-def ours(cell: str, corner: str, vdd: float = 1.0, half: float = 40e-6) -> dict:
+def ours(cell: str, corner: str, vdd: float = VDD, half: float = 40e-6) -> dict:
     p = ours_pex(cell)
     buf = ours_pex("scl_buf")
     body = f".include {p}\n" + (f".include {buf}\n" if cell != "scl_buf" else "") + spice.include_cdl("scl_replica_bias")
@@ -86,7 +86,7 @@ def ours(cell: str, corner: str, vdd: float = 1.0, half: float = 40e-6) -> dict:
     return _result(cell, corner, vdd, r, pdp=vdd * istat * td)
 
 
-def hd(cell: str, corner: str, vdd: float = 1.0, half: float = 20e-9) -> dict:
+def hd(cell: str, corner: str, vdd: float = VDD, half: float = 20e-9) -> dict:
     sub = hd_subckt(cell) + (hd_subckt("buf_1") if cell != "buf_1" else "")
     body = sub + f"Vdd vdd 0 DC {vdd}\nVdut vdut 0 DC {vdd}\n"
     body += f"Vi i 0 PULSE(0 {vdd} {half} 20p 20p {half} {2 * half})\n"

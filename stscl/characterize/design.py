@@ -138,7 +138,8 @@ def bias_tran(corner: str) -> dict:
     """VDD ramps 0 -> 1 V in 10 us; at 150 us VDD steps +50 mV; a chain of two
     scl_buf toggles every 100 us from 300 us (load Cgd kicks on VBP)."""
     body = spice.include_cdl("scl_replica_bias", "scl_buf")
-    body += bias_lines("PWL(0 0 10u 1.0 150u 1.0 150.1u 1.05 250u 1.05 250.1u 1.0)")
+    v, s = VDD, VDD + 0.05
+    body += bias_lines(f"PWL(0 0 10u {v} 150u {v} 150.1u {s:g} 250u {s:g} 250.1u {v})")
     body += (f"Vap ap 0 PULSE({VIL} {VIH} 300u 1u 1u 100u 200u)\n"
              f"Van an 0 PULSE({VIH} {VIL} 300u 1u 1u 100u 200u)\n"
              "X1 ap an xp xn vbn vbp 0 0 vdd scl_buf\n"

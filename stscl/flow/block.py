@@ -331,9 +331,10 @@ def schematic_check(b: Block, corner: str) -> dict:
 
     from stscl.characterize import spice
     cells = sorted({i.cell for i in b.insts})
-    body = spice.include_cdl(*cells) + "Vdd vpwr 0 1.0\n"
+    from stscl.tech.oppoint import IREF, VDD
+    body = spice.include_cdl(*cells) + f"Vdd vpwr 0 {VDD}\n"
     for p in b.irefs:
-        body += f"I{p} vpwr {p.lower()} 10n\n"
+        body += f"I{p} vpwr {p.lower()} {IREF:g}\n"
     for i in b.insts:
         conn = {k: v.lower() for k, v in i.conn.items()}
         conn.update(VPWR="vpwr", VGND="0", VNB="0")

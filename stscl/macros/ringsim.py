@@ -168,7 +168,7 @@ def cell_currents(variant: str, corner: str) -> dict:
     mux, k = ring.VARIANTS[variant]
     body = spice.include_cdl(ring.BIAS)
     body += (f"Vdd vdd 0 DC {VDD}\nIref vdd iref DC {ring.iref(variant):.6e}\n"
-             "Xbias iref vbn vbp 0 0 vdd scl_replica_bias\nVc vc 0 DC 1.0\nVf vf 0 DC 1.0\n")
+             f"Xbias iref vbn vbp 0 0 vdd scl_replica_bias\nVc vc 0 DC {VDD}\nVf vf 0 DC {VDD}\n")
     # inputs at the levels the ring gives them (a previous stage of the same kind, in DC)
     cdl = (spice.CDL_DIR / f"{mux}.cdl").read_text()
     body += spice.include_cdl(mux)
