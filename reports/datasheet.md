@@ -1,23 +1,27 @@
 # Datasheet: STSCL cells beside sky130_fd_sc_hd, and the ring-oscillator macros
 
-Written by `python -m stscl.datasheet` (`make ring`) from ngspice runs on the Magic-extracted layouts (ours) and on the kit's hd netlists; sky130A, 27 °C, do not edit.  Paper: Tajalli, Alioto, Leblebici, TCAS-II 2009 (`../shared/references/README.md`).
+Written by `python -m stscl.macros.datasheet` (`make ring`) from ngspice runs on the Magic-extracted layouts (ours) and on the kit's hd netlists; sky130A, 25 °C, do not edit.  Paper: Tajalli, Alioto, Leblebici, TCAS-II 2009 (`../shared/references/README.md`).
 
 ## Cells vs the nearest hd cell (VDD = 1.0 V, same bench, load = one buffer of the family + 10 fF)
 
 | cell | area um² | static I tt / ss | delay tt | delay ss | delay ss/tt | swing tt / ss (mV) | delay at VDD 0.9 / 1.1 V vs 1.0 V (tt) | PDP tt | eq. (3) |
 |---|---|---|---|---|---|---|---|---|---|
-| scl_buf | 40.0 | 9.87 / 9.52 nA | 226.5 ns | 236.4 ns | 1.04 | 236 / 239 | +9.5 % / -8.5 % | 2.23 fJ | 2.59 fJ |
-| buf_1 | 3.8 | 7.11e-05 / 0.000114 nA | 1.1 ns | 2.4 ns | 2.28 | 1050 / 1045 | +150.1 % / -45.8 % | 7.19 fJ (E/transition) | - |
-| scl_and2 | 42.5 | 9.8 / 9.46 nA | 235.4 ns | 246.1 ns | 1.05 | 235 / 237 | +9.6 % / -8.1 % | 2.31 fJ | 2.58 fJ |
-| and2_1 | 6.3 | 7.09e-05 / 4.11e-05 nA | 1.2 ns | 3.0 ns | 2.49 | 1055 / 1049 | +152.7 % / -46.1 % | 7.42 fJ (E/transition) | - |
-| scl_mux2 | 47.5 | 9.8 / 9.46 nA | 231.7 ns | 242.3 ns | 1.05 | 235 / 237 | +9.7 % / -8.2 % | 2.27 fJ | 2.58 fJ |
-| mux2_1 | 11.3 | 0.27 / 0.304 nA | 1.8 ns | 4.7 ns | 2.58 | 1050 / 1044 | +149.2 % / -46.5 % | 7.62 fJ (E/transition) | - |
-| scl_xor2 | 60.1 | 9.8 / 9.46 nA | 239.2 ns | 249.9 ns | 1.04 | 232 / 235 | +9.9 % / -7.9 % | 2.35 fJ | 2.55 fJ |
-| xor2_1 | 8.8 | 0.512 / 37.3 nA | 2.3 ns | 5.1 ns | 2.22 | 1050 / 1046 | +168.4 % / -49.7 % | 8.08 fJ (E/transition) | - |
+| scl_buf | 40.0 | 9.83 / 9.49 nA | 226.2 ns | 236.1 ns | 1.04 | 235 / 238 | +9.7 % / -8.5 % | 2.22 fJ | 2.58 fJ |
+| buf_1 | 3.8 | 6.83e-05 / 0.000252 nA | 1.1 ns | 2.5 ns | 2.31 | 1050 / 1045 | +154.6 % / -46.3 % | 7.19 fJ (E/transition) | - |
+| scl_and2 | 42.5 | 9.77 / 9.43 nA | 235.1 ns | 245.8 ns | 1.05 | 233 / 236 | +9.8 % / -8.1 % | 2.30 fJ | 2.56 fJ |
+| and2_1 | 6.3 | 6.3e-05 / 4.09e-05 nA | 1.2 ns | 3.1 ns | 2.53 | 1055 / 1048 | +157.2 % / -46.7 % | 7.41 fJ (E/transition) | - |
+| scl_mux2 | 47.5 | 9.77 / 9.43 nA | 231.4 ns | 241.9 ns | 1.05 | 234 / 236 | +9.8 % / -8.2 % | 2.26 fJ | 2.57 fJ |
+| mux2_1 | 11.3 | 0.27 / 0.305 nA | 1.9 ns | 4.9 ns | 2.62 | 1050 / 1044 | +153.4 % / -47.0 % | 7.61 fJ (E/transition) | - |
+| scl_xor2 | 60.1 | 9.77 / 9.43 nA | 238.9 ns | 249.5 ns | 1.04 | 231 / 234 | +10.0 % / -7.9 % | 2.33 fJ | 2.54 fJ |
+| xor2_1 | 8.8 | 0.513 / 63.7 nA | 2.4 ns | 5.3 ns | 2.24 | 1050 / 1046 | +173.4 % / -50.3 % | 8.07 fJ (E/transition) | - |
+| scl_and3 | 47.5 | 9.73 / 9.4 nA | 240.5 ns | 251.7 ns | 1.05 | 232 / 235 | +9.9 % / -8.2 % | 2.34 fJ | 2.55 fJ |
+| and3_1 | 6.3 | 7.15e-05 / 5.08e-05 nA | 1.3 ns | 3.3 ns | 2.51 | 1052 / 1046 | +154.1 % / -46.3 % | 7.47 fJ (E/transition) | - |
+| scl_maj3 | 45.0 | 9.75 / 9.41 nA | 300.6 ns | 316.7 ns | 1.05 | 231 / 234 | +10.5 % / -8.5 % | 2.93 fJ | 2.54 fJ |
+| maj3_1 | 10.0 | 0.459 / 0.537 nA | 2.2 ns | 5.8 ns | 2.65 | 1046 / 1041 | +153.3 % / -47.0 % | 8.00 fJ (E/transition) | - |
 
 PDP (ours) = VDD·I_static·t_d; eq. (3) = ln2·VDD·V_SW·C_L with the measured swing and C_L = 10 fF + 5.9 fF (a plain output's own load incl. one fan-out input, from the ring's node capacitance at zero bank).  hd: energy per transition from the supply charge over one period (its static current is leakage).  Ours: IREF = 10 nA, the replica bias outside the cell.
 
-Noise margin (scl_buf, differential VTC, schematic): tt 165 mV, ss 166 mV; paper 130 mV at V_SW = 200 mV (comparison only).
+Noise margin (scl_buf, differential VTC, schematic): tt 164 mV, ss 167 mV; paper 130 mV at V_SW = 200 mV (comparison only).
 
 ## Ring-oscillator macros (8 x MUX2 as buffer, own replica bias, metal load bank)
 
@@ -32,13 +36,13 @@ Noise margin (scl_buf, differential VTC, schematic): tt 165 mV, ss 166 mV; paper
 
 | bank (fF) | C_L plain (fF) | plain f tt / ss (kHz) | t_d tt | sfb_g050 f tt / ss (kHz) | t_d tt | sfb_g033 f tt / ss (kHz) | t_d tt | sfb_g010 f tt / ss (kHz) | t_d tt |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.0 | 5.9 | 363.99 / 349.36 | 171.7 ns | 130.67 / 125.94 | 478.3 ns | 120.55 / 114.08 | 518.5 ns | no osc. / 47.40 | - |
-| 10.0 | 17.4 | 157.48 / 151.28 | 396.9 ns | 91.10 / 88.48 | 686.0 ns | 85.33 / 81.16 | 732.4 ns | no osc. / 42.10 | - |
-| 25.0 | 32.5 | 91.05 / 87.49 | 686.4 ns | 71.82 / 69.99 | 870.3 ns | 68.64 / 65.47 | 910.5 ns | no osc. / 37.79 | - |
-| 50.0 | 57.6 | 53.48 / 51.40 | 1.17 us | 55.25 / 53.97 | 1.13 us | 53.92 / 51.58 | 1.16 us | no osc. / 32.23 | - |
-| 100.0 | 108.0 | 29.31 / 28.17 | 2.13 us | 38.93 / 38.07 | 1.61 us | 39.31 / 37.73 | 1.59 us | no osc. / 25.54 | - |
-| 200.0 | 208.6 | 15.40 / 14.80 | 4.06 us | 24.72 / 24.18 | 2.53 us | 26.08 / 25.11 | 2.40 us | no osc. / 19.05 | - |
-| 400.0 | 409.8 | 7.90 / 7.59 | 7.91 us | 14.26 / 13.94 | 4.38 us | 15.64 / 15.08 | 4.00 us | no osc. / 13.35 | - |
+| 0.0 | 5.9 | 364.63 / 350.03 | 171.4 ns | 130.67 / 126.16 | 478.3 ns | 119.90 / 114.33 | 521.3 ns | 234.40 / 47.03 | 266.6 ns |
+| 10.0 | 17.3 | 157.68 / 151.46 | 396.4 ns | 91.12 / 88.68 | 685.9 ns | 84.81 / 81.34 | 737.0 ns | no osc. / 41.79 | - |
+| 25.0 | 32.4 | 91.19 / 87.62 | 685.4 ns | 71.84 / 70.16 | 870.0 ns | 68.24 / 65.67 | 915.9 ns | no osc. / 37.51 | - |
+| 50.0 | 57.6 | 53.56 / 51.47 | 1.17 us | 55.30 / 54.12 | 1.13 us | 53.60 / 51.73 | 1.17 us | 68.67 / 31.98 | 910.1 ns |
+| 100.0 | 108.3 | 29.30 / 28.16 | 2.13 us | 38.99 / 38.20 | 1.60 us | 39.09 / 37.83 | 1.60 us | no osc. / 25.33 | - |
+| 200.0 | 208.3 | 15.42 / 14.82 | 4.05 us | 24.77 / 24.27 | 2.52 us | 25.99 / 25.20 | 2.41 us | no osc. / 18.90 | - |
+| 400.0 | 409.3 | 7.91 / 7.60 | 7.90 us | 14.29 / 14.00 | 4.37 us | 15.61 / 15.15 | 4.01 us | no osc. / 13.27 | - |
 
 ### Delay ratio γ_d = t_d(plain) / t_d(SFB) at equal total current
 
@@ -48,34 +52,34 @@ Plain reference ring biased with IREF = 10 nA × I_stage(SFB)/I_stage(plain) (th
 
 | C_L plain (fF) | γ_I=0.46: meas / eq.6 / eq.7 corr. / eq.7 printed | γ_I=0.31: meas / eq.6 / eq.7 corr. / eq.7 printed | γ_I=0.09: meas / eq.6 / eq.7 corr. / eq.7 printed |
 |---|---|---|---|
-| 5.9 | 0.35 / 0.21 / 0.36 / 0.157 | 0.32 / 0.18 / 0.28 / 0.084 | - / - / 0.15 / 0.011 |
-| 17.4 | 0.57 / 0.43 / 0.56 / 0.180 | 0.52 / 0.37 / 0.53 / 0.095 | - / - / 0.30 / 0.011 |
-| 32.5 | 0.78 / 0.59 / 0.69 / 0.193 | 0.73 / 0.53 / 0.67 / 0.099 | - / - / 0.41 / 0.011 |
-| 57.6 | 1.02 / 0.72 / 0.79 / 0.201 | 0.97 / 0.70 / 0.80 / 0.102 | - / - / 0.55 / 0.011 |
-| 108.0 | 1.31 / 0.83 / 0.88 / 0.206 | 1.30 / 0.85 / 0.91 / 0.104 | - / - / 0.73 / 0.011 |
-| 208.6 | 1.58 / 0.91 / 0.93 / 0.210 | 1.64 / 0.97 / 1.00 / 0.105 | - / - / 0.93 / 0.011 |
-| 409.8 | 1.78 / 0.96 / 0.97 / 0.212 | 1.92 / 1.04 / 1.06 / 0.106 | - / - / 1.09 / 0.011 |
+| 5.9 | 0.35 / 0.21 / 0.36 / 0.157 | 0.32 / 0.18 / 0.28 / 0.084 | 0.58 / 0.66 / 0.15 / 0.011 |
+| 17.3 | 0.57 / 0.43 / 0.56 / 0.180 | 0.52 / 0.36 / 0.53 / 0.095 | - / - / 0.30 / 0.011 |
+| 32.4 | 0.78 / 0.59 / 0.69 / 0.193 | 0.72 / 0.53 / 0.67 / 0.099 | - / - / 0.41 / 0.011 |
+| 57.6 | 1.02 / 0.72 / 0.79 / 0.201 | 0.97 / 0.69 / 0.80 / 0.102 | 1.15 / 1.13 / 0.55 / 0.011 |
+| 108.3 | 1.31 / 0.84 / 0.88 / 0.206 | 1.29 / 0.85 / 0.92 / 0.104 | - / - / 0.73 / 0.011 |
+| 208.3 | 1.58 / 0.91 / 0.94 / 0.210 | 1.63 / 0.97 / 1.00 / 0.105 | - / - / 0.93 / 0.011 |
+| 409.3 | 1.78 / 0.96 / 0.97 / 0.211 | 1.91 / 1.04 / 1.06 / 0.106 | - / - / 1.09 / 0.011 |
 
 **ss**
 
 | C_L plain (fF) | γ_I=0.46: meas / eq.6 / eq.7 corr. / eq.7 printed | γ_I=0.31: meas / eq.6 / eq.7 corr. / eq.7 printed | γ_I=0.09: meas / eq.6 / eq.7 corr. / eq.7 printed |
 |---|---|---|---|
 | 5.9 | 0.36 / 0.21 / 0.36 / 0.158 | 0.32 / 0.18 / 0.28 / 0.085 | 0.12 / 0.07 / 0.15 / 0.011 |
-| 17.4 | 0.58 / 0.44 / 0.57 / 0.183 | 0.52 / 0.37 / 0.53 / 0.096 | 0.26 / 0.17 / 0.31 / 0.011 |
-| 32.5 | 0.79 / 0.60 / 0.70 / 0.195 | 0.73 / 0.54 / 0.68 / 0.100 | 0.40 / 0.29 / 0.42 / 0.011 |
-| 57.7 | 1.04 / 0.73 / 0.81 / 0.204 | 0.97 / 0.70 / 0.81 / 0.103 | 0.58 / 0.45 / 0.56 / 0.012 |
-| 108.0 | 1.34 / 0.85 / 0.90 / 0.209 | 1.30 / 0.86 / 0.93 / 0.105 | 0.83 / 0.65 / 0.74 / 0.012 |
-| 208.6 | 1.62 / 0.93 / 0.96 / 0.213 | 1.65 / 0.99 / 1.03 / 0.107 | 1.18 / 0.88 / 0.94 / 0.012 |
-| 409.9 | 1.82 / 0.98 / 0.99 / 0.215 | 1.93 / 1.07 / 1.09 / 0.107 | 1.62 / 1.07 / 1.11 / 0.012 |
+| 17.4 | 0.58 / 0.43 / 0.57 / 0.182 | 0.52 / 0.37 / 0.53 / 0.096 | 0.25 / 0.17 / 0.31 / 0.011 |
+| 32.5 | 0.79 / 0.60 / 0.70 / 0.195 | 0.73 / 0.54 / 0.68 / 0.100 | 0.39 / 0.29 / 0.42 / 0.011 |
+| 57.7 | 1.04 / 0.74 / 0.81 / 0.203 | 0.98 / 0.71 / 0.81 / 0.103 | 0.57 / 0.44 / 0.56 / 0.012 |
+| 108.4 | 1.34 / 0.86 / 0.90 / 0.209 | 1.30 / 0.87 / 0.94 / 0.105 | 0.83 / 0.65 / 0.75 / 0.012 |
+| 208.4 | 1.62 / 0.93 / 0.96 / 0.213 | 1.65 / 0.99 / 1.03 / 0.107 | 1.17 / 0.87 / 0.95 / 0.012 |
+| 409.4 | 1.82 / 0.98 / 1.00 / 0.215 | 1.94 / 1.07 / 1.09 / 0.107 | 1.61 / 1.07 / 1.12 / 0.012 |
 
 | corner | γ_I (nominal → measured) | C_M (fF, extracted) | n | α = 3.2nU_T/(ln2·V_SW) | crossover C_L meas | eq. (6) | eq. (10) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.50 → 0.460 | 5.13 | 1.324 | 0.681 | 55.2 fF | - fF | 164 fF |
-| tt | 0.33 → 0.307 | 5.38 | 1.324 | 0.680 | 60.5 fF | 281.6 fF | 172 fF |
-| tt | 0.10 → 0.091 | 6.22 | 1.324 | 0.677 | - fF | - fF | 192 fF |
-| ss | 0.50 → 0.457 | 5.14 | 1.305 | 0.664 | 52.8 fF | - fF | 147 fF |
-| ss | 0.33 → 0.306 | 5.40 | 1.305 | 0.664 | 60.6 fF | 233.3 fF | 155 fF |
-| ss | 0.10 → 0.092 | 6.25 | 1.305 | 0.662 | 147.6 fF | 318.8 fF | 173 fF |
+| tt | 0.50 → 0.460 | 5.13 | 1.325 | 0.680 | 55.2 fF | - fF | 163 fF |
+| tt | 0.33 → 0.307 | 5.38 | 1.325 | 0.679 | 61.3 fF | 282.0 fF | 171 fF |
+| tt | 0.10 → 0.091 | 6.22 | 1.325 | 0.677 | 31.3 fF | 30.3 fF | 191 fF |
+| ss | 0.50 → 0.457 | 5.14 | 1.305 | 0.664 | 52.6 fF | - fF | 146 fF |
+| ss | 0.33 → 0.305 | 5.39 | 1.305 | 0.663 | 60.4 fF | 229.5 fF | 154 fF |
+| ss | 0.10 → 0.092 | 6.25 | 1.305 | 0.661 | 150.2 fF | 320.8 fF | 172 fF |
 
 Crossovers are C_L at a plain stage output where γ_d = 1 ('-': not inside 0..400 fF bank); eq. (10) is taken at γ_I,opt and moved from the SFB output to the plain output by the two outputs' own-load difference.  Plots: `build/ring/gamma_d_tt.png`, `gamma_d_ss.png` (Fig. 3(c)/5(b) style, measured points and corrected eq. (7) per γ_I, eq. (9) envelope), `build/ring/ring_freq.png`.
 
@@ -87,4 +91,4 @@ With R_L1 = V_SW/(I_SS,C + 2I_B), R_L2 = V_SW/I_SS,C, g_m6 = I_B/(nU_T), γ_I = 
 
 The printed (7) has α/γ_I where the derivation gives α·γ_I.  With the corrected form, ∂ln γ_d/∂γ_I = 1/γ_I − 1/(1+γ_I) − α/(γ_C + αγ_I) = 0 gives γ_I² = γ_C/α, i.e. eq. (8); substituting, γ_d,max = 1/(α(1+γ_I,opt)²) = 1/(√γ_C + √α)², eq. (9); γ_d,max > 1 ⇔ C_L > C_M/(1−√α)², eq. (10).  The printed (7) leads to none of these (its γ_d → γ_I²/(α(1+γ_I)) for large C_L, falling with smaller γ_I, against the paper's own Fig. 3(c)).  Here α keeps n (the paper's (8)-(10) drop it).
 
-<!-- ring-check {"plain_c000_tt_hz": 363988.2690125842, "plain_c010_tt_hz": 157477.32901668703, "plain_c025_tt_hz": 91052.92087087053, "plain_c050_tt_hz": 53482.60309339956, "plain_c100_tt_hz": 29311.43378592923, "plain_c200_tt_hz": 15395.653265367017, "plain_c400_tt_hz": 7897.178333705243} -->
+<!-- ring-check {"plain_c000_tt_hz": 364627.4635284528, "plain_c010_tt_hz": 157682.47353698587, "plain_c025_tt_hz": 91186.19970424788, "plain_c050_tt_hz": 53563.31611692745, "plain_c100_tt_hz": 29299.271631973144, "plain_c200_tt_hz": 15417.632251608573, "plain_c400_tt_hz": 7906.765314234748} -->

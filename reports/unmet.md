@@ -7,7 +7,7 @@ A row leaves the table only in the change that meets its figure, with the measur
 
 | figure | target | measured | where measured |
 |---|---|---|---|
-| SFB ring γ_I = 0.09 (ring8_sfb_g010, scl_mux2_sfb_5) oscillates | oscillation at tt and ss, every bank load 0–400 fF | tt: no oscillation at any load; ss: 13.4–47.4 kHz | `make ring`, reports/datasheet.md (extracted macros) |
+| SFB ring γ_I = 0.09 (ring8_sfb_g010, scl_mux2_sfb_5) oscillates | oscillation at tt and ss, every bank load 0–400 fF | tt (25 °C): no oscillation at 10, 25, 100, 200, 400 fF; at 0 and 50 fF 234 / 69 kHz, faster than at ss (47 / 32 kHz), not the expected mode; ss: 13.3–47.0 kHz | `make ring`, reports/datasheet.md (extracted macros) |
 | swing over the operating grid (issue 12): 5 corners × VDD 0.7/1.0/1.8 V × −40/27/125 °C × IREF 1/10 nA, one replica bias, no trimming | ≥ 200 mV, right sign, every point (or a proven physical limit) | 112 of 360 points (scl_buf, scl_and2, extracted, first-release bias cell) | issue 12 text (measurement of the first release) |
 | swing at VDD 1.8 V (issue 12) | ≥ 200 mV at every corner | 0–2 mV at every corner (bias loop out of range; holds up to 1.08–1.35 V) | issue 12 text |
 | swing at 125 °C, 10 nA, tt, 1.0 V (issue 12) | ≥ 200 mV | 2–18 mV | issue 12 text |
