@@ -45,12 +45,7 @@ TMAX = None  # transient step limit (None: see arc_deck, a quarter of the fastes
 # the 69-transistor bias cell outweighs 8 small gates.  16 = one (slew, load)
 # table, so each sensitising state has its own bias cell.
 BIAS_GROUP = 16
-T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge (enough for 100 fF)
-# One deck per load: a light load settles sooner, and its deck need not wait for the
-# 100 fF copies (a deck costs more than in proportion to its copies: scl_mux2 input A,
-# 30.7 s in one deck, 21.0 s in four).  A window too short for a copy is caught by the
-# settling check in arc_deck; the deck then runs again with T_SETTLE.
-SETTLE_BY_LOAD = {0.001: 6e-6, 0.01: 6e-6, 0.03: 9e-6, 0.1: T_SETTLE}
+T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge
 # the bulk-on-VPWR load is a current source: 100 fF settles in ~50 us, not ~10
 T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
 
@@ -163,7 +158,7 @@ def _cross(t, y, level, t_from, rising):
 
 
 def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
-             slews=SLEWS_NS, loads=LOADS_PF, settle: float | None = None, vdd: float = VDD, temp: float = TEMP):
+             slews=SLEWS_NS, loads=LOADS_PF, vdd: float = VDD, temp: float = TEMP):
     """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every
     (state of the other inputs in ``sides``, slew, load): one DUT copy each,
     all in one deck (an ngspice start costs seconds), BIAS_GROUP copies per
@@ -172,7 +167,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
     Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
     hi, lo = lv if c.in_diff else (vdd, 0.0)
     tr_max = max(slews) * 1e-9 / 0.6
-    settle = settle or T_SETTLE_CELL.get(c.name, T_SETTLE)
+    settle = T_SETTLE_CELL.get(c.name, T_SETTLE)
     t1, t2 = T_EDGE1, T_EDGE1 + tr_max + settle
     tstop = t2 + tr_max + settle
     body = nl.includes(c.name) + supply("vdd", vdd=vdd)
@@ -284,22 +279,6 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
 # --------------------------------------------------------------------------
 # one cell at one corner
 # --------------------------------------------------------------------------
-def load_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, load: float, vdd: float, temp: float) -> list:
-    """Input i's events at one load (all sensitising states and slews in one deck),
-    with that load's settling window; again with T_SETTLE if a copy had not settled."""
-    full = T_SETTLE_CELL.get(c.name, T_SETTLE)
-    first = T_SETTLE_CELL.get(c.name, SETTLE_BY_LOAD[load])
-
-    def run(settle):
-        return arc_deck(nl, c, corner, lv, i, sensitising(c, i), loads=(load,), settle=settle, vdd=vdd, temp=temp)
-    try:
-        return run(first)
-    except CharError as e:
-        if "settling window too short" not in str(e) or first >= full:
-            raise
-        return run(full)
-
-
 def characterise(nl: Netlists, name: str, corner: str, levels: dict,
                  vdd: float = VDD, temp: float = TEMP) -> dict:
     c = ccell(name)
@@ -308,9 +287,9 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict,
     static = static_states(nl, c, corner, lv, vdd=vdd, temp=temp)
     arcs = {}
     for i in c.inputs:
-        arcs[i] = []
-        for load in LOADS_PF:
-            arcs[i] += load_deck(nl, c, corner, lv, i, load, vdd, temp)
+        ev = []
+        ev += arc_deck(nl, c, corner, lv, i, sensitising(c, i), vdd=vdd, temp=temp)
+        arcs[i] = ev
     dv = (lv[0] - lv[1]) if c.in_diff else vdd
     return {"cell": name, "corner": corner, "levels": lv, "static": static, "arcs": arcs,
             "sense": {i: sense(c, i) for i in c.inputs}, "dv_in": dv, "seconds": time.time() - t0}
