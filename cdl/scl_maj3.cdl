@@ -11,6 +11,6 @@ XMB0P N2 B_P N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMB0N X_P B_N N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMCP X_N C_P N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMCN X_P C_N N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XLP X_P VBP VPWR X_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-XLN X_N VBP VPWR X_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+XLP X_P VBP VPWR X_P sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
+XLN X_N VBP VPWR X_N sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
 .ENDS scl_maj3

@@ -9,6 +9,6 @@ XMA1P X_P A_P N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMA1N X_N A_N N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMA0P X_N A_P N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMA0N X_P A_N N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XLP X_P VBP VPWR X_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-XLN X_N VBP VPWR X_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+XLP X_P VBP VPWR X_P sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
+XLN X_N VBP VPWR X_N sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
 .ENDS scl_xor2

@@ -61,16 +61,18 @@ class Cell:
 # * pair: L = 0.35 gives n ~ 1.32 (L = 0.15 has n ~ 1.57 from DIBL).
 # * tail: one unit = 2 fingers of W = 0.42, L = 2; the replica-bias VBN diode
 #   is the same unit, so a tail carries IREF = 10 nA.
-# * load: pfet W = 0.42, L = 0.5, drain = bulk; VBP ~ 0.34 V (tt) sets 10 nA
-#   at VSD ~ 0.23 V.
-# * SFB cells: the core load is longer (``load`` = L 0.6) so that, at the same
-#   VBP, the core swing is ~ 1.2x and the follower output (gain ~ 0.85 with
-#   bulk on VNB) still exceeds 200 mV at tt and ss.  Follower ``sf`` is fixed
+# * load: pfet W = 0.84, L = 1.2, drain = bulk (the largest gate the load island
+#   holds): its Vt mismatch (5.856 mV um / sqrt(WL) = 5.9 mV) reaches the swing
+#   amplified ~1/(n-1) (drain-bulk tie), so the load is the mismatch budget's
+#   main term (reports/circuit.md, "Operating range and mismatch").
+# * SFB cells: the core load is narrower (``load`` = W 0.7, L 1.2: W/L 1.2x
+#   smaller) so that, at the same VBP, the core swing is larger and the
+#   follower output (gain ~ 0.85 with bulk on VNB) still exceeds 200 mV.  Follower ``sf`` is fixed
 #   (W 0.84, L 0.35, m 2); the follower tail is ``sfb`` units of ``sftail``.
 PAIR = Device(NFET_LVT, w=0.42, l=0.35)
 TAIL = Device(NFET_LVT, w=0.42, l=2.0, m=2)
-LOAD = Device(PFET, w=0.42, l=0.5)
-LOAD_SFB = Device(PFET, w=0.42, l=0.6)
+LOAD = Device(PFET, w=0.84, l=1.2)
+LOAD_SFB = Device(PFET, w=0.7, l=1.2)
 # bulk-on-VPWR comparison load: a current source rather than a resistor; at
 # the shared VBP it needs L = 0.32 (swing poorly controlled: report).
 LOAD_VPWR = Device(PFET, w=0.42, l=0.32)
@@ -169,37 +171,33 @@ NFET = "sky130_fd_pr__nfet_01v8"
 _INV_N = Device(NFET, w=0.42, l=0.15)
 _INV_P = Device(PFET, w=0.42, l=0.15)
 _MIR_P = Device(PFET, w=0.42, l=1.0)
-_OTA_P = Device(PFET, w=0.84, l=0.5, m=2)
+_REF_P = Device(PFET, w=0.84, l=1.0)  # bias cell: swing sensor and its mirror
+_MIR_N = Device(NFET_LVT, w=0.42, l=8.0)  # bias cell: sensor current mirror (pA..nA, VGS > 0.1 V hot)
 
 CIRCUITS: dict[str, Circuit] = {
     c.name: c
     for c in (
-        # Replica bias: IREF diode -> pfet mirror -> VBN diode; replica half
-        # circuit (tail, on-pair device, load); swing reference n*UT*ln(512)
-        # built from source followers MS1 (m 16) / MS2 (m 1, 2x current) and a
-        # 5T OTA with MB (m 16) / MA (m 1); stage 2 pfet into diode MD = VBP;
-        # dominant-pole MOS cap MC on O1.
+        # Replica bias (cdl/scl_replica_bias.cdl): IREF diode MR1 -> VBN through the
+        # pass device MPS; replica ML1 (4 loads) on 4 tail units NSR; swing sensor
+        # PA (weak diode) / PF (strong follower from REP, 24x); I_F mirrored
+        # NDF/NMF, PDF/PUF onto VBP against NSK (16 half units in series);
+        # MOS caps CP (VBP-VPWR) and CN (VBN-VGND).
         Circuit("scl_replica_bias", ("IREF", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("MR1", "IREF", "IREF", "VGND", "VNB", TAIL),
-            ("MR2", "PB", "IREF", "VGND", "VNB", TAIL),
-            ("PR1", "PB", "PB", "VPWR", "VPWR", _MIR_P),
-            ("PR2", "VBN", "PB", "VPWR", "VPWR", _MIR_P),
-            ("MR3", "VBN", "VBN", "VGND", "VNB", TAIL),
-            ("MT1", "RT", "VBN", "VGND", "VNB", TAIL),
-            ("MP1", "REP", "VPWR", "RT", "VNB", PAIR),
-            ("ML1", "REP", "VBP", "VPWR", "REP", LOAD),
-            ("MS1", "VPWR", "REP", "S1", "VNB", Device(NFET_LVT, 0.42, 0.35, m=16)),
-            ("MS1T", "S1", "VBN", "VGND", "VNB", TAIL),
-            ("MS2", "VPWR", "VPWR", "S2", "VNB", PAIR),
-            ("MS2T", "S2", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.42, 2.0, m=4)),
-            ("MA", "DA", "S2", "CS", "VNB", PAIR),
-            ("MB", "O1", "S1", "CS", "VNB", Device(NFET_LVT, 0.42, 0.35, m=16)),
-            ("MOT", "CS", "VBN", "VGND", "VNB", TAIL),
-            ("PA", "DA", "DA", "VPWR", "VPWR", _OTA_P),
-            ("PB", "O1", "DA", "VPWR", "VPWR", _OTA_P),
-            ("P2", "VBP", "O1", "VPWR", "VPWR", _OTA_P),
-            ("MD", "VBP", "VBP", "VGND", "VNB", PAIR),
-            ("MC", "VGND", "O1", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=8)),
+            ("MPS", "IREF", "VPWR", "VBN", "VNB", Device(NFET_LVT, 0.84, 0.15)),
+            ("ML1", "REP", "VBP", "VPWR", "REP", replace(LOAD, m=4)),
+            ("NSR", "REP", "VBN", "VGND", "VNB", replace(TAIL, m=8)),
+            ("PA", "X", "X", "VPWR", "VPWR", _REF_P),
+            ("NSA", "X", "VBN", "VGND", "VNB", replace(TAIL, m=4)),
+            ("PF", "D", "X", "REP", "REP", replace(_REF_P, m=24)),
+            ("NDF", "D", "D", "VGND", "VNB", _MIR_N),
+            ("NMF", "PG", "D", "VGND", "VNB", _MIR_N),
+            ("PDF", "PG", "PG", "VPWR", "VPWR", replace(_REF_P, m=4)),
+            ("PUF", "VBP", "PG", "VPWR", "VPWR", replace(_REF_P, m=4)),
+            *((f"NSK{k}", "VBP" if k == 0 else f"K{k - 1}", "VBN", "VGND" if k == 15 else f"K{k}", "VNB",
+               replace(TAIL, m=1)) for k in range(16)),
+            ("CP", "VPWR", "VBP", "VPWR", "VPWR", Device(PFET, 0.84, 2.0, m=16)),
+            ("CN", "VGND", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=16)),
         )),
         Circuit("cmos2scl", ("A", "X_P", "X_N", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("IP", "AB", "A", "VPWR", "VPWR", _INV_P),

@@ -97,7 +97,7 @@ class Result:
         return self.values[k]
 
 
-DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")  # ours + the hd cells of the datasheet
+DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")  # ours + the hd cells
 MODEL_CACHE = Path(tempfile.gettempdir()) / f"stscl-models-{os.getuid()}"
 
 
@@ -137,13 +137,17 @@ def model_file(corner: str) -> Path:
     return out
 
 
-def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool = False) -> str:
+def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool = False,
+           seed: int | None = None) -> str:
+    """Models, options and temperature.  ``seed``: the corner's ``*_mm`` section
+    (Vt mismatch per device instance, MC_MM_SWITCH=1) drawn with ``.option seed``."""
     if corner not in ("tt", "ss", "ff", "sf", "fs"):
         raise ValueError(f"unsupported corner {corner!r}")
-    models = f".lib {models_lib()} {corner}" if full_models else f".include {model_file(corner)}"
+    sect = corner if seed is None else f"{corner}_mm"
+    models = f".lib {models_lib()} {sect}" if full_models else f".include {model_file(sect)}"
     return (
         f"{models}\n"
-        ".param mc_mm_switch=0\n"
+        + (".param mc_mm_switch=0\n" if seed is None else f".option seed={int(seed)}\n")
         + (".option klu\n" if klu else "")
         + ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
         f".temp {temp}\n"
@@ -178,6 +182,7 @@ def run(
     keep: Path | None = None,
     klu: bool = False,
     full_models: bool = False,
+    seed: int | None = None,
 ) -> Result:
     """Run one deck.
 
@@ -185,13 +190,13 @@ def run(
     control: commands placed in a ``.control`` block (analyses, ``meas``,
     ``echo RES name $&vec``, ``wrdata file vec``).  ``want`` lists the
     measurement names that must be present; ``files`` lists wrdata outputs to
-    load (columns as written).
+    load (columns as written); ``seed``: a Monte-Carlo mismatch draw (see :func:`header`).
     """
     if shutil.which("ngspice") is None:
         raise SpiceError(cell, corner, "ngspice not found on PATH")
     deck = (
         f"* stscl bench {cell} {corner}\n"
-        + header(corner, temp, klu, full_models)
+        + header(corner, temp, klu, full_models, seed)
         + body.rstrip()
         + "\n.control\nset noaskquit\n"
         + control.rstrip()
