@@ -120,6 +120,29 @@ def mc(seed: int, corner: str = "tt", vdd: float = 1.0, temp: float = 27.0) -> d
     return {i: _point(r, keys, vdd) for i, keys in idx}
 
 
+def tran(corner: str, vdd: float, temp: float, iref: float, t_end: float = 1e-3) -> dict:
+    """Power-up (VDD 0 -> vdd in 10 us) and a +100 mV VDD step at t_end/2 (back at 3/4):
+    the DUT scl_buf holds A = 1, scl_and2 A = B = 1; returns the worst wrong-sign
+    excursion after the ramp (mV, > 0 means a wrong output), the time after which
+    both DUT swings stay >= VSW, and the swing 5 % before each step edge."""
+    h, q = t_end / 2, 3 * t_end / 4
+    body = _bench().replace("Vdd vdd 0 DC 1", f"Vdd vdd 0 PWL(0 0 10u {vdd} {h} {vdd} {h + 1e-7} {vdd + 0.1} "
+                                               f"{q} {vdd + 0.1} {q + 1e-7} {vdd})")
+    body = body.replace("Iref vdd iref DC 10n", f"Iref vdd iref DC {iref}")
+    body = (body.replace("Vap ap 0 1", "Bap ap 0 V=v(vdd)").replace("Van an 0 1", f"Ban an 0 V=v(vdd)-{VIN_LO}")
+            .replace("Vbp bp 0 1", "Bbp bp 0 V=v(vdd)").replace("Vbn bn 0 1", f"Bbn bn 0 V=v(vdd)-{VIN_LO}"))
+    r = spice.run(body, f"tran {t_end / 2000:g} {t_end:g}\nwrdata w.txt v(x1)-v(x0) v(y1)-v(y0) v(vbp)\n",
+                  cell=f"scl_replica_bias(tran {vdd} V {temp:g} C {iref * 1e9:g} nA)", corner=corner, temp=temp,
+                  files=("w.txt",), timeout=900)
+    a = r.data["w.txt"]
+    t, x, y = a[:, 0], a[:, 1], a[:, 3]
+    m = t > 20e-6
+    low = np.where(m & (np.minimum(x, y) < VSW))[0]
+    at = lambda tt: float(np.minimum(x, y)[np.searchsorted(t, tt)])  # noqa: E731
+    return {"wrong_mv": float(-np.minimum(x, y)[m].min() * 1e3), "t_ok": float(t[low[-1] + 1]) if len(low) else 20e-6,
+            "sw_before_step": at(0.95 * h), "sw_after_step": at(0.95 * q), "sw_end": at(0.99 * t_end)}
+
+
 def run(samples: int = 200, workers: int = 2) -> dict:
     with ThreadPoolExecutor(max_workers=workers) as ex:
         g = dict(zip(CORNERS5, ex.map(grid, CORNERS5)))

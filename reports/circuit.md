@@ -74,3 +74,41 @@ Differential definitions: gain = max d(X_P−X_N)/d(A_P−A_N); VIL_d/VIH_d are 
 
 cmos2scl delay: A at 0.5 V to X_P−X_N = 0 (one scl_buf load).  scl2cmos delay: differential input zero crossing (from a scl_buf) to X at 0.5 V, 5 fF load.
 
+## Operating range and mismatch (replica bias)
+
+Written by `python -m stscl.characterize.biasdesign report` (hand CDL: `scl_replica_bias` biasing two `scl_buf` drivers, the DUTs `scl_buf` and `scl_and2`, each loaded by a `scl_buf`; every input state).  Cell: min |X_P − X_N| over both DUTs and all states (mV); `W` = wrong logic; `*` = below 200 mV.
+
+Grid: **90 of 90 points pass** (5 corners × VDD 0.7/1.0/1.8 V × −40/27/125 °C × IREF 1/10 nA).
+
+| corner | T (°C) | 0.7 V 1 nA | 0.7 V 10 nA | 1.0 V 1 nA | 1.0 V 10 nA | 1.8 V 1 nA | 1.8 V 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 305 | 374 | 256 | 281 | 280 | 316 |
+| tt | 27 | 249 | 364 | 282 | 324 | 300 | 344 |
+| tt | 125 | 338 | 364 | 348 | 378 | 365 | 395 |
+| ss | -40 | 306 | 362 | 258 | 275 | 281 | 316 |
+| ss | 27 | 240 | 394 | 282 | 325 | 300 | 344 |
+| ss | 125 | 338 | 361 | 347 | 377 | 362 | 394 |
+| ff | -40 | 303 | 375 | 255 | 286 | 279 | 315 |
+| ff | 27 | 258 | 330 | 282 | 323 | 301 | 343 |
+| ff | 125 | 332 | 365 | 348 | 378 | 369 | 396 |
+| sf | -40 | 313 | 376 | 256 | 252 | 280 | 317 |
+| sf | 27 | 228 | 445 | 283 | 325 | 301 | 345 |
+| sf | 125 | 326 | 347 | 345 | 377 | 367 | 396 |
+| fs | -40 | 272 | 346 | 256 | 290 | 279 | 315 |
+| fs | 27 | 268 | 259 | 281 | 322 | 299 | 342 |
+| fs | 125 | 341 | 366 | 348 | 377 | 364 | 394 |
+
+Bias cell at the grid: VBP (V) / replica swing VDD − REP (mV) / supply current of the whole bench (bias + 6 gates, nA), tt:
+
+| T (°C) | 0.7 V 1 nA | 0.7 V 10 nA | 1.0 V 1 nA | 1.0 V 10 nA | 1.8 V 1 nA | 1.8 V 10 nA |
+|---|---|---|---|---|---|---|
+| -40 | 0.000 / 307 / 11 | 0.000 / 375 / 102 | 0.223 / 264 / 14 | 0.115 / 294 / 130 | 1.026 / 286 / 17 | 0.917 / 325 / 165 |
+| 27 | 0.084 / 257 / 13 | 0.000 / 368 / 109 | 0.391 / 288 / 14 | 0.280 / 332 / 136 | 1.189 / 307 / 17 | 1.076 / 353 / 163 |
+| 125 | 0.327 / 344 / 14 | 0.200 / 368 / 130 | 0.626 / 351 / 15 | 0.501 / 381 / 139 | 1.424 / 368 / 17 | 1.298 / 400 / 160 |
+
+Monte-Carlo (tt_mm, 1.0 V, 27 °C, 200 samples, `.option seed=1..200`, every finger its own Vt draw, gates and bias cell mismatched):
+
+| IREF | mean min swing (mV) | σ (mV) | min (mV) | samples ≥ 200 mV | wrong logic |
+|---|---|---|---|---|---|
+| 1 nA | 261.8 | 23.9 | 179.3 | 199 of 200 (99.5 %) | 0 |
+| 10 nA | 302.5 | 24.9 | 214.0 | 200 of 200 (100.0 %) | 0 |
