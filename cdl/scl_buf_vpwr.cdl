@@ -6,6 +6,6 @@
 XMT TAIL VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
 XMAP X_N A_P TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMAN X_P A_N TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XLP X_P VBP VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.32
-XLN X_N VBP VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.32
+XLP X_P VBP VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+XLN X_N VBP VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 .ENDS scl_buf_vpwr

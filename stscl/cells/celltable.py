@@ -74,8 +74,9 @@ TAIL = Device(NFET_LVT, w=0.42, l=2.0, m=2)
 LOAD = Device(PFET, w=0.84, l=1.2)
 LOAD_SFB = Device(PFET, w=0.7, l=1.2)
 # bulk-on-VPWR comparison load: a current source rather than a resistor; at
-# the shared VBP it needs L = 0.32 (swing poorly controlled: report).
-LOAD_VPWR = Device(PFET, w=0.42, l=0.32)
+# the shared VBP of the new bias cell it needs L = 0.5 (L 0.32..0.4: no gain; swing set by
+# headroom, ~640 mV: report).
+LOAD_VPWR = Device(PFET, w=0.42, l=0.5)
 SF = Device(NFET_LVT, w=0.84, l=0.35, m=2)
 SFTAIL = Device(NFET_LVT, w=0.42, l=2.0, m=2)  # one unit (10 nA)
 

@@ -139,7 +139,7 @@ def tran(corner: str, vdd: float, temp: float, iref: float, t_end: float = 1e-3)
     m = t > 20e-6
     low = np.where(m & (np.minimum(x, y) < VSW))[0]
     at = lambda tt: float(np.minimum(x, y)[np.searchsorted(t, tt)])  # noqa: E731
-    return {"wrong_mv": float(-np.minimum(x, y)[m].min() * 1e3), "t_ok": float(t[low[-1] + 1]) if len(low) else 20e-6,
+    return {"wrong_mv": float(-np.minimum(x, y)[m].min() * 1e3), "t_ok": float(t[min(low[-1] + 1, len(t) - 1)]) if len(low) else 20e-6,
             "sw_before_step": at(0.95 * h), "sw_after_step": at(0.95 * q), "sw_end": at(0.99 * t_end)}
 
 
