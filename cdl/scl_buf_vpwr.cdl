@@ -1,5 +1,5 @@
 * scl_buf_vpwr -- STSCL buffer, X = A, load bulk on VPWR (comparison variant).
-* Load L=0.32: with bulk on VPWR the load is a current source, so at the shared
+* Load L=0.5: with bulk on VPWR the load is a current source, so at the shared
 * VBP a shorter L is needed; its swing is poorly controlled (see report).
 * Hand-written LVS reference.  Tail: one device, m=2.
 .SUBCKT scl_buf_vpwr A_P A_N X_P X_N VBN VBP VGND VNB VPWR

@@ -20,3 +20,6 @@ A row leaves the table only in the change that meets its figure, with the measur
 | RTL synthesis onto the library, `make synth` (issue 14) | structural netlist of library cells from RTL | not built; ABC reads 0 cells of the Liberty (all dont_use) | issue 14 text |
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | cmos2scl X_P←A cell_fall −21.8 ns at 1 fF / 3000 ns; 72 internal-power tables with negative entries; VBN/VBP/IREF no capacitance; bias VBN/VBP output in Liberty, input in LEF | issue 14 text, views/lib/*.lib |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
+| scl_replica_bias layout of the new circuit (issue 12 item 1, branch `bias`) | built clean (Magic DRC 0, KLayout 0, LVS match against cdl/scl_replica_bias.cdl) | not drawn: stscl/layout/circuits/bias.py still draws the first-release circuit, so LVS against the new CDL fails | `python -m stscl.build scl_replica_bias` |
+| gate cells rebuilt with the new load (W 0.84 L 1.2; SFB core W 0.7 L 1.2; scl_buf_vpwr L 0.5), area and C_M before/after (issue 12 item 2) | `make cells` clean; C_M reported | not rebuilt on branch `bias` (C_M today 5.1–6.2 fF) | `make cells` |
+| replica-bias recovery after a +100 mV VDD step at IREF 1 nA (issue 12 item 1) | swing back within 5 mV of its final value within the step | tt 1.0 V 27 °C: 261 mV before, 383 mV 425 µs after the step, 282 mV at the end; right logic throughout (10 nA: 324 -> 327 mV) | hand CDL, `biasdesign.tran` |
