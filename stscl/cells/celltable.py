@@ -172,7 +172,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 _INV_N = Device(NFET, w=0.42, l=0.15)
 _INV_P = Device(PFET, w=0.42, l=0.15)
 _MIR_P = Device(PFET, w=0.42, l=1.0)
-_REF_P = Device(PFET, w=0.84, l=1.0)  # bias cell: swing sensor and its mirror
+_REF_P = Device(PFET, w=0.84, l=1.0)  # bias cell: the sensor current mirror PDF/PUF
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+_SENSE_P = Device(PFET_LVT, w=0.84, l=1.0)  # bias cell: swing sensor PA/PF (headroom at 0.7 V, -40 C)
 _MIR_N = Device(NFET_LVT, w=0.42, l=8.0)  # bias cell: sensor current mirror (pA..nA, VGS > 0.1 V hot)
 
 CIRCUITS: dict[str, Circuit] = {
@@ -180,25 +182,26 @@ CIRCUITS: dict[str, Circuit] = {
     for c in (
         # Replica bias (cdl/scl_replica_bias.cdl): IREF diode MR1 -> VBN through the
         # pass device MPS; replica ML1 (4 loads) on 4 tail units NSR; swing sensor
-        # PA (weak diode) / PF (strong follower from REP, 24x); I_F mirrored
-        # NDF/NMF, PDF/PUF onto VBP against NSK (16 half units in series);
+        # (pfet_01v8_lvt) PA0..PA7 (weak diode, 8 fingers in series) / PF (strong
+        # follower from REP, 24x); I_F mirrored NDF/NMF, PDF/PUF onto VBP against NSK
+        # (one half unit: VBP slews back from VDD after power-up within ~10 us);
         # MOS caps CP (VBP-VPWR) and CN (VBN-VGND).
         Circuit("scl_replica_bias", ("IREF", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("MR1", "IREF", "IREF", "VGND", "VNB", TAIL),
             ("MPS", "IREF", "VPWR", "VBN", "VNB", Device(NFET_LVT, 0.84, 0.15)),
             ("ML1", "REP", "VBP", "VPWR", "REP", replace(LOAD, m=4)),
             ("NSR", "REP", "VBN", "VGND", "VNB", replace(TAIL, m=8)),
-            ("PA", "X", "X", "VPWR", "VPWR", _REF_P),
+            *((f"PA{k}", "X" if k == 0 else f"A{k - 1}", "X", "VPWR" if k == 7 else f"A{k}", "VPWR", _SENSE_P)
+              for k in range(8)),
             ("NSA", "X", "VBN", "VGND", "VNB", replace(TAIL, m=4)),
-            ("PF", "D", "X", "REP", "REP", replace(_REF_P, m=24)),
+            ("PF", "D", "X", "REP", "REP", replace(_SENSE_P, m=24)),
             ("NDF", "D", "D", "VGND", "VNB", _MIR_N),
             ("NMF", "PG", "D", "VGND", "VNB", _MIR_N),
             ("PDF", "PG", "PG", "VPWR", "VPWR", replace(_REF_P, m=4)),
             ("PUF", "VBP", "PG", "VPWR", "VPWR", replace(_REF_P, m=4)),
-            *((f"NSK{k}", "VBP" if k == 0 else f"K{k - 1}", "VBN", "VGND" if k == 15 else f"K{k}", "VNB",
-               replace(TAIL, m=1)) for k in range(16)),
+            ("NSK", "VBP", "VBN", "VGND", "VNB", replace(TAIL, m=1)),
             ("CP", "VPWR", "VBP", "VPWR", "VPWR", Device(PFET, 0.84, 2.0, m=16)),
-            ("CN", "VGND", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=16)),
+            ("CN", "VGND", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=2)),
         )),
         Circuit("cmos2scl", ("A", "X_P", "X_N", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("IP", "AB", "A", "VPWR", "VPWR", _INV_P),

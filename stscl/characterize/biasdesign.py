@@ -124,7 +124,8 @@ def tran(corner: str, vdd: float, temp: float, iref: float, t_end: float = 1e-3)
     """Power-up (VDD 0 -> vdd in 10 us) and a +100 mV VDD step at t_end/2 (back at 3/4):
     the DUT scl_buf holds A = 1, scl_and2 A = B = 1; returns the worst wrong-sign
     excursion after the ramp (mV, > 0 means a wrong output), the time after which
-    both DUT swings stay >= VSW, and the swing 5 % before each step edge."""
+    both DUT swings stay >= VSW, the swing 5 % before each step edge and the time after
+    each step edge from which the swing stays within 5 mV of that value."""
     h, q = t_end / 2, 3 * t_end / 4
     body = _bench().replace("Vdd vdd 0 DC 1", f"Vdd vdd 0 PWL(0 0 10u {vdd} {h} {vdd} {h + 1e-7} {vdd + 0.1} "
                                                f"{q} {vdd + 0.1} {q + 1e-7} {vdd})")
@@ -138,9 +139,17 @@ def tran(corner: str, vdd: float, temp: float, iref: float, t_end: float = 1e-3)
     t, x, y = a[:, 0], a[:, 1], a[:, 3]
     m = t > 20e-6
     low = np.where(m & (np.minimum(x, y) < VSW))[0]
-    at = lambda tt: float(np.minimum(x, y)[np.searchsorted(t, tt)])  # noqa: E731
-    return {"wrong_mv": float(-np.minimum(x, y)[m].min() * 1e3), "t_ok": float(t[min(low[-1] + 1, len(t) - 1)]) if len(low) else 20e-6,
-            "sw_before_step": at(0.95 * h), "sw_after_step": at(0.95 * q), "sw_end": at(0.99 * t_end)}
+    sw = np.minimum(x, y)
+    at = lambda tt: float(sw[np.searchsorted(t, tt)])  # noqa: E731
+
+    def settle(t0: float, t1: float) -> float:
+        """time after the edge at t0 from which sw stays within 5 mV of its value at t1"""
+        w = np.where((t > t0) & (t < t1) & (np.abs(sw - at(t1)) > 5e-3))[0]
+        return float(t[w[-1] + 1] - t0) if len(w) else 0.0
+
+    return {"wrong_mv": float(-sw[m].min() * 1e3), "t_ok": float(t[min(low[-1] + 1, len(t) - 1)]) if len(low) else 20e-6,
+            "sw_before_step": at(0.95 * h), "sw_after_step": at(0.95 * q), "sw_end": at(0.99 * t_end),
+            "t_step_up": settle(h, 0.95 * q), "t_step_down": settle(q, 0.99 * t_end)}
 
 
 def run(samples: int = 200, workers: int = 2) -> dict:

@@ -284,8 +284,8 @@ def report(res: dict) -> str:
         L.append(f"| {c} | {b['vbn']:.4f} | {b['vbp']:.4f} | {b['vsw_rep']*1e3:.1f} | {b['idd']*1e9:.1f} | "
                  f"{t['t_settle']*1e6:.1f} | {t['vsw_step']*1e3:.1f} | {t['vbp_pp_toggle']*1e3:.2f} |")
     L += ["", "Same bias cell at both corners, no tuning.  The swing reference is "
-          "n·UT·ln(64·K_F/K_A) = n·UT·ln(1536) from the sensor's device ratios (PF 24 fingers against PA 1, "
-          "2 tail units in PA against 1/32 unit in NSK), so VSW/(n·UT) is fixed by geometry.", ""]
+          "n·UT·ln(4·K_F/K_A) = n·UT·ln(768) from the sensor's device ratios (PF 24 fingers against PA 8 in "
+          "series, 2 tail units in PA against 1/2 unit in NSK), so VSW/(n·UT) is fixed by geometry.", ""]
     L += ["## Logic cells: min |X_P − X_N| over all input combinations, static current", "",
           "| cell | function | swing tt (mV) | swing ss (mV) | I tt (nA) | I ss (nA) | truth table |",
           "|---|---|---|---|---|---|---|"]

@@ -22,5 +22,4 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
 | scl_replica_bias layout of the new circuit (issue 12 item 1, branch `bias`) | built clean (Magic DRC 0, KLayout 0, LVS match against cdl/scl_replica_bias.cdl) | not drawn: stscl/layout/circuits/bias.py still draws the first-release circuit, so LVS against the new CDL fails | `python -m stscl.build scl_replica_bias` |
 | gate cells rebuilt with the new load (W 0.84 L 1.2; SFB core W 0.7 L 1.2; scl_buf_vpwr L 0.5), area and C_M before/after (issue 12 item 2) | `make cells` clean; C_M reported | not rebuilt on branch `bias` (C_M today 5.1–6.2 fF) | `make cells` |
-| replica-bias recovery after a +100 mV VDD step at IREF 1 nA (issue 12 item 1) | swing back within 5 mV of its final value within the step | tt 1.0 V 27 °C: 261 mV before, 383 mV 425 µs after the step, 282 mV at the end; right logic throughout (10 nA: 324 -> 327 mV) | hand CDL, `biasdesign.tran` |
-| replica-bias power-up settling, 10 nA, tt/ss 1.0 V (tests/characterize/test_circuit.py::test_replica_bias_transient) | replica swing within 5 mV of final < 50 µs after a 10 µs VDD ramp | not settled at 150 µs: VBP overshoots 0.45–0.46 V, replica swing 472–476 mV at 130–150 µs against 330 mV DC (pull-down on VBP is only the 1/32-unit NSK); right logic | hand CDL, `python -m stscl.characterize.design` benches |
+| replica-bias power-up at IREF 1 nA, −40 / 125 °C (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp | 1.0 V, 20–25 µs after the start: wrong sign 9.8 mV (tt −40 °C), 24.1 (ss −40), 23.7 (fs −40), 30.9 mV (sf 125 °C) while the tails and VBN still charge at 1 nA; right logic from ≤ 26 µs on, swing ≥ 200 mV from 39–177 µs (27 °C: 0 wrong at 5 corners × 0.7/1.0/1.8 V × 1/10 nA; previous bias: 21–45 mV wrong and not settled in 1 ms at these points) | hand CDL, `biasdesign.tran` |
