@@ -172,6 +172,26 @@ def pfet_island(cell: Cell, xc: int, y_src: int, w: int, length: int, bulk: str 
     return Load(isl, drain_pad, src_pad, gate, tap)
 
 
+def island_src_y(w: int, length: int, bulk: str, y_rail: int, floor: int, pad_floor: int = 0) -> int:
+    """Source contact y of a :func:`pfet_island` hanging from the VPWR rail: on the
+    rail mcon (y_rail) unless the island would then reach below ``floor`` or its
+    drain pad below ``pad_floor`` (long loads); then raised just enough, the caller
+    joining its source pad to the rail mcon by li1 (:func:`island_to_rail`)."""
+    probe = pfet_island(Cell("probe", w, w), 0, y_rail, w, length, bulk)
+    return y_rail + max(0, ceil_to(floor - probe.island.y1, GRID), ceil_to(pad_floor - probe.drain_pad.y1, GRID))
+
+
+def island_to_rail(cell: Cell, ld: Load, y_rail: int) -> Rect:
+    """li1 from a raised island's source pad down over its gate to the rail mcon at
+    y_rail, and that mcon; returns the source pad with the li1 (an obstacle)."""
+    c = r("licon.1")
+    sp = ld.source_pad
+    pad = Rect(sp.x1, min(sp.y1, y_rail - c // 2), sp.x2, sp.y2)
+    cell.paint(LI, pad)
+    mcon(cell, sp.cx, y_rail)
+    return pad
+
+
 def licon_row(x1: int, x2: int, y1: int) -> list[Rect]:
     """As many licons as fit between x1..x2 (already inside the enclosure), centred, bottom at y1."""
     return [Rect(l.y1, y1, l.y2, y1 + r("licon.1")) for l in licon_column(0, x1, x2)]

@@ -121,7 +121,10 @@ class Router:
         if area < r("met1.6"):
             grow = ceil_to(-(-(r("met1.6") - area) // w), 2 * GRID)
             x1, x2 = x1 - grow // 2, x2 + grow - grow // 2
-        return [Rect(x1, y - w // 2, x2, y - w // 2 + w)] + pads
+        # pads closer than met1.2 along the bar leave a notch above and below it: fill it
+        ps = sorted(pads, key=lambda p: p.x1)
+        fill = [Rect(a.x2, a.y1, b.x1, a.y2) for a, b in zip(ps, ps[1:]) if 0 < b.x1 - a.x2 < r("met1.2")]
+        return [Rect(x1, y - w // 2, x2, y - w // 2 + w)] + pads + fill
 
     def _landings(self, terms, y):
         """Stubs and mcons of one net at level y.  Terminals closer than one mcon

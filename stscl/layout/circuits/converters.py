@@ -74,7 +74,10 @@ def _cmos2scl(name: str, sites: int) -> Cell:
     if slack < 0:
         raise LayoutError(f"{name}: {sites} sites leave no room for the load islands")
     xs = [snap(lo + slack // 2 + iw // 2), snap(lo + slack // 2 + iw + r("nwell.2a") + iw // 2)]
-    loads = {net: load_island(ctx, xc, load, net) for net, xc in zip(("X_N", "X_P"), xs)}
+    # long loads rise above the rail: difftap.9 to the pair strip, licon.14 and li.3 to its poly contacts
+    pct = max(pc.y2 for pc in ps.pcs.values())
+    fl = max(ps.extent.y2 + r("difftap.9"), pct + r("licon.14") - r("difftap.10"))
+    loads = {net: load_island(ctx, xc, load, net, fl, pct + r("li.3")) for net, xc in zip(("X_N", "X_P"), xs)}
     gl, gr = loads["X_N"].gate, loads["X_P"].gate
     cell.paint(POLY, Rect(gl.x1 - r("poly.8"), gl.y1, gr.x2 + r("poly.8"), gl.y2))
     vx = snap((gl.x2 + gr.x1) // 2)
@@ -93,11 +96,12 @@ def _cmos2scl(name: str, sites: int) -> Cell:
     vbn = ts.pcs["VBN"]
     ctx.pin("VBN", pin_strip(vbn, up=False))
     ctx.route()
-    for net in ("X_N", "X_P"):  # output pin: the stub of the pair contact
+    for net in ("X_N", "X_P"):  # output pin: the stub of the pair contact, else the load's drain pad
         stubs = [rc for rc, n in ctx.router.li if n == net and rc.x1 == dict(ps.contacts)[net].x1 and rc.h > 4 * r("li.1")]
-        if not stubs or covers_tracks(stubs[-1]) < 2:
+        cands = [rc for rc in stubs[-1:] + [loads[net].drain_pad] if covers_tracks(rc) >= 2]
+        if not cands:
             raise LayoutError(f"{name}: no pin strip for {net}")
-        cell.port(net, LI, stubs[-1], "output", "signal")
+        cell.port(net, LI, cands[0], "output", "signal")
     return cell
 
 

@@ -15,8 +15,8 @@ from stscl.layout.circuits.context import RH, Ctx, Local
 from stscl.layout.frame import stub_x2
 from stscl.layout.geom import LayoutError, Rect
 from stscl.layout.pins import gate_clearance, mid_term, pin_strip, plate_contact, tracks_cover
-from stscl.layout.prims import (LI, NWELL, POLY, Load, column_groups, mcon, nstrip, pfet_island, poly_contact,
-                                vfet_columns)
+from stscl.layout.prims import (LI, NWELL, POLY, Load, column_groups, island_src_y, island_to_rail, mcon, nstrip,
+                                pfet_island, poly_contact, vfet_columns)
 from stscl.tech.rules import GRID, ceil_to, nm, r, snap
 
 PSDIFF, PSDC = "psubdiff", "psubdiffcont"
@@ -268,18 +268,21 @@ def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str
     return Block(vpad.x1, d1.x2)
 
 
-def load_island(ctx: Ctx, xc: int, load, net: str) -> Load:
+def load_island(ctx: Ctx, xc: int, load, net: str, floor: int = 0, pad_floor: int = 0) -> Load:
     """The STSCL load (bulk = drain = net) at x centre xc in its own n-well
-    island, hanging from the VPWR rail (source on a rail mcon)."""
+    island, hanging from the VPWR rail (source on a rail mcon); raised above the
+    rail when the island would reach below ``floor`` or its drain pad below
+    ``pad_floor`` (prims.island_src_y)."""
     cell, c = ctx.cell, r("licon.1")
-    y_src = RH + r("rail.w") // 2 - r("met1.4") - c // 2
+    y_rail = RH + r("rail.w") // 2 - r("met1.4") - c // 2
+    y_src = island_src_y(nm(load.w), nm(load.l), "drain", y_rail, floor, pad_floor)
     ld = pfet_island(cell, xc, y_src, nm(load.w), nm(load.l), bulk="drain")
     cell.paint(NWELL, ld.island)
     e = r("nsd.5a")  # join the tap's nsdm to the row's nsdm band (nsdm.1)
     cell.hint("NSDM", Rect(ld.tap.x1 - e, r("hd.nsdm.top") - e, ld.tap.x2 + e, ld.tap.y1))
-    mcon(cell, ld.source_pad.cx, y_src)
-    ctx.router.mcons.append((Rect(ld.source_pad.cx - c // 2, y_src - c // 2, ld.source_pad.cx + c // 2, y_src + c // 2), "VPWR"))
-    ctx.obst(ld.source_pad, "VPWR")
+    src = island_to_rail(cell, ld, y_rail)
+    ctx.router.mcons.append((Rect(ld.source_pad.cx - c // 2, y_rail - c // 2, ld.source_pad.cx + c // 2, y_rail + c // 2), "VPWR"))
+    ctx.obst(src, "VPWR")
     ctx.obst(ld.drain_pad, net)
     ctx.term(net, ld.drain_pad)
     return ld

@@ -14,8 +14,9 @@ from dataclasses import dataclass, field
 from stscl.layout.frame import frame
 from stscl.layout.geom import Cell, LayoutError, Rect
 from stscl.layout.pins import mid_term, pin_strip, plate_contact, tracks_cover
-from stscl.layout.prims import (LI, NDC, NDIFF, NWELL, POLY, PWELL, Load, column_groups, fet_type, licon_row,
-                                mcon, nstrip, pfet_island, poly_contact, vfet_columns)
+from stscl.layout.prims import (LI, NDC, NDIFF, NWELL, POLY, PWELL, Load, column_groups, fet_type,
+                                island_src_y, island_to_rail, licon_row, mcon, nstrip, pfet_island, poly_contact,
+                                vfet_columns)
 from stscl.layout.route import Router, Term
 from stscl.layout.scl.place import Spot, strip_positions
 from stscl.layout.scl.plan import Plan, block_columns
@@ -125,17 +126,19 @@ def load_islands(d: Drawing, p: Plan, pos: list[Spot]) -> dict[str, Load]:
         if s.kind != "island":
             continue
         xc = snap((s.x1 + s.x2) // 2)
-        y_src = rh + r("rail.w") // 2 - r("met1.4") - r("licon.1") // 2
-        ld = pfet_island(cell, xc, y_src, nm(load.w), nm(load.l),
-                         bulk=("drain" if c.load == "island" else "vpwr"))
-        if ld.island.y1 < p.dt + r("difftap.9"):
-            raise LayoutError(f"{c.name}: load island at y={ld.island.y1} nm is closer than difftap.9 to the nfets")
+        y_rail = rh + r("rail.w") // 2 - r("met1.4") - r("licon.1") // 2
+        bulk = "drain" if c.load == "island" else "vpwr"
+        # long loads are raised above the rail: difftap.9 to the pair strips below, the
+        # tap's diffusion licon.14 above the input poly contacts (nwell encloses it by
+        # difftap.10), the drain pad li.3 above the input pin strips
+        floor = max(p.dt + r("difftap.9"), p.pc_y + r("licon.1") + r("licon.14") - r("difftap.10"))
+        y_src = island_src_y(nm(load.w), nm(load.l), bulk, y_rail, floor, p.pin_hi + r("li.3"))
+        ld = pfet_island(cell, xc, y_src, nm(load.w), nm(load.l), bulk=bulk)
         cell.paint(NWELL, ld.island)
         if c.load == "island":
             e = r("nsd.5a")  # join the tap's nsdm to the row's nsdm band (nsdm.1)
             cell.hint("NSDM", Rect(ld.tap.x1 - e, r("hd.nsdm.top") - e, ld.tap.x2 + e, ld.tap.y1))
-        mcon(cell, ld.source_pad.cx, y_src)
-        d.obst(ld.source_pad, "VPWR")
+        d.obst(island_to_rail(cell, ld, y_rail), "VPWR")
         d.obst(ld.drain_pad, s.net)
         d.term(s.net, ld.drain_pad)
         loads[s.net] = ld
