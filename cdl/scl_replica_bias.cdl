@@ -11,11 +11,12 @@
 *   PDF->PUF pulls VBP up; NSK (one half tail unit) pulls it down.
 *   Equilibrium (I_F = I_K): VDD - REP = n UT ln(4 * K_F/K_A), PTAT.  NSK is a half unit
 *   (not less) so that VBP, pulled to VDD by CP at power-up, slews back in ~10 us.
-* CP (VBP to VPWR) holds VBP against supply steps; CN filters VBN (small, so
-*   that VBN settles within the power-up ramp at IREF = 1 nA).
+* CP (VBP to VPWR: an nfet_01v8_lvt with gate VPWR, channel on VBP, inverted at every
+*   grid point, VGS = VDD - VBP >= 0.5 V) holds VBP against supply steps and load kicks;
+*   CN filters VBN (small, so that VBN settles within the power-up ramp at IREF = 1 nA).
 .SUBCKT scl_replica_bias IREF VBN VBP VGND VNB VPWR
 XMR1 IREF IREF VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
-XMPS IREF VPWR VBN VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
+XMPS IREF VPWR VBN VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XML1 REP VBP VPWR REP sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 m=4
 XNSR REP VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=8
 XPA0 X X A0 VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1
@@ -33,6 +34,6 @@ XNMF PG D VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8
 XPDF PG PG VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1 m=4
 XPUF VBP PG VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1 m=4
 XNSK VBP VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2
-XCP VPWR VBP VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=2 m=16
+XCP VBP VPWR VBP VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1.5 m=11
 XCN VGND VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=2 m=2
 .ENDS scl_replica_bias

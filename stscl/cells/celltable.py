@@ -185,10 +185,10 @@ CIRCUITS: dict[str, Circuit] = {
         # (pfet_01v8_lvt) PA0..PA7 (weak diode, 8 fingers in series) / PF (strong
         # follower from REP, 24x); I_F mirrored NDF/NMF, PDF/PUF onto VBP against NSK
         # (one half unit: VBP slews back from VDD after power-up within ~10 us);
-        # MOS caps CP (VBP-VPWR) and CN (VBN-VGND).
+        # MOS caps CP (VBP-VPWR: nfet, gate VPWR, channel VBP) and CN (VBN-VGND).
         Circuit("scl_replica_bias", ("IREF", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("MR1", "IREF", "IREF", "VGND", "VNB", TAIL),
-            ("MPS", "IREF", "VPWR", "VBN", "VNB", Device(NFET_LVT, 0.84, 0.15)),
+            ("MPS", "IREF", "VPWR", "VBN", "VNB", Device(NFET_LVT, 0.42, 0.15)),
             ("ML1", "REP", "VBP", "VPWR", "REP", replace(LOAD, m=4)),
             ("NSR", "REP", "VBN", "VGND", "VNB", replace(TAIL, m=8)),
             *((f"PA{k}", "X" if k == 0 else f"A{k - 1}", "X", "VPWR" if k == 7 else f"A{k}", "VPWR", _SENSE_P)
@@ -200,7 +200,7 @@ CIRCUITS: dict[str, Circuit] = {
             ("PDF", "PG", "PG", "VPWR", "VPWR", replace(_REF_P, m=4)),
             ("PUF", "VBP", "PG", "VPWR", "VPWR", replace(_REF_P, m=4)),
             ("NSK", "VBP", "VBN", "VGND", "VNB", replace(TAIL, m=1)),
-            ("CP", "VPWR", "VBP", "VPWR", "VPWR", Device(PFET, 0.84, 2.0, m=16)),
+            ("CP", "VBP", "VPWR", "VBP", "VNB", Device(NFET_LVT, 0.84, 1.5, m=11)),
             ("CN", "VGND", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=2)),
         )),
         Circuit("cmos2scl", ("A", "X_P", "X_N", "VBN", "VBP", "VGND", "VNB", "VPWR"), (

@@ -1,20 +1,39 @@
-"""The replica bias cell ``scl_replica_bias``: VBN and VBP for the STSCL gates from IREF."""
+"""The replica bias cell ``scl_replica_bias``: VBN and VBP for the STSCL gates from IREF
+(devices and nets: ``celltable.CIRCUITS`` and cdl/scl_replica_bias.cdl).
+
+Floorplan, left to right (double height: VGND | VPWR | VGND):
+
+* zone 1, a VPWR n-well merged with the left stub: the sensor diode stack PA0..PA7
+  (pfet_01v8_lvt, 8 gates in series) standing on VPWR, the mirror PDF/PUF hanging
+  from it; p-taps near both VGND rails;
+* zone 2, the REP n-well island (bulk = REP, nwell.2a from every other well): the
+  replica loads ML1 and the sensor follower PF (pfet_01v8_lvt) as a strip standing on
+  and a strip hanging from VPWR each, and the island's n-tap; below it, near the
+  bottom VGND rail, the sensor mirror NDF/NMF (L = 8), above it a p-tap;
+* a corridor: the pass device MPS (gate on VPWR) near the bottom rail and the li1
+  risers of the nets that have terminals in both rows (REP, D, X, VBP, IREF);
+* zone 3, vertical-channel blocks: the VBN block (NSR, NSA, NSK, CN) in the bottom
+  row, the MOS capacitor CP (gate VPWR, channel VBP) and the IREF diode MR1 in the
+  top row.
+"""
 from __future__ import annotations
 
 from stscl.layout.circuits.context import RH, Ctx, Local, devices
-from stscl.layout.circuits.groups import (end_pc_room, load_island, near_rail_yd, ptap, strip, strip_width,
-                                          vbn_block)
+from stscl.layout.circuits.groups import (end_pc_room, near_rail_yd, ptap, strip, strip_width, vbn_block,
+                                          vpwr_well)
 from stscl.layout.frame import stub_x2
 from stscl.layout.geom import Cell, LayoutError, Rect
 from stscl.layout.pins import pin_strip
-from stscl.layout.prims import NWELL, POLY, PWELL, poly_contact
+from stscl.layout.prims import NTAP, NTAPC, NWELL, PWELL
 from stscl.layout.route import RouteError
 from stscl.tech.rules import GRID, ceil_to, nm, r, snap
+
+RISERS = ("REP", "D", "X", "VBP", "VBN")
 
 
 def scl_replica_bias(name: str) -> Cell:
     last = None
-    for extra in range(0, 12):
+    for extra in range(0, 8):
         for jit in range(0, 6):
             try:
                 return _bias(name, extra, jit)
@@ -23,160 +42,150 @@ def scl_replica_bias(name: str) -> Cell:
     raise LayoutError(f"{name}: no layout found: {last}")
 
 
+def _chain(nets: list[str], gates: list[tuple]) -> list[tuple]:
+    """Strip items: contacts `nets` with gate items between them."""
+    out = [("c", nets[0])]
+    for g, n in zip(gates, nets[1:]):
+        out += [g, ("c", n)]
+    return out
+
+
+def _ntap(ctx: Ctx, loc: Local, x: int, yd: int, h: int, net: str) -> Rect:
+    """An n-tap column (one licon wide, h high) in row-local coordinates; its li1 pad is a terminal."""
+    c = r("licon.1")
+    tap = Rect(x, yd, x + c + 2 * r("licon.5c"), yd + h)
+    loc.paint(NTAP, tap)
+    lic = Rect(tap.x1 + r("licon.5c"), snap(yd + h // 2 - c // 2), tap.x1 + r("licon.5c") + c, snap(yd + h // 2 - c // 2) + c)
+    loc.paint(NTAPC, lic)
+    pad = loc.t(Rect(lic.x1, lic.y1 - r("li.5"), lic.x2, lic.y2 + r("li.5")))
+    ctx.li(pad, net)
+    ctx.term(net, pad)
+    return loc.t(tap)
+
+
 def _bias(name: str, extra: int, jit: int) -> Cell:
-    """Bottom row: the follower strip MS1 (m 16) hanging from VPWR over the OTA
-    pair strip MB (m 16) + MA near VGND; then risers (nets crossing the rows),
-    MP1 and MS2 hanging from VPWR over a p-tap, the load island ML1 (bulk REP),
-    the VBN block (MR3, MOT, MS1T, MS2T, MT1).  Top row: the p-fets PR1/PR2,
-    PA/PB, P2 standing on VPWR in a VPWR well (merged with the left stub), MD
-    and a p-tap above them, then the MOS cap MC and the IREF block (MR1, MR2)."""
     D = devices(name)
-    site, c, sx2 = r("site.w"), r("licon.1"), stub_x2()
-    L = nm(D["MS1"].l)
-    lvt = D["MS1"].model
-    yd = near_rail_yd()
-    # hanging n-strips keep difftap.9 to the VPWR well standing on the rail above
-    yh = r("difftap.9") + r("difftap.8") - r("difftap.3") // 2
-    # --- geometry plan (x) -------------------------------------------------------
-    ms_items = [("c", "VPWR")]
-    for k in range(D["MS1"].m):
-        ms_items += [("g", "REP", L, lvt), ("c", "S1" if k % 2 == 0 else "VPWR")]
-    ms_pc = {"REP": "right"}
-    mb_items = [("c", "CS")]
-    for k in range(D["MB"].m):
-        mb_items += [("g", "S1", L, lvt), ("c", "O1" if k % 2 == 0 else "CS")]
-    mb_items += [("g", "S2", nm(D["MA"].l), lvt), ("c", "DA")]
-    mb_pc = {"S1": "left", "S2": "gate"}
-    x_ms = sx2 + r("difftap.9")
-    x_mb = x_ms + end_pc_room() + (jit % 3) * site // 2
-    ms_w = strip_width(ms_items, ms_pc)
-    mb_w = strip_width(mb_items, mb_pc)
-    # region 2 (after the strips)
-    r2 = max(x_ms + ms_w + end_pc_room(), x_mb + mb_w) + r("li.3")
-    risers = ["O1", "VBN"]  # DA rises from MB's end contact
-    rpitch = r("ct.1") + 2 * r("met1.5") + r("met1.2") + (jit // 3) * 2 * GRID  # bars ending on risers keep met1.2
-    rx = [r2 + r("li.1") // 2 + k * rpitch for k in range(len(risers))]
-    x_mp = rx[-1] + r("li.1") // 2 + r("li.3") + GRID
-    mp_items = [("c", "REP"), ("g", "VPWR", nm(D["MP1"].l), lvt), ("c", "RT")]
-    m2_items = [("c", "S2"), ("g", "VPWR", nm(D["MS2"].l), lvt), ("c", "VPWR")]
-    mp_w = strip_width(mp_items, {"VPWR": "right"})
-    x_m2 = x_mp + mp_w + end_pc_room() + max(r("li.3"), r("poly.2"))
-    m2_w = strip_width(m2_items, {"VPWR": "left"})
-    x_m2 += end_pc_room()
-    r2_end = x_m2 + m2_w
-    # top row p-strips
-    pr_items = [("c", "PB"), ("g", "PB", nm(D["PR1"].l), D["PR1"].model), ("c", "VPWR"),
-                ("g", "PB", nm(D["PR2"].l), D["PR2"].model), ("c", "VBN")]
-    Lo = nm(D["PA"].l)
-    pm = D["PA"].model
-    pa_items = [("c", "O1"), ("g", "DA", Lo, pm), ("c", "VPWR"), ("g", "DA", Lo, pm), ("c", "DA"),
-                ("g", "DA", Lo, pm), ("c", "VPWR"), ("g", "DA", Lo, pm), ("c", "O1")]
-    p2_items = [("c", "VBP"), ("g", "O1", Lo, pm), ("c", "VPWR"), ("g", "O1", Lo, pm), ("c", "VBP")]
-    x_pr = sx2 + r("nsd.5a")
-    x_pa = x_pr + strip_width(pr_items, {"PB": 0}) + r("difftap.3")
-    x_p2 = x_pa + strip_width(pa_items, {"DA": 4}) + r("difftap.3")
-    p_end = x_p2 + strip_width(p2_items, {"O1": "right"})
-    well_x2 = p_end + r("difftap.8")
-    # island and blocks
-    iw = r("nwell.1")
-    # the VBP poly contact left of the island's diffusion keeps licon.14 to the strips
-    pc_out = r("licon.9") + c + nm(D["ML1"].w) // 2 - r("nwell.1") // 2
-    # and its n-tap's nsdm keeps nsdm.1 to the strips' nsdm
-    tap_in = r("nwell.1") // 2 - nm(D["ML1"].w) // 2 - r("nsd.5a")
-    isl_x1 = max(r2_end + r("difftap.9"), r2_end + r("licon.14") + pc_out,
-                 r2_end + r("nsd.5a") + r("nsdm.1") - tap_in,
-                 well_x2 + r("nwell.2a")) + extra * site // 2
-    isl_xc = snap(isl_x1 + iw // 2)
-    isl_x2 = isl_xc - iw // 2 + iw
-    pdx2 = isl_xc + nm(D["ML1"].w) // 2
-    # block plate poly.2 from the island's gate poly; block nsdm nsdm.1 from the island's psdm
-    blk_d1 = max(isl_x2 + r("difftap.9"), pdx2 + r("licon.9") + c + r("licon.14"),
-                 pdx2 + r("poly.8") + r("poly.2") + c + r("licon.14") + r("licon.8a"),
-                 pdx2 + 2 * r("nsd.5a") + r("nsdm.1"))
-    blk_x1 = blk_d1 - (c + r("licon.14") + r("licon.8a"))
-    nb = len(["x"] * (D["MR3"].m + D["MOT"].m + D["MS1T"].m + D["MS2T"].m + D["MT1"].m))
-    tw = nm(D["MT1"].w)
-    blk_w = r("licon.8a") + c + r("licon.14") + nb * tw + (nb - 1) * r("difftap.3")
-    mcw = nm(D["MC"].w)
-    mc_w = r("licon.8a") + c + r("licon.14") + D["MC"].m * mcw + (D["MC"].m - 1) * r("difftap.3")
-    ir_w = r("licon.8a") + c + r("licon.14") + 4 * tw + 3 * r("difftap.3")
-    # top-row blocks start past the bottom block: their rail-side pads would face its drains
-    mc_x1 = blk_x1 + blk_w + r("difftap.3") - (c + r("licon.14") + r("licon.8a"))
-    top_end = mc_x1 + mc_w + r("poly.8") + r("poly.2") + ir_w
-    W = ceil_to(max(blk_x1 + blk_w, top_end) + r("difftap.9") + sx2, site)
+    site, sx2 = r("site.w"), stub_x2()
+    ypd = r("rail.li") // 2 + r("li.3")  # p-strips beside the VPWR rail (li.3 to its rail li1)
+    enc = r("difftap.8")
+    pw_pa, pw_pf, pw_ml, pw_m = (nm(D[n].w) for n in ("PA0", "PF", "ML1", "PDF"))
+    # --- x plan ------------------------------------------------------------------------
+    pa = D["PA0"]
+    pa_items = _chain(["X"] + [f"A{k}" for k in range(7)] + ["VPWR"], [("g", "X", nm(pa.l), pa.model)] * 8)
+    m = D["PDF"]
+    gm = ("g", "PG", nm(m.l), m.model)
+    mir_items = _chain(["VPWR", "PG", "VPWR", "PG", "VPWR", "VBP", "VPWR", "VBP", "VPWR"], [gm] * 8)
+    x1 = sx2 + r("nsd.5a")
+    pa_w = strip_width(pa_items, {"X": 0})
+    mir_w = strip_width(mir_items, {"PG": 2})
+    well1_x2 = x1 + max(pa_w, mir_w) + enc
+    # zone 2: REP island
+    ml = D["ML1"]
+    gl = ("g", "VBP", nm(ml.l), ml.model)
+    ml_items = _chain(["VPWR", "REP", "VPWR"], [gl, gl])
+    pf = D["PF"]
+    gf = ("g", "X", nm(pf.l), pf.model)
+    half = pf.m // 2
+    pf_items = _chain(["REP" if k % 2 == 0 else "D" for k in range(half + 1)], [gf] * half)
+    tap_w = r("licon.1") + 2 * r("licon.5c")
+    # an n-tap at each end of the island (LU.3): left of the hanging loads' VBP contact
+    x_tap0 = well1_x2 + r("nwell.2a") + r("difftap.10")
+    x_ml = x_tap0 + tap_w + r("licon.14") + end_pc_room(p=True) + (jit % 3) * site // 2
+    ml_w = strip_width(ml_items, {"VBP": "left"})
+    x_pf = x_ml + ml_w + r("difftap.3") + r("lvtn.4b")
+    pf_w = strip_width(pf_items, {"X": "gate"})
+    x_tap = x_pf + pf_w + r("difftap.3")
+    well2_x1 = x_tap0 - r("difftap.10")
+    well2_x2 = x_tap + tap_w + r("difftap.10")
+    # corridor: MPS near the bottom rail, then the risers
+    mps = D["MPS"]
+    mps_items = [("c", "IREF"), ("g", "VPWR", nm(mps.l), mps.model), ("c", "VBN")]
+    x_mps = well2_x2 + r("difftap.9") + (jit // 3) * site // 2
+    mps_w = strip_width(mps_items)
+    rpitch = r("ct.1") + 2 * r("met1.5") + r("met1.2")
+    r0 = x_mps + mps_w + r("li.3") + r("li.1") // 2 + GRID + extra * site // 2
+    rx = [r0 + k * rpitch for k in range(len(RISERS))]
+    # zone 3: the VBN block (bottom row) under the CP block (top row; L 1.5: its drains
+    # stay clear of the VBN block's drains at the rail)
+    blk_x1 = rx[-1] + r("li.1") // 2 + r("li.3")
+    vb_cols = ["REP"] * D["NSR"].m + ["X"] * D["NSA"].m + ["VBP"] * D["NSK"].m + ["VGND"] * D["CN"].m
+    c = r("licon.1")
+    side = r("licon.8a") + c + r("licon.14")
+
+    def blk_w(n, w):
+        return side + n * w + (n - 1) * r("difftap.3")
+
+    vb_w = blk_w(len(vb_cols), nm(D["NSR"].w))
+    cp_w = blk_w(D["CP"].m, nm(D["CP"].w))
+    W = ceil_to(blk_x1 + max(vb_w, cp_w) + r("difftap.9") + sx2, site)
     ctx = Ctx(name, W // site)
     cell, H = ctx.cell, ctx.H
-    bot, hang = Local(cell, 0, 1), Local(cell, RH, -1)
-    # --- bottom row strips --------------------------------------------------------
-    ms = strip(ctx, hang, x_ms, yh, nm(D["MS1"].w), ms_items, ms_pc)
-    ctx.wire(ms.contacts)
-    ctx.term("REP", ms.pcs["REP"])
-    e = r("nsd.5a")
-    if ms.extent.x1 - e - sx2 < r("nsdm.1"):  # bridge its nsdm to the stub's tap nsdm
-        cell.hint("NSDM", Rect(sx2, ms.extent.y1 - e, ms.extent.x1, ms.extent.y2 + e))
-    mb = strip(ctx, bot, x_mb, yd, nm(D["MB"].w), mb_items, mb_pc)
-    for net, pad in mb.contacts:
-        ctx.term(net, pad)
-    for net, pcl in mb.pcs.items():
-        ctx.term(net, pcl)
-    ext = mb.extent
-    cell.paint(PWELL, ext)
-    cell.port("VNB", PWELL, ext, "bidirectional", "ground")
-    for net, x in zip(risers, rx):
-        ctx.riser(net, x)
-    ctx.riser("DA", dict(mb.contacts)["DA"].cx)
-    mp = strip(ctx, hang, x_mp, yh, nm(D["MP1"].w), mp_items, {"VPWR": "right"})
-    m2 = strip(ctx, hang, x_m2, yh, nm(D["MS2"].w), m2_items, {"VPWR": "left"})
-    for st in (mp, m2):
-        ctx.wire(st.contacts)
-        ctx.to_rail(st.pcs["VPWR"], "VPWR")
-    ptap(ctx, snap(x_mp, site) + site, top=False)
-    # --- load island ML1 (bulk = drain = REP), hanging from VPWR ---------------------
-    ld = load_island(ctx, isl_xc, D["ML1"], "REP")
-    g = ld.gate  # VBP: poly to a contact left of the island's diffusion, pin strip up
-    pcx = snap(g.x1 - r("licon.9") - c // 2)
-    vy = snap(g.cy - c // 2)
-    _, vpp, vli = poly_contact(cell, pcx, vy)
-    cell.paint(POLY, Rect(vpp.x2 - r("poly.1a"), g.y1, g.x1, g.y2))
-    vbp = ctx.pin("VBP", pin_strip(vli))
-    ctx.term("VBP", vbp)
-    # --- VBN block, bottom row --------------------------------------------------------
-    cols = (["VBN"] * D["MR3"].m + ["CS"] * D["MOT"].m + ["S1"] * D["MS1T"].m + ["S2"] * D["MS2T"].m
-            + ["RT"] * D["MT1"].m)
-    vb = vbn_block(ctx, blk_x1, cols, D["MT1"], top=False, gate="VBN", pin=True)
-    # --- top row: p-fets on VPWR -------------------------------------------------------
-    up = Local(cell, RH, 1, p=True)
-    # pads li.3 above the rail li1 of the strips hanging below (VPWR stubs end at the rail's li1 top)
-    ypd = r("rail.li") // 2 + r("li.3")
-    pr = strip(ctx, up, x_pr, ypd, nm(D["PR1"].w), pr_items, {"PB": 0})
-    pa = strip(ctx, up, x_pa, ypd, nm(D["PA"].w), pa_items, {"DA": 4})
-    p2 = strip(ctx, up, x_p2, ypd, nm(D["P2"].w), p2_items, {"O1": "right"})
-    for st in (pr, pa, p2):
+    up, hang = Local(cell, RH, 1, p=True), Local(cell, RH, -1, p=True)
+    bot, top = Local(cell, 0, 1), Local(cell, H, -1)
+
+    def hook(st, rail="VPWR"):
         for net, pad in st.contacts:
-            if net == "VPWR":
-                ctx.to_rail(pad, "VPWR")
-            elif net not in st.pcs:
+            if net == rail:
+                ctx.to_rail(pad, rail)
+            elif not (net.startswith("A") and net[1:].isdigit()):
                 ctx.term(net, pad)
         for net, pcl in st.pcs.items():
             ctx.term(net, pcl)
-    pwell = Rect(-r("hd.nwell.ovh"), RH + ypd - r("difftap.8"), well_x2, H - r("hd.nwell.y"))
-    cell.paint(NWELL, pwell)
-    if pwell.y1 < ms.extent.y2 + r("difftap.9"):
-        raise AssertionError("VPWR well too close to the hanging strips")
-    # MD (diode VBP) and a p-tap in the top band above the p-fets
-    md_items = [("c", "VBP"), ("g", "VBP", nm(D["MD"].l), D["MD"].model), ("c", "VGND")]
-    top = Local(cell, H, -1)
-    x_md = x_mp
-    md = strip(ctx, top, x_md, yd, nm(D["MD"].w), md_items, {"VBP": 0})
-    ctx.term("VBP", md.pcs["VBP"])
-    ctx.to_rail(dict(md.contacts)["VGND"], "VGND")
-    ptap(ctx, ceil_to(md.extent.x2 + r("nsd.5a"), site), top=True)
-    # --- top row blocks: MC (gate O1, d = s = VGND), IREF (MR1 diode, MR2 -> PB) ----------
-    mcb = vbn_block(ctx, mc_x1, ["VGND"] * D["MC"].m, D["MC"], top=True, gate="O1", pin=False)
-    vbn_block(ctx, mcb.x2 + r("poly.8") + r("poly.2"),
-              ["IREF"] * D["MR1"].m + ["PB"] * D["MR2"].m, D["MR1"], top=True, gate="IREF", pin=True)
-    # p-taps for LU.2 under the top blocks and above the bottom block
-    ptap(ctx, ceil_to(mc_x1, site) + 2 * site, top=False)
-    ptap(ctx, ceil_to(blk_x1, site) + 2 * site, top=True)
+
+    # --- zone 1: VPWR well ------------------------------------------------------------
+    s_pa = strip(ctx, up, x1, ypd, pw_pa, pa_items, {"X": 0})
+    s_mir = strip(ctx, hang, x1, ypd, pw_m, mir_items, {"PG": 2})
+    hook(s_pa)
+    hook(s_mir)
+    vpwr_well(ctx, -r("hd.nwell.ovh"), well1_x2)
+    ptap(ctx, ceil_to(x1, site) + site, top=False)
+    ptap(ctx, ceil_to(x1, site) + site, top=True)
+    # --- zone 2: REP island ----------------------------------------------------------------
+    for loc in (up, hang):
+        s_ml = strip(ctx, loc, x_ml, ypd, pw_ml, ml_items, {"VBP": "left"})
+        hook(s_ml)
+        if loc is up:  # the VBP pin: the top loads' gate contact, grown over two met1 tracks
+            ctx.term("VBP", ctx.pin("VBP", pin_strip(s_ml.pcs["VBP"])))
+        # the hanging strip's X contact at its right end: clear of the NDF/NMF poly bar below
+        hook(strip(ctx, loc, x_pf, ypd, pw_pf, pf_items, {"X": "gate" if loc is up else "right"}))
+    _ntap(ctx, up, x_tap, ypd, pw_pf, "REP")
+    _ntap(ctx, hang, x_tap0, ypd, pw_pf, "REP")
+    hw = ypd + max(pw_ml, pw_pf) + enc
+    cell.paint(NWELL, Rect(well2_x1, RH - hw, well2_x2, RH + hw))
+    # sensor mirror NDF/NMF under the island, near the bottom VGND rail
+    nd = D["NDF"]
+    gn = ("g", "D", nm(nd.l), nd.model)
+    yd = near_rail_yd()
+    # its D contact at the bar level, left of the strip (poly.2 to the hanging strips' poly above)
+    s_nd = strip(ctx, bot, x_ml + end_pc_room(), yd, nm(nd.w), _chain(["D", "VGND", "PG"], [gn, gn]), {"D": "left"})
+    hook(s_nd, "VGND")
+    cell.paint(PWELL, s_nd.extent)
+    cell.port("VNB", PWELL, s_nd.extent, "bidirectional", "ground")
+    tx = ceil_to(s_nd.extent.x2 + r("nsd.5a") + r("nsdm.1"), site)
+    if tx + site < well2_x2:
+        ptap(ctx, tx, top=False)
+    # IREF diode MR1 above the island, near the top VGND rail; its pin on its gate contact
+    mr = D["MR1"]
+    gr = ("g", "IREF", nm(mr.l), mr.model)
+    # clear of the PF gate contact below; its own contact at the bar level (poly.2 to the PF poly bar)
+    x_mr = x_pf + strip_width(pf_items[:5], {"X": "gate"}) + end_pc_room()
+    s_mr = strip(ctx, top, x_mr, yd, nm(mr.w), _chain(["VGND", "IREF", "VGND"], [gr, gr]), {"IREF": "left"})
+    hook(s_mr, "VGND")
+    ctx.term("IREF", ctx.pin("IREF", pin_strip(s_mr.pcs["IREF"])))
+    tx = ceil_to(s_mr.extent.x2 + r("nsd.5a") + r("nsdm.1"), site)
+    if tx + site < well2_x2:
+        ptap(ctx, tx, top=True)
+    # --- corridor: MPS near the top rail (gate to the VPWR rail) and the risers -----------------
+    s_mps = strip(ctx, top, x_mps, yd, nm(mps.w), mps_items, {"VPWR": "gate"})
+    for net, pad in s_mps.contacts:
+        ctx.term(net, pad)
+    ctx.to_rail(s_mps.pcs["VPWR"], "VPWR")
+    for net, x in zip(RISERS, rx):
+        ctx.riser(net, x)
+    # --- zone 3: blocks ---------------------------------------------------------------------
+    vbn_block(ctx, blk_x1, vb_cols, D["NSR"], top=False, gate="VBN", pin=True)
+    ctx.term("VBN", cell.ports[-1].rect)
+    vbn_block(ctx, blk_x1, ["VBP"] * D["CP"].m, D["CP"], top=True, gate="VPWR", pin=False, src="VBP")
     ctx.route()
     return cell
+

@@ -15,7 +15,7 @@ from stscl.layout.circuits.context import RH, Ctx, Local
 from stscl.layout.frame import stub_x2
 from stscl.layout.geom import LayoutError, Rect
 from stscl.layout.pins import gate_clearance, mid_term, pin_strip, plate_contact, tracks_cover
-from stscl.layout.prims import (LI, NWELL, POLY, Load, column_groups, island_src_y, island_to_rail, mcon, nstrip,
+from stscl.layout.prims import (LI, NWELL, POLY, Load, column_groups, island_src_y, island_to_rail, nstrip,
                                 pfet_island, poly_contact, vfet_columns)
 from stscl.tech.rules import GRID, ceil_to, nm, r, snap
 
@@ -213,16 +213,20 @@ class Block:
 
 
 def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str = "VBN",
-              pin: bool = True, xs_gap: int | None = None) -> "Block":
+              pin: bool = True, xs_gap: int | None = None, src: str = "VGND") -> "Block":
     """Long-channel nfets as vertical columns under one poly plate filling one row
     (top=True: the top row, sources on the top VGND rail; else the bottom row),
     drains grouped by net on li1 bars (router terminals), the gate's poly
-    contact left of the block (x1 = its left end), a pin strip on it if pin."""
+    contact left of the block (x1 = its left end), a pin strip on it if pin.
+    src: the net of the rail-side contacts (not VGND: one li1 bar, a terminal);
+    gate "VPWR": the contact goes straight to the VPWR rail (a MOS capacitor)."""
     cell, c = ctx.cell, r("licon.1")
     wt, lt = nm(d.w), nm(d.l)
     loc = Local(cell, ctx.H, -1) if top else Local(cell, 0, 1)
     # local: source row on the rail side, drains toward VPWR
     lic_src = r("difftap.3") // 2 + r("licon.5c")
+    if src != "VGND":  # rail-side pads li.3 clear of the VGND rail's li1
+        lic_src = max(lic_src, r("rail.li") // 2 + r("li.3") + r("li.5"))
     lic_drn = lic_src + c + r("licon.11") + lt + r("licon.11")
     if lic_drn + c + r("licon.5c") > RH - r("difftap.3") // 2 + r("difftap.3"):
         raise LayoutError(f"{ctx.name}: L = {lt} nm columns do not fit one row")
@@ -232,8 +236,12 @@ def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str
     xs = [cx0 + k * step for k in range(len(nets))]
     cols = vfet_columns(loc, xs, wt, lic_src, lt, d.model)
     # sources to the rail
-    for col in cols:
-        ctx.to_rail(loc.t(col.bot_pad), "VGND")
+    if src == "VGND":
+        for col in cols:
+            ctx.to_rail(loc.t(col.bot_pad), "VGND")
+    else:
+        sbar = ctx.li(loc.t(Rect(cols[0].bot_pad.x1, cols[0].bot_pad.y1, cols[-1].bot_pad.x2, cols[0].bot_pad.y2)), src)
+        ctx.term(src, mid_term(sbar))
     # drains grouped
     for net, gc in column_groups(nets, cols):
         if net == "VGND":  # drain on the source rail: li1 over the channel
@@ -246,7 +254,9 @@ def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str
     # gate contact on a track, left of the plate
     vlic, vpad, vli = plate_contact(cell, pcx, cols[0], loc.t(cols[0].gate))
     ctx.obst(vli, gate)
-    if pin:
+    if gate == "VPWR":
+        ctx.to_rail(vli, "VPWR")
+    elif pin:
         pr = ctx.pin(gate, pin_strip(vli))
         if gate in nets:  # diode-connected columns: the pin joins their drains
             ctx.term(gate, pr)

@@ -12,7 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from stscl.layout.frame import frame
-from stscl.layout.geom import Cell, LayoutError, Rect
+from stscl.layout.geom import Cell, Rect
 from stscl.layout.pins import mid_term, pin_strip, plate_contact, tracks_cover
 from stscl.layout.prims import (LI, NDC, NDIFF, NWELL, POLY, PWELL, Load, column_groups, fet_type,
                                 island_src_y, island_to_rail, licon_row, mcon, nstrip, pfet_island, poly_contact,
