@@ -107,19 +107,35 @@ ext2spice -o stscl_array_flat.spice""")
     return out
 
 
+def island_fingers(cells: set[str]) -> int:
+    """Island-load fingers one well may hold: 1 in the STSCL cells (one load per
+    island); in a circuit cell the fingers of its largest drain-bulk-tied pfet_01v8
+    group by bulk net (scl_replica_bias: the replica ML1, m = 4, in the REP well).
+    A well reached from two cells, or from none known, holds one."""
+    if len(cells) != 1 or next(iter(cells)) not in celltable.CIRCUITS:
+        return 1
+    by_bulk: dict[str, int] = {}
+    for _n, _d, _g, _s, b, dev in celltable.CIRCUITS[next(iter(cells))].devices:
+        if dev.model == "sky130_fd_pr__pfet_01v8" and b != "VPWR":
+            by_bulk[b] = by_bulk.get(b, 0) + dev.m
+    return max(by_bulk.values(), default=1)
+
+
 def array_wells(d: Path) -> dict:
     """From the extracted flattened library array (written by the DRC session):
     every island load keeps its own bulk net (touching wells would merge
     silently, DRC cannot see it)."""
-    bulks, merged = [], []
+    bulks, merged, cell_of = [], [], {}
     for line in (d / "stscl_array_flat.spice").read_text().splitlines():
         f = line.split()
         # our loads are sky130_fd_pr__pfet_01v8 (hd uses _hvt); bulk-to-VPWR loads are not islands
         if line.startswith("X") and len(f) > 5 and f[5] == "sky130_fd_pr__pfet_01v8" and not f[4].endswith(("VPWR", "VPB")):
             bulks.append(f[4])
+            if "." in f[2]:  # the gate is the instance's VBP pin: "<cell>_<k>.VBP"
+                cell_of.setdefault(f[4], set()).add(f[2].split(".")[0].rsplit("_", 1)[0])
             if f[4] not in (f[1], f[3]):
                 merged.append(line.strip())
-    dup = sorted({b for b in bulks if bulks.count(b) > 1})
+    dup = sorted({b for b in bulks if bulks.count(b) > island_fingers(cell_of.get(b, set()))})
     return {"islands": len(bulks), "shared": dup, "bulk_not_terminal": merged[:10]}
 
 

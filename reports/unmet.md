@@ -20,5 +20,4 @@ A row leaves the table only in the change that meets its figure, with the measur
 | RTL synthesis onto the library, `make synth` (issue 14) | structural netlist of library cells from RTL | not built; ABC reads 0 cells of the Liberty (all dont_use) | issue 14 text |
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | cmos2scl X_P←A cell_fall −21.8 ns at 1 fF / 3000 ns; 72 internal-power tables with negative entries; VBN/VBP/IREF no capacitance; bias VBN/VBP output in Liberty, input in LEF | issue 14 text, views/lib/*.lib |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
-| gate cells rebuilt with the new load (W 0.84 L 1.2; SFB core W 0.7 L 1.2; scl_buf_vpwr L 0.5), area and C_M before/after (issue 12 item 2) | `make cells` clean; C_M reported | not rebuilt on branch `bias` (C_M today 5.1–6.2 fF) | `make cells` |
 | replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA, over by 23–26 µs: 27 °C 2.5 mV (ss 0.7 V), 13.7 mV (fs 0.7 V); 1.0 V −40 °C 7.4 mV (tt), 13.8 (ss), 14.1 (fs); swing ≥ 200 mV from 51–163 µs; 0 wrong at 10 nA (5 corners × 0.7/1.0/1.8 V, −40/125 °C at 1.0 V) and at every other 1 nA point; previous bias: 21–45 mV wrong and not settled in 1 ms at −40 °C / sf 125 °C | hand CDL, `biasdesign.tran` |
