@@ -10,7 +10,8 @@ from stscl.tech.rules import GRID, ceil_to, r, snap
 NDIFF, PDIFF, NTAP = "ndiff", "pdiff", "nsubdiff"
 NDC, PDC, NTAPC = "ndiffc", "pdiffc", "nsubdiffcont"
 POLY, PC, LI, MCON, M1, NWELL, PWELL = "poly", "polycont", "locali", "viali", "metal1", "nwell", "pwell"
-FET = {"sky130_fd_pr__nfet_01v8_lvt": "nfetlvt", "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
+FET = {"sky130_fd_pr__nfet_01v8_lvt": "nfetlvt", "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet",
+       "sky130_fd_pr__pfet_01v8_lvt": "pfetlvt"}
 
 
 def licon_column(x1: int, y1: int, y2: int) -> list[Rect]:
@@ -170,6 +171,26 @@ def pfet_island(cell: Cell, xc: int, y_src: int, w: int, length: int, bulk: str 
     hi = max(pd.y2 + enc, tap.y2 + r("difftap.10"))
     isl = Rect(xc - iw // 2, lo, xc - iw // 2 + iw, hi)
     return Load(isl, drain_pad, src_pad, gate, tap)
+
+
+def island_src_y(w: int, length: int, bulk: str, y_rail: int, floor: int, pad_floor: int = 0) -> int:
+    """Source contact y of a :func:`pfet_island` hanging from the VPWR rail: on the
+    rail mcon (y_rail) unless the island would then reach below ``floor`` or its
+    drain pad below ``pad_floor`` (long loads); then raised just enough, the caller
+    joining its source pad to the rail mcon by li1 (:func:`island_to_rail`)."""
+    probe = pfet_island(Cell("probe", w, w), 0, y_rail, w, length, bulk)
+    return y_rail + max(0, ceil_to(floor - probe.island.y1, GRID), ceil_to(pad_floor - probe.drain_pad.y1, GRID))
+
+
+def island_to_rail(cell: Cell, ld: Load, y_rail: int) -> Rect:
+    """li1 from a raised island's source pad down over its gate to the rail mcon at
+    y_rail, and that mcon; returns the source pad with the li1 (an obstacle)."""
+    c = r("licon.1")
+    sp = ld.source_pad
+    pad = Rect(sp.x1, min(sp.y1, y_rail - c // 2), sp.x2, sp.y2)
+    cell.paint(LI, pad)
+    mcon(cell, sp.cx, y_rail)
+    return pad
 
 
 def licon_row(x1: int, x2: int, y1: int) -> list[Rect]:
