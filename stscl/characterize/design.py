@@ -71,10 +71,10 @@ def _pins(c: celltable.Cell) -> list[str]:
     return [f"{i}_{s}" for i in c.inputs for s in "PN"]
 
 
-def bias_lines(vdd_src: str = f"DC {VDD}") -> str:
+def bias_lines(vdd_src: str = f"DC {VDD}", iref: float = ISS) -> str:
     """Supply, IREF and the replica-bias CDL instance (VBN, VBP nets)."""
     return (f"Vdd vdd 0 {vdd_src}\n"
-            f"Iref vdd iref {ISS}\n"
+            f"Iref vdd iref {iref}\n"
             "Xbias iref vbn vbp 0 0 vdd scl_replica_bias\n")
 
 
@@ -126,8 +126,8 @@ def logic_bench(name: str, corner: str) -> dict:
 # --------------------------------------------------------------------------
 # replica bias: DC point and transient start-up / settling
 # --------------------------------------------------------------------------
-def bias_dc(corner: str) -> dict:
-    body = spice.include_cdl("scl_replica_bias") + bias_lines()
+def bias_dc(corner: str, iref: float = ISS) -> dict:
+    body = spice.include_cdl("scl_replica_bias") + bias_lines(iref=iref)
     ctl = ("op\necho RES vbn $&v(vbn)\necho RES vbp $&v(vbp)\n"
            "let rep=v(xbias.rep)\necho RES rep $&rep\necho RES idd $&i(vdd)\n")
     r = spice.run(body, ctl, cell="scl_replica_bias", corner=corner, want=("vbn", "vbp", "rep", "idd"))

@@ -194,7 +194,7 @@ def plots(m: dict, A: dict) -> list[Path]:
                     "color": 0, "label": "EQ.9 MAX"})
         p = ring.BUILD / f"gamma_d_{c}.png"
         pngplot.plot(p, ser, "C_L AT A PLAIN STAGE OUTPUT (FF)", "GAMMA_D = TD PLAIN / TD SFB",
-                     f"DELAY RATIO {c.upper()} 1.0V 10NA/STAGE", hline=1.0)
+                     f"DELAY RATIO {c.upper()} 1.0V EQUAL CURRENT", hline=1.0)
         out.append(p)
     ser = []
     for k, v in enumerate(ring.VARIANTS):
@@ -263,7 +263,11 @@ def report(m: dict, A: dict) -> str:
                  f"{rs[-1]['width_um']:.1f} x {rs[-1]['height_um']:.1f} | "
                  f"{max(r['magic_drc']['count'] for r in rs)} | {max(r['klayout_drc']['count'] for r in rs)} | "
                  f"{'match' if all(r['lvs']['match'] for r in rs) else 'MISMATCH'} |")
-    L += ["", "### Frequency and stage delay (IREF: plain 10 nA; SFB 10 nA/(1+2k))", "",
+    units = "; ".join(f"{v} {ring.iref(v) * 1e9:.2f} nA ({ring.stage_current(v) * 1e9:.1f} nA/stage)"
+                      for v in ring.VARIANTS)
+    L += ["", "### Frequency and stage delay", "",
+          f"IREF of each ring = its unit tail current u = max(10 nA/(1+2k), IREF_BIAS_MIN = "
+          f"{ring.IREF_BIAS_MIN * 1e9:.2f} nA, the lowest IREF at which the replica bias holds its swing): {units}.", "",
           "| bank (fF) | C_L plain (fF) | " + " | ".join(f"{v} f tt / ss (kHz) | t_d tt" for v in ring.VARIANTS) + " |",
           "|---|---|" + "---|---|" * len(ring.VARIANTS)]
     for cl in m["loads_ff"]:

@@ -12,7 +12,14 @@ Equal total current: a plain stage draws the tail current I_SS = IREF; an SFB
 stage draws I_SS,C + 2 I_B = u (1 + 2k), u the unit tail current (= IREF of
 its bias cell, which mirrors IREF 1:1 into VBN) and k = I_B / u the follower
 tail multiplier.  For 10 nA per stage the SFB ring's IREF is 10 nA / (1 + 2k);
-gamma_I = I_SS,C / (2 I_B) = 1 / (2k).
+gamma_I = I_SS,C / (2 I_B) = 1 / (2k).  The unit never goes below
+``IREF_BIAS_MIN`` (the lowest IREF the replica bias holds its swing at, every
+corner): the core of a stage is a replica of the bias cell's at u, and below
+that floor the bias cell's VBP stops short, the core swing collapses and the
+stage gain at the ring's balanced point falls under sec(pi/8) = 1.082 (no
+oscillation; ringsim.stage_gain).  Such a ring runs at u (1 + 2k) per stage
+instead of 10 nA; its plain reference ring in the datasheet is biased at the
+same stage current (equal total current still holds).
 
 Variants (gamma_I nominal): plain; SFB k = 1 (scl_mux2_sfb_1, 0.5); k = 1.5
 (scl_mux2_sfb_1p5: three follower-tail fingers of half a unit, 1/3, the
@@ -49,7 +56,7 @@ from stscl.layout.geom import Cell, Rect
 from stscl.layout.mag import write_mag
 from stscl.macros.ringpins import M1, M2, V1, Landing, PinReq, plan
 from stscl.tech.rules import GRID, r, snap
-from stscl.tech.oppoint import ISS  # total current per stage
+from stscl.tech.oppoint import IREF_BIAS_MIN, ISS  # ISS: total current per stage
 
 BUILD = paths.BUILD / "ring"
 CDL = paths.CDL
@@ -75,9 +82,15 @@ def gamma_i(variant: str) -> float | None:
 
 
 def iref(variant: str) -> float:
-    """IREF for 10 nA per stage at equal total current."""
+    """IREF of the ring's bias cell = the unit tail current u: ISS / (1 + 2k) for
+    ISS per stage, but never below IREF_BIAS_MIN (see the module notes)."""
     k = VARIANTS[variant][1]
-    return ISS / (1.0 + 2.0 * k)
+    return max(ISS / (1.0 + 2.0 * k), IREF_BIAS_MIN)
+
+
+def stage_current(variant: str) -> float:
+    """Nominal total current of one stage, u (1 + 2k)."""
+    return iref(variant) * (1.0 + 2.0 * VARIANTS[variant][1])
 
 
 def macro_name(variant: str, cl: int) -> str:

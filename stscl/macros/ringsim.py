@@ -10,7 +10,15 @@ current).
   Frequency from the rising zero crossings of v(n3p) - v(n3n) over the last
   periods; stage delay t_d = T / (2 * 8); swing = single-ended peak-to-peak of
   n3p (and of the SFB core node Y_P of stage 3); supply current averaged over
-  whole periods (bias cell included).
+  whole periods (bias cell included).  An oscillation counts only when the
+  differential peak-to-peak of the last period is >= VSW (:func:`find_periods`):
+  a ring whose stage gain is under sec(pi/8) rings down after the kick to its
+  balanced point, and the zero crossings of that decaying residue (sub-uV,
+  then solver noise) once passed for a frequency.
+* :func:`stage_gain`: small-signal gain of one stage at the ring's balanced
+  point, loaded by the next stage, with its own bias cell at the ring's IREF
+  (schematic, hand CDL): an eight-stage ring of single-pole stages oscillates
+  only if it exceeds sec(pi/8) = 1.082.
 * :func:`node_caps`: small-signal capacitance of a node at the ring's balanced
   DC point, Im(Y) / omega at 100 kHz with an AC current into the node and every
   other ring node held by 1 uF: C_L (a stage output, n3p) and, in SFB rings,
@@ -30,9 +38,10 @@ import numpy as np
 
 from stscl.macros import ring
 from stscl.characterize import spice
-from stscl.tech.oppoint import VDD
+from stscl.tech.oppoint import VDD, VSW
 
 T_KICK = 20e-6
+GAIN_MIN = 1.0 / math.cos(math.pi / ring.STAGES)  # Barkhausen, N single-pole stages
 
 
 def pex(variant: str, cl: int) -> Path:
@@ -95,30 +104,80 @@ def oscillate(variant: str, cl: int, corner: str, vdd: float = VDD, periods: int
         a = r.data["w.txt"]
         t = a[:, 0]
         d = a[:, 1] - a[:, 3]
-        m = t > T_KICK + 2e-6
-        tt, dd = t[m], d[m]
-        s = np.where((dd[:-1] < 0) & (dd[1:] >= 0))[0]
-        tc = tt[s] - dd[s] * (tt[s + 1] - tt[s]) / (dd[s + 1] - dd[s])
-        if len(tc) >= 8:
-            use = tc[len(tc) // 2:]
-            if len(use) >= 4:
-                Tm = float(np.mean(np.diff(use)))
-                w = (t >= use[0]) & (t <= use[-1])
-                out = {"variant": variant, "cl": cl, "corner": corner, "vdd": vdd,
-                       "iref_a": ring.iref(variant) if iref is None else iref,
-                       "period_s": Tm, "freq_hz": 1 / Tm, "td_s": Tm / (2 * ring.STAGES),
-                       "period_spread": float(np.std(np.diff(use)) / Tm),
-                       "swing_x_v": float(a[w, 1].max() - a[w, 1].min()),
-                       "x_hi_v": float(a[w, 1].max()), "x_lo_v": float(a[w, 1].min()),
-                       "vdiff_pp_v": float(d[w].max() - d[w].min()),
-                       "idd_a": float(-np.trapezoid(a[w, 5], t[w]) / (t[w][-1] - t[w][0])),
-                       "n_periods": len(use) - 1}
-                if y:
-                    out["swing_y_v"] = float(a[w, 7].max() - a[w, 7].min())
-                return out
+        tc, use, growing = find_periods(t, d, T_KICK + 2e-6)
+        pp = float(np.ptp(d[t >= tc[-2]])) if len(tc) >= 2 else 0.0
+        if use is None and not growing and len(tc) >= 3 and pp < VSW:
+            raise spice.SpiceError(ring.macro_name(variant, cl), corner,
+                                   f"differential p-p {pp * 1e3:.3g} mV < VSW in the last period, not growing",
+                                   "ring does not oscillate")
+        if use is not None:
+            Tm = float(np.mean(np.diff(use)))
+            w = (t >= use[0]) & (t <= use[-1])
+            out = {"variant": variant, "cl": cl, "corner": corner, "vdd": vdd,
+                   "iref_a": ring.iref(variant) if iref is None else iref,
+                   "period_s": Tm, "freq_hz": 1 / Tm, "td_s": Tm / (2 * ring.STAGES),
+                   "period_spread": float(np.std(np.diff(use)) / Tm),
+                   "swing_x_v": float(a[w, 1].max() - a[w, 1].min()),
+                   "x_hi_v": float(a[w, 1].max()), "x_lo_v": float(a[w, 1].min()),
+                   "vdiff_pp_v": float(d[w].max() - d[w].min()),
+                   "idd_a": float(-np.trapezoid(a[w, 5], t[w]) / (t[w][-1] - t[w][0])),
+                   "n_periods": len(use) - 1}
+            if y:
+                out["swing_y_v"] = float(a[w, 7].max() - a[w, 7].min())
+            return out
         T = max(T * 2.5, (tc[-1] - tc[0]) / max(1, len(tc) - 1) if len(tc) >= 2 else T * 2.5)
-    raise spice.SpiceError(ring.macro_name(variant, cl), corner, f"fewer than 8 crossings ({len(tc)})",
+    raise spice.SpiceError(ring.macro_name(variant, cl), corner,
+                           f"{len(tc)} crossings, last period p-p {pp * 1e3:.3g} mV (need >= 8 and >= VSW)",
                            "ring does not oscillate")
+
+
+def find_periods(t: np.ndarray, d: np.ndarray, t0: float) -> tuple[np.ndarray, np.ndarray | None, bool]:
+    """Rising zero crossings of the differential output d(t) after t0; the
+    second half of them (>= 4) when there are >= 8 and the last period's
+    peak-to-peak is >= VSW, else None; and whether the p-p still grows (the
+    last period's over the first one's), i.e. a longer run may help."""
+    m = t > t0
+    tt, dd = t[m], d[m]
+    s = np.where((dd[:-1] < 0) & (dd[1:] >= 0))[0]
+    tc = tt[s] - dd[s] * (tt[s + 1] - tt[s]) / (dd[s + 1] - dd[s])
+    if len(tc) < 2:
+        return tc, None, True
+    pp_last = float(np.ptp(dd[tt >= tc[-2]]))
+    pp_first = float(np.ptp(dd[(tt >= tc[0]) & (tt <= tc[1])]))
+    growing = pp_last > 1.05 * pp_first
+    use = tc[len(tc) // 2:]
+    if len(tc) < 8 or len(use) < 4 or pp_last < VSW:
+        return tc, None, growing
+    return tc, use, growing
+
+
+def stage_gain(variant: str, corner: str, vdd: float = VDD) -> dict:
+    """Differential DC transfer of one ring stage loaded by the next (hand CDL,
+    schematic), its own bias cell at ``ring.iref(variant)``; the input pair is
+    driven by a stage of the same kind so the common mode is the ring's.
+    Gain at the balanced point (input 0) and the levels there."""
+    mux = ring.VARIANTS[variant][0]
+    sfb = ring.VARIANTS[variant][1] > 0
+    body = spice.include_cdl(ring.BIAS, mux)
+    body += (f"Vdd vdd 0 DC {vdd}\nIref vdd iref DC {ring.iref(variant):.6e}\n"
+             "Xbias iref vbn vbp 0 0 vdd scl_replica_bias\n"
+             f"Vcm cm 0 DC {vdd / 2}\nEp ip cm vin 0 0.5\nEn in cm vin 0 -0.5\nVin vin 0 DC 0\n")
+    nodes = [("ip", "in"), ("ap", "an"), ("xp", "xn"), ("lp", "ln")]
+    for i, name in enumerate(("Xd", "Xdut", "Xl")):
+        (a, b), (x, y) = nodes[i], nodes[i + 1]
+        body += f"{name} {a} {b} 0 0 0 vdd {x} {y} vbn vbp 0 0 vdd {mux}\n"
+    probes = "v(ap) v(an) v(xp) v(xn) v(xdut.tail) v(vbp)" + (" v(xdut.y_p) v(xdut.y_n)" if sfb else "")
+    ctl = f"dc Vin -0.3 0.3 0.005\nwrdata w.txt {probes}\n"
+    r = spice.run(body, ctl, cell=f"{mux} stage gain", corner=corner, files=("w.txt",))
+    a = r.data["w.txt"]
+    din, dout = a[:, 1] - a[:, 3], a[:, 5] - a[:, 7]
+    k = int(np.argmin(np.abs(din)))
+    gain = float(np.gradient(dout, din)[k])
+    out = {"variant": variant, "corner": corner, "gain": gain, "out_pp_v": float(np.ptp(dout) / 2),
+           "x_mid_v": float(a[k, 5]), "tail_mid_v": float(a[k, 9]), "vbp_v": float(a[k, 11])}
+    if sfb:
+        out["core_pp_v"] = float(np.ptp(a[:, 13] - a[:, 15]) / 2)
+    return out
 
 
 def node_caps(variant: str, cl: int, corner: str, stage: int = 3) -> dict:
