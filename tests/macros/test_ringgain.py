@@ -23,7 +23,8 @@ CORNERS = spice.CORNERS
 def test_stage_gain_above_sec_pi_over_8(variant, corner):
     g = ringsim.stage_gain(variant, corner)
     where = f"{ring.VARIANTS[variant][0]} in ring8_{variant} @ {corner}, IREF {ring.iref(variant) * 1e9:.2f} nA"
-    assert g["gain"] > ringsim.GAIN_MIN, f"{where}: stage gain {g['gain']:.2f} <= sec(pi/8) = {ringsim.GAIN_MIN:.3f}"
+    assert g["gain"] > ringsim.GAIN_MIN, (f"{where}: stage gain {g['gain']:.2f} <= sec(pi/8) = {ringsim.GAIN_MIN:.3f} "
+                                          f"(VBP {g['vbp_v']:.3f} V, next tail node {g['tail_mid_v'] * 1e3:.0f} mV)")
     assert g["out_pp_v"] >= VSW, f"{where}: output swing {g['out_pp_v'] * 1e3:.0f} mV < {VSW * 1e3:.0f} mV"
 
 

@@ -79,7 +79,9 @@ is not installed here.
 ## One operating point
 
 `stscl/tech/oppoint.py` holds VDD = 1.0 V, IREF = ISS = 10 nA, VSW = 200 mV, 25 °C and the
-corners tt and ss. Every bench, the Liberty header (`tt_025C_1v00`), the post-extraction check,
+corners tt and ss.  It also holds IREF_BIAS_MIN, the lowest IREF at which the replica bias keeps
+its swing at those corners (2.5 nA for the first-release bias cell, checked by
+`tests/macros/test_ringgain.py`); the ring macros never bias a tail unit below it. Every bench, the Liberty header (`tt_025C_1v00`), the post-extraction check,
 the block flow, the ring measurements and the datasheet read them there; the characterisation
 functions take them as parameters so other corners can be run.
 

@@ -7,7 +7,7 @@ A row leaves the table only in the change that meets its figure, with the measur
 
 | figure | target | measured | where measured |
 |---|---|---|---|
-| SFB ring γ_I = 0.09 (ring8_sfb_g010, scl_mux2_sfb_5) oscillates | oscillation at tt and ss, every bank load 0–400 fF | tt (25 °C): no oscillation at 10, 25, 100, 200, 400 fF; at 0 and 50 fF 234 / 69 kHz, faster than at ss (47 / 32 kHz), not the expected mode; ss: 13.3–47.0 kHz | `make ring`, reports/datasheet.md (extracted macros) |
+| SFB ring γ_I = 0.09 (ring8_sfb_g010) at the other rings' 10 nA per stage (unit tail u = 10 nA/11 = 0.91 nA) | oscillation at tt and ss, every bank load 0–400 fF, at 10 nA per stage | runs at 27.5 nA per stage instead (u = IREF_BIAS_MIN = 2.5 nA): oscillates at tt and ss at every load (tt 34.2–121.6 kHz, ss 33.2–115.5 kHz). At u = 0.91 nA (tt) the first-release replica bias stops at VBP 0.409 V (its OTA output O1 sits on its tail node CS, 0.262 V; 0.46 V is needed), replica swing 51 mV, core swing 73 mV, stage gain at the balanced point 0.93 < sec(π/8) = 1.082: the ring rings down after the kick (the old '234 / 69 kHz' were zero crossings of that decaying residue, p-p < 1 µV); with VBP forced to 0.46 V the extracted macro oscillates at tt. ss holds at 0.91 nA (gain 3.86). Met when the bias cell holds its swing at 0.91 nA at tt and ss (then lower IREF_BIAS_MIN) | `ringsim.stage_gain` (schematic, hand CDL), `tests/macros/test_ringgain.py`; `make ring`, reports/datasheet.md (extracted macros) |
 | swing over the operating grid (issue 12): 5 corners × VDD 0.7/1.0/1.8 V × −40/27/125 °C × IREF 1/10 nA, one replica bias, no trimming | ≥ 200 mV, right sign, every point (or a proven physical limit) | 112 of 360 points (scl_buf, scl_and2, extracted, first-release bias cell) | issue 12 text (measurement of the first release) |
 | swing at VDD 1.8 V (issue 12) | ≥ 200 mV at every corner | 0–2 mV at every corner (bias loop out of range; holds up to 1.08–1.35 V) | issue 12 text |
 | swing at 125 °C, 10 nA, tt, 1.0 V (issue 12) | ≥ 200 mV | 2–18 mV | issue 12 text |
