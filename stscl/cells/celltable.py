@@ -52,6 +52,12 @@ class Cell:
     sfb: int = 0  # 0: plain; n: source-follower buffers, buffer tail = n units
     sizes: dict = field(default_factory=dict)  # role -> Device
     hd: str | None = None  # nearest sky130_fd_sc_hd cell (datasheet, area ratio), e.g. "and2_1"
+    # sequential cells (pin roles as CharLib's): seq "latch" (transparent while <clock>_P is high)
+    # or "ff" (rising edge of <clock>_P); reset: asynchronous, active while <reset>_P is high
+    seq: str = ""
+    clock: str = ""
+    reset: str = ""
+    output: str = "X"  # output pins <output>_P / <output>_N
 
 
 # Sizes (ISS = 10 nA, VDD = 1.0 V, VSW = 200 mV; see reports/circuit.md).
@@ -120,6 +126,18 @@ MAJ3_PAIRS = (
     Pair("C", "N2", drain_p="X_N", drain_n="X_P"),
 )
 
+
+def latch_pairs(d: str, q: str, tail: str, inner: str, clk_high: bool = True, reset: bool = False):
+    """A latch core, output q: the CLK pair at the bottom (on ``tail``, or above a RESET pair that
+    steers the current into q_P, q low), CLK high (low: ``clk_high=False``, the rails swapped)
+    -> the d pair (track), else the pair gated by the core's own output q, oriented to hold."""
+    track, hold, mid = (f"{inner}{k}" for k in (1, 0, 2))
+    pre = (Pair("RESET", tail, drain_p=f"{q}_P", drain_n=mid),) if reset else ()
+    on = mid if reset else tail
+    clk = Pair("CLK", on, track, hold) if clk_high else Pair("CLK", on, hold, track)
+    return pre + (clk, Pair(d, track, f"{q}_N", f"{q}_P"), Pair(q, hold, f"{q}_N", f"{q}_P"))
+
+
 # One row per logic function: (name, function on the P rails, inputs, BDD, nearest hd cell).
 # Each row gives a plain cell scl_<name> and an SFB x1 cell scl_<name>_sfb_1.
 _LOGIC = (
@@ -138,6 +156,15 @@ CELLS: dict[str, Cell] = {
         *(Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB, hd=h) for n, f, i, p, h in _LOGIC),
         Cell("scl_buf_vpwr", "A_P", ("A",), BUF_PAIRS, load="vpwr",
              sizes={"pair": PAIR, "tail": TAIL, "load": LOAD_VPWR}, hd="buf_1"),
+        # sequential: function = the state captured (Q); master-slave: master M (tail TAIL_M,
+        # transparent while CLK low) and slave Q (tail TAIL) are two cores in one cell
+        Cell("scl_dlatch", "D_P", ("D", "CLK"), latch_pairs("D", "Q", "TAIL", "N"), sizes=CORE,
+             hd="dlxtp_1", seq="latch", clock="CLK", output="Q"),
+        Cell("scl_dff", "D_P", ("D", "CLK"), latch_pairs("D", "M", "TAIL_M", "K", False)
+             + latch_pairs("M", "Q", "TAIL", "N"), sizes=CORE, hd="dfxtp_1", seq="ff", clock="CLK", output="Q"),
+        Cell("scl_dffr", "D_P", ("D", "CLK", "RESET"), latch_pairs("D", "M", "TAIL_M", "K", False, True)
+             + latch_pairs("M", "Q", "TAIL", "N", reset=True), sizes=CORE, hd="dfrtp_1", seq="ff",
+             clock="CLK", reset="RESET", output="Q"),
     )
 }
 

@@ -64,6 +64,33 @@ class CCell:
         return [dict(zip(self.inputs, b)) for b in itertools.product((0, 1), repeat=len(self.inputs))]
 
 
+def cores(c: celltable.Cell) -> list[tuple[str, tuple, tuple[str, str]]]:
+    """The cores of a cell, in table order: (tail node, pairs, (out_N, out_P)).  A core is a
+    connected part of the pair network (through sources and drains, not gates); its tail node is
+    the one source that no pair drains into, its outputs the drains that feed no pair."""
+    drains = {d for p in c.pairs for d in (p.drain_p, p.drain_n)}
+    sources = {p.source for p in c.pairs}
+    out = []
+    for root in (p for p in c.pairs if p.source not in drains):
+        nodes, part = {root.source}, []
+        grew = True
+        while grew:
+            grew = False
+            for p in c.pairs:
+                if p not in part and p.source in nodes:
+                    part.append(p)
+                    nodes |= {p.drain_p, p.drain_n}
+                    grew = True
+        leaves = sorted({d for p in part for d in (p.drain_p, p.drain_n)} - sources)
+        if len(leaves) != 2 or leaves[0][:-2] != leaves[1][:-2]:
+            raise ValueError(f"{c.name}: core on {root.source} ends on {leaves}, not one _N/_P pair")
+        base = leaves[0][:-2]
+        out.append((root.source, tuple(p for p in c.pairs if p in part), (f"{base}_N", f"{base}_P")))
+    if sum(len(ps) for _, ps, _ in out) != len(c.pairs):
+        raise ValueError(f"{c.name}: pairs outside every core (a node fed twice?)")
+    return out
+
+
 def ccell(name: str) -> CCell:
     if name in celltable.CELLS:
         from stscl.characterize import spice  # the hand CDL's port order (a text parser)

@@ -10,6 +10,7 @@ from stscl.tech.rules import GRID, ceil_to, r, snap
 NDIFF, PDIFF, NTAP = "ndiff", "pdiff", "nsubdiff"
 NDC, PDC, NTAPC = "ndiffc", "pdiffc", "nsubdiffcont"
 POLY, PC, LI, MCON, M1, NWELL, PWELL = "poly", "polycont", "locali", "viali", "metal1", "nwell", "pwell"
+V1, M2 = "via1", "metal2"
 FET = {"sky130_fd_pr__nfet_01v8_lvt": "nfetlvt", "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 
 

@@ -14,7 +14,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from stscl.layout.geom import Cell, Rect
-from stscl.layout.prims import LI, M1, MCON
+from stscl.layout.prims import LI, M1, M2, MCON, V1
 from stscl.tech.rules import GRID, ceil_to, r
 
 
@@ -53,6 +53,8 @@ class Router:
     mcons: list[tuple[Rect, str]] = field(default_factory=list)
     m1: list[tuple[Rect, str]] = field(default_factory=list)
     keep: list[tuple[Rect, str]] = field(default_factory=list)  # met1 access windows of pins
+    m2_nets: frozenset = frozenset()  # nets whose bar is met2 (via1 on each landing's met1 pad)
+    m2: list[tuple[Rect, str]] = field(default_factory=list)
 
     def __post_init__(self):
         for layer, rect in self.cell.shapes:  # rails and any met1 drawn before routing
@@ -111,6 +113,31 @@ class Router:
         stub = Rect(t.pad.x1, min(t.pad.y1, y - h), t.pad.x2, max(t.pad.y2, y + h))
         m = Rect(t.x - h, y - h, t.x - h + r("ct.1"), y + h)
         return stub, m
+
+    def _metal2(self, anchors, y) -> list[tuple[str, Rect]]:
+        """A met2 bar (met2.1 wide) at level y over every landing; at each landing a via1 on
+        the mcon's met1 pad, both pads long along x (via1.dir, met1.5) and short along y so that
+        bars fit on neighbouring levels (met1.6 area); pads closer than met1.2 merge into one."""
+        v, dd, h = r("via1.m") // 2, r("via1.dir"), r("ct.1") // 2
+        hy = max(v, h + r("met1.4"))
+        hx = max(v + dd, h + r("met1.5"), ceil_to(-(-r("met1.6") // (4 * hy))))
+        xs = sorted(anchors)
+        groups = [[xs[0]]]
+        for a in xs[1:]:
+            if a - groups[-1][-1] < 2 * hx + r("met1.2"):
+                groups[-1].append(a)
+            else:
+                groups.append([a])
+        out = [(M1, Rect(g[0] - hx, y - hy, g[-1] + hx, y + hy)) for g in groups]
+        out += [(V1, Rect(a - v, y - v, a + v, y + v)) for a in xs]
+        out += [(M2, Rect(g[0] - v - dd, y - v, g[-1] + v + dd, y + v)) for g in groups]
+        w = r("met2.1")
+        out.append((M2, Rect(xs[0], y - w // 2, xs[-1], y - w // 2 + w)))
+        return out
+
+    def m2_free(self, rects, net: str) -> bool:
+        g = r("met2.2")
+        return not any(rr.grow(g).overlaps(o) for rr in rects for o, n in self.m2 if not self.same(n, net))
 
     def _metal(self, terms, y) -> list[Rect]:
         """The bar (met1.1 wide) and an mcon pad per stub; a short bar grows to met1.6."""
@@ -175,8 +202,13 @@ class Router:
         ymid = sum(t.pad.cy for t in terms) // len(terms)
         for y in sorted(allowed or self.levels, key=lambda v: abs(v - ymid)):
             landings, anchors = self._landings(terms, y)
-            metal = self._metal([Term(net, Rect(a - 1, y, a + 1, y)) for a in anchors], y)
-            if not self.m1_free(metal, net):
+            if net in self.m2_nets:
+                metal = self._metal2(anchors, y)
+                if not self.m2_free([m for k, m in metal if k == M2], net):
+                    continue
+            else:
+                metal = [(M1, m) for m in self._metal([Term(net, Rect(a - 1, y, a + 1, y)) for a in anchors], y)]
+            if not self.m1_free([m for k, m in metal if k == M1], net):
                 continue
             stubs = landings
             if not all(self.li_free(s, net) for s, _ in stubs) or not self.mcons_free(stubs, net):
@@ -186,8 +218,11 @@ class Router:
 
     def _commit(self, net, plan):
         y, metal, stubs = plan
-        for m in metal:
-            self.m1.append((m, net))
+        for k, m in metal:
+            if k == M1:
+                self.m1.append((m, net))
+            elif k == M2:
+                self.m2.append((m, net))
         for st, m in stubs:
             self.li.append((st, net))
             if m is not None:
@@ -219,7 +254,7 @@ class Router:
                 return False
             net = order[i]
             for p in self._candidates(net, nets[net]):
-                sizes = len(self.li), len(self.mcons), len(self.m1)
+                sizes = len(self.li), len(self.mcons), len(self.m1), len(self.m2)
                 self._commit(net, p)
                 chosen[net] = p
                 if dfs(i + 1):
@@ -227,6 +262,7 @@ class Router:
                 del self.li[sizes[0]:]
                 del self.mcons[sizes[1]:]
                 del self.m1[sizes[2]:]
+                del self.m2[sizes[3]:]
                 chosen.pop(net, None)
             return False
 
@@ -236,8 +272,8 @@ class Router:
                              f"(first stuck: {worst}, stubs at x={[t.x / 1000 for t in nets[worst]]} um)")
         for net in order:
             y, metal, stubs = chosen[net]
-            for m in metal:
-                self.cell.paint(M1, m)
+            for k, m in metal:
+                self.cell.paint(k, m)
             for st, m in stubs:
                 self.cell.paint(LI, st)
                 if m is not None:

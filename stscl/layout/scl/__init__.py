@@ -26,7 +26,9 @@ A cell differs from another only by its row in ``celltable``.  Three steps:
   place.py  top_rows(plan, W) -> trial top-row placements at width W, best first
   draw.py   draw(plan, W, placement) -> geom.Cell (LayoutError / RouteError if it does not fit)
 
-:func:`scl_core` widens the cell one site at a time until a placement draws.
+:func:`scl_core` widens the cell one site at a time until a placement draws; a cell of
+several cores (the flip-flops) is drawn core by core as abutting sections, routed together
+(``sections.py``).
 """
 from __future__ import annotations
 
@@ -36,6 +38,8 @@ from stscl.layout.route import RouteError
 from stscl.layout.scl.draw import draw
 from stscl.layout.scl.place import top_rows
 from stscl.layout.scl.plan import chains, make_plan
+from stscl.layout.scl.sections import multi_core
+from stscl.cells.logic import cores
 from stscl.tech.rules import r
 
 __all__ = ["LayoutError", "chains", "generate", "scl_core"]
@@ -44,6 +48,8 @@ MAX_WIDENINGS = 24
 
 
 def scl_core(c: celltable.Cell) -> Cell:
+    if len(cores(c)) > 1:
+        return multi_core(c)
     plan = make_plan(c)
     site = r("site.w")
     W, last = plan.width, None

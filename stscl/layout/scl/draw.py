@@ -40,9 +40,17 @@ class Drawing:
 
 def draw(p: Plan, W: int, pos: list[Spot]) -> Cell:
     """The cell at width W with the top row placed at pos."""
-    c = p.c
-    cell = Cell(c.name, W, 2 * r("row.h"))
-    frame(cell, rows=2)
+    d, loads = parts(p, W, pos)
+    finish(d, p.sfb, p.pins, {n: ld.drain_pad for n, ld in loads.items()})
+    return d.cell
+
+
+def parts(p: Plan, W: int, pos: list[Spot], framed: bool = True) -> tuple[Drawing, dict[str, Load]]:
+    """Everything but the routing: the frame (unless ``framed`` is False: a section of a
+    cell of several cores), strips, pins, loads, tail block, followers, VBP."""
+    cell = Cell(p.c.name, W, 2 * r("row.h"))
+    if framed:
+        frame(cell, rows=2)
     d = Drawing(cell, Router(cell, p.levels))
     for layer, rect in list(cell.shapes):
         if layer == LI:  # rail stubs at the edges are obstacles for every net
@@ -55,14 +63,19 @@ def draw(p: Plan, W: int, pos: list[Spot]) -> Cell:
         for s in pos:
             if s.kind == "sf":
                 followers(d, p, pos, s)
-    vbp(d, loads)
+    vbp(d, loads, next(s for s in pos if s.kind == "igap"))
+    return d, loads
+
+
+def finish(d: Drawing, sfb: int, pins, drain_pads: dict[str, Rect]) -> None:
+    """Route every net with more than one terminal; a plain cell's output pin is then
+    the routed stub nearest its island's drain pad."""
     d.router.route_all({n: ts for n, ts in d.terms.items() if len(ts) > 1})
-    if not p.sfb:
-        for net in p.outs:  # plain cells: the output pin is the stub of the contact nearest its island
+    if not sfb:
+        for net in pins:
             stubs = [rect for rect, n in d.router.li if n == net and rect.h > 4 * r("li.1")]
-            pin = min(stubs, key=lambda s: (s.y1, abs(s.cx - loads[net].drain_pad.cx)))
-            cell.port(net, LI, pin, "output", "signal")
-    return cell
+            pin = min(stubs, key=lambda s: (s.y1, abs(s.cx - drain_pads[net].cx)))
+            d.cell.port(net, LI, pin, "output", "signal")
 
 
 def pair_strips(d: Drawing, p: Plan, W: int) -> dict[str, list[Rect]]:
@@ -88,7 +101,8 @@ def pair_strips(d: Drawing, p: Plan, W: int) -> dict[str, list[Rect]]:
 
 
 def input_pins(d: Drawing, p: Plan, gates: dict[str, list[Rect]]) -> None:
-    """A poly contact and pin strip on each group of gates of one input net."""
+    """A poly contact and pin strip on each group of gates of one input net; the gates of a
+    core's output (a latch's hold pair) get a poly contact routed to that output, no pin."""
     cell, pbar = d.cell, p.pbar
     for net, gl in sorted(gates.items()):
         gl.sort(key=lambda g: g.x1)
@@ -108,6 +122,10 @@ def input_pins(d: Drawing, p: Plan, gates: dict[str, list[Rect]]) -> None:
             g = grp[0]
             lic, ppad, li = poly_contact(cell, snap(g.cx), p.pc_y)
             cell.paint(POLY, Rect(g.x1, g.y2, g.x2, ppad.y2))
+            if net in p.routed:
+                d.router.add_li(li, net)
+                d.term(net, li)
+                continue
             pin = d.router.add_li(Rect(li.x1, p.pin_lo, li.x2, p.pin_hi), net)
             d.router.reserve_access(pin, net)
             if gi == 0:
@@ -149,7 +167,7 @@ def tail_block(d: Drawing, p: Plan, pos: list[Spot]) -> None:
     c, cell, rh = p.c, d.cell, r("row.h")
     bx1 = next(s.x1 for s in pos if s.kind == "block")
     o0, o1 = p.outs
-    col_nets = block_columns(c, FOLLOWER.get(o0, o0), FOLLOWER.get(o1, o1))
+    col_nets = block_columns(c, FOLLOWER.get(o0, o0), FOLLOWER.get(o1, o1), p.part)
     wt = p.wt
     xs = [bx1 + wt // 2 + k * (wt + r("difftap.3")) for k in range(len(col_nets))]
     cols = vfet_columns(cell, xs, wt, p.lic_bot_y, p.lt, c.sizes["tail"].model)
@@ -250,12 +268,14 @@ def followers(d: Drawing, p: Plan, pos: list[Spot], s: Spot) -> None:
     d.term(xnet, pin)
 
 
-def vbp(d: Drawing, loads: dict[str, Load]) -> None:
-    """One poly bar across both load gates; its contact on the bar in the gap
-    between them, the pin strip up into the empty top row between the islands."""
+def vbp(d: Drawing, loads: dict[str, Load], gap: Spot) -> None:
+    """One poly bar across every load gate; its contact on the bar in the gap between
+    the islands of one core, the pin strip up into the empty top row between them."""
     cell = d.cell
-    gl, gr = sorted((ld.gate for ld in loads.values()), key=lambda g: g.x1)
-    cell.paint(POLY, Rect(gl.x1 - r("poly.8"), gl.y1, gr.x2 + r("poly.8"), gl.y2))
+    gs = sorted((ld.gate for ld in loads.values()), key=lambda g: g.x1)
+    cell.paint(POLY, Rect(gs[0].x1 - r("poly.8"), gs[0].y1, gs[-1].x2 + r("poly.8"), gs[0].y2))
+    gl = max((g for g in gs if g.x2 <= gap.x1 + r("nwell.1")), key=lambda g: g.x2)
+    gr = min((g for g in gs if g.x1 >= gap.x2 - r("nwell.1")), key=lambda g: g.x1)
     vx = snap((gl.x2 + gr.x1) // 2)
     vy = snap((gl.y1 + gl.y2) // 2 - r("licon.1") // 2)
     plic, ppad, pli = poly_contact(cell, vx, vy)

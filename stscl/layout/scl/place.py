@@ -37,11 +37,12 @@ def strip_positions(p: Plan, W: int) -> tuple[int, list[tuple[str, int]], list[t
 
 def top_rows(p: Plan, W: int) -> list[list[Spot]]:
     """Trial top-row placements, best first: islands clear of every other net's
-    stub column, as close as possible to their own outputs."""
+    stub column (pair contacts, pins of a net routed between gates or sections),
+    as close as possible to their own outputs."""
     keep = r("li.3") + r("li.1")
     x0, contacts, gates = strip_positions(p, W)
     multi = {n for n, _ in gates if sum(1 for m, _ in gates if m == n) > 1}
-    busy = contacts + [(n, x) for n, x in gates if n in multi]
+    busy = contacts + [(n, x) for n, x in gates if n in multi or n in p.shared]
     lo_x = p.vbn_room
     trials = []
     # the gap between the islands may widen into a corridor where pair stubs

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from typing import NamedTuple
 
 from stscl.cells import celltable
+from stscl.cells.logic import cores
 from stscl.layout.frame import stub_x2
 from stscl.layout.geom import LayoutError
 from stscl.layout.pins import bar_levels, gate_clearance, tracks_cover
@@ -32,7 +33,11 @@ class Slot(NamedTuple):
 @dataclass(frozen=True)
 class Plan:
     c: celltable.Cell
+    part: int | None  # the core of a cell of several cores this plan draws (None: the one core)
     outs: tuple[str, str]  # core outputs, left and right island (Y_* in SFB cells)
+    pins: tuple[str, ...]  # the outputs that are pins of the cell (not the inner cores' outputs)
+    routed: frozenset  # gate nets that are outputs of a core: routed to it, no input pin
+    shared: frozenset  # gate nets of other sections too (cell of several cores): their pins are routed
     # --- pair strips (bottom row)
     strips: list[list[Item]]
     widths: list[int]
@@ -86,14 +91,21 @@ def _flip(items):
 
 
 def chains(c: celltable.Cell, rename=lambda n: n) -> list[list[Item]]:
-    """Strips of the cell: root (the pair on TAIL) first, then the other pairs
-    chained where their end nets agree (shared diffusion)."""
+    """Strips of a one-core cell (:func:`core_chains`)."""
+    (tail, pairs, _), = cores(c)
+    return core_chains(c, tail, pairs, rename)
+
+
+def core_chains(c: celltable.Cell, tail: str, pairs, rename) -> list[list[Item]]:
+    """The strips of one core: its root (the pair on ``tail``) first, then its other pairs
+    chained where their end nets agree."""
     pair = c.sizes["pair"]
-    roots = [p for p in c.pairs if p.source == "TAIL"]
+    out = []
+    roots = [p for p in pairs if p.source == tail]
     if len(roots) != 1:
-        raise LayoutError(f"{c.name}: the BDD needs exactly one pair on TAIL, has {len(roots)}")
-    rest = [_pair_items(p, pair, rename) for p in c.pairs if p is not roots[0]]
-    out = [_pair_items(roots[0], pair, rename)]
+        raise LayoutError(f"{c.name}: the BDD needs exactly one pair on {tail}, has {len(roots)}")
+    rest = [_pair_items(p, pair, rename) for p in pairs if p is not roots[0]]
+    out.append(_pair_items(roots[0], pair, rename))
     cur: list[Item] = []
     while rest:
         if not cur:
@@ -127,11 +139,11 @@ def strip_width(items: list[Item], gap) -> int:
     return w
 
 
-def block_columns(c: celltable.Cell, left_net: str, right_net: str) -> list[str]:
+def block_columns(c: celltable.Cell, left_net: str, right_net: str, part: int | None = None) -> list[str]:
     """Net of each tail-block column, left to right: follower tails of the left
-    output, the core tail, follower tails of the right output."""
+    output, the core tail (of core ``part`` in a cell of several), follower tails of the right output."""
     tail = c.sizes["tail"]
-    cols = ["TAIL"] * tail.m
+    cols = [t for k, (t, _, _) in enumerate(cores(c)) if part in (None, k) for _ in range(tail.m)]
     if c.sfb:
         n = c.sfb * c.sizes["sftail"].m
         cols = [left_net] * n + cols + [right_net] * n
@@ -142,7 +154,9 @@ def block_columns(c: celltable.Cell, left_net: str, right_net: str) -> list[str]
 # the plan
 
 
-def make_plan(c: celltable.Cell) -> Plan:
+def make_plan(c: celltable.Cell, part: int | None = None) -> Plan:
+    """The plan of a one-core cell, or of core ``part`` of a cell of several cores (one
+    section of it: :mod:`stscl.layout.scl.sections`)."""
     pair, tail, load = (c.sizes[k] for k in ("pair", "tail", "load"))
     sfb = c.sfb
     if sfb:
@@ -150,7 +164,16 @@ def make_plan(c: celltable.Cell) -> Plan:
         if (nm(sft.w), nm(sft.l), sft.model) != (nm(tail.w), nm(tail.l), tail.model):
             raise LayoutError(f"{c.name}: follower tail unit must equal the core tail device (one VBN plate)")
     core = (lambda n: {"X_P": "Y_P", "X_N": "Y_N"}.get(n, n)) if sfb else (lambda n: n)
-    outs = (core("X_N"), core("X_P"))
+    every = cores(c)
+    if part is None and len(every) > 1:
+        raise LayoutError(f"{c.name}: {len(every)} cores: one plan per core (section)")
+    mine = every if part is None else [every[part]]
+    outs = tuple(core(o) for _, _, oo in mine for o in oo)
+    pins = tuple(o for o in outs if o[:-2] == c.output)
+    routed = frozenset(o for _, _, oo in every for o in oo)
+    gate_nets = [{f"{p.gate}_{r}" for p in ps for r in "PN"} for _, ps, _ in every]
+    shared = frozenset(n for k, g in enumerate(gate_nets) for n in g
+                       if any(n in h for j, h in enumerate(gate_nets) if j != k)) if part is not None else frozenset()
     rh, site = r("row.h"), r("site.w")
     wp = nm(pair.w)
     s_in = gate_clearance(nm(pair.l))
@@ -174,13 +197,16 @@ def make_plan(c: celltable.Cell) -> Plan:
 
     # --- horizontal plan -----------------------------------------------------------
     gap = lambda it: s_in  # noqa: E731
-    strips = chains(c, core)
+    strips = chains(c, core) if part is None else core_chains(c, *mine[0][:2], core)
+    if part == 1:
+        strips.reverse()  # the second section's root at its right end: the first section's outputs
+        # (the master's M) meet the second's gates (the slave's M pair) at the sections' border
     widths = [strip_width(s, gap) for s in strips]
     core_w = sum(widths) + r("difftap.3") * (len(strips) - 1)
     iw = max(r("nwell.1"), nm(load.w) + 2 * r("difftap.8"))
     nd_nw = r("difftap.9")
     sx2 = stub_x2()
-    ncols = len(block_columns(c, outs[0], outs[1]))
+    ncols = len(block_columns(c, outs[0], outs[1], part))
     block_w = ncols * wt + (ncols - 1) * r("difftap.3")
     vbn_side = r("licon.14") + r("licon.1") + r("licon.8a")  # VBN contact left of the block
     sf_w = 0
@@ -200,7 +226,7 @@ def make_plan(c: celltable.Cell) -> Plan:
     edge_gap = r("li.3") if sfb else r("nwell.2a")
     vbn_room = sx2 + r("difftap.9") - vbn_side  # left of the block's VBN contact
     width = ceil_to(max(core_w + 2 * (r("difftap.3") + site), vbn_room + top_w + sx2 + edge_gap), site)
-    return Plan(c=c, outs=outs, strips=strips, widths=widths, core_w=core_w, s_in=s_in,
+    return Plan(c=c, part=part, outs=outs, pins=pins, routed=routed, shared=shared, strips=strips, widths=widths, core_w=core_w, s_in=s_in,
                 yd=yd, wp=wp, dt=dt, pbar=pbar, pc_y=pc_y, pin_lo=pin_lo, pin_hi=pin_hi, levels=bar_levels(),
                 wt=wt, lt=lt, lic_bot_y=lic_bot_y, block_diff_bot=lic_bot_y - r("licon.5c"),
                 iw=iw, sx2=sx2, seq=seq, top_w=top_w, edge_gap=edge_gap, vbn_room=vbn_room, sf_w=sf_w,
