@@ -53,10 +53,9 @@ class Cell:
     sizes: dict = field(default_factory=dict)  # role -> Device
     hd: str | None = None  # nearest sky130_fd_sc_hd cell (datasheet, area ratio), e.g. "and2_1"
     # sequential cells (pin roles as CharLib's): seq "latch" (transparent while <clock>_P is high)
-    # or "ff" (rising edge of <clock>_P); reset: asynchronous, active while <reset>_P is high
+    # or "ff" (rising edge of <clock>_P); function is then the state taken (next_state / data_in)
     seq: str = ""
     clock: str = ""
-    reset: str = ""
     output: str = "X"  # output pins <output>_P / <output>_N
 
 
@@ -128,14 +127,14 @@ MAJ3_PAIRS = (
 
 
 def latch_pairs(d: str, q: str, tail: str, inner: str, clk_high: bool = True, reset: bool = False):
-    """A latch core, output q: the CLK pair at the bottom (on ``tail``, or above a RESET pair that
-    steers the current into q_P, q low), CLK high (low: ``clk_high=False``, the rails swapped)
-    -> the d pair (track), else the pair gated by the core's own output q, oriented to hold."""
+    """A latch core, output q: the CLK pair on ``tail``; CLK high (low: ``clk_high=False``, the
+    rails swapped) -> the d pair (track), else the pair gated by the core's own output q, oriented
+    to hold.  reset: a RESET pair in the track branch steers the current into q_P (q low) while
+    RESET is high, else on to the d pair (a synchronous reset: one pair level, master only)."""
     track, hold, mid = (f"{inner}{k}" for k in (1, 0, 2))
-    pre = (Pair("RESET", tail, drain_p=f"{q}_P", drain_n=mid),) if reset else ()
-    on = mid if reset else tail
-    clk = Pair("CLK", on, track, hold) if clk_high else Pair("CLK", on, hold, track)
-    return pre + (clk, Pair(d, track, f"{q}_N", f"{q}_P"), Pair(q, hold, f"{q}_N", f"{q}_P"))
+    clk = Pair("CLK", tail, track, hold) if clk_high else Pair("CLK", tail, hold, track)
+    pre = (Pair("RESET", track, drain_p=f"{q}_P", drain_n=mid),) if reset else ()
+    return (clk,) + pre + (Pair(d, mid if reset else track, f"{q}_N", f"{q}_P"), Pair(q, hold, f"{q}_N", f"{q}_P"))
 
 
 # One row per logic function: (name, function on the P rails, inputs, BDD, nearest hd cell).
@@ -156,15 +155,15 @@ CELLS: dict[str, Cell] = {
         *(Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB, hd=h) for n, f, i, p, h in _LOGIC),
         Cell("scl_buf_vpwr", "A_P", ("A",), BUF_PAIRS, load="vpwr",
              sizes={"pair": PAIR, "tail": TAIL, "load": LOAD_VPWR}, hd="buf_1"),
-        # sequential: function = the state captured (Q); master-slave: master M (tail TAIL_M,
-        # transparent while CLK low) and slave Q (tail TAIL) are two cores in one cell
+        # sequential: function = the state taken (Q); master-slave: master M (tail TAIL_M,
+        # transparent while CLK low) and slave Q (tail TAIL) are two cores in one cell;
+        # scl_dffr: synchronous reset (RESET_P high: Q = 0 after the rising edge)
         Cell("scl_dlatch", "D_P", ("D", "CLK"), latch_pairs("D", "Q", "TAIL", "N"), sizes=CORE,
              hd="dlxtp_1", seq="latch", clock="CLK", output="Q"),
         Cell("scl_dff", "D_P", ("D", "CLK"), latch_pairs("D", "M", "TAIL_M", "K", False)
              + latch_pairs("M", "Q", "TAIL", "N"), sizes=CORE, hd="dfxtp_1", seq="ff", clock="CLK", output="Q"),
-        Cell("scl_dffr", "D_P", ("D", "CLK", "RESET"), latch_pairs("D", "M", "TAIL_M", "K", False, True)
-             + latch_pairs("M", "Q", "TAIL", "N", reset=True), sizes=CORE, hd="dfrtp_1", seq="ff",
-             clock="CLK", reset="RESET", output="Q"),
+        Cell("scl_dffr", "D_P & ~RESET_P", ("D", "CLK", "RESET"), latch_pairs("D", "M", "TAIL_M", "K", False, True)
+             + latch_pairs("M", "Q", "TAIL", "N"), sizes=CORE, hd="dfrtp_1", seq="ff", clock="CLK", output="Q"),
     )
 }
 

@@ -21,7 +21,7 @@ def eval_expr(expr: str, env: dict) -> bool:
     """Evaluate a celltable function (Verilog: & | ^ ~ ! and a ? b : c) on pin values ``env``."""
     m = _TERNARY.match(expr)
     py = f"({m.group(2)} if {m.group(1)} else {m.group(3)})" if m else expr
-    py = py.replace("~", " not ").replace("!", " not ")
+    py = re.sub(r"[~!]\s*(\w+|\([^()]*\))", r"(1-\1)", py)  # a bit's complement, as Verilog binds it
     return bool(eval(py, {"__builtins__": {}}, {k: int(v) for k, v in env.items()}))  # noqa: S307
 
 

@@ -68,8 +68,9 @@ def settle(c: celltable.Cell, bits: dict, state: dict) -> dict:
 @pytest.mark.parametrize("name", SEQ)
 def test_sequential_bdds_behave_as_their_role(name):
     """Random input sequences through the BDDs (the latch's hold pair fed back) against the
-    reference behaviour of the cell's role: a latch follows D while CLK is high and holds while
-    it is low; a flip-flop takes D at the rising CLK edge; an asynchronous RESET clears it."""
+    reference behaviour of the cell's role: a latch follows its function (D) while CLK is high
+    and holds while it is low; a flip-flop takes its function (D, or D & ~RESET) at the rising
+    CLK edge."""
     c = celltable.CELLS[name]
     rnd = random.Random(name)
     inner = [oo[0][:-2] for _, _, oo in logic.cores(c)]
@@ -84,13 +85,7 @@ def test_sequential_bdds_behave_as_their_role(name):
                 bits = {**bits, c.clock: 1 - bits[c.clock]}
             else:
                 bits = {i: (v if i == c.clock else rnd.randint(0, 1)) for i, v in bits.items()}
-                if c.reset and rnd.random() < 0.7:
-                    bits[c.reset] = 0
             state = settle(c, bits, state)
-            if c.reset and bits[c.reset]:
-                q = 0
-            elif c.seq == "latch" and bits[c.clock]:
-                q = bits["D"]
-            elif c.seq == "ff" and bits[c.clock] and not prev[c.clock]:
-                q = bits["D"]
+            if bits[c.clock] and (c.seq == "latch" or not prev[c.clock]):
+                q = int(logic.eval_function(c.function, bits))
             assert state[c.output] == q, f"{name}: {prev} -> {bits}: Q = {state[c.output]}, expected {q}"
