@@ -28,13 +28,16 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from stscl.cells.logic import ccell, sensitising
-from stscl.characterize import spice
+from stscl.cells import celltable
+from stscl.characterize import sequential, spice
 from stscl.characterize.arcs import (REF_LOAD_PF, REF_SLEW_NS, T_SETTLE, T_SETTLE_CELL, arc_deck, bias_static,
                                      characterise, driver_levels)
 from stscl.characterize.liberty import LIB_DIR, area_of, liberty, lib_path
 from stscl.characterize.netlists import (ALL_CELLS, BIAS, CharError, Netlists, available_cells, pex_path,
                                          wait_for_rebuilds)
 from stscl.tech.oppoint import CORNERS, IREF, TEMP, VDD
+
+SEQ = tuple(n for n, c in celltable.CELLS.items() if c.seq)  # the sequential procedure's cells
 
 
 # --------------------------------------------------------------------------
@@ -77,6 +80,8 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
         def cost(n):  # longest first, for an even finish on 2 workers
             if n == BIAS:
                 return 0.0
+            if n in SEQ:  # ~8 decks, the constraint rounds with 30..60 copies (measured: the longest jobs)
+                return 1e3
             c = ccell(n)
             # a CMOS output (6 ns edges) runs again at a ~1 ns step: ~15x a plain deck (measured)
             fine = 1.0 if c.out_diff else 15.0
@@ -88,6 +93,8 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             for n, corner in jobs:
                 if n == BIAS:
                     fut[ex.submit(bias_static, nl, corner, vdd, temp)] = (n, corner)
+                elif n in SEQ:
+                    fut[ex.submit(sequential.characterise, nl, n, corner, levels[corner], vdd, temp, log)] = (n, corner)
                 else:
                     fut[ex.submit(characterise, nl, n, corner, levels[corner], vdd, temp)] = (n, corner)
             left = len(fut)
@@ -130,7 +137,7 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
     re-simulated and compare_arcs takes the same worst case.  Returns
     {corner: [entry]} with entry = dict(cell, related (X_P's related pin), table
     (cell_rise/cell_fall), in_edge, side, delay_ns)."""
-    have = [n for n in available_cells()[0] if n != BIAS]
+    have = [n for n in available_cells()[0] if n != BIAS and n not in SEQ]
     nl = Netlists(sorted(set(have) | {"scl_buf", "scl_buf_sfb_1"}), iref=iref)
     try:
         def one(corner, name, levels):

@@ -12,7 +12,7 @@ import numpy as np
 
 from stscl.tech import paths
 from stscl.cells.logic import ccell, liberty_expr, n_rail_expr, when_of
-from stscl.characterize.arcs import LOADS_PF, SLEWS_NS, pin_caps, tables
+from stscl.characterize.arcs import LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, pin_caps, tables
 from stscl.characterize.netlists import ALL_CELLS, BIAS
 from stscl.tech.oppoint import IREF, TEMP, VDD, corner_name
 
@@ -75,6 +75,15 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
          " * VBN / VBP are bias inputs without arcs.  Every cell is dont_use: resizers never pick them.",
          " * Leakage = static current drawn from VPWR in each input state x VPWR.",
          " * Internal power = energy drawn from VPWR during a switching event beyond the static current.",
+         " *",
+         " * Latches and flip-flops (stscl/characterize/sequential.py): ff/latch groups on CLK_P (a latch is",
+         " * transparent while CLK_P is high; a flip-flop takes next_state at its rising edge); Q_P and Q_N",
+         " * have arcs from CLK_P (rising_edge) and, in a latch, from D_P / D_N (combinational); setup and",
+         " * hold of every data rail are related to CLK_P (CLK_N carries the same edge, as the pair's",
+         " * zero crossing: it has no arcs).  Setup/hold/min pulse width: k-section search at input slews",
+         f" * {REF_SLEW_NS:g} ns and load {REF_LOAD_PF * 1000:g} fF, passing while the clock-to-Q (latch setup: D-to-Q) delay",
+         " * stays within 10 % of its value far from the edge and the right state is taken (a latch's hold:",
+         " * Q keeps the held value).  No internal power on sequential cells; leakage = mean static current.",
          ]
     if missing:
         L.append(" * Not characterised (no extracted layout yet): " + ", ".join(missing) + ".")
@@ -132,7 +141,8 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
     dtpl, ptpl = f"del_1_{len(SLEWS_NS)}_{len(LOADS_PF)}", f"power_outputs_{len(SLEWS_NS)}_{len(LOADS_PF)}"
     for name in [n for n in ALL_CELLS if n in results]:
         res = results[name]
-        L += [""] + cell_group(name, res, areas[name], dtpl, ptpl, vdd)
+        group = seq_cell_group if "seq" in res else cell_group
+        L += [""] + group(name, res, areas[name], dtpl, ptpl, vdd)
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -212,6 +222,75 @@ def cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd: flo
             L += _table("cell_fall", dtpl, cf, ind + "        ")
             L += _table("rise_transition", dtpl, rt, ind + "        ")
             L += _table("fall_transition", dtpl, ft, ind + "        ")
+            L.append(f"{ind}    }}")
+        L.append(f"{ind}}}")
+    L.append("    }")
+    return L
+
+
+def _scalar(kind: str, v: float, ind: str) -> list[str]:
+    return [f"{ind}{kind} (\"scalar\") {{", f"{ind}    values (\"{fmt(v)}\");", f"{ind}}}"]
+
+
+def seq_cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd: float = VDD) -> list[str]:
+    """A latch or flip-flop (results of :func:`sequential.characterise`)."""
+    from stscl.cells import celltable
+    c = celltable.cell(name)
+    ind = "        "
+    ck, q = f"{c.clock}_P", c.output
+    L = [f"    cell (\"{name}\") {{", f"{ind}area : {fmt(area)};", f"{ind}dont_use : true;",
+         f"{ind}cell_leakage_power : {fmt(res['idd'] * vdd * 1e9)};"] + _pg(ind)
+    if res["seq"] == "ff":
+        L += [f"{ind}ff (\"IQ\", \"IQN\") {{", f"{ind}    clocked_on : \"{ck}\";",
+              f"{ind}    next_state : \"{liberty_expr(c.function)}\";", f"{ind}}}"]
+    else:
+        L += [f"{ind}latch (\"IQ\", \"IQN\") {{", f"{ind}    enable : \"{ck}\";",
+              f"{ind}    data_in : \"{liberty_expr(c.function)}\";", f"{ind}}}"]
+    cons, ns = res["constraints"], 1e9
+    for i in c.inputs:
+        for rail in "PN":
+            cap = res["caps"][i][0 if rail == "P" else 1]
+            pin = f"{i}_{rail}"
+            L += [f"{ind}pin (\"{pin}\") {{", f"{ind}    direction : \"input\";", f"{ind}    capacitance : {fmt(cap)};",
+                  f"{ind}    max_transition : {fmt(max(SLEWS_NS))};",
+                  f"{ind}    related_ground_pin : \"VGND\";", f"{ind}    related_power_pin : \"VPWR\";"]
+            if pin == ck:
+                L += [f"{ind}    clock : true;",
+                      f"{ind}    min_pulse_width_high : {fmt(cons[('mpw_high', 'D', 1)] * ns)};"]
+                if res["seq"] == "ff":
+                    L.append(f"{ind}    min_pulse_width_low : {fmt(cons[('mpw_low', 'D', 1)] * ns)};")
+            if i != c.clock:
+                edge = "rising" if res["seq"] == "ff" else "falling"
+                for kind in ("setup", "hold"):
+                    # a rising N rail is a falling pair: the rise/fall constraints swap on _N
+                    up, down = cons[(kind, i, 1)] * ns, cons[(kind, i, 0)] * ns
+                    if rail == "N":
+                        up, down = down, up
+                    L += [f"{ind}    timing () {{", f"{ind}        related_pin : \"{ck}\";",
+                          f"{ind}        timing_type : \"{kind}_{edge}\";"]
+                    L += _scalar("rise_constraint", up, ind + "        ") + _scalar("fall_constraint", down, ind + "        ")
+                    L.append(f"{ind}    }}")
+            L.append(f"{ind}}}")
+    L += _plain_input("VBN", ind) + _plain_input("VBP", ind)
+    tabs = res["arcs"]
+    maxtr = max(float(t["trans"].max()) for t in tabs.values())
+    for pin, func, neg in ((f"{q}_P", "IQ", False), (f"{q}_N", "IQN", True)):
+        L += [f"{ind}pin (\"{pin}\") {{", f"{ind}    direction : \"output\";", f"{ind}    function : \"{func}\";",
+              f"{ind}    max_capacitance : {fmt(max(LOADS_PF))};", f"{ind}    max_transition : {fmt(maxtr)};",
+              f"{ind}    related_ground_pin : \"VGND\";", f"{ind}    related_power_pin : \"VPWR\";"]
+        arcs = [("c2q", ck, "rising_edge", "non_unate")]
+        if res["seq"] == "latch":
+            arcs.append(("d2q", f"D_{'N' if neg else 'P'}", "combinational", "positive_unate"))
+        for arc, rel, ttype, sense in arcs:
+            r, f = tabs[(arc, "rise")], tabs[(arc, "fall")]
+            if neg:
+                r, f = f, r
+            L += [f"{ind}    timing () {{", f"{ind}        related_pin : \"{rel}\";",
+                  f"{ind}        timing_sense : \"{sense}\";", f"{ind}        timing_type : \"{ttype}\";"]
+            L += _table("cell_rise", dtpl, r["delay"], ind + "        ")
+            L += _table("cell_fall", dtpl, f["delay"], ind + "        ")
+            L += _table("rise_transition", dtpl, r["trans"], ind + "        ")
+            L += _table("fall_transition", dtpl, f["trans"], ind + "        ")
             L.append(f"{ind}    }}")
         L.append(f"{ind}}}")
     L.append("    }")

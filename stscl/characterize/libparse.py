@@ -96,10 +96,11 @@ def read(path: Path) -> Group:
     return parse(Path(path).read_text())
 
 
-def arc(lib: Group, cell: str, pin: str, related: str) -> Group:
-    """The timing group of (cell, output pin, related pin)."""
+def arc(lib: Group, cell: str, pin: str, related: str, timing_type: str | None = None) -> Group:
+    """The timing group of (cell, pin, related pin[, timing_type])."""
     p = lib.one("cell", cell).one("pin", pin)
-    arcs = [g for g in p.find("timing") if g.attrs.get("related_pin") == related]
+    arcs = [g for g in p.find("timing") if g.attrs.get("related_pin") == related
+            and timing_type in (None, g.attrs.get("timing_type"))]
     if len(arcs) != 1:
         raise KeyError(f"{cell}/{pin}: {len(arcs)} arcs from {related}")
     return arcs[0]

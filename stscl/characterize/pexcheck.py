@@ -8,6 +8,9 @@ stscl.tech.oppoint (1.0 V, 10 nA, 25 C; each check takes vdd, iref and temp).
   extracted drivers of the same family (scl_buf for plain cells,
   scl_buf_sfb_1 for SFB cells) fed with ideal VDD / VDD - VSW; each output
   drives one gate of its own kind.
+* latches and flip-flops: SEQ_STEPS input vectors clocked in (a transient, inputs from
+  extracted scl_buf drivers) against the Verilog model simulated on the same vectors,
+  and |Q_P - Q_N| >= 200 mV at the end of every step.
 * cmos2scl, scl2cmos: DC levels and a transient edge each way;
   scl_replica_bias: DC point and start-up transient.
 
@@ -39,7 +42,8 @@ from stscl.characterize.design import diff_state
 from stscl.views import verilog
 from stscl.tech.oppoint import CORNERS, IREF, TEMP, VDD, VSW
 
-LOGIC = tuple(celltable.CELLS)
+LOGIC = tuple(n for n, c in celltable.CELLS.items() if not c.seq)
+SEQ = tuple(n for n, c in celltable.CELLS.items() if c.seq)
 
 
 # --------------------------------------------------------------------------
@@ -129,6 +133,109 @@ def logic_check(name: str, corner: str, vdd: float = VDD, iref: float = IREF, te
 
 
 # --------------------------------------------------------------------------
+# latches and flip-flops: a clocked sequence against the Verilog model
+# --------------------------------------------------------------------------
+SEQ_STEPS = 24  # input vectors clocked in
+SEQ_STEP_S = {"tt": 10e-6, "ss": 20e-6}  # each vector held this long (Q sampled at its end)
+
+
+def seq_vectors(c: celltable.Cell, n: int = SEQ_STEPS) -> list[dict]:
+    """A seeded sequence: each step moves the clock or the data inputs, never both (no
+    race); it starts with the clock low and then high, so the state is known after step 1."""
+    import random
+    rnd = random.Random(c.name)
+    data = [i for i in c.inputs if i != c.clock]
+    cur = {i: 0 for i in c.inputs}
+    out = [dict(cur), {**cur, c.clock: 1}]
+    cur = dict(out[-1])
+    while len(out) < n:
+        if rnd.random() < 0.5:
+            cur = {**cur, c.clock: 1 - cur[c.clock]}
+        else:  # one data input flips
+            i = rnd.choice(data)
+            cur = {**cur, i: 1 - cur[i]}
+        out.append(dict(cur))
+    return out
+
+
+def verilog_sequence(name: str, vectors: list[dict], step_ns: float, vfile: str | None = None) -> list[str]:
+    """Q_P of the cell's Verilog model at the end of each step (iverilog with its specify delays)."""
+    if shutil.which("iverilog") is None:
+        raise RuntimeError("iverilog not on PATH")
+    c = celltable.cell(name)
+    vfile = Path(vfile) if vfile else verilog.VDIR / f"{name}.v"
+    regs = "".join(f"  reg {i.lower()};\n" for i in c.inputs)
+    conns = [f".{i}_P({i.lower()}), .{i}_N(~{i.lower()})" for i in c.inputs] + [".VBN(1'b1), .VBP(1'b1)",
+                                                                                  ".Q_P(qp), .Q_N(qn)"]
+    steps = "".join("    " + " ".join(f"{i.lower()} = {v[i]};" for i in c.inputs)
+                    + f" #{step_ns:.0f}; $display(\"ROW %b\", qp);\n" for v in vectors)
+    tb = (f"`timescale 1ns / 1ps\nmodule tb;\n{regs}  wire qp, qn;\n  {name} dut ({', '.join(conns)});\n"
+          f"  initial begin\n{steps}    $finish;\n  end\nendmodule\n")
+    with tempfile.TemporaryDirectory(prefix="stscl_iv_") as td:
+        (Path(td) / "tb.v").write_text(tb)
+        p = subprocess.run(["iverilog", "-Ttyp", "-gspecify", "-o", "tb.vvp", "tb.v", str(vfile)], cwd=td,
+                           capture_output=True, text=True)
+        if p.returncode or p.stderr.strip():
+            raise RuntimeError(f"iverilog on {vfile}: {p.stdout}{p.stderr}")
+        p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=td, capture_output=True, text=True)
+    rows = re.findall(r"^ROW (\S+)$", p.stdout, re.M)
+    if len(rows) != len(vectors):
+        raise RuntimeError(f"{name}: Verilog model gave {len(rows)} rows:\n{p.stdout}{p.stderr}")
+    return rows
+
+
+def seq_check(name: str, corner: str, vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
+    """Clock SEQ_STEPS vectors into the extracted cell (inputs from extracted scl_buf drivers,
+    Q driving one scl_buf) and compare Q at the end of every step with the Verilog model;
+    |Q_P - Q_N| >= 200 mV at every sample."""
+    c = celltable.cell(name)
+    vih, vil = vdd, vdd - VSW
+    vecs = seq_vectors(c)
+    step = SEQ_STEP_S.get(corner, max(SEQ_STEP_S.values()))
+    nl = Netlists(sorted({name, "scl_buf"}), iref=iref)
+    try:
+        body = nl.includes(name, "scl_buf") + supply("vdd", "vdut", vdd=vdd) + nl.bias("")
+        dc = ccell("scl_buf")
+        ins = {}
+        tr = 300e-9 / 0.6
+        for i in c.inputs:
+            li = i.lower()
+            pts = [(0.0, vecs[0][i])] + [(k * step, v[i]) for k, v in enumerate(vecs) if k]
+            wp, wn, prev = [], [], vecs[0][i]
+            for t, b in pts:
+                wp += [f"{t:.6e} {vih if prev else vil}", f"{t + tr:.6e} {vih if b else vil}"]
+                wn += [f"{t:.6e} {vil if prev else vih}", f"{t + tr:.6e} {vil if b else vih}"]
+                prev = b
+            body += f"V{i}p {li}p_in 0 PWL({' '.join(wp)})\nV{i}n {li}n_in 0 PWL({' '.join(wn)})\n"
+            body += nl.inst(f"drv{i}", "scl_buf", conn_of(dc, "", "vdd", {"A_P": f"{li}p_in", "A_N": f"{li}n_in"},
+                                                         {"X_P": f"{li}p", "X_N": f"{li}n"}, ""))
+            ins.update({f"{i}_P": f"{li}p", f"{i}_N": f"{li}n"})
+        body += nl.inst("dut", name, conn_of(ccell(name), "", "vdut", ins, {"Q_P": "qp", "Q_N": "qn"}, ""))
+        body += nl.inst("fan", "scl_buf", conn_of(dc, "", "vdd", {"A_P": "qp", "A_N": "qn"},
+                                                  {"X_P": "fp", "X_N": "fn"}, "")) + "Bdq dq 0 V=v(qp)-v(qn)\n"
+        tstop = len(vecs) * step
+        ctl = f"tran 10n {tstop:.6e} 0 {tr / 4:.6e}\n"
+        for k in range(len(vecs)):
+            t = (k + 1) * step - 0.05 * step
+            ctl += f"meas tran q{k} FIND v(dq) AT={t:.6e}\nmeas tran i{k} FIND i(vdut) AT={t:.6e}\n"
+        r = spice.run(body, ctl, cell=f"{name}(pex seq)", corner=corner, klu=True, temp=temp, timeout=1200,
+                      want=tuple(f"{p}{k}" for k in range(len(vecs)) for p in "qi"))
+    finally:
+        nl.cleanup()
+    model = verilog_sequence(name, vecs, step * 1e9)
+    rows = []
+    for k, v in enumerate(vecs):
+        d, m = r[f"q{k}"], model[k]
+        rows.append({"in": v, "model_q": m, "vdiff": d, "idd": -r[f"i{k}"], "known": m in ("0", "1"),
+                     "match": m not in ("0", "1") or (m == "1") == (d > 0), "swing_ok": abs(d) >= VSW})
+    known = [x for x in rows if x["known"]]
+    return {"cell": name, "corner": corner, "bias": nl.bias_kind, "rows": rows, "steps": len(known),
+            "min_swing": min(abs(x["vdiff"]) for x in rows), "idd": max(x["idd"] for x in rows),
+            "match": all(x["match"] for x in rows) and len(known) >= len(rows) - 1,
+            "swing_ok": all(x["swing_ok"] for x in rows)}
+
+
+# --------------------------------------------------------------------------
 # converters and the bias cell
 # --------------------------------------------------------------------------
 def cmos2scl_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
@@ -207,8 +314,8 @@ def bias_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: float = 
 def run_all(workers: int = 2, cells=None) -> dict:
     jobs = {}
     for corner in CORNERS:
-        for n in cells or LOGIC:
-            jobs[(n, corner)] = (logic_check, n, corner)
+        for n in cells or LOGIC + SEQ:
+            jobs[(n, corner)] = (seq_check if n in SEQ else logic_check, n, corner)
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
         return {k: f.result() for k, f in futs.items()}

@@ -50,6 +50,10 @@ def ports(name: str) -> tuple[list[str], list[str], list[str], str]:
     if name in celltable.CELLS:
         c = celltable.CELLS[name]
         ins = [f"{i}_{r}" for i in c.inputs for r in "PN"]
+        if c.seq:
+            how = "while CLK_P is high" if c.seq == "latch" else "at the rising edge of CLK_P"
+            return ins, ["Q_P", "Q_N"], ["VBN", "VBP"], f"STSCL {'D latch' if c.seq == 'latch' else 'flip-flop'}, " \
+                f"Q = {c.function} {how}"
         kind = f"STSCL{' with source-follower buffers (x' + str(c.sfb) + ')' if c.sfb else ''}"
         if c.load == "vpwr":
             kind += ", pfet load bulk on VPWR (comparison variant)"
@@ -63,9 +67,56 @@ def ports(name: str) -> tuple[list[str], list[str], list[str], str]:
     return ins, outs, bias, f"converter, X = {c.function}"
 
 
+def _seq_specify(c: celltable.Cell, libs: dict) -> list[str]:
+    """Edge paths CLK_P -> Q_P/Q_N (a latch also D -> Q) from the Liberty tables at the
+    reference point, and $setup/$hold/$width from its constraints (tt:tt:ss)."""
+    def v3(get):
+        d = {corner: get(lib) for corner, lib in libs.items()}
+        tt, ss = d.get("tt", d.get("ss")), d.get("ss", d.get("tt"))
+        return f"{fmt(tt)}:{fmt(tt)}:{fmt(ss)}"
+
+    def delay(o, rel, ttype, key):
+        return lambda lib: libparse.lookup(libparse.arc(lib, c.name, o, rel, ttype).one(key), REF_SLEW_NS, REF_LOAD_PF)
+
+    def cons(pin, ttype, key):
+        return lambda lib: float(libparse.arc(lib, c.name, pin, "CLK_P", ttype).one(key).attrs["values"][0])
+
+    def attr(key):
+        return lambda lib: float(lib.one("cell", c.name).one("pin", "CLK_P").attrs[key])
+
+    edge = "posedge" if c.seq == "ff" else "negedge"
+    L = ["    // timing paths are for event simulators; the linter would only report ignoring them",
+         "    /* verilator lint_off SPECIFYIGN */", "    specify",
+         f"        // ns at input slew {fmt(REF_SLEW_NS)} ns, load {fmt(REF_LOAD_PF * 1000)} fF from views/lib: (tt:tt:ss)"]
+    for o, pol in (("Q_P", "+"), ("Q_N", "-")):
+        rf = ", ".join(v3(delay(o, "CLK_P", "rising_edge", k)) for k in ("cell_rise", "cell_fall"))
+        L.append(f"        (posedge CLK_P => ({o} {pol}: {c.function})) = ({rf});")
+    if c.seq == "latch":
+        for i, o in (("D_P", "Q_P"), ("D_N", "Q_N")):
+            rf = ", ".join(v3(delay(o, i, "combinational", k)) for k in ("cell_rise", "cell_fall"))
+            L.append(f"        ({i} => {o}) = ({rf});")
+    L += ["        // Icarus Verilog parses timing checks but does not support them (a warning each)", "`ifndef __ICARUS__"]
+    side = "rising" if c.seq == "ff" else "falling"
+    for i in (x for x in c.inputs if x != c.clock):  # the larger of rising and falling data
+        def worst(kind, i=i):
+            return lambda lib: max(cons(f"{i}_P", f"{kind}_{side}", k)(lib) for k in ("rise_constraint",
+                                                                                      "fall_constraint"))
+        L.append(f"        $setup({i}_P, {edge} CLK_P, {v3(worst('setup'))});")
+        L.append(f"        $hold({edge} CLK_P, {i}_P, {v3(worst('hold'))});")
+    L.append(f"        $width(posedge CLK_P, {v3(attr('min_pulse_width_high'))});")
+    if c.seq == "ff":
+        L.append(f"        $width(negedge CLK_P, {v3(attr('min_pulse_width_low'))});")
+    L += ["`endif", "    endspecify", "    /* verilator lint_on SPECIFYIGN */"]
+    return L
+
+
 def _specify(name: str, libs: dict) -> list[str]:
     if name == BIAS:
         return ["    // bias cell: no timing arcs"]
+    if name in celltable.CELLS and celltable.CELLS[name].seq:
+        if not libs or any(not lib.find("cell", name) for lib in libs.values()):
+            return [f"    // no specify block: {name} is not in the Liberty files yet (no extracted layout)"]
+        return _seq_specify(celltable.CELLS[name], libs)
     ins, outs, _, _ = ports(name)
     if not libs or any(not l.find("cell", name) for l in libs.values()):
         return [f"    // no specify block: {name} is not in the Liberty files yet (no extracted layout)"]
@@ -96,7 +147,18 @@ def _specify(name: str, libs: dict) -> list[str]:
 
 def model(name: str, libs: dict) -> str:
     ins, outs, bias, desc = ports(name)
-    if name in celltable.CELLS:
+    c = celltable.CELLS.get(name)
+    if c and c.seq == "ff":
+        body = ["    reg q;", f"    always @(posedge CLK_P) q <= {c.function};",
+                "    assign Q_P = q;", "    assign Q_N = ~q;"]
+        unused = [p for p in ins if p.endswith("_N")] + bias
+    elif c and c.seq == "latch":
+        body = ["    reg q;", "    // one latch: Verilator lints it as always_latch, other tools read Verilog-2005",
+                "`ifdef VERILATOR", f"    always_latch if (CLK_P) q = {c.function};", "`else",
+                f"    always @(CLK_P or {' or '.join(p for p in ins if p.endswith('_P') and p != 'CLK_P')}) "
+                f"if (CLK_P) q = {c.function};", "`endif", "    assign Q_P = q;", "    assign Q_N = ~q;"]
+        unused = [p for p in ins if p.endswith("_N")] + bias
+    elif name in celltable.CELLS:
         body = [f"    assign X_P = {celltable.CELLS[name].function};", "    assign X_N = ~X_P;"]
         unused = [p for p in ins if p.endswith("_N")] + bias
     elif name == BIAS:

@@ -7,8 +7,8 @@ module verilog_all_cells (
 `ifdef USE_POWER_PINS
     input  wire vpwr, vgnd,
 `endif
-    output wire [9:0] y_p,
-    output wire [9:0] y_n,
+    output wire [12:0] y_p,
+    output wire [12:0] y_n,
     output wire y_cmos, vbn, vbp
 );
 `ifdef USE_POWER_PINS
@@ -28,5 +28,8 @@ module verilog_all_cells (
     scl_buf_vpwr   u8 (.A_P(a_p), .A_N(a_n), .X_P(y_p[8]), .X_N(y_n[8]), .VBN(vbn), .VBP(vbp) `PWR);
     cmos2scl       u9 (.A(c), .X_P(y_p[9]), .X_N(y_n[9]), .VBN(vbn), .VBP(vbp) `PWR);
     scl2cmos       u10 (.A_P(y_p[0]), .A_N(y_n[0]), .X(y_cmos), .VBN(vbn) `PWR);
+    scl_dlatch     u11 (.D_P(a_p), .D_N(a_n), .CLK_P(s_p), .CLK_N(s_n), .Q_P(y_p[10]), .Q_N(y_n[10]), .VBN(vbn), .VBP(vbp) `PWR);
+    scl_dff        u12 (.D_P(a_p), .D_N(a_n), .CLK_P(s_p), .CLK_N(s_n), .Q_P(y_p[11]), .Q_N(y_n[11]), .VBN(vbn), .VBP(vbp) `PWR);
+    scl_dffr       u13 (.D_P(a_p), .D_N(a_n), .CLK_P(s_p), .CLK_N(s_n), .RESET_P(b_p), .RESET_N(b_n), .Q_P(y_p[12]), .Q_N(y_n[12]), .VBN(vbn), .VBP(vbp) `PWR);
 `undef PWR
 endmodule

@@ -25,7 +25,8 @@ from stscl.views import verilog
 ROOT = paths.ROOT
 CASES = ROOT / "tests" / "cases"
 CORNERS = oppoint.CORNERS
-LOGIC = tuple(celltable.CELLS)
+LOGIC = tuple(n for n, c in celltable.CELLS.items() if not c.seq)
+SEQ = tuple(n for n, c in celltable.CELLS.items() if c.seq)
 ALL = verilog.CELL_ORDER
 
 
@@ -85,6 +86,16 @@ def test_verilog_specify_from_liberty(name):
         return
     assert "    specify" in t, f"{name}: no specify block ({name} has no Liberty data: no extracted layout yet)"
     libs = {c: libparse.read(liberty.lib_path(c)) for c in CORNERS}
+    if name in SEQ:  # clock-to-Q edge paths: the rising_edge tables at the reference point
+        edges = re.findall(r"\(posedge CLK_P => \((\w+) [+-]: [^)]*\)\) = \(([^)]*)\);", t)
+        assert len(edges) == 2, (name, t)
+        for o, d in edges:
+            vals = [[float(x) for x in part.split(":")] for part in d.split(",")]
+            for k, key in enumerate(("cell_rise", "cell_fall")):
+                tt, ss = (libparse.lookup(libparse.arc(libs[c], name, o, "CLK_P", "rising_edge").one(key),
+                                          arcs.REF_SLEW_NS, arcs.REF_LOAD_PF) for c in ("tt", "ss"))
+                assert vals[k] == pytest.approx([tt, tt, ss], rel=1e-3), (name, o, key)
+        return
     paths = re.findall(r"\((\w+) => (\w+)\) = \(([^)]*)\);", t)
     assert paths
     for i, o, d in paths:
@@ -130,6 +141,35 @@ def test_extracted_bias_cell_present():
     assert netlists.extracted_bias_available(), (
         f"{netlists.pex_path(netlists.BIAS)} missing: the post-extraction checks and the Liberty files "
         "must be biased by the extracted scl_replica_bias (layout not drawn yet)")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", SEQ)
+def test_extracted_sequential_matches_verilog_and_swing(pex_results, name, corner):
+    """Latches and flip-flops: a clocked vector sequence through the extracted cell against
+    the Verilog model, >= 200 mV at every sample."""
+    r = pex_results[(name, corner)]
+    bad = [x for x in r["rows"] if not x["match"]]
+    assert not bad and r["match"], f"{name} @ {corner}: extracted netlist disagrees with the Verilog model: {bad}"
+    low = [x for x in r["rows"] if not x["swing_ok"]]
+    assert not low, f"{name} @ {corner}: |Q_P - Q_N| < 200 mV: {low}"
+    assert r["bias"] == "extracted", _bias_note(r)
+
+
+def test_sequential_verilog_models():
+    """The sequential models: a clocked always block on CLK_P taking the table's function,
+    Q_N the complement, and timing checks when the Liberty has the cell."""
+    for name in SEQ:
+        c = celltable.CELLS[name]
+        t = (verilog.VDIR / f"{name}.v").read_text()
+        if c.seq == "ff":
+            assert f"always @(posedge CLK_P) q <= {c.function};" in t, name
+        else:
+            assert f"always_latch if (CLK_P) q = {c.function};" in t, name
+        assert "assign Q_N = ~q;" in t, name
+        if "    specify" in t:
+            assert "$setup(" in t and "$hold(" in t and "$width(posedge CLK_P" in t, name
 
 
 @pytest.mark.slow
@@ -193,6 +233,30 @@ def test_liberty_structure(libs):
                             # switched on the slowest ramps: negative delays there are real
                             if logic.ccell(name).in_diff or k.endswith("transition"):
                                 assert np.all(v > 0), (name, p.args, k)
+
+
+def test_liberty_sequential_groups(libs):
+    """Latches and flip-flops: a latch/ff group on CLK_P with the table's function, clock-to-Q
+    arcs from CLK_P on both Q rails, setup and hold of every data rail, the pulse widths."""
+    for corner, (_, lib) in libs.items():
+        for name in SEQ:
+            c = celltable.CELLS[name]
+            cell = lib.one("cell", name)
+            g = cell.one("ff" if c.seq == "ff" else "latch")
+            assert g.attrs["clocked_on" if c.seq == "ff" else "enable"] == "CLK_P", (corner, name)
+            assert g.attrs["next_state" if c.seq == "ff" else "data_in"] == logic.liberty_expr(c.function)
+            clk = cell.one("pin", "CLK_P")
+            assert clk.attrs["clock"] == "true" and float(clk.attrs["min_pulse_width_high"]) > 0
+            edge = "rising" if c.seq == "ff" else "falling"
+            for i in (x for x in c.inputs if x != c.clock):
+                for rail in "PN":
+                    kinds = {t.attrs["timing_type"] for t in cell.one("pin", f"{i}_{rail}").find("timing")}
+                    assert kinds == {f"setup_{edge}", f"hold_{edge}"}, (corner, name, i, kinds)
+            for q in ("Q_P", "Q_N"):
+                t = libparse.arc(lib, name, q, "CLK_P", "rising_edge")
+                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    _, _, v = t.one(k).table()
+                    assert np.all(np.diff(v, axis=1) > 0) and np.all(np.isfinite(v)), (corner, name, q, k)
 
 
 def test_liberty_has_every_cell(libs):
