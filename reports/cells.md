@@ -18,8 +18,11 @@ Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
 | scl_and3_sfb_1 | 37 x 2 | 17.02 x 5.44 | 92.59 | and3_1 | 14.8 | 18 | 0 | 0 | 0 | match |
 | scl_maj3_sfb_1 | 42 x 2 | 19.32 x 5.44 | 105.10 | maj3_1 | 10.5 | 20 | 0 | 0 | 0 | match |
 | scl_buf_vpwr | 16 x 2 | 7.36 x 5.44 | 40.04 | buf_1 | 10.7 | 6 | 0 | 0 | 0 | match |
+| scl_dlatch | 19 x 2 | 8.74 x 5.44 | 47.55 | dlxtp_1 | 3.2 | 10 | 0 | 0 | 0 | match |
+| scl_dff | 50 x 2 | 23.00 x 5.44 | 125.12 | dfxtp_1 | 6.2 | 20 | 0 | 0 | 0 | match |
+| scl_dffr | 53 x 2 | 24.38 x 5.44 | 132.63 | dfrtp_1 | 5.3 | 22 | 0 | 0 | 0 | match |
 | scl_replica_bias | 86 x 2 | 39.56 x 5.44 | 215.21 | - | - | 69 | 0 | 0 | 0 | match |
 | cmos2scl | 18 x 2 | 8.28 x 5.44 | 45.04 | - | - | 8 | 0 | 0 | 0 | match |
 | scl2cmos | 27 x 2 | 12.42 x 5.44 | 67.56 | - | - | 19 | 0 | 0 | 0 | match |
 
-Library abutment array (all 16 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
+Library abutment array (all 19 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
