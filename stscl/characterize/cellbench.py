@@ -28,7 +28,8 @@ from stscl.tech.oppoint import IREF, VDD, VSW
 BUILD = paths.BUILD
 C_LOAD = 10e-15
 # every plain cell of the table with a nearest hd cell (the datasheet's rows)
-PAIRS = tuple((n, c.hd) for n, c in celltable.CELLS.items() if c.hd and not c.sfb and c.load == "island")
+PAIRS = tuple((n, c.hd) for n, c in celltable.CELLS.items()
+              if c.hd and not c.sfb and c.load == "island" and not c.seq)  # latches/flip-flops: no bench yet
 HD = hdref.PREFIX
 HD_PIN = {"mux2_1": {"A": "A0", "B": "A1"}}  # hd pin names where they differ from ours
 hd_subckt, hd_area = hdref.subckt, hdref.area

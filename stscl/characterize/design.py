@@ -24,7 +24,7 @@ from stscl.tech.oppoint import CORNERS, ISS, NM_PAPER, TEMP, VDD, VSW
 
 VIH, VIL = VDD, VDD - VSW  # plain-cell input levels
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
-LOGIC = tuple(celltable.CELLS)  # every STSCL cell of the table
+LOGIC = tuple(n for n, c in celltable.CELLS.items() if not c.seq)  # every combinational STSCL cell
 REPORT = paths.REPORTS / "circuit.md"
 
 

@@ -50,6 +50,9 @@ BIAS = "scl_replica_bias"
 C2S = "cmos2scl"
 S2C = "scl2cmos"
 ROW_CELLS = tuple(celltable.CELLS)  # every STSCL row cell
+# the generated blocks are checked input vector by input vector (no clock): latches and
+# flip-flops are not placed yet (reports/unmet.md; tests/flow names them)
+COMB_CELLS = tuple(n for n, c in celltable.CELLS.items() if not c.seq)
 PLAIN, SFB = "plain", "sfb"
 
 
@@ -224,7 +227,7 @@ def wake_block() -> Block:
     b.cmos_out("WAKE0", w0b)
     b.cmos_out("WAKE1", w1)
     b.cmos_out("WAKE2", w2)
-    missing = set(ROW_CELLS) - set(b.cells_used())
+    missing = set(COMB_CELLS) - set(b.cells_used())
     if missing:
         raise BlockError(f"stscl_wake misses row cells {sorted(missing)}")
     return b
@@ -244,8 +247,8 @@ def wake_reference(v: dict) -> dict:
 # the scaling block
 
 # the cell table decides which cells the random lanes draw from
-_SFB = tuple(n for n, c in celltable.CELLS.items() if c.sfb)
-_PLAIN = tuple(n for n, c in celltable.CELLS.items() if not c.sfb)
+_SFB = tuple(n for n in COMB_CELLS if celltable.CELLS[n].sfb)
+_PLAIN = tuple(n for n in COMB_CELLS if not celltable.CELLS[n].sfb)
 
 
 def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int = 7) -> Block:

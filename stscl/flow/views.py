@@ -133,7 +133,7 @@ def pins_of(cell: str) -> dict[str, str]:
     if cell in celltable.CELLS:
         c = celltable.CELLS[cell]
         d = {f"{i}_{s}": "input" for i in c.inputs for s in "PN"}
-        d.update({"X_P": "output", "X_N": "output", "VBN": "input", "VBP": "input"})
+        d.update({f"{c.output}_P": "output", f"{c.output}_N": "output", "VBN": "input", "VBP": "input"})
         return d
     outs = {"cmos2scl": ("X_P", "X_N"), "scl2cmos": ("X",), "scl_replica_bias": ("VBN", "VBP")}[cell]
     return {p: ("output" if p in outs else "input") for p in celltable.CIRCUITS[cell].pins

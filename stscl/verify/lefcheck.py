@@ -38,8 +38,8 @@ def parse_lef(text: str) -> dict[str, dict[str, list[tuple[str, tuple[float, ...
 
 def check_macro(name: str, pins: dict, gds: Path) -> list[str]:
     """Every li1/met1 rectangle of every LEF pin must lie on drawn shapes of the
-    net that carries the pin's label (connectivity li1-mcon-met1 extracted by
-    KLayout), not merely on some shape."""
+    net that carries the pin's label (connectivity li1-mcon-met1-via1-met2 extracted by
+    KLayout: a cell of several cores joins its sections on met2), not merely on some shape."""
     import klayout.db as db
 
     ly = db.Layout()
@@ -49,13 +49,16 @@ def check_macro(name: str, pins: dict, gds: Path) -> list[str]:
         return [f"{name}: GDS {gds} has no cell {name}"]
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
     lay = {}
-    for key, (dl, dd) in (("li1", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20))):
+    for key, (dl, dd) in (("li1", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20)), ("via1", (68, 44)),
+                          ("met2", (69, 20))):
         lay[key] = l2n.make_layer(ly.layer(dl, dd), key)
     text = {k: l2n.make_text_layer(ly.layer(*PIN_LAYERS[k][1]), k + "_lbl") for k in PIN_LAYERS}
     for k in lay.values():
         l2n.connect(k)
     l2n.connect(lay["li1"], lay["mcon"])
     l2n.connect(lay["mcon"], lay["met1"])
+    l2n.connect(lay["met1"], lay["via1"])
+    l2n.connect(lay["via1"], lay["met2"])
     for k in PIN_LAYERS:
         l2n.connect(lay[k], text[k])
     l2n.extract_netlist()
