@@ -91,6 +91,21 @@ SFB x1 cell in `cdl/`. The layout, LEF, Liberty, Verilog, benches, datasheet row
 read the table. `tests/cells/` checks a row alone (the BDD computes the function, the CDL has the
 table's pins); `make` and `make views` do the rest. `scl_and3` and `scl_maj3` were added this way.
 
+Latches and flip-flops are rows too (`seq`, `clock` and `output` name their roles, as CharLib's
+pin roles; `function` is the state taken).  `scl_dlatch` is one mux BDD: the CLK pair at the
+bottom, the D pair on its CLK-high side and, on its CLK-low side, a pair gated by the cell's own
+outputs Q, oriented to hold (`celltable.latch_pairs`); the generator routes a gate on a core's
+output to that output.  `scl_dff` and `scl_dffr` are two such cores (master M with the CLK rails
+swapped, slave Q): the connected parts of the pair list (`logic.cores`).  The generator draws
+each core as a section, as it draws a one-core cell, abuts the sections in one row pair and routes
+the cell together, the nets of several sections (CLK, M, VBN, VBP) on met2 bars
+(`stscl/layout/scl/sections.py`).  `scl_dffr` has a synchronous reset (a RESET pair in the
+master's track branch: one pair level, in the master only; D & !RESET is taken at the rising
+edge).  Their Liberty comes from the sequential procedure (`stscl/characterize/sequential.py`:
+clock-to-Q tables, setup/hold/min pulse width by k-section search on a 10 % clock-to-Q
+push-out) and their post-extraction check clocks a vector sequence in against the Verilog model
+(`pexcheck.seq_check`).
+
 ## Unmet figures and releases
 
 `reports/unmet.md` is the one list of every figure the project states, or an issue asks for,
