@@ -57,8 +57,32 @@ exit
 """
 
 
+SEQ_BLOCK = paths.CASES / "sta_seq.v"
+
+
+def seq_script(lib: Path, netlist: Path, top: str, slew_ns: float, load_pf: float) -> str:
+    """A real clock on clk_p (clk_n its other rail, the same edges): setup and hold checks of
+    the latch and the flip-flops."""
+    return f"""
+read_liberty {lib}
+read_verilog {netlist}
+link_design {top}
+create_clock -name clk -period 20000 [get_ports clk_p]
+create_clock -name clk_n -period 20000 -waveform {{10000 20000}} [get_ports clk_n]
+set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports {{clk_p clk_n}}]]
+set_output_delay 0 -clock clk [all_outputs]
+set_input_transition {slew_ns} [all_inputs]
+set_load {load_pf} [all_outputs]
+puts "STA_REPORT_BEGIN"
+report_checks -path_delay max -digits 3
+report_checks -path_delay min -digits 3
+puts "STA_REPORT_END"
+exit
+"""
+
+
 def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | None = None,
-        slew_ns: float = REF_SLEW_NS, load_pf: float = REF_LOAD_PF) -> StaResult:
+        slew_ns: float = REF_SLEW_NS, load_pf: float = REF_LOAD_PF, make_script=script) -> StaResult:
     if shutil.which("sta") is None:
         raise RuntimeError("OpenSTA (sta) not on PATH")
     lib = lib or lib_path(corner)
@@ -66,7 +90,7 @@ def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | 
         raise FileNotFoundError(f"{lib} missing: run `make views`")
     with tempfile.TemporaryDirectory(prefix="stscl_sta_") as td:
         tcl = Path(td) / "run.tcl"
-        tcl.write_text(script(Path(lib), Path(netlist), top, slew_ns, load_pf))
+        tcl.write_text(make_script(Path(lib), Path(netlist), top, slew_ns, load_pf))
         p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                            text=True, timeout=300, cwd=td)
     log = p.stdout + p.stderr

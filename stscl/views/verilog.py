@@ -97,12 +97,13 @@ def _seq_specify(c: celltable.Cell, libs: dict) -> list[str]:
             L.append(f"        ({i} => {o}) = ({rf});")
     L += ["        // Icarus Verilog parses timing checks but does not support them (a warning each)", "`ifndef __ICARUS__"]
     side = "rising" if c.seq == "ff" else "falling"
+    L.append("        // a $hold limit is not negative: a negative hold (views/lib) is written as 0")
     for i in (x for x in c.inputs if x != c.clock):  # the larger of rising and falling data
         def worst(kind, i=i):
             return lambda lib: max(cons(f"{i}_P", f"{kind}_{side}", k)(lib) for k in ("rise_constraint",
                                                                                       "fall_constraint"))
         L.append(f"        $setup({i}_P, {edge} CLK_P, {v3(worst('setup'))});")
-        L.append(f"        $hold({edge} CLK_P, {i}_P, {v3(worst('hold'))});")
+        L.append(f"        $hold({edge} CLK_P, {i}_P, {v3(lambda lib, h=worst('hold'): max(0.0, h(lib)))});")
     L.append(f"        $width(posedge CLK_P, {v3(attr('min_pulse_width_high'))});")
     if c.seq == "ff":
         L.append(f"        $width(negedge CLK_P, {v3(attr('min_pulse_width_low'))});")

@@ -316,3 +316,12 @@ def test_opensta_reads_liberty_and_reports_path(corner):
     # both rails are timed: the worst path and the path forced through an X_N pin
     assert "u5/X_N" in r.path, r.path
     assert re.search(r"[uv]\d/X_P", r.path), r.path
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_the_sequential_cells(corner):
+    """A real clock through a latch and two flip-flops: OpenSTA reads the ff/latch groups and
+    the setup/hold checks with no warning and reports a clocked path."""
+    r = sta.run(corner, sta.SEQ_BLOCK, "sta_seq", make_script=sta.seq_script)
+    assert not r.warnings, r.warnings
+    assert "setup" in r.path and "hold" in r.path, r.path

@@ -34,6 +34,23 @@ module scl_dffr (
     assign Q_P = q;
     assign Q_N = ~q;
 
-    // no specify block: scl_dffr is not in the Liberty files yet (no extracted layout)
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (272.6:272.6:284.4, 273:273:286.3);
+        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (273:273:286.3, 272.6:272.6:284.4);
+        // Icarus Verilog parses timing checks but does not support them (a warning each)
+`ifndef __ICARUS__
+        // a $hold limit is not negative: a negative hold (views/lib) is written as 0
+        $setup(D_P, posedge CLK_P, 92.59:92.59:92.59);
+        $hold(posedge CLK_P, D_P, 0:0:0);
+        $setup(RESET_P, posedge CLK_P, 120.4:120.4:129.6);
+        $hold(posedge CLK_P, RESET_P, 0:0:0);
+        $width(posedge CLK_P, 20:20:232.6);
+        $width(negedge CLK_P, 232.6:232.6:232.6);
+`endif
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

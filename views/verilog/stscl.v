@@ -635,7 +635,23 @@ module scl_dlatch (
     assign Q_P = q;
     assign Q_N = ~q;
 
-    // no specify block: scl_dlatch is not in the Liberty files yet (no extracted layout)
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (posedge CLK_P => (Q_P +: D_P)) = (276.4:276.4:289.7, 278.2:278.2:290.8);
+        (posedge CLK_P => (Q_N -: D_P)) = (278.2:278.2:290.8, 276.4:276.4:289.7);
+        (D_P => Q_P) = (239.5:239.5:247, 238.8:238.8:248.3);
+        (D_N => Q_N) = (238.8:238.8:248.3, 239.5:239.5:247);
+        // Icarus Verilog parses timing checks but does not support them (a warning each)
+`ifndef __ICARUS__
+        // a $hold limit is not negative: a negative hold (views/lib) is written as 0
+        $setup(D_P, negedge CLK_P, 287:287:296.3);
+        $hold(negedge CLK_P, D_P, 0:0:0);
+        $width(posedge CLK_P, 195.6:195.6:251.1);
+`endif
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -673,7 +689,22 @@ module scl_dff (
     assign Q_P = q;
     assign Q_N = ~q;
 
-    // no specify block: scl_dff is not in the Liberty files yet (no extracted layout)
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (posedge CLK_P => (Q_P +: D_P)) = (273.1:273.1:285.1, 273.5:273.5:286.2);
+        (posedge CLK_P => (Q_N -: D_P)) = (273.5:273.5:286.2, 273.1:273.1:285.1);
+        // Icarus Verilog parses timing checks but does not support them (a warning each)
+`ifndef __ICARUS__
+        // a $hold limit is not negative: a negative hold (views/lib) is written as 0
+        $setup(D_P, posedge CLK_P, 92.59:92.59:92.59);
+        $hold(posedge CLK_P, D_P, 0:0:0);
+        $width(posedge CLK_P, 20:20:232.6);
+        $width(negedge CLK_P, 232.6:232.6:223.4);
+`endif
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
@@ -713,7 +744,24 @@ module scl_dffr (
     assign Q_P = q;
     assign Q_N = ~q;
 
-    // no specify block: scl_dffr is not in the Liberty files yet (no extracted layout)
+    // timing paths are for event simulators; the linter would only report ignoring them
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (272.6:272.6:284.4, 273:273:286.3);
+        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (273:273:286.3, 272.6:272.6:284.4);
+        // Icarus Verilog parses timing checks but does not support them (a warning each)
+`ifndef __ICARUS__
+        // a $hold limit is not negative: a negative hold (views/lib) is written as 0
+        $setup(D_P, posedge CLK_P, 92.59:92.59:92.59);
+        $hold(posedge CLK_P, D_P, 0:0:0);
+        $setup(RESET_P, posedge CLK_P, 120.4:120.4:129.6);
+        $hold(posedge CLK_P, RESET_P, 0:0:0);
+        $width(posedge CLK_P, 20:20:232.6);
+        $width(negedge CLK_P, 232.6:232.6:232.6);
+`endif
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine
 
