@@ -21,7 +21,7 @@ def eval_expr(expr: str, env: dict) -> bool:
     """Evaluate a celltable function (Verilog: & | ^ ~ ! and a ? b : c) on pin values ``env``."""
     m = _TERNARY.match(expr)
     py = f"({m.group(2)} if {m.group(1)} else {m.group(3)})" if m else expr
-    py = py.replace("~", " not ").replace("!", " not ")
+    py = re.sub(r"[~!]\s*(\w+|\([^()]*\))", r"(1-\1)", py)  # a bit's complement, as Verilog binds it
     return bool(eval(py, {"__builtins__": {}}, {k: int(v) for k, v in env.items()}))  # noqa: S307
 
 
@@ -62,6 +62,33 @@ class CCell:
     @property
     def states(self) -> list[dict]:
         return [dict(zip(self.inputs, b)) for b in itertools.product((0, 1), repeat=len(self.inputs))]
+
+
+def cores(c: celltable.Cell) -> list[tuple[str, tuple, tuple[str, str]]]:
+    """The cores of a cell, in table order: (tail node, pairs, (out_N, out_P)).  A core is a
+    connected part of the pair network (through sources and drains, not gates); its tail node is
+    the one source that no pair drains into, its outputs the drains that feed no pair."""
+    drains = {d for p in c.pairs for d in (p.drain_p, p.drain_n)}
+    sources = {p.source for p in c.pairs}
+    out = []
+    for root in (p for p in c.pairs if p.source not in drains):
+        nodes, part = {root.source}, []
+        grew = True
+        while grew:
+            grew = False
+            for p in c.pairs:
+                if p not in part and p.source in nodes:
+                    part.append(p)
+                    nodes |= {p.drain_p, p.drain_n}
+                    grew = True
+        leaves = sorted({d for p in part for d in (p.drain_p, p.drain_n)} - sources)
+        if len(leaves) != 2 or leaves[0][:-2] != leaves[1][:-2]:
+            raise ValueError(f"{c.name}: core on {root.source} ends on {leaves}, not one _N/_P pair")
+        base = leaves[0][:-2]
+        out.append((root.source, tuple(p for p in c.pairs if p in part), (f"{base}_N", f"{base}_P")))
+    if sum(len(ps) for _, ps, _ in out) != len(c.pairs):
+        raise ValueError(f"{c.name}: pairs outside every core (a node fed twice?)")
+    return out
 
 
 def ccell(name: str) -> CCell:
