@@ -22,6 +22,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field, replace
 
+from stscl.cells import drive
+
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 
@@ -43,15 +45,24 @@ class Pair:
 
 
 @dataclass(frozen=True)
+class Fixed:
+    """One always-on pair device (a tie cell): gate on a net of the cell, not an input."""
+    gate: str  # the net on the gate, e.g. "X_P"
+    source: str
+    drain: str
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     function: str  # Verilog expression of X on the P rails, e.g. "A_P & B_P"
     inputs: tuple[str, ...]
-    pairs: tuple[Pair, ...]
+    pairs: tuple[Pair | Fixed, ...]
     load: str = "island"  # "island" (drain-bulk tie) or "vpwr" (bulk on VPWR)
-    sfb: int = 0  # 0: plain; n: source-follower buffers, buffer tail = n units
+    sfb: int = 0  # 0: plain; n: source-follower buffers, each follower tail n columns of ``sftail``
     sizes: dict = field(default_factory=dict)  # role -> Device
     hd: str | None = None  # nearest sky130_fd_sc_hd cell (datasheet, area ratio), e.g. "and2_1"
+    drive: int = 1  # drive strength S (SFB cells: the follower current follows sqrt(S), stscl/cells/drive.py)
 
 
 # Sizes (ISS = 10 nA, VDD = 1.0 V, VSW = 200 mV; see reports/circuit.md).
@@ -131,13 +142,38 @@ _LOGIC = (
     ("maj3", "(A_P & B_P) | (A_P & C_P) | (B_P & C_P)", ("A", "B", "C"), MAJ3_PAIRS, "maj3_1"),
 )
 
+# The tie cell: X_P / X_N at the two STSCL levels, logic 1 on X_P -- a tail, one pair
+# device held on by X_P (which its load keeps at VPWR: no current flows there) pulling
+# X_N down by the tail current, and the two loads: the replica half circuit of the bias
+# cell with both loads.  One per bias cluster gives a synthesised netlist its constants.
+TIE = Cell("scl_tie", "1'b1", (), (Fixed("X_P", "TAIL", "X_N"),), sizes=CORE, hd="conb_1")
+
+
+def follower_fingers(c: Cell) -> int:
+    """Fingers of one follower tail (the drive unit of stscl/cells/drive.py)."""
+    return c.sfb * c.sizes["sftail"].m if c.sfb else 0
+
+
+def _drive_row(x1: Cell, fn: str, s: int) -> Cell:
+    """Drive xS of an SFB x1 row: core and follower unchanged, the follower tail is the
+    square-root rule's finger count (one finger of SFTAIL per column)."""
+    d = drive.drive_of(fn, s, follower_fingers(x1), x1.sizes["tail"].m)
+    hd = f"{x1.hd.rsplit('_', 1)[0]}_{s}" if x1.hd else None
+    return replace(x1, name=f"scl_{fn}_sfb_{s}", sfb=d.fingers, drive=s, hd=hd,
+                   sizes={**x1.sizes, "sftail": replace(SFTAIL, m=1)})
+
+
+_SFB1 = {n: Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB, hd=h) for n, f, i, p, h in _LOGIC}
+
 CELLS: dict[str, Cell] = {
     c.name: c
     for c in (
         *(Cell(f"scl_{n}", f, i, p, sizes=CORE, hd=h) for n, f, i, p, h in _LOGIC),
-        *(Cell(f"scl_{n}_sfb_1", f, i, p, sfb=1, sizes=CORE_SFB, hd=h) for n, f, i, p, h in _LOGIC),
+        *_SFB1.values(),
         Cell("scl_buf_vpwr", "A_P", ("A",), BUF_PAIRS, load="vpwr",
              sizes={"pair": PAIR, "tail": TAIL, "load": LOAD_VPWR}, hd="buf_1"),
+        *(_drive_row(_SFB1[n], n, s) for s in drive.DRIVES for n, *_ in _LOGIC),
+        TIE,
     )
 }
 

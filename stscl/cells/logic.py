@@ -15,13 +15,14 @@ from stscl.cells import celltable
 CIRCUIT_CELLS = ("cmos2scl", "scl2cmos")  # converters (logic, CMOS on one side)
 
 _TERNARY = re.compile(r"^\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*$")
+_CONST = re.compile(r"1'b([01])")  # Verilog constants (the tie cell's function)
 
 
 def eval_expr(expr: str, env: dict) -> bool:
     """Evaluate a celltable function (Verilog: & | ^ ~ ! and a ? b : c) on pin values ``env``."""
     m = _TERNARY.match(expr)
     py = f"({m.group(2)} if {m.group(1)} else {m.group(3)})" if m else expr
-    py = py.replace("~", " not ").replace("!", " not ")
+    py = _CONST.sub(r"\1", py).replace("~", " not ").replace("!", " not ")
     return bool(eval(py, {"__builtins__": {}}, {k: int(v) for k, v in env.items()}))  # noqa: S307
 
 
@@ -36,6 +37,8 @@ def liberty_expr(expr: str) -> str:
     if m:
         s, b, a = m.groups()
         return f"(({s} & {b}) | (!{s} & {a}))"
+    if _CONST.fullmatch(expr.strip()):
+        return _CONST.sub(r"\1", expr.strip())
     return "(" + expr.replace("~", "!") + ")"
 
 
@@ -80,6 +83,8 @@ def ccell(name: str) -> CCell:
 def n_rail_expr(c: CCell) -> str:
     """Function of X_N in the inputs' _N rails: X_N = !f(P) with P = !N."""
     e = liberty_expr(c.expr)
+    if e in ("0", "1"):
+        return str(1 - int(e))
     for i in c.inputs:
         e = re.sub(rf"\b{i}_P\b", f"(!{i}_N)", e)
     e = re.sub(r"!\(!(\w+)\)", r"\1", e)  # OpenSTA rejects "!!x"

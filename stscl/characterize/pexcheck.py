@@ -77,7 +77,7 @@ def verilog_truth(name: str, vfile: str | None = None) -> dict:
         p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=td, capture_output=True, text=True)
     rows = {}
     for m in re.finditer(r"^ROW (\d+) (.*)$", p.stdout, re.M):
-        bits = tuple(int(c) for c in reversed(m.group(1)))  # v[0] is the first input
+        bits = tuple(int(c) for c in reversed(m.group(1)))[:n]  # v[0] is the first input (none: a tie cell)
         rows[bits] = tuple(m.group(2).split())
     if len(rows) != 2 ** n:
         raise RuntimeError(f"{name}: Verilog model gave {len(rows)} rows:\n{p.stdout}{p.stderr}")

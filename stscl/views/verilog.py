@@ -50,7 +50,9 @@ def ports(name: str) -> tuple[list[str], list[str], list[str], str]:
     if name in celltable.CELLS:
         c = celltable.CELLS[name]
         ins = [f"{i}_{r}" for i in c.inputs for r in "PN"]
-        kind = f"STSCL{' with source-follower buffers (x' + str(c.sfb) + ')' if c.sfb else ''}"
+        kind = f"STSCL{' with source-follower buffers (x' + str(c.drive) + ')' if c.sfb else ''}"
+        if not c.inputs:
+            kind = "STSCL tie cell (X_P at the high level, X_N at the low level)"
         if c.load == "vpwr":
             kind += ", pfet load bulk on VPWR (comparison variant)"
         return ins, ["X_P", "X_N"], ["VBN", "VBP"], f"{kind}, X = {c.function}"
@@ -67,6 +69,8 @@ def _specify(name: str, libs: dict) -> list[str]:
     if name == BIAS:
         return ["    // bias cell: no timing arcs"]
     ins, outs, _, _ = ports(name)
+    if not ins:
+        return ["    // constant outputs: no timing arcs"]
     if not libs or any(not l.find("cell", name) for l in libs.values()):
         return [f"    // no specify block: {name} is not in the Liberty files yet (no extracted layout)"]
     paths = []

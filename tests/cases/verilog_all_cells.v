@@ -7,8 +7,8 @@ module verilog_all_cells (
 `ifdef USE_POWER_PINS
     input  wire vpwr, vgnd,
 `endif
-    output wire [9:0] y_p,
-    output wire [9:0] y_n,
+    output wire [12:0] y_p,
+    output wire [12:0] y_n,
     output wire y_cmos, vbn, vbp
 );
 `ifdef USE_POWER_PINS
@@ -27,6 +27,9 @@ module verilog_all_cells (
     scl_xor2_sfb_1 u7 (.A_P(a_p), .A_N(a_n), .B_P(b_p), .B_N(b_n), .X_P(y_p[7]), .X_N(y_n[7]), .VBN(vbn), .VBP(vbp) `PWR);
     scl_buf_vpwr   u8 (.A_P(a_p), .A_N(a_n), .X_P(y_p[8]), .X_N(y_n[8]), .VBN(vbn), .VBP(vbp) `PWR);
     cmos2scl       u9 (.A(c), .X_P(y_p[9]), .X_N(y_n[9]), .VBN(vbn), .VBP(vbp) `PWR);
+    scl_buf_sfb_2  u11 (.A_P(a_p), .A_N(a_n), .X_P(y_p[10]), .X_N(y_n[10]), .VBN(vbn), .VBP(vbp) `PWR);
+    scl_mux2_sfb_4 u12 (.A_P(a_p), .A_N(a_n), .B_P(b_p), .B_N(b_n), .S_P(s_p), .S_N(s_n), .X_P(y_p[11]), .X_N(y_n[11]), .VBN(vbn), .VBP(vbp) `PWR);
+    scl_tie        u13 (.X_P(y_p[12]), .X_N(y_n[12]), .VBN(vbn), .VBP(vbp) `PWR);
     scl2cmos       u10 (.A_P(y_p[0]), .A_N(y_n[0]), .X(y_cmos), .VBN(vbn) `PWR);
 `undef PWR
 endmodule

@@ -21,6 +21,9 @@ def steer(c: celltable.Cell, bits: dict) -> str:
         assert node not in seen, f"{c.name}: loop at {node}"
         seen.add(node)
         p = pairs[0]
+        if isinstance(p, celltable.Fixed):  # always on (a tie cell)
+            node = p.drain
+            continue
         node = p.drain_p if bits[p.gate] else p.drain_n
     return node
 

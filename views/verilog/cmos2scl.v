@@ -31,8 +31,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (236.6:236.6:268.8, 161.7:161.7:175.9);
-        (A => X_N) = (161.7:161.7:175.9, 236.6:236.6:268.8);
+        (A => X_P) = (234.9:234.9:266.7, 161.8:161.8:173.9);
+        (A => X_N) = (161.8:161.8:173.9, 234.9:234.9:266.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

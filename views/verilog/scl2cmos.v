@@ -29,7 +29,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (598.3:598.3:757.9, 400.6:400.6:426.3);
+        (A_P => X) = (606:606:760.8, 396:396:419.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

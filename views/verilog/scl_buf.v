@@ -32,8 +32,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (210.7:210.7:218.2, 210.5:210.5:218.7);
-        (A_N => X_N) = (210.5:210.5:218.7, 210.7:210.7:218.2);
+        (A_P => X_P) = (210.2:210.2:217.6, 210.1:210.1:217.9);
+        (A_N => X_N) = (210.1:210.1:217.9, 210.2:210.2:217.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -32,8 +32,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (152.5:152.5:155.4, 154.8:154.8:157.8);
-        (A_N => X_N) = (154.8:154.8:157.8, 152.5:152.5:155.4);
+        (A_P => X_P) = (152.3:152.3:154.3, 154.9:154.9:157.5);
+        (A_N => X_N) = (154.9:154.9:157.5, 152.3:152.3:154.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

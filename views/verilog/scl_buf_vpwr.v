@@ -32,8 +32,8 @@ module scl_buf_vpwr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (220.3:220.3:363.4, 219.5:219.5:361.9);
-        (A_N => X_N) = (219.5:219.5:361.9, 220.3:220.3:363.4);
+        (A_P => X_P) = (220.5:220.5:362.6, 219.6:219.6:361);
+        (A_N => X_N) = (219.6:219.6:361, 220.5:220.5:362.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

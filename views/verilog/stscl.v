@@ -33,8 +33,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (210.7:210.7:218.2, 210.5:210.5:218.7);
-        (A_N => X_N) = (210.5:210.5:218.7, 210.7:210.7:218.2);
+        (A_P => X_P) = (210.2:210.2:217.6, 210.1:210.1:217.9);
+        (A_N => X_N) = (210.1:210.1:217.9, 210.2:210.2:217.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -76,10 +76,10 @@ module scl_and2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (219.4:219.4:226.9, 214.3:214.3:222.8);
-        (B_P => X_P) = (256.4:256.4:270.2, 230.3:230.3:237.9);
-        (A_N => X_N) = (214.3:214.3:222.8, 219.4:219.4:226.9);
-        (B_N => X_N) = (230.3:230.3:237.9, 256.4:256.4:270.2);
+        (A_P => X_P) = (218.9:218.9:226.4, 214.1:214.1:222.3);
+        (B_P => X_P) = (255.1:255.1:268.9, 230.6:230.6:237.6);
+        (A_N => X_N) = (214.1:214.1:222.3, 218.9:218.9:226.4);
+        (B_N => X_N) = (230.6:230.6:237.6, 255.1:255.1:268.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -123,12 +123,12 @@ module scl_mux2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (214:214:221.2, 213.4:213.4:220.7);
-        (B_P => X_P) = (215.5:215.5:222.9, 214.6:214.6:222);
-        (S_P => X_P) = (259.6:259.6:272.3, 258.6:258.6:270.8);
-        (A_N => X_N) = (213.4:213.4:220.7, 214:214:221.2);
-        (B_N => X_N) = (214.6:214.6:222, 215.5:215.5:222.9);
-        (S_N => X_N) = (258.6:258.6:270.8, 259.6:259.6:272.3);
+        (A_P => X_P) = (213.6:213.6:220.8, 213.2:213.2:220.1);
+        (B_P => X_P) = (215.1:215.1:222.4, 214.5:214.5:221.4);
+        (S_P => X_P) = (258.6:258.6:270.1, 258.5:258.5:270.4);
+        (A_N => X_N) = (213.2:213.2:220.1, 213.6:213.6:220.8);
+        (B_N => X_N) = (214.5:214.5:221.4, 215.1:215.1:222.4);
+        (S_N => X_N) = (258.5:258.5:270.4, 258.6:258.6:270.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -170,10 +170,10 @@ module scl_xor2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (219.4:219.4:226.7, 221:221:228.7);
-        (B_P => X_P) = (276.6:276.6:290, 276.6:276.6:290.1);
-        (A_N => X_N) = (221:221:228.7, 219.4:219.4:226.7);
-        (B_N => X_N) = (276.6:276.6:290.1, 276.6:276.6:290);
+        (A_P => X_P) = (219.4:219.4:226.3, 220.4:220.4:228.1);
+        (B_P => X_P) = (276.2:276.2:288.7, 276:276:288.4);
+        (A_N => X_N) = (220.4:220.4:228.1, 219.4:219.4:226.3);
+        (B_N => X_N) = (276:276:288.4, 276.2:276.2:288.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -217,12 +217,12 @@ module scl_and3 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (220.6:220.6:227.6, 211.1:211.1:219.6);
-        (B_P => X_P) = (259.7:259.7:272.9, 226.6:226.6:233.6);
-        (C_P => X_P) = (295:295:312.3, 247.3:247.3:255.9);
-        (A_N => X_N) = (211.1:211.1:219.6, 220.6:220.6:227.6);
-        (B_N => X_N) = (226.6:226.6:233.6, 259.7:259.7:272.9);
-        (C_N => X_N) = (247.3:247.3:255.9, 295:295:312.3);
+        (A_P => X_P) = (220.1:220.1:227.2, 210.9:210.9:219);
+        (B_P => X_P) = (258.3:258.3:271.8, 226.9:226.9:233.4);
+        (C_P => X_P) = (292.7:292.7:310.3, 248.1:248.1:256.1);
+        (A_N => X_N) = (210.9:210.9:219, 220.1:220.1:227.2);
+        (B_N => X_N) = (226.9:226.9:233.4, 258.3:258.3:271.8);
+        (C_N => X_N) = (248.1:248.1:256.1, 292.7:292.7:310.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -266,12 +266,12 @@ module scl_maj3 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (287.2:287.2:301.7, 289.6:289.6:304.6);
-        (B_P => X_P) = (253.2:253.2:268.3, 239.2:239.2:256.3);
-        (C_P => X_P) = (208.2:208.2:214.8, 208.4:208.4:215.1);
-        (A_N => X_N) = (289.6:289.6:304.6, 287.2:287.2:301.7);
-        (B_N => X_N) = (239.2:239.2:256.3, 253.2:253.2:268.3);
-        (C_N => X_N) = (208.4:208.4:215.1, 208.2:208.2:214.8);
+        (A_P => X_P) = (285.4:285.4:299.5, 287.7:287.7:301.3);
+        (B_P => X_P) = (249.4:249.4:264.7, 239.5:239.5:250.3);
+        (C_P => X_P) = (207.8:207.8:214.4, 208.2:208.2:214.4);
+        (A_N => X_N) = (287.7:287.7:301.3, 285.4:285.4:299.5);
+        (B_N => X_N) = (239.5:239.5:250.3, 249.4:249.4:264.7);
+        (C_N => X_N) = (208.2:208.2:214.4, 207.8:207.8:214.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -311,8 +311,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (152.5:152.5:155.4, 154.8:154.8:157.8);
-        (A_N => X_N) = (154.8:154.8:157.8, 152.5:152.5:155.4);
+        (A_P => X_P) = (152.3:152.3:154.3, 154.9:154.9:157.5);
+        (A_N => X_N) = (154.9:154.9:157.5, 152.3:152.3:154.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -354,10 +354,10 @@ module scl_and2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (159.6:159.6:163.4, 156:156:159.4);
-        (B_P => X_P) = (203.4:203.4:217.8, 161.2:161.2:160.4);
-        (A_N => X_N) = (156:156:159.4, 159.6:159.6:163.4);
-        (B_N => X_N) = (161.2:161.2:160.4, 203.4:203.4:217.8);
+        (A_P => X_P) = (159.7:159.7:162.7, 155.6:155.6:159.1);
+        (B_P => X_P) = (201.8:201.8:215.1, 162:162:161.1);
+        (A_N => X_N) = (155.6:155.6:159.1, 159.7:159.7:162.7);
+        (B_N => X_N) = (162:162:161.1, 201.8:201.8:215.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -401,12 +401,12 @@ module scl_mux2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (161.2:161.2:164.9, 167.6:167.6:172.3);
-        (B_P => X_P) = (161.6:161.6:165.4, 168.1:168.1:172.9);
-        (S_P => X_P) = (203.4:203.4:213.5, 211.5:211.5:222.8);
-        (A_N => X_N) = (167.6:167.6:172.3, 161.2:161.2:164.9);
-        (B_N => X_N) = (168.1:168.1:172.9, 161.6:161.6:165.4);
-        (S_N => X_N) = (211.5:211.5:222.8, 203.4:203.4:213.5);
+        (A_P => X_P) = (160.9:160.9:164.4, 167.8:167.8:172.5);
+        (B_P => X_P) = (161.4:161.4:164.9, 168.3:168.3:173);
+        (S_P => X_P) = (201.4:201.4:209.6, 211.8:211.8:222.7);
+        (A_N => X_N) = (167.8:167.8:172.5, 160.9:160.9:164.4);
+        (B_N => X_N) = (168.3:168.3:173, 161.4:161.4:164.9);
+        (S_N => X_N) = (211.8:211.8:222.7, 201.4:201.4:209.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -448,10 +448,10 @@ module scl_xor2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (169.3:169.3:175.2, 169.9:169.9:174.3);
-        (B_P => X_P) = (222.7:222.7:237, 222:222:233.5);
-        (A_N => X_N) = (169.9:169.9:174.3, 169.3:169.3:175.2);
-        (B_N => X_N) = (222:222:233.5, 222.7:222.7:237);
+        (A_P => X_P) = (168.5:168.5:174.7, 168.8:168.8:173.3);
+        (B_P => X_P) = (222.5:222.5:234.8, 221.6:221.6:231.7);
+        (A_N => X_N) = (168.8:168.8:173.3, 168.5:168.5:174.7);
+        (B_N => X_N) = (221.6:221.6:231.7, 222.5:222.5:234.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -495,12 +495,12 @@ module scl_and3_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (172.6:172.6:178.2, 164:164:169);
-        (B_P => X_P) = (218.1:218.1:234.2, 170.2:170.2:171.7);
-        (C_P => X_P) = (255.3:255.3:277.1, 184.6:184.6:185.1);
-        (A_N => X_N) = (164:164:169, 172.6:172.6:178.2);
-        (B_N => X_N) = (170.2:170.2:171.7, 218.1:218.1:234.2);
-        (C_N => X_N) = (184.6:184.6:185.1, 255.3:255.3:277.1);
+        (A_P => X_P) = (172.7:172.7:177.7, 163.5:163.5:168.2);
+        (B_P => X_P) = (217:217:232.3, 170.6:170.6:171.3);
+        (C_P => X_P) = (252.7:252.7:273.5, 185.8:185.8:185.6);
+        (A_N => X_N) = (163.5:163.5:168.2, 172.7:172.7:177.7);
+        (B_N => X_N) = (170.6:170.6:171.3, 217:217:232.3);
+        (C_N => X_N) = (185.8:185.8:185.6, 252.7:252.7:273.5);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -544,12 +544,12 @@ module scl_maj3_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (238.2:238.2:254.7, 250.4:250.4:269.9);
-        (B_P => X_P) = (193.5:193.5:204.3, 217.4:217.4:229.5);
-        (C_P => X_P) = (160.9:160.9:164.5, 168.9:168.9:174.3);
-        (A_N => X_N) = (250.4:250.4:269.9, 238.2:238.2:254.7);
-        (B_N => X_N) = (217.4:217.4:229.5, 193.5:193.5:204.3);
-        (C_N => X_N) = (168.9:168.9:174.3, 160.9:160.9:164.5);
+        (A_P => X_P) = (235.7:235.7:250.4, 246.4:246.4:260.7);
+        (B_P => X_P) = (192.9:192.9:201.7, 213.5:213.5:228.4);
+        (C_P => X_P) = (160.7:160.7:164.2, 169:169:173.2);
+        (A_N => X_N) = (246.4:246.4:260.7, 235.7:235.7:250.4);
+        (B_N => X_N) = (213.5:213.5:228.4, 192.9:192.9:201.7);
+        (C_N => X_N) = (169:169:173.2, 160.7:160.7:164.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -589,10 +589,482 @@ module scl_buf_vpwr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (220.3:220.3:363.4, 219.5:219.5:361.9);
-        (A_N => X_N) = (219.5:219.5:361.9, 220.3:220.3:363.4);
+        (A_P => X_P) = (220.5:220.5:362.6, 219.6:219.6:361);
+        (A_N => X_N) = (219.6:219.6:361, 220.5:220.5:362.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
+endmodule
+`endcelldefine
+
+// scl_buf_sfb_2: STSCL with source-follower buffers (x2), X = A_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_buf_sfb_2 (
+    X_P, X_N, A_P, A_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_buf_sfb_2 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_and2_sfb_2: STSCL with source-follower buffers (x2), X = A_P & B_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_and2_sfb_2 (
+    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P & B_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_and2_sfb_2 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_mux2_sfb_2: STSCL with source-follower buffers (x2), X = S_P ? B_P : A_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_mux2_sfb_2 (
+    X_P, X_N, A_P, A_N, B_P, B_N, S_P, S_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    input  S_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  S_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = S_P ? B_P : A_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_mux2_sfb_2 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_xor2_sfb_2: STSCL with source-follower buffers (x2), X = A_P ^ B_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_xor2_sfb_2 (
+    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P ^ B_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_xor2_sfb_2 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_and3_sfb_2: STSCL with source-follower buffers (x2), X = A_P & B_P & C_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_and3_sfb_2 (
+    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    input  C_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  C_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P & B_P & C_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_and3_sfb_2 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_maj3_sfb_2: STSCL with source-follower buffers (x2), X = (A_P & B_P) | (A_P & C_P) | (B_P & C_P).
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_maj3_sfb_2 (
+    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    input  C_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  C_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = (A_P & B_P) | (A_P & C_P) | (B_P & C_P);
+    assign X_N = ~X_P;
+
+    // no specify block: scl_maj3_sfb_2 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_buf_sfb_4: STSCL with source-follower buffers (x4), X = A_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_buf_sfb_4 (
+    X_P, X_N, A_P, A_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_buf_sfb_4 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_and2_sfb_4: STSCL with source-follower buffers (x4), X = A_P & B_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_and2_sfb_4 (
+    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P & B_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_and2_sfb_4 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_mux2_sfb_4: STSCL with source-follower buffers (x4), X = S_P ? B_P : A_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_mux2_sfb_4 (
+    X_P, X_N, A_P, A_N, B_P, B_N, S_P, S_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    input  S_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  S_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = S_P ? B_P : A_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_mux2_sfb_4 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_xor2_sfb_4: STSCL with source-follower buffers (x4), X = A_P ^ B_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_xor2_sfb_4 (
+    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P ^ B_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_xor2_sfb_4 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_and3_sfb_4: STSCL with source-follower buffers (x4), X = A_P & B_P & C_P.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_and3_sfb_4 (
+    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    input  C_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  C_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = A_P & B_P & C_P;
+    assign X_N = ~X_P;
+
+    // no specify block: scl_and3_sfb_4 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_maj3_sfb_4: STSCL with source-follower buffers (x4), X = (A_P & B_P) | (A_P & C_P) | (B_P & C_P).
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_maj3_sfb_4 (
+    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    input  A_P;
+    input  B_P;
+    input  C_P;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  A_N;
+    input  B_N;
+    input  C_N;
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = (A_P & B_P) | (A_P & C_P) | (B_P & C_P);
+    assign X_N = ~X_P;
+
+    // no specify block: scl_maj3_sfb_4 is not in the Liberty files yet (no extracted layout)
+endmodule
+`endcelldefine
+
+// scl_tie: STSCL tie cell (X_P at the high level, X_N at the low level), X = 1'b1.
+// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.
+// _P/_N: the two rails of a differential pair (_N is the complement, not active low).
+`timescale 1ns / 1ps
+
+`celldefine
+module scl_tie (
+    X_P, X_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VNB
+`endif
+);
+    output X_P;
+    output X_N;
+    /* verilator lint_off UNUSEDSIGNAL */
+    // the function is written on the P rails; these inputs do not enter it
+    input  VBN;
+    input  VBP;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign X_P = 1'b1;
+    assign X_N = ~X_P;
+
+    // constant outputs: no timing arcs
 endmodule
 `endcelldefine
 
@@ -661,8 +1133,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (236.6:236.6:268.8, 161.7:161.7:175.9);
-        (A => X_N) = (161.7:161.7:175.9, 236.6:236.6:268.8);
+        (A => X_P) = (234.9:234.9:266.7, 161.8:161.8:173.9);
+        (A => X_N) = (161.8:161.8:173.9, 234.9:234.9:266.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -699,7 +1171,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (598.3:598.3:757.9, 400.6:400.6:426.3);
+        (A_P => X) = (606:606:760.8, 396:396:419.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -88,8 +88,11 @@ def pair_strips(d: Drawing, p: Plan, W: int) -> dict[str, list[Rect]]:
 
 
 def input_pins(d: Drawing, p: Plan, gates: dict[str, list[Rect]]) -> None:
-    """A poly contact and pin strip on each group of gates of one input net."""
+    """A poly contact and pin strip on each group of gates of one input net; a gate on
+    a net of the cell (a tie cell's Fixed device) gets the same contact and strip as a
+    terminal of that net, routed, not a pin."""
     cell, pbar = d.cell, p.pbar
+    inputs = {f"{i}_{s}" for i in p.c.inputs for s in "PN"}
     for net, gl in sorted(gates.items()):
         gl.sort(key=lambda g: g.x1)
         groups, cur = [], [gl[0]]
@@ -109,6 +112,9 @@ def input_pins(d: Drawing, p: Plan, gates: dict[str, list[Rect]]) -> None:
             lic, ppad, li = poly_contact(cell, snap(g.cx), p.pc_y)
             cell.paint(POLY, Rect(g.x1, g.y2, g.x2, ppad.y2))
             pin = d.router.add_li(Rect(li.x1, p.pin_lo, li.x2, p.pin_hi), net)
+            if net not in inputs:
+                d.term(net, pin)
+                continue
             d.router.reserve_access(pin, net)
             if gi == 0:
                 cell.port(net, LI, pin, "input", "signal")

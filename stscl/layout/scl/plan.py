@@ -75,8 +75,10 @@ class Plan:
 # pair strips
 
 
-def _pair_items(p: celltable.Pair, pair: celltable.Device, rename) -> list[Item]:
+def _pair_items(p: celltable.Pair | celltable.Fixed, pair: celltable.Device, rename) -> list[Item]:
     L = nm(pair.l)
+    if isinstance(p, celltable.Fixed):  # one device, its gate on a net of the cell
+        return [("c", rename(p.drain)), ("g", rename(p.gate), L, pair.model), ("c", p.source)]
     return [("c", rename(p.drain_p)), ("g", f"{p.gate}_P", L, pair.model), ("c", p.source),
             ("g", f"{p.gate}_N", L, pair.model), ("c", rename(p.drain_n))]
 

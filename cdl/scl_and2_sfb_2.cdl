@@ -1,0 +1,17 @@
+* scl_and2_sfb_2 -- STSCL-SFB AND2 x2, X = A & B.  Hand-written LVS reference.
+* Drive x2: core and followers as in scl_and2_sfb_1; each follower tail is 3 fingers
+* of W=0.42 L=2 (one finger ~5 nA; x1 has 2): square-root rule, 2*sqrt(2) = 2.83 fingers rounded to 3, +6.1 %.
+* BDD: B pair on TAIL (B_P -> N1, B_N -> Y_P), A pair on N1; core Y_P/Y_N.
+.SUBCKT scl_and2_sfb_2 A_P A_N B_P B_N X_P X_N VBN VBP VGND VNB VPWR
+XMT TAIL VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
+XMBP N1 B_P TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMBN Y_P B_N TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMAP Y_N A_P N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMAN Y_P A_N N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XLP Y_P VBP VPWR Y_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XLN Y_N VBP VPWR Y_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XSP VPWR Y_P X_P VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 m=2
+XSN VPWR Y_N X_N VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 m=2
+XSTP X_P VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=3
+XSTN X_N VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=3
+.ENDS scl_and2_sfb_2
