@@ -168,8 +168,10 @@ def cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd: flo
         return L
     c = ccell(name)
     leak = [(when_of(c, s["state"]), s["idd"] * vdd * 1e9) for s in res["static"]]
-    for w, v in leak:
-        L += [f"{ind}leakage_power () {{", f"{ind}    value : {fmt(v)};", f"{ind}    when : \"{w}\";", f"{ind}}}"]
+    for w, v in leak:  # a tie cell has one state and no condition
+        L += [f"{ind}leakage_power () {{", f"{ind}    value : {fmt(v)};"]
+        L += [f"{ind}    when : \"{w}\";"] if w else []
+        L.append(f"{ind}}}")
     L.append(f"{ind}cell_leakage_power : {fmt(sum(v for _, v in leak) / len(leak))};")
     L += _pg(ind)
     for i in c.inputs:
@@ -187,11 +189,13 @@ def cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd: flo
                 ("X_N", n_rail_expr(c) if c.in_diff else f"!{liberty_expr(c.expr)}", True)]
     else:
         outs = [("X", liberty_expr(c.expr), False)]
-    maxtr = max(float(t[k].max()) for t in tabs.values() for k in ("rise_transition", "fall_transition"))
+    maxtr = max((float(t[k].max()) for t in tabs.values() for k in ("rise_transition", "fall_transition")),
+                default=None)  # None: constant outputs (tie cell)
     for pin, func, neg in outs:
         L += [f"{ind}pin (\"{pin}\") {{", f"{ind}    direction : \"output\";", f"{ind}    function : \"{func}\";",
-              f"{ind}    max_capacitance : {fmt(max(LOADS_PF))};", f"{ind}    max_transition : {fmt(maxtr)};",
-              f"{ind}    related_ground_pin : \"VGND\";", f"{ind}    related_power_pin : \"VPWR\";"]
+              f"{ind}    max_capacitance : {fmt(max(LOADS_PF))};"]
+        L += [f"{ind}    max_transition : {fmt(maxtr)};"] if maxtr is not None else []
+        L += [f"{ind}    related_ground_pin : \"VGND\";", f"{ind}    related_power_pin : \"VPWR\";"]
         for i in c.inputs:
             t = tabs[i]
             rel = (f"{i}_N" if neg else f"{i}_P") if c.in_diff else i

@@ -11,6 +11,10 @@ Two generated blocks:
       WAKE1 = MODE ? (A1 == B1)   : (A1 ^ B1)
       WAKE2 = MODE & ((A == B) & A0  |  (A0 ^ B0))
               (through maj3/and3 in SFB and plain form: see wake_block)
+      WAKE3 = MODE ? maj(A0 == B0, (A1 | B1) ^ (A0 & A1 & B0), A1 | B1)
+                   : (A1 | B1) & !(A0 & A1 & B0)
+              (the SFB x2 / x4 drives, and A1 | B1 as a majority with a constant
+              1 from the cluster's scl_tie)
 
   It instantiates every row cell of the library at least once (plain and
   SFB), one ``scl_replica_bias`` (IREF from the block port ``IREF``) whose
@@ -50,6 +54,7 @@ BIAS = "scl_replica_bias"
 C2S = "cmos2scl"
 S2C = "scl2cmos"
 ROW_CELLS = tuple(celltable.CELLS)  # every STSCL row cell
+TIE = "scl_tie"
 PLAIN, SFB = "plain", "sfb"
 
 
@@ -106,6 +111,13 @@ class Block:
         vbn, vbp = self.wire(self.bias_nets(k)[0]), self.wire(self.bias_nets(k)[1])
         self.insts.append(Inst(f"bias_{k}", BIAS, {"IREF": port, "VBN": vbn, "VBP": vbp}, k))
 
+    def tie(self) -> "Sig":
+        """The constant 1 of the current cluster (one scl_tie per cluster; ~ gives 0)."""
+        name = f"tie_{self.cur_cluster}"
+        if f"{name}_p" not in self.model:
+            return self.gate(TIE, name)
+        return Sig(f"{name}_p", f"{name}_n", PLAIN)
+
     def _bias_conn(self, cell: str) -> dict:
         vbn, vbp = self.bias_nets(self.cur_cluster)
         if cell == S2C:
@@ -138,7 +150,7 @@ class Block:
         if set(ins) != set(c.inputs):
             raise BlockError(f"{self.name}/{name}: {cell} takes {c.inputs}, got {sorted(ins)}")
         levels = {s.level for s in ins.values()}
-        if len(levels) != 1:
+        if len(levels) != 1 and c.inputs:
             raise BlockError(f"{self.name}/{name}: {cell} inputs mix levels {sorted(levels)}")
         if cell == "scl_buf_vpwr" and levels != {PLAIN}:
             raise BlockError(f"{self.name}/{name}: scl_buf_vpwr needs plain-level inputs")
@@ -221,9 +233,27 @@ def wake_block() -> Block:
     ub = b.gate("scl_buf", "u2b", A=u)
     v = b.gate("scl_and3", "v2", A=ub, B=~x0, C=mode)
     w2 = b.gate("scl_maj3", "w2", A=v, B=mode, C=x0)
+    # WAKE3: every SFB x2 / x4 drive, in SFB cells from plain-level inputs; the high-fan-out
+    # MODE copies and the shared terms drive x4 / x2, and A1 | B1 is a majority gate with
+    # the tie cell's constant 1.
+    one = b.tie()
+    o1 = b.gate("scl_maj3_sfb_2", "o3", A=a1, B=b1, C=one)  # A1 | B1
+    e0 = b.gate("scl_xor2_sfb_2", "e3", A=a0, B=b0)  # A0 ^ B0
+    m4 = b.gate("scl_buf_sfb_4", "m3a", A=mode)
+    m2 = b.gate("scl_buf_sfb_2", "m3b", A=mode)
+    k = b.gate("scl_and3_sfb_2", "k3", A=a0, B=a1, C=b0)  # A0 & A1 & B0
+    e1 = b.gate("scl_xor2_sfb_4", "f3", A=o1, B=k)
+    h = b.gate("scl_and2_sfb_4", "h3", A=~e0, B=m4)  # MODE & (A0 == B0)
+    g = b.gate("scl_and2_sfb_2", "g3", A=e1, B=m2)  # MODE & e1
+    j = b.gate("scl_maj3_sfb_4", "j3", A=h, B=g, C=o1)
+    n = b.gate("scl_mux2_sfb_2", "n3", S=m2, A=e1, B=j)  # MODE ? j : e1
+    q = b.gate("scl_and3_sfb_4", "q3", A=n, B=o1, C=~k)
+    z = b.gate("scl_mux2_sfb_4", "z3", S=m4, A=q, B=n)  # MODE ? n : q
+    zb = b.gate("scl_buf", "z3b", A=z)
     b.cmos_out("WAKE0", w0b)
     b.cmos_out("WAKE1", w1)
     b.cmos_out("WAKE2", w2)
+    b.cmos_out("WAKE3", zb)
     missing = set(ROW_CELLS) - set(b.cells_used())
     if missing:
         raise BlockError(f"stscl_wake misses row cells {sorted(missing)}")
@@ -235,9 +265,11 @@ def wake_reference(v: dict) -> dict:
     A = v["A0"] + 2 * v["A1"]
     B = v["B0"] + 2 * v["B1"]
     d0, d1 = v["A0"] ^ v["B0"], v["A1"] ^ v["B1"]
+    or1, k3 = bool(v["A1"] or v["B1"]), bool(v["A0"] and v["A1"] and v["B0"])
     return {"WAKE0": (A == B) if v["MODE"] else bool(d0 ^ d1),
             "WAKE1": (not d1) if v["MODE"] else bool(d1),
-            "WAKE2": bool(v["MODE"]) and ((A == B and bool(v["A0"])) or bool(d0))}
+            "WAKE2": bool(v["MODE"]) and ((A == B and bool(v["A0"])) or bool(d0)),
+            "WAKE3": (sum((not d0, or1 != k3, or1)) >= 2) if v["MODE"] else (or1 and not k3)}
 
 
 # ---------------------------------------------------------------------------
@@ -245,7 +277,7 @@ def wake_reference(v: dict) -> dict:
 
 # the cell table decides which cells the random lanes draw from
 _SFB = tuple(n for n, c in celltable.CELLS.items() if c.sfb)
-_PLAIN = tuple(n for n, c in celltable.CELLS.items() if not c.sfb)
+_PLAIN = tuple(n for n, c in celltable.CELLS.items() if not c.sfb and c.inputs)
 
 
 def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int = 7) -> Block:
@@ -269,6 +301,8 @@ def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int
         todo = per_lane + (n_gates - per_lane * lanes if ln == lanes - 1 else 0)
         for g in range(todo):
             b.cur_cluster = min(n_cl - 1, count // cluster)
+            if f"tie_{b.cur_cluster}_p" not in b.model:  # one constant per cluster, a plain-level signal
+                pool.append(b.tie())
             name = f"g{ln}_{g}"
             pick = lambda pl: [~s if rnd.random() < 0.5 else s for s in rnd.sample(pl[-6:], 1)][0]  # noqa: E731
             kind = rnd.random()

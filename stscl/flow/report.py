@@ -24,7 +24,9 @@ def report(res: dict, big: dict | None = None) -> str:
          "GDS and extracted netlists stay in `build/block/`.", "",
          f"## {res['block']} (`stscl/flow/block.py`)", "",
          "WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1); "
-         "WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain). "
+         "WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain); "
+         "WAKE3 = MODE ? maj(A0 == B0, (A1 | B1) ^ (A0 & A1 & B0), A1 | B1) : (A1 | B1) & !(A0 & A1 & B0) "
+         "through every SFB x2/x4 drive, A1 | B1 a maj3 with the constant 1 of scl_tie. "
          "CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells "
          "(plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias "
          "whose VBN/VBP are routed signal nets to every gate.", "",

@@ -97,7 +97,7 @@ def test_logic_cell_truth_and_swing(res, name, corner):
 @pytest.mark.parametrize("name", design.LOGIC)
 def test_logic_cell_static_current(res, name, corner):
     c = celltable.cell(name)
-    units = 1 + 2 * c.sfb
+    units = 1 + 2 * celltable.follower_fingers(c) / c.sizes["tail"].m  # core tail = 1 unit
     i = res[(name, corner)]["idd"]
     assert 0.6 * units * design.ISS < i < 1.2 * units * design.ISS, i
 
