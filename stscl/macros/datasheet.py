@@ -3,6 +3,7 @@
     python -m stscl.macros.datasheet measure   # ngspice on the built macros and cells -> build/ring/measure.json
     python -m stscl.macros.datasheet write     # plots (build/ring/*.png) + reports/datasheet.md from that JSON
     python -m stscl.macros.datasheet all       # both
+    python -m stscl.macros.datasheet drives    # only the SFB drives x1/x2/x4 beside hd _1/_2/_4 (printed)
 
 Paper: Tajalli/Alioto/Leblebici, TCAS-II 2009 (../shared/references/README.md),
 eqs. (3), (6)-(10), Fig. 3(c), Fig. 5(b).
@@ -19,13 +20,16 @@ import numpy as np
 
 from stscl.tech import paths
 from stscl.characterize import cellbench
+from stscl.cells import celltable
 from stscl.characterize import design
+from stscl.characterize import drivemeas
 from stscl.macros import pngplot
 from stscl.macros import ring
 from stscl.macros import ringsim
 from stscl.tech.oppoint import CORNERS, TEMP
 
 MEAS = ring.BUILD / "measure.json"
+DRIVES_JSON = ring.BUILD / "drives.json"
 REPORT = paths.REPORTS / "datasheet.md"
 SFB = [v for v in ring.VARIANTS if v != "plain"]
 LN2 = math.log(2)
@@ -64,6 +68,7 @@ def measure(workers: int = 6) -> dict:
                 for vdd in (0.9, 1.1):
                     fut[("ours", ours, c, vdd)] = ex.submit(cellbench.ours, ours, c, vdd)
                     fut[("hd", hd, c, vdd)] = ex.submit(cellbench.hd, hd, c, vdd)
+    fut.update(drive_futures(ex))
     # plain reference rings at the SFB rings' measured stage current (equal total current)
     for c in CORNERS:
         ip = fut[("cc", "plain", c)].result()
@@ -85,11 +90,66 @@ def measure(workers: int = 6) -> dict:
     out["res"] = res
     out["macros"] = {ring.macro_name(v, cl): ring.result(v, cl) for v in ring.VARIANTS for cl in ring.LOADS_FF}
     out["capcal"] = ring.calibrate_caps()
-    out["area"] = {o: _our_area(o) for o, _h in cellbench.PAIRS}
-    out["area"].update({h: cellbench.hd_area(h) for _o, h in cellbench.PAIRS})
+    out["area"] = {o: _our_area(o) for o, _h in cellbench.PAIRS + cellbench.DRIVE_PAIRS}
+    out["area"].update({h: cellbench.hd_area(h) for _o, h in cellbench.PAIRS + cellbench.DRIVE_PAIRS})
     MEAS.parent.mkdir(parents=True, exist_ok=True)
     MEAS.write_text(json.dumps(out, indent=1))
     return out
+
+
+def drive_futures(ex, corners=CORNERS) -> dict:
+    """The SFB drives beside the hd drives: delay at every DRIVE_LOADS point, and the
+    follower current of every SFB cell (extracted, stscl/characterize/drivemeas.py)."""
+    fut = {}
+    for c in corners:
+        for ours, hd in cellbench.DRIVE_PAIRS:
+            fut[("ib", ours, c)] = ex.submit(drivemeas.cell_point, ours, c)
+            for cl in cellbench.DRIVE_LOADS:
+                fut[("dours", ours, c, cl)] = ex.submit(cellbench.ours, ours, c, c_load=cl)
+                fut[("dhd", hd, c, cl)] = ex.submit(cellbench.hd, hd, c, c_load=cl)
+    return fut
+
+
+def measure_drives(workers: int = 2) -> dict:
+    """Only the drive comparison (`python -m stscl.macros.datasheet drives`): build/ring/drives.json."""
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        res = {"|".join(str(x) for x in k): f.result() for k, f in drive_futures(ex).items()}
+    m = {"res": res, "area": {o: _our_area(o) for o, _h in cellbench.DRIVE_PAIRS}}
+    m["area"].update({h: cellbench.hd_area(h) for _o, h in cellbench.DRIVE_PAIRS})
+    DRIVES_JSON.parent.mkdir(parents=True, exist_ok=True)
+    DRIVES_JSON.write_text(json.dumps(m, indent=1))
+    return m
+
+
+def drive_section(m: dict) -> list[str]:
+    """x1 / x2 / x4 beside hd _1 / _2 / _4: delay vs load, follower current beside the sqrt(S) rule."""
+    if not any(k.startswith("ib|") for k in m["res"]):
+        return []
+    loads = cellbench.DRIVE_LOADS
+    lf = " / ".join(f"{cl * 1e15:g}" for cl in loads)
+    L = ["## SFB drives x1 / x2 / x4 beside hd _1 / _2 / _4 (VDD = 1.0 V, load = one buffer of the family + C)", "",
+         "Follower current I_B (one follower, DC, extracted cell with its follower drains on their own supply) "
+         "beside the square-root rule: I_B(xS) = √S·I_B(x1) (eq. 8, stscl/cells/drive.py; the built tail is "
+         "rounded to whole fingers of W 0.42 L 2: x2 3 fingers for 2√2 = 2.83, +6.1 %; x4 4 fingers, exact).  "
+         f"Delays: mean of rise and fall at C = {lf} fF on each output rail (hd: on X), input from a driver "
+         "of the family; slope = delay(100 fF) − delay(10 fF) over 90 fF.", "",
+         f"| cell | area um² | I_B tt / ss (nA) | I_B / I_B(x1) tt | √S rule / built | delay tt {lf} fF | "
+         f"delay ss {lf} fF | slope tt (ns/fF) | hd cell | hd area | hd delay tt {lf} fF |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for ours, hd in cellbench.DRIVE_PAIRS:
+        c = celltable.CELLS[ours]
+        x1 = f"{ours.rsplit('_', 1)[0]}_1"
+        ib = {k: g(m, "ib", ours, k)["i_b"] for k in CORNERS}
+        r1 = ib["tt"] / g(m, "ib", x1, "tt")["i_b"]
+        built = celltable.follower_fingers(c) / celltable.follower_fingers(celltable.CELLS[x1])
+        dl = {k: [g(m, "dours", ours, k, cl)["td_s"] for cl in loads] for k in CORNERS}
+        dh = [g(m, "dhd", hd, "tt", cl)["td_s"] for cl in loads]
+        slope = (dl["tt"][-1] - dl["tt"][0]) / ((loads[-1] - loads[0]) * 1e15) * 1e9
+        L.append(f"| {ours} | {m['area'][ours]:.1f} | {ib['tt'] * 1e9:.2f} / {ib['ss'] * 1e9:.2f} | {r1:.3f} | "
+                 f"{math.sqrt(c.drive):.3f} / {built:.3f} | " + " / ".join(_t(x) for x in dl["tt"]) + " | "
+                 + " / ".join(_t(x) for x in dl["ss"]) + f" | {slope:.2f} | {hd} | {m['area'][hd]:.1f} | "
+                 + " / ".join(_t(x) for x in dh) + " |")
+    return L + [""]
 
 
 def _our_area(cell: str) -> float:
@@ -251,6 +311,7 @@ def report(m: dict, A: dict) -> str:
           "capacitance at zero bank).  hd: energy per transition from the supply charge over one period "
           "(its static current is leakage).  Ours: IREF = 10 nA, the replica bias outside the cell.", ""]
     nm = [g(m, "vtc", c)["nm"] for c in CORNERS]
+    L += drive_section(m)
     L += [f"Noise margin (scl_buf, differential VTC, schematic): tt {nm[0] * 1e3:.0f} mV, ss {nm[1] * 1e3:.0f} mV; "
           f"paper 130 mV at V_SW = 200 mV (comparison only).", ""]
     # ---- macros
@@ -331,6 +392,9 @@ def write(m: dict | None = None) -> str:
 
 def main(argv: list[str]) -> int:
     cmd = argv[0] if argv else "all"
+    if cmd == "drives":  # the drive comparison alone (2 workers), printed
+        print("\n".join(drive_section(measure_drives())))
+        return 0
     if cmd in ("measure", "all"):
         measure()
     if cmd in ("write", "all"):

@@ -80,7 +80,7 @@ def test_verilog_specify_from_liberty(name):
     """Every cell with arcs has a specify block whose delays equal the Liberty
     tables at the reference point (tt:tt:ss)."""
     t = (verilog.VDIR / f"{name}.v").read_text()
-    if name == netlists.BIAS:
+    if name == netlists.BIAS or not verilog.ports(name)[0]:  # the bias cell, a tie cell: no arcs
         assert "specify" not in t.replace("no specify", "")
         return
     assert "    specify" in t, f"{name}: no specify block ({name} has no Liberty data: no extracted layout yet)"

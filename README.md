@@ -48,6 +48,8 @@ stscl/
   cells/        celltable.py every cell once: BDD pairs, sizes, nearest hd cell; ring-only variants; circuits
                 logic.py     the one evaluator of cell functions; unateness, sensitising states, Liberty `when`
                 hd.py        the nearest sky130_fd_sc_hd cells (area, netlist) read from the kit
+                drive.py     SFB drives x2/x4 by the square-root rule (eq. 8) from measured C_M, n, swing
+                             (drive_inputs.json, written by characterize/drivemeas.py)
   layout/       geom.py, mag.py   rectangles, ports, instances, labels; the Magic .mag writer (with `use`)
                 prims.py, frame.py, pins.py, route.py   devices/contacts, the double-height row frame,
                              pins on met1 tracks, the cell-internal li1/met1 router
@@ -59,7 +61,8 @@ stscl/
                 lefcheck.py, pinaccess.py, xorcheck.py (no kit copy), damage.py (planted faults)
   characterize/ spice.py (ngspice runner), design.py (schematic benches -> reports/circuit.md),
                 netlists.py, arcs.py, liberty.py, charlib.py (Liberty from the extracted cells),
-                pexcheck.py (post-extraction logic check), cellbench.py (ours vs hd), libparse.py
+                pexcheck.py (post-extraction logic check), cellbench.py (ours vs hd), libparse.py,
+                drivemeas.py (C_M, swing, follower current of the extracted SFB cells)
   views/        library.py (library LEF, library abutment array, reports/cells.md), verilog.py (models)
   flow/         block.py (generated blocks), run.py, pnr.py (OpenROAD), timing.py (OpenSTA),
                 signoff.py (Magic/KLayout DRC, LVS, bias reach), postroute.py (ngspice), report.py,
@@ -90,6 +93,14 @@ rails, inputs, BDD pairs, nearest hd cell) and one hand-written CDL each for the
 SFB x1 cell in `cdl/`. The layout, LEF, Liberty, Verilog, benches, datasheet rows and the block
 read the table. `tests/cells/` checks a row alone (the BDD computes the function, the CDL has the
 table's pins); `make` and `make views` do the rest. `scl_and3` and `scl_maj3` were added this way.
+
+Each row also gives the SFB drives `scl_<name>_sfb_2` and `scl_<name>_sfb_4`: the same core and
+followers, the follower tail grown by the paper's square-root rule (Sec. III-C, eq. 8) as
+`stscl/cells/drive.py` computes it from the extracted C_M, the follower's n and the swing, rounded to
+whole fingers of the follower tail device (x2: 3 fingers for 2√2 = 2.83, +6.1 %; x4: 4, exact).  A new
+row therefore needs hand CDL for those two as well, and `python3 -m stscl.characterize.drivemeas --write`
+adds its measured C_M and swing to `stscl/cells/drive_inputs.json` (a test re-measures them).
+`scl_tie` (X_P high, X_N low) gives a synthesised netlist its constants; one per bias cluster.
 
 ## Unmet figures and releases
 
