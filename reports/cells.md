@@ -18,8 +18,21 @@ Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
 | scl_and3_sfb_1 | 37 x 2 | 17.02 x 5.44 | 92.59 | and3_1 | 14.8 | 18 | 0 | 0 | 0 | match |
 | scl_maj3_sfb_1 | 42 x 2 | 19.32 x 5.44 | 105.10 | maj3_1 | 10.5 | 20 | 0 | 0 | 0 | match |
 | scl_buf_vpwr | 16 x 2 | 7.36 x 5.44 | 40.04 | buf_1 | 10.7 | 6 | 0 | 0 | 0 | match |
+| scl_buf_sfb_2 | 35 x 2 | 16.10 x 5.44 | 87.58 | buf_2 | 17.5 | 16 | 0 | 0 | 0 | match |
+| scl_and2_sfb_2 | 36 x 2 | 16.56 x 5.44 | 90.09 | and2_2 | 12.0 | 18 | 0 | 0 | 0 | match |
+| scl_mux2_sfb_2 | 36 x 2 | 16.56 x 5.44 | 90.09 | mux2_2 | 8.0 | 20 | 0 | 0 | 0 | match |
+| scl_xor2_sfb_2 | 49 x 2 | 22.54 x 5.44 | 122.62 | xor2_2 | 7.5 | 20 | 0 | 0 | 0 | match |
+| scl_and3_sfb_2 | 43 x 2 | 19.78 x 5.44 | 107.60 | and3_2 | 14.3 | 20 | 0 | 0 | 0 | match |
+| scl_maj3_sfb_2 | 48 x 2 | 22.08 x 5.44 | 120.12 | maj3_2 | 10.7 | 22 | 0 | 0 | 0 | match |
+| scl_buf_sfb_4 | 38 x 2 | 17.48 x 5.44 | 95.09 | buf_4 | 12.7 | 18 | 0 | 0 | 0 | match |
+| scl_and2_sfb_4 | 38 x 2 | 17.48 x 5.44 | 95.09 | and2_4 | 10.9 | 20 | 0 | 0 | 0 | match |
+| scl_mux2_sfb_4 | 38 x 2 | 17.48 x 5.44 | 95.09 | mux2_4 | 6.3 | 22 | 0 | 0 | 0 | match |
+| scl_xor2_sfb_4 | 55 x 2 | 25.30 x 5.44 | 137.63 | xor2_4 | 5.0 | 22 | 0 | 0 | 0 | match |
+| scl_and3_sfb_4 | 49 x 2 | 22.54 x 5.44 | 122.62 | and3_4 | 10.9 | 22 | 0 | 0 | 0 | match |
+| scl_maj3_sfb_4 | 54 x 2 | 24.84 x 5.44 | 135.13 | maj3_4 | 9.8 | 24 | 0 | 0 | 0 | match |
+| scl_tie | 16 x 2 | 7.36 x 5.44 | 40.04 | conb_1 | 10.7 | 5 | 0 | 0 | 0 | match |
 | scl_replica_bias | 86 x 2 | 39.56 x 5.44 | 215.21 | - | - | 69 | 0 | 0 | 0 | match |
 | cmos2scl | 18 x 2 | 8.28 x 5.44 | 45.04 | - | - | 8 | 0 | 0 | 0 | match |
 | scl2cmos | 27 x 2 | 12.42 x 5.44 | 67.56 | - | - | 19 | 0 | 0 | 0 | match |
 
-Library abutment array (all 16 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
+Library abutment array (all 29 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
