@@ -100,7 +100,8 @@ def ours(cell: str, corner: str, vdd: float = VDD, half: float = 40e-6, c_load: 
     return _result(cell, corner, vdd, r, pdp=vdd * istat * td)
 
 
-def hd(cell: str, corner: str, vdd: float = VDD, half: float = 20e-9, c_load: float = C_LOAD) -> dict:
+def hd(cell: str, corner: str, vdd: float = VDD, half: float | None = None, c_load: float = C_LOAD) -> dict:
+    half = half or 20e-9 * max(1.0, c_load / C_LOAD)  # a heavier load gets a longer input period
     sub = hd_subckt(cell) + (hd_subckt("buf_1") if cell != "buf_1" else "")
     body = sub + f"Vdd vdd 0 DC {vdd}\nVdut vdut 0 DC {vdd}\n"
     body += f"Vi i 0 PULSE(0 {vdd} {half} 20p 20p {half} {2 * half})\n"
