@@ -249,6 +249,9 @@ def test_opensta_reads_liberty_and_reports_path(corner):
     r = sta.run(corner)
     assert not r.warnings, r.warnings
     assert r.arrival > 0
+    # both rails are timed: the worst path and the path forced through an X_N pin
+    assert "u5/X_N" in r.path, r.path
+    assert re.search(r"[uv]\d/X_P", r.path), r.path
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -256,6 +259,3 @@ def test_opensta_times_the_drives_and_the_tie(corner):
     r = sta.run(corner, CASES / "sta_drive.v", "sta_drive")
     assert not r.warnings, r.warnings
     assert r.arrival > 0
-    # both rails are timed: the worst path and the path forced through an X_N pin
-    assert "u5/X_N" in r.path, r.path
-    assert re.search(r"[uv]\d/X_P", r.path), r.path

@@ -17,6 +17,7 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Monte-Carlo yield, tt 1.0 V 1 nA (issue 12) | ≥ 99 % ≥ 200 mV, 0 wrong logic | 1 of 100 ≥ 200 mV, 11 wrong logic | issue 12 text |
 | sequential cells scl_dlatch, scl_dff, scl_dffr (issue 13, request's next release) | built, clean, characterised (tt, ss) | not built | — |
 | scl_tie and the SFB x2 / x4 drives by the √S rule (issue 13, request's next release) | every logic cell, clean, characterised, in the committed Liberty | built, DRC 0 / LVS match, post-extraction check at tt and ss; Liberty generated but not yet committed (views/lib/*.lib holds none of the 13 cells) | `make cells`, `make pexcheck`; branch `drive` |
+| SFB x2 / x4 cells placeable in the block flow (issue 13: the block uses the new cells) | every row cell fits between the hd taps (`tapcell -distance 22.08`, cells ≤ 21.62 µm) and the routed block is Magic LU.2-clean | scl_xor2_sfb_2 22.54, scl_maj3_sfb_2 22.08, scl_and3_sfb_4 22.54, scl_maj3_sfb_4 24.84, scl_xor2_sfb_4 25.30 µm wide: `make block` stops ("tap distance 22.08 um leaves no room for 25.3 um cells"); with taps at 25.76 µm the block routes (0 violations, LVS match, swing ≥ 209.7 mV, logic right) but Magic finds 23 LU.2 | `make block` (branch `drive`), reports/cells.md |
 | RTL synthesis onto the library, `make synth` (issue 14) | structural netlist of library cells from RTL | not built; ABC reads 0 cells of the Liberty (all dont_use) | issue 14 text |
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | cmos2scl X_P←A cell_fall −21.8 ns at 1 fF / 3000 ns; 72 internal-power tables with negative entries; VBN/VBP/IREF no capacitance; bias VBN/VBP output in Liberty, input in LEF | issue 14 text, views/lib/*.lib |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
