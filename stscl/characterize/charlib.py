@@ -130,7 +130,7 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
     re-simulated and compare_arcs takes the same worst case.  Returns
     {corner: [entry]} with entry = dict(cell, related (X_P's related pin), table
     (cell_rise/cell_fall), in_edge, side, delay_ns)."""
-    have = [n for n in available_cells()[0] if n != BIAS]
+    have = [n for n in available_cells()[0] if n != BIAS and ccell(n).inputs]  # a tie cell has no arc
     nl = Netlists(sorted(set(have) | {"scl_buf", "scl_buf_sfb_1"}), iref=iref)
     try:
         def one(corner, name, levels):
