@@ -54,7 +54,9 @@ def ports(name: str) -> tuple[list[str], list[str], list[str], str]:
             how = "while CLK_P is high" if c.seq == "latch" else "at the rising edge of CLK_P"
             return ins, ["Q_P", "Q_N"], ["VBN", "VBP"], f"STSCL {'D latch' if c.seq == 'latch' else 'flip-flop'}, " \
                 f"Q = {c.function} {how}"
-        kind = f"STSCL{' with source-follower buffers (x' + str(c.sfb) + ')' if c.sfb else ''}"
+        kind = f"STSCL{' with source-follower buffers (x' + str(c.drive) + ')' if c.sfb else ''}"
+        if not c.inputs:
+            kind = "STSCL tie cell (X_P at the high level, X_N at the low level)"
         if c.load == "vpwr":
             kind += ", pfet load bulk on VPWR (comparison variant)"
         return ins, ["X_P", "X_N"], ["VBN", "VBP"], f"{kind}, X = {c.function}"
@@ -119,6 +121,8 @@ def _specify(name: str, libs: dict) -> list[str]:
             return [f"    // no specify block: {name} is not in the Liberty files yet (no extracted layout)"]
         return _seq_specify(celltable.CELLS[name], libs)
     ins, outs, _, _ = ports(name)
+    if not ins:
+        return ["    // constant outputs: no timing arcs"]
     if not libs or any(not l.find("cell", name) for l in libs.values()):
         return [f"    // no specify block: {name} is not in the Liberty files yet (no extracted layout)"]
     paths = []

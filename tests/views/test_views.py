@@ -81,7 +81,7 @@ def test_verilog_specify_from_liberty(name):
     """Every cell with arcs has a specify block whose delays equal the Liberty
     tables at the reference point (tt:tt:ss)."""
     t = (verilog.VDIR / f"{name}.v").read_text()
-    if name == netlists.BIAS:
+    if name == netlists.BIAS or not verilog.ports(name)[0]:  # the bias cell, a tie cell: no arcs
         assert "specify" not in t.replace("no specify", "")
         return
     assert "    specify" in t, f"{name}: no specify block ({name} has no Liberty data: no extracted layout yet)"
@@ -325,3 +325,7 @@ def test_opensta_times_the_sequential_cells(corner):
     r = sta.run(corner, sta.SEQ_BLOCK, "sta_seq", make_script=sta.seq_script)
     assert not r.warnings, r.warnings
     assert "setup" in r.path and "hold" in r.path, r.path
+def test_opensta_times_the_drives_and_the_tie(corner):
+    r = sta.run(corner, CASES / "sta_drive.v", "sta_drive")
+    assert not r.warnings, r.warnings
+    assert r.arrival > 0
