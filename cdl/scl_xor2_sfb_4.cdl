@@ -10,8 +10,8 @@ XMA1P Y_P A_P N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMA1N Y_N A_N N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMA0P Y_N A_P N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMA0N Y_P A_N N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XLP Y_P VBP VPWR Y_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
-XLN Y_N VBP VPWR Y_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XLP Y_P VBP VPWR Y_P sky130_fd_pr__pfet_01v8 W=0.7 L=1.2
+XLN Y_N VBP VPWR Y_N sky130_fd_pr__pfet_01v8 W=0.7 L=1.2
 XSP VPWR Y_P X_P VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 m=2
 XSN VPWR Y_N X_N VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 m=2
 XSTP X_P VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=4

@@ -186,5 +186,7 @@ def netgen_lvs(layout: Path, cell: str, ref: Path, ref_cell: str, cwd: Path, wha
     run([tool("netgen"), "-batch", "lvs", f"{layout} {cell}", f"{ref} {ref_cell}", str(setup), str(out)],
         Path(cwd), Path(cwd) / f"{cell}.netgen.log", what)
     text = out.read_text(errors="replace")
-    return LvsResult("Circuits match uniquely." in text and "do not match" not in text.split("Final result")[-1],
-                     text, out)
+    final = text.split("Final result")[-1]
+    # "match uniquely with property errors" (W, L or m differ) is a mismatch, not a match
+    return LvsResult("Circuits match uniquely." in text and "do not match" not in final
+                     and "Property errors were found" not in final, text, out)
