@@ -35,5 +35,5 @@ XPDF PG PG VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1 m=4
 XPUF VBP PG VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1 m=4
 XNSK VBP VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2
 XCP VBP VPWR VBP VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1.5 m=11
-XCN VGND VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=2 m=2
+XCN VGND VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
 .ENDS scl_replica_bias

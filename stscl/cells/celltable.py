@@ -263,7 +263,7 @@ CIRCUITS: dict[str, Circuit] = {
             ("PUF", "VBP", "PG", "VPWR", "VPWR", replace(_REF_P, m=4)),
             ("NSK", "VBP", "VBN", "VGND", "VNB", replace(TAIL, m=1)),
             ("CP", "VBP", "VPWR", "VBP", "VNB", Device(NFET_LVT, 0.84, 1.5, m=11)),
-            ("CN", "VGND", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=2)),
+            ("CN", "VGND", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.42, 2.0, m=2)),
         )),
         Circuit("cmos2scl", ("A", "X_P", "X_N", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("IP", "AB", "A", "VPWR", "VPWR", _INV_P),

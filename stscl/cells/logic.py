@@ -68,11 +68,15 @@ class CCell:
         return [dict(zip(self.inputs, b)) for b in itertools.product((0, 1), repeat=len(self.inputs))]
 
 
+def _drains(p) -> tuple[str, ...]:
+    return (p.drain,) if isinstance(p, celltable.Fixed) else (p.drain_p, p.drain_n)
+
+
 def cores(c: celltable.Cell) -> list[tuple[str, tuple, tuple[str, str]]]:
     """The cores of a cell, in table order: (tail node, pairs, (out_N, out_P)).  A core is a
     connected part of the pair network (through sources and drains, not gates); its tail node is
     the one source that no pair drains into, its outputs the drains that feed no pair."""
-    drains = {d for p in c.pairs for d in (p.drain_p, p.drain_n)}
+    drains = {d for p in c.pairs for d in _drains(p)}
     sources = {p.source for p in c.pairs}
     out = []
     for root in (p for p in c.pairs if p.source not in drains):
@@ -83,9 +87,12 @@ def cores(c: celltable.Cell) -> list[tuple[str, tuple, tuple[str, str]]]:
             for p in c.pairs:
                 if p not in part and p.source in nodes:
                     part.append(p)
-                    nodes |= {p.drain_p, p.drain_n}
+                    nodes |= set(_drains(p))
                     grew = True
-        leaves = sorted({d for p in part for d in (p.drain_p, p.drain_n)} - sources)
+        leaves = sorted({d for p in part for d in _drains(p)} - sources)
+        fixed = {f"{c.output}_N", f"{c.output}_P"}
+        if any(isinstance(p, celltable.Fixed) for p in part) and set(leaves) <= fixed:
+            leaves = sorted(fixed)  # a tie cell: one output is drained, the other only loaded
         if len(leaves) != 2 or leaves[0][:-2] != leaves[1][:-2]:
             raise ValueError(f"{c.name}: core on {root.source} ends on {leaves}, not one _N/_P pair")
         base = leaves[0][:-2]

@@ -48,6 +48,11 @@ BIAS_GROUP = 16
 T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge
 # the bulk-on-VPWR load is a current source: 100 fF settles in ~50 us, not ~10
 T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
+# SFB cells drive every load through a follower (100 fF: ~0.5 us delay, not ~2 us), so their
+# deck first runs with a shorter window; the settling check in arc_deck catches a copy that has
+# not settled, and the deck then runs again with T_SETTLE.  One window per deck, so every
+# (slew, load) of a table shares one time grid.
+T_SETTLE_SFB = 6e-6
 
 
 # --------------------------------------------------------------------------
@@ -158,7 +163,8 @@ def _cross(t, y, level, t_from, rising):
 
 
 def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
-             slews=SLEWS_NS, loads=LOADS_PF, vdd: float = VDD, temp: float = TEMP):
+             slews=SLEWS_NS, loads=LOADS_PF, vdd: float = VDD, temp: float = TEMP,
+             settle: float | None = None):
     """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every
     (state of the other inputs in ``sides``, slew, load): one DUT copy each,
     all in one deck (an ngspice start costs seconds), BIAS_GROUP copies per
@@ -167,7 +173,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
     Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
     hi, lo = lv if c.in_diff else (vdd, 0.0)
     tr_max = max(slews) * 1e-9 / 0.6
-    settle = T_SETTLE_CELL.get(c.name, T_SETTLE)
+    settle = settle or T_SETTLE_CELL.get(c.name, T_SETTLE)
     t1, t2 = T_EDGE1, T_EDGE1 + tr_max + settle
     tstop = t2 + tr_max + settle
     body = nl.includes(c.name) + supply("vdd", vdd=vdd)
@@ -287,12 +293,23 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict,
     static = static_states(nl, c, corner, lv, vdd=vdd, temp=temp)
     arcs = {}
     for i in c.inputs:
-        ev = []
-        ev += arc_deck(nl, c, corner, lv, i, sensitising(c, i), vdd=vdd, temp=temp)
-        arcs[i] = ev
+        arcs[i] = settled_deck(nl, c, corner, lv, i, sensitising(c, i), vdd=vdd, temp=temp)
     dv = (lv[0] - lv[1]) if c.in_diff else vdd
     return {"cell": name, "corner": corner, "levels": lv, "static": static, "arcs": arcs,
             "sense": {i: sense(c, i) for i in c.inputs}, "dv_in": dv, "seconds": time.time() - t0}
+
+
+def settled_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list, **kw) -> list:
+    """arc_deck with the cell's settling window: SFB cells first with T_SETTLE_SFB, again
+    with the full window if a copy had not settled."""
+    full = T_SETTLE_CELL.get(c.name, T_SETTLE)
+    if c.sfb and c.name not in T_SETTLE_CELL:
+        try:
+            return arc_deck(nl, c, corner, lv, i, sides, settle=T_SETTLE_SFB, **kw)
+        except CharError as e:
+            if "settling window too short" not in str(e):
+                raise
+    return arc_deck(nl, c, corner, lv, i, sides, settle=full, **kw)
 
 
 def tables(res: dict, i: str) -> dict:
