@@ -51,7 +51,8 @@ T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
 # SFB cells drive every load through a follower (100 fF: ~0.5 us delay, not ~2 us), so their
 # deck first runs with a shorter window; the settling check in arc_deck catches a copy that has
 # not settled, and the deck then runs again with T_SETTLE.  One window per deck, so every
-# (slew, load) of a table shares one time grid.
+# (slew, load) of a table shares one time grid.  Measured on scl_buf_sfb_1 + scl_mux2_sfb_2 (tt, ss):
+# 183 -> 121 CPU s, every delay and transition within 0.3 % of the 14 us window's.
 T_SETTLE_SFB = 6e-6
 
 
