@@ -71,8 +71,59 @@ def test_verilog_model_structure():
         assert re.search(r"`ifdef USE_POWER_PINS\s*\n\s*, VPWR, VGND, VNB", t), name
     for name in LOGIC:
         t = (verilog.VDIR / f"{name}.v").read_text()
-        assert f"assign X_P = {celltable.CELLS[name].function};" in t
-        assert "assign X_N = ~X_P;" in t
+        assert f"assign X_P = ok ? ({celltable.CELLS[name].function}) : 1'bx;" in t
+        assert f"assign X_N = ok ? {logic.n_rail_expr(logic.ccell(name))} : 1'bx;" in t
+        assert "~X_P" not in t, f"{name}: X_N must come from the N rails"
+
+
+def _sim_cell(tmp_path, name, vectors, power=False):
+    """Simulate one cell model: vectors = list of {port: '0'/'1'/'z'}; returns the outputs per vector."""
+    ins, outs, bias, _ = verilog.ports(name)
+    pins = ins + bias + (list(verilog.POWER) if power else [])
+    tb = ["`timescale 1ns / 1ps", "module tb;"] + [f"  reg r_{p};" for p in pins] + [f"  wire w_{o};" for o in outs]
+    tb.append(f"  {name} dut (" + ", ".join([f".{p}(r_{p})" for p in pins] + [f".{o}(w_{o})" for o in outs]) + ");")
+    tb.append("  initial begin")
+    for v in vectors:
+        tb += [f"    r_{p} = 1'b{v[p]};" for p in pins] + ["    #1000;",
+               "    $display(\"ROW" + " %b" * len(outs) + "\", " + ", ".join(f"w_{o}" for o in outs) + ");"]
+    tb += ["    $finish;", "  end", "endmodule"]
+    (tmp_path / "tb.v").write_text("\n".join(tb) + "\n")
+    p = subprocess.run(["iverilog", "-Ttyp", *(["-DUSE_POWER_PINS"] if power else []), "-o", str(tmp_path / "a.vvp"),
+                        str(tmp_path / "tb.v"), str(verilog.VDIR / f"{name}.v")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "a.vvp")], capture_output=True, text=True).stdout
+    return [ln.split()[1:] for ln in out.splitlines() if ln.startswith("ROW")]
+
+
+@pytest.mark.parametrize("name", LOGIC + logic.CIRCUIT_CELLS)
+def test_verilog_model_sees_bad_rails_bias_and_supplies(tmp_path, name):
+    """A working state gives the function on both rails (X_N from the N rails); a pair
+    that is not complementary, an undriven bias pin, or a wrong supply gives x."""
+    ins, outs, bias, _ = verilog.ports(name)
+    c = logic.ccell(name)
+    good = {p: "0" for p in ins}
+    for i in c.inputs:
+        if c.in_diff:
+            good[f"{i}_N"] = "1"
+    good.update({p: "1" for p in bias})
+    pw = {"VPWR": "1", "VGND": "0", "VNB": "0"}
+    want = "1" if c.f({i: 0 for i in c.inputs}) else "0"
+    cases = [good]
+    bad = []
+    for p in ins:
+        if p.endswith("_P"):
+            bad += [{**good, p: "1"}, {**good, p[:-2] + "_N": "0"}]  # both rails high / both low
+        bad.append({**good, p: "z"})
+    bad += [{**good, p: "z"} for p in bias]
+    rows = _sim_cell(tmp_path, name, cases + bad)
+    assert rows[0] == ([want, "1" if want == "0" else "0"] if c.out_diff else [want]), (name, rows[0])
+    for v, r in zip(bad, rows[1:]):
+        assert set(r) == {"x"}, (name, v, r)
+    prow = _sim_cell(tmp_path, name, [{**good, **pw}] + [{**good, **pw, k: "1" if pw[k] == "0" else "0"} for k in pw]
+                     + [{**good, **pw, k: "z"} for k in pw], power=True)
+    assert prow[0] == rows[0], (name, prow[0])
+    for r in prow[1:]:
+        assert set(r) == {"x"}, (name, r)
 
 
 @pytest.mark.parametrize("name", ALL)
