@@ -42,3 +42,29 @@ def test_library_array_islands_not_merged(array):
     assert w["islands"] > 0, "no island loads found in the extracted array"
     assert not w["shared"], f"island wells merged across cells: bulk nets {w['shared'][:10]}"
     assert not w["bulk_not_terminal"], f"load bulk is not its own drain: {w['bulk_not_terminal']}"
+
+
+def test_lef_and_liberty_directions_agree():
+    """Every signal pin has the same direction in the committed LEF and in each Liberty
+    (scl_replica_bias VBN/VBP are outputs in both); power pins are pg_pins, INOUT in the LEF."""
+    import re
+
+    from stscl.characterize import libparse, liberty
+    from stscl.tech.oppoint import CORNERS
+    lef = library.LEF.read_text()
+    bad = []
+    for corner in CORNERS:
+        lib = libparse.read(liberty.lib_path(corner))
+        for cell in lib.find("cell"):
+            name = cell.args[0]
+            m = re.search(rf"^MACRO {name}\n(.*?)^END {name}\s*$", lef, re.S | re.M)
+            assert m, f"{name}: in {liberty.lib_path(corner)} but not in {library.LEF}"
+            dirs = dict(re.findall(r"^  PIN (\S+)\n\s+DIRECTION (\w+) ;", m.group(1), re.M))
+            for p in cell.find("pin"):
+                want = p.attrs["direction"].upper()
+                if dirs.get(p.args[0]) != want:
+                    bad.append(f"{corner} {name}/{p.args[0]}: Liberty {want}, LEF {dirs.get(p.args[0])}")
+            for p in cell.find("pg_pin"):
+                if dirs.get(p.args[0]) != "INOUT":
+                    bad.append(f"{name}/{p.args[0]}: pg_pin, LEF {dirs.get(p.args[0])}")
+    assert not bad, bad

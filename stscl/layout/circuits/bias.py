@@ -138,12 +138,12 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     vy = snap(g.cy - c // 2)
     _, vpp, vli = poly_contact(cell, pcx, vy)
     cell.paint(POLY, Rect(vpp.x2 - r("poly.1a"), g.y1, g.x1, g.y2))
-    vbp = ctx.pin("VBP", pin_strip(vli))
+    vbp = ctx.pin("VBP", pin_strip(vli), "output")  # driven here: LEF OUTPUT, as in the Liberty
     ctx.term("VBP", vbp)
     # --- VBN block, bottom row --------------------------------------------------------
     cols = (["VBN"] * D["MR3"].m + ["CS"] * D["MOT"].m + ["S1"] * D["MS1T"].m + ["S2"] * D["MS2T"].m
             + ["RT"] * D["MT1"].m)
-    vb = vbn_block(ctx, blk_x1, cols, D["MT1"], top=False, gate="VBN", pin=True)
+    vb = vbn_block(ctx, blk_x1, cols, D["MT1"], top=False, gate="VBN", pin=True, pin_class="output")
     # --- top row: p-fets on VPWR -------------------------------------------------------
     up = Local(cell, RH, 1, p=True)
     # pads li.3 above the rail li1 of the strips hanging below (VPWR stubs end at the rail's li1 top)

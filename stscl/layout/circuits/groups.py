@@ -213,7 +213,7 @@ class Block:
 
 
 def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str = "VBN",
-              pin: bool = True, xs_gap: int | None = None) -> "Block":
+              pin: bool = True, xs_gap: int | None = None, pin_class: str = "input") -> "Block":
     """Long-channel nfets as vertical columns under one poly plate filling one row
     (top=True: the top row, sources on the top VGND rail; else the bottom row),
     drains grouped by net on li1 bars (router terminals), the gate's poly
@@ -247,7 +247,7 @@ def vbn_block(ctx: Ctx, x1: int, nets: list[str], d, top: bool = True, gate: str
     vlic, vpad, vli = plate_contact(cell, pcx, cols[0], loc.t(cols[0].gate))
     ctx.obst(vli, gate)
     if pin:
-        pr = ctx.pin(gate, pin_strip(vli))
+        pr = ctx.pin(gate, pin_strip(vli), pin_class)
         if gate in nets:  # diode-connected columns: the pin joins their drains
             ctx.term(gate, pr)
     else:
