@@ -115,3 +115,28 @@ def sensitising(c: CCell, i: str) -> list[dict]:
         if st[i] == 0 and c.f(st) != c.f({**st, i: 1}):
             out.append({k: v for k, v in st.items() if k != i})
     return out
+
+
+# --------------------------------------------------------------------------
+# signal levels (reports/circuit.md): a plain output (1.0 / 0.77 V) and an SFB output
+# (~0.3 / 0.55 V) are different levels; every gate sees one level at all its inputs,
+# and the cells whose input stage needs the plain level take nothing else.
+# --------------------------------------------------------------------------
+PLAIN, SFB = "plain", "sfb"
+PLAIN_ONLY = ("scl2cmos", "scl_buf_vpwr")  # scl2cmos's input followers; the bulk-on-VPWR load
+
+
+def out_level(cell: str) -> str:
+    """The level a cell's differential output drives (cmos2scl: plain)."""
+    c = celltable.CELLS.get(cell)
+    return SFB if c is not None and c.sfb else PLAIN
+
+
+def level_rule(cell: str, levels) -> str | None:
+    """Why a cell may not take inputs at ``levels`` (a set of PLAIN/SFB), or None."""
+    levels = set(levels)
+    if len(levels) > 1:
+        return f"{cell} inputs mix levels {sorted(levels)}"
+    if cell in PLAIN_ONLY and levels - {PLAIN}:
+        return f"{cell} needs plain-level inputs, got {sorted(levels)}"
+    return None

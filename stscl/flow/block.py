@@ -43,6 +43,7 @@ from pathlib import Path
 
 from stscl.tech import paths
 from stscl.cells import celltable
+from stscl.cells.logic import PLAIN, level_rule, out_level
 
 BUILD = paths.BUILD
 
@@ -50,7 +51,6 @@ BIAS = "scl_replica_bias"
 C2S = "cmos2scl"
 S2C = "scl2cmos"
 ROW_CELLS = tuple(celltable.CELLS)  # every STSCL row cell
-PLAIN, SFB = "plain", "sfb"
 
 
 class BlockError(ValueError):
@@ -122,8 +122,9 @@ class Block:
         return Sig(p, n, PLAIN)
 
     def cmos_out(self, port: str, s: Sig) -> None:
-        if s.level != PLAIN:
-            raise BlockError(f"{self.name}: {S2C} driving {port} needs plain levels, {s.p} is {s.level}")
+        why = level_rule(S2C, {s.level})
+        if why:
+            raise BlockError(f"{self.name}: {why} ({port} from {s.p})")
         self.outputs.append(port)
         self.insts.append(Inst(f"out_{port.lower()}", S2C, {"A_P": s.p, "A_N": s.n, "X": port,
                                                            **self._bias_conn(S2C)}, self.cur_cluster))
@@ -137,11 +138,9 @@ class Block:
         c = celltable.cell(cell)
         if set(ins) != set(c.inputs):
             raise BlockError(f"{self.name}/{name}: {cell} takes {c.inputs}, got {sorted(ins)}")
-        levels = {s.level for s in ins.values()}
-        if len(levels) != 1:
-            raise BlockError(f"{self.name}/{name}: {cell} inputs mix levels {sorted(levels)}")
-        if cell == "scl_buf_vpwr" and levels != {PLAIN}:
-            raise BlockError(f"{self.name}/{name}: scl_buf_vpwr needs plain-level inputs")
+        why = level_rule(cell, {s.level for s in ins.values()})
+        if why:
+            raise BlockError(f"{self.name}/{name}: {why}")
         conn = {}
         for i, s in ins.items():
             conn[f"{i}_P"], conn[f"{i}_N"] = s.p, s.n
@@ -157,7 +156,7 @@ class Block:
             return eval_function(fn, {k[:-2]: b for k, b in env.items()})
 
         self.model[xp] = f
-        return Sig(xp, xn, SFB if c.sfb else PLAIN)
+        return Sig(xp, xn, out_level(cell))
 
     # -- views ------------------------------------------------------------
     def gates(self) -> list[Inst]:

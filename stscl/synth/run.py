@@ -1,0 +1,166 @@
+"""RTL to a structural netlist of this library.
+
+    python -m stscl.synth RTL.v [RTL2.v ...] --top TOP [--out DIR] [--cluster N] [--lib LIB]
+    make synth RTL=<file.v> TOP=<module>
+
+writes ``build/synth/<TOP>/<TOP>.v``: the module ``TOP`` with the RTL's ports (CMOS
+levels: ``cmos2scl`` behind every input bit, ``scl2cmos`` before every output bit)
+plus the bias-reference ports (``IREF``; ``IREF_0`` ... with more than one bias
+cell), built from the library's cells only.  Beside it: the synthesis view of the
+Liberty (``stscl_synth.lib``), Yosys's log and JSON netlist, and ``report.txt``.
+
+Yosys does what Yosys does: read, elaborate, ``proc``, optimise, ``dfflibmap``
+(when the Liberty has a cell with an ``ff`` group), ``abc -liberty`` on the
+synthesis view (:mod:`.libview`).  The project does the rest (:mod:`.dualrail`).
+
+Bad RTL stops with one line naming the file and the construct (exit 1): a syntax
+error, a latch (an always block that leaves a signal unassigned on some path), a
+flip-flop while the library has none, a cell Yosys could not map, a constant without
+a tie cell.  Nothing half-written is left where a good netlist stood.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from stscl.characterize.arcs import BIAS_GROUP
+from stscl.characterize.liberty import lib_path
+from stscl.synth import dualrail, libview
+from stscl.synth.dualrail import SynthError
+from stscl.tech import paths
+
+OUT = paths.BUILD / "synth"
+# gates per bias cell: the characterisation shares one replica bias among BIAS_GROUP copies
+# switching together (delays within 1 % of a bias cell per copy, stscl/characterize/arcs.py)
+CLUSTER = BIAS_GROUP
+_ERR = re.compile(r"ERROR:\s*(.*)")
+_LATCH = re.compile(r"Latch inferred for signal `\\?([^']+)' from process `\\?[^$]*\$proc\$([^$']+)")
+_FF_TYPES = re.compile(r"^\$_(S?DFF|DFFE|SDFFE|SDFFCE|ALDFF|DFFSR|DFFSRE)")
+
+
+def yosys_script(rtl: list[Path], top: str, lib: Path, has_ff: bool, json_out: Path) -> str:
+    reads = "\n".join(f"read_verilog -sv {p}" for p in rtl)
+    ff = f"dfflibmap -liberty {lib}\n" if has_ff else ""
+    return f"""read_liberty -lib {lib}
+{reads}
+hierarchy -check -top {top}
+proc
+flatten
+opt -full
+memory
+opt -full
+techmap
+opt -fast
+{ff}abc -liberty {lib}
+opt_clean -purge
+stat -liberty {lib}
+write_json {json_out}
+"""
+
+
+def _yosys_error(log: str, rtl: list[Path]) -> str:
+    for ln in log.splitlines():
+        m = _ERR.search(ln)
+        if m:
+            msg = m.group(1).strip()
+            pre = ln[:m.start()].strip().rstrip(":")
+            where = pre if pre else ""
+            if not any(str(p.name) in msg or str(p.name) in where for p in rtl):
+                where = f"{rtl[0]}" + (f": {where}" if where else "")
+            return f"{where}: {msg}" if where else msg
+    return f"{rtl[0]}: yosys failed (no ERROR line)"
+
+
+def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: int = CLUSTER,
+               lib: Path | None = None, allow_latch: bool = False, log=print) -> dict:
+    t0 = time.time()
+    rtl = [Path(p) for p in rtl]
+    for p in rtl:
+        if not p.is_file():
+            raise SynthError(f"{p}: no such RTL file")
+    if not re.fullmatch(r"[A-Za-z_]\w*", top):
+        raise SynthError(f"{rtl[0]}: top module name {top!r} is not a Verilog identifier")
+    if shutil.which("yosys") is None:
+        raise SynthError("yosys not found on PATH")
+    lib = Path(lib) if lib else lib_path("tt")
+    out_dir = Path(out_dir) if out_dir else OUT / top
+    out_dir.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="stscl_synth_") as td:
+        d = Path(td)
+        view = libview.synth_liberty(lib, d / "stscl_synth.lib")
+        script = yosys_script([p.resolve() for p in rtl], top, d / "stscl_synth.lib", bool(view["sequential"]),
+                              d / f"{top}.json")
+        (d / "synth.ys").write_text(script)
+        p = subprocess.run(["yosys", "-q", "-l", str(d / "yosys.log"), "-s", "synth.ys"], cwd=d,
+                           capture_output=True, text=True)
+        ylog = (d / "yosys.log").read_text() if (d / "yosys.log").is_file() else p.stdout + p.stderr
+        for f in ("stscl_synth.lib", "synth.ys", "yosys.log"):
+            if (d / f).is_file():
+                shutil.copyfile(d / f, out_dir / f)
+        if p.returncode != 0:
+            raise SynthError(_yosys_error(ylog + p.stderr, rtl))
+        latches = _LATCH.findall(ylog)
+        if latches and not allow_latch:
+            sig, where = latches[0]
+            raise SynthError(f"{where}: latch inferred for {sig.split('.')[-1].lstrip(chr(92))} (an always block "
+                             "leaves it unassigned on some path; assign it on every path or clock it)")
+        data = json.loads((d / f"{top}.json").read_text())
+        shutil.copyfile(d / f"{top}.json", out_dir / f"{top}.json")
+    mod = data["modules"][top]
+    for cname, c in mod["cells"].items():
+        src = c.get("attributes", {}).get("src", "?").split("|")[0]
+        if _FF_TYPES.match(c["type"]):
+            q = [n for n, nn in mod["netnames"].items() if not nn.get("hide_name")
+                 and set(nn["bits"]) & set(c["connections"].get("Q", []))]
+            raise SynthError(f"{src}: flip-flop for {q[0] if q else 'a signal'}: the library has no flip-flop "
+                             f"cell in {lib.name} (no cell with an ff group)")
+        if c["type"].startswith("$"):
+            raise SynthError(f"{src}: {c['type']} ({cname.lstrip(chr(92))}) could not be mapped onto the library")
+    nl = dualrail.build(mod, top, str(rtl[0]), cluster)
+    text = nl.verilog(f"synthesised by stscl.synth from {', '.join(p.name for p in rtl)} onto the stscl cells "
+                      f"({lib.name}); do not edit")
+    target = out_dir / f"{top}.v"
+    fd, tmp = tempfile.mkstemp(dir=out_dir, prefix=f".{top}.")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, target)
+    cells = nl.cells_used()
+    gates = sum(n for c, n in cells.items() if c not in (dualrail.BIAS, dualrail.C2S, dualrail.S2C))
+    rep = {"top": top, "netlist": str(target), "cells": cells, "gates": gates,
+           "bias_cells": cells.get(dualrail.BIAS, 0), "irefs": nl.irefs, "cluster": cluster,
+           "swaps_folded": sum(1 for c in mod["cells"].values() if c["type"] == libview.SWAP),
+           "seconds": round(time.time() - t0, 2), "liberty": str(lib), "sequential_cells": view["sequential"]}
+    (out_dir / "report.txt").write_text(json.dumps(rep, indent=1) + "\n")
+    log(f"{target}: {gates} gates, {rep['bias_cells']} bias cell(s), cells {cells} "
+        f"({rep['swaps_folded']} inversions folded into rail swaps; {rep['seconds']} s)")
+    if not view["sequential"]:
+        log(f"note: {lib.name} has no flip-flop (no cell with an ff group): sequential RTL cannot be mapped yet")
+    return rep
+
+
+def main(argv: list[str]) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m stscl.synth", description=__doc__.split("\n\n")[0])
+    ap.add_argument("rtl", nargs="+", type=Path)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out", type=Path)
+    ap.add_argument("--cluster", type=int, default=CLUSTER, help=f"cells per bias cell (default {CLUSTER})")
+    ap.add_argument("--lib", type=Path, help="Liberty to map onto (default views/lib tt)")
+    ap.add_argument("--allow-latch", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        synthesise(a.rtl, a.top, a.out, a.cluster, a.lib, a.allow_latch)
+    except (SynthError, libview.SynthViewError) as e:
+        msg = str(e)
+        for p in a.rtl:  # name the file as the user gave it
+            msg = msg.replace(str(p.resolve()), str(p))
+        print(f"error: {msg}", file=sys.stderr)
+        return 1
+    return 0

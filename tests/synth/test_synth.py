@@ -1,0 +1,132 @@
+"""RTL synthesis onto the library (stscl/synth): the synthesis view of the Liberty,
+yosys/ABC mapping, the dual-rail netlist, its equivalence with the RTL by simulation
+with the library's Verilog models, and one clear line for bad RTL."""
+import re
+import subprocess
+import sys
+
+import pytest
+
+from stscl.cells import celltable
+from stscl.characterize import libparse
+from stscl.characterize.liberty import lib_path
+from stscl.synth import dualrail, equiv, libview, run
+from stscl.tech import paths
+
+CASES = paths.ROOT / "tests" / "cases"
+
+
+def test_synthesis_view_has_p_rails_only(tmp_path):
+    out = tmp_path / "s.lib"
+    view = libview.synth_liberty(lib_path("tt"), out)
+    lib = libparse.read(out)
+    names = [c.args[0] for c in lib.find("cell")]
+    assert libview.SWAP in names and set(view["cells"]) <= set(names)
+    assert all(not celltable.CELLS[n].sfb for n in view["cells"] if n in celltable.CELLS)
+    for c in lib.find("cell"):
+        pins = [p.args[0] for p in c.find("pin")]
+        assert not [p for p in pins if p.endswith(("_P", "_N")) or p in ("VBN", "VBP", "IREF")], (c.args, pins)
+        assert not c.find("pg_pin"), c.args
+    swap = lib.one("cell", libview.SWAP)
+    assert float(swap.attrs["area"]) == 0 and swap.one("pin", "X").attrs["function"] == "!A"
+    # yosys reads it without a warning
+    p = subprocess.run(["yosys", "-p", f"read_liberty -lib {out}"], capture_output=True, text=True)
+    assert p.returncode == 0 and "Warning" not in p.stdout, p.stdout[-2000:]
+
+
+@pytest.fixture(scope="module")
+def alu(tmp_path_factory):
+    d = tmp_path_factory.mktemp("alu")
+    rep = run.synthesise([CASES / "synth_alu.v"], "synth_alu", d, log=lambda *a: None)
+    return d, rep
+
+
+def test_synthesised_netlist_keeps_ports_and_uses_library_cells(alu):
+    d, rep = alu
+    text = (d / "synth_alu.v").read_text()
+    assert re.search(r"^module synth_alu \(", text, re.M)
+    for decl in ("input [3:0] a;", "input [3:0] b;", "input sub;", "input [1:0] sel;", "output [4:0] sum;",
+                 "output eq;", "output gt;", "output y;", "output par;"):
+        assert f"  {decl}" in text, decl
+    extra = set(re.findall(r"^  input (\w+);", text, re.M)) - {"a", "b", "sub", "sel"}
+    assert extra and all(re.fullmatch(r"IREF(_\d+)?", p) for p in extra), extra  # only bias references
+    known = set(celltable.CELLS) | set(celltable.CIRCUITS)
+    used = set(re.findall(r"^  (\w+) \w+ \(", text, re.M))
+    assert used <= known, used - known
+    assert libview.SWAP not in text
+    assert rep["bias_cells"] == len(extra)
+    # every cell input that takes a bias net has one of a bias cell's nets
+    assert not re.search(r"\.VB[NP]\(\)", text)
+    assert rep["cells"]["cmos2scl"] == 11 and rep["cells"]["scl2cmos"] == 9  # one per port bit
+
+
+def test_synthesised_netlist_equals_rtl_on_random_vectors(alu):
+    d, _ = alu
+    r = equiv.check([CASES / "synth_alu.v"], "synth_alu", d / "synth_alu.v", n=3000, seed=3)
+    assert r["mismatches"] == 0, r["first"]
+
+
+def test_equivalence_check_catches_a_swapped_rail(alu, tmp_path):
+    """Damage: one gate's input rails exchanged in a copy of the netlist: the simulation must differ."""
+    d, _ = alu
+    text = (d / "synth_alu.v").read_text()
+    m = re.search(r"(scl_and2 \w+ \(\.A_P\()(\w+)(\), \.A_N\()(\w+)\)", text)
+    bad = text[:m.start()] + m.group(1) + m.group(4) + m.group(3) + m.group(2) + ")" + text[m.end():]
+    (tmp_path / "synth_alu.v").write_text(bad)
+    assert equiv.check([CASES / "synth_alu.v"], "synth_alu", tmp_path / "synth_alu.v", n=500)["mismatches"] > 0
+    # a rail wired to both pins of a pair (A_P = A_N) gives x, also caught
+    both = text[:m.start()] + m.group(1) + m.group(2) + m.group(3) + m.group(2) + ")" + text[m.end():]
+    (tmp_path / "synth_alu.v").write_text(both)
+    assert equiv.check([CASES / "synth_alu.v"], "synth_alu", tmp_path / "synth_alu.v", n=500)["mismatches"] > 0
+
+
+def _cli(*args):
+    p = subprocess.run([sys.executable, "-m", "stscl.synth", *map(str, args)], capture_output=True, text=True,
+                       cwd=paths.ROOT)
+    return p.returncode, p.stdout, p.stderr
+
+
+@pytest.mark.parametrize("case, pattern", [
+    ("synth_bad_syntax", r"^error: tests/cases/synth_bad_syntax\.v:5: syntax error"),
+    ("synth_bad_latch", r"^error: tests/cases/synth_bad_latch\.v:3: latch inferred for q "),
+    ("synth_bad_const", r"^error: tests/cases/synth_bad_const\.v: output one: constant 1: the library has no "
+                        r"scl_tie cell"),
+    ("synth_dff", r"^error: tests/cases/synth_dff\.v:\S+: flip-flop for q: the library has no flip-flop"),
+])
+def test_bad_rtl_is_one_clear_line(tmp_path, case, pattern):
+    if case == "synth_bad_const" and (dualrail.TIE in celltable.CELLS or dualrail.TIE in celltable.CIRCUITS):
+        pytest.skip("scl_tie exists: constants are mapped (test_constants_use_the_tie_cell)")
+    if case == "synth_dff" and libview.synth_liberty(lib_path("tt"), tmp_path / "s.lib")["sequential"]:
+        pytest.skip("the Liberty has flip-flops: sequential RTL maps")
+    target = tmp_path / case / f"{case}.v"
+    target.parent.mkdir()
+    target.write_text("// a good netlist from before\n")
+    rc, out, err = _cli(f"tests/cases/{case}.v", "--top", case, "--out", target.parent)
+    assert rc == 1
+    lines = err.strip().splitlines()
+    assert len(lines) == 1 and re.match(pattern, lines[0]), err
+    assert target.read_text() == "// a good netlist from before\n"  # nothing half-written
+
+
+def test_cli_writes_build_synth(tmp_path):
+    rc, out, err = _cli(CASES / "synth_alu.v", "--top", "synth_alu", "--out", tmp_path)
+    assert rc == 0, err
+    assert (tmp_path / "synth_alu.v").is_file() and "synth_alu.v: " in out
+
+
+def test_constants_use_the_tie_cell(tmp_path):
+    if dualrail.TIE not in celltable.CELLS and dualrail.TIE not in celltable.CIRCUITS:
+        pytest.skip("no scl_tie in the cell table yet (test_bad_rtl_is_one_clear_line checks the error)")
+    run.synthesise([CASES / "synth_bad_const.v"], "synth_bad_const", tmp_path, log=lambda *a: None)
+    assert "scl_tie " in (tmp_path / "synth_bad_const.v").read_text()
+    r = equiv.check([CASES / "synth_bad_const.v"], "synth_bad_const", tmp_path / "synth_bad_const.v", n=50)
+    assert r["mismatches"] == 0, r["first"]
+
+
+def test_sequential_rtl_maps_onto_flip_flops(tmp_path):
+    if not libview.synth_liberty(lib_path("tt"), tmp_path / "s.lib")["sequential"]:
+        pytest.skip("no cell with an ff group in the Liberty yet (test_bad_rtl_is_one_clear_line checks the error)")
+    rep = run.synthesise([CASES / "synth_dff.v"], "synth_dff", tmp_path, log=lambda *a: None)
+    assert rep["sequential_cells"]
+    r = equiv.check([CASES / "synth_dff.v"], "synth_dff", tmp_path / "synth_dff.v", n=400, clock="clk")
+    assert r["mismatches"] == 0, r["first"]
