@@ -22,6 +22,8 @@ from stscl.flow.views import (ROW_H, SITE_W, FlowError, detailed_lef, hd_lib, ki
                               need_views, tlef, HD)
 from stscl.verify import tools
 
+PLATFORM_DIR = Path(__file__).resolve().parents[2] / "platform" / "stscl"  # tracks, taps, power (ORFS platform)
+
 
 @dataclass
 class Config:
@@ -87,9 +89,8 @@ def openroad_tcl(cfg: Config, verilog: Path, lef: Path, libs: dict, b: blk.Block
         "openroad.tcl", threads=cfg.threads, tlef=tlef(), hd_lef=kit(f"lef/{HD}.lef"), our_lef=lef,
         hd_lib=hd_lib("tt"), our_lib=libs["tt"], verilog=verilog, top=b.name, dont_touch=list(b.wires),
         die_area=[f"{v:.2f}" for v in die], core_area=[f"{v:.2f}" for v in core],
-        extra_m1_y=list(cfg.extra_m1_y), die_top=die[3], preplace=preplace(b, core, sizes),
-        tap_distance=f"{cfg.tap_distance:g}", m4_pitch=f"{max(20.0, min(50.0, (core[2] - core[0]) / 2)):.2f}",
-        m4_offset="5.0", density=f"{cfg.density:g}", reassign_bias=cfg.reassign_bias,
+        extra_m1_y=list(cfg.extra_m1_y), preplace=preplace(b, core, sizes),
+        tap_distance=f"{cfg.tap_distance:g}", platform_dir=PLATFORM_DIR, density=f"{cfg.density:g}", reassign_bias=cfg.reassign_bias,
         moves=[w for n, v in cfg.moves.items() for w in (n, v[0], v[1])],
         grt_adjust=[w for kv in cfg.grt_adjust.items() for w in kv], drt_iters=cfg.drt_iters,
         out=cfg.run, tcl_dir=tclscript.TCL_DIR)

@@ -5,8 +5,8 @@
 #
 # Parameters: threads, tlef, hd_lef, our_lef, hd_lib, our_lib, verilog, top,
 # dont_touch (nets), die_area, core_area (um boxes), extra_m1_y (nm offsets),
-# die_top (um), preplace ({inst x y} in DBU), tap_distance, m4_pitch, m4_offset,
-# density, reassign_bias (0/1), moves ({inst flip sites}), grt_adjust
+# preplace ({inst x y} in DBU), tap_distance, platform_dir (platform/stscl: tracks,
+# taps, power), density, reassign_bias (0/1), moves ({inst flip sites}), grt_adjust
 # ({layer adjustment}), drt_iters, out (run folder), tcl_dir (this folder).
 
 proc stage {name} {
@@ -32,41 +32,14 @@ set_dont_touch [get_nets $dont_touch]
 
 initialize_floorplan -site unithd -additional_sites unithddbl \
     -die_area $die_area -core_area $core_area
-make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
-make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
-make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
-make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
-if {[llength $extra_m1_y]} {
-    # extra met1 y-track patterns: more access candidates on the tight li1 pins
-    set tg [[ord::get_db_block] findTrackGrid [[ord::get_db_tech] findLayer met1]]
-    foreach off $extra_m1_y { $tg addGridPatternY $off [expr {int($die_top / 0.34)}] 340 }
-}
-make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
-
-# bias cells are placed first (FIRM) on a grid; taps and gates go around them
-set block [ord::get_db_block]
-foreach {n x y} $preplace {
-    set i [$block findInst $n]
-    $i setOrient R0
-    $i setLocation $x $y
-    $i setPlacementStatus FIRM
-}
-
-tapcell -distance $tap_distance -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+# tracks, taps (bias cells pre-placed FIRM first) and power: the ORFS platform's scripts
+set ::env(STSCL_EXTRA_M1_Y) $extra_m1_y
+source [file join $platform_dir make_tracks.tcl]
+set stscl_preplace $preplace
+source [file join $platform_dir tapcell.tcl]
 stage floorplan
 
-# power: met1 follow-pins on the rails, met4 stripes, block pins on met4
-add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-add_global_connection -net VPWR -pin_pattern {^VPB$}
-add_global_connection -net VGND -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -power VPWR -ground VGND
-define_pdn_grid -name core -pins {met4}
-add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch $m4_pitch -offset $m4_offset -extend_to_core_ring
-add_pdn_connect -grid core -layers {met1 met4}
+source [file join $platform_dir pdn.tcl]
 pdngen
 stage pdn
 

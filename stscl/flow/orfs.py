@@ -1,0 +1,177 @@
+"""A synthesised STSCL netlist through OpenROAD-flow-scripts with the project's platform
+(``platform/stscl``), to a routed GDS.
+
+    make platform                      # build/platform/: detailed LEF + GDS of every cell
+    python -m stscl.flow.orfs TOP [--netlist build/synth/TOP/TOP.v] [--util 0.4]
+    make orfs TOP=<module>             # the same after `make synth`
+
+``TOP`` runs in ``build/orfs/<TOP>/`` (config.mk, constraint.sdc, ORFS's logs,
+objects, reports and results; ``results/stscl/<TOP>/base/6_final.gds``).  The
+design config is what a user writes by hand for their own block (README, "Using the
+library in your flow"); this module writes it and reads the results back:
+cells, area, worst path (OpenSTA in ORFS's final report), route DRC count, time.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from stscl import build
+from stscl.flow.views import FlowError, detailed_lef
+from stscl.tech import paths
+
+PLATFORM_DIR = paths.ROOT / "platform" / "stscl"
+PREP = paths.BUILD / "platform"
+RUNS = paths.BUILD / "orfs"
+
+
+def prepare(cells=None, log=print) -> Path:
+    """build/platform/: the cells' detailed LEF (stscl_cells.lef) and their GDS (gds/)."""
+    cells = list(cells or build.LAYOUT_CELLS)
+    miss = [c for c in cells if not (build.BUILD / c / f"{c}.gds").is_file()]
+    if miss:
+        raise FlowError(f"cells not built: {', '.join(miss)} (run `make`)")
+    tmp = paths.BUILD / "platform.tmp"
+    shutil.rmtree(tmp, ignore_errors=True)
+    (tmp / "gds").mkdir(parents=True)
+    detailed_lef(cells, tmp)
+    for c in cells:
+        shutil.copyfile(build.BUILD / c / f"{c}.gds", tmp / "gds" / f"{c}.gds")
+    shutil.rmtree(PREP, ignore_errors=True)
+    tmp.rename(PREP)
+    log(f"{PREP}: detailed LEF and GDS of {len(cells)} cells")
+    return PREP
+
+
+def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: float) -> Path:
+    """The design config a user writes for a block (here written for them)."""
+    run.mkdir(parents=True, exist_ok=True)
+    sdc = run / "constraint.sdc"
+    sdc.write_text(
+        "# STSCL block: no clock in a combinational block; a virtual clock times port to port\n"
+        f"create_clock -name vclk -period {period_ns:g}\n"
+        "set_input_delay 0 -clock vclk [delete_from_list [all_inputs] [get_ports IREF*]]\n"
+        "set_output_delay 0 -clock vclk [all_outputs]\n"
+        "set_input_transition 30 [all_inputs]\n"
+        "set_load 0.005 [all_outputs]\n")
+    cfg = run / "config.mk"
+    cfg.write_text(
+        f"# {top}: a synthesised STSCL block on the stscl ORFS platform (written by stscl/flow/orfs.py)\n"
+        "export PLATFORM     = stscl\n"
+        f"export PLATFORM_DIR = {PLATFORM_DIR}\n"
+        f"export DESIGN_NAME  = {top}\n"
+        f"export SYNTH_NETLIST_FILES = {netlist.resolve()}\n"
+        f"export SDC_FILE     = {sdc}\n"
+        f"export CORE_UTILIZATION = {util * 100:g}\n"
+        "export CORE_ASPECT_RATIO = 1\n"
+        "export CORE_MARGIN = 5.44\n")
+    return cfg
+
+
+def run_orfs(top: str, netlist: Path | None = None, util: float = 0.35, period_ns: float = 20000.0,
+             log=print) -> dict:
+    flow = os.environ.get("FLOW_HOME")
+    if not flow or not (Path(flow) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder")
+    netlist = Path(netlist) if netlist else paths.BUILD / "synth" / top / f"{top}.v"
+    if not netlist.is_file():
+        raise FlowError(f"{netlist} missing: run `make synth RTL=... TOP={top}` first")
+    if not (PREP / "stscl_cells.lef").is_file():
+        prepare(log=log)
+    run = RUNS / top
+    shutil.rmtree(run, ignore_errors=True)
+    cfg = design_config(top, netlist, run, util, period_ns)
+    t0 = time.time()
+    env = {**os.environ, "WORK_HOME": str(run), "NUM_CORES": "2"}
+    log(f"[{top}] ORFS (make -f $FLOW_HOME/Makefile DESIGN_CONFIG={cfg}) ...")
+    p = subprocess.run(["make", "-f", str(Path(flow) / "Makefile"), f"DESIGN_CONFIG={cfg}", "finish"],
+                       cwd=flow, env=env, capture_output=True, text=True, timeout=7200)
+    (run / "make.log").write_text(p.stdout + p.stderr)
+    res = {"top": top, "seconds": round(time.time() - t0, 1), "exit": p.returncode, "log": str(run / "make.log")}
+    base = run / "results" / "stscl" / top / "base"
+    res["gds"] = str(base / "6_final.gds") if (base / "6_final.gds").is_file() else None
+    res.update(_metrics(run, top))
+    if p.returncode or not res["gds"]:
+        (run / "result.json").write_text(json.dumps(res, indent=1))
+        tail = [ln for ln in (p.stdout + p.stderr).splitlines() if "ERROR" in ln or "Error" in ln][:3]
+        raise FlowError(f"{top}: ORFS failed (exit {p.returncode}): {' | '.join(tail) or 'see ' + res['log']}")
+    check_result(res, netlist, run, top)
+    (run / "result.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def _metrics(run: Path, top: str) -> dict:
+    out: dict = {}
+    logs = run / "logs" / "stscl" / top / "base"
+    rep = run / "reports" / "stscl" / top / "base"
+    drc = rep / "5_route_drc.rpt"
+    if drc.is_file():  # the detailed router's violation list (empty: none)
+        out["route_violations"] = len(re.findall(r"^\s*violation type", drc.read_text(), re.M))
+    fin = rep / "6_finish.rpt"
+    if fin.is_file():
+        arr = [float(x) for x in re.findall(r"^\s*([-\d.]+)\s+data arrival time", fin.read_text(), re.M)]
+        out["worst_arrival_ns"] = max(arr) if arr else None
+    js = logs / "6_report.json"
+    if js.is_file():
+        d = json.loads(js.read_text())
+        for k, name in (("finish__design__instance__area__stdcell", "cell_area_um2"),
+                        ("finish__design__core__area", "core_area_um2"), ("finish__design__die__area", "die_area_um2"),
+                        ("finish__timing__setup__ws", "worst_slack_ns")):
+            if k in d:
+                out[name] = d[k]
+    return out
+
+
+def _cells(verilog: Path) -> dict[str, int]:
+    out: dict[str, int] = {}
+    for c in re.findall(r"^\s*(\w+)\s+\\?\S+\s*\(", verilog.read_text(), re.M):
+        if c != "module":
+            out[c] = out.get(c, 0) + 1
+    return out
+
+
+def check_result(res: dict, netlist: Path, run: Path, top: str) -> dict:
+    """The routed netlist holds exactly the synthesised instances (no buffer, no hd logic cell,
+    nothing resized); KLayout's sky130A_mr.drc on the merged GDS."""
+    from stscl.verify import tools
+    final = run / "results" / "stscl" / top / "base" / "6_final.v"
+    want, got = _cells(netlist), _cells(final)
+    res["cells"] = got
+    res["netlist_unchanged"] = want == got
+    res["hd_logic_cells"] = sum(n for c, n in got.items() if c.startswith("sky130_fd_sc_hd__"))
+    d = run / "drc"
+    d.mkdir(exist_ok=True)
+    k = tools.klayout_drc(Path(res["gds"]).resolve(), top, d.resolve(), f"{top}: KLayout DRC on the ORFS GDS")
+    res["klayout_drc"] = k.count
+    res["klayout_summary"] = k.summary()
+    return res
+
+
+def main(argv: list[str]) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m stscl.flow.orfs")
+    ap.add_argument("top", nargs="?")
+    ap.add_argument("--netlist", type=Path)
+    ap.add_argument("--util", type=float, default=0.35)
+    ap.add_argument("--prepare", action="store_true", help="only write build/platform/")
+    a = ap.parse_args(argv)
+    try:
+        if a.prepare or not a.top:
+            prepare()
+            return 0
+        r = run_orfs(a.top, a.netlist, a.util)
+    except FlowError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    print(json.dumps(r, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
