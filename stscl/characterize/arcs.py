@@ -21,7 +21,7 @@ import time
 import numpy as np
 
 from stscl.cells.logic import CCell, ccell, sense, sensitising
-from stscl.characterize import spice
+from stscl.characterize import power, spice
 from stscl.characterize.netlists import BIAS, CharError, Netlists, conn_of, supply
 from stscl.tech.oppoint import TEMP, VDD, VSW as VSW_MIN
 
@@ -34,6 +34,21 @@ from stscl.tech.oppoint import TEMP, VDD, VSW as VSW_MIN
 SLEWS_NS = (80.0, 300.0, 1000.0, 3000.0)
 LOADS_PF = (0.001, 0.01, 0.03, 0.1)
 REF_SLEW_NS, REF_LOAD_PF = 300.0, 0.01  # the point quoted in reports and specify blocks (a grid point)
+# A CMOS input (cmos2scl A) is driven by a CMOS gate: edges of ns, not of STSCL's us.  At the
+# STSCL slews its input inverter switched long before A reached 50 % of VPWR on the slowest
+# ramps (3000 ns: cell_fall -22 ns); a CMOS pin gets its own index (the converters' own CMOS
+# output, scl2cmos X, has 6..60 ns edges).
+CMOS_SLEWS_NS = (2.0, 10.0, 30.0, 100.0)
+CMOS_REF_SLEW_NS = 30.0
+
+
+def slews_of(c: CCell) -> tuple[float, ...]:
+    """The input-slew index of a cell: STSCL pairs or a CMOS pin."""
+    return SLEWS_NS if c.in_diff else CMOS_SLEWS_NS
+
+
+def ref_slew_of(c: CCell) -> float:
+    return REF_SLEW_NS if c.in_diff else CMOS_REF_SLEW_NS
 
 T_EDGE1 = 2e-6
 CUBIC = True  # cubic interpolation of the crossings
@@ -230,6 +245,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
             t = a[:, 0]
             vin, vout, idd, ip, inn = a[:, 1], a[:, 3], -a[:, 5], a[:, 7], a[:, 9]
             tr = s * 1e-9 / 0.6
+            touts = []
             for edge, (ta, tb) in (("rise", (t1, t2)), ("fall", (t2, tstop))):
                 tin = _cross(t, vin, in_mid, ta - 1e-12, edge == "rise")
                 before = vout[np.searchsorted(t, ta) - 1]
@@ -255,21 +271,25 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                 t80 = _cross(t, vout, v80, ta, out_rise)
                 if tin is None or tout is None or t20 is None or t80 is None or tout > tb:
                     raise CharError(c.name, corner, f"{tag}: output does not cross within the window")
-                # energy from VPWR beyond the static current (before the output crossing: the old
-                # state's current; after it: the new state's)
-                m = (t >= ta) & (t <= tb)
-                i0, i1 = idd[np.searchsorted(t, ta) - 1], idd[np.searchsorted(t, tb - 1e-9) - 1]
-                base = np.where(t[m] < tout, i0, i1)
-                energy = vdd * float(np.trapezoid(idd[m] - base, t[m]))
+                touts.append(tout)
                 # input charge over the ramp and its settling (the mid (slew, load) copy is used)
                 w = (t >= ta) & (t <= ta + tr + 5 * (tout - tin) + 1e-6)
                 q_p = float(np.trapezoid(ip[w], t[w]))
                 q_n = float(np.trapezoid(inn[w], t[w]))
                 events.append({"slew": s, "load": cl, "in_edge": edge, "out_edge": "rise" if out_rise else "fall",
-                               "delay": tout - tin, "trans": t80 - t20, "energy": energy,
+                               "delay": tout - tin, "trans": t80 - t20,
                                "q_p": q_p, "q_n": q_n, "swing": min(abs(before), abs(after)), "side": side})
+            # internal energy: one whole cycle beyond the baseline, half to each edge (stscl.characterize.power)
+            if qs is not None:
+                base = np.interp(power.ramp_fraction(t, t1, t2, tr), *qs[si])
+            else:
+                base = power.step_baseline(t, idd, t1, t2, *touts)
+            e_half = power.cycle_energy(t, idd, base, t1, vdd) / 2
+            for e in events[-2:]:
+                e["energy"] = e_half
         return events
 
+    qs = power.quasi_static(nl, c, corner, lv, i, sides, vdd, temp) if power.uses_quasi_static(c) else None
     tmax = TMAX or min(min(slews), 100.0) * 1e-9 / 4
     for _ in range(3):
         events = simulate(tmax)
@@ -291,7 +311,8 @@ def load_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, load: float, vdd:
     first = T_SETTLE_CELL.get(c.name, SETTLE_BY_LOAD[load])
 
     def run(settle):
-        return arc_deck(nl, c, corner, lv, i, sensitising(c, i), loads=(load,), settle=settle, vdd=vdd, temp=temp)
+        return arc_deck(nl, c, corner, lv, i, sensitising(c, i), slews=slews_of(c), loads=(load,), settle=settle,
+                        vdd=vdd, temp=temp)
     try:
         return run(first)
     except CharError as e:
@@ -312,7 +333,9 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict,
         for load in LOADS_PF:
             arcs[i] += load_deck(nl, c, corner, lv, i, load, vdd, temp)
     dv = (lv[0] - lv[1]) if c.in_diff else vdd
-    return {"cell": name, "corner": corner, "levels": lv, "static": static, "arcs": arcs,
+    bias_caps = power.bias_pin_caps(nl, c, corner, lv, vdd, temp)
+    return {"cell": name, "corner": corner, "levels": lv, "static": static, "arcs": arcs, "slews": slews_of(c),
+            "ref_slew": ref_slew_of(c), "bias_caps": bias_caps,
             "sense": {i: sense(c, i) for i in c.inputs}, "dv_in": dv, "seconds": time.time() - t0}
 
 
@@ -322,11 +345,11 @@ def tables(res: dict, i: str) -> dict:
     out = {}
     for q, key in (("cell", "delay"), ("transition", "trans"), ("power", "energy")):
         for oe in ("rise", "fall"):
-            t = np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
+            t = np.full((len(res["slews"]), len(LOADS_PF)), np.nan)
             for e in res["arcs"][i]:
                 if e["out_edge"] != oe:
                     continue
-                a, b = SLEWS_NS.index(e["slew"]), LOADS_PF.index(e["load"])
+                a, b = res["slews"].index(e["slew"]), LOADS_PF.index(e["load"])
                 v = e[key] * (1e9 if key != "energy" else 1e12)  # ns; pJ
                 t[a, b] = v if np.isnan(t[a, b]) else max(t[a, b], v)
             if np.isnan(t).any():
@@ -339,7 +362,7 @@ def tables(res: dict, i: str) -> dict:
 def pin_caps(res: dict, i: str) -> dict:
     """Input capacitance (pF) of i's pins from the charge drawn during the
     reference (slew, load) edges: C = |Q| / dV."""
-    ref = [e for e in res["arcs"][i] if e["slew"] == REF_SLEW_NS and e["load"] == REF_LOAD_PF]
+    ref = [e for e in res["arcs"][i] if e["slew"] == res["ref_slew"] and e["load"] == REF_LOAD_PF]
     caps = {}
     for pin, key in (("P", "q_p"), ("N", "q_n")):
         rise = [abs(e[key]) for e in ref if (e["in_edge"] == "rise") == (pin == "P")]
@@ -355,6 +378,7 @@ def bias_static(nl: Netlists, corner: str, vdd: float = VDD, temp: float = TEMP)
     body = nl.includes() + supply("vdd", vdd=vdd) + nl.bias("")
     r = spice.run(body, "op\necho RES vbn $&v(vbn)\necho RES vbp $&v(vbp)\necho RES idd $&i(vdd)\n",
                   cell=BIAS, corner=corner, want=("vbn", "vbp", "idd"), temp=temp)
-    return {"cell": BIAS, "corner": corner, "vbn": r["vbn"], "vbp": r["vbp"], "idd": -r["idd"]}
+    return {"cell": BIAS, "corner": corner, "vbn": r["vbn"], "vbp": r["vbp"], "idd": -r["idd"],
+            "bias_caps": power.bias_pin_caps(nl, None, corner, None, vdd, temp)}
 
 

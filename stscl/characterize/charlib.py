@@ -29,8 +29,8 @@ from pathlib import Path
 
 from stscl.cells.logic import ccell, sensitising
 from stscl.characterize import spice
-from stscl.characterize.arcs import (REF_LOAD_PF, REF_SLEW_NS, T_SETTLE, T_SETTLE_CELL, arc_deck, bias_static,
-                                     characterise, driver_levels)
+from stscl.characterize.arcs import (REF_LOAD_PF, T_SETTLE, T_SETTLE_CELL, arc_deck, bias_static,
+                                     characterise, driver_levels, ref_slew_of)
 from stscl.characterize.liberty import LIB_DIR, area_of, liberty, lib_path
 from stscl.characterize.netlists import (ALL_CELLS, BIAS, CharError, Netlists, available_cells, pex_path,
                                          wait_for_rebuilds)
@@ -137,7 +137,7 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
             c = ccell(name)
             i = c.inputs[0]
             ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i),
-                          slews=(REF_SLEW_NS,), loads=(REF_LOAD_PF,), vdd=vdd, temp=temp)
+                          slews=(ref_slew_of(c),), loads=(REF_LOAD_PF,), vdd=vdd, temp=temp)
             rel = f"{i}_P" if c.in_diff else i
             return [{"cell": name, "corner": corner, "related": rel, "table": f"cell_{e['out_edge']}",
                      "in_edge": e["in_edge"], "side": e["side"], "delay_ns": e["delay"] * 1e9} for e in ev]
@@ -166,7 +166,7 @@ def compare_arcs(lib, entries, tol: float = 0.10) -> list[str]:
     for e in worst.values():
         out = "X_P" if ccell(e["cell"]).out_diff else "X"
         t = libparse.arc(lib, e["cell"], out, e["related"]).one(e["table"])
-        v = libparse.lookup(t, REF_SLEW_NS, REF_LOAD_PF)
+        v = libparse.lookup(t, ref_slew_of(ccell(e["cell"])), REF_LOAD_PF)
         if abs(v - e["delay_ns"]) > tol * e["delay_ns"]:
             bad.append(f"{e['cell']} @ {e['corner']}: {e['related']} -> {out} {e['table']}: table {v:.4g} ns, "
                        f"re-simulated {e['delay_ns']:.4g} ns ({100 * (v / e['delay_ns'] - 1):+.1f} %)")

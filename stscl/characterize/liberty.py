@@ -6,13 +6,14 @@ caller, defaulting to :mod:`stscl.tech.oppoint`.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import numpy as np
 
 from stscl.tech import paths
 from stscl.cells.logic import ccell, liberty_expr, n_rail_expr, when_of
-from stscl.characterize.arcs import LOADS_PF, SLEWS_NS, pin_caps, tables
+from stscl.characterize.arcs import CMOS_SLEWS_NS, LOADS_PF, SLEWS_NS, pin_caps, tables
 from stscl.characterize.netlists import ALL_CELLS, BIAS
 from stscl.tech.oppoint import IREF, TEMP, VDD, corner_name
 
@@ -34,13 +35,20 @@ def fmt(x: float) -> str:
     return "0" if s in ("-0", "0.0") else s
 
 
+def _tpl(kind: str, tag: str, slews) -> str:
+    """Template names: del_1_4_4 / power_outputs_4_4 (STSCL slews), del_cmos_4_4 / power_cmos_4_4."""
+    if kind == "del":
+        return f"del_{tag or '1_'}{len(slews)}_{len(LOADS_PF)}"
+    return f"power_{tag or 'outputs_'}{len(slews)}_{len(LOADS_PF)}"
+
+
 def _row(v) -> str:
     return ", ".join(fmt(x) for x in v)
 
 
-def _table(kind: str, template: str, t: np.ndarray, ind: str) -> list[str]:
+def _table(kind: str, template: str, t: np.ndarray, ind: str, slews=SLEWS_NS) -> list[str]:
     L = [f"{ind}{kind} (\"{template}\") {{",
-         f"{ind}    index_1(\"{_row(SLEWS_NS)}\");",
+         f"{ind}    index_1(\"{_row(slews)}\");",
          f"{ind}    index_2(\"{_row(LOADS_PF)}\");",
          f"{ind}    values(" + ", \\\n".join(
              (f"{ind}        " if k else "") + f"\"{_row(r)}\"" for k, r in enumerate(t)) + ");",
@@ -72,9 +80,15 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
          " * on the inputs' _P rails and timing arcs from every _P input; X_N has the complementary",
          " * function written on the _N rails and arcs from every _N input, with the same tables",
          " * (rise and fall exchanged).  OpenSTA ignores complementary_pin, so none is used.",
-         " * VBN / VBP are bias inputs without arcs.  Every cell is dont_use: resizers never pick them.",
+         " * VBN / VBP are bias inputs without arcs; their capacitance (and IREF's) is measured (AC at 1 kHz).",
+         " * No cell is dont_use: each has a user_function_class of its own level family (plain / SFB),",
+         " * so a resizer never swaps a plain cell for an SFB one; the flow keeps buffers off the bias and",
+         " * differential nets with set_dont_touch on those nets (platform/stscl).",
+         " * A CMOS input (cmos2scl A) has its own slew index (del_cmos_*, power_cmos_*): CMOS edges.",
          " * Leakage = static current drawn from VPWR in each input state x VPWR.",
-         " * Internal power = energy drawn from VPWR during a switching event beyond the static current.",
+         " * Internal power = energy drawn from VPWR over a whole input cycle beyond the quasi-static",
+         " * current (converters: the settled states' currents), half to each edge, shared by the output",
+         " * rails (stscl/characterize/power.py).",
          ]
     if missing:
         L.append(" * Not characterised (no extracted layout yet): " + ", ".join(missing) + ".")
@@ -116,23 +130,23 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
           "    slew_lower_threshold_pct_rise : 20.0;",
           "    slew_upper_threshold_pct_fall : 80.0;",
           "    slew_upper_threshold_pct_rise : 80.0;",
-          "    slew_derate_from_library : 1.0;",
-          f"    lu_table_template (\"del_1_{len(SLEWS_NS)}_{len(LOADS_PF)}\") {{",
-          "        variable_1 : \"input_net_transition\";",
-          "        variable_2 : \"total_output_net_capacitance\";",
-          f"        index_1 (\"{_row(SLEWS_NS)}\");",
-          f"        index_2 (\"{_row(LOADS_PF)}\");",
-          "    }",
-          f"    power_lut_template (\"power_outputs_{len(SLEWS_NS)}_{len(LOADS_PF)}\") {{",
-          "        variable_1 : \"input_transition_time\";",
-          "        variable_2 : \"total_output_net_capacitance\";",
-          f"        index_1 (\"{_row(SLEWS_NS)}\");",
-          f"        index_2 (\"{_row(LOADS_PF)}\");",
-          "    }"]
-    dtpl, ptpl = f"del_1_{len(SLEWS_NS)}_{len(LOADS_PF)}", f"power_outputs_{len(SLEWS_NS)}_{len(LOADS_PF)}"
+          "    slew_derate_from_library : 1.0;"]
+    for tag, slews in (("", SLEWS_NS), ("cmos_", CMOS_SLEWS_NS)):
+        L += [f"    lu_table_template (\"{_tpl('del', tag, slews)}\") {{",
+              "        variable_1 : \"input_net_transition\";",
+              "        variable_2 : \"total_output_net_capacitance\";",
+              f"        index_1 (\"{_row(slews)}\");",
+              f"        index_2 (\"{_row(LOADS_PF)}\");",
+              "    }",
+              f"    power_lut_template (\"{_tpl('power', tag, slews)}\") {{",
+              "        variable_1 : \"input_transition_time\";",
+              "        variable_2 : \"total_output_net_capacitance\";",
+              f"        index_1 (\"{_row(slews)}\");",
+              f"        index_2 (\"{_row(LOADS_PF)}\");",
+              "    }"]
     for name in [n for n in ALL_CELLS if n in results]:
         res = results[name]
-        L += [""] + cell_group(name, res, areas[name], dtpl, ptpl, vdd)
+        L += [""] + cell_group(name, res, areas[name], vdd)
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -146,21 +160,32 @@ def _pg(ind: str) -> list[str]:
             f"{ind}    voltage_name : \"VPWR\";", f"{ind}}}"]
 
 
-def _plain_input(pin: str, ind: str, cap=None) -> list[str]:
+def _plain_input(pin: str, ind: str, cap=None, max_tr: float | None = None) -> list[str]:
+    """An input pin; ``cap`` (rise, fall) for a logic input, a single number for a bias pin."""
     L = [f"{ind}pin (\"{pin}\") {{", f"{ind}    direction : \"input\";"]
-    if cap is not None:
+    if isinstance(cap, tuple):
         L += [f"{ind}    capacitance : {fmt(max(cap))};", f"{ind}    rise_capacitance : {fmt(cap[0])};",
-              f"{ind}    fall_capacitance : {fmt(cap[1])};", f"{ind}    max_transition : {fmt(max(SLEWS_NS))};"]
+              f"{ind}    fall_capacitance : {fmt(cap[1])};", f"{ind}    max_transition : {fmt(max_tr)};"]
+    elif cap is not None:
+        L.append(f"{ind}    capacitance : {fmt(cap)};")
     L += [f"{ind}    related_ground_pin : \"VGND\";", f"{ind}    related_power_pin : \"VPWR\";", f"{ind}}}"]
     return L
 
 
-def cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd: float = VDD) -> list[str]:
+def function_class(name: str) -> str:
+    """``user_function_class``: cells a resizer may swap share one.  A drive suffix (_1, _2 ...)
+    is dropped, the level family is kept: scl_buf_sfb_1 and a later scl_buf_sfb_2 share
+    "scl_buf_sfb", never "scl_buf" (plain and SFB outputs drive different levels)."""
+    return re.sub(r"_\d+$", "", name)
+
+
+def cell_group(name: str, res: dict, area: float, vdd: float = VDD) -> list[str]:
     ind = "        "
-    L = [f"    cell (\"{name}\") {{", f"{ind}area : {fmt(area)};", f"{ind}dont_use : true;"]
+    L = [f"    cell (\"{name}\") {{", f"{ind}area : {fmt(area)};",
+         f"{ind}user_function_class : \"{function_class(name)}\";"]
     if name == BIAS:
         L += [f"{ind}cell_leakage_power : {fmt(res['idd'] * vdd * 1e9)};"] + _pg(ind)
-        L += _plain_input("IREF", ind)
+        L += _plain_input("IREF", ind, res["bias_caps"]["IREF"])
         for p in ("VBN", "VBP"):
             L += [f"{ind}pin (\"{p}\") {{", f"{ind}    direction : \"output\";",
                   f"{ind}    related_ground_pin : \"VGND\";", f"{ind}    related_power_pin : \"VPWR\";", f"{ind}}}"]
@@ -172,15 +197,17 @@ def cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd: flo
         L += [f"{ind}leakage_power () {{", f"{ind}    value : {fmt(v)};", f"{ind}    when : \"{w}\";", f"{ind}}}"]
     L.append(f"{ind}cell_leakage_power : {fmt(sum(v for _, v in leak) / len(leak))};")
     L += _pg(ind)
+    slews = tuple(res["slews"])
+    dtpl, ptpl = (_tpl(k, "" if c.in_diff else "cmos_", slews) for k in ("del", "power"))
     for i in c.inputs:
         caps = pin_caps(res, i)
         if c.in_diff:
-            L += _plain_input(f"{i}_P", ind, caps["P"]) + _plain_input(f"{i}_N", ind, caps["N"])
+            L += _plain_input(f"{i}_P", ind, caps["P"], max(slews)) + _plain_input(f"{i}_N", ind, caps["N"], max(slews))
         else:
-            L += _plain_input(i, ind, caps["P"])
-    L += _plain_input("VBN", ind)
-    if "VBP" in c.pins:
-        L += _plain_input("VBP", ind)
+            L += _plain_input(i, ind, caps["P"], max(slews))
+    for p in ("VBN", "VBP"):
+        if p in c.pins:
+            L += _plain_input(p, ind, res["bias_caps"][p])
     tabs = {i: tables(res, i) for i in c.inputs}
     if c.out_diff:
         outs = [("X_P", liberty_expr(c.expr), False),
@@ -199,19 +226,21 @@ def cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd: flo
             sns = res["sense"][i]
             if neg and not c.in_diff:  # cmos2scl X_N from single A: inverted sense
                 sns = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}.get(sns, sns)
-            if not neg:
-                L += [f"{ind}    internal_power () {{", f"{ind}        related_pin : \"{rel}\";"]
-                L += _table("rise_power", ptpl, t["rise_power"], ind + "        ")
-                L += _table("fall_power", ptpl, t["fall_power"], ind + "        ")
-                L.append(f"{ind}    }}")
+            # the event's energy, shared by the output rails that toggle (both, or the one X)
+            share = 1.0 / len(outs)
+            rp, fp = sw(t["rise_power"], t["fall_power"])
+            L += [f"{ind}    internal_power () {{", f"{ind}        related_pin : \"{rel}\";"]
+            L += _table("rise_power", ptpl, rp * share, ind + "        ", slews)
+            L += _table("fall_power", ptpl, fp * share, ind + "        ", slews)
+            L.append(f"{ind}    }}")
             cr, cf = sw(t["cell_rise"], t["cell_fall"])
             rt, ft = sw(t["rise_transition"], t["fall_transition"])
             L += [f"{ind}    timing () {{", f"{ind}        related_pin : \"{rel}\";",
                   f"{ind}        timing_sense : \"{sns}\";", f"{ind}        timing_type : \"combinational\";"]
-            L += _table("cell_rise", dtpl, cr, ind + "        ")
-            L += _table("cell_fall", dtpl, cf, ind + "        ")
-            L += _table("rise_transition", dtpl, rt, ind + "        ")
-            L += _table("fall_transition", dtpl, ft, ind + "        ")
+            L += _table("cell_rise", dtpl, cr, ind + "        ", slews)
+            L += _table("cell_fall", dtpl, cf, ind + "        ", slews)
+            L += _table("rise_transition", dtpl, rt, ind + "        ", slews)
+            L += _table("fall_transition", dtpl, ft, ind + "        ", slews)
             L.append(f"{ind}    }}")
         L.append(f"{ind}}}")
     L.append("    }")

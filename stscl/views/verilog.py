@@ -21,7 +21,7 @@ views/verilog/stscl.v (all cells, in celltable order).
   ``VPWR``, ``VGND``, ``VNB`` are ports only under ``USE_POWER_PINS`` as in
   sky130_fd_sc_hd.
 * ``specify`` delays come from the Liberty tables (views/lib/): the entry at
-  input slew 300 ns and load 10 fF (a grid point), as (min:typ:max) =
+  input slew 300 ns (a CMOS input: 30 ns) and load 10 fF (a grid point), as (min:typ:max) =
   (tt:tt:ss) in ns.  Paths: every ``<in>_P => X_P`` and ``<in>_N => X_N``
   (the arcs of the Liberty files).  A cell missing from the Liberty files
   gets no specify block and says so.
@@ -34,7 +34,7 @@ from pathlib import Path
 from stscl.tech import paths
 from stscl.cells import celltable
 from stscl.cells.logic import ccell, n_rail_expr
-from stscl.characterize.arcs import REF_LOAD_PF, REF_SLEW_NS
+from stscl.characterize.arcs import REF_LOAD_PF, ref_slew_of
 from stscl.characterize.liberty import fmt, lib_path
 from stscl.characterize.netlists import BIAS
 from stscl.tech.oppoint import CORNERS
@@ -90,13 +90,13 @@ def _specify(name: str, libs: dict) -> list[str]:
             paths.append((i, o))
     L = ["    // timing paths are for event simulators; the linter would only report ignoring them",
          "    /* verilator lint_off SPECIFYIGN */",
-         "    specify", f"        // ns at input slew {fmt(REF_SLEW_NS)} ns, load "
+         "    specify", f"        // ns at input slew {fmt(ref_slew_of(ccell(name)))} ns, load "
          f"{fmt(REF_LOAD_PF * 1000)} fF from views/lib: (tt:tt:ss)"]
     for i, o in paths:
         d = {}
         for corner, lib in libs.items():
             a = libparse.arc(lib, name, o, i)
-            d[corner] = [libparse.lookup(a.one(k), REF_SLEW_NS, REF_LOAD_PF)
+            d[corner] = [libparse.lookup(a.one(k), ref_slew_of(ccell(name)), REF_LOAD_PF)
                          for k in ("cell_rise", "cell_fall")]
         tt, ss = d.get("tt", d.get("ss")), d.get("ss", d.get("tt"))
         rf = ", ".join(f"{fmt(tt[k])}:{fmt(tt[k])}:{fmt(ss[k])}" for k in (0, 1))

@@ -141,9 +141,10 @@ def test_verilog_specify_from_liberty(name):
     for i, o, d in paths:
         vals = [[float(x) for x in part.split(":")] for part in d.split(",")]
         for k, key in enumerate(("cell_rise", "cell_fall")):
-            tt = libparse.lookup(libparse.arc(libs["tt"], name, o, i).one(key), arcs.REF_SLEW_NS,
+            ref = arcs.ref_slew_of(logic.ccell(name))
+            tt = libparse.lookup(libparse.arc(libs["tt"], name, o, i).one(key), ref,
                                  arcs.REF_LOAD_PF)
-            ss = libparse.lookup(libparse.arc(libs["ss"], name, o, i).one(key), arcs.REF_SLEW_NS,
+            ss = libparse.lookup(libparse.arc(libs["ss"], name, o, i).one(key), ref,
                                  arcs.REF_LOAD_PF)
             assert vals[k] == pytest.approx([tt, tt, ss], rel=1e-3), (name, i, o, key)
 
@@ -224,9 +225,14 @@ def test_liberty_structure(libs):
         assert "crosses zero" in text and "Delay threshold" in text
         assert not re.search(r"20\d\d-\d\d-\d\d|\d\d:\d\d:\d\d", text), "dates/times make the file non-deterministic"
         for cell in lib.find("cell"):
-            assert cell.attrs.get("dont_use") == "true", cell.args
+            # no dont_use: resizers are kept off by the function classes and dont_touch nets
+            assert "dont_use" not in cell.attrs, cell.args
+            assert cell.attrs.get("user_function_class") == liberty.function_class(cell.args[0]), cell.args
             kinds = {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")}
             assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VNB": "pwell"}
+            for p in cell.find("pin"):  # bias pins carry their measured capacitance
+                if p.args[0] in ("VBN", "VBP", "IREF") and p.attrs["direction"] == "input":
+                    assert 0 < float(p.attrs["capacitance"]) < 0.1, (corner, cell.args, p.args)
         for name in LOGIC + logic.CIRCUIT_CELLS:
             if not lib.find("cell", name):
                 continue
@@ -236,14 +242,19 @@ def test_liberty_structure(libs):
                 if p.attrs["direction"] == "input" and p.args[0] not in ("VBN", "VBP"):
                     assert 0 < float(p.attrs["capacitance"]) < 0.05, (name, p.args)
                 if p.attrs["direction"] == "output":
+                    # internal power on every output (each rail carries its share of the event)
+                    assert {g.attrs["related_pin"] for g in p.find("internal_power")} == \
+                        {g.attrs["related_pin"] for g in p.find("timing")}, (name, p.args)
+                    for g in p.find("internal_power"):
+                        for k in ("rise_power", "fall_power"):
+                            _, _, v = g.one(k).table()
+                            assert np.all(v >= 0), (corner, name, p.args, g.attrs["related_pin"], k, v.min())
                     for t in p.find("timing"):
                         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                             _, _, v = t.one(k).table()
                             assert np.all(np.diff(v, axis=1) > 0), (name, p.args, k)
-                            # a CMOS input (cmos2scl A) crosses 50 % VPWR after its inverter has
-                            # switched on the slowest ramps: negative delays there are real
-                            if logic.ccell(name).in_diff or k.endswith("transition"):
-                                assert np.all(v > 0), (name, p.args, k)
+                            # a CMOS input (cmos2scl A) has its own CMOS slew index: positive too
+                            assert np.all(v > 0), (corner, name, p.args, k)
 
 
 def test_liberty_has_every_cell(libs):

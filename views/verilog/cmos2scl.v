@@ -35,9 +35,9 @@ module cmos2scl (
     // timing paths are for event simulators; the linter would only report ignoring them
     /* verilator lint_off SPECIFYIGN */
     specify
-        // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (234.9:234.9:266.7, 161.8:161.8:173.9);
-        (A => X_N) = (161.8:161.8:173.9, 234.9:234.9:266.7);
+        // ns at input slew 30 ns, load 10 fF from views/lib: (tt:tt:ss)
+        (A => X_P) = (227.7:227.7:244.7, 185:185:191.8);
+        (A => X_N) = (185:185:191.8, 227.7:227.7:244.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
