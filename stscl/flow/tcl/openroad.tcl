@@ -36,6 +36,7 @@ initialize_floorplan -site unithd -additional_sites unithddbl \
 set ::env(STSCL_EXTRA_M1_Y) $extra_m1_y
 source [file join $platform_dir make_tracks.tcl]
 set stscl_preplace $preplace
+set ::env(TAP_CELL_NAME) sky130_fd_sc_hd__tapvpwrvgnd_1
 source [file join $platform_dir tapcell.tcl]
 stage floorplan
 

@@ -19,7 +19,9 @@ make test       # the whole check (what CI runs: .ci/run)
 Further targets (after `make`): `make views` (Liberty from ngspice on the extracted cells +
 Verilog models), `make block` (the OpenROAD block, reports/block.md), `make block-big`
 (200-gate bias-distribution block, outside CI), `make ring` (ring-oscillator macros,
-measurements and reports/datasheet.md, ~20 min).
+measurements and reports/datasheet.md, ~20 min), `make synth RTL=<file.v> TOP=<module>`
+(RTL to a netlist of these cells), `make platform` / `make orfs TOP=<module>` (that netlist
+through OpenROAD-flow-scripts): see "Using the library in your flow".
 The committed Liberty must equal the regenerated one character for character: the build
 sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
 (Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th
@@ -58,15 +60,20 @@ stscl/
   verify/       tools.py (Magic/KLayout/netgen drivers), context.py (tap and abutment arrangements),
                 lefcheck.py, pinaccess.py, xorcheck.py (no kit copy), damage.py (planted faults)
   characterize/ spice.py (ngspice runner), design.py (schematic benches -> reports/circuit.md),
-                netlists.py, arcs.py, liberty.py, charlib.py (Liberty from the extracted cells),
+                netlists.py, arcs.py, power.py (internal energy, bias-pin capacitance), liberty.py,
+                charlib.py (Liberty from the extracted cells),
                 pexcheck.py (post-extraction logic check), cellbench.py (ours vs hd), libparse.py
   views/        library.py (library LEF, library abutment array, reports/cells.md), verilog.py (models)
   flow/         block.py (generated blocks), run.py, pnr.py (OpenROAD), timing.py (OpenSTA),
                 signoff.py (Magic/KLayout DRC, LVS, bias reach), postroute.py (ngspice), report.py,
-                sta.py (OpenSTA reads the Liberty), tcl/*.tcl (every Tcl script of the flow)
+                sta.py (OpenSTA reads the Liberty), tcl/*.tcl (every Tcl script of the flow),
+                orfs.py (a synthesised netlist through OpenROAD-flow-scripts on platform/stscl)
+  synth/        python -m stscl.synth: libview.py (synthesis view of the Liberty), run.py (yosys,
+                errors), dualrail.py (rail swaps, pairs, converters, bias clusters), equiv.py (iverilog)
   macros/       ring.py, ringpins.py, capcell.py (ring oscillators and load capacitors),
                 ringsim.py (measurements), datasheet.py, pngplot.py
 cdl/            hand-written CDL: the LVS references (never generated from the layout)
+platform/stscl/ the OpenROAD-flow-scripts platform (config.mk, tracks, taps, PDN, dont_touch, RC)
 views/          committed LEF, Liberty (tt, ss) and Verilog; compared with the regenerated ones by the tests
 reports/        cells.md, circuit.md, block.md, datasheet.md (written by the tools), unmet.md (by hand)
 tests/          pytest by room; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/
@@ -113,3 +120,81 @@ The cells use `SITE unithddbl` (VGND–VPWR–VGND, 5.44 µm) as the kit's isola
 load islands straddle the VPWR rail, ≥ 1.27 µm (nwell.2a) from every other well, which a
 single-height cell cannot guarantee next to a copy of itself flipped across VGND
 (`../shared/notes/sky130-row-facts.md`, §3).
+
+## Using the library in your flow
+
+**Supply domain.** Every cell runs from `VPWR` = 1.0 V / `VGND` (`stscl/tech/oppoint.py`;
+the Liberty `stscl__tt_025C_1v00`, `stscl__ss_025C_1v00`). That is not the kit's hd domain
+(sky130_fd_sc_hd is characterised at 1.8 V): an STSCL block is a 1.0 V domain of its own; only
+hd's tap and fill cells sit in its rows (they hold no logic). The converters' CMOS sides
+(`cmos2scl` A, `scl2cmos` X) swing 0 / 1.0 V on the same VPWR; a signal from or to a 1.8 V hd
+domain needs a level shifter outside the block (none is characterised here).
+
+**Bias.** Each `scl_replica_bias` turns a reference current `IREF` = 10 nA into `VBN`/`VBP`
+for the gates around it: VBN/VBP are ordinary signal nets (li1 pins, never a rail), IREF is a
+current input (your chip mirrors one 10 nA branch into each bias cell's IREF port). How many
+gates one bias cell feeds: `make synth` gives each bias cell at most 16 cells (gates and
+converters), the number the Liberty is characterised with: 16 copies sharing one bias cell and
+switching together moved the delays < 1 % against a bias cell per copy
+(`stscl/characterize/arcs.py`, BIAS_GROUP). The Liberty states the load: VBN 7.4 fF and VBP
+3.5 fF per gate, IREF 13.5 fF (tt, measured by an AC analysis, `stscl/characterize/power.py`),
+so 16 gates put ~0.12 pF on a VBN net. With more than one bias cell the ORFS platform
+reconnects every gate to the nearest one after global placement (`stscl/flow/tcl/bias.tcl`).
+
+**Signal levels.** A plain gate's output swings between ~1.0 and ~0.77 V, an SFB gate's
+(`*_sfb_*`) between ~0.56 and ~0.30 V. A gate takes one level at all its inputs; `scl2cmos` and
+`scl_buf_vpwr` take only plain levels (`stscl.cells.logic.level_rule`, checked by the block
+generator and by `make synth`). `make synth` maps onto the plain gates only, so every netlist it
+writes keeps the rule; an inversion is free (the two rails of a pair exchange places).
+
+**Synthesis.**
+
+```
+make synth RTL=<file.v> TOP=<module>        # or: python -m stscl.synth <file.v> --top <module>
+make synth-check RTL=<file.v> TOP=<module>  # and simulate it against the RTL (iverilog, 2000 random vectors)
+```
+
+writes `build/synth/<TOP>/<TOP>.v`: module `<TOP>` with the RTL's ports (CMOS levels: a
+`cmos2scl` behind each input bit, an `scl2cmos` before each output bit) plus one `IREF` port per
+bias cell (`IREF`, or `IREF_0`, `IREF_1` ...), built only from this library's cells. Yosys reads,
+elaborates and optimises the RTL and maps it with ABC onto a synthesis view of the Liberty that
+`stscl/synth/libview.py` writes from the real one (P rails only, no bias or power pins, and a
+zero-area inverter standing for a rail swap; `dfflibmap` maps flip-flops once the Liberty holds
+a cell with an `ff` group); `stscl/synth/dualrail.py` folds the inversions into rail swaps, wires
+both rails, puts constants on `scl_tie` and adds the converters and the bias cells. Bad RTL stops
+with one line naming the file and the construct (a syntax error, a latch, a flip-flop the library
+does not have yet, a constant while there is no `scl_tie`, a cell ABC could not map). The
+library's Verilog models (`views/verilog/stscl.v`) compute X_N from the N rails and give `x`
+when a pair is not complementary, a bias pin is undriven or (with `USE_POWER_PINS`) a supply is
+wrong; drive `IREF` = 1 in a test bench.
+
+**Place and route with OpenROAD-flow-scripts.** `platform/stscl/` is an ORFS platform: the
+kit's hd tech LEF, LEF, Liberty and GDS read from `$PDK_ROOT`, this library's LEF (the detailed
+abstract), Liberty and GDS, unithd rows with the cells' unithddbl site, checkerboard
+`tapvpwrvgnd_1` columns 22.08 µm apart with the bias cells placed first, a 1.0 V VPWR/VGND grid
+(met1 follow-pins, met4 stripes), hd fill, and `dont_touch` on every net of our cells (no buffer
+ever enters a differential or bias net; no cell is `dont_use`, and each has a
+`user_function_class` of its own level family, so a resizer never swaps plain for SFB). Point
+ORFS at it from a design config:
+
+```
+export PLATFORM            = stscl
+export PLATFORM_DIR        = <this repository>/platform/stscl
+export DESIGN_NAME         = <TOP>
+export SYNTH_NETLIST_FILES = <this repository>/build/synth/<TOP>/<TOP>.v
+export SDC_FILE            = <your constraint.sdc>
+export CORE_UTILIZATION    = 35
+```
+
+then `make platform` once here (the cells' GDS and detailed LEF into `build/platform/`) and
+`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<that config.mk>`. `make orfs TOP=<module>`
+(`python -m stscl.flow.orfs`) writes such a config under `build/orfs/<TOP>/`, runs ORFS to
+`results/stscl/<TOP>/base/6_final.gds`, checks that the routed netlist holds exactly the
+synthesised instances and runs KLayout's sky130A_mr.drc on the GDS. Measured on
+`tests/cases/synth_alu.v` (4-bit add/subtract, compare, parity, selector): 45 gates, 11 + 9
+converters, 5 bias cells; cell area 4603 µm², core 12568 µm²; 0 route violations; worst path
+b[1] → sum[4] 2625 ns (tt); routed netlist unchanged, no hd logic cell; KLayout 2 × ct.1_b
+(a router mcon abutting a cell mcon in one scl_and2, reports/unmet.md); ORFS 221 s on 2 cores.
+IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
+taps for open pins).
+
