@@ -1,0 +1,77 @@
+"""The OpenROAD-flow-scripts platform (platform/stscl) and what keeps resizers off the STSCL nets:
+function classes in the Liberty, dont_touch nets in the flow scripts.  The ORFS run itself is slow."""
+import re
+import subprocess
+
+import pytest
+
+from stscl.characterize.liberty import lib_path
+from stscl.flow import orfs
+from stscl.synth import run as synth
+from stscl.tech import paths
+
+PLATFORM = paths.ROOT / "platform" / "stscl"
+CASES = paths.ROOT / "tests" / "cases"
+
+
+def test_platform_reads_the_kit_never_copies_it():
+    files = sorted(p.name for p in PLATFORM.iterdir())
+    assert files == ["config.mk", "dont_touch.tcl", "fastroute.tcl", "make_tracks.tcl", "pdn.tcl", "setRC.tcl",
+                     "tapcell.tcl"], files
+    cfg = (PLATFORM / "config.mk").read_text()
+    for var in ("TECH_LEF", "SC_LEF", "LIB_FILES", "GDS_FILES"):
+        assert re.search(rf"^export {var}\s*=\s*\$\(HD_DIR\)/", cfg, re.M), var
+    assert "HD_DIR       = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd" in cfg
+    assert "ADDITIONAL_SITES ?= unithddbl" in cfg and "dont_touch.tcl" in cfg
+    assert "sky130_fd_sc_hd__fill_1" in cfg and "sky130_fd_sc_hd__tapvpwrvgnd_1" in cfg
+
+
+def _openroad(tcl: str, tmp_path) -> str:
+    (tmp_path / "t.tcl").write_text(tcl + "\nexit\n")
+    p = subprocess.run(["openroad", "-no_init", "-exit", str(tmp_path / "t.tcl")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
+    return p.stdout
+
+
+def test_resizer_never_swaps_plain_and_sfb_nor_buffers_our_nets(tmp_path):
+    """With the Liberty's function classes no cell of ours is equivalent to another level family;
+    after the platform's dont_touch.tcl repair_design inserts nothing."""
+    from stscl.characterize import libparse
+    lib = libparse.read(lib_path("tt"))
+    assert not [c.args[0] for c in lib.find("cell") if "dont_use" in c.attrs], \
+        "cells are dont_use: the equivalence check below would see none (regenerate the Liberty: make views)"
+    synth.synthesise([CASES / "synth_alu.v"], "synth_alu", tmp_path, log=lambda *a: None)
+    hd = paths.kit("libs.ref/sky130_fd_sc_hd")
+    script = lambda dont_touch: f"""
+read_lef {hd}/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef {hd}/lef/sky130_fd_sc_hd.lef
+read_lef {paths.LEF_DIR / 'stscl.lef'}
+read_liberty {hd}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty {lib_path('tt')}
+read_verilog {tmp_path / 'synth_alu.v'}
+link_design synth_alu
+foreach c {{scl_buf scl_and2 scl_mux2_sfb_1 scl_xor2}} {{ report_equiv_cells [get_lib_cells */$c] }}
+initialize_floorplan -site unithd -additional_sites unithddbl -utilization 30 -core_space 5
+{dont_touch}
+set_max_fanout 2 [current_design]
+repair_design
+puts "INSTANCES [llength [get_cells *]]"
+"""
+    out = _openroad(script(f"source {PLATFORM / 'dont_touch.tcl'}"), tmp_path)
+    for m in re.finditer(r"The following (\d+) cells are equivalent to (\w+)", out):
+        assert m.group(1) == "1", f"{m.group(2)} has equivalents: {out[m.start():m.start() + 800]}"
+    assert "stscl: dont_touch on" in out
+    assert not re.search(r"RSZ-0038|Inserted [1-9]\d* buffers", out), out[-3000:]
+    assert re.search(r"INSTANCES 70\b", out), re.findall(r"INSTANCES \d+", out)
+    # damage: without the platform's dont_touch the same repair buffers our nets
+    bare = _openroad(script(""), tmp_path)
+    assert not re.search(r"INSTANCES 70\b", bare), "repair_design inserted nothing even without dont_touch"
+
+
+@pytest.mark.slow
+def test_orfs_routes_a_synthesised_block():
+    synth.synthesise([CASES / "synth_alu.v"], "synth_alu", log=lambda *a: None)
+    r = orfs.run_orfs("synth_alu")
+    assert r["route_violations"] == 0, r
+    assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
+    assert r["klayout_drc"] == 0, r["klayout_summary"]
