@@ -179,6 +179,27 @@ def check_result(res: dict, netlist: Path, run: Path, top: str) -> dict:
     return res
 
 
+def signoff(top: str, log=print) -> dict:
+    """Magic (DEF read, drc(full), extraction) and netgen LVS of ORFS's routed block, with the
+    block flow's own steps (stscl/flow/signoff.py), in build/orfs/<TOP>/signoff/."""
+    from stscl.flow import signoff as so
+    from stscl.verify import tools
+    run = RUNS / top
+    base = run / "results" / "stscl" / top / "base"
+    d = run / "signoff"
+    d.mkdir(exist_ok=True)
+    shutil.copyfile(base / "6_final.def", d / f"{top}.def")
+    (d / "pg.tcl").write_text(f"read_db {base / '6_final.odb'}\nwrite_verilog -include_pwr_gnd {d / (top + '_pg.v')}\n")
+    tools.run([tools.tool("openroad"), "-exit", "-no_init", "pg.tcl"], d, d / "pg.log", f"{top}: write_verilog")
+    cells = sorted(_cells(base / "6_final.v"))
+    log(f"[{top}] Magic DRC / extraction, netgen LVS on the ORFS result ...")
+    res = {"magic": so.run_magic(d, top, cells)}
+    res["lvs"] = so.run_lvs(d, top, cells)
+    res["bias"] = so.bias_reach(d, top)
+    (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
 def main(argv: list[str]) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m stscl.flow.orfs")
@@ -186,12 +207,15 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--netlist", type=Path)
     ap.add_argument("--util", type=float, default=0.35)
     ap.add_argument("--prepare", action="store_true", help="only write build/platform/")
+    ap.add_argument("--signoff", action="store_true", help="also Magic DRC and netgen LVS of the result")
     a = ap.parse_args(argv)
     try:
         if a.prepare or not a.top:
             prepare()
             return 0
         r = run_orfs(a.top, a.netlist, a.util)
+        if a.signoff:
+            r["signoff"] = signoff(a.top)
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

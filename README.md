@@ -193,8 +193,11 @@ then `make platform` once here (the cells' GDS and detailed LEF into `build/plat
 synthesised instances and runs KLayout's sky130A_mr.drc on the GDS. Measured on
 `tests/cases/synth_alu.v` (4-bit add/subtract, compare, parity, selector): 45 gates, 11 + 9
 converters, 5 bias cells; cell area 4603 µm², core 12568 µm²; 0 route violations; worst path
-b[1] → sum[4] 2625 ns (tt); routed netlist unchanged, no hd logic cell; KLayout 2 × ct.1_b
-(a router mcon abutting a cell mcon in one scl_and2, reports/unmet.md); ORFS 221 s on 2 cores.
+b[1] → sum[4] 2641 ns (tt, the committed Liberty); routed netlist unchanged, no hd logic cell;
+KLayout 0; ORFS 218 s on 2 cores. The platform's LEF carries each cell's mcon cuts as
+obstructions (`stscl/flow/orfs.py`): without them the router put an mcon half over a cell's
+(2 × ct.1_b). `python -m stscl.flow.orfs <TOP> --signoff` adds Magic DRC, extraction and netgen
+LVS of the routed block (the block flow's own steps).
 IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
 taps for open pins).
 
