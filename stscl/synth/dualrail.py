@@ -86,7 +86,8 @@ def _ident(s: str) -> str:
 
 
 def _src(attrs: dict) -> str:
-    return attrs.get("src", "").split("|")[0] or "?"
+    """Yosys's source location of a cell (file:line.col-line.col), or ''."""
+    return attrs.get("src", "").split("|")[0]
 
 
 def _bit_names(mod: dict) -> dict:
@@ -160,8 +161,8 @@ def build(mod: dict, top: str, rtl: str, cluster: int) -> Netlist:
         if c["type"] == SWAP:
             swaps[c["connections"]["X"][0]] = c["connections"]["A"][0]
             continue
-        if c["type"] not in celltable.CELLS:
-            raise SynthError(f"{rtl}: {_src(c['attributes'])}: cell {c['type']} is not a cell of this library")
+        if c["type"] not in celltable.CELLS and c["type"] not in celltable.CIRCUITS:
+            raise SynthError(f"{_src(c['attributes']) or rtl}: cell {c['type']} is not a cell of this library")
         gates.append((cname, c))
         for pin, bits in c["connections"].items():
             if c["port_directions"][pin] == "output":
@@ -173,22 +174,22 @@ def build(mod: dict, top: str, rtl: str, cluster: int) -> Netlist:
         while bit in swaps:
             bit, inv, seen = swaps[bit], not inv, seen + 1
             if seen > len(swaps):
-                raise SynthError(f"{rtl}: {where}: a loop of inversions")
+                raise SynthError(f"{where}: a loop of inversions")
         if isinstance(bit, str):
             if bit not in ("0", "1"):
-                raise SynthError(f"{rtl}: {where}: an undriven or x value ({bit}) reaches it")
+                raise SynthError(f"{where}: an undriven or x value ({bit}) reaches it")
             pr = const(bit, where)
         elif bit in pairs:
             pr = pairs[bit]
         else:
-            raise SynthError(f"{rtl}: {where}: net {names.get(bit, bit)} has no driver")
+            raise SynthError(f"{where}: net {names.get(bit, bit)} has no driver")
         return ~pr if inv else pr
 
     def const(v: str, where: str) -> Pair:
         if v in consts:
             return consts[v]
         if TIE not in celltable.CELLS and TIE not in celltable.CIRCUITS:
-            raise SynthError(f"{rtl}: {where}: constant {v}: the library has no {TIE} cell yet "
+            raise SynthError(f"{where}: constant {v}: the library has no {TIE} cell yet "
                              "(write the RTL without constants reaching logic or outputs)")
         pr = new_pair(f"tie{v}", out_level(TIE))
         nl.insts.append(Inst(f"tie_{len(consts)}", TIE, {"X_P": pr.p, "X_N": pr.n}))
@@ -197,7 +198,7 @@ def build(mod: dict, top: str, rtl: str, cluster: int) -> Netlist:
         return consts[v]
 
     for cname, c in gates:
-        where = f"{_src(c['attributes'])}: {c['type']} {_ident(cname)}"
+        where = f"{_src(c['attributes']) or rtl}: {c['type']} {_ident(cname)}"
         conn, levels = {}, set()
         for pin, bits in c["connections"].items():
             if c["port_directions"][pin] == "input":
@@ -209,18 +210,18 @@ def build(mod: dict, top: str, rtl: str, cluster: int) -> Netlist:
                 conn[f"{pin}_P"], conn[f"{pin}_N"] = pr.p, pr.n
         why = level_rule(c["type"], levels)
         if why:
-            raise SynthError(f"{rtl}: {where}: {why}")
+            raise SynthError(f"{where}: {why}")
         nl.insts.append(Inst(f"g{len(nl.insts)}", c["type"], conn))
     # CMOS outputs
     for pname, p in mod["ports"].items():
         if p["direction"] != "output":
             continue
         for k, b in enumerate(p["bits"]):
-            where = f"output {_port_bit(_ident(pname), p, k)}"
+            where = f"{rtl}: output {_port_bit(_ident(pname), p, k)}"
             pr = pair_of(b, where)
             why = level_rule(S2C, {pr.level})
             if why:
-                raise SynthError(f"{rtl}: {where}: {why}")
+                raise SynthError(f"{where}: {why}")
             nl.insts.append(Inst(f"out_{_ident(pname)}_{k}", S2C, {"A_P": pr.p, "A_N": pr.n,
                                                                     "X": _port_bit(_ident(pname), p, k)}))
     _bias(nl, cluster)

@@ -6,7 +6,8 @@ models, views/verilog/stscl.v) against its RTL on the same random vectors (iveri
 Every input port bit gets a random value per vector (IREF ports: 1, the reference
 current present); with ``--clock`` the clock rises once per vector after the inputs
 settle and the outputs are compared just before the next rise.  Any output bit that
-differs, or is x/z in the netlist, is a mismatch naming the vector.
+differs, or is x/z in the netlist, is a mismatch naming the vector; a vector whose RTL output
+is itself x (a register before its first clear) is not compared.
 """
 from __future__ import annotations
 
@@ -90,12 +91,16 @@ def check(rtl: list[Path], top: str, netlist: Path | None = None, n: int = 2000,
                 v[clock] = 0
         want = _simulate(list(rtl), testbench(top, rtl_ports, vectors, clock), d, "rtl")
         got = _simulate([netlist, LIBFILE], testbench(top, ports, vectors, clock), d, "net")
-    bad = []
+    bad, unchecked = [], 0
     for k in range(n):
+        if want.get(k) is not None and re.search(r"[xz]", want[k]):
+            unchecked += 1  # the RTL's own state is still unknown (a register before its first clear)
+            continue
         if got.get(k) != want.get(k) or re.search(r"[xz]", got.get(k, "x")):
             bad.append(f"vector {k} ({ {p: vectors[k][p] for p, d, _ in rtl_ports if d == 'input'} }): "
                        f"RTL {want.get(k)}, netlist {got.get(k)}")
-    return {"vectors": n, "mismatches": len(bad), "first": bad[:5], "outputs": [p[0] for p in ports if p[1] == "output"]}
+    return {"vectors": n, "checked": n - unchecked, "mismatches": len(bad), "first": bad[:5],
+            "outputs": [p[0] for p in ports if p[1] == "output"]}
 
 
 def main(argv: list[str]) -> int:
@@ -109,7 +114,11 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--clock")
     a = ap.parse_args(argv)
     r = check(a.rtl, a.top, a.netlist, a.n, a.seed, a.clock)
-    print(f"{a.top}: {r['vectors']} random vectors, {r['mismatches']} mismatches")
+    if not r["checked"]:
+        print(f"{a.top}: no vector had a known RTL output")
+        return 1
+    print(f"{a.top}: {r['vectors']} random vectors ({r['checked']} with a known RTL output), "
+          f"{r['mismatches']} mismatches")
     for ln in r["first"]:
         print("  " + ln)
     return 0 if r["mismatches"] == 0 else 1

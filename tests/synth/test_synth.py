@@ -63,7 +63,7 @@ def test_synthesised_netlist_keeps_ports_and_uses_library_cells(alu):
 def test_synthesised_netlist_equals_rtl_on_random_vectors(alu):
     d, _ = alu
     r = equiv.check([CASES / "synth_alu.v"], "synth_alu", d / "synth_alu.v", n=3000, seed=3)
-    assert r["mismatches"] == 0, r["first"]
+    assert r["mismatches"] == 0 and r["checked"] == 3000, r["first"]
 
 
 def test_equivalence_check_catches_a_swapped_rail(alu, tmp_path):
@@ -129,4 +129,16 @@ def test_sequential_rtl_maps_onto_flip_flops(tmp_path):
     rep = run.synthesise([CASES / "synth_dff.v"], "synth_dff", tmp_path, log=lambda *a: None)
     assert rep["sequential_cells"]
     r = equiv.check([CASES / "synth_dff.v"], "synth_dff", tmp_path / "synth_dff.v", n=400, clock="clk")
-    assert r["mismatches"] == 0, r["first"]
+    assert r["mismatches"] == 0 and r["checked"] > 350, r
+
+
+def test_wake_detector_rtl(tmp_path):
+    """The wake-up detector RTL: a clear line while the library has no flip-flop; once it has,
+    synthesised and equal to its RTL on random vectors (clocked, clear asserted at random)."""
+    if not libview.synth_liberty(lib_path("tt"), tmp_path / "s.lib")["sequential"]:
+        with pytest.raises(dualrail.SynthError, match=r"wake_detect\.v:\S+: flip-flop for \w+: the library has no"):
+            run.synthesise([CASES / "wake_detect.v"], "wake_detect", tmp_path, log=lambda *a: None)
+        return
+    run.synthesise([CASES / "wake_detect.v"], "wake_detect", tmp_path, log=lambda *a: None)
+    r = equiv.check([CASES / "wake_detect.v"], "wake_detect", tmp_path / "wake_detect.v", n=1000, clock="clk")
+    assert r["mismatches"] == 0 and r["checked"] > 900, r
