@@ -32,6 +32,12 @@ and was measured wrongly by the first bench, which gave negative tables
   slow edge) keep the settled states' currents as the baseline, switched at the
   output crossings.
 
+What is left: a BDD node that lost its current (scl_and3's N1/N2 when C falls) recharges
+through leakage over tens of us, longer than the settling windows (6..14 us); the charge it
+has not taken back by the end of the cycle shows as a small negative energy (scl_and3 C,
+80 / 3000 ns, 1 fF: -0.006 / -0.014 fJ with a 14 us window; +0.002 / -0.0007 fJ with 60 us).
+Windows that long would double the characterisation time; reports/unmet.md holds the row.
+
 Each output rail carries half of the cell's event energy (``internal_power`` on
 X_P and on X_N): a tool adds the internal power of every output that toggles,
 and both rails toggle on every event.
