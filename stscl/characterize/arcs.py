@@ -40,6 +40,11 @@ REF_SLEW_NS, REF_LOAD_PF = 300.0, 0.01  # the point quoted in reports and specif
 # output, scl2cmos X, has 6..60 ns edges).
 CMOS_SLEWS_NS = (2.0, 10.0, 30.0, 100.0)
 CMOS_REF_SLEW_NS = 30.0
+# step limit of a CMOS-input deck: the ramp's corners are simulator breakpoints (its crossing
+# is exact), what needs resolving is the input inverter's edge: 2.5 ns is within 0.3 % of a
+# 0.5 ns step (a quarter of the 2 ns ramp) in delay and transition, 5x faster (measured on
+# cmos2scl tt, 1 fF, every CMOS slew); 20 ns was 19 % off at 100 ns.
+CMOS_TMAX = 2.5e-9
 
 
 def slews_of(c: CCell) -> tuple[float, ...]:
@@ -285,12 +290,14 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
             else:
                 base = power.step_baseline(t, idd, t1, t2, *touts)
             e_half = power.cycle_energy(t, idd, base, t1, vdd) / 2
+            if not c.out_diff:  # a CMOS output charged its load once per cycle: switching power, not internal
+                e_half -= power.load_energy(cl * 1e-12, vdd) / 2
             for e in events[-2:]:
                 e["energy"] = e_half
         return events
 
     qs = power.quasi_static(nl, c, corner, lv, i, sides, vdd, temp) if power.uses_quasi_static(c) else None
-    tmax = TMAX or min(min(slews), 100.0) * 1e-9 / 4
+    tmax = TMAX or (min(min(slews), 100.0) * 1e-9 / 4 if c.in_diff else CMOS_TMAX)
     for _ in range(3):
         events = simulate(tmax)
         fastest = min(e["trans"] for e in events)

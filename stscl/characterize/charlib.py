@@ -29,8 +29,8 @@ from pathlib import Path
 
 from stscl.cells.logic import ccell, sensitising
 from stscl.characterize import spice
-from stscl.characterize.arcs import (REF_LOAD_PF, T_SETTLE, T_SETTLE_CELL, arc_deck, bias_static,
-                                     characterise, driver_levels, ref_slew_of)
+from stscl.characterize.arcs import (CMOS_TMAX, REF_LOAD_PF, SLEWS_NS, T_SETTLE, T_SETTLE_CELL, arc_deck,
+                                     bias_static, characterise, driver_levels, ref_slew_of)
 from stscl.characterize.liberty import LIB_DIR, area_of, liberty, lib_path
 from stscl.characterize.netlists import (ALL_CELLS, BIAS, CharError, Netlists, available_cells, pex_path,
                                          wait_for_rebuilds)
@@ -78,8 +78,9 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             if n == BIAS:
                 return 0.0
             c = ccell(n)
-            # a CMOS output (6 ns edges) runs again at a ~1 ns step: ~15x a plain deck (measured)
-            fine = 1.0 if c.out_diff else 15.0
+            # a CMOS output (6 ns edges) runs again at a ~1 ns step: ~15x a plain deck (measured);
+            # a CMOS input runs at CMOS_TMAX instead of a quarter of the fastest STSCL ramp
+            fine = 15.0 if not c.out_diff else (min(SLEWS_NS) * 1e-9 / 4 / CMOS_TMAX if not c.in_diff else 1.0)
             return fine * sum(len(sensitising(c, i)) for i in c.inputs) * T_SETTLE_CELL.get(n, T_SETTLE) / T_SETTLE
         jobs = sorted(((n, corner) for corner in corners for n in cells), key=lambda j: -cost(j[0]))
         results: dict = {corner: {} for corner in corners}

@@ -30,7 +30,10 @@ and was measured wrongly by the first bench, which gave negative tables
   their static power while their inputs move.
   Converters (a CMOS side: crowbar current of an inverter, a real cost of a
   slow edge) keep the settled states' currents as the baseline, switched at the
-  output crossings.
+  output crossings; a CMOS output's own load energy (C VDD^2 per cycle) is left to the
+  tool's switching power, as Liberty wants.  An STSCL output takes no net charge from VPWR
+  over a cycle (one rail rises as the other falls); a tool still adds 0.5 C VDD^2 per toggle
+  of an STSCL net as switching power, an overestimate the Liberty cannot correct.
 
 What is left: a BDD node that lost its current (scl_and3's N1/N2 when C falls) recharges
 through leakage over tens of us, longer than the settling windows (6..14 us); the charge it
@@ -122,6 +125,12 @@ def cycle_energy(t: np.ndarray, idd: np.ndarray, base: np.ndarray, t_from: float
     """Energy (J) drawn from VPWR beyond ``base`` from t_from to the end of the run (one whole cycle)."""
     m = t >= t_from
     return vdd * float(np.trapezoid(idd[m] - base[m], t[m]))
+
+
+def load_energy(c_load: float, vdd: float) -> float:
+    """What a CMOS output's load takes from VPWR per cycle, C * VDD^2: a tool adds it as switching
+    power (0.5 C V^2 per toggle), so the Liberty's internal energy leaves it out."""
+    return c_load * vdd * vdd
 
 
 def step_baseline(t: np.ndarray, idd: np.ndarray, t1: float, t2: float, tout_rise: float,
