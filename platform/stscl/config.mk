@@ -70,9 +70,11 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 # ../shared/notes/sky130-range-and-synthesis-facts.md; bias cells are pre-placed (tapcell.tcl)
 export STSCL_TAP_DISTANCE ?= 22.08
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/dont_touch.tcl
-# more than one bias cell: after global placement every gate takes the VBN/VBP of the
-# nearest one (nets vbn_<k>/vbp_<k>, as `make synth` names them)
-export POST_GLOBAL_PLACE_TCL ?= $(STSCL_HOME)/stscl/flow/tcl/bias.tcl
+# Bias clusters stay as `make synth` made them (at most 16 cells per bias cell, the number the
+# Liberty is characterised with).  A large block may reconnect every gate to the nearest bias cell
+# after global placement (shorter VBN/VBP nets; the 200-gate block routed only so) with
+#   export POST_GLOBAL_PLACE_TCL = $(STSCL_HOME)/stscl/flow/tcl/bias.tcl
+# at the price of uneven clusters (synth_alu: 6..21 cells per bias cell).
 # a port net is a CMOS net of a converter at 1.0 V: no hd buffer either
 export DONT_BUFFER_PORTS = 1
 export SKIP_REPAIR_TIE_FANOUT ?= 1

@@ -36,4 +36,6 @@ foreach {n x y} $stscl_preplace {
     $i setPlacementStatus FIRM
 }
 set tap_distance [expr {[info exists ::env(STSCL_TAP_DISTANCE)] ? $::env(STSCL_TAP_DISTANCE) : $tap_distance}]
-tapcell -distance $tap_distance -tapcell_master $::env(TAP_CELL_NAME)
+# the tap also closes every row at both ends (-endcap_master): the first interior column sits one
+# tap distance in, and an n-diff near the core edge was 15.3 um from it (Magic LU.2, synth_alu)
+tapcell -distance $tap_distance -tapcell_master $::env(TAP_CELL_NAME) -endcap_master $::env(TAP_CELL_NAME)

@@ -51,6 +51,11 @@ def verilog_to_spice(vfile: Path, out: Path, cells) -> Path:
     if not m:
         raise FlowError(f"{vfile}: no module")
     top, ports, body = m.group(1), [p.strip() for p in m.group(2).split(",") if p.strip()], m.group(3)
+    # a bus port is one pin per bit, as the extracted layout names them (a[0] ... a[3])
+    buses = {n: (int(a), int(b)) for a, b, n in re.findall(r"^\s*(?:input|output|inout)\s+\[(\d+):(\d+)\]\s+(\w+)\s*;",
+                                                          body, re.M)}
+    ports = [w for p in ports for w in ([f"{p}[{k}]" for k in range(min(buses[p]), max(buses[p]) + 1)]
+                                         if p in buses else [p])]
     hd_spice = kit(f"spice/{HD}.spice")
     ports_of: dict[str, list[str]] = {}
     for c in cells:

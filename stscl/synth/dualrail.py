@@ -236,7 +236,8 @@ def _tie_value() -> int:
 
 
 def _bias(nl: Netlist, cluster: int) -> None:
-    """One bias cell per ``cluster`` cells that take VBN/VBP, in netlist order."""
+    """As few bias cells as give each at most ``cluster`` of the cells that take VBN/VBP, the cells
+    shared out evenly in netlist order."""
     users = [i for i in nl.insts if i.cell != BIAS and _bias_pins(i.cell)]
     n = max(1, -(-len(users) // cluster))
     for k in range(n):
@@ -245,8 +246,8 @@ def _bias(nl: Netlist, cluster: int) -> None:
         vbn, vbp = f"vbn_{k}", f"vbp_{k}"
         nl.wires += [vbn, vbp]
         nl.insts.insert(k, Inst(f"bias_{k}", BIAS, {"IREF": port, "VBN": vbn, "VBP": vbp}, k))
-    for j, i in enumerate(users):
-        k = j // cluster
+    for j, i in enumerate(users):  # n even clusters (65 cells, 16 per bias cell at most: 13 each)
+        k = j * n // max(1, len(users))
         i.cluster = k
         for pin in _bias_pins(i.cell):
             i.conn[pin] = f"{pin.lower()}_{k}"

@@ -138,8 +138,9 @@ converters), the number the Liberty is characterised with: 16 copies sharing one
 switching together moved the delays < 1 % against a bias cell per copy
 (`stscl/characterize/arcs.py`, BIAS_GROUP). The Liberty states the load: VBN 7.4 fF and VBP
 3.5 fF per gate, IREF 13.5 fF (tt, measured by an AC analysis, `stscl/characterize/power.py`),
-so 16 gates put ~0.12 pF on a VBN net. With more than one bias cell the ORFS platform
-reconnects every gate to the nearest one after global placement (`stscl/flow/tcl/bias.tcl`).
+so 16 gates put ~0.12 pF on a VBN net. The cells are shared out evenly (65 cells: 5 bias cells
+of 13). A large block may reconnect every gate to the nearest bias cell after global placement
+(`stscl/flow/tcl/bias.tcl`, see platform/stscl/config.mk); the clusters are then uneven.
 
 **Signal levels.** A plain gate's output swings between ~1.0 and ~0.77 V, an SFB gate's
 (`*_sfb_*`) between ~0.56 and ~0.30 V. A gate takes one level at all its inputs; `scl2cmos` and
@@ -190,14 +191,17 @@ then `make platform` once here (the cells' GDS and detailed LEF into `build/plat
 `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<that config.mk>`. `make orfs TOP=<module>`
 (`python -m stscl.flow.orfs`) writes such a config under `build/orfs/<TOP>/`, runs ORFS to
 `results/stscl/<TOP>/base/6_final.gds`, checks that the routed netlist holds exactly the
-synthesised instances and runs KLayout's sky130A_mr.drc on the GDS. Measured on
+synthesised instances and runs KLayout's sky130A_mr.drc on the GDS; `--signoff` adds Magic
+DRC, extraction and netgen LVS of the routed block (the block flow's own steps). Measured on
 `tests/cases/synth_alu.v` (4-bit add/subtract, compare, parity, selector): 45 gates, 11 + 9
-converters, 5 bias cells; cell area 4603 µm², core 12568 µm²; 0 route violations; worst path
-b[1] → sum[4] 2641 ns (tt, the committed Liberty); routed netlist unchanged, no hd logic cell;
-KLayout 0; ORFS 218 s on 2 cores. The platform's LEF carries each cell's mcon cuts as
-obstructions (`stscl/flow/orfs.py`): without them the router put an mcon half over a cell's
-(2 × ct.1_b). `python -m stscl.flow.orfs <TOP> --signoff` adds Magic DRC, extraction and netgen
-LVS of the routed block (the block flow's own steps).
+converters, 5 bias cells of 13 cells each; 70 cells, 4482 µm² (with 179 taps 4706 µm²), core
+12568 µm²; 0 route violations, KLayout 0, Magic 0, LVS "Circuits match uniquely", every VBN/VBP
+on a bias cell's net; routed netlist = synthesised one, no hd logic cell; worst path
+b[1] → sum[4] 2657 ns (tt, the committed Liberty); ORFS 133 s on 2 cores. Two things the
+platform does for this: the LEF carries each cell's mcon cuts as obstructions
+(`stscl/flow/orfs.py`; without them the router put an mcon half over a cell's, 2 × ct.1_b),
+and the tap also closes both ends of every row (without it an n-diff near the core edge was
+15.3 µm from the first tap column, 44 × LU.2 in Magic).
 IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
 taps for open pins).
 

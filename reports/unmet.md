@@ -17,6 +17,8 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Monte-Carlo yield, tt 1.0 V 1 nA (issue 12) | ≥ 99 % ≥ 200 mV, 0 wrong logic | 1 of 100 ≥ 200 mV, 11 wrong logic | issue 12 text |
 | sequential cells scl_dlatch, scl_dff, scl_dffr and scl_tie (issue 13, request's next release) | built, clean, characterised (tt, ss) | not built | — |
 | SFB x2 / x4 drives by the √S rule (issue 13, request's next release) | every logic cell, clean, characterised | not built | — |
-| RTL synthesis onto the library, `make synth` (issue 14) | structural netlist of library cells from RTL | not built; ABC reads 0 cells of the Liberty (all dont_use) | issue 14 text |
-| Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | cmos2scl X_P←A cell_fall −21.8 ns at 1 fF / 3000 ns; 72 internal-power tables with negative entries; VBN/VBP/IREF no capacitance; bias VBN/VBP output in Liberty, input in LEF | issue 14 text, views/lib/*.lib |
+| sequential RTL through `make synth` (issue 14; needs issue 13's flip-flops) | a clocked RTL (tests/cases/wake_detect.v, synth_dff.v) maps through `dfflibmap` and simulates equal to its RTL | not yet possible: no cell with an `ff` group in views/lib; `make synth` stops with one line naming the flip-flop | tests/synth/test_synth.py |
+| the wake block as RTL through the whole flow (issue 14, item 4) | tests/cases/wake_detect.v → `make synth` → ORFS → Magic/KLayout DRC 0, LVS match, ngspice equal to the RTL at tt | not done (needs the flip-flops); the combinational tests/cases/synth_alu.v goes through ORFS clean (route 0, KLayout 0, Magic 0, LVS match) | `python -m stscl.flow.orfs synth_alu --signoff` |
+| Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | regenerated into build/ (not committed): every delay > 0 (cmos2scl has a CMOS slew index), bias pins measured, directions agree; internal power still negative in 48 of 122 tables at tt (76 at ss), down to −0.039 fJ (tt) / −0.049 fJ (ss), was −1.99 fJ: BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | `python -m stscl.characterize.charlib --out build/lib_new`, stscl/characterize/power.py |
+| characterisation time (tests/views `test_committed_liberty_equals_regenerated`) | < 20 min on 2 workers | 28.2 min (issue 14 bench: quasi-static and AC decks, CMOS input slews; measured beside other jobs, before cmos2scl's step went from 0.5 to 2.5 ns) | `python -m stscl.characterize.charlib --out build/lib_new` |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
