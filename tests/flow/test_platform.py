@@ -75,3 +75,7 @@ def test_orfs_routes_a_synthesised_block():
     assert r["route_violations"] == 0, r
     assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
     assert r["klayout_drc"] == 0, r["klayout_summary"]
+    s = orfs.signoff("synth_alu")
+    assert s["magic"]["drc"] == 0, s["magic"]["summary"]
+    assert s["lvs"]["match"], s["lvs"]["final"]
+    assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]
