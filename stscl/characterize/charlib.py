@@ -30,8 +30,8 @@ from pathlib import Path
 from stscl.cells.logic import ccell, sensitising
 from stscl.cells import celltable
 from stscl.characterize import sequential, spice
-from stscl.characterize.arcs import (REF_LOAD_PF, REF_SLEW_NS, T_SETTLE, T_SETTLE_CELL, arc_deck, bias_static,
-                                     characterise, driver_levels)
+from stscl.characterize.arcs import (CMOS_TMAX, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, T_SETTLE, T_SETTLE_CELL, arc_deck,
+                                     bias_static, characterise, driver_levels, ref_slew_of)
 from stscl.characterize.liberty import LIB_DIR, area_of, liberty, lib_path
 from stscl.characterize.netlists import (ALL_CELLS, BIAS, CharError, Netlists, available_cells, pex_path,
                                          wait_for_rebuilds)
@@ -83,8 +83,9 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             if n in SEQ:  # ~8 decks, the constraint rounds with 30..60 copies (measured: the longest jobs)
                 return 1e3
             c = ccell(n)
-            # a CMOS output (6 ns edges) runs again at a ~1 ns step: ~15x a plain deck (measured)
-            fine = 1.0 if c.out_diff else 15.0
+            # a CMOS output (6 ns edges) runs again at a ~1 ns step: ~15x a plain deck (measured);
+            # a CMOS input runs at CMOS_TMAX instead of a quarter of the fastest STSCL ramp
+            fine = 15.0 if not c.out_diff else (min(SLEWS_NS) * 1e-9 / 4 / CMOS_TMAX if not c.in_diff else 1.0)
             return fine * sum(len(sensitising(c, i)) for i in c.inputs) * T_SETTLE_CELL.get(n, T_SETTLE) / T_SETTLE
         jobs = sorted(((n, corner) for corner in corners for n in cells), key=lambda j: -cost(j[0]))
         results: dict = {corner: {} for corner in corners}
@@ -144,7 +145,7 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
             c = ccell(name)
             i = c.inputs[0]
             ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i),
-                          slews=(REF_SLEW_NS,), loads=(REF_LOAD_PF,), vdd=vdd, temp=temp)
+                          slews=(ref_slew_of(c),), loads=(REF_LOAD_PF,), vdd=vdd, temp=temp)
             rel = f"{i}_P" if c.in_diff else i
             return [{"cell": name, "corner": corner, "related": rel, "table": f"cell_{e['out_edge']}",
                      "in_edge": e["in_edge"], "side": e["side"], "delay_ns": e["delay"] * 1e9} for e in ev]
@@ -173,7 +174,7 @@ def compare_arcs(lib, entries, tol: float = 0.10) -> list[str]:
     for e in worst.values():
         out = "X_P" if ccell(e["cell"]).out_diff else "X"
         t = libparse.arc(lib, e["cell"], out, e["related"]).one(e["table"])
-        v = libparse.lookup(t, REF_SLEW_NS, REF_LOAD_PF)
+        v = libparse.lookup(t, ref_slew_of(ccell(e["cell"])), REF_LOAD_PF)
         if abs(v - e["delay_ns"]) > tol * e["delay_ns"]:
             bad.append(f"{e['cell']} @ {e['corner']}: {e['related']} -> {out} {e['table']}: table {v:.4g} ns, "
                        f"re-simulated {e['delay_ns']:.4g} ns ({100 * (v / e['delay_ns'] - 1):+.1f} %)")

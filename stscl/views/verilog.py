@@ -3,15 +3,25 @@ views/verilog/stscl.v (all cells, in celltable order).
 
     python -m stscl.views.verilog
 
-* Differential pins ``<pin>_P`` / ``<pin>_N``; the function is written on the
-  P rails as in stscl/celltable.py (``assign X_P = A_P & B_P;``) and the N
-  output is its complement (``assign X_N = ~X_P;``).
+* Differential pins ``<pin>_P`` / ``<pin>_N``.  Each output rail is computed
+  from its own input rails, as the circuit does: X_P from the P rails with the
+  function of stscl/cells/celltable.py (``A_P & B_P``), X_N from the N rails
+  with the complementary function (``!((!A_N) & (!B_N))``,
+  :func:`stscl.cells.logic.n_rail_expr`), never as ``~X_P``.
+* Both outputs are ``x`` while the cell is not working: an input pair whose
+  rails are not complementary (``A_P == A_N``, or x/z), a bias input that is
+  not driven (``VBN``/``VBP`` z or x: the bias cell drives them 1) and, under
+  ``USE_POWER_PINS``, ``VPWR`` not 1 or ``VGND``/``VNB`` not 0.  A rail left
+  open or wired twice is therefore seen in simulation.
+* ``scl_replica_bias`` drives VBN/VBP to 1 while ``IREF`` is 1 (a test bench
+  drives IREF = 1 to stand for the reference current) and its supplies are
+  right, else x.
 * ``VBN`` / ``VBP`` are ordinary input ports (the router connects them as
   signal pins, so a netlist written without power pins still has them);
   ``VPWR``, ``VGND``, ``VNB`` are ports only under ``USE_POWER_PINS`` as in
   sky130_fd_sc_hd.
 * ``specify`` delays come from the Liberty tables (views/lib/): the entry at
-  input slew 300 ns and load 10 fF (a grid point), as (min:typ:max) =
+  input slew 300 ns (a CMOS input: 30 ns) and load 10 fF (a grid point), as (min:typ:max) =
   (tt:tt:ss) in ns.  Paths: every ``<in>_P => X_P`` and ``<in>_N => X_N``
   (the arcs of the Liberty files).  A cell missing from the Liberty files
   gets no specify block and says so.
@@ -23,7 +33,8 @@ from pathlib import Path
 
 from stscl.tech import paths
 from stscl.cells import celltable
-from stscl.characterize.arcs import REF_LOAD_PF, REF_SLEW_NS
+from stscl.cells.logic import ccell, n_rail_expr
+from stscl.characterize.arcs import REF_LOAD_PF, ref_slew_of
 from stscl.characterize.liberty import fmt, lib_path
 from stscl.characterize.netlists import BIAS
 from stscl.tech.oppoint import CORNERS
@@ -135,13 +146,13 @@ def _specify(name: str, libs: dict) -> list[str]:
             paths.append((i, o))
     L = ["    // timing paths are for event simulators; the linter would only report ignoring them",
          "    /* verilator lint_off SPECIFYIGN */",
-         "    specify", f"        // ns at input slew {fmt(REF_SLEW_NS)} ns, load "
+         "    specify", f"        // ns at input slew {fmt(ref_slew_of(ccell(name)))} ns, load "
          f"{fmt(REF_LOAD_PF * 1000)} fF from views/lib: (tt:tt:ss)"]
     for i, o in paths:
         d = {}
         for corner, lib in libs.items():
             a = libparse.arc(lib, name, o, i)
-            d[corner] = [libparse.lookup(a.one(k), REF_SLEW_NS, REF_LOAD_PF)
+            d[corner] = [libparse.lookup(a.one(k), ref_slew_of(ccell(name)), REF_LOAD_PF)
                          for k in ("cell_rise", "cell_fall")]
         tt, ss = d.get("tt", d.get("ss")), d.get("ss", d.get("tt"))
         rf = ", ".join(f"{fmt(tt[k])}:{fmt(tt[k])}:{fmt(ss[k])}" for k in (0, 1))
@@ -150,45 +161,53 @@ def _specify(name: str, libs: dict) -> list[str]:
     return L
 
 
+def _ok(conds: list[str]) -> list[str]:
+    """``wire ok``: every condition for the cell to work (power pins under USE_POWER_PINS)."""
+    return ["    // 1 while the cell works",
+            "    wire ok = " + " & ".join(conds),
+            "`ifdef USE_POWER_PINS",
+            "        & VPWR & ~VGND & ~VNB",
+            "`endif",
+            "        ;"]
+
+
 def model(name: str, libs: dict) -> str:
     ins, outs, bias, desc = ports(name)
+    pairs = [f"({p} ^ {p[:-2]}_N)" for p in ins if p.endswith("_P")]
     c = celltable.CELLS.get(name)
-    if c and c.seq == "ff":
-        body = ["    reg q;", f"    always @(posedge CLK_P) q <= {c.function};",
-                "    assign Q_P = q;", "    assign Q_N = ~q;"]
-        unused = [p for p in ins if p.endswith("_N")] + bias
-    elif c and c.seq == "latch":
-        body = ["    reg q;", "    // one latch: Verilator lints it as always_latch, other tools read Verilog-2005",
-                "`ifdef VERILATOR", f"    always_latch if (CLK_P) q = {c.function};", "`else",
-                f"    always @(CLK_P or {' or '.join(p for p in ins if p.endswith('_P') and p != 'CLK_P')}) "
-                f"if (CLK_P) q = {c.function};", "`endif", "    assign Q_P = q;", "    assign Q_N = ~q;"]
-        unused = [p for p in ins if p.endswith("_N")] + bias
+    if c and c.seq:
+        if c.seq == "ff":
+            state = ["    reg q;", f"    always @(posedge CLK_P) q <= {c.function};"]
+        else:
+            state = ["    reg q;", "    // one latch: Verilator lints it as always_latch, other tools read Verilog-2005",
+                     "`ifdef VERILATOR", f"    always_latch if (CLK_P) q = {c.function};", "`else",
+                     f"    always @(CLK_P or {' or '.join(p for p in ins if p.endswith('_P') and p != 'CLK_P')}) "
+                     f"if (CLK_P) q = {c.function};", "`endif"]
+        body = _ok(pairs + bias) + state + ["    assign Q_P = ok ? q : 1'bx;", "    assign Q_N = ok ? ~q : 1'bx;"]
     elif name in celltable.CELLS:
-        body = [f"    assign X_P = {celltable.CELLS[name].function};", "    assign X_N = ~X_P;"]
-        unused = [p for p in ins if p.endswith("_N")] + bias
+        c = ccell(name)
+        body = _ok(pairs + bias) + [f"    assign X_P = ok ? ({celltable.CELLS[name].function}) : 1'bx;",
+                                    f"    assign X_N = ok ? {n_rail_expr(c)} : 1'bx;"]
     elif name == BIAS:
-        body = ["    // bias voltages carry no logic: modelled as present (1) whenever the cell is there",
-                "    assign VBN = 1'b1;", "    assign VBP = 1'b1;"]
-        unused = ["IREF"]
+        body = _ok(["IREF"]) + ["    // bias voltages carry no logic: 1 while IREF (1 = reference current present) and",
+                                "    // the supplies are there",
+                                "    assign VBN = ok ? 1'b1 : 1'bx;", "    assign VBP = ok ? 1'b1 : 1'bx;"]
     elif name == "cmos2scl":
-        body = ["    assign X_P = A;", "    assign X_N = ~X_P;"]
-        unused = bias
+        body = _ok(["(A | ~A)"] + bias) + ["    assign X_P = ok ? A : 1'bx;", "    assign X_N = ok ? ~A : 1'bx;"]
     else:  # scl2cmos
-        body = [f"    assign X = {celltable.CIRCUITS[name].function};"]
-        unused = ["A_N"] + bias
+        body = _ok(pairs + bias) + [f"    assign X = ok ? ({celltable.CIRCUITS[name].function}) : 1'bx;"]
     L = [f"// {name}: {desc}.",
-         "// Generated by stscl/verilog.py from stscl/celltable.py and views/lib/*.lib; do not edit.",
+         "// Generated by stscl/views/verilog.py from stscl/cells/celltable.py and views/lib/*.lib; do not edit.",
          "// _P/_N: the two rails of a differential pair (_N is the complement, not active low).",
+         ("// Outputs are x unless IREF is 1" if name == BIAS else
+          "// Outputs are x unless every input pair is complementary, the bias is driven") + " and (USE_POWER_PINS)",
+         "// VPWR = 1, VGND = VNB = 0.",
          "`timescale 1ns / 1ps", "", "`celldefine",
          f"module {name} (", "    " + ", ".join(outs + ins + bias), "`ifdef USE_POWER_PINS",
          "    , " + ", ".join(POWER), "`endif", ");"]
     L += [f"    output {p};" for p in outs]
-    L += [f"    input  {p};" for p in ins + bias if p not in unused]
-    L.append("    /* verilator lint_off UNUSEDSIGNAL */")
-    L.append("    // the function is written on the P rails; these inputs do not enter it")
-    L += [f"    input  {p};" for p in ins + bias if p in unused]
+    L += [f"    input  {p};" for p in ins + bias]
     L += ["`ifdef USE_POWER_PINS"] + [f"    input  {p};" for p in POWER] + ["`endif"]
-    L.append("    /* verilator lint_on UNUSEDSIGNAL */")
     L += [""] + body + [""] + _specify(name, libs) + ["endmodule", "`endcelldefine", ""]
     return "\n".join(L)
 
@@ -204,7 +223,7 @@ def write(out_dir: Path | None = None) -> list[Path]:
         p.write_text(t)
         files.append(p)
         texts.append(t)
-    lib = ["// stscl: Verilog models of every STSCL cell (one file).  Generated by stscl/verilog.py.", ""]
+    lib = ["// stscl: Verilog models of every STSCL cell (one file).  Generated by stscl/views/verilog.py.", ""]
     (out_dir / LIBFILE.name).write_text("\n".join(lib) + "\n".join(texts))
     files.append(out_dir / LIBFILE.name)
     return files

@@ -72,8 +72,59 @@ def test_verilog_model_structure():
         assert re.search(r"`ifdef USE_POWER_PINS\s*\n\s*, VPWR, VGND, VNB", t), name
     for name in LOGIC:
         t = (verilog.VDIR / f"{name}.v").read_text()
-        assert f"assign X_P = {celltable.CELLS[name].function};" in t
-        assert "assign X_N = ~X_P;" in t
+        assert f"assign X_P = ok ? ({celltable.CELLS[name].function}) : 1'bx;" in t
+        assert f"assign X_N = ok ? {logic.n_rail_expr(logic.ccell(name))} : 1'bx;" in t
+        assert "~X_P" not in t, f"{name}: X_N must come from the N rails"
+
+
+def _sim_cell(tmp_path, name, vectors, power=False):
+    """Simulate one cell model: vectors = list of {port: '0'/'1'/'z'}; returns the outputs per vector."""
+    ins, outs, bias, _ = verilog.ports(name)
+    pins = ins + bias + (list(verilog.POWER) if power else [])
+    tb = ["`timescale 1ns / 1ps", "module tb;"] + [f"  reg r_{p};" for p in pins] + [f"  wire w_{o};" for o in outs]
+    tb.append(f"  {name} dut (" + ", ".join([f".{p}(r_{p})" for p in pins] + [f".{o}(w_{o})" for o in outs]) + ");")
+    tb.append("  initial begin")
+    for v in vectors:
+        tb += [f"    r_{p} = 1'b{v[p]};" for p in pins] + ["    #1000;",
+               "    $display(\"ROW" + " %b" * len(outs) + "\", " + ", ".join(f"w_{o}" for o in outs) + ");"]
+    tb += ["    $finish;", "  end", "endmodule"]
+    (tmp_path / "tb.v").write_text("\n".join(tb) + "\n")
+    p = subprocess.run(["iverilog", "-Ttyp", *(["-DUSE_POWER_PINS"] if power else []), "-o", str(tmp_path / "a.vvp"),
+                        str(tmp_path / "tb.v"), str(verilog.VDIR / f"{name}.v")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "a.vvp")], capture_output=True, text=True).stdout
+    return [ln.split()[1:] for ln in out.splitlines() if ln.startswith("ROW")]
+
+
+@pytest.mark.parametrize("name", LOGIC + logic.CIRCUIT_CELLS)
+def test_verilog_model_sees_bad_rails_bias_and_supplies(tmp_path, name):
+    """A working state gives the function on both rails (X_N from the N rails); a pair
+    that is not complementary, an undriven bias pin, or a wrong supply gives x."""
+    ins, outs, bias, _ = verilog.ports(name)
+    c = logic.ccell(name)
+    good = {p: "0" for p in ins}
+    for i in c.inputs:
+        if c.in_diff:
+            good[f"{i}_N"] = "1"
+    good.update({p: "1" for p in bias})
+    pw = {"VPWR": "1", "VGND": "0", "VNB": "0"}
+    want = "1" if c.f({i: 0 for i in c.inputs}) else "0"
+    cases = [good]
+    bad = []
+    for p in ins:
+        if p.endswith("_P"):
+            bad += [{**good, p: "1"}, {**good, p[:-2] + "_N": "0"}]  # both rails high / both low
+        bad.append({**good, p: "z"})
+    bad += [{**good, p: "z"} for p in bias]
+    rows = _sim_cell(tmp_path, name, cases + bad)
+    assert rows[0] == ([want, "1" if want == "0" else "0"] if c.out_diff else [want]), (name, rows[0])
+    for v, r in zip(bad, rows[1:]):
+        assert set(r) == {"x"}, (name, v, r)
+    prow = _sim_cell(tmp_path, name, [{**good, **pw}] + [{**good, **pw, k: "1" if pw[k] == "0" else "0"} for k in pw]
+                     + [{**good, **pw, k: "z"} for k in pw], power=True)
+    assert prow[0] == rows[0], (name, prow[0])
+    for r in prow[1:]:
+        assert set(r) == {"x"}, (name, r)
 
 
 @pytest.mark.parametrize("name", ALL)
@@ -101,9 +152,10 @@ def test_verilog_specify_from_liberty(name):
     for i, o, d in paths:
         vals = [[float(x) for x in part.split(":")] for part in d.split(",")]
         for k, key in enumerate(("cell_rise", "cell_fall")):
-            tt = libparse.lookup(libparse.arc(libs["tt"], name, o, i).one(key), arcs.REF_SLEW_NS,
+            ref = arcs.ref_slew_of(logic.ccell(name))
+            tt = libparse.lookup(libparse.arc(libs["tt"], name, o, i).one(key), ref,
                                  arcs.REF_LOAD_PF)
-            ss = libparse.lookup(libparse.arc(libs["ss"], name, o, i).one(key), arcs.REF_SLEW_NS,
+            ss = libparse.lookup(libparse.arc(libs["ss"], name, o, i).one(key), ref,
                                  arcs.REF_LOAD_PF)
             assert vals[k] == pytest.approx([tt, tt, ss], rel=1e-3), (name, i, o, key)
 
@@ -213,9 +265,14 @@ def test_liberty_structure(libs):
         assert "crosses zero" in text and "Delay threshold" in text
         assert not re.search(r"20\d\d-\d\d-\d\d|\d\d:\d\d:\d\d", text), "dates/times make the file non-deterministic"
         for cell in lib.find("cell"):
-            assert cell.attrs.get("dont_use") == "true", cell.args
+            # no dont_use: resizers are kept off by the function classes and dont_touch nets
+            assert "dont_use" not in cell.attrs, cell.args
+            assert cell.attrs.get("user_function_class") == liberty.function_class(cell.args[0]), cell.args
             kinds = {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")}
             assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VNB": "pwell"}
+            for p in cell.find("pin"):  # bias pins carry their measured capacitance
+                if p.args[0] in ("VBN", "VBP", "IREF") and p.attrs["direction"] == "input":
+                    assert 0 < float(p.attrs["capacitance"]) < 0.1, (corner, cell.args, p.args)
         for name in LOGIC + logic.CIRCUIT_CELLS:
             if not lib.find("cell", name):
                 continue
@@ -225,14 +282,19 @@ def test_liberty_structure(libs):
                 if p.attrs["direction"] == "input" and p.args[0] not in ("VBN", "VBP"):
                     assert 0 < float(p.attrs["capacitance"]) < 0.05, (name, p.args)
                 if p.attrs["direction"] == "output":
+                    # internal power on every output (each rail carries its share of the event)
+                    assert {g.attrs["related_pin"] for g in p.find("internal_power")} == \
+                        {g.attrs["related_pin"] for g in p.find("timing")}, (name, p.args)
+                    for g in p.find("internal_power"):
+                        for k in ("rise_power", "fall_power"):
+                            _, _, v = g.one(k).table()
+                            assert np.all(v >= 0), (corner, name, p.args, g.attrs["related_pin"], k, v.min())
                     for t in p.find("timing"):
                         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                             _, _, v = t.one(k).table()
                             assert np.all(np.diff(v, axis=1) > 0), (name, p.args, k)
-                            # a CMOS input (cmos2scl A) crosses 50 % VPWR after its inverter has
-                            # switched on the slowest ramps: negative delays there are real
-                            if logic.ccell(name).in_diff or k.endswith("transition"):
-                                assert np.all(v > 0), (name, p.args, k)
+                            # a CMOS input (cmos2scl A) has its own CMOS slew index: positive too
+                            assert np.all(v > 0), (corner, name, p.args, k)
 
 
 def test_liberty_sequential_groups(libs):

@@ -145,7 +145,7 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
         s_ml = strip(ctx, loc, x_ml, ypd, pw_ml, ml_items, {"VBP": "left"})
         hook(s_ml)
         if loc is up:  # the VBP pin: the top loads' gate contact, grown over two met1 tracks
-            ctx.term("VBP", ctx.pin("VBP", pin_strip(s_ml.pcs["VBP"])))
+            ctx.term("VBP", ctx.pin("VBP", pin_strip(s_ml.pcs["VBP"]), "output"))  # driven here: LEF OUTPUT, as in the Liberty
         # the hanging strip's X contact at its right end: clear of the NDF/NMF poly bar below
         hook(strip(ctx, loc, x_pf, ypd, pw_pf, pf_items, {"X": "gate" if loc is up else "right"}))
     _ntap(ctx, up, x_tap, ypd, pw_pf, "REP")
@@ -183,7 +183,7 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     for net, x in zip(RISERS, rx):
         ctx.riser(net, x)
     # --- zone 3: blocks ---------------------------------------------------------------------
-    vbn_block(ctx, blk_x1, vb_cols, D["NSR"], top=False, gate="VBN", pin=True)
+    vbn_block(ctx, blk_x1, vb_cols, D["NSR"], top=False, gate="VBN", pin=True, pin_class="output")
     ctx.term("VBN", cell.ports[-1].rect)
     vbn_block(ctx, blk_x1, ["VBP"] * D["CP"].m, D["CP"], top=True, gate="VPWR", pin=False, src="VBP")
     ctx.route()

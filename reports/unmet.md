@@ -20,7 +20,9 @@ A row leaves the table only in the change that meets its figure, with the measur
 | scl_tie and the SFB x2 / x4 drives by the √S rule (issue 13, request's next release) | every logic cell, clean, characterised, in the committed Liberty | built, DRC 0 / LVS match, post-extraction check at tt and ss; Liberty generated but not yet committed (views/lib/*.lib holds none of the 13 cells) | `make cells`, `make pexcheck`; branch `drive` |
 | SFB x2 / x4 cells placeable in the block flow (issue 13: the block uses the new cells) | every row cell fits between the hd taps (`tapcell -distance 22.08`, cells ≤ 21.62 µm) and the routed block is Magic LU.2-clean | scl_xor2_sfb_2 22.54, scl_maj3_sfb_2 22.08, scl_and3_sfb_4 22.54, scl_maj3_sfb_4 24.84, scl_xor2_sfb_4 25.30 µm wide: `make block` stops ("tap distance 22.08 um leaves no room for 25.3 um cells"); with taps at 25.76 µm the block routes (0 violations, LVS match, swing ≥ 209.7 mV, logic right) but Magic finds 23 LU.2 | `make block` (branch `drive`), reports/cells.md |
 | Liberty transition tables rise with load (tests/views/test_views.py::test_liberty_structure) | every table strictly increasing along the load index | fails already on the committed Liberty (scl_and3_sfb_1 rise_transition, slew 3000 ns, 1 → 10 fF: 776.5 → 776.4 ns); the x2/x4 drives add 24 such tt tables (≤ 0.11 %, 1 → 10 fF) and 10 ss tables (≤ 1.0 %, 10 → 30 fF), all at the 3000 ns slew where the output follows the input ramp | build/lib_full (branch `drive`, `python3 -m stscl.characterize.charlib --out build/lib_full`) |
-| RTL synthesis onto the library, `make synth` (issue 14) | structural netlist of library cells from RTL | not built; ABC reads 0 cells of the Liberty (all dont_use) | issue 14 text |
-| Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | cmos2scl X_P←A cell_fall −21.8 ns at 1 fF / 3000 ns; 72 internal-power tables with negative entries; VBN/VBP/IREF no capacitance; bias VBN/VBP output in Liberty, input in LEF | issue 14 text, views/lib/*.lib |
+| sequential RTL through `make synth` (issue 14; needs issue 13's flip-flops) | a clocked RTL (tests/cases/wake_detect.v, synth_dff.v) maps through `dfflibmap` and simulates equal to its RTL | not yet possible: no cell with an `ff` group in views/lib; `make synth` stops with one line naming the flip-flop | tests/synth/test_synth.py |
+| the wake block as RTL through the whole flow (issue 14, item 4) | tests/cases/wake_detect.v → `make synth` → ORFS → Magic/KLayout DRC 0, LVS match, ngspice equal to the RTL at tt | not done (needs the flip-flops); the combinational tests/cases/synth_alu.v goes through ORFS clean (route 0, KLayout 0, Magic 0, LVS match) | `python -m stscl.flow.orfs synth_alu --signoff` |
+| Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | regenerated into build/ (not committed): every delay > 0 (cmos2scl has a CMOS slew index), bias pins measured, directions agree; internal power still negative in 48 of 122 tables at tt (76 at ss), down to −0.039 fJ (tt) / −0.049 fJ (ss), was −1.99 fJ: BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | `python -m stscl.characterize.charlib --out build/lib_new`, stscl/characterize/power.py |
+| characterisation time (tests/views `test_committed_liberty_equals_regenerated`) | < 20 min on 2 workers | 28.2 min (issue 14 bench: quasi-static and AC decks, CMOS input slews; measured beside other jobs, before cmos2scl's step went from 0.5 to 2.5 ns) | `python -m stscl.characterize.charlib --out build/lib_new` |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
 | replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA, over by 23–26 µs: 27 °C 2.5 mV (ss 0.7 V), 13.7 mV (fs 0.7 V); 1.0 V −40 °C 7.4 mV (tt), 13.8 (ss), 14.1 (fs); swing ≥ 200 mV from 51–163 µs; 0 wrong at 10 nA (5 corners × 0.7/1.0/1.8 V, −40/125 °C at 1.0 V) and at every other 1 nA point; previous bias: 21–45 mV wrong and not settled in 1 ms at −40 °C / sf 125 °C | hand CDL, `biasdesign.tran` |
