@@ -23,6 +23,8 @@ line and exit status 2 (:func:`cli`).
 from __future__ import annotations
 
 import json
+import os
+from concurrent.futures import ThreadPoolExecutor, as_completed
 import shutil
 import sys
 import time
@@ -326,30 +328,43 @@ def cli(main: Callable[[list[str]], int], argv: list[str]) -> int:
         return 2
 
 
+JOBS = int(os.environ.get("STSCL_JOBS", "2"))  # cells built at once (CI has 2 cores)
+
+
+def _build_one(n: str) -> tuple[dict | None, list[str], str]:
+    """(result, failure lines, progress text) of one cell; any error is a failure of that cell."""
+    try:
+        res = build_cell(n)
+    except MissingTool:
+        raise
+    except Exception as e:  # noqa: BLE001 -- a generator or tool error fails this cell, loudly, not the run
+        return None, [exception_line(n, e)], f"FAILED: {e}"
+    text = (f"{res['sites']} sites x {res['rows']} rows; Magic DRC taps "
+            f"{res['drc_taps']['count']}, array {res['drc_array']['count']}; KLayout array "
+            f"{res['klayout_array']['count']}; LVS {'match' if res['lvs']['match'] else 'MISMATCH'}; "
+            f"times {res['times_s']}")
+    return res, failures(res), text
+
+
 def main(argv: list[str]) -> int:
     names = [known(n) for n in argv] or LAYOUT_CELLS  # unknown names stop here, before any work
     need_tools()
     t0 = time.time()
     failed: dict[str, list[str]] = {}  # cell -> failure lines
-    for i, n in enumerate(names, 1):
-        log(f"[{i}/{len(names)}] {n}: building ({len(names) - i} left)")
-        try:
-            res = build_cell(n)
-        except MissingTool:
-            raise
-        except (ToolError, ValueError, KeyError, NotImplementedError) as e:
-            log(f"[{i}/{len(names)}] {n}: FAILED: {e}")
-            failed[n] = [exception_line(n, e)]
-            continue
-        log(f"[{i}/{len(names)}] {n}: {res['sites']} sites x {res['rows']} rows; Magic DRC taps "
-            f"{res['drc_taps']['count']}, array {res['drc_array']['count']}; KLayout array "
-            f"{res['klayout_array']['count']}; LVS {'match' if res['lvs']['match'] else 'MISMATCH'}; "
-            f"times {res['times_s']}")
-        if fails := failures(res):
-            failed[n] = fails
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as ex:
+        futs = {}
+        for n in names:
+            futs[ex.submit(_build_one, n)] = n
+        log(f"building {len(names)} cells, {max(1, JOBS)} at a time (STSCL_JOBS)")
+        for i, f in enumerate(as_completed(futs), 1):
+            n = futs[f]
+            _res, fails, text = f.result()
+            log(f"[{i}/{len(names)}] {n}: {text} ({len(names) - i} left)")
+            if fails:
+                failed[n] = fails
     log(f"built {len(names) - len(failed)}/{len(names)} cells clean in {time.time() - t0:.1f} s")
-    for lines in failed.values():
-        for line in lines:
+    for n in names:  # table order, whatever order they finished in
+        for line in failed.get(n, []):
             log(f"FAIL {line}")
     return 1 if failed else 0
 
