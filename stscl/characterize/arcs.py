@@ -58,12 +58,12 @@ def ref_slew_of(c: CCell) -> float:
 T_EDGE1 = 2e-6
 CUBIC = True  # cubic interpolation of the crossings
 TMAX = None  # transient step limit (None: see arc_deck, a quarter of the fastest edge)
-# DUT copies sharing one extracted bias cell (a flow gives one bias cell ~10
-# gates); here all of them switch at once.  Versus a bias cell per copy the
-# delays move < 1 % (measured on scl_buf / scl_xor2 with 4 and 16); 16 versus
-# 8 moves them < 0.7 % (scl_mux2, scl_buf_sfb_1) and saves a fifth of the run:
-# the 69-transistor bias cell outweighs 8 small gates.  16 = one (slew, load)
-# table, so each sensitising state has its own bias cell.
+# Bias: every transient deck drives VBN/VBP from ideal sources at the DC outputs of the extracted
+# scl_replica_bias (Netlists.dc_bias), as a Liberty takes ideal supplies.  Gates sharing one bias
+# cell and switching together kick its nets: 16 copies on one extracted bias cell were 1-3 % slower
+# (scl_xor2_sfb_2 ss, input A, every slew and load) and the deck 45 % longer.  BIAS_GROUP is the
+# cluster a bias cell serves in a block (the synthesis and block flows read it): the kick of 16
+# gates switching at once stays within that 3 %.
 BIAS_GROUP = 16
 T_SETTLE = 14e-6  # after the slowest ramp ends, before the next edge
 # the bulk-on-VPWR load is a current source: 100 fF settles in ~50 us, not ~10
@@ -188,8 +188,8 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
              settle: float | None = None):
     """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every
     (state of the other inputs in ``sides``, slew, load): one DUT copy each,
-    all in one deck (an ngspice start costs seconds), BIAS_GROUP copies per
-    bias cell.
+    all in one deck (an ngspice start costs seconds), VBN/VBP ideal at the
+    bias cell's DC outputs (Netlists.dc_bias).
 
     Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
     hi, lo = lv if c.in_diff else (vdd, 0.0)
@@ -203,10 +203,10 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
     for k, (si, s, cl) in enumerate(combos):
         side = sides[si]
         tr = s * 1e-9 / 0.6  # linear ramp: 20..80 % takes 0.6 of it
-        btag = f"_{k // BIAS_GROUP}"
+        btag = ""
         body += supply(f"vdd{k}", vdd=vdd)
-        if k % BIAS_GROUP == 0:
-            body += nl.bias(btag)
+        if k == 0:
+            body += nl.dc_bias(btag, corner, vdd, temp)
         ins = {}
         for j in c.inputs:
             if c.in_diff:

@@ -10,6 +10,7 @@ from __future__ import annotations
 import json
 import shutil
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -59,6 +60,8 @@ class Netlists:
 
     def __init__(self, cells, allow_cdl_bias: bool = True, iref: float = IREF):
         self.iref = iref
+        self._dc: dict = {}  # (corner, vdd, temp) -> bias cell's (VBN, VBP), see dc_bias
+        self._lock = threading.Lock()
         self.dir = Path(tempfile.mkdtemp(prefix="stscl_char_"))
         self.paths: dict[str, Path] = {}
         self.results: dict[str, dict] = {}  # build/<cell>/result.json, read now
@@ -100,6 +103,24 @@ class Netlists:
         return (f"Iref{tag} {vdd} iref{tag} {self.iref}\n"
                 + self.inst(f"bias{tag}", BIAS, {"IREF": f"iref{tag}", "VBN": f"vbn{tag}", "VBP": f"vbp{tag}",
                                                  "VGND": "0", "VNB": "0", "VPWR": vdd}))
+
+    def dc_bias(self, tag: str, corner: str, vdd: float = VDD, temp: float | None = None) -> str:
+        """Ideal VBN/VBP sources (nets vbn<tag>, vbp<tag>) at the DC outputs of this run's bias
+        cell (extracted, fed by IREF) at (corner, vdd, temp): what the transient decks use, as a
+        Liberty uses ideal supplies.  The kick of gates switching on a shared bias net is the
+        block's, like supply droop (16 copies switching together on one extracted bias cell were
+        1-3 % slower, measured on scl_xor2_sfb_2 at ss; the README's cluster rule)."""
+        from stscl.tech.oppoint import TEMP
+        temp = TEMP if temp is None else temp
+        key = (corner, vdd, temp)
+        with self._lock:
+            if key not in self._dc:
+                body = self.includes() + supply("vdd", vdd=vdd) + self.bias("")
+                r = spice.run(body, "op\necho RES vbn $&v(vbn)\necho RES vbp $&v(vbp)\n", cell=f"{BIAS}(dc)",
+                              corner=corner, want=("vbn", "vbp"), temp=temp)
+                self._dc[key] = (r["vbn"], r["vbp"])
+            vbn, vbp = self._dc[key]
+        return f"Vvbn{tag} vbn{tag} 0 DC {vbn:.6e}\nVvbp{tag} vbp{tag} 0 DC {vbp:.6e}\n"
 
     def cleanup(self):
         shutil.rmtree(self.dir, ignore_errors=True)

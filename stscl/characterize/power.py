@@ -158,7 +158,7 @@ def bias_pin_caps(nl: Netlists, c: CCell | None, corner: str, lv, vdd: float = V
         pins = [p for p in ("VBN", "VBP") if p in c.pins]
         for k, p in enumerate(pins):  # one copy per pin, each with its own bias cell
             body += nl.bias(f"_{k}")
-            b, ins = _dc_inputs(c, c.inputs[0], {j: 0 for j in c.inputs}, k, lv, vdd)
+            b, ins = _dc_inputs(c, c.inputs[0] if c.inputs else "", {j: 0 for j in c.inputs}, k, lv, vdd)
             outs = {q: f"{q.lower()}{k}" for q in c.out_pins}
             conn = conn_of(c, "", "vdd", ins, outs, f"_{k}")
             conn[p] = f"pin{k}"
