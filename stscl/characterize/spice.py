@@ -19,6 +19,14 @@ source tree.
   ``MC_MM_SWITCH=0`` themselves (only the ``*_mm`` sections switch mismatch
   on); the deck repeats ``.param mc_mm_switch=0`` after the models so a run
   is deterministic whatever the library does.
+* Mismatch: the ``<corner>_mm`` sections (the corner with ``MC_MM_SWITCH=1``)
+  draw a Vt offset per device instance (``AGAUSS`` in the kit's ``delvto``).
+  Their cut-down file keeps the section's ``.param`` lines and gives each
+  device one more instance parameter, :data:`MM_PARAM` (default 1), that
+  multiplies the kit's mismatch term: ``mm_on=0`` on an instance line turns
+  its mismatch off (:func:`no_mismatch`), so the bias cell or the gates alone
+  can be mismatched.  A mismatch deck needs a ``seed`` (``.option seed=k``:
+  the same seed repeats the same samples).
 * ``klu=True`` adds ``.option klu``: the KLU sparse solver, not ngspice's
   default Sparse 1.3.  On a 32-copy characterisation deck it is 3.8x faster
   (131 s -> 35 s, measured), the delays move < 3e-4 relative, and two runs
@@ -45,7 +53,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from stscl.tech.oppoint import CORNERS, TEMP
+from stscl.tech.oppoint import CORNERS, PROCESS_CORNERS, TEMP
 from stscl.tech.paths import CDL as CDL_DIR, ROOT, models_lib
 
 
@@ -99,6 +107,32 @@ class Result:
 
 DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")  # ours + the hd cells of the datasheet
 MODEL_CACHE = Path(tempfile.gettempdir()) / f"stscl-models-{os.getuid()}"
+MM_SUFFIX = "_mm"  # the kit's mismatch sections: tt_mm, ss_mm, ...
+MM_PARAM = "mm_on"  # per-instance switch of the kit's mismatch term (mismatch sections only)
+SECTIONS = PROCESS_CORNERS + tuple(c + MM_SUFFIX for c in PROCESS_CORNERS)
+
+
+def is_mismatch(corner: str) -> bool:
+    return corner.endswith(MM_SUFFIX)
+
+
+def _mm_switchable(sub: str, dev: str) -> str:
+    """The kit's subcircuit of ``dev`` with the instance parameter MM_PARAM (default 1)
+    multiplying its mismatch term; an unexpected form of the kit's text is an error."""
+    lines = sub.split("\n")
+    head = re.fullmatch(r"(\.subckt\s+\S+\s+d\s+g\s+s\s+b\s+mult=1)\s*", lines[0])
+    live = [k for k, ln in enumerate(lines) if not ln.startswith("*") and "MC_MM_SWITCH*AGAUSS" in ln]
+    if not head or len(live) != 1:
+        raise ValueError(f"sky130_fd_pr__{dev}: kit subcircuit not in the expected form "
+                         f"(ports 'd g s b mult=1', one live MC_MM_SWITCH*AGAUSS term; found {len(live)})")
+    lines[0] = f"{head.group(1)} {MM_PARAM}=1"
+    lines[live[0]] = lines[live[0]].replace("MC_MM_SWITCH*AGAUSS", f"MC_MM_SWITCH*{MM_PARAM}*AGAUSS")
+    return "\n".join(lines)
+
+
+def no_mismatch(netlist: str) -> str:
+    """A netlist's text with the mismatch of every kit device instance turned off (``mm_on=0``)."""
+    return re.sub(r"^(X\S*\s.*\ssky130_fd_pr__\w+\s.*)$", rf"\1 {MM_PARAM}=0", netlist, flags=re.M | re.I)
 
 
 def model_file(corner: str) -> Path:
@@ -107,7 +141,8 @@ def model_file(corner: str) -> Path:
     change; written atomically, so a concurrent reader never sees half a file."""
     LIB = models_lib()  # names PDK_ROOT when the kit is missing
     fet = LIB.parent / "continuous" / "models_fet.spice"
-    key = hashlib.sha1(repr((corner, DEVICES, [(f.stat().st_size, f.stat().st_mtime_ns) for f in (LIB, fet)])).encode())
+    stamp = [(f.stat().st_size, f.stat().st_mtime_ns) for f in (LIB, fet)]
+    key = hashlib.sha1(repr((corner, DEVICES, stamp) + ((MM_PARAM,) if is_mismatch(corner) else ())).encode())
     out = MODEL_CACHE / f"sky130_{corner}_{key.hexdigest()[:12]}.spice"
     if out.is_file():
         return out
@@ -129,7 +164,7 @@ def model_file(corner: str) -> Path:
         sub = re.search(rf"^\.subckt\s+sky130_fd_pr__{d}\s.*?^\.ends\s+sky130_fd_pr__{d}\s*$", text, re.S | re.M)
         if not sub:
             raise ValueError(f"{fet}: no subcircuit sky130_fd_pr__{d}")
-        lines.append(sub.group(0))
+        lines.append(_mm_switchable(sub.group(0), d) if is_mismatch(corner) else sub.group(0))
     MODEL_CACHE.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text("\n".join(lines) + "\n")
@@ -137,13 +172,23 @@ def model_file(corner: str) -> Path:
     return out
 
 
-def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool = False) -> str:
-    if corner not in ("tt", "ss", "ff", "sf", "fs"):
-        raise ValueError(f"unsupported corner {corner!r}")
+def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool = False,
+           seed: int | None = None) -> str:
+    """Models, options and temperature of a deck.  ``corner``: one of :data:`SECTIONS`;
+    a mismatch section needs ``seed``, the others take none."""
+    if corner not in SECTIONS:
+        raise ValueError(f"unsupported corner {corner!r} (known: {', '.join(SECTIONS)})")
+    mm = is_mismatch(corner)
+    if mm and seed is None:
+        raise ValueError(f"corner {corner}: a mismatch deck needs a seed (repeatable samples)")
+    if seed is not None and not mm:
+        raise ValueError(f"corner {corner}: a seed without a mismatch section draws nothing")
+    if mm and full_models:
+        raise ValueError(f"corner {corner}: the whole .lib section has no per-instance mismatch switch")
     models = f".lib {models_lib()} {corner}" if full_models else f".include {model_file(corner)}"
     return (
         f"{models}\n"
-        ".param mc_mm_switch=0\n"
+        + (f".option seed={int(seed)}\n" if mm else ".param mc_mm_switch=0\n")
         + (".option klu\n" if klu else "")
         + ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
         f".temp {temp}\n"
@@ -178,6 +223,7 @@ def run(
     keep: Path | None = None,
     klu: bool = False,
     full_models: bool = False,
+    seed: int | None = None,
 ) -> Result:
     """Run one deck.
 
@@ -185,13 +231,13 @@ def run(
     control: commands placed in a ``.control`` block (analyses, ``meas``,
     ``echo RES name $&vec``, ``wrdata file vec``).  ``want`` lists the
     measurement names that must be present; ``files`` lists wrdata outputs to
-    load (columns as written).
+    load (columns as written); ``seed`` seeds a mismatch corner's draws.
     """
     if shutil.which("ngspice") is None:
         raise SpiceError(cell, corner, "ngspice not found on PATH")
     deck = (
         f"* stscl bench {cell} {corner}\n"
-        + header(corner, temp, klu, full_models)
+        + header(corner, temp, klu, full_models, seed)
         + body.rstrip()
         + "\n.control\nset noaskquit\n"
         + control.rstrip()

@@ -19,6 +19,25 @@ TEMP = 25.0  # degC, every simulation
 CORNERS = ("tt", "ss")  # the characterised process corners
 NM_PAPER = 0.130  # V, DC noise margin the paper reports (comparison only)
 
+# The operating range the library promises (issue 12): one replica bias, no trimming, every
+# cell >= VSW with the right logic at every point of this grid.  The benches on the extracted
+# cells (stscl.characterize.oprange, `make range`) read it here.
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")  # every corner section of the kit's combined library
+GRID_VDDS = (0.7, 1.0, 1.8)  # V
+GRID_TEMPS = (-40.0, 27.0, 125.0)  # degC
+GRID_IREFS = (1e-9, 10e-9)  # A
+GRID_TEMP_NOM = 27.0  # degC, the grid's room temperature (the kit's nominal)
+# Monte-Carlo (the kit's <corner>_mm sections: Vt mismatch per device instance)
+MC_CORNER = "tt"
+MC_VDD = 1.0  # V
+MC_IREFS = (10e-9, 1e-9)  # A, every sample is solved at each
+MC_SAMPLES = 200  # the report's sample count
+MC_SAMPLES_CI = 50  # the CI subset's
+MC_YIELD = 0.99  # fraction of samples that must keep >= VSW (and none the wrong logic)
+# supply disturbances (power-up, step, ripple) on the extracted bias cell and scl_buf
+VDD_STEP = 0.100  # V, supply step
+VDD_RIPPLE_PP = 0.100  # V peak to peak, supply ripple
+
 
 def corner_name(corner: str, temp: float = TEMP, vdd: float = VDD) -> str:
     """Kit-style corner name: ('tt', 25, 1.0) -> 'tt_025C_1v00', ('ss', -40, 0.7) -> 'ss_n40C_0v70'."""

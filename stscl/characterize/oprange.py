@@ -1,0 +1,160 @@
+"""Operating range of the extracted cells (issue 12): static swing, logic and current of every
+logic cell and both converters over the grid of :mod:`stscl.tech.oppoint` (``PROCESS_CORNERS`` x
+``GRID_VDDS`` x ``GRID_TEMPS`` x ``GRID_IREFS``).
+
+One deck per (cell, corner): ``build/<cell>/<cell>_pex.spice`` (R and C) biased by the extracted
+``scl_replica_bias`` fed by an ideal IREF (never its hand CDL).  Inside the deck the control block
+walks the grid without reloading the models: ``option temp=T``, ``alter`` of every supply and of
+IREF, then one ``op`` per input state.  Supplies: the cell under test ``vdut`` (its current is the
+cell's), the bias cell ``vb`` (its current includes IREF), drivers ``vdd``.
+
+Inputs: plain cells and scl2cmos from ideal sources at VDD and VDD - VSW; SFB cells from an
+extracted scl_buf_sfb_1 per input fed with those ideal levels (the SFB level a real driver gives at
+that very point, as the post-extraction check does); cmos2scl's A at 0 and VDD.
+
+A point passes when every input state gives the right logic (against :mod:`stscl.cells.logic`) and
+|X_P - X_N| >= VSW (scl2cmos: X below 10 % / above 90 % of VDD).  ``min_swing`` is the smallest
+signed output over the states (negative: wrong logic; scl2cmos: lowest high level minus highest
+low level).  A deck that does not converge is rerun one point per deck; a point that still fails
+is recorded as failing with ngspice's line, never given a made-up value.
+"""
+from __future__ import annotations
+
+import itertools
+import time
+
+from stscl.cells import celltable
+from stscl.cells.logic import CIRCUIT_CELLS, CCell, ccell
+from stscl.characterize import spice
+from stscl.characterize.netlists import CharError, Netlists, conn_of, supply
+from stscl.tech.oppoint import GRID_IREFS, GRID_TEMPS, GRID_VDDS, PROCESS_CORNERS, VSW
+
+GRID_CELLS = tuple(celltable.CELLS) + CIRCUIT_CELLS  # every logic cell and both converters
+SFB_DRIVER = "scl_buf_sfb_1"
+
+
+def grid_points(vdds=GRID_VDDS, temps=GRID_TEMPS, irefs=GRID_IREFS) -> list[tuple[float, float, float]]:
+    """(vdd, temp, iref) of every grid point, temperature outermost (one ``option temp`` each)."""
+    return [(v, t, i) for t in temps for v in vdds for i in irefs]
+
+
+def point_tag(vdd: float, temp: float, iref: float) -> str:
+    """One spelling of a grid point for reports, expectations and unmet rows: '1.8 V 125 °C 10 nA'."""
+    return f"{vdd:g} V {temp:g} °C {iref * 1e9:g} nA"
+
+
+def _driver_of(c: CCell) -> str | None:
+    return SFB_DRIVER if c.sfb else None
+
+
+def _deck(nl: Netlists, c: CCell) -> str:
+    """Netlist of one cell under test, its drivers and the bias cell (levels set by ``_alters``)."""
+    drv = _driver_of(c)
+    body = nl.includes(c.name, *((drv,) if drv else ())) + supply("vdd", "vdut", "vb", vdd=1.0) + nl.bias("", vdd="vb")
+    ins = {}
+    for i in c.inputs:
+        li = i.lower()
+        if not c.in_diff:
+            body += f"V{li} {li} 0 DC 0\n"
+            ins[i] = li
+            continue
+        src = "_in" if drv else ""  # a driver sits between the ideal source and the pin
+        body += f"V{li}p {li}p{src} 0 DC 0\nV{li}n {li}n{src} 0 DC 0\n"
+        if drv:
+            body += nl.inst(f"drv{li}", drv, conn_of(ccell(drv), "", "vdd", {"A_P": f"{li}p_in", "A_N": f"{li}n_in"},
+                                                    {"X_P": f"{li}p", "X_N": f"{li}n"}, ""))
+        ins.update({f"{i}_P": f"{li}p", f"{i}_N": f"{li}n"})
+    outs = {"X_P": "xp", "X_N": "xn"} if c.out_diff else {"X": "x"}
+    return body + nl.inst("dut", c.name, conn_of(c, "", "vdut", ins, outs, ""))
+
+
+def _alters(c: CCell, st: dict, vdd: float) -> dict:
+    """Source values for input state ``st`` at supply ``vdd``."""
+    out = {}
+    for i in c.inputs:
+        li, b = i.lower(), st[i]
+        if c.in_diff:
+            hi, lo = vdd, vdd - VSW
+            out[f"v{li}p"], out[f"v{li}n"] = (hi, lo) if b else (lo, hi)
+        else:
+            out[f"v{li}"] = vdd if b else 0.0
+    return out
+
+
+def _control(c: CCell, points: list) -> tuple[str, tuple]:
+    out = "v(xp)-v(xn)" if c.out_diff else "v(x)"
+    ctl, want, temp = "", [], None
+    for p, (vdd, t, iref) in enumerate(points):
+        if t != temp:
+            ctl += f"option temp={t:g}\n"
+            temp = t
+        ctl += "".join(f"alter {s}={vdd:g}\n" for s in ("vdd", "vdut", "vb")) + f"alter iref={iref:g}\n"
+        ctl += spice.op_states([_alters(c, st, vdd) for st in c.states], {f"o{p}s": out, f"i{p}s": "i(vdut)"})
+        ctl += f"echo RES vbn{p} $&v(vbn)\necho RES vbp{p} $&v(vbp)\necho RES ib{p} $&i(vb)\n"
+        want += [f"{q}{p}s{k}" for k in range(len(c.states)) for q in "oi"] + [f"{q}{p}" for q in ("vbn", "vbp", "ib")]
+    return ctl, tuple(want)
+
+
+def _point(c: CCell, r, p: int, vdd: float, temp: float, iref: float) -> dict:
+    rows, signed = [], []
+    for k, st in enumerate(c.states):
+        o, exp = r[f"o{p}s{k}"], c.f(st)
+        rows.append({"state": st, "out": o, "idd": -r[f"i{p}s{k}"], "expect": int(exp)})
+        if c.out_diff:
+            signed.append(o if exp else -o)
+    if c.out_diff:
+        ms = min(signed)
+        ok = ms >= VSW
+        wrong = sum(s <= 0 for s in signed)
+    else:
+        hi = [x["out"] for x in rows if x["expect"]]
+        lo = [x["out"] for x in rows if not x["expect"]]
+        ms = min(hi) - max(lo)
+        ok = max(lo) < 0.1 * vdd and min(hi) > 0.9 * vdd
+        wrong = sum(x < vdd / 2 for x in hi) + sum(x > vdd / 2 for x in lo)
+    return {"vdd": vdd, "temp": temp, "iref": iref, "states": rows, "min_swing": ms, "ok": bool(ok),
+            "wrong": int(wrong), "idd": max(x["idd"] for x in rows), "vbn": r[f"vbn{p}"], "vbp": r[f"vbp{p}"],
+            "ibias": -r[f"ib{p}"], "error": ""}
+
+
+def _failed_point(vdd, temp, iref, e: Exception) -> dict:
+    return {"vdd": vdd, "temp": temp, "iref": iref, "states": [], "min_swing": float("nan"), "ok": False,
+            "wrong": 0, "idd": float("nan"), "vbn": float("nan"), "vbp": float("nan"), "ibias": float("nan"),
+            "error": str(e)}
+
+
+def grid_job(name: str, corner: str, points=None) -> dict:
+    """Every grid point of one cell at one corner (one deck; one deck per point if it fails)."""
+    points = list(points or grid_points())
+    c = ccell(name)
+    drv = _driver_of(c)
+    t0 = time.time()
+    nl = Netlists(sorted({name} | ({drv} if drv else set())), allow_cdl_bias=False)
+    try:
+        body = _deck(nl, c)
+
+        def solve(pts):
+            ctl, want = _control(c, pts)
+            return spice.run(body, ctl, cell=f"{name}(range)", corner=corner, want=want, timeout=1800)
+        try:
+            r = solve(points)
+            res = [_point(c, r, p, *pt) for p, pt in enumerate(points)]
+        except spice.SpiceError:
+            res = []
+            for pt in points:
+                try:
+                    res.append(_point(c, solve([pt]), 0, *pt))
+                except spice.SpiceError as e:
+                    res.append(_failed_point(*pt, e))
+    finally:
+        nl.cleanup()
+    return {"cell": name, "corner": corner, "points": res, "seconds": time.time() - t0}
+
+
+def grid_jobs(cells=GRID_CELLS, corners=PROCESS_CORNERS) -> list[tuple[str, str]]:
+    """(cell, corner) of every deck, the slowest cells first (more input states, a driver)."""
+    for n in cells:
+        if n not in GRID_CELLS:
+            raise CharError(n, "-", f"not a grid cell (known: {', '.join(GRID_CELLS)})")
+    cost = {n: len(ccell(n).states) * (3 if ccell(n).sfb else 1) for n in cells}
+    return sorted(itertools.product(cells, corners), key=lambda j: -cost[j[0]])
