@@ -36,6 +36,11 @@ VARIANTS = {"both": (True, True), "bias": (True, False), "gate": (False, True)} 
 FB_GAIN = 1000.0  # V/V, loop gain of the offset op: the output is balanced to VSW/FB_GAIN
 
 
+def iref_key(iref: float) -> str:
+    """The key of an IREF in a sample's results (a string, so the results go to JSON unchanged)."""
+    return f"{iref:g}"
+
+
 def mc_netlists(cell: str, variant: str) -> Netlists:
     """Private copies of the extracted gate and bias cell, mismatch off where ``variant`` says."""
     bias_mm, gate_mm = VARIANTS[variant]
@@ -94,7 +99,7 @@ def mc_sample(nl: Netlists, cell: str, seed: int, corner: str = MC_CORNER, vdd: 
         signed = [(r[f"d{j}s{k}"] if c.f(st) else -r[f"d{j}s{k}"]) for k, st in enumerate(c.states)]
         os_, od = r[f"os{j}"], r[f"od{j}"]
         balanced = abs(os_) <= VSW and abs(od) <= 2 * VSW / FB_GAIN
-        out["irefs"][iref] = {"min_swing": min(signed), "wrong": sum(s <= 0 for s in signed),
+        out["irefs"][iref_key(iref)] = {"min_swing": min(signed), "wrong": sum(s <= 0 for s in signed),
                               "offset": os_ if balanced else math.nan, "vbn": r[f"vbn{j}"], "vbp": r[f"vbp{j}"]}
     return out
 
@@ -104,34 +109,49 @@ def mc_job(cell: str, variant: str, seeds, corner: str = MC_CORNER, vdd: float =
     """Samples ``seeds`` of one (cell, variant), one deck each."""
     t0 = time.time()
     nl = mc_netlists(cell, variant)
+    samples = []
     try:
-        samples = [mc_sample(nl, cell, k, corner, vdd, irefs) for k in seeds]
+        for k in seeds:
+            try:
+                samples.append(mc_sample(nl, cell, k, corner, vdd, irefs))
+            except spice.SpiceError as e:  # a sample without a solution fails; it is not dropped
+                samples.append({"seed": k, "error": str(e), "irefs": {
+                    iref_key(i): {"min_swing": math.nan, "wrong": 0, "offset": math.nan, "vbn": math.nan,
+                                  "vbp": math.nan} for i in irefs}})
     finally:
         nl.cleanup()
     return {"cell": cell, "variant": variant, "corner": corner, "vdd": vdd, "samples": samples,
             "seconds": time.time() - t0}
 
 
+def _num(x) -> float:
+    return math.nan if x is None else float(x)  # JSON null is a NaN written out
+
+
 def summary(samples: list, iref: float) -> dict:
     """Swing and offset statistics of ``samples`` at ``iref``."""
-    sw = np.array([s["irefs"][iref]["min_swing"] for s in samples])
-    off = np.array([s["irefs"][iref]["offset"] for s in samples])
+    key = iref_key(iref)
+    sw = np.array([_num(s["irefs"][key]["min_swing"]) for s in samples])
+    off = np.array([_num(s["irefs"][key]["offset"]) for s in samples])
     fin = off[np.isfinite(off)]
+    ok = sw[np.isfinite(sw)]
     n = len(sw)
-    return {"n": n, "mean": float(sw.mean()), "sigma": float(sw.std(ddof=1)) if n > 1 else 0.0,
-            "min": float(sw.min()), "below": int((sw < VSW).sum()),
-            "pass": int((sw >= VSW).sum()), "wrong": int(sum(s["irefs"][iref]["wrong"] > 0 for s in samples)),
+    return {"n": n, "mean": float(ok.mean()) if len(ok) else math.nan,
+            "sigma": float(ok.std(ddof=1)) if len(ok) > 1 else math.nan,
+            "min": float(ok.min()) if len(ok) else math.nan, "below": int(n - (ok >= VSW).sum()),
+            "pass": int((ok >= VSW).sum()), "no_solution": int(n - len(ok)),
+            "wrong": int(sum(s["irefs"][key]["wrong"] > 0 for s in samples)),
             "offset_sigma": float(fin.std(ddof=1)) if len(fin) > 1 else math.nan,
             "offset_max": float(np.abs(fin).max()) if len(fin) else math.nan,
             "offset_none": int((~np.isfinite(off)).sum())}
 
 
-def mc_jobs(n: int, cells=MC_CELLS, chunk: int = 25) -> list[tuple[str, str, tuple]]:
-    """(cell, variant, seeds) of every job: scl_buf in every variant, the other cells with both
-    mismatched; seeds 1..n in chunks (even load on the workers)."""
+def mc_jobs(n: int, cells=MC_CELLS, variants=tuple(VARIANTS), chunk: int = 25) -> list[tuple[str, str, tuple]]:
+    """(cell, variant, seeds) of every job: the first cell in every one of ``variants``, the
+    others with both mismatched; seeds 1..n in chunks (even load on the workers)."""
     jobs = []
     for cell in cells:
-        for variant in (VARIANTS if cell == cells[0] else ("both",)):
+        for variant in (variants if cell == cells[0] else ("both",)):
             for a in range(1, n + 1, chunk):
                 jobs.append((cell, variant, tuple(range(a, min(n, a + chunk - 1) + 1))))
     return jobs

@@ -1,0 +1,331 @@
+"""reports/operating_range.md, the plots in build/range/ and the rows for reports/unmet.md, from
+the results of :mod:`.rangerun` (build/range/results.json).
+
+Unmet rows name a grid deck as ``operating grid: <cell> @ <corner> (issue 12)`` and every failing
+point in it by :func:`stscl.characterize.oprange.point_tag`; a Monte-Carlo group as
+``Monte-Carlo: <cell> with its bias cell, <variant> mismatched, tt 1 V <IREF> (issue 12)``.  The CI
+test finds the rows of reports/unmet.md by these names (:func:`unmet_index`).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from stscl.characterize import oprange
+from stscl.characterize.rangerun import OUT, mc_summaries
+from stscl.macros import pngplot
+from stscl.tech import paths
+from stscl.tech.oppoint import (GRID_IREFS, GRID_TEMPS, GRID_VDDS, MC_CORNER, MC_VDD, MC_YIELD, PROCESS_CORNERS,
+                                VDD_RIPPLE_PP, VDD_STEP, VSW)
+
+REPORT = paths.REPORTS / "operating_range.md"
+UNMET = paths.REPORTS / "unmet.md"
+UNMET_ROWS = OUT / "unmet_rows.md"
+WHERE = "`make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF)"
+TARGET_GRID = "≥ 200 mV and the right logic in every input state at each point"
+
+
+def grid_key(cell: str, corner: str) -> str:
+    return f"operating grid: {cell} @ {corner} (issue 12)"
+
+
+def mc_key(cell: str, variant: str, iref_key: str) -> str:
+    return (f"Monte-Carlo: {cell} with its bias cell, {variant} mismatched, {MC_CORNER} {MC_VDD:g} V "
+            f"{float(iref_key) * 1e9:g} nA (issue 12)")
+
+
+def _mv(x) -> str:
+    return "n/c" if x is None or (isinstance(x, float) and not math.isfinite(x)) else f"{1e3 * x:.0f}"
+
+
+def _point_text(p: dict) -> str:
+    if p.get("error"):
+        return "no solution (" + re.sub(r"\s+", " ", p["error"])[:60].replace("|", "/") + ")"
+    return f"{_mv(p['min_swing'])} mV" + (" wrong logic" if p["wrong"] else "")
+
+
+# --------------------------------------------------------------------------
+# unmet rows
+# --------------------------------------------------------------------------
+def unmet_rows(res: dict) -> list[str]:
+    """Markdown rows (figure | target | measured | where) of every failing grid point (one row per
+    cell and corner), Monte-Carlo group and disturbance bench."""
+    rows = []
+    for r in sorted(res["grid"], key=lambda r: (oprange.GRID_CELLS.index(r["cell"]),
+                                                 PROCESS_CORNERS.index(r["corner"]))):
+        bad = [p for p in r["points"] if not p["ok"]]
+        if not bad:
+            continue
+        meas = (f"passes {len(r['points']) - len(bad)} of {len(r['points'])}; fails: "
+                + "; ".join(f"{oprange.point_tag(p['vdd'], p['temp'], p['iref'])}: {_point_text(p)}" for p in bad))
+        rows.append(f"| {grid_key(r['cell'], r['corner'])} | {TARGET_GRID} | {meas} | {WHERE} |")
+    for key, st in mc_summaries(res).items():
+        cell, variant, ik, _ = key.split()
+        if st["pass"] >= MC_YIELD * st["n"] and st["wrong"] == 0:
+            continue
+        rows.append(f"| {mc_key(cell, variant, ik)} | ≥ {MC_YIELD:.0%} of samples ≥ 200 mV, 0 wrong logic | "
+                    f"{st['pass']} of {st['n']} ≥ 200 mV, {st['wrong']} wrong logic (mean {_mv(st['mean'])} mV, "
+                    f"σ {_mv(st['sigma'])} mV, min {_mv(st['min'])} mV) | {WHERE} |")
+    for bench, target in (("powerup", "settles to the DC point with ≥ 200 mV"),
+                          ("step", f"{VDD_STEP * 1e3:.0f} mV VDD step: settles, never a wrong output"),
+                          ("ripple", f"{VDD_RIPPLE_PP * 1e3:.0f} mV p-p ripple: every edge, swing ≥ 200 mV")):
+        bad = [d for d in res["disturb"] if d["bench"] == bench and not d["ok"]]
+        bad += [f for f in res.get("failed_jobs", []) if f["kind"] == "disturb" and f["key"].startswith(bench)]
+        if bad:
+            rows.append(f"| {bench} of scl_replica_bias + scl_buf (issue 12) | {target} | "
+                        + "; ".join(_disturb_text(d) for d in bad) + f" | {WHERE} |")
+    for f in res.get("failed_jobs", []):
+        if f["kind"] != "disturb":
+            rows.append(f"| {f['kind']} job {f['key']} (issue 12) | runs | "
+                        f"{f['error'][:150].replace('|', '/')} | {WHERE} |")
+    return rows
+
+
+def _disturb_text(d: dict) -> str:
+    if "key" in d:
+        return f"{d['key']}: job failed"
+    tag = f"{d['corner']} {d['vdd']:g} V {d['iref'] * 1e9:g} nA"
+    if d.get("error"):
+        return f"{tag}: no solution"
+    if d["bench"] == "powerup":
+        return (f"{tag}: {'settles' if d['settled'] else 'does not settle'}, {_mv(d['swing_after'])} mV after, "
+                f"{1e3 * d['op_dev']:.1f} mV from the DC point")
+    if d["bench"] == "step":
+        return f"{tag}: min {_mv(d['min_swing'])} mV, levels {'/'.join(_mv(x) for x in d['swing_levels'])} mV"
+    return f"{tag}: min swing {_mv(d['min_swing'])} mV, {d['edges']} of {d['n_edges']} edges"
+
+
+def unmet_index(text: str) -> dict:
+    """{figure: measured} of the rows of an unmet table (reports/unmet.md)."""
+    out = {}
+    for ln in text.splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if ln.startswith("|") and len(cells) == 4:
+            out[cells[0]] = cells[2]
+    return out
+
+
+# --------------------------------------------------------------------------
+# plots
+# --------------------------------------------------------------------------
+def _sweep_plot(res: dict, kind: str, path: Path) -> list:
+    series = []
+    for r in sorted((r for r in res["sweep"] if r["sweep"] == kind), key=lambda r: (r["cell"], r["corner"])):
+        xk = {"vdd": "vdd", "temp": "temp", "iref": "iref"}[kind]
+        pts = [p for p in r["points"] if p["min_swing"] is not None]
+        x = [p[xk] * (1e9 if kind == "iref" else 1) for p in pts]
+        y = [1e3 * p["min_swing"] for p in pts]
+        if not x:
+            continue
+        series.append({"x": x, "y": y, "label": f"{r['cell'].replace('scl_', '')} {r['corner']}",
+                       "color": PROCESS_CORNERS.index(r["corner"]), "style": "dash" if "sfb" in r["cell"] else "line"})
+    if series:
+        xl = {"vdd": "VDD (V)", "temp": "TEMPERATURE (C)", "iref": "IREF (NA)"}[kind]
+        pngplot.plot(path, series, xl, "MIN SWING (MV)", f"SWING VS {kind.upper()}", xlog=kind == "iref",
+                     hline=1e3 * VSW, h=760)
+    return series
+
+
+def _hist_plot(res: dict, path: Path) -> bool:
+    groups: dict = {}
+    for r in res["mc"]:
+        if r["variant"] == "both":
+            groups.setdefault(r["cell"], []).extend(r["samples"])
+    series = []
+    for ci, (cell, samples) in enumerate(sorted(groups.items())):
+        for ik in samples[0]["irefs"]:
+            sw = np.array([1e3 * s["irefs"][ik]["min_swing"] for s in samples])
+            edges = np.arange(math.floor(sw.min() / 10) * 10, sw.max() + 10, 10.0)
+            cnt, _ = np.histogram(sw, edges)
+            x = np.repeat(edges, 2)[1:-1]
+            y = np.repeat(cnt, 2)
+            series.append({"x": list(x), "y": list(y), "label": f"{cell.replace('scl_', '')} {float(ik) * 1e9:g}NA",
+                           "color": ci * 2 + (1 if float(ik) < 5e-9 else 0), "style": "line"})
+    if series:
+        pngplot.plot(path, series, "MIN SWING (MV)", "SAMPLES PER 10 MV", "MONTE-CARLO TT 1V", xlog=False,
+                     hline=None)
+    return bool(series)
+
+
+# --------------------------------------------------------------------------
+# the report
+# --------------------------------------------------------------------------
+def _grid_table(r: dict) -> list[str]:
+    cols = [(t, i) for t in GRID_TEMPS for i in GRID_IREFS]
+    by = {(p["vdd"], p["temp"], p["iref"]): p for p in r["points"]}
+    out = ["| VDD | " + " | ".join(f"{t:g} °C {i * 1e9:g} nA" for t, i in cols) + " |",
+           "|---|" + "---|" * len(cols)]
+    for v in GRID_VDDS:
+        cells = []
+        for t, i in cols:
+            p = by.get((v, t, i))
+            cells.append("" if p is None else (_mv(p["min_swing"]) if p["ok"] else f"✗ {_point_text(p)}"))
+        out.append(f"| {v:g} V | " + " | ".join(cells) + " |")
+    return out
+
+
+def _limits(res: dict) -> list[str]:
+    """Where the swing holds in the sweeps: highest VDD, temperature window, lowest IREF."""
+    out = ["| cell | corner | VDD window (27 °C, 10 nA) | temperature window (1 V, 10 nA) | lowest IREF (1 V, 27 °C) |",
+           "|---|---|---|---|---|"]
+    by = {(r["sweep"], r["cell"], r["corner"]): r["points"] for r in res["sweep"]}
+    for cell in sorted({r["cell"] for r in res["sweep"]}):
+        for c in PROCESS_CORNERS:
+            row = []
+            for kind, key, unit, sc in (("vdd", "vdd", "V", 1), ("temp", "temp", "°C", 1), ("iref", "iref", "nA", 1e9)):
+                ok = [p[key] * sc for p in by.get((kind, cell, c), []) if p["ok"]]
+                if not ok:
+                    row.append("none")
+                elif kind == "iref":
+                    row.append(f"≥ {min(ok):g} {unit}")
+                else:
+                    row.append(f"{min(ok):g} … {max(ok):g} {unit}")
+            out.append(f"| {cell} | {c} | " + " | ".join(row) + " |")
+    return out
+
+
+def write_report(res: dict, path: Path = REPORT) -> Path:
+    OUT.mkdir(parents=True, exist_ok=True)
+    L = ["# Operating range of the extracted cells (issue 12)", "",
+         "Written by `make range` (`python -m stscl.characterize.rangerun`); do not edit.  Every deck simulates "
+         "`build/<cell>/<cell>_pex.spice` biased by the extracted `scl_replica_bias` fed by an ideal IREF. "
+         f"Grid: corners {', '.join(PROCESS_CORNERS)} × VDD {'/'.join(f'{v:g}' for v in GRID_VDDS)} V × "
+         f"{'/'.join(f'{t:g}' for t in GRID_TEMPS)} °C × IREF {'/'.join(f'{i * 1e9:g}' for i in GRID_IREFS)} nA "
+         "(`stscl/tech/oppoint.py`).  Inputs: plain cells and scl2cmos at VDD and VDD − 200 mV, SFB cells through an "
+         "extracted scl_buf_sfb_1 per input, cmos2scl at 0/VDD.  A point passes when every input state gives the "
+         "right logic with |X_P − X_N| ≥ 200 mV (scl2cmos: X < 10 % / > 90 % of VDD).  Figures in mV are the "
+         "smallest signed swing over the input states (scl2cmos: lowest high level minus highest low level).",
+         "", f"Run time {res['seconds']:.0f} s on {res['workers']} workers.", ""]
+    L += _summary(res)
+    L += ["", "## Grid, cell by cell", "", "✗ marks a failing point; figures in mV.", ""]
+    for r in sorted(res["grid"], key=lambda r: (oprange.GRID_CELLS.index(r["cell"]), PROCESS_CORNERS.index(r["corner"]))):
+        L += [f"### {r['cell']} @ {r['corner']}", ""] + _grid_table(r) + [""]
+    L += _bias_section(res)
+    L += _sweep_section(res)
+    L += _mc_section(res)
+    L += _disturb_section(res)
+    rows = unmet_rows(res)
+    block = ["| figure | target | measured | where measured |", "|---|---|---|---|"] + rows
+    L += ["", "## Rows for reports/unmet.md", "",
+          f"{len(rows)} rows (also in `build/range/unmet_rows.md`); paste them into the table of reports/unmet.md. "
+          "`tests/characterize/test_range.py` allows a CI point to fail only when it is listed there.", ""] + block
+    _atomic(UNMET_ROWS, "\n".join(block) + "\n")
+    _atomic(path, "\n".join(L) + "\n")
+    return path
+
+
+def _atomic(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + f".{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def _summary(res: dict) -> list[str]:
+    per: dict = {}
+    for r in res["grid"]:
+        per.setdefault(r["cell"], []).extend(r["points"])
+    L = ["## Summary", "", "| cell | points passing | worst swing (mV) | wrong-logic points | cell current at 10 nA "
+         "(nA) | at 1 nA (nA) |", "|---|---|---|---|---|---|"]
+    for cell in [c for c in oprange.GRID_CELLS if c in per]:
+        pts = per[cell]
+        sw = [p["min_swing"] for p in pts if p["min_swing"] is not None]
+        cur = {i: [p["idd"] * 1e9 for p in pts if p["iref"] == i and p["idd"] is not None] for i in GRID_IREFS}
+        L.append(f"| {cell} | {sum(p['ok'] for p in pts)} of {len(pts)} | {_mv(min(sw)) if sw else 'n/c'} | "
+                 f"{sum(1 for p in pts if p['wrong'] or p['error'])} | "
+                 + " | ".join(f"{min(cur[i]):.2g} … {max(cur[i]):.2g}" if cur[i] else "n/c" for i in sorted(GRID_IREFS, reverse=True))
+                 + " |")
+    def count(cells):
+        pts = [p for c in cells for p in per.get(c, [])]
+        return f"{sum(p['ok'] for p in pts)} of {len(pts)}"
+    L += ["", f"scl_buf and scl_and2: {count(('scl_buf', 'scl_and2'))} points pass; with their SFB cells "
+          f"(scl_buf, scl_buf_sfb_1, scl_and2, scl_and2_sfb_1): {count(('scl_buf', 'scl_buf_sfb_1', 'scl_and2', 'scl_and2_sfb_1'))}; "
+          f"every grid cell: {count(list(per))}."]
+    return L
+
+
+def _bias_section(res: dict) -> list[str]:
+    r = {x["corner"]: x for x in res["grid"] if x["cell"] == "scl_buf"}
+    if not r:
+        return []
+    L = ["## scl_replica_bias over the grid", "", "VBN / VBP (V) and the bias cell's supply current (nA, IREF "
+         "included), from the scl_buf decks.", "", "| corner | VDD | " + " | ".join(
+             f"{t:g} °C {i * 1e9:g} nA" for t in GRID_TEMPS for i in GRID_IREFS) + " |", "|---|---|" + "---|" * 6]
+    for c in PROCESS_CORNERS:
+        if c not in r:
+            continue
+        by = {(p["vdd"], p["temp"], p["iref"]): p for p in r[c]["points"]}
+        for v in GRID_VDDS:
+            cells = []
+            for t in GRID_TEMPS:
+                for i in GRID_IREFS:
+                    p = by.get((v, t, i))
+                    cells.append("n/c" if p is None or p["vbn"] is None else
+                                 f"{p['vbn']:.2f} / {p['vbp']:.2f} / {p['ibias'] * 1e9:.3g}")
+            L.append(f"| {c} | {v:g} V | " + " | ".join(cells) + " |")
+    return L + [""]
+
+
+def _sweep_section(res: dict) -> list[str]:
+    if not res["sweep"]:
+        return []
+    L = ["## Swing against VDD, temperature and IREF", "",
+         "Smallest swing of scl_buf (line) and scl_buf_sfb_1 (dashed) per corner: "
+         "`build/range/swing_vs_vdd.png`, `build/range/swing_vs_temp.png`, `build/range/swing_vs_iref.png`. "
+         "Where it stays ≥ 200 mV with the right logic (on the sweep points):", ""]
+    for kind in ("vdd", "temp", "iref"):
+        _sweep_plot(res, kind, OUT / f"swing_vs_{kind}.png")
+    return L + _limits(res) + [""]
+
+
+def _mc_section(res: dict) -> list[str]:
+    sums = mc_summaries(res)
+    if not sums:
+        return []
+    L = ["## Monte-Carlo", "", f"The kit's `{MC_CORNER}_mm` section (Vt mismatch per device instance), {MC_CORNER} "
+         f"{MC_VDD:g} V 27 °C; sample k = `.option seed=k`.  `both`: gate and bias cell mismatched; `bias`/`gate`: "
+         "only that one (same draws).  Swing: smallest signed |X_P − X_N| over the input states (inputs at "
+         "VDD / VDD − 200 mV); offset: input-referred, first input.  Histogram of `both`: "
+         "`build/range/mc_hist.png`.", "",
+         "| cell | mismatched | IREF | samples | ≥ 200 mV | wrong logic | mean (mV) | σ (mV) | min (mV) | "
+         "offset σ (mV) | max abs offset (mV) | offset beyond ±200 mV | no solution |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for key, st in sums.items():
+        cell, variant, ik, _ = key.split()
+        L.append(f"| {cell} | {variant} | {float(ik) * 1e9:g} nA | {st['n']} | {st['pass']} | {st['wrong']} | "
+                 f"{_mv(st['mean'])} | {_mv(st['sigma'])} | {_mv(st['min'])} | {_mv(st['offset_sigma'])} | "
+                 f"{_mv(st['offset_max'])} | {st['offset_none']} | {st['no_solution']} |")
+    _hist_plot(res, OUT / "mc_hist.png")
+    return L + [""]
+
+
+def _disturb_section(res: dict) -> list[str]:
+    d = res["disturb"]
+    if not d:
+        return []
+    L = ["## Power-up, VDD step, supply ripple", "", "Extracted scl_replica_bias + scl_buf (A = 1), one supply, "
+         "27 °C.  Power-up: VDD 0 → VDD in 10 µs; settling = last time VBN, VBP or the output is > 2 mV from its "
+         f"final value.  Step: {VDD_STEP * 1e3:.0f} mV (down at 1.8 V) and back.  Ripple: {VDD_RIPPLE_PP * 1e3:.0f} "
+         "mV p-p sine (100 kHz at 10 nA, 10 kHz at 1 nA) on driver scl_buf → scl_buf with 10 fF per output, against "
+         "a clean copy in the same deck.", "",
+         "| bench | corner | VDD | IREF | result | figures |", "|---|---|---|---|---|---|"]
+    for x in sorted(d, key=lambda x: (x["bench"], PROCESS_CORNERS.index(x["corner"]), x["vdd"], x["iref"])):
+        if x.get("error"):
+            fig = "no solution: " + x["error"][:80].replace("|", "/")
+        elif x["bench"] == "powerup":
+            fig = (f"settles in {x['t_settle'] * 1e6:.1f} µs; {_mv(x['swing_after'])} mV then, {_mv(x['swing_final'])} "
+                   f"final; VBN {x['vbn']:.3f} V, VBP {x['vbp']:.3f} V; {1e3 * x['op_dev']:.2f} mV from the DC point")
+        elif x["bench"] == "step":
+            fig = (f"min {_mv(x['min_swing'])} mV; levels {'/'.join(_mv(v) for v in x['swing_levels'])} mV; settles in "
+                   f"{x['settle_1'] * 1e6:.1f} / {x['settle_2'] * 1e6:.1f} µs")
+        else:
+            fig = (f"delay {x['delay_clean'] * 1e9:.0f} ns clean, {x['delay_dev_min']:+.1%} … {x['delay_dev_max']:+.1%} "
+                   f"with ripple; swing {_mv(x['swing_clean'])} mV, {x['swing_dev_min']:+.1%} … "
+                   f"{x['swing_dev_max']:+.1%}; {x['edges']} of {x['n_edges']} edges")
+        L.append(f"| {x['bench']} | {x['corner']} | {x['vdd']:g} V | {x['iref'] * 1e9:g} nA | "
+                 f"{'ok' if x['ok'] else '✗'} | {fig} |")
+    return L + [""]

@@ -19,7 +19,10 @@ make test       # the whole check (what CI runs: .ci/run)
 Further targets (after `make`): `make views` (Liberty from ngspice on the extracted cells +
 Verilog models), `make block` (the OpenROAD block, reports/block.md), `make block-big`
 (200-gate bias-distribution block, outside CI), `make ring` (ring-oscillator macros,
-measurements and reports/datasheet.md, ~20 min).
+measurements and reports/datasheet.md, ~20 min), `make range` (operating range on the extracted
+cells: the grid of corners × VDD × temperature × IREF, Monte-Carlo, power-up, supply step and
+ripple -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
+`make range-expect` (rewrites tests/cases/range_expect.json, which points of the CI subset pass).
 The committed Liberty must equal the regenerated one character for character: the build
 sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
 (Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th
@@ -59,7 +62,9 @@ stscl/
                 lefcheck.py, pinaccess.py, xorcheck.py (no kit copy), damage.py (planted faults)
   characterize/ spice.py (ngspice runner), design.py (schematic benches -> reports/circuit.md),
                 netlists.py, arcs.py, liberty.py, charlib.py (Liberty from the extracted cells),
-                pexcheck.py (post-extraction logic check), cellbench.py (ours vs hd), libparse.py
+                pexcheck.py (post-extraction logic check), cellbench.py (ours vs hd), libparse.py,
+                oprange.py (the operating grid), montecarlo.py (*_mm mismatch), disturb.py (power-up,
+                step, ripple), rangerun.py (`make range`, CI subset), rangedoc.py (report, plots, unmet rows)
   views/        library.py (library LEF, library abutment array, reports/cells.md), verilog.py (models)
   flow/         block.py (generated blocks), run.py, pnr.py (OpenROAD), timing.py (OpenSTA),
                 signoff.py (Magic/KLayout DRC, LVS, bias reach), postroute.py (ngspice), report.py,
@@ -81,7 +86,10 @@ is not installed here.
 `stscl/tech/oppoint.py` holds VDD = 1.0 V, IREF = ISS = 10 nA, VSW = 200 mV, 25 °C and the
 corners tt and ss. Every bench, the Liberty header (`tt_025C_1v00`), the post-extraction check,
 the block flow, the ring measurements and the datasheet read them there; the characterisation
-functions take them as parameters so other corners can be run.
+functions take them as parameters so other corners can be run.  It also holds the operating
+range the library promises (issue 12): the five process corners, VDD 0.7/1.0/1.8 V,
+−40/27/125 °C, IREF 1/10 nA, and the Monte-Carlo point and sample counts; `make range` measures
+them (`spice.header` takes every corner and its `<corner>_mm` mismatch section, with a seed).
 
 ## Adding a gate
 
