@@ -17,7 +17,9 @@ scl_buf cells, all on one supply; ideal inputs ride the supply (A = 1: A_P = VDD
   the same deck; delay (differential zero crossings) and settled swing of every edge, ripple
   copy against clean copy.
 
-Time scales follow IREF: a 10 nA run lasts ``T_BASE``, a 1 nA run ten times longer.
+Time scales follow IREF: a 10 nA run lasts ``T_BASE``, a 1 nA run ten times longer; a power-up or
+step run that has not settled in its window runs once more ten times longer (at 0.7 V the tails
+carry a fraction of IREF: 0.7 V / 10 nA needed more than 100 us at four corners).
 """
 from __future__ import annotations
 
@@ -69,9 +71,14 @@ def _settle_time(t: np.ndarray, ys: list, t_from: float) -> tuple[float, list]:
     return last, finals
 
 
-def powerup(corner: str, vdd: float, iref: float, temp: float) -> dict:
+def _ring(t: np.ndarray, y: np.ndarray) -> float:
+    """Peak-to-peak of ``y`` over the last fifth of the run (what is left of a ringing loop)."""
+    return float(np.ptp(y[t >= 0.8 * t[-1]]))
+
+
+def powerup(corner: str, vdd: float, iref: float, temp: float, scale: float | None = None) -> dict:
     nl = Netlists(["scl_buf"], allow_cdl_bias=False, iref=iref)
-    sc = _scale(iref)
+    sc = scale or _scale(iref)
     tstop = T_BASE * sc
     try:
         dc = _static_deck(nl, f"Vdd vdd 0 DC {vdd}\n")
@@ -89,14 +96,16 @@ def powerup(corner: str, vdd: float, iref: float, temp: float) -> dict:
     settled = ts < 0.9 * tstop
     d_after = float(d[min(np.searchsorted(t, ts), len(t) - 1)])
     op_dev = max(abs(fn - op["vbn"]), abs(fp - op["vbp"]), abs(fd - op["d"]))
+    if not settled and scale is None:
+        return powerup(corner, vdd, iref, temp, 10 * sc)
     return {"bench": "powerup", "corner": corner, "vdd": vdd, "iref": iref, "temp": temp, "t_settle": ts,
-            "settled": bool(settled), "swing_after": d_after, "swing_final": fd, "vbn": fn, "vbp": fp,
+            "settled": bool(settled), "ring_pp": _ring(t, d), "t_stop": tstop, "swing_after": d_after, "swing_final": fd, "vbn": fn, "vbp": fp,
             "op_dev": op_dev, "ok": bool(settled and d_after >= VSW and op_dev < SETTLE_TOL)}
 
 
-def step(corner: str, vdd: float, iref: float, temp: float) -> dict:
+def step(corner: str, vdd: float, iref: float, temp: float, scale: float | None = None) -> dict:
     dv = VDD_STEP if vdd + VDD_STEP <= max(GRID_VDDS) + 1e-9 else -VDD_STEP
-    sc = _scale(iref)
+    sc = scale or _scale(iref)
     t1, half = 10e-6 * sc, T_BASE * sc / 2
     t2, tstop = t1 + half, t1 + 2 * half
     edge = 100e-9
@@ -117,8 +126,11 @@ def step(corner: str, vdd: float, iref: float, temp: float) -> dict:
     mn = float(d.min())
     levels = [float(d[t < t1][-1]), float(d[t < t2][-1]), float(d[-1])]  # before, end of step, end
     settled = ts1 < t2 - 0.1 * half and ts2 < tstop - 0.1 * half
+    if not settled and scale is None:
+        return step(corner, vdd, iref, temp, 10 * sc)
     return {"bench": "step", "corner": corner, "vdd": vdd, "dv": dv, "iref": iref, "temp": temp,
             "min_swing": mn, "swing_before": levels[0], "swing_levels": levels, "settle_1": ts1 - t1,
+            "ring_pp": _ring(t, d), "t_stop": tstop,
             "settle_2": ts2 - t2, "settled": bool(settled),
             "ok": bool(mn > 0 and settled and min(levels) >= VSW)}
 

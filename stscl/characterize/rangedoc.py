@@ -92,11 +92,18 @@ def _disturb_text(d: dict) -> str:
     if d.get("error"):
         return f"{tag}: no solution"
     if d["bench"] == "powerup":
-        return (f"{tag}: {'settles' if d['settled'] else 'does not settle'}, {_mv(d['swing_after'])} mV after, "
+        return (f"{tag}: {_settle_text(d)}, {_mv(d['swing_after'])} mV after, "
                 f"{1e3 * d['op_dev']:.1f} mV from the DC point")
     if d["bench"] == "step":
-        return f"{tag}: min {_mv(d['min_swing'])} mV, levels {'/'.join(_mv(x) for x in d['swing_levels'])} mV"
+        return (f"{tag}: min {_mv(d['min_swing'])} mV, levels {'/'.join(_mv(x) for x in d['swing_levels'])} mV"
+                + ("" if d["settled"] else f", {_settle_text(d)}"))
     return f"{tag}: min swing {_mv(d['min_swing'])} mV, {d['edges']} of {d['n_edges']} edges"
+
+
+def _settle_text(d: dict) -> str:
+    if d["settled"]:
+        return "settles"
+    return f"not settled in {d['t_stop'] * 1e6:.0f} µs (output still rings {_mv(d['ring_pp'])} mV p-p)"
 
 
 def unmet_index(text: str) -> dict:
@@ -146,6 +153,8 @@ def _hist_plot(res: dict, path: Path) -> bool:
             series.append({"x": list(x), "y": list(y), "label": f"{cell.replace('scl_', '')} {float(ik) * 1e9:g}NA",
                            "color": ci * 2 + (1 if float(ik) < 5e-9 else 0), "style": "line"})
     if series:
+        top = max(max(s_["y"]) for s_ in series)
+        series.append({"x": [1e3 * VSW, 1e3 * VSW], "y": [0, top], "label": "200 MV", "color": 0, "style": "dash"})
         pngplot.plot(path, series, "MIN SWING (MV)", "SAMPLES PER 10 MV", "MONTE-CARLO TT 1V", xlog=False,
                      hline=None)
     return bool(series)
@@ -199,7 +208,8 @@ def write_report(res: dict, path: Path = REPORT) -> Path:
          "extracted scl_buf_sfb_1 per input, cmos2scl at 0/VDD.  A point passes when every input state gives the "
          "right logic with |X_P − X_N| ≥ 200 mV (scl2cmos: X < 10 % / > 90 % of VDD).  Figures in mV are the "
          "smallest signed swing over the input states (scl2cmos: lowest high level minus highest low level).",
-         "", f"Run time {res['seconds']:.0f} s on {res['workers']} workers.", ""]
+         "", "Run time " + "; ".join(f"{r['seconds']:.0f} s on {r['workers']} workers ({', '.join(r['parts'])})"
+                                      for r in res["runs"]) + ".", ""]
     L += _summary(res)
     L += ["", "## Grid, cell by cell", "", "✗ marks a failing point; figures in mV.", ""]
     for r in sorted(res["grid"], key=lambda r: (oprange.GRID_CELLS.index(r["cell"]), PROCESS_CORNERS.index(r["corner"]))):
@@ -317,11 +327,13 @@ def _disturb_section(res: dict) -> list[str]:
         if x.get("error"):
             fig = "no solution: " + x["error"][:80].replace("|", "/")
         elif x["bench"] == "powerup":
-            fig = (f"settles in {x['t_settle'] * 1e6:.1f} µs; {_mv(x['swing_after'])} mV then, {_mv(x['swing_final'])} "
+            fig = (f"{'settles in %.1f µs' % (x['t_settle'] * 1e6) if x['settled'] else _settle_text(x)}; "
+                   f"{_mv(x['swing_after'])} mV then, {_mv(x['swing_final'])} "
                    f"final; VBN {x['vbn']:.3f} V, VBP {x['vbp']:.3f} V; {1e3 * x['op_dev']:.2f} mV from the DC point")
         elif x["bench"] == "step":
-            fig = (f"min {_mv(x['min_swing'])} mV; levels {'/'.join(_mv(v) for v in x['swing_levels'])} mV; settles in "
-                   f"{x['settle_1'] * 1e6:.1f} / {x['settle_2'] * 1e6:.1f} µs")
+            fig = (f"min {_mv(x['min_swing'])} mV; levels {'/'.join(_mv(v) for v in x['swing_levels'])} mV; "
+                   + (f"settles in {x['settle_1'] * 1e6:.1f} / {x['settle_2'] * 1e6:.1f} µs" if x["settled"]
+                      else _settle_text(x)))
         else:
             fig = (f"delay {x['delay_clean'] * 1e9:.0f} ns clean, {x['delay_dev_min']:+.1%} … {x['delay_dev_max']:+.1%} "
                    f"with ripple; swing {_mv(x['swing_clean'])} mV, {x['swing_dev_min']:+.1%} … "

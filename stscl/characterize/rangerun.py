@@ -219,15 +219,22 @@ def main(argv: list[str]) -> int:
         jobs += disturb_jobs() if "disturb" in parts else []
         print(f"range: {len(jobs)} jobs ({', '.join(parts)}) on {a.workers} workers", flush=True)
         res = run_jobs(jobs, a.workers)
-        res["mc_samples"] = a.mc_samples
-        res["parts"] = parts
+        res["runs"] = [{"parts": parts, "seconds": res["seconds"], "workers": a.workers}]
+        if set(parts) != set(PARTS):  # a partial run replaces its parts in the last full results
+            if not RESULTS.is_file():
+                print(f"error: {RESULTS} missing: a partial run (--parts) updates a full one", file=sys.stderr)
+                return 2
+            old = json.loads(RESULTS.read_text())
+            keep = [f for f in old.get("failed_jobs", []) if f["kind"] not in parts]
+            res = {**old, **{p: res[p] for p in parts}, "failed_jobs": keep + res["failed_jobs"],
+                   "runs": [r for r in old["runs"] if not set(r["parts"]) <= set(parts)] + res["runs"]}
         write_json(RESULTS, res)
         res = json.loads(RESULTS.read_text())
     from stscl.characterize import rangedoc  # the report writer (plots, tables, unmet rows)
     rep = rangedoc.write_report(res)
     print(f"wrote {rep}, plots and {rangedoc.UNMET_ROWS} in {OUT}")
     n_fail = len(res.get("failed_jobs", []))
-    print(f"range: run time {res['seconds']:.0f} s on {res['workers']} workers"
+    print(f"range: run time {res['runs'][-1]['seconds']:.0f} s on {res['runs'][-1]['workers']} workers"
           + (f"; {n_fail} jobs could not run" if n_fail else ""))
     return 1 if n_fail else 0
 
