@@ -163,17 +163,20 @@ def _hist_plot(res: dict, path: Path) -> bool:
 # --------------------------------------------------------------------------
 # the report
 # --------------------------------------------------------------------------
-def _grid_table(r: dict) -> list[str]:
+def _grid_table(jobs: list) -> list[str]:
+    """One cell: a row per (corner, VDD), a column per (temperature, IREF)."""
     cols = [(t, i) for t in GRID_TEMPS for i in GRID_IREFS]
-    by = {(p["vdd"], p["temp"], p["iref"]): p for p in r["points"]}
-    out = ["| VDD | " + " | ".join(f"{t:g} °C {i * 1e9:g} nA" for t, i in cols) + " |",
-           "|---|" + "---|" * len(cols)]
-    for v in GRID_VDDS:
-        cells = []
-        for t, i in cols:
-            p = by.get((v, t, i))
-            cells.append("" if p is None else (_mv(p["min_swing"]) if p["ok"] else f"✗ {_point_text(p)}"))
-        out.append(f"| {v:g} V | " + " | ".join(cells) + " |")
+    out = ["| corner | VDD | " + " | ".join(f"{t:g} °C {i * 1e9:g} nA" for t, i in cols) + " |",
+           "|---|---|" + "---|" * len(cols)]
+    for r in sorted(jobs, key=lambda r: PROCESS_CORNERS.index(r["corner"])):
+        by = {(p["vdd"], p["temp"], p["iref"]): p for p in r["points"]}
+        for v in GRID_VDDS:
+            cells = []
+            for t, i in cols:
+                p = by.get((v, t, i))
+                cells.append("" if p is None else (_mv(p["min_swing"]) if p["ok"] else f"✗ {_point_text(p)[:-3]}"
+                                                   if not p["wrong"] and not p["error"] else f"✗ {_point_text(p)}"))
+            out.append(f"| {r['corner']} | {v:g} V | " + " | ".join(cells) + " |")
     return out
 
 
@@ -212,8 +215,10 @@ def write_report(res: dict, path: Path = REPORT) -> Path:
                                       for r in res["runs"]) + ".", ""]
     L += _summary(res)
     L += ["", "## Grid, cell by cell", "", "✗ marks a failing point; figures in mV.", ""]
-    for r in sorted(res["grid"], key=lambda r: (oprange.GRID_CELLS.index(r["cell"]), PROCESS_CORNERS.index(r["corner"]))):
-        L += [f"### {r['cell']} @ {r['corner']}", ""] + _grid_table(r) + [""]
+    for cell in oprange.GRID_CELLS:
+        jobs = [r for r in res["grid"] if r["cell"] == cell]
+        if jobs:
+            L += [f"### {cell}", ""] + _grid_table(jobs) + [""]
     L += _bias_section(res)
     L += _sweep_section(res)
     L += _mc_section(res)

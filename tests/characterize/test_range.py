@@ -1,7 +1,7 @@
 """Operating range (issue 12), the CI subset: every corner at VDD 0.7/1.8 V, -40/125 degC and
 IREF 1/10 nA for scl_buf, scl_buf_sfb_1, cmos2scl and scl2cmos on the extracted cells and bias
 cell, plus a 50-sample Monte-Carlo of scl_buf with its bias cell at tt 1.0 V (``rangerun.ci_jobs``).
-About 3 minutes on 2 workers (`make range` runs the whole grid).
+About 50 s on 2 workers (47 s measured for the subset; `make range` runs the whole grid, 22 min).
 
 Against tests/cases/range_expect.json (`make range-expect`): a point that passed there and fails
 now, or fewer Monte-Carlo samples >= 200 mV, is a regression.  A point may fail only while

@@ -30,605 +30,305 @@ scl_buf and scl_and2: 56 of 180 points pass; with their SFB cells (scl_buf, scl_
 
 ✗ marks a failing point; figures in mV.
 
-### scl_buf @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 184 mV | ✗ 184 mV | 233 | 236 | ✗ 16 mV | 296 |
-| 1 V | ✗ 179 mV | ✗ 196 mV | ✗ 55 mV | 234 | ✗ 1 mV | ✗ 37 mV |
-| 1.8 V | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_buf @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 182 mV | ✗ 182 mV | 231 | 233 | ✗ 119 mV | 300 |
-| 1 V | ✗ 181 mV | ✗ 196 mV | 209 | 236 | ✗ 3 mV | 214 |
-| 1.8 V | ✗ 0 mV | ✗ 5 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_buf @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 196 mV | ✗ 196 mV | 233 | 239 | ✗ 3 mV | 252 |
-| 1 V | ✗ 178 mV | ✗ 195 mV | ✗ 7 mV | 230 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_buf @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 338 | 338 | 297 | 305 | ✗ 4 mV | 235 |
-| 1 V | 203 | 214 | ✗ 8 mV | 236 | ✗ 0 mV | ✗ 10 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_buf @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 182 mV | ✗ 182 mV | 231 | 235 | ✗ 139 mV | 300 |
-| 1 V | ✗ 179 mV | ✗ 190 mV | 210 | 234 | ✗ 3 mV | 232 |
-| 1.8 V | ✗ 0 mV | ✗ 7 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and2 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 183 mV | ✗ 183 mV | 230 | 233 | ✗ 15 mV | 281 |
-| 1 V | ✗ 178 mV | ✗ 195 mV | ✗ 54 mV | 231 | ✗ 1 mV | ✗ 35 mV |
-| 1.8 V | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and2 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 181 mV | ✗ 181 mV | 229 | 231 | ✗ 116 mV | 285 |
-| 1 V | ✗ 180 mV | ✗ 195 mV | 206 | 233 | ✗ 3 mV | 206 |
-| 1.8 V | ✗ 0 mV | ✗ 5 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and2 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 195 mV | ✗ 195 mV | 230 | 236 | ✗ 3 mV | 243 |
-| 1 V | ✗ 176 mV | ✗ 194 mV | ✗ 7 mV | 227 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and2 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 330 | 330 | 293 | 301 | ✗ 4 mV | 227 |
-| 1 V | 202 | 213 | ✗ 8 mV | 233 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and2 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 180 mV | ✗ 181 mV | 228 | 232 | ✗ 135 mV | 285 |
-| 1 V | ✗ 178 mV | ✗ 188 mV | 208 | 231 | ✗ 3 mV | 224 |
-| 1.8 V | ✗ 0 mV | ✗ 7 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_mux2 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 183 mV | ✗ 183 mV | 230 | 234 | ✗ 15 mV | 281 |
-| 1 V | ✗ 178 mV | ✗ 195 mV | ✗ 54 mV | 231 | ✗ 1 mV | ✗ 35 mV |
-| 1.8 V | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_mux2 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 181 mV | ✗ 181 mV | 229 | 231 | ✗ 115 mV | 285 |
-| 1 V | ✗ 180 mV | ✗ 195 mV | 207 | 234 | ✗ 3 mV | 207 |
-| 1.8 V | ✗ 0 mV | ✗ 5 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_mux2 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 195 mV | ✗ 195 mV | 230 | 237 | ✗ 3 mV | 243 |
-| 1 V | ✗ 176 mV | ✗ 194 mV | ✗ 7 mV | 227 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_mux2 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 324 | 324 | 292 | 300 | ✗ 4 mV | 227 |
-| 1 V | 202 | 213 | ✗ 8 mV | 234 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_mux2 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 180 mV | ✗ 181 mV | 228 | 233 | ✗ 134 mV | 286 |
-| 1 V | ✗ 178 mV | ✗ 188 mV | 208 | 232 | ✗ 3 mV | 225 |
-| 1.8 V | ✗ 0 mV | ✗ 7 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_xor2 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 183 mV | ✗ 183 mV | 230 | 234 | ✗ 15 mV | 281 |
-| 1 V | ✗ 178 mV | ✗ 195 mV | ✗ 54 mV | 231 | ✗ 1 mV | ✗ 35 mV |
-| 1.8 V | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_xor2 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 181 mV | ✗ 181 mV | 229 | 231 | ✗ 115 mV | 285 |
-| 1 V | ✗ 180 mV | ✗ 195 mV | 207 | 234 | ✗ 3 mV | 207 |
-| 1.8 V | ✗ 0 mV | ✗ 5 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_xor2 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 195 mV | ✗ 195 mV | 230 | 237 | ✗ 3 mV | 243 |
-| 1 V | ✗ 176 mV | ✗ 194 mV | ✗ 7 mV | 227 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_xor2 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 324 | 324 | 292 | 300 | ✗ 4 mV | 227 |
-| 1 V | 202 | 213 | ✗ 8 mV | 234 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_xor2 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 180 mV | ✗ 181 mV | 228 | 233 | ✗ 134 mV | 286 |
-| 1 V | ✗ 178 mV | ✗ 188 mV | 208 | 232 | ✗ 3 mV | 225 |
-| 1.8 V | ✗ 0 mV | ✗ 7 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and3 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 182 mV | ✗ 182 mV | 227 | 230 | ✗ 14 mV | 258 |
-| 1 V | ✗ 177 mV | ✗ 193 mV | ✗ 52 mV | 227 | ✗ 1 mV | ✗ 32 mV |
-| 1.8 V | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and3 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 180 mV | ✗ 180 mV | 226 | 227 | ✗ 110 mV | 259 |
-| 1 V | ✗ 179 mV | ✗ 193 mV | 204 | 229 | ✗ 2 mV | ✗ 195 mV |
-| 1.8 V | ✗ 0 mV | ✗ 5 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and3 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 194 mV | ✗ 194 mV | 227 | 233 | ✗ 3 mV | 231 |
-| 1 V | ✗ 175 mV | ✗ 192 mV | ✗ 7 mV | 223 | ✗ 0 mV | ✗ 8 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and3 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 320 | 321 | 289 | 296 | ✗ 4 mV | 216 |
-| 1 V | 201 | 212 | ✗ 8 mV | 230 | ✗ 0 mV | ✗ 8 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_and3 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 179 mV | ✗ 179 mV | 225 | 229 | ✗ 129 mV | 260 |
-| 1 V | ✗ 177 mV | ✗ 187 mV | 205 | 227 | ✗ 3 mV | 213 |
-| 1.8 V | ✗ 0 mV | ✗ 7 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_maj3 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 182 mV | ✗ 183 mV | 228 | 232 | ✗ 14 mV | 269 |
-| 1 V | ✗ 177 mV | ✗ 194 mV | ✗ 53 mV | 229 | ✗ 1 mV | ✗ 33 mV |
-| 1.8 V | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_maj3 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 180 mV | ✗ 180 mV | 227 | 229 | ✗ 112 mV | 272 |
-| 1 V | ✗ 179 mV | ✗ 194 mV | 205 | 232 | ✗ 2 mV | 201 |
-| 1.8 V | ✗ 0 mV | ✗ 5 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_maj3 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 194 mV | ✗ 194 mV | 228 | 234 | ✗ 3 mV | 236 |
-| 1 V | ✗ 176 mV | ✗ 193 mV | ✗ 7 mV | 225 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_maj3 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 323 | 323 | 290 | 298 | ✗ 4 mV | 221 |
-| 1 V | 201 | 212 | ✗ 8 mV | 231 | ✗ 0 mV | ✗ 9 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_maj3 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 180 mV | ✗ 180 mV | 226 | 230 | ✗ 131 mV | 273 |
-| 1 V | ✗ 177 mV | ✗ 187 mV | 206 | 229 | ✗ 3 mV | 218 |
-| 1.8 V | ✗ 0 mV | ✗ 7 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_buf_sfb_1 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 181 mV | ✗ 181 mV | 230 | 222 | ✗ 4 mV | 253 |
-| 1 V | ✗ 190 mV | ✗ 196 mV | ✗ 76 mV | 243 | ✗ 0 mV | ✗ 25 mV |
-| 1.8 V | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV |
-
-### scl_buf_sfb_1 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 127 mV | ✗ 125 mV | 201 | ✗ 157 mV | ✗ 122 mV | 247 |
-| 1 V | ✗ 184 mV | ✗ 136 mV | 218 | 240 | ✗ 0 mV | 215 |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV |
-
-### scl_buf_sfb_1 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 202 | 202 | 237 | 242 | ✗ 0 mV | 232 |
-| 1 V | ✗ 197 mV | 208 | ✗ 1 mV | 245 | ✗ 0 mV | ✗ 1 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV |
-
-### scl_buf_sfb_1 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 306 | 306 | 277 | 283 | ✗ 0 mV | 217 |
-| 1 V | 202 | 208 | ✗ 1 mV | 237 | ✗ 0 mV | ✗ 1 mV |
-| 1.8 V | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV |
-
-### scl_buf_sfb_1 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 2 mV | ✗ 2 mV | ✗ 136 mV | ✗ 6 mV | ✗ 139 mV | 236 |
-| 1 V | ✗ 195 mV | ✗ 33 mV | 231 | 248 | ✗ 0 mV | 230 |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV |
-
-### scl_and2_sfb_1 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 171 mV | ✗ 170 mV | 224 | ✗ 197 mV | ✗ -8 mV wrong logic | 246 |
-| 1 V | ✗ 189 mV | ✗ 184 mV | ✗ 55 mV | 241 | ✗ -1 mV wrong logic | ✗ -2 mV wrong logic |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_and2_sfb_1 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 68 mV | ✗ 66 mV | ✗ 160 mV | ✗ 86 mV | ✗ 103 mV | 231 |
-| 1 V | ✗ 180 mV | ✗ 55 mV | 216 | 236 | ✗ -2 mV wrong logic | 210 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -4 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
-
-### scl_and2_sfb_1 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 200 | 200 | 235 | 236 | ✗ -2 mV wrong logic | 227 |
-| 1 V | ✗ 195 mV | 205 | ✗ -5 mV wrong logic | 244 | ✗ -0 mV wrong logic | ✗ -6 mV wrong logic |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_and2_sfb_1 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 305 | 305 | 275 | 282 | ✗ -3 mV wrong logic | 212 |
-| 1 V | 200 | 206 | ✗ -5 mV wrong logic | 235 | ✗ -0 mV wrong logic | ✗ -6 mV wrong logic |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_and2_sfb_1 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 1 mV | ✗ 1 mV | ✗ 64 mV | ✗ 2 mV | ✗ 124 mV | 212 |
-| 1 V | ✗ 188 mV | ✗ 10 mV | 229 | 239 | ✗ -2 mV wrong logic | 226 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -5 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
-
-### scl_mux2_sfb_1 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 171 mV | ✗ 170 mV | 224 | ✗ 197 mV | ✗ 1 mV | 246 |
-| 1 V | ✗ 189 mV | ✗ 184 mV | ✗ 61 mV | 241 | ✗ -0 mV wrong logic | ✗ 10 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_mux2_sfb_1 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 68 mV | ✗ 66 mV | ✗ 160 mV | ✗ 86 mV | ✗ 107 mV | 231 |
-| 1 V | ✗ 180 mV | ✗ 55 mV | 216 | 236 | ✗ -0 mV wrong logic | 211 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_mux2_sfb_1 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 200 | 200 | 235 | 237 | ✗ -0 mV wrong logic | 227 |
-| 1 V | ✗ 195 mV | 205 | ✗ 0 mV | 244 | ✗ -0 mV wrong logic | ✗ 0 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_mux2_sfb_1 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 305 | 305 | 275 | 282 | ✗ -0 mV wrong logic | 212 |
-| 1 V | 200 | 206 | ✗ 0 mV | 235 | ✗ -0 mV wrong logic | ✗ 0 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_mux2_sfb_1 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 1 mV | ✗ 1 mV | ✗ 65 mV | ✗ 2 mV | ✗ 125 mV | 211 |
-| 1 V | ✗ 188 mV | ✗ 10 mV | 229 | 239 | ✗ -0 mV wrong logic | 226 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_xor2_sfb_1 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 171 mV | ✗ 170 mV | 224 | ✗ 197 mV | ✗ 1 mV | 246 |
-| 1 V | ✗ 189 mV | ✗ 184 mV | ✗ 61 mV | 241 | ✗ -0 mV wrong logic | ✗ 10 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_xor2_sfb_1 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 68 mV | ✗ 66 mV | ✗ 160 mV | ✗ 86 mV | ✗ 107 mV | 231 |
-| 1 V | ✗ 180 mV | ✗ 55 mV | 216 | 236 | ✗ -0 mV wrong logic | 211 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_xor2_sfb_1 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 200 | 200 | 235 | 237 | ✗ -0 mV wrong logic | 227 |
-| 1 V | ✗ 195 mV | 205 | ✗ 0 mV | 244 | ✗ -0 mV wrong logic | ✗ 0 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_xor2_sfb_1 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 305 | 305 | 275 | 282 | ✗ -0 mV wrong logic | 212 |
-| 1 V | 200 | 206 | ✗ 0 mV | 235 | ✗ -0 mV wrong logic | ✗ 0 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_xor2_sfb_1 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 1 mV | ✗ 1 mV | ✗ 65 mV | ✗ 2 mV | ✗ 125 mV | 211 |
-| 1 V | ✗ 188 mV | ✗ 10 mV | 229 | 239 | ✗ -0 mV wrong logic | 226 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_and3_sfb_1 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 159 mV | ✗ 158 mV | 217 | ✗ 173 mV | ✗ -15 mV wrong logic | 237 |
-| 1 V | ✗ 187 mV | ✗ 171 mV | ✗ 31 mV | 239 | ✗ -1 mV wrong logic | ✗ -20 mV wrong logic |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -2 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
-
-### scl_and3_sfb_1 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 37 mV | ✗ 35 mV | ✗ 125 mV | ✗ 45 mV | ✗ 77 mV | 216 |
-| 1 V | ✗ 178 mV | ✗ 26 mV | 214 | 232 | ✗ -3 mV wrong logic | 203 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -5 mV wrong logic | ✗ -0 mV wrong logic | ✗ -2 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
-
-### scl_and3_sfb_1 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 198 mV | ✗ 198 mV | 233 | 231 | ✗ -3 mV wrong logic | 221 |
-| 1 V | ✗ 194 mV | 203 | ✗ -7 mV wrong logic | 242 | ✗ -0 mV wrong logic | ✗ -9 mV wrong logic |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
-
-### scl_and3_sfb_1 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 305 | 305 | 274 | 281 | ✗ -4 mV wrong logic | 205 |
-| 1 V | ✗ 199 mV | 205 | ✗ -7 mV wrong logic | 234 | ✗ -0 mV wrong logic | ✗ -9 mV wrong logic |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
-
-### scl_and3_sfb_1 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 1 mV | ✗ 0 mV | ✗ 34 mV | ✗ 2 mV | ✗ 102 mV | ✗ 192 mV |
-| 1 V | ✗ 180 mV | ✗ 6 mV | 228 | 228 | ✗ -3 mV wrong logic | 220 |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ -7 mV wrong logic | ✗ -0 mV wrong logic | ✗ -2 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
-
-### scl_maj3_sfb_1 @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 160 mV | ✗ 158 mV | 217 | ✗ 173 mV | ✗ 0 mV | 240 |
-| 1 V | ✗ 188 mV | ✗ 172 mV | ✗ 51 mV | 240 | ✗ -0 mV wrong logic | ✗ 7 mV |
-| 1.8 V | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV |
-
-### scl_maj3_sfb_1 @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 37 mV | ✗ 35 mV | ✗ 126 mV | ✗ 46 mV | ✗ 96 mV | 218 |
-| 1 V | ✗ 178 mV | ✗ 26 mV | 215 | 232 | ✗ -0 mV wrong logic | 208 |
-| 1.8 V | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV |
-
-### scl_maj3_sfb_1 @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 198 mV | ✗ 198 mV | 234 | 231 | ✗ -0 mV wrong logic | 224 |
-| 1 V | ✗ 194 mV | 203 | ✗ 0 mV | 243 | ✗ -0 mV wrong logic | ✗ 0 mV |
-| 1.8 V | ✗ 0 mV | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_maj3_sfb_1 @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 305 | 305 | 275 | 281 | ✗ -0 mV wrong logic | 208 |
-| 1 V | ✗ 200 mV | 205 | ✗ 0 mV | 234 | ✗ -0 mV wrong logic | ✗ 0 mV |
-| 1.8 V | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
-
-### scl_maj3_sfb_1 @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 1 mV | ✗ 0 mV | ✗ 34 mV | ✗ 2 mV | ✗ 115 mV | ✗ 193 mV |
-| 1 V | ✗ 180 mV | ✗ 6 mV | 228 | 228 | ✗ -0 mV wrong logic | 223 |
-| 1.8 V | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ 0 mV | ✗ -0 mV wrong logic | ✗ 0 mV |
-
-### scl_buf_vpwr @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 36 mV | ✗ 36 mV | ✗ 49 mV | ✗ 78 mV | ✗ 4 mV | 435 |
-| 1 V | ✗ 146 mV | 421 | ✗ 12 mV | 245 | ✗ 0 mV | ✗ 11 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_buf_vpwr @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 54 mV | ✗ 55 mV | ✗ 114 mV | ✗ 186 mV | ✗ 17 mV | ✗ 5 mV |
-| 1 V | ✗ 181 mV | 358 | ✗ 57 mV | 382 | ✗ 1 mV | ✗ 50 mV |
-| 1.8 V | ✗ 0 mV | ✗ 3 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl_buf_vpwr @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 34 mV | ✗ 34 mV | ✗ 34 mV | ✗ 55 mV | ✗ 1 mV | ✗ 45 mV |
-| 1 V | ✗ 111 mV | 445 | ✗ 3 mV | ✗ 121 mV | ✗ 0 mV | ✗ 4 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 0 mV |
-
-### scl_buf_vpwr @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 0 mV | ✗ 0 mV | 398 | 404 | ✗ 1 mV | ✗ 120 mV |
-| 1 V | 537 | 576 | ✗ 4 mV | 512 | ✗ 0 mV | ✗ 4 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 0 mV |
-
-### scl_buf_vpwr @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 24 mV | ✗ 25 mV | ✗ 27 mV | ✗ 39 mV | ✗ 11 mV | 487 |
-| 1 V | ✗ 29 mV | ✗ 38 mV | ✗ 24 mV | ✗ 45 mV | ✗ 1 mV | ✗ 33 mV |
-| 1.8 V | ✗ 0 mV | ✗ 3 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### cmos2scl @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 184 mV | ✗ 184 mV | 233 | 237 | ✗ 16 mV | 304 |
-| 1 V | ✗ 179 mV | ✗ 196 mV | ✗ 55 mV | 235 | ✗ 1 mV | ✗ 38 mV |
-| 1.8 V | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### cmos2scl @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 182 mV | ✗ 182 mV | 232 | 234 | ✗ 120 mV | 307 |
-| 1 V | ✗ 181 mV | ✗ 196 mV | 209 | 237 | ✗ 3 mV | 217 |
-| 1.8 V | ✗ 0 mV | ✗ 5 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### cmos2scl @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 196 mV | ✗ 196 mV | 233 | 240 | ✗ 3 mV | 256 |
-| 1 V | ✗ 178 mV | ✗ 195 mV | ✗ 7 mV | 231 | ✗ 0 mV | ✗ 10 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### cmos2scl @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 346 | 346 | 300 | 308 | ✗ 4 mV | 239 |
-| 1 V | 203 | 214 | ✗ 8 mV | 237 | ✗ 0 mV | ✗ 10 mV |
-| 1.8 V | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV | ✗ 0 mV | ✗ 1 mV |
-
-### cmos2scl @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 182 mV | ✗ 182 mV | 231 | 236 | ✗ 140 mV | 307 |
-| 1 V | ✗ 180 mV | ✗ 190 mV | 211 | 235 | ✗ 3 mV | 235 |
-| 1.8 V | ✗ 0 mV | ✗ 7 mV | ✗ 0 mV | ✗ 2 mV | ✗ 0 mV | ✗ 1 mV |
-
-### scl2cmos @ tt
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 700 | 700 | 700 | ✗ 0 mV wrong logic | 700 | 700 |
-| 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
-| 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-
-### scl2cmos @ ss
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 700 | 700 |
-| 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
-| 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-
-### scl2cmos @ ff
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | 700 | 700 | 700 | 700 | 700 | 700 |
-| 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
-| 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-
-### scl2cmos @ sf
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 700 | 700 |
-| 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
-| 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-
-### scl2cmos @ fs
-
-| VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
-|---|---|---|---|---|---|---|
-| 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 698 | ✗ 0 mV wrong logic |
-| 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
-| 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
+### scl_buf
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 184 | ✗ 184 | 233 | 236 | ✗ 16 | 296 |
+| tt | 1 V | ✗ 179 | ✗ 196 | ✗ 55 | 234 | ✗ 1 | ✗ 37 |
+| tt | 1.8 V | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 182 | ✗ 182 | 231 | 233 | ✗ 119 | 300 |
+| ss | 1 V | ✗ 181 | ✗ 196 | 209 | 236 | ✗ 3 | 214 |
+| ss | 1.8 V | ✗ 0 | ✗ 5 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 196 | ✗ 196 | 233 | 239 | ✗ 3 | 252 |
+| ff | 1 V | ✗ 178 | ✗ 195 | ✗ 7 | 230 | ✗ 0 | ✗ 9 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| sf | 0.7 V | 338 | 338 | 297 | 305 | ✗ 4 | 235 |
+| sf | 1 V | 203 | 214 | ✗ 8 | 236 | ✗ 0 | ✗ 10 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| fs | 0.7 V | ✗ 182 | ✗ 182 | 231 | 235 | ✗ 139 | 300 |
+| fs | 1 V | ✗ 179 | ✗ 190 | 210 | 234 | ✗ 3 | 232 |
+| fs | 1.8 V | ✗ 0 | ✗ 7 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+
+### scl_and2
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 183 | ✗ 183 | 230 | 233 | ✗ 15 | 281 |
+| tt | 1 V | ✗ 178 | ✗ 195 | ✗ 54 | 231 | ✗ 1 | ✗ 35 |
+| tt | 1.8 V | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 181 | ✗ 181 | 229 | 231 | ✗ 116 | 285 |
+| ss | 1 V | ✗ 180 | ✗ 195 | 206 | 233 | ✗ 3 | 206 |
+| ss | 1.8 V | ✗ 0 | ✗ 5 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 195 | ✗ 195 | 230 | 236 | ✗ 3 | 243 |
+| ff | 1 V | ✗ 176 | ✗ 194 | ✗ 7 | 227 | ✗ 0 | ✗ 9 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| sf | 0.7 V | 330 | 330 | 293 | 301 | ✗ 4 | 227 |
+| sf | 1 V | 202 | 213 | ✗ 8 | 233 | ✗ 0 | ✗ 9 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| fs | 0.7 V | ✗ 180 | ✗ 181 | 228 | 232 | ✗ 135 | 285 |
+| fs | 1 V | ✗ 178 | ✗ 188 | 208 | 231 | ✗ 3 | 224 |
+| fs | 1.8 V | ✗ 0 | ✗ 7 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+
+### scl_mux2
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 183 | ✗ 183 | 230 | 234 | ✗ 15 | 281 |
+| tt | 1 V | ✗ 178 | ✗ 195 | ✗ 54 | 231 | ✗ 1 | ✗ 35 |
+| tt | 1.8 V | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 181 | ✗ 181 | 229 | 231 | ✗ 115 | 285 |
+| ss | 1 V | ✗ 180 | ✗ 195 | 207 | 234 | ✗ 3 | 207 |
+| ss | 1.8 V | ✗ 0 | ✗ 5 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 195 | ✗ 195 | 230 | 237 | ✗ 3 | 243 |
+| ff | 1 V | ✗ 176 | ✗ 194 | ✗ 7 | 227 | ✗ 0 | ✗ 9 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| sf | 0.7 V | 324 | 324 | 292 | 300 | ✗ 4 | 227 |
+| sf | 1 V | 202 | 213 | ✗ 8 | 234 | ✗ 0 | ✗ 9 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| fs | 0.7 V | ✗ 180 | ✗ 181 | 228 | 233 | ✗ 134 | 286 |
+| fs | 1 V | ✗ 178 | ✗ 188 | 208 | 232 | ✗ 3 | 225 |
+| fs | 1.8 V | ✗ 0 | ✗ 7 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+
+### scl_xor2
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 183 | ✗ 183 | 230 | 234 | ✗ 15 | 281 |
+| tt | 1 V | ✗ 178 | ✗ 195 | ✗ 54 | 231 | ✗ 1 | ✗ 35 |
+| tt | 1.8 V | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 181 | ✗ 181 | 229 | 231 | ✗ 115 | 285 |
+| ss | 1 V | ✗ 180 | ✗ 195 | 207 | 234 | ✗ 3 | 207 |
+| ss | 1.8 V | ✗ 0 | ✗ 5 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 195 | ✗ 195 | 230 | 237 | ✗ 3 | 243 |
+| ff | 1 V | ✗ 176 | ✗ 194 | ✗ 7 | 227 | ✗ 0 | ✗ 9 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| sf | 0.7 V | 324 | 324 | 292 | 300 | ✗ 4 | 227 |
+| sf | 1 V | 202 | 213 | ✗ 8 | 234 | ✗ 0 | ✗ 9 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| fs | 0.7 V | ✗ 180 | ✗ 181 | 228 | 233 | ✗ 134 | 286 |
+| fs | 1 V | ✗ 178 | ✗ 188 | 208 | 232 | ✗ 3 | 225 |
+| fs | 1.8 V | ✗ 0 | ✗ 7 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+
+### scl_and3
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 182 | ✗ 182 | 227 | 230 | ✗ 14 | 258 |
+| tt | 1 V | ✗ 177 | ✗ 193 | ✗ 52 | 227 | ✗ 1 | ✗ 32 |
+| tt | 1.8 V | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 180 | ✗ 180 | 226 | 227 | ✗ 110 | 259 |
+| ss | 1 V | ✗ 179 | ✗ 193 | 204 | 229 | ✗ 2 | ✗ 195 |
+| ss | 1.8 V | ✗ 0 | ✗ 5 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 194 | ✗ 194 | 227 | 233 | ✗ 3 | 231 |
+| ff | 1 V | ✗ 175 | ✗ 192 | ✗ 7 | 223 | ✗ 0 | ✗ 8 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| sf | 0.7 V | 320 | 321 | 289 | 296 | ✗ 4 | 216 |
+| sf | 1 V | 201 | 212 | ✗ 8 | 230 | ✗ 0 | ✗ 8 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| fs | 0.7 V | ✗ 179 | ✗ 179 | 225 | 229 | ✗ 129 | 260 |
+| fs | 1 V | ✗ 177 | ✗ 187 | 205 | 227 | ✗ 3 | 213 |
+| fs | 1.8 V | ✗ 0 | ✗ 7 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+
+### scl_maj3
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 182 | ✗ 183 | 228 | 232 | ✗ 14 | 269 |
+| tt | 1 V | ✗ 177 | ✗ 194 | ✗ 53 | 229 | ✗ 1 | ✗ 33 |
+| tt | 1.8 V | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 180 | ✗ 180 | 227 | 229 | ✗ 112 | 272 |
+| ss | 1 V | ✗ 179 | ✗ 194 | 205 | 232 | ✗ 2 | 201 |
+| ss | 1.8 V | ✗ 0 | ✗ 5 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 194 | ✗ 194 | 228 | 234 | ✗ 3 | 236 |
+| ff | 1 V | ✗ 176 | ✗ 193 | ✗ 7 | 225 | ✗ 0 | ✗ 9 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| sf | 0.7 V | 323 | 323 | 290 | 298 | ✗ 4 | 221 |
+| sf | 1 V | 201 | 212 | ✗ 8 | 231 | ✗ 0 | ✗ 9 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| fs | 0.7 V | ✗ 180 | ✗ 180 | 226 | 230 | ✗ 131 | 273 |
+| fs | 1 V | ✗ 177 | ✗ 187 | 206 | 229 | ✗ 3 | 218 |
+| fs | 1.8 V | ✗ 0 | ✗ 7 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+
+### scl_buf_sfb_1
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 181 | ✗ 181 | 230 | 222 | ✗ 4 | 253 |
+| tt | 1 V | ✗ 190 | ✗ 196 | ✗ 76 | 243 | ✗ 0 | ✗ 25 |
+| tt | 1.8 V | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 |
+| ss | 0.7 V | ✗ 127 | ✗ 125 | 201 | ✗ 157 | ✗ 122 | 247 |
+| ss | 1 V | ✗ 184 | ✗ 136 | 218 | 240 | ✗ 0 | 215 |
+| ss | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 |
+| ff | 0.7 V | 202 | 202 | 237 | 242 | ✗ 0 | 232 |
+| ff | 1 V | ✗ 197 | 208 | ✗ 1 | 245 | ✗ 0 | ✗ 1 |
+| ff | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 |
+| sf | 0.7 V | 306 | 306 | 277 | 283 | ✗ 0 | 217 |
+| sf | 1 V | 202 | 208 | ✗ 1 | 237 | ✗ 0 | ✗ 1 |
+| sf | 1.8 V | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 |
+| fs | 0.7 V | ✗ 2 | ✗ 2 | ✗ 136 | ✗ 6 | ✗ 139 | 236 |
+| fs | 1 V | ✗ 195 | ✗ 33 | 231 | 248 | ✗ 0 | 230 |
+| fs | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 |
+
+### scl_and2_sfb_1
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 171 | ✗ 170 | 224 | ✗ 197 | ✗ -8 mV wrong logic | 246 |
+| tt | 1 V | ✗ 189 | ✗ 184 | ✗ 55 | 241 | ✗ -1 mV wrong logic | ✗ -2 mV wrong logic |
+| tt | 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| ss | 0.7 V | ✗ 68 | ✗ 66 | ✗ 160 | ✗ 86 | ✗ 103 | 231 |
+| ss | 1 V | ✗ 180 | ✗ 55 | 216 | 236 | ✗ -2 mV wrong logic | 210 |
+| ss | 1.8 V | ✗ -0 mV wrong logic | ✗ -4 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
+| ff | 0.7 V | 200 | 200 | 235 | 236 | ✗ -2 mV wrong logic | 227 |
+| ff | 1 V | ✗ 195 | 205 | ✗ -5 mV wrong logic | 244 | ✗ -0 mV wrong logic | ✗ -6 mV wrong logic |
+| ff | 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| sf | 0.7 V | 305 | 305 | 275 | 282 | ✗ -3 mV wrong logic | 212 |
+| sf | 1 V | 200 | 206 | ✗ -5 mV wrong logic | 235 | ✗ -0 mV wrong logic | ✗ -6 mV wrong logic |
+| sf | 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| fs | 0.7 V | ✗ 1 | ✗ 1 | ✗ 64 | ✗ 2 | ✗ 124 | 212 |
+| fs | 1 V | ✗ 188 | ✗ 10 | 229 | 239 | ✗ -2 mV wrong logic | 226 |
+| fs | 1.8 V | ✗ -0 mV wrong logic | ✗ -5 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
+
+### scl_mux2_sfb_1
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 171 | ✗ 170 | 224 | ✗ 197 | ✗ 1 | 246 |
+| tt | 1 V | ✗ 189 | ✗ 184 | ✗ 61 | 241 | ✗ -0 mV wrong logic | ✗ 10 |
+| tt | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| ss | 0.7 V | ✗ 68 | ✗ 66 | ✗ 160 | ✗ 86 | ✗ 107 | 231 |
+| ss | 1 V | ✗ 180 | ✗ 55 | 216 | 236 | ✗ -0 mV wrong logic | 211 |
+| ss | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| ff | 0.7 V | 200 | 200 | 235 | 237 | ✗ -0 mV wrong logic | 227 |
+| ff | 1 V | ✗ 195 | 205 | ✗ 0 | 244 | ✗ -0 mV wrong logic | ✗ 0 |
+| ff | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| sf | 0.7 V | 305 | 305 | 275 | 282 | ✗ -0 mV wrong logic | 212 |
+| sf | 1 V | 200 | 206 | ✗ 0 | 235 | ✗ -0 mV wrong logic | ✗ 0 |
+| sf | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| fs | 0.7 V | ✗ 1 | ✗ 1 | ✗ 65 | ✗ 2 | ✗ 125 | 211 |
+| fs | 1 V | ✗ 188 | ✗ 10 | 229 | 239 | ✗ -0 mV wrong logic | 226 |
+| fs | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+
+### scl_xor2_sfb_1
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 171 | ✗ 170 | 224 | ✗ 197 | ✗ 1 | 246 |
+| tt | 1 V | ✗ 189 | ✗ 184 | ✗ 61 | 241 | ✗ -0 mV wrong logic | ✗ 10 |
+| tt | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| ss | 0.7 V | ✗ 68 | ✗ 66 | ✗ 160 | ✗ 86 | ✗ 107 | 231 |
+| ss | 1 V | ✗ 180 | ✗ 55 | 216 | 236 | ✗ -0 mV wrong logic | 211 |
+| ss | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| ff | 0.7 V | 200 | 200 | 235 | 237 | ✗ -0 mV wrong logic | 227 |
+| ff | 1 V | ✗ 195 | 205 | ✗ 0 | 244 | ✗ -0 mV wrong logic | ✗ 0 |
+| ff | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| sf | 0.7 V | 305 | 305 | 275 | 282 | ✗ -0 mV wrong logic | 212 |
+| sf | 1 V | 200 | 206 | ✗ 0 | 235 | ✗ -0 mV wrong logic | ✗ 0 |
+| sf | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| fs | 0.7 V | ✗ 1 | ✗ 1 | ✗ 65 | ✗ 2 | ✗ 125 | 211 |
+| fs | 1 V | ✗ 188 | ✗ 10 | 229 | 239 | ✗ -0 mV wrong logic | 226 |
+| fs | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+
+### scl_and3_sfb_1
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 159 | ✗ 158 | 217 | ✗ 173 | ✗ -15 mV wrong logic | 237 |
+| tt | 1 V | ✗ 187 | ✗ 171 | ✗ 31 | 239 | ✗ -1 mV wrong logic | ✗ -20 mV wrong logic |
+| tt | 1.8 V | ✗ -0 mV wrong logic | ✗ -2 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
+| ss | 0.7 V | ✗ 37 | ✗ 35 | ✗ 125 | ✗ 45 | ✗ 77 | 216 |
+| ss | 1 V | ✗ 178 | ✗ 26 | 214 | 232 | ✗ -3 mV wrong logic | 203 |
+| ss | 1.8 V | ✗ -0 mV wrong logic | ✗ -5 mV wrong logic | ✗ -0 mV wrong logic | ✗ -2 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
+| ff | 0.7 V | ✗ 198 | ✗ 198 | 233 | 231 | ✗ -3 mV wrong logic | 221 |
+| ff | 1 V | ✗ 194 | 203 | ✗ -7 mV wrong logic | 242 | ✗ -0 mV wrong logic | ✗ -9 mV wrong logic |
+| ff | 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
+| sf | 0.7 V | 305 | 305 | 274 | 281 | ✗ -4 mV wrong logic | 205 |
+| sf | 1 V | ✗ 199 | 205 | ✗ -7 mV wrong logic | 234 | ✗ -0 mV wrong logic | ✗ -9 mV wrong logic |
+| sf | 1.8 V | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
+| fs | 0.7 V | ✗ 1 | ✗ 0 | ✗ 34 | ✗ 2 | ✗ 102 | ✗ 192 |
+| fs | 1 V | ✗ 180 | ✗ 6 | 228 | 228 | ✗ -3 mV wrong logic | 220 |
+| fs | 1.8 V | ✗ -0 mV wrong logic | ✗ -7 mV wrong logic | ✗ -0 mV wrong logic | ✗ -2 mV wrong logic | ✗ -0 mV wrong logic | ✗ -1 mV wrong logic |
+
+### scl_maj3_sfb_1
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 160 | ✗ 158 | 217 | ✗ 173 | ✗ 0 | 240 |
+| tt | 1 V | ✗ 188 | ✗ 172 | ✗ 51 | 240 | ✗ -0 mV wrong logic | ✗ 7 |
+| tt | 1.8 V | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 |
+| ss | 0.7 V | ✗ 37 | ✗ 35 | ✗ 126 | ✗ 46 | ✗ 96 | 218 |
+| ss | 1 V | ✗ 178 | ✗ 26 | 215 | 232 | ✗ -0 mV wrong logic | 208 |
+| ss | 1.8 V | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 |
+| ff | 0.7 V | ✗ 198 | ✗ 198 | 234 | 231 | ✗ -0 mV wrong logic | 224 |
+| ff | 1 V | ✗ 194 | 203 | ✗ 0 | 243 | ✗ -0 mV wrong logic | ✗ 0 |
+| ff | 1.8 V | ✗ 0 | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| sf | 0.7 V | 305 | 305 | 275 | 281 | ✗ -0 mV wrong logic | 208 |
+| sf | 1 V | ✗ 200 | 205 | ✗ 0 | 234 | ✗ -0 mV wrong logic | ✗ 0 |
+| sf | 1.8 V | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 | ✗ -0 mV wrong logic | ✗ -0 mV wrong logic |
+| fs | 0.7 V | ✗ 1 | ✗ 0 | ✗ 34 | ✗ 2 | ✗ 115 | ✗ 193 |
+| fs | 1 V | ✗ 180 | ✗ 6 | 228 | 228 | ✗ -0 mV wrong logic | 223 |
+| fs | 1.8 V | ✗ 0 | ✗ 0 | ✗ 0 | ✗ 0 | ✗ -0 mV wrong logic | ✗ 0 |
+
+### scl_buf_vpwr
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 36 | ✗ 36 | ✗ 49 | ✗ 78 | ✗ 4 | 435 |
+| tt | 1 V | ✗ 146 | 421 | ✗ 12 | 245 | ✗ 0 | ✗ 11 |
+| tt | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 54 | ✗ 55 | ✗ 114 | ✗ 186 | ✗ 17 | ✗ 5 |
+| ss | 1 V | ✗ 181 | 358 | ✗ 57 | 382 | ✗ 1 | ✗ 50 |
+| ss | 1.8 V | ✗ 0 | ✗ 3 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 34 | ✗ 34 | ✗ 34 | ✗ 55 | ✗ 1 | ✗ 45 |
+| ff | 1 V | ✗ 111 | 445 | ✗ 3 | ✗ 121 | ✗ 0 | ✗ 4 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 0 |
+| sf | 0.7 V | ✗ 0 | ✗ 0 | 398 | 404 | ✗ 1 | ✗ 120 |
+| sf | 1 V | 537 | 576 | ✗ 4 | 512 | ✗ 0 | ✗ 4 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 0 |
+| fs | 0.7 V | ✗ 24 | ✗ 25 | ✗ 27 | ✗ 39 | ✗ 11 | 487 |
+| fs | 1 V | ✗ 29 | ✗ 38 | ✗ 24 | ✗ 45 | ✗ 1 | ✗ 33 |
+| fs | 1.8 V | ✗ 0 | ✗ 3 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+
+### cmos2scl
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | ✗ 184 | ✗ 184 | 233 | 237 | ✗ 16 | 304 |
+| tt | 1 V | ✗ 179 | ✗ 196 | ✗ 55 | 235 | ✗ 1 | ✗ 38 |
+| tt | 1.8 V | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| ss | 0.7 V | ✗ 182 | ✗ 182 | 232 | 234 | ✗ 120 | 307 |
+| ss | 1 V | ✗ 181 | ✗ 196 | 209 | 237 | ✗ 3 | 217 |
+| ss | 1.8 V | ✗ 0 | ✗ 5 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+| ff | 0.7 V | ✗ 196 | ✗ 196 | 233 | 240 | ✗ 3 | 256 |
+| ff | 1 V | ✗ 178 | ✗ 195 | ✗ 7 | 231 | ✗ 0 | ✗ 10 |
+| ff | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| sf | 0.7 V | 346 | 346 | 300 | 308 | ✗ 4 | 239 |
+| sf | 1 V | 203 | 214 | ✗ 8 | 237 | ✗ 0 | ✗ 10 |
+| sf | 1.8 V | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 | ✗ 0 | ✗ 1 |
+| fs | 0.7 V | ✗ 182 | ✗ 182 | 231 | 236 | ✗ 140 | 307 |
+| fs | 1 V | ✗ 180 | ✗ 190 | 211 | 235 | ✗ 3 | 235 |
+| fs | 1.8 V | ✗ 0 | ✗ 7 | ✗ 0 | ✗ 2 | ✗ 0 | ✗ 1 |
+
+### scl2cmos
+
+| corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | 700 | 700 | 700 | ✗ 0 mV wrong logic | 700 | 700 |
+| tt | 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
+| tt | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
+| ss | 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 700 | 700 |
+| ss | 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
+| ss | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
+| ff | 0.7 V | 700 | 700 | 700 | 700 | 700 | 700 |
+| ff | 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
+| ff | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
+| sf | 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 700 | 700 |
+| sf | 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
+| sf | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
+| fs | 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 698 | ✗ 0 mV wrong logic |
+| fs | 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
+| fs | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
 
 ## scl_replica_bias over the grid
 
