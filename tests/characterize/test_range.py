@@ -158,3 +158,21 @@ def test_monte_carlo_samples_are_distinct(ci):
     s = sorted((x for r in ci["mc"] for x in r["samples"]), key=lambda x: x["seed"])
     key = montecarlo.iref_key(10e-9)
     assert len({x["irefs"][key]["offset"] for x in s}) == len(s)
+
+
+def test_grid_deck_without_solution_is_rerun_per_point(monkeypatch):
+    """A deck that does not converge is solved point by point; the point that still fails is
+    recorded as failing with ngspice's line, the others keep their figures."""
+    orig = spice.run
+
+    def run(body, ctl, **k):
+        if ctl.count("option temp") > 1 or ("alter vdd=1.8" in ctl and "option temp=125" in ctl):
+            raise spice.SpiceError(k["cell"], k["corner"], "no convergence (planted)")
+        return orig(body, ctl, **k)
+    monkeypatch.setattr(oprange.spice, "run", run)
+    r = oprange.grid_job("scl_buf", "tt", oprange.grid_points((1.0, 1.8), (27.0, 125.0), (10e-9,)))
+    by = {oprange.point_tag(p["vdd"], p["temp"], p["iref"]): p for p in r["points"]}
+    assert len(by) == 4
+    bad = by["1.8 V 125 °C 10 nA"]
+    assert not bad["ok"] and "planted" in bad["error"] and math.isnan(bad["min_swing"])
+    assert by["1 V 27 °C 10 nA"]["ok"] and by["1 V 27 °C 10 nA"]["min_swing"] >= VSW
