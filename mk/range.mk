@@ -5,10 +5,11 @@
 #                         build/range/*.png, build/range/unmet_rows.md (rows for reports/unmet.md)
 #   make range-report     re-write the report from build/range/results.json
 #   make range-expect     the CI subset -> tests/cases/range_expect.json (which points pass)
+#   make range-unmet      replace the operating-range rows of reports/unmet.md by the last run's
 RANGE_WORKERS ?= 2
 RANGE_MC ?= 200
 
-.PHONY: range range-report range-expect
+.PHONY: range range-report range-expect range-unmet
 range: $(STAMP)
 	$(PYTHON) -m stscl.characterize.rangerun --workers $(RANGE_WORKERS) --mc-samples $(RANGE_MC)
 
@@ -17,3 +18,6 @@ range-report: $(STAMP)
 
 range-expect: $(STAMP)
 	$(PYTHON) -m stscl.characterize.rangerun --expect --workers $(RANGE_WORKERS)
+
+range-unmet: $(STAMP)
+	$(PYTHON) -m stscl.characterize.rangerun --install-unmet

@@ -73,7 +73,8 @@ def unmet_rows(res: dict) -> list[str]:
     for bench, target in (("powerup", "settles to the DC point with ≥ 200 mV"),
                           ("step", f"{VDD_STEP * 1e3:.0f} mV VDD step: settles, never a wrong output"),
                           ("ripple", f"{VDD_RIPPLE_PP * 1e3:.0f} mV p-p ripple: every edge, swing ≥ 200 mV")):
-        bad = [d for d in res["disturb"] if d["bench"] == bench and not d["ok"]]
+        bad = sorted((d for d in res["disturb"] if d["bench"] == bench and not d["ok"]),
+                     key=lambda d: (PROCESS_CORNERS.index(d["corner"]), d["vdd"], -d["iref"]))
         bad += [f for f in res.get("failed_jobs", []) if f["kind"] == "disturb" and f["key"].startswith(bench)]
         if bad:
             rows.append(f"| {bench} of scl_replica_bias + scl_buf (issue 12) | {target} | "
@@ -104,6 +105,27 @@ def _settle_text(d: dict) -> str:
     if d["settled"]:
         return "settles"
     return f"not settled in {d['t_stop'] * 1e6:.0f} µs (output still rings {_mv(d['ring_pp'])} mV p-p)"
+
+
+GENERATED = re.compile(r"^\| (operating grid: |Monte-Carlo: |(powerup|step|ripple) of scl_replica_bias \+ scl_buf "
+                       r"|(grid|sweep|mc|disturb) job ).*\(issue 12\) \|")
+
+
+def install_unmet_rows(res: dict, path: Path = UNMET) -> int:
+    """Replace the rows of ``path`` that this module writes (:data:`GENERATED`) by those of ``res``,
+    in place of the first of them (else at the end of the table); other rows stay as they are."""
+    lines = path.read_text().splitlines()
+    head = lines.index("| figure | target | measured | where measured |")
+    end = head + 2
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    table = lines[head + 2:end]
+    at = next((k for k, ln in enumerate(table) if GENERATED.match(ln)), len(table))
+    kept = [ln for ln in table if not GENERATED.match(ln)]
+    at -= sum(1 for ln in table[:at] if GENERATED.match(ln))
+    rows = unmet_rows(res)
+    _atomic(path, "\n".join(lines[:head + 2] + kept[:at] + rows + kept[at:] + lines[end:]) + "\n")
+    return len(rows)
 
 
 def unmet_index(text: str) -> dict:

@@ -4,6 +4,7 @@ with progress, then reports/operating_range.md and the plots in build/range/.
     python -m stscl.characterize.rangerun [--workers 2] [--mc-samples 200] [--parts grid,sweep,mc,disturb]
     python -m stscl.characterize.rangerun --report-only       # re-write the report from build/range/results.json
     python -m stscl.characterize.rangerun --expect            # CI subset -> tests/cases/range_expect.json
+    python -m stscl.characterize.rangerun --install-unmet     # its rows in reports/unmet.md, replacing the old
 
 Parts: ``grid`` (:mod:`.oprange`, every grid cell x corner), ``sweep`` (scl_buf and scl_buf_sfb_1
 swing against VDD, temperature and IREF, for the plots), ``mc`` (:mod:`.montecarlo`), ``disturb``
@@ -191,6 +192,8 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--parts", default=",".join(PARTS))
     ap.add_argument("--report-only", action="store_true")
     ap.add_argument("--expect", action="store_true")
+    ap.add_argument("--install-unmet", action="store_true",
+                    help="replace the rows `make range` writes in reports/unmet.md by those of the last run")
     a = ap.parse_args(argv)
     parts = [p.strip() for p in a.parts.split(",") if p.strip()]
     bad = [p for p in parts if p not in PARTS]
@@ -205,6 +208,14 @@ def main(argv: list[str]) -> int:
             return 1
         write_json(EXPECT, expectation(res))
         print(f"wrote {EXPECT} ({time.time() - t0:.0f} s)")
+        return 0
+    if a.install_unmet:
+        if not RESULTS.is_file():
+            print(f"error: {RESULTS} missing (run `make range` first)", file=sys.stderr)
+            return 2
+        from stscl.characterize import rangedoc
+        n = rangedoc.install_unmet_rows(json.loads(RESULTS.read_text()))
+        print(f"{rangedoc.UNMET}: {n} rows of the operating range")
         return 0
     if a.report_only:
         if not RESULTS.is_file():

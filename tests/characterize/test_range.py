@@ -6,7 +6,7 @@ About 50 s on 2 workers (47 s measured for the subset; `make range` runs the who
 Against tests/cases/range_expect.json (`make range-expect`): a point that passed there and fails
 now, or fewer Monte-Carlo samples >= 200 mV, is a regression.  A point may fail only while
 reports/unmet.md lists it (row ``operating grid: <cell> @ <corner> (issue 12)``, the point in its
-measured column; rows from `make range`, build/range/unmet_rows.md); likewise a Monte-Carlo figure
+measured column; rows from `make range` + `make range-unmet`); likewise a Monte-Carlo figure
 under the yield target.
 """
 import json

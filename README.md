@@ -22,7 +22,8 @@ Verilog models), `make block` (the OpenROAD block, reports/block.md), `make bloc
 measurements and reports/datasheet.md, ~20 min), `make range` (operating range on the extracted
 cells: the grid of corners × VDD × temperature × IREF, Monte-Carlo, power-up, supply step and
 ripple -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
-`make range-expect` (rewrites tests/cases/range_expect.json, which points of the CI subset pass).
+`make range-expect` (rewrites tests/cases/range_expect.json, which points of the CI subset pass),
+`make range-unmet` (puts the last run's failing points and figures into reports/unmet.md).
 The committed Liberty must equal the regenerated one character for character: the build
 sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
 (Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th

@@ -2,7 +2,7 @@
 
 Written by `make range` (`python -m stscl.characterize.rangerun`); do not edit.  Every deck simulates `build/<cell>/<cell>_pex.spice` biased by the extracted `scl_replica_bias` fed by an ideal IREF. Grid: corners tt, ss, ff, sf, fs × VDD 0.7/1/1.8 V × -40/27/125 °C × IREF 1/10 nA (`stscl/tech/oppoint.py`).  Inputs: plain cells and scl2cmos at VDD and VDD − 200 mV, SFB cells through an extracted scl_buf_sfb_1 per input, cmos2scl at 0/VDD.  A point passes when every input state gives the right logic with |X_P − X_N| ≥ 200 mV (scl2cmos: X < 10 % / > 90 % of VDD).  Figures in mV are the smallest signed swing over the input states (scl2cmos: lowest high level minus highest low level).
 
-Run time 1313 s on 2 workers (grid, sweep, mc, disturb); 234 s on 2 workers (disturb).
+Run time 1374 s on 2 workers (grid, sweep, mc, disturb).
 
 ## Summary
 
@@ -552,4 +552,4 @@ Extracted scl_replica_bias + scl_buf (A = 1), one supply, 27 °C.  Power-up: VDD
 | Monte-Carlo: scl_and2 with its bias cell, both mismatched, tt 1 V 1 nA (issue 12) | ≥ 99% of samples ≥ 200 mV, 0 wrong logic | 3 of 200 ≥ 200 mV, 0 wrong logic (mean 66 mV, σ 48 mV, min 6 mV) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | tt 1 V 1 nA: settles, 53 mV after, 0.0 mV from the DC point; tt 1.8 V 10 nA: settles, 1 mV after, 0.0 mV from the DC point; tt 1.8 V 1 nA: settles, 0 mV after, 0.0 mV from the DC point; ss 0.7 V 10 nA: not settled in 1000 µs (output still rings 14 mV p-p), 238 mV after, 0.5 mV from the DC point; ss 1.8 V 10 nA: settles, 2 mV after, 0.0 mV from the DC point; ss 1.8 V 1 nA: settles, 0 mV after, 0.0 mV from the DC point; ff 1 V 1 nA: settles, 7 mV after, 0.0 mV from the DC point; ff 1.8 V 10 nA: settles, 1 mV after, 0.0 mV from the DC point; ff 1.8 V 1 nA: settles, 0 mV after, 0.0 mV from the DC point; sf 1 V 1 nA: settles, 8 mV after, 0.0 mV from the DC point; sf 1.8 V 10 nA: settles, 1 mV after, 0.0 mV from the DC point; sf 1.8 V 1 nA: settles, 0 mV after, 0.0 mV from the DC point; fs 0.7 V 10 nA: not settled in 1000 µs (output still rings 27 mV p-p), 233 mV after, 6.7 mV from the DC point; fs 1.8 V 10 nA: settles, 2 mV after, 0.0 mV from the DC point; fs 1.8 V 1 nA: settles, 0 mV after, 0.0 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | step of scl_replica_bias + scl_buf (issue 12) | 100 mV VDD step: settles, never a wrong output | tt 0.7 V 10 nA: min 164 mV, levels 236/241/233 mV, not settled in 1100 µs (output still rings 26 mV p-p); tt 1 V 1 nA: min 5 mV, levels 55/10/55 mV; tt 1.8 V 10 nA: min 1 mV, levels 1/1/1 mV; tt 1.8 V 1 nA: min 0 mV, levels 0/0/0 mV; ss 0.7 V 10 nA: min 156 mV, levels 233/240/232 mV, not settled in 1100 µs (output still rings 58 mV p-p); ss 1 V 1 nA: min 41 mV, levels 209/75/209 mV; ss 1.8 V 10 nA: min 1 mV, levels 2/3/2 mV; ss 1.8 V 1 nA: min 0 mV, levels 0/0/0 mV; ff 0.7 V 1 nA: min 164 mV, levels 233/198/233 mV; ff 1 V 10 nA: min 137 mV, levels 230/166/230 mV; ff 1 V 1 nA: min 1 mV, levels 7/2/7 mV; ff 1.8 V 10 nA: min 1 mV, levels 1/1/1 mV; ff 1.8 V 1 nA: min 0 mV, levels 0/0/0 mV; sf 1 V 10 nA: min 155 mV, levels 236/181/236 mV; sf 1 V 1 nA: min 2 mV, levels 8/2/8 mV; sf 1.8 V 10 nA: min 1 mV, levels 1/1/1 mV; sf 1.8 V 1 nA: min 0 mV, levels 0/0/0 mV; fs 1 V 1 nA: min 57 mV, levels 210/102/210 mV; fs 1.8 V 10 nA: min 2 mV, levels 2/3/2 mV; fs 1.8 V 1 nA: min 0 mV, levels 0/0/0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| ripple of scl_replica_bias + scl_buf (issue 12) | 100 mV p-p ripple: every edge, swing ≥ 200 mV | tt 1 V 1 nA: min swing 6 mV, 23 of 23 edges; ss 1 V 1 nA: min swing 169 mV, 23 of 23 edges; ss 1 V 10 nA: min swing 192 mV, 23 of 23 edges; ff 1 V 1 nA: min swing 0 mV, 23 of 23 edges; sf 1 V 1 nA: min swing 0 mV, 23 of 23 edges; fs 1 V 1 nA: min swing 181 mV, 23 of 23 edges | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| ripple of scl_replica_bias + scl_buf (issue 12) | 100 mV p-p ripple: every edge, swing ≥ 200 mV | tt 1 V 1 nA: min swing 6 mV, 23 of 23 edges; ss 1 V 10 nA: min swing 192 mV, 23 of 23 edges; ss 1 V 1 nA: min swing 169 mV, 23 of 23 edges; ff 1 V 1 nA: min swing 0 mV, 23 of 23 edges; sf 1 V 1 nA: min swing 0 mV, 23 of 23 edges; fs 1 V 1 nA: min swing 181 mV, 23 of 23 edges | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
