@@ -21,7 +21,11 @@ Verilog models), `make block` (the OpenROAD block, reports/block.md), `make bloc
 (200-gate bias-distribution block, outside CI), `make ring` (ring-oscillator macros,
 measurements and reports/datasheet.md, ~20 min), `make synth RTL=<file.v> TOP=<module>`
 (RTL to a netlist of these cells), `make platform` / `make orfs TOP=<module>` (that netlist
-through OpenROAD-flow-scripts): see "Using the library in your flow".
+through OpenROAD-flow-scripts): see "Using the library in your flow"; `make range` (operating range on the extracted
+cells: the grid of corners × VDD × temperature × IREF, Monte-Carlo, power-up, supply step and
+ripple -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
+`make range-expect` (rewrites tests/cases/range_expect.json, which points of the CI subset pass),
+`make range-unmet` (puts the last run's failing points and figures into reports/unmet.md).
 The committed Liberty must equal the regenerated one character for character: the build
 sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
 (Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th
@@ -66,6 +70,8 @@ stscl/
                 charlib.py (Liberty from the extracted cells), sequential.py (latches, flip-flops),
                 pexcheck.py (post-extraction logic check), cellbench.py (ours vs hd), libparse.py,
                 drivemeas.py (C_M, swing, follower current of the extracted SFB cells)
+                oprange.py (the operating grid), montecarlo.py (*_mm mismatch), disturb.py (power-up,
+                step, ripple), rangerun.py (`make range`, CI subset), rangedoc.py (report, plots, unmet rows)
   views/        library.py (library LEF, library abutment array, reports/cells.md), verilog.py (models)
   flow/         block.py (generated blocks), run.py, pnr.py (OpenROAD), timing.py (OpenSTA),
                 signoff.py (Magic/KLayout DRC, LVS, bias reach), postroute.py (ngspice), report.py,
@@ -93,7 +99,10 @@ corners tt and ss.  It also holds IREF_BIAS_MIN, the lowest IREF at which the re
 its swing at those corners (2.5 nA for the first-release bias cell, checked by
 `tests/macros/test_ringgain.py`); the ring macros never bias a tail unit below it. Every bench, the Liberty header (`tt_025C_1v00`), the post-extraction check,
 the block flow, the ring measurements and the datasheet read them there; the characterisation
-functions take them as parameters so other corners can be run.
+functions take them as parameters so other corners can be run.  It also holds the operating
+range the library promises (issue 12): the five process corners, VDD 0.7/1.0/1.8 V,
+−40/27/125 °C, IREF 1/10 nA, and the Monte-Carlo point and sample counts; `make range` measures
+them (`spice.header` takes every corner and its `<corner>_mm` mismatch section, with a seed).
 
 ## Adding a gate
 
