@@ -66,9 +66,10 @@ export IO_PLACER_V ?= met2
 export MAKE_TRACKS ?= $(PLATFORM_DIR)/make_tracks.tcl
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
-# checkerboard taps 22.08 um apart: every n-diff of every cell within 15 um of a p-tap (LU.2),
-# ../shared/notes/sky130-range-and-synthesis-facts.md; bias cells are pre-placed (tapcell.tcl)
-export STSCL_TAP_DISTANCE ?= 22.08
+# tap columns aligned across the rows, STSCL_TAP_PITCH um apart (stscl/flow/orfs.py derives it
+# from the netlist's cells and checks LU.2 cell by cell, stscl/flow/taps.py); left empty,
+# tapcell.tcl derives it from the widest cell placed; bias cells are pre-placed (tapcell.tcl)
+export STSCL_TAP_PITCH ?=
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/dont_touch.tcl
 # Bias clusters stay as `make synth` made them (at most 16 cells per bias cell, the number the
 # Liberty is characterised with).  A large block may reconnect every gate to the nearest bias cell

@@ -1,6 +1,11 @@
-# Taps of the stscl platform.  scl_replica_bias (39.56 um) does not fit between checkerboard
-# taps 22.08 um apart, so the bias cells are placed first (FIRM, R0 double rows, spread over
-# the core on a grid) and the taps go around them.  Also sourced by stscl/flow/tcl/openroad.tcl
+# Taps of the stscl platform: tapvpwrvgnd_1 in aligned columns (every row at the same x), so a
+# double-height cell has a window of pitch - 0.46 um in both its rows (checkerboard taps leave
+# only distance - 0.46) and every point of a window is within pitch/2 of a tap (LU.2, 15 um);
+# both ends of every row are tapped too.  The pitch (um) is stscl_tap_pitch or
+# $STSCL_TAP_PITCH, which stscl/flow/taps.py derives from the cells used and checks cell by cell
+# for LU.2; without either, it is derived here the same way (the widest unplaced cell plus a
+# tap, on the site grid).  The bias cells are placed first (FIRM, R0 double rows, spread over
+# the core on a grid); a column they cover gives way to taps flush against both their sides.  Also sourced by stscl/flow/tcl/openroad.tcl
 # (which sets stscl_preplace to {inst x y ...} in DBU; here the grid is computed).
 set block [ord::get_db_block]
 if {![info exists stscl_preplace]} {
@@ -35,7 +40,59 @@ foreach {n x y} $stscl_preplace {
     $i setLocation $x $y
     $i setPlacementStatus FIRM
 }
-set tap_distance [expr {[info exists ::env(STSCL_TAP_DISTANCE)] ? $::env(STSCL_TAP_DISTANCE) : $tap_distance}]
-# the tap also closes every row at both ends (-endcap_master): the first interior column sits one
-# tap distance in, and an n-diff near the core edge was 15.3 um from it (Magic LU.2, synth_alu)
-tapcell -distance $tap_distance -tapcell_master $::env(TAP_CELL_NAME) -endcap_master $::env(TAP_CELL_NAME)
+set tap_master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
+set tap_w [$tap_master getWidth]
+set site_w [[[lindex [$block getRows] 0] getSite] getWidth]
+if {[info exists stscl_tap_pitch]} {
+    set pitch [expr {round($stscl_tap_pitch * 1000)}]
+} elseif {[info exists ::env(STSCL_TAP_PITCH)] && $::env(STSCL_TAP_PITCH) ne ""} {
+    set pitch [expr {round($::env(STSCL_TAP_PITCH) * 1000)}]
+} else {
+    set widest 0
+    foreach inst [$block getInsts] {
+        if {![$inst isPlaced] && [[$inst getMaster] isCore]} {
+            set widest [expr {max($widest, [[$inst getMaster] getWidth])}]
+        }
+    }
+    set pitch [expr {int(ceil(double($widest + $tap_w) / $site_w)) * $site_w}]
+}
+if {$pitch % $site_w} { error "stscl: tap pitch [expr {$pitch / 1000.0}] um is not a whole number of sites" }
+puts [format "STSCL_TAP_PITCH %.2f" [expr {$pitch / 1000.0}]]
+set core [$block getCoreArea]
+set cols {}
+for {set x [$core xMin]} {$x + $tap_w <= [$core xMax]} {incr x $pitch} { lappend cols $x }
+lappend cols [expr {[$core xMax] - $tap_w}]
+set placed {}
+foreach inst [$block getInsts] {
+    if {[$inst isPlaced]} { lappend placed [$inst getBBox] }
+}
+set ntap 0
+foreach row [$block getRows] {
+    # the single-height rows (the double-height site's rows lie over them)
+    if {[[$row getSite] getHeight] != [$tap_master getHeight]} { continue }
+    set rb [$row getBBox]
+    set xs $cols
+    set blocks {}
+    foreach b $placed {
+        if {[$b yMin] < [$rb yMax] && [$b yMax] > [$rb yMin]} {
+            lappend blocks $b
+            lappend xs [expr {[$b xMin] - $tap_w}] [$b xMax]
+        }
+    }
+    set last -1
+    foreach x [lsort -integer -unique $xs] {
+        if {$x < [$rb xMin] || $x + $tap_w > [$rb xMax] || $x < $last} { continue }
+        set free 1
+        foreach b $blocks {
+            if {$x < [$b xMax] && $x + $tap_w > [$b xMin]} { set free 0; break }
+        }
+        if {!$free} { continue }
+        set t [odb::dbInst_create $block $tap_master "TAP_$ntap"]
+        $t setOrient [$row getOrient]
+        $t setLocation $x [$rb yMin]
+        $t setPlacementStatus LOCKED
+        incr ntap
+        set last [expr {$x + $tap_w}]
+    }
+}
+puts "STSCL_TAPS $ntap"

@@ -23,6 +23,8 @@ import time
 from pathlib import Path
 
 from stscl import build
+from stscl.flow import taps
+from stscl.flow.block import BIAS
 from stscl.flow.views import FlowError, detailed_lef
 from stscl.tech import paths
 
@@ -86,6 +88,8 @@ def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: fl
         "set_output_delay 0 -clock vclk [all_outputs]\n"
         "set_input_transition 30 [all_inputs]\n"
         "set_load 0.005 [all_outputs]\n")
+    # tap columns from the netlist's cells (the bias cells are pre-placed), LU.2-checked
+    pitch, _ = taps.tap_pitch(sorted(c for c in _cells(netlist) if c != BIAS))
     cfg = run / "config.mk"
     cfg.write_text(
         f"# {top}: a synthesised STSCL block on the stscl ORFS platform (written by stscl/flow/orfs.py)\n"
@@ -96,7 +100,8 @@ def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: fl
         f"export SDC_FILE     = {sdc}\n"
         f"export CORE_UTILIZATION = {util * 100:g}\n"
         "export CORE_ASPECT_RATIO = 1\n"
-        "export CORE_MARGIN = 5.44\n")
+        "export CORE_MARGIN = 5.44\n"
+        f"export STSCL_TAP_PITCH = {pitch:g}\n")
     return cfg
 
 

@@ -17,7 +17,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from stscl.flow import block as blk, tclscript
+from stscl.flow import block as blk, taps, tclscript
 from stscl.flow.views import (ROW_H, SITE_W, FlowError, detailed_lef, hd_lib, kit, lef_sizes, liberties,
                               need_views, tlef, HD)
 from stscl.verify import tools
@@ -32,7 +32,6 @@ class Config:
     utilisation: float = 0.45
     density: float = 0.55
     threads: int = 2
-    tap_distance: float = 22.08
     drt_iters: int = 64
     grt_adjust: dict = field(default_factory=lambda: {})  # layer -> adjustment
     reassign_bias: bool = False
@@ -83,14 +82,15 @@ def preplace(b: blk.Block, core, sizes) -> list:
     return out
 
 
-def openroad_tcl(cfg: Config, verilog: Path, lef: Path, libs: dict, b: blk.Block, die, core, sizes) -> str:
+def openroad_tcl(cfg: Config, verilog: Path, lef: Path, libs: dict, b: blk.Block, die, core, sizes,
+                 tap_pitch: float) -> str:
     """The run's flow.tcl: the parameters of ``tcl/openroad.tcl`` and its text."""
     return tclscript.script(
         "openroad.tcl", threads=cfg.threads, tlef=tlef(), hd_lef=kit(f"lef/{HD}.lef"), our_lef=lef,
         hd_lib=hd_lib("tt"), our_lib=libs["tt"], verilog=verilog, top=b.name, dont_touch=list(b.wires),
         die_area=[f"{v:.2f}" for v in die], core_area=[f"{v:.2f}" for v in core],
         extra_m1_y=list(cfg.extra_m1_y), preplace=preplace(b, core, sizes),
-        tap_distance=f"{cfg.tap_distance:g}", platform_dir=PLATFORM_DIR, density=f"{cfg.density:g}", reassign_bias=cfg.reassign_bias,
+        tap_pitch=f"{tap_pitch:g}", platform_dir=PLATFORM_DIR, density=f"{cfg.density:g}", reassign_bias=cfg.reassign_bias,
         moves=[w for n, v in cfg.moves.items() for w in (n, v[0], v[1])],
         grt_adjust=[w for kv in cfg.grt_adjust.items() for w in kv], drt_iters=cfg.drt_iters,
         out=cfg.run, tcl_dir=tclscript.TCL_DIR)
@@ -135,15 +135,14 @@ def run_openroad(cfg: Config, b: blk.Block) -> dict:
     verilog = blk.write(b, run)
     area = sum(areas[i.cell] for i in b.insts)
     die, core = floorplan(area, max(sizes[c][0] for c in cells), cfg.utilisation)
-    widest_gate = max(sizes[c][0] for c in cells if c != blk.BIAS)
-    if cfg.tap_distance < widest_gate + SITE_W:
-        raise FlowError(f"tap distance {cfg.tap_distance} um leaves no room for {widest_gate} um cells")
+    # tap columns from the cells placed between them (the bias cells are pre-placed), LU.2-checked
+    pitch, lu = taps.tap_pitch([c for c in cells if c != blk.BIAS])
     tcl = run / "flow.tcl"
     t = time.time()
     steps = [(1, 0), (0, 1), (1, 1), (0, -2), (1, -2), (0, 3), (1, 3), (0, -4)]
     history = []
     for it in range(cfg.pa_iters + 1):
-        tcl.write_text(openroad_tcl(cfg, verilog, lef, libs, b, die, core, sizes))
+        tcl.write_text(openroad_tcl(cfg, verilog, lef, libs, b, die, core, sizes, pitch))
         out = tools.run([tools.tool("openroad"), "-exit", "-no_init", "-threads", str(cfg.threads), tcl.name],
                         run, run / "openroad.log", f"{b.name}: openroad", timeout=3600)
         r = parse_openroad(out)
@@ -163,7 +162,7 @@ def run_openroad(cfg: Config, b: blk.Block) -> dict:
     r["moves"] = {k: v[:2] for k, v in cfg.moves.items()}
     r.update(time_s=round(time.time() - t, 1), lib_kind=lib_kind, libs={k: str(v) for k, v in libs.items()},
              cells=b.cells_used(), instances=len(b.insts), gates=len(b.gates()), std_area=area,
-             die=die, core=core)
+             die=die, core=core, tap_pitch=pitch, lu2_um=lu)
     if "FLOW_DONE" not in out:
         raise FlowError(f"{b.name}: openroad stopped early; log {run / 'openroad.log'}")
     if r["violations"] is None:

@@ -37,6 +37,8 @@ def report(res: dict, big: dict | None = None) -> str:
          f"| cell area (um^2, with taps/fill-free) | {r.get('cell_area', 0):.0f} |",
          f"| utilisation | {r.get('utilisation', '?')} % |",
          f"| wirelength (um) | {r['wirelength_um']:.0f} |",
+         f"| tap columns (aligned, stscl/flow/taps.py) | {r.get('tap_pitch', 0):.2f} um apart; worst n-diff to a tap "
+         f"licon (LU.2 < 15 um) {max(r.get('lu2_um', {0: 0}).values()):.2f} um |",
          f"| detailed-route violations | {r['violations']} |",
          f"| pin-access repair | {r.get('pa_log') or '-'} |",
          f"| Liberty | {r['lib_kind']} ({', '.join(Path(p).name for p in r['libs'].values())}) |"]

@@ -5,7 +5,7 @@
 #
 # Parameters: threads, tlef, hd_lef, our_lef, hd_lib, our_lib, verilog, top,
 # dont_touch (nets), die_area, core_area (um boxes), extra_m1_y (nm offsets),
-# preplace ({inst x y} in DBU), tap_distance, platform_dir (platform/stscl: tracks,
+# preplace ({inst x y} in DBU), tap_pitch (um), platform_dir (platform/stscl: tracks,
 # taps, power), density, reassign_bias (0/1), moves ({inst flip sites}), grt_adjust
 # ({layer adjustment}), drt_iters, out (run folder), tcl_dir (this folder).
 
@@ -36,6 +36,7 @@ initialize_floorplan -site unithd -additional_sites unithddbl \
 set ::env(STSCL_EXTRA_M1_Y) $extra_m1_y
 source [file join $platform_dir make_tracks.tcl]
 set stscl_preplace $preplace
+set stscl_tap_pitch $tap_pitch
 set ::env(TAP_CELL_NAME) sky130_fd_sc_hd__tapvpwrvgnd_1
 source [file join $platform_dir tapcell.tcl]
 stage floorplan
