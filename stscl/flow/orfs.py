@@ -40,6 +40,8 @@ def prepare(cells=None, log=print) -> Path:
     miss = [c for c in cells if not (build.BUILD / c / f"{c}.gds").is_file()]
     if miss:
         raise FlowError(f"cells not built: {', '.join(miss)} (run `make`)")
+    # a tap grid for the widest cell keeps every design's narrower one LU.2-clean (tapcell.tcl)
+    pitch, lu = taps.tap_pitch([c for c in cells if c != BIAS])
     tmp = paths.BUILD / "platform.tmp"
     shutil.rmtree(tmp, ignore_errors=True)
     (tmp / "gds").mkdir(parents=True)
@@ -49,7 +51,8 @@ def prepare(cells=None, log=print) -> Path:
     lef.write_text(with_mcon_obstructions(lef.read_text(), {c: tmp / "gds" / f"{c}.gds" for c in cells}))
     shutil.rmtree(PREP, ignore_errors=True)
     tmp.rename(PREP)
-    log(f"{PREP}: detailed LEF and GDS of {len(cells)} cells")
+    log(f"{PREP}: detailed LEF and GDS of {len(cells)} cells; tap columns at most {pitch:g} um apart "
+        f"(n-diff to a tap licon <= {max(lu.values()):.2f} um, LU.2)")
     return PREP
 
 

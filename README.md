@@ -207,8 +207,11 @@ wrong; drive `IREF` = 1 in a test bench.
 
 **Place and route with OpenROAD-flow-scripts.** `platform/stscl/` is an ORFS platform: the
 kit's hd tech LEF, LEF, Liberty and GDS read from `$PDK_ROOT`, this library's LEF (the detailed
-abstract), Liberty and GDS, unithd rows with the cells' unithddbl site, checkerboard
-`tapvpwrvgnd_1` columns 22.08 µm apart with the bias cells placed first, a 1.0 V VPWR/VGND grid
+abstract), Liberty and GDS, unithd rows with the cells' unithddbl site, `tapvpwrvgnd_1` columns
+aligned across the rows at a pitch derived from the widest cell placed (the widest plus a tap on
+the site grid, 25.76 µm for the SFB x4 cells; every cell's n-diff checked for LU.2 reach from its
+layout, `stscl/flow/taps.py`; a checkerboard would leave a double-height cell only distance − 0.46 µm)
+with the bias cells placed first, a 1.0 V VPWR/VGND grid
 (met1 follow-pins, met4 stripes), hd fill, and `dont_touch` on every net of our cells (no buffer
 ever enters a differential or bias net; no cell is `dont_use`, and each has a
 `user_function_class` of its own level family, so a resizer never swaps plain for SFB). Point
