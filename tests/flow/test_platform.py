@@ -5,6 +5,7 @@ import subprocess
 
 import pytest
 
+from stscl.characterize import liberty
 from stscl.characterize.liberty import lib_path
 from stscl.flow import orfs
 from stscl.synth import run as synth
@@ -59,7 +60,12 @@ puts "INSTANCES [llength [get_cells *]]"
 """
     out = _openroad(script(f"source {PLATFORM / 'dont_touch.tcl'}"), tmp_path)
     for m in re.finditer(r"The following (\d+) cells are equivalent to (\w+)", out):
-        assert m.group(1) == "1", f"{m.group(2)} has equivalents: {out[m.start():m.start() + 800]}"
+        # only the drives of one level family (scl_mux2_sfb_1/_2/_4) may stand for each other
+        names = re.findall(r"\b(scl_\w+|sky130_\w+)", out[m.end():m.end() + 80 * int(m.group(1)) + 200])
+        names = [n for n in names if n != m.group(2)][:int(m.group(1)) - 1]
+        fam = liberty.function_class(m.group(2))
+        assert all(liberty.function_class(n) == fam for n in names), \
+            f"{m.group(2)} has equivalents of another family: {out[m.start():m.start() + 800]}"
     assert "stscl: dont_touch on" in out
     assert not re.search(r"RSZ-0038|Inserted [1-9]\d* buffers", out), out[-3000:]
     assert re.search(r"INSTANCES 70\b", out), re.findall(r"INSTANCES \d+", out)
