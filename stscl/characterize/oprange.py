@@ -29,7 +29,9 @@ from stscl.characterize import spice
 from stscl.characterize.netlists import CharError, Netlists, conn_of, supply
 from stscl.tech.oppoint import GRID_IREFS, GRID_TEMPS, GRID_VDDS, PROCESS_CORNERS, VSW
 
-GRID_CELLS = tuple(celltable.CELLS) + CIRCUIT_CELLS  # every logic cell and both converters
+# every combinational cell and both converters; latches and flip-flops hold a state that a DC
+# sweep of the inputs does not set (their range is not measured yet: reports/unmet.md)
+GRID_CELLS = tuple(n for n, c in celltable.CELLS.items() if not c.seq) + CIRCUIT_CELLS
 SFB_DRIVER = "scl_buf_sfb_1"
 
 

@@ -15,11 +15,11 @@ VDD = 1.0  # V, VPWR of the STSCL cells
 IREF = 10e-9  # A, reference current = one tail unit (ISS of a plain gate)
 ISS = IREF  # A, tail current of a plain gate (the bias cell mirrors IREF 1:1)
 # A, the lowest IREF at which scl_replica_bias holds its replica swing >= VSW at every
-# corner in CORNERS (first-release bias cell, schematic, 1.0 V, 25 C: 0.215 V tt, 0.222 V ss
-# at 2.5 nA; at 0.91 nA tt its VBP stops at 0.409 V and the swing is 51 mV).  The ring
-# macros never bias a tail unit below it (stscl.macros.ring.iref);
-# tests/macros/test_ringgain.py checks the figure.  Lower it when the bias cell holds less.
-IREF_BIAS_MIN = 2.5e-9
+# corner in CORNERS (schematic, 1.0 V, 25 C; tests/macros/test_ringgain.py checks it).  The
+# first-release bias stopped at VBP 0.409 V at 0.91 nA (tt, swing 51 mV) and needed 2.5 nA; the
+# current one holds at 0.9 nA, so every ring (also gamma_I 0.09: u = 10 nA/11) runs at 10 nA per
+# stage.  The ring macros never bias a tail unit below it (stscl.macros.ring.iref).
+IREF_BIAS_MIN = 0.9e-9
 VSW = 0.200  # V, the swing every output must reach (target and pass mark)
 TEMP = 25.0  # degC, every simulation
 CORNERS = ("tt", "ss")  # the characterised process corners
