@@ -36,7 +36,7 @@ import numpy as np
 from stscl.cells import celltable
 from stscl.cells.logic import eval_function
 from stscl.characterize import spice
-from stscl.characterize.arcs import (BIAS_GROUP, LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SETTLE_BY_LOAD, SLEWS_NS,
+from stscl.characterize.arcs import (BIAS_GROUP, LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, T_SETTLE,
                                      _cross)
 from stscl.characterize.netlists import CharError, Netlists, conn_of
 from stscl.cells.logic import ccell
@@ -48,6 +48,9 @@ ROUNDS = 4  # the interval shrinks (K + 1)^ROUNDS = 1296 times (12 us -> 9 ns)
 SETUP_RANGE_US = (-4.0, 8.0)  # data-to-clock offset searched (setup and hold)
 MPW_RANGE_US = (0.02, 12.0)  # clock pulse widths searched
 T0 = 2e-6  # first event
+# settling window after each event, by load (the windows the sequential procedure was written
+# with; arcs.py no longer has them since the revert of its per-load decks)
+SETTLE_BY_LOAD = {0.001: 6e-6, 0.01: 6e-6, 0.03: 9e-6, 0.1: T_SETTLE}
 
 
 def ramp(ns: float) -> float:
