@@ -14,6 +14,7 @@ from stscl.tech import paths
 from stscl.cells.logic import ccell, liberty_expr, n_rail_expr, when_of
 from stscl.characterize.arcs import LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, pin_caps, tables
 from stscl.characterize.netlists import ALL_CELLS, BIAS
+from stscl.characterize.seqsearch import RES_NS
 from stscl.tech.oppoint import IREF, TEMP, VDD, corner_name
 
 LIB_DIR = paths.LIB_DIR
@@ -80,10 +81,11 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
          " * transparent while CLK_P is high; a flip-flop takes next_state at its rising edge); Q_P and Q_N",
          " * have arcs from CLK_P (rising_edge) and, in a latch, from D_P / D_N (combinational); setup and",
          " * hold of every data rail are related to CLK_P (CLK_N carries the same edge, as the pair's",
-         " * zero crossing: it has no arcs).  Setup/hold/min pulse width: k-section search at input slews",
-         f" * {REF_SLEW_NS:g} ns and load {REF_LOAD_PF * 1000:g} fF, passing while the clock-to-Q (latch setup: D-to-Q) delay",
-         " * stays within 10 % of its value far from the edge and the right state is taken (a latch's hold:",
-         " * Q keeps the held value).  No internal power on sequential cells; leakage = mean static current.",
+         " * zero crossing: it has no arcs).  Setup/hold/min pulse width: k-section search (stscl/characterize/",
+         f" * seqsearch.py) at input slews {REF_SLEW_NS:g} ns and load {REF_LOAD_PF * 1000:g} fF, passing while the clock-to-Q (latch",
+         " * setup: D-to-Q) delay stays within 10 % of its value far from the edge and the right state is taken",
+         f" * (a latch's hold: Q keeps the held value), to {RES_NS:g} ns (the passing end of the last interval).",
+         " * No internal power on sequential cells; leakage = mean static current.",
          ]
     if missing:
         L.append(" * Not characterised (no extracted layout yet): " + ", ".join(missing) + ".")

@@ -8,20 +8,18 @@ and RESET of scl_dffr, a synchronous reset: a data input of the function D & !RE
 
 * clock-to-Q: Q rising and falling after the clock edge, vs clock slew and load (the
   combinational index, :data:`arcs.SLEWS_NS` x :data:`arcs.LOADS_PF`); a latch also
-  D-to-Q while transparent, vs data slew and load.  Q's crossing is searched from the
-  start of the clock ramp: on a 3 us ramp at 1 fF a flip-flop's Q crosses ~10 ns before
-  the clock pair does (the slave steers before the zero crossing), a negative delay.
-* setup and hold of every data input, rising and falling data, at the reference
-  slews (:data:`arcs.REF_SLEW_NS` on data and clock) and load (:data:`arcs.REF_LOAD_PF`),
-  by a k-section search (:data:`K` points a round, :data:`ROUNDS` rounds; a bisection
-  that tests K points per deck) on the data-to-clock offset.  Pass criterion
-  (:data:`PUSH_OUT`): the state taken is the right one at the end of the window and the
-  clock-to-Q delay (a latch's setup: the D-to-Q delay) is at most 10 % above the same
-  arc's delay with the data far from the edge; a latch's hold: Q keeps its held value
-  (never crosses zero after the closing edge).  The constraint is the offset between
-  the data crossing and the clock crossing at the smallest passing point.
-* minimum pulse width: the shortest clock pulse (high; a flip-flop also low) after which
-  the state taken is right (a flip-flop's low pulse: clock-to-Q within the push-out).
+  D-to-Q while transparent, vs data slew and load.  One deck per slew (its step limit is a
+  quarter of that slew's ramp, not of the fastest one).  Q's crossing is searched from the
+  start of the clock ramp: on a 3 us ramp at 1 fF a flip-flop's Q crosses before the clock
+  pair does (the slave steers before the zero crossing), a negative delay.
+* setup, hold and minimum pulse width: :mod:`.seqsearch` (a bracket from the clock-to-Q
+  delay, then a k-section search to a stated resolution on a 10 % push-out).
+
+Settling: every copy waits a settling window after each event (:data:`SETTLE_SHORT` by
+load).  After the run each window is checked (:func:`drift`): Q must move by less than
+:data:`DRIFT` of its level in the window's last third; a deck with a copy that has not
+settled runs again with :data:`SETTLE_LONG` (the windows the procedure had before), and a
+copy that has not settled then either stops the run with a CharError.
 
 Every copy of a deck has its own supply; BIAS_GROUP copies share one extracted bias
 cell, as in :mod:`.arcs`.  A copy whose output swing settles below 200 mV, or whose
@@ -34,23 +32,19 @@ import time
 import numpy as np
 
 from stscl.cells import celltable
-from stscl.cells.logic import eval_function
+from stscl.cells.logic import ccell, eval_function
 from stscl.characterize import spice
-from stscl.characterize.arcs import (BIAS_GROUP, LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, T_SETTLE,
-                                     _cross)
+from stscl.characterize.arcs import BIAS_GROUP, LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, T_SETTLE, _cross
 from stscl.characterize.netlists import CharError, Netlists, conn_of
-from stscl.cells.logic import ccell
 from stscl.tech.oppoint import TEMP, VDD, VSW as VSW_MIN
 
-PUSH_OUT = 0.10  # a constraint passes while the clock-to-Q delay grows by at most 10 %
-K = 5  # points tested per search and round (one deck)
-ROUNDS = 4  # the interval shrinks (K + 1)^ROUNDS = 1296 times (12 us -> 9 ns)
-SETUP_RANGE_US = (-4.0, 8.0)  # data-to-clock offset searched (setup and hold)
-MPW_RANGE_US = (0.02, 12.0)  # clock pulse widths searched
 T0 = 2e-6  # first event
-# settling window after each event, by load (the windows the sequential procedure was written
-# with; arcs.py no longer has them since the revert of its per-load decks)
-SETTLE_BY_LOAD = {0.001: 6e-6, 0.01: 6e-6, 0.03: 9e-6, 0.1: T_SETTLE}
+# settling windows after each event, by load: tried first (SHORT), and again when a copy has
+# not settled (LONG, the windows of the first version of this procedure).  Q's time constant
+# is its load plus ~5 fF of its own times ~VSW / ISS.
+SETTLE_SHORT = {0.001: 3e-6, 0.01: 3e-6, 0.03: 6e-6, 0.1: T_SETTLE}
+SETTLE_LONG = {0.001: 6e-6, 0.01: 6e-6, 0.03: 9e-6, 0.1: T_SETTLE}
+DRIFT = 0.02  # settled: Q has less than 2 % of |Q| still to move at the end of a window (drift)
 
 
 def ramp(ns: float) -> float:
@@ -64,48 +58,87 @@ class Copy:
     def __init__(self, c: celltable.Cell, init: dict, load: float):
         self.c, self.load = c, load
         self.init = dict(init)
-        self.events: dict[str, list] = {i: [] for i in c.inputs}  # input -> [(t start, value, ramp)]
+        self.events: dict[str, list] = {i: [] for i in c.inputs}  # input -> [(t start, value, duration)]
+        self.quiet: list = []  # settling windows (start, end): Q must have settled by their end
         self.t = T0
 
-    def at(self, pin: str, value: int, t: float, slew_ns: float) -> float:
+    def at(self, pin: str, value: float, t: float, slew_ns: float) -> float:
         """Input ``pin`` ramps to ``value`` from t; returns its zero crossing."""
         self.events[pin].append((t, value, ramp(slew_ns)))
         return t + ramp(slew_ns) / 2
 
+    def rest(self, t: float, wait: float, check: bool = True) -> None:
+        """Nothing moves from t for ``wait``: a settling window (``check``: Q must have settled
+        at its end, see :func:`drift`); the copy's time is its end."""
+        if check:
+            self.quiet.append((t, t + wait))
+        self.t = t + wait
+
     def then(self, pin: str, value: int, slew_ns: float, wait: float) -> float:
-        """The next event, ``wait`` after the previous one ends; returns its crossing."""
+        """The next event at the copy's time, then a settling window; returns its crossing."""
         x = self.at(pin, value, self.t, slew_ns)
-        self.t += ramp(slew_ns) + wait
+        self.rest(self.t + ramp(slew_ns), wait)
         return x
 
+    def pulse(self, pin: str, t: float, width: float, slew_ns: float) -> None:
+        """A pulse away from the pin's value and back, crossing zero at t and t + width.
+        Narrower than its ramp it is a triangle of the same slopes, short of the other level
+        (time points going back would make ngspice draw a full pulse of another width)."""
+        tr, v0 = ramp(slew_ns), self.value(pin)
+        if width >= tr:
+            self.at(pin, 1 - v0, t - tr / 2, slew_ns)
+            self.at(pin, v0, t + width - tr / 2, slew_ns)
+            return
+        peak = v0 + (1 - 2 * v0) * (0.5 + width / (2 * tr))
+        self.events[pin] += [(t - tr / 2, peak, (tr + width) / 2), (t + width / 2, v0, (tr + width) / 2)]
+
     def pwl(self, pin: str, hi: float, lo: float) -> tuple[str, str]:
+        def lvl(b, a, z):
+            return a if b == 1 else z if b == 0 else z + b * (a - z)
         v = self.init[pin]
-        pts_p, pts_n = [(0.0, v)], [(0.0, v)]
+        pts = [("0.000000e+00", v)]
         for t, val, tr in sorted(self.events[pin]):
-            pts_p += [(t, v), (t + tr, val)]
+            for tt, b in ((t, v), (t + tr, val)):
+                ts = f"{tt:.6e}"
+                if float(ts) < float(pts[-1][0]) or (ts == pts[-1][0] and b != pts[-1][1]):
+                    raise ValueError(f"{self.c.name}: {pin} events overlap at {ts} s")
+                if ts != pts[-1][0]:  # a ramp right after another: one point
+                    pts.append((ts, b))
             v = val
-        fp = " ".join(f"{t:.6e} {hi if b else lo}" for t, b in pts_p)
-        fn = " ".join(f"{t:.6e} {lo if b else hi}" for t, b in pts_p)
+        fp = " ".join(f"{t} {lvl(b, hi, lo)}" for t, b in pts)
+        fn = " ".join(f"{t} {lvl(b, lo, hi)}" for t, b in pts)
         return f"PWL({fp})", f"PWL({fn})"
 
-    def value(self, pin: str) -> int:
+    def value(self, pin: str) -> float:
         """The pin's value after its last event."""
-        return self.events[pin][-1][1] if self.events[pin] else self.init[pin]
+        return sorted(self.events[pin])[-1][1] if self.events[pin] else self.init[pin]
+
+    def swing_time(self) -> float:
+        """The time the fastest slope of the copy takes for a whole swing (its shortest ramp)."""
+        out = float("inf")
+        for pin, ev in self.events.items():
+            v = self.init[pin]
+            for _, val, tr in sorted(ev):
+                if val != v:
+                    out = min(out, tr / abs(val - v))
+                v = val
+        return out
 
     @property
     def end(self) -> float:
         return max([self.t] + [t + tr for ev in self.events.values() for t, _, tr in ev])
 
 
-def run_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, copies: list[Copy], settle: float, label: str,
-             vdd: float = VDD, temp: float = TEMP, currents: bool = False) -> list[dict]:
-    """Simulate every copy in one deck; per copy the time and the differences of Q and of
-    each input pair, the supply current and (``currents``) each input source's current."""
+def run_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, copies: list[Copy], label: str,
+             vdd: float = VDD, temp: float = TEMP, currents: bool = False, tmax: float | None = None) -> list[dict]:
+    """Simulate every copy in one deck (to the end of the longest); per copy the time and the
+    differences of Q and of each input pair, the supply current and (``currents``) each input
+    source's current.  Step limit: ``tmax``, at most a quarter of the fastest input ramp."""
     hi, lo = lv
     cc = ccell(c.name)
     q = c.output
     body = nl.includes(c.name) + f"Vdd vdd 0 DC {vdd}\n"
-    tstop = max(cp.end for cp in copies) + settle
+    tstop = max(cp.end for cp in copies)
     vecs = []
     for k, cp in enumerate(copies):
         btag = f"_{k // BIAS_GROUP}"
@@ -123,8 +156,8 @@ def run_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, copies: list[Copy
         vecs.append([f"v(qp{k})-v(qn{k})", f"i(vdd{k})"] + [f"v({i.lower()}p{k})-v({i.lower()}n{k})"
                                                              for i in c.inputs]
                     + ([f"i(v{i.lower()}{r}{k})" for i in c.inputs for r in "pn"] if currents else []))
-    fastest = min([tr for cp in copies for ev in cp.events.values() for _, _, tr in ev] + [ramp(80.0)])
-    ctl = f"tran 5n {tstop:.6e} 0 {fastest / 4:.6e}\n"
+    step = min([cp.swing_time() / 4 for cp in copies] + ([tmax] if tmax else []))
+    ctl = f"tran 5n {tstop:.6e} 0 {step:.6e}\n"
     ctl += "".join(f"wrdata w{k}.txt " + " ".join(v) + "\n" for k, v in enumerate(vecs))
     r = spice.run(body, ctl, cell=f"{c.name}({label})", corner=corner, klu=True, temp=temp, timeout=1800,
                   files=tuple(f"w{k}.txt" for k in range(len(copies))))
@@ -139,6 +172,38 @@ def run_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, copies: list[Copy
                     d[f"i_{i}_{rr}"] = a[:, 5 + 2 * len(c.inputs) + 2 * (2 * j + m)]
         out.append(d)
     return out
+
+
+def drift(cp: Copy, w: dict) -> float:
+    """The largest move of Q still to come after a settling window of the copy, over |Q| there:
+    an exponential through Q at 1/3, 2/3 and the end of the window, extrapolated (a window
+    whose last third moves as much as its middle third has not started settling: its whole
+    last-third move counts, twice)."""
+    worst = 0.0
+    for a, b in cp.quiet:
+        q1, q2, q3 = (_at(w, "q", a + (b - a) * k / 3) for k in (1, 2, 3))
+        d1, d2 = q2 - q1, q3 - q2
+        rho = d2 / d1 if d1 else 0.0
+        rest = abs(d2) * rho / (1 - rho) if 0 <= rho < 0.5 else 2 * abs(d2)
+        worst = max(worst, rest / max(abs(q3), VSW_MIN))
+    return worst
+
+
+def settled_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, build, load: float, label: str,
+                 vdd: float, temp: float, log=None, currents: bool = False, tmax: float | None = None):
+    """``build(settle)`` -> (copies, anything); run with the SHORT window of ``load``, and again
+    with the LONG one if a copy has not settled (:func:`drift`).  Returns (copies, anything, waves)."""
+    for settle in (SETTLE_SHORT[load], SETTLE_LONG[load]):
+        copies, meta = build(settle)
+        ws = run_deck(nl, c, corner, lv, copies, label, vdd, temp, currents, tmax)
+        moved = max(drift(cp, w) for cp, w in zip(copies, ws))
+        if moved <= DRIFT:
+            return copies, meta, ws
+        if log:
+            log(f"{c.name} @ {corner}: {label}: Q still moves {100 * moved:.2f} % at the end of a "
+                f"{1e6 * settle:g} us window", flush=True)
+    raise CharError(c.name, corner, f"{label}: Q still moves {100 * moved:.2f} % (> {100 * DRIFT:g} %) at the end "
+                    f"of the {1e6 * settle:g} us settling window")
 
 
 def _at(w: dict, key: str, t: float) -> float:
@@ -210,171 +275,75 @@ def c2q_copy(c: celltable.Cell, slew: float, load: float, settle: float) -> tupl
     return cp, ev
 
 
-def search_copy(c: celltable.Cell, kind: str, pin: str, edge: int, x: float, settle: float) -> tuple[Copy, dict]:
-    """One point of a search: kind setup / hold (data ``pin`` moving to ``edge``) at offset x
-    (s), or mpw_high / mpw_low (the clock pulse x wide).  Returns the copy and what to check:
-    t_ref (clock crossing; a latch's setup: data crossing), t_close (a latch's closing clock
-    crossing), new (the state that must be taken)."""
-    side = side_of(c, pin)
-    ck, tr_c, tr_d = c.clock, ramp(REF_SLEW_NS), ramp(REF_SLEW_NS)
-    load = REF_LOAD_PF
-    if kind == "setup":  # Q = f(pin = 1 - edge); pin -> edge x before the (closing) edge
-        cp = prep(c, side, pin, 1 - edge, load, settle)
-        new = f_of(c, side, pin, edge)
-        if c.seq == "latch":  # open, then the data crossing x before the closing crossing
-            cp.then(ck, 1, REF_SLEW_NS, settle)
-            t_close = cp.t + max(x, 0.0) + tr_d + 1e-7
-            t_ref = cp.at(pin, edge, t_close - x - tr_d / 2, REF_SLEW_NS)
-            cp.at(ck, 0, t_close - tr_c / 2, REF_SLEW_NS)
-            cp.t = t_close + tr_c + settle
-            return cp, {"t_ref": t_ref, "t_close": t_close, "new": new}
-        t_clk = cp.t + max(x, 0.0) + tr_d + 1e-7
-        cp.at(pin, edge, t_clk - x - tr_d / 2, REF_SLEW_NS)
-    elif kind == "hold":  # Q = f(pin = edge); pin -> 1 - edge, captured; pin -> edge x after the edge
-        cp = prep(c, side, pin, edge, load, settle)
-        new = f_of(c, side, pin, 1 - edge)
-        cp.then(pin, 1 - edge, REF_SLEW_NS, settle)
-        if c.seq == "latch":
-            cp.then(ck, 1, REF_SLEW_NS, settle)
-            t_close = cp.t + tr_c / 2
-            cp.at(ck, 0, cp.t, REF_SLEW_NS)
-            cp.at(pin, edge, t_close + x - tr_d / 2, REF_SLEW_NS)
-            cp.t = t_close + max(x, 0.0) + tr_d + settle
-            return cp, {"t_ref": t_close, "t_close": t_close, "new": new}
-        t_clk = cp.t + max(-x, 0.0) + tr_d + 1e-7
-        cp.at(pin, edge, t_clk + x - tr_d / 2, REF_SLEW_NS)
-    elif kind == "mpw_high":  # the data already moved; one clock pulse x wide takes it
-        cp = prep(c, side, pin, 1 - edge, load, settle)
-        new = f_of(c, side, pin, edge)
-        cp.then(pin, edge, REF_SLEW_NS, settle)
-        t_clk = cp.t + tr_c / 2
-        cp.at(ck, 1, cp.t, REF_SLEW_NS)
-        cp.at(ck, 0, t_clk + x - tr_c / 2, REF_SLEW_NS)
-        cp.t = t_clk + x + tr_c + settle
-        return cp, {"t_ref": t_clk, "t_close": t_clk + x, "new": new}
-    else:  # mpw_low (flip-flop): clock high, the data moves, the clock low for x, then the edge
-        cp = prep(c, side, pin, 1 - edge, load, settle)
-        new = f_of(c, side, pin, edge)
-        cp.then(ck, 1, REF_SLEW_NS, settle)
-        cp.then(pin, edge, REF_SLEW_NS, settle)
-        t_low = cp.t + tr_c / 2
-        cp.at(ck, 0, cp.t, REF_SLEW_NS)
-        t_clk = t_low + x
-        cp.at(ck, 1, t_clk - tr_c / 2, REF_SLEW_NS)
-        cp.t = t_clk + tr_c + settle
-        return cp, {"t_ref": t_clk, "t_close": None, "new": new}
-    cp.at(ck, 1, t_clk - tr_c / 2, REF_SLEW_NS)
-    cp.t = t_clk + tr_c + settle
-    return cp, {"t_ref": t_clk, "t_close": None, "new": new}
-
-
-# --------------------------------------------------------------------------
-# evaluation, searches, tables
-# --------------------------------------------------------------------------
-def searches(c: celltable.Cell) -> list[tuple[str, str, int]]:
-    """(kind, data pin, data edge) of every search of the cell."""
-    out = [(k, i, e) for i in data_inputs(c) for k in ("setup", "hold") for e in (1, 0)]
-    out.append(("mpw_high", "D", 1))
-    if c.seq == "ff":
-        out.append(("mpw_low", "D", 1))
+def c2q_events(c: celltable.Cell, corner: str, s: float, copies, evs, ws) -> list:
+    """(arc, Q edge, slew, load, delay s, transition s, idd A) of each event of a clock-to-Q deck."""
+    out = []
+    for cp, ev, w in zip(copies, evs, ws):
+        cl = cp.load
+        for arc, t_ref, _pin, new in ev:
+            nxt = min([t for _, t, _, _ in ev if t > t_ref] + [cp.t])
+            e = q_edge(w, t_ref - ramp(s) / 2, nxt - ramp(max(s, REF_SLEW_NS)) / 2 - 1e-8, bool(new), t_ref - ramp(s))
+            if e is None or e["trans"] is None:
+                raise CharError(c.name, corner, f"{arc} slew {s} ns load {cl} pF: Q does not switch")
+            if min(abs(e["before"]), abs(e["after"])) < VSW_MIN:
+                raise CharError(c.name, corner, f"{arc} slew {s} ns load {cl} pF: |Q_P-Q_N| settles at "
+                                f"{1e3 * min(abs(e['before']), abs(e['after'])):.1f} mV < 200 mV")
+            out.append((arc, "rise" if new else "fall", s, cl, e["t"] - t_ref, e["trans"],
+                        _at(w, "idd", t_ref - ramp(s))))
     return out
 
 
-def verdict(c: celltable.Cell, kind: str, w: dict, spec: dict, ref: float | None) -> tuple[bool, float | None]:
-    """(pass, delay) of one search point; ``ref`` is the same search's delay far from the edge."""
-    end = spec["end"] - 1e-7
-    final = _at(w, "q", end)
-    ok = (final > 0) == bool(spec["new"]) and abs(final) >= VSW_MIN
-    if kind == "hold" and c.seq == "latch":
-        return ok and q_edge(w, spec["t_close"], end, not spec["new"]) is None, None
-    if kind == "mpw_high":
-        return ok, None
-    e = q_edge(w, spec["t_ref"] - 1e-9, end, bool(spec["new"]))
-    delay = (e["t"] - spec["t_ref"]) if e else None
-    if not ok or delay is None:
-        return False, delay
-    return (ref is None or delay <= (1 + PUSH_OUT) * ref), delay
-
-
-def constraints(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp: float, log=None) -> dict:
-    """Every search of the cell, in lockstep: one deck per round.  {(kind, pin, edge): value s}."""
-    settle = SETTLE_BY_LOAD[REF_LOAD_PF]
-    todo = searches(c)
-    rng = {s: (MPW_RANGE_US if s[0].startswith("mpw") else SETUP_RANGE_US) for s in todo}
-    lo = {s: rng[s][0] * 1e-6 for s in todo}
-    hi = {s: rng[s][1] * 1e-6 for s in todo}
-    ref: dict = {}
-    for rnd in range(ROUNDS):
-        pts = {s: (list(np.linspace(lo[s], hi[s], K + 2)) if rnd == 0 else
-                   list(np.linspace(lo[s], hi[s], K + 2)[1:-1])) for s in todo}
-        copies, where = [], []
-        for s in todo:
-            for x in pts[s]:
-                cp, spec = search_copy(c, s[0], s[1], s[2], float(x), settle)
-                spec["end"] = cp.t
-                copies.append(cp)
-                where.append((s, float(x), spec))
-        ws = run_deck(nl, c, corner, lv, copies, settle, f"constraints round {rnd + 1}", vdd, temp)
-        res: dict = {s: [] for s in todo}
-        for (s, x, spec), w in zip(where, ws):
-            res[s].append((x, w, spec))
-        for s in todo:
-            rows = sorted(res[s], key=lambda t: t[0])
-            if rnd == 0:
-                ok, d = verdict(c, s[0], rows[-1][1], rows[-1][2], None)
-                if not ok:
-                    raise CharError(c.name, corner, f"{s}: the reference point {1e6 * rows[-1][0]:.2f} us fails")
-                ref[s] = d
-            v = [(x, verdict(c, s[0], w, spec, ref[s])[0]) for x, w, spec in rows]
-            passing = [x for x, ok in v if ok]
-            first = min(passing) if passing else hi[s]
-            below = [x for x, ok in v if not ok and x < first]
-            if rnd == 0 and not below:  # the lowest point passes: the constraint is at most lo
-                lo[s] = hi[s] = first
-                continue
-            lo[s], hi[s] = (max(below) if below else lo[s]), first
-        if log:
-            log(f"{c.name} @ {corner}: constraints round {rnd + 1}/{ROUNDS} ({len(copies)} copies)", flush=True)
-    return {s: hi[s] for s in todo}
-
-
-def c2q_tables(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp: float) -> dict:
-    """{(arc, Q edge): {"delay"/"trans": [slew][load]}} and the static currents (A) seen."""
+def c2q_tables(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp: float, log=None) -> dict:
+    """{(arc, Q edge): {"delay"/"trans": [slew][load]}}, the static currents (A) seen and the
+    fastest Q transition at each load (s).  One deck per slew, its step limit a quarter of
+    its input ramps and of the fastest Q transition seen in the decks before; again at a sixth
+    of the fastest Q transition of its own when that is faster (as :func:`arcs.arc_deck`)."""
     tabs: dict = {}
     idd = []
-    for cl in LOADS_PF:
-        settle = SETTLE_BY_LOAD[cl]
-        built = [c2q_copy(c, s, cl, settle) for s in SLEWS_NS]
-        ws = run_deck(nl, c, corner, lv, [cp for cp, _ in built], settle, f"clock-to-Q {cl} pF", vdd, temp)
-        for (cp, ev), w, s in zip(built, ws, SLEWS_NS):
-            for arc, t_ref, _pin, new in ev:
-                nxt = min([t for _, t, _, _ in ev if t > t_ref] + [cp.t])
-                e = q_edge(w, t_ref - ramp(s) / 2, nxt - ramp(max(s, REF_SLEW_NS)) / 2 - 1e-8, bool(new), t_ref - ramp(s))
-                if e is None or e["trans"] is None:
-                    raise CharError(c.name, corner, f"{arc} slew {s} ns load {cl} pF: Q does not switch")
-                if min(abs(e["before"]), abs(e["after"])) < VSW_MIN:
-                    raise CharError(c.name, corner, f"{arc} slew {s} ns load {cl} pF: |Q_P-Q_N| settles at "
-                                    f"{1e3 * min(abs(e['before']), abs(e['after'])):.1f} mV < 200 mV")
-                key = (arc, "rise" if new else "fall")
-                t = tabs.setdefault(key, {"delay": np.zeros((len(SLEWS_NS), len(LOADS_PF))),
-                                          "trans": np.zeros((len(SLEWS_NS), len(LOADS_PF)))})
-                a, b = SLEWS_NS.index(s), LOADS_PF.index(cl)
-                t["delay"][a, b] = (e["t"] - t_ref) * 1e9
-                t["trans"][a, b] = e["trans"] * 1e9
-                idd.append(_at(w, "idd", t_ref - ramp(s)))
-    return {"tables": tabs, "idd": idd}
+    fastest = {cl: float("inf") for cl in LOADS_PF}
+    for s in SLEWS_NS:
+        def build(settle, s=s):
+            built = [c2q_copy(c, s, cl, settle) for cl in LOADS_PF]
+            return [cp for cp, _ in built], [ev for _, ev in built]
+        # first step limit: a sixth of the fastest Q transition of the faster slews' decks
+        seen = min(fastest.values())
+        tmax = seen / 6 if seen < float("inf") else None
+        for _ in range(3):
+            copies, evs, ws = settled_deck(nl, c, corner, lv, build, max(LOADS_PF), f"clock-to-Q {s:g} ns",
+                                           vdd, temp, log, tmax=tmax)
+            ev = c2q_events(c, corner, s, copies, evs, ws)
+            step = min([cp.swing_time() / 4 for cp in copies] + ([tmax] if tmax else []))
+            quick = min(e[5] for e in ev)
+            if step <= quick / 4:
+                break
+            tmax = quick / 6
+        else:
+            raise CharError(c.name, corner, f"clock-to-Q {s:g} ns: the step limit never reached a quarter of "
+                            f"the fastest transition ({1e9 * quick:.3g} ns)")
+        for arc, edge, _s, cl, delay, trans, i in ev:
+            t = tabs.setdefault((arc, edge), {"delay": np.zeros((len(SLEWS_NS), len(LOADS_PF))),
+                                              "trans": np.zeros((len(SLEWS_NS), len(LOADS_PF)))})
+            a, b = SLEWS_NS.index(s), LOADS_PF.index(cl)
+            t["delay"][a, b] = delay * 1e9
+            t["trans"][a, b] = trans * 1e9
+            fastest[cl] = min(fastest[cl], trans)
+            idd.append(i)
+    return {"tables": tabs, "idd": idd, "fastest": fastest}
 
 
-def pin_caps(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp: float) -> dict:
+def pin_caps(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp: float, log=None,
+             tmax: float | None = None) -> dict:
     """Input capacitance (pF) of every input pair's rails: the charge each source gives
     while its pair moves (REF_SLEW_NS) from a held state, / the level step."""
-    settle = SETTLE_BY_LOAD[REF_LOAD_PF]
-    copies = []
-    for i in c.inputs:
-        cp = prep(c, side_of(c, "D"), "D", 1, REF_LOAD_PF, settle)
-        cp.then(i, 1 - cp.value(i), REF_SLEW_NS, settle)
-        copies.append(cp)
-    ws = run_deck(nl, c, corner, lv, copies, 0.0, "pin caps", vdd, temp, currents=True)
+    def build(settle):
+        copies = []
+        for i in c.inputs:
+            cp = prep(c, side_of(c, "D"), "D", 1, REF_LOAD_PF, settle)
+            cp.then(i, 1 - cp.value(i), REF_SLEW_NS, max(settle, 2e-6))
+            copies.append(cp)
+        return copies, None
+    copies, _, ws = settled_deck(nl, c, corner, lv, build, REF_LOAD_PF, "pin caps", vdd, temp, log, currents=True,
+                                tmax=tmax)
     caps = {}
     for i, cp, w in zip(c.inputs, copies, ws):
         t0 = cp.events[i][-1][0]
@@ -387,11 +356,16 @@ def pin_caps(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp:
 def characterise(nl: Netlists, name: str, corner: str, levels: dict, vdd: float = VDD, temp: float = TEMP,
                  log=None) -> dict:
     """Everything the Liberty writer needs of one sequential cell at one corner."""
+    from stscl.characterize import seqsearch
     c = celltable.cell(name)
     lv = levels["plain"]
     t0 = time.time()
-    arcs = c2q_tables(nl, c, corner, lv, vdd, temp)
-    cons = constraints(nl, c, corner, lv, vdd, temp, log)
-    caps = pin_caps(nl, c, corner, lv, vdd, temp)
+    arcs = c2q_tables(nl, c, corner, lv, vdd, temp, log)
+    a, b = SLEWS_NS.index(REF_SLEW_NS), LOADS_PF.index(REF_LOAD_PF)
+    scale = 1e-9 * max(float(t["delay"][a, b]) for t in arcs["tables"].values())
+    ref = {k: 1e-9 * float(t["delay"][a, b]) for k, t in arcs["tables"].items()}
+    cons = seqsearch.constraints(nl, c, corner, lv, scale, arcs["fastest"][REF_LOAD_PF] / 4, ref, vdd, temp, log)
+    caps = pin_caps(nl, c, corner, lv, vdd, temp, log, arcs["fastest"][REF_LOAD_PF] / 4)
     return {"cell": name, "corner": corner, "seq": c.seq, "levels": lv, "arcs": arcs["tables"],
-            "idd": float(np.mean(arcs["idd"])), "constraints": cons, "caps": caps, "seconds": time.time() - t0}
+            "idd": float(np.mean(arcs["idd"])), "constraints": cons["values"], "search": cons["log"],
+            "caps": caps, "seconds": time.time() - t0}

@@ -70,6 +70,9 @@ _FATAL = (
     re.compile(r"^\s*\w+\s*=\s*failed", re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"fatal", re.I),
+    # a PWL source whose time points go back is not the waveform asked for (ngspice warns and
+    # jumps: a clock pulse narrower than its ramps became a full-height pulse, measured)
+    re.compile(r"non-increasing PWL time points", re.I),
 )
 _BENIGN = (
     re.compile(r"error on line.*\.option", re.I),
