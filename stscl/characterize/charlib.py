@@ -80,8 +80,9 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
         def cost(n):  # longest first, for an even finish on 2 workers
             if n == BIAS:
                 return 0.0
-            if n in SEQ:  # ~8 decks, the constraint rounds with 30..60 copies (measured: the longest jobs)
-                return 1e3
+            if n in SEQ:  # the longest jobs, about in proportion to their searches (measured)
+                from stscl.characterize.seqsearch import searches
+                return 1e3 * len(searches(celltable.cell(n)))
             c = ccell(n)
             # a CMOS output (6 ns edges) runs again at a ~1 ns step: ~15x a plain deck (measured)
             fine = 1.0 if c.out_diff else 15.0
@@ -160,6 +161,36 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
         nl.cleanup()
 
 
+def resimulate_seq(corners=CORNERS, workers: int = 2,
+                   vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
+    """For every latch and flip-flop: its clock-to-Q arc (Q falling, then rising) at
+    (REF_SLEW_NS, REF_LOAD_PF), one copy in a deck of its own (its own bias cell) with the
+    long settling window -- the tables came from decks of 4 copies with the short one.
+    Returns {corner: [entry]} as :func:`resimulate_arcs` (pin Q_P, related CLK_P)."""
+    have = [n for n in available_cells()[0] if n in SEQ]
+    nl = Netlists(sorted(set(have) | {"scl_buf", "scl_buf_sfb_1"}), iref=iref)
+    try:
+        def one(corner, name, levels):
+            c = celltable.cell(name)
+            load = REF_LOAD_PF
+            cp, ev = sequential.c2q_copy(c, REF_SLEW_NS, load, sequential.SETTLE_LONG[load])
+            ev = [e for e in ev if e[0] == "c2q"]
+            w = sequential.run_deck(nl, c, corner, levels["plain"], [cp], "clock-to-Q spot check", vdd, temp)
+            out = sequential.c2q_events(c, corner, REF_SLEW_NS, [cp], [ev], w)
+            return [{"cell": name, "corner": corner, "pin": f"{c.output}_P", "related": f"{c.clock}_P",
+                     "table": f"cell_{edge}", "delay_ns": d * 1e9} for _, edge, _, _, d, _, _ in out]
+
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            lv = driver_levels_all(ex, nl, corners, vdd, temp)
+            futs = {(corner, n): ex.submit(one, corner, n, lv[corner]) for corner in corners for n in have}
+            out = {corner: [] for corner in corners}
+            for (corner, n), f in futs.items():
+                out[corner] += f.result()
+        return out
+    finally:
+        nl.cleanup()
+
+
 def compare_arcs(lib, entries, tol: float = 0.10) -> list[str]:
     """Table entries not within tol of the re-simulated delay: per (cell, related
     pin, table), the worst re-simulated case, as the table was built."""
@@ -171,10 +202,10 @@ def compare_arcs(lib, entries, tol: float = 0.10) -> list[str]:
             worst[k] = e
     bad = []
     for e in worst.values():
-        out = "X_P" if ccell(e["cell"]).out_diff else "X"
+        out = e.get("pin") or ("X_P" if ccell(e["cell"]).out_diff else "X")
         t = libparse.arc(lib, e["cell"], out, e["related"]).one(e["table"])
         v = libparse.lookup(t, REF_SLEW_NS, REF_LOAD_PF)
-        if abs(v - e["delay_ns"]) > tol * e["delay_ns"]:
+        if abs(v - e["delay_ns"]) > tol * abs(e["delay_ns"]):
             bad.append(f"{e['cell']} @ {e['corner']}: {e['related']} -> {out} {e['table']}: table {v:.4g} ns, "
                        f"re-simulated {e['delay_ns']:.4g} ns ({100 * (v / e['delay_ns'] - 1):+.1f} %)")
     return bad

@@ -10,6 +10,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from stscl import build
+from stscl.cells import celltable
 from stscl.layout.geom import Cell, Rect
 from stscl.layout.prims import LI, NTAPC, NTAP, PC, POLY
 
@@ -53,6 +54,23 @@ def cut_spacing(cell: Cell, pin: str, by: int = 5) -> Cell:
     cell.shapes = [(l, rr) for l, rr in cell.shapes if not (l == LI and rr == p.rect)] + [(LI, moved)]
     cell.ports[k] = replace(p, rect=moved)
     return cell
+
+
+def swap_hold_gates(name: str, core: str = "") -> Cell:
+    """The layout of latch/flip-flop ``name`` drawn from its table row with the gates of a
+    hold pair (the pair gated by the core's own output; ``core``: that output, default the
+    cell's) exchanged: the cross-coupling becomes negative feedback and the core no longer
+    holds.  Use as ``check_copy(name, lambda _: swap_hold_gates(name), d)``."""
+    from stscl.layout import scl as layout_scl
+    row = celltable.cell(name)
+    q = core or row.output
+    hold = [k for k, p in enumerate(row.pairs) if p.gate == q]
+    if len(hold) != 1:
+        raise ValueError(f"{name}: {len(hold)} pairs gated by {q}, not one hold pair")
+    pairs = list(row.pairs)
+    p = pairs[hold[0]]
+    pairs[hold[0]] = replace(p, drain_p=p.drain_n, drain_n=p.drain_p)  # = its _P and _N gates swapped
+    return layout_scl.scl_core(replace(row, pairs=tuple(pairs)))
 
 
 def check_copy(name: str, mutate, d: Path, drc: bool = False) -> dict:

@@ -78,3 +78,23 @@ def test_planted_mux2_swap_caught_by_post_extraction_logic_check(tmp_path, monke
     r = pexcheck.logic_check("scl_mux2", "tt")
     wrong = [row["in"] for row in r["rows"] if not row["match"]]
     assert not r["match"] and wrong, "the post-extraction logic check did not catch the swapped select"
+
+
+def test_planted_latch_hold_swap_caught_by_post_extraction_sequence_check(tmp_path, monkeypatch):
+    """scl_dlatch drawn with the gates of its hold pair swapped (the cross-coupling becomes negative
+    feedback: Q is not held while CLK is low), extracted with parasitics: LVS tells it from the hand
+    CDL, and the clocked vector sequence against the Verilog model (pexcheck.seq_check) fails."""
+    from stscl.characterize import netlists
+    from stscl.characterize import pexcheck
+
+    o = damage.check_copy("scl_dlatch", lambda _: damage.swap_hold_gates("scl_dlatch"), tmp_path)
+    assert not o["lvs_match"], "LVS matched the latch with its hold pair's gates swapped"
+    bad = o["folder"] / "scl_dlatch_pex.spice"
+    assert bad.is_file()
+    real = netlists.pex_path
+    monkeypatch.setattr(netlists, "pex_path", lambda n: bad if n == "scl_dlatch" else real(n))
+    r = pexcheck.seq_check("scl_dlatch", "tt")
+    wrong = [(k, row["model_q"], round(1e3 * row["vdiff"])) for k, row in enumerate(r["rows"])
+             if row["known"] and not (row["match"] and row["swing_ok"])]
+    assert wrong and not (r["match"] and r["swing_ok"]), \
+        "the post-extraction sequence check did not catch the swapped hold pair"

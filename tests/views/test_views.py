@@ -294,6 +294,34 @@ def test_one_arc_per_cell_within_10pct(libs, resim, corner):
     assert not bad, bad
 
 
+@pytest.fixture(scope="session")
+def resim_seq():
+    return charlib.resimulate_seq()
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_clock_to_q_arc_per_sequential_cell_within_10pct(libs, resim_seq, corner):
+    """Every latch and flip-flop: its clock-to-Q arc (Q rising and falling) re-simulated at
+    the reference point, one copy in its own deck with the long settling window, against the
+    table (built from decks of 4 copies with the short one)."""
+    lib = libs[corner][1]
+    assert {e["cell"] for e in resim_seq[corner]} == set(SEQ), resim_seq[corner]
+    bad = charlib.compare_arcs(lib, resim_seq[corner])
+    assert not bad, bad
+
+
+@pytest.mark.slow
+def test_halved_clock_to_q_delay_is_caught(libs, resim_seq):
+    """Damage: a clock-to-Q table halved in a copy; the sequential spot check must flag it."""
+    e = resim_seq["tt"][0]
+    lib = libparse.parse(libs["tt"][0])
+    t = libparse.arc(lib, e["cell"], e["pin"], e["related"]).one(e["table"])
+    t.attrs["values"] = [", ".join(str(float(x) / 2) for x in r.split(",")) for r in t.attrs["values"]]
+    bad = charlib.compare_arcs(lib, [e])
+    assert bad and e["cell"] in bad[0]
+
+
 @pytest.mark.slow
 def test_halved_liberty_delay_is_caught(libs, resim):
     """Damage: one delay table halved in a copy; the re-simulation check must flag it."""
