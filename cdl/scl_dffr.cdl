@@ -15,8 +15,8 @@ XMDP M_N D_P K2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMDN M_P D_N K2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMHPM M_N M_P K0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMHNM M_P M_N K0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XLPM M_P VBP VPWR M_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-XLNM M_N VBP VPWR M_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+XLPM M_P VBP VPWR M_P sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
+XLNM M_N VBP VPWR M_N sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
 XMT TAIL VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
 XMCP N1 CLK_P TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMCN N0 CLK_N TAIL VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
@@ -24,6 +24,6 @@ XMMP Q_N M_P N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMMN Q_P M_N N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMHP Q_N Q_P N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMHN Q_P Q_N N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XLP Q_P VBP VPWR Q_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-XLN Q_N VBP VPWR Q_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+XLP Q_P VBP VPWR Q_P sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
+XLN Q_N VBP VPWR Q_N sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
 .ENDS scl_dffr

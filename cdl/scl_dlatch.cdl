@@ -10,6 +10,6 @@ XMDP Q_N D_P N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMDN Q_P D_N N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMHP Q_N Q_P N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMHN Q_P Q_N N0 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XLP Q_P VBP VPWR Q_P sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-XLN Q_N VBP VPWR Q_N sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+XLP Q_P VBP VPWR Q_P sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
+XLN Q_N VBP VPWR Q_N sky130_fd_pr__pfet_01v8 W=0.84 L=1.2
 .ENDS scl_dlatch
