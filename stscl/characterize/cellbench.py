@@ -19,6 +19,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import numpy as np
+
 from stscl.cells import celltable, logic
 from stscl.cells import hd as hdref
 from stscl.characterize import spice
@@ -138,3 +140,193 @@ def _tmp_hd(cell: str) -> Path:
         f.write_text(hd_subckt(cell))
         _HD_TMP[cell] = f
     return _HD_TMP[cell]
+
+
+# ---------------------------------------------------------------------------
+# latches and flip-flops: one clocked bench for both families (datasheet, issue 13)
+#
+# * the DUT's clock and data come through the same drivers as above (ours: extracted scl_buf
+#   from ideal differential steps; hd: buf_1 from ideal 0 / VDD steps), its output drives the
+#   same load (one buffer + C_LOAD per output rail); hd RESET_B is tied high (inactive).
+# * clock-to-Q: the clock crossing at the DUT pin to Q's crossing, Q rising and falling (the
+#   data a whole half period from the edge); the static current: the DUT supply in the
+#   quiet half periods, mean over Q = 0 and Q = 1.
+# * setup (data rising) and hold (data falling back after the edge), offsets between the
+#   crossings at the DUT pins: a k-section search (K_SEQ points a round) with the criterion of
+#   the Liberty's (stscl/characterize/seqsearch.py): the state is taken and the clock-to-Q
+#   (latch setup: D-to-Q) delay stays within 10 % of its value far from the edge (a latch's
+#   hold: Q keeps its value), to SEQ_RES of the clock-to-Q delay.
+SEQ_PAIRS = tuple((n, c.hd) for n, c in celltable.CELLS.items() if c.seq and c.hd)
+HD_SEQ_PIN = {"dlxtp_1": {"CLK": "GATE"}}
+K_SEQ, SEQ_RES, SEQ_ROUNDS = 3, 0.02, 8
+PUSH = 0.10
+
+
+def _fam(cell: str) -> dict:
+    """Time scale and netlist pieces of a family (ours: the cell table; hd: a kit cell)."""
+    if cell in celltable.CELLS:
+        c = celltable.cell(cell)
+        return {"ours": True, "T": 10e-6, "edge": 10e-9, "seq": c.seq, "clock": "CLK", "data": "D",
+                "q": c.output}
+    pins = spice.subckt_ports(_tmp_hd(cell), f"{HD}{cell}")
+    return {"ours": False, "T": 20e-9, "edge": 20e-12, "seq": "latch" if "GATE" in pins else "ff",
+            "clock": HD_SEQ_PIN.get(cell, {}).get("CLK", "CLK"), "data": "D", "q": "Q", "pins": pins}
+
+
+def _seq_deck(cell: str, corner: str, copies: list[dict], vdd: float) -> list[dict]:
+    """Every copy (pin -> [(t, 0/1)] ideal steps into its drivers, first at t = 0) in one deck.
+    Returns per copy the time, the DUT's clock, data and output (differences for ours) and its
+    supply current."""
+    f = _fam(cell)
+    ours_ = f["ours"]
+    hi, lo = (vdd, vdd - VSW) if ours_ else (vdd, 0.0)
+    body = ""
+    if ours_:
+        p, buf = ours_pex(cell), ours_pex("scl_buf")
+        body += f".include {p}\n.include {buf}\n" + spice.include_cdl("scl_replica_bias")
+        body += f"Vdd vdd 0 DC {vdd}\nIref vdd iref DC {IREF}\nXbias iref vbn vbp 0 0 vdd scl_replica_bias\n"
+        sup = {"VGND": "0", "VNB": "0", "VBN": "vbn", "VBP": "vbp"}
+    else:
+        body += hd_subckt(cell) + hd_subckt("buf_1") + f"Vdd vdd 0 DC {vdd}\n"
+    total = max(t for cp in copies for ev in cp.values() for t, _ in ev) + 2 * f["T"]
+    vecs = []
+    for k, cp in enumerate(copies):
+        body += f"Vdut{k} vdut{k} 0 DC {vdd}\n"
+        conn, probes = {}, []
+        for pin, ev in cp.items():
+            pts = [(0.0, ev[0][1])]
+            for t, v in ev[1:]:
+                pts += [(t, pts[-1][1]), (t + f["edge"], v)]
+            n = f"{pin.lower()}{k}"
+            if ours_:
+                for r, a, b in (("p", hi, lo), ("n", lo, hi)):
+                    pw = " ".join(f"{t:.6e} {a if v else b}" for t, v in pts)
+                    body += f"V{n}{r} {n}{r}i 0 PWL({pw})\n"
+                body += spice.instance(f"d{n}", "scl_buf", buf, {**sup, "VPWR": "vdd", "A_P": f"{n}pi",
+                                                                  "A_N": f"{n}ni", "X_P": f"{n}p", "X_N": f"{n}n"})
+                conn.update({f"{pin}_P": f"{n}p", f"{pin}_N": f"{n}n"})
+                probes.append(f"v({n}p)-v({n}n)")
+            else:
+                pw = " ".join(f"{t:.6e} {hi if v else lo}" for t, v in pts)
+                body += f"V{n} {n}i 0 PWL({pw})\nXd{n} {n}i 0 0 vdd vdd {n} {HD}buf_1\n"
+                conn[HD_SEQ_PIN.get(cell, {}).get(pin, pin)] = n
+                probes.append(f"v({n})")
+        q = f"q{k}"
+        if ours_:
+            conn.update({**sup, "VPWR": f"vdut{k}", f"{f['q']}_P": f"{q}p", f"{f['q']}_N": f"{q}n"})
+            body += spice.instance(f"dut{k}", cell, p, conn)
+            body += spice.instance(f"fan{k}", "scl_buf", buf, {**sup, "VPWR": "vdd", "A_P": f"{q}p", "A_N": f"{q}n",
+                                                               "X_P": f"f{k}p", "X_N": f"f{k}n"})
+            body += f"Cl{k}p {q}p 0 {C_LOAD}\nCl{k}n {q}n 0 {C_LOAD}\n"
+            probes.append(f"v({q}p)-v({q}n)")
+        else:
+            conn.update({"VGND": "0", "VNB": "0", "VPB": f"vdut{k}", "VPWR": f"vdut{k}", "Q": q, "RESET_B": "vdd"})
+            body += f"Xdut{k} {' '.join(conn[x] for x in f['pins'])} {HD}{cell}\n"
+            body += f"Xfan{k} {q} 0 0 vdd vdd f{k} {HD}buf_1\nCl{k} {q} 0 {C_LOAD}\n"
+            probes.append(f"v({q})")
+        vecs.append(probes + [f"i(vdut{k})"])
+    ctl = f"tran {f['T'] / 2000:.4g} {total:.6e} 0 {f['T'] / 500:.4g}\n"
+    ctl += "".join(f"wrdata w{k}.txt " + " ".join(v) + "\n" for k, v in enumerate(vecs))
+    # the hd latches and flip-flops use sky130_fd_pr__special_nfet_01v8 (the corner section's
+    # specialized_cells.spice): the whole section, not the cut-down model file
+    r = spice.run(body, ctl, cell=f"{cell} clocked bench", corner=corner, timeout=1800,
+                  files=tuple(f"w{k}.txt" for k in range(len(copies))), full_models=not ours_)
+    out = []
+    for k, cp in enumerate(copies):
+        a = r.data[f"w{k}.txt"]
+        d = {"t": a[:, 0], "i": -a[:, -1]}
+        for j, pin in enumerate(list(cp) + ["Q"]):
+            d[pin] = a[:, 1 + 2 * j] - (0.0 if ours_ else vdd / 2)  # a crossing is a zero
+        out.append(d)
+    return out
+
+
+def _x(w: dict, key: str, t0: float, rising: bool) -> float | None:
+    """The first zero crossing of w[key] after t0 in the given direction."""
+    from stscl.characterize.arcs import _cross
+    return _cross(w["t"], w[key], 0.0, t0, rising)
+
+
+def _seq_copy(f: dict, kind: str, x: float) -> dict:
+    """Steps of one copy: clock and data (``kind`` ref: Q rises at 3T and falls at 5T, the data a
+    half period from each edge; setup: the data rises x before the (closing) edge at 3T; hold:
+    it falls back x after it).  Latches open at 2T (transparent while the clock is high)."""
+    T, ck, d = f["T"], f["clock"], f["data"]
+    if f["seq"] == "ff":
+        clk = [(0, 0), (T, 1), (2 * T, 0), (3 * T, 1), (4 * T, 0), (5 * T, 1), (6 * T, 0)]
+    else:
+        clk = [(0, 1), (T, 0), (2 * T, 1), (3 * T, 0), (4 * T, 1), (5 * T, 0)]
+    if kind == "ref":
+        dat = [(0, 0), (2.5 * T if f["seq"] == "ff" else 1.5 * T, 1), (4.5 * T if f["seq"] == "ff" else 3.5 * T, 0)]
+    elif kind == "setup":
+        dat = [(0, 0), (3 * T - x, 1)]
+    else:
+        dat = [(0, 0), (2.5 * T if f["seq"] == "ff" else 2.2 * T, 1), (3 * T + x, 0)]
+    return {ck: clk, d: dat}
+
+
+def seq_bench(cell: str, corner: str, vdd: float = VDD) -> dict:
+    """Clock-to-Q, static current, setup and hold of one latch / flip-flop (ours or hd)."""
+    f = _fam(cell)
+    T, ck, d = f["T"], f["clock"], f["data"]
+    latch = f["seq"] == "latch"
+    w = _seq_deck(cell, corner, [_seq_copy(f, "ref", 0.0)], vdd)[0]
+    t_up = _x(w, ck, (2 if latch else 3) * T - T / 4, True)
+    t_dn = _x(w, ck, (4 if latch else 5) * T - T / 4, True)
+    q_up, q_dn = _x(w, "Q", t_up, True), _x(w, "Q", t_dn, False)
+    if None in (t_up, t_dn, q_up, q_dn):
+        raise RuntimeError(f"{cell} @ {corner}: Q does not follow the clock in the clocked bench")
+    c2q = ((q_up - t_up) + (q_dn - t_dn)) / 2
+    # quiet half periods with Q high and with Q low (a flip-flop's Q is known after its first edge)
+    hi_from, lo_from = (2.5, 0.5) if latch else (3.5, 5.5)
+    m_hi = (w["t"] > hi_from * T) & (w["t"] < (hi_from + 0.45) * T)
+    m_lo = (w["t"] > lo_from * T) & (w["t"] < (lo_from + 0.45) * T)
+    istat = (float(np.mean(w["i"][m_hi])) + float(np.mean(w["i"][m_lo]))) / 2
+    # the searches: setup on the (closing) clock edge at 3T, data rising; hold: data falling back
+    t_edge = 3 * T
+    res, ref = SEQ_RES * c2q, {}
+    out = {}
+    for kind in ("setup", "hold"):
+        far = c2q + T / 10
+        lo, hi = -far, far
+        pts = [lo + (hi - lo) * k / (K_SEQ + 1) for k in range(K_SEQ + 2)]
+        for rnd in range(SEQ_ROUNDS):
+            ws = _seq_deck(cell, corner, [_seq_copy(f, kind, x) for x in pts], vdd)
+            verdicts = []
+            for x, wk in zip(pts, ws):
+                tc = _x(wk, ck, t_edge - T / 4, not latch)
+                end = float(wk["Q"][np.searchsorted(wk["t"], t_edge + T * 0.9) - 1])
+                ok = end > 0
+                if kind == "setup":
+                    td = _x(wk, d, t_edge - T, True)
+                    tq = _x(wk, "Q", min(tc, td) - T / 100, True)
+                    delay = None if tq is None else tq - (td if latch else tc)
+                    off = tc - td
+                else:
+                    td = _x(wk, d, t_edge - T / 4, False)
+                    tq = _x(wk, "Q", tc - T / 4, not latch) if not latch else None
+                    delay = None if tq is None else tq - tc
+                    if latch:  # Q keeps its value: no falling crossing after the closing edge
+                        tf = _x(wk, "Q", tc, False)
+                        ok = ok and (tf is None or tf > t_edge + 0.9 * T)
+                    off = td - tc
+                verdicts.append((x, off, ok, delay))
+            if rnd == 0:
+                x_far, off_far, ok_far, d_far = verdicts[-1]
+                if not ok_far:
+                    raise RuntimeError(f"{cell} @ {corner}: {kind} far point fails in the clocked bench")
+                ref[kind] = d_far
+            passing = [v for v in verdicts if v[2] and (v[3] is None or ref[kind] is None
+                                                         or v[3] <= (1 + PUSH) * ref[kind])]
+            if passing:
+                first = min(passing, key=lambda v: v[0])
+                hi, out[kind] = first[0], first[1]
+            below = [v[0] for v in verdicts if v[0] < hi and v not in passing]
+            if rnd == 0 and not below:
+                raise RuntimeError(f"{cell} @ {corner}: {kind} passes at {lo:.3g} s, on the wrong side of the edge")
+            lo = max(below + [lo])
+            if hi - lo <= res:
+                break
+            pts = [lo + (hi - lo) * k / (K_SEQ + 1) for k in range(1, K_SEQ + 1)]
+    return {"cell": cell, "corner": corner, "vdd": vdd, "c2q_s": c2q, "c2q_rise_s": q_up - t_up,
+            "c2q_fall_s": q_dn - t_dn, "istat_a": istat, "setup_s": out["setup"], "hold_s": out["hold"]}

@@ -3,6 +3,7 @@
     python -m stscl.macros.datasheet measure   # ngspice on the built macros and cells -> build/ring/measure.json
     python -m stscl.macros.datasheet write     # plots (build/ring/*.png) + reports/datasheet.md from that JSON
     python -m stscl.macros.datasheet all       # both
+    python -m stscl.macros.datasheet seq       # only the latch / flip-flop rows (clocked bench), printed
 
 Paper: Tajalli/Alioto/Leblebici, TCAS-II 2009 (../shared/references/README.md),
 eqs. (3), (6)-(10), Fig. 3(c), Fig. 5(b).
@@ -60,6 +61,10 @@ def measure(workers: int = 6) -> dict:
         for ours, hd in cellbench.PAIRS:
             fut[("ours", ours, c, 1.0)] = ex.submit(cellbench.ours, ours, c)
             fut[("hd", hd, c, 1.0)] = ex.submit(cellbench.hd, hd, c)
+        for ours, hd in cellbench.SEQ_PAIRS:
+            fut[("seq", ours, c)] = ex.submit(cellbench.seq_bench, ours, c)
+            fut[("seq", hd, c)] = ex.submit(cellbench.seq_bench, hd, c)
+        for ours, hd in cellbench.PAIRS:
             if c == "tt":
                 for vdd in (0.9, 1.1):
                     fut[("ours", ours, c, vdd)] = ex.submit(cellbench.ours, ours, c, vdd)
@@ -85,8 +90,8 @@ def measure(workers: int = 6) -> dict:
     out["res"] = res
     out["macros"] = {ring.macro_name(v, cl): ring.result(v, cl) for v in ring.VARIANTS for cl in ring.LOADS_FF}
     out["capcal"] = ring.calibrate_caps()
-    out["area"] = {o: _our_area(o) for o, _h in cellbench.PAIRS}
-    out["area"].update({h: cellbench.hd_area(h) for _o, h in cellbench.PAIRS})
+    out["area"] = {o: _our_area(o) for o, _h in cellbench.PAIRS + cellbench.SEQ_PAIRS}
+    out["area"].update({h: cellbench.hd_area(h) for _o, h in cellbench.PAIRS + cellbench.SEQ_PAIRS})
     MEAS.parent.mkdir(parents=True, exist_ok=True)
     MEAS.write_text(json.dumps(out, indent=1))
     return out
@@ -250,6 +255,7 @@ def report(m: dict, A: dict) -> str:
           f"{clp0 * 1e15:.1f} fF (a plain output's own load incl. one fan-out input, from the ring's node "
           "capacitance at zero bank).  hd: energy per transition from the supply charge over one period "
           "(its static current is leakage).  Ours: IREF = 10 nA, the replica bias outside the cell.", ""]
+    L += seq_rows(m)
     nm = [g(m, "vtc", c)["nm"] for c in CORNERS]
     L += [f"Noise margin (scl_buf, differential VTC, schematic): tt {nm[0] * 1e3:.0f} mV, ss {nm[1] * 1e3:.0f} mV; "
           f"paper 130 mV at V_SW = 200 mV (comparison only).", ""]
@@ -324,6 +330,39 @@ DERIVATION = [
 ]
 
 
+def seq_measure(workers: int = 2) -> dict:
+    """Only the latch / flip-flop rows: {"res": {"seq|cell|corner": bench}, "area": {...}}."""
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        fut = {("seq", n, c): ex.submit(cellbench.seq_bench, n, c)
+               for c in CORNERS for pair in cellbench.SEQ_PAIRS for n in pair}
+        res = {"|".join(k): f.result() for k, f in fut.items()}
+    area = {o: _our_area(o) for o, _h in cellbench.SEQ_PAIRS}
+    area.update({h: cellbench.hd_area(h) for _o, h in cellbench.SEQ_PAIRS})
+    return {"res": res, "area": area}
+
+
+def seq_rows(m: dict) -> list[str]:
+    """The latch / flip-flop table (cellbench.seq_bench, ours extracted, hd the kit netlist)."""
+    L = ["## Latches and flip-flops vs the nearest hd cell (VDD = 1.0 V, one clocked bench, load = one "
+         "buffer of the family + 10 fF)", "",
+         "| cell | area um² | static I tt / ss | clock-to-Q tt | clock-to-Q ss | setup tt / ss | hold tt / ss |",
+         "|---|---|---|---|---|---|---|"]
+    for ours, hd in cellbench.SEQ_PAIRS:
+        for name in (ours, hd):
+            t, s = g(m, "seq", name, "tt"), g(m, "seq", name, "ss")
+            L.append(f"| {name} | {m['area'][name]:.1f} | {t['istat_a'] * 1e9:.3g} / {s['istat_a'] * 1e9:.3g} nA | "
+                     f"{_t(t['c2q_s'])} | {_t(s['c2q_s'])} | {_t(t['setup_s'])} / {_t(s['setup_s'])} | "
+                     f"{_t(t['hold_s'])} / {_t(s['hold_s'])} |")
+    L += ["", "Clock-to-Q: mean of Q rising and falling, clock crossing at the DUT pin to Q's crossing (ours: "
+          "zero crossings of the pair differences; hd: 50 % of VDD).  Setup (data rising) and hold (data falling "
+          "back after the edge): offsets between the crossings at the DUT pins, found by a k-section search with "
+          "the Liberty's criterion (the state is taken and clock-to-Q, latch setup D-to-Q, within 10 % of its "
+          "value far from the edge) to 2 % of clock-to-Q; a latch's edge is its closing one.  Static current: "
+          "the DUT supply in quiet half periods, mean over Q = 0 / 1 (hd: leakage).  scl_dffr has a synchronous "
+          "reset (held inactive), dfrtp_1 an asynchronous RESET_B (tied high).", ""]
+    return L
+
+
 def write(m: dict | None = None) -> str:
     m = m or json.loads(MEAS.read_text())
     A = analyse(m)
@@ -339,6 +378,8 @@ def main(argv: list[str]) -> int:
         measure()
     if cmd in ("write", "all"):
         print(write())
+    if cmd == "seq":
+        print("\n".join(seq_rows(seq_measure())))
     return 0
 
 
