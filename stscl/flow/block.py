@@ -11,6 +11,14 @@ Two generated blocks:
       WAKE1 = MODE ? (A1 == B1)   : (A1 ^ B1)
       WAKE2 = MODE & ((A == B) & A0  |  (A0 ^ B0))
               (through maj3/and3 in SFB and plain form: see wake_block)
+      WAKEQ   a register stage on CMOS clock CLK: R0 <= WAKE0 (scl_dff) and
+              R1 <= R0 & !RST (scl_dffr, synchronous reset) at the rising edge,
+              WAKEQ = R1 through a scl_dlatch transparent while CLK is low
+
+  The model (:meth:`Block.step`) applies one input vector at a time: a flip-flop
+  takes its function at a rising edge of its clock (a vector moves the clock or
+  the data, never both), a latch follows while its clock is high; state is
+  unknown (None) until it is taken.
 
   It instantiates every row cell of the library at least once (plain and
   SFB), one ``scl_replica_bias`` (IREF from the block port ``IREF``) whose
@@ -36,6 +44,7 @@ them.
 """
 from __future__ import annotations
 
+import itertools
 import random
 import sys
 from dataclasses import dataclass, field
@@ -50,9 +59,8 @@ BIAS = "scl_replica_bias"
 C2S = "cmos2scl"
 S2C = "scl2cmos"
 ROW_CELLS = tuple(celltable.CELLS)  # every STSCL row cell
-# the generated blocks are checked input vector by input vector (no clock): latches and
-# flip-flops are not placed yet (reports/unmet.md; tests/flow names them)
 COMB_CELLS = tuple(n for n, c in celltable.CELLS.items() if not c.seq)
+SEQ_CELLS = tuple(n for n, c in celltable.CELLS.items() if c.seq)
 PLAIN, SFB = "plain", "sfb"
 
 
@@ -90,8 +98,10 @@ class Block:
     wires: list = field(default_factory=list)
     n_clusters: int = 1
     cur_cluster: int = 0
-    # logical model for checking: net name -> python callable of input dict
+    # logical model for checking: net name -> python callable of input dict (None: unknown)
     model: dict = field(default_factory=dict)
+    state: dict = field(default_factory=dict)  # latch / flip-flop instance -> its Q (None: unknown)
+    last: dict | None = None  # the input vector of the previous step
 
     # -- nets -------------------------------------------------------------
     def wire(self, name: str) -> str:
@@ -131,10 +141,9 @@ class Block:
         self.insts.append(Inst(f"out_{port.lower()}", S2C, {"A_P": s.p, "A_N": s.n, "X": port,
                                                            **self._bias_conn(S2C)}, self.cur_cluster))
 
-    def value(self, s: Sig, v: dict) -> bool:
-        if s.p in self.model:
-            return self.model[s.p](v)
-        return not self.model[s.n](v)
+    def value(self, s: Sig, v: dict) -> bool | None:
+        x = self.model[s.p](v) if s.p in self.model else self.model[s.n](v)
+        return None if x is None else bool(x) == (s.p in self.model)
 
     def gate(self, cell: str, name: str, **ins: Sig) -> Sig:
         c = celltable.cell(cell)
@@ -149,18 +158,62 @@ class Block:
         for i, s in ins.items():
             conn[f"{i}_P"], conn[f"{i}_N"] = s.p, s.n
         xp, xn = self.wire(f"{name}_p"), self.wire(f"{name}_n")
-        conn.update({"X_P": xp, "X_N": xn, **self._bias_conn(cell)})
+        conn.update({f"{c.output}_P": xp, f"{c.output}_N": xn, **self._bias_conn(cell)})
         self.insts.append(Inst(name, cell, conn, self.cur_cluster))
-        fn = c.function
-        ins_c = dict(ins)
-
-        def f(v, fn=fn, ins_c=ins_c):
-            env = {f"{k}_P": int(self.value(s, v)) for k, s in ins_c.items()}
-            from stscl.characterize.design import eval_function
-            return eval_function(fn, {k[:-2]: b for k, b in env.items()})
-
-        self.model[xp] = f
+        if c.seq:
+            self.state[name] = None
+            self.model[xp] = lambda v, name=name: self.state[name]
+        else:
+            self.model[xp] = lambda v, fn=c.function, ins_c=dict(ins): self._eval(fn, ins_c, v)
         return Sig(xp, xn, SFB if c.sfb else PLAIN)
+
+    def _eval(self, fn: str, ins: dict, v: dict) -> bool | None:
+        """A cell function on the values of its input signals; None when unknown inputs
+        decide it (an unknown that does not matter, as RESET = 1 on x, gives the value)."""
+        from stscl.cells.logic import eval_function
+        env = {k: self.value(s, v) for k, s in ins.items()}
+        unk = [k for k, x in env.items() if x is None]
+        got = {eval_function(fn, {**env, **dict(zip(unk, bits))})
+               for bits in itertools.product((False, True), repeat=len(unk))}
+        return got.pop() if len(got) == 1 else None
+
+    def _seq(self) -> list:
+        return [(i, celltable.CELLS[i.cell]) for i in self.insts if i.cell in SEQ_CELLS]
+
+    def _pin(self, i: Inst, pin: str) -> Sig:
+        return Sig(i.conn[f"{pin}_P"], i.conn[f"{pin}_N"], PLAIN)
+
+    def step(self, v: dict) -> dict:
+        """Apply input vector ``v``: flip-flops whose clock rose take their function of the
+        previous vector (all at once), then latches whose clock is high follow until nothing
+        moves.  Returns the CMOS outputs (None: unknown)."""
+        if self.last is not None:
+            nxt = {}
+            for i, c in self._seq():
+                if c.seq == "ff":
+                    ck = self._pin(i, c.clock)
+                    if self.value(ck, self.last) is False and self.value(ck, v) is True:
+                        ins = {p: self._pin(i, p) for p in c.inputs if p != c.clock}
+                        nxt[i.name] = self._eval(c.function, ins, self.last)
+            self.state.update(nxt)
+        for _ in range(len(self.insts) + 1):
+            moved = False
+            for i, c in self._seq():
+                if c.seq == "latch" and self.value(self._pin(i, c.clock), v):
+                    ins = {p: self._pin(i, p) for p in c.inputs if p != c.clock}
+                    q = self._eval(c.function, ins, v)
+                    moved |= q != self.state[i.name]
+                    self.state[i.name] = q
+            if not moved:
+                break
+        else:
+            raise BlockError(f"{self.name}: latches do not settle (a transparent loop)")
+        self.last = dict(v)
+        return self.expected(v)
+
+    def reset_state(self) -> None:
+        self.state = {k: None for k in self.state}
+        self.last = None
 
     # -- views ------------------------------------------------------------
     def gates(self) -> list[Inst]:
@@ -187,7 +240,8 @@ class Block:
         return "\n".join(L) + "\n"
 
     def expected(self, v: dict) -> dict:
-        """Expected CMOS outputs for input values ``v`` (port -> bool)."""
+        """Expected CMOS outputs for input values ``v`` (port -> bool; None: unknown) with
+        the present state (:meth:`step` moves it)."""
         out = {}
         for i in self.insts:
             if i.cell == S2C:
@@ -224,17 +278,59 @@ def wake_block() -> Block:
     ub = b.gate("scl_buf", "u2b", A=u)
     v = b.gate("scl_and3", "v2", A=ub, B=~x0, C=mode)
     w2 = b.gate("scl_maj3", "w2", A=v, B=mode, C=x0)
+    # the register stage: R0 <= WAKE0, R1 <= R0 & !RST, WAKEQ = R1 latched while CLK is high
+    clk, rst = b.cmos_in("CLK"), b.cmos_in("RST")
+    r0 = b.gate("scl_dff", "r0", D=w0, CLK=clk)
+    r1 = b.gate("scl_dffr", "r1", D=r0, CLK=clk, RESET=rst)
+    wq = b.gate("scl_dlatch", "lq", D=r1, CLK=~clk)
     b.cmos_out("WAKE0", w0b)
     b.cmos_out("WAKE1", w1)
     b.cmos_out("WAKE2", w2)
-    missing = set(COMB_CELLS) - set(b.cells_used())
+    b.cmos_out("WAKEQ", wq)
+    missing = set(ROW_CELLS) - set(b.cells_used())
     if missing:
         raise BlockError(f"stscl_wake misses row cells {sorted(missing)}")
     return b
 
 
+WAKE_COMB = ("A0", "A1", "B0", "B1", "MODE")  # the inputs of WAKE0..2
+
+
+def wake_vectors(n: int | None = None, seed: int = 13) -> list[dict]:
+    """A clocked input sequence for stscl_wake: every combination of WAKE_COMB once (seeded
+    order), each followed by a rising and a falling clock edge; RST high for the first
+    cycle and at random after.  A vector moves the clock or the data, never both.  ``n``:
+    only the first n vectors."""
+    rnd = random.Random(seed)
+    combos = list(itertools.product((0, 1), repeat=len(WAKE_COMB)))
+    rnd.shuffle(combos)
+    out, cur = [], {"CLK": 0, "RST": 1, **{p: 0 for p in WAKE_COMB}}
+    for k, bits in enumerate(combos):
+        cur = {**cur, **dict(zip(WAKE_COMB, bits)), "RST": int(k == 0 or rnd.random() < 0.2)}
+        out += [dict(cur), {**cur, "CLK": 1}, {**cur, "CLK": 0}]
+    return out[:n] if n else out
+
+
+def wake_reference_seq(vectors: list[dict]) -> list[dict]:
+    """The block's specification over a clocked sequence, independent of the netlist model:
+    WAKE0..2 of each vector, and WAKEQ: R0 <= WAKE0, R1 <= R0 & !RST at a rising CLK, WAKEQ
+    follows R1 while CLK is low (None until known)."""
+    r0 = r1 = q = None
+    prev, out = None, []
+    for v in vectors:
+        if prev is not None and not prev["CLK"] and v["CLK"]:
+            r0, r1 = wake_reference(prev)["WAKE0"], (None if r0 is None else bool(r0 and not prev["RST"]))
+            if prev["RST"]:
+                r1 = False
+        if not v["CLK"]:
+            q = r1
+        out.append({**wake_reference(v), "WAKEQ": q})
+        prev = v
+    return out
+
+
 def wake_reference(v: dict) -> dict:
-    """The block's specification, independent of the netlist model."""
+    """The block's combinational specification (WAKE0..2), independent of the netlist model."""
     A = v["A0"] + 2 * v["A1"]
     B = v["B0"] + 2 * v["B1"]
     d0, d1 = v["A0"] ^ v["B0"], v["A1"] ^ v["B1"]
@@ -262,6 +358,7 @@ def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int
     b = Block(f"stscl_array{n_gates}", n_clusters=n_cl)
     for k in range(n_cl):
         b.add_bias(k)
+    clk = b.cmos_in("CLK")
     per_lane = n_gates // lanes
     count = 0
     for ln in range(lanes):
@@ -294,7 +391,11 @@ def array_block(n_gates: int = 200, cluster: int = 20, lanes: int = 8, seed: int
                 s = b.gate(cell, name, **{i: pick(pool) for i in c.inputs})
                 pool.append(s)
             count += 1
-        b.cmos_out(f"O{ln}", pool[-1])
+        # the lane's register: a latch or flip-flop of the table in turn, on the block's clock
+        c = celltable.cell(SEQ_CELLS[ln % len(SEQ_CELLS)])
+        q = b.gate(c.name, f"q{ln}", **{i: pool[-1] if i == "D" else clk if i == c.clock else ins[0]
+                                        for i in c.inputs})
+        b.cmos_out(f"O{ln}", q)
     return b
 
 
@@ -326,15 +427,14 @@ if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
 
 
-def schematic_check(b: Block, corner: str) -> dict:
-    """DC operating point of the block's hand-CDL netlist (replica bias fed
-    10 nA) for every input combination: CMOS outputs against the netlist
-    model, and the smallest |X_P - X_N| of every gate."""
-    import itertools
-
+def schematic_check(b: Block, corner: str, vectors: list[dict] | None = None) -> dict:
+    """The block's hand-CDL netlist (replica bias fed IREF) clocked through ``vectors``
+    (default :func:`wake_vectors`, :mod:`stscl.flow.clocked`): CMOS outputs against the
+    netlist model at the end of every step, and the smallest |X_P - X_N| of every gate."""
     from stscl.characterize import spice
-    cells = sorted({i.cell for i in b.insts})
+    from stscl.flow import clocked
     from stscl.tech.oppoint import IREF, VDD
+    cells = sorted({i.cell for i in b.insts})
     body = spice.include_cdl(*cells) + f"Vdd vpwr 0 {VDD}\n"
     for p in b.irefs:
         body += f"I{p} vpwr {p.lower()} {IREF:g}\n"
@@ -342,27 +442,8 @@ def schematic_check(b: Block, corner: str) -> dict:
         conn = {k: v.lower() for k, v in i.conn.items()}
         conn.update(VPWR="vpwr", VGND="0", VNB="0")
         body += spice.instance(i.name, i.cell, spice.CDL_DIR / f"{i.cell}.cdl", conn)
-    for p in b.inputs:
-        body += f"V{p} {p.lower()} 0 0\n"
-    combos = list(itertools.product((0, 1), repeat=len(b.inputs)))
-    ctl = ""
-    for k, bits in enumerate(combos):
-        for p, v in zip(b.inputs, bits):
-            ctl += f"alter V{p}={float(v)}\n"
-        ctl += "op\n"
-        for o in b.outputs:
-            ctl += f"echo RES o_{o.lower()}_{k} $&v({o.lower()})\n"
-        for g in b.gates():
-            ctl += f"let d=abs(v({g.conn['X_P']})-v({g.conn['X_N']}))\necho RES s_{g.name}_{k} $&d\n"
-    r = spice.run(body, ctl, cell=b.name, corner=corner, timeout=600)
-    bad, swing = [], {}
-    for k, bits in enumerate(combos):
-        v = dict(zip(b.inputs, bits))
-        exp = b.expected(v)
-        for o in b.outputs:
-            got = r[f"o_{o.lower()}_{k}"] > 0.5
-            if got != bool(exp[o]):
-                bad.append(f"{o} for {v}: {r[f'o_{o.lower()}_{k}']:.3f} V, expected {int(exp[o])}")
-        for g in b.gates():
-            swing[g.name] = min(swing.get(g.name, 9.0), r[f"s_{g.name}_{k}"])
-    return {"corner": corner, "bad": bad, "swing": swing}
+    gates = {}
+    for g in b.gates():
+        q = celltable.cell(g.cell).output
+        gates[g.name] = f"v({g.conn[q + '_P'].lower()})-v({g.conn[q + '_N'].lower()})"
+    return clocked.run(body, b, gates, corner, vectors or wake_vectors(), f"{b.name} (hand CDL)")

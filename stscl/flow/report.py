@@ -5,7 +5,6 @@ from __future__ import annotations
 from pathlib import Path
 
 from stscl.flow import block as blk
-from stscl.flow.postroute import STATES
 from stscl.tech import paths
 from stscl.tech.oppoint import IREF
 
@@ -24,7 +23,9 @@ def report(res: dict, big: dict | None = None) -> str:
          "GDS and extracted netlists stay in `build/block/`.", "",
          f"## {res['block']} (`stscl/flow/block.py`)", "",
          "WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1); "
-         "WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain). "
+         "WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain); "
+         "WAKEQ: R0 <= WAKE0 (scl_dff), R1 <= R0 & !RST (scl_dffr) at the rising CLK edge, "
+         "through a scl_dlatch transparent while CLK is low. "
          "CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells "
          "(plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias "
          "whose VBN/VBP are routed signal nets to every gate.", "",
@@ -51,8 +52,9 @@ def report(res: dict, big: dict | None = None) -> str:
                  f"{bz['bias_cells']} bias cell(s); {len(bz['bad'])} wrong; rails separate: {bz['rails_separate']} |")
     if "spice" in res:
         sp = res["spice"]
-        L.append(f"| ngspice {sp['corner']}, extracted block with routing C | min gate swing {sp['min_swing_mv']} mV "
-                 f"over {sp['gates']} gates x {len(STATES)} input states; logic errors {len(sp['bad_logic'])} |")
+        L.append(f"| ngspice {sp['corner']}, extracted block with routing C, clocked | min gate swing "
+                 f"{sp['min_swing_mv']} mV over {sp['gates']} gates x {sp['steps']} vectors; outputs compared "
+                 f"{sp['compared']}, logic errors {len(sp['bad_logic'])} |")
     tm = res["time"]
     L.append("| run time (s) | " + ", ".join(f"{k} {v}" for k, v in tm.items()) + " |")
     if big:

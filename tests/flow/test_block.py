@@ -33,12 +33,19 @@ def test_wake_bias_nets_reach_every_gate(wake):
             assert i.conn.get("VBP") == bias.conn["VBP"], f"{i.name} ({i.cell}) VBP not on the bias net"
 
 
-def test_wake_netlist_model_matches_spec(wake):
-    for bits in itertools.product((0, 1), repeat=len(wake.inputs)):
-        v = dict(zip(wake.inputs, bits))
-        got = {k: bool(x) for k, x in wake.expected(v).items()}
-        want = {k: bool(x) for k, x in block.wake_reference(v).items()}
-        assert got == want, f"stscl_wake netlist computes {got} for {v}, specification {want}"
+def test_wake_netlist_model_matches_spec():
+    """The netlist model, stepped through the clocked sequence (every combination of the
+    combinational inputs, each clocked in), against the specification; the register output
+    is known from the first cycles on."""
+    wake = block.wake_block()
+    vecs = block.wake_vectors()
+    assert {tuple(v[p] for p in block.WAKE_COMB) for v in vecs} == set(itertools.product((0, 1), repeat=5))
+    known = 0
+    for k, (v, want) in enumerate(zip(vecs, block.wake_reference_seq(vecs))):
+        got = wake.step(v)
+        assert got == want, f"stscl_wake netlist computes {got} at step {k} {v}, specification {want}"
+        known += got["WAKEQ"] is not None
+    assert known >= len(vecs) - 3
 
 
 def test_level_rules_are_enforced():
