@@ -16,10 +16,12 @@ and RESET of scl_dffr, a synchronous reset: a data input of the function D & !RE
   delay, then a k-section search to a stated resolution on a 10 % push-out).
 
 Settling: every copy waits a settling window after each event (:data:`SETTLE_SHORT` by
-load).  After the run each window is checked (:func:`drift`): Q must move by less than
-:data:`DRIFT` of its level in the window's last third; a deck with a copy that has not
-settled runs again with :data:`SETTLE_LONG` (the windows the procedure had before), and a
-copy that has not settled then either stops the run with a CharError.
+load).  After the run each window before a measured event is checked (:func:`drift`): the
+move still to come, extrapolated from Q at 1/3, 2/3 and the end of the window, must be less
+than :data:`DRIFT` (2 %) of |Q|; a deck with a copy that has not settled runs again with
+:data:`SETTLE_LONG` (the windows the procedure had before), and a copy that has not settled
+then either stops the run with a CharError.  (With a window too short the 100 fF clock-to-Q
+copies left 6.75 % to move after 10 us; after 14 us 1.3 %, measured on scl_dff at tt.)
 
 Every copy of a deck has its own supply; BIAS_GROUP copies share one extracted bias
 cell, as in :mod:`.arcs`.  A copy whose output swing settles below 200 mV, or whose

@@ -104,9 +104,18 @@ the cell together, the nets of several sections (CLK, M, VBN, VBP) on met2 bars
 (`stscl/layout/scl/sections.py`).  `scl_dffr` has a synchronous reset (a RESET pair in the
 master's track branch: one pair level, in the master only; D & !RESET is taken at the rising
 edge).  Their Liberty comes from the sequential procedure (`stscl/characterize/sequential.py`:
-clock-to-Q tables, setup/hold/min pulse width by k-section search on a 10 % clock-to-Q
-push-out) and their post-extraction check clocks a vector sequence in against the Verilog model
-(`pexcheck.seq_check`).
+clock-to-Q tables, one deck per clock slew; `seqsearch.py`: setup/hold/min pulse width by a
+k-section search on a 10 % clock-to-Q push-out, from a bracket of ± (clock-to-Q + data ramp)
+whose far end is checked against the tables, to 8 ns; settling windows short first, checked
+and rerun long when Q has not settled) and their post-extraction check clocks a vector sequence
+in against the Verilog model (`pexcheck.seq_check`; a latch drawn with its hold pair's gates
+swapped fails it, `tests/verify/test_damage.py`).  One clock-to-Q arc per latch / flip-flop is
+re-simulated against the committed tables (`charlib.resimulate_seq`, within 10 %), and the
+datasheet rows come from one clocked bench for ours and the hd cells (`cellbench.seq_bench`;
+`python -m stscl.macros.datasheet seq` prints them alone).  The wake block clocks a register
+stage (scl_dff, scl_dffr, scl_dlatch on a CMOS clock): its schematic and post-route checks apply
+vectors between clock edges and compare the outputs with the block's model stepped the same way
+(`stscl/flow/clocked.py`).
 
 ## Unmet figures and releases
 

@@ -16,8 +16,9 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Monte-Carlo yield, tt 1.0 V 10 nA, gates and bias mismatched (issue 12) | ≥ 99 % of 200 samples ≥ 200 mV, 0 wrong logic | 58 of 100 samples ≥ 200 mV (σ 60 mV) | issue 12 text (scl_buf with bias, `*_mm` models) |
 | Monte-Carlo yield, tt 1.0 V 1 nA (issue 12) | ≥ 99 % ≥ 200 mV, 0 wrong logic | 1 of 100 ≥ 200 mV, 11 wrong logic | issue 12 text |
 | scl_tie (issue 13, request's next release) | built, clean, characterised (tt, ss) | not built | — |
-| block flow uses scl_dlatch, scl_dff, scl_dffr (issue 13) | stscl_wake and the array block instantiate every row cell, post-route checked | not placed (the blocks are checked vector by vector, no clock): tests/flow/test_block.py test_wake_uses_every_row_cell, test_array_block_size_and_clusters fail naming them | `pytest tests/flow` |
-| datasheet rows scl_dlatch / scl_dff / scl_dffr vs hd dlxtp_1 / dfxtp_1 / dfrtp_1 (issue 13) | rows in reports/datasheet.md (area, static current, clock-to-Q) | not measured: stscl/characterize/cellbench.py has no clocked bench | reports/datasheet.md |
+| block flow uses scl_dlatch, scl_dff, scl_dffr (issue 13) | stscl_wake and the array block instantiate every row cell, post-route checked | placed (stscl_wake: register stage on CMOS CLK/RST; array block: a latch or flip-flop per lane); the clocked schematic check (hand CDL, 96 vectors) has 0 errors of 382 compared outputs at tt and ss; the routed block is not run yet: the flow stops on the committed Liberty, which has no scl_dlatch/scl_dff/scl_dffr group until it is regenerated | `pytest tests/flow`, `make block` |
+| datasheet rows scl_dlatch / scl_dff / scl_dffr vs hd dlxtp_1 / dfxtp_1 / dfrtp_1 (issue 13) | rows in reports/datasheet.md (area, static current, clock-to-Q) | bench and rows written (cellbench.seq_bench, datasheet.seq_rows); reports/datasheet.md not regenerated (needs `make ring`); measured at tt: scl_dff clock-to-Q 430 ns, 20.8 nA, setup 152 ns, hold −123 ns; dfxtp_1 2.2 ns, 1.96 nA leakage, setup 0.29 ns, hold −0.22 ns | `python -m stscl.macros.datasheet seq`, reports/datasheet.md |
+| LVS with device properties (every cell) | netgen: no property errors | scl_replica_bias: CN w 0.42 µm (layout) vs 0.84 µm (hand CDL); `verify.tools.netgen_lvs` takes netgen's "match uniquely with property errors" for a match, so the build reports "LVS match" (it let stale load sizes W0.42 L0.5 in the sequential cells' CDL pass until they were fixed) | build/scl_replica_bias/scl_replica_bias.lvs.out |
 | SFB x2 / x4 drives by the √S rule (issue 13, request's next release) | every logic cell, clean, characterised | not built | — |
 | RTL synthesis onto the library, `make synth` (issue 14) | structural netlist of library cells from RTL | not built; ABC reads 0 cells of the Liberty (all dont_use) | issue 14 text |
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | cmos2scl X_P←A cell_fall −21.8 ns at 1 fF / 3000 ns; 72 internal-power tables with negative entries; VBN/VBP/IREF no capacitance; bias VBN/VBP output in Liberty, input in LEF | issue 14 text, views/lib/*.lib |
