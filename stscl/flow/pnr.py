@@ -30,7 +30,9 @@ class Config:
     utilisation: float = 0.45
     density: float = 0.55
     threads: int = 2
-    tap_distance: float = 22.08
+    # tap columns: 52 sites, the widest row cell (scl_dffr, 51 sites) plus one; latch-up
+    # (LU.2/LU.3, n/p diffusion within 15 um of a tap) is judged by Magic drc(full) on the block
+    tap_distance: float = 23.92
     drt_iters: int = 64
     grt_adjust: dict = field(default_factory=lambda: {})  # layer -> adjustment
     reassign_bias: bool = False
