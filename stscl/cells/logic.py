@@ -58,7 +58,9 @@ class CCell:
 
     @property
     def out_pins(self) -> tuple[str, ...]:
-        return ("X_P", "X_N") if self.out_diff else ("X",)
+        if not self.out_diff:
+            return ("X",)
+        return ("Q_P", "Q_N") if "Q_P" in self.pins else ("X_P", "X_N")
 
     def f(self, bits: dict) -> bool:
         return eval_expr(self.expr, {(f"{k}_P" if self.in_diff else k): v for k, v in bits.items()})

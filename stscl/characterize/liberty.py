@@ -311,7 +311,7 @@ def seq_cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd:
                     L += _scalar("rise_constraint", up, ind + "        ") + _scalar("fall_constraint", down, ind + "        ")
                     L.append(f"{ind}    }}")
             L.append(f"{ind}}}")
-    L += _plain_input("VBN", ind) + _plain_input("VBP", ind)
+    L += _plain_input("VBN", ind, res["bias_caps"]["VBN"]) + _plain_input("VBP", ind, res["bias_caps"]["VBP"])
     tabs = res["arcs"]
     maxtr = max(float(t["trans"].max()) for t in tabs.values())
     for pin, func, neg in ((f"{q}_P", "IQ", False), (f"{q}_N", "IQN", True)):

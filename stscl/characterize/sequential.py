@@ -23,7 +23,7 @@ than :data:`DRIFT` (2 %) of |Q|; a deck with a copy that has not settled runs ag
 then either stops the run with a CharError.  (With a window too short the 100 fF clock-to-Q
 copies left 6.75 % to move after 10 us; after 14 us 1.3 %, measured on scl_dff at tt.)
 
-Every copy of a deck has its own supply; BIAS_GROUP copies share one extracted bias
+Every copy of a deck has its own supply; VBN/VBP are ideal at the DC outputs of the extracted bias
 cell, as in :mod:`.arcs`.  A copy whose output swing settles below 200 mV, or whose
 reference arc does not switch, stops the run with a CharError naming the cell.
 """
@@ -36,7 +36,7 @@ import numpy as np
 from stscl.cells import celltable
 from stscl.cells.logic import ccell, eval_function
 from stscl.characterize import spice
-from stscl.characterize.arcs import BIAS_GROUP, LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, T_SETTLE, _cross
+from stscl.characterize.arcs import LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, T_SETTLE, _cross
 from stscl.characterize.netlists import CharError, Netlists, conn_of
 from stscl.tech.oppoint import TEMP, VDD, VSW as VSW_MIN
 
@@ -143,10 +143,10 @@ def run_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, copies: list[Copy
     tstop = max(cp.end for cp in copies)
     vecs = []
     for k, cp in enumerate(copies):
-        btag = f"_{k // BIAS_GROUP}"
+        btag = ""
         body += f"Vdd{k} vdd{k} 0 DC {vdd}\n"
-        if k % BIAS_GROUP == 0:
-            body += nl.bias(btag)
+        if k == 0:
+            body += nl.dc_bias(btag, corner, vdd, temp)  # ideal at the bias cell's DC (arcs.py)
         ins = {}
         for i in c.inputs:
             sp, sn = cp.pwl(i, hi, lo)
@@ -368,6 +368,8 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict, vdd: float 
     ref = {k: 1e-9 * float(t["delay"][a, b]) for k, t in arcs["tables"].items()}
     cons = seqsearch.constraints(nl, c, corner, lv, scale, arcs["fastest"][REF_LOAD_PF] / 4, ref, vdd, temp, log)
     caps = pin_caps(nl, c, corner, lv, vdd, temp, log, arcs["fastest"][REF_LOAD_PF] / 4)
+    from stscl.characterize import power
+    bias_caps = power.bias_pin_caps(nl, ccell(name), corner, lv, vdd, temp)
     return {"cell": name, "corner": corner, "seq": c.seq, "levels": lv, "arcs": arcs["tables"],
             "idd": float(np.mean(arcs["idd"])), "constraints": cons["values"], "search": cons["log"],
-            "caps": caps, "seconds": time.time() - t0}
+            "caps": caps, "bias_caps": bias_caps, "seconds": time.time() - t0}
