@@ -16,7 +16,7 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Monte-Carlo yield, tt 1.0 V 10 nA, gates and bias mismatched (issue 12) | ≥ 99 % of 200 samples ≥ 200 mV, 0 wrong logic | 58 of 100 samples ≥ 200 mV (σ 60 mV) | issue 12 text (scl_buf with bias, `*_mm` models) |
 | Monte-Carlo yield, tt 1.0 V 1 nA (issue 12) | ≥ 99 % ≥ 200 mV, 0 wrong logic | 1 of 100 ≥ 200 mV, 11 wrong logic | issue 12 text |
 | scl_tie (issue 13, request's next release) | built, clean, characterised (tt, ss) | not built | — |
-| block flow uses scl_dlatch, scl_dff, scl_dffr (issue 13) | stscl_wake and the array block instantiate every row cell, post-route checked | placed (stscl_wake: register stage on CMOS CLK/RST; array block: a latch or flip-flop per lane); the clocked schematic check (hand CDL, 96 vectors) has 0 errors of 382 compared outputs at tt and ss; the routed block is not run yet: the flow stops on the committed Liberty, which has no scl_dlatch/scl_dff/scl_dffr group until it is regenerated | `pytest tests/flow`, `make block` |
+| block flow uses scl_dlatch, scl_dff, scl_dffr (issue 13) | stscl_wake and the array block instantiate every row cell, post-route checked | placed (stscl_wake: register stage on CMOS CLK/RST; array block: a latch or flip-flop per lane); the clocked schematic check (hand CDL, 96 vectors) has 0 errors of 382 compared outputs at tt and ss; the routed block is not checked yet: the flow stops on the committed Liberty (no scl_dlatch/scl_dff/scl_dffr group until it is regenerated); with a regenerated Liberty (build/, not committed) OpenROAD on the 36-instance block (tap columns 52 sites for scl_dffr) ran 35 min past placement without finishing and was stopped (the 16-gate block routed in 110 s) | `pytest tests/flow`, `make block` |
 | datasheet rows scl_dlatch / scl_dff / scl_dffr vs hd dlxtp_1 / dfxtp_1 / dfrtp_1 (issue 13) | rows in reports/datasheet.md (area, static current, clock-to-Q) | bench and rows written (cellbench.seq_bench, datasheet.seq_rows); reports/datasheet.md not regenerated (needs `make ring`); measured at tt: scl_dff clock-to-Q 430 ns, 20.8 nA, setup 152 ns, hold −123 ns; dfxtp_1 2.2 ns, 1.96 nA leakage, setup 0.29 ns, hold −0.22 ns | `python -m stscl.macros.datasheet seq`, reports/datasheet.md |
 | LVS with device properties (every cell) | netgen: no property errors | scl_replica_bias: CN w 0.42 µm (layout) vs 0.84 µm (hand CDL); `verify.tools.netgen_lvs` takes netgen's "match uniquely with property errors" for a match, so the build reports "LVS match" (it let stale load sizes W0.42 L0.5 in the sequential cells' CDL pass until they were fixed) | build/scl_replica_bias/scl_replica_bias.lvs.out |
 | SFB x2 / x4 drives by the √S rule (issue 13, request's next release) | every logic cell, clean, characterised | not built | — |
