@@ -18,8 +18,24 @@ Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
 | scl_and3_sfb_1 | 38 x 2 | 17.48 x 5.44 | 95.09 | and3_1 | 15.2 | 18 | 0 | 0 | 0 | match |
 | scl_maj3_sfb_1 | 42 x 2 | 19.32 x 5.44 | 105.10 | maj3_1 | 10.5 | 20 | 0 | 0 | 0 | match |
 | scl_buf_vpwr | 16 x 2 | 7.36 x 5.44 | 40.04 | buf_1 | 10.7 | 6 | 0 | 0 | 0 | match |
+| scl_dlatch | 20 x 2 | 9.20 x 5.44 | 50.05 | dlxtp_1 | 3.3 | 10 | 0 | 0 | 0 | match |
+| scl_dff | 50 x 2 | 23.00 x 5.44 | 125.12 | dfxtp_1 | 6.2 | 20 | 0 | 0 | 0 | match |
+| scl_dffr | 51 x 2 | 23.46 x 5.44 | 127.62 | dfrtp_1 | 5.1 | 22 | 0 | 0 | 0 | match |
+| scl_buf_sfb_2 | 36 x 2 | 16.56 x 5.44 | 90.09 | buf_2 | 18.0 | 16 | 0 | 0 | 0 | match |
+| scl_and2_sfb_2 | 37 x 2 | 17.02 x 5.44 | 92.59 | and2_2 | 12.3 | 18 | 0 | 0 | 0 | match |
+| scl_mux2_sfb_2 | 37 x 2 | 17.02 x 5.44 | 92.59 | mux2_2 | 8.2 | 20 | 0 | 0 | 0 | match |
+| scl_xor2_sfb_2 | 49 x 2 | 22.54 x 5.44 | 122.62 | xor2_2 | 7.5 | 20 | 0 | 0 | 0 | match |
+| scl_and3_sfb_2 | 44 x 2 | 20.24 x 5.44 | 110.11 | and3_2 | 14.7 | 20 | 0 | 0 | 0 | match |
+| scl_maj3_sfb_2 | 48 x 2 | 22.08 x 5.44 | 120.12 | maj3_2 | 10.7 | 22 | 0 | 0 | 0 | match |
+| scl_buf_sfb_4 | 39 x 2 | 17.94 x 5.44 | 97.59 | buf_4 | 13.0 | 18 | 0 | 0 | 0 | match |
+| scl_and2_sfb_4 | 39 x 2 | 17.94 x 5.44 | 97.59 | and2_4 | 11.1 | 20 | 0 | 0 | 0 | match |
+| scl_mux2_sfb_4 | 39 x 2 | 17.94 x 5.44 | 97.59 | mux2_4 | 6.5 | 22 | 0 | 0 | 0 | match |
+| scl_xor2_sfb_4 | 55 x 2 | 25.30 x 5.44 | 137.63 | xor2_4 | 5.0 | 22 | 0 | 0 | 0 | match |
+| scl_and3_sfb_4 | 50 x 2 | 23.00 x 5.44 | 125.12 | and3_4 | 11.1 | 22 | 0 | 0 | 0 | match |
+| scl_maj3_sfb_4 | 54 x 2 | 24.84 x 5.44 | 135.13 | maj3_4 | 9.8 | 24 | 0 | 0 | 0 | match |
+| scl_tie | 18 x 2 | 8.28 x 5.44 | 45.04 | conb_1 | 12.0 | 5 | 0 | 0 | 0 | match |
 | scl_replica_bias | 111 x 2 | 51.06 x 5.44 | 277.77 | - | - | 75 | 0 | 0 | 0 | match |
 | cmos2scl | 18 x 2 | 8.28 x 5.44 | 45.04 | - | - | 8 | 0 | 0 | 0 | match |
 | scl2cmos | 27 x 2 | 12.42 x 5.44 | 67.56 | - | - | 19 | 0 | 0 | 0 | match |
 
-Library abutment array (all 16 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
+Library abutment array (all 32 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
