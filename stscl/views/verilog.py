@@ -34,7 +34,7 @@ from pathlib import Path
 from stscl.tech import paths
 from stscl.cells import celltable
 from stscl.cells.logic import ccell, n_rail_expr
-from stscl.characterize.arcs import REF_LOAD_PF, ref_slew_of
+from stscl.characterize.arcs import REF_LOAD_PF, REF_SLEW_NS, ref_slew_of
 from stscl.characterize.liberty import fmt, lib_path
 from stscl.characterize.netlists import BIAS
 from stscl.tech.oppoint import CORNERS

@@ -37,8 +37,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (210.2:210.2:217.6, 210.1:210.1:217.9);
-        (A_N => X_N) = (210.1:210.1:217.9, 210.2:210.2:217.6);
+        (A_P => X_P) = (308.2:308.2:305.1, 308.3:308.3:305.1);
+        (A_N => X_N) = (308.3:308.3:305.1, 308.2:308.2:305.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -37,8 +37,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (152.3:152.3:154.3, 154.9:154.9:157.5);
-        (A_N => X_N) = (154.9:154.9:157.5, 152.3:152.3:154.3);
+        (A_P => X_P) = (187.8:187.8:186.3, 190.4:190.4:189.3);
+        (A_N => X_N) = (190.4:190.4:189.3, 187.8:187.8:186.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -37,8 +37,8 @@ module scl_buf_vpwr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (220.5:220.5:362.6, 219.6:219.6:361);
-        (A_N => X_N) = (219.6:219.6:361, 220.5:220.5:362.6);
+        (A_P => X_P) = (556:556:583.8, 554:554:582.7);
+        (A_N => X_N) = (554:554:582.7, 556:556:583.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
