@@ -45,7 +45,7 @@ def testbench(top: str, ports, vectors: list[dict], clock: str | None) -> str:
     L += [f"  reg {'[%d:0] ' % (w - 1) if w > 1 else ''}{n};" for n, w in ins]
     L += [f"  wire {'[%d:0] ' % (w - 1) if w > 1 else ''}{n};" for n, w in outs]
     L.append(f"  {top} dut (" + ", ".join(f".{n}({n})" for n, _, _ in ports) + ");")
-    L += ["  initial begin"]
+    L += ["  initial begin"] + ([f"    {clock} = 0;"] if clock else [])  # the clock starts low
     fmt = " ".join("%b" for _ in outs)
     args = ", ".join(n for n, _ in outs)
     for k, v in enumerate(vectors):

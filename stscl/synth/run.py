@@ -74,6 +74,8 @@ def _yosys_error(log: str, rtl: list[Path]) -> str:
             where = pre if pre else ""
             if not any(str(p.name) in msg or str(p.name) in where for p in rtl):
                 where = f"{rtl[0]}" + (f": {where}" if where else "")
+            if "async set or reset" in msg:  # say what the library offers instead
+                msg += " (scl_dffr resets synchronously: reset inside `always @(posedge clk)`)"
             return f"{where}: {msg}" if where else msg
     return f"{rtl[0]}: yosys failed (no ERROR line)"
 

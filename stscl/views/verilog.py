@@ -161,47 +161,81 @@ def _specify(name: str, libs: dict) -> list[str]:
     return L
 
 
-def _ok(conds: list[str]) -> list[str]:
-    """``wire ok``: every condition for the cell to work (power pins under USE_POWER_PINS)."""
-    return ["    // 1 while the cell works",
-            "    wire ok = " + " & ".join(conds),
-            "`ifdef USE_POWER_PINS",
-            "        & VPWR & ~VGND & ~VNB",
-            "`endif",
-            "        ;"]
+def _bad(pairs: list[tuple[str, str]], wire: str = "bad") -> list[str]:
+    """``wire bad``: 1 when a differential pair is known bad (both rails equal, or a rail
+    floating). An unknown (x) input is not a fault: it goes through the function, so a
+    controlling value on another input still gives a known output (a register cleared by
+    logic leaves x). Verilator is 2-state (no x, no z): there a bad pair has equal rails."""
+    if not pairs:
+        return []
+    full = [f"(({p} ~^ {n}) === 1'b1) | ({p} === 1'bz) | ({n} === 1'bz)" for p, n in pairs]
+    return ["`ifdef VERILATOR",
+            f"    wire {wire} = " + " | ".join(f"({p} ~^ {n})" for p, n in pairs) + ";",
+            "`else",
+            f"    wire {wire} = " + "\n             | ".join(full) + ";",
+            "`endif"]
+
+
+def _ok(pairs: list[tuple[str, str]], conds: list[str]) -> list[str]:
+    """``wire ok``: no pair in ``pairs`` is bad and every bias/supply condition is 1
+    (power pins under USE_POWER_PINS)."""
+    return (["    // 1 while the cell works"] + _bad(pairs) +
+            ["    wire ok = " + ("!bad & " if pairs else "") + "((" + " & ".join(conds),
+             "`ifdef USE_POWER_PINS",
+             "        & VPWR & ~VGND & ~VNB",
+             "`endif",
+             "        ) === 1'b1);"])
+
+
+def _seq_state(c: celltable.Cell, ins: list[str]) -> list[str]:
+    """The state of a latch or flip-flop. The outputs depend on the state, bias and supplies
+    only; a data pair that is bad when the state is taken makes the state x. The clock is the
+    pair (CLK_P, CLK_N): it is high while (1, 0), low while (0, 1); anything else (the
+    delta-cycle 11/00/x of a rail pair swapping in a zero-delay simulation, or a broken
+    rail) is no clock level, so it neither opens the latch nor makes an edge. A flip-flop
+    takes its data when the pair becomes high after it was last seen low."""
+    data = [(p, f"{p[:-2]}_N") for p in ins if p.endswith("_P") and p != "CLK_P"]
+    take = f"dbad ? 1'bx : {c.function}"
+    L = ["    // a data pair that is bad when the state is taken"] + _bad(data, "dbad") + ["    reg q;"]
+    if c.seq == "ff":
+        return L + ["`ifdef VERILATOR", f"    always @(posedge CLK_P) q <= (CLK_P ~^ CLK_N) ? 1'bx : {take};",
+                    "`else",
+                    "    reg clk_low;  // 1 when the clock pair was last seen low, 0 high",
+                    "    always @(CLK_P or CLK_N) begin",
+                    f"        if (CLK_P === 1'b1 && CLK_N === 1'b0 && clk_low === 1'b1) q <= {take};",
+                    "        if (CLK_P !== CLK_N && (CLK_P === 1'b0 || CLK_P === 1'b1) && (CLK_N === 1'b0 || CLK_N === 1'b1))",
+                    "            clk_low = CLK_N;",
+                    "    end", "`endif"]
+    sens = " or ".join(["CLK_P", "CLK_N"] + [x for pr in data for x in pr])
+    return L + ["    // one latch: Verilator lints it as always_latch, other tools read Verilog-2005",
+                "`ifdef VERILATOR", f"    always_latch if (CLK_P & ~CLK_N) q = {take};", "`else",
+                f"    always @({sens}) if (CLK_P === 1'b1 && CLK_N === 1'b0) q = {take};", "`endif"]
 
 
 def model(name: str, libs: dict) -> str:
     ins, outs, bias, desc = ports(name)
-    pairs = [f"({p} ^ {p[:-2]}_N)" for p in ins if p.endswith("_P")]
+    pairs = [(p, f"{p[:-2]}_N") for p in ins if p.endswith("_P")]
     c = celltable.CELLS.get(name)
     if c and c.seq:
-        if c.seq == "ff":
-            state = ["    reg q;", f"    always @(posedge CLK_P) q <= {c.function};"]
-        else:
-            state = ["    reg q;", "    // one latch: Verilator lints it as always_latch, other tools read Verilog-2005",
-                     "`ifdef VERILATOR", f"    always_latch if (CLK_P) q = {c.function};", "`else",
-                     f"    always @(CLK_P or {' or '.join(p for p in ins if p.endswith('_P') and p != 'CLK_P')}) "
-                     f"if (CLK_P) q = {c.function};", "`endif"]
-        body = _ok(pairs + bias) + state + ["    assign Q_P = ok ? q : 1'bx;", "    assign Q_N = ok ? ~q : 1'bx;"]
+        body = _ok([], bias) + _seq_state(c, ins) + ["    assign Q_P = ok ? q : 1'bx;", "    assign Q_N = ok ? ~q : 1'bx;"]
     elif name in celltable.CELLS:
         c = ccell(name)
-        body = _ok(pairs + bias) + [f"    assign X_P = ok ? ({celltable.CELLS[name].function}) : 1'bx;",
+        body = _ok(pairs, bias) + [f"    assign X_P = ok ? ({celltable.CELLS[name].function}) : 1'bx;",
                                     f"    assign X_N = ok ? {n_rail_expr(c)} : 1'bx;"]
     elif name == BIAS:
-        body = _ok(["IREF"]) + ["    // bias voltages carry no logic: 1 while IREF (1 = reference current present) and",
+        body = _ok([], ["IREF"]) + ["    // bias voltages carry no logic: 1 while IREF (1 = reference current present) and",
                                 "    // the supplies are there",
                                 "    assign VBN = ok ? 1'b1 : 1'bx;", "    assign VBP = ok ? 1'b1 : 1'bx;"]
     elif name == "cmos2scl":
-        body = _ok(["(A | ~A)"] + bias) + ["    assign X_P = ok ? A : 1'bx;", "    assign X_N = ok ? ~A : 1'bx;"]
+        body = _ok([], ["(A | ~A)"] + bias) + ["    assign X_P = ok ? A : 1'bx;", "    assign X_N = ok ? ~A : 1'bx;"]
     else:  # scl2cmos
-        body = _ok(pairs + bias) + [f"    assign X = ok ? ({celltable.CIRCUITS[name].function}) : 1'bx;"]
+        body = _ok(pairs, bias) + [f"    assign X = ok ? ({celltable.CIRCUITS[name].function}) : 1'bx;"]
     L = [f"// {name}: {desc}.",
          "// Generated by stscl/views/verilog.py from stscl/cells/celltable.py and views/lib/*.lib; do not edit.",
          "// _P/_N: the two rails of a differential pair (_N is the complement, not active low).",
          ("// Outputs are x unless IREF is 1" if name == BIAS else
-          "// Outputs are x unless every input pair is complementary, the bias is driven") + " and (USE_POWER_PINS)",
-         "// VPWR = 1, VGND = VNB = 0.",
+          "// Outputs are x when an input pair has both rails equal or one floating, or unless the bias is 1")
+         + " and (USE_POWER_PINS)", "// VPWR = 1, VGND = VNB = 0; an x input goes through the function.",
          "`timescale 1ns / 1ps", "", "`celldefine",
          f"module {name} (", "    " + ", ".join(outs + ins + bias), "`ifdef USE_POWER_PINS",
          "    , " + ", ".join(POWER), "`endif", ");"]

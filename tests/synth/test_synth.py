@@ -89,15 +89,10 @@ def _cli(*args):
 @pytest.mark.parametrize("case, pattern", [
     ("synth_bad_syntax", r"^error: tests/cases/synth_bad_syntax\.v:5: syntax error"),
     ("synth_bad_latch", r"^error: tests/cases/synth_bad_latch\.v:3: latch inferred for q "),
-    ("synth_bad_const", r"^error: tests/cases/synth_bad_const\.v: output one: constant 1: the library has no "
-                        r"scl_tie cell"),
-    ("synth_dff", r"^error: tests/cases/synth_dff\.v:\S+: flip-flop for q: the library has no flip-flop"),
+    ("synth_bad_async", r"^error: tests/cases/synth_bad_async\.v: FF \S+ \(type \$_DFF_PP0_\) cannot be legalized: "
+                        r"dffs with async set or reset are not supported \(scl_dffr resets synchronously"),
 ])
 def test_bad_rtl_is_one_clear_line(tmp_path, case, pattern):
-    if case == "synth_bad_const" and (dualrail.TIE in celltable.CELLS or dualrail.TIE in celltable.CIRCUITS):
-        pytest.skip("scl_tie exists: constants are mapped (test_constants_use_the_tie_cell)")
-    if case == "synth_dff" and libview.synth_liberty(lib_path("tt"), tmp_path / "s.lib")["sequential"]:
-        pytest.skip("the Liberty has flip-flops: sequential RTL maps")
     target = tmp_path / case / f"{case}.v"
     target.parent.mkdir()
     target.write_text("// a good netlist from before\n")
@@ -115,8 +110,6 @@ def test_cli_writes_build_synth(tmp_path):
 
 
 def test_constants_use_the_tie_cell(tmp_path):
-    if dualrail.TIE not in celltable.CELLS and dualrail.TIE not in celltable.CIRCUITS:
-        pytest.skip("no scl_tie in the cell table yet (test_bad_rtl_is_one_clear_line checks the error)")
     run.synthesise([CASES / "synth_bad_const.v"], "synth_bad_const", tmp_path, log=lambda *a: None)
     assert "scl_tie " in (tmp_path / "synth_bad_const.v").read_text()
     r = equiv.check([CASES / "synth_bad_const.v"], "synth_bad_const", tmp_path / "synth_bad_const.v", n=50)
@@ -124,8 +117,7 @@ def test_constants_use_the_tie_cell(tmp_path):
 
 
 def test_sequential_rtl_maps_onto_flip_flops(tmp_path):
-    if not libview.synth_liberty(lib_path("tt"), tmp_path / "s.lib")["sequential"]:
-        pytest.skip("no cell with an ff group in the Liberty yet (test_bad_rtl_is_one_clear_line checks the error)")
+    assert libview.synth_liberty(lib_path("tt"), tmp_path / "s.lib")["sequential"], "no ff group in the Liberty"
     rep = run.synthesise([CASES / "synth_dff.v"], "synth_dff", tmp_path, log=lambda *a: None)
     assert rep["sequential_cells"]
     r = equiv.check([CASES / "synth_dff.v"], "synth_dff", tmp_path / "synth_dff.v", n=400, clock="clk")
@@ -133,12 +125,8 @@ def test_sequential_rtl_maps_onto_flip_flops(tmp_path):
 
 
 def test_wake_detector_rtl(tmp_path):
-    """The wake-up detector RTL: a clear line while the library has no flip-flop; once it has,
-    synthesised and equal to its RTL on random vectors (clocked, clear asserted at random)."""
-    if not libview.synth_liberty(lib_path("tt"), tmp_path / "s.lib")["sequential"]:
-        with pytest.raises(dualrail.SynthError, match=r"wake_detect\.v:\S+: flip-flop for \w+: the library has no"):
-            run.synthesise([CASES / "wake_detect.v"], "wake_detect", tmp_path, log=lambda *a: None)
-        return
+    """The wake-up detector RTL, synthesised and equal to its RTL on random vectors (clocked,
+    clear asserted at random)."""
     run.synthesise([CASES / "wake_detect.v"], "wake_detect", tmp_path, log=lambda *a: None)
     r = equiv.check([CASES / "wake_detect.v"], "wake_detect", tmp_path / "wake_detect.v", n=1000, clock="clk")
     assert r["mismatches"] == 0 and r["checked"] > 900, r

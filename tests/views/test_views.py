@@ -216,10 +216,13 @@ def test_sequential_verilog_models():
         c = celltable.CELLS[name]
         t = (verilog.VDIR / f"{name}.v").read_text()
         if c.seq == "ff":
-            assert f"always @(posedge CLK_P) q <= {c.function};" in t, name
+            assert f"always @(posedge CLK_P) q <= (CLK_P ~^ CLK_N) ? 1'bx : dbad ? 1'bx : {c.function};" in t
+            # an event simulator takes data when the clock pair goes from low (0, 1) to high (1, 0),
+            # not on the delta-cycle x of a rail pair swapping
+            assert f"if (CLK_P === 1'b1 && CLK_N === 1'b0 && clk_low === 1'b1) q <= dbad ? 1'bx : {c.function};" in t
         else:
-            assert f"always_latch if (CLK_P) q = {c.function};" in t, name
-        assert "assign Q_N = ~q;" in t, name
+            assert f"always_latch if (CLK_P & ~CLK_N) q = dbad ? 1'bx : {c.function};" in t, name
+        assert "assign Q_N = ok ? ~q : 1'bx;" in t, name
         if "    specify" in t:
             assert "$setup(" in t and "$hold(" in t and "$width(posedge CLK_P" in t, name
 
