@@ -200,6 +200,10 @@ def _seq_deck(cell: str, corner: str, copies: list[dict], vdd: float) -> list[di
         body += f".include {p}\n.include {buf}\n" + spice.include_cdl("scl_replica_bias")
         body += f"Vdd vdd 0 DC {vdd}\nIref vdd iref DC {IREF}\nXbias iref vbn vbp 0 0 vdd scl_replica_bias\n"
         sup = {"VGND": "0", "VNB": "0", "VBN": "vbn", "VBP": "vbp"}
+        idle = {}  # inputs the steps leave alone (scl_dffr's RESET) sit at their inactive level
+        for pin in (x for x in celltable.CELLS[cell].inputs if all(x not in cp for cp in copies)):
+            body += f"V{pin.lower()}p {pin.lower()}p 0 DC {lo}\nV{pin.lower()}n {pin.lower()}n 0 DC {hi}\n"
+            idle.update({f"{pin}_P": f"{pin.lower()}p", f"{pin}_N": f"{pin.lower()}n"})
     else:
         body += hd_subckt(cell) + hd_subckt("buf_1") + f"Vdd vdd 0 DC {vdd}\n"
     total = max(t for cp in copies for ev in cp.values() for t, _ in ev) + 2 * f["T"]
@@ -227,7 +231,7 @@ def _seq_deck(cell: str, corner: str, copies: list[dict], vdd: float) -> list[di
                 probes.append(f"v({n})")
         q = f"q{k}"
         if ours_:
-            conn.update({**sup, "VPWR": f"vdut{k}", f"{f['q']}_P": f"{q}p", f"{f['q']}_N": f"{q}n"})
+            conn.update({**sup, **idle, "VPWR": f"vdut{k}", f"{f['q']}_P": f"{q}p", f"{f['q']}_N": f"{q}n"})
             body += spice.instance(f"dut{k}", cell, p, conn)
             body += spice.instance(f"fan{k}", "scl_buf", buf, {**sup, "VPWR": "vdd", "A_P": f"{q}p", "A_N": f"{q}n",
                                                                "X_P": f"f{k}p", "X_N": f"f{k}n"})
