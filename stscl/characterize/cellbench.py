@@ -322,6 +322,8 @@ def seq_bench(cell: str, corner: str, vdd: float = VDD) -> dict:
                     off = tc - td
                 else:
                     td = _x(wk, d, t_edge - T / 4, False)
+                    if td is None:  # the data falls back earlier than T/4 before the edge
+                        td = _x(wk, d, (2.5 if not latch else 2.2) * T, False)
                     tq = _x(wk, "Q", tc - T / 4, not latch) if not latch else None
                     delay = None if tq is None else tq - tc
                     if latch:  # Q keeps its value: no falling crossing after the closing edge

@@ -205,14 +205,17 @@ writes `build/synth/<TOP>/<TOP>.v`: module `<TOP>` with the RTL's ports (CMOS le
 bias cell (`IREF`, or `IREF_0`, `IREF_1` ...), built only from this library's cells. Yosys reads,
 elaborates and optimises the RTL and maps it with ABC onto a synthesis view of the Liberty that
 `stscl/synth/libview.py` writes from the real one (P rails only, no bias or power pins, and a
-zero-area inverter standing for a rail swap; `dfflibmap` maps flip-flops once the Liberty holds
-a cell with an `ff` group); `stscl/synth/dualrail.py` folds the inversions into rail swaps, wires
-both rails, puts constants on `scl_tie` and adds the converters and the bias cells. Bad RTL stops
-with one line naming the file and the construct (a syntax error, a latch, a flip-flop the library
-does not have yet, a constant while there is no `scl_tie`, a cell ABC could not map). The
-library's Verilog models (`views/verilog/stscl.v`) compute X_N from the N rails and give `x`
-when a pair is not complementary, a bias pin is undriven or (with `USE_POWER_PINS`) a supply is
-wrong; drive `IREF` = 1 in a test bench.
+zero-area inverter standing for a rail swap; `dfflibmap` maps flip-flops onto `scl_dff`, a
+synchronous reset or enable becomes logic in front of it); `stscl/synth/dualrail.py` folds the
+inversions into rail swaps, wires both rails, puts constants on `scl_tie` and adds the converters
+and the bias cells. Bad RTL stops with one line naming the file and the construct (a syntax error,
+a latch, an asynchronous set or reset — `scl_dffr` resets synchronously —, a cell ABC could not
+map). The library's Verilog models (`views/verilog/stscl.v`) compute X_N from the N rails and
+give `x` when a pair is known bad (both rails equal, or one floating), a bias pin is not 1 or
+(with `USE_POWER_PINS`) a supply is wrong; an `x` input goes through the function (so a register
+cleared by logic leaves `x`), and a flip-flop takes its data when the clock pair goes from (0, 1)
+to (1, 0), not on the delta-cycle `x` of a pair swapping. Drive `IREF` = 1 in a test bench and
+start the clock low.
 
 **Place and route with OpenROAD-flow-scripts.** `platform/stscl/` is an ORFS platform: the
 kit's hd tech LEF, LEF, Liberty and GDS read from `$PDK_ROOT`, this library's LEF (the detailed

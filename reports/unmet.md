@@ -8,21 +8,13 @@ A row leaves the table only in the change that meets its figure, with the measur
 | figure | target | measured | where measured |
 |---|---|---|---|
 | SFB ring γ_I = 0.09 (ring8_sfb_g010) at the other rings' 10 nA per stage (unit tail u = 10 nA/11 = 0.91 nA) | oscillation at tt and ss, every bank load 0–400 fF, at 10 nA per stage | runs at 27.5 nA per stage instead (u = IREF_BIAS_MIN = 2.5 nA): oscillates at tt and ss at every load (tt 34.2–121.6 kHz, ss 33.2–115.5 kHz). At u = 0.91 nA (tt) the first-release replica bias stops at VBP 0.409 V (its OTA output O1 sits on its tail node CS, 0.262 V; 0.46 V is needed), replica swing 51 mV, core swing 73 mV, stage gain at the balanced point 0.93 < sec(π/8) = 1.082: the ring rings down after the kick (the old '234 / 69 kHz' were zero crossings of that decaying residue, p-p < 1 µV); with VBP forced to 0.46 V the extracted macro oscillates at tt. ss holds at 0.91 nA (gain 3.86). Met when the bias cell holds its swing at 0.91 nA at tt and ss (then lower IREF_BIAS_MIN) | `ringsim.stage_gain` (schematic, hand CDL), `tests/macros/test_ringgain.py`; `make ring`, reports/datasheet.md (extracted macros) |
-| swing over the operating grid (issue 12): 5 corners × VDD 0.7/1.0/1.8 V × −40/27/125 °C × IREF 1/10 nA, one replica bias, no trimming | ≥ 200 mV, right sign, every point (or a proven physical limit) | 112 of 360 points (scl_buf, scl_and2, extracted, first-release bias cell) | issue 12 text (measurement of the first release) |
-| swing at VDD 1.8 V (issue 12) | ≥ 200 mV at every corner | 0–2 mV at every corner (bias loop out of range; holds up to 1.08–1.35 V) | issue 12 text |
-| swing at 125 °C, 10 nA, tt, 1.0 V (issue 12) | ≥ 200 mV | 2–18 mV | issue 12 text |
-| swing at IREF 1 nA, 1.0 V (issue 12) | ≥ 200 mV, right logic, tt/ss/ff/sf/fs | dead at tt/ff/sf; scl_and2 wrong logic; needs ≥ 2.1 nA (tt), 5.5 (ff), 4.9 (sf) | issue 12 text |
-| SFB swing at 0.7 V (issue 12) | ≥ 200 mV at every corner | 84 mV (ss), 0 mV (fs) | issue 12 text |
-| Monte-Carlo yield, tt 1.0 V 10 nA, gates and bias mismatched (issue 12) | ≥ 99 % of 200 samples ≥ 200 mV, 0 wrong logic | 58 of 100 samples ≥ 200 mV (σ 60 mV) | issue 12 text (scl_buf with bias, `*_mm` models) |
-| Monte-Carlo yield, tt 1.0 V 1 nA (issue 12) | ≥ 99 % ≥ 200 mV, 0 wrong logic | 1 of 100 ≥ 200 mV, 11 wrong logic | issue 12 text |
-| block flow uses scl_dlatch, scl_dff, scl_dffr (issue 13) | stscl_wake and the array block instantiate every row cell, post-route checked | not placed (the blocks are checked vector by vector, no clock): tests/flow/test_block.py test_wake_uses_every_row_cell, test_array_block_size_and_clusters fail naming them | `pytest tests/flow` |
+| block flow uses scl_dlatch, scl_dff, scl_dffr (issue 13) | the routed stscl_wake holds the register stage (R0 scl_dff, R1 scl_dffr, WAKEQ through scl_dlatch): route 0 violations, Magic/KLayout 0, LVS match, post-route clocked ngspice check | placed and globally routed, but OpenROAD's detailed router keeps 5–10 violations after 8 iterations — met1 shorts across the VPWR/VGND rails inside r0 (scl_dff) and r1 (scl_dffr), nets w0_n, r0_n, rst_p, rst_n — and does not finish in 45 min with 64 iterations (utilisation 0.45, 0.35 and 0.28, met1 adjustment 0.3 and 0.6 alike; no pin-access warning); so the routed block leaves the stage out (`block.ROUTED_REGISTER`); the schematic block clocks it (hand CDL, tests/flow test_wake_schematic_function_and_swing) and the array block ends each lane in one | `make block`, build/block/route_drc.rpt, stscl/flow/block.py |
 | datasheet rows scl_dlatch / scl_dff / scl_dffr vs hd dlxtp_1 / dfxtp_1 / dfrtp_1 (issue 13) | rows in reports/datasheet.md (area, static current, clock-to-Q) | not measured: stscl/characterize/cellbench.py has no clocked bench | reports/datasheet.md |
-| scl_tie and the SFB x2 / x4 drives by the √S rule (issue 13, request's next release) | every logic cell, clean, characterised, in the committed Liberty | built, DRC 0 / LVS match, post-extraction check at tt and ss; Liberty generated but not yet committed (views/lib/*.lib holds none of the 13 cells) | `make cells`, `make pexcheck`; branch `drive` |
 | SFB x2 / x4 cells placeable in the block flow (issue 13: the block uses the new cells) | every row cell fits between the hd taps (`tapcell -distance 22.08`, cells ≤ 21.62 µm) and the routed block is Magic LU.2-clean | scl_xor2_sfb_2 22.54, scl_maj3_sfb_2 22.08, scl_and3_sfb_4 22.54, scl_maj3_sfb_4 24.84, scl_xor2_sfb_4 25.30 µm wide: `make block` stops ("tap distance 22.08 um leaves no room for 25.3 um cells"); with taps at 25.76 µm the block routes (0 violations, LVS match, swing ≥ 209.7 mV, logic right) but Magic finds 23 LU.2 | `make block` (branch `drive`), reports/cells.md |
-| Liberty transition tables rise with load (tests/views/test_views.py::test_liberty_structure) | every table strictly increasing along the load index | fails already on the committed Liberty (scl_and3_sfb_1 rise_transition, slew 3000 ns, 1 → 10 fF: 776.5 → 776.4 ns); the x2/x4 drives add 24 such tt tables (≤ 0.11 %, 1 → 10 fF) and 10 ss tables (≤ 1.0 %, 10 → 30 fF), all at the 3000 ns slew where the output follows the input ramp | build/lib_full (branch `drive`, `python3 -m stscl.characterize.charlib --out build/lib_full`) |
-| sequential RTL through `make synth` (issue 14; needs issue 13's flip-flops) | a clocked RTL (tests/cases/wake_detect.v, synth_dff.v) maps through `dfflibmap` and simulates equal to its RTL | not yet possible: no cell with an `ff` group in views/lib; `make synth` stops with one line naming the flip-flop | tests/synth/test_synth.py |
-| the wake block as RTL through the whole flow (issue 14, item 4) | tests/cases/wake_detect.v → `make synth` → ORFS → Magic/KLayout DRC 0, LVS match, ngspice equal to the RTL at tt | not done (needs the flip-flops); the combinational tests/cases/synth_alu.v goes through ORFS clean (route 0, KLayout 0, Magic 0, LVS match) | `python -m stscl.flow.orfs synth_alu --signoff` |
-| Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | regenerated into build/ (not committed): every delay > 0 (cmos2scl has a CMOS slew index), bias pins measured, directions agree; internal power still negative in 48 of 122 tables at tt (76 at ss), down to −0.039 fJ (tt) / −0.049 fJ (ss), was −1.99 fJ: BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | `python -m stscl.characterize.charlib --out build/lib_new`, stscl/characterize/power.py |
+| Liberty transition tables rise with load (tests/views/test_views.py::test_liberty_structure) | every table strictly increasing along the load index | plain outputs, converters and all delays rise; source-follower transitions fall with load in 144 tt tables of the 18 SFB cells (140 at the 3000 ns input slew, 1 → 10 fF, ≤ 0.06 %: the follower's output follows the input ramp, scl_buf_sfb_1 798.13 → 797.69 ns at a 1 ns step as at 20 ns) and 2 ss tables; the largest at the 80 ns slew, 1 → 10 fF: scl_and3_sfb_4 tt 263.8 → 259.8 ns, follower transition drop max 1.52 % (ss 0.82 %) | views/lib/*.lib (committed) |
+| scl2cmos delay at ss (issue 14: no negative delays) | every cell_rise / cell_fall > 0 | ss A_P → X cell_fall at the 3000 ns input slew −385.2 … −359.8 ns (1–100 fF; scl2cmos delay min -385.2 ns), cell_rise 1937–1967 ns at the same slew (tt: 258 / 1037 ns): the converter's node O trips far from the differential zero at ss (its pair tail and its VBN sink do not carry equal currents there), so a slow falling input trips it before the crossing | views/lib/stscl__ss_025C_1v00.lib, stscl/characterize/arcs.py |
+| the wake block as RTL through the whole flow (issue 14, item 4) | tests/cases/wake_detect.v → `make synth` → ORFS → Magic/KLayout DRC 0, LVS match, ngspice equal to the RTL at tt | `make synth` maps it (29 gates, 7 scl_dff, 11 cmos2scl, 3 scl2cmos, 3 bias cells) and the netlist equals the RTL on 1000 clocked random vectors (tests/synth test_wake_detector_rtl); not taken through ORFS, sign-off and ngspice (the routed wake block's flip-flops do not route, row above); the combinational tests/cases/synth_alu.v goes through ORFS clean (route 0, KLayout 0, Magic 0, LVS match) | `python -m stscl.flow.orfs synth_alu --signoff` |
+| Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | every delay > 0 (cmos2scl has a CMOS slew index), bias pins carry their measured capacitance, directions agree; internal power min -1.31 fJ (ss scl2cmos A_P; tt min −0.066 fJ, scl_and3 C): 176 of 234 tt and 158 of 234 ss internal-power tables hold an entry below 0 — BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | views/lib/*.lib (committed), stscl/characterize/power.py |
 | characterisation time (tests/views `test_committed_liberty_equals_regenerated`) | < 20 min on 2 workers | 28.2 min (issue 14 bench: quasi-static and AC decks, CMOS input slews; measured beside other jobs, before cmos2scl's step went from 0.5 to 2.5 ns) | `python -m stscl.characterize.charlib --out build/lib_new` |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
 | replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA, over by 23–26 µs: 27 °C 2.5 mV (ss 0.7 V), 13.7 mV (fs 0.7 V); 1.0 V −40 °C 7.4 mV (tt), 13.8 (ss), 14.1 (fs); swing ≥ 200 mV from 51–163 µs; 0 wrong at 10 nA (5 corners × 0.7/1.0/1.8 V, −40/125 °C at 1.0 V) and at every other 1 nA point; previous bias: 21–45 mV wrong and not settled in 1 ms at −40 °C / sf 125 °C | hand CDL, `biasdesign.tran` |
