@@ -282,10 +282,10 @@ def _f(v, d=1):
     return "-" if v is None else f"{v:.{d}f}"
 
 
-def _t(s):  # seconds -> readable
-    if s >= 1e-6:
+def _t(s):  # seconds -> readable (a negative time, e.g. a hold, by its magnitude)
+    if abs(s) >= 1e-6:
         return f"{s * 1e6:.2f} us"
-    if s >= 1e-9:
+    if abs(s) >= 1e-9:
         return f"{s * 1e9:.1f} ns"
     return f"{s * 1e12:.0f} ps"
 
