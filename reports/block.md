@@ -5,7 +5,7 @@ GDS and extracted netlists stay in `build/block/`.
 
 ## stscl_wake (`stscl/flow/block.py`)
 
-WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1); WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain); WAKE3 = MODE ? maj(A0 == B0, (A1 | B1) ^ (A0 & A1 & B0), A1 | B1) : (A1 | B1) & !(A0 & A1 & B0) through every SFB x2/x4 drive, A1 | B1 a maj3 with the constant 1 of scl_tie. CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells (plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias whose VBN/VBP are routed signal nets to every gate.
+WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1); WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain); WAKE3 = MODE ? maj(A0 == B0, (A1 | B1) ^ (A0 & A1 & B0), A1 | B1) : (A1 | B1) & !(A0 & A1 & B0) through every SFB x2/x4 drive, A1 | B1 a maj3 with the constant 1 of scl_tie. The register stage (WAKEQ) is left out of the routed block (reports/unmet.md). CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells (plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias whose VBN/VBP are routed signal nets to every gate.
 
 | item | value |
 |---|---|
@@ -25,5 +25,5 @@ WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (extracted vs write_verilog -include_pwr_gnd + CDL + hd spice) | match |
 | bias reach (extracted) | 39 gates/converters on the VBN/VBP of 1 bias cell(s); 0 wrong; rails separate: True |
-| ngspice tt, extracted block with routing C | min gate swing 265.4 mV over 30 gates x 3 input states; logic errors 0 |
-| run time (s) | openroad 223.8, sta 1.1, magic 16.2, klayout 6.3, lvs 1.5, spice 20.4, total 270.1 |
+| ngspice tt, extracted block with routing C, clocked | min gate swing 265.2 mV over 30 gates x 96 vectors; outputs compared 384, logic errors 0 |
+| run time (s) | openroad 233.1, sta 1.0, magic 12.4, klayout 4.9, lvs 1.5, spice 147.0, total 400.9 |
