@@ -52,6 +52,7 @@ set_load {load_pf} [all_outputs]
 puts "STA_REPORT_BEGIN"
 report_checks -path_delay max -fields {{slew cap input_pins}} -digits 3
 report_checks -path_delay max -through [get_pins u5/X_N] -digits 3
+report_checks -path_delay max -through [get_pins u5/X_P] -digits 3
 puts "STA_REPORT_END"
 exit
 """

@@ -438,9 +438,9 @@ def test_opensta_reads_liberty_and_reports_path(corner):
     r = sta.run(corner)
     assert not r.warnings, r.warnings
     assert r.arrival > 0
-    # both rails are timed: the worst path and the path forced through an X_N pin
-    assert "u5/X_N" in r.path, r.path
-    assert re.search(r"[uv]\d/X_P", r.path), r.path
+    # both rails are timed: the worst path and the paths forced through each rail of u5
+    assert re.search(r"u5/X_N \(scl_buf_vpwr\)", r.path), r.path
+    assert re.search(r"u5/X_P \(scl_buf_vpwr\)", r.path), r.path
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -450,6 +450,9 @@ def test_opensta_times_the_sequential_cells(corner):
     r = sta.run(corner, sta.SEQ_BLOCK, "sta_seq", make_script=sta.seq_script)
     assert not r.warnings, r.warnings
     assert "setup" in r.path and "hold" in r.path, r.path
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_times_the_drives_and_the_tie(corner):
     r = sta.run(corner, CASES / "sta_drive.v", "sta_drive")
     assert not r.warnings, r.warnings
