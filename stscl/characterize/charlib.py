@@ -130,6 +130,18 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
 # --------------------------------------------------------------------------
 # spot check: one arc per cell re-simulated against the committed tables
 # --------------------------------------------------------------------------
+def _per_cell(one, nl, cells, corners, workers: int, vdd: float, temp: float) -> dict:
+    """``one(corner, cell, driver levels)`` for every corner and cell on ``workers`` threads
+    (the driver levels measured once per corner); {corner: [entries of every cell]}."""
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        lv = driver_levels_all(ex, nl, corners, vdd, temp)
+        futs = {(corner, n): ex.submit(one, corner, n, lv[corner]) for corner in corners for n in cells}
+        out = {corner: [] for corner in corners}
+        for (corner, n), f in futs.items():
+            out[corner] += f.result()
+    return out
+
+
 def resimulate_arcs(corners=CORNERS, workers: int = 2,
                     vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
     """For every cell in the Liberty files: input 1 in every state of the other
@@ -151,13 +163,7 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
             return [{"cell": name, "corner": corner, "related": rel, "table": f"cell_{e['out_edge']}",
                      "in_edge": e["in_edge"], "side": e["side"], "delay_ns": e["delay"] * 1e9} for e in ev]
 
-        with ThreadPoolExecutor(max_workers=workers) as ex:
-            lv = driver_levels_all(ex, nl, corners, vdd, temp)
-            futs = {(corner, n): ex.submit(one, corner, n, lv[corner]) for corner in corners for n in have}
-            out = {corner: [] for corner in corners}
-            for (corner, n), f in futs.items():
-                out[corner] += f.result()
-        return out
+        return _per_cell(one, nl, have, corners, workers, vdd, temp)
     finally:
         nl.cleanup()
 
@@ -181,13 +187,7 @@ def resimulate_seq(corners=CORNERS, workers: int = 2,
             return [{"cell": name, "corner": corner, "pin": f"{c.output}_P", "related": f"{c.clock}_P",
                      "table": f"cell_{edge}", "delay_ns": d * 1e9} for _, edge, _, _, d, _, _ in out]
 
-        with ThreadPoolExecutor(max_workers=workers) as ex:
-            lv = driver_levels_all(ex, nl, corners, vdd, temp)
-            futs = {(corner, n): ex.submit(one, corner, n, lv[corner]) for corner in corners for n in have}
-            out = {corner: [] for corner in corners}
-            for (corner, n), f in futs.items():
-                out[corner] += f.result()
-        return out
+        return _per_cell(one, nl, have, corners, workers, vdd, temp)
     finally:
         nl.cleanup()
 

@@ -209,18 +209,15 @@ def main(argv: list[str]) -> int:
         write_json(EXPECT, expectation(res))
         print(f"wrote {EXPECT} ({time.time() - t0:.0f} s)")
         return 0
+    if (a.install_unmet or a.report_only) and not RESULTS.is_file():
+        print(f"error: {RESULTS} missing (run `make range` first)", file=sys.stderr)
+        return 2
     if a.install_unmet:
-        if not RESULTS.is_file():
-            print(f"error: {RESULTS} missing (run `make range` first)", file=sys.stderr)
-            return 2
         from stscl.characterize import rangedoc
         n = rangedoc.install_unmet_rows(json.loads(RESULTS.read_text()))
         print(f"{rangedoc.UNMET}: {n} rows of the operating range")
         return 0
     if a.report_only:
-        if not RESULTS.is_file():
-            print(f"error: {RESULTS} missing (run `make range` first)", file=sys.stderr)
-            return 2
         res = json.loads(RESULTS.read_text())
     else:
         jobs = []
