@@ -179,9 +179,11 @@ domain needs a level shifter outside the block (none is characterised here).
 for the gates around it: VBN/VBP are ordinary signal nets (li1 pins, never a rail), IREF is a
 current input (your chip mirrors one 10 nA branch into each bias cell's IREF port). How many
 gates one bias cell feeds: `make synth` gives each bias cell at most 16 cells (gates and
-converters), the number the Liberty is characterised with: 16 copies sharing one bias cell and
-switching together moved the delays < 1 % against a bias cell per copy
-(`stscl/characterize/arcs.py`, BIAS_GROUP). The Liberty states the load: VBN 7.4 fF and VBP
+converters; `stscl/characterize/arcs.py`, BIAS_GROUP). The Liberty's transient decks hold VBN and
+VBP at the DC output of the extracted bias cell (fed IREF) at each corner, as a Liberty assumes
+ideal supplies (`Netlists.dc_bias`): 16 copies switching together on one extracted bias cell were
+1–3 % slower (scl_xor2_sfb_2, ss) — that kick belongs to the block, like supply droop, and the
+block's post-route ngspice check includes it. The Liberty states the load: VBN 7.4 fF and VBP
 3.5 fF per gate, IREF 13.5 fF (tt, measured by an AC analysis, `stscl/characterize/power.py`),
 so 16 gates put ~0.12 pF on a VBN net. The cells are shared out evenly (65 cells: 5 bias cells
 of 13). A large block may reconnect every gate to the nearest bias cell after global placement
