@@ -125,11 +125,12 @@ def scl2cmos(name: str) -> Cell:
 
 def _scl2cmos(name: str, sites: int, jit: int = 0, pj: int = 0) -> Cell:
     """Left: VPWR well with the two inverters (O -> OB -> X) hanging from VPWR
-    and the p-mirror strip D|VPWR|O|VPWR (PD, PO x2) standing on it; the source
-    followers below it near VGND.  Right: the VBN block (STP, STN, MT, MS
-    columns) in the top row, the pair strip VPWR|AN2|TAIL|AP2|D below it.
+    and the two p-mirror strips D|VPWR|O (PD, PO) and F|VPWR|E (PF, PE) standing
+    on it; the source followers below them near VGND.  Right: the VBN block
+    (STP, STN, MT columns) and the F block (NF, NO columns) in the top row, the
+    pair strip VPWR... no: E|AN2|TAIL|AP2|D below them.
     jit shifts the followers (and the pair strip) right by quarter sites, pj
-    the p-mirror strip (and so its O contact) by 5 nm steps."""
+    the p-mirror strips by 5 nm steps."""
     ctx = Ctx(name, sites)
     cell, W, H = ctx.cell, ctx.W, ctx.H
     D = devices(name)
@@ -143,23 +144,27 @@ def _scl2cmos(name: str, sites: int, jit: int = 0, pj: int = 0) -> Cell:
     ctx.term("OB", i1.out)
     ctx.term("OB", i2.pc)
     ctx.term("O", i1.pc)
-    # --- p mirror strip standing on VPWR (top row): D|D|VPWR|D|O|D|VPWR
-    pd, po = D["PD"], D["PO"]
-    Lp = nm(pd.l)
-    pitems = [("c", "D"), ("g", "D", Lp, pd.model), ("c", "VPWR"), ("g", "D", Lp, po.model), ("c", "O"),
-              ("g", "D", Lp, po.model), ("c", "VPWR")]
-    px0 = snap(sx2 + r("nsd.5a") + end_pc_room(p=True)) + pj * GRID
+    # --- p mirror strips standing on VPWR (top row): D|D|VPWR|D|O and F|E|VPWR|E|E,
+    # the diodes' poly contacts at the outer ends, joined to their drain pads
+    pd, po, pe, pf = D["PD"], D["PO"], D["PE"], D["PF"]
     ploc = Local(cell, RH, 1, p=True)
-    ps = strip(ctx, ploc, px0, r("rail.li") // 2 + r("li.3"), nm(pd.w), pitems, pc={"D": "left"})
-    dpad = dict(ps.contacts)["D"]
-    ctx.li(box(ps.pcs["D"].x1, min(ps.pcs["D"].y1, dpad.y1), dpad.x2, max(ps.pcs["D"].y2, dpad.y2)), "D")
-    ctx.term("D", dpad)
-    for net, pad in ps.contacts:
-        if net == "VPWR":
-            ctx.to_rail(pad, "VPWR")
-        elif net == "O":
-            ctx.term("O", pad)
-    well = vpwr_well(ctx, -r("hd.nwell.ovh"), max(ps.extent.x2, i1.pdiff.x2) + r("difftap.8"))
+    pyd = r("rail.li") // 2 + r("li.3")
+    items1 = [("c", "D"), ("g", "D", nm(pd.l), pd.model), ("c", "VPWR"), ("g", "D", nm(po.l), po.model), ("c", "O")]
+    px0 = snap(sx2 + r("nsd.5a") + end_pc_room(p=True)) + pj * GRID
+    ps1 = strip(ctx, ploc, px0, pyd, nm(pd.w), items1, pc={"D": "left"})
+    items2 = [("c", "F"), ("g", "E", nm(pf.l), pf.model), ("c", "VPWR"), ("g", "E", nm(pe.l), pe.model), ("c", "E")]
+    ps2 = strip(ctx, ploc, snap(ps1.extent.x2 + r("difftap.3")), pyd, nm(pe.w), items2, pc={"E": "right"})
+    for ps, dn, k in ((ps1, "D", 0), (ps2, "E", -1)):
+        dpad = ps.contacts[k][1]
+        pcl = ps.pcs[dn]
+        ctx.li(box(min(pcl.x1, dpad.x1), min(pcl.y1, dpad.y1), max(pcl.x2, dpad.x2), max(pcl.y2, dpad.y2)), dn)
+        ctx.term(dn, dpad)
+        for net, pad in ps.contacts:
+            if net == "VPWR":
+                ctx.to_rail(pad, "VPWR")
+            elif net in ("O", "F"):
+                ctx.term(net, pad)
+    well = vpwr_well(ctx, -r("hd.nwell.ovh"), max(ps2.extent.x2, i1.pdiff.x2) + r("difftap.8"))
     # --- followers near the bottom VGND rail, under the well
     yd = near_rail_yd()
     sp, sn = D["SP"], D["SN"]
@@ -171,19 +176,27 @@ def _scl2cmos(name: str, sites: int, jit: int = 0, pj: int = 0) -> Cell:
     ctx.wire(fs.contacts)
     for net in ("A_P", "A_N"):
         ctx.pin(net, pin_strip(fs.pcs[net]))
-    # --- VBN block in the top row, right of the well
-    cols_net = ["AP2"] * D["STP"].m + ["AN2"] * D["STN"].m + ["TAIL"] * D["MT"].m + ["O"] * D["MS"].m
+    # --- VBN block and F block in the top row, right of the well
+    cols_net = ["AP2"] * D["STP"].m + ["AN2"] * D["STN"].m + ["TAIL"] * D["MT"].m
     tail = D["MT"]
     # the gate contact may sit over the well; the first column keeps difftap.9
+    epc = ps2.pcs["E"]
     blk = vbn_block(ctx, max(well.x2 + r("difftap.9") - r("licon.14") - c - r("licon.8a"),
-                             ps.extent.x2 + r("licon.9") - r("licon.8a")), cols_net, tail, top=True)
-    if blk.x2 + r("difftap.9") > W - sx2:
-        raise LayoutError(f"{name}: VBN block does not fit in {sites} sites")
-    # --- pair strip near the bottom VGND rail: VPWR|AN2|TAIL|AP2|D
+                             ps2.extent.x2 + r("licon.9") - r("licon.8a"),
+                             epc.x2 + r("li.3") + r("poly.2")), cols_net, tail, top=True)
+    nf = D["NF"]
+    fcols = ["F"] * D["NF"].m + ["O"] * D["NO"].m
+    fx1 = blk.x2 + r("poly.8") + r("poly.2")
+    fw = r("licon.8a") + c + r("licon.14") + len(fcols) * (nm(nf.w) + r("difftap.3")) - r("difftap.3")
+    if fx1 + fw + r("difftap.9") > W - sx2:
+        raise LayoutError(f"{name}: VBN and F blocks do not fit in {sites} sites")
+    fblk = vbn_block(ctx, fx1, fcols, nf, top=True, gate="F", pin=False)
+    if fblk.x2 + r("difftap.9") > W - sx2:
+        raise LayoutError(f"{name}: VBN and F blocks do not fit in {sites} sites")
+    # --- pair strip near the bottom VGND rail: E|AN2|TAIL|AP2|D
     pr = D["MAP"]
     Lq = nm(pr.l)
-    qitems = [("c", "VPWR"), ("g", "AN2", Lq, pr.model), ("c", "TAIL"), ("g", "AP2", Lq, pr.model), ("c", "D")]
-    qw = strip_width(qitems)
+    qitems = [("c", "E"), ("g", "AN2", Lq, pr.model), ("c", "TAIL"), ("g", "AP2", Lq, pr.model), ("c", "D")]
     qx0 = snap(fs.extent.x2 + r("difftap.3"))
     qs = strip(ctx, Local(cell, 0, 1), qx0, yd, nm(pr.w), qitems)
     ctx.wire(qs.contacts)

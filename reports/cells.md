@@ -36,6 +36,6 @@ Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
 | scl_tie | 18 x 2 | 8.28 x 5.44 | 45.04 | conb_1 | 12.0 | 5 | 0 | 0 | 0 | match |
 | scl_replica_bias | 111 x 2 | 51.06 x 5.44 | 277.77 | - | - | 75 | 0 | 0 | 0 | match |
 | cmos2scl | 18 x 2 | 8.28 x 5.44 | 45.04 | - | - | 8 | 0 | 0 | 0 | match |
-| scl2cmos | 27 x 2 | 12.42 x 5.44 | 67.56 | - | - | 19 | 0 | 0 | 0 | match |
+| scl2cmos | 31 x 2 | 14.26 x 5.44 | 77.57 | - | - | 18 | 0 | 0 | 0 | match |
 
 Library abutment array (all 32 cells beside hd cells and each other, mirrored, flipped rows above and below): Magic drc(full) 0, KLayout sky130A_mr.drc 0.
