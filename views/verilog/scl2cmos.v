@@ -39,7 +39,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (634.3:634.3:808.4, 352.2:352.2:335.3);
+        (A_P => X) = (561.6:561.6:651.3, 584.5:584.5:693.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
