@@ -21,7 +21,7 @@ cells: $(STAMP)
 	$(PYTHON) -m stscl.views.library
 
 test: cells
-	$(PYTHON) -m pytest -q -ra
+	$(PYTHON) -m pytest -q -ra --durations=25
 
 test-quick: $(STAMP)
 	$(PYTHON) -m pytest -q -ra -m "not slow"

@@ -53,12 +53,19 @@ def driver_levels_all(ex, nl: Netlists, corners, vdd: float = VDD, temp: float =
     return levels
 
 
+def _cpu_s() -> float:
+    """CPU seconds of this process and of every child it has waited for (the ngspice runs)."""
+    import resource
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = None, log=print,
         vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
     """Characterise ``cells`` (default: every one with an extracted netlist) at ``corners`` and
     write one Liberty file per corner into ``out_dir`` (default views/lib) at the operating
     point (vdd, iref, temp)."""
-    t0 = time.time()
+    t0, cpu0 = time.time(), _cpu_s()
     # ngspice's OpenMP threads do not pay off on cells this small: one core per worker
     os.environ["OMP_NUM_THREADS"] = "1"
     wait_for_rebuilds(log=log)
@@ -118,10 +125,10 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
         out_dir.mkdir(parents=True, exist_ok=True)
         for corner, text in texts.items():
             (out_dir / lib_path(corner, temp, vdd).name).write_text(text)
-        dt = time.time() - t0
-        log(f"characterised {len(cells)} cells x {len(corners)} corners in {dt:.1f} s "
+        dt, cpu = time.time() - t0, _cpu_s() - cpu0
+        log(f"characterised {len(cells)} cells x {len(corners)} corners in {dt:.1f} s, cpu {cpu:.0f} s "
             f"(bias: {nl.bias_kind}; missing: {', '.join(missing) or 'none'})", flush=True)
-        return {"results": results, "levels": levels, "seconds": dt, "bias": nl.bias_kind,
+        return {"results": results, "levels": levels, "seconds": dt, "cpu_s": cpu, "bias": nl.bias_kind,
                 "missing": missing, "texts": texts}
     finally:
         nl.cleanup()

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from stscl import build
 from stscl.cells import celltable
 from stscl.tech import oppoint, paths
 from stscl.cells import logic
@@ -261,7 +262,7 @@ def libs():
     return out
 
 
-CHAR_BUDGET_S = 30 * 60
+CHAR_BUDGET_CPU_S = 2 * 30 * 60  # 30 min of 2 cores
 
 
 def unmet_bound(pattern: str) -> float:
@@ -366,13 +367,20 @@ def test_liberty_biased_by_extracted_bias_cell(libs):
 
 
 @pytest.mark.slow
-def test_committed_liberty_equals_regenerated(tmp_path):
-    out = charlib.run(out_dir=tmp_path)
-    # CI's 60 minutes on 2 cores: build ~4 min, the other tests ~15 min, so characterising the
-    # 35 cells (2 corners; 16 cells when the budget was 20 min) must stay within 30
-    assert out["seconds"] < CHAR_BUDGET_S, f"characterisation took {out['seconds']:.0f} s"
+def test_committed_liberty_equals_regenerated(liberty_regen):
+    """The Liberty regenerated from the extracted cells (started in the background at the
+    start of the session, tests/conftest.py) equals the committed one, character for character."""
+    regen = build.BUILD / "lib_regen"  # tests/conftest.py REGEN
+    rc = liberty_regen.wait(timeout=2 * 3600)
+    log = (regen / "charlib.log").read_text()
+    assert rc == 0, f"characterisation failed (build/lib_regen/charlib.log):\n{log[-3000:]}"
+    m = re.search(r"in ([\d.]+) s, cpu (\d+) s", log)
+    assert m, log[-3000:]
+    # CI's 60 minutes on 2 cores: the characterisation of the 35 cells (2 corners) runs beside
+    # the other tests and may take at most 30 min of both cores
+    assert float(m.group(2)) < CHAR_BUDGET_CPU_S, f"characterisation took {m.group(2)} CPU s"
     for c in CORNERS:
-        new, old = (tmp_path / liberty.lib_path(c).name).read_text(), liberty.lib_path(c).read_text()
+        new, old = (regen / liberty.lib_path(c).name).read_text(), liberty.lib_path(c).read_text()
         assert new == old, f"{liberty.lib_path(c)} differs from the regenerated one: `make views`"
 
 

@@ -30,12 +30,15 @@ The committed Liberty must equal the regenerated one character for character: th
 sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
 (Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th
 digit of some table entries), and ngspice runs single-threaded.
-Characterisation takes ~15 min on 2 cores: ngspice runs one thread per deck (its default of
+Characterisation of the 35 cells takes ~12 min on 5 workers (~30 min on 2 cores): ngspice runs one thread per deck (its default of
 two threads oversubscribed the two workers, up to 5x slower), transient decks use the KLU
 solver, every deck loads a cut-down copy of the kit's corner section (only the four FETs the
 cells and the hd comparison cells use; same results to the last digit, 0.4 s instead of 8 s
 to load), and the step limit is a quarter of the fastest edge, checked after each run
-(`stscl/characterize/charlib.py`).
+(`stscl/characterize/charlib.py`). In `make test` that regeneration starts in the background
+when the session starts (`tests/conftest.py`, into build/lib_regen/) and runs beside the
+single-threaded tests; the test that compares it with views/lib waits for it, and holds it to
+30 min of both cores in CPU time. `make test` prints the 25 slowest tests at the end.
 `python3 -m stscl.build scl_mux2` rebuilds one cell (progress and DRC/LVS counts printed; every
 failed check is a `FAIL <cell>: <check>: … (<report>)` line and exit status 1; an unknown cell, a
 missing tool or `$PDK_ROOT` one `error:` line and status 2);
