@@ -55,16 +55,19 @@ class Router:
     keep: list[tuple[Rect, str]] = field(default_factory=list)  # met1 access windows of pins
     m2_nets: frozenset = frozenset()  # nets whose bar is met2 (via1 on each landing's met1 pad)
     m2: list[tuple[Rect, str]] = field(default_factory=list)
+    m2_keep: list[tuple[Rect, str]] = field(default_factory=list)  # met2 escape columns of pins
 
     def __post_init__(self):
         for layer, rect in self.cell.shapes:  # rails and any met1 drawn before routing
             if layer == M1:
                 self.m1.append((rect, "VPWR/VGND"))
 
-    def reserve_access(self, pin: Rect, net: str, n: int = 2, top: bool = False) -> list[int]:
+    def reserve_access(self, pin: Rect, net: str, n: int = 2, top: bool = False,
+                       escape: bool = False) -> list[int]:
         """Keep met1 clear where the block router will drop its via (L1M1_PR: an
         mcon with its met1 pad) on n met1 tracks the li1 pin strip covers (the
-        lowest, or the highest with top=True), away from the power rails."""
+        lowest, or the highest with top=True), away from the power rails; with
+        ``escape``, also the pin's met2 way out of the cell (:meth:`reserve_escape`)."""
         p, o = r("track.m1.pitch"), r("track.m1.offset")
         h = r("ct.1") // 2
         rh = r("row.h")
@@ -77,7 +80,22 @@ class Router:
         ts = ts[-n:] if top else ts[:n]
         for t in ts:
             self.keep.append((mcon_pad(pin.cx, t), net))
+        if ts and escape:
+            self.reserve_escape(pin, net, ts)
         return ts
+
+    def reserve_escape(self, pin: Rect, net: str, ts: list[int]) -> None:
+        """Keep met2 clear from the block router's via1 (M1M2_PR, stacked on the pin's mcon
+        at the reserved track nearest the cell edge) to that edge of the cell: the pin's
+        wire leaves on met2 across the rail there.  Only met2 bars (``m2_nets``, the
+        flip-flops' nets of several sections) can close it; without it the bars over a li1
+        pin leave the router a met1 wire across a rail (a short) as its only way out."""
+        hx = hy = r("via1.m") // 2 + r("via1.dir")  # any M1M2_PR orientation
+        if pin.cy < r("row.h"):
+            col = Rect(pin.cx - hx, 0, pin.cx + hx, min(ts) + hy)
+        else:
+            col = Rect(pin.cx - hx, max(ts) - hy, pin.cx + hx, self.cell.height)
+        self.m2_keep.append((col, net))
 
     def add_li(self, rect: Rect, net: str) -> Rect:
         self.cell.paint(LI, rect)
@@ -137,7 +155,8 @@ class Router:
 
     def m2_free(self, rects, net: str) -> bool:
         g = r("met2.2")
-        return not any(rr.grow(g).overlaps(o) for rr in rects for o, n in self.m2 if not self.same(n, net))
+        return not any(rr.grow(g).overlaps(o) for rr in rects
+                       for o, n in self.m2 + self.m2_keep if not self.same(n, net))
 
     def _metal(self, terms, y) -> list[Rect]:
         """The bar (met1.1 wide) and an mcon pad per stub; a short bar grows to met1.6."""
@@ -237,8 +256,9 @@ class Router:
         out.sort(key=lambda p: abs(p[0] - ymid))
         return out
 
-    def route_all(self, nets: dict[str, list[Term]], budget: int = 1500) -> dict[str, int]:
-        """Route every net, backtracking over the level chosen for each; paint the result."""
+    def route_all(self, nets: dict[str, list[Term]], budget: int = 1500, accept=None) -> dict[str, int]:
+        """Route every net, backtracking over the level chosen for each; paint the result.
+        ``accept()``, if given, judges a complete routing (the search goes on when it says no)."""
         first = {n: self._candidates(n, ts) for n, ts in nets.items()}
         dead = [n for n, c in first.items() if not c]
         if dead:  # a net with no level even on an empty board: fail fast
@@ -251,7 +271,7 @@ class Router:
 
         def dfs(i):
             if i == len(order):
-                return True
+                return accept is None or accept()
             count[0] += 1
             if count[0] > budget:
                 return False

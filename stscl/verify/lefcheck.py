@@ -92,6 +92,98 @@ def check(lef: Path, gds_for) -> list[str]:
     return problems
 
 
+# ---------------------------------------------------------------------------
+# met2 way out of a pin (the detailed abstract: Magic's LEF without -hide)
+
+_UM = 1000  # nm per um
+VIA1_M1, VIA1_M2 = (160, 130), (130, 160)  # half sizes of M1M2_PR's met1 and met2 pads (the hd tech LEF)
+MCON_M1 = (145, 115)  # L1M1_PR's met1 pad
+MCON = 85
+M1_SPACE = M2_SPACE = 140
+M2_WIRE = 70  # half of met2.1
+
+
+def parse_abstract(text: str) -> dict[str, dict]:
+    """{macro: {"size": (w, h), "pins": {pin: {layer: [box]}}, "obs": {layer: [box]}}} in nm."""
+    out: dict = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\s*$", text, re.S | re.M):
+        body = m.group(2)
+        w, h = (round(float(v) * _UM) for v in re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body).groups())
+        pins: dict = {}
+        obs: dict = {}
+        where, layer = None, None
+        for raw in body.splitlines():
+            line = raw.strip()
+            if mm := re.match(r"PIN\s+(\S+)", line):
+                where = pins.setdefault(mm.group(1), {})
+            elif line == "OBS":
+                where = obs
+            elif re.match(r"END\s+\S+", line) or line == "END":
+                where = None if line == "END" or where is not obs else where
+            elif where is not None and (mm := re.match(r"LAYER\s+(\S+)\s*;", line)):
+                layer = mm.group(1)
+            elif where is not None and (mm := re.match(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", line)):
+                where.setdefault(layer, []).append(tuple(round(float(v) * _UM) for v in mm.groups()))
+        out[m.group(1)] = {"size": (w, h), "pins": pins, "obs": obs}
+    return out
+
+
+def _clear(box, others, space) -> bool:
+    x1, y1, x2, y2 = box
+    return not any(x1 - space < o[2] and o[0] < x2 + space and y1 - space < o[3] and o[1] < y2 + space
+                   for o in others)
+
+
+def met2_escape(macro: dict, pin: str, step: int = 10) -> tuple[int, int, str] | None:
+    """Where the block router can take ``pin`` up to met2 and out of the cell: a via1
+    (M1M2_PR, the tech LEF's default, stacked on an mcon when on li1) on the pin whose met1 and met2 pads keep
+    met1/met2 spacing to every other shape of the abstract, and a met2 wire from it straight
+    down to the cell's bottom edge or up to its top edge, clear of every other met2.
+    Returns (x, y, "down"/"up") in nm, or None.  A pin with met2 of its own is reached on
+    met2 and needs none."""
+    pins, obs = macro["pins"], macro["obs"]
+    own = pins[pin]
+    if own.get("met2"):
+        return 0, 0, "met2"
+    m1_all = [b for p, ls in pins.items() if p != pin for b in ls.get("met1", [])] + obs.get("met1", [])
+    m2_all = [b for p, ls in pins.items() if p != pin for b in ls.get("met2", [])] + obs.get("met2", [])
+    height = macro["size"][1]
+    cands = [(b, "li1") for b in own.get("li1", [])] + [(b, "met1") for b in own.get("met1", [])]
+    reach = max(VIA1_M1[0], MCON_M1[0], VIA1_M2[0]) + M1_SPACE
+    col = M2_WIRE + M2_SPACE
+    for (x1, y1, x2, y2), layer in cands:
+        m1 = [o for o in m1_all if o[0] < x2 + reach and x1 - reach < o[2]]
+        m2 = [o for o in m2_all if o[0] < x2 + reach and x1 - reach < o[2]]
+        e = MCON if layer == "li1" else 0
+        for x in range(x1 + e, x2 - e + 1, step):
+            # the wire straight down (up) from y is clear of every met2 beside it iff y lies
+            # met2.2 below (above) all of them
+            near = [o for o in m2 if o[0] < x + col and x - col < o[2]]
+            down = min((o[1] for o in near), default=height + M2_SPACE) - M2_SPACE
+            up = max((o[3] for o in near), default=-M2_SPACE) + M2_SPACE
+            for y in range(y1 + e, y2 - e + 1, step):
+                if y > down and y < up:
+                    continue
+                pads = [(x - VIA1_M1[0], y - VIA1_M1[1], x + VIA1_M1[0], y + VIA1_M1[1])]
+                if layer == "li1":
+                    pads.append((x - MCON_M1[0], y - MCON_M1[1], x + MCON_M1[0], y + MCON_M1[1]))
+                m2pad = (x - VIA1_M2[0], y - VIA1_M2[1], x + VIA1_M2[0], y + VIA1_M2[1])
+                if all(_clear(pd, m1, M1_SPACE) for pd in pads) and _clear(m2pad, m2, M2_SPACE):
+                    return x, y, "down" if y <= down else "up"
+    return None
+
+
+def escape_problems(lef_text: str, power=("VPWR", "VGND", "VNB", "VPB")) -> list[str]:
+    """Every signal pin of every macro of a detailed abstract has a met2 way out (met2_escape)."""
+    out = []
+    for name, macro in parse_abstract(lef_text).items():
+        for pin in macro["pins"]:
+            if pin not in power and met2_escape(macro, pin) is None:
+                out.append(f"{name}: pin {pin}: no via1 on it with a met2 way out of the cell "
+                           f"(met2 of the cell closes every column above and below it)")
+    return out
+
+
 if __name__ == "__main__":
     lef, gdir = Path(sys.argv[1]), Path(sys.argv[2])
     probs = check(lef, lambda m: gdir / m / f"{m}.gds")

@@ -74,3 +74,31 @@ def test_openroad_reaches_every_pin(built, name):
     res = pinaccess.check(name, build.BUILD / name / f"{name}.lef")
     fails = {o: p for o, p in res.items() if p}
     assert not fails, f"{name}: pins without an OpenROAD access point: {fails} (LEF {build.BUILD / name / name}.lef)"
+
+
+def test_every_pin_has_a_met2_way_out(built, tmp_path):
+    """In the detailed abstract the block flow routes with (Magic's LEF without -hide), every
+    signal pin takes a via1 with a met2 wire straight out of the cell: the flip-flops' met2 bars
+    (CLK, M) stay clear of the columns under their li1 pins (stscl/layout/route.py,
+    reserve_escape).  Without that the detailed router could leave D_N, Q_N and RESET of
+    scl_dff/scl_dffr only by met1 across a rail and never converged."""
+    from stscl.flow.views import detailed_lef
+
+    cells = [c for c in build.LAYOUT_CELLS if built(c)]
+    lef = detailed_lef(cells, tmp_path)
+    probs = lefcheck.escape_problems(lef.read_text())
+    assert not probs, "\n".join(probs)
+
+
+def test_damage_met2_bar_over_a_pin_is_caught(built, tmp_path):
+    """Damaged copy: met2 obstructions across scl_dlatch's bottom row, below and above its
+    pins (as the flip-flops' CLK and M bars were), close D_N's columns."""
+    from stscl.flow.views import detailed_lef
+
+    built("scl_dlatch")
+    text = detailed_lef(["scl_dlatch"], tmp_path).read_text()
+    macro = lefcheck.parse_abstract(text)["scl_dlatch"]
+    assert lefcheck.met2_escape(macro, "D_N") is not None
+    w = macro["size"][0]
+    macro["obs"].setdefault("met2", []).extend([(0, 300, w, 440), (0, 1300, w, 1440)])
+    assert lefcheck.met2_escape(macro, "D_N") is None

@@ -68,10 +68,11 @@ def parts(p: Plan, W: int, pos: list[Spot], framed: bool = True) -> tuple[Drawin
     return d, loads
 
 
-def finish(d: Drawing, sfb: int, pins, drain_pads: dict[str, Rect]) -> None:
-    """Route every net with more than one terminal; a plain cell's output pin is then
-    the routed stub nearest its island's drain pad."""
-    d.router.route_all({n: ts for n, ts in d.terms.items() if len(ts) > 1})
+def finish(d: Drawing, sfb: int, pins, drain_pads: dict[str, Rect], budget: int = 1500, accept=None) -> None:
+    """Route every net with more than one terminal (``budget``, ``accept``: see
+    Router.route_all); a plain cell's output pin is then the routed stub nearest its
+    island's drain pad."""
+    d.router.route_all({n: ts for n, ts in d.terms.items() if len(ts) > 1}, budget, accept)
     if not sfb:
         for net in pins:
             stubs = [rect for rect, n in d.router.li if n == net and rect.h > 4 * r("li.1")]
@@ -134,7 +135,7 @@ def input_pins(d: Drawing, p: Plan, gates: dict[str, list[Rect]]) -> None:
             if net not in inputs:
                 d.term(net, pin)
                 continue
-            d.router.reserve_access(pin, net)
+            d.router.reserve_access(pin, net, escape=True)
             if gi == 0:
                 cell.port(net, LI, pin, "input", "signal")
             if len(groups) > 1:

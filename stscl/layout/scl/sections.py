@@ -29,9 +29,13 @@ from stscl.layout.scl.draw import Drawing, draw, finish, parts
 from stscl.layout.scl.place import top_rows
 from stscl.layout.scl.plan import Plan, make_plan
 from stscl.tech.rules import r
+from stscl.verify import lefcheck
 
 TRIALS = 3  # placements of each section tried together
 MAX_WIDENINGS = 12
+# search steps of the cell router over the sections together: the met2 bars keep clear of the
+# columns under the li1 pins (Router.reserve_escape), which leaves them few levels
+ROUTE_BUDGET = 20000
 
 
 def _mv(rc: Rect, dx: int) -> Rect:
@@ -67,6 +71,7 @@ def compose(c: celltable.Cell, plans: list[Plan], widths: list[int], poss: list)
                 cell.hint(layer, _mv(rect, x))
         d.router.li += [(_mv(rect, x), n) for rect, n in sd.router.li]
         d.router.keep += [(_mv(rect, x), n) for rect, n in sd.router.keep]
+        d.router.m2_keep += [(_mv(rect, x), n) for rect, n in sd.router.m2_keep]
         for n, ts in sd.terms.items():
             d.terms.setdefault(n, []).extend(Term(n, _mv(t.pad, x)) for t in ts)
         for pt in sd.cell.ports:
@@ -87,8 +92,24 @@ def compose(c: celltable.Cell, plans: list[Plan], widths: list[int], poss: list)
         if len(rects) > 1:
             have = {t.pad for t in d.terms.get(n, [])}
             d.terms.setdefault(n, []).extend(Term(n, rc) for rc in rects if rc not in have)
-    finish(d, c.sfb, [f"{c.output}_{s}" for s in "NP"], drains)
+    # every pin the block router reaches below met2 keeps a met2 way out of the cell: the bars
+    # keep clear of the input pins' columns (Router.reserve_escape); the outputs, whose bars
+    # the search places, are checked on each complete routing
+    outs = [f"{c.output}_{s}" for s in "NP"]
+    finish(d, c.sfb, outs, drains, ROUTE_BUDGET,
+           accept=lambda: all(way_out(d.router, n) for n in outs + sorted(pin_nets - cross)))
     return cell
+
+
+def way_out(router: Router, net: str):
+    """Where the block router takes pin ``net`` up to met2 and out of the cell
+    (:func:`stscl.verify.lefcheck.met2_escape` on the routed shapes), or None."""
+    shapes: dict[str, dict[str, list]] = {}
+    for layer, items in (("li1", router.li), ("met1", router.m1), ("met2", router.m2)):
+        for rc, n in items:
+            shapes.setdefault(n, {}).setdefault(layer, []).append((rc.x1, rc.y1, rc.x2, rc.y2))
+    macro = {"size": (router.cell.width, router.cell.height), "pins": shapes, "obs": {}}
+    return lefcheck.met2_escape(macro, net) if net in shapes else None
 
 
 def _alone(p: Plan, W: int) -> tuple[int, list]:
