@@ -31,7 +31,6 @@ from stscl.tech import paths
 PLATFORM_DIR = paths.ROOT / "platform" / "stscl"
 PREP = paths.BUILD / "platform"
 RUNS = paths.BUILD / "orfs"
-MCON_GDS = (67, 44)  # sky130 mcon (drawing), as stscl/verify/lefcheck.py reads it
 
 
 def prepare(cells=None, log=print) -> Path:
@@ -48,36 +47,11 @@ def prepare(cells=None, log=print) -> Path:
     lef = detailed_lef(cells, tmp)
     for c in cells:
         shutil.copyfile(build.BUILD / c / f"{c}.gds", tmp / "gds" / f"{c}.gds")
-    lef.write_text(with_mcon_obstructions(lef.read_text(), {c: tmp / "gds" / f"{c}.gds" for c in cells}))
     shutil.rmtree(PREP, ignore_errors=True)
     tmp.rename(PREP)
     log(f"{PREP}: detailed LEF and GDS of {len(cells)} cells; tap columns at most {pitch:g} um apart "
         f"(n-diff to a tap licon <= {max(lu.values()):.2f} um, LU.2)")
     return PREP
-
-
-def with_mcon_obstructions(lef: str, gds: dict) -> str:
-    """Every mcon cut of a cell as an ``mcon`` obstruction of its MACRO.  Magic's abstract has
-    none, and the router then dropped an mcon of its own half over a cell's (KLayout ct.1_b, a
-    0.22 um cut, on synth_alu); with them it keeps the cut spacing."""
-    import klayout.db as kdb
-    out = lef
-    for c, path in gds.items():
-        ly = kdb.Layout()
-        ly.read(str(path))
-        top = ly.cell(c)
-        li = ly.find_layer(*MCON_GDS)
-        if top is None or li is None:
-            continue
-        reg = kdb.Region(top.begin_shapes_rec(li)).merged()
-        rects = [f"        RECT {b.left * ly.dbu:.3f} {b.bottom * ly.dbu:.3f} {b.right * ly.dbu:.3f} "
-                 f"{b.top * ly.dbu:.3f} ;" for b in sorted((p.bbox() for p in reg.each()),
-                                                             key=lambda b: (b.left, b.bottom))]
-        m = re.search(rf"^MACRO {c}\n.*?^  OBS\n", out, re.S | re.M)
-        if not m or not rects:
-            continue
-        out = out[:m.end()] + "      LAYER mcon ;\n" + "\n".join(rects) + "\n" + out[m.end():]
-    return out
 
 
 def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: float) -> Path:

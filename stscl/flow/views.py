@@ -91,7 +91,9 @@ def merged_lef(cells, out: Path, src: Path | None = None) -> Path:
 
 def detailed_lef(cells, run: Path) -> Path:
     """The cells' LEF as Magic writes it *without* ``-hide`` (real li1/met1
-    obstructions), from the built ``.mag``, merged into ``run/stscl_cells.lef``.
+    obstructions), from the built ``.mag``, merged into ``run/stscl_cells.lef``,
+    with every mcon and via1 cut of the built GDS as an obstruction
+    (:func:`with_cut_obstructions`).
 
     Measured: with the library's hidden LEF (one li1/met1 obstruction per
     cell) the detailed router finds no access point for 12 pins of the small
@@ -105,7 +107,42 @@ def detailed_lef(cells, run: Path) -> Path:
     for c in cells:
         if not (d / f"{c}.lef").is_file():
             raise FlowError(f"{c}: Magic wrote no LEF into {d}")
-    return merged_lef(cells, run / "stscl_cells.lef", src=d)
+    lef = merged_lef(cells, run / "stscl_cells.lef", src=d)
+    lef.write_text(with_cut_obstructions(lef.read_text(), {c: cell_dir(c) / f"{c}.gds" for c in cells}))
+    return lef
+
+
+CUTS_GDS = {"mcon": (67, 44), "via": (68, 44)}  # LEF cut layer -> sky130 GDS (drawing)
+
+
+def with_cut_obstructions(lef: str, gds: dict) -> str:
+    """Every mcon and via1 cut of a cell as an obstruction of its MACRO.  Magic's abstract
+    has none, and the router then dropped a cut of its own half over a cell's: an mcon on
+    synth_alu (KLayout ct.1_b, a 0.22 um cut), a via1 beside a flip-flop's met2-bar landing
+    in stscl_wake (via.1a, via.2 0.005 um); with them it keeps the cut spacing."""
+    import klayout.db as kdb
+    out = lef
+    for c, path in gds.items():
+        ly = kdb.Layout()
+        ly.read(str(path))
+        top = ly.cell(c)
+        if top is None:
+            continue
+        text = ""
+        for layer, gl in CUTS_GDS.items():
+            li = ly.find_layer(*gl)
+            if li is None:
+                continue
+            reg = kdb.Region(top.begin_shapes_rec(li)).merged()
+            rects = [f"        RECT {b.left * ly.dbu:.3f} {b.bottom * ly.dbu:.3f} {b.right * ly.dbu:.3f} "
+                     f"{b.top * ly.dbu:.3f} ;" for b in sorted((p.bbox() for p in reg.each()),
+                                                                 key=lambda b: (b.left, b.bottom))]
+            if rects:
+                text += f"      LAYER {layer} ;\n" + "\n".join(rects) + "\n"
+        m = re.search(rf"^MACRO {c}\n.*?^  OBS\n", out, re.S | re.M)
+        if m and text:
+            out = out[:m.end()] + text + out[m.end():]
+    return out
 
 
 def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:

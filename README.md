@@ -250,7 +250,7 @@ converters, 5 bias cells of 13 cells each; 70 cells, 4482 µm² (with 179 taps 4
 on a bias cell's net; routed netlist = synthesised one, no hd logic cell; worst path
 b[1] → sum[4] 2657 ns (tt, the committed Liberty); ORFS 133 s on 2 cores. Two things the
 platform does for this: the LEF carries each cell's mcon cuts as obstructions
-(`stscl/flow/orfs.py`; without them the router put an mcon half over a cell's, 2 × ct.1_b),
+(`stscl/flow/views.py`, also its via1 cuts, as in the block flow; without them the router put an mcon half over a cell's, 2 × ct.1_b),
 and the tap also closes both ends of every row (without it an n-diff near the core edge was
 15.3 µm from the first tap column, 44 × LU.2 in Magic).
 IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
