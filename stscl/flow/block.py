@@ -264,11 +264,10 @@ class Block:
 # the small block
 
 
-# The routed wake block leaves the register stage out: with scl_dff, scl_dffr and scl_dlatch
-# placed, OpenROAD's detailed router keeps 5-10 met1 shorts across the rails of the
-# double-height sequential cells and does not finish (reports/unmet.md, "block flow uses
-# scl_dlatch, scl_dff, scl_dffr"); the schematic checks keep it.
-ROUTED_REGISTER = False
+# The routed wake block holds the register stage.  (It was left out while the flip-flops'
+# met2 bars closed every met2 way out of their li1 pins and the detailed router kept met1
+# shorts across the rails; the bars now keep clear of them, stscl/layout/scl/sections.py.)
+ROUTED_REGISTER = True
 
 
 def wake_block(register: bool = True) -> Block:

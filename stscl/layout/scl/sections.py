@@ -9,7 +9,11 @@ one frame, and one router wires every net of the cell together:
   as the port and has every section's pin routed to it;
 * a core's output on another core's gates (the master's M on the slave's M pair)
   is a routed gate contact, as a latch's own output on its hold pair;
-* one p-well (VNB) spans the pair strips of every section.
+* one p-well (VNB) spans the pair strips of every section;
+* every pin the block router reaches below met2 keeps a met2 way out of the cell: the
+  bars keep clear of the column under each li1 input pin (``Router.reserve_escape``) and a
+  routing is taken only when the outputs have one too (:func:`way_out`).  Bars across the
+  bottom row above and below the pins left the detailed router only met1 across a rail.
 
 Search: each section alone first (the narrowest width at which it draws and routes
 by itself, with a frame), then all together at those widths over the first few

@@ -5,16 +5,16 @@ GDS and extracted netlists stay in `build/block/`.
 
 ## stscl_wake (`stscl/flow/block.py`)
 
-WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1); WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain); WAKE3 = MODE ? maj(A0 == B0, (A1 | B1) ^ (A0 & A1 & B0), A1 | B1) : (A1 | B1) & !(A0 & A1 & B0) through every SFB x2/x4 drive, A1 | B1 a maj3 with the constant 1 of scl_tie. The register stage (WAKEQ) is left out of the routed block (reports/unmet.md). CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells (plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias whose VBN/VBP are routed signal nets to every gate.
+WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1 ^ B1); WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain); WAKE3 = MODE ? maj(A0 == B0, (A1 | B1) ^ (A0 & A1 & B0), A1 | B1) : (A1 | B1) & !(A0 & A1 & B0) through every SFB x2/x4 drive, A1 | B1 a maj3 with the constant 1 of scl_tie. WAKEQ: R0 <= WAKE0 (scl_dff), R1 <= R0 & !RST (scl_dffr) at the rising CLK edge, through a scl_dlatch transparent while CLK is low. CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells (plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias whose VBN/VBP are routed signal nets to every gate.
 
 | item | value |
 |---|---|
-| instances (logic) | 40 (30 STSCL gates) |
-| cells | cmos2scl x5, scl2cmos x4, scl_and2 x1, scl_and2_sfb_1 x1, scl_and2_sfb_2 x1, scl_and2_sfb_4 x1, scl_and3 x1, scl_and3_sfb_1 x1, scl_and3_sfb_2 x1, scl_and3_sfb_4 x1, scl_buf x4, scl_buf_sfb_1 x1, scl_buf_sfb_2 x1, scl_buf_sfb_4 x1, scl_buf_vpwr x1, scl_maj3 x1, scl_maj3_sfb_1 x1, scl_maj3_sfb_2 x1, scl_maj3_sfb_4 x1, scl_mux2 x1, scl_mux2_sfb_1 x1, scl_mux2_sfb_2 x1, scl_mux2_sfb_4 x1, scl_replica_bias x1, scl_tie x1, scl_xor2 x2, scl_xor2_sfb_1 x1, scl_xor2_sfb_2 x1, scl_xor2_sfb_4 x1 |
-| die / core (um) | 94.30 x 97.92 / 83.26 x 87.04 |
-| cell area (um^2, with taps/fill-free) | 3451 |
+| instances (logic) | 46 (33 STSCL gates) |
+| cells | cmos2scl x7, scl2cmos x5, scl_and2 x1, scl_and2_sfb_1 x1, scl_and2_sfb_2 x1, scl_and2_sfb_4 x1, scl_and3 x1, scl_and3_sfb_1 x1, scl_and3_sfb_2 x1, scl_and3_sfb_4 x1, scl_buf x4, scl_buf_sfb_1 x1, scl_buf_sfb_2 x1, scl_buf_sfb_4 x1, scl_buf_vpwr x1, scl_dff x1, scl_dffr x1, scl_dlatch x1, scl_maj3 x1, scl_maj3_sfb_1 x1, scl_maj3_sfb_2 x1, scl_maj3_sfb_4 x1, scl_mux2 x1, scl_mux2_sfb_1 x1, scl_mux2_sfb_2 x1, scl_mux2_sfb_4 x1, scl_replica_bias x1, scl_tie x1, scl_xor2 x2, scl_xor2_sfb_1 x1, scl_xor2_sfb_2 x1, scl_xor2_sfb_4 x1 |
+| die / core (um) | 100.28 x 103.36 / 89.24 x 92.48 |
+| cell area (um^2, with taps/fill-free) | 3924 |
 | utilisation | 48 % |
-| wirelength (um) | 3171 |
+| wirelength (um) | 3861 |
 | tap columns (aligned, stscl/flow/taps.py) | 25.76 um apart; worst n-diff to a tap licon (LU.2 < 15 um) 12.88 um |
 | detailed-route violations | 0 |
 | pin-access repair | none needed |
@@ -24,6 +24,6 @@ WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1
 | Magic drc(full), flattened block | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (extracted vs write_verilog -include_pwr_gnd + CDL + hd spice) | match |
-| bias reach (extracted) | 39 gates/converters on the VBN/VBP of 1 bias cell(s); 0 wrong; rails separate: True |
-| ngspice tt, extracted block with routing C, clocked | min gate swing 265.2 mV over 30 gates x 96 vectors; outputs compared 384, logic errors 0 |
-| run time (s) | openroad 233.1, sta 1.0, magic 12.4, klayout 4.9, lvs 1.5, spice 147.0, total 400.9 |
+| bias reach (extracted) | 45 gates/converters on the VBN/VBP of 1 bias cell(s); 0 wrong; rails separate: True |
+| ngspice tt, extracted block with routing C, clocked | min gate swing 265.2 mV over 33 gates x 96 vectors; outputs compared 478, logic errors 0 |
+| run time (s) | openroad 176.9, sta 1.1, magic 18.9, klayout 6.1, lvs 1.8, spice 418.4, total 623.9 |

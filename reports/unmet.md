@@ -7,10 +7,9 @@ A row leaves the table only in the change that meets its figure, with the measur
 
 | figure | target | measured | where measured |
 |---|---|---|---|
-| block flow uses scl_dlatch, scl_dff, scl_dffr (issue 13) | the routed stscl_wake holds the register stage (R0 scl_dff, R1 scl_dffr, WAKEQ through scl_dlatch): route 0 violations, Magic/KLayout 0, LVS match, post-route clocked ngspice check | placed and globally routed, but OpenROAD's detailed router keeps 5–10 violations after 8 iterations — met1 shorts across the VPWR/VGND rails inside r0 (scl_dff) and r1 (scl_dffr), nets w0_n, r0_n, rst_p, rst_n — and does not finish in 45 min with 64 iterations (utilisation 0.45, 0.35 and 0.28, met1 adjustment 0.3 and 0.6 alike; no pin-access warning); so the routed block leaves the stage out (`block.ROUTED_REGISTER`); the schematic block clocks it (hand CDL, tests/flow test_wake_schematic_function_and_swing) and the array block (`make block-big`) ends each lane in a latch or flip-flop | `make block`, build/block/route_drc.rpt, stscl/flow/block.py |
 | Liberty transition tables rise with load (tests/views/test_views.py::test_liberty_structure) | every table strictly increasing along the load index | plain outputs, converters and all delays rise; source-follower transitions fall with load in 144 tt tables of the 18 SFB cells (140 at the 3000 ns input slew, 1 → 10 fF, ≤ 0.06 %: the follower's output follows the input ramp, scl_buf_sfb_1 798.13 → 797.69 ns at a 1 ns step as at 20 ns) and 2 ss tables; the largest at the 80 ns slew, 1 → 10 fF: scl_and3_sfb_4 tt 263.8 → 259.8 ns, follower transition drop max 1.52 % (ss 0.82 %) | views/lib/*.lib (committed) |
 | scl2cmos delay at ss (issue 14: no negative delays) | every cell_rise / cell_fall > 0 | ss A_P → X cell_fall at the 3000 ns input slew −385.2 … −359.8 ns (1–100 fF; scl2cmos delay min -385.2 ns), cell_rise 1937–1967 ns at the same slew (tt: 258 / 1037 ns): the converter trips away from the differential zero — DC trip point (extracted, at the replica bias) +34 mV tt, +64 ss, +30 ff, +92 sf, +126 fs: its pair sits low behind the level-shifting followers and the pfet mirror diode pulls node D down to ~0.25 V, so the A_P transistor leaves saturation before its half of the tail reaches the VBN sink's share — and a slow falling input trips it before the crossing | views/lib/stscl__ss_025C_1v00.lib, stscl/characterize/arcs.py |
-| the wake block as RTL through the whole flow (issue 14, item 4) | tests/cases/wake_detect.v → `make synth` → ORFS → Magic/KLayout DRC 0, LVS match, ngspice equal to the RTL at tt | `make synth` maps it (29 gates, 7 scl_dff, 11 cmos2scl, 3 scl2cmos, 3 bias cells) and the netlist equals the RTL on 1000 clocked random vectors (tests/synth test_wake_detector_rtl); not taken through ORFS, sign-off and ngspice (the routed wake block's flip-flops do not route, row above); the combinational tests/cases/synth_alu.v goes through ORFS clean (route 0, KLayout 0, Magic 0, LVS match) | `python -m stscl.flow.orfs synth_alu --signoff` |
+| the wake block as RTL through the whole flow (issue 14, item 4) | tests/cases/wake_detect.v → `make synth` → ORFS → Magic/KLayout DRC 0, LVS match, ngspice equal to the RTL at tt | `make synth` maps it (29 gates, 7 scl_dff, 11 cmos2scl, 3 scl2cmos, 3 bias cells) and the netlist equals the RTL on 1000 clocked random vectors (tests/synth test_wake_detector_rtl); not taken through ORFS, sign-off and ngspice (the routed wake block holds scl_dff/scl_dffr/scl_dlatch and signs off, reports/block.md); the combinational tests/cases/synth_alu.v goes through ORFS clean (route 0, KLayout 0, Magic 0, LVS match) | `python -m stscl.flow.orfs synth_alu --signoff` |
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | every delay > 0 (cmos2scl has a CMOS slew index), bias pins carry their measured capacitance, directions agree; internal power min -1.31 fJ (ss scl2cmos A_P; tt min −0.066 fJ, scl_and3 C): 176 of 234 tt and 158 of 234 ss internal-power tables hold an entry below 0 — BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | views/lib/*.lib (committed), stscl/characterize/power.py |
 | characterisation time (tests/views `test_committed_liberty_equals_regenerated`) | < 20 min on 2 workers | 28.2 min (issue 14 bench: quasi-static and AC decks, CMOS input slews; measured beside other jobs, before cmos2scl's step went from 0.5 to 2.5 ns) | `python -m stscl.characterize.charlib --out build/lib_new` |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
