@@ -2,7 +2,7 @@
 
 Written by `make range` (`python -m stscl.characterize.rangerun`); do not edit.  Every deck simulates `build/<cell>/<cell>_pex.spice` biased by the extracted `scl_replica_bias` fed by an ideal IREF. Grid: corners tt, ss, ff, sf, fs × VDD 0.7/1/1.8 V × -40/27/125 °C × IREF 1/10 nA (`stscl/tech/oppoint.py`).  Inputs: plain cells and scl2cmos at VDD and VDD − 200 mV, SFB cells through an extracted scl_buf_sfb_1 per input, cmos2scl at 0/VDD.  A point passes when every input state gives the right logic with |X_P − X_N| ≥ 200 mV (scl2cmos: X < 10 % / > 90 % of VDD).  Figures in mV are the smallest signed swing over the input states (scl2cmos: lowest high level minus highest low level).
 
-Run time 1300 s on 5 workers (grid, sweep, mc, disturb).
+Run time 1454 s on 5 workers (grid, sweep, mc, disturb).
 
 ## Summary
 
@@ -35,9 +35,9 @@ Run time 1300 s on 5 workers (grid, sweep, mc, disturb).
 | scl_maj3_sfb_4 | 35 of 90 | -0 | 5 | 27 … 62 | 3.6 … 6.7 |
 | scl_tie | 90 of 90 | 217 | 0 | 5 … 13 | 0.91 … 1.4 |
 | cmos2scl | 79 of 90 | 191 | 0 | 5 … 32 | 0.91 … 21 |
-| scl2cmos | 67 of 90 | 0 | 23 | 11 … 78 | 1.7 … 33 |
+| scl2cmos | 88 of 90 | 698 | 2 | 6 … 55 | 0.87 … 24 |
 
-scl_buf and scl_and2: 119 of 180 points pass; with their SFB cells (scl_buf, scl_buf_sfb_1, scl_and2, scl_and2_sfb_1): 194 of 360; every grid cell: 1264 of 2520.
+scl_buf and scl_and2: 119 of 180 points pass; with their SFB cells (scl_buf, scl_buf_sfb_1, scl_and2, scl_and2_sfb_1): 194 of 360; every grid cell: 1285 of 2520.
 
 ## Grid, cell by cell
 
@@ -587,20 +587,20 @@ scl_buf and scl_and2: 119 of 180 points pass; with their SFB cells (scl_buf, scl
 
 | corner | VDD | -40 °C 1 nA | -40 °C 10 nA | 27 °C 1 nA | 27 °C 10 nA | 125 °C 1 nA | 125 °C 10 nA |
 |---|---|---|---|---|---|---|---|
-| tt | 0.7 V | ✗ 0 mV wrong logic | ✗ no solution ([scl2cmos(range) @ tt] ngspice failed: Warning: Dynamic gmin) | 700 | ✗ 0 mV wrong logic | 700 | 700 |
+| tt | 0.7 V | 700 | ✗ no solution ([scl2cmos(range) @ tt] ngspice failed: Warning: Dynamic gmin) | 700 | 700 | 700 | 700 |
 | tt | 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
 | tt | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-| ss | 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 700 | ✗ 0 mV wrong logic |
-| ss | 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
+| ss | 0.7 V | 700 | ✗ no solution ([scl2cmos(range) @ ss] ngspice failed: Warning: Dynamic gmin) | 700 | 700 | 700 | 700 |
+| ss | 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
 | ss | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-| ff | 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 700 | ✗ 0 mV wrong logic | 700 | 700 |
+| ff | 0.7 V | 700 | 700 | 700 | 700 | 700 | 700 |
 | ff | 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
 | ff | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-| sf | 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 700 | 700 |
-| sf | 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
+| sf | 0.7 V | 700 | 700 | 700 | 700 | 700 | 700 |
+| sf | 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
 | sf | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
-| fs | 0.7 V | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | ✗ 0 mV wrong logic | 698 | ✗ 0 mV wrong logic |
-| fs | 1 V | 1000 | ✗ 0 mV wrong logic | 1000 | 1000 | 1000 | 1000 |
+| fs | 0.7 V | 700 | 700 | 700 | 700 | 698 | 698 |
+| fs | 1 V | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
 | fs | 1.8 V | 1800 | 1800 | 1800 | 1800 | 1800 | 1800 |
 
 ## scl_replica_bias over the grid
@@ -737,7 +737,7 @@ Extracted scl_replica_bias + scl_buf (A = 1), one supply, 27 °C.  Power-up: VDD
 
 ## Rows for reports/unmet.md
 
-136 rows (also in `build/range/unmet_rows.md`); paste them into the table of reports/unmet.md. `tests/characterize/test_range.py` allows a CI point to fail only when it is listed there.
+133 rows (also in `build/range/unmet_rows.md`); paste them into the table of reports/unmet.md. `tests/characterize/test_range.py` allows a CI point to fail only when it is listed there.
 
 | figure | target | measured | where measured |
 |---|---|---|---|
@@ -871,9 +871,6 @@ Extracted scl_replica_bias + scl_buf (A = 1), one supply, 27 °C.  Power-up: VDD
 | operating grid: cmos2scl @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV; 1 V 125 °C 1 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV; 1 V 125 °C 1 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ tt] ngspice failed: Warning: Dynamic gmin); 0.7 V 27 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 1 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 1 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic; 0.7 V 125 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 1 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 1 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 1 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 1 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic; 0.7 V 125 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl2cmos @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ tt] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl2cmos @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ ss] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | ss 0.7 V 10 nA: settles, 386 mV after, 17.0 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 17.4 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |

@@ -143,9 +143,6 @@ A row leaves the table only in the change that meets its figure, with the measur
 | operating grid: cmos2scl @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV; 1 V 125 °C 1 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV; 1 V 125 °C 1 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ tt] ngspice failed: Warning: Dynamic gmin); 0.7 V 27 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 1 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 1 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic; 0.7 V 125 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 1 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 1 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV wrong logic; 0.7 V -40 °C 10 nA: 0 mV wrong logic; 1 V -40 °C 10 nA: 0 mV wrong logic; 0.7 V 27 °C 1 nA: 0 mV wrong logic; 0.7 V 27 °C 10 nA: 0 mV wrong logic; 0.7 V 125 °C 10 nA: 0 mV wrong logic | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl2cmos @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ tt] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl2cmos @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ ss] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | ss 0.7 V 10 nA: settles, 386 mV after, 17.0 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 17.4 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
