@@ -870,15 +870,15 @@ module scl_dff (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P)) = (389.8:389.8:388.3, 389.4:389.4:388);
-        (posedge CLK_P => (Q_N -: D_P)) = (389.4:389.4:388, 389.8:389.8:388.3);
+        (posedge CLK_P => (Q_P +: D_P)) = (392.9:392.9:391.5, 393:393:391.8);
+        (posedge CLK_P => (Q_N -: D_P)) = (393:393:391.8, 392.9:392.9:391.5);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 159.9:159.9:159.6);
+        $setup(D_P, posedge CLK_P, 160.5:160.5:160.2);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 373.1:373.1:372.5);
-        $width(negedge CLK_P, 187.9:187.9:194.5);
+        $width(posedge CLK_P, 377.9:377.9:377.4);
+        $width(negedge CLK_P, 202.5:202.5:202.2);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -946,17 +946,17 @@ module scl_dffr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (390.1:390.1:388.7, 389.6:389.6:388.3);
-        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (389.6:389.6:388.3, 390.1:390.1:388.7);
+        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (393:393:391.6, 393:393:391.8);
+        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (393:393:391.8, 393:393:391.6);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 139.1:139.1:138.9);
+        $setup(D_P, posedge CLK_P, 146.5:146.5:139.3);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $setup(RESET_P, posedge CLK_P, 180.8:180.8:180.5);
+        $setup(RESET_P, posedge CLK_P, 188.4:188.4:188.1);
         $hold(posedge CLK_P, RESET_P, 0:0:0);
-        $width(posedge CLK_P, 373.3:373.3:372.6);
-        $width(negedge CLK_P, 222.6:222.6:208.4);
+        $width(posedge CLK_P, 377.9:377.9:370.5);
+        $width(negedge CLK_P, 216.4:216.4:216.1);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
