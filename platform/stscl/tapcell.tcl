@@ -21,7 +21,9 @@ if {![info exists stscl_preplace]} {
         set bw [[[lindex $biases 0] getMaster] getWidth]
         set cw [$core dx]; set ch [$core dy]
         set rows2 [expr {int($ch / (2 * $row_h))}]
-        set ncol [expr {max(1, int(round(sqrt($n * double($cw) / $ch))))}]
+        # as square as the core, but never more columns than bias cells fit side by side
+        # (the same grid as stscl/flow/pnr.py bias_sites)
+        set ncol [expr {max(1, min(int(round(sqrt($n * double($cw) / $ch))), int($cw / ($bw + 2 * $site))))}]
         set nrow [expr {int(ceil(double($n) / $ncol))}]
         if {$nrow > $rows2} { error "stscl: $n bias cells do not fit in $rows2 double rows" }
         for {set k 0} {$k < $n} {incr k} {

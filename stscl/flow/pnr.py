@@ -59,7 +59,8 @@ def bias_sites(n: int, core, bias_w: float) -> list[tuple[float, float]]:
     grid (columns x double rows), on the site grid, in R0 double rows."""
     cw, ch = core[2] - core[0], core[3] - core[1]
     rows2 = int(round(ch / (2 * ROW_H)))
-    ncol = max(1, round(math.sqrt(n * cw / ch)))
+    # as square as the core, but never more columns than bias cells fit side by side
+    ncol = max(1, min(round(math.sqrt(n * cw / ch)), int(cw // (bias_w + 2 * SITE_W))))
     nrow = math.ceil(n / ncol)
     if nrow > rows2:
         raise FlowError(f"{n} bias cells do not fit in {rows2} double rows")

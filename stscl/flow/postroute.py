@@ -15,6 +15,19 @@ from stscl.flow.views import FlowError
 from stscl.tech.oppoint import IREF, VDD, VSW
 
 
+def safe(n: str) -> str:
+    """Magic names block nets "inst/PIN" and "inst/a_1_2#": ngspice reads "/" as a division
+    in expressions, so the simulated copy has those characters replaced."""
+    return n.replace("/", "__").replace("#", "_h")
+
+
+def sim_copy(pex: Path, run: Path, top: str) -> Path:
+    """``<top>_pex_sim.spice`` in ``run``: the extracted netlist with :func:`safe` net names."""
+    sim = run / f"{top}_pex_sim.spice"
+    sim.write_text(re.sub(r"\S*[/#]\S*", lambda m: safe(m.group(0)), pex.read_text()))
+    return sim
+
+
 def post_route_spice(run: Path, top: str, b: blk.Block, corner: str = "tt", vectors: list[dict] | None = None) -> dict:
     pex = run / f"{top}_pex.spice"
     _, ports, insts = spice_structure(pex, top)
@@ -22,14 +35,7 @@ def post_route_spice(run: Path, top: str, b: blk.Block, corner: str = "tt", vect
         raise FlowError(f"{pex}: no .subckt {top}")
     rails = {"VPWR": "vdd", "VGND": "0", "VNB": "0"}
     conn = {p: rails.get(p.upper(), p.lower()) for p in ports}
-    # Magic names block nets "inst/PIN" and "inst/a_1_2#": ngspice reads "/" as a
-    # division in expressions, so simulate a copy with those characters replaced
-    def safe(n: str) -> str:
-        return n.replace("/", "__").replace("#", "_h")
-
-    sim = run / f"{top}_pex_sim.spice"
-    sim.write_text(re.sub(r"\S*[/#]\S*", lambda m: safe(m.group(0)), pex.read_text()))
-    body = f".include {sim}\nVdd vdd 0 {VDD}\n"
+    body = f".include {sim_copy(pex, run, top)}\nVdd vdd 0 {VDD}\n"
     for p in ports:
         if p.upper().startswith("IREF"):
             body += f"I{p} vdd {p.lower()} {IREF * 1e9:g}n\n"

@@ -69,10 +69,9 @@ def _simulate(files: list[Path], tb: str, td: Path, tag: str) -> dict[int, str]:
     return {int(m.group(1)): m.group(2) for m in re.finditer(r"^V(\d+) (.*)$", r.stdout, re.M)}
 
 
-def check(rtl: list[Path], top: str, netlist: Path | None = None, n: int = 2000, seed: int = 1,
-          clock: str | None = None) -> dict:
-    netlist = Path(netlist) if netlist else OUT / top / f"{top}.v"
-    ports = _ports(netlist, top)
+def random_vectors(ports, n: int, seed: int = 1, clock: str | None = None) -> list[dict]:
+    """``n`` seeded random values of every input port (IREF ports 1, the clock 0: the bench
+    clocks each vector itself)."""
     rnd = random.Random(seed)
     vectors = []
     for _ in range(n):
@@ -83,6 +82,14 @@ def check(rtl: list[Path], top: str, netlist: Path | None = None, n: int = 2000,
         if clock:
             v[clock] = 0
         vectors.append(v)
+    return vectors
+
+
+def check(rtl: list[Path], top: str, netlist: Path | None = None, n: int = 2000, seed: int = 1,
+          clock: str | None = None) -> dict:
+    netlist = Path(netlist) if netlist else OUT / top / f"{top}.v"
+    ports = _ports(netlist, top)
+    vectors = random_vectors(ports, n, seed, clock)
     rtl_ports = [p for p in ports if not p[0].startswith("IREF")]
     with tempfile.TemporaryDirectory(prefix="stscl_equiv_") as td:
         d = Path(td)

@@ -7,7 +7,7 @@ import pytest
 
 from stscl.characterize import liberty
 from stscl.characterize.liberty import lib_path
-from stscl.flow import orfs
+from stscl.flow import orfs, rtlcheck
 from stscl.synth import run as synth
 from stscl.tech import paths
 
@@ -75,13 +75,20 @@ puts "INSTANCES [llength [get_cells *]]"
 
 
 @pytest.mark.slow
-def test_orfs_routes_a_synthesised_block():
-    synth.synthesise([CASES / "synth_alu.v"], "synth_alu", log=lambda *a: None)
-    r = orfs.run_orfs("synth_alu")
+def test_orfs_routes_the_wake_detector_rtl():
+    """Issue 14 item 4: the wake-up detector RTL (tests/cases/wake_detect.v: sampled input,
+    comparator, saturating counter, sticky flag with clear; 7 scl_dff) -> make synth -> ORFS ->
+    Magic/KLayout DRC 0, LVS match, every gate on a bias cell's VBN/VBP -> ngspice on the
+    extracted block equal to the RTL on its random clocked vectors at tt."""
+    synth.synthesise([CASES / "wake_detect.v"], "wake_detect", log=lambda *a: None)
+    r = orfs.run_orfs("wake_detect")
     assert r["route_violations"] == 0, r
     assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
+    assert r["cells"].get("scl_dff", 0) >= 7, r["cells"]
     assert r["klayout_drc"] == 0, r["klayout_summary"]
-    s = orfs.signoff("synth_alu")
+    s = orfs.signoff("wake_detect")
     assert s["magic"]["drc"] == 0, s["magic"]["summary"]
     assert s["lvs"]["match"], s["lvs"]["final"]
     assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]
+    c = rtlcheck.check([CASES / "wake_detect.v"], "wake_detect", "tt")
+    assert c["compared"] >= 100 and not c["bad"], c["bad"][:5]

@@ -248,7 +248,14 @@ then `make platform` once here (the cells' GDS and detailed LEF into `build/plat
 (`python -m stscl.flow.orfs`) writes such a config under `build/orfs/<TOP>/`, runs ORFS to
 `results/stscl/<TOP>/base/6_final.gds`, checks that the routed netlist holds exactly the
 synthesised instances and runs KLayout's sky130A_mr.drc on the GDS; `--signoff` adds Magic
-DRC, extraction and netgen LVS of the routed block (the block flow's own steps). Measured on
+DRC, extraction and netgen LVS of the routed block (the block flow's own steps), and
+`python -m stscl.flow.rtlcheck <rtl.v> --top <TOP>` then runs ngspice on that extracted block
+(devices and routing capacitance) against the RTL: seeded random vectors, each clocked in,
+simulated by iverilog on the RTL and as CMOS PWL sources on the block, every output bit
+compared before the clock falls. The wake-up detector `tests/cases/wake_detect.v` (CI:
+`tests/flow/test_platform.py`): 29 gates, 7 scl_dff, 11 + 3 converters, 3 bias cells (VBN
+fan-out 14/14/15); ORFS 231 s, 0 route violations, KLayout 0, Magic 0, LVS match; ngspice at
+tt, 40 vectors, 120 output bits, 0 wrong, every output within 1 mV of a rail. Measured on
 `tests/cases/synth_alu.v` (4-bit add/subtract, compare, parity, selector): 45 gates, 11 + 9
 converters, 5 bias cells of 13 cells each; 70 cells, 4482 µm² (with 179 taps 4706 µm²), core
 12568 µm²; 0 route violations, KLayout 0, Magic 0, LVS "Circuits match uniquely", every VBN/VBP

@@ -8,7 +8,6 @@ A row leaves the table only in the change that meets its figure, with the measur
 | figure | target | measured | where measured |
 |---|---|---|---|
 | Liberty transition tables rise with load (tests/views/test_views.py::test_liberty_structure) | every table strictly increasing along the load index | plain outputs, converters and all delays rise; source-follower transitions fall with load in 144 tt tables of the 18 SFB cells (140 at the 3000 ns input slew, 1 → 10 fF, ≤ 0.06 %: the follower's output follows the input ramp, scl_buf_sfb_1 798.13 → 797.69 ns at a 1 ns step as at 20 ns) and 2 ss tables; the largest at the 80 ns slew, 1 → 10 fF: scl_and3_sfb_4 tt 263.8 → 259.8 ns, follower transition drop max 1.52 % (ss 0.82 %) | views/lib/*.lib (committed) |
-| the wake block as RTL through the whole flow (issue 14, item 4) | tests/cases/wake_detect.v → `make synth` → ORFS → Magic/KLayout DRC 0, LVS match, ngspice equal to the RTL at tt | `make synth` maps it (29 gates, 7 scl_dff, 11 cmos2scl, 3 scl2cmos, 3 bias cells) and the netlist equals the RTL on 1000 clocked random vectors (tests/synth test_wake_detector_rtl); not taken through ORFS, sign-off and ngspice (the routed wake block holds scl_dff/scl_dffr/scl_dlatch and signs off, reports/block.md); the combinational tests/cases/synth_alu.v goes through ORFS clean (route 0, KLayout 0, Magic 0, LVS match) | `python -m stscl.flow.orfs synth_alu --signoff` |
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | every delay > 0 (cmos2scl has a CMOS slew index; scl2cmos, its trip point centred, +4..+8 mV at the five corners, no longer falls early), bias pins carry their measured capacitance, directions agree; internal power min -9.021 fJ: ss scl2cmos A_P at the 3000 ns slew (tt +5.15 fJ there) — the redesigned converter draws 28.5 nA with A low and 19.4 nA with A high, and the converters' baseline steps between the settled currents at the output crossings, ~1.1 µs after the input at ss; the STSCL cells: min −0.066 fJ (scl_and3 C, tt), 176 of 234 tt and 158 of 234 ss internal-power tables hold an entry below 0 — BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | views/lib/*.lib (committed), stscl/characterize/power.py |
 | CI run time and characterisation time (tests/views test_committed_liberty_equals_regenerated) | the whole `.ci/run` ≤ 60 min on 2 cores; the Liberty regeneration ≤ 30 min of both cores (CPU ≤ 3600 s) | characterisation 3455 CPU-s (697 s on 6 workers, 35 cells × 2 corners); the last clean-clone `.ci/run` pinned to 2 cores took 59.9 min (pytest 55.5 min, the regeneration run serially); it now runs in the background beside the single-threaded tests (tests/conftest.py) | `taskset -c 0,1 .ci/run` on a clean clone |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
