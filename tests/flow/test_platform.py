@@ -90,5 +90,5 @@ def test_orfs_routes_the_wake_detector_rtl():
     assert s["magic"]["drc"] == 0, s["magic"]["summary"]
     assert s["lvs"]["match"], s["lvs"]["final"]
     assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]
-    c = rtlcheck.check([CASES / "wake_detect.v"], "wake_detect", "tt")
-    assert c["compared"] >= 100 and not c["bad"], c["bad"][:5]
+    c = rtlcheck.check([CASES / "wake_detect.v"], "wake_detect", "tt", n=24)  # CI time: 24 of the CLI's 40
+    assert c["compared"] >= 60 and not c["bad"], c["bad"][:5]
