@@ -264,14 +264,7 @@ class Block:
 # the small block
 
 
-# The routed wake block holds the register stage.  (It was left out while the flip-flops'
-# met2 bars closed every met2 way out of their li1 pins and the detailed router kept met1
-# shorts across the rails; the bars now keep clear of them, stscl/layout/scl/sections.py.)
-ROUTED_REGISTER = True
-
-
-def wake_block(register: bool = True) -> Block:
-    """The wake-up block; ``register``: with the register stage (CLK, RST, WAKEQ)."""
+def wake_block() -> Block:
     b = Block("stscl_wake")
     b.add_bias(0)
     a0, a1, b0, b1, mode = (b.cmos_in(p) for p in ("A0", "A1", "B0", "B1", "MODE"))
@@ -313,18 +306,17 @@ def wake_block(register: bool = True) -> Block:
     q = b.gate("scl_and3_sfb_4", "q3", A=n, B=o1, C=~k)
     z = b.gate("scl_mux2_sfb_4", "z3", S=m4, A=q, B=n)  # MODE ? n : q
     zb = b.gate("scl_buf", "z3b", A=z)
-    if register:  # R0 <= WAKE0, R1 <= R0 & !RST, WAKEQ = R1 latched while CLK is high
-        clk, rst = b.cmos_in("CLK"), b.cmos_in("RST")
-        r0 = b.gate("scl_dff", "r0", D=w0, CLK=clk)
-        r1 = b.gate("scl_dffr", "r1", D=r0, CLK=clk, RESET=rst)
-        wq = b.gate("scl_dlatch", "lq", D=r1, CLK=~clk)
+    # the register stage: R0 <= WAKE0, R1 <= R0 & !RST, WAKEQ = R1 latched while CLK is high
+    clk, rst = b.cmos_in("CLK"), b.cmos_in("RST")
+    r0 = b.gate("scl_dff", "r0", D=w0, CLK=clk)
+    r1 = b.gate("scl_dffr", "r1", D=r0, CLK=clk, RESET=rst)
+    wq = b.gate("scl_dlatch", "lq", D=r1, CLK=~clk)
     b.cmos_out("WAKE0", w0b)
     b.cmos_out("WAKE1", w1)
     b.cmos_out("WAKE2", w2)
-    if register:
-        b.cmos_out("WAKEQ", wq)
+    b.cmos_out("WAKEQ", wq)
     b.cmos_out("WAKE3", zb)
-    missing = set(ROW_CELLS if register else set(ROW_CELLS) - set(SEQ_CELLS)) - set(b.cells_used())
+    missing = set(ROW_CELLS) - set(b.cells_used())
     if missing:
         raise BlockError(f"stscl_wake misses row cells {sorted(missing)}")
     return b
@@ -453,7 +445,7 @@ def write(b: Block, out_dir: Path) -> Path:
 def main(argv: list[str]) -> int:
     which = argv[0] if argv else "wake"
     if which == "wake":
-        b = wake_block(ROUTED_REGISTER)
+        b = wake_block()
         p = write(b, BUILD / "block")
     else:
         n = int(argv[1]) if len(argv) > 1 else 200

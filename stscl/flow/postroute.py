@@ -15,6 +15,9 @@ from stscl.flow.views import FlowError
 from stscl.tech.oppoint import IREF, VDD, VSW
 
 
+RAILS = {"VPWR": "vdd", "VGND": "0", "VNB": "0"}  # block supply ports -> deck nets
+
+
 def safe(n: str) -> str:
     """Magic names block nets "inst/PIN" and "inst/a_1_2#": ngspice reads "/" as a division
     in expressions, so the simulated copy has those characters replaced."""
@@ -33,8 +36,7 @@ def post_route_spice(run: Path, top: str, b: blk.Block, corner: str = "tt", vect
     _, ports, insts = spice_structure(pex, top)
     if not ports:
         raise FlowError(f"{pex}: no .subckt {top}")
-    rails = {"VPWR": "vdd", "VGND": "0", "VNB": "0"}
-    conn = {p: rails.get(p.upper(), p.lower()) for p in ports}
+    conn = {p: RAILS.get(p.upper(), p.lower()) for p in ports}
     body = f".include {sim_copy(pex, run, top)}\nVdd vdd 0 {VDD}\n"
     for p in ports:
         if p.upper().startswith("IREF"):

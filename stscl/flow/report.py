@@ -26,9 +26,8 @@ def report(res: dict, big: dict | None = None) -> str:
          "WAKE2 = MODE & ((A == B) & A0 | (A0 ^ B0)) through maj3/and3 (SFB, then plain); "
          "WAKE3 = MODE ? maj(A0 == B0, (A1 | B1) ^ (A0 & A1 & B0), A1 | B1) : (A1 | B1) & !(A0 & A1 & B0) "
          "through every SFB x2/x4 drive, A1 | B1 a maj3 with the constant 1 of scl_tie. "
-         + ("WAKEQ: R0 <= WAKE0 (scl_dff), R1 <= R0 & !RST (scl_dffr) at the rising CLK edge, "
-            "through a scl_dlatch transparent while CLK is low. " if "scl_dff" in r["cells"]
-            else "The register stage (WAKEQ) is left out of the routed block (reports/unmet.md). ") +
+         "WAKEQ: R0 <= WAKE0 (scl_dff), R1 <= R0 & !RST (scl_dffr) at the rising CLK edge, "
+         "through a scl_dlatch transparent while CLK is low. "
          "CMOS in through cmos2scl, out through scl2cmos; bit 0 in plain cells, bit 1 in SFB cells "
          "(plain -> SFB at the SFB inputs, SFB -> plain through scl_buf); one scl_replica_bias "
          "whose VBN/VBP are routed signal nets to every gate.", "",

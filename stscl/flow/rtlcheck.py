@@ -21,30 +21,22 @@ import numpy as np
 
 from stscl.characterize import spice
 from stscl.flow import clocked
-from stscl.flow.postroute import sim_copy
+from stscl.flow.orfs import RUNS
+from stscl.flow.postroute import RAILS, sim_copy
 from stscl.flow.signoff import spice_structure
 from stscl.flow.views import FlowError
 from stscl.synth import equiv
 from stscl.tech.oppoint import IREF, VDD
 
-RUNS = Path(__file__).resolve().parents[2] / "build" / "orfs"
 N_VECTORS = 40
 
 
-def _bit_nets(ports: list, top_ports: list[str]) -> dict:
+def _bit_nets(top_ports: list[str]) -> dict:
     """Subckt port -> deck net: rails, IREF nodes, one net per input/output bit."""
-    rails = {"VPWR": "vdd", "VGND": "0", "VNB": "0"}
     out = {}
     for p in top_ports:
         base, _, bit = p.partition("[")
-        if p.upper() in rails:
-            out[p] = rails[p.upper()]
-        else:
-            out[p] = f"n_{base.lower()}" + (f"_{bit.rstrip(']')}" if bit else "")
-    known = {n for n, _, _ in ports}
-    missing = [n for n in known if not any(p.partition("[")[0] == n for p in top_ports)]
-    if missing:
-        raise FlowError(f"ports {missing} of the netlist are not ports of the extracted block")
+        out[p] = RAILS.get(p.upper()) or f"n_{base.lower()}" + (f"_{bit.rstrip(']')}" if bit else "")
     return out
 
 
@@ -63,7 +55,7 @@ def check(rtl: list[Path], top: str, corner: str = "tt", n: int = N_VECTORS, see
     _, top_ports, _ = spice_structure(pex, top)
     if not top_ports:
         raise FlowError(f"{pex}: no .subckt {top}")
-    nets = _bit_nets(ports, top_ports)
+    nets = _bit_nets(top_ports)
     step = clocked.STEP_S.get(corner, max(clocked.STEP_S.values()))
     body = f".include {sim_copy(pex, run / 'signoff', top)}\nVdd vdd 0 {VDD}\n"
     for name, d, w in ports:

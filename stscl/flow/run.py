@@ -95,7 +95,7 @@ def main_big(argv: list[str]) -> int:
 def main(argv: list[str]) -> int:
     if argv and argv[0] == "big":
         return main_big(argv)
-    b = blk.wake_block(blk.ROUTED_REGISTER)
+    b = blk.wake_block()
     cfg = Config(b.name, BUILD / "block")
     t0 = time.time()
     try:

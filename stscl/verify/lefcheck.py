@@ -9,6 +9,8 @@ import re
 import sys
 from pathlib import Path
 
+from stscl.tech.rules import r
+
 # GDS (drawing, label) layers of the pin layers (sky130 layer map)
 PIN_LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5))}
 
@@ -96,11 +98,14 @@ def check(lef: Path, gds_for) -> list[str]:
 # met2 way out of a pin (the detailed abstract: Magic's LEF without -hide)
 
 _UM = 1000  # nm per um
-VIA1_M1, VIA1_M2 = (160, 130), (130, 160)  # half sizes of M1M2_PR's met1 and met2 pads (the hd tech LEF)
-MCON_M1 = (145, 115)  # L1M1_PR's met1 pad
-MCON = 85
-M1_SPACE = M2_SPACE = 140
-M2_WIRE = 70  # half of met2.1
+# half sizes from the rule table: M1M2_PR's met1 and met2 pads (via1 plus its one-direction
+# overlap), L1M1_PR's met1 pad (mcon plus met1.5 / met1.4), the mcon, a met2 wire
+VIA1_M1 = (r("via1.m") // 2 + r("via1.dir"), r("via1.m") // 2)
+VIA1_M2 = (r("via1.m") // 2, r("via1.m") // 2 + r("via1.dir"))
+MCON_M1 = (r("ct.1") // 2 + r("met1.5"), r("ct.1") // 2 + r("met1.4"))
+MCON = r("ct.1") // 2
+M1_SPACE, M2_SPACE = r("met1.2"), r("met2.2")
+M2_WIRE = r("met2.1") // 2
 
 
 def parse_abstract(text: str) -> dict[str, dict]:

@@ -93,7 +93,7 @@ def routed():
     res_file = views.BUILD / "block" / "result.json"
     if res_file.is_file():
         return json.loads(res_file.read_text())
-    b = block.wake_block(block.ROUTED_REGISTER)
+    b = block.wake_block()
     try:
         return run.run_block(b, pnr.Config(b.name, views.BUILD / "block"))
     except (views.FlowError, tools.ToolError) as e:
