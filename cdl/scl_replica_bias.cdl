@@ -14,6 +14,13 @@
 * CP (VBP to VPWR: an nfet_01v8_lvt with gate VPWR, channel on VBP, inverted at every
 *   grid point, VGS = VDD - VBP >= 0.5 V) holds VBP against supply steps and load kicks;
 *   CN filters VBN (small, so that VBN settles within the power-up ramp at IREF = 1 nA).
+* Load-on clamp (125 C): the loads' p+ source / n-well junction, forward biased by the
+*   swing, alone carries a tail unit at ~0.31 V (1 nA at ~0.21 V) at 125 C, below the PTAT
+*   target (~0.43 V): VBP would run to VDD, the load channels turn off and the high output
+*   droops.  QC1 (lvt, 8x, gate VBP) / QC2 (nfet_01v8, gate REP, drain VPWR) on the unit tail
+*   QT compare VBP with REP - delta (delta ~ Vt(nfet_01v8) - Vt(lvt) + nUT ln 8 ~ 0.15 V);
+*   above it QD/QM (1:4) inject the tail into X, which lowers the sensor's target.  At 27 C
+*   VBP sits ~0.3 V below REP and QC2 carries the tail (10 nA at IREF 10 nA).
 .SUBCKT scl_replica_bias IREF VBN VBP VGND VNB VPWR
 XMR1 IREF IREF VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
 XMPS IREF VPWR VBN VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
@@ -36,4 +43,9 @@ XPUF VBP PG VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1 m=4
 XNSK VBP VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2
 XCP VBP VPWR VBP VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1.5 m=11
 XCN VGND VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
+XQT CT VBN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
+XQC1 CD VBP CT VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 m=8
+XQC2 VPWR REP CT VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XQD CD CD VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1
+XQM X CD VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1 m=4
 .ENDS scl_replica_bias

@@ -264,6 +264,16 @@ CIRCUITS: dict[str, Circuit] = {
             ("NSK", "VBP", "VBN", "VGND", "VNB", replace(TAIL, m=1)),
             ("CP", "VBP", "VPWR", "VBP", "VNB", Device(NFET_LVT, 0.84, 1.5, m=11)),
             ("CN", "VGND", "VBN", "VGND", "VNB", Device(NFET_LVT, 0.42, 2.0, m=2)),
+            # load-on clamp (issue 12, 125 C): when VBP rises above REP - delta (delta = the
+            # nfet_01v8 / nfet_01v8_lvt Vt step + nUT ln 8, ~0.15 V), the pair QC1 (lvt, 8x, gate
+            # VBP) takes the unit tail QT from QC2 (nfet_01v8, gate REP, drain VPWR) and QD/QM
+            # (1:4) inject it into X: the sensor's target drops instead of VBP running to VDD
+            # where the loads' p+/n-well source junction alone cannot hold the swing.
+            ("QT", "CT", "VBN", "VGND", "VNB", TAIL),
+            ("QC1", "CD", "VBP", "CT", "VNB", Device(NFET_LVT, 0.42, 0.5, m=8)),
+            ("QC2", "VPWR", "REP", "CT", "VNB", Device(NFET, 0.42, 0.5)),
+            ("QD", "CD", "CD", "VPWR", "VPWR", _REF_P),
+            ("QM", "X", "CD", "VPWR", "VPWR", replace(_REF_P, m=4)),
         )),
         Circuit("cmos2scl", ("A", "X_P", "X_N", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("IP", "AB", "A", "VPWR", "VPWR", _INV_P),

@@ -108,7 +108,8 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     # zone 3: the VBN block (bottom row) under the CP block (top row; L 1.5: its drains
     # stay clear of the VBN block's drains at the rail)
     blk_x1 = rx[-1] + r("li.1") // 2 + r("li.3")
-    vb_cols = ["REP"] * D["NSR"].m + ["X"] * D["NSA"].m + ["VBP"] * D["NSK"].m + ["VGND"] * D["CN"].m
+    vb_cols = (["REP"] * D["NSR"].m + ["X"] * D["NSA"].m + ["VBP"] * D["NSK"].m + ["VGND"] * D["CN"].m
+               + ["CT"] * D["QT"].m)
     c = r("licon.1")
     side = r("licon.8a") + c + r("licon.14")
 
@@ -117,7 +118,24 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
 
     vb_w = blk_w(len(vb_cols), nm(D["NSR"].w))
     cp_w = blk_w(D["CP"].m, nm(D["CP"].w))
-    W = ceil_to(blk_x1 + max(vb_w, cp_w) + r("difftap.9") + sx2, site)
+    # zone 4, the load-on clamp: the pair QC1 (lvt) / QC2 (nfet_01v8) as two n-strips beside
+    # the bottom VGND rail, the mirror QD/QM (pfet) standing on VPWR in a VPWR well that runs
+    # into the right stub; a p-tap in each row
+    q1, q2, qd = D["QC1"], D["QC2"], D["QD"]
+    q1_items = _chain(["CD" if k % 2 == 0 else "CT" for k in range(q1.m + 1)], [("g", "VBP", nm(q1.l), q1.model)] * q1.m)
+    q2_items = _chain(["CT", "VPWR"], [("g", "REP", nm(q2.l), q2.model)])
+    qm_nets = ["CD", "VPWR"] + ["X" if k % 2 == 0 else "VPWR" for k in range(D["QM"].m)]
+    qm_items = _chain(qm_nets, [("g", "CD", nm(qd.l), qd.model)] * (len(qm_nets) - 1))
+    x_q1 = blk_x1 + vb_w + r("difftap.3")
+    q1_w = strip_width(q1_items)
+    x_q2 = x_q1 + q1_w + r("difftap.3") + r("lvtn.fet")
+    q2_w = strip_width(q2_items, {"REP": "right"})
+    x_tq = ceil_to(x_q2 + q2_w + end_pc_room() + r("nsd.5a") + r("nsdm.1"), site)  # bottom p-tap site
+    x_w4 = blk_x1 + max(vb_w, cp_w) + r("difftap.9")  # the zone's VPWR well, right of both blocks
+    x_qm = x_w4 + enc
+    qm_w = strip_width(qm_items, {"CD": 0})
+    x_tt = ceil_to(x_qm, site)  # top p-tap site, under the mirror (near the top rail)
+    W = ceil_to(max(x_tq + site, x_qm + qm_w + enc, x_tt + site) + r("difftap.9") + sx2, site)
     ctx = Ctx(name, W // site)
     cell, H = ctx.cell, ctx.H
     up, hang = Local(cell, RH, 1, p=True), Local(cell, RH, -1, p=True)
@@ -186,6 +204,13 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     vbn_block(ctx, blk_x1, vb_cols, D["NSR"], top=False, gate="VBN", pin=True, pin_class="output")
     ctx.term("VBN", cell.ports[-1].rect)
     vbn_block(ctx, blk_x1, ["VBP"] * D["CP"].m, D["CP"], top=True, gate="VPWR", pin=False, src="VBP")
+    # --- zone 4: load-on clamp ----------------------------------------------------------------
+    hook(strip(ctx, bot, x_q1, yd, nm(q1.w), q1_items))
+    hook(strip(ctx, bot, x_q2, yd, nm(q2.w), q2_items, {"REP": "right"}))
+    ptap(ctx, x_tq, top=False)
+    hook(strip(ctx, up, x_qm, ypd, nm(qd.w), qm_items, {"CD": 0}))
+    ptap(ctx, x_tt, top=True)
+    vpwr_well(ctx, x_w4, ctx.W + r("hd.nwell.ovh"))
     ctx.route()
     return cell
 
