@@ -160,3 +160,71 @@ def grid_jobs(cells=GRID_CELLS, corners=PROCESS_CORNERS) -> list[tuple[str, str]
             raise CharError(n, "-", f"not a grid cell (known: {', '.join(GRID_CELLS)})")
     cost = {n: len(ccell(n).states) * (3 if ccell(n).sfb else 1) for n in cells}
     return sorted(itertools.product(cells, corners), key=lambda j: -cost[j[0]])
+
+
+# --------------------------------------------------------------------------
+# reach: what any VBP could give (is a failing point the bias cell's or the cell's?)
+# --------------------------------------------------------------------------
+# The failing classes of the grid whose cause is the cell, not the bias: at 125 degC the loads'
+# p+ source / n-well junction, forward biased by the swing, carries the 1 nA tail by itself near
+# 0.2 V; at 0.7 V -40 degC the pfet_01v8 load cannot carry a 10 nA tail with VSG <= VDD.
+REACH_CELLS = ("scl_buf", "scl_and2")
+REACH_POINTS = tuple((v, 125.0, 1e-9) for v in GRID_VDDS) + ((0.7, -40.0, 10e-9),)
+REACH_STEP = 0.02  # V, VBP sweep step
+
+
+def _reach_control(c: CCell, points: list) -> tuple[str, list]:
+    out = "v(xp)-v(xn)"
+    ctl, idx, temp = "", [], None
+    for p, (vdd, t, iref) in enumerate(points):
+        if t != temp:
+            ctl += f"option temp={t:g}\n"
+            temp = t
+        ctl += "".join(f"alter {s}={vdd:g}\n" for s in ("vdd", "vdut", "vb")) + f"alter iref={iref:g}\n"
+        n = int(round(vdd / REACH_STEP))
+        for k in range(n + 1):
+            ctl += f"alter vvbp={k * REACH_STEP:.4f}\n"
+            ctl += spice.op_states([_alters(c, st, vdd) for st in c.states], {f"o{p}v{k}s": out})
+        idx.append((p, n))
+    return ctl, idx
+
+
+def reach_job(name: str, corner: str, points=REACH_POINTS) -> dict:
+    """Per point: the largest smallest-signed swing (over the input states) that ``name`` reaches for
+    any VBP from 0 to VDD (an ideal source; VBN from the extracted bias fed by IREF), and that VBP.
+    A point whose best is below VSW is out of reach of any bias cell: the load or pair limits it."""
+    points = list(points)
+    c = ccell(name)
+    if c.sfb or not c.out_diff or not c.in_diff:
+        raise CharError(name, corner, "reach: plain differential cells only")
+    t0 = time.time()
+    nl = Netlists([name], allow_cdl_bias=False)
+    try:
+        body = (nl.includes(name) + supply("vdd", "vdut", "vb", vdd=1.0) + f"Iref vb iref {nl.iref}\n"
+                + nl.inst("bias", "scl_replica_bias", {"IREF": "iref", "VBN": "vbn", "VBP": "vbp_bias", "VGND": "0",
+                                                       "VNB": "0", "VPWR": "vb"})
+                + "Vvbp vbp 0 DC 0\n")
+        ins = {}
+        for i in c.inputs:
+            li = i.lower()
+            body += f"V{li}p {li}p 0 DC 0\nV{li}n {li}n 0 DC 0\n"
+            ins.update({f"{i}_P": f"{li}p", f"{i}_N": f"{li}n"})
+        body += nl.inst("dut", name, conn_of(c, "", "vdut", ins, {"X_P": "xp", "X_N": "xn"}, ""))
+        res = []
+        for pt in points:  # one deck per point: a point without a solution stays one point
+            ctl, idx = _reach_control(c, [pt])
+            try:
+                r = spice.run(body, ctl, cell=f"{name}(reach)", corner=corner, timeout=1800)
+            except spice.SpiceError as e:
+                res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": None, "vbp": None, "error": str(e)})
+                continue
+            _p, n = idx[0]
+            best, at = -9.0, 0.0
+            for k in range(n + 1):
+                sw = min((r[f"o0v{k}s{j}"] if c.f(st) else -r[f"o0v{k}s{j}"]) for j, st in enumerate(c.states))
+                if sw > best:
+                    best, at = sw, k * REACH_STEP
+            res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": best, "vbp": at, "error": ""})
+    finally:
+        nl.cleanup()
+    return {"cell": name, "corner": corner, "points": res, "seconds": time.time() - t0}

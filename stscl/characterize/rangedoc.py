@@ -55,13 +55,16 @@ def unmet_rows(res: dict) -> list[str]:
     """Markdown rows (figure | target | measured | where) of every failing grid point (one row per
     cell and corner), Monte-Carlo group and disturbance bench."""
     rows = []
+    reach = _reach_index(res)
     for r in sorted(res["grid"], key=lambda r: (oprange.GRID_CELLS.index(r["cell"]),
                                                  PROCESS_CORNERS.index(r["corner"]))):
         bad = [p for p in r["points"] if not p["ok"]]
         if not bad:
             continue
         meas = (f"passes {len(r['points']) - len(bad)} of {len(r['points'])}; fails: "
-                + "; ".join(f"{oprange.point_tag(p['vdd'], p['temp'], p['iref'])}: {_point_text(p)}" for p in bad))
+                + "; ".join(f"{oprange.point_tag(p['vdd'], p['temp'], p['iref'])}: {_point_text(p)}"
+                            + _reach_text(reach.get((r["cell"], r["corner"], p["vdd"], p["temp"], p["iref"])))
+                            for p in bad))
         rows.append(f"| {grid_key(r['cell'], r['corner'])} | {TARGET_GRID} | {meas} | {WHERE} |")
     for key, st in mc_summaries(res).items():
         cell, variant, ik, _ = key.split()
@@ -84,6 +87,43 @@ def unmet_rows(res: dict) -> list[str]:
             rows.append(f"| {f['kind']} job {f['key']} (issue 12) | runs | "
                         f"{f['error'][:150].replace('|', '/')} | {WHERE} |")
     return rows
+
+
+def _reach_index(res: dict) -> dict:
+    return {(r["cell"], r["corner"], p["vdd"], p["temp"], p["iref"]): p for r in res.get("reach", []) for p in r["points"]}
+
+
+def _reach_text(q: dict | None) -> str:
+    """' (any VBP: best 199 mV, out of reach)' for a point the reach bench measured."""
+    if q is None:
+        return ""
+    if q.get("error") or q["best"] is None:
+        return " (any VBP: no solution)"
+    return (f" (any VBP 0…VDD: best {_mv(q['best'])} mV at {q['vbp']:.2f} V"
+            + (", out of reach" if q["best"] < VSW else "") + ")")
+
+
+def _reach_section(res: dict) -> list[str]:
+    """Best swing with an ideal VBP at the points the cells themselves limit (oprange.reach_job)."""
+    if not res.get("reach"):
+        return []
+    grid = {(r["cell"], r["corner"], p["vdd"], p["temp"], p["iref"]): p for r in res["grid"] for p in r["points"]}
+    L = ["## What any VBP gives", "",
+         "The same extracted cell with VBN from the extracted bias cell and VBP from an ideal source swept from 0 to "
+         f"VDD in {oprange.REACH_STEP * 1e3:.0f} mV steps (`oprange.reach_job`): the best smallest signed swing over "
+         "the input states.  Below 200 mV no bias cell can make the point pass: at 125 °C 1 nA the loads' p+ "
+         "source / n-well junction, forward biased by the swing, carries the tail by itself near 0.2 V; at 0.7 V "
+         "−40 °C 10 nA the pfet_01v8 load cannot carry the tail with VSG ≤ VDD (VBP = 0 is its best).", "",
+         "| cell | corner | point | with scl_replica_bias (mV) | best with any VBP (mV) | at VBP (V) |",
+         "|---|---|---|---|---|---|"]
+    for r in sorted(res["reach"], key=lambda r: (r["cell"], PROCESS_CORNERS.index(r["corner"]))):
+        for q in r["points"]:
+            g = grid.get((r["cell"], r["corner"], q["vdd"], q["temp"], q["iref"]))
+            L.append(f"| {r['cell']} | {r['corner']} | {oprange.point_tag(q['vdd'], q['temp'], q['iref'])} | "
+                     f"{_point_text(g) if g else 'n/c'} | "
+                     + ("no solution" if q["best"] is None else _mv(q["best"]) + ("" if q["best"] >= VSW else " ✗"))
+                     + f" | {'n/c' if q['vbp'] is None else format(q['vbp'], '.2f')} |")
+    return L + [""]
 
 
 def _disturb_text(d: dict) -> str:
@@ -245,6 +285,7 @@ def write_report(res: dict, path: Path = REPORT) -> Path:
     L += _sweep_section(res)
     L += _mc_section(res)
     L += _disturb_section(res)
+    L += _reach_section(res)
     rows = unmet_rows(res)
     block = ["| figure | target | measured | where measured |", "|---|---|---|---|"] + rows
     L += ["", "## Rows for reports/unmet.md", "",

@@ -8,7 +8,8 @@ with progress, then reports/operating_range.md and the plots in build/range/.
 
 Parts: ``grid`` (:mod:`.oprange`, every grid cell x corner), ``sweep`` (scl_buf and scl_buf_sfb_1
 swing against VDD, temperature and IREF, for the plots), ``mc`` (:mod:`.montecarlo`), ``disturb``
-(:mod:`.disturb`).  Every job is one or a few ngspice decks; ``workers`` run at once (one ngspice
+(:mod:`.disturb`), ``reach`` (:func:`.oprange.reach_job`: the best swing any VBP gives at the grid
+points the cells themselves limit).  Every job is one or a few ngspice decks; ``workers`` run at once (one ngspice
 thread each).  A job that fails outright is reported by name and counted as failing, never
 skipped silently.
 
@@ -40,7 +41,7 @@ from stscl.tech.oppoint import (GRID_IREFS, GRID_TEMP_NOM, MC_SAMPLES, MC_SAMPLE
 OUT = paths.BUILD / "range"
 RESULTS = OUT / "results.json"
 EXPECT = paths.CASES / "range_expect.json"
-PARTS = ("grid", "sweep", "mc", "disturb")
+PARTS = ("grid", "sweep", "mc", "disturb", "reach")
 
 SWEEP_CELLS = ("scl_buf", "scl_buf_sfb_1")
 SWEEP_VDDS = tuple(round(0.6 + 0.05 * k, 2) for k in range(25))  # 0.6 .. 1.8 V
@@ -91,6 +92,10 @@ def disturb_jobs(corners=PROCESS_CORNERS) -> list:
             for j in disturb.disturb_jobs(corners)]
 
 
+def reach_jobs(cells=oprange.REACH_CELLS, corners=PROCESS_CORNERS) -> list:
+    return [("reach", f"{n} @ {c}", oprange.reach_job, (n, c)) for n in cells for c in corners]
+
+
 def ci_jobs() -> list:
     pts = oprange.grid_points(CI_VDDS, CI_TEMPS, GRID_IREFS)
     return grid_jobs(CI_CELLS, PROCESS_CORNERS, pts) + mc_jobs(MC_SAMPLES_CI, cells=("scl_buf",), variants=("both",))
@@ -100,6 +105,9 @@ def _describe(kind: str, r: dict) -> str:
     if kind in ("grid", "sweep"):
         ok = sum(p["ok"] for p in r["points"])
         return f"{ok} of {len(r['points'])} points pass"
+    if kind == "reach":
+        return "best swing with any VBP: " + ", ".join("n/c" if p["best"] is None else f"{1e3 * p['best']:.0f} mV"
+                                                        for p in r["points"])
     if kind == "mc":
         s = r["samples"]
         return "; ".join(f"{k} A: {sum(x['irefs'][k]['min_swing'] >= oprange.VSW for x in s)} of {len(s)} >= 200 mV"
@@ -225,6 +233,7 @@ def main(argv: list[str]) -> int:
         jobs += sweep_jobs() if "sweep" in parts else []
         jobs += mc_jobs(a.mc_samples) if "mc" in parts else []
         jobs += disturb_jobs() if "disturb" in parts else []
+        jobs += reach_jobs() if "reach" in parts else []
         print(f"range: {len(jobs)} jobs ({', '.join(parts)}) on {a.workers} workers", flush=True)
         res = run_jobs(jobs, a.workers)
         res["runs"] = [{"parts": parts, "seconds": res["seconds"], "workers": a.workers}]

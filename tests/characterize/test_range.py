@@ -176,3 +176,17 @@ def test_grid_deck_without_solution_is_rerun_per_point(monkeypatch):
     bad = by["1.8 V 125 °C 10 nA"]
     assert not bad["ok"] and "planted" in bad["error"] and math.isnan(bad["min_swing"])
     assert by["1 V 27 °C 10 nA"]["ok"] and by["1 V 27 °C 10 nA"]["min_swing"] >= VSW
+
+
+@pytest.mark.slow
+def test_reach_tells_the_cells_limit_from_the_bias():
+    """With VBP swept over 0..VDD (VBN from the extracted bias): at 125 degC 1 nA no VBP gives
+    scl_buf 200 mV (its loads' forward-biased source junction carries the tail), at 125 degC
+    10 nA one inside the rails does, and the bias cell (load-on clamp) reaches it."""
+    pts = [(1.0, 125.0, 1e-9), (1.0, 125.0, 10e-9)]
+    lo, hi = oprange.reach_job("scl_buf", "tt", pts)["points"]
+    assert lo["best"] < VSW, f"scl_buf tt 1 V 125 C 1 nA: {lo['best'] * 1e3:.0f} mV with VBP {lo['vbp']} V"
+    assert hi["best"] >= VSW and 0.0 < hi["vbp"] < 1.0, hi
+    g = oprange.grid_job("scl_buf", "tt", pts[1:])["points"][0]
+    assert g["ok"] and g["vbp"] < 1.0 - 0.2, (f"scl_buf tt 1 V 125 C 10 nA with scl_replica_bias: "
+                                              f"{g['min_swing'] * 1e3:.0f} mV, VBP {g['vbp']:.3f} V")

@@ -192,6 +192,18 @@ so 16 gates put ~0.12 pF on a VBN net. The cells are shared out evenly (65 cells
 of 13). A large block may reconnect every gate to the nearest bias cell after global placement
 (`stscl/flow/tcl/bias.tcl`, see platform/stscl/config.mk); the clusters are then uneven.
 
+**Operating range.** The bias cell's swing sensor aims at a PTAT swing (about 360 mV at 27 °C,
+10 nA).  At 125 °C that target is out of reach: each load's p+ source / n-well junction, forward
+biased by the swing (the drain–bulk tie), carries a 10 nA tail by itself at ~0.31 V and a 1 nA
+tail at ~0.21 V (corner-independent in the kit's models).  The first bias ran VBP to VDD there,
+the load channels turned off and the high output drooped (scl_buf 182–199 mV).  A load-on clamp
+in `scl_replica_bias` (QC1/QC2 on a unit tail, QD/QM into the sensor node X; cdl and
+`celltable.CIRCUITS`) now stops VBP ~0.15 V under the replica node.  `make range` measures the
+grid on the extracted cells; `reports/operating_range.md` has the tables, and its section "What
+any VBP gives" has the points no bias can reach: 125 °C at 1 nA, and 0.7 V −40 °C at 10 nA, where
+the pfet_01v8 load cannot carry the tail even at VBP = 0.  Each failing point is a row in
+`reports/unmet.md`.
+
 **Signal levels.** A plain gate's output swings between ~1.0 and ~0.77 V, an SFB gate's
 (`*_sfb_*`) between ~0.56 and ~0.30 V. A gate takes one level at all its inputs; `scl2cmos` and
 `scl_buf_vpwr` take only plain levels (`stscl.cells.logic.level_rule`, checked by the block
