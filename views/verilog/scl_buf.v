@@ -42,8 +42,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (308.2:308.2:305.1, 308.3:308.3:305.1);
-        (A_N => X_N) = (308.3:308.3:305.1, 308.2:308.2:305.1);
+        (A_P => X_P) = (307.7:307.7:304.9, 307.8:307.8:304.9);
+        (A_N => X_N) = (307.8:307.8:304.9, 307.7:307.7:304.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

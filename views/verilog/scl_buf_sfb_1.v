@@ -42,8 +42,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (187.8:187.8:186.3, 190.4:190.4:189.3);
-        (A_N => X_N) = (190.4:190.4:189.3, 187.8:187.8:186.3);
+        (A_P => X_P) = (187.5:187.5:186.2, 190.1:190.1:189.1);
+        (A_N => X_N) = (190.1:190.1:189.1, 187.5:187.5:186.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

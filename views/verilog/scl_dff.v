@@ -56,15 +56,15 @@ module scl_dff (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P)) = (392.9:392.9:391.5, 393:393:391.8);
-        (posedge CLK_P => (Q_N -: D_P)) = (393:393:391.8, 392.9:392.9:391.5);
+        (posedge CLK_P => (Q_P +: D_P)) = (392.3:392.3:391.2, 392.4:392.4:391.5);
+        (posedge CLK_P => (Q_N -: D_P)) = (392.4:392.4:391.5, 392.3:392.3:391.2);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 160.5:160.5:160.2);
+        $setup(D_P, posedge CLK_P, 160.3:160.3:160.2);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 377.9:377.9:377.4);
-        $width(negedge CLK_P, 202.5:202.5:202.2);
+        $width(posedge CLK_P, 377.6:377.6:377.3);
+        $width(negedge CLK_P, 188.4:188.4:202.1);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */

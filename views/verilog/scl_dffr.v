@@ -59,17 +59,17 @@ module scl_dffr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (393:393:391.6, 393:393:391.8);
-        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (393:393:391.8, 393:393:391.6);
+        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (392.4:392.4:391.3, 392.4:392.4:391.5);
+        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (392.4:392.4:391.5, 392.4:392.4:391.3);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 146.5:146.5:139.3);
+        $setup(D_P, posedge CLK_P, 146.4:146.4:139.3);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $setup(RESET_P, posedge CLK_P, 188.4:188.4:188.1);
+        $setup(RESET_P, posedge CLK_P, 188.2:188.2:188.1);
         $hold(posedge CLK_P, RESET_P, 0:0:0);
-        $width(posedge CLK_P, 377.9:377.9:370.5);
-        $width(negedge CLK_P, 216.4:216.4:216.1);
+        $width(posedge CLK_P, 374.2:374.2:370.4);
+        $width(negedge CLK_P, 216.2:216.2:229.9);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */

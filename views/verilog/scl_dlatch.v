@@ -52,16 +52,16 @@ module scl_dlatch (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P)) = (408.2:408.2:406.2, 401.9:401.9:400.6);
-        (posedge CLK_P => (Q_N -: D_P)) = (401.9:401.9:400.6, 408.2:408.2:406.2);
-        (D_P => Q_P) = (355.7:355.7:350.9, 348.5:348.5:344.4);
-        (D_N => Q_N) = (348.5:348.5:344.4, 355.7:355.7:350.9);
+        (posedge CLK_P => (Q_P +: D_P)) = (407.5:407.5:405.9, 401.3:401.3:400.4);
+        (posedge CLK_P => (Q_N -: D_P)) = (401.3:401.3:400.4, 407.5:407.5:405.9);
+        (D_P => Q_P) = (355.1:355.1:350.7, 347.9:347.9:344.1);
+        (D_N => Q_N) = (347.9:347.9:344.1, 355.1:355.1:350.7);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, negedge CLK_P, 376:376:375.2);
+        $setup(D_P, negedge CLK_P, 375.8:375.8:375.1);
         $hold(negedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 401.8:401.8:401);
+        $width(posedge CLK_P, 401.5:401.5:400.8);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */

@@ -43,8 +43,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (308.2:308.2:305.1, 308.3:308.3:305.1);
-        (A_N => X_N) = (308.3:308.3:305.1, 308.2:308.2:305.1);
+        (A_P => X_P) = (307.7:307.7:304.9, 307.8:307.8:304.9);
+        (A_N => X_N) = (307.8:307.8:304.9, 307.7:307.7:304.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -97,10 +97,10 @@ module scl_and2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (309:309:306.1, 309.8:309.8:306.7);
-        (B_P => X_P) = (369:369:368.6, 342.2:342.2:338);
-        (A_N => X_N) = (309.8:309.8:306.7, 309:309:306.1);
-        (B_N => X_N) = (342.2:342.2:338, 369:369:368.6);
+        (A_P => X_P) = (308.5:308.5:305.9, 309.2:309.2:306.5);
+        (B_P => X_P) = (368.4:368.4:368.4, 341.6:341.6:337.8);
+        (A_N => X_N) = (309.2:309.2:306.5, 308.5:308.5:305.9);
+        (B_N => X_N) = (341.6:341.6:337.8, 368.4:368.4:368.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -156,12 +156,12 @@ module scl_mux2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (311.2:311.2:306.7, 305.3:305.3:301.2);
-        (B_P => X_P) = (314:314:309.4, 308.1:308.1:304);
-        (S_P => X_P) = (380.3:380.3:378.9, 376.2:376.2:374.9);
-        (A_N => X_N) = (305.3:305.3:301.2, 311.2:311.2:306.7);
-        (B_N => X_N) = (308.1:308.1:304, 314:314:309.4);
-        (S_N => X_N) = (376.2:376.2:374.9, 380.3:380.3:378.9);
+        (A_P => X_P) = (310.7:310.7:306.5, 304.7:304.7:301);
+        (B_P => X_P) = (313.5:313.5:309.1, 307.6:307.6:303.7);
+        (S_P => X_P) = (379.7:379.7:378.6, 375.6:375.6:374.7);
+        (A_N => X_N) = (304.7:304.7:301, 310.7:310.7:306.5);
+        (B_N => X_N) = (307.6:307.6:303.7, 313.5:313.5:309.1);
+        (S_N => X_N) = (375.6:375.6:374.7, 379.7:379.7:378.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -214,10 +214,10 @@ module scl_xor2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (320.6:320.6:317.8, 323.3:323.3:320.3);
-        (B_P => X_P) = (407.5:407.5:405.7, 409.6:409.6:407.6);
-        (A_N => X_N) = (323.3:323.3:320.3, 320.6:320.6:317.8);
-        (B_N => X_N) = (409.6:409.6:407.6, 407.5:407.5:405.7);
+        (A_P => X_P) = (320.1:320.1:317.5, 322.7:322.7:320);
+        (B_P => X_P) = (406.8:406.8:405.4, 408.9:408.9:407.3);
+        (A_N => X_N) = (322.7:322.7:320, 320.1:320.1:317.5);
+        (B_N => X_N) = (408.9:408.9:407.3, 406.8:406.8:405.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -273,12 +273,12 @@ module scl_and3 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (296.9:296.9:294.7, 299:299:296.3);
-        (B_P => X_P) = (357:357:356.9, 328.7:328.7:324.3);
-        (C_P => X_P) = (419.8:419.8:420.2, 365:365:361.2);
-        (A_N => X_N) = (299:299:296.3, 296.9:296.9:294.7);
-        (B_N => X_N) = (328.7:328.7:324.3, 357:357:356.9);
-        (C_N => X_N) = (365:365:361.2, 419.8:419.8:420.2);
+        (A_P => X_P) = (296.5:296.5:294.5, 298.5:298.5:296.1);
+        (B_P => X_P) = (356.4:356.4:356.6, 328.2:328.2:324.1);
+        (C_P => X_P) = (419.1:419.1:419.9, 364.4:364.4:361);
+        (A_N => X_N) = (298.5:298.5:296.1, 296.5:296.5:294.5);
+        (B_N => X_N) = (328.2:328.2:324.1, 356.4:356.4:356.6);
+        (C_N => X_N) = (364.4:364.4:361, 419.1:419.1:419.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -334,12 +334,12 @@ module scl_maj3 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (420.7:420.7:419.5, 410.5:410.5:410.7);
-        (B_P => X_P) = (353.1:353.1:352.4, 347.2:347.2:347.6);
-        (C_P => X_P) = (296.6:296.6:292.1, 287.4:287.4:285.1);
-        (A_N => X_N) = (410.5:410.5:410.7, 420.7:420.7:419.5);
-        (B_N => X_N) = (347.2:347.2:347.6, 353.1:353.1:352.4);
-        (C_N => X_N) = (287.4:287.4:285.1, 296.6:296.6:292.1);
+        (A_P => X_P) = (420:420:419.2, 409.9:409.9:410.4);
+        (B_P => X_P) = (352.5:352.5:352.1, 346.7:346.7:347.4);
+        (C_P => X_P) = (296:296:291.9, 287:287:284.9);
+        (A_N => X_N) = (409.9:409.9:410.4, 420:420:419.2);
+        (B_N => X_N) = (346.7:346.7:347.4, 352.5:352.5:352.1);
+        (C_N => X_N) = (287:287:284.9, 296:296:291.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -389,8 +389,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (187.8:187.8:186.3, 190.4:190.4:189.3);
-        (A_N => X_N) = (190.4:190.4:189.3, 187.8:187.8:186.3);
+        (A_P => X_P) = (187.5:187.5:186.2, 190.1:190.1:189.1);
+        (A_N => X_N) = (190.1:190.1:189.1, 187.5:187.5:186.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -443,10 +443,10 @@ module scl_and2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (192.6:192.6:193.5, 189.8:189.8:190.1);
-        (B_P => X_P) = (237.5:237.5:246.1, 198.9:198.9:195.6);
-        (A_N => X_N) = (189.8:189.8:190.1, 192.6:192.6:193.5);
-        (B_N => X_N) = (198.9:198.9:195.6, 237.5:237.5:246.1);
+        (A_P => X_P) = (192.2:192.2:193.3, 189.5:189.5:190);
+        (B_P => X_P) = (237.1:237.1:245.9, 198.6:198.6:195.4);
+        (A_N => X_N) = (189.5:189.5:190, 192.2:192.2:193.3);
+        (B_N => X_N) = (198.6:198.6:195.4, 237.1:237.1:245.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -502,12 +502,12 @@ module scl_mux2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (194.5:194.5:195, 201.4:201.4:203.4);
-        (B_P => X_P) = (195.1:195.1:195.6, 202:202:204);
-        (S_P => X_P) = (239.6:239.6:245.3, 247.7:247.7:255.6);
-        (A_N => X_N) = (201.4:201.4:203.4, 194.5:194.5:195);
-        (B_N => X_N) = (202:202:204, 195.1:195.1:195.6);
-        (S_N => X_N) = (247.7:247.7:255.6, 239.6:239.6:245.3);
+        (A_P => X_P) = (194.2:194.2:194.8, 201.1:201.1:203.3);
+        (B_P => X_P) = (194.8:194.8:195.4, 201.7:201.7:203.9);
+        (S_P => X_P) = (239.2:239.2:245.1, 247.3:247.3:255.4);
+        (A_N => X_N) = (201.1:201.1:203.3, 194.2:194.2:194.8);
+        (B_N => X_N) = (201.7:201.7:203.9, 194.8:194.8:195.4);
+        (S_N => X_N) = (247.3:247.3:255.4, 239.2:239.2:245.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -560,10 +560,10 @@ module scl_xor2_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (195.5:195.5:197.8, 202.1:202.1:202.2);
-        (B_P => X_P) = (250.6:250.6:259.3, 258.1:258.1:264.2);
-        (A_N => X_N) = (202.1:202.1:202.2, 195.5:195.5:197.8);
-        (B_N => X_N) = (258.1:258.1:264.2, 250.6:250.6:259.3);
+        (A_P => X_P) = (195.2:195.2:197.6, 201.7:201.7:202);
+        (B_P => X_P) = (250.2:250.2:259.1, 257.7:257.7:264);
+        (A_N => X_N) = (201.7:201.7:202, 195.2:195.2:197.6);
+        (B_N => X_N) = (257.7:257.7:264, 250.2:250.2:259.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -619,12 +619,12 @@ module scl_and3_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (202.6:202.6:206.2, 197.3:197.3:199.3);
-        (B_P => X_P) = (253.1:253.1:265.9, 208.2:208.2:207.1);
-        (C_P => X_P) = (293.5:293.5:308.9, 224.3:224.3:221.8);
-        (A_N => X_N) = (197.3:197.3:199.3, 202.6:202.6:206.2);
-        (B_N => X_N) = (208.2:208.2:207.1, 253.1:253.1:265.9);
-        (C_N => X_N) = (224.3:224.3:221.8, 293.5:293.5:308.9);
+        (A_P => X_P) = (202.3:202.3:206.1, 197:197:199.2);
+        (B_P => X_P) = (252.7:252.7:265.7, 207.8:207.8:206.9);
+        (C_P => X_P) = (293:293:308.7, 223.9:223.9:221.5);
+        (A_N => X_N) = (197:197:199.2, 202.3:202.3:206.1);
+        (B_N => X_N) = (207.8:207.8:206.9, 252.7:252.7:265.7);
+        (C_N => X_N) = (223.9:223.9:221.5, 293:293:308.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -680,12 +680,12 @@ module scl_maj3_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (278.5:278.5:289.4, 288.1:288.1:301.9);
-        (B_P => X_P) = (232.7:232.7:242.1, 245.7:245.7:256.9);
-        (C_P => X_P) = (190.8:190.8:192.3, 201.7:201.7:204.5);
-        (A_N => X_N) = (288.1:288.1:301.9, 278.5:278.5:289.4);
-        (B_N => X_N) = (245.7:245.7:256.9, 232.7:232.7:242.1);
-        (C_N => X_N) = (201.7:201.7:204.5, 190.8:190.8:192.3);
+        (A_P => X_P) = (278:278:289.1, 287.7:287.7:301.7);
+        (B_P => X_P) = (232.4:232.4:241.9, 245.3:245.3:256.7);
+        (C_P => X_P) = (190.5:190.5:192.2, 201.4:201.4:204.3);
+        (A_N => X_N) = (287.7:287.7:301.7, 278:278:289.1);
+        (B_N => X_N) = (245.3:245.3:256.7, 232.4:232.4:241.9);
+        (C_N => X_N) = (201.4:201.4:204.3, 190.5:190.5:192.2);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -735,8 +735,8 @@ module scl_buf_vpwr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (556:556:583.8, 554:554:582.7);
-        (A_N => X_N) = (554:554:582.7, 556:556:583.8);
+        (A_P => X_P) = (556:556:583.9, 553.9:553.9:582.8);
+        (A_N => X_N) = (553.9:553.9:582.8, 556:556:583.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -796,16 +796,16 @@ module scl_dlatch (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P)) = (408.2:408.2:406.2, 401.9:401.9:400.6);
-        (posedge CLK_P => (Q_N -: D_P)) = (401.9:401.9:400.6, 408.2:408.2:406.2);
-        (D_P => Q_P) = (355.7:355.7:350.9, 348.5:348.5:344.4);
-        (D_N => Q_N) = (348.5:348.5:344.4, 355.7:355.7:350.9);
+        (posedge CLK_P => (Q_P +: D_P)) = (407.5:407.5:405.9, 401.3:401.3:400.4);
+        (posedge CLK_P => (Q_N -: D_P)) = (401.3:401.3:400.4, 407.5:407.5:405.9);
+        (D_P => Q_P) = (355.1:355.1:350.7, 347.9:347.9:344.1);
+        (D_N => Q_N) = (347.9:347.9:344.1, 355.1:355.1:350.7);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, negedge CLK_P, 376:376:375.2);
+        $setup(D_P, negedge CLK_P, 375.8:375.8:375.1);
         $hold(negedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 401.8:401.8:401);
+        $width(posedge CLK_P, 401.5:401.5:400.8);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -870,15 +870,15 @@ module scl_dff (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P)) = (392.9:392.9:391.5, 393:393:391.8);
-        (posedge CLK_P => (Q_N -: D_P)) = (393:393:391.8, 392.9:392.9:391.5);
+        (posedge CLK_P => (Q_P +: D_P)) = (392.3:392.3:391.2, 392.4:392.4:391.5);
+        (posedge CLK_P => (Q_N -: D_P)) = (392.4:392.4:391.5, 392.3:392.3:391.2);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 160.5:160.5:160.2);
+        $setup(D_P, posedge CLK_P, 160.3:160.3:160.2);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 377.9:377.9:377.4);
-        $width(negedge CLK_P, 202.5:202.5:202.2);
+        $width(posedge CLK_P, 377.6:377.6:377.3);
+        $width(negedge CLK_P, 188.4:188.4:202.1);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -946,17 +946,17 @@ module scl_dffr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (393:393:391.6, 393:393:391.8);
-        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (393:393:391.8, 393:393:391.6);
+        (posedge CLK_P => (Q_P +: D_P & ~RESET_P)) = (392.4:392.4:391.3, 392.4:392.4:391.5);
+        (posedge CLK_P => (Q_N -: D_P & ~RESET_P)) = (392.4:392.4:391.5, 392.4:392.4:391.3);
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 146.5:146.5:139.3);
+        $setup(D_P, posedge CLK_P, 146.4:146.4:139.3);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $setup(RESET_P, posedge CLK_P, 188.4:188.4:188.1);
+        $setup(RESET_P, posedge CLK_P, 188.2:188.2:188.1);
         $hold(posedge CLK_P, RESET_P, 0:0:0);
-        $width(posedge CLK_P, 377.9:377.9:370.5);
-        $width(negedge CLK_P, 216.4:216.4:216.1);
+        $width(posedge CLK_P, 374.2:374.2:370.4);
+        $width(negedge CLK_P, 216.2:216.2:229.9);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -1007,8 +1007,8 @@ module scl_buf_sfb_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (167.2:167.2:169.5, 166.3:166.3:168.5);
-        (A_N => X_N) = (166.3:166.3:168.5, 167.2:167.2:169.5);
+        (A_P => X_P) = (166.9:166.9:169.4, 166.1:166.1:168.3);
+        (A_N => X_N) = (166.1:166.1:168.3, 166.9:166.9:169.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1061,10 +1061,10 @@ module scl_and2_sfb_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (172.7:172.7:178, 170:170:174.6);
-        (B_P => X_P) = (216.8:216.8:229.6, 176.7:176.7:177.6);
-        (A_N => X_N) = (170:170:174.6, 172.7:172.7:178);
-        (B_N => X_N) = (176.7:176.7:177.6, 216.8:216.8:229.6);
+        (A_P => X_P) = (172.5:172.5:177.9, 169.8:169.8:174.4);
+        (B_P => X_P) = (216.5:216.5:229.5, 176.4:176.4:177.4);
+        (A_N => X_N) = (169.8:169.8:174.4, 172.5:172.5:177.9);
+        (B_N => X_N) = (176.4:176.4:177.4, 216.5:216.5:229.5);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1120,12 +1120,12 @@ module scl_mux2_sfb_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (173.7:173.7:178.4, 174.2:174.2:179.9);
-        (B_P => X_P) = (173.6:173.6:178.3, 174.1:174.1:179.8);
-        (S_P => X_P) = (216.9:216.9:227.6, 217.7:217.7:229.7);
-        (A_N => X_N) = (174.2:174.2:179.9, 173.7:173.7:178.4);
-        (B_N => X_N) = (174.1:174.1:179.8, 173.6:173.6:178.3);
-        (S_N => X_N) = (217.7:217.7:229.7, 216.9:216.9:227.6);
+        (A_P => X_P) = (173.4:173.4:178.3, 174:174:179.8);
+        (B_P => X_P) = (173.3:173.3:178.1, 173.8:173.8:179.6);
+        (S_P => X_P) = (216.6:216.6:227.4, 217.3:217.3:229.5);
+        (A_N => X_N) = (174:174:179.8, 173.4:173.4:178.3);
+        (B_N => X_N) = (173.8:173.8:179.6, 173.3:173.3:178.1);
+        (S_N => X_N) = (217.3:217.3:229.5, 216.6:216.6:227.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1178,10 +1178,10 @@ module scl_xor2_sfb_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (172:172:178.1, 176.5:176.5:181.1);
-        (B_P => X_P) = (224.8:224.8:238.2, 230:230:241.7);
-        (A_N => X_N) = (176.5:176.5:181.1, 172:172:178.1);
-        (B_N => X_N) = (230:230:241.7, 224.8:224.8:238.2);
+        (A_P => X_P) = (171.7:171.7:178, 176.3:176.3:181);
+        (B_P => X_P) = (224.5:224.5:238, 229.7:229.7:241.5);
+        (A_N => X_N) = (176.3:176.3:181, 171.7:171.7:178);
+        (B_N => X_N) = (229.7:229.7:241.5, 224.5:224.5:238);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1237,12 +1237,12 @@ module scl_and3_sfb_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (177.7:177.7:185.8, 174:174:180.5);
-        (B_P => X_P) = (228.7:228.7:246.2, 182:182:185.9);
-        (C_P => X_P) = (271.9:271.9:291.2, 196.9:196.9:198.5);
-        (A_N => X_N) = (174:174:180.5, 177.7:177.7:185.8);
-        (B_N => X_N) = (182:182:185.9, 228.7:228.7:246.2);
-        (C_N => X_N) = (196.9:196.9:198.5, 271.9:271.9:291.2);
+        (A_P => X_P) = (177.4:177.4:185.7, 173.8:173.8:180.3);
+        (B_P => X_P) = (228.4:228.4:246, 181.7:181.7:185.7);
+        (C_P => X_P) = (271.5:271.5:291, 196.5:196.5:198.3);
+        (A_N => X_N) = (173.8:173.8:180.3, 177.4:177.4:185.7);
+        (B_N => X_N) = (181.7:181.7:185.7, 228.4:228.4:246);
+        (C_N => X_N) = (196.5:196.5:198.3, 271.5:271.5:291);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1298,12 +1298,12 @@ module scl_maj3_sfb_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (257.8:257.8:272.8, 261.3:261.3:280.5);
-        (B_P => X_P) = (212.3:212.3:225.8, 218.3:218.3:235.1);
-        (C_P => X_P) = (170.2:170.2:175.5, 174.8:174.8:182.6);
-        (A_N => X_N) = (261.3:261.3:280.5, 257.8:257.8:272.8);
-        (B_N => X_N) = (218.3:218.3:235.1, 212.3:212.3:225.8);
-        (C_N => X_N) = (174.8:174.8:182.6, 170.2:170.2:175.5);
+        (A_P => X_P) = (257.4:257.4:272.5, 261:261:280.2);
+        (B_P => X_P) = (212:212:225.7, 218:218:234.9);
+        (C_P => X_P) = (169.9:169.9:175.4, 174.5:174.5:182.4);
+        (A_N => X_N) = (261:261:280.2, 257.4:257.4:272.5);
+        (B_N => X_N) = (218:218:234.9, 212:212:225.7);
+        (C_N => X_N) = (174.5:174.5:182.4, 169.9:169.9:175.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1353,8 +1353,8 @@ module scl_buf_sfb_4 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (156.6:156.6:160.9, 155.7:155.7:159.5);
-        (A_N => X_N) = (155.7:155.7:159.5, 156.6:156.6:160.9);
+        (A_P => X_P) = (156.4:156.4:160.8, 155.4:155.4:159.4);
+        (A_N => X_N) = (155.4:155.4:159.4, 156.4:156.4:160.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1407,10 +1407,10 @@ module scl_and2_sfb_4 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (160.5:160.5:167.9, 158.1:158.1:164.7);
-        (B_P => X_P) = (204.2:204.2:219.1, 164:164:166.8);
-        (A_N => X_N) = (158.1:158.1:164.7, 160.5:160.5:167.9);
-        (B_N => X_N) = (164:164:166.8, 204.2:204.2:219.1);
+        (A_P => X_P) = (160.2:160.2:167.8, 157.9:157.9:164.5);
+        (B_P => X_P) = (203.9:203.9:219, 163.7:163.7:166.6);
+        (A_N => X_N) = (157.9:157.9:164.5, 160.2:160.2:167.8);
+        (B_N => X_N) = (163.7:163.7:166.6, 203.9:203.9:219);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1466,12 +1466,12 @@ module scl_mux2_sfb_4 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (161.9:161.9:168.6, 161.2:161.2:168.9);
-        (B_P => X_P) = (161.7:161.7:168.5, 161:161:168.7);
-        (S_P => X_P) = (203.7:203.7:216.9, 203.1:203.1:217.4);
-        (A_N => X_N) = (161.2:161.2:168.9, 161.9:161.9:168.6);
-        (B_N => X_N) = (161:161:168.7, 161.7:161.7:168.5);
-        (S_N => X_N) = (203.1:203.1:217.4, 203.7:203.7:216.9);
+        (A_P => X_P) = (161.7:161.7:168.5, 161:161:168.7);
+        (B_P => X_P) = (161.5:161.5:168.3, 160.8:160.8:168.6);
+        (S_P => X_P) = (203.4:203.4:216.7, 202.8:202.8:217.2);
+        (A_N => X_N) = (161:161:168.7, 161.7:161.7:168.5);
+        (B_N => X_N) = (160.8:160.8:168.6, 161.5:161.5:168.3);
+        (S_N => X_N) = (202.8:202.8:217.2, 203.4:203.4:216.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1524,10 +1524,10 @@ module scl_xor2_sfb_4 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (160:160:168.1, 163.2:163.2:170.2);
-        (B_P => X_P) = (211.4:211.4:227.3, 215.1:215.1:229.7);
-        (A_N => X_N) = (163.2:163.2:170.2, 160:160:168.1);
-        (B_N => X_N) = (215.1:215.1:229.7, 211.4:211.4:227.3);
+        (A_P => X_P) = (159.8:159.8:168, 163:163:170.1);
+        (B_P => X_P) = (211.2:211.2:227.1, 214.8:214.8:229.5);
+        (A_N => X_N) = (163:163:170.1, 159.8:159.8:168);
+        (B_N => X_N) = (214.8:214.8:229.5, 211.2:211.2:227.1);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1583,12 +1583,12 @@ module scl_and3_sfb_4 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (165.1:165.1:175.6, 162.1:162.1:170.9);
-        (B_P => X_P) = (216:216:235.9, 168.9:168.9:175.3);
-        (C_P => X_P) = (260.7:260.7:281.9, 183.5:183.5:187);
-        (A_N => X_N) = (162.1:162.1:170.9, 165.1:165.1:175.6);
-        (B_N => X_N) = (168.9:168.9:175.3, 216:216:235.9);
-        (C_N => X_N) = (183.5:183.5:187, 260.7:260.7:281.9);
+        (A_P => X_P) = (164.9:164.9:175.5, 161.9:161.9:170.8);
+        (B_P => X_P) = (215.7:215.7:235.8, 168.6:168.6:175.1);
+        (C_P => X_P) = (260.3:260.3:281.7, 183.2:183.2:186.8);
+        (A_N => X_N) = (161.9:161.9:170.8, 164.9:164.9:175.5);
+        (B_N => X_N) = (168.6:168.6:175.1, 215.7:215.7:235.8);
+        (C_N => X_N) = (183.2:183.2:186.8, 260.3:260.3:281.7);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1644,12 +1644,12 @@ module scl_maj3_sfb_4 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (247.1:247.1:264, 247.3:247.3:269.1);
-        (B_P => X_P) = (201.6:201.6:217.2, 203.9:203.9:223.6);
-        (C_P => X_P) = (159.6:159.6:166.9, 160.9:160.9:171.5);
-        (A_N => X_N) = (247.3:247.3:269.1, 247.1:247.1:264);
-        (B_N => X_N) = (203.9:203.9:223.6, 201.6:201.6:217.2);
-        (C_N => X_N) = (160.9:160.9:171.5, 159.6:159.6:166.9);
+        (A_P => X_P) = (246.6:246.6:263.8, 247:247:269);
+        (B_P => X_P) = (201.3:201.3:217, 203.6:203.6:223.5);
+        (C_P => X_P) = (159.4:159.4:166.8, 160.7:160.7:171.3);
+        (A_N => X_N) = (247:247:269, 246.6:246.6:263.8);
+        (B_N => X_N) = (203.6:203.6:223.5, 201.3:201.3:217);
+        (C_N => X_N) = (160.7:160.7:171.3, 159.4:159.4:166.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1768,8 +1768,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 30 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (347.3:347.3:349.7, 323.9:323.9:322.7);
-        (A => X_N) = (323.9:323.9:322.7, 347.3:347.3:349.7);
+        (A => X_P) = (346.7:346.7:349.4, 323.3:323.3:322.5);
+        (A => X_N) = (323.3:323.3:322.5, 346.7:346.7:349.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1816,7 +1816,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (561.6:561.6:651.3, 584.5:584.5:693.9);
+        (A_P => X) = (561.4:561.4:651.2, 584.4:584.4:693.8);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
