@@ -12,9 +12,13 @@ Floorplan, left to right (double height: VGND | VPWR | VGND):
   bottom VGND rail, the sensor mirror NDF/NMF (L = 8), above it a p-tap;
 * a corridor: the pass device MPS (gate on VPWR) near the bottom rail and the li1
   risers of the nets that have terminals in both rows (REP, D, X, VBP, IREF);
-* zone 3, vertical-channel blocks: the VBN block (NSR, NSA, NSK, CN) in the bottom
-  row, the MOS capacitor CP (gate VPWR, channel VBP) and the IREF diode MR1 in the
-  top row.
+* zone 3, vertical-channel blocks: the VBN block (NSR, NSA, NSK, CN and the clamp's
+  tail QT) in the bottom row, the MOS capacitor CP (gate VPWR, channel VBP) and the
+  IREF diode MR1 in the top row;
+* zone 4, the load-on clamp: the pair QC1 (lvt, gate VBP) / QC2 (nfet_01v8, gate REP,
+  drain VPWR) as two n-strips beside the bottom VGND rail, the mirror QD/QM (pfet,
+  into X) standing on VPWR in a VPWR well that runs into the right stub; a p-tap in
+  each row.
 """
 from __future__ import annotations
 
