@@ -202,7 +202,11 @@ in `scl_replica_bias` (QC1/QC2 on a unit tail, QD/QM into the sensor node X; cdl
 grid on the extracted cells; `reports/operating_range.md` has the tables, and its section "What
 any VBP gives" has the points no bias can reach: 125 °C at 1 nA, and 0.7 V −40 °C at 10 nA, where
 the pfet_01v8 load cannot carry the tail even at VBP = 0.  Each failing point is a row in
-`reports/unmet.md`.
+`reports/unmet.md`.  An lvt load of the same size would carry it (scl_buf at 0.7 V −40 °C 10 nA,
+best over VBP: 483 mV tt, 441 mV sf) but cannot be turned off at the fast-pfet corners (125 °C
+10 nA: 87 mV ff, 29 mV fs; 27 °C 1 nA fs: 121 mV, with VBP at VDD), and a longer one does not
+fit the load island; the library keeps pfet_01v8 loads (reach bench on the extracted scl_buf with
+the load model swapped, 17 Dec).
 
 **Signal levels.** A plain gate's output swings between ~1.0 and ~0.77 V, an SFB gate's
 (`*_sfb_*`) between ~0.56 and ~0.30 V. A gate takes one level at all its inputs; `scl2cmos` and

@@ -11,7 +11,7 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | every delay > 0 (cmos2scl has a CMOS slew index; scl2cmos, its trip point centred, +4..+8 mV at the five corners, no longer falls early), bias pins carry their measured capacitance, directions agree; internal power min -9.021 fJ: ss scl2cmos A_P at the 3000 ns slew (tt +5.15 fJ there) — the redesigned converter draws 28.5 nA with A low and 19.4 nA with A high, and the converters' baseline steps between the settled currents at the output crossings, ~1.1 µs after the input at ss; the STSCL cells: min −0.066 fJ (scl_and3 C, tt), 176 of 234 tt and 158 of 234 ss internal-power tables hold an entry below 0 — BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | views/lib/*.lib (committed), stscl/characterize/power.py |
 | tests/cases/synth_alu.v through ORFS (issue 14 item 3; the platform's first design) | route 0, KLayout 0, Magic 0, LVS match | route 0, but KLayout sky130A_mr.drc finds m3.6 (met3 minimum area) 2×, first at (129.785, 91.295) µm, since the LEF carries every via1 cut as an obstruction (this session, for the flip-flops' routing); it was KLayout 0 / Magic 0 / LVS match before; the wake-detector RTL through the same platform is clean (route 0, KLayout 0, Magic 0, LVS match, tests/flow/test_platform.py), so CI runs that one | `python -m stscl.flow.orfs synth_alu --signoff` (clean-clone .ci/run, 16 Dec) |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
-| replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA, over by 23–26 µs: 27 °C 2.5 mV (ss 0.7 V), 13.7 mV (fs 0.7 V); 1.0 V −40 °C 7.4 mV (tt), 13.8 (ss), 14.1 (fs); swing ≥ 200 mV from 51–163 µs; 0 wrong at 10 nA (5 corners × 0.7/1.0/1.8 V, −40/125 °C at 1.0 V) and at every other 1 nA point; previous bias: 21–45 mV wrong and not settled in 1 ms at −40 °C / sf 125 °C | hand CDL, `biasdesign.tran` |
+| replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA (hand CDL with the load-on clamp, 17 Dec): 27 °C 0.6 mV (ss 0.7 V), 12.8 mV (fs 0.7 V); 1.0 V −40 °C 4.0 mV (tt), 14.3 (ss), 14.1 (fs); swing ≥ 200 mV from 91–165 µs; 0 wrong at 10 nA (the extracted power-up bench of `make range`) | hand CDL, `biasdesign.tran` |
 | operating grid: scl_buf @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: 52 mV; 0.7 V 125 °C 1 nA: 164 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 170 mV; 1 V 125 °C 10 nA: 195 mV; 1.8 V 125 °C 1 nA: 177 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 10 nA: 90 mV; 0.7 V 125 °C 1 nA: 167 mV; 1 V 125 °C 1 nA: 170 mV; 1 V 125 °C 10 nA: 199 mV; 1.8 V 125 °C 1 nA: 176 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 154 mV; 0.7 V 125 °C 10 nA: 161 mV; 1 V 125 °C 1 nA: 166 mV; 1 V 125 °C 10 nA: 184 mV; 1.8 V 125 °C 1 nA: 176 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
