@@ -21,6 +21,8 @@
 *   QT compare VBP with REP - delta (delta ~ Vt(nfet_01v8) - Vt(lvt) + nUT ln 8 ~ 0.15 V);
 *   above it QD/QM (1:4) inject the tail into X, which lowers the sensor's target.  At 27 C
 *   VBP sits ~0.3 V below REP and QC2 carries the tail (10 nA at IREF 10 nA).
+*   QCX/QCY (MOS capacitors, gate X, ~0.4 pF) puts the clamp path's pole far below the main
+*   loop's (X is only a DC reference of the main loop); without it the clamped loop rang.
 .SUBCKT scl_replica_bias IREF VBN VBP VGND VNB VPWR
 XMR1 IREF IREF VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 m=2
 XMPS IREF VPWR VBN VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
@@ -48,4 +50,6 @@ XQC1 CD VBP CT VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 m=8
 XQC2 VPWR REP CT VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 XQD CD CD VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1
 XQM X CD VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=1 m=4
+XQCX VGND X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=2 m=16
+XQCY VGND X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1.5 m=16
 .ENDS scl_replica_bias

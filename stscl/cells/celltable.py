@@ -274,6 +274,12 @@ CIRCUITS: dict[str, Circuit] = {
             ("QC2", "VPWR", "REP", "CT", "VNB", Device(NFET, 0.42, 0.5)),
             ("QD", "CD", "CD", "VPWR", "VPWR", _REF_P),
             ("QM", "X", "CD", "VPWR", "VPWR", replace(_REF_P, m=4)),
+            # MOS capacitors on X (gate X, channel VGND, ~0.4 pF): the pole of the clamp's path
+            # (VBP -> QC1 -> QD/QM -> X -> PF -> mirror -> VBP) well below the main loop's; X is
+            # a DC reference of the main loop, so this leaves that loop alone (without it the
+            # clamped loop rang 124 mV p-p at tt 125 C and 89 mV at fs 1.8 V 1 nA 27 C)
+            ("QCX", "VGND", "X", "VGND", "VNB", Device(NFET_LVT, 0.84, 2.0, m=16)),  # bottom row
+            ("QCY", "VGND", "X", "VGND", "VNB", Device(NFET_LVT, 0.84, 1.5, m=16)),  # top row (as CP)
         )),
         Circuit("cmos2scl", ("A", "X_P", "X_N", "VBN", "VBP", "VGND", "VNB", "VPWR"), (
             ("IP", "AB", "A", "VPWR", "VPWR", _INV_P),

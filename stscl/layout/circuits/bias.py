@@ -15,6 +15,7 @@ Floorplan, left to right (double height: VGND | VPWR | VGND):
 * zone 3, vertical-channel blocks: the VBN block (NSR, NSA, NSK, CN and the clamp's
   tail QT) in the bottom row, the MOS capacitor CP (gate VPWR, channel VBP) and the
   IREF diode MR1 in the top row;
+* the MOS capacitors QCX (bottom row) / QCY (top row) on X, vertical-channel blocks;
 * zone 4, the load-on clamp: the pair QC1 (lvt, gate VBP) / QC2 (nfet_01v8, gate REP,
   drain VPWR) as two n-strips beside the bottom VGND rail, the mirror QD/QM (pfet,
   into X) standing on VPWR in a VPWR well that runs into the right stub; a p-tap in
@@ -130,12 +131,20 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     q2_items = _chain(["CT", "VPWR"], [("g", "REP", nm(q2.l), q2.model)])
     qm_nets = ["CD", "VPWR"] + ["X" if k % 2 == 0 else "VPWR" for k in range(D["QM"].m)]
     qm_items = _chain(qm_nets, [("g", "CD", nm(qd.l), qd.model)] * (len(qm_nets) - 1))
-    x_q1 = blk_x1 + vb_w + r("difftap.3")
+    # the X capacitor QCX: vertical-channel blocks right of both zone-3 blocks, split over the rows
+    qx, qy = D["QCX"], D["QCY"]  # bottom row L 2 (as the VBN block), top row L 1.5 (as CP)
+    # p-tap sites in each row left and right of the capacitors (LU.2 reach over the blocks)
+    x_tl = ceil_to(blk_x1 + max(vb_w, cp_w) + r("poly.8") + r("nsd.5a") + r("nsdm.1"), site)
+    x_cx = x_tl + site + r("nsdm.1")
+    cx_w = max(blk_w(qx.m, nm(qx.w)), blk_w(qy.m, nm(qy.w)))
+    x_tc = ceil_to(x_cx + cx_w + r("poly.8") + r("nsd.5a") + r("nsdm.1"), site)
+    blk_x1b = x_tc + site + r("nsdm.1")  # the zone-4 strips and well start right of it
+    x_q1 = blk_x1b + r("difftap.3")
     q1_w = strip_width(q1_items)
     x_q2 = x_q1 + q1_w + r("difftap.3") + r("lvtn.fet")
     q2_w = strip_width(q2_items, {"REP": "right"})
     x_tq = ceil_to(x_q2 + q2_w + end_pc_room() + r("nsd.5a") + r("nsdm.1"), site)  # bottom p-tap site
-    x_w4 = blk_x1 + max(vb_w, cp_w) + r("difftap.9")  # the zone's VPWR well, right of both blocks
+    x_w4 = blk_x1b + r("difftap.9")  # the zone's VPWR well, right of the blocks
     x_qm = x_w4 + enc
     qm_w = strip_width(qm_items, {"CD": 0})
     x_tt = ceil_to(x_qm, site)  # top p-tap site, under the mirror (near the top rail)
@@ -208,6 +217,11 @@ def _bias(name: str, extra: int, jit: int) -> Cell:
     vbn_block(ctx, blk_x1, vb_cols, D["NSR"], top=False, gate="VBN", pin=True, pin_class="output")
     ctx.term("VBN", cell.ports[-1].rect)
     vbn_block(ctx, blk_x1, ["VBP"] * D["CP"].m, D["CP"], top=True, gate="VPWR", pin=False, src="VBP")
+    vbn_block(ctx, x_cx, ["VGND"] * qx.m, qx, top=False, gate="X", pin=False)
+    vbn_block(ctx, x_cx, ["VGND"] * qy.m, qy, top=True, gate="X", pin=False)
+    for xt in (x_tl, x_tc):
+        ptap(ctx, xt, top=False)
+        ptap(ctx, xt, top=True)
     # --- zone 4: load-on clamp ----------------------------------------------------------------
     hook(strip(ctx, bot, x_q1, yd, nm(q1.w), q1_items))
     hook(strip(ctx, bot, x_q2, yd, nm(q2.w), q2_items, {"REP": "right"}))

@@ -34,7 +34,7 @@ Area ratio: our cell / the nearest sky130_fd_sc_hd cell (2.72 um row).
 | scl_and3_sfb_4 | 50 x 2 | 23.00 x 5.44 | 125.12 | and3_4 | 11.1 | 22 | 0 | 0 | 0 | match |
 | scl_maj3_sfb_4 | 54 x 2 | 24.84 x 5.44 | 135.13 | maj3_4 | 9.8 | 24 | 0 | 0 | 0 | match |
 | scl_tie | 18 x 2 | 8.28 x 5.44 | 45.04 | conb_1 | 12.0 | 5 | 0 | 0 | 0 | match |
-| scl_replica_bias | 133 x 2 | 61.18 x 5.44 | 332.82 | - | - | 91 | 0 | 0 | 0 | match |
+| scl_replica_bias | 180 x 2 | 82.80 x 5.44 | 450.43 | - | - | 123 | 0 | 0 | 0 | match |
 | cmos2scl | 18 x 2 | 8.28 x 5.44 | 45.04 | - | - | 8 | 0 | 0 | 0 | match |
 | scl2cmos | 31 x 2 | 14.26 x 5.44 | 77.57 | - | - | 18 | 0 | 0 | 0 | match |
 
