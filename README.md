@@ -198,7 +198,10 @@ biased by the swing (the drain–bulk tie), carries a 10 nA tail by itself at ~0
 tail at ~0.21 V (corner-independent in the kit's models).  The first bias ran VBP to VDD there,
 the load channels turned off and the high output drooped (scl_buf 182–199 mV).  A load-on clamp
 in `scl_replica_bias` (QC1/QC2 on a unit tail, QD/QM into the sensor node X; cdl and
-`celltable.CIRCUITS`) now stops VBP ~0.15 V under the replica node.  `make range` measures the
+`celltable.CIRCUITS`) now stops VBP ~0.15 V under the replica node; MOS capacitors on X
+(QCX/QCY, ~0.4 pF) keep the clamp's path slower than the main loop (without them the clamped
+loop rang).  The bias cell grew from 111 to 180 sites and draws 98 nA at IREF 10 nA (was 89 nA;
+10.3 nA at 1 nA), tt 1.0 V 27 °C.  `make range` measures the
 grid on the extracted cells; `reports/operating_range.md` has the tables, and its section "What
 any VBP gives" has the points no bias can reach: 125 °C at 1 nA, and 0.7 V −40 °C at 10 nA, where
 the pfet_01v8 load cannot carry the tail even at VBP = 0.  Each failing point is a row in
