@@ -2,7 +2,7 @@
 
 Written by `make range` (`python -m stscl.characterize.rangerun`); do not edit.  Every deck simulates `build/<cell>/<cell>_pex.spice` biased by the extracted `scl_replica_bias` fed by an ideal IREF. Grid: corners tt, ss, ff, sf, fs × VDD 0.7/1/1.8 V × -40/27/125 °C × IREF 1/10 nA (`stscl/tech/oppoint.py`).  Inputs: plain cells and scl2cmos at VDD and VDD − 200 mV, SFB cells through an extracted scl_buf_sfb_1 per input, cmos2scl at 0/VDD.  A point passes when every input state gives the right logic with |X_P − X_N| ≥ 200 mV (scl2cmos: X < 10 % / > 90 % of VDD).  Figures in mV are the smallest signed swing over the input states (scl2cmos: lowest high level minus highest low level).
 
-Run time 5271 s on 4 workers (grid, sweep, mc, disturb); 375 s on 8 workers (reach).
+Run time 5271 s on 4 workers (grid, sweep, mc, disturb); 375 s on 8 workers (reach); 1138 s on 2 workers (disturb).
 
 ## Summary
 
@@ -663,76 +663,76 @@ Extracted scl_replica_bias + scl_buf (A = 1), one supply, 27 °C.  Power-up: VDD
 
 | bench | corner | VDD | IREF | result | figures |
 |---|---|---|---|---|---|
-| powerup | tt | 0.7 V | 1 nA | ok | settles in 152.1 µs; 269 mV then, 270 final; VBN 0.283 V, VBP 0.090 V; 0.00 mV from the DC point |
-| powerup | tt | 0.7 V | 10 nA | ok | settles in 80.1 µs; 369 mV then, 371 final; VBN 0.366 V, VBP 0.002 V; 1.98 mV from the DC point |
-| powerup | tt | 1 V | 1 nA | ok | settles in 119.1 µs; 288 mV then, 286 final; VBN 0.283 V, VBP 0.391 V; 0.00 mV from the DC point |
-| powerup | tt | 1 V | 10 nA | ok | settles in 24.9 µs; 336 mV then, 334 final; VBN 0.367 V, VBP 0.283 V; 0.00 mV from the DC point |
-| powerup | tt | 1.8 V | 1 nA | ok | settles in 120.1 µs; 308 mV then, 306 final; VBN 0.283 V, VBP 1.189 V; 0.00 mV from the DC point |
-| powerup | tt | 1.8 V | 10 nA | ok | settles in 16.8 µs; 361 mV then, 363 final; VBN 0.367 V, VBP 1.083 V; 0.00 mV from the DC point |
-| powerup | ss | 0.7 V | 1 nA | ok | settles in 183.6 µs; 259 mV then, 261 final; VBN 0.314 V, VBP 0.074 V; 0.01 mV from the DC point |
-| powerup | ss | 0.7 V | 10 nA | ✗ | not settled in 1000 µs (output still rings 9 mV p-p); 381 mV then, 383 final; VBN 0.392 V, VBP 0.001 V; 21.36 mV from the DC point |
-| powerup | ss | 1 V | 1 nA | ok | settles in 123.1 µs; 282 mV then, 280 final; VBN 0.314 V, VBP 0.377 V; 0.00 mV from the DC point |
-| powerup | ss | 1 V | 10 nA | ok | settles in 28.4 µs; 323 mV then, 325 final; VBN 0.398 V, VBP 0.266 V; 0.01 mV from the DC point |
-| powerup | ss | 1.8 V | 1 nA | ok | settles in 112.5 µs; 301 mV then, 303 final; VBN 0.314 V, VBP 1.175 V; 0.00 mV from the DC point |
-| powerup | ss | 1.8 V | 10 nA | ok | settles in 17.6 µs; 353 mV then, 355 final; VBN 0.398 V, VBP 1.066 V; 0.00 mV from the DC point |
-| powerup | ff | 0.7 V | 1 nA | ok | settles in 143.6 µs; 277 mV then, 279 final; VBN 0.254 V, VBP 0.106 V; 0.00 mV from the DC point |
-| powerup | ff | 0.7 V | 10 nA | ok | settles in 30.3 µs; 348 mV then, 349 final; VBN 0.336 V, VBP 0.007 V; 0.00 mV from the DC point |
-| powerup | ff | 1 V | 1 nA | ok | settles in 115.6 µs; 293 mV then, 291 final; VBN 0.254 V, VBP 0.406 V; 0.00 mV from the DC point |
-| powerup | ff | 1 V | 10 nA | ok | settles in 23.3 µs; 346 mV then, 344 final; VBN 0.336 V, VBP 0.300 V; 0.00 mV from the DC point |
-| powerup | ff | 1.8 V | 1 nA | ok | settles in 153.6 µs; 307 mV then, 309 final; VBN 0.254 V, VBP 1.202 V; 0.00 mV from the DC point |
-| powerup | ff | 1.8 V | 10 nA | ok | settles in 14.5 µs; 372 mV then, 370 final; VBN 0.336 V, VBP 1.099 V; 0.00 mV from the DC point |
+| powerup | tt | 0.7 V | 1 nA | ok | settles in 152.1 µs; 268 mV then, 270 final; VBN 0.283 V, VBP 0.090 V; 0.00 mV from the DC point |
+| powerup | tt | 0.7 V | 10 nA | ✗ | settles in 80.2 µs; 369 mV then, 371 final; VBN 0.366 V, VBP 0.002 V; 2.01 mV from the DC point |
+| powerup | tt | 1 V | 1 nA | ok | settles in 97.6 µs; 284 mV then, 286 final; VBN 0.283 V, VBP 0.391 V; 0.00 mV from the DC point |
+| powerup | tt | 1 V | 10 nA | ok | settles in 22.8 µs; 332 mV then, 334 final; VBN 0.367 V, VBP 0.283 V; 0.00 mV from the DC point |
+| powerup | tt | 1.8 V | 1 nA | ok | settles in 111.8 µs; 308 mV then, 306 final; VBN 0.283 V, VBP 1.189 V; 0.00 mV from the DC point |
+| powerup | tt | 1.8 V | 10 nA | ok | settles in 18.7 µs; 361 mV then, 363 final; VBN 0.367 V, VBP 1.083 V; 0.00 mV from the DC point |
+| powerup | ss | 0.7 V | 1 nA | ok | settles in 184.1 µs; 259 mV then, 261 final; VBN 0.314 V, VBP 0.074 V; 0.01 mV from the DC point |
+| powerup | ss | 0.7 V | 10 nA | ✗ | not settled in 1000 µs (output still rings 9 mV p-p); 381 mV then, 383 final; VBN 0.392 V, VBP 0.001 V; 21.45 mV from the DC point |
+| powerup | ss | 1 V | 1 nA | ok | settles in 104.6 µs; 278 mV then, 280 final; VBN 0.314 V, VBP 0.377 V; 0.00 mV from the DC point |
+| powerup | ss | 1 V | 10 nA | ok | settles in 24.6 µs; 323 mV then, 325 final; VBN 0.398 V, VBP 0.266 V; 0.01 mV from the DC point |
+| powerup | ss | 1.8 V | 1 nA | ok | settles in 115.8 µs; 305 mV then, 303 final; VBN 0.314 V, VBP 1.175 V; 0.00 mV from the DC point |
+| powerup | ss | 1.8 V | 10 nA | ok | settles in 19.1 µs; 353 mV then, 355 final; VBN 0.398 V, VBP 1.066 V; 0.00 mV from the DC point |
+| powerup | ff | 0.7 V | 1 nA | ok | settles in 142.1 µs; 277 mV then, 279 final; VBN 0.254 V, VBP 0.106 V; 0.00 mV from the DC point |
+| powerup | ff | 0.7 V | 10 nA | ok | settles in 30.5 µs; 348 mV then, 349 final; VBN 0.336 V, VBP 0.007 V; 0.00 mV from the DC point |
+| powerup | ff | 1 V | 1 nA | ok | settles in 74.6 µs; 293 mV then, 291 final; VBN 0.254 V, VBP 0.406 V; 0.00 mV from the DC point |
+| powerup | ff | 1 V | 10 nA | ok | settles in 21.1 µs; 342 mV then, 344 final; VBN 0.336 V, VBP 0.300 V; 0.00 mV from the DC point |
+| powerup | ff | 1.8 V | 1 nA | ok | settles in 104.6 µs; 311 mV then, 309 final; VBN 0.254 V, VBP 1.202 V; 0.00 mV from the DC point |
+| powerup | ff | 1.8 V | 10 nA | ok | settles in 18.2 µs; 368 mV then, 370 final; VBN 0.336 V, VBP 1.099 V; 0.00 mV from the DC point |
 | powerup | sf | 0.7 V | 1 nA | ok | settles in 178.6 µs; 274 mV then, 276 final; VBN 0.246 V, VBP 0.039 V; 0.01 mV from the DC point |
-| powerup | sf | 0.7 V | 10 nA | ok | settles in 26.5 µs; 319 mV then, 321 final; VBN 0.329 V, VBP -0.000 V; 1.53 mV from the DC point |
-| powerup | sf | 1 V | 1 nA | ok | settles in 126.1 µs; 282 mV then, 284 final; VBN 0.246 V, VBP 0.338 V; 0.00 mV from the DC point |
-| powerup | sf | 1 V | 10 nA | ok | settles in 25.8 µs; 329 mV then, 327 final; VBN 0.329 V, VBP 0.227 V; 0.05 mV from the DC point |
-| powerup | sf | 1.8 V | 1 nA | ok | settles in 75.6 µs; 306 mV then, 308 final; VBN 0.246 V, VBP 1.136 V; 0.00 mV from the DC point |
-| powerup | sf | 1.8 V | 10 nA | ok | settles in 18.2 µs; 354 mV then, 356 final; VBN 0.329 V, VBP 1.027 V; 0.00 mV from the DC point |
-| powerup | fs | 0.7 V | 1 nA | ok | settles in 275.1 µs; 267 mV then, 267 final; VBN 0.321 V, VBP 0.142 V; 0.00 mV from the DC point |
-| powerup | fs | 0.7 V | 10 nA | ✗ | settles in 887.1 µs; 247 mV then, 247 final; VBN 0.388 V, VBP 0.036 V; 20.69 mV from the DC point |
-| powerup | fs | 1 V | 1 nA | ok | settles in 130.1 µs; 285 mV then, 284 final; VBN 0.321 V, VBP 0.444 V; 0.00 mV from the DC point |
-| powerup | fs | 1 V | 10 nA | ok | settles in 26.6 µs; 338 mV then, 340 final; VBN 0.404 V, VBP 0.338 V; 0.00 mV from the DC point |
-| powerup | fs | 1.8 V | 1 nA | ✗ | not settled in 10000 µs (output still rings 89 mV p-p); 340 mV then, 298 final; VBN 0.321 V, VBP 1.239 V; 2.95 mV from the DC point |
-| powerup | fs | 1.8 V | 10 nA | ok | settles in 35.1 µs; 363 mV then, 361 final; VBN 0.404 V, VBP 1.135 V; 0.00 mV from the DC point |
-| ripple | tt | 1 V | 1 nA | ok | delay 2523 ns clean, -6.4% … +8.5% with ripple; swing 286 mV, -4.7% … +6.1%; 23 of 23 edges |
-| ripple | tt | 1 V | 10 nA | ok | delay 309 ns clean, -7.3% … +9.4% with ripple; swing 335 mV, -5.7% … +6.5%; 23 of 23 edges |
-| ripple | ss | 1 V | 1 nA | ok | delay 2527 ns clean, -6.4% … +8.8% with ripple; swing 280 mV, -4.9% … +6.4%; 23 of 23 edges |
-| ripple | ss | 1 V | 10 nA | ok | delay 307 ns clean, -8.3% … +10.6% with ripple; swing 326 mV, -6.0% … +6.8%; 23 of 23 edges |
-| ripple | ff | 1 V | 1 nA | ok | delay 2505 ns clean, -6.3% … +8.3% with ripple; swing 292 mV, -4.5% … +5.7%; 23 of 23 edges |
-| ripple | ff | 1 V | 10 nA | ok | delay 311 ns clean, -7.0% … +9.0% with ripple; swing 345 mV, -5.4% … +6.1%; 23 of 23 edges |
-| ripple | sf | 1 V | 1 nA | ok | delay 2449 ns clean, -6.3% … +8.5% with ripple; swing 284 mV, -4.7% … +6.1%; 23 of 23 edges |
-| ripple | sf | 1 V | 10 nA | ok | delay 296 ns clean, -7.0% … +9.2% with ripple; swing 328 mV, -5.7% … +6.5%; 23 of 23 edges |
-| ripple | fs | 1 V | 1 nA | ok | delay 2557 ns clean, -5.9% … +7.8% with ripple; swing 283 mV, -4.1% … +5.5%; 23 of 23 edges |
-| ripple | fs | 1 V | 10 nA | ok | delay 321 ns clean, -8.6% … +11.5% with ripple; swing 341 mV, -5.7% … +6.1%; 23 of 23 edges |
-| step | tt | 0.7 V | 1 nA | ok | min 205 mV; levels 270/278/270 mV; settles in 47.7 / 59.8 µs |
-| step | tt | 0.7 V | 10 nA | ok | min 254 mV; levels 373/314/371 mV; settles in 6.8 / 33.1 µs |
-| step | tt | 1 V | 1 nA | ok | min 223 mV; levels 286/289/286 mV; settles in 44.3 / 52.5 µs |
-| step | tt | 1 V | 10 nA | ok | min 274 mV; levels 334/339/334 mV; settles in 5.8 / 6.8 µs |
-| step | tt | 1.8 V | 1 nA | ok | min 245 mV; levels 306/304/306 mV; settles in 71.3 / 64.4 µs |
-| step | tt | 1.8 V | 10 nA | ok | min 307 mV; levels 363/360/363 mV; settles in 7.5 / 6.6 µs |
-| step | ss | 0.7 V | 1 nA | ok | min 197 mV; levels 261/271/261 mV; settles in 48.0 / 64.5 µs |
-| step | ss | 0.7 V | 10 nA | ok | min 244 mV; levels 405/299/391 mV; settles in 25.2 / 6.3 µs |
-| step | ss | 1 V | 1 nA | ok | min 215 mV; levels 280/283/280 mV; settles in 44.9 / 53.6 µs |
-| step | ss | 1 V | 10 nA | ok | min 263 mV; levels 325/330/325 mV; settles in 7.5 / 8.6 µs |
-| step | ss | 1.8 V | 1 nA | ok | min 239 mV; levels 303/300/303 mV; settles in 69.4 / 64.1 µs |
-| step | ss | 1.8 V | 10 nA | ok | min 297 mV; levels 355/352/355 mV; settles in 7.6 / 6.7 µs |
-| step | ff | 0.7 V | 1 nA | ok | min 215 mV; levels 279/284/279 mV; settles in 47.2 / 57.6 µs |
-| step | ff | 0.7 V | 10 nA | ok | min 259 mV; levels 349/328/349 mV; settles in 6.5 / 5.9 µs |
-| step | ff | 1 V | 1 nA | ok | min 231 mV; levels 291/294/291 mV; settles in 56.2 / 66.0 µs |
-| step | ff | 1 V | 10 nA | ok | min 286 mV; levels 344/348/344 mV; settles in 5.8 / 6.6 µs |
-| step | ff | 1.8 V | 1 nA | ok | min 250 mV; levels 309/307/309 mV; settles in 96.9 / 101.0 µs |
-| step | ff | 1.8 V | 10 nA | ok | min 316 mV; levels 370/368/370 mV; settles in 7.5 / 8.3 µs |
-| step | sf | 0.7 V | 1 nA | ok | min 212 mV; levels 276/276/276 mV; settles in 48.3 / 60.1 µs |
-| step | sf | 0.7 V | 10 nA | ok | min 280 mV; levels 320/327/319 mV; settles in 9.7 / 20.4 µs |
-| step | sf | 1 V | 1 nA | ok | min 224 mV; levels 284/287/284 mV; settles in 44.1 / 53.0 µs |
-| step | sf | 1 V | 10 nA | ok | min 268 mV; levels 327/331/327 mV; settles in 7.3 / 6.8 µs |
-| step | sf | 1.8 V | 1 nA | ok | min 250 mV; levels 308/305/308 mV; settles in 55.9 / 48.7 µs |
-| step | sf | 1.8 V | 10 nA | ok | min 301 mV; levels 356/353/356 mV; settles in 7.2 / 6.5 µs |
-| step | fs | 0.7 V | 1 nA | ok | min 203 mV; levels 267/277/267 mV; settles in 62.0 / 114.2 µs |
-| step | fs | 0.7 V | 10 nA | ok | min 186 mV; levels 260/302/257 mV; settles in 15.8 / 6.1 µs |
-| step | fs | 1 V | 1 nA | ok | min 216 mV; levels 284/286/284 mV; settles in 90.3 / 99.8 µs |
-| step | fs | 1 V | 10 nA | ok | min 280 mV; levels 340/344/340 mV; settles in 8.0 / 9.3 µs |
-| step | fs | 1.8 V | 1 nA | ✗ | min 227 mV; levels 295/294/333 mV; not settled in 11000 µs (output still rings 78 mV p-p) |
-| step | fs | 1.8 V | 10 nA | ok | min 302 mV; levels 361/359/361 mV; settles in 22.8 / 29.0 µs |
+| powerup | sf | 0.7 V | 10 nA | ok | settles in 26.6 µs; 319 mV then, 321 final; VBN 0.329 V, VBP 0.000 V; 1.53 mV from the DC point |
+| powerup | sf | 1 V | 1 nA | ok | settles in 122.6 µs; 282 mV then, 284 final; VBN 0.246 V, VBP 0.338 V; 0.00 mV from the DC point |
+| powerup | sf | 1 V | 10 nA | ok | settles in 24.0 µs; 325 mV then, 327 final; VBN 0.329 V, VBP 0.227 V; 0.05 mV from the DC point |
+| powerup | sf | 1.8 V | 1 nA | ok | settles in 95.1 µs; 306 mV then, 308 final; VBN 0.246 V, VBP 1.136 V; 0.00 mV from the DC point |
+| powerup | sf | 1.8 V | 10 nA | ok | settles in 18.9 µs; 354 mV then, 356 final; VBN 0.329 V, VBP 1.027 V; 0.00 mV from the DC point |
+| powerup | fs | 0.7 V | 1 nA | ok | settles in 274.6 µs; 267 mV then, 267 final; VBN 0.321 V, VBP 0.142 V; 0.00 mV from the DC point |
+| powerup | fs | 0.7 V | 10 nA | ✗ | settles in 887.1 µs; 247 mV then, 247 final; VBN 0.388 V, VBP 0.036 V; 20.80 mV from the DC point |
+| powerup | fs | 1 V | 1 nA | ok | settles in 91.6 µs; 285 mV then, 284 final; VBN 0.321 V, VBP 0.444 V; 0.00 mV from the DC point |
+| powerup | fs | 1 V | 10 nA | ok | settles in 21.5 µs; 338 mV then, 340 final; VBN 0.404 V, VBP 0.338 V; 0.00 mV from the DC point |
+| powerup | fs | 1.8 V | 1 nA | ok | settles in 127.8 µs; 293 mV then, 295 final; VBN 0.321 V, VBP 1.238 V; 0.00 mV from the DC point |
+| powerup | fs | 1.8 V | 10 nA | ok | settles in 18.7 µs; 359 mV then, 361 final; VBN 0.404 V, VBP 1.135 V; 0.00 mV from the DC point |
+| ripple | tt | 1 V | 1 nA | ok | delay 2524 ns clean, -9.5% … +7.3% with ripple; swing 286 mV, -10.7% … +6.4%; 23 of 23 edges |
+| ripple | tt | 1 V | 10 nA | ok | delay 309 ns clean, -13.2% … +11.0% with ripple; swing 335 mV, -13.5% … +9.1%; 23 of 23 edges |
+| ripple | ss | 1 V | 1 nA | ok | delay 2528 ns clean, -9.5% … +7.8% with ripple; swing 280 mV, -10.7% … +6.7%; 23 of 23 edges |
+| ripple | ss | 1 V | 10 nA | ok | delay 307 ns clean, -12.4% … +11.4% with ripple; swing 326 mV, -12.7% … +8.9%; 23 of 23 edges |
+| ripple | ff | 1 V | 1 nA | ok | delay 2507 ns clean, -9.2% … +6.6% with ripple; swing 292 mV, -10.3% … +5.8%; 23 of 23 edges |
+| ripple | ff | 1 V | 10 nA | ok | delay 311 ns clean, -13.4% … +10.8% with ripple; swing 345 mV, -13.5% … +9.0%; 23 of 23 edges |
+| ripple | sf | 1 V | 1 nA | ok | delay 2450 ns clean, -8.8% … +7.5% with ripple; swing 284 mV, -9.9% … +6.3%; 23 of 23 edges |
+| ripple | sf | 1 V | 10 nA | ok | delay 296 ns clean, -11.7% … +10.1% with ripple; swing 328 mV, -12.0% … +8.3%; 23 of 23 edges |
+| ripple | fs | 1 V | 1 nA | ok | delay 2561 ns clean, -10.1% … +6.0% with ripple; swing 284 mV, -11.4% … +5.5%; 23 of 23 edges |
+| ripple | fs | 1 V | 10 nA | ok | delay 321 ns clean, -14.7% … +12.1% with ripple; swing 341 mV, -15.5% … +9.5%; 23 of 23 edges |
+| step | tt | 0.7 V | 1 nA | ok | min 193 mV; levels 270/278/270 mV; settles in 53.0 / 63.4 µs |
+| step | tt | 0.7 V | 10 nA | ok | min 266 mV; levels 373/314/371 mV; settles in 4.8 / 33.4 µs |
+| step | tt | 1 V | 1 nA | ok | min 210 mV; levels 286/289/286 mV; settles in 50.7 / 53.3 µs |
+| step | tt | 1 V | 10 nA | ok | min 263 mV; levels 334/339/334 mV; settles in 6.6 / 6.9 µs |
+| step | tt | 1.8 V | 1 nA | ok | min 231 mV; levels 306/304/306 mV; settles in 57.3 / 66.1 µs |
+| step | tt | 1.8 V | 10 nA | ok | min 294 mV; levels 363/360/363 mV; settles in 7.5 / 8.9 µs |
+| step | ss | 0.7 V | 1 nA | ok | min 185 mV; levels 261/271/261 mV; settles in 51.0 / 68.0 µs |
+| step | ss | 0.7 V | 10 nA | ok | min 256 mV; levels 405/299/391 mV; settles in 25.3 / 6.6 µs |
+| step | ss | 1 V | 1 nA | ok | min 202 mV; levels 280/283/280 mV; settles in 50.4 / 55.5 µs |
+| step | ss | 1 V | 10 nA | ok | min 252 mV; levels 325/330/325 mV; settles in 8.0 / 8.7 µs |
+| step | ss | 1.8 V | 1 nA | ok | min 225 mV; levels 303/300/303 mV; settles in 59.7 / 67.7 µs |
+| step | ss | 1.8 V | 10 nA | ok | min 284 mV; levels 355/352/355 mV; settles in 7.8 / 9.3 µs |
+| step | ff | 0.7 V | 1 nA | ok | min 202 mV; levels 279/284/279 mV; settles in 54.6 / 60.1 µs |
+| step | ff | 0.7 V | 10 nA | ok | min 259 mV; levels 349/328/349 mV; settles in 6.6 / 7.3 µs |
+| step | ff | 1 V | 1 nA | ok | min 217 mV; levels 291/294/291 mV; settles in 59.7 / 52.5 µs |
+| step | ff | 1 V | 10 nA | ok | min 274 mV; levels 344/348/344 mV; settles in 6.9 / 8.2 µs |
+| step | ff | 1.8 V | 1 nA | ok | min 234 mV; levels 309/307/309 mV; settles in 56.4 / 68.3 µs |
+| step | ff | 1.8 V | 10 nA | ok | min 301 mV; levels 370/368/370 mV; settles in 7.2 / 8.3 µs |
+| step | sf | 0.7 V | 1 nA | ok | min 200 mV; levels 276/276/276 mV; settles in 51.6 / 65.3 µs |
+| step | sf | 0.7 V | 10 nA | ok | min 285 mV; levels 320/327/319 mV; settles in 7.8 / 20.6 µs |
+| step | sf | 1 V | 1 nA | ok | min 211 mV; levels 284/287/284 mV; settles in 48.2 / 55.2 µs |
+| step | sf | 1 V | 10 nA | ok | min 257 mV; levels 327/331/327 mV; settles in 7.9 / 7.0 µs |
+| step | sf | 1.8 V | 1 nA | ok | min 237 mV; levels 308/305/308 mV; settles in 58.4 / 51.8 µs |
+| step | sf | 1.8 V | 10 nA | ok | min 290 mV; levels 356/353/356 mV; settles in 7.5 / 7.0 µs |
+| step | fs | 0.7 V | 1 nA | ok | min 189 mV; levels 267/277/267 mV; settles in 66.7 / 118.4 µs |
+| step | fs | 0.7 V | 10 nA | ok | min 175 mV; levels 260/302/257 mV; settles in 16.5 / 6.5 µs |
+| step | fs | 1 V | 1 nA | ok | min 202 mV; levels 284/286/284 mV; settles in 66.6 / 57.2 µs |
+| step | fs | 1 V | 10 nA | ok | min 267 mV; levels 340/344/340 mV; settles in 8.1 / 6.7 µs |
+| step | fs | 1.8 V | 1 nA | ok | min 200 mV; levels 295/294/295 mV; settles in 75.7 / 99.3 µs |
+| step | fs | 1.8 V | 10 nA | ok | min 276 mV; levels 361/359/361 mV; settles in 5.9 / 9.1 µs |
 
 ## What any VBP gives
 
@@ -784,7 +784,7 @@ The same extracted cell with VBN from the extracted bias cell and VBP from an id
 
 ## Rows for reports/unmet.md
 
-135 rows (also in `build/range/unmet_rows.md`); paste them into the table of reports/unmet.md. `tests/characterize/test_range.py` allows a CI point to fail only when it is listed there.
+134 rows (also in `build/range/unmet_rows.md`); paste them into the table of reports/unmet.md. `tests/characterize/test_range.py` allows a CI point to fail only when it is listed there.
 
 | figure | target | measured | where measured |
 |---|---|---|---|
@@ -921,5 +921,4 @@ The same extracted cell with VBN from the extracted bias cell and VBP from an id
 | operating grid: cmos2scl @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([cmos2scl(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl2cmos @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ fs] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | ss 0.7 V 10 nA: not settled in 1000 µs (output still rings 9 mV p-p), 381 mV after, 21.4 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 20.7 mV from the DC point; fs 1.8 V 1 nA: not settled in 10000 µs (output still rings 89 mV p-p), 340 mV after, 2.9 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| step of scl_replica_bias + scl_buf (issue 12) | 100 mV VDD step: settles, never a wrong output | fs 1.8 V 1 nA: min 227 mV, levels 295/294/333 mV, not settled in 11000 µs (output still rings 78 mV p-p) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | tt 0.7 V 10 nA: settles, 369 mV after, 2.0 mV from the DC point; ss 0.7 V 10 nA: not settled in 1000 µs (output still rings 9 mV p-p), 381 mV after, 21.4 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 20.8 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |

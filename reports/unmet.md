@@ -12,136 +12,137 @@ A row leaves the table only in the change that meets its figure, with the measur
 | tests/cases/synth_alu.v through ORFS (issue 14 item 3; the platform's first design) | route 0, KLayout 0, Magic 0, LVS match | route 0, but KLayout sky130A_mr.drc finds m3.6 (met3 minimum area) 2×, first at (129.785, 91.295) µm, since the LEF carries every via1 cut as an obstruction (this session, for the flip-flops' routing); it was KLayout 0 / Magic 0 / LVS match before; the wake-detector RTL through the same platform is clean (route 0, KLayout 0, Magic 0, LVS match, tests/flow/test_platform.py), so CI runs that one | `python -m stscl.flow.orfs synth_alu --signoff` (clean-clone .ci/run, 16 Dec) |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
 | replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA (hand CDL with the load-on clamp, 17 Dec): 27 °C 0.6 mV (ss 0.7 V), 12.8 mV (fs 0.7 V); 1.0 V −40 °C 4.0 mV (tt), 14.3 (ss), 14.1 (fs); swing ≥ 200 mV from 91–165 µs; 0 wrong at 10 nA (the extracted power-up bench of `make range`) | hand CDL, `biasdesign.tran` |
-| operating grid: scl_buf @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: 52 mV; 0.7 V 125 °C 1 nA: 164 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 170 mV; 1 V 125 °C 10 nA: 195 mV; 1.8 V 125 °C 1 nA: 177 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 10 nA: 90 mV; 0.7 V 125 °C 1 nA: 167 mV; 1 V 125 °C 1 nA: 170 mV; 1 V 125 °C 10 nA: 199 mV; 1.8 V 125 °C 1 nA: 176 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 154 mV; 0.7 V 125 °C 10 nA: 161 mV; 1 V 125 °C 1 nA: 166 mV; 1 V 125 °C 10 nA: 184 mV; 1.8 V 125 °C 1 nA: 176 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_buf(range) @ sf] ngspice failed: Warning: Dynamic gmin ); 0.7 V -40 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 150 mV; 0.7 V 125 °C 10 nA: 151 mV; 1 V 125 °C 1 nA: 164 mV; 1 V 125 °C 10 nA: 178 mV; 1.8 V 125 °C 1 nA: 177 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V 125 °C 1 nA: 166 mV; 1 V 125 °C 1 nA: 170 mV; 1 V 125 °C 10 nA: 199 mV; 1.8 V 125 °C 1 nA: 176 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 28 mV; 0.7 V 125 °C 1 nA: 131 mV; 0.7 V 125 °C 10 nA: 138 mV; 1 V 125 °C 1 nA: 136 mV; 1 V 125 °C 10 nA: 148 mV; 1.8 V 125 °C 1 nA: 142 mV; 1.8 V 125 °C 10 nA: 155 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: 54 mV; 0.7 V 125 °C 1 nA: 134 mV; 1 V 125 °C 1 nA: 137 mV; 1 V 125 °C 10 nA: 151 mV; 1.8 V 125 °C 1 nA: 141 mV; 1.8 V 125 °C 10 nA: 155 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV; 0.7 V 125 °C 1 nA: 121 mV; 0.7 V 125 °C 10 nA: 121 mV; 1 V 125 °C 1 nA: 133 mV; 1 V 125 °C 10 nA: 140 mV; 1.8 V 125 °C 1 nA: 141 mV; 1.8 V 125 °C 10 nA: 154 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 38 mV; 0.7 V -40 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 117 mV; 0.7 V 125 °C 10 nA: 113 mV; 1 V 125 °C 1 nA: 131 mV; 1 V 125 °C 10 nA: 136 mV; 1.8 V 125 °C 1 nA: 142 mV; 1.8 V 125 °C 10 nA: 154 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V 125 °C 1 nA: 133 mV; 1 V 125 °C 1 nA: 136 mV; 1 V 125 °C 10 nA: 150 mV; 1.8 V 125 °C 1 nA: 141 mV; 1.8 V 125 °C 10 nA: 155 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 20 mV; 0.7 V 125 °C 1 nA: 120 mV; 0.7 V 125 °C 10 nA: 133 mV; 1 V 125 °C 1 nA: 127 mV; 1 V 125 °C 10 nA: 146 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_mux2(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1 V 125 °C 10 nA: 151 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 110 mV; 0.7 V 125 °C 10 nA: 112 mV; 1 V 125 °C 1 nA: 123 mV; 1 V 125 °C 10 nA: 135 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 154 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 28 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 102 mV; 1 V 125 °C 1 nA: 120 mV; 1 V 125 °C 10 nA: 129 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 154 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1 V 125 °C 10 nA: 151 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 20 mV; 0.7 V 125 °C 1 nA: 120 mV; 0.7 V 125 °C 10 nA: 133 mV; 1 V 125 °C 1 nA: 127 mV; 1 V 125 °C 10 nA: 146 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: 39 mV; 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1 V 125 °C 10 nA: 151 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 110 mV; 0.7 V 125 °C 10 nA: 112 mV; 1 V 125 °C 1 nA: 123 mV; 1 V 125 °C 10 nA: 135 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 154 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 28 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 102 mV; 1 V 125 °C 1 nA: 120 mV; 1 V 125 °C 10 nA: 129 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 154 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1 V 125 °C 10 nA: 151 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV; 0.7 V 125 °C 1 nA: 110 mV; 0.7 V 125 °C 10 nA: 110 mV; 1 V 125 °C 1 nA: 115 mV; 1 V 125 °C 10 nA: 118 mV; 1.8 V 125 °C 1 nA: 120 mV; 1.8 V 125 °C 10 nA: 123 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_and3(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 113 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 119 mV; 1.8 V 125 °C 1 nA: 119 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 101 mV; 0.7 V 125 °C 10 nA: 95 mV; 1 V 125 °C 1 nA: 112 mV; 1 V 125 °C 10 nA: 111 mV; 1.8 V 125 °C 1 nA: 119 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 27 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 88 mV; 1 V 125 °C 1 nA: 111 mV; 1 V 125 °C 10 nA: 108 mV; 1.8 V 125 °C 1 nA: 120 mV; 1.8 V 125 °C 10 nA: 123 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 115 mV; 1 V 125 °C 10 nA: 119 mV; 1.8 V 125 °C 1 nA: 119 mV; 1.8 V 125 °C 10 nA: 123 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV; 0.7 V 125 °C 1 nA: 110 mV; 0.7 V 125 °C 10 nA: 117 mV; 1 V 125 °C 1 nA: 115 mV; 1 V 125 °C 10 nA: 127 mV; 1.8 V 125 °C 1 nA: 122 mV; 1.8 V 125 °C 10 nA: 135 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: 38 mV; 0.7 V 125 °C 1 nA: 113 mV; 1 V 125 °C 1 nA: 117 mV; 1 V 125 °C 10 nA: 130 mV; 1.8 V 125 °C 1 nA: 122 mV; 1.8 V 125 °C 10 nA: 136 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 101 mV; 0.7 V 125 °C 10 nA: 101 mV; 1 V 125 °C 1 nA: 112 mV; 1 V 125 °C 10 nA: 119 mV; 1.8 V 125 °C 1 nA: 121 mV; 1.8 V 125 °C 10 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 27 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 93 mV; 1 V 125 °C 1 nA: 110 mV; 1 V 125 °C 10 nA: 115 mV; 1.8 V 125 °C 1 nA: 121 mV; 1.8 V 125 °C 10 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 130 mV; 1.8 V 125 °C 1 nA: 122 mV; 1.8 V 125 °C 10 nA: 135 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 200 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 118 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 137 mV; 1.8 V 125 °C 1 nA: 133 mV; 1.8 V 125 °C 10 nA: 163 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_1(range) @ ss] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 107 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 140 mV; 1.8 V 125 °C 1 nA: 133 mV; 1.8 V 125 °C 10 nA: 163 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 103 mV; 1 V 125 °C 1 nA: 113 mV; 1 V 125 °C 10 nA: 129 mV; 1.8 V 125 °C 1 nA: 133 mV; 1.8 V 125 °C 10 nA: 161 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 97 mV; 1 V 125 °C 1 nA: 113 mV; 1 V 125 °C 10 nA: 125 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 162 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 115 mV; 1 V 125 °C 10 nA: 138 mV; 1.8 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 10 nA: 162 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 76 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 93 mV; 1.8 V 125 °C 1 nA: 93 mV; 1.8 V 125 °C 10 nA: 115 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 94 mV; 1.8 V 125 °C 1 nA: 91 mV; 1.8 V 125 °C 10 nA: 113 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 84 mV; 1.8 V 125 °C 1 nA: 93 mV; 1.8 V 125 °C 10 nA: 114 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 0.7 V 125 °C 10 nA: 54 mV; 1 V 125 °C 1 nA: 74 mV; 1 V 125 °C 10 nA: 81 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 115 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 76 mV; 1 V 125 °C 10 nA: 94 mV; 1.8 V 125 °C 1 nA: 92 mV; 1.8 V 125 °C 10 nA: 114 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 0.7 V 125 °C 10 nA: 81 mV; 1 V 125 °C 1 nA: 78 mV; 1 V 125 °C 10 nA: 98 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 70 mV; 1 V 125 °C 1 nA: 79 mV; 1 V 125 °C 10 nA: 102 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 124 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 197 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 0.7 V 125 °C 10 nA: 66 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 89 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 86 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 100 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 0.7 V 125 °C 10 nA: 81 mV; 1 V 125 °C 1 nA: 78 mV; 1 V 125 °C 10 nA: 98 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 70 mV; 1 V 125 °C 1 nA: 79 mV; 1 V 125 °C 10 nA: 102 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 124 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 197 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 0.7 V 125 °C 10 nA: 66 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 89 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 86 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 100 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 42 mV; 0.7 V 125 °C 10 nA: 50 mV; 1 V 125 °C 1 nA: 52 mV; 1 V 125 °C 10 nA: 64 mV; 1.8 V 125 °C 1 nA: 67 mV; 1.8 V 125 °C 10 nA: 85 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 44 mV; 1 V 125 °C 1 nA: 52 mV; 1 V 125 °C 10 nA: 66 mV; 1.8 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 10 nA: 82 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 0.7 V 125 °C 10 nA: 33 mV; 1 V 125 °C 1 nA: 49 mV; 1 V 125 °C 10 nA: 56 mV; 1.8 V 125 °C 1 nA: 67 mV; 1.8 V 125 °C 10 nA: 84 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 0.7 V 125 °C 10 nA: 26 mV; 1 V 125 °C 1 nA: 49 mV; 1 V 125 °C 10 nA: 52 mV; 1.8 V 125 °C 1 nA: 68 mV; 1.8 V 125 °C 10 nA: 85 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 51 mV; 1 V 125 °C 10 nA: 65 mV; 1.8 V 125 °C 1 nA: 66 mV; 1.8 V 125 °C 10 nA: 84 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 180 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 0.7 V 125 °C 10 nA: 65 mV; 1 V 125 °C 1 nA: 64 mV; 1 V 125 °C 10 nA: 81 mV; 1.8 V 125 °C 1 nA: 80 mV; 1.8 V 125 °C 10 nA: 103 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 57 mV; 1 V 125 °C 1 nA: 65 mV; 1 V 125 °C 10 nA: 84 mV; 1.8 V 125 °C 1 nA: 81 mV; 1.8 V 125 °C 10 nA: 105 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_1(range) @ ff] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 80 mV; 0.7 V 125 °C 1 nA: 48 mV; 0.7 V 125 °C 10 nA: 50 mV; 1 V 125 °C 1 nA: 61 mV; 1 V 125 °C 10 nA: 72 mV; 1.8 V 125 °C 1 nA: 79 mV; 1.8 V 125 °C 10 nA: 101 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 0.7 V 125 °C 10 nA: 45 mV; 1 V 125 °C 1 nA: 61 mV; 1 V 125 °C 10 nA: 69 mV; 1.8 V 125 °C 1 nA: 80 mV; 1.8 V 125 °C 10 nA: 102 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 164 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 63 mV; 1 V 125 °C 10 nA: 82 mV; 1.8 V 125 °C 1 nA: 80 mV; 1.8 V 125 °C 10 nA: 103 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_vpwr @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 5 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 36 mV; 1.8 V -40 °C 1 nA: 126 mV; 0.7 V 27 °C 1 nA: 33 mV; 1 V 27 °C 1 nA: 42 mV; 1.8 V 27 °C 1 nA: 122 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1 V 125 °C 10 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_vpwr @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 82 mV; 0.7 V 27 °C 1 nA: 41 mV; 0.7 V 27 °C 10 nA: 44 mV; 1 V 27 °C 1 nA: 64 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 1 mV; 1 V 125 °C 1 nA: 0 mV; 1 V 125 °C 10 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_vpwr @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 4 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 26 mV; 1 V -40 °C 10 nA: 165 mV; 1.8 V -40 °C 1 nA: 40 mV; 0.7 V 27 °C 1 nA: 28 mV; 1 V 27 °C 1 nA: 34 mV; 1.8 V 27 °C 1 nA: 54 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1 V 125 °C 10 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_vpwr @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1.8 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 10 nA: 0 mV; 1.8 V 27 °C 10 nA: 9 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1 V 125 °C 10 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_vpwr @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 2 of 18; fails: 0.7 V -40 °C 1 nA: 36 mV; 0.7 V -40 °C 10 nA: 8 mV; 1 V -40 °C 1 nA: 15 mV; 1 V -40 °C 10 nA: 28 mV; 1.8 V -40 °C 1 nA: 19 mV; 1.8 V -40 °C 10 nA: 53 mV; 0.7 V 27 °C 1 nA: 15 mV; 0.7 V 27 °C 10 nA: 22 mV; 1 V 27 °C 1 nA: 19 mV; 1 V 27 °C 10 nA: 54 mV; 1.8 V 27 °C 1 nA: 25 mV; 0.7 V 125 °C 1 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1 V 125 °C 10 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 200 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 118 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 137 mV; 1.8 V 125 °C 1 nA: 133 mV; 1.8 V 125 °C 10 nA: 163 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_2(range) @ ss] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 107 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 140 mV; 1.8 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 10 nA: 163 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 103 mV; 1 V 125 °C 1 nA: 113 mV; 1 V 125 °C 10 nA: 129 mV; 1.8 V 125 °C 1 nA: 133 mV; 1.8 V 125 °C 10 nA: 161 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 97 mV; 1 V 125 °C 1 nA: 113 mV; 1 V 125 °C 10 nA: 125 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 162 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 115 mV; 1 V 125 °C 10 nA: 138 mV; 1.8 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 10 nA: 162 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 76 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 93 mV; 1.8 V 125 °C 1 nA: 93 mV; 1.8 V 125 °C 10 nA: 115 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 94 mV; 1.8 V 125 °C 1 nA: 91 mV; 1.8 V 125 °C 10 nA: 113 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 84 mV; 1.8 V 125 °C 1 nA: 93 mV; 1.8 V 125 °C 10 nA: 114 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 0.7 V 125 °C 10 nA: 54 mV; 1 V 125 °C 1 nA: 74 mV; 1 V 125 °C 10 nA: 81 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 115 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 76 mV; 1 V 125 °C 10 nA: 94 mV; 1.8 V 125 °C 1 nA: 92 mV; 1.8 V 125 °C 10 nA: 114 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 0.7 V 125 °C 10 nA: 80 mV; 1 V 125 °C 1 nA: 78 mV; 1 V 125 °C 10 nA: 98 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 70 mV; 1 V 125 °C 1 nA: 79 mV; 1 V 125 °C 10 nA: 102 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 124 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_2(range) @ ff] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 0.7 V 125 °C 10 nA: 66 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 89 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 86 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 100 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 0.7 V 125 °C 10 nA: 80 mV; 1 V 125 °C 1 nA: 78 mV; 1 V 125 °C 10 nA: 98 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 70 mV; 1 V 125 °C 1 nA: 79 mV; 1 V 125 °C 10 nA: 102 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 124 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 0.7 V 125 °C 10 nA: 66 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 89 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 86 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 100 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 42 mV; 0.7 V 125 °C 10 nA: 50 mV; 1 V 125 °C 1 nA: 52 mV; 1 V 125 °C 10 nA: 64 mV; 1.8 V 125 °C 1 nA: 67 mV; 1.8 V 125 °C 10 nA: 85 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 44 mV; 1 V 125 °C 1 nA: 52 mV; 1 V 125 °C 10 nA: 66 mV; 1.8 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 10 nA: 82 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_2(range) @ ff] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 0.7 V 125 °C 10 nA: 33 mV; 1 V 125 °C 1 nA: 49 mV; 1 V 125 °C 10 nA: 56 mV; 1.8 V 125 °C 1 nA: 67 mV; 1.8 V 125 °C 10 nA: 84 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 0.7 V 125 °C 10 nA: 26 mV; 1 V 125 °C 1 nA: 49 mV; 1 V 125 °C 10 nA: 52 mV; 1.8 V 125 °C 1 nA: 68 mV; 1.8 V 125 °C 10 nA: 85 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 51 mV; 1 V 125 °C 10 nA: 65 mV; 1.8 V 125 °C 1 nA: 66 mV; 1.8 V 125 °C 10 nA: 84 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 180 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 0.7 V 125 °C 10 nA: 65 mV; 1 V 125 °C 1 nA: 64 mV; 1 V 125 °C 10 nA: 81 mV; 1.8 V 125 °C 1 nA: 80 mV; 1.8 V 125 °C 10 nA: 103 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 57 mV; 1 V 125 °C 1 nA: 65 mV; 1 V 125 °C 10 nA: 84 mV; 1.8 V 125 °C 1 nA: 81 mV; 1.8 V 125 °C 10 nA: 105 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 80 mV; 0.7 V 125 °C 1 nA: 48 mV; 0.7 V 125 °C 10 nA: 50 mV; 1 V 125 °C 1 nA: 61 mV; 1 V 125 °C 10 nA: 72 mV; 1.8 V 125 °C 1 nA: 79 mV; 1.8 V 125 °C 10 nA: 101 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 0.7 V 125 °C 10 nA: 45 mV; 1 V 125 °C 1 nA: 61 mV; 1 V 125 °C 10 nA: 69 mV; 1.8 V 125 °C 1 nA: 80 mV; 1.8 V 125 °C 10 nA: 102 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 164 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 63 mV; 1 V 125 °C 10 nA: 82 mV; 1.8 V 125 °C 1 nA: 79 mV; 1.8 V 125 °C 10 nA: 103 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_4(range) @ tt] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 200 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 118 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 137 mV; 1.8 V 125 °C 1 nA: 133 mV; 1.8 V 125 °C 10 nA: 163 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 107 mV; 1 V 125 °C 1 nA: 116 mV; 1 V 125 °C 10 nA: 140 mV; 1.8 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 10 nA: 163 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 103 mV; 1 V 125 °C 1 nA: 113 mV; 1 V 125 °C 10 nA: 129 mV; 1.8 V 125 °C 1 nA: 133 mV; 1.8 V 125 °C 10 nA: 161 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_4(range) @ sf] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 97 mV; 1 V 125 °C 1 nA: 113 mV; 1 V 125 °C 10 nA: 125 mV; 1.8 V 125 °C 1 nA: 134 mV; 1.8 V 125 °C 10 nA: 162 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 115 mV; 1 V 125 °C 10 nA: 138 mV; 1.8 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 10 nA: 162 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 76 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 93 mV; 1.8 V 125 °C 1 nA: 93 mV; 1.8 V 125 °C 10 nA: 115 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 94 mV; 1.8 V 125 °C 1 nA: 91 mV; 1.8 V 125 °C 10 nA: 113 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 84 mV; 1.8 V 125 °C 1 nA: 93 mV; 1.8 V 125 °C 10 nA: 114 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 0.7 V 125 °C 10 nA: 54 mV; 1 V 125 °C 1 nA: 74 mV; 1 V 125 °C 10 nA: 81 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 115 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 76 mV; 1 V 125 °C 10 nA: 94 mV; 1.8 V 125 °C 1 nA: 92 mV; 1.8 V 125 °C 10 nA: 114 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 0.7 V 125 °C 10 nA: 80 mV; 1 V 125 °C 1 nA: 78 mV; 1 V 125 °C 10 nA: 98 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 70 mV; 1 V 125 °C 1 nA: 79 mV; 1 V 125 °C 10 nA: 102 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 124 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 0.7 V 125 °C 10 nA: 66 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 89 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 86 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 100 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 0.7 V 125 °C 10 nA: 80 mV; 1 V 125 °C 1 nA: 78 mV; 1 V 125 °C 10 nA: 98 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 70 mV; 1 V 125 °C 1 nA: 79 mV; 1 V 125 °C 10 nA: 102 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 124 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 0.7 V 125 °C 10 nA: 66 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 89 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 0.7 V 125 °C 10 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1 V 125 °C 10 nA: 86 mV; 1.8 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 10 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 1 V 125 °C 1 nA: 77 mV; 1 V 125 °C 10 nA: 100 mV; 1.8 V 125 °C 1 nA: 94 mV; 1.8 V 125 °C 10 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 42 mV; 0.7 V 125 °C 10 nA: 49 mV; 1 V 125 °C 1 nA: 52 mV; 1 V 125 °C 10 nA: 64 mV; 1.8 V 125 °C 1 nA: 67 mV; 1.8 V 125 °C 10 nA: 85 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 44 mV; 1 V 125 °C 1 nA: 52 mV; 1 V 125 °C 10 nA: 66 mV; 1.8 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 10 nA: 82 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 0.7 V 125 °C 10 nA: 33 mV; 1 V 125 °C 1 nA: 49 mV; 1 V 125 °C 10 nA: 56 mV; 1.8 V 125 °C 1 nA: 67 mV; 1.8 V 125 °C 10 nA: 84 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 0.7 V 125 °C 10 nA: 26 mV; 1 V 125 °C 1 nA: 49 mV; 1 V 125 °C 10 nA: 52 mV; 1.8 V 125 °C 1 nA: 68 mV; 1.8 V 125 °C 10 nA: 85 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 51 mV; 1 V 125 °C 10 nA: 65 mV; 1.8 V 125 °C 1 nA: 66 mV; 1.8 V 125 °C 10 nA: 84 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 180 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 0.7 V 125 °C 10 nA: 64 mV; 1 V 125 °C 1 nA: 64 mV; 1 V 125 °C 10 nA: 81 mV; 1.8 V 125 °C 1 nA: 80 mV; 1.8 V 125 °C 10 nA: 103 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 57 mV; 1 V 125 °C 1 nA: 65 mV; 1 V 125 °C 10 nA: 84 mV; 1.8 V 125 °C 1 nA: 81 mV; 1.8 V 125 °C 10 nA: 105 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 48 mV; 0.7 V 125 °C 10 nA: 50 mV; 1 V 125 °C 1 nA: 61 mV; 1 V 125 °C 10 nA: 72 mV; 1.8 V 125 °C 1 nA: 79 mV; 1.8 V 125 °C 10 nA: 101 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 0.7 V 125 °C 10 nA: 45 mV; 1 V 125 °C 1 nA: 61 mV; 1 V 125 °C 10 nA: 69 mV; 1.8 V 125 °C 1 nA: 80 mV; 1.8 V 125 °C 10 nA: 102 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 6 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 63 mV; 1 V 125 °C 10 nA: 82 mV; 1.8 V 125 °C 1 nA: 79 mV; 1.8 V 125 °C 10 nA: 103 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 52 mV (any VBP 0…VDD: best 52 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 164 mV (any VBP 0…VDD: best 195 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 170 mV (any VBP 0…VDD: best 199 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 177 mV (any VBP 0…VDD: best 207 mV at 1.46 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_buf(range) @ ss] ngspice failed: Warning: Dynamic gmin ) (any VBP: no solution); 0.7 V 125 °C 1 nA: 195 mV (any VBP 0…VDD: best 195 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 196 mV (any VBP 0…VDD: best 198 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 196 mV (any VBP 0…VDD: best 205 mV at 1.44 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 37 mV (any VBP 0…VDD: best 37 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 154 mV (any VBP 0…VDD: best 193 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 166 mV (any VBP 0…VDD: best 199 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 176 mV (any VBP 0…VDD: best 208 mV at 1.46 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 1 nA: 64 mV; 0.7 V -40 °C 10 nA: 1 mV (any VBP 0…VDD: best 1 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 150 mV (any VBP 0…VDD: best 191 mV at 0.30 V, out of reach); 1 V 125 °C 1 nA: 192 mV (any VBP 0…VDD: best 199 mV at 0.60 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V 125 °C 1 nA: 166 mV (any VBP 0…VDD: best 195 mV at 0.42 V, out of reach); 1 V 125 °C 1 nA: 170 mV (any VBP 0…VDD: best 198 mV at 0.72 V, out of reach); 1.8 V 125 °C 1 nA: 176 mV (any VBP 0…VDD: best 206 mV at 1.52 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 28 mV (any VBP: no solution); 0.7 V 125 °C 1 nA: 131 mV (any VBP 0…VDD: best 180 mV at 0.34 V, out of reach); 1 V 125 °C 1 nA: 136 mV (any VBP 0…VDD: best 184 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 142 mV (any VBP 0…VDD: best 192 mV at 1.44 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_and2(range) @ ss] ngspice failed: Warning: Dynamic gmin) (any VBP: no solution); 0.7 V 125 °C 1 nA: 179 mV (any VBP 0…VDD: best 180 mV at 0.32 V, out of reach); 1 V 125 °C 1 nA: 184 mV (any VBP 0…VDD: best 184 mV at 0.62 V, out of reach); 1.8 V 125 °C 1 nA: 188 mV (any VBP 0…VDD: best 191 mV at 1.42 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV (any VBP 0…VDD: best 19 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 121 mV (any VBP 0…VDD: best 177 mV at 0.34 V, out of reach); 1 V 125 °C 1 nA: 133 mV (any VBP 0…VDD: best 184 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 141 mV (any VBP 0…VDD: best 193 mV at 1.44 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 38 mV; 0.7 V -40 °C 10 nA: 1 mV (any VBP 0…VDD: best 1 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 117 mV (any VBP 0…VDD: best 176 mV at 0.28 V, out of reach); 1 V 125 °C 1 nA: 157 mV (any VBP 0…VDD: best 184 mV at 0.58 V, out of reach); 1.8 V 125 °C 1 nA: 193 mV (any VBP 0…VDD: best 193 mV at 1.38 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V 125 °C 1 nA: 133 mV (any VBP 0…VDD: best 179 mV at 0.38 V, out of reach); 1 V 125 °C 1 nA: 136 mV (any VBP 0…VDD: best 183 mV at 0.68 V, out of reach); 1.8 V 125 °C 1 nA: 141 mV (any VBP 0…VDD: best 191 mV at 1.48 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_mux2(range) @ tt] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 120 mV; 1 V 125 °C 1 nA: 127 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_mux2(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 172 mV; 1 V 125 °C 1 nA: 180 mV; 1.8 V 125 °C 1 nA: 186 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 123 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 28 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 190 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_mux2(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_xor2(range) @ tt] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 120 mV; 1 V 125 °C 1 nA: 127 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_xor2(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 172 mV; 1 V 125 °C 1 nA: 180 mV; 1.8 V 125 °C 1 nA: 186 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 123 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 28 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 190 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_xor2(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_and3(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 160 mV; 1 V 125 °C 1 nA: 169 mV; 1.8 V 125 °C 1 nA: 178 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_and3(range) @ ff] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 101 mV; 1 V 125 °C 1 nA: 112 mV; 1.8 V 125 °C 1 nA: 119 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 27 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 180 mV; 1 V 125 °C 1 nA: 131 mV; 1.8 V 125 °C 1 nA: 179 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V -40 °C 10 nA: no solution ([scl_and3(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 119 mV; 1.8 V 125 °C 10 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_maj3(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 161 mV; 1 V 125 °C 1 nA: 171 mV; 1.8 V 125 °C 1 nA: 181 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 101 mV; 1 V 125 °C 1 nA: 112 mV; 1.8 V 125 °C 1 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 27 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 198 mV; 1 V 125 °C 1 nA: 130 mV; 1.8 V 125 °C 1 nA: 181 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_maj3(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 199 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV; 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_1(range) @ fs] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and2_sfb_1(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and2_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 76 mV; 1.8 V 125 °C 1 nA: 92 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 197 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 197 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_1(range) @ sf] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_1(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 1 V 125 °C 1 nA: 86 mV; 1.8 V 125 °C 1 nA: 149 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3_sfb_1(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_1(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 80 mV; 0.7 V 125 °C 1 nA: 48 mV; 1 V 125 °C 1 nA: 61 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 1 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_1(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 164 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_vpwr @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 36 mV; 1.8 V -40 °C 1 nA: 125 mV; 0.7 V 27 °C 1 nA: 33 mV; 1 V 27 °C 1 nA: 41 mV; 1.8 V 27 °C 1 nA: 78 mV; 0.7 V 125 °C 1 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_vpwr @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_vpwr(range) @ ss] ngspice failed: Warning: Dynamic ); 1 V -40 °C 1 nA: 82 mV; 0.7 V 27 °C 1 nA: 41 mV; 0.7 V 27 °C 10 nA: 44 mV; 1 V 27 °C 1 nA: 62 mV; 1.8 V 125 °C 1 nA: 71 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_vpwr @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 26 mV; 1 V -40 °C 10 nA: 165 mV; 1.8 V -40 °C 1 nA: 40 mV; 0.7 V 27 °C 1 nA: 27 mV; 1 V 27 °C 1 nA: 32 mV; 1.8 V 27 °C 1 nA: 43 mV; 0.7 V 125 °C 1 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_vpwr @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1.8 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 10 nA: 0 mV; 1.8 V 27 °C 10 nA: 10 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1 V 125 °C 10 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_vpwr @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 1 of 18; fails: 0.7 V -40 °C 1 nA: 36 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_vpwr(range) @ fs] ngspice failed: Warning: Dynamic ); 1 V -40 °C 1 nA: 15 mV; 1 V -40 °C 10 nA: 28 mV; 1.8 V -40 °C 1 nA: 19 mV; 1.8 V -40 °C 10 nA: 53 mV; 0.7 V 27 °C 1 nA: 15 mV; 0.7 V 27 °C 10 nA: 22 mV; 1 V 27 °C 1 nA: 18 mV; 1 V 27 °C 10 nA: 49 mV; 1.8 V 27 °C 1 nA: 20 mV; 1.8 V 27 °C 10 nA: 94 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 54 mV; 1 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 199 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_2(range) @ sf] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV; 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 76 mV; 1.8 V 125 °C 1 nA: 92 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_mux2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_xor2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 1 V 125 °C 1 nA: 86 mV; 1.8 V 125 °C 1 nA: 149 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_2(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 48 mV; 1 V 125 °C 1 nA: 61 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 1 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 164 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 199 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_4(range) @ ss] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV; 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_4(range) @ fs] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 76 mV; 1.8 V 125 °C 1 nA: 92 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_mux2_sfb_4(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_4(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_4(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_4(range) @ ff] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 1 V 125 °C 1 nA: 86 mV; 1.8 V 125 °C 1 nA: 149 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3_sfb_4(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 48 mV; 1 V 125 °C 1 nA: 61 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 1 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_4(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_tie @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_tie(range) @ ss] ngspice failed: Warning: Dynamic gmin ) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_tie @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_tie(range) @ fs] ngspice failed: Warning: Dynamic gmin ) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 192 mV; 1 V 125 °C 1 nA: 194 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: cmos2scl @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV; 1.8 V 125 °C 1 nA: 200 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: cmos2scl @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([cmos2scl(range) @ ss] ngspice failed: Warning: Dynamic gmin); 1.8 V 125 °C 1 nA: 199 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV; 1 V 125 °C 1 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: cmos2scl @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV; 1 V 125 °C 1 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ tt] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ ss] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | ss 0.7 V 10 nA: settles, 386 mV after, 17.0 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 17.4 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: cmos2scl @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([cmos2scl(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl2cmos @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ fs] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | tt 0.7 V 10 nA: settles, 369 mV after, 2.0 mV from the DC point; ss 0.7 V 10 nA: not settled in 1000 µs (output still rings 9 mV p-p), 381 mV after, 21.4 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 20.8 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
