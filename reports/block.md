@@ -11,19 +11,19 @@ WAKE0 = MODE ? (A == B) : (A0 ^ B0) ^ (A1 ^ B1); WAKE1 = MODE ? (A1 == B1) : (A1
 |---|---|
 | instances (logic) | 46 (33 STSCL gates) |
 | cells | cmos2scl x7, scl2cmos x5, scl_and2 x1, scl_and2_sfb_1 x1, scl_and2_sfb_2 x1, scl_and2_sfb_4 x1, scl_and3 x1, scl_and3_sfb_1 x1, scl_and3_sfb_2 x1, scl_and3_sfb_4 x1, scl_buf x4, scl_buf_sfb_1 x1, scl_buf_sfb_2 x1, scl_buf_sfb_4 x1, scl_buf_vpwr x1, scl_dff x1, scl_dffr x1, scl_dlatch x1, scl_maj3 x1, scl_maj3_sfb_1 x1, scl_maj3_sfb_2 x1, scl_maj3_sfb_4 x1, scl_mux2 x1, scl_mux2_sfb_1 x1, scl_mux2_sfb_2 x1, scl_mux2_sfb_4 x1, scl_replica_bias x1, scl_tie x1, scl_xor2 x2, scl_xor2_sfb_1 x1, scl_xor2_sfb_2 x1, scl_xor2_sfb_4 x1 |
-| die / core (um) | 101.66 x 103.36 / 90.62 x 92.48 |
-| cell area (um^2, with taps/fill-free) | 3974 |
+| die / core (um) | 100.74 x 108.80 / 89.70 x 97.92 |
+| cell area (um^2, with taps/fill-free) | 4156 |
 | utilisation | 47 % |
-| wirelength (um) | 3906 |
+| wirelength (um) | 3664 |
 | tap columns (aligned, stscl/flow/taps.py) | 25.76 um apart; worst n-diff to a tap licon (LU.2 < 15 um) 12.88 um |
 | detailed-route violations | 0 |
 | pin-access repair | none needed |
 | Liberty | library (stscl__tt_025C_1v00.lib, stscl__ss_025C_1v00.lib) |
-| OpenSTA tt: worst path | 2080.0 ns, B0 -> WAKE3 (unlinked 0, not annotated no SPEF) |
-| OpenSTA ss: worst path | 2294.6 ns, A1 -> WAKE3 (unlinked 0, not annotated no SPEF) |
+| OpenSTA tt: worst path | 2077.7 ns, B0 -> WAKE3 (unlinked 0, not annotated no SPEF) |
+| OpenSTA ss: worst path | 2292.9 ns, B0 -> WAKE3 (unlinked 0, not annotated no SPEF) |
 | Magic drc(full), flattened block | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (extracted vs write_verilog -include_pwr_gnd + CDL + hd spice) | match |
 | bias reach (extracted) | 45 gates/converters on the VBN/VBP of 1 bias cell(s); 0 wrong; rails separate: True |
-| ngspice tt, extracted block with routing C, clocked | min gate swing 265.2 mV over 33 gates x 96 vectors; outputs compared 478, logic errors 0 |
-| run time (s) | openroad 359.3, sta 2.7, magic 26.0, klayout 13.7, lvs 2.4, spice 393.2, total 798.5 |
+| ngspice tt, extracted block with routing C, clocked | min gate swing 264.7 mV over 33 gates x 96 vectors; outputs compared 478, logic errors 0 |
+| run time (s) | openroad 384.9, sta 2.5, magic 34.5, klayout 16.3, lvs 4.8, spice 732.0, total 1177.4 |
