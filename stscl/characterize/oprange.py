@@ -83,14 +83,18 @@ def _alters(c: CCell, st: dict, vdd: float) -> dict:
     return out
 
 
+def _at_point(vdd: float, t: float, iref: float, temp_now: float | None) -> str:
+    """Control lines that move a deck to a grid point (``option temp`` only when it changes)."""
+    return ((f"option temp={t:g}\n" if t != temp_now else "")
+            + "".join(f"alter {s}={vdd:g}\n" for s in ("vdd", "vdut", "vb")) + f"alter iref={iref:g}\n")
+
+
 def _control(c: CCell, points: list) -> tuple[str, tuple]:
     out = "v(xp)-v(xn)" if c.out_diff else "v(x)"
     ctl, want, temp = "", [], None
     for p, (vdd, t, iref) in enumerate(points):
-        if t != temp:
-            ctl += f"option temp={t:g}\n"
-            temp = t
-        ctl += "".join(f"alter {s}={vdd:g}\n" for s in ("vdd", "vdut", "vb")) + f"alter iref={iref:g}\n"
+        ctl += _at_point(vdd, t, iref, temp)
+        temp = t
         ctl += spice.op_states([_alters(c, st, vdd) for st in c.states], {f"o{p}s": out, f"i{p}s": "i(vdut)"})
         ctl += f"echo RES vbn{p} $&v(vbn)\necho RES vbp{p} $&v(vbp)\necho RES ib{p} $&i(vb)\n"
         want += [f"{q}{p}s{k}" for k in range(len(c.states)) for q in "oi"] + [f"{q}{p}" for q in ("vbn", "vbp", "ib")]
@@ -173,20 +177,15 @@ REACH_POINTS = tuple((v, 125.0, 1e-9) for v in GRID_VDDS) + ((0.7, -40.0, 10e-9)
 REACH_STEP = 0.02  # V, VBP sweep step
 
 
-def _reach_control(c: CCell, points: list) -> tuple[str, list]:
-    out = "v(xp)-v(xn)"
-    ctl, idx, temp = "", [], None
-    for p, (vdd, t, iref) in enumerate(points):
-        if t != temp:
-            ctl += f"option temp={t:g}\n"
-            temp = t
-        ctl += "".join(f"alter {s}={vdd:g}\n" for s in ("vdd", "vdut", "vb")) + f"alter iref={iref:g}\n"
-        n = int(round(vdd / REACH_STEP))
-        for k in range(n + 1):
-            ctl += f"alter vvbp={k * REACH_STEP:.4f}\n"
-            ctl += spice.op_states([_alters(c, st, vdd) for st in c.states], {f"o{p}v{k}s": out})
-        idx.append((p, n))
-    return ctl, idx
+def _reach_control(c: CCell, point: tuple) -> tuple[str, int]:
+    """One point, VBP stepped from 0 to VDD: probes o0v<k>s<state>; returns (control, last k)."""
+    vdd, t, iref = point
+    ctl = _at_point(vdd, t, iref, None)
+    n = int(round(vdd / REACH_STEP))
+    for k in range(n + 1):
+        ctl += f"alter vvbp={k * REACH_STEP:.4f}\n"
+        ctl += spice.op_states([_alters(c, st, vdd) for st in c.states], {f"o0v{k}s": "v(xp)-v(xn)"})
+    return ctl, n
 
 
 def reach_job(name: str, corner: str, points=REACH_POINTS) -> dict:
@@ -212,13 +211,12 @@ def reach_job(name: str, corner: str, points=REACH_POINTS) -> dict:
         body += nl.inst("dut", name, conn_of(c, "", "vdut", ins, {"X_P": "xp", "X_N": "xn"}, ""))
         res = []
         for pt in points:  # one deck per point: a point without a solution stays one point
-            ctl, idx = _reach_control(c, [pt])
+            ctl, n = _reach_control(c, pt)
             try:
                 r = spice.run(body, ctl, cell=f"{name}(reach)", corner=corner, timeout=1800)
             except spice.SpiceError as e:
                 res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": None, "vbp": None, "error": str(e)})
                 continue
-            _p, n = idx[0]
             best, at = -9.0, 0.0
             for k in range(n + 1):
                 sw = min((r[f"o0v{k}s{j}"] if c.f(st) else -r[f"o0v{k}s{j}"]) for j, st in enumerate(c.states))
