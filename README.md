@@ -23,7 +23,7 @@ measurements and reports/datasheet.md, ~20 min), `make synth RTL=<file.v> TOP=<m
 (RTL to a netlist of these cells), `make platform` / `make orfs TOP=<module>` (that netlist
 through OpenROAD-flow-scripts): see "Using the library in your flow"; `make range` (operating range on the extracted
 cells: the grid of corners × VDD × temperature × IREF, Monte-Carlo, power-up, supply step and
-ripple -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
+ripple, and the best swing any VBP gives where the cells themselves limit the range -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
 `make range-expect` (rewrites tests/cases/range_expect.json, which points of the CI subset pass),
 `make range-unmet` (puts the last run's failing points and figures into reports/unmet.md).
 The committed Liberty must equal the regenerated one character for character: the build
