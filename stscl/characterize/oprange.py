@@ -15,8 +15,12 @@ that very point, as the post-extraction check does); cmos2scl's A at 0 and VDD.
 A point passes when every input state gives the right logic (against :mod:`stscl.cells.logic`) and
 |X_P - X_N| >= VSW (scl2cmos: X below 10 % / above 90 % of VDD).  ``min_swing`` is the smallest
 signed output over the states (negative: wrong logic; scl2cmos: lowest high level minus highest
-low level).  A deck that does not converge is rerun one point per deck; a point that still fails
-is recorded as failing with ngspice's line, never given a made-up value.
+low level).  A deck that does not converge is rerun one point per deck; a point that still has no
+DC solution at the bench's gmin (1e-15 S, :func:`spice.header`) is solved once more at ngspice's
+default gmin ``GMIN_RETRY`` (1e-12 S): its figures are kept as a measurement of a point that
+fails (``ok`` False, ``error`` keeps ngspice's line, ``gmin_retry`` says where they come from), as
+the bias loop there runs on currents near the gmin level, not as a pass.  A point without a
+solution even then is recorded as failing with ngspice's line, never given a made-up value.
 """
 from __future__ import annotations
 
@@ -33,6 +37,8 @@ from stscl.tech.oppoint import GRID_IREFS, GRID_TEMPS, GRID_VDDS, PROCESS_CORNER
 # sweep of the inputs does not set (their range is not measured yet: reports/unmet.md)
 GRID_CELLS = tuple(n for n, c in celltable.CELLS.items() if not c.seq) + CIRCUIT_CELLS
 SFB_DRIVER = "scl_buf_sfb_1"
+# S, ngspice's default gmin: the one retry of a point without a DC solution at the bench's 1e-15 S
+GMIN_RETRY = 1e-12
 
 
 def grid_points(vdds=GRID_VDDS, temps=GRID_TEMPS, irefs=GRID_IREFS) -> list[tuple[float, float, float]]:
@@ -49,10 +55,18 @@ def _driver_of(c: CCell) -> str | None:
     return SFB_DRIVER if c.sfb else None
 
 
-def _deck(nl: Netlists, c: CCell) -> str:
-    """Netlist of one cell under test, its drivers and the bias cell (levels set by ``_alters``)."""
+def _deck(nl: Netlists, c: CCell, ideal_vbp: bool = False) -> str:
+    """Netlist of one cell under test, its drivers and the bias cell (levels set by ``_alters``).
+    ``ideal_vbp``: VBP of the cell and its drivers from the source ``vvbp`` (the bias cell's own VBP
+    left on net vbp_bias), VBN still from the bias cell."""
     drv = _driver_of(c)
-    body = nl.includes(c.name, *((drv,) if drv else ())) + supply("vdd", "vdut", "vb", vdd=1.0) + nl.bias("", vdd="vb")
+    body = nl.includes(c.name, *((drv,) if drv else ())) + supply("vdd", "vdut", "vb", vdd=1.0)
+    if ideal_vbp:
+        body += (f"Iref vb iref {nl.iref}\n" + "Vvbp vbp 0 DC 0\n"
+                 + nl.inst("bias", "scl_replica_bias", {"IREF": "iref", "VBN": "vbn", "VBP": "vbp_bias", "VGND": "0",
+                                                        "VNB": "0", "VPWR": "vb"}))
+    else:
+        body += nl.bias("", vdd="vb")
     ins = {}
     for i in c.inputs:
         li = i.lower()
@@ -129,6 +143,16 @@ def _failed_point(vdd, temp, iref, e: Exception) -> dict:
             "error": str(e)}
 
 
+def _retried_point(c: CCell, solve, pt: tuple, e: Exception) -> dict:
+    """A point without a DC solution at the bench's gmin: its figures at ``GMIN_RETRY``, failing."""
+    try:
+        q = _point(c, solve([pt], GMIN_RETRY), 0, *pt)
+    except spice.SpiceError:
+        return _failed_point(*pt, e)
+    q.update(ok=False, error=str(e), gmin_retry=GMIN_RETRY)
+    return q
+
+
 def grid_job(name: str, corner: str, points=None) -> dict:
     """Every grid point of one cell at one corner (one deck; one deck per point if it fails)."""
     points = list(points or grid_points())
@@ -139,8 +163,9 @@ def grid_job(name: str, corner: str, points=None) -> dict:
     try:
         body = _deck(nl, c)
 
-        def solve(pts):
+        def solve(pts, gmin=None):
             ctl, want = _control(c, pts)
+            ctl = (f"option gmin={gmin:g}\n" if gmin else "") + ctl
             return spice.run(body, ctl, cell=f"{name}(range)", corner=corner, want=want, timeout=1800)
         try:
             r = solve(points)
@@ -151,7 +176,7 @@ def grid_job(name: str, corner: str, points=None) -> dict:
                 try:
                     res.append(_point(c, solve([pt]), 0, *pt))
                 except spice.SpiceError as e:
-                    res.append(_failed_point(*pt, e))
+                    res.append(_retried_point(c, solve, pt, e))
     finally:
         nl.cleanup()
     return {"cell": name, "corner": corner, "points": res, "seconds": time.time() - t0}
@@ -172,8 +197,16 @@ def grid_jobs(cells=GRID_CELLS, corners=PROCESS_CORNERS) -> list[tuple[str, str]
 # The failing classes of the grid whose cause is the cell, not the bias: at 125 degC the loads'
 # p+ source / n-well junction, forward biased by the swing, carries the 1 nA tail by itself near
 # 0.2 V; at 0.7 V -40 degC the pfet_01v8 load cannot carry a 10 nA tail with VSG <= VDD.
-REACH_CELLS = ("scl_buf", "scl_and2")
+# SFB cells (scl_buf_sfb_1, its driver on the same VBP): at 0.7 V the follower's V_GS, the driven
+# pair's V_GS and the tail's saturation share the supply; at -40 degC and 1 nA they miss by a little.
+REACH_CELLS = ("scl_buf", "scl_and2", "scl_buf_sfb_1")
 REACH_POINTS = tuple((v, 125.0, 1e-9) for v in GRID_VDDS) + ((0.7, -40.0, 10e-9),)
+REACH_POINTS_SFB = ((0.7, 27.0, 10e-9), (0.7, 27.0, 1e-9), (1.0, -40.0, 1e-9), (1.0, -40.0, 10e-9),
+                    (1.0, 125.0, 1e-9))
+
+
+def reach_points(name: str) -> tuple:
+    return REACH_POINTS_SFB if ccell(name).sfb else REACH_POINTS
 REACH_STEP = 0.02  # V, VBP sweep step
 
 
@@ -188,41 +221,40 @@ def _reach_control(c: CCell, point: tuple) -> tuple[str, int]:
     return ctl, n
 
 
-def reach_job(name: str, corner: str, points=REACH_POINTS) -> dict:
+def reach_job(name: str, corner: str, points=None) -> dict:
     """Per point: the largest smallest-signed swing (over the input states) that ``name`` reaches for
     any VBP from 0 to VDD (an ideal source; VBN from the extracted bias fed by IREF), and that VBP.
     A point whose best is below VSW is out of reach of any bias cell: the load or pair limits it."""
-    points = list(points)
+    points = list(points or reach_points(name))
     c = ccell(name)
-    if c.sfb or not c.out_diff or not c.in_diff:
-        raise CharError(name, corner, "reach: plain differential cells only")
+    if not c.out_diff or not c.in_diff:
+        raise CharError(name, corner, "reach: differential cells only")
     t0 = time.time()
-    nl = Netlists([name], allow_cdl_bias=False)
+    drv = _driver_of(c)
+    nl = Netlists(sorted({name} | ({drv} if drv else set())), allow_cdl_bias=False)
     try:
-        body = (nl.includes(name) + supply("vdd", "vdut", "vb", vdd=1.0) + f"Iref vb iref {nl.iref}\n"
-                + nl.inst("bias", "scl_replica_bias", {"IREF": "iref", "VBN": "vbn", "VBP": "vbp_bias", "VGND": "0",
-                                                       "VNB": "0", "VPWR": "vb"})
-                + "Vvbp vbp 0 DC 0\n")
-        ins = {}
-        for i in c.inputs:
-            li = i.lower()
-            body += f"V{li}p {li}p 0 DC 0\nV{li}n {li}n 0 DC 0\n"
-            ins.update({f"{i}_P": f"{li}p", f"{i}_N": f"{li}n"})
-        body += nl.inst("dut", name, conn_of(c, "", "vdut", ins, {"X_P": "xp", "X_N": "xn"}, ""))
+        body = _deck(nl, c, ideal_vbp=True)
         res = []
         for pt in points:  # one deck per point: a point without a solution stays one point
             ctl, n = _reach_control(c, pt)
+            gmin = None
             try:
                 r = spice.run(body, ctl, cell=f"{name}(reach)", corner=corner, timeout=1800)
             except spice.SpiceError as e:
-                res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": None, "vbp": None, "error": str(e)})
-                continue
+                try:  # as the grid: once more at ngspice's default gmin, marked
+                    r = spice.run(body, f"option gmin={GMIN_RETRY:g}\n" + ctl, cell=f"{name}(reach)", corner=corner,
+                                  timeout=1800)
+                    gmin = GMIN_RETRY
+                except spice.SpiceError:
+                    res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": None, "vbp": None, "error": str(e)})
+                    continue
             best, at = -9.0, 0.0
             for k in range(n + 1):
                 sw = min((r[f"o0v{k}s{j}"] if c.f(st) else -r[f"o0v{k}s{j}"]) for j, st in enumerate(c.states))
                 if sw > best:
                     best, at = sw, k * REACH_STEP
-            res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": best, "vbp": at, "error": ""})
+            res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": best, "vbp": at, "error": "",
+                        **({"gmin_retry": gmin} if gmin else {})})
     finally:
         nl.cleanup()
     return {"cell": name, "corner": corner, "points": res, "seconds": time.time() - t0}

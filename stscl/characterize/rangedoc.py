@@ -43,6 +43,9 @@ def _mv(x) -> str:
 
 
 def _point_text(p: dict) -> str:
+    if p.get("error") and p.get("gmin_retry"):
+        return (f"no DC solution at gmin 1e-15 S; at {p['gmin_retry']:g} S {_mv(p['min_swing'])} mV"
+                + (" wrong logic" if p["wrong"] else "") + f", cell {p['idd'] * 1e9:.2g} nA")
     if p.get("error"):
         return "no solution (" + re.sub(r"\s+", " ", p["error"])[:60].replace("|", "/") + ")"
     return f"{_mv(p['min_swing'])} mV" + (" wrong logic" if p["wrong"] else "")
@@ -100,6 +103,7 @@ def _reach_text(q: dict | None) -> str:
     if q.get("error") or q["best"] is None:
         return " (any VBP: no solution)"
     return (f" (any VBP 0…VDD: best {_mv(q['best'])} mV at {q['vbp']:.2f} V"
+            + (f", gmin {q['gmin_retry']:g} S" if q.get("gmin_retry") else "")
             + (", out of reach" if q["best"] < VSW else "") + ")")
 
 
@@ -113,7 +117,11 @@ def _reach_section(res: dict) -> list[str]:
          f"VDD in {oprange.REACH_STEP * 1e3:.0f} mV steps (`oprange.reach_job`): the best smallest signed swing over "
          "the input states.  Below 200 mV no bias cell can make the point pass: at 125 °C 1 nA the loads' p+ "
          "source / n-well junction, forward biased by the swing, carries the tail by itself near 0.2 V; at 0.7 V "
-         "−40 °C 10 nA the pfet_01v8 load cannot carry the tail with VSG ≤ VDD (VBP = 0 is its best).", "",
+         "−40 °C 10 nA the pfet_01v8 load cannot carry the tail with VSG ≤ VDD (VBP = 0 is its best).  "
+         "scl_buf_sfb_1 (driven by scl_buf_sfb_1, both on the swept VBP): at 0.7 V 10 nA the follower's V_GS, "
+         "the driven pair's V_GS and the tail's saturation do not fit under VDD for any VBP; where its best lies "
+         "above 200 mV (1 V −40 °C, 0.7 V 1 nA) the replica's VBP, set for the plain load, is below the one the "
+         "SFB core needs.  Points marked gmin 1e-12 S had no DC solution at the bench's 1e-15 S.", "",
          "| cell | corner | point | with scl_replica_bias (mV) | best with any VBP (mV) | at VBP (V) |",
          "|---|---|---|---|---|---|"]
     for r in sorted(res["reach"], key=lambda r: (r["cell"], PROCESS_CORNERS.index(r["corner"]))):
@@ -121,7 +129,8 @@ def _reach_section(res: dict) -> list[str]:
             g = grid.get((r["cell"], r["corner"], q["vdd"], q["temp"], q["iref"]))
             L.append(f"| {r['cell']} | {r['corner']} | {oprange.point_tag(q['vdd'], q['temp'], q['iref'])} | "
                      f"{_point_text(g) if g else 'n/c'} | "
-                     + ("no solution" if q["best"] is None else _mv(q["best"]) + ("" if q["best"] >= VSW else " ✗"))
+                     + ("no solution" if q["best"] is None else _mv(q["best"]) + ("" if q["best"] >= VSW else " ✗")
+                        + (f" (gmin {q['gmin_retry']:g} S)" if q.get("gmin_retry") else ""))
                      + f" | {'n/c' if q['vbp'] is None else format(q['vbp'], '.2f')} |")
     return L + [""]
 
@@ -185,7 +194,7 @@ def _sweep_plot(res: dict, kind: str, path: Path) -> list:
     series = []
     for r in sorted((r for r in res["sweep"] if r["sweep"] == kind), key=lambda r: (r["cell"], r["corner"])):
         xk = {"vdd": "vdd", "temp": "temp", "iref": "iref"}[kind]
-        pts = [p for p in r["points"] if p["min_swing"] is not None]
+        pts = [p for p in r["points"] if not p.get("error")]
         x = [p[xk] * (1e9 if kind == "iref" else 1) for p in pts]
         y = [1e3 * p["min_swing"] for p in pts]
         if not x:
@@ -311,8 +320,9 @@ def _summary(res: dict) -> list[str]:
          "(nA) | at 1 nA (nA) |", "|---|---|---|---|---|---|"]
     for cell in [c for c in oprange.GRID_CELLS if c in per]:
         pts = per[cell]
-        sw = [p["min_swing"] for p in pts if p["min_swing"] is not None]
-        cur = {i: [p["idd"] * 1e9 for p in pts if p["iref"] == i and p["idd"] is not None] for i in GRID_IREFS}
+        pts_dc = [p for p in pts if not p.get("error")]  # points solved at the bench's own gmin
+        sw = [p["min_swing"] for p in pts_dc]
+        cur = {i: [p["idd"] * 1e9 for p in pts_dc if p["iref"] == i] for i in GRID_IREFS}
         L.append(f"| {cell} | {sum(p['ok'] for p in pts)} of {len(pts)} | {_mv(min(sw)) if sw else 'n/c'} | "
                  f"{sum(1 for p in pts if p['wrong'] or p['error'])} | "
                  + " | ".join(f"{min(cur[i]):.2g} … {max(cur[i]):.2g}" if cur[i] else "n/c" for i in sorted(GRID_IREFS, reverse=True))

@@ -178,6 +178,16 @@ def test_grid_deck_without_solution_is_rerun_per_point(monkeypatch):
     assert by["1 V 27 °C 10 nA"]["ok"] and by["1 V 27 °C 10 nA"]["min_swing"] >= VSW
 
 
+def test_point_without_dc_solution_is_measured_at_default_gmin_and_fails():
+    """scl_buf ss 0.7 V -40 degC 10 nA has no DC solution at the bench's gmin (1e-15 S); its
+    figures at ngspice's default gmin are kept as the measurement of a failing point, with the
+    line ngspice gave, and the report says where they come from."""
+    p = oprange.grid_job("scl_buf", "ss", [(0.7, -40.0, 10e-9)])["points"][0]
+    assert not p["ok"] and "gmin" in p["error"] and p["gmin_retry"] == oprange.GMIN_RETRY
+    assert math.isfinite(p["min_swing"]) and len(p["states"]) == 2
+    assert "no DC solution at gmin 1e-15 S; at 1e-12 S" in rangedoc._point_text(p)
+
+
 @pytest.mark.slow
 def test_reach_tells_the_cells_limit_from_the_bias():
     """With VBP swept over 0..VDD (VBN from the extracted bias): at 125 degC 1 nA no VBP gives
