@@ -211,6 +211,19 @@ best over VBP: 483 mV tt, 441 mV sf) but cannot be turned off at the fast-pfet c
 fit the load island; the library keeps pfet_01v8 loads (reach bench on the extracted scl_buf with
 the load model swapped, 17 Dec).
 
+**SFB cells below 1 V.** The SFB family holds from 0.85 V (tt, 27 °C, 10 nA; ff/sf 0.75 V, ss
+0.9 V, fs 0.95 V: the sweep in `reports/operating_range.md`).  At 0.7 V and 10 nA no VBP gives
+scl_buf_sfb_1, driven by its own kind, 200 mV (best 97 mV tt, 10 mV ss, 4 mV fs): the
+follower's V_GS, the driven pair's V_GS and the tail's saturation do not fit under 0.7 V.  At
+1 V −40 °C 1 nA it misses by a little (181–198 mV) because the replica's VBP, set for the
+plain load, is below the one the SFB core wants (best 431–436 mV ff/sf at VBP 0.28–0.34 V
+against the bias's 0.16–0.23 V).  Resizing the SFB core load or follower only moves the
+failures (schematic cells on the extracted bias, 90 grid points each: load W 0.7 → 0.84, 0.42
+µm or L 1.2 → 2, 3 µm, follower m 2 → 4 or L 0.35 → 0.15 µm all pass 55–59 points against
+57 today; L 2 µm mends 1 V −40 °C 1 nA and 0.7 V 27 °C 1 nA but loses sf 0.7 V 27 °C 10 nA,
+312 → 33 mV), so the cells are unchanged and the points are rows in `reports/unmet.md`.  Use
+plain cells in a block that must run below 0.9 V.
+
 **Signal levels.** A plain gate's output swings between ~1.0 and ~0.77 V, an SFB gate's
 (`*_sfb_*`) between ~0.56 and ~0.30 V. A gate takes one level at all its inputs; `scl2cmos` and
 `scl_buf_vpwr` take only plain levels (`stscl.cells.logic.level_rule`, checked by the block
