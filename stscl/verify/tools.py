@@ -81,7 +81,9 @@ def canonical_pex(path: Path) -> None:
     changes from run to run; ngspice then sums the matrix in another order and the
     last digits of a characterisation move.  Sort the capacitor lines of every
     subcircuit by (node, node, value), rounded by _round_cap, and renumber them, so one layout gives
-    one netlist text.  Rewritten in place through a temporary file."""
+    one netlist text.  Magic also names a coupling capacitor's two nodes in either order (the
+    180-site scl_replica_bias: 'VBN VBP 1f' in one build, 'VBP VBN 1f' in another, same layout),
+    so each pair is put in sorted order first.  Rewritten in place through a temporary file."""
     path = Path(path)
     lines = path.read_text().splitlines()
     out, caps = [], []
@@ -89,6 +91,7 @@ def canonical_pex(path: Path) -> None:
     def flush():
         for f in caps:
             f[3] = _round_cap(f[3])
+            f[1], f[2] = sorted(f[1:3])
         caps.sort(key=lambda f: (f[1], f[2], f[3:]))
         out.extend(" ".join([f"C{i}"] + f[1:]) for i, f in enumerate(caps))
         caps.clear()

@@ -48,8 +48,10 @@ def test_canonical_pex_orders_capacitors(tmp_path):
     head = [".subckt c A B VGND", "X0 A B VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35",
             "R0 A A.t0 12.5"]
     caps = ["A B 0.1f", "B VGND 0.20004f", "A VGND 0.3f", "A.t0 B 0"]
+    # and with each pair's nodes the other way round, as Magic also writes them
+    swapped = [" ".join([c.split()[1], c.split()[0], c.split()[2]]) for c in caps]
     texts = []
-    for order in (caps, caps[::-1]):
+    for order in (caps, caps[::-1], swapped):
         p = tmp_path / f"o{len(texts)}.spice"
         p.write_text("\n".join(head + [f"C{i} {c}" for i, c in enumerate(order)] + [".ends"]) + "\n")
         tools.canonical_pex(p)
