@@ -102,8 +102,10 @@ def _reach_text(q: dict | None) -> str:
         return ""
     if q.get("error") or q["best"] is None:
         return " (any VBP: no solution)"
+    if q.get("gmin_retry"):  # no verdict: the figures depend on gmin there
+        return (f" (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at {q['gmin_retry']:g} S best "
+                f"{_mv(q['best'])} mV at {q['vbp']:.2f} V)")
     return (f" (any VBP 0…VDD: best {_mv(q['best'])} mV at {q['vbp']:.2f} V"
-            + (f", gmin {q['gmin_retry']:g} S" if q.get("gmin_retry") else "")
             + (", out of reach" if q["best"] < VSW else "") + ")")
 
 

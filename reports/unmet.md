@@ -8,141 +8,142 @@ A row leaves the table only in the change that meets its figure, with the measur
 | figure | target | measured | where measured |
 |---|---|---|---|
 | Liberty transition tables rise with load (tests/views/test_views.py::test_liberty_structure) | every table strictly increasing along the load index | plain outputs, converters and all delays rise; source-follower transitions fall with load in 144 tt tables of the 18 SFB cells (140 at the 3000 ns input slew, 1 → 10 fF, ≤ 0.06 %: the follower's output follows the input ramp, scl_buf_sfb_1 798.13 → 797.69 ns at a 1 ns step as at 20 ns) and 2 ss tables; the largest at the 80 ns slew, 1 → 10 fF: scl_and3_sfb_4 tt 263.8 → 259.8 ns, follower transition drop max 1.52 % (ss 0.82 %) | views/lib/*.lib (committed) |
+| CI run time (the request: CI ends within 60 minutes on 2 cores; tests/views/test_views.py::test_committed_liberty_equals_regenerated: the Liberty regeneration within 3600 CPU s) | `.ci/run` ≤ 60 min on 2 cores; regeneration < 3600 CPU s | 88 min 54 s, 798 passed, 1 failed: the regeneration took 5291 CPU s (4260 s wall; its tt and ss Liberty equal to the committed ones); measured on a clean clone of a16e5d6 pinned to 2 of 8 cores while the other 6 ran `make range` and ORFS (a regeneration on 7 workers of 8 took 9448 CPU s, so the CPU figure grows with the machine's load; not yet measured on an idle machine).  Largest items: the Liberty regeneration (SFB cells about 2/3 of it), tests/flow/test_block.py setup 1277 s, the ORFS wake detector 741 s, one arc per cell (tt) 498 s | `taskset -c 0,1 .ci/run` on a clean clone (17 Dec) |
 | Liberty views a flow eats (issue 14) | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | every delay > 0 (cmos2scl has a CMOS slew index; scl2cmos, its trip point centred, +4..+8 mV at the five corners, no longer falls early), bias pins carry their measured capacitance, directions agree; internal power min -9.021 fJ: ss scl2cmos A_P at the 3000 ns slew (tt +5.15 fJ there) — the redesigned converter draws 28.5 nA with A low and 19.4 nA with A high, and the converters' baseline steps between the settled currents at the output crossings, ~1.1 µs after the input at ss (a baseline that steps at the input crossings instead, tried 17 Dec, gives −8.874 fJ there: the step's position is not the cause); the STSCL cells: min −0.066 fJ (scl_and3 C, tt), 176 of 234 tt and 158 of 234 ss internal-power tables hold an entry below 0 — BDD nodes recharging by leakage after the 6–14 µs window (scl_and3 C: +0.002 fJ with a 60 µs window, about twice the run time) | views/lib/*.lib (committed), stscl/characterize/power.py |
 | tests/cases/synth_alu.v through ORFS (issue 14 item 3; the platform's first design) | route 0, KLayout 0, Magic 0, LVS match at any utilisation | route 0, Magic 0, LVS match; KLayout 0 at the default 35 % and at 45 % utilisation, but m3.6 (met3 minimum area) 2× at 30 %, first at (150.025, 84.495) µm: the router ends its met3 at an IO pin with a 0.38 µm stub (0.128 µm²), and ORFS's GDS (its sky130hd.lyt DEF mapping) draws the pin itself only on met3.pin 70/16, so no drawn met3 lies under the rest of the pin; longer pins (set_pin_length 0.8 µm, tried) change nothing; the wake-detector RTL through the same platform is clean (route 0, KLayout 0, Magic 0, LVS match, tests/flow/test_platform.py), so CI runs that one | `python -m stscl.flow.orfs synth_alu --util 0.3 --signoff` (17 Dec) |
 | Liberty corners 1 nA, 0.7/1.8 V, −40…125 °C, `make corners` (issue 15, request's next release) | files for every listed corner, ≥ 200 mV and > 4·n·U_T at each | only tt and ss at 25 °C, 1.0 V, 10 nA | views/lib/ |
 | replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA (hand CDL with the load-on clamp, 17 Dec): 27 °C 0.6 mV (ss 0.7 V), 12.8 mV (fs 0.7 V); 1.0 V −40 °C 4.0 mV (tt), 14.3 (ss), 14.1 (fs); swing ≥ 200 mV from 91–165 µs; 0 wrong at 10 nA (the extracted power-up bench of `make range`) | hand CDL, `biasdesign.tran` |
-| operating grid: scl_buf @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 52 mV (any VBP 0…VDD: best 52 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 164 mV (any VBP 0…VDD: best 195 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 170 mV (any VBP 0…VDD: best 199 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 177 mV (any VBP 0…VDD: best 207 mV at 1.46 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_buf(range) @ ss] ngspice failed: Warning: Dynamic gmin ) (any VBP: no solution); 0.7 V 125 °C 1 nA: 195 mV (any VBP 0…VDD: best 195 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 196 mV (any VBP 0…VDD: best 198 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 196 mV (any VBP 0…VDD: best 205 mV at 1.44 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 52 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 200 mV at 0.00 V); 0.7 V 125 °C 1 nA: 164 mV (any VBP 0…VDD: best 195 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 170 mV (any VBP 0…VDD: best 199 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 177 mV (any VBP 0…VDD: best 207 mV at 1.46 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 310 mV, cell 0.19 nA (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 445 mV at 0.06 V); 0.7 V 125 °C 1 nA: 195 mV (any VBP 0…VDD: best 195 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 196 mV (any VBP 0…VDD: best 198 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 196 mV (any VBP 0…VDD: best 205 mV at 1.44 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 37 mV (any VBP 0…VDD: best 37 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 154 mV (any VBP 0…VDD: best 193 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 166 mV (any VBP 0…VDD: best 199 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 176 mV (any VBP 0…VDD: best 208 mV at 1.46 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 1 nA: 64 mV; 0.7 V -40 °C 10 nA: 1 mV (any VBP 0…VDD: best 1 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 150 mV (any VBP 0…VDD: best 191 mV at 0.30 V, out of reach); 1 V 125 °C 1 nA: 192 mV (any VBP 0…VDD: best 199 mV at 0.60 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V 125 °C 1 nA: 166 mV (any VBP 0…VDD: best 195 mV at 0.42 V, out of reach); 1 V 125 °C 1 nA: 170 mV (any VBP 0…VDD: best 198 mV at 0.72 V, out of reach); 1.8 V 125 °C 1 nA: 176 mV (any VBP 0…VDD: best 206 mV at 1.52 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 28 mV (any VBP: no solution); 0.7 V 125 °C 1 nA: 131 mV (any VBP 0…VDD: best 180 mV at 0.34 V, out of reach); 1 V 125 °C 1 nA: 136 mV (any VBP 0…VDD: best 184 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 142 mV (any VBP 0…VDD: best 192 mV at 1.44 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_and2(range) @ ss] ngspice failed: Warning: Dynamic gmin) (any VBP: no solution); 0.7 V 125 °C 1 nA: 179 mV (any VBP 0…VDD: best 180 mV at 0.32 V, out of reach); 1 V 125 °C 1 nA: 184 mV (any VBP 0…VDD: best 184 mV at 0.62 V, out of reach); 1.8 V 125 °C 1 nA: 188 mV (any VBP 0…VDD: best 191 mV at 1.42 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 28 mV (any VBP 0…VDD: best 28 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 131 mV (any VBP 0…VDD: best 180 mV at 0.34 V, out of reach); 1 V 125 °C 1 nA: 136 mV (any VBP 0…VDD: best 184 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 142 mV (any VBP 0…VDD: best 192 mV at 1.44 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 308 mV, cell 0.19 nA (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 422 mV at 0.06 V); 0.7 V 125 °C 1 nA: 179 mV (any VBP 0…VDD: best 180 mV at 0.32 V, out of reach); 1 V 125 °C 1 nA: 184 mV (any VBP 0…VDD: best 184 mV at 0.62 V, out of reach); 1.8 V 125 °C 1 nA: 188 mV (any VBP 0…VDD: best 191 mV at 1.42 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV (any VBP 0…VDD: best 19 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 121 mV (any VBP 0…VDD: best 177 mV at 0.34 V, out of reach); 1 V 125 °C 1 nA: 133 mV (any VBP 0…VDD: best 184 mV at 0.64 V, out of reach); 1.8 V 125 °C 1 nA: 141 mV (any VBP 0…VDD: best 193 mV at 1.44 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 38 mV; 0.7 V -40 °C 10 nA: 1 mV (any VBP 0…VDD: best 1 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 117 mV (any VBP 0…VDD: best 176 mV at 0.28 V, out of reach); 1 V 125 °C 1 nA: 157 mV (any VBP 0…VDD: best 184 mV at 0.58 V, out of reach); 1.8 V 125 °C 1 nA: 193 mV (any VBP 0…VDD: best 193 mV at 1.38 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 38 mV; 0.7 V -40 °C 10 nA: 1 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 1 mV at 0.00 V); 0.7 V 125 °C 1 nA: 117 mV (any VBP 0…VDD: best 176 mV at 0.28 V, out of reach); 1 V 125 °C 1 nA: 157 mV (any VBP 0…VDD: best 184 mV at 0.58 V, out of reach); 1.8 V 125 °C 1 nA: 193 mV (any VBP 0…VDD: best 193 mV at 1.38 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V 125 °C 1 nA: 133 mV (any VBP 0…VDD: best 179 mV at 0.38 V, out of reach); 1 V 125 °C 1 nA: 136 mV (any VBP 0…VDD: best 183 mV at 0.68 V, out of reach); 1.8 V 125 °C 1 nA: 141 mV (any VBP 0…VDD: best 191 mV at 1.48 V, out of reach) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_mux2(range) @ tt] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 120 mV; 1 V 125 °C 1 nA: 127 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_mux2(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 172 mV; 1 V 125 °C 1 nA: 180 mV; 1.8 V 125 °C 1 nA: 186 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 20 mV; 0.7 V 125 °C 1 nA: 120 mV; 1 V 125 °C 1 nA: 127 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 307 mV, cell 0.19 nA; 0.7 V 125 °C 1 nA: 172 mV; 1 V 125 °C 1 nA: 180 mV; 1.8 V 125 °C 1 nA: 186 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 123 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 28 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 190 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_mux2(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_xor2(range) @ tt] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 120 mV; 1 V 125 °C 1 nA: 127 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_xor2(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 172 mV; 1 V 125 °C 1 nA: 180 mV; 1.8 V 125 °C 1 nA: 186 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 123 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 203 mV, cell 0.067 nA; 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 125 mV, cell 3.6 nA; 0.7 V 125 °C 1 nA: 120 mV; 1 V 125 °C 1 nA: 127 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 307 mV, cell 0.19 nA; 0.7 V 125 °C 1 nA: 172 mV; 1 V 125 °C 1 nA: 180 mV; 1.8 V 125 °C 1 nA: 186 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 15 mV, cell 8.5 nA; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 123 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 13 of 18; fails: 0.7 V -40 °C 1 nA: 28 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 190 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_xor2(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_and3(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 160 mV; 1 V 125 °C 1 nA: 169 mV; 1.8 V 125 °C 1 nA: 178 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_and3(range) @ ff] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 101 mV; 1 V 125 °C 1 nA: 112 mV; 1.8 V 125 °C 1 nA: 119 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V 125 °C 1 nA: 124 mV; 1 V 125 °C 1 nA: 128 mV; 1.8 V 125 °C 1 nA: 134 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 124 mV, cell 3.6 nA; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 120 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 38 mV; 0.7 V 125 °C 1 nA: 160 mV; 1 V 125 °C 1 nA: 169 mV; 1.8 V 125 °C 1 nA: 178 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 101 mV; 1 V 125 °C 1 nA: 112 mV; 1.8 V 125 °C 1 nA: 119 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and3 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 27 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 180 mV; 1 V 125 °C 1 nA: 131 mV; 1.8 V 125 °C 1 nA: 179 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V -40 °C 10 nA: no solution ([scl_and3(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 119 mV; 1.8 V 125 °C 10 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 119 mV; 1.8 V 125 °C 10 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 19 mV; 0.7 V 125 °C 1 nA: 110 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_maj3(range) @ ss] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 161 mV; 1 V 125 °C 1 nA: 171 mV; 1.8 V 125 °C 1 nA: 181 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 305 mV, cell 0.2 nA; 0.7 V 125 °C 1 nA: 161 mV; 1 V 125 °C 1 nA: 171 mV; 1.8 V 125 °C 1 nA: 181 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 101 mV; 1 V 125 °C 1 nA: 112 mV; 1.8 V 125 °C 1 nA: 121 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 1 nA: 27 mV; 0.7 V -40 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 97 mV; 0.7 V 125 °C 10 nA: 198 mV; 1 V 125 °C 1 nA: 130 mV; 1.8 V 125 °C 1 nA: 181 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_maj3(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 199 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV; 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_1(range) @ fs] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and2_sfb_1(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and2_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V 125 °C 1 nA: 112 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 122 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 447 mV at 0.34 V); 0.7 V 27 °C 1 nA: 199 mV (any VBP 0…VDD: best 332 mV at 0.16 V); 0.7 V 27 °C 10 nA: 37 mV (any VBP 0…VDD: best 97 mV at 0.04 V, out of reach); 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 116 mV (any VBP 0…VDD: best 166 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 181 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 440 mV at 0.32 V); 1 V -40 °C 10 nA: 134 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 394 mV at 0.22 V); 0.7 V 27 °C 1 nA: 143 mV (any VBP 0…VDD: best 296 mV at 0.16 V); 0.7 V 27 °C 10 nA: 5 mV (any VBP 0…VDD: best 10 mV at 0.04 V, out of reach); 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV (any VBP 0…VDD: best 164 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV (any VBP 0…VDD: best 431 mV at 0.34 V); 0.7 V 27 °C 10 nA: 198 mV (any VBP 0…VDD: best 262 mV at 0.04 V); 0.7 V 125 °C 1 nA: 99 mV; 1 V 125 °C 1 nA: 113 mV (any VBP 0…VDD: best 166 mV at 0.68 V, out of reach); 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV (any VBP 0…VDD: best 436 mV at 0.28 V); 0.7 V 27 °C 10 nA: 36 mV (any VBP 0…VDD: best 38 mV at 0.00 V, out of reach); 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV (any VBP 0…VDD: best 168 mV at 0.60 V, out of reach); 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 181 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 449 mV at 0.40 V); 1 V -40 °C 10 nA: 33 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 311 mV at 0.30 V); 0.7 V 27 °C 1 nA: 79 mV (any VBP 0…VDD: best 249 mV at 0.22 V); 0.7 V 27 °C 10 nA: 1 mV (any VBP 0…VDD: best 4 mV at 0.12 V, out of reach); 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV (any VBP 0…VDD: best 164 mV at 0.72 V, out of reach); 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 5 mV, cell 0.4 nA; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 76 mV; 1.8 V 125 °C 1 nA: 92 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 5 mV, cell 0.4 nA; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 197 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 4 mV, cell 0.14 nA; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 197 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_1(range) @ sf] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_1(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_1(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 4 mV, cell 0.14 nA; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and3_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and3_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 1 V 125 °C 1 nA: 86 mV; 1.8 V 125 °C 1 nA: 149 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3_sfb_1(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_1(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S -0 mV wrong logic, cell 7.8 nA; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 3 mV, cell 0.4 nA; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3_sfb_1 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 80 mV; 0.7 V 125 °C 1 nA: 48 mV; 1 V 125 °C 1 nA: 61 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 1 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_1(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 164 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S -0 mV wrong logic, cell 19 nA; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 1 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_1 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 164 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_vpwr @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 36 mV; 1.8 V -40 °C 1 nA: 125 mV; 0.7 V 27 °C 1 nA: 33 mV; 1 V 27 °C 1 nA: 41 mV; 1.8 V 27 °C 1 nA: 78 mV; 0.7 V 125 °C 1 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_vpwr @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_vpwr(range) @ ss] ngspice failed: Warning: Dynamic ); 1 V -40 °C 1 nA: 82 mV; 0.7 V 27 °C 1 nA: 41 mV; 0.7 V 27 °C 10 nA: 44 mV; 1 V 27 °C 1 nA: 62 mV; 1.8 V 125 °C 1 nA: 71 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_vpwr @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 541 mV, cell 0.18 nA; 1 V -40 °C 1 nA: 82 mV; 0.7 V 27 °C 1 nA: 41 mV; 0.7 V 27 °C 10 nA: 44 mV; 1 V 27 °C 1 nA: 62 mV; 1.8 V 125 °C 1 nA: 71 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_vpwr @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 7 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 26 mV; 1 V -40 °C 10 nA: 165 mV; 1.8 V -40 °C 1 nA: 40 mV; 0.7 V 27 °C 1 nA: 27 mV; 1 V 27 °C 1 nA: 32 mV; 1.8 V 27 °C 1 nA: 43 mV; 0.7 V 125 °C 1 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_vpwr @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1.8 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 10 nA: 0 mV; 1.8 V 27 °C 10 nA: 10 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 0 mV; 1 V 125 °C 1 nA: 0 mV; 1 V 125 °C 10 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_vpwr @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 1 of 18; fails: 0.7 V -40 °C 1 nA: 36 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_vpwr(range) @ fs] ngspice failed: Warning: Dynamic ); 1 V -40 °C 1 nA: 15 mV; 1 V -40 °C 10 nA: 28 mV; 1.8 V -40 °C 1 nA: 19 mV; 1.8 V -40 °C 10 nA: 53 mV; 0.7 V 27 °C 1 nA: 15 mV; 0.7 V 27 °C 10 nA: 22 mV; 1 V 27 °C 1 nA: 18 mV; 1 V 27 °C 10 nA: 49 mV; 1.8 V 27 °C 1 nA: 20 mV; 1.8 V 27 °C 10 nA: 94 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 54 mV; 1 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_vpwr @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 1 of 18; fails: 0.7 V -40 °C 1 nA: 36 mV; 0.7 V -40 °C 10 nA: 8 mV; 1 V -40 °C 1 nA: 15 mV; 1 V -40 °C 10 nA: 28 mV; 1.8 V -40 °C 1 nA: 19 mV; 1.8 V -40 °C 10 nA: 53 mV; 0.7 V 27 °C 1 nA: 15 mV; 0.7 V 27 °C 10 nA: 22 mV; 1 V 27 °C 1 nA: 18 mV; 1 V 27 °C 10 nA: 49 mV; 1.8 V 27 °C 1 nA: 20 mV; 1.8 V 27 °C 10 nA: 94 mV; 0.7 V 125 °C 1 nA: 0 mV; 0.7 V 125 °C 10 nA: 54 mV; 1 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 1 nA: 0 mV; 1.8 V 125 °C 10 nA: 0 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 199 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 17 mV, cell 0.59 nA; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_2(range) @ sf] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV; 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV; 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 12 mV, cell 0.2 nA; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 5 mV, cell 0.59 nA; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 76 mV; 1.8 V 125 °C 1 nA: 92 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_mux2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 5 mV, cell 0.59 nA; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_xor2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and3_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 2 mV, cell 0.59 nA; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S -1 mV wrong logic, cell 27 nA; 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and3_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 1 V 125 °C 1 nA: 86 mV; 1.8 V 125 °C 1 nA: 149 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_2(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_2(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_2(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_2 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_2 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 3 mV, cell 0.59 nA; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3_sfb_2 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 48 mV; 1 V 125 °C 1 nA: 61 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3_sfb_2 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 1 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3_sfb_2 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 164 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 50 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 190 mV; 0.7 V 27 °C 1 nA: 199 mV; 0.7 V 27 °C 10 nA: 37 mV; 0.7 V 125 °C 1 nA: 105 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_4(range) @ ss] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 3 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 17 mV, cell 0.78 nA; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 134 mV; 0.7 V 27 °C 1 nA: 143 mV; 0.7 V 27 °C 10 nA: 5 mV; 0.7 V 125 °C 1 nA: 156 mV; 1 V 125 °C 1 nA: 162 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 12 of 18; fails: 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 198 mV; 0.7 V 27 °C 10 nA: 198 mV; 0.7 V 125 °C 1 nA: 99 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 133 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_buf_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 36 mV; 0.7 V 125 °C 1 nA: 97 mV; 1 V 125 °C 1 nA: 159 mV; 1.8 V 125 °C 1 nA: 180 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_buf_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_buf_sfb_4(range) @ fs] ngspice failed: Warning: Dynamic); 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_buf_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 181 mV; 1 V -40 °C 10 nA: 33 mV; 0.7 V 27 °C 1 nA: 79 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 105 mV; 0.7 V 125 °C 10 nA: 196 mV; 1 V 125 °C 1 nA: 115 mV; 1.8 V 125 °C 1 nA: 132 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S -0 mV wrong logic, cell 15 nA; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 67 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 132 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 156 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 93 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 58 mV; 1 V 125 °C 1 nA: 116 mV; 1.8 V 125 °C 1 nA: 167 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 67 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 76 mV; 1.8 V 125 °C 1 nA: 92 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_mux2_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 5 mV, cell 0.78 nA; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_mux2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_mux2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_mux2_sfb_4(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_4(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_xor2_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S -0 mV wrong logic, cell 38 nA; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_mux2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 10 of 18; fails: 0.7 V -40 °C 1 nA: 13 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 188 mV; 0.7 V 27 °C 1 nA: 190 mV; 0.7 V 27 °C 10 nA: 13 mV; 0.7 V 125 °C 1 nA: 68 mV; 1 V 125 °C 1 nA: 78 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 178 mV; 1 V -40 °C 10 nA: 45 mV; 0.7 V 27 °C 1 nA: 85 mV; 0.7 V 27 °C 10 nA: 2 mV; 0.7 V 125 °C 1 nA: 131 mV; 1 V 125 °C 1 nA: 144 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 171 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 128 mV; 0.7 V 125 °C 1 nA: 62 mV; 1 V 125 °C 1 nA: 75 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_xor2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_xor2_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S -0 mV wrong logic, cell 38 nA; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 12 mV; 0.7 V 125 °C 1 nA: 60 mV; 1 V 125 °C 1 nA: 113 mV; 1.8 V 125 °C 1 nA: 166 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_xor2_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 172 mV; 1 V -40 °C 10 nA: 10 mV; 0.7 V 27 °C 1 nA: 28 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 69 mV; 0.7 V 125 °C 10 nA: 157 mV; 1 V 125 °C 1 nA: 77 mV; 1.8 V 125 °C 1 nA: 94 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_4(range) @ tt] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: no solution ([scl_and3_sfb_4(range) @ ff] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S -1 mV wrong logic, cell 15 nA; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 178 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 43 mV; 1 V 125 °C 1 nA: 52 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 49 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 99 mV; 0.7 V 125 °C 10 nA: 182 mV; 1 V 125 °C 1 nA: 118 mV; 1.8 V 125 °C 1 nA: 139 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 195 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 35 mV; 1 V 125 °C 1 nA: 49 mV; 1.8 V 125 °C 1 nA: 67 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_and3_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 193 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 33 mV; 1 V 125 °C 1 nA: 86 mV; 1.8 V 125 °C 1 nA: 149 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_and3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: no solution ([scl_and3_sfb_4(range) @ fs] ngspice failed: Warning: Dynami); 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_and3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 43 mV; 0.7 V 125 °C 10 nA: 122 mV; 1 V 125 °C 1 nA: 51 mV; 1.8 V 125 °C 1 nA: 66 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3_sfb_4 @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 9 of 18; fails: 0.7 V -40 °C 1 nA: 8 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 187 mV; 1 V -40 °C 10 nA: 186 mV; 0.7 V 27 °C 1 nA: 179 mV; 0.7 V 27 °C 10 nA: 8 mV; 0.7 V 125 °C 1 nA: 54 mV; 1 V 125 °C 1 nA: 64 mV; 1.8 V 125 °C 1 nA: 80 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_4(range) @ ss] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_4 @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 1 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 175 mV; 1 V -40 °C 10 nA: 21 mV; 0.7 V 27 °C 1 nA: 50 mV; 0.7 V 27 °C 10 nA: 1 mV; 0.7 V 125 °C 1 nA: 114 mV; 0.7 V 125 °C 10 nA: 184 mV; 1 V 125 °C 1 nA: 132 mV; 1.8 V 125 °C 1 nA: 150 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3_sfb_4 @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: 128 mV; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 196 mV; 0.7 V 27 °C 10 nA: 79 mV; 0.7 V 125 °C 1 nA: 48 mV; 1 V 125 °C 1 nA: 61 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl_maj3_sfb_4 @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 11 of 18; fails: 0.7 V -40 °C 1 nA: -0 mV wrong logic; 0.7 V -40 °C 10 nA: -0 mV wrong logic; 1 V -40 °C 1 nA: 194 mV; 0.7 V 27 °C 10 nA: 7 mV; 0.7 V 125 °C 1 nA: 46 mV; 1 V 125 °C 1 nA: 95 mV; 1.8 V 125 °C 1 nA: 157 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_maj3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: no solution ([scl_maj3_sfb_4(range) @ fs] ngspice failed: Warning: Dynami); 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_tie @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_tie(range) @ ss] ngspice failed: Warning: Dynamic gmin ) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl_tie @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl_tie(range) @ fs] ngspice failed: Warning: Dynamic gmin ) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_maj3_sfb_4 @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 8 of 18; fails: 0.7 V -40 °C 1 nA: 0 mV; 0.7 V -40 °C 10 nA: 0 mV; 1 V -40 °C 1 nA: 163 mV; 1 V -40 °C 10 nA: 6 mV; 0.7 V 27 °C 1 nA: 17 mV; 0.7 V 27 °C 10 nA: 0 mV; 0.7 V 125 °C 1 nA: 55 mV; 0.7 V 125 °C 10 nA: 124 mV; 1 V 125 °C 1 nA: 63 mV; 1.8 V 125 °C 1 nA: 79 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_tie @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 311 mV, cell 0.19 nA | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl_tie @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 683 mV, cell 5 nA | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 192 mV; 1 V 125 °C 1 nA: 194 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: cmos2scl @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([cmos2scl(range) @ ss] ngspice failed: Warning: Dynamic gmin); 1.8 V 125 °C 1 nA: 199 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: cmos2scl @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 310 mV, cell 0.19 nA; 1.8 V 125 °C 1 nA: 199 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ ff (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV; 1 V 125 °C 1 nA: 196 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: cmos2scl @ sf (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 15 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([cmos2scl(range) @ fs] ngspice failed: Warning: Dynamic gmin); 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| operating grid: scl2cmos @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no solution ([scl2cmos(range) @ fs] ngspice failed: Warning: Dynamic gmin) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
+| operating grid: scl2cmos @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 700 mV, cell 0.2 nA | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | tt 0.7 V 10 nA: settles, 369 mV after, 2.0 mV from the DC point; ss 0.7 V 10 nA: not settled in 1000 µs (output still rings 9 mV p-p), 381 mV after, 21.4 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 20.8 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
