@@ -204,7 +204,11 @@ loop rang).  The bias cell grew from 111 to 180 sites and draws 98 nA at IREF 10
 10.3 nA at 1 nA), tt 1.0 V 27 °C.  `make range` measures the
 grid on the extracted cells; `reports/operating_range.md` has the tables, and its section "What
 any VBP gives" has the points no bias can reach: 125 °C at 1 nA, and 0.7 V −40 °C at 10 nA, where
-the pfet_01v8 load cannot carry the tail even at VBP = 0.  Each failing point is a row in
+the pfet_01v8 load cannot carry the tail even at VBP = 0 (ff, sf: best 37 and 1 mV, at VBP = 0).
+At that point some decks have no DC solution at the benches' gmin of 1e-15 S (the bias loop runs
+on currents near it); they are solved once more at ngspice's default 1e-12 S, the figures kept
+as a failing point and marked, since they move with gmin (scl_buf ss: 501 mV at 1e-13 S, 310 mV
+at 1e-12 S, the cell drawing 1.1 and 0.19 nA of its 10).  Each failing point is a row in
 `reports/unmet.md`.  An lvt load of the same size would carry it (scl_buf at 0.7 V −40 °C 10 nA,
 best over VBP: 483 mV tt, 441 mV sf) but cannot be turned off at the fast-pfet corners (125 °C
 10 nA: 87 mV ff, 29 mV fs; 27 °C 1 nA fs: 121 mV, with VBP at VDD), and a longer one does not
