@@ -89,10 +89,13 @@ def _dc_inputs(c: CCell, i: str, side: dict, k: int, lv, vdd: float, frac: float
 
 def quasi_static(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                  vdd: float = VDD, temp: float = TEMP) -> list[tuple[np.ndarray, np.ndarray]]:
-    """Per side: (ramp fractions, supply current in A) with input i held along its ramp."""
+    """Per side: (ramp fractions, supply current in A) with input i held along its ramp.
+    VBN/VBP ideal at the bias cell's DC outputs, as in the transient decks whose current this is
+    the baseline of (arcs.arc_deck).  With the extracted 180-site bias cell in the deck each
+    operating point took ~1.5 s, half of a whole arc deck (scl_xor2 A, tt: 32 of 69 s)."""
     hi, lo = lv if c.in_diff else (vdd, 0.0)
     fr = np.linspace(0.0, 1.0, QS_POINTS)
-    body = nl.includes(c.name) + supply("vdd", vdd=vdd) + nl.bias("")
+    body = nl.includes(c.name) + supply("vdd", vdd=vdd) + nl.dc_bias("", corner, vdd, temp)
     for k, side in enumerate(sides):
         b, ins = _dc_inputs(c, i, side, k, lv, vdd)
         body += b + supply(f"vdd{k}", vdd=vdd)
