@@ -878,7 +878,7 @@ module scl_dff (
         $setup(D_P, posedge CLK_P, 160.3:160.3:160.2);
         $hold(posedge CLK_P, D_P, 0:0:0);
         $width(posedge CLK_P, 377.6:377.6:377.3);
-        $width(negedge CLK_P, 188.4:188.4:202.1);
+        $width(negedge CLK_P, 188.4:188.4:188.3);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
