@@ -16,7 +16,7 @@ A point passes when every input state gives the right logic (against :mod:`stscl
 |X_P - X_N| >= VSW (scl2cmos: X below 10 % / above 90 % of VDD).  ``min_swing`` is the smallest
 signed output over the states (negative: wrong logic; scl2cmos: lowest high level minus highest
 low level).  A deck that does not converge is rerun one point per deck; a point that still has no
-DC solution at the bench's gmin (1e-15 S, :func:`spice.header`) is solved once more at ngspice's
+DC solution at the bench's gmin (``spice.GMIN``, 1e-15 S) is solved once more at ngspice's
 default gmin ``GMIN_RETRY`` (1e-12 S): its figures are kept as a measurement of a point that
 fails (``ok`` False, ``error`` keeps ngspice's line, ``gmin_retry`` says where they come from), as
 the bias loop there runs on currents near the gmin level, not as a pass.  A point without a
@@ -37,8 +37,24 @@ from stscl.tech.oppoint import GRID_IREFS, GRID_TEMPS, GRID_VDDS, PROCESS_CORNER
 # sweep of the inputs does not set (their range is not measured yet: reports/unmet.md)
 GRID_CELLS = tuple(n for n, c in celltable.CELLS.items() if not c.seq) + CIRCUIT_CELLS
 SFB_DRIVER = "scl_buf_sfb_1"
-# S, ngspice's default gmin: the one retry of a point without a DC solution at the bench's 1e-15 S
+# S, ngspice's default gmin: the one retry of a point without a DC solution at spice.GMIN
 GMIN_RETRY = 1e-12
+
+
+def _gmin_option(gmin: float | None) -> str:
+    return f"option gmin={gmin:g}\n" if gmin else ""
+
+
+def _with_gmin_retry(run):
+    """``run(None)`` at the bench's gmin; without a DC solution there, ``run(GMIN_RETRY)`` once.
+    Returns (result, the first SpiceError or None); raises the first error when both fail."""
+    try:
+        return run(None), None
+    except spice.SpiceError as e:
+        try:
+            return run(GMIN_RETRY), e
+        except spice.SpiceError:
+            raise e from None
 
 
 def grid_points(vdds=GRID_VDDS, temps=GRID_TEMPS, irefs=GRID_IREFS) -> list[tuple[float, float, float]]:
@@ -143,16 +159,6 @@ def _failed_point(vdd, temp, iref, e: Exception) -> dict:
             "error": str(e)}
 
 
-def _retried_point(c: CCell, solve, pt: tuple, e: Exception) -> dict:
-    """A point without a DC solution at the bench's gmin: its figures at ``GMIN_RETRY``, failing."""
-    try:
-        q = _point(c, solve([pt], GMIN_RETRY), 0, *pt)
-    except spice.SpiceError:
-        return _failed_point(*pt, e)
-    q.update(ok=False, error=str(e), gmin_retry=GMIN_RETRY)
-    return q
-
-
 def grid_job(name: str, corner: str, points=None) -> dict:
     """Every grid point of one cell at one corner (one deck; one deck per point if it fails)."""
     points = list(points or grid_points())
@@ -165,8 +171,8 @@ def grid_job(name: str, corner: str, points=None) -> dict:
 
         def solve(pts, gmin=None):
             ctl, want = _control(c, pts)
-            ctl = (f"option gmin={gmin:g}\n" if gmin else "") + ctl
-            return spice.run(body, ctl, cell=f"{name}(range)", corner=corner, want=want, timeout=1800)
+            return spice.run(body, _gmin_option(gmin) + ctl, cell=f"{name}(range)", corner=corner, want=want,
+                             timeout=1800)
         try:
             r = solve(points)
             res = [_point(c, r, p, *pt) for p, pt in enumerate(points)]
@@ -174,9 +180,14 @@ def grid_job(name: str, corner: str, points=None) -> dict:
             res = []
             for pt in points:
                 try:
-                    res.append(_point(c, solve([pt]), 0, *pt))
+                    r, err = _with_gmin_retry(lambda g: solve([pt], g))
                 except spice.SpiceError as e:
-                    res.append(_retried_point(c, solve, pt, e))
+                    res.append(_failed_point(*pt, e))
+                    continue
+                q = _point(c, r, 0, *pt)
+                if err:  # figures at GMIN_RETRY: a failing point, marked
+                    q.update(ok=False, error=str(err), gmin_retry=GMIN_RETRY)
+                res.append(q)
     finally:
         nl.cleanup()
     return {"cell": name, "corner": corner, "points": res, "seconds": time.time() - t0}
@@ -237,24 +248,19 @@ def reach_job(name: str, corner: str, points=None) -> dict:
         res = []
         for pt in points:  # one deck per point: a point without a solution stays one point
             ctl, n = _reach_control(c, pt)
-            gmin = None
-            try:
-                r = spice.run(body, ctl, cell=f"{name}(reach)", corner=corner, timeout=1800)
+            try:  # as the grid: once more at ngspice's default gmin, marked
+                r, err = _with_gmin_retry(lambda g: spice.run(body, _gmin_option(g) + ctl, cell=f"{name}(reach)",
+                                                              corner=corner, timeout=1800))
             except spice.SpiceError as e:
-                try:  # as the grid: once more at ngspice's default gmin, marked
-                    r = spice.run(body, f"option gmin={GMIN_RETRY:g}\n" + ctl, cell=f"{name}(reach)", corner=corner,
-                                  timeout=1800)
-                    gmin = GMIN_RETRY
-                except spice.SpiceError:
-                    res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": None, "vbp": None, "error": str(e)})
-                    continue
+                res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": None, "vbp": None, "error": str(e)})
+                continue
             best, at = -9.0, 0.0
             for k in range(n + 1):
                 sw = min((r[f"o0v{k}s{j}"] if c.f(st) else -r[f"o0v{k}s{j}"]) for j, st in enumerate(c.states))
                 if sw > best:
                     best, at = sw, k * REACH_STEP
             res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": best, "vbp": at, "error": "",
-                        **({"gmin_retry": gmin} if gmin else {})})
+                        **({"gmin_retry": GMIN_RETRY} if err else {})})
     finally:
         nl.cleanup()
     return {"cell": name, "corner": corner, "points": res, "seconds": time.time() - t0}

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stscl.characterize import oprange
+from stscl.characterize import oprange, spice
 from stscl.characterize.rangerun import OUT, mc_summaries
 from stscl.macros import pngplot
 from stscl.tech import paths
@@ -44,7 +44,7 @@ def _mv(x) -> str:
 
 def _point_text(p: dict) -> str:
     if p.get("error") and p.get("gmin_retry"):
-        return (f"no DC solution at gmin 1e-15 S; at {p['gmin_retry']:g} S {_mv(p['min_swing'])} mV"
+        return (f"no DC solution at gmin {spice.GMIN:g} S; at {p['gmin_retry']:g} S {_mv(p['min_swing'])} mV"
                 + (" wrong logic" if p["wrong"] else "") + f", cell {p['idd'] * 1e9:.2g} nA")
     if p.get("error"):
         return "no solution (" + re.sub(r"\s+", " ", p["error"])[:60].replace("|", "/") + ")"
@@ -103,7 +103,7 @@ def _reach_text(q: dict | None) -> str:
     if q.get("error") or q["best"] is None:
         return " (any VBP: no solution)"
     if q.get("gmin_retry"):  # no verdict: the figures depend on gmin there
-        return (f" (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at {q['gmin_retry']:g} S best "
+        return (f" (any VBP 0…VDD: no DC solution at gmin {spice.GMIN:g} S; at {q['gmin_retry']:g} S best "
                 f"{_mv(q['best'])} mV at {q['vbp']:.2f} V)")
     return (f" (any VBP 0…VDD: best {_mv(q['best'])} mV at {q['vbp']:.2f} V"
             + (", out of reach" if q["best"] < VSW else "") + ")")
@@ -123,7 +123,8 @@ def _reach_section(res: dict) -> list[str]:
          "scl_buf_sfb_1 (driven by scl_buf_sfb_1, both on the swept VBP): at 0.7 V 10 nA the follower's V_GS, "
          "the driven pair's V_GS and the tail's saturation do not fit under VDD for any VBP; where its best lies "
          "above 200 mV (1 V −40 °C, 0.7 V 1 nA) the replica's VBP, set for the plain load, is below the one the "
-         "SFB core needs.  Points marked gmin 1e-12 S had no DC solution at the bench's 1e-15 S.", "",
+         f"SFB core needs.  Points marked gmin {oprange.GMIN_RETRY:g} S had no DC solution at the bench's "
+         f"{spice.GMIN:g} S.", "",
          "| cell | corner | point | with scl_replica_bias (mV) | best with any VBP (mV) | at VBP (V) |",
          "|---|---|---|---|---|---|"]
     for r in sorted(res["reach"], key=lambda r: (r["cell"], PROCESS_CORNERS.index(r["corner"]))):

@@ -61,6 +61,7 @@ from stscl.tech.paths import CDL as CDL_DIR, ROOT, models_lib
 # (its spinit default); two workers on 2 cores then oversubscribe them, which made the
 # characterisation up to 5x slower (measured: scl_buf_vpwr 25 s alone, 135 s beside a
 # second deck).  One thread gives the same waveforms to the last digit.
+GMIN = 1e-15  # S, every deck's gmin (module notes)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice output lines that mean the run is not to be trusted
@@ -194,7 +195,7 @@ def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool
         f"{models}\n"
         + (f".option seed={int(seed)}\n" if mm else ".param mc_mm_switch=0\n")
         + (".option klu\n" if klu else "")
-        + ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
+        + f".option gmin={GMIN:g} abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
         f".temp {temp}\n"
     )
 
