@@ -8,30 +8,76 @@ import pytest
 from stscl import build
 from stscl.tech import paths
 
-# The committed Liberty is compared with one regenerated from the extracted cells
-# (tests/views/test_views.py::test_committed_liberty_equals_regenerated). That takes most
-# of the CI run's CPU, so it starts in the background when the session starts and runs
-# beside the single-threaded tests; the test waits for it.
+# The three longest pieces of the run are started in the background when the session starts
+# and run beside the single-threaded tests (CI has 2 cores; each of them alone is a third to a
+# half of the run): the Liberty regeneration
+# (tests/views/test_views.py::test_committed_liberty_equals_regenerated), the block flow of
+# stscl_wake (tests/flow/test_block.py, build/block/result.json) and the wake detector RTL
+# through ORFS (tests/flow/test_platform.py, build/orfs/wake_detect.check.json).  A test that
+# needs one waits for it; one whose test is not in the session is not started.
 REGEN = build.BUILD / "lib_regen"
 REGEN_TEST = "test_committed_liberty_equals_regenerated"
+BLOCK_TEST = "test_block_routes_clean"
+ORFS_TEST = "test_orfs_routes_the_wake_detector_rtl"
+ORFS_JSON = build.BUILD / "orfs" / "wake_detect.check.json"
+ORFS_VECTORS = 24  # CI time: 24 of the CLI's 40
+
+
+def _jobs():
+    """{test name: (log file, command, files removed before it starts)}."""
+    return {
+        REGEN_TEST: (REGEN / "charlib.log", [sys.executable, "-m", "stscl.characterize.charlib", "--out", str(REGEN)],
+                     [REGEN]),
+        BLOCK_TEST: (build.BUILD / "block.bg.log", [sys.executable, "-m", "stscl.flow", "--result-only"],
+                     [build.BUILD / "block" / "result.json", build.BUILD / "block" / "error.txt"]),
+        ORFS_TEST: (build.BUILD / "orfs_wake.bg.log",
+                    [sys.executable, "-m", "stscl.flow.orfs", "wake_detect", "--rtl",
+                     str(paths.CASES / "wake_detect.v"), "--check", str(ORFS_JSON), "--vectors", str(ORFS_VECTORS)],
+                    [ORFS_JSON]),
+    }
 
 
 @pytest.fixture(scope="session", autouse=True)
-def liberty_regen(request):
+def background(request):
+    """{test name: Popen} of the background jobs this session needs (see above)."""
+    names = {i.name for i in request.session.items}
+    procs = {}
+    for test, (log_path, cmd, stale) in _jobs().items():
+        if test not in names:
+            continue
+        for f in stale:
+            if f.is_dir():
+                shutil.rmtree(f, ignore_errors=True)
+            else:
+                f.unlink(missing_ok=True)
+        log_path.parent.mkdir(parents=True, exist_ok=True)
+        with open(log_path, "w") as log:
+            procs[test] = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=paths.ROOT)
+    yield procs
+    for p in procs.values():  # the session ended early: nothing half-written is kept
+        if p.poll() is None:
+            p.kill()
+            p.wait()
+
+
+@pytest.fixture(scope="session")
+def liberty_regen(background):
     """The background ``python -m stscl.characterize.charlib --out build/lib_regen`` (a Popen,
-    its log in build/lib_regen/charlib.log), or None when the session does not compare it."""
-    if not any(i.name == REGEN_TEST for i in request.session.items):
-        yield None
-        return
-    shutil.rmtree(REGEN, ignore_errors=True)
-    REGEN.mkdir(parents=True)
-    with open(REGEN / "charlib.log", "w") as log:
-        p = subprocess.Popen([sys.executable, "-m", "stscl.characterize.charlib", "--out", str(REGEN)],
-                             stdout=log, stderr=subprocess.STDOUT, cwd=paths.ROOT)
-    yield p
-    if p.poll() is None:  # the session ended early: no half-written files are kept
-        p.kill()
-        p.wait()
+    its log in build/lib_regen/charlib.log)."""
+    REGEN.mkdir(parents=True, exist_ok=True)
+    return background.get(REGEN_TEST)
+
+
+@pytest.fixture(scope="session")
+def background_wait(background):
+    """wait(test name) -> (exit status, log tail) of its background job, (None, "") if not started."""
+    def wait(test: str, timeout: float = 2 * 3600) -> tuple[int | None, str]:
+        p = background.get(test)
+        if p is None:
+            return None, ""
+        rc = p.wait(timeout=timeout)
+        return rc, _jobs()[test][0].read_text()[-3000:]
+    return wait
 
 
 @pytest.fixture(scope="session")

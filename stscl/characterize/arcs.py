@@ -58,6 +58,7 @@ def ref_slew_of(c: CCell) -> float:
 T_EDGE1 = 2e-6
 CUBIC = True  # cubic interpolation of the crossings
 TMAX = None  # transient step limit (None: see arc_deck, a quarter of the fastest edge)
+MAX_STEP = 50e-9  # the longest step of a deck, whatever its edges (see slew_decks)
 # Bias: every transient deck drives VBN/VBP from ideal sources at the DC outputs of the extracted
 # scl_replica_bias (Netlists.dc_bias), as a Liberty takes ideal supplies.  Gates sharing one bias
 # cell and switching together kick its nets: 16 copies on one extracted bias cell were 1-3 % slower
@@ -74,6 +75,7 @@ T_SETTLE_CELL = {"scl_buf_vpwr": 120e-6}
 # (slew, load) of a table shares one time grid.  Measured on scl_buf_sfb_1 + scl_mux2_sfb_2 (tt, ss):
 # 183 -> 121 CPU s, every delay and transition within 0.3 % of the 14 us window's.
 T_SETTLE_SFB = 6e-6
+SETTLE_MORE = 2.0  # the last window, in units of the full one (see settled_deck)
 
 
 # --------------------------------------------------------------------------
@@ -183,18 +185,28 @@ def _cross(t, y, level, t_from, rising):
     return float(x0 + 0.5 * (lo + hi) * sc)
 
 
+def first_step(c: CCell, slews) -> float:
+    """The step limit a deck starts with: a quarter of its fastest input ramp, at most 25 ns
+    (a CMOS input: CMOS_TMAX)."""
+    return min(min(slews), 100.0) * 1e-9 / 4 if c.in_diff else CMOS_TMAX
+
+
 def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
              slews=SLEWS_NS, loads=LOADS_PF, vdd: float = VDD, temp: float = TEMP,
-             settle: float | None = None):
+             settle: float | None = None, window_slews=None, tmax: float | None = None, qs=None):
     """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every
     (state of the other inputs in ``sides``, slew, load): one DUT copy each,
     all in one deck (an ngspice start costs seconds), VBN/VBP ideal at the
-    bias cell's DC outputs (Netlists.dc_bias).
+    bias cell's DC outputs (Netlists.dc_bias).  The edges are as far apart as the
+    slowest of ``window_slews`` (default ``slews``) needs, so decks of one table
+    share one time grid; ``tmax``: the step limit to start with (default
+    :func:`first_step`); ``qs``: the quasi-static baseline if already simulated.
 
     Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
     hi, lo = lv if c.in_diff else (vdd, 0.0)
-    tr_max = max(slews) * 1e-9 / 0.6
-    settle = settle or T_SETTLE_CELL.get(c.name, T_SETTLE)
+    tr_max = max(window_slews or slews) * 1e-9 / 0.6
+    ts = nl.tscale
+    settle = settle or T_SETTLE_CELL.get(c.name, T_SETTLE) * ts
     t1, t2 = T_EDGE1, T_EDGE1 + tr_max + settle
     tstop = t2 + tr_max + settle
     body = nl.includes(c.name) + supply("vdd", vdd=vdd)
@@ -258,7 +270,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                 before = vout[np.searchsorted(t, ta) - 1]
                 after = vout[np.searchsorted(t, tb - 1e-9) - 1]
                 tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
-                drift = abs(after - vout[np.searchsorted(t, tb - 2e-6) - 1])
+                drift = abs(after - vout[np.searchsorted(t, tb - 2e-6 * ts) - 1])
                 # settled: < 5 % of the swing in the last 2 us.  The shared replica bias recovers
                 # from the kick of its copies switching together over ~15-30 us and moves the
                 # swing by 1-2 % meanwhile (measured); a DUT output still on its way moves more.
@@ -280,7 +292,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                     raise CharError(c.name, corner, f"{tag}: output does not cross within the window")
                 touts.append(tout)
                 # input charge over the ramp and its settling (the mid (slew, load) copy is used)
-                w = (t >= ta) & (t <= ta + tr + 5 * (tout - tin) + 1e-6)
+                w = (t >= ta) & (t <= ta + tr + 5 * (tout - tin) + 1e-6 * ts)
                 q_p = float(np.trapezoid(ip[w], t[w]))
                 q_n = float(np.trapezoid(inn[w], t[w]))
                 events.append({"slew": s, "load": cl, "in_edge": edge, "out_edge": "rise" if out_rise else "fall",
@@ -298,16 +310,21 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                 e["energy"] = e_half
         return events
 
-    qs = power.quasi_static(nl, c, corner, lv, i, sides, vdd, temp) if power.uses_quasi_static(c) else None
-    tmax = TMAX or (min(min(slews), 100.0) * 1e-9 / 4 if c.in_diff else CMOS_TMAX)
+    if qs is None and power.uses_quasi_static(c):
+        qs = power.quasi_static(nl, c, corner, lv, i, sides, vdd, temp)
+    tmax = TMAX or tmax or first_step(c, slews)
+    # Checked after each run: the step at most a quarter of the fastest output transition and a
+    # third of the shortest delay (scl_buf_vpwr at the 3000 ns slew, 1 fF: 79 ns of delay inside a
+    # 5 us ramp and a 1.2 us edge; with 50 ns steps its delay came out 5 % long, 0.6 % at 20 ns).
     for _ in range(3):
         events = simulate(tmax)
         fastest = min(e["trans"] for e in events)
-        if TMAX or tmax <= fastest / 4:
+        quick = min(abs(e["delay"]) for e in events)
+        if TMAX or (tmax <= fastest / 4 and tmax <= quick / 3):
             return events
-        tmax = fastest / 6
+        tmax = min(fastest / 6, quick / 4)
     raise CharError(c.name, corner, f"{i}: the step limit never reached a quarter of the fastest "
-                    f"transition ({1e9 * fastest:.3g} ns)")
+                    f"transition ({1e9 * fastest:.3g} ns) and a third of the shortest delay ({1e9 * quick:.3g} ns)")
 
 
 # --------------------------------------------------------------------------
@@ -329,17 +346,41 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict,
             "sense": {i: sense(c, i) for i in c.inputs}, "dv_in": dv, "seconds": time.time() - t0}
 
 
-def settled_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list, **kw) -> list:
-    """arc_deck with the cell's settling window: SFB cells first with T_SETTLE_SFB, again
-    with the full window if a copy had not settled."""
-    full = T_SETTLE_CELL.get(c.name, T_SETTLE)
-    if c.sfb and c.name not in T_SETTLE_CELL:
+def slew_decks(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list, slews=SLEWS_NS,
+               settle: float | None = None, qs=None, **kw) -> list:
+    """The tables of input i: one :func:`arc_deck` per slew, fastest first, on the time grid of
+    the slowest (``window_slews``).  Step limit of each deck: a quarter of its input ramp and a
+    sixth of the fastest output transition of the decks before (transitions grow with the input
+    slew), at most MAX_STEP (a CMOS pin: 25 ns, or CMOS_TMAX), as :func:`sequential.c2q_tables` does for
+    clock-to-Q; arc_deck runs a deck again when its own outputs were faster.
+
+    One deck of every slew ran 35 s (scl_mux2 A, tt); per slew with the step limits above
+    15 s, every delay and transition within 0.5 % of a 4 ns step (the one deck: 0.12 %)."""
+    events, fastest = [], float("inf")
+    for s in sorted(slews):
+        ramp = min(s * 1e-9 / 4, MAX_STEP * nl.tscale) if c.in_diff and c.out_diff else first_step(c, (s,))
+        ev = arc_deck(nl, c, corner, lv, i, sides, slews=(s,), window_slews=slews, settle=settle,
+                      tmax=min(ramp, fastest / 6), qs=qs, **kw)
+        fastest = min([fastest] + [e["trans"] for e in ev])
+        events += ev
+    return events
+
+
+def settled_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list, vdd: float = VDD,
+                 temp: float = TEMP, **kw) -> list:
+    """:func:`slew_decks` with the cell's settling window: SFB cells first with T_SETTLE_SFB,
+    every slew again with the full window if a copy had not settled (one window per table), and
+    once more with SETTLE_MORE times it (a cell slower at another operating point: cmos2scl at tt
+    0.70 V, 100 fF, moved 19 mV in the last 2 us of the 14 us window)."""
+    full = T_SETTLE_CELL.get(c.name, T_SETTLE) * nl.tscale
+    qs = power.quasi_static(nl, c, corner, lv, i, sides, vdd, temp) if power.uses_quasi_static(c) else None
+    windows = ([T_SETTLE_SFB * nl.tscale] if c.sfb and c.name not in T_SETTLE_CELL else []) + [full, SETTLE_MORE * full]
+    for k, settle in enumerate(windows):
         try:
-            return arc_deck(nl, c, corner, lv, i, sides, settle=T_SETTLE_SFB, **kw)
+            return slew_decks(nl, c, corner, lv, i, sides, settle=settle, qs=qs, vdd=vdd, temp=temp, **kw)
         except CharError as e:
-            if "settling window too short" not in str(e):
+            if "settling window too short" not in str(e) or k == len(windows) - 1:
                 raise
-    return arc_deck(nl, c, corner, lv, i, sides, settle=full, **kw)
 
 
 def tables(res: dict, i: str) -> dict:

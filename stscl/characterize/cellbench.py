@@ -27,7 +27,7 @@ from stscl.cells import celltable, logic
 from stscl.cells import hd as hdref
 from stscl.characterize import spice
 from stscl.tech import paths
-from stscl.tech.oppoint import IREF, VDD, VSW
+from stscl.tech.oppoint import IREF, TEMP, VDD, VSW
 
 BUILD = paths.BUILD
 C_LOAD = 10e-15
@@ -68,15 +68,18 @@ def ours_pex(cell: str) -> Path:
 # arc: DUT input pin driven, other pins -> logic value; our pins are differential
 
 
-def ours(cell: str, corner: str, vdd: float = VDD, half: float = 40e-6, c_load: float = C_LOAD) -> dict:
+def ours(cell: str, corner: str, vdd: float = VDD, half: float = 40e-6, c_load: float = C_LOAD,
+         temp: float = TEMP, iref: float = IREF) -> dict:
     """Plain cells: driven by, and loading, an extracted scl_buf; SFB cells: scl_buf_sfb_1
-    (SFB levels), their other inputs held by a third scl_buf_sfb_1 at its two levels."""
+    (SFB levels), their other inputs held by a third scl_buf_sfb_1 at its two levels.  At an
+    IREF below 10 nA the period grows with the gates' time scale (10 nA / IREF)."""
+    half *= max(1.0, IREF / iref)
     p = ours_pex(cell)
     sfb = celltable.CELLS[cell].sfb > 0
     drv = "scl_buf_sfb_1" if sfb else "scl_buf"
     buf = ours_pex(drv)
     body = f".include {p}\n" + (f".include {buf}\n" if cell != drv else "") + spice.include_cdl("scl_replica_bias")
-    body += (f"Vdd vdd 0 DC {vdd}\nVdut vdut 0 DC {vdd}\nIref vdd iref DC {IREF}\n"
+    body += (f"Vdd vdd 0 DC {vdd}\nVdut vdut 0 DC {vdd}\nIref vdd iref DC {iref}\n"
              "Xbias iref vbn vbp 0 0 vdd scl_replica_bias\n")
     hi, lo = vdd, vdd - VSW
     body += (f"Vip ip 0 PULSE({lo} {hi} {half} 10n 10n {half} {2 * half})\n"
@@ -97,12 +100,13 @@ def ours(cell: str, corner: str, vdd: float = VDD, half: float = 40e-6, c_load: 
     body += spice.instance("fan", drv, buf, {**sup, "VPWR": "vdd", "A_P": "xp", "A_N": "xn",
                                              "X_P": "fp", "X_N": "fn"})
     body += f"Clp xp 0 {c_load}\nCln xn 0 {c_load}\nBa da 0 V=v(ap)-v(an)\nBx dx 0 V=v(xp)-v(xn)\n"
-    r = _measure(body, half, 2000, 500, "v(da) VAL=0", "v(dx) VAL=0", "v(xp)", True, f"{cell} bench", corner)
+    r = _measure(body, half, 2000, 500, "v(da) VAL=0", "v(dx) VAL=0", "v(xp)", True, f"{cell} bench", corner, temp)
     istat, td = -(r["i0"] + r["i1"]) / 2, (r["tr"] + r["tf"]) / 2
     return _result(cell, corner, vdd, r, pdp=vdd * istat * td)
 
 
-def hd(cell: str, corner: str, vdd: float = VDD, half: float | None = None, c_load: float = C_LOAD) -> dict:
+def hd(cell: str, corner: str, vdd: float = VDD, half: float | None = None, c_load: float = C_LOAD,
+       temp: float = TEMP) -> dict:
     half = half or 20e-9 * max(1.0, c_load / C_LOAD)  # a heavier load gets a longer input period
     sub = hd_subckt(cell) + (hd_subckt("buf_1") if cell != "buf_1" else "")
     body = sub + f"Vdd vdd 0 DC {vdd}\nVdut vdut 0 DC {vdd}\n"
@@ -116,12 +120,13 @@ def hd(cell: str, corner: str, vdd: float = VDD, half: float | None = None, c_lo
     body += f"Xdut {' '.join(conn[p] for p in ports)} {HD}{cell}\n"
     body += f"Xfan x 0 0 vdd vdd f {HD}buf_1\nCl x 0 {c_load}\n"
     h = vdd / 2
-    r = _measure(body, half, 4000, 2000, f"v(a) VAL={h}", f"v(x) VAL={h}", "v(x)", False, f"hd {cell} bench", corner)
+    r = _measure(body, half, 4000, 2000, f"v(a) VAL={h}", f"v(x) VAL={h}", "v(x)", False, f"hd {cell} bench", corner,
+                 temp)
     return _result(cell, corner, vdd, r, pdp=-r["q"] * vdd / 2)
 
 
 def _measure(body: str, half: float, step_div: int, tmax_div: int, vin: str, vout: str, node: str,
-             delayed: bool, label: str, corner: str) -> dict:
+             delayed: bool, label: str, corner: str, temp: float = TEMP) -> dict:
     """One input period: rise and fall delay (vin -> vout crossings), static current in
     both states, the output's extremes and the supply charge over one period."""
     t1, t2 = half, 2 * half
@@ -134,7 +139,7 @@ def _measure(body: str, half: float, step_div: int, tmax_div: int, vin: str, vou
            f"meas tran ph MAX {node} FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
            f"meas tran pl MIN {node} FROM={t1 * 0.5:.4g} TO={3 * half * 0.99:.4g}\n"
            f"meas tran q INTEG i(Vdut) FROM={t1 * 0.9:.4g} TO={t1 * 0.9 + 2 * half:.4g}\n")
-    return spice.run(body, ctl, cell=label, corner=corner, want=("tr", "tf", "i0", "i1", "ph", "pl", "q"))
+    return spice.run(body, ctl, cell=label, corner=corner, want=("tr", "tf", "i0", "i1", "ph", "pl", "q"), temp=temp)
 
 
 def _result(cell: str, corner: str, vdd: float, r: dict, pdp: float) -> dict:

@@ -61,10 +61,14 @@ def _cpu_s() -> float:
 
 
 def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = None, log=print,
-        vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
+        vdd: float = VDD, iref: float = IREF, temp: float = TEMP, keep_going: bool = False,
+        notes=None) -> dict:
     """Characterise ``cells`` (default: every one with an extracted netlist) at ``corners`` and
     write one Liberty file per corner into ``out_dir`` (default views/lib) at the operating
-    point (vdd, iref, temp)."""
+    point (vdd, iref, temp).  ``keep_going``: a cell that fails (swing below 200 mV, wrong
+    logic, no DC solution) is left out of the file and named with its figure in the file's
+    header (``results["failed"]``) instead of stopping the run; ``notes(corner, results,
+    failed)`` gives more header lines."""
     t0, cpu0 = time.time(), _cpu_s()
     # ngspice's OpenMP threads do not pay off on cells this small: one core per worker
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -97,6 +101,7 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             return fine * sum(len(sensitising(c, i)) for i in c.inputs) * T_SETTLE_CELL.get(n, T_SETTLE) / T_SETTLE
         jobs = sorted(((n, corner) for corner in corners for n in cells), key=lambda j: -cost(j[0]))
         results: dict = {corner: {} for corner in corners}
+        failed: dict = {corner: {} for corner in corners}
         with ThreadPoolExecutor(max_workers=workers) as ex:
             fut = {}
             for n, corner in jobs:
@@ -110,26 +115,37 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             try:
                 for f in as_completed(fut):
                     n, corner = fut[f]
-                    r = f.result()  # a CharError / SpiceError stops the run here, naming the cell
-                    results[corner][n] = r
                     left -= 1
+                    try:
+                        results[corner][n] = f.result()  # a CharError / SpiceError stops the run here
+                    except (CharError, spice.SpiceError) as e:
+                        if not keep_going:
+                            raise
+                        failed[corner][n] = str(e)
+                        log(f"[{time.time() - t0:6.1f} s] {n} @ {corner} FAILED ({left} left): {e}", flush=True)
+                        continue
                     log(f"[{time.time() - t0:6.1f} s] {n} @ {corner} done ({left} left)", flush=True)
             except BaseException:
                 for g in fut:
                     g.cancel()
                 raise
         areas = {n: area_of(nl.results[n]) for n in cells}
-        texts = {corner: liberty(corner, results[corner], areas, nl.bias_kind, missing, vdd, iref, temp)
+        texts = {corner: liberty(corner, results[corner], areas, nl.bias_kind, missing, vdd, iref, temp,
+                                 failed=failed[corner],
+                                 notes=notes(corner, results[corner], failed[corner]) if notes else ())
                  for corner in corners}
         out_dir = out_dir or LIB_DIR
         out_dir.mkdir(parents=True, exist_ok=True)
-        for corner, text in texts.items():
-            (out_dir / lib_path(corner, temp, vdd).name).write_text(text)
+        for corner, text in texts.items():  # whole files only: a good one is never half overwritten
+            dst = out_dir / lib_path(corner, temp, vdd, iref).name
+            tmp = dst.with_suffix(f".lib.{os.getpid()}.tmp")
+            tmp.write_text(text)
+            os.replace(tmp, dst)
         dt, cpu = time.time() - t0, _cpu_s() - cpu0
         log(f"characterised {len(cells)} cells x {len(corners)} corners in {dt:.1f} s, cpu {cpu:.0f} s "
             f"(bias: {nl.bias_kind}; missing: {', '.join(missing) or 'none'})", flush=True)
         return {"results": results, "levels": levels, "seconds": dt, "cpu_s": cpu, "bias": nl.bias_kind,
-                "missing": missing, "texts": texts}
+                "missing": missing, "texts": texts, "failed": failed}
     finally:
         nl.cleanup()
 
@@ -150,7 +166,7 @@ def _per_cell(one, nl, cells, corners, workers: int, vdd: float, temp: float) ->
 
 
 def resimulate_arcs(corners=CORNERS, workers: int = 2,
-                    vdd: float = VDD, iref: float = IREF, temp: float = TEMP) -> dict:
+                    vdd: float = VDD, iref: float = IREF, temp: float = TEMP, cells=None) -> dict:
     """For every cell in the Liberty files: input 1 in every state of the other
     inputs that sensitises it, both edges, one copy each at (REF_SLEW_NS,
     REF_LOAD_PF) -- a deck of its own (its own bias cell).  The table holds the
@@ -158,7 +174,8 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
     re-simulated and compare_arcs takes the same worst case.  Returns
     {corner: [entry]} with entry = dict(cell, related (X_P's related pin), table
     (cell_rise/cell_fall), in_edge, side, delay_ns)."""
-    have = [n for n in available_cells()[0] if n != BIAS and n not in SEQ and ccell(n).inputs]  # a tie cell has no arc
+    have = [n for n in available_cells()[0] if n != BIAS and n not in SEQ and ccell(n).inputs  # a tie cell has no arc
+            and (cells is None or n in cells)]
     nl = Netlists(sorted(set(have) | {"scl_buf", "scl_buf_sfb_1"}), iref=iref)
     try:
         def one(corner, name, levels):

@@ -54,14 +54,16 @@ def fit_slope_factor(vgs, ids, lo: float = 1e-11, hi: float = 1e-9, temp_c: floa
     return 1.0 / (slope * ut(temp_c))
 
 
-def subthreshold(corner: str, dev: celltable.Device = celltable.PAIR, vds: float = VDD) -> dict:
+def subthreshold(corner: str, dev: celltable.Device = celltable.PAIR, vds: float = VDD,
+                 temp: float = spice.TEMP) -> dict:
+    """Slope factor n of ``dev`` from its Id-Vgs sweep at (corner, temp), and 4 n UT there."""
     body = (f"XM1 d g 0 0 {dev.model} W={dev.w} L={dev.l} m={dev.m}\n"
             f"Vd d 0 {vds}\nVg g 0 0\n")
     r = spice.run(body, "dc Vg 0 0.8 0.005\nwrdata id.txt -i(Vd)\n",
-                  cell=f"nfet W={dev.w} L={dev.l}", corner=corner, files=("id.txt",))
+                  cell=f"nfet W={dev.w} L={dev.l}", corner=corner, files=("id.txt",), temp=temp)
     a = r.data["id.txt"]
-    n = fit_slope_factor(a[:, 0], a[:, 1])
-    return {"n": n, "4nUT": 4 * n * ut(), "vgs": a[:, 0], "id": a[:, 1]}
+    n = fit_slope_factor(a[:, 0], a[:, 1], temp_c=temp)
+    return {"n": n, "4nUT": 4 * n * ut(temp), "vgs": a[:, 0], "id": a[:, 1]}
 
 
 # --------------------------------------------------------------------------

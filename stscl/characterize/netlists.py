@@ -88,6 +88,13 @@ class Netlists:
         else:
             raise CharError(BIAS, "-", f"extracted {pex_path(BIAS)} missing")
 
+    @property
+    def tscale(self) -> float:
+        """How much slower every gate of this run is than at the nominal IREF (1 at 10 nA, 10 at
+        1 nA): the benches' settling windows are multiplied by it, their edges and input ramps
+        are not (a gate's time constant is C * VSW / ISS)."""
+        return max(1.0, IREF / self.iref)
+
     def includes(self, *cells: str) -> str:
         seen = []
         for c in (BIAS,) + cells:

@@ -41,7 +41,10 @@ RES_NS = 8.0  # resolution: the final interval (last failing, first passing offs
 # first version's fixed 12 us range in 4 rounds of 5 points resolved 9.3 ns
 FAR = 1.0  # far point: FAR x the clock-to-Q scale + the data ramp
 REF_TOL = 0.02  # the delay at x_far and the tables' delay of the same arc agree within 2 %
-FAR_TRIES = 3
+# Doublings of the far point at most.  Three were enough at the nominal point; away from it the
+# reference delay needs the data further out (scl_dff tt 1 nA: 3170 against 3245 ns in the tables
+# at 15 us; scl_dffr tt 0.70 V: 475.6 against 487.9 ns at 3952 ns), within 2 % further out.
+FAR_TRIES = 6
 
 
 def searches(c: celltable.Cell) -> list[tuple[str, str, int]]:

@@ -36,7 +36,7 @@ import numpy as np
 from stscl.cells import celltable
 from stscl.cells.logic import ccell, eval_function
 from stscl.characterize import spice
-from stscl.characterize.arcs import LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, T_SETTLE, _cross
+from stscl.characterize.arcs import LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SETTLE_MORE, SLEWS_NS, T_SETTLE, _cross
 from stscl.characterize.netlists import CharError, Netlists, conn_of
 from stscl.tech.oppoint import TEMP, VDD, VSW as VSW_MIN
 
@@ -194,8 +194,11 @@ def drift(cp: Copy, w: dict) -> float:
 def settled_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, build, load: float, label: str,
                  vdd: float, temp: float, log=None, currents: bool = False, tmax: float | None = None):
     """``build(settle)`` -> (copies, anything); run with the SHORT window of ``load``, and again
-    with the LONG one if a copy has not settled (:func:`drift`).  Returns (copies, anything, waves)."""
-    for settle in (SETTLE_SHORT[load], SETTLE_LONG[load]):
+    with the LONG one if a copy has not settled (:func:`drift`), then with SETTLE_MORE times
+    LONG (a cell slower at another operating point: scl_dff at tt 0.70 V left 9.9 % after 14 us at
+    100 fF).  Returns (copies, anything, waves)."""
+    for settle in (SETTLE_SHORT[load] * nl.tscale, SETTLE_LONG[load] * nl.tscale,
+                   SETTLE_MORE * SETTLE_LONG[load] * nl.tscale):
         copies, meta = build(settle)
         ws = run_deck(nl, c, corner, lv, copies, label, vdd, temp, currents, tmax)
         moved = max(drift(cp, w) for cp, w in zip(copies, ws))
@@ -341,7 +344,7 @@ def pin_caps(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp:
         copies = []
         for i in c.inputs:
             cp = prep(c, side_of(c, "D"), "D", 1, REF_LOAD_PF, settle)
-            cp.then(i, 1 - cp.value(i), REF_SLEW_NS, max(settle, 2e-6))
+            cp.then(i, 1 - cp.value(i), REF_SLEW_NS, max(settle, 2e-6 * nl.tscale))
             copies.append(cp)
         return copies, None
     copies, _, ws = settled_deck(nl, c, corner, lv, build, REF_LOAD_PF, "pin caps", vdd, temp, log, currents=True,
@@ -349,7 +352,7 @@ def pin_caps(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp:
     caps = {}
     for i, cp, w in zip(c.inputs, copies, ws):
         t0 = cp.events[i][-1][0]
-        m = (w["t"] >= t0) & (w["t"] <= t0 + ramp(REF_SLEW_NS) + 2e-6)
+        m = (w["t"] >= t0) & (w["t"] <= t0 + ramp(REF_SLEW_NS) + 2e-6 * nl.tscale)
         qp, qn = (abs(float(np.trapezoid(w[f"i_{i}_{r}"][m], w["t"][m]))) for r in "PN")
         caps[i] = (qp / (lv[0] - lv[1]) * 1e12, qn / (lv[0] - lv[1]) * 1e12)
     return caps

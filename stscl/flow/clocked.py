@@ -51,7 +51,8 @@ def run(body: str, b: blk.Block, gates: dict, corner: str, vectors: list[dict], 
             ctl += f"let p{k + j} = {expr}\n"
         ctl += f"wrdata w{k // CHUNK}.txt " + " ".join(f"p{k + j}" for j in range(len(part))) + "\n"
         names.append(f"w{k // CHUNK}.txt")
-    r = spice.run(body, ctl, cell=label, corner=corner, timeout=timeout, files=tuple(names))
+    # KLU: the extracted wake block 803 -> 523 s, its hand CDL 235 -> 203 s, the same outputs
+    r = spice.run(body, ctl, cell=label, corner=corner, timeout=timeout, files=tuple(names), klu=True)
     t_s = np.array([(k + 0.95) * step for k in range(len(vectors))])
     vals = {}
     for k, f in enumerate(names):

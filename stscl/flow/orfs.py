@@ -182,6 +182,23 @@ def signoff(top: str, log=print) -> dict:
     return res
 
 
+def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None) -> dict:
+    """RTL -> `make synth` -> ORFS -> sign-off -> ngspice on the extracted block against the RTL
+    (:mod:`stscl.flow.rtlcheck`, tt): every result, no verdict (the tests judge it).  ``out``:
+    also written there as JSON, whole or not at all (CI runs this in the background)."""
+    from stscl.flow import rtlcheck
+    from stscl.synth import run as synth
+    synth.synthesise([Path(rtl)], top, log=lambda *a, **k: None)
+    res = {"orfs": run_orfs(top)}
+    res["signoff"] = signoff(top)
+    res["rtlcheck"] = rtlcheck.check([Path(rtl)], top, "tt", n=vectors)
+    if out:
+        tmp = Path(out).with_suffix(".tmp")
+        tmp.write_text(json.dumps(res, indent=1, default=str))
+        os.replace(tmp, out)
+    return res
+
+
 def main(argv: list[str]) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m stscl.flow.orfs")
@@ -190,8 +207,18 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--util", type=float, default=0.35)
     ap.add_argument("--prepare", action="store_true", help="only write build/platform/")
     ap.add_argument("--signoff", action="store_true", help="also Magic DRC and netgen LVS of the result")
+    ap.add_argument("--rtl", type=Path, help="with --check: synthesise this RTL first")
+    ap.add_argument("--check", type=Path, metavar="JSON",
+                    help="RTL -> synth -> ORFS -> sign-off -> ngspice against the RTL, results into JSON")
+    ap.add_argument("--vectors", type=int, default=40)
     a = ap.parse_args(argv)
     try:
+        if a.check:
+            if not (a.top and a.rtl):
+                print("error: --check needs TOP and --rtl", file=sys.stderr)
+                return 2
+            rtl_to_checked_block(a.rtl, a.top, a.vectors, a.check)
+            return 0
         if a.prepare or not a.top:
             prepare()
             return 0

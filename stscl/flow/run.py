@@ -98,6 +98,15 @@ def main(argv: list[str]) -> int:
     b = blk.wake_block()
     cfg = Config(b.name, BUILD / "block")
     t0 = time.time()
+    if argv and argv[0] == "--result-only":  # build/block/result.json only (CI: tests/conftest.py)
+        try:
+            run_block(b, cfg)
+        except (FlowError, tools.ToolError) as e:
+            cfg.run.mkdir(parents=True, exist_ok=True)
+            (cfg.run / "error.txt").write_text(str(e))
+            print(f"error: {e}", file=sys.stderr)
+            return 1
+        return 0
     try:
         res = run_block(b, cfg)
     except (FlowError, tools.ToolError) as e:

@@ -89,8 +89,14 @@ def test_wake_schematic_function_and_swing(wake, corner):
 
 
 @pytest.fixture(scope="session")
-def routed():
+def routed(background_wait):
+    """The block flow's result: the background job of tests/conftest.py (started with the session),
+    else build/block/result.json of an earlier run, else the flow run here."""
     res_file = views.BUILD / "block" / "result.json"
+    rc, log = background_wait("test_block_routes_clean")
+    if rc is not None and not res_file.is_file():
+        err = views.BUILD / "block" / "error.txt"
+        return {"error": err.read_text() if err.is_file() else f"exit {rc}: {log}"}
     if res_file.is_file():
         return json.loads(res_file.read_text())
     b = block.wake_block()

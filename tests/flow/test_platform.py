@@ -1,5 +1,6 @@
 """The OpenROAD-flow-scripts platform (platform/stscl) and what keeps resizers off the STSCL nets:
 function classes in the Liberty, dont_touch nets in the flow scripts.  The ORFS run itself is slow."""
+import json
 import re
 import subprocess
 
@@ -7,7 +8,7 @@ import pytest
 
 from stscl.characterize import liberty
 from stscl.characterize.liberty import lib_path
-from stscl.flow import orfs, rtlcheck
+from stscl.flow import orfs
 from stscl.synth import run as synth
 from stscl.tech import paths
 
@@ -75,20 +76,23 @@ puts "INSTANCES [llength [get_cells *]]"
 
 
 @pytest.mark.slow
-def test_orfs_routes_the_wake_detector_rtl():
+def test_orfs_routes_the_wake_detector_rtl(background_wait):
     """Issue 14 item 4: the wake-up detector RTL (tests/cases/wake_detect.v: sampled input,
     comparator, saturating counter, sticky flag with clear; 7 scl_dff) -> make synth -> ORFS ->
     Magic/KLayout DRC 0, LVS match, every gate on a bias cell's VBN/VBP -> ngspice on the
     extracted block equal to the RTL on its random clocked vectors at tt."""
-    synth.synthesise([CASES / "wake_detect.v"], "wake_detect", log=lambda *a: None)
-    r = orfs.run_orfs("wake_detect")
+    rc, log = background_wait("test_orfs_routes_the_wake_detector_rtl")  # tests/conftest.py
+    out = paths.BUILD / "orfs" / "wake_detect.check.json"
+    if rc is None:  # not started with the session: run it here
+        orfs.rtl_to_checked_block(CASES / "wake_detect.v", "wake_detect", 24, out)
+    assert out.is_file(), f"RTL -> ORFS -> sign-off -> ngspice stopped (build/orfs_wake.bg.log):\n{log}"
+    res = json.loads(out.read_text())
+    r, s, c = res["orfs"], res["signoff"], res["rtlcheck"]
     assert r["route_violations"] == 0, r
     assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
     assert r["cells"].get("scl_dff", 0) >= 7, r["cells"]
     assert r["klayout_drc"] == 0, r["klayout_summary"]
-    s = orfs.signoff("wake_detect")
     assert s["magic"]["drc"] == 0, s["magic"]["summary"]
     assert s["lvs"]["match"], s["lvs"]["final"]
     assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]
-    c = rtlcheck.check([CASES / "wake_detect.v"], "wake_detect", "tt", n=24)  # CI time: 24 of the CLI's 40
     assert c["compared"] >= 60 and not c["bad"], c["bad"][:5]

@@ -42,8 +42,8 @@ module scl_buf (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (307.7:307.7:304.9, 307.8:307.8:304.9);
-        (A_N => X_N) = (307.8:307.8:304.9, 307.7:307.7:304.9);
+        (A_P => X_P) = (307.8:307.8:305, 307.9:307.9:305);
+        (A_N => X_N) = (307.9:307.9:305, 307.8:307.8:305);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -42,8 +42,8 @@ module scl_buf_sfb_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (187.5:187.5:186.2, 190.1:190.1:189.1);
-        (A_N => X_N) = (190.1:190.1:189.1, 187.5:187.5:186.2);
+        (A_P => X_P) = (187.7:187.7:186.3, 190.3:190.3:189.2);
+        (A_N => X_N) = (190.3:190.3:189.2, 187.7:187.7:186.3);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -42,8 +42,8 @@ module scl_buf_sfb_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (166.9:166.9:169.4, 166.1:166.1:168.3);
-        (A_N => X_N) = (166.1:166.1:168.3, 166.9:166.9:169.4);
+        (A_P => X_P) = (167.1:167.1:169.5, 166.3:166.3:168.5);
+        (A_N => X_N) = (166.3:166.3:168.5, 167.1:167.1:169.5);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -42,8 +42,8 @@ module scl_buf_sfb_4 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (156.4:156.4:160.8, 155.4:155.4:159.4);
-        (A_N => X_N) = (155.4:155.4:159.4, 156.4:156.4:160.8);
+        (A_P => X_P) = (156.6:156.6:160.9, 155.7:155.7:159.5);
+        (A_N => X_N) = (155.7:155.7:159.5, 156.6:156.6:160.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

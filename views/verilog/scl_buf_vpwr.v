@@ -42,8 +42,8 @@ module scl_buf_vpwr (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X_P) = (556:556:583.9, 553.9:553.9:582.8);
-        (A_N => X_N) = (553.9:553.9:582.8, 556:556:583.9);
+        (A_P => X_P) = (556.1:556.1:583.9, 554.1:554.1:582.8);
+        (A_N => X_N) = (554.1:554.1:582.8, 556.1:556.1:583.9);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

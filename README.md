@@ -25,17 +25,33 @@ through OpenROAD-flow-scripts): see "Using the library in your flow"; `make rang
 cells: the grid of corners × VDD × temperature × IREF, Monte-Carlo, power-up, supply step and
 ripple, and the best swing any VBP gives where the cells themselves limit the range -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
 `make range-expect` (rewrites tests/cases/range_expect.json, which points of the CI subset pass),
-`make range-unmet` (puts the last run's failing points and figures into reports/unmet.md).
+`make range-unmet` (puts the last run's failing points and figures into reports/unmet.md),
+`make corners` (the Liberty corner files of issue 15 into views/lib/: tt 0.70/1.80 V, 1 nA at
+0.70/1.00/1.80 V, tt 1.00 V at −40/85/125 °C, ss and ff 0.70/1.00/1.80 V, ss_n40C_0v70 and
+ff_125C_1v80; then reports/corners.md and the failing corners' rows of reports/unmet.md;
+`CORNERS_JOBS` cores), `make corners-report`, `make corners-datasheet` (ours beside hd and2_1,
+mux2_1, xor2_1 over supply and temperature, the 100 mV step, energy against activity and the
+break-even -> reports/datasheet_corners.md, plots in build/datasheet_corners/): see "Corners".
 The committed Liberty must equal the regenerated one character for character: the build
 sorts the capacitors of each extracted netlist and rounds them to 3 significant digits
 (Magic writes them in hash order and moves their 5th digit between runs, which moved the 4th
 digit of some table entries), and ngspice runs single-threaded.
-Characterisation of the 35 cells takes ~12 min on 5 workers (~30 min on 2 cores): ngspice runs one thread per deck (its default of
+Characterisation of the 35 cells at tt and ss takes 2720 CPU s (23 min on 2 workers) on a
+machine with cores to spare, 4819 CPU s (41 min) with every core of the machine busy (the same
+decks run ~1.8x slower then): ngspice runs one thread per deck (its default of
 two threads oversubscribed the two workers, up to 5x slower), transient decks use the KLU
 solver, every deck loads a cut-down copy of the kit's corner section (only the four FETs the
 cells and the hd comparison cells use; same results to the last digit, 0.4 s instead of 8 s
-to load), and the step limit is a quarter of the fastest edge, checked after each run
-(`stscl/characterize/charlib.py`). In `make test` that regeneration starts in the background
+to load), and each input's tables are one deck per input slew, fastest first, on the time grid
+of the slowest, the step limit a quarter of the deck's input ramp and a sixth of the fastest
+output edge of the decks before (at most 50 ns), checked after each run against a quarter of
+the deck's fastest output edge and a third of its shortest delay
+(`stscl/characterize/arcs.py`, `slew_decks`).  One deck of all four slews cost the whole
+regeneration 5137 CPU s in CI (17 Dec): its breakpoints and its 20 ns step over the slow decks'
+windows; per slew every delay and transition stays within 0.9 % of it (largest: a
+transition of scl_and3_sfb_4), 1.5x less CPU on a loaded machine (scl_mux2_sfb_1 tt: 157 ->
+103 s), 2.3x on an idle one.  scl2cmos's ns-fast CMOS edge needs a step of a sixth of it over
+the whole deck (447 s of one corner's 2870 CPU s before, 4 decks of ~57 s now). In `make test` that regeneration starts in the background
 when the session starts (`tests/conftest.py`, into build/lib_regen/) and runs beside the
 single-threaded tests; the test that compares it with views/lib waits for it, and holds it to
 30 min of both cores in CPU time. `make test` prints the 25 slowest tests at the end.
@@ -145,6 +161,32 @@ whole fingers of the follower tail device (x2: 3 fingers for 2√2 = 2.83, +6.1 
 row therefore needs hand CDL for those two as well, and `python3 -m stscl.characterize.drivemeas --write`
 adds its measured C_M and swing to `stscl/cells/drive_inputs.json` (a test re-measures them).
 `scl_tie` (X_P high, X_N low) gives a synthesised netlist its constants; one per bias cluster.
+
+## Corners
+
+`make corners` (stscl/characterize/corners.py) writes one Liberty file per point of its `POINTS`
+(the request of issue 15): tt at 0.70 and 1.80 V; the 1 nA library `stscl_1na` at tt
+0.70/1.00/1.80 V; tt 1.00 V at −40, 85 and 125 °C; ss and ff at 0.70/1.00/1.80 V; and the
+extremes `ss_n40C_0v70` and `ff_125C_1v80`, all at 25 °C unless named.  Each is
+`charlib.run` at that point: the extracted replica bias re-solved there from its IREF, every row
+cell characterised on its extracted netlist, on the nominal files' slew/load grid so STA can
+interpolate between files; at 1 nA every settling window is 10x longer (`Netlists.tscale`).
+A cell that does not reach 200 mV (or has no DC solution) at a point is left out of that file
+and named with its figure in the file's header; the header's `corner summary` line gives the
+smallest swing of any cell in any input state against 200 mV and 4·n·U_T (n from the pair's
+subthreshold sweep at that corner and temperature).  Every failing file is a row of
+reports/unmet.md; `reports/corners.md` tabulates the files (swing, delays, current).  The
+points run in parallel processes, 2 ngspice workers each, printing point, cell and jobs left.
+CI checks every file (structure, grid, OpenSTA, the summary, the unmet row of a failing one)
+and re-simulates one arc of each (scl_buf A at 300 ns and 10 fF) within 10 % of its table.
+
+`make corners-datasheet` (stscl/characterize/cornersheet.py) puts scl_and2, scl_mux2 and
+scl_xor2 at 10 nA and 1 nA beside hd and2_1, mux2_1 and xor2_1 by one bench (driver and fan-out
+of the own family, 10 fF) over supply (0.70/1.00/1.80 V) and temperature (−40…125 °C), with the
+delay's change over a 100 mV supply step, and compares the energy per operation against
+activity: an STSCL gate costs I·VPWR per second whatever it does, an hd gate a·f·E_tr plus its
+leakage, so hd uses less energy below the break-even a·f = (I − I_leak)·VPWR / E_tr and the
+STSCL gate above it -- where it is fast enough to run at all (reports/datasheet_corners.md).
 
 ## Unmet figures and releases
 
