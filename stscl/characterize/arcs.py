@@ -270,18 +270,19 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                 before = vout[np.searchsorted(t, ta) - 1]
                 after = vout[np.searchsorted(t, tb - 1e-9) - 1]
                 tag = f"{i} {edge} {side} slew {s} ns load {cl} pF"
+                if not c.out_diff and abs(after - before) < 0.8 * vdd:  # before the settling check: a
+                    # CMOS output that never switches has not "settled too slowly"
+                    raise CharError(c.name, corner, f"{tag}: X moves only {after - before:.3f} V")
                 drift = abs(after - vout[np.searchsorted(t, tb - 2e-6 * ts) - 1])
                 # settled: < 5 % of the swing in the last 2 us.  The shared replica bias recovers
                 # from the kick of its copies switching together over ~15-30 us and moves the
                 # swing by 1-2 % meanwhile (measured); a DUT output still on its way moves more.
                 if drift > 0.05 * abs(after - before) / 2:
                     raise CharError(c.name, corner, f"{tag}: output still moves {1e3 * drift:.2f} mV in the last "
-                                    "2 us before the next edge (settling window too short)")
+                                    f"{2 * ts:g} us before the next edge (settling window too short)")
                 if c.out_diff and min(abs(before), abs(after)) < VSW_MIN:
                     raise CharError(c.name, corner, f"{tag}: |X_P-X_N| settles at "
                                     f"{1e3 * min(abs(before), abs(after)):.1f} mV < 200 mV")
-                if not c.out_diff and abs(after - before) < 0.8 * vdd:
-                    raise CharError(c.name, corner, f"{tag}: X moves only {after - before:.3f} V")
                 out_rise = after > before
                 mid = 0.0 if c.out_diff else vdd / 2
                 tout = _cross(t, vout, mid, ta, out_rise)

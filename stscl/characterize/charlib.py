@@ -43,14 +43,32 @@ SEQ = tuple(n for n, c in celltable.CELLS.items() if c.seq)  # the sequential pr
 # --------------------------------------------------------------------------
 # driver: every available cell, both corners, 2 workers
 # --------------------------------------------------------------------------
-def driver_levels_all(ex, nl: Netlists, corners, vdd: float = VDD, temp: float = TEMP) -> dict:
-    """{corner: {"plain": (hi, lo), "sfb": (hi, lo)}}, simulated on the executor ``ex``."""
+def driver_levels_all(ex, nl: Netlists, corners, vdd: float = VDD, temp: float = TEMP,
+                      keep_going: bool = False) -> dict:
+    """{corner: {"plain": (hi, lo), "sfb": (hi, lo)}}, simulated on the executor ``ex``;
+    ``keep_going``: a driver below 200 mV gives its CharError in place of its levels."""
     fl = {(corner, k): ex.submit(driver_levels, nl, corner, k == "sfb", vdd, temp)
           for corner in corners for k in ("plain", "sfb")}
     levels: dict = {}
     for (corner, k), f in fl.items():
-        levels.setdefault(corner, {})[k] = f.result()
+        try:
+            levels.setdefault(corner, {})[k] = f.result()
+        except CharError as e:
+            if not keep_going:
+                raise
+            levels.setdefault(corner, {})[k] = e
     return levels
+
+
+def levels_kind(n: str) -> str | None:
+    """Which driver's levels a cell's inputs take (None: a CMOS input, no input, the bias cell)."""
+    if n == BIAS or n not in ALL_CELLS:
+        return None
+    c = celltable.CELLS.get(n)
+    if c is not None:
+        return "sfb" if c.sfb else ("plain" if c.inputs else None)
+    c = ccell(n)
+    return ("sfb" if c.sfb else "plain") if c.in_diff else None
 
 
 def _cpu_s() -> float:
@@ -84,10 +102,18 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
         raise CharError(BIAS, "-", "extracted netlist vanished while starting")
     try:
         with ThreadPoolExecutor(max_workers=workers) as ex:
-            levels = driver_levels_all(ex, nl, corners, vdd, temp)
+            levels = driver_levels_all(ex, nl, corners, vdd, temp, keep_going)
+        results: dict = {corner: {} for corner in corners}
+        failed: dict = {corner: {} for corner in corners}
         for corner in corners:
-            log(f"levels {corner}: plain {levels[corner]['plain'][0]:.4f}/{levels[corner]['plain'][1]:.4f} V, "
-                f"sfb {levels[corner]['sfb'][0]:.4f}/{levels[corner]['sfb'][1]:.4f} V", flush=True)
+            lv = levels[corner]
+            log(f"levels {corner}: " + ", ".join(
+                f"{k} {v}" if isinstance(v, CharError) else f"{k} {v[0]:.4f}/{v[1]:.4f} V" for k, v in lv.items()),
+                flush=True)
+            for n in cells:  # keep_going: a driver below 200 mV fails every cell driven at its levels
+                k = levels_kind(n)
+                if k and isinstance(lv[k], CharError):
+                    failed[corner][n] = f"{lv[k]} (the {k} driver of its inputs)"
         def cost(n):  # longest first, for an even finish on 2 workers
             if n == BIAS:
                 return 0.0
@@ -99,18 +125,20 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             # a CMOS input runs at CMOS_TMAX instead of a quarter of the fastest STSCL ramp
             fine = 15.0 if not c.out_diff else (min(SLEWS_NS) * 1e-9 / 4 / CMOS_TMAX if not c.in_diff else 1.0)
             return fine * sum(len(sensitising(c, i)) for i in c.inputs) * T_SETTLE_CELL.get(n, T_SETTLE) / T_SETTLE
-        jobs = sorted(((n, corner) for corner in corners for n in cells), key=lambda j: -cost(j[0]))
-        results: dict = {corner: {} for corner in corners}
-        failed: dict = {corner: {} for corner in corners}
+        jobs = sorted(((n, corner) for corner in corners for n in cells if n not in failed[corner]),
+                      key=lambda j: -cost(j[0]))
+        # a failed driver's levels are read by no job left (its cells failed above); (VDD, VDD) stands in
+        usable = {corner: {k: (vdd, vdd) if isinstance(v, CharError) else v for k, v in levels[corner].items()}
+                  for corner in corners}
         with ThreadPoolExecutor(max_workers=workers) as ex:
             fut = {}
             for n, corner in jobs:
                 if n == BIAS:
                     fut[ex.submit(bias_static, nl, corner, vdd, temp)] = (n, corner)
                 elif n in SEQ:
-                    fut[ex.submit(sequential.characterise, nl, n, corner, levels[corner], vdd, temp, log)] = (n, corner)
+                    fut[ex.submit(sequential.characterise, nl, n, corner, usable[corner], vdd, temp, log)] = (n, corner)
                 else:
-                    fut[ex.submit(characterise, nl, n, corner, levels[corner], vdd, temp)] = (n, corner)
+                    fut[ex.submit(characterise, nl, n, corner, usable[corner], vdd, temp)] = (n, corner)
             left = len(fut)
             try:
                 for f in as_completed(fut):
@@ -157,7 +185,7 @@ def _per_cell(one, nl, cells, corners, workers: int, vdd: float, temp: float) ->
     """``one(corner, cell, driver levels)`` for every corner and cell on ``workers`` threads
     (the driver levels measured once per corner); {corner: [entries of every cell]}."""
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        lv = driver_levels_all(ex, nl, corners, vdd, temp)
+        lv = driver_levels_all(ex, nl, corners, vdd, temp, keep_going=True)  # a cell that needs a failed one raises it
         futs = {(corner, n): ex.submit(one, corner, n, lv[corner]) for corner in corners for n in cells}
         out = {corner: [] for corner in corners}
         for (corner, n), f in futs.items():
@@ -181,6 +209,8 @@ def resimulate_arcs(corners=CORNERS, workers: int = 2,
         def one(corner, name, levels):
             c = ccell(name)
             i = c.inputs[0]
+            if levels_kind(name) and isinstance(levels[levels_kind(name)], CharError):
+                raise levels[levels_kind(name)]
             ev = arc_deck(nl, c, corner, levels["sfb" if c.sfb else "plain"], i, sensitising(c, i),
                           slews=(ref_slew_of(c),), loads=(REF_LOAD_PF,), vdd=vdd, temp=temp)
             rel = f"{i}_P" if c.in_diff else i
@@ -206,6 +236,8 @@ def resimulate_seq(corners=CORNERS, workers: int = 2,
             load = REF_LOAD_PF
             cp, ev = sequential.c2q_copy(c, REF_SLEW_NS, load, sequential.SETTLE_LONG[load])
             ev = [e for e in ev if e[0] == "c2q"]
+            if isinstance(levels["plain"], CharError):
+                raise levels["plain"]
             w = sequential.run_deck(nl, c, corner, levels["plain"], [cp], "clock-to-Q spot check", vdd, temp)
             out = sequential.c2q_events(c, corner, REF_SLEW_NS, [cp], [ev], w)
             return [{"cell": name, "corner": corner, "pin": f"{c.output}_P", "related": f"{c.clock}_P",

@@ -196,6 +196,14 @@ def report() -> str:
     return "\n".join(L) + "\n"
 
 
+def _why(cell: str, msg: str) -> str:
+    """A failing cell's figure in a few words: its swing, else the bench's message."""
+    m = re.search(r"(state \{[^}]*\}): \|X_P-X_N\| = ([\d.]+) mV", msg)
+    if m:
+        return f"{cell} {m.group(2)} mV"
+    return f"{cell}: {' '.join(msg.split()).split(': ', 1)[-1][:200]}"
+
+
 def unmet_rows() -> list[str]:
     """A row of reports/unmet.md for every corner file that fails (or is missing)."""
     rows = []
@@ -206,14 +214,51 @@ def unmet_rows() -> list[str]:
             rows.append(f"| Liberty corner {p.name} (issue 15) | the file, every output >= 200 mV and > 4 n UT | "
                         f"not written | {where} |")
         elif not s.get("pass", False):
-            why = "; ".join(f"{n}: {' '.join(m.split())[:300]}" for n, m in s["fails"]).replace("|", "/")
+            why = "; ".join(_why(n, m) for n, m in sorted(s["fails"])).replace("|", "/")
             sw = f"min swing {s['swing_mv']:.1f} mV ({s['cell']}), 4 n UT {s['4nut_mv']:.1f} mV" if "swing_mv" in s else ""
             rows.append(f"| Liberty corner {p.name} (issue 15) | every output >= 200 mV and > 4 n UT | "
                         f"{'; '.join(x for x in (sw, why) if x)} | {where} |")
     return rows
 
 
-ROW = re.compile(r"^\| Liberty corner \S+ \(issue 15\) \|")
+def negative_delays() -> list[tuple]:
+    """(file, cell, pin, related pin, table, slew index, load index, ns) of every delay below 0
+    in the corner files (a follower's or a transparent latch's output crossing before the input
+    on the slowest ramps)."""
+    from stscl.characterize import libparse
+    out = []
+    for p in POINTS:
+        if not p.path.is_file():
+            continue
+        lib = libparse.read(p.path)
+        for cell in lib.find("cell"):
+            for pin in cell.find("pin"):
+                for t in pin.find("timing"):
+                    for k in ("cell_rise", "cell_fall"):
+                        if not t.find(k):
+                            continue
+                        _, _, v = t.one(k).table()
+                        for (a, b), x in __import__("numpy").ndenumerate(v):
+                            if x <= 0:
+                                out.append((p.path.name, cell.args[0], pin.args[0], t.attrs.get("related_pin"), k,
+                                            a, b, float(x)))
+    return out
+
+
+def negative_row() -> list[str]:
+    neg = negative_delays()
+    if not neg:
+        return []
+    worst = min(neg, key=lambda e: e[-1])
+    files = sorted({e[0] for e in neg})
+    return [f"| Liberty corner delays (issue 15) | every delay > 0 in every corner file | {len(neg)} entries <= 0 in "
+            f"{len(files)} files ({', '.join(f.removesuffix('.lib') for f in files)}); corner delay min {-worst[-1]:.3f} ns "
+            f"below 0 ({worst[0]} {worst[1]} {worst[2]} from {worst[3]} {worst[4]}, slew index {worst[5]}, load index "
+            f"{worst[6]}): the output crosses before the input's midpoint on the slowest ramp (the nominal files have none) "
+            f"| `make corners`, views/lib/ |"]
+
+
+ROW = re.compile(r"^\| Liberty corner (\S+|delays) \(issue 15\) \|")
 
 
 def install_unmet(path: Path = paths.REPORTS / "unmet.md") -> int:
@@ -228,7 +273,7 @@ def install_unmet(path: Path = paths.REPORTS / "unmet.md") -> int:
     table = lines[head + 2:end]
     at = next((k for k, ln in enumerate(table) if ROW.match(ln)), len(table))
     kept = [ln for ln in table if not ROW.match(ln)]
-    rows = unmet_rows()
+    rows = unmet_rows() + negative_row()
     _atomic(path, "\n".join(lines[:head + 2] + kept[:at] + rows + kept[at:] + lines[end:]) + "\n")
     return len(rows)
 

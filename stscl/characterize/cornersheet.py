@@ -178,7 +178,25 @@ def report(m: list[dict]) -> str:
                          f"{1e9 * a['istat_a']:.2f} | {1e12 * h['istat_a']:.2f} | {be / 1e3:.1f} | "
                          f"{'yes' if be < fmax else 'no'} ({fmax / 1e3:.0f} kHz) |")
     L += ["", "Plots: build/datasheet_corners/delay_vs_vdd.png, delay_vs_temp.png, energy_vs_activity.png.", ""]
+    L += corner_verdicts()
     return "\n".join(L)
+
+
+def corner_verdicts() -> list[str]:
+    """The Liberty corner files (stscl/characterize/corners.py) that fail, and their cells."""
+    from stscl.characterize import corners
+    L = ["## Liberty corners that fail", "",
+         "Cells below 200 mV (or without a DC solution, or whose bench stopped) at a corner of `make corners`",
+         "are left out of that file and named here (details: reports/corners.md, the files' headers, and",
+         "reports/unmet.md).", "", "| file | min swing (mV) | failing cells |", "|---|---|---|"]
+    for p in corners.POINTS:
+        s = corners.summary_of(p.path)
+        if s is None:
+            L.append(f"| {p.path.name} | not written | |")
+        elif not s.get("pass", False):
+            L.append(f"| {p.path.name} | {s.get('swing_mv', '-')} | "
+                     f"{'; '.join(corners._why(n, m) for n, m in sorted(s['fails'])).replace('|', '/')} |")
+    return L + [""]
 
 
 def plots(m: list[dict]) -> list:

@@ -31,8 +31,11 @@ class CharError(RuntimeError):
     """Characterisation cannot produce a trustworthy value for a cell."""
 
     def __init__(self, cell: str, corner: str, msg: str):
-        self.cell, self.corner = cell, corner
+        self.cell, self.corner, self.msg = cell, corner, msg
         super().__init__(f"characterisation stopped at {cell} @ {corner}: {msg}")
+
+    def __reduce__(self):  # across a process pool (stscl.characterize.corners)
+        return CharError, (self.cell, self.corner, self.msg)
 
 
 def pex_path(name: str) -> Path:

@@ -76,3 +76,20 @@ gate; 'STSCL fast enough' compares it with 1 / (2 * delay) of the STSCL gate.
 | scl_xor2 / xor2_1 | 1 nA, 1.00 V | 1.00 V | 8.06 | 1.10 | 0.15 | 136.0 | yes (164 kHz) |
 
 Plots: build/datasheet_corners/delay_vs_vdd.png, delay_vs_temp.png, energy_vs_activity.png.
+
+## Liberty corners that fail
+
+Cells below 200 mV (or without a DC solution, or whose bench stopped) at a corner of `make corners`
+are left out of that file and named here (details: reports/corners.md, the files' headers, and
+reports/unmet.md).
+
+| file | min swing (mV) | failing cells |
+|---|---|---|
+| stscl__tt_025C_0v70.lib | 383.0 | scl_and2_sfb_1 34.7 mV; scl_and2_sfb_2 34.7 mV; scl_and2_sfb_4 34.7 mV; scl_and3_sfb_1 34.7 mV; scl_and3_sfb_2 34.7 mV; scl_and3_sfb_4 34.7 mV; scl_buf_sfb_1 34.7 mV; scl_buf_sfb_2 34.7 mV; scl_buf_sfb_4 34.7 mV; scl_maj3_sfb_1 12.3 mV; scl_maj3_sfb_2 12.3 mV; scl_maj3_sfb_4 12.3 mV; scl_mux2_sfb_1 12.3 mV; scl_mux2_sfb_2 12.3 mV; scl_mux2_sfb_4 12.3 mV; scl_xor2_sfb_1 12.3 mV; scl_xor2_sfb_2 12.3 mV; scl_xor2_sfb_4 12.3 mV |
+| stscl_1na__tt_025C_0v70.lib | 267.9 | scl_and2_sfb_1 197.8 mV; scl_and2_sfb_2 197.8 mV; scl_and2_sfb_4 197.7 mV; scl_and3_sfb_1 197.8 mV; scl_and3_sfb_2 197.8 mV; scl_and3_sfb_4 197.7 mV; scl_buf_sfb_1 197.4 mV; scl_buf_sfb_2 197.3 mV; scl_buf_sfb_4 197.3 mV; scl_buf_vpwr 32.7 mV; scl_maj3_sfb_1 187.6 mV; scl_maj3_sfb_2 187.6 mV; scl_maj3_sfb_4 187.6 mV; scl_mux2_sfb_1 187.2 mV; scl_mux2_sfb_2 187.2 mV; scl_mux2_sfb_4 187.2 mV; scl_xor2_sfb_1 186.5 mV; scl_xor2_sfb_2 186.5 mV; scl_xor2_sfb_4 186.5 mV |
+| stscl_1na__tt_025C_1v00.lib | 219.3 | scl_buf_vpwr 41.3 mV |
+| stscl_1na__tt_025C_1v80.lib | 249.9 | scl_buf_vpwr 82.6 mV |
+| stscl__tt_n40C_1v00.lib | 204.4 | scl_and3_sfb_1 186.2 mV; scl_and3_sfb_2 186.1 mV; scl_and3_sfb_4 186.1 mV; scl_maj3_sfb_1 186.1 mV; scl_maj3_sfb_2 186.0 mV; scl_maj3_sfb_4 186.0 mV |
+| stscl__ss_025C_0v70.lib | 415.6 | scl2cmos: A rise {} slew 80.0 ns load 0.001 pF: X moves only 0.000 V; scl_and2_sfb_1 4.8 mV; scl_and2_sfb_2 4.8 mV; scl_and2_sfb_4 4.8 mV; scl_and3_sfb_1 4.8 mV; scl_and3_sfb_2 4.8 mV; scl_and3_sfb_4 4.8 mV; scl_buf_sfb_1 4.8 mV; scl_buf_sfb_2 4.8 mV; scl_buf_sfb_4 4.8 mV; scl_maj3_sfb_1 1.9 mV; scl_maj3_sfb_2 1.9 mV; scl_maj3_sfb_4 1.9 mV; scl_mux2_sfb_1 1.9 mV; scl_mux2_sfb_2 1.9 mV; scl_mux2_sfb_4 1.9 mV; scl_xor2_sfb_1 1.9 mV; scl_xor2_sfb_2 1.9 mV; scl_xor2_sfb_4 1.9 mV |
+| stscl__ff_025C_0v70.lib | 356.9 | scl_and2_sfb_1 196.4 mV; scl_and2_sfb_2 196.3 mV; scl_and2_sfb_4 196.2 mV; scl_and3_sfb_1 196.4 mV; scl_and3_sfb_2 196.3 mV; scl_and3_sfb_4 196.2 mV; scl_buf_sfb_1 196.4 mV; scl_buf_sfb_2 196.3 mV; scl_buf_sfb_4 196.2 mV; scl_maj3_sfb_1 123.6 mV; scl_maj3_sfb_2 123.6 mV; scl_maj3_sfb_4 123.6 mV; scl_mux2_sfb_1 123.6 mV; scl_mux2_sfb_2 123.6 mV; scl_mux2_sfb_4 123.6 mV; scl_xor2_sfb_1 123.5 mV; scl_xor2_sfb_2 123.5 mV; scl_xor2_sfb_4 123.5 mV |
+| stscl__ss_n40C_0v70.lib | 665.9 | scl2cmos: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and3_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_buf_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_vpwr: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dff: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dffr: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dlatch: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_maj3: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_maj3_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_maj3_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_maj3_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_mux2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_tie: Warning: Dynamic gmin stepping failed; scl_xor2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_xor2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_xor2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_xor2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs) |
