@@ -51,10 +51,12 @@ regeneration 5137 CPU s in CI (17 Dec): its breakpoints and its 20 ns step over 
 windows; per slew every delay and transition stays within 0.9 % of it (largest: a
 transition of scl_and3_sfb_4), 1.5x less CPU on a loaded machine (scl_mux2_sfb_1 tt: 157 ->
 103 s), 2.3x on an idle one.  scl2cmos's ns-fast CMOS edge needs a step of a sixth of it over
-the whole deck (447 s of one corner's 2870 CPU s before, 4 decks of ~57 s now). In `make test` that regeneration starts in the background
-when the session starts (`tests/conftest.py`, into build/lib_regen/) and runs beside the
-single-threaded tests; the test that compares it with views/lib waits for it, and holds it to
-30 min of both cores in CPU time. `make test` prints the 25 slowest tests at the end.
+the whole deck (447 s of one corner's 2870 CPU s before, 4 decks of ~57 s now). In `make test` that regeneration, the stscl_wake block flow and
+the wake-detector RTL through ORFS start in the background when the session starts
+(`tests/conftest.py`; build/lib_regen/, build/block/, build/orfs/wake_detect.check.json) and run
+beside the single-threaded tests; the tests that read them wait for them.  The Liberty test holds
+the regeneration to 30 min of both cores in CPU time, or, while reports/unmet.md's CI run-time
+row stands, to the ceiling that row records. `make test` prints the 25 slowest tests at the end.
 `python3 -m stscl.build scl_mux2` rebuilds one cell (progress and DRC/LVS counts printed; every
 failed check is a `FAIL <cell>: <check>: … (<report>)` line and exit status 1; an unknown cell, a
 missing tool or `$PDK_ROOT` one `error:` line and status 2);
