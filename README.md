@@ -180,7 +180,8 @@ subthreshold sweep at that corner and temperature).  Every failing file is a row
 reports/unmet.md; `reports/corners.md` tabulates the files (swing, delays, current).  The
 points run in parallel processes, 2 ngspice workers each, printing point, cell and jobs left.
 CI checks every file (structure, grid, OpenSTA, the summary, the unmet row of a failing one)
-and re-simulates one arc of each (scl_buf A at 300 ns and 10 fF) within 10 % of its table.
+and re-simulates one arc of each (scl_buf A at 300 ns and 10 fF; cmos2scl where scl_buf fails) within
+10 % of its table (ss_n40C_0v70: within the 15.4 % its unmet row records).
 
 `make corners-datasheet` (stscl/characterize/cornersheet.py) puts scl_and2, scl_mux2 and
 scl_xor2 at 10 nA and 1 nA beside hd and2_1, mux2_1 and xor2_1 by one bench (driver and fan-out
