@@ -34,6 +34,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from stscl.tech import paths
 from stscl.tech.oppoint import IREF, TEMP, VDD, VSW, corner_name
 
@@ -95,16 +97,15 @@ _SUMMARY = re.compile(r"corner summary: min swing ([\d.]+) mV \((\w+)\), 4 n UT 
 
 def swing_notes(p: Point):
     """notes(corner, results, failed) for charlib.run: the header's corner summary line."""
+    from stscl.cells.logic import ccell
     from stscl.characterize.design import subthreshold
 
     def notes(corner, results, failed):
         st = subthreshold(corner, temp=p.temp)
         sw = []
-        for n, r in results.items():
-            rows = r.get("static") or []
-            for row in rows:
-                if isinstance(row, dict) and "out" in row and r.get("cell") != "scl2cmos" and n != "scl2cmos":
-                    sw.append((abs(row["out"]), n))
+        for n, r in results.items():  # the static states of every differential output
+            if "static" in r and ccell(n).out_diff:
+                sw += [(abs(row["out"]), n) for row in r["static"]]
         low, cell = min(sw) if sw else (float("nan"), "-")
         ok = bool(sw) and low >= VSW and low > st["4nUT"] and not failed
         return [f"corner summary: min swing {1e3 * low:.1f} mV ({cell}), 4 n UT {1e3 * st['4nUT']:.1f} mV "
@@ -238,7 +239,7 @@ def negative_delays() -> list[tuple]:
                         if not t.find(k):
                             continue
                         _, _, v = t.one(k).table()
-                        for (a, b), x in __import__("numpy").ndenumerate(v):
+                        for (a, b), x in np.ndenumerate(v):
                             if x <= 0:
                                 out.append((p.path.name, cell.args[0], pin.args[0], t.attrs.get("related_pin"), k,
                                             a, b, float(x)))
@@ -262,20 +263,10 @@ ROW = re.compile(r"^\| Liberty corner (\S+|delays) \(issue 15\) \|")
 
 
 def install_unmet(path: Path = paths.REPORTS / "unmet.md") -> int:
-    """Replace the corner rows of reports/unmet.md (:data:`ROW`) by :func:`unmet_rows`, where the
-    first of them stood (else at the end of the table); other rows stay as they are."""
-    from stscl.characterize.rangedoc import _atomic
-    lines = path.read_text().splitlines()
-    head = lines.index("| figure | target | measured | where measured |")
-    end = head + 2
-    while end < len(lines) and lines[end].startswith("|"):
-        end += 1
-    table = lines[head + 2:end]
-    at = next((k for k, ln in enumerate(table) if ROW.match(ln)), len(table))
-    kept = [ln for ln in table if not ROW.match(ln)]
-    rows = unmet_rows() + negative_row()
-    _atomic(path, "\n".join(lines[:head + 2] + kept[:at] + rows + kept[at:] + lines[end:]) + "\n")
-    return len(rows)
+    """Replace the corner rows of reports/unmet.md (:data:`ROW`) by :func:`unmet_rows` and
+    :func:`negative_row` (stscl.characterize.rangedoc.replace_unmet_rows)."""
+    from stscl.characterize.rangedoc import replace_unmet_rows
+    return replace_unmet_rows(ROW, unmet_rows() + negative_row(), path)
 
 
 def main(argv: list[str]) -> int:

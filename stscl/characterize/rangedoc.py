@@ -163,21 +163,24 @@ GENERATED = re.compile(r"^\| (operating grid: |Monte-Carlo: |(powerup|step|rippl
                        r"|(grid|sweep|mc|disturb) job ).*\(issue 12\) \|")
 
 
-def install_unmet_rows(res: dict, path: Path = UNMET) -> int:
-    """Replace the rows of ``path`` that this module writes (:data:`GENERATED`) by those of ``res``,
-    in place of the first of them (else at the end of the table); other rows stay as they are."""
+def replace_unmet_rows(pattern: re.Pattern, rows: list[str], path: Path = UNMET) -> int:
+    """Replace the rows of the unmet table in ``path`` that ``pattern`` matches by ``rows``, in
+    place of the first of them (else at the end of the table); other rows stay as they are."""
     lines = path.read_text().splitlines()
     head = lines.index("| figure | target | measured | where measured |")
     end = head + 2
     while end < len(lines) and lines[end].startswith("|"):
         end += 1
     table = lines[head + 2:end]
-    at = next((k for k, ln in enumerate(table) if GENERATED.match(ln)), len(table))
-    kept = [ln for ln in table if not GENERATED.match(ln)]
-    at -= sum(1 for ln in table[:at] if GENERATED.match(ln))
-    rows = unmet_rows(res)
+    at = next((k for k, ln in enumerate(table) if pattern.match(ln)), len(table))
+    kept = [ln for ln in table if not pattern.match(ln)]
     _atomic(path, "\n".join(lines[:head + 2] + kept[:at] + rows + kept[at:] + lines[end:]) + "\n")
     return len(rows)
+
+
+def install_unmet_rows(res: dict, path: Path = UNMET) -> int:
+    """The rows this module writes (:data:`GENERATED`) replaced by those of ``res``."""
+    return replace_unmet_rows(GENERATED, unmet_rows(res), path)
 
 
 def unmet_index(text: str) -> dict:

@@ -17,6 +17,12 @@ IDS = [p.name for p in POINTS]
 
 
 @pytest.fixture(scope="module")
+def negatives():
+    """corners.negative_delays() of every file, read once for the module."""
+    return corners.negative_delays()
+
+
+@pytest.fixture(scope="module")
 def nominal():
     return libparse.read(liberty.lib_path("tt"))
 
@@ -42,7 +48,7 @@ def test_bad_corner_name_is_refused():
 
 
 @pytest.mark.parametrize("p", POINTS, ids=IDS)
-def test_corner_file_structure_and_grid(p, nominal):
+def test_corner_file_structure_and_grid(p, nominal, negatives):
     text, lib = _lib(p)
     assert lib.args == [p.name]
     assert lib.attrs["time_unit"] == "1ns" and lib.attrs["capacitive_load_unit"] == ["1.0", "pf"]
@@ -62,7 +68,7 @@ def test_corner_file_structure_and_grid(p, nominal):
     # target: every delay > 0; until then none below the unmet row's recorded minimum
     m = re.search(r"corner delay min ([0-9.]+) ns below 0", (paths.REPORTS / "unmet.md").read_text())
     bound = float(m.group(1)) if m else 0.0
-    for e in corners.negative_delays():
+    for e in negatives:
         if e[0] == p.path.name:
             assert m and e[-1] >= -bound, f"{e}: delay <= 0 and no (or a smaller) reports/unmet.md row"
 
