@@ -90,7 +90,8 @@ export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER ?= met4
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 export RCX_RULES ?= $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
-export KLAYOUT_TECH_FILE ?= $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
+# ORFS's sky130hd.lyt with every DEF pin also drawn on its metal (stscl/flow/orfs.py:write_lyt)
+export KLAYOUT_TECH_FILE ?= $(STSCL_BUILD)/platform/stscl.lyt
 
 # ---------------------------------------------------------
 #  IR drop: not analysed.  A gate draws 10 nA (a 16-gate cluster 0.2 uA: microvolts on met1),

@@ -45,6 +45,7 @@ def prepare(cells=None, log=print) -> Path:
     shutil.rmtree(tmp, ignore_errors=True)
     (tmp / "gds").mkdir(parents=True)
     lef = detailed_lef(cells, tmp)
+    write_lyt(tmp / LYT)
     for c in cells:
         shutil.copyfile(build.BUILD / c / f"{c}.gds", tmp / "gds" / f"{c}.gds")
     shutil.rmtree(PREP, ignore_errors=True)
@@ -52,6 +53,47 @@ def prepare(cells=None, log=print) -> Path:
     log(f"{PREP}: detailed LEF and GDS of {len(cells)} cells; tap columns at most {pitch:g} um apart "
         f"(n-diff to a tap licon <= {max(lu.values()):.2f} um, LU.2)")
     return PREP
+
+
+LYT = "stscl.lyt"  # the KLayout technology ORFS streams the routed DEF out with (config.mk)
+PIN_METALS = ("met1", "met2", "met3", "met4", "met5")
+
+
+def write_lyt(dst: Path) -> Path:
+    """ORFS's sky130hd KLayout technology with every DEF pin shape also on its metal's drawing
+    datatype.  sky130hd.lyt maps a pin (``met3.pin``) only to the pin datatype (70/16): a block
+    port is metal that the router ends on, but in the GDS only the router's own stub was drawn
+    metal (synth_alu at 30 % utilisation: a 0.38 um met3 stub, 0.128 um^2 < m3.6's 0.24).  As the
+    kit's cells draw each pin (met1 68/20 under 68/16), the pin is drawn here too ('+' in a KLayout
+    layer map adds a target to a layer's mapping).  Written from $FLOW_HOME's file, not copied."""
+    flow = os.environ.get("FLOW_HOME")
+    src = Path(flow or "") / "platforms" / "sky130hd" / "sky130hd.lyt"
+    if not flow or not src.is_file():
+        raise FlowError(f"FLOW_HOME: {src} missing (ORFS's sky130hd KLayout technology)")
+    text = src.read_text()
+    layers = {m: re.search(rf"'{m}\.drawing : (\d+)/20'", text) for m in PIN_METALS}
+    if not all(layers.values()) or text.count("<layer-map>layer_map('") != 1:
+        raise FlowError(f"{src}: no LEF/DEF layer map with {'/'.join(PIN_METALS)} drawing layers")
+    extra = "".join(f";'+{m}.pin : {g.group(1)}/20'" for m, g in layers.items())
+    text = re.sub(r"(<layer-map>layer_map\('[^<]*?)\)</layer-map>", lambda k: k.group(1) + extra + ")</layer-map>",
+                  text, count=1)
+    dst.write_text(text)
+    return dst
+
+
+def pins_undrawn(gds: Path) -> int:
+    """Top-level pin shapes (metN.pin, datatype 16) of a routed GDS not covered by drawn metal
+    (datatype 20): each must be (write_lyt)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    n = 0
+    for m in PIN_METALS:
+        layer = int(m[-1]) + 67  # met1 68 .. met5 72 (sky130hd.lyt)
+        pins = kdb.Region(top.shapes(ly.layer(layer, 16)))
+        n += (pins - kdb.Region(top.begin_shapes_rec(ly.layer(layer, 20)))).count()
+    return n
 
 
 def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: float) -> Path:
@@ -158,6 +200,7 @@ def check_result(res: dict, netlist: Path, run: Path, top: str) -> dict:
     k = tools.klayout_drc(Path(res["gds"]).resolve(), top, d.resolve(), f"{top}: KLayout DRC on the ORFS GDS")
     res["klayout_drc"] = k.count
     res["klayout_summary"] = k.summary()
+    res["pins_undrawn"] = pins_undrawn(Path(res["gds"]))
     return res
 
 

@@ -28,6 +28,22 @@ def test_platform_reads_the_kit_never_copies_it():
     assert "sky130_fd_sc_hd__fill_1" in cfg and "sky130_fd_sc_hd__tapvpwrvgnd_1" in cfg
 
 
+def test_stream_out_draws_every_block_pin(tmp_path):
+    """ORFS streams the routed DEF out with build/platform/stscl.lyt: every DEF pin on its metal's
+    pin datatype and on its drawing datatype (synth_alu at 30 % utilisation ended a met3 route in
+    a 0.128 um^2 stub on a pin drawn only as 70/16: m3.6 in KLayout)."""
+    import klayout.db as kdb
+    lyt = orfs.write_lyt(tmp_path / "t.lyt")
+    text = lyt.read_text()
+    for n, m in enumerate(orfs.PIN_METALS):
+        assert f"'{m}.pin : {68 + n}/16'" in text and f"'+{m}.pin : {68 + n}/20'" in text, m
+    assert "$(STSCL_BUILD)/platform/stscl.lyt" in (PLATFORM / "config.mk").read_text()
+    # the same layer map as KLayout reads it: a met3 pin goes to both datatypes
+    lm = kdb.LayerMap.from_string("\n".join(x.strip("'") for x in re.findall(
+        r"'(?:met3\.pin|\+met3\.pin) : \d+/\d+'", text)))
+    assert sorted(lm.to_string().split()) == sorted("+met3.pin : 70/16 +met3.pin : 70/20".split()), lm.to_string()
+
+
 def _openroad(tcl: str, tmp_path) -> str:
     (tmp_path / "t.tcl").write_text(tcl + "\nexit\n")
     p = subprocess.run(["openroad", "-no_init", "-exit", str(tmp_path / "t.tcl")], capture_output=True, text=True)
@@ -92,6 +108,7 @@ def test_orfs_routes_the_wake_detector_rtl(background_wait):
     assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
     assert r["cells"].get("scl_dff", 0) >= 7, r["cells"]
     assert r["klayout_drc"] == 0, r["klayout_summary"]
+    assert r["pins_undrawn"] == 0, "a block pin is only on its metal's pin datatype (stscl.lyt)"
     assert s["magic"]["drc"] == 0, s["magic"]["summary"]
     assert s["lvs"]["match"], s["lvs"]["final"]
     assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]

@@ -346,6 +346,12 @@ platform does for this: the LEF carries each cell's mcon cuts as obstructions
 (`stscl/flow/views.py`, also its via1 cuts, as in the block flow; without them the router put an mcon half over a cell's, 2 × ct.1_b),
 and the tap also closes both ends of every row (without it an n-diff near the core edge was
 15.3 µm from the first tap column, 44 × LU.2 in Magic).
+ORFS streams the routed block out with ORFS's sky130hd KLayout technology rewritten into
+`build/platform/stscl.lyt` (`make platform`): there a block pin went only to its metal's pin
+datatype (met3.pin 70/16), so where the router ended on a pin with a short stub the drawn metal
+was only the stub (synth_alu at 30 % utilisation: 0.128 µm², 2 × m3.6); now every DEF pin is
+also drawn (70/20, as the kit's cells draw theirs), and the flow checks that no top-level pin
+shape is left undrawn. synth_alu at 30 %: 0 route violations, KLayout 0, Magic 0, LVS match.
 IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
 taps for open pins).
 
