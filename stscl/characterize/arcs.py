@@ -55,7 +55,9 @@ def slews_of(c: CCell) -> tuple[float, ...]:
 def ref_slew_of(c: CCell) -> float:
     return REF_SLEW_NS if c.in_diff else CMOS_REF_SLEW_NS
 
-T_EDGE1 = 2e-6
+# An arc deck's input rises at T_LEAD (from the DC solution), falls one segment (ramp + settling
+# window) later and rises again a segment after that (see arc_deck).
+T_LEAD = 0.5e-6
 CUBIC = True  # cubic interpolation of the crossings
 TMAX = None  # transient step limit (None: see arc_deck, a quarter of the fastest edge)
 MAX_STEP = 50e-9  # the longest step of a deck, whatever its edges (see slew_decks)
@@ -145,8 +147,10 @@ def static_states(nl: Netlists, c: CCell, corner: str, lv: tuple[float, float],
 # transient arcs: one deck per (input, sensitising state), one DUT copy per
 # (slew, load), each with its own supply and bias cell
 # --------------------------------------------------------------------------
-def _pwl(t1: float, t2: float, tr: float, v0: float, v1: float) -> str:
-    return f"PWL(0 {v0} {t1:.6e} {v0} {t1 + tr:.6e} {v1} {t2:.6e} {v1} {t2 + tr:.6e} {v0})"
+def _pwl(t0: float, t1: float, t2: float, tr: float, v0: float, v1: float) -> str:
+    """v0 until t0, up to v1, down at t1, up again at t2: linear ramps of tr."""
+    return (f"PWL(0 {v0} {t0:.6e} {v0} {t0 + tr:.6e} {v1} {t1:.6e} {v1} {t1 + tr:.6e} {v0} {t2:.6e} {v0} "
+            f"{t2 + tr:.6e} {v1})")
 
 
 def _cross(t, y, level, t_from, rising):
@@ -193,22 +197,29 @@ def first_step(c: CCell, slews) -> float:
 
 def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
              slews=SLEWS_NS, loads=LOADS_PF, vdd: float = VDD, temp: float = TEMP,
-             settle: float | None = None, window_slews=None, tmax: float | None = None, qs=None):
-    """Simulate input i rising at T_EDGE1 and falling at T_EDGE2 for every
-    (state of the other inputs in ``sides``, slew, load): one DUT copy each,
-    all in one deck (an ngspice start costs seconds), VBN/VBP ideal at the
-    bias cell's DC outputs (Netlists.dc_bias).  The edges are as far apart as the
-    slowest of ``window_slews`` (default ``slews``) needs, so decks of one table
-    share one time grid; ``tmax``: the step limit to start with (default
+             settle: float | None = None, tmax: float | None = None, qs=None):
+    """Simulate input i rising at t0, falling at t1 and rising again at t2 for every (state of
+    the other inputs in ``sides``, slew, load): one DUT copy each, all in one deck (an ngspice
+    start costs seconds), VBN/VBP ideal at the bias cell's DC outputs (Netlists.dc_bias).  Each
+    edge starts one segment (the slowest ramp of ``slews`` and the settling window) after the one
+    before.  Delay and transition of the first two edges are the tables' (the rise from the DC
+    solution, the fall a segment after it, as the decks before had them).  The internal energy
+    is that of the cycle t1..end (fall, rise): it ends a segment after its last edge, as it
+    started.  A cycle over the first two edges started from the DC solution, in which a BDD node
+    that no current flows through (scl_and3's nodes above C_P while C is low) has recharged by
+    leakage for ever, and ended with the node one window into its recharge: the charge still
+    owed showed as a negative internal energy (scl_and3 C, 3000 ns, 1 fF: -0.132 fJ an edge;
+    over the closed cycle -0.0002 fJ).  ``tmax``: the step limit to start with (default
     :func:`first_step`); ``qs``: the quasi-static baseline if already simulated.
 
     Returns a list of events: dict(slew, load, in_edge, out_edge, delay, trans, energy, q_p, q_n, swing)."""
     hi, lo = lv if c.in_diff else (vdd, 0.0)
-    tr_max = max(window_slews or slews) * 1e-9 / 0.6
+    tr_max = max(slews) * 1e-9 / 0.6
     ts = nl.tscale
     settle = settle or T_SETTLE_CELL.get(c.name, T_SETTLE) * ts
-    t1, t2 = T_EDGE1, T_EDGE1 + tr_max + settle
-    tstop = t2 + tr_max + settle
+    seg = tr_max + settle
+    t0 = T_LEAD
+    t1, t2, tstop = t0 + seg, t0 + 2 * seg, t0 + 3 * seg
     body = nl.includes(c.name) + supply("vdd", vdd=vdd)
     vecs = []
     combos = list(itertools.product(range(len(sides)), slews, loads))
@@ -225,13 +236,13 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                 pn = {"P": (lo, hi), "N": (hi, lo)}
                 for r, (a, b) in pn.items():
                     if j == i:
-                        src = _pwl(t1, t2, tr, a, b)
+                        src = _pwl(t0, t1, t2, tr, a, b)
                     else:
                         src = f"DC {b if side[j] else a}"
                     body += f"V{j}{r.lower()}{k} {j.lower()}{r.lower()}{k} 0 {src}\n"
                     ins[f"{j}_{r}"] = f"{j.lower()}{r.lower()}{k}"
             else:
-                src = _pwl(t1, t2, tr, 0.0, vdd) if j == i else f"DC {vdd if side[j] else 0.0}"
+                src = _pwl(t0, t1, t2, tr, 0.0, vdd) if j == i else f"DC {vdd if side[j] else 0.0}"
                 body += f"V{j}{k} {j.lower()}{k} 0 {src}\n"
                 ins[j] = f"{j.lower()}{k}"
         outs = {p: f"{p.lower()}{k}" for p in c.out_pins}
@@ -265,7 +276,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
             vin, vout, idd, ip, inn = a[:, 1], a[:, 3], -a[:, 5], a[:, 7], a[:, 9]
             tr = s * 1e-9 / 0.6
             touts = []
-            for edge, (ta, tb) in (("rise", (t1, t2)), ("fall", (t2, tstop))):
+            for edge, (ta, tb) in (("rise", (t0, t1)), ("fall", (t1, t2)), ("rise", (t2, tstop))):
                 tin = _cross(t, vin, in_mid, ta - 1e-12, edge == "rise")
                 before = vout[np.searchsorted(t, ta) - 1]
                 after = vout[np.searchsorted(t, tb - 1e-9) - 1]
@@ -299,11 +310,14 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                 events.append({"slew": s, "load": cl, "in_edge": edge, "out_edge": "rise" if out_rise else "fall",
                                "delay": tout - tin, "trans": t80 - t20,
                                "q_p": q_p, "q_n": q_n, "swing": min(abs(before), abs(after)), "side": side})
-            # internal energy: one whole cycle beyond the baseline, half to each edge (stscl.characterize.power)
+            # the third edge closes the energy's cycle; its delay is not a table's
+            events.pop()
+            # internal energy: the closed cycle t1..end beyond the baseline, half to each edge
+            # (stscl.characterize.power)
             if qs is not None:
-                base = np.interp(power.ramp_fraction(t, t1, t2, tr), *qs[si])
+                base = np.interp(power.ramp_fraction(t, (t0, t1, t2), tr), *qs[si])
             else:
-                base = power.step_baseline(t, idd, t1, t2, *touts)
+                base = power.step_baseline(t, idd, t1, t2, *touts[1:])
             e_half = power.cycle_energy(t, idd, base, t1, vdd) / 2
             if not c.out_diff:  # a CMOS output charged its load once per cycle: switching power, not internal
                 e_half -= power.load_energy(cl * 1e-12, vdd) / 2
@@ -349,8 +363,8 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict,
 
 def slew_decks(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list, slews=SLEWS_NS,
                settle: float | None = None, qs=None, **kw) -> list:
-    """The tables of input i: one :func:`arc_deck` per slew, fastest first, on the time grid of
-    the slowest (``window_slews``).  Step limit of each deck: a quarter of its input ramp and a
+    """The tables of input i: one :func:`arc_deck` per slew, fastest first, each with its own
+    segment (its ramp and the settling window).  Step limit of each deck: a quarter of its input ramp and a
     sixth of the fastest output transition of the decks before (transitions grow with the input
     slew), at most MAX_STEP (a CMOS pin: 25 ns, or CMOS_TMAX), as :func:`sequential.c2q_tables` does for
     clock-to-Q; arc_deck runs a deck again when its own outputs were faster.
@@ -360,7 +374,7 @@ def slew_decks(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list, sle
     events, fastest = [], float("inf")
     for s in sorted(slews):
         ramp = min(s * 1e-9 / 4, MAX_STEP * nl.tscale) if c.in_diff and c.out_diff else first_step(c, (s,))
-        ev = arc_deck(nl, c, corner, lv, i, sides, slews=(s,), window_slews=slews, settle=settle,
+        ev = arc_deck(nl, c, corner, lv, i, sides, slews=(s,), settle=settle,
                       tmax=min(ramp, fastest / 6), qs=qs, **kw)
         fastest = min([fastest] + [e["trans"] for e in ev])
         events += ev

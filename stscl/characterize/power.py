@@ -4,7 +4,7 @@ Internal energy (the Liberty ``internal_power`` tables)
 -------------------------------------------------------
 An STSCL gate draws its tail current whatever it does; what an event adds is small
 and was measured wrongly by the first bench, which gave negative tables
-(72 of them; 15 of 16 entries of scl_buf at tt).  Two causes, both in the bench:
+(72 of them; 15 of 16 entries of scl_buf at tt).  The causes, all in the bench:
 
 * The static current the event was measured against stepped from the old
   state's to the new state's at the *output* crossing, and the window of each
@@ -16,6 +16,16 @@ and was measured wrongly by the first bench, which gave negative tables
   Here the energy of a whole cycle (input up, settle, input down, settle) is
   measured and half of it is given to each edge: what one edge borrows the
   other returns inside the same integral.
+* The cycle must be closed: it must end in the state it starts in.  It started from
+  the DC solution, in which a BDD node that no current flows through (scl_and3's nodes
+  above C_P while C is low; in scl_xor2 one side's node in either state) has recharged by
+  leakage for ever, and ended one settling window after the last edge, the node part
+  recharged: the charge still owed showed as a negative energy (scl_and3 C, 3000 ns,
+  1 fF: -0.132 fJ an edge; scl_xor2 B: -0.046 fJ; it fell with a longer window, +0.002 fJ
+  with 60 us).  The input now starts high and falls once, one segment before the cycle
+  (arcs.arc_deck): the cycle starts as it ends, as in a gate switching with a period of
+  two segments (scl_and3 C: -0.0002 fJ, scl_xor2 B: -0.0003 fJ, below the Liberty's
+  0.001 fJ resolution; reltol 1e-4 / 1e-5 / 1e-6 give the same figures to 0.001 fJ).
 * While an input pair is balanced the gate draws less: the tail's drain
   (the common source of the on pair) sits lower and the tail carries ~2 % less
   (scl_buf tt: 9.62 nA at balance against 9.83 nA settled, an operating-point
@@ -28,18 +38,19 @@ and was measured wrongly by the first bench, which gave negative tables
   the event costs beyond it.  The dip itself is left out of the power total, which
   therefore overstates the power of slowly switching gates by up to 2 % of
   their static power while their inputs move.
-  Converters (a CMOS side: crowbar current of an inverter, a real cost of a
-  slow edge) keep the settled states' currents as the baseline, switched at the
-  output crossings; a CMOS output's own load energy (C VDD^2 per cycle) is left to the
+  This holds for every cell with an STSCL input, scl2cmos too: its current moves
+  with its input pair along the ramp (ss: 27.5 nA with A low, 18.8 with A high, 16.8 at
+  two thirds of the ramp), and the settled states' currents switched at the output
+  crossing, 1.1 us after the input at the 3000 ns slew, gave -9.0 fJ; its output
+  inverter's crowbar current while the input is held is 2.4 nA over 1 % of the ramp
+  (a 201-point sweep), so the quasi-static baseline leaves its switching crowbar
+  (180 nA peaks) in the internal energy.  A CMOS input (cmos2scl A, ns edges) keeps the
+  settled states' currents as the baseline, switched at the output crossings: the
+  crowbar of its input inverter while A crosses mid-rail is a real cost of its edge.
+  A CMOS output's own load energy (C VDD^2 per cycle) is left to the
   tool's switching power, as Liberty wants.  An STSCL output takes no net charge from VPWR
   over a cycle (one rail rises as the other falls); a tool still adds 0.5 C VDD^2 per toggle
   of an STSCL net as switching power, an overestimate the Liberty cannot correct.
-
-What is left: a BDD node that lost its current (scl_and3's N1/N2 when C falls) recharges
-through leakage over tens of us, longer than the settling windows (6..14 us); the charge it
-has not taken back by the end of the cycle shows as a small negative energy (scl_and3 C,
-80 / 3000 ns, 1 fF: -0.006 / -0.014 fJ with a 14 us window; +0.002 / -0.0007 fJ with 60 us).
-Windows that long would double the characterisation time; reports/unmet.md holds the row.
 
 Each output rail carries half of the cell's event energy (``internal_power`` on
 X_P and on X_N): a tool adds the internal power of every output that toggles,
@@ -67,8 +78,8 @@ AC_FREQ = 1e3  # Hz: far below every pole of a 10 nA gate loaded by fF
 
 
 def uses_quasi_static(c: CCell) -> bool:
-    """STSCL in and out: the baseline is the quasi-static current (see the module notes)."""
-    return c.in_diff and c.out_diff
+    """An STSCL input: the baseline is the quasi-static current (see the module notes)."""
+    return c.in_diff
 
 
 def _dc_inputs(c: CCell, i: str, side: dict, k: int, lv, vdd: float, frac: float = 0.0) -> tuple[str, dict]:
@@ -117,11 +128,14 @@ def quasi_static(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
     return [(fr, np.array([-r[f"c{k}_{n}"] for n in range(len(fr))])) for k in range(len(sides))]
 
 
-def ramp_fraction(t: np.ndarray, t1: float, t2: float, tr: float) -> np.ndarray:
-    """Where input i is on its ramp: 0 (old state) .. 1, up at t1 and down at t2 (linear ramps of tr)."""
-    up = np.clip((t - t1) / tr, 0.0, 1.0)
-    down = 1.0 - np.clip((t - t2) / tr, 0.0, 1.0)
-    return np.where(t < t2, up, down)
+def ramp_fraction(t: np.ndarray, edges, tr: float) -> np.ndarray:
+    """Where input i is on its ramp: 0 (low) .. 1 (high), starting low, up at edges[0], down at
+    edges[1], up at edges[2] ... (linear ramps of tr)."""
+    f = np.zeros_like(t)
+    for k, te in enumerate(edges):
+        r = np.clip((t - te) / tr, 0.0, 1.0)
+        f = np.where(t >= te, r if k % 2 == 0 else 1.0 - r, f)
+    return f
 
 
 def cycle_energy(t: np.ndarray, idd: np.ndarray, base: np.ndarray, t_from: float, vdd: float) -> float:
@@ -136,13 +150,14 @@ def load_energy(c_load: float, vdd: float) -> float:
     return c_load * vdd * vdd
 
 
-def step_baseline(t: np.ndarray, idd: np.ndarray, t1: float, t2: float, tout_rise: float,
-                  tout_fall: float) -> np.ndarray:
-    """The settled currents: the old state's (before t1) outside the output crossings,
-    the new state's (just before t2) between them."""
+def step_baseline(t: np.ndarray, idd: np.ndarray, t1: float, t2: float, tout_1: float,
+                  tout_2: float) -> np.ndarray:
+    """The settled currents of a cycle with input edges at t1 and t2 and output crossings at
+    tout_1 and tout_2: the state's before t1 outside the crossings, the other state's (just
+    before t2) between them."""
     i0 = idd[np.searchsorted(t, t1) - 1]
     i1 = idd[np.searchsorted(t, t2) - 1]
-    return np.where((t >= tout_rise) & (t < tout_fall), i1, i0)
+    return np.where((t >= tout_1) & (t < tout_2), i1, i0)
 
 
 def bias_pin_caps(nl: Netlists, c: CCell | None, corner: str, lv, vdd: float = VDD,
