@@ -222,10 +222,9 @@ def unmet_rows() -> list[str]:
     return rows
 
 
-def negative_delays() -> list[tuple]:
-    """(file, cell, pin, related pin, table, slew index, load index, ns) of every delay below 0
-    in the corner files (a follower's or a transparent latch's output crossing before the input
-    on the slowest ramps)."""
+def _negatives(group: str, tables: tuple, scale: float, strict: bool) -> list[tuple]:
+    """(file, cell, pin, related pin, table, slew index, load index, value x scale) of every entry
+    below 0 (``strict`` False: also = 0) in the ``tables`` of ``group`` of the corner files."""
     from stscl.characterize import libparse
     out = []
     for p in POINTS:
@@ -234,32 +233,57 @@ def negative_delays() -> list[tuple]:
         lib = libparse.read(p.path)
         for cell in lib.find("cell"):
             for pin in cell.find("pin"):
-                for t in pin.find("timing"):
-                    for k in ("cell_rise", "cell_fall"):
+                for t in pin.find(group):
+                    for k in tables:
                         if not t.find(k):
                             continue
                         _, _, v = t.one(k).table()
                         for (a, b), x in np.ndenumerate(v):
-                            if x <= 0:
+                            if x < 0 or (x == 0 and not strict):
                                 out.append((p.path.name, cell.args[0], pin.args[0], t.attrs.get("related_pin"), k,
-                                            a, b, float(x)))
+                                            a, b, float(x) * scale))
     return out
 
 
+def negative_delays() -> list[tuple]:
+    """(file, cell, pin, related pin, table, slew index, load index, ns) of every delay below 0
+    in the corner files (a follower's or a transparent latch's output crossing before the input
+    on the slowest ramps)."""
+    return _negatives("timing", ("cell_rise", "cell_fall"), 1.0, strict=False)
+
+
+def negative_power() -> list[tuple]:
+    """As :func:`negative_delays` for internal power below 0 (fJ)."""
+    return _negatives("internal_power", ("rise_power", "fall_power"), 1e3, strict=True)
+
+
 def negative_row() -> list[str]:
+    rows = []
     neg = negative_delays()
-    if not neg:
-        return []
-    worst = min(neg, key=lambda e: e[-1])
-    files = sorted({e[0] for e in neg})
-    return [f"| Liberty corner delays (issue 15) | every delay > 0 in every corner file | {len(neg)} entries <= 0 in "
+    if neg:
+        worst = min(neg, key=lambda e: e[-1])
+        files = sorted({e[0] for e in neg})
+        rows.append(
+            f"| Liberty corner delays (issue 15) | every delay > 0 in every corner file | {len(neg)} entries <= 0 in "
             f"{len(files)} files ({', '.join(f.removesuffix('.lib') for f in files)}); corner delay min {-worst[-1]:.3f} ns "
             f"below 0 ({worst[0]} {worst[1]} {worst[2]} from {worst[3]} {worst[4]}, slew index {worst[5]}, load index "
             f"{worst[6]}): the output crosses before the input's midpoint on the slowest ramp (the nominal files have none) "
-            f"| `make corners`, views/lib/ |"]
+            f"| `make corners`, views/lib/ |")
+    neg = negative_power()
+    if neg:
+        worst = min(neg, key=lambda e: e[-1])
+        files = sorted({e[0] for e in neg})
+        cells = sorted({e[1] for e in neg})
+        rows.append(
+            f"| Liberty corner internal power (issues 14, 15) | no internal power below 0 in any corner file | "
+            f"{len(neg)} entries < 0 in {len(files)} files, {len(cells)} cells ({', '.join(cells)}); corner internal "
+            f"power min {-worst[-1]:.3f} fJ below 0 ({worst[0]} {worst[1]} {worst[2]} from {worst[3]} {worst[4]}, "
+            f"slew index {worst[5]}, load index {worst[6]}); the cause as in the row 'Liberty views a flow eats' "
+            f"| `make corners`, views/lib/ |")
+    return rows
 
 
-ROW = re.compile(r"^\| Liberty corner (\S+|delays) \(issue 15\) \|")
+ROW = re.compile(r"^\| Liberty corner (\S+ \(issue 15\)|delays \(issue 15\)|internal power \(issues 14, 15\)) \|")
 
 
 def install_unmet(path: Path = paths.REPORTS / "unmet.md") -> int:

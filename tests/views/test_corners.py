@@ -23,6 +23,12 @@ def negatives():
 
 
 @pytest.fixture(scope="module")
+def negative_power():
+    """corners.negative_power() of every file (fJ), read once for the module."""
+    return corners.negative_power()
+
+
+@pytest.fixture(scope="module")
 def nominal():
     return libparse.read(liberty.lib_path("tt"))
 
@@ -48,7 +54,7 @@ def test_bad_corner_name_is_refused():
 
 
 @pytest.mark.parametrize("p", POINTS, ids=IDS)
-def test_corner_file_structure_and_grid(p, nominal, negatives):
+def test_corner_file_structure_and_grid(p, nominal, negatives, negative_power):
     text, lib = _lib(p)
     assert lib.args == [p.name]
     assert lib.attrs["time_unit"] == "1ns" and lib.attrs["capacitive_load_unit"] == ["1.0", "pf"]
@@ -71,6 +77,12 @@ def test_corner_file_structure_and_grid(p, nominal, negatives):
     for e in negatives:
         if e[0] == p.path.name:
             assert m and e[-1] >= -bound, f"{e}: delay <= 0 and no (or a smaller) reports/unmet.md row"
+    # the same for internal power (target >= 0)
+    m = re.search(r"corner internal power min ([0-9.]+) fJ below 0", (paths.REPORTS / "unmet.md").read_text())
+    bound = float(m.group(1)) if m else 0.0
+    for e in negative_power:
+        if e[0] == p.path.name:
+            assert m and e[-1] >= -bound, f"{e}: internal power < 0 and no (or a smaller) reports/unmet.md row"
 
 
 @pytest.mark.parametrize("p", POINTS, ids=IDS)
