@@ -237,6 +237,19 @@ so 16 gates put ~0.12 pF on a VBN net. The cells are shared out evenly (65 cells
 of 13). A large block may reconnect every gate to the nearest bias cell after global placement
 (`stscl/flow/tcl/bias.tcl`, see platform/stscl/config.mk); the clusters are then uneven.
 
+**Power in the Liberty.** An STSCL gate's power is its static current: `leakage_power` per input
+state (VPWR × the tail and bias current, ~10.5 nA a plain gate at tt). `internal_power` is the
+energy an event adds beyond the quasi-static current (the current with the inputs held where the
+ramp is), measured over a closed input cycle (it ends a settling window after its last edge, as
+it starts), half to each edge and shared by the output rails (`stscl/characterize/power.py`):
+a few aJ to ~0.5 fJ a rail (scl2cmos 6.3 fJ with its CMOS output's crowbar, scl_buf_vpwr 8.8 fJ;
+tt), against ~10 fJ of static energy a gate draws in each microsecond. Some entries
+are slightly negative, where a cell draws less than its static current while its outputs move
+(SFB cells into 1–10 fF, down to −0.09 fJ; cmos2scl into 30–100 fF, down to −3.6 fJ at −40 °C):
+reports/unmet.md lists them. A power tool also adds ½ C VDD² per toggle of every net as switching
+power; an STSCL net takes no net charge from VPWR (one rail rises as the other falls), so for our
+nets that figure is an overestimate the Liberty cannot correct.
+
 **Operating range.** The bias cell's swing sensor aims at a PTAT swing (about 360 mV at 27 °C,
 10 nA).  At 125 °C that target is out of reach: each load's p+ source / n-well junction, forward
 biased by the swing (the drain–bulk tie), carries a 10 nA tail by itself at ~0.31 V and a 1 nA
