@@ -364,7 +364,8 @@ ORFS streams the routed block out with ORFS's sky130hd KLayout technology rewrit
 datatype (met3.pin 70/16), so where the router ended on a pin with a short stub the drawn metal
 was only the stub (synth_alu at 30 % utilisation: 0.128 µm², 2 × m3.6); now every DEF pin is
 also drawn (70/20, as the kit's cells draw theirs), and the flow checks that no top-level pin
-shape is left undrawn. synth_alu at 30 %: 0 route violations, KLayout 0, Magic 0, LVS match.
+shape is left undrawn. synth_alu at 25 / 30 / 40 / 50 % utilisation: 0 route violations, KLayout 0,
+Magic 0, LVS match, every pin drawn (worst path 3469 / 3556 / 3357 / 3406 ns; ORFS 246 / 218 / 193 / 187 s).
 IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
 taps for open pins).
 
