@@ -245,7 +245,7 @@ it starts), half to each edge and shared by the output rails (`stscl/characteriz
 a few aJ to ~0.5 fJ a rail (scl2cmos 6.3 fJ with its CMOS output's crowbar, scl_buf_vpwr 8.8 fJ;
 tt), against ~10 fJ of static energy a gate draws in each microsecond. Some entries
 are slightly negative, where a cell draws less than its static current while its outputs move
-(SFB cells into 1–10 fF, down to −0.09 fJ; cmos2scl into 30–100 fF, down to −3.6 fJ at −40 °C):
+(SFB cells into 1–10 fF, down to −0.09 fJ; cmos2scl, mostly into 30–100 fF, down to −3.6 fJ at −40 °C):
 reports/unmet.md lists them. A power tool also adds ½ C VDD² per toggle of every net as switching
 power; an STSCL net takes no net charge from VPWR (one rail rises as the other falls), so for our
 nets that figure is an overestimate the Liberty cannot correct.
