@@ -22,10 +22,11 @@ and was measured wrongly by the first bench, which gave negative tables
   leakage for ever, and ended one settling window after the last edge, the node part
   recharged: the charge still owed showed as a negative energy (scl_and3 C, 3000 ns,
   1 fF: -0.132 fJ an edge; scl_xor2 B: -0.046 fJ; it fell with a longer window, +0.002 fJ
-  with 60 us).  The input now starts high and falls once, one segment before the cycle
-  (arcs.arc_deck): the cycle starts as it ends, as in a gate switching with a period of
-  two segments (scl_and3 C: -0.0002 fJ, scl_xor2 B: -0.0003 fJ, below the Liberty's
-  0.001 fJ resolution; reltol 1e-4 / 1e-5 / 1e-6 give the same figures to 0.001 fJ).
+  with 60 us).  The input now rises (from the DC solution), falls and rises again, one
+  segment apart (arcs.arc_deck); the energy is that of the fall-rise cycle, which ends a
+  segment after its last edge as it started, as in a gate switching with a period of two
+  segments (scl_and3 C: -0.0002 fJ, scl_xor2 B: -0.0003 fJ, below the Liberty's 0.001 fJ
+  resolution; reltol 1e-4 / 1e-5 / 1e-6 give the same figures to 0.001 fJ).
 * While an input pair is balanced the gate draws less: the tail's drain
   (the common source of the on pair) sits lower and the tail carries ~2 % less
   (scl_buf tt: 9.62 nA at balance against 9.83 nA settled, an operating-point

@@ -59,6 +59,25 @@ LYT = "stscl.lyt"  # the KLayout technology ORFS streams the routed DEF out with
 PIN_METALS = ("met1", "met2", "met3", "met4", "met5")
 
 
+def _hd_lyt() -> tuple[Path, str, dict[str, int]]:
+    """ORFS's sky130hd.lyt: its path, its text and the GDS layer of each of PIN_METALS in its
+    LEF/DEF layer map (met1 68 .. met5 72)."""
+    flow = os.environ.get("FLOW_HOME")
+    src = Path(flow or "") / "platforms" / "sky130hd" / "sky130hd.lyt"
+    if not flow or not src.is_file():
+        raise FlowError(f"FLOW_HOME: {src} missing (ORFS's sky130hd KLayout technology)")
+    text = src.read_text()
+    found = {m: re.search(rf"'{m}\.drawing : (\d+)/20'", text) for m in PIN_METALS}
+    if not all(found.values()) or text.count("<layer-map>layer_map('") != 1:
+        raise FlowError(f"{src}: no LEF/DEF layer map with {'/'.join(PIN_METALS)} drawing layers")
+    return src, text, {m: int(g.group(1)) for m, g in found.items()}
+
+
+def pin_layers() -> dict[str, int]:
+    """GDS layer of each block-pin metal (its pin datatype 16, drawn datatype 20)."""
+    return _hd_lyt()[2]
+
+
 def write_lyt(dst: Path) -> Path:
     """ORFS's sky130hd KLayout technology with every DEF pin shape also on its metal's drawing
     datatype.  sky130hd.lyt maps a pin (``met3.pin``) only to the pin datatype (70/16): a block
@@ -66,15 +85,8 @@ def write_lyt(dst: Path) -> Path:
     metal (synth_alu at 30 % utilisation: a 0.38 um met3 stub, 0.128 um^2 < m3.6's 0.24).  As the
     kit's cells draw each pin (met1 68/20 under 68/16), the pin is drawn here too ('+' in a KLayout
     layer map adds a target to a layer's mapping).  Written from $FLOW_HOME's file, not copied."""
-    flow = os.environ.get("FLOW_HOME")
-    src = Path(flow or "") / "platforms" / "sky130hd" / "sky130hd.lyt"
-    if not flow or not src.is_file():
-        raise FlowError(f"FLOW_HOME: {src} missing (ORFS's sky130hd KLayout technology)")
-    text = src.read_text()
-    layers = {m: re.search(rf"'{m}\.drawing : (\d+)/20'", text) for m in PIN_METALS}
-    if not all(layers.values()) or text.count("<layer-map>layer_map('") != 1:
-        raise FlowError(f"{src}: no LEF/DEF layer map with {'/'.join(PIN_METALS)} drawing layers")
-    extra = "".join(f";'+{m}.pin : {g.group(1)}/20'" for m, g in layers.items())
+    src, text, layers = _hd_lyt()
+    extra = "".join(f";'+{m}.pin : {n}/20'" for m, n in layers.items())
     text = re.sub(r"(<layer-map>layer_map\('[^<]*?)\)</layer-map>", lambda k: k.group(1) + extra + ")</layer-map>",
                   text, count=1)
     dst.write_text(text)
@@ -89,8 +101,7 @@ def pins_undrawn(gds: Path) -> int:
     ly.read(str(gds))
     top = ly.top_cell()
     n = 0
-    for m in PIN_METALS:
-        layer = int(m[-1]) + 67  # met1 68 .. met5 72 (sky130hd.lyt)
+    for layer in pin_layers().values():
         pins = kdb.Region(top.shapes(ly.layer(layer, 16)))
         n += (pins - kdb.Region(top.begin_shapes_rec(ly.layer(layer, 20)))).count()
     return n

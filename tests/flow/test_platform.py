@@ -35,8 +35,8 @@ def test_stream_out_draws_every_block_pin(tmp_path):
     import klayout.db as kdb
     lyt = orfs.write_lyt(tmp_path / "t.lyt")
     text = lyt.read_text()
-    for n, m in enumerate(orfs.PIN_METALS):
-        assert f"'{m}.pin : {68 + n}/16'" in text and f"'+{m}.pin : {68 + n}/20'" in text, m
+    for m, n in orfs.pin_layers().items():
+        assert f"'{m}.pin : {n}/16'" in text and f"'+{m}.pin : {n}/20'" in text, m
     assert "$(STSCL_BUILD)/platform/stscl.lyt" in (PLATFORM / "config.mk").read_text()
     # the same layer map as KLayout reads it: a met3 pin goes to both datatypes
     lm = kdb.LayerMap.from_string("\n".join(x.strip("'") for x in re.findall(
