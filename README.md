@@ -246,7 +246,10 @@ a few aJ to ~0.5 fJ a rail (scl2cmos 6.3 fJ with its CMOS output's crowbar, scl_
 tt), against ~10 fJ of static energy a gate draws in each microsecond. Some entries
 are slightly negative, where a cell draws less than its static current while its outputs move
 (SFB cells into 1–10 fF, down to −0.09 fJ; cmos2scl, mostly into 30–100 fF, down to −3.6 fJ at −40 °C):
-reports/unmet.md lists them. A power tool also adds ½ C VDD² per toggle of every net as switching
+reports/unmet.md lists them. The kit's own views have them too: in
+`sky130_fd_sc_hd__tt_025C_1v80.lib` 2306 of its 4954 `rise_power`/`fall_power` tables (416 of
+its 428 cells) hold an entry below 0 (read by a script over the file, 18 Dec), so OpenSTA and
+other power tools take such entries as they are. A power tool also adds ½ C VDD² per toggle of every net as switching
 power; an STSCL net takes no net charge from VPWR (one rail rises as the other falls), so for our
 nets that figure is an overestimate the Liberty cannot correct.
 
