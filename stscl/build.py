@@ -24,7 +24,8 @@ from __future__ import annotations
 
 import json
 import os
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor, as_completed
 import shutil
 import sys
 import time
@@ -351,7 +352,8 @@ def main(argv: list[str]) -> int:
     need_tools()
     t0 = time.time()
     failed: dict[str, list[str]] = {}  # cell -> failure lines
-    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as ex:
+    # processes, not threads: the layout generators and their searches are Python (one GIL)
+    with ProcessPoolExecutor(max_workers=max(1, JOBS), mp_context=multiprocessing.get_context("fork")) as ex:
         futs = {}
         for n in names:
             futs[ex.submit(_build_one, n)] = n

@@ -32,6 +32,11 @@ class Term:
         return self.pad.cx
 
 
+def near(a: Rect, b: Rect, g: int) -> bool:
+    """``a.grow(g).overlaps(b)`` without building the grown rectangle (the router's inner loop)."""
+    return a.x1 - g < b.x2 and b.x1 < a.x2 + g and a.y1 - g < b.y2 and b.y1 < a.y2 + g
+
+
 def mcon_pad(x: int, y: int) -> Rect:
     """met1 around an mcon centred at (x, y): met1.5 along x, met1.4 along y."""
     h = r("ct.1") // 2
@@ -56,6 +61,7 @@ class Router:
     m2_nets: frozenset = frozenset()  # nets whose bar is met2 (via1 on each landing's met1 pad)
     m2: list[tuple[Rect, str]] = field(default_factory=list)
     m2_keep: list[tuple[Rect, str]] = field(default_factory=list)  # met2 escape columns of pins
+    _geom: dict = field(default_factory=dict, repr=False)  # (net, level, pads) -> (stubs, metal)
 
     def __post_init__(self):
         for layer, rect in self.cell.shapes:  # rails and any met1 drawn before routing
@@ -107,8 +113,17 @@ class Router:
         return a == b
 
     def li_free(self, rect: Rect, net: str) -> bool:
-        g = r("li.3")
-        return not any(o.grow(g).overlaps(rect) for o, n in self.li if not self.same(n, net))
+        return self._free([rect], self.li, r("li.3"), net)
+
+    def _free(self, rects: list[Rect], shapes, g: int, net: str) -> bool:
+        """No shape of another net within g of any of ``rects``: only the shapes within g of
+        the rectangles' bounding box can be, so the pairs are tried for those alone."""
+        if not rects:
+            return True
+        bb = Rect(min(a.x1 for a in rects), min(a.y1 for a in rects),
+                  max(a.x2 for a in rects), max(a.y2 for a in rects))
+        others = [o for o, n in shapes if near(bb, o, g) and not self.same(n, net)]
+        return not any(near(a, o, g) for a in rects for o in others)
 
     def mcons_free(self, stubs, net: str) -> bool:
         """ct.2 to every other net's mcon, and to this net's mcons of another
@@ -116,15 +131,14 @@ class Router:
         for _, m in stubs:
             if m is None:
                 continue
+            g = r("ct.2")
             for o, n in self.mcons:
-                if m.grow(r("ct.2")).overlaps(o) and (not self.same(n, net) or (n != net and m != o)):
+                if near(m, o, g) and (not self.same(n, net) or (n != net and m != o)):
                     return False
         return True
 
     def m1_free(self, rects, net: str) -> bool:
-        g = r("met1.2")
-        return not any(rr.grow(g).overlaps(o) for rr in rects
-                       for o, n in self.m1 + self.keep if not self.same(n, net))
+        return self._free(rects, self.m1 + self.keep, r("met1.2"), net)
 
     def _stub(self, t: Term, y: int) -> tuple[Rect, Rect]:
         h = r("ct.1") // 2
@@ -154,9 +168,7 @@ class Router:
         return out
 
     def m2_free(self, rects, net: str) -> bool:
-        g = r("met2.2")
-        return not any(rr.grow(g).overlaps(o) for rr in rects
-                       for o, n in self.m2 + self.m2_keep if not self.same(n, net))
+        return self._free(rects, self.m2 + self.m2_keep, r("met2.2"), net)
 
     def _metal(self, terms, y) -> list[Rect]:
         """The bar (met1.1 wide) and an mcon pad per stub; a short bar grows to met1.6."""
@@ -220,20 +232,30 @@ class Router:
                 best = f
         return best
 
-    def plan(self, net: str, terms: list[Term], allowed=None):
-        ymid = sum(t.pad.cy for t in terms) // len(terms)
-        for y in sorted(allowed or self.levels, key=lambda v: abs(v - ymid)):
+    def _shapes(self, net: str, terms: list[Term], y: int):
+        """(stubs, metal) of a net's landing at level y: they depend on the terminals and the
+        level only, not on what is drawn, so the search computes them once (``_geom``)."""
+        key = (net, y, tuple(t.pad for t in terms))
+        got = self._geom.get(key)
+        if got is None:
             landings, anchors = self._landings(terms, y)
             if net in self.m2_nets:
                 metal = self._metal2(anchors, y)
-                if not self.m2_free([m for k, m in metal if k == M2], net):
-                    continue
             else:
                 metal = [(M1, m) for m in self._metal([Term(net, Rect(a - 1, y, a + 1, y)) for a in anchors], y)]
+            got = self._geom[key] = (landings, metal)
+        return got
+
+    def plan(self, net: str, terms: list[Term], allowed=None):
+        ymid = sum(t.pad.cy for t in terms) // len(terms)
+        for y in sorted(allowed or self.levels, key=lambda v: abs(v - ymid)):
+            landings, metal = self._shapes(net, terms, y)
+            if net in self.m2_nets and not self.m2_free([m for k, m in metal if k == M2], net):
+                continue
             if not self.m1_free([m for k, m in metal if k == M1], net):
                 continue
             stubs = landings
-            if not all(self.li_free(s, net) for s, _ in stubs) or not self.mcons_free(stubs, net):
+            if not self._free([s for s, _ in stubs], self.li, r("li.3"), net) or not self.mcons_free(stubs, net):
                 continue
             return y, metal, stubs
         return None

@@ -166,14 +166,22 @@ def met2_escape(macro: dict, pin: str, step: int = 10) -> tuple[int, int, str] |
             near = [o for o in m2 if o[0] < x + col and x - col < o[2]]
             down = min((o[1] for o in near), default=height + M2_SPACE) - M2_SPACE
             up = max((o[3] for o in near), default=-M2_SPACE) + M2_SPACE
-            for y in range(y1 + e, y2 - e + 1, step):
-                if y > down and y < up:
-                    continue
+            ys = range(y1 + e, y2 - e + 1, step)
+            if down < up:  # the y from which neither way is clear are skipped (ascending order kept)
+                ys = [*range(ys.start, min(ys.stop, down + 1), step),
+                      *range(ys.start + max(0, -(-(up - ys.start) // step)) * step, ys.stop, step)]
+            if not ys:
+                continue
+            # only the shapes beside this column can touch a pad at x: tried for those alone
+            hx = max(VIA1_M1[0], MCON_M1[0] if layer == "li1" else 0) + M1_SPACE
+            m1x = [o for o in m1 if o[0] < x + hx and x - hx < o[2]]
+            m2x = [o for o in m2 if o[0] < x + VIA1_M2[0] + M2_SPACE and x - VIA1_M2[0] - M2_SPACE < o[2]]
+            for y in ys:
                 pads = [(x - VIA1_M1[0], y - VIA1_M1[1], x + VIA1_M1[0], y + VIA1_M1[1])]
                 if layer == "li1":
                     pads.append((x - MCON_M1[0], y - MCON_M1[1], x + MCON_M1[0], y + MCON_M1[1]))
                 m2pad = (x - VIA1_M2[0], y - VIA1_M2[1], x + VIA1_M2[0], y + VIA1_M2[1])
-                if all(_clear(pd, m1, M1_SPACE) for pd in pads) and _clear(m2pad, m2, M2_SPACE):
+                if all(_clear(pd, m1x, M1_SPACE) for pd in pads) and _clear(m2pad, m2x, M2_SPACE):
                     return x, y, "down" if y <= down else "up"
     return None
 
