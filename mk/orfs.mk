@@ -6,6 +6,6 @@
 platform: cells
 	$(PYTHON) -m stscl.flow.orfs --prepare
 
-orfs:
+orfs: $(STAMP)
 	@test -n "$(TOP)" || { echo "usage: make orfs TOP=<module> (after make synth)" >&2; exit 2; }
 	$(PYTHON) -m stscl.flow.orfs $(TOP)

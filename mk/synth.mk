@@ -3,7 +3,7 @@
 #   make synth-check RTL=<file.v> TOP=<module>  also simulates it against the RTL (iverilog, random vectors)
 # SYNTH_CLUSTER=<n>: cells per bias cell (default: stscl.synth.run.CLUSTER)
 .PHONY: synth synth-check
-synth:
+synth: $(STAMP)
 	@test -n "$(RTL)" -a -n "$(TOP)" || { echo "usage: make synth RTL=<file.v> TOP=<module>" >&2; exit 2; }
 	$(PYTHON) -m stscl.synth $(RTL) --top $(TOP) $(if $(SYNTH_CLUSTER),--cluster $(SYNTH_CLUSTER))
 

@@ -6,18 +6,18 @@
 #   make pexcheck       post-extraction logic check table (every cell, tt and ss)
 .PHONY: views views-lib views-verilog sta pexcheck
 
-views:
+views: $(STAMP)
 	$(PYTHON) -m stscl.characterize.charlib
 	$(PYTHON) -m stscl.views.verilog
 
-views-lib:
+views-lib: $(STAMP)
 	$(PYTHON) -m stscl.characterize.charlib
 
-views-verilog:
+views-verilog: $(STAMP)
 	$(PYTHON) -m stscl.views.verilog
 
-sta:
+sta: $(STAMP)
 	$(PYTHON) -m stscl.flow.sta
 
-pexcheck:
+pexcheck: $(STAMP)
 	$(PYTHON) -m stscl.characterize.pexcheck

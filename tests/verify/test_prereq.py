@@ -105,3 +105,11 @@ def test_present_tools_install_nothing(tmp_path, monkeypatch):
     assert prereq.main([]) == 2
     assert not (tmp_path / "apt.log").exists()
 
+
+def test_tests_run_in_this_checkouts_venv(tmp_path):
+    """The tests run build/venv's Python, whose `import stscl` is this checkout from any folder
+    (a second checkout's `make` installs into its own build/venv and changes nothing here)."""
+    assert Path(sys.prefix).resolve() == ROOT / "build" / "venv" and sys.prefix != sys.base_prefix, sys.prefix
+    p = subprocess.run([sys.executable, "-c", "import stscl; print(stscl.__file__)"], cwd=tmp_path,
+                       capture_output=True, text=True, timeout=60)
+    assert p.stdout.strip() == str(ROOT / "stscl" / "__init__.py"), (p.stdout, p.stderr)
