@@ -8,12 +8,43 @@ sky130A and made to abut `sky130_fd_sc_hd` on 2.72 µm rows (0.46 µm site, shar
 
 ## Set-up on a fresh machine
 
-Needs `$PDK_ROOT` (with `sky130A`) and magic, netgen, klayout, ngspice on `PATH`.
-
 ```
-make            # installs the Python deps (pyproject.toml) and builds every cell into build/
+make            # checks the tools, makes build/venv with the Python deps, builds every cell into build/
 make test       # the whole check (what CI runs: .ci/run)
 ```
+
+`make` (and every target that runs Python) first runs `python3 -m stscl.verify.prereq` with the machine's
+python3.  It checks every program and variable below; a missing program that Debian packages is
+installed with `apt-get install -y` (as root, after `apt-get update`; only what is missing, never
+over a program that is present); anything else missing stops `make` with one `error:` line naming
+it and how to get it, and exit status 2.  With everything present it prints one line and uses no
+network.  `make` then creates `build/venv` (`python3 -m venv`), installs the project into it
+(`pip install -e '.[test]'`: klayout, numpy and pytest of pyproject.toml) and runs every target
+with `build/venv/bin/python`.  Nothing is installed into the machine's interpreter: a second
+checkout on the same machine has its own `build/venv` and does not change which `stscl` this one
+imports (`tests/verify/test_prereq.py` checks that the tests run this checkout's venv and import
+this checkout's `stscl` from any folder).  `python` in the commands of this README is
+`build/venv/bin/python` (or run `. build/venv/bin/activate` first).  Nothing in `$HOME` is needed:
+`make` and the tests run with `HOME` an empty folder.
+
+| program or variable | used by | Debian package (installed when missing) |
+| --- | --- | --- |
+| `magic` | cell views, Magic DRC, extraction | none: Magic 8.3, opencircuitdesign.com/magic |
+| `netgen` | LVS | none under that name (Debian's `netgen-lvs` calls it `netgen-lvs`): Netgen 1.5, opencircuitdesign.com/netgen |
+| `klayout` | KLayout DRC, ORFS's GDS | `klayout` |
+| `ngspice` | benches, characterisation | `ngspice` |
+| `openroad` | block place and route, pin access | none: OpenROAD, as OpenROAD-flow-scripts builds it |
+| `sta` | OpenSTA timing | `opensta` |
+| `yosys`, `yosys-abc` | synthesis | `yosys`, `yosys-abc` |
+| `iverilog`, `vvp` | Verilog models, synthesis check | `iverilog` (only when both are missing) |
+| `verilator` | lint of the Verilog models | `verilator` |
+| `make`, `time` | OpenROAD-flow-scripts | `make`, `time` |
+| `git` | the release-tag test | `git` |
+| `python3` with its venv module | `build/venv` | `python3-venv` |
+| `$PDK_ROOT` | the folder that holds `sky130A` (kit files, models, Magic, netgen and KLayout set-up) | none |
+| `$FLOW_HOME` | OpenROAD-flow-scripts' `flow/` folder: its Makefile, `platforms/sky130hd`, and its tools in `../tools/install` (or `$OPENROAD_EXE`, `$YOSYS_EXE`) | none |
+| `$PYTHON_EXE` (optional) | the Python that ORFS runs (unset: `/usr/bin/python3`); it needs PyYAML | `python3-yaml` (for `/usr/bin/python3`) |
+| `$STSCL_JOBS` (optional) | cells built at once (default 2) | |
 
 `make test-quick` runs the tests without the `slow` marker, for edits.
 Further targets (after `make`): `make views` (Liberty from ngspice on the extracted cells +
@@ -57,10 +88,10 @@ the wake-detector RTL through ORFS start in the background when the session star
 beside the single-threaded tests; the tests that read them wait for them.  The Liberty test holds
 the regeneration to 30 min of both cores in CPU time, or, while reports/unmet.md's CI run-time
 row stands, to the ceiling that row records. `make test` prints the 25 slowest tests at the end.
-`python3 -m stscl.build scl_mux2` rebuilds one cell (progress and DRC/LVS counts printed; every
+`build/venv/bin/python -m stscl.build scl_mux2` rebuilds one cell (progress and DRC/LVS counts printed; every
 failed check is a `FAIL <cell>: <check>: … (<report>)` line and exit status 1; an unknown cell, a
 missing tool or `$PDK_ROOT` one `error:` line and status 2);
-`python3 -m stscl.views.library` merges the LEF, checks the library abutment array and rewrites
+`build/venv/bin/python -m stscl.views.library` merges the LEF, checks the library abutment array and rewrites
 `reports/cells.md`.
 
 ## Layout of the project
@@ -160,7 +191,7 @@ Each row also gives the SFB drives `scl_<name>_sfb_2` and `scl_<name>_sfb_4`: th
 followers, the follower tail grown by the paper's square-root rule (Sec. III-C, eq. 8) as
 `stscl/cells/drive.py` computes it from the extracted C_M, the follower's n and the swing, rounded to
 whole fingers of the follower tail device (x2: 3 fingers for 2√2 = 2.83, +6.1 %; x4: 4, exact).  A new
-row therefore needs hand CDL for those two as well, and `python3 -m stscl.characterize.drivemeas --write`
+row therefore needs hand CDL for those two as well, and `build/venv/bin/python -m stscl.characterize.drivemeas --write`
 adds its measured C_M and swing to `stscl/cells/drive_inputs.json` (a test re-measures them).
 `scl_tie` (X_P high, X_N low) gives a synthesised netlist its constants; one per bias cluster.
 
