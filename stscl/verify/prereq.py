@@ -108,8 +108,8 @@ def hint(name: str, pkg: str) -> str:
 
 
 def check(install: bool) -> str:
-    """Install what Debian packages and is missing (install: root, apt-get on PATH), then
-    raise MissingTool / KitError naming everything still missing; the line for all present."""
+    """Install what Debian packages and is missing (if install, as root, with apt-get on PATH),
+    then raise MissingTool naming everything still missing; the one line when all is there."""
     miss = missing()
     pkgs = installable(miss)
     if pkgs and install and os.geteuid() == 0 and shutil.which("apt-get"):
@@ -119,9 +119,9 @@ def check(install: bool) -> str:
     problems = []
     if miss:
         problems.append("missing " + "; ".join(hint(n, p) for n, p in miss.items()))
-    for check_var in (pdk_root, flow_home):
+    for need in (pdk_root, flow_home):
         try:
-            check_var()
+            need()
         except (KitError, MissingTool) as e:
             problems.append(str(e))
     if problems:
@@ -133,7 +133,7 @@ def check(install: bool) -> str:
 def main(argv: list[str]) -> int:
     try:
         print(check(install="--no-install" not in argv))
-    except (KitError, MissingTool) as e:
+    except MissingTool as e:
         print(f"error: {e}", file=sys.stderr, flush=True)
         return 2
     return 0
