@@ -75,7 +75,11 @@ def background_wait(background):
         p = background.get(test)
         if p is None:
             return None, ""
-        rc = p.wait(timeout=timeout)
+        try:  # a hang guard, not a budget (CI's whole run is 2 h)
+            rc = p.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            pytest.fail(f"{test}: its background job ({' '.join(map(str, _jobs()[test][1][1:]))}) has not ended "
+                        f"after {timeout:.0f} s: stopped by the hang guard (not a budget)")
         return rc, _jobs()[test][0].read_text()[-3000:]
     return wait
 

@@ -266,7 +266,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
         for k in range(len(combos)):
             ctl += f"wrdata w{k}.txt " + " ".join(vecs[5 * k:5 * k + 5]) + "\n"
         r = spice.run(body, ctl, cell=f"{c.name}({i} arc)", corner=corner, klu=True,
-                      files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=temp, timeout=1200)
+                      files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=temp)
         in_mid = 0.0 if c.in_diff else vdd / 2
         events = []
         for k, (si, s, cl) in enumerate(combos):

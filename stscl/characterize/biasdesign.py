@@ -103,7 +103,7 @@ def grid(corner: str) -> dict:
                 c, keys = _states(f"g{ti}{vi}{ii}_", v)
                 ctl += c
                 idx.append(((t, v, i), keys))
-    r = spice.run(_bench(), ctl, cell="scl_replica_bias(grid)", corner=corner, timeout=900)
+    r = spice.run(_bench(), ctl, cell="scl_replica_bias(grid)", corner=corner)
     return {key: _point(r, keys, key[1]) for key, keys in idx}
 
 
@@ -134,7 +134,7 @@ def tran(corner: str, vdd: float, temp: float, iref: float, t_end: float = 1e-3)
             .replace("Vbp bp 0 1", "Bbp bp 0 V=v(vdd)").replace("Vbn bn 0 1", f"Bbn bn 0 V=v(vdd)-{VIN_LO}"))
     r = spice.run(body, f"tran {t_end / 2000:g} {t_end:g}\nwrdata w.txt v(x1)-v(x0) v(y1)-v(y0) v(vbp)\n",
                   cell=f"scl_replica_bias(tran {vdd} V {temp:g} C {iref * 1e9:g} nA)", corner=corner, temp=temp,
-                  files=("w.txt",), timeout=900)
+                  files=("w.txt",))
     a = r.data["w.txt"]
     t, x, y = a[:, 0], a[:, 1], a[:, 3]
     m = t > 20e-6

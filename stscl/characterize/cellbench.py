@@ -252,7 +252,7 @@ def _seq_deck(cell: str, corner: str, copies: list[dict], vdd: float) -> list[di
     ctl += "".join(f"wrdata w{k}.txt " + " ".join(v) + "\n" for k, v in enumerate(vecs))
     # the hd latches and flip-flops use sky130_fd_pr__special_nfet_01v8 (the corner section's
     # specialized_cells.spice): the whole section, not the cut-down model file
-    r = spice.run(body, ctl, cell=f"{cell} clocked bench", corner=corner, timeout=1800,
+    r = spice.run(body, ctl, cell=f"{cell} clocked bench", corner=corner,
                   files=tuple(f"w{k}.txt" for k in range(len(copies))), full_models=not ours_)
     out = []
     for k, cp in enumerate(copies):

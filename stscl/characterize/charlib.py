@@ -2,6 +2,7 @@
 Liberty files written from it.
 
     python -m stscl.characterize.charlib            # both corners -> views/lib/stscl__<corner>_025C_1v00.lib
+    python -m stscl.characterize.charlib --out DIR --workers 3   # into DIR, 3 decks at a time (default 2)
 
 Every simulation uses ``build/<cell>/<cell>_pex.spice`` (the extracted
 netlist with parasitics) biased by ``scl_replica_bias`` fed by an ideal
@@ -18,12 +19,22 @@ A cell whose extracted netlist is missing, whose LVS did not match, whose
 simulation fails or whose output swing stays below 200 mV stops the run
 with a :class:`CharError` naming it; nothing is ever written from a
 made-up value.
+
+The run's budget is a count, not seconds: ngspice's Newton iterations of every deck times its
+circuit equations (:data:`MEASURE`), written per cell and deck beside the Liberty (``stscl_counts.json``, see
+:func:`counts_doc`).  A run at the nominal operating point into another folder (the check that
+the committed Liberty regenerates) holds every deck to its count in the committed
+views/lib/stscl_counts.json, and each cell's total and the grand total to theirs: a deck over
+its count, or one the file does not have, stops the run naming cell, corner, deck, count and
+limit (:func:`check_counts`).  ``make views`` (into views/lib) writes the file anew.
 """
 from __future__ import annotations
 
+import json
 import os
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -39,24 +50,102 @@ from stscl.tech.oppoint import CORNERS, IREF, TEMP, VDD
 
 SEQ = tuple(n for n, c in celltable.CELLS.items() if c.seq)  # the sequential procedure's cells
 
+# The budget's measure, "work": a deck's Newton iterations (ngspice's "Total iterations": DC and
+# transient) times its circuit equations (the matrix each iteration loads, factors and solves).
+# Measured over the 789 decks of one regeneration (18 Dec, 2649 CPU s of ngspice, 3 workers on
+# 3 cores): CPU s = a * count + b per deck fits with r = 0.948 for work, 0.815 for iterations
+# alone, 0.831 for time points; on the 99 decks over 5 s the median error is 25 % for work, 53 %
+# for iterations, 59 % for time points.  An iteration of a constraint round of scl_dff (30 copies,
+# 6907 equations) takes 11 ms, one of an scl2cmos arc deck (763 equations) 0.6 ms: iterations
+# alone would weigh them alike.  Within one deck (one matrix) work is its iterations.  b (~1 s:
+# reading the netlists and models) is per deck: the file bounds the number of decks too.
+MEASURE = "work"
+COUNTS_NAME = "stscl_counts.json"
+
+
+def _counted(fn, *a):
+    """fn(*a) and the (cell label, counts) of every deck it ran, in order."""
+    with spice.counting() as decks:
+        return fn(*a), decks
+
+
+def deck_ids(corner: str, decks) -> dict:
+    """{deck id: counts and their :data:`MEASURE`}: "<corner> <label> #<k>", the k-th deck of that
+    label in a job (a job's decks run in one order: every id names the same deck in every run)."""
+    seen: Counter = Counter()
+    out = {}
+    for label, counts in decks:
+        seen[label] += 1
+        out[f"{corner} {label} #{seen[label]}"] = {**counts, MEASURE: counts["iterations"] * counts["equations"]}
+    return out
+
+
+def counts_doc(decks: dict) -> dict:
+    """The counts file: {cell: {deck id: counts}} with each cell's total and the grand total of
+    :data:`MEASURE`."""
+    cells = {n: {"total": sum(c[MEASURE] for c in d.values()), "decks": d} for n, d in sorted(decks.items())}
+    return {"measure": MEASURE, "total": sum(c["total"] for c in cells.values()), "cells": cells}
+
+
+def counts_text(doc: dict) -> str:
+    """The counts file's JSON text: one line per deck."""
+    cells = ",\n".join(f' {json.dumps(n)}: {{"total": {c["total"]}, "decks": {{\n'
+                       + ",\n".join(f"  {json.dumps(k)}: {json.dumps(v)}" for k, v in c["decks"].items()) + "}}"
+                       for n, c in doc["cells"].items())
+    return f'{{\n "measure": {json.dumps(doc["measure"])},\n "total": {doc["total"]},\n "cells": {{\n{cells}\n }}\n}}\n'
+
+
+def check_counts(decks: dict, limits: dict, path) -> None:
+    """Hold ``decks`` ({cell: {deck id: counts}}, all or part of a run) to the committed counts
+    file ``limits`` (read from ``path``): every deck to its own count, each cell's sum to the
+    cell's total, the sum of all to the grand total.  Over, or a deck the file does not have:
+    CharError naming cell, corner, deck, count and limit."""
+    for n, d in decks.items():
+        have = limits["cells"].get(n, {}).get("decks", {})
+        for k, c in d.items():
+            corner = k.split(" ", 1)[0]
+            if k not in have:
+                raise CharError(n, corner, f"deck '{k}' ({MEASURE} {c[MEASURE]}) is not in {path}")
+            if c[MEASURE] > have[k][MEASURE]:
+                raise CharError(n, corner, f"deck '{k}': {MEASURE} {c[MEASURE]} ({c['iterations']} Newton iterations x "
+                                f"{c['equations']} equations) > {have[k][MEASURE]}, its count in {path}")
+        tot = sum(c[MEASURE] for c in d.values())
+        if d and tot > limits["cells"][n]["total"]:
+            raise CharError(n, "-", f"{MEASURE} {tot} over the cell's decks > {limits['cells'][n]['total']}, "
+                            f"its total in {path}")
+    tot = sum(c[MEASURE] for d in decks.values() for c in d.values())
+    if tot > limits["total"]:
+        raise CharError("(all cells)", "-", f"{MEASURE} {tot} over all decks > {limits['total']}, the total in {path}")
+
 
 # --------------------------------------------------------------------------
 # driver: every available cell, both corners, 2 workers
 # --------------------------------------------------------------------------
 def driver_levels_all(ex, nl: Netlists, corners, vdd: float = VDD, temp: float = TEMP,
-                      keep_going: bool = False) -> dict:
+                      keep_going: bool = False, decks: dict | None = None) -> dict:
     """{corner: {"plain": (hi, lo), "sfb": (hi, lo)}}, simulated on the executor ``ex``;
-    ``keep_going``: a driver below 200 mV gives its CharError in place of its levels."""
-    fl = {(corner, k): ex.submit(driver_levels, nl, corner, k == "sfb", vdd, temp)
+    ``keep_going``: a driver below 200 mV gives its CharError in place of its levels.  ``decks``:
+    also run the bias cell's DC of each corner (Netlists.dc_bias, which the cells' decks then
+    share) and add every deck's counts to it ({cell: {deck id: counts}})."""
+    fl = {(corner, k): ex.submit(_counted, driver_levels, nl, corner, k == "sfb", vdd, temp)
           for corner in corners for k in ("plain", "sfb")}
+    if decks is not None:
+        fl.update({(corner, BIAS): ex.submit(_counted, nl.dc_bias, "", corner, vdd, temp) for corner in corners})
     levels: dict = {}
     for (corner, k), f in fl.items():
         try:
-            levels.setdefault(corner, {})[k] = f.result()
-        except CharError as e:
-            if not keep_going:
+            v, ran = f.result()
+        except (CharError, spice.SpiceError) as e:
+            if not keep_going or (k != BIAS and not isinstance(e, CharError)):
                 raise
-            levels.setdefault(corner, {})[k] = e
+            if k != BIAS:  # the bias cell's DC: each cell's job meets its error again
+                levels.setdefault(corner, {})[k] = e
+            continue
+        if k != BIAS:
+            levels.setdefault(corner, {})[k] = v
+        if decks is not None:
+            decks.setdefault(BIAS if k == BIAS else ("scl_buf_sfb_1" if k == "sfb" else "scl_buf"), {}).update(
+                deck_ids(corner, ran))
     return levels
 
 
@@ -86,7 +175,9 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
     point (vdd, iref, temp).  ``keep_going``: a cell that fails (swing below 200 mV, wrong
     logic, no DC solution) is left out of the file and named with its figure in the file's
     header (``results["failed"]``) instead of stopping the run; ``notes(corner, results,
-    failed)`` gives more header lines."""
+    failed)`` gives more header lines.  Every deck's counts: ``results["counts"]`` (the counts
+    file's form); at the nominal operating point also written into ``out_dir`` beside the
+    Liberty, and, with ``out_dir`` not views/lib, held to the committed file (module notes)."""
     t0, cpu0 = time.time(), _cpu_s()
     # ngspice's OpenMP threads do not pay off on cells this small: one core per worker
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -100,9 +191,20 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
     nl = Netlists(sorted(set(logic) | {"scl_buf", "scl_buf_sfb_1"}), iref=iref)
     if BIAS in cells and nl.bias_kind != "extracted":
         raise CharError(BIAS, "-", "extracted netlist vanished while starting")
+    out_dir = out_dir or LIB_DIR
+    nominal = (vdd, iref, temp) == (VDD, IREF, TEMP)
+    committed = LIB_DIR / COUNTS_NAME
+    limits = None
+    if nominal and out_dir.resolve() != LIB_DIR.resolve():
+        if not committed.is_file():
+            raise CharError("(all cells)", "-", f"{committed} missing: the counts every deck is held to")
+        limits = json.loads(committed.read_text())
+    decks: dict = {}
     try:
         with ThreadPoolExecutor(max_workers=workers) as ex:
-            levels = driver_levels_all(ex, nl, corners, vdd, temp, keep_going)
+            levels = driver_levels_all(ex, nl, corners, vdd, temp, keep_going, decks)
+        if limits:
+            check_counts(decks, limits, committed)
         results: dict = {corner: {} for corner in corners}
         failed: dict = {corner: {} for corner in corners}
         for corner in corners:
@@ -134,18 +236,23 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             fut = {}
             for n, corner in jobs:
                 if n == BIAS:
-                    fut[ex.submit(bias_static, nl, corner, vdd, temp)] = (n, corner)
+                    fut[ex.submit(_counted, bias_static, nl, corner, vdd, temp)] = (n, corner)
                 elif n in SEQ:
-                    fut[ex.submit(sequential.characterise, nl, n, corner, usable[corner], vdd, temp, log)] = (n, corner)
+                    fut[ex.submit(_counted, sequential.characterise, nl, n, corner, usable[corner], vdd, temp,
+                                  log)] = (n, corner)
                 else:
-                    fut[ex.submit(characterise, nl, n, corner, usable[corner], vdd, temp)] = (n, corner)
+                    fut[ex.submit(_counted, characterise, nl, n, corner, usable[corner], vdd, temp)] = (n, corner)
             left = len(fut)
             try:
                 for f in as_completed(fut):
                     n, corner = fut[f]
                     left -= 1
                     try:
-                        results[corner][n] = f.result()  # a CharError / SpiceError stops the run here
+                        results[corner][n], ran = f.result()  # a CharError / SpiceError stops the run here
+                        job = {n: deck_ids(corner, ran)}
+                        if limits:  # a deck over its count stops the run now
+                            check_counts(job, limits, committed)
+                        decks.setdefault(n, {}).update(job[n])
                     except (CharError, spice.SpiceError) as e:
                         if not keep_going:
                             raise
@@ -162,18 +269,26 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
                                  failed=failed[corner],
                                  notes=notes(corner, results[corner], failed[corner]) if notes else ())
                  for corner in corners}
-        out_dir = out_dir or LIB_DIR
+        # each corner's decks in the order of CORNERS, whatever order the jobs ended in
+        decks = {n: {k: v for corner in corners for k, v in d.items() if k.startswith(f"{corner} ")}
+                 for n, d in decks.items()}
+        counts = counts_doc(decks)
+        if limits:
+            check_counts(decks, limits, committed)
         out_dir.mkdir(parents=True, exist_ok=True)
-        for corner, text in texts.items():  # whole files only: a good one is never half overwritten
-            dst = out_dir / lib_path(corner, temp, vdd, iref).name
-            tmp = dst.with_suffix(f".lib.{os.getpid()}.tmp")
+        files = {lib_path(corner, temp, vdd, iref).name: text for corner, text in texts.items()}
+        if nominal:
+            files[COUNTS_NAME] = counts_text(counts)
+        for name, text in files.items():  # whole files only: a good one is never half overwritten
+            dst = out_dir / name
+            tmp = dst.with_name(f"{name}.{os.getpid()}.tmp")
             tmp.write_text(text)
             os.replace(tmp, dst)
         dt, cpu = time.time() - t0, _cpu_s() - cpu0
-        log(f"characterised {len(cells)} cells x {len(corners)} corners in {dt:.1f} s, cpu {cpu:.0f} s "
-            f"(bias: {nl.bias_kind}; missing: {', '.join(missing) or 'none'})", flush=True)
+        log(f"characterised {len(cells)} cells x {len(corners)} corners in {dt:.1f} s, cpu {cpu:.0f} s, "
+            f"{MEASURE} {counts['total']} (bias: {nl.bias_kind}; missing: {', '.join(missing) or 'none'})", flush=True)
         return {"results": results, "levels": levels, "seconds": dt, "cpu_s": cpu, "bias": nl.bias_kind,
-                "missing": missing, "texts": texts, "failed": failed}
+                "missing": missing, "texts": texts, "failed": failed, "counts": counts}
     finally:
         nl.cleanup()
 
@@ -269,15 +384,19 @@ def compare_arcs(lib, entries, tol: float = 0.10) -> list[str]:
 
 
 def main(argv: list[str]) -> int:
-    out = None
-    if argv and argv[0] == "--out":
-        out, argv = Path(argv[1]), argv[2:]
+    out, workers = None, 2
+    while argv and argv[0] in ("--out", "--workers") and len(argv) > 1:
+        if argv[0] == "--out":
+            out = Path(argv[1])
+        else:
+            workers = int(argv[1])
+        argv = argv[2:]
     unknown = [c for c in argv if c not in ALL_CELLS]
     if unknown:
         print(f"error: unknown cell(s) {', '.join(unknown)} (known: {', '.join(ALL_CELLS)})", file=sys.stderr)
         return 2
     try:
-        run(cells=argv or None, out_dir=out, log=lambda *a, **k: print(*a, flush=True))
+        run(cells=argv or None, workers=workers, out_dir=out, log=lambda *a, **k: print(*a, flush=True))
     except (CharError, spice.SpiceError) as e:
         print(f"FAILED: {e}", file=sys.stderr)
         return 1

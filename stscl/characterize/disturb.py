@@ -86,8 +86,7 @@ def powerup(corner: str, vdd: float, iref: float, temp: float, scale: float | No
                        cell="scl_buf+bias(powerup op)", corner=corner, want=("vbn", "vbp", "d"), temp=temp)
         tr = _static_deck(nl, f"Vdd vdd 0 PWL(0 0 {T_RAMP:.4e} {vdd})\n")
         r = spice.run(tr, f"tran {tstop / 2000:.4e} {tstop:.4e} uic\nwrdata w.txt v(vbn) v(vbp) v(xp)-v(xn)\n",
-                      cell="scl_buf+bias(powerup)", corner=corner, files=("w.txt",), temp=temp,
-                      timeout=1200)
+                      cell="scl_buf+bias(powerup)", corner=corner, files=("w.txt",), temp=temp)
     finally:
         nl.cleanup()
     a = r.data["w.txt"]
@@ -115,7 +114,7 @@ def step(corner: str, vdd: float, iref: float, temp: float, scale: float | None 
                f"{t2 + edge:.4e} {vdd})\n")
         r = spice.run(_static_deck(nl, src), f"tran {tstop / 4000:.4e} {tstop:.4e}\n"
                       "wrdata w.txt v(vbn) v(vbp) v(xp)-v(xn)\n", cell="scl_buf+bias(step)", corner=corner,
-                      files=("w.txt",), temp=temp, timeout=1200)
+                      files=("w.txt",), temp=temp)
     finally:
         nl.cleanup()
     a = r.data["w.txt"]
@@ -164,7 +163,7 @@ def ripple(corner: str, vdd: float, iref: float, temp: float) -> dict:
                                pwl(1), pwl(0)))
         vec = " ".join(f"v(bp{k})-v(bn{k}) v(xp{k})-v(xn{k})" for k in (0, 1))
         r = spice.run(body, f"tran {per / 400:.4e} {tstop:.4e} 0 {per / 200:.4e}\nwrdata w.txt {vec}\n",
-                      cell="scl_buf(ripple)", corner=corner, files=("w.txt",), temp=temp, timeout=1800)
+                      cell="scl_buf(ripple)", corner=corner, files=("w.txt",), temp=temp)
     finally:
         nl.cleanup()
     a = r.data["w.txt"]

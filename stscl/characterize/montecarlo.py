@@ -93,7 +93,7 @@ def mc_sample(nl: Netlists, cell: str, seed: int, corner: str = MC_CORNER, vdd: 
     c = ccell(cell)
     ctl, want = _control(cell, irefs)
     r = spice.run(_deck(nl, cell, vdd), ctl, cell=f"{cell}(mc {seed})", corner=corner + spice.MM_SUFFIX,
-                  want=want, seed=seed, timeout=600)
+                  want=want, seed=seed)
     out = {"seed": seed, "irefs": {}}
     for j, iref in enumerate(irefs):
         signed = [(r[f"d{j}s{k}"] if c.f(st) else -r[f"d{j}s{k}"]) for k, st in enumerate(c.states)]

@@ -145,9 +145,10 @@ def conn_of(c: CCell, tag: str, vdd: str, inputs: dict, outputs: dict, bias_tag:
     return conn
 
 
-def wait_for_rebuilds(timeout: float = 600.0, log=print) -> None:
+def wait_for_rebuilds(timeout: float = 1800.0, log=print) -> None:
     """build.py rebuilds a cell in build/<cell>.tmp with build/<cell> removed:
-    wait until no cell of ours is half-built, so none is taken for missing."""
+    wait until no cell of ours is half-built, so none is taken for missing.  ``timeout``: a hang
+    guard, not a budget (a rebuild of every cell takes ~10 min on 3 cores)."""
     t0 = time.time()
     while True:
         now = time.time()
@@ -163,6 +164,7 @@ def wait_for_rebuilds(timeout: float = 600.0, log=print) -> None:
         if not busy:
             return
         if time.time() - t0 > timeout:
-            raise CharError(busy[0], "-", f"still being rebuilt after {timeout:.0f} s ({BUILD / busy[0]}.tmp)")
+            raise CharError(busy[0], "-", f"still being rebuilt after {timeout:.0f} s ({BUILD / busy[0]}.tmp): "
+                            f"stopped by the hang guard of the wait (not a budget)")
         log(f"waiting for the rebuild of {', '.join(busy)}", flush=True)
         time.sleep(10)

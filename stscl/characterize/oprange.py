@@ -171,8 +171,7 @@ def grid_job(name: str, corner: str, points=None) -> dict:
 
         def solve(pts, gmin=None):
             ctl, want = _control(c, pts)
-            return spice.run(body, _gmin_option(gmin) + ctl, cell=f"{name}(range)", corner=corner, want=want,
-                             timeout=1800)
+            return spice.run(body, _gmin_option(gmin) + ctl, cell=f"{name}(range)", corner=corner, want=want)
         try:
             r = solve(points)
             res = [_point(c, r, p, *pt) for p, pt in enumerate(points)]
@@ -250,7 +249,7 @@ def reach_job(name: str, corner: str, points=None) -> dict:
             ctl, n = _reach_control(c, pt)
             try:  # as the grid: once more at ngspice's default gmin, marked
                 r, err = _with_gmin_retry(lambda g: spice.run(body, _gmin_option(g) + ctl, cell=f"{name}(reach)",
-                                                              corner=corner, timeout=1800))
+                                                              corner=corner))
             except spice.SpiceError as e:
                 res.append({"vdd": pt[0], "temp": pt[1], "iref": pt[2], "best": None, "vbp": None, "error": str(e)})
                 continue

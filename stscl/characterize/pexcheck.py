@@ -218,7 +218,7 @@ def seq_check(name: str, corner: str, vdd: float = VDD, iref: float = IREF, temp
         for k in range(len(vecs)):
             t = (k + 1) * step - 0.05 * step
             ctl += f"meas tran q{k} FIND v(dq) AT={t:.6e}\nmeas tran i{k} FIND i(vdut) AT={t:.6e}\n"
-        r = spice.run(body, ctl, cell=f"{name}(pex seq)", corner=corner, klu=True, temp=temp, timeout=1200,
+        r = spice.run(body, ctl, cell=f"{name}(pex seq)", corner=corner, klu=True, temp=temp,
                       want=tuple(f"{p}{k}" for k in range(len(vecs)) for p in "qi"))
     finally:
         nl.cleanup()

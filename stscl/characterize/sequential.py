@@ -161,7 +161,7 @@ def run_deck(nl: Netlists, c: celltable.Cell, corner: str, lv, copies: list[Copy
     step = min([cp.swing_time() / 4 for cp in copies] + ([tmax] if tmax else []))
     ctl = f"tran 5n {tstop:.6e} 0 {step:.6e}\n"
     ctl += "".join(f"wrdata w{k}.txt " + " ".join(v) + "\n" for k, v in enumerate(vecs))
-    r = spice.run(body, ctl, cell=f"{c.name}({label})", corner=corner, klu=True, temp=temp, timeout=1800,
+    r = spice.run(body, ctl, cell=f"{c.name}({label})", corner=corner, klu=True, temp=temp,
                   files=tuple(f"w{k}.txt" for k in range(len(copies))))
     out = []
     for k in range(len(copies)):

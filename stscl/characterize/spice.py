@@ -35,6 +35,12 @@ source tree.
   converges), and such a warning stays fatal here.
 * ``.option gmin=1e-15`` (the default 1e-12 S swamps pA..nA currents) and a
   tight ``abstol``.
+* Work counts: every deck ends with ngspice's ``rusage`` of its Newton iterations (all and
+  transient), transient time points, accepted and rejected ones, summed over the deck's
+  analyses, and its number of circuit equations (:data:`COUNTS`, ``Result.counts``); a deck
+  whose output lacks one is a :class:`SpiceError`.  A budget of runs holds these counts, not
+  seconds (:mod:`stscl.characterize.charlib`).  ngspice's iteration limits are stated at its
+  own defaults (:data:`ITL`): a deck that does not converge stops by count.
 * Results: every ``.meas``/``meas`` result and every line ``RES <name> <value>``
   printed with ``echo`` is collected.  A run that stops with an error, does not
   converge or lacks a requested measurement raises :class:`SpiceError` naming
@@ -49,6 +55,7 @@ import shutil
 import subprocess
 import tempfile
 import threading
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,6 +69,21 @@ from stscl.tech.paths import CDL as CDL_DIR, ROOT, models_lib
 # characterisation up to 5x slower (measured: scl_buf_vpwr 25 s alone, 135 s beside a
 # second deck).  One thread gives the same waveforms to the last digit.
 GMIN = 1e-15  # S, every deck's gmin (module notes)
+# ngspice's own default iteration limits, stated: DC operating point (itl1), DC transfer curve (itl2),
+# one transient time point (itl4; past it the step is cut)
+ITL = {"itl1": 100, "itl2": 50, "itl4": 10}
+# A hang guard, not a budget: a deck that has not ended after this is stuck.  The largest guard a
+# deck had before (the extracted block's RTL-vector deck), ~50x the longest deck of the Liberty
+# regeneration (scl2cmos A arc at tt: 68 s, 86 s beside other work; 18 Dec).  A deck's budget is
+# its count of work (stscl.characterize.charlib).
+HANG_S = 3600.0
+# ngspice's count name -> Result.counts key; printed by ``rusage`` after the deck's last analysis,
+# summed over all of them (op, tran, ...), and the size of the deck's matrix
+COUNTS = {"Total iterations": "iterations", "Transient iterations": "tran_iterations",
+          "Transient timepoints": "timepoints", "Accepted timepoints": "accepted",
+          "Rejected timepoints": "rejected", "Circuit Equations": "equations"}
+_RUSAGE = "rusage totiter traniter tranpoints accept rejected equations"
+_COUNT = re.compile(rf"^\s*({'|'.join(COUNTS)})\s*=\s*(\d+)\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice output lines that mean the run is not to be trusted
@@ -104,6 +126,7 @@ class Result:
     values: dict  # name -> float
     data: dict  # wrdata file name -> ndarray
     log: str
+    counts: dict  # COUNTS key -> ngspice's count for the whole deck
 
     def __getitem__(self, k: str) -> float:
         return self.values[k]
@@ -196,6 +219,7 @@ def header(corner: str, temp: float = TEMP, klu: bool = False, full_models: bool
         + (f".option seed={int(seed)}\n" if mm else ".param mc_mm_switch=0\n")
         + (".option klu\n" if klu else "")
         + f".option gmin={GMIN:g} abstol=1e-15 reltol=1e-4 vntol=1e-7\n"
+        + ".option " + " ".join(f"{k}={v}" for k, v in ITL.items()) + "\n"
         f".temp {temp}\n"
     )
 
@@ -223,7 +247,7 @@ def run(
     corner: str,
     want: tuple[str, ...] = (),
     files: tuple[str, ...] = (),
-    timeout: float = 240.0,
+    timeout: float = HANG_S,
     temp: float = TEMP,
     keep: Path | None = None,
     klu: bool = False,
@@ -237,6 +261,8 @@ def run(
     ``echo RES name $&vec``, ``wrdata file vec``).  ``want`` lists the
     measurement names that must be present; ``files`` lists wrdata outputs to
     load (columns as written); ``seed`` seeds a mismatch draw (see :func:`header`).
+    ``timeout``: a hang guard (seconds), not a budget.  The deck's counts go to
+    ``Result.counts`` and to the list of an open :func:`counting` of this thread.
     """
     if shutil.which("ngspice") is None:
         raise SpiceError(cell, corner, "ngspice not found on PATH")
@@ -246,7 +272,7 @@ def run(
         + body.rstrip()
         + "\n.control\nset noaskquit\n"
         + control.rstrip()
-        + "\nquit\n.endc\n.end\n"
+        + f"\n{_RUSAGE}\nquit\n.endc\n.end\n"
     )
     with tempfile.TemporaryDirectory(prefix="stscl_sp_") as td:
         d = Path(td)
@@ -264,7 +290,8 @@ def run(
                 timeout=timeout,
             )
         except subprocess.TimeoutExpired:
-            raise SpiceError(cell, corner, f"timeout after {timeout} s") from None
+            raise SpiceError(cell, corner, f"no end after {timeout:g} s (a hang guard, not a budget: a deck's "
+                             f"budget is its count of work)", "ngspice hung") from None
         log = p.stdout + "\n" + p.stderr
         for ln in log.splitlines():
             if any(b.search(ln) for b in _BENIGN):
@@ -277,6 +304,17 @@ def run(
         if p.returncode != 0:
             tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
             raise SpiceError(cell, corner, tail[0], f"ngspice exit {p.returncode}")
+        counts = {}
+        for ln in log.splitlines():
+            m = _COUNT.match(ln)
+            if m:
+                counts[COUNTS[m.group(1)]] = int(m.group(2))
+        lost = [k for k, v in COUNTS.items() if v not in counts]
+        if lost:
+            raise SpiceError(cell, corner, f"(no '{lost[0]} = N' line)", "ngspice printed no work counts")
+        decks = getattr(_counting, "decks", None)
+        if decks is not None:
+            decks.append((cell, counts))
         values: dict[str, float] = {}
         for ln in log.splitlines():
             m = _RES.match(ln) or _MEAS.match(ln)
@@ -298,7 +336,22 @@ def run(
             if arr.size == 0 or not np.all(np.isfinite(arr)):
                 raise SpiceError(cell, corner, f"wrdata file {f} empty or not finite", "bad data")
             data[f] = arr
-    return Result(values=values, data=data, log=log)
+    return Result(values=values, data=data, log=log, counts=counts)
+
+
+_counting = threading.local()
+
+
+@contextmanager
+def counting():
+    """Within the block, every deck this thread runs appends (its ``cell`` label, its counts)
+    to the list yielded, in the order run."""
+    prev = getattr(_counting, "decks", None)
+    _counting.decks = []
+    try:
+        yield _counting.decks
+    finally:
+        _counting.decks = prev
 
 
 # --------------------------------------------------------------------------

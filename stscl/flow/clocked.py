@@ -35,7 +35,7 @@ def stimulus(b: blk.Block, vectors: list[dict], step: float, vdd: float = VDD) -
 
 
 def run(body: str, b: blk.Block, gates: dict, corner: str, vectors: list[dict], label: str,
-        out_node=lambda o: f"v({o.lower()})", timeout: float = 1800) -> dict:
+        out_node=lambda o: f"v({o.lower()})") -> dict:
     """``body``: the block's netlist with supply and IREF sources, without input sources;
     ``gates``: gate name -> ngspice expression of its differential output.  Returns the
     logic errors (``bad``), each gate's smallest |output| (``swing``, V), the steps."""
@@ -52,7 +52,7 @@ def run(body: str, b: blk.Block, gates: dict, corner: str, vectors: list[dict], 
         ctl += f"wrdata w{k // CHUNK}.txt " + " ".join(f"p{k + j}" for j in range(len(part))) + "\n"
         names.append(f"w{k // CHUNK}.txt")
     # KLU: the extracted wake block 803 -> 523 s, its hand CDL 235 -> 203 s, the same outputs
-    r = spice.run(body, ctl, cell=label, corner=corner, timeout=timeout, files=tuple(names), klu=True)
+    r = spice.run(body, ctl, cell=label, corner=corner, files=tuple(names), klu=True)
     t_s = np.array([(k + 0.95) * step for k in range(len(vectors))])
     vals = {}
     for k, f in enumerate(names):

@@ -151,8 +151,12 @@ def run_orfs(top: str, netlist: Path | None = None, util: float = 0.35, period_n
     t0 = time.time()
     env = {**os.environ, "WORK_HOME": str(run), "NUM_CORES": "2"}
     log(f"[{top}] ORFS (make -f $FLOW_HOME/Makefile DESIGN_CONFIG={cfg}) ...")
-    p = subprocess.run(["make", "-f", str(Path(flow) / "Makefile"), f"DESIGN_CONFIG={cfg}", "finish"],
-                       cwd=flow, env=env, capture_output=True, text=True, timeout=7200)
+    try:  # a hang guard, not a budget
+        p = subprocess.run(["make", "-f", str(Path(flow) / "Makefile"), f"DESIGN_CONFIG={cfg}", "finish"],
+                           cwd=flow, env=env, capture_output=True, text=True, timeout=7200)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"{top}: ORFS (make finish in {run}) no end after 7200 s: stopped by the hang guard "
+                        f"(not a budget)") from None
     (run / "make.log").write_text(p.stdout + p.stderr)
     res = {"top": top, "seconds": round(time.time() - t0, 1), "exit": p.returncode, "log": str(run / "make.log")}
     base = run / "results" / "stscl" / top / "base"

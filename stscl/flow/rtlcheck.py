@@ -87,7 +87,7 @@ def check(rtl: list[Path], top: str, corner: str = "tt", n: int = N_VECTORS, see
     probes = [nets[f"{o}[{b}]" if w > 1 else o] for o, w in outs for b in reversed(range(w))]
     ctl = f"tran {step / 100:.6e} {2 * len(vectors) * step:.6e} 0 {clocked.MAX_STEP_S:.6e}\n"
     ctl += "wrdata w.txt " + " ".join(f"v({p})" for p in probes) + "\n"
-    r = spice.run(body, ctl, cell=f"{top} (extracted, RTL vectors)", corner=corner, timeout=3600, files=("w.txt",),
+    r = spice.run(body, ctl, cell=f"{top} (extracted, RTL vectors)", corner=corner, files=("w.txt",),
                   klu=True)  # KLU as stscl.flow.clocked
     a = r.data["w.txt"]
     t_s = np.array([(2 * k + 1.95) * step for k in range(len(vectors))])  # end of each clock-high half

@@ -92,8 +92,11 @@ def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | 
     with tempfile.TemporaryDirectory(prefix="stscl_sta_") as td:
         tcl = Path(td) / "run.tcl"
         tcl.write_text(make_script(Path(lib), Path(netlist), top, slew_ns, load_pf))
-        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
-                           text=True, timeout=300, cwd=td)
+        try:  # a hang guard, not a budget: OpenSTA reads and times the block in seconds
+            p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                               text=True, timeout=300, cwd=td)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"sta on {lib}: no end after 300 s: stopped by the hang guard (not a budget)") from None
     log = p.stdout + p.stderr
     if p.returncode != 0 or "STA_REPORT_END" not in log:
         raise RuntimeError(f"sta failed (exit {p.returncode}) on {lib}:\n{log[-3000:]}")

@@ -99,8 +99,7 @@ def oscillate(variant: str, cl: int, corner: str, vdd: float = VDD, periods: int
         probes = "v(n3p) v(n3n) i(Vdd)" + (f" v({y})" if y else "")
         ctl = (f"tran {T / 400:.4g} {tstop:.4g} 0 {T / 150:.4g}\n"
                f"wrdata w.txt {probes}\n")
-        r = spice.run(body, ctl, cell=ring.macro_name(variant, cl), corner=corner, files=("w.txt",),
-                      timeout=1800)
+        r = spice.run(body, ctl, cell=ring.macro_name(variant, cl), corner=corner, files=("w.txt",))
         a = r.data["w.txt"]
         t = a[:, 0]
         d = a[:, 1] - a[:, 3]

@@ -65,7 +65,10 @@ def _simulate(files: list[Path], tb: str, td: Path, tag: str) -> dict[int, str]:
                         *map(str, files)], capture_output=True, text=True)
     if p.returncode:
         raise RuntimeError(f"iverilog ({tag}): {p.stdout}{p.stderr}")
-    r = subprocess.run(["vvp", "-n", str(td / f"{tag}.vvp")], capture_output=True, text=True, timeout=3600)
+    try:  # a hang guard, not a budget
+        r = subprocess.run(["vvp", "-n", str(td / f"{tag}.vvp")], capture_output=True, text=True, timeout=3600)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"vvp ({tag}): no end after 3600 s: stopped by the hang guard (not a budget)") from None
     return {int(m.group(1)): m.group(2) for m in re.finditer(r"^V(\d+) (.*)$", r.stdout, re.M)}
 
 

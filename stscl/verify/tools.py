@@ -35,11 +35,13 @@ def magicrc() -> Path:
 
 
 def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800) -> str:
+    """Run a tool; ``timeout`` (s) is a hang guard, not a budget."""
     try:
         p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                            timeout=timeout, errors="replace")
     except subprocess.TimeoutExpired:
-        raise ToolError(f"{what}: timed out after {timeout} s ({' '.join(cmd[:2])}); log {log}") from None
+        raise ToolError(f"{what}: no end after {timeout} s ({' '.join(cmd[:2])}): stopped by the hang guard "
+                        f"(not a budget); log {log}") from None
     log.write_text(p.stdout)
     if p.returncode != 0:
         tail = "\n".join(p.stdout.splitlines()[-15:])

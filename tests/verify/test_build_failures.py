@@ -17,6 +17,7 @@ from stscl.tech.paths import ROOT
 def run(*args, **env):
     e = {k: v for k, v in os.environ.items() if k not in env}
     e.update({k: v for k, v in env.items() if v is not None})
+    # timeout: a hang guard, not a budget (each of these runs stops at its first line of checks)
     return subprocess.run([sys.executable, "-m", *args], cwd=ROOT, env=e, capture_output=True, text=True,
                           timeout=120)
 
