@@ -288,8 +288,9 @@ def _seq_copy(f: dict, kind: str, x: float) -> dict:
     return {ck: clk, d: dat}
 
 
-def seq_bench(cell: str, corner: str, vdd: float = VDD) -> dict:
-    """Clock-to-Q, static current, setup and hold of one latch / flip-flop (ours or hd)."""
+def seq_bench(cell: str, corner: str, vdd: float = VDD, res_frac: float = SEQ_RES) -> dict:
+    """Clock-to-Q, static current, setup and hold of one latch / flip-flop (ours or hd); the
+    setup and hold searches stop at ``res_frac`` of the clock-to-Q delay (the datasheet: SEQ_RES)."""
     f = _fam(cell)
     T, ck, d = f["T"], f["clock"], f["data"]
     latch = f["seq"] == "latch"
@@ -307,7 +308,7 @@ def seq_bench(cell: str, corner: str, vdd: float = VDD) -> dict:
     istat = (float(np.mean(w["i"][m_hi])) + float(np.mean(w["i"][m_lo]))) / 2
     # the searches: setup on the (closing) clock edge at 3T, data rising; hold: data falling back
     t_edge = 3 * T
-    res, ref = SEQ_RES * c2q, {}
+    res, ref = res_frac * c2q, {}
     out = {}
     for kind in ("setup", "hold"):
         far = c2q + T / 10

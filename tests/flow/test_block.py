@@ -76,7 +76,9 @@ def test_floorplan_whole_double_rows():
 
 
 @pytest.mark.circuit
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+# ss only: at tt the same vectors run on the extracted, routed block (post_route_spice), judged
+# the same way (logic at every step, every gate >= 200 mV) in test_block_bias_reach_and_swing
+@pytest.mark.parametrize("corner", ["ss"])
 def test_wake_schematic_function_and_swing(wake, corner):
     r = block.schematic_check(wake, corner)
     assert not r["bad"], f"stscl_wake (hand CDL, {corner}) logic errors: {r['bad'][:4]}"
