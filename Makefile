@@ -33,8 +33,10 @@ cells: $(STAMP)
 	$(PYTHON) -m stscl.build
 	$(PYTHON) -m stscl.views.library
 
-test: cells
-	$(PYTHON) -m pytest -q -ra --durations=25
+# the cells and the library array rebuilt, then the tests in two pytest sessions side by side,
+# and one summary line per stage (stscl/testrun.py)
+test: $(STAMP)
+	$(PYTHON) -m stscl.testrun
 
 test-quick: $(STAMP)
 	$(PYTHON) -m pytest -q -ra -m "not slow"

@@ -46,6 +46,14 @@ this checkout's `stscl` from any folder).  `python` in the commands of this READ
 | `$PYTHON_EXE` (optional) | the Python that ORFS runs (unset: `/usr/bin/python3`); it needs PyYAML | `python3-yaml` (for `/usr/bin/python3`) |
 | `$STSCL_JOBS` (optional) | cells built at once (default 2) | |
 
+`make test` (`python -m stscl.testrun`) rebuilds the cells and the library array, then runs the
+tests in two pytest sessions side by side, for CI's 2 cores: lane A (`tests/views`, `tests/flow`:
+the tests that read the background jobs below) prints as it runs, lane B (every other folder)
+writes `build/test/lane_b.log`, printed when both end.  Each lane prints its 25 slowest tests;
+the run ends with one line per stage (seconds and counts: cells, tests, ngspice work, route, DRC
+and LVS of the background jobs) and the closing line `N passed, M failed`.  A lane without
+pytest's closing line is a failure.  `python -m stscl.testrun tests/flow/test_block.py` runs
+only the named tests (each in its lane).
 `make test-quick` runs the tests without the `slow` marker, for edits.
 Further targets (after `make`): `make views` (Liberty from ngspice on the extracted cells +
 Verilog models), `make block` (the OpenROAD block, reports/block.md), `make block-big`
@@ -94,7 +102,7 @@ those in views/lib/stscl_counts.json, which `make views` writes beside the Liber
 regeneration stops at the first deck, cell or total over its count (or a deck the file lacks),
 naming cell, corner, deck, count and limit, and the regenerated counts file must equal the
 committed one.  Time-outs (an ngspice deck 3600 s, a tool run 1800 s, a background job 2 h)
-only stop a run that hangs, named as such. `make test` prints the 25 slowest tests at the end.
+only stop a run that hangs, named as such.
 `build/venv/bin/python -m stscl.build scl_mux2` rebuilds one cell (progress and DRC/LVS counts printed; every
 failed check is a `FAIL <cell>: <check>: … (<report>)` line and exit status 1; an unknown cell, a
 missing tool or `$PDK_ROOT` one `error:` line and status 2);
