@@ -18,6 +18,7 @@ into the deck so the core output can be probed), biased by the extracted
 """
 from __future__ import annotations
 
+import functools
 import json
 import re
 import sys
@@ -80,9 +81,11 @@ def split_followers(text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+@functools.lru_cache(maxsize=None)  # a deterministic bench: measure() and the drive tests share the x1 points
 def cell_point(name: str, corner: str = "tt", vdd: float = VDD, iref: float = IREF,
                temp: float = TEMP) -> dict:
-    """C_M (F), swing (V), I_SS,C and I_B (A) of one extracted SFB cell."""
+    """C_M (F), swing (V), I_SS,C and I_B (A) of one extracted SFB cell (the same dict for the
+    same arguments: not to be changed by the caller)."""
     c = ccell(name)
     nl = Netlists(sorted({name, "scl_buf_sfb_1"}), iref=iref)
     try:
