@@ -65,8 +65,16 @@ foreach {layer adjustment} $grt_adjust { set_global_routing_layer_adjustment $la
 global_route -congestion_iterations 50 -allow_congestion -verbose
 stage global_route
 
-detailed_route \
-    -output_drc $out/route_drc.rpt -droute_end_iter $drt_iters -verbose 1
+# pin access runs once, inside the router: a pin without an access point ends the run here
+# (PA_RETRY: stscl/flow/pnr.py moves its instance and runs the flow again, pa_repair.tcl)
+utl::teeStringBegin
+set drt_failed [catch {detailed_route \
+    -output_drc $out/route_drc.rpt -droute_end_iter $drt_iters -verbose 1} drt_msg]
+set s [utl::teeStringEnd]
+set f [lsort -unique [regexp -all -inline {No access point for \S+} $s]]
+puts "PA_FAILS [llength $f] [lmap x $f {lindex $x end}]"
+if {[llength $f]} { puts PA_RETRY; exit 0 }
+if {$drt_failed} { error $drt_msg }
 stage detailed_route
 
 set nviol [detailed_route_num_drvs]
