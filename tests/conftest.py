@@ -37,6 +37,16 @@ def _jobs():
     }
 
 
+def pytest_collection_modifyitems(session, config, items):
+    """The tests that wait for a background job run after every other test of the session, the
+    Liberty regeneration's (the longest job) last: until then the session's own tests run beside
+    the jobs instead of waiting behind them."""
+    def waits(item):
+        names = item.fixturenames
+        return 2 if "liberty_regen" in names else 1 if "background_wait" in names else 0
+    items.sort(key=waits)  # stable: the collection order within each group
+
+
 @pytest.fixture(scope="session", autouse=True)
 def background(request):
     """{test name: Popen} of the background jobs this session needs (see above)."""
