@@ -260,13 +260,16 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
     # its fastest measured transition.  Longer steps cost up to 8 % in delay and 40 % in
     # a fast transition; a third of a CMOS-driven edge still 7 % (measured on scl_buf,
     # cmos2scl, scl2cmos against a 0.5 ns step).
-    def simulate(tmax):
+    crossings: list[float] = []  # every output crossing of the last run (all three edges of every copy)
+
+    def simulate(tmax, windows=None):
         ctl = f"tran 5n {tstop:.6e} 0 {tmax:.6e}\n"
         # wrdata: one file per copy keeps lines short
         for k in range(len(combos)):
             ctl += f"wrdata w{k}.txt " + " ".join(vecs[5 * k:5 * k + 5]) + "\n"
-        r = spice.run(body, ctl, cell=f"{c.name}({i} arc)", corner=corner, klu=True,
-                      files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=temp)
+        r = spice.run(body + (_breakpoints(windows, tstop) if windows else ""), ctl, cell=f"{c.name}({i} arc)",
+                      corner=corner, klu=True, files=tuple(f"w{k}.txt" for k in range(len(combos))), temp=temp)
+        crossings.clear()
         in_mid = 0.0 if c.in_diff else vdd / 2
         events = []
         for k, (si, s, cl) in enumerate(combos):
@@ -303,6 +306,7 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
                 if tin is None or tout is None or t20 is None or t80 is None or tout > tb:
                     raise CharError(c.name, corner, f"{tag}: output does not cross within the window")
                 touts.append(tout)
+                crossings.append(tout)
                 # input charge over the ramp and its settling (the mid (slew, load) copy is used)
                 w = (t >= ta) & (t <= ta + tr + 5 * (tout - tin) + 1e-6 * ts)
                 q_p = float(np.trapezoid(ip[w], t[w]))
@@ -327,6 +331,8 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
 
     if qs is None and power.uses_quasi_static(c):
         qs = power.quasi_static(nl, c, corner, lv, i, sides, vdd, temp)
+    if not c.out_diff and not TMAX:
+        return _windowed(simulate, crossings, c, corner, i, first_step(c, slews), tmax)
     tmax = TMAX or tmax or first_step(c, slews)
     # Checked after each run: the step at most a quarter of the fastest output transition and a
     # third of the shortest delay (scl_buf_vpwr at the 3000 ns slew, 1 fF: 79 ns of delay inside a
@@ -340,6 +346,46 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
         tmax = min(fastest / 6, quick / 4)
     raise CharError(c.name, corner, f"{i}: the step limit never reached a quarter of the fastest "
                     f"transition ({1e9 * fastest:.3g} ns) and a third of the shortest delay ({1e9 * quick:.3g} ns)")
+
+
+def _breakpoints(windows: list[tuple[float, float, float]], tstop: float) -> str:
+    """A source of no load whose PWL corners are simulator breakpoints: every ``step`` through
+    each (start, end, step) window, so that no time step there is longer."""
+    pts, last = [0.0], 0.0
+    for a, b, step in sorted(windows):
+        x = max(a, last + step)
+        while x < b and x < tstop:
+            pts.append(x)
+            x += step
+        last = pts[-1]
+    pts.append(max(tstop, last + 1e-9))
+    lines = ["Vbrk brk 0 PWL("]
+    for k in range(0, len(pts), 8):
+        lines.append("+ " + " ".join(f"{x:.6e} 0" for x in pts[k:k + 8]))
+    return "\n".join(lines) + ")\nRbrk brk 0 1e9\n"
+
+
+def _windowed(simulate, crossings: list, c: CCell, corner: str, i: str, coarse: float, fine: float | None) -> list:
+    """A CMOS output's deck: its edges take ns, the STSCL input stage behind it us.  Run with the
+    input ramp's step (``coarse``) to find the output crossings, then again with that step and
+    breakpoints every ``fine`` through a window around each crossing (four coarse steps and three
+    transitions each way); ``fine`` (None: from the first run) is a sixth of the fastest output
+    transition, checked after each run as arc_deck checks its step.  Against a fine step over the
+    whole deck (scl2cmos A, tt, 80 and 3000 ns, every load; 18 Dec): delays within 0.06 ns,
+    transitions within 0.7 %, the cycle's charge within 1e-18 C, 7-10x fewer time points."""
+    events = simulate(coarse)
+    if not fine or fine >= coarse:  # the first slew's deck: from this run
+        fine = min(e["trans"] for e in events) / 6
+    for _ in range(3):
+        w = 4 * coarse + 3 * max(e["trans"] for e in events)
+        events = simulate(coarse, [(x - w, x + w, fine) for x in sorted(crossings)])
+        fastest = min(e["trans"] for e in events)
+        quick = min(abs(e["delay"]) for e in events)
+        if fine <= fastest / 4 and coarse <= quick / 3:
+            return events
+        fine = fastest / 6
+    raise CharError(c.name, corner, f"{i}: the window step never reached a quarter of the fastest transition "
+                    f"({1e9 * fastest:.3g} ns) or the deck's step a third of the shortest delay ({1e9 * quick:.3g} ns)")
 
 
 # --------------------------------------------------------------------------

@@ -1816,7 +1816,7 @@ module scl2cmos (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 300 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A_P => X) = (561.4:561.4:651.2, 575.7:575.7:684.4);
+        (A_P => X) = (561.6:561.6:651.3, 575.7:575.7:684.4);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

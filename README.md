@@ -89,8 +89,12 @@ the deck's fastest output edge and a third of its shortest delay
 regeneration 5137 CPU s in CI (17 Dec): its breakpoints and its 20 ns step over the slow decks'
 windows; per slew every delay and transition stays within 0.9 % of it (largest: a
 transition of scl_and3_sfb_4), 1.5x less CPU on a loaded machine (scl_mux2_sfb_1 tt: 157 ->
-103 s), 2.3x on an idle one.  scl2cmos's ns-fast CMOS edge needs a step of a sixth of it over
-the whole deck (447 s of one corner's 2870 CPU s before, 4 decks of ~57 s now). In `make test` that regeneration, the stscl_wake block flow and
+103 s), 2.3x on an idle one.  scl2cmos's ns-fast CMOS edge needs a step of a sixth of it, but
+only around its output crossings: each of its decks runs once at the input ramp's step to find
+them, then again at that step with simulator breakpoints every sixth of the fastest transition
+through a window round each crossing (`arcs._windowed`); against that step over the whole deck
+its delays moved ≤ 0.06 %, transitions ≤ 0.25 %, internal energy ≤ 0.007 fJ, and a corner took
+60-64 s instead of ~200 s (18 Dec, 2 cores beside a CI run). In `make test` that regeneration, the stscl_wake block flow and
 the wake-detector RTL through ORFS start in the background when the session starts
 (`tests/conftest.py`; build/lib_regen/, build/block/, build/orfs/wake_detect.check.json) and run
 beside the single-threaded tests; the tests that read them wait for them.  The Liberty test holds
