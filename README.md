@@ -53,7 +53,9 @@ writes `build/test/lane_b.log`, printed when both end.  Each lane prints its 25 
 the run ends with one line per stage (seconds and counts: cells, tests, ngspice work, route, DRC
 and LVS of the background jobs) and the closing line `N passed, M failed`.  A lane without
 pytest's closing line is a failure.  `python -m stscl.testrun tests/flow/test_block.py` runs
-only the named tests (each in its lane).
+only the named tests (each in its lane).  On 2 cores (18 Dec, clean clones of 81a01d9 with
+`taskset -c 0,1` and `taskset -c 2,3` side by side, HOME empty) `.ci/run` took 69 min 30 s and
+69 min 44 s, 897 passed: over the request's 60 minutes (reports/unmet.md, "CI run time").
 `make test-quick` runs the tests without the `slow` marker, for edits.
 Further targets (after `make`): `make views` (Liberty from ngspice on the extracted cells +
 Verilog models), `make block` (the OpenROAD block, reports/block.md), `make block-big`
