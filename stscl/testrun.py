@@ -75,18 +75,21 @@ def _stage(name: str, cmd: list[str]) -> tuple[int, float, str]:
     return p.wait(), time.time() - t, last
 
 
-def background_lines() -> list[str]:
-    """One line for each background job of tests/conftest.py that ran: its seconds and counts."""
+def background_lines(since: float = 0.0) -> list[str]:
+    """One line for each background job of tests/conftest.py that ran (its log written since
+    ``since``: not one of an earlier run): its seconds and counts."""
+    def ran(f: Path) -> bool:
+        return f.is_file() and f.stat().st_mtime >= since
     out = []
     log = paths.BUILD / "lib_regen" / "charlib.log"
-    if log.is_file():
+    if ran(log):
         m = re.search(r"characterised (\d+) cells x (\d+) corners in ([\d.]+) s, cpu (\d+) s, work (\d+)",
                       log.read_text())
         out.append(f"stage liberty regeneration (background): {m.group(3)} s, {m.group(1)} cells x {m.group(2)} "
                    f"corners, ngspice work {int(m.group(5)):,} (cpu {m.group(4)} s)" if m else
                    f"stage liberty regeneration (background): no result line in {log}")
     res = paths.BUILD / "block" / "result.json"
-    if (paths.BUILD / "block.bg.log").is_file():
+    if ran(paths.BUILD / "block.bg.log"):
         if res.is_file():
             r = json.loads(res.read_text())
             t = r.get("time", {})
@@ -97,7 +100,7 @@ def background_lines() -> list[str]:
         else:
             out.append(f"stage stscl_wake block flow (background): no {res}")
     chk = paths.BUILD / "orfs" / "wake_detect.check.json"
-    if (paths.BUILD / "orfs_wake.bg.log").is_file():
+    if ran(paths.BUILD / "orfs_wake.bg.log"):
         if chk.is_file():
             r = json.loads(chk.read_text())
             o, s, c = r["orfs"], r["signoff"], r["rtlcheck"]
@@ -129,6 +132,8 @@ def main(argv: list[str]) -> int:
         out = subprocess.PIPE if name == first else open(log, "w")
         procs[name] = (subprocess.Popen([py, "-m", "pytest", *args], cwd=paths.ROOT, stdout=out,
                                         stderr=subprocess.STDOUT, text=True), log)
+        if out is not subprocess.PIPE:
+            out.close()  # the lane writes through its own copy
         print(f"=== stage tests, lane {name}: pytest {' '.join(args)} (output: {'here' if name == first else log})",
               flush=True)
     texts, ends = {}, {}
@@ -168,7 +173,7 @@ def main(argv: list[str]) -> int:
             total[k] = total.get(k, 0) + v
         summary.append(f"stage tests, lane {name}: {ends[name]:.0f} s, exit {p.returncode}, "
                        + ", ".join(f"{v} {k}" for k, v in c.items()))
-    summary += background_lines()
+    summary += background_lines(since=t0)
     print("\n=== stages")
     print("\n".join(summary))
     print(f"{total.get('passed', 0)} passed, {total.get('failed', 0) + total.get('error', 0)} failed", flush=True)

@@ -122,7 +122,7 @@ def run_point(p: Point, workers: int = WORKERS_PER_POINT, out_dir: Path | None =
 
     r = charlib.run(corners=(p.corner,), workers=workers, out_dir=out_dir, log=log, vdd=p.vdd, iref=p.iref,
                     temp=p.temp, keep_going=True, notes=swing_notes(p))
-    return {"name": p.name, "seconds": time.time() - t0, "cpu_s": r["cpu_s"], "iterations": r["counts"]["total"],
+    return {"name": p.name, "seconds": time.time() - t0, "cpu_s": r["cpu_s"], "work": r["counts"]["total"],
             "failed": r["failed"][p.corner], "cells": len(r["results"][p.corner])}
 
 
@@ -328,7 +328,7 @@ def main(argv: list[str]) -> int:
                     print(f"corners: {p.name} STOPPED ({left} left): {e}", flush=True)
                     continue
                 print(f"corners: {p.name} written in {r['seconds']:.0f} s, cpu {r['cpu_s']:.0f} s, "
-                      f"{r['iterations']} Newton iterations, {r['cells']} cells, "
+                      f"ngspice work {r['work']} (Newton iterations x equations), {r['cells']} cells, "
                       f"failing: {', '.join(r['failed']) or 'none'} ({left} left)", flush=True)
         print(f"corners: {len(todo) - len(bad)} of {len(todo)} files in {time.time() - t0:.0f} s", flush=True)
         if bad:
