@@ -70,10 +70,11 @@ def known(name: str) -> str:
 
 
 def generate(name: str) -> Cell:
-    """The layout of any cell: the STSCL template or a circuit's own generator."""
+    """The layout of any cell: the STSCL template or a circuit's own generator, its ports
+    numbered in the cell's port order (celltable.port_order: the hand CDL's order)."""
     if name in celltable.CELLS:
-        return layout_scl.generate(name)
-    return layout_circuits.GENERATORS[known(name)](name)
+        return layout_scl.generate(name).order_ports(celltable.port_order(name))
+    return layout_circuits.GENERATORS[known(name)](name).order_ports(celltable.port_order(name))
 
 
 def log(msg: str) -> None:
@@ -156,7 +157,7 @@ def lvs_step(layout_cell: str, ref: Path, ref_cell: str) -> Step:
         if not ref.is_file():
             raise ToolError(f"{run.name}: no hand-written reference {ref}")
         lvs = netgen_lvs(run.d / f"{run.name}_lvs.spice", layout_cell, ref, ref_cell, run.d, f"{run.name}: netgen LVS")
-        run.res["lvs"] = {"match": lvs.match, "log": run.file(lvs.log.name)}
+        run.res["lvs"] = {"match": lvs.match, "log": run.file(lvs.log.name), "reasons": list(lvs.reasons)}
     return "netgen_lvs", step
 
 
@@ -168,7 +169,8 @@ def failures(res: dict) -> list[str]:
         if c and c["count"] > 0:
             out.append(f"{res['name']}: {check}: {c['count']} errors: {c['summary']} ({c.get('file', '?')})")
     if "lvs" in res and not res["lvs"]["match"]:
-        out.append(f"{res['name']}: LVS: the layout does not match the reference ({res['lvs']['log']})")
+        why = "; ".join(res["lvs"].get("reasons") or ["the layout does not match the reference"])
+        out.append(f"{res['name']}: LVS: {why} ({res['lvs']['log']})")
     return out
 
 

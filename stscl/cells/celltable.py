@@ -319,3 +319,23 @@ def cell(name: str) -> Cell:
         return CELLS[name]
     except KeyError:
         raise KeyError(f"unknown cell '{name}' (known: {', '.join(sorted(CELLS))})") from None
+
+
+POWER_PINS = ("VGND", "VNB", "VPWR")
+
+
+def port_order(name: str) -> tuple[str, ...]:
+    """The cell's ports in the one order every positional view uses: the hand CDL's
+    ``.subckt`` line, the extracted netlist (Magic's port indices follow it), the LEF
+    and the Verilog module.  An STSCL cell: each input pair (_P, _N), the inputs in
+    alphabetical order (CLK before D), the output pair, VBN, VBP, then VGND, VNB, VPWR; a circuit cell: its
+    table ``pins`` (the same pattern: inputs, outputs, bias pins, rails).  The CDL is
+    written by hand and compared with this order by LVS (stscl.verify.tools), so a
+    port swapped in its ``.subckt`` line is an LVS failure."""
+    if name in CELLS:
+        c = CELLS[name]
+        return (tuple(f"{i}_{r}" for i in sorted(c.inputs) for r in "PN") + (f"{c.output}_P", f"{c.output}_N")
+                + ("VBN", "VBP") + POWER_PINS)
+    if name in CIRCUITS:
+        return CIRCUITS[name].pins
+    raise KeyError(f"unknown cell '{name}' (known: {', '.join(sorted(CELLS) + sorted(CIRCUITS))})")

@@ -89,7 +89,7 @@ def run_lvs(run: Path, top: str, cells) -> dict:
     ref = verilog_to_spice(run / f"{top}_pg.v", run / f"{top}_ref.spice", cells)
     r = tools.netgen_lvs(run / f"{top}_lvs.spice", top, ref, top, run, f"{top}: netgen LVS")
     tail = r.text.split("Final result")[-1][:300] if "Final result" in r.text else r.text[-300:]
-    return {"match": r.match, "log": str(r.log), "final": tail.strip().splitlines()[:3]}
+    return {"match": r.match, "log": str(r.log), "final": tail.strip().splitlines()[:3], "reasons": list(r.reasons)}
 
 
 # ---------------------------------------------------------------------------

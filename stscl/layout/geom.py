@@ -1,7 +1,7 @@
 """Rectangles and a cell under construction (layout-tool neutral, nm units)."""
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import replace, dataclass, field
 
 
 class LayoutError(ValueError):
@@ -146,6 +146,16 @@ class Cell:
         if idx is None:
             idx = 1 + max((p.index for p in self.ports), default=0)
         self.ports.append(Port(name, layer, r, idx, cls, use, abutment))
+
+    def order_ports(self, order) -> "Cell":
+        """Number the ports (Magic's port index: the order of the extracted ``.subckt`` line
+        and of the LEF pins) by their place in ``order``; a port not in it, or a name of it
+        with no port, is an error."""
+        names = {p.name for p in self.ports}
+        if names != set(order):
+            raise ValueError(f"{self.name}: ports {sorted(names)} differ from the port order {list(order)}")
+        self.ports = [replace(p, index=list(order).index(p.name) + 1) for p in self.ports]
+        return self
 
     def rects(self, layer: str) -> list[Rect]:
         return [r for l, r in self.shapes if l == layer]

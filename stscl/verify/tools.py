@@ -183,15 +183,90 @@ class LvsResult:
     match: bool
     text: str
     log: Path
+    reasons: tuple[str, ...] = ()  # why it is not a match, one line each
+
+
+def subckt_ports(path: Path) -> dict[str, list[str]]:
+    """{subcircuit name (lower case): its ports in order} of every ``.subckt`` of a netlist
+    (``+`` continuation lines followed, ``name=value`` parameters dropped)."""
+    out: dict[str, list[str]] = {}
+    lines = Path(path).read_text(errors="replace").splitlines()
+    for k, ln in enumerate(lines):
+        t = ln.split()
+        if len(t) < 2 or t[0].lower() != ".subckt":
+            continue
+        ports = t[2:]
+        for nxt in lines[k + 1:]:
+            if not nxt.startswith("+"):
+                break
+            ports += nxt[1:].split()
+        out[t[1].lower()] = [p for p in ports if "=" not in p]
+    return out
+
+
+def port_order_errors(layout: Path, ref: Path, names=None) -> list[str]:
+    """One line per subcircuit that both netlists define (or each of ``names``) whose
+    ``.subckt`` lines list the same ports in another order: a netlist that instantiates the
+    cell by position (a SPICE deck, a block's CDL) would be miswired, while netgen, which pairs
+    pins by name, still says "match".  The line names the first two ports out of place."""
+    lay, rf = subckt_ports(layout), subckt_ports(ref)
+    out = []
+    for n in (sorted(set(lay) & set(rf)) if names is None else names):
+        a, b = rf.get(n.lower()), lay.get(n.lower())
+        if a is None or b is None:
+            out.append(f"{n}: no .subckt {n} in {ref if a is None else layout}")
+            continue
+        if a == b or sorted(a) != sorted(b):
+            continue  # same order, or other pins (netgen's pin match reports those)
+        k = next(i for i, (x, y) in enumerate(zip(a, b)) if x != y)
+        out.append(f"{n}: port {k + 1} is {a[k]} in {Path(ref).name} but {b[k]} in {Path(layout).name} "
+                   f"(where {a[k]} is port {b.index(a[k]) + 1}): ports {a[k]} and {b[k]} out of order")
+    return out
+
+
+# netgen lines that mean "not a match" wherever they stand: in the final result or in the
+# comparison of any subcircuit (a two-level netlist prints "Circuits match uniquely." at the
+# end while its cell "had property errors")
+_LVS_BAD = (
+    (re.compile(r"property errors", re.I), "property errors (W, L or m beyond the setup's tolerance)"),
+    (re.compile(r"do not match", re.I), "netlists do not match"),
+    (re.compile(r"\*\*Mismatch\*\*"), "a mismatch (device or net count, or a pin)"),
+    (re.compile(r"no matching pin", re.I), "a pin with no match"),
+    (re.compile(r"failed pin matching", re.I), "pin matching failed"),
+)
+
+
+def lvs_verdict(text: str) -> tuple[bool, tuple[str, ...]]:
+    """(match, reasons) of a netgen report: a match only when its final result says
+    "Circuits match uniquely." and no line of the whole report (every level of the netlist)
+    tells of property errors, a mismatch or an unmatched pin."""
+    reasons = []
+    final = text.split("Final result")[-1] if "Final result" in text else ""
+    if "Circuits match uniquely." not in final:
+        reasons.append("no final 'Circuits match uniquely.'")
+    for rx, why in _LVS_BAD:
+        hit = next((ln.strip() for ln in text.splitlines() if rx.search(ln)), None)
+        if hit:
+            reasons.append(f"{why}: '{hit[:120]}'")
+    return not reasons, tuple(reasons)
 
 
 def netgen_lvs(layout: Path, cell: str, ref: Path, ref_cell: str, cwd: Path, what: str) -> LvsResult:
+    """netgen with the kit's sky130A set-up (W and L within 1 %), read by :func:`lvs_verdict`,
+    and the port order of every subcircuit both netlists define (:func:`port_order_errors`)."""
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
     out = Path(cwd) / f"{cell}.lvs.out"
     run([tool("netgen"), "-batch", "lvs", f"{layout} {cell}", f"{ref} {ref_cell}", str(setup), str(out)],
         Path(cwd), Path(cwd) / f"{cell}.netgen.log", what)
+    if not out.is_file():
+        raise ToolError(f"{what}: netgen wrote no report {out}")
     text = out.read_text(errors="replace")
-    final = text.split("Final result")[-1]
-    # "match uniquely with property errors" (W, L or m differ) is a mismatch, not a match
-    return LvsResult("Circuits match uniquely." in text and "do not match" not in final
-                     and "Property errors were found" not in final, text, out)
+    ok, reasons = lvs_verdict(text)
+    # the project's own cells (a kit cell's extracted port order is Magic's reading of the kit's
+    # GDS, not a view of this project; the top of a block is bound by name)
+    from stscl.cells import celltable
+    ours = set(celltable.CELLS) | set(celltable.CIRCUITS)
+    common = set(subckt_ports(Path(layout))) & set(subckt_ports(Path(ref)))
+    order = port_order_errors(Path(layout), Path(ref), sorted(n for n in common if n in ours))
+    reasons += tuple(f"port order: {e}" for e in order)
+    return LvsResult(ok and not order, text, out, tuple(reasons))

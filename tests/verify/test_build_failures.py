@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from stscl import build
-from stscl.verify import damage
+import faults  # tests/verify/faults.py: the damage helpers (pytest puts this folder on sys.path)
 
 from stscl.tech.paths import ROOT
 
@@ -79,7 +79,7 @@ def test_damaged_cell_fails_the_build(monkeypatch, tmp_path, capsys):
     exits 1 with lines naming the cell, the rule and the report."""
     real = build.generate
     monkeypatch.setattr(build, "BUILD", tmp_path)
-    monkeypatch.setattr(build, "generate", lambda n: damage.cut_spacing(real(n), pin="A_P", by=5))
+    monkeypatch.setattr(build, "generate", lambda n: faults.cut_spacing(real(n), pin="A_P", by=5))
     assert build.cli(build.main, ["scl_buf"]) == 1
     fails = [l for l in capsys.readouterr().out.splitlines() if l.startswith("FAIL")]
     taps = [l for l in fails if "Magic DRC between taps" in l]

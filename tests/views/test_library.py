@@ -68,3 +68,36 @@ def test_lef_and_liberty_directions_agree():
                 if dirs.get(p.args[0]) != "INOUT":
                     bad.append(f"{name}/{p.args[0]}: pg_pin, LEF {dirs.get(p.args[0])}")
     assert not bad, bad
+
+
+def test_views_list_the_cdl_ports():
+    """celltable.port_order (the hand CDL's .subckt order, which LVS holds the extracted netlist
+    to) is also the order of the committed LEF's pins and of each Verilog module's ports (power
+    pins under USE_POWER_PINS, last); each Liberty holds the same pins (Liberty groups are
+    bound by name: its pg_pins come first, as in the kit's files)."""
+    import re
+
+    from stscl.cells import celltable
+    from stscl.characterize import libparse, liberty
+    from stscl.tech.oppoint import CORNERS
+    from stscl.views import verilog
+    lef = library.LEF.read_text()
+    libs = [libparse.read(liberty.lib_path(c)) for c in CORNERS]
+    bad = []
+    for name in build.LAYOUT_CELLS:
+        want = list(celltable.port_order(name))
+        m = re.search(rf"^MACRO {name}\n(.*?)^END {name}\s*$", lef, re.S | re.M)
+        pins = re.findall(r"^  PIN (\S+)$", m.group(1), re.M) if m else None
+        if pins != want:
+            bad.append(f"{name}: LEF pins {pins}")
+        v = (verilog.VDIR / f"{name}.v").read_text()
+        h = re.search(r"module \w+ \((.*?)\);", v, re.S)
+        ports = re.findall(r"\w+", re.sub(r"`(ifdef|endif)\s*\w*", "", h.group(1))) if h else None
+        if ports != want:
+            bad.append(f"{name}: Verilog ports {ports}")
+        for lib in libs:
+            cell = [c for c in lib.find("cell") if c.args[0] == name]
+            got = sorted(p.args[0] for g in ("pin", "pg_pin") for p in cell[0].find(g)) if cell else None
+            if got != sorted(want):
+                bad.append(f"{name}: Liberty pins {got}")
+    assert not bad, bad

@@ -70,7 +70,7 @@ def test_verilog_model_structure():
     for name in ALL:
         t = (verilog.VDIR / f"{name}.v").read_text()
         assert "`celldefine" in t and "`endcelldefine" in t and "`timescale 1ns / 1ps" in t, name
-        assert re.search(r"`ifdef USE_POWER_PINS\s*\n\s*, VPWR, VGND, VNB", t), name
+        assert re.search(r"`ifdef USE_POWER_PINS\s*\n\s*, VGND, VNB, VPWR", t), name
     for name in LOGIC:
         t = (verilog.VDIR / f"{name}.v").read_text()
         assert f"assign X_P = ok ? ({celltable.CELLS[name].function}) : 1'bx;" in t

@@ -7,20 +7,20 @@
 
 `celldefine
 module cmos2scl (
-    X_P, X_N, A, VBN, VBP
+    A, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
+    input  A;
     output X_P;
     output X_N;
-    input  A;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works

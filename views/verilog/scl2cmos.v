@@ -7,19 +7,19 @@
 
 `celldefine
 module scl2cmos (
-    X, A_P, A_N, VBN
+    A_P, A_N, X, VBN
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X;
     input  A_P;
     input  A_N;
+    output X;
     input  VBN;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works

@@ -7,25 +7,25 @@
 
 `celldefine
 module scl_and3_sfb_2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works

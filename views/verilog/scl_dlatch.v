@@ -7,23 +7,23 @@
 
 `celldefine
 module scl_dlatch (
-    Q_P, Q_N, D_P, D_N, CLK_P, CLK_N, VBN, VBP
+    CLK_P, CLK_N, D_P, D_N, Q_P, Q_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output Q_P;
-    output Q_N;
-    input  D_P;
-    input  D_N;
     input  CLK_P;
     input  CLK_N;
+    input  D_P;
+    input  D_N;
+    output Q_P;
+    output Q_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works

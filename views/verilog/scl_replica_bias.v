@@ -7,18 +7,18 @@
 
 `celldefine
 module scl_replica_bias (
-    VBN, VBP, IREF
+    IREF, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
+    input  IREF;
     output VBN;
     output VBP;
-    input  IREF;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works

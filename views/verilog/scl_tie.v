@@ -9,7 +9,7 @@
 module scl_tie (
     X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
     output X_P;
@@ -17,9 +17,9 @@ module scl_tie (
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works

@@ -8,21 +8,21 @@
 
 `celldefine
 module scl_buf (
-    X_P, X_N, A_P, A_N, VBN, VBP
+    A_P, A_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -59,23 +59,23 @@ endmodule
 
 `celldefine
 module scl_and2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -115,25 +115,25 @@ endmodule
 
 `celldefine
 module scl_mux2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, S_P, S_N, VBN, VBP
+    A_P, A_N, B_P, B_N, S_P, S_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  S_P;
     input  S_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -176,23 +176,23 @@ endmodule
 
 `celldefine
 module scl_xor2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -232,25 +232,25 @@ endmodule
 
 `celldefine
 module scl_and3 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -293,25 +293,25 @@ endmodule
 
 `celldefine
 module scl_maj3 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -354,21 +354,21 @@ endmodule
 
 `celldefine
 module scl_buf_sfb_1 (
-    X_P, X_N, A_P, A_N, VBN, VBP
+    A_P, A_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -405,23 +405,23 @@ endmodule
 
 `celldefine
 module scl_and2_sfb_1 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -461,25 +461,25 @@ endmodule
 
 `celldefine
 module scl_mux2_sfb_1 (
-    X_P, X_N, A_P, A_N, B_P, B_N, S_P, S_N, VBN, VBP
+    A_P, A_N, B_P, B_N, S_P, S_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  S_P;
     input  S_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -522,23 +522,23 @@ endmodule
 
 `celldefine
 module scl_xor2_sfb_1 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -578,25 +578,25 @@ endmodule
 
 `celldefine
 module scl_and3_sfb_1 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -639,25 +639,25 @@ endmodule
 
 `celldefine
 module scl_maj3_sfb_1 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -700,21 +700,21 @@ endmodule
 
 `celldefine
 module scl_buf_vpwr (
-    X_P, X_N, A_P, A_N, VBN, VBP
+    A_P, A_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -751,23 +751,23 @@ endmodule
 
 `celldefine
 module scl_dlatch (
-    Q_P, Q_N, D_P, D_N, CLK_P, CLK_N, VBN, VBP
+    CLK_P, CLK_N, D_P, D_N, Q_P, Q_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output Q_P;
-    output Q_N;
-    input  D_P;
-    input  D_N;
     input  CLK_P;
     input  CLK_N;
+    input  D_P;
+    input  D_N;
+    output Q_P;
+    output Q_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -821,23 +821,23 @@ endmodule
 
 `celldefine
 module scl_dff (
-    Q_P, Q_N, D_P, D_N, CLK_P, CLK_N, VBN, VBP
+    CLK_P, CLK_N, D_P, D_N, Q_P, Q_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output Q_P;
-    output Q_N;
-    input  D_P;
-    input  D_N;
     input  CLK_P;
     input  CLK_N;
+    input  D_P;
+    input  D_N;
+    output Q_P;
+    output Q_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -894,25 +894,25 @@ endmodule
 
 `celldefine
 module scl_dffr (
-    Q_P, Q_N, D_P, D_N, CLK_P, CLK_N, RESET_P, RESET_N, VBN, VBP
+    CLK_P, CLK_N, D_P, D_N, RESET_P, RESET_N, Q_P, Q_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output Q_P;
-    output Q_N;
-    input  D_P;
-    input  D_N;
     input  CLK_P;
     input  CLK_N;
+    input  D_P;
+    input  D_N;
     input  RESET_P;
     input  RESET_N;
+    output Q_P;
+    output Q_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -972,21 +972,21 @@ endmodule
 
 `celldefine
 module scl_buf_sfb_2 (
-    X_P, X_N, A_P, A_N, VBN, VBP
+    A_P, A_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1023,23 +1023,23 @@ endmodule
 
 `celldefine
 module scl_and2_sfb_2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1079,25 +1079,25 @@ endmodule
 
 `celldefine
 module scl_mux2_sfb_2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, S_P, S_N, VBN, VBP
+    A_P, A_N, B_P, B_N, S_P, S_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  S_P;
     input  S_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1140,23 +1140,23 @@ endmodule
 
 `celldefine
 module scl_xor2_sfb_2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1196,25 +1196,25 @@ endmodule
 
 `celldefine
 module scl_and3_sfb_2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1257,25 +1257,25 @@ endmodule
 
 `celldefine
 module scl_maj3_sfb_2 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1318,21 +1318,21 @@ endmodule
 
 `celldefine
 module scl_buf_sfb_4 (
-    X_P, X_N, A_P, A_N, VBN, VBP
+    A_P, A_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1369,23 +1369,23 @@ endmodule
 
 `celldefine
 module scl_and2_sfb_4 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1425,25 +1425,25 @@ endmodule
 
 `celldefine
 module scl_mux2_sfb_4 (
-    X_P, X_N, A_P, A_N, B_P, B_N, S_P, S_N, VBN, VBP
+    A_P, A_N, B_P, B_N, S_P, S_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  S_P;
     input  S_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1486,23 +1486,23 @@ endmodule
 
 `celldefine
 module scl_xor2_sfb_4 (
-    X_P, X_N, A_P, A_N, B_P, B_N, VBN, VBP
+    A_P, A_N, B_P, B_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1542,25 +1542,25 @@ endmodule
 
 `celldefine
 module scl_and3_sfb_4 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1603,25 +1603,25 @@ endmodule
 
 `celldefine
 module scl_maj3_sfb_4 (
-    X_P, X_N, A_P, A_N, B_P, B_N, C_P, C_N, VBN, VBP
+    A_P, A_N, B_P, B_N, C_P, C_N, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X_P;
-    output X_N;
     input  A_P;
     input  A_N;
     input  B_P;
     input  B_N;
     input  C_P;
     input  C_N;
+    output X_P;
+    output X_N;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1666,7 +1666,7 @@ endmodule
 module scl_tie (
     X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
     output X_P;
@@ -1674,9 +1674,9 @@ module scl_tie (
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1701,18 +1701,18 @@ endmodule
 
 `celldefine
 module scl_replica_bias (
-    VBN, VBP, IREF
+    IREF, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
+    input  IREF;
     output VBN;
     output VBP;
-    input  IREF;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1739,20 +1739,20 @@ endmodule
 
 `celldefine
 module cmos2scl (
-    X_P, X_N, A, VBN, VBP
+    A, X_P, X_N, VBN, VBP
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
+    input  A;
     output X_P;
     output X_N;
-    input  A;
     input  VBN;
     input  VBP;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works
@@ -1784,19 +1784,19 @@ endmodule
 
 `celldefine
 module scl2cmos (
-    X, A_P, A_N, VBN
+    A_P, A_N, X, VBN
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VNB
+    , VGND, VNB, VPWR
 `endif
 );
-    output X;
     input  A_P;
     input  A_N;
+    output X;
     input  VBN;
 `ifdef USE_POWER_PINS
-    input  VPWR;
     input  VGND;
     input  VNB;
+    input  VPWR;
 `endif
 
     // 1 while the cell works

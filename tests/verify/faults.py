@@ -1,12 +1,17 @@
-"""Damaged copies of a cell, checked by the real checks (for the fault tests).
+"""Damaged copies of a cell, checked by the real checks (the fault tests' helpers; they live
+with the tests, not in the product).
 
-Each mutation takes the generated geom.Cell and returns a damaged one; the
-copy goes through the build pipeline (written, extracted, DRC-checked and
-compared by LVS) in a folder the caller gives (never in build/ or the sources).
+Each mutation takes the generated geom.Cell and returns a damaged one; the copy goes
+through the build pipeline (written, extracted, compared by LVS; with ``drc=True`` also
+the DRC steps) in a folder the caller gives (never in build/ or the sources).
+
+The request's three planted faults (:data:`PLANTED`) and the cells each applies to
+(:func:`applies`): the fixed list the tests run on every cell.
 """
 from __future__ import annotations
 
 from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 from stscl import build
@@ -74,16 +79,67 @@ def swap_hold_gates(name: str, core: str = "") -> Cell:
 
 
 def check_copy(name: str, mutate, d: Path, drc: bool = False) -> dict:
-    """Generate `name`, damage it, and run it through the build pipeline
-    (stscl.build.build_cell) in folder d/<name>: extraction, DRC, LVS."""
+    """Generate `name`, damage it, and run it through the build pipeline in folder d/<name>:
+    extraction and LVS (stscl.build's own steps), and the DRC steps when ``drc``."""
     d = Path(d)
     d.mkdir(parents=True, exist_ok=True)
-    res = build.build_cell(name, cell=mutate(build.generate(name)), folder=d / name)
+    cell = mutate(build.generate(name))
+    if drc:
+        res = build.build_cell(name, cell=cell, folder=d / name)
+    else:
+        steps = [s for s in build.cell_steps(name, cell, build.CDL / f"{name}.cdl")
+                 if s[0] in ("magic_views", "netgen_lvs", "loads")]
+        res = build.pipeline(name, d / name, [cell], steps, {"cell": name})
     out = {"result": res, "folder": d / name, "failures": build.failures(res)}
     out["lvs_match"] = res["lvs"]["match"]
+    out["lvs_reasons"] = res["lvs"].get("reasons", [])
     out["lvs_text"] = Path(res["lvs"]["log"]).read_text(errors="replace")
     out["extracted"] = (d / name / f"{name}_lvs.spice").read_text()
     if drc:
         out["magic"] = res["drc_taps"]
         out["klayout"] = res["klayout_array"]
     return out
+
+
+# ---------------------------------------------------------------------------
+# the request's planted faults, on every cell each applies to
+
+def first_pair(name: str) -> dict[str, str]:
+    """The first input's two rails (alphabetical: A, or CLK of a latch or flip-flop)."""
+    i = sorted(celltable.cell(name).inputs)[0]
+    return {f"{i}_P": f"{i}_N"}
+
+
+def select_swap(name: str) -> dict[str, str]:
+    """A mux's select pair exchanged with its first data input's pair."""
+    return {"S_P": "A_P", "S_N": "A_N"}
+
+
+PLANTED = {
+    # the request's three planted faults: what each damages, and the cells it applies to
+    "pair swapped": "one input's _P and _N swapped (every cell with a differential input)",
+    "select swapped": "a mux's select swapped with a data input (every mux)",
+    "tie cut": "one load's drain-bulk tie cut (every cell whose loads tie bulk to drain)",
+}
+
+
+def applies(fault: str) -> list[str]:
+    """The cells ``fault`` applies to, in table order: a fixed list, the same on every run."""
+    cells = celltable.CELLS
+    if fault == "pair swapped":
+        return [n for n, c in cells.items() if c.inputs]
+    if fault == "select swapped":
+        return [n for n, c in cells.items() if "S" in c.inputs]
+    if fault == "tie cut":
+        return [n for n, c in cells.items() if c.load != "vpwr"]
+    raise KeyError(f"unknown planted fault {fault!r} (known: {', '.join(PLANTED)})")
+
+
+def mutation(fault: str, name: str):
+    if fault == "pair swapped":
+        return partial(swap_pins, pairs=first_pair(name))
+    if fault == "select swapped":
+        return partial(swap_pins, pairs=select_swap(name))
+    if fault == "tie cut":
+        return cut_bulk_tie
+    raise KeyError(f"unknown planted fault {fault!r} (known: {', '.join(PLANTED)})")
