@@ -14,6 +14,10 @@ stscl.tech.oppoint (1.0 V, 10 nA, 25 C; each check takes vdd, iref and temp).
 * cmos2scl, scl2cmos: DC levels and a transient edge each way;
   scl_replica_bias: DC point and start-up transient.
 
+Every deck runs with ngspice's KLU solver: on the extracted netlists it gives the figures of
+the default solver to the six digits printed and takes ~40 % less time (compared on eight logic
+checks at tt and ss and both converter checks at tt, 18 Dec).
+
 The bias cell is the extracted one when ``build/scl_replica_bias/`` exists,
 else its hand CDL; every result records which (``bias``), and the tests
 fail while it is the CDL.
@@ -116,7 +120,7 @@ def logic_check(name: str, corner: str, vdd: float = VDD, iref: float = IREF, te
                   **{f"in{i.lower()}": f"v({i.lower()}p)-v({i.lower()}n)" for i in c.inputs}}
         ctl = spice.op_states([diff_state(dict(zip(c.inputs, b)), vih, vil) for b in states], probes)
         want = tuple(f"{p}{k}" for k in range(len(states)) for p in "di")
-        r = spice.run(body, ctl, cell=f"{name}(pex)", corner=corner, want=want, temp=temp)
+        r = spice.run(body, ctl, cell=f"{name}(pex)", corner=corner, want=want, temp=temp, klu=True)
     finally:
         nl.cleanup()
     model = verilog_truth(name)
@@ -248,10 +252,10 @@ def cmos2scl_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: floa
                 + nl.inst("dut", "cmos2scl", conn) + nl.inst("fan", "scl_buf", fan))
         ctl = spice.op_states([{"Va": 0.0}, {"Va": vdd}], {"d": "v(xp)-v(xn)", "i": "i(vdut)"})
         r = spice.run(base + "Va a 0 DC 0\n", ctl, cell="cmos2scl(pex)", corner=corner,
-                      want=("d0", "d1", "i0", "i1"), temp=temp)
+                      want=("d0", "d1", "i0", "i1"), temp=temp, klu=True)
         tb = base + f"Va a 0 PULSE(0 {vdd} 20u 10n 10n 40u 80u)\nBdx dx 0 V=v(xp)-v(xn)\n"
         t = spice.edges(tb, "100u", f"v(a) VAL={vdd / 2}", "v(dx) VAL=0", "cmos2scl(pex tran)", corner, temp,
-                        at=(("dhi", "55u"), ("dlo", "95u")))
+                        at=(("dhi", "55u"), ("dlo", "95u")), klu=True)
     finally:
         nl.cleanup()
     return {"cell": "cmos2scl", "corner": corner, "bias": nl.bias_kind, "d_low": r["d0"], "d_high": r["d1"],
@@ -271,11 +275,11 @@ def scl2cmos_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: floa
                 + nl.inst("drv", "scl_buf", drv) + nl.inst("dut", "scl2cmos", conn) + "Cl x 0 5f\n")
         ctl = spice.op_states([{"Vp": vil, "Vn": vih}, {"Vp": vih, "Vn": vil}], {"x": "v(x)", "i": "i(vdut)"})
         r = spice.run(base + f"Vp ap 0 DC {vil}\nVn an 0 DC {vih}\n", ctl, cell="scl2cmos(pex)", corner=corner,
-                      want=("x0", "x1", "i0", "i1"), temp=temp)
+                      want=("x0", "x1", "i0", "i1"), temp=temp, klu=True)
         tb = base + (f"Vp ap 0 PULSE({vil} {vih} 50u 10n 10n 100u 200u)\n"
                      f"Vn an 0 PULSE({vih} {vil} 50u 10n 10n 100u 200u)\nBdb db 0 V=v(bp)-v(bn)\n")
         t = spice.edges(tb, "200u", "v(db) VAL=0", f"v(x) VAL={vdd / 2}", "scl2cmos(pex tran)", corner, temp,
-                        at=(("xhi", "145u"), ("xlo", "195u")))
+                        at=(("xhi", "145u"), ("xlo", "195u")), klu=True)
     finally:
         nl.cleanup()
     return {"cell": "scl2cmos", "corner": corner, "bias": nl.bias_kind, "x_low": r["x0"], "x_high": r["x1"],
@@ -295,10 +299,10 @@ def bias_check(corner: str, vdd: float = VDD, iref: float = IREF, temp: float = 
         dc += f"Vap ap 0 DC {vih}\nVan an 0 DC {vil}\n"
         r = spice.run(dc, "op\necho RES vbn $&v(vbn)\necho RES vbp $&v(vbp)\necho RES idd $&i(vdd)\n"
                       "let dd=v(xp)-v(xn)\necho RES dd $&dd\n", cell="scl_replica_bias(pex)", corner=corner,
-                      want=("vbn", "vbp", "idd", "dd"), temp=temp)
+                      want=("vbn", "vbp", "idd", "dd"), temp=temp, klu=True)
         tr = dc.replace(supply("vdd", vdd=vdd), f"Vdd vdd 0 PWL(0 0 10u {vdd})\n")
         t = spice.run(tr, "tran 0.1u 100u\nwrdata w.txt v(xp)-v(xn)\n", cell="scl_replica_bias(pex tran)",
-                      corner=corner, files=("w.txt",), temp=temp)
+                      corner=corner, files=("w.txt",), temp=temp, klu=True)
     finally:
         nl.cleanup()
     a = t.data["w.txt"]

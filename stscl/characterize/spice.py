@@ -392,15 +392,15 @@ def instance(iname: str, name: str, path: Path, conn: dict) -> str:
 
 
 def edges(deck: str, tstop: str, trig: str, targ: str, label: str, corner: str, temp: float = TEMP,
-          at: tuple = ()) -> "Result":
+          at: tuple = (), klu: bool = False) -> "Result":
     """A transient to ``tstop`` (20 ns output step): rise and fall delay ``tr``/``tf``
     from the ``trig`` crossing to the ``targ`` crossing (``"v(node) VAL=x"``), and
-    the targ node's value at each (name, time) of ``at``."""
+    the targ node's value at each (name, time) of ``at``; ``klu`` as in :func:`run`."""
     node = targ.split()[0]
     tc = (f"tran 20n {tstop}\nmeas tran tr TRIG {trig} RISE=1 TARG {targ} RISE=1\n"
           f"meas tran tf TRIG {trig} FALL=1 TARG {targ} FALL=1\n")
     tc += "".join(f"meas tran {n} FIND {node} AT={t}\n" for n, t in at)
-    return run(deck, tc, cell=label, corner=corner, want=("tr", "tf", *(n for n, _ in at)), temp=temp)
+    return run(deck, tc, cell=label, corner=corner, want=("tr", "tf", *(n for n, _ in at)), temp=temp, klu=klu)
 
 
 def op_states(states: list[dict], probes: dict) -> str:

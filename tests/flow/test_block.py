@@ -1,9 +1,12 @@
 """The generated blocks and the OpenROAD block flow (stscl/flow/block.py, stscl/flow/run.py)."""
 import itertools
 import json
+import re
+from pathlib import Path
 
 import pytest
 
+import faults  # tests/faults.py: the damage helpers (tests/ is on sys.path: pytest puts the conftest folder there)
 from stscl.flow import block
 from stscl.cells import celltable
 from stscl.flow import pnr, run, views
@@ -151,3 +154,55 @@ def test_block_bias_reach_and_swing(routed):
     sp = routed["spice"]
     assert not sp["bad_logic"], f"stscl_wake extracted ngspice logic: {sp['bad_logic']}"
     assert not sp["low"], f"stscl_wake extracted ngspice: gates below 200 mV: {sp['low']}"
+
+
+# ---------------------------------------------------------------------------
+# the block's LVS fails what it must: a cell's W beyond the tolerance, and the request's three
+# planted faults in one instance each (tests/faults.py)
+
+
+def _run_folder(routed):
+    _ok(routed)
+    return Path(routed["lvs"]["log"]).parent
+
+
+@pytest.mark.slow
+def test_block_lvs_fails_a_cell_w_error(routed, tmp_path):
+    """The block's reference with scl_and2's pair device XMAP 1.01 % wider (the kit set-up
+    allows 1 %): the cell's property error, reported below the block's top, fails the block."""
+    run_dir = _run_folder(routed)
+    top = "stscl_wake"
+    cdl = (views.CDL_DIR / "scl_and2.cdl").read_text()
+    bad = re.sub(r"^(XMAP .* W=)([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.0101:.6g}", cdl, flags=re.M)
+    assert bad != cdl
+    (tmp_path / "scl_and2.cdl").write_text(bad)
+    ref = (run_dir / f"{top}_ref.spice").read_text()
+    inc = f".include {views.CDL_DIR / 'scl_and2.cdl'}"
+    assert inc in ref, f"{run_dir / (top + '_ref.spice')} does not include {inc}"
+    (tmp_path / "ref.spice").write_text(ref.replace(inc, f".include {tmp_path / 'scl_and2.cdl'}"))
+    r = tools.netgen_lvs(run_dir / f"{top}_lvs.spice", top, tmp_path / "ref.spice", top, tmp_path, "block, W error")
+    assert not r.match and any("property errors" in x for x in r.reasons), r.reasons
+
+
+@pytest.fixture(scope="module")
+def undamaged_copy():
+    """{cell: LVS of the block extracted again with that cell's layout written anew, undamaged}."""
+    return {}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("fault", list(faults.PLANTED), ids=[f.replace(" ", "_") for f in faults.PLANTED])
+def test_block_lvs_fails_a_planted_fault_in_one_instance(routed, tmp_path, undamaged_copy, fault):
+    """The routed block extracted again with one instance's cell damaged (a cell the block
+    instances once, so its layout is that instance's): LVS fails, and netgen's own report says
+    why (not only the port order); the same cell written undamaged (the control) matches."""
+    run_dir = _run_folder(routed)
+    top = "stscl_wake"
+    inst, cell = faults.single_instance(run_dir / f"{top}.def", fault)
+    if cell not in undamaged_copy:
+        undamaged_copy[cell] = faults.check_block_copy(run_dir, top, cell, None, tmp_path / "control")
+    c = undamaged_copy[cell]
+    assert c["match"], f"{top}, {inst} ({cell}) extracted again undamaged: {c['reasons']}"
+    r = faults.check_block_copy(run_dir, top, cell, faults.mutation(fault, cell), tmp_path / "fault")
+    assert not r["match"], f"{top}: LVS matched with '{fault}' planted in {inst} ({cell})"
+    assert not tools.lvs_verdict(r["text"])[0], f"only the port order caught '{fault}' in {inst}: {r['reasons']}"

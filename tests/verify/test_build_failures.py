@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from stscl import build
-import faults  # tests/verify/faults.py: the damage helpers (pytest puts this folder on sys.path)
+import faults  # tests/faults.py: the damage helpers (tests/ is on sys.path: pytest puts the conftest folder there)
 
 from stscl.tech.paths import ROOT
 

@@ -1,6 +1,6 @@
 """Checks can fail: damaged copies (in a temporary folder) are caught for the right reason.
 
-The request's three planted faults (tests/verify/faults.py, ``PLANTED``) run as a fixed list
+The request's three planted faults (tests/faults.py, ``PLANTED``) run as a fixed list
 on every cell each applies to (``faults.applies``): one input's _P/_N swapped on every cell with
 a differential input, a mux's select swapped with a data input on every mux, one load's
 drain-bulk tie cut on every cell whose loads tie bulk to drain.  Each damaged copy is extracted
@@ -11,7 +11,7 @@ from functools import partial
 
 import pytest
 
-import faults  # tests/verify/faults.py: the damage helpers (pytest puts this folder on sys.path)
+import faults  # tests/faults.py: the damage helpers (tests/ is on sys.path: pytest puts the conftest folder there)
 from stscl import build
 from stscl.verify import tools
 from stscl.verify import xorcheck

@@ -10,6 +10,7 @@ The request's three planted faults (:data:`PLANTED`) and the cells each applies 
 """
 from __future__ import annotations
 
+import re
 from dataclasses import replace
 from functools import partial
 from pathlib import Path
@@ -143,3 +144,47 @@ def mutation(fault: str, name: str):
     if fault == "tie cut":
         return cut_bulk_tie
     raise KeyError(f"unknown planted fault {fault!r} (known: {', '.join(PLANTED)})")
+
+
+# ---------------------------------------------------------------------------
+# a planted fault in one instance of a routed block
+
+def block_components(def_file: Path) -> list[tuple[str, str]]:
+    """(instance, cell) of every component of a DEF, in its order."""
+    text = Path(def_file).read_text()
+    comp = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
+    return re.findall(r"^\s*-\s+(\S+)\s+(\S+)", comp, re.M)
+
+
+def single_instance(def_file: Path, fault: str) -> tuple[str, str]:
+    """(instance, cell) of the first cell ``fault`` applies to that the block instances exactly
+    once: damaging that cell's layout damages that one instance.  None such is an error."""
+    comps = block_components(def_file)
+    for cell in applies(fault):
+        inst = [i for i, c in comps if c == cell]
+        if len(inst) == 1:
+            return inst[0], cell
+    raise ValueError(f"{def_file}: no cell that '{fault}' applies to has exactly one instance")
+
+
+def check_block_copy(run: Path, top: str, cell: str, mutate, d: Path) -> dict:
+    """The routed block ``top`` of folder ``run`` (its DEF and LVS reference, stscl.flow) extracted
+    again with ``cell``'s layout damaged by ``mutate`` (``None``: undamaged, the control), then
+    compared by netgen with the block's own reference, as stscl.flow.signoff does."""
+    from stscl.flow import tclscript
+    from stscl.flow.views import cell_dir, tlef
+    from stscl.layout.mag import write_mag
+    from stscl.verify import tools
+    d = Path(d)
+    own = d / "cell"
+    own.mkdir(parents=True, exist_ok=True)
+    lay = build.generate(cell)
+    write_mag(mutate(lay) if mutate else lay, own / f"{cell}.mag")
+    cells = sorted({c for _, c in block_components(run / f"{top}.def") if c in build.LAYOUT_CELLS})
+    dirs = [own] + [cell_dir(c) for c in cells if c != cell]
+    tcl = Path(__file__).parent / "cases" / "magic_extract_block.tcl"
+    script = "\n".join(f"set {k} {tclscript.word(v)}" for k, v in
+                       (("cell_dirs", dirs), ("tlef", tlef()), ("def_file", run / f"{top}.def"), ("top", top)))
+    tools.magic(script + "\n" + tcl.read_text(), d, "extract", f"{top} with {cell} damaged: Magic extraction")
+    r = tools.netgen_lvs(d / f"{top}_lvs.spice", top, run / f"{top}_ref.spice", top, d, f"{top}: netgen LVS")
+    return {"match": r.match, "reasons": r.reasons, "text": r.text}

@@ -115,6 +115,27 @@ missing tool or `$PDK_ROOT` one `error:` line and status 2);
 `build/venv/bin/python -m stscl.views.library` merges the LEF, checks the library abutment array and rewrites
 `reports/cells.md`.
 
+### What LVS compares
+
+netgen runs with the kit's sky130A set-up (`libs.tech/netgen/sky130A_setup.tcl`: MOS W and L
+within 1 %, parallel fingers merged) against the hand-written CDL; `stscl.verify.tools` reads its
+whole report, not only the last line: a match is "Circuits match uniquely." in the final result
+and no line anywhere, at any level of a hierarchical netlist, telling of property errors, a
+mismatch or an unmatched pin (a one-instance wrapper around a cell with a W error ends with
+"Circuits match uniquely." while its cell "had property errors": that is a failure).  netgen pairs
+pins by name, so a port swapped in a CDL's `.subckt` line would still "match" while every netlist
+that instantiates the cell by position is miswired; LVS therefore also compares the port order
+of every project cell both netlists define.  One order serves every positional view:
+`celltable.port_order` (input pairs `_P`, `_N` in alphabetical order, the output pair, VBN, VBP,
+VGND, VNB, VPWR; a circuit cell its table pins), which the hand CDL follows, Magic's port indices
+follow (so the extracted `.subckt` line and the LEF list it), and the Verilog modules list (power
+pins last, under `USE_POWER_PINS`).  Liberty groups are bound by name (its `pg_pin`s come first,
+as in the kit's files); the tests hold it to the same pins.  The fault tests
+(`tests/verify/test_lvs.py`, `tests/verify/test_damage.py`, `tests/flow/test_block.py`) plant on
+copies: a W or L 1.01 % off on a pair device, the tail and a load (fails; 0.99 % matches), ports
+swapped in the `.subckt` line, and the request's three faults on every cell each applies to and
+in one instance of the routed block.
+
 ## Layout of the project
 
 One package, one room per stage; tests are grouped the same way (`tests/<room>/`).
@@ -136,8 +157,8 @@ stscl/
                 circuits/    bias cell and converters (context, device groups, bias.py, converters.py)
   build.py      python -m stscl.build [CELL...]: the one pipeline for cells, macros and damaged copies:
                 .mag -> Magic views -> Magic DRC (taps, array) -> KLayout DRC -> netgen LVS; fails loudly
-  verify/       tools.py (Magic/KLayout/netgen drivers), context.py (tap and abutment arrangements),
-                lefcheck.py, pinaccess.py, xorcheck.py (no kit copy), damage.py (planted faults)
+  verify/       tools.py (Magic/KLayout/netgen drivers, the LVS verdict and port order), context.py
+                (tap and abutment arrangements), lefcheck.py, pinaccess.py, xorcheck.py (no kit copy)
   characterize/ spice.py (ngspice runner), design.py (schematic benches -> reports/circuit.md),
                 netlists.py, arcs.py, power.py (internal energy, bias-pin capacitance), liberty.py,
                 charlib.py (Liberty from the extracted cells), sequential.py (latches, flip-flops),
@@ -159,7 +180,8 @@ platform/stscl/ the OpenROAD-flow-scripts platform (config.mk, tracks, taps, PDN
 views/          committed LEF, Liberty (tt, ss) with its decks' ngspice work (lib/stscl_counts.json) and
                 Verilog; compared with the regenerated ones by the tests
 reports/        cells.md, circuit.md, block.md, datasheet.md (written by the tools), unmet.md (by hand)
-tests/          pytest by room; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/
+tests/          pytest by room; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/;
+                faults.py: the damage helpers of the fault tests (planted faults, damaged copies)
 ```
 
 Generated views (GDS, extracted netlists, logs, routed blocks) go to `build/` and are never
