@@ -167,21 +167,26 @@ def _run_folder(routed):
 
 
 @pytest.mark.slow
-def test_block_lvs_fails_a_cell_w_error(routed, tmp_path):
+@pytest.mark.parametrize("factor", [1.0101, 1.0099], ids=["past", "inside"])
+def test_block_lvs_fails_a_cell_w_error(routed, tmp_path, factor):
     """The block's reference with scl_and2's pair device XMAP 1.01 % wider (the kit set-up
-    allows 1 %): the cell's property error, reported below the block's top, fails the block."""
+    allows 1 %): the cell's property error, reported below the block's top, fails the block;
+    0.99 % wider matches."""
     run_dir = _run_folder(routed)
     top = "stscl_wake"
     cdl = (views.CDL_DIR / "scl_and2.cdl").read_text()
-    bad = re.sub(r"^(XMAP .* W=)([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.0101:.6g}", cdl, flags=re.M)
+    bad = re.sub(r"^(XMAP .* W=)([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}", cdl, flags=re.M)
     assert bad != cdl
     (tmp_path / "scl_and2.cdl").write_text(bad)
     ref = (run_dir / f"{top}_ref.spice").read_text()
-    inc = f".include {views.CDL_DIR / 'scl_and2.cdl'}"
-    assert inc in ref, f"{run_dir / (top + '_ref.spice')} does not include {inc}"
-    (tmp_path / "ref.spice").write_text(ref.replace(inc, f".include {tmp_path / 'scl_and2.cdl'}"))
+    inc = re.findall(r"^\.include \S*/scl_and2\.cdl$", ref, re.M)
+    assert len(inc) == 1, f"{run_dir / (top + '_ref.spice')}: {len(inc)} includes of scl_and2.cdl"
+    (tmp_path / "ref.spice").write_text(ref.replace(inc[0], f".include {tmp_path / 'scl_and2.cdl'}"))
     r = tools.netgen_lvs(run_dir / f"{top}_lvs.spice", top, tmp_path / "ref.spice", top, tmp_path, "block, W error")
-    assert not r.match and any("property errors" in x for x in r.reasons), r.reasons
+    if factor > 1.01:
+        assert not r.match and any("property errors" in x for x in r.reasons), r.reasons
+    else:
+        assert r.match, r.reasons
 
 
 @pytest.fixture(scope="module")

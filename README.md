@@ -206,7 +206,7 @@ A new STSCL gate is one row of `_LOGIC` in `stscl/cells/celltable.py` (name, fun
 rails, inputs, BDD pairs, nearest hd cell) and one hand-written CDL each for the plain and the
 SFB x1 cell in `cdl/`. The layout, LEF, Liberty, Verilog, benches, datasheet rows and the block
 read the table. `tests/cells/` checks a row alone (the BDD computes the function, the CDL has the
-table's pins); `make` and `make views` do the rest. `scl_and3` and `scl_maj3` were added this way.
+table's pins in `celltable.port_order`); `make` and `make views` do the rest. `scl_and3` and `scl_maj3` were added this way.
 
 Latches and flip-flops are rows too (`seq`, `clock` and `output` name their roles, as CharLib's
 pin roles; `function` is the state taken).  `scl_dlatch` is one mux BDD: the CLK pair at the
