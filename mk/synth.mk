@@ -1,6 +1,8 @@
 # RTL synthesis onto the library (issue 14): see stscl/synth/run.py.
 #   make synth RTL=<file.v> TOP=<module>   -> build/synth/<TOP>/<TOP>.v (structural, this library's cells)
-#   make synth-check RTL=<file.v> TOP=<module>  also simulates it against the RTL (iverilog, random vectors)
+#   make synth-check RTL=<file.v> TOP=<module> [CLOCK=<port>]  also simulates it against the RTL (iverilog,
+#                         random vectors; a clocked design is clocked once a vector: CLOCK, else the port
+#                         whose converters drive the flip-flops' CLK pairs)
 # SYNTH_CLUSTER=<n>: cells per bias cell (default: stscl.synth.run.CLUSTER)
 .PHONY: synth synth-check
 synth: $(STAMP)
@@ -8,4 +10,4 @@ synth: $(STAMP)
 	$(PYTHON) -m stscl.synth $(RTL) --top $(TOP) $(if $(SYNTH_CLUSTER),--cluster $(SYNTH_CLUSTER))
 
 synth-check: synth
-	$(PYTHON) -m stscl.synth.equiv $(RTL) --top $(TOP)
+	$(PYTHON) -m stscl.synth.equiv $(RTL) --top $(TOP) $(if $(CLOCK),--clock $(CLOCK))

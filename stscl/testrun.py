@@ -110,6 +110,19 @@ def background_lines(since: float = 0.0) -> list[str]:
                        f"{c['compared']} bits compared, {len(c['bad'])} wrong")
         else:
             out.append(f"stage wake_detect RTL through ORFS (background): no {chk}")
+    chk = paths.BUILD / "orfs" / "wake_seq.check.json"
+    if ran(paths.BUILD / "orfs_seq.bg.log"):
+        if chk.is_file():
+            r = json.loads(chk.read_text())
+            o, s, t = r["orfs"], r["signoff"], r["signoff"].get("timing", {})
+            slack = ", ".join(f"{c} setup {t[c]['setup_ff']:.0f} / hold {t[c]['hold_ff']:.0f} ns" for c in ("tt", "ss")
+                              if c in t and t[c].get("setup_ff") is not None and t[c].get("hold_ff") is not None)
+            out.append(f"stage wake_seq clocked design through ORFS (background): ORFS {o.get('seconds', '?')} s, "
+                       f"{sum(o['cells'].values())} cells, route violations {o['route_violations']}, KLayout "
+                       f"{o['klayout_drc']}, Magic {s['magic']['drc']}, LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, "
+                       f"{slack or 'no flip-flop slack'}, {len(t.get('failures', []))} timing failures")
+        else:
+            out.append(f"stage wake_seq clocked design through ORFS (background): no {chk}")
     return out
 
 

@@ -8,12 +8,13 @@ import pytest
 from stscl import build
 from stscl.tech import paths
 
-# The three longest pieces of the run are started in the background when the session starts
+# The longest pieces of the run are started in the background when the session starts
 # and run beside the single-threaded tests (CI has 2 cores; each of them alone is a third to a
 # half of the run): the Liberty regeneration
 # (tests/views/test_views.py::test_committed_liberty_equals_regenerated), the block flow of
 # stscl_wake (tests/flow/test_block.py, build/block/result.json) and the wake detector RTL
-# through ORFS (tests/flow/test_platform.py, build/orfs/wake_detect.check.json).  A test that
+# through ORFS (tests/flow/test_platform.py, build/orfs/wake_detect.check.json), and the clocked
+# design wake_seq through ORFS and sign-off (the same file, build/orfs/wake_seq.check.json).  A test that
 # needs one waits for it; one whose test is not in the session is not started.
 REGEN = build.BUILD / "lib_regen"
 REGEN_TEST = "test_committed_liberty_equals_regenerated"
@@ -21,6 +22,8 @@ BLOCK_TEST = "test_block_routes_clean"
 ORFS_TEST = "test_orfs_routes_the_wake_detector_rtl"
 ORFS_JSON = build.BUILD / "orfs" / "wake_detect.check.json"
 ORFS_VECTORS = 24  # CI time: 24 of the CLI's 40
+SEQ_TEST = "test_orfs_signs_off_the_clocked_design"
+SEQ_JSON = build.BUILD / "orfs" / "wake_seq.check.json"
 
 
 def _jobs():
@@ -34,6 +37,9 @@ def _jobs():
                     [sys.executable, "-m", "stscl.flow.orfs", "wake_detect", "--rtl",
                      str(paths.CASES / "wake_detect.v"), "--check", str(ORFS_JSON), "--vectors", str(ORFS_VECTORS)],
                     [ORFS_JSON]),
+        SEQ_TEST: (build.BUILD / "orfs_seq.bg.log",
+                   [sys.executable, "-m", "stscl.flow.orfs", "wake_seq", "--rtl", str(paths.CASES / "wake_seq.v"),
+                    "--check", str(SEQ_JSON), "--vectors", "0"], [SEQ_JSON]),
     }
 
 

@@ -55,6 +55,18 @@ def prepare(cells=None, log=print) -> Path:
     return PREP
 
 
+def _prepared(log=print) -> Path:
+    """build/platform/, written once: two flows started together (CI's background jobs) wait for
+    the one that writes it (a lock file), and neither replaces it under the other."""
+    import fcntl
+    paths.BUILD.mkdir(parents=True, exist_ok=True)
+    with open(paths.BUILD / "platform.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (PREP / "stscl_cells.lef").is_file():
+            prepare(log=log)
+    return PREP
+
+
 LYT = "stscl.lyt"  # the KLayout technology ORFS streams the routed DEF out with (config.mk)
 PIN_METALS = ("met1", "met2", "met3", "met4", "met5")
 
@@ -107,17 +119,20 @@ def pins_undrawn(gds: Path) -> int:
     return n
 
 
-def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: float) -> Path:
-    """The design config a user writes for a block (here written for them)."""
+def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: float, sdc_in: Path | None = None,
+                  clock: str | None = None) -> Path:
+    """The design config a user writes for a block (here written for them): the user's SDC when
+    given, else :func:`stscl.flow.blocktiming.write_sdc` (the clock on the clock port of a
+    sequential netlist)."""
+    from stscl.flow import blocktiming
     run.mkdir(parents=True, exist_ok=True)
     sdc = run / "constraint.sdc"
-    sdc.write_text(
-        "# STSCL block: no clock in a combinational block; a virtual clock times port to port\n"
-        f"create_clock -name vclk -period {period_ns:g}\n"
-        "set_input_delay 0 -clock vclk [delete_from_list [all_inputs] [get_ports IREF*]]\n"
-        "set_output_delay 0 -clock vclk [all_outputs]\n"
-        "set_input_transition 30 [all_inputs]\n"
-        "set_load 0.005 [all_outputs]\n")
+    if sdc_in:
+        if not Path(sdc_in).is_file():
+            raise FlowError(f"{sdc_in}: no such SDC file")
+        shutil.copyfile(sdc_in, sdc)
+    else:
+        blocktiming.write_sdc(sdc, netlist, period_ns, clock)
     # tap columns from the netlist's cells (the bias cells are pre-placed), LU.2-checked
     pitch, _ = taps.tap_pitch(sorted(c for c in _cells(netlist) if c != BIAS))
     cfg = run / "config.mk"
@@ -136,18 +151,17 @@ def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: fl
 
 
 def run_orfs(top: str, netlist: Path | None = None, util: float = 0.35, period_ns: float = 20000.0,
-             log=print) -> dict:
+             log=print, sdc: Path | None = None, clock: str | None = None) -> dict:
     flow = os.environ.get("FLOW_HOME")
     if not flow or not (Path(flow) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder")
     netlist = Path(netlist) if netlist else paths.BUILD / "synth" / top / f"{top}.v"
     if not netlist.is_file():
         raise FlowError(f"{netlist} missing: run `make synth RTL=... TOP={top}` first")
-    if not (PREP / "stscl_cells.lef").is_file():
-        prepare(log=log)
+    _prepared(log)
     run = RUNS / top
     shutil.rmtree(run, ignore_errors=True)
-    cfg = design_config(top, netlist, run, util, period_ns)
+    cfg = design_config(top, netlist, run, util, period_ns, sdc, clock)
     t0 = time.time()
     env = {**os.environ, "WORK_HOME": str(run), "NUM_CORES": "2"}
     log(f"[{top}] ORFS (make -f $FLOW_HOME/Makefile DESIGN_CONFIG={cfg}) ...")
@@ -236,20 +250,48 @@ def signoff(top: str, log=print) -> dict:
     res = {"magic": so.run_magic(d, top, cells)}
     res["lvs"] = so.run_lvs(d, top, cells)
     res["bias"] = so.bias_reach(d, top)
+    res["timing"] = timing(top)
     (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
     return res
 
 
+def timing(top: str) -> dict:
+    """OpenSTA on the routed block at tt and ss with ORFS's SPEF and the block's SDC
+    (:mod:`stscl.flow.blocktiming`): slack, slew/capacitance/fan-out violators, skew, insertion
+    delay, and ``failures`` (one line per violation, naming the pin)."""
+    from stscl.characterize.liberty import lib_path
+    from stscl.flow import blocktiming
+    run = RUNS / top
+    base = run / "results" / "stscl" / top / "base"
+    d = run / "timing"
+    d.mkdir(exist_ok=True)
+    spef = base / "6_final.spef"
+    seq = any(c in blocktiming.SEQ for c in _cells(base / "6_final.v"))
+    out = {"sequential": seq, "spef": spef.is_file()}
+    fails = []
+    for corner in ("tt", "ss"):
+        r = blocktiming.check(d, top, base / "6_final.v", run / "constraint.sdc", lib_path(corner), corner,
+                              spef if spef.is_file() else None)
+        out[corner] = r
+        fails += blocktiming.failures(r, seq)
+    if not spef.is_file():
+        fails.append(f"{top}: no SPEF from ORFS ({spef}): timing without parasitics is no sign-off")
+    out["failures"] = fails
+    return out
+
+
 def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None) -> dict:
     """RTL -> `make synth` -> ORFS -> sign-off -> ngspice on the extracted block against the RTL
-    (:mod:`stscl.flow.rtlcheck`, tt): every result, no verdict (the tests judge it).  ``out``:
+    (:mod:`stscl.flow.rtlcheck`, tt; none with ``vectors`` 0): every result, no verdict (the tests
+    judge it; ``signoff.timing.failures`` lists the timing violations).  ``out``:
     also written there as JSON, whole or not at all (CI runs this in the background)."""
     from stscl.flow import rtlcheck
     from stscl.synth import run as synth
-    synth.synthesise([Path(rtl)], top, log=lambda *a, **k: None)
-    res = {"orfs": run_orfs(top)}
+    rep = synth.synthesise([Path(rtl)], top, log=lambda *a, **k: None)
+    res = {"synth": rep, "orfs": run_orfs(top)}
     res["signoff"] = signoff(top)
-    res["rtlcheck"] = rtlcheck.check([Path(rtl)], top, "tt", n=vectors)
+    if vectors:
+        res["rtlcheck"] = rtlcheck.check([Path(rtl)], top, "tt", n=vectors)
     if out:
         tmp = Path(out).with_suffix(".tmp")
         tmp.write_text(json.dumps(res, indent=1, default=str))
@@ -262,7 +304,10 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python -m stscl.flow.orfs")
     ap.add_argument("top", nargs="?")
     ap.add_argument("--netlist", type=Path)
-    ap.add_argument("--util", type=float, default=0.35)
+    ap.add_argument("--util", type=float, default=0.35, help="core utilisation (default 0.35)")
+    ap.add_argument("--sdc", type=Path, help="the block's SDC (default: written by stscl/flow/blocktiming.py)")
+    ap.add_argument("--clock", help="the clock port (default: the port whose converters clock the flip-flops)")
+    ap.add_argument("--period", type=float, default=20000.0, help="clock period in ns (default 20000)")
     ap.add_argument("--prepare", action="store_true", help="only write build/platform/")
     ap.add_argument("--signoff", action="store_true", help="also Magic DRC and netgen LVS of the result")
     ap.add_argument("--rtl", type=Path, help="with --check: synthesise this RTL first")
@@ -280,14 +325,17 @@ def main(argv: list[str]) -> int:
         if a.prepare or not a.top:
             prepare()
             return 0
-        r = run_orfs(a.top, a.netlist, a.util)
+        r = run_orfs(a.top, a.netlist, a.util, a.period, sdc=a.sdc, clock=a.clock)
         if a.signoff:
             r["signoff"] = signoff(a.top)
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(json.dumps(r, indent=1))
-    return 0
+    fails = r.get("signoff", {}).get("timing", {}).get("failures", [])
+    for f in fails:
+        print(f"FAIL {a.top}: timing: {f}", file=sys.stderr)
+    return 1 if fails else 0
 
 
 if __name__ == "__main__":

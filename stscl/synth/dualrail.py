@@ -59,6 +59,7 @@ class Netlist:
     insts: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     irefs: list = field(default_factory=list)
+    fanout: list = field(default_factory=list)  # nets given a buffer tree (stscl.synth.fanout)
 
     def cells_used(self) -> dict[str, int]:
         out: dict[str, int] = {}
@@ -117,8 +118,10 @@ def _port_bit(name: str, p: dict, k: int) -> str:
     return f"{name}[{off + k}]"
 
 
-def build(mod: dict, top: str, rtl: str, cluster: int) -> Netlist:
-    """The dual-rail netlist of Yosys JSON module ``mod``."""
+def build(mod: dict, top: str, rtl: str, cluster: int, limits=None) -> Netlist:
+    """The dual-rail netlist of Yosys JSON module ``mod``; with ``limits``
+    (:func:`stscl.synth.fanout.limits`) every pair over its driver's load limit gets the
+    library's buffer tree (:func:`stscl.synth.fanout.buffer_tree`, listed in ``nl.fanout``)."""
     nl = Netlist(top, [])
     names = _bit_names(mod)
     used_names: set[str] = set()
@@ -224,6 +227,19 @@ def build(mod: dict, top: str, rtl: str, cluster: int) -> Netlist:
                 raise SynthError(f"{where}: {why}")
             nl.insts.append(Inst(f"out_{_ident(pname)}_{k}", S2C, {"A_P": pr.p, "A_N": pr.n,
                                                                     "X": _port_bit(_ident(pname), p, k)}))
+    if limits is not None:
+        from stscl.synth import fanout
+
+        def add(cell: str, conn: dict, name: str) -> Inst:
+            inst = Inst(fresh(name), cell, conn)
+            nl.insts.append(inst)
+            return inst
+
+        def pair(base: str) -> tuple[str, str]:
+            b = fresh(base)
+            nl.wires += [f"{b}_p", f"{b}_n"]
+            return f"{b}_p", f"{b}_n"
+        nl.fanout = fanout.buffer_tree(nl, limits, pair, add)
     _bias(nl, cluster)
     return nl
 

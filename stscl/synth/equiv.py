@@ -4,7 +4,8 @@ models, views/verilog/stscl.v) against its RTL on the same random vectors (iveri
     python -m stscl.synth.equiv RTL.v --top TOP [--netlist build/synth/TOP/TOP.v] [-n 2000] [--clock CLK]
 
 Every input port bit gets a random value per vector (IREF ports: 1, the reference
-current present); with ``--clock`` the clock rises once per vector after the inputs
+current present); with a clock (``--clock``, else the port whose converters drive the
+flip-flops' CLK pairs, found in the netlist) the clock rises once per vector after the inputs
 settle and the outputs are compared just before the next rise.  Any output bit that
 differs, or is x/z in the netlist, is a mismatch naming the vector; a vector whose RTL output
 is itself x (a register before its first clear) is not compared.
@@ -123,7 +124,19 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--clock")
     a = ap.parse_args(argv)
-    r = check(a.rtl, a.top, a.netlist, a.n, a.seed, a.clock)
+    clock = a.clock
+    if clock is None:  # a sequential netlist: the port whose converters clock its flip-flops
+        from stscl.flow.blocktiming import clock_port
+        from stscl.flow.views import FlowError
+        net = a.netlist or OUT / a.top / f"{a.top}.v"
+        try:
+            clock = clock_port(net) if Path(net).is_file() else None
+        except FlowError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
+        if clock:
+            print(f"{a.top}: clock {clock} (the port whose converters clock the flip-flops; --clock names another)")
+    r = check(a.rtl, a.top, a.netlist, a.n, a.seed, clock)
     if not r["checked"]:
         print(f"{a.top}: no vector had a known RTL output")
         return 1

@@ -125,7 +125,9 @@ def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: 
                              f"cell in {lib.name} (no cell with an ff group)")
         if c["type"].startswith("$"):
             raise SynthError(f"{src}: {c['type']} ({cname.lstrip(chr(92))}) could not be mapped onto the library")
-    nl = dualrail.build(mod, top, str(rtl[0]), cluster)
+    from stscl.synth import fanout
+    limits = fanout.limits([lib, lib_path("ss")] if lib == lib_path("tt") else [lib])
+    nl = dualrail.build(mod, top, str(rtl[0]), cluster, limits)
     text = nl.verilog(f"synthesised by stscl.synth from {', '.join(p.name for p in rtl)} onto the stscl cells "
                       f"({lib.name}); do not edit")
     target = out_dir / f"{top}.v"
@@ -138,10 +140,14 @@ def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: 
     rep = {"top": top, "netlist": str(target), "cells": cells, "gates": gates,
            "bias_cells": cells.get(dualrail.BIAS, 0), "irefs": nl.irefs, "cluster": cluster,
            "swaps_folded": sum(1 for c in mod["cells"].values() if c["type"] == libview.SWAP),
-           "seconds": round(time.time() - t0, 2), "liberty": str(lib), "sequential_cells": view["sequential"]}
+           "seconds": round(time.time() - t0, 2), "liberty": str(lib), "sequential_cells": view["sequential"],
+           "fanout": nl.fanout}
     (out_dir / "report.txt").write_text(json.dumps(rep, indent=1) + "\n")
     log(f"{target}: {gates} gates, {rep['bias_cells']} bias cell(s), cells {cells} "
         f"({rep['swaps_folded']} inversions folded into rail swaps; {rep['seconds']} s)")
+    for f in nl.fanout:
+        log(f"  fan-out: {f['net']}{' (clock)' if f['clock'] else ''}: {f['sinks']} sinks, {f['load_pf'] * 1e3:.1f} fF "
+            f"on {f['driver']} (limit {f['limit_pf'] * 1e3:.1f} fF) -> {f['tree']}, depth {f['depth']}")
     if not view["sequential"]:
         log(f"note: {lib.name} has no flip-flop (no cell with an ff group): sequential RTL cannot be mapped yet")
     return rep

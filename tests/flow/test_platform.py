@@ -113,3 +113,37 @@ def test_orfs_routes_the_wake_detector_rtl(background_wait):
     assert s["lvs"]["match"], s["lvs"]["final"]
     assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]
     assert c["compared"] >= 60 and not c["bad"], c["bad"][:5]
+    t = s["timing"]
+    assert t["sequential"] and t["spef"] and t["failures"] == [], t["failures"][:5]
+
+
+@pytest.mark.slow
+def test_orfs_signs_off_the_clocked_design(background_wait):
+    """A clocked RTL design of 32 flip-flops (tests/cases/wake_seq.v) -> make synth (the library's
+    buffer tree on the clock and every net past its driver's limit, stscl/synth/fanout.py) ->
+    ORFS with the clock on its port -> Magic DRC 0, KLayout 0, LVS match, bias reach; OpenSTA on
+    the routed block with ORFS's SPEF at tt and ss: flip-flop-to-flip-flop setup and hold timed
+    with positive slack, 0 max-slew, max-capacitance and max-fan-out violations."""
+    rc, log = background_wait("test_orfs_signs_off_the_clocked_design")  # tests/conftest.py
+    out = paths.BUILD / "orfs" / "wake_seq.check.json"
+    if rc is None:  # not started with the session: run it here
+        orfs.rtl_to_checked_block(CASES / "wake_seq.v", "wake_seq", 0, out)
+    assert out.is_file(), f"RTL -> ORFS -> sign-off stopped (build/orfs_seq.bg.log):\n{log}"
+    res = json.loads(out.read_text())
+    y, r, s = res["synth"], res["orfs"], res["signoff"]
+    assert y["cells"].get("scl_dff", 0) >= 32, y["cells"]
+    clk = [f for f in y["fanout"] if f["clock"]]
+    assert clk and clk[0]["depth"] >= 1, y["fanout"]
+    assert r["route_violations"] == 0, r
+    assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
+    assert r["klayout_drc"] == 0 and r["pins_undrawn"] == 0, r["klayout_summary"]
+    assert s["magic"]["drc"] == 0, s["magic"]["summary"]
+    assert s["lvs"]["match"], s["lvs"]["final"]
+    assert not s["bias"]["bad"], s["bias"]
+    t = s["timing"]
+    assert t["sequential"] and t["spef"], t
+    assert t["failures"] == [], t["failures"][:5]
+    for corner in ("tt", "ss"):
+        c = t[corner]
+        assert c["ff_paths"] and c["setup_ff"] > 0 and c["hold_ff"] > 0, c
+        assert c["latency_max"] is not None and c["skew"] is not None, c

@@ -1,0 +1,62 @@
+# OpenSTA timing verdict of a routed block (stscl/flow/blocktiming.py writes the `set` preamble):
+# lib (our Liberty of the corner), verilog (routed netlist without tap/fill), top, spef (or
+# empty), sdc (the block's constraints).  Prints KEY value lines and the check-type report.
+read_liberty $lib
+read_verilog $verilog
+link_design $top
+set n 0
+foreach inst [get_cells *] {
+    set ref [get_property $inst ref_name]
+    if {[llength [get_lib_cells -quiet */$ref]] == 0} { puts "UNLINKED_CELL [get_name $inst] $ref"; incr n }
+}
+puts "UNLINKED $n"
+if {$spef ne ""} { read_spef $spef }
+read_sdc $sdc
+set_propagated_clock [all_clocks]
+proc worst {delay args} {
+    set p [lindex [find_timing_paths -path_delay $delay -sort_by_slack {*}$args] 0]
+    if {$p eq ""} { return none }
+    return [get_property $p slack]
+}
+set regs_ck [all_registers -clock_pins]
+set regs_d [all_registers -data_pins]
+if {[llength $regs_ck] && [llength $regs_d]} {
+    set ff [find_timing_paths -path_delay max -from $regs_ck -to $regs_d -group_path_count 100000]
+    puts "FF_PATHS [llength $ff]"
+    puts "SETUP_FF [worst max -from $regs_ck -to $regs_d]"
+    puts "HOLD_FF [worst min -from $regs_ck -to $regs_d]"
+} else {
+    puts "FF_PATHS 0"
+    puts "SETUP_FF none"
+    puts "HOLD_FF none"
+}
+puts "SETUP_ALL [worst max]"
+puts "HOLD_ALL [worst min]"
+# clock insertion delay (arrival at the register clock pins, the clock launched at 0) and skew
+set lmin {}
+set lmax {}
+foreach pin $regs_ck {
+    set a [get_property $pin arrival_min_rise]
+    set b [get_property $pin arrival_max_rise]
+    if {[string is double -strict $a] && [string is double -strict $b]} { lappend lmin $a; lappend lmax $b }
+}
+if {[llength $lmin]} {
+    set lo [lindex [lsort -real $lmin] 0]
+    set hi [lindex [lsort -real $lmax] end]
+    puts "LATENCY_MIN $lo"
+    puts "LATENCY_MAX $hi"
+    puts "SKEW [expr {$hi - $lo}]"
+} else {
+    puts "LATENCY_MIN none"
+    puts "LATENCY_MAX none"
+    puts "SKEW none"
+}
+report_checks -path_delay max -digits 1
+report_checks -path_delay min -digits 1
+puts CHECKS_WORST
+report_check_types -max_slew -max_capacitance -max_fanout -digits 3
+puts CHECKS_VIOLATORS
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 3
+puts CHECKS_END
+puts TIMING_DONE
+exit

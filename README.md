@@ -392,7 +392,21 @@ give `x` when a pair is known bad (both rails equal, or one floating), a bias pi
 (with `USE_POWER_PINS`) a supply is wrong; an `x` input goes through the function (so a register
 cleared by logic leaves `x`), and a flip-flop takes its data when the clock pair goes from (0, 1)
 to (1, 0), not on the delta-cycle `x` of a pair swapping. Drive `IREF` = 1 in a test bench and
-start the clock low.
+start the clock low. `make synth-check` clocks a sequential design once a vector (the port whose
+converters drive the flip-flops' CLK pairs, or `CLOCK=<port>`).
+
+**Fan-out and the clock tree.** No tool buffers an STSCL net (the platform keeps ORFS's resizer
+off every net of a cell of this library, and CTS knows no differential clock), so `make synth`
+builds the tree itself (`stscl/synth/fanout.py`): every pair whose load (the sink pins'
+Liberty capacitance, the larger of tt and ss, plus 2 fF of wire a sink) is over its driver's
+limit is split, the clock first. A driver's limit is the load at which its tt/ss output transition
+reaches half the inputs' `max_transition` (1500 of 3000 ns), at most half its `max_capacitance`
+(~31 fF for `cmos2scl` and `scl_buf`, 50 fF for `scl_buf_sfb_4`). Behind a `cmos2scl` on an input
+port (the clock, a reset) the converter is repeated, one per group of sinks, all on the port: the
+clock tree is one converter deep and the CMOS port net carries the fan-out. Any other net gets a
+tree of buffers of its level (`scl_buf`; `scl_buf_sfb_4` on an SFB net). Each buffer or converter
+adds its tail current (~10 nA). `build/synth/<TOP>/report.txt` lists each net, its load, limit,
+tree and depth; skew and insertion delay come from OpenSTA on the routed block.
 
 **Place and route with OpenROAD-flow-scripts.** `platform/stscl/` is an ORFS platform: the
 kit's hd tech LEF, LEF, Liberty and GDS read from `$PDK_ROOT`, this library's LEF (the detailed
@@ -415,12 +429,14 @@ export SDC_FILE            = <your constraint.sdc>
 export CORE_UTILIZATION    = 35
 ```
 
-then `make platform` once here (the cells' GDS and detailed LEF into `build/platform/`) and
+then `make platform` once here (the GDS and detailed LEF of the cells `make` built, into
+`build/platform/`) and
 `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<that config.mk>`. `make orfs TOP=<module>`
 (`python -m stscl.flow.orfs`) writes such a config under `build/orfs/<TOP>/`, runs ORFS to
 `results/stscl/<TOP>/base/6_final.gds`, checks that the routed netlist holds exactly the
-synthesised instances and runs KLayout's sky130A_mr.drc on the GDS; `--signoff` adds Magic
-DRC, extraction and netgen LVS of the routed block (the block flow's own steps), and
+synthesised instances and runs KLayout's sky130A_mr.drc on the GDS; `--signoff` (`SIGNOFF=1`)
+adds Magic DRC, extraction and netgen LVS of the routed block (the block flow's own steps) and the
+timing verdict below, and
 `python -m stscl.flow.rtlcheck <rtl.v> --top <TOP>` then runs ngspice on that extracted block
 (devices and routing capacitance) against the RTL: seeded random vectors, each clocked in,
 simulated by iverilog on the RTL and as CMOS PWL sources on the block, every output bit
@@ -446,4 +462,20 @@ shape is left undrawn. synth_alu at 25 / 30 / 40 / 50 % utilisation: 0 route vio
 Magic 0, LVS match, every pin drawn (worst path 3469 / 3556 / 3357 / 3406 ns; ORFS 246 / 218 / 193 / 187 s).
 IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
 taps for open pins).
+
+**Constraints and the timing verdict.** `make orfs` takes your SDC (`SDC=<file>`) or writes one
+(`stscl/flow/blocktiming.py`): a sequential netlist gets its clock on its clock port (the port
+whose converters drive the flip-flops, or `CLOCK=<port>`), period `PERIOD` (default 20000 ns,
+50 kHz), the other inputs changing half a period after the rising edge (`set_input_delay`
+period/2: launched on the falling edge, a few µs of tree insertion delay away from the sampling
+edge), outputs sampled at the next rising edge (`set_output_delay` 0), input transition 30 ns,
+output load 5 fF, `set_max_fanout 16`; a combinational one a virtual clock (port to port). The
+clock then reaches every flip-flop through its converter (OpenSTA propagates it through
+`cmos2scl`), so setup and hold are timed flip-flop to flip-flop. ORFS's CTS finds no register on
+the CMOS clock net and leaves it alone; the routed netlist holds the synthesised instances only.
+With `SIGNOFF=1` OpenSTA reads the routed netlist and ORFS's SPEF at tt and ss and reports the
+worst setup and hold slack (flip-flop to flip-flop, and every path), the max-slew,
+max-capacitance and max-fan-out violators, and the clock's insertion delay and skew (the arrival
+at the flip-flops' CLK_P pins); any violation, a negative slack or a sequential block with no
+flip-flop-to-flip-flop path fails the flow with one line naming the pin.
 
