@@ -71,6 +71,10 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 # tapcell.tcl derives it from the widest cell placed; bias cells are pre-placed (tapcell.tcl)
 export STSCL_TAP_PITCH ?=
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/dont_touch.tcl
+# the clock tree is the library's own (make synth): CTS runs without the clocks (cts_pre.tcl),
+# which are read back after it (cts_post.tcl)
+export PRE_CTS_TCL ?= $(PLATFORM_DIR)/cts_pre.tcl
+export POST_CTS_TCL ?= $(PLATFORM_DIR)/cts_post.tcl
 # Bias clusters stay as `make synth` made them (at most 16 cells per bias cell, the number the
 # Liberty is characterised with).  A large block may reconnect every gate to the nearest bias cell
 # after global placement (shorter VBN/VBP nets; the 200-gate block routed only so) with

@@ -27,7 +27,7 @@ from stscl.flow.views import FlowError
 from stscl.verify import tools
 
 PERIOD_NS = 20000.0
-MAX_FANOUT = 16
+MAX_FANOUT = 16  # = the bias cluster (stscl.synth.run.CLUSTER): one bias cell's VBN/VBP feeds at most 16 cells
 SEQ = ("scl_dff", "scl_dffr", "scl_dlatch")
 _INST = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", re.S | re.M)
 _CONN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
@@ -115,6 +115,10 @@ def parse(out: str, corner: str) -> dict:
         if not m:
             raise FlowError(f"OpenSTA timing {corner}: no {key} line in its output")
         r[key.lower()] = _num(m.group(1))
+    m = re.search(r"^CLOCK_SLEW (\S+) (\S+)$", out, re.M)
+    if not m:
+        raise FlowError(f"OpenSTA timing {corner}: no CLOCK_SLEW line in its output")
+    r["clock_slew"], r["clock_slew_pin"] = _num(m.group(1)), m.group(2)
     for mark in ("CHECKS_WORST", "CHECKS_VIOLATORS", "CHECKS_END"):
         if mark not in out:
             raise FlowError(f"OpenSTA timing {corner}: no {mark} section in its output")

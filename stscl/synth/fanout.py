@@ -115,14 +115,15 @@ _OUTPUTS = ("X_P", "Q_P")
 
 
 def _groups(items: list, size: list[float], limit: float) -> list[list]:
-    """``items`` in order, cut into as few balanced runs as keep each run's size <= ``limit``."""
+    """``items`` in order, cut into as few runs as keep each run's size <= ``limit``, their
+    lengths as equal as they can be (equal loads: equal delays, the tree's skew small)."""
+    n = len(items)
     k = max(1, math.ceil(sum(size) / limit))
     while True:
-        per = math.ceil(len(items) / k)
-        runs = [items[j:j + per] for j in range(0, len(items), per)]
-        sizes = [sum(size[j:j + per]) for j in range(0, len(items), per)]
-        if max(sizes) <= limit or per == 1:
-            return runs
+        cuts = [round(j * n / k) for j in range(k + 1)]
+        runs = [(a, b) for a, b in zip(cuts, cuts[1:]) if b > a]
+        if all(sum(size[a:b]) <= limit for a, b in runs) or k >= n:
+            return [items[a:b] for a, b in runs]
         k += 1
 
 

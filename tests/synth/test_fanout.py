@@ -51,6 +51,10 @@ def _loads(netlist: Path, lim) -> dict:
     return out
 
 
+def test_max_fanout_is_the_bias_cluster():
+    assert bt.MAX_FANOUT == synth.CLUSTER
+
+
 def test_limits_from_the_liberty(limits):
     """Target 1500 ns (half the inputs' 3000 ns max_transition); a plain driver's limit is the
     load where its tt/ss transition table reaches it (~30 fF), an SFB x4's its half max_capacitance."""
@@ -150,6 +154,7 @@ LATENCY_MIN 100
 LATENCY_MAX 100.5
 FF_PATHS 4
 UNLINKED 0
+CLOCK_SLEW 1200 g1/CLK_P
 CHECKS_WORST
 max slew
 
@@ -172,7 +177,7 @@ def test_one_pin_over_the_limit_is_named():
     assert f == ["tt: max slew at a/X_P: 3000.1 against the limit 3000"], f
 
 
-@pytest.mark.parametrize("cut", ["HOLD_FF 6.0\n", "CHECKS_END\n", "CHECKS_VIOLATORS\n"])
+@pytest.mark.parametrize("cut", ["HOLD_FF 6.0\n", "CHECKS_END\n", "CHECKS_VIOLATORS\n", "CLOCK_SLEW 1200 g1/CLK_P\n"])
 def test_garbled_report_is_an_error(cut):
     text = _REPORT.format(s1="1", k1="1", st1="MET", viol="").replace(cut, "")
     with pytest.raises(FlowError):
@@ -202,3 +207,14 @@ def test_sdc_of_a_sequential_and_a_combinational_netlist(treed, tmp_path):
                     "  scl2cmos out_x_0 (.A_P(p), .A_N(n), .X(x));\nendmodule\n")
     st = bt.write_sdc(tmp_path / "c.sdc", comb)
     assert st["clock"] is None and "create_clock -name vclk -period 20000\n" in (tmp_path / "c.sdc").read_text()
+
+
+def test_two_clock_ports_are_an_error_naming_both(tmp_path):
+    v = tmp_path / "two.v"
+    v.write_text("module t (a, b);\n  input a, b;\n  cmos2scl ca (.A(a), .X_P(ap), .X_N(an));\n"
+                 "  cmos2scl cb (.A(b), .X_P(bp), .X_N(bn));\n"
+                 "  scl_dff f0 (.CLK_P(ap), .CLK_N(an), .D_P(bp), .D_N(bn), .Q_P(q0), .Q_N(q1));\n"
+                 "  scl_dff f1 (.CLK_P(bp), .CLK_N(bn), .D_P(ap), .D_N(an), .Q_P(q2), .Q_N(q3));\nendmodule\n")
+    with pytest.raises(FlowError, match="a, b"):
+        bt.clock_port(v)
+    assert bt.write_sdc(tmp_path / "x.sdc", v, clock="a")["clock"] == "a"  # the user names it

@@ -51,6 +51,16 @@ if {[llength $lmin]} {
     puts "LATENCY_MAX none"
     puts "SKEW none"
 }
+# the worst slew at a register clock pin (the clock tree's figure beside the check-type report)
+set ws -1
+set wp none
+foreach pin $regs_ck {
+    foreach q {slew_max_rise slew_max_fall} {
+        set v [get_property $pin $q]
+        if {[string is double -strict $v] && $v > $ws} { set ws $v; set wp [get_full_name $pin] }
+    }
+}
+puts "CLOCK_SLEW [expr {$ws < 0 ? "none" : $ws}] $wp"
 report_checks -path_delay max -digits 1
 report_checks -path_delay min -digits 1
 puts CHECKS_WORST

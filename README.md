@@ -441,9 +441,21 @@ timing verdict below, and
 (devices and routing capacitance) against the RTL: seeded random vectors, each clocked in,
 simulated by iverilog on the RTL and as CMOS PWL sources on the block, every output bit
 compared before the clock falls. The wake-up detector `tests/cases/wake_detect.v` (CI:
-`tests/flow/test_platform.py`): 29 gates, 7 scl_dff, 11 + 3 converters, 3 bias cells (VBN
-fan-out 14/14/15); ORFS 231 s, 0 route violations, KLayout 0, Magic 0, LVS match; ngspice at
-tt, 40 vectors, 120 output bits, 0 wrong, every output within 1 mV of a rail. Measured on
+`tests/flow/test_platform.py`): 29 gates, 7 scl_dff, 13 + 3 converters (its clock on 3
+`cmos2scl`, 2/3/2 flip-flops each), 3 bias cells (VBN fan-out 15/15/15), 48 cells, 4444 µm²;
+ORFS 81 s, 0 route violations, KLayout 0, Magic 0, LVS match; OpenSTA with the SPEF, tt / ss:
+setup slack flip-flop to flip-flop 17761 / 17765 ns, hold 881 / 876 ns, clock insertion delay
+471–667 ns, skew 196 ns, worst clock-pin slew 1185 ns (limit 3000), 0 slew, capacitance or
+fan-out violations; ngspice at tt, 24 vectors, 72 output bits, 0 wrong (18 Dec,
+`python -m stscl.flow.orfs wake_detect --rtl tests/cases/wake_detect.v --check ... --vectors 24`
+on 4 cores of an otherwise idle machine, the tree of commit "Clocked blocks"). The clocked CI
+design `tests/cases/wake_seq.v` (16-bit pattern shift register and 16-bit hit counter, 32
+scl_dff): 105 gates, its clock on 11 `cmos2scl` (256 fF of clock pins split 3/3/…/2), its
+synchronous reset on 4, 134 cells, 13161 µm²; ORFS 108 s, route 0, KLayout 0, Magic 0, LVS
+match; tt / ss setup slack 13189 / 13151 ns, hold 560 / 557 ns, insertion delay 470–677 ns,
+skew 207 ns, worst clock-pin slew 1204 ns, 0 violations (same run, `--vectors 0`). Synthesised
+without the tree (a deliberate bug applied to a copy, `tests/synth/test_fanout.py`) its clock
+converter fails max slew and max capacitance before layout. Measured on
 `tests/cases/synth_alu.v` (4-bit add/subtract, compare, parity, selector): 45 gates, 11 + 9
 converters, 5 bias cells of 13 cells each; 70 cells, 4482 µm² (with 179 taps 4706 µm²), core
 12568 µm²; 0 route violations, KLayout 0, Magic 0, LVS "Circuits match uniquely", every VBN/VBP
