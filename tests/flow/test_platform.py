@@ -18,13 +18,14 @@ CASES = paths.ROOT / "tests" / "cases"
 
 def test_platform_reads_the_kit_never_copies_it():
     files = sorted(p.name for p in PLATFORM.iterdir())
-    assert files == ["config.mk", "dont_touch.tcl", "fastroute.tcl", "make_tracks.tcl", "pdn.tcl", "setRC.tcl",
-                     "tapcell.tcl"], files
+    assert files == ["config.mk", "cts_post.tcl", "cts_pre.tcl", "dont_touch.tcl", "fastroute.tcl", "make_tracks.tcl",
+                     "pdn.tcl", "setRC.tcl", "tapcell.tcl"], files
     cfg = (PLATFORM / "config.mk").read_text()
     for var in ("TECH_LEF", "SC_LEF", "LIB_FILES", "GDS_FILES"):
         assert re.search(rf"^export {var}\s*=\s*\$\(HD_DIR\)/", cfg, re.M), var
     assert "HD_DIR       = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd" in cfg
     assert "ADDITIONAL_SITES ?= unithddbl" in cfg and "dont_touch.tcl" in cfg
+    assert "PRE_CTS_TCL ?= $(PLATFORM_DIR)/cts_pre.tcl" in cfg and "POST_CTS_TCL ?= $(PLATFORM_DIR)/cts_post.tcl" in cfg
     assert "sky130_fd_sc_hd__fill_1" in cfg and "sky130_fd_sc_hd__tapvpwrvgnd_1" in cfg
 
 
