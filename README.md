@@ -53,9 +53,13 @@ writes `build/test/lane_b.log`, printed when both end.  Each lane prints its 25 
 the run ends with one line per stage (seconds and counts: cells, tests, ngspice work, route, DRC
 and LVS of the background jobs) and the closing line `N passed, M failed`.  A lane without
 pytest's closing line is a failure.  `python -m stscl.testrun tests/flow/test_block.py` runs
-only the named tests (each in its lane).  On 2 cores (18 Dec, clean clones of 81a01d9 with
-`taskset -c 0,1` and `taskset -c 2,3` side by side, HOME empty) `.ci/run` took 69 min 30 s and
-69 min 44 s, 897 passed: over the request's 60 minutes (reports/unmet.md, "CI run time").
+only the named tests (each in its lane).  On 2 cores (18 Dec, two clean clones of 04b885c, one
+after the other, `taskset -c 0,1`, HOME empty, the other 6 cores idle) `.ci/run` took 33 min 08 s
+and 34 min 24 s (3812 and 3978 CPU s), 1037 passed, 0 failed: inside the request's 60 minutes
+and the project's 45.  The same commands on 2199e30 took 37 min 28 s on that host (897 passed).
+A host's speed moves these figures: the regeneration's fixed ngspice work (2,619,020,123, the
+counts file) cost 1187–1561 CPU s on this one and 2843 on the host of an earlier session, where
+81a01d9 took 69 min 30 s.
 `make test-quick` runs the tests without the `slow` marker, for edits.
 Further targets (after `make`): `make views` (Liberty from ngspice on the extracted cells +
 Verilog models), `make block` (the OpenROAD block, reports/block.md), `make block-big`
@@ -181,7 +185,8 @@ views/          committed LEF, Liberty (tt, ss) with its decks' ngspice work (li
                 Verilog; compared with the regenerated ones by the tests
 reports/        cells.md, circuit.md, block.md, datasheet.md (written by the tools), unmet.md (by hand)
 tests/          pytest by room; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/;
-                faults.py: the damage helpers of the fault tests (planted faults, damaged copies)
+                faults.py: the damage helpers of the fault tests (planted faults, damaged copies);
+                patches/: deliberate test bugs, each applied by its test to a copy of the package
 ```
 
 Generated views (GDS, extracted netlists, logs, routed blocks) go to `build/` and are never

@@ -8,7 +8,6 @@ A row leaves the table only in the change that meets its figure, with the measur
 | figure | target | measured | where measured |
 |---|---|---|---|
 | Liberty transition tables rise with load (tests/views/test_views.py::test_liberty_structure) | every table strictly increasing along the load index | plain outputs, converters and all delays rise; source-follower transitions fall with load in 142 tt tables of the 18 SFB cells (17 Dec, closed-cycle regeneration; 144 before) (140 at the 3000 ns input slew, 1 → 10 fF, ≤ 0.06 %: the follower's output follows the input ramp, scl_buf_sfb_1 798.13 → 797.69 ns at a 1 ns step as at 20 ns) and 2 ss tables; the largest at the 80 ns slew, 1 → 10 fF: scl_and3_sfb_4 tt 263.0 → 259.0 ns, follower transition drop max 1.53 % (ss 0.82 %; 17 Dec: 263.8 → 259.8 ns, 1.52 %) | views/lib/*.lib (committed) |
-| CI run time (the request's CI list: "... and ends within 60 minutes"; the project's own target 45 min; on a clean clone pinned to 2 cores with HOME empty) | `.ci/run` ≤ 60 min on 2 cores (target ≤ 45 min) | 18 Dec, clean clones of 81a01d9, HOME empty, two runs side by side (`taskset -c 0,1` and `taskset -c 2,3`, the other 4 cores idle): 69 min 30 s and 69 min 44 s, each 897 passed, 0 failed (build 252 s, library 26 s; lane A 3750 s, lane B 3871 s; beside them the Liberty regeneration 3748 s wall, 2843 CPU s, ngspice work 2,619,020,123; the stscl_wake block flow 2404 s; ORFS on the wake detector 943 s). Before, 18 Dec, 117b6f4 (`taskset -c 0,1`, 3 other cores busy): 89 min 29 s, 867 passed; 17 Dec 663816d (other cores idle): 75 min 6 s. The three lanes (A, B, the regeneration) now end within 2 min of each other, so the run is its CPU work over 2 cores: ~19 core-min more must go. Largest left: the regeneration (2843 CPU s, of it ~1 s a deck of netlist and parameter expansion over 789 decks), the range CI subset 1119 s, the post-extraction check of every cell 1115 s (setup) + converters 835 s, the circuit benches 531 s (4 VTC sweeps of 401 DC points, ~780 Newton iterations a point), the wake schematic at ss 580 s, the flip-flop benches 453 + 193 s | `.ci/run` on clean clones here |
 | Liberty views a flow eats | no negative delay or internal power; bias-pin capacitance; LEF/Liberty directions agree | every delay > 0 (cmos2scl has a CMOS slew index; scl2cmos, its trip point centred, +4..+8 mV at the five corners, no longer falls early), bias pins carry their measured capacitance, directions agree; internal power min -0.420 fJ (tt cmos2scl X_N, 2 ns, 100 fF), the nominal files (17 Dec, closed cycle): tt 128 of 234 tables in 16 cells hold an entry below 0, ss 4 (scl_xor2 A, 3000 ns, 1 fF: -0.005 fJ); before: tt 184 + ss 102 tables, min -9.021 fJ. The bench causes are gone: the energy's cycle is closed (it ends a settling window after its last edge, as it starts: BDD nodes that recharge by leakage no longer leave a debt, scl_and3 C -0.066 -> +0.002 fJ) and scl2cmos is measured against its quasi-static current (ss, 3000 ns: -9.0 -> +4.2 fJ); reltol 1e-4/1e-5/1e-6 give the same figures to 0.001 fJ. What is left is the cells' own: while their outputs move, the SFB x2/x4 cells at the 80 ns slew and 1 fF (<= -0.012 fJ) and cmos2scl into 30-100 fF (tt) draw less than their static current (cmos2scl 100 fF: 8.3 nA against 10.5 for ~4 us, then 11.8 for ~6 us, -1.7 fJ over the closed cycle). For comparison, the kit's sky130_fd_sc_hd__tt_025C_1v80.lib holds an entry below 0 in 2306 of its 4954 power tables (416 of 428 cells; counted 18 Dec) | views/lib/*.lib (committed), stscl/characterize/power.py |
 | replica-bias power-up at IREF 1 nA (issue 12 item 1) | no wrong gate output after the 10 µs VDD ramp (window from 20 µs) | wrong sign while the tails and VBN still charge at 1 nA (hand CDL with the load-on clamp, 17 Dec): 27 °C 0.6 mV (ss 0.7 V), 12.8 mV (fs 0.7 V); 1.0 V −40 °C 4.0 mV (tt), 14.3 (ss), 14.1 (fs); swing ≥ 200 mV from 91–165 µs; 0 wrong at 10 nA (the extracted power-up bench of `make range`) | hand CDL, `biasdesign.tran` |
 | operating grid: scl_buf @ tt (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 14 of 18; fails: 0.7 V -40 °C 10 nA: 52 mV (any VBP 0…VDD: no DC solution at gmin 1e-15 S; at 1e-12 S best 200 mV at 0.00 V); 0.7 V 125 °C 1 nA: 164 mV (any VBP 0…VDD: best 195 mV at 0.36 V, out of reach); 1 V 125 °C 1 nA: 170 mV (any VBP 0…VDD: best 199 mV at 0.66 V, out of reach); 1.8 V 125 °C 1 nA: 177 mV (any VBP 0…VDD: best 207 mV at 1.46 V) | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
