@@ -99,30 +99,24 @@ def background_lines(since: float = 0.0) -> list[str]:
                        f"LVS {'match' if r['lvs']['match'] else 'MISMATCH'}, {r['spice']['compared']} outputs compared")
         else:
             out.append(f"stage stscl_wake block flow (background): no {res}")
-    chk = paths.BUILD / "orfs" / "wake_detect.check.json"
-    if ran(paths.BUILD / "orfs_wake.bg.log"):
-        if chk.is_file():
-            r = json.loads(chk.read_text())
-            o, s, c = r["orfs"], r["signoff"], r["rtlcheck"]
-            out.append(f"stage wake_detect RTL through ORFS (background): ORFS {o.get('seconds', '?')} s, "
-                       f"{sum(o['cells'].values())} cells, route violations {o['route_violations']}, KLayout "
-                       f"{o['klayout_drc']}, Magic {s['magic']['drc']}, LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, "
-                       f"{c['compared']} bits compared, {len(c['bad'])} wrong")
-        else:
-            out.append(f"stage wake_detect RTL through ORFS (background): no {chk}")
-    chk = paths.BUILD / "orfs" / "wake_seq.check.json"
-    if ran(paths.BUILD / "orfs_seq.bg.log"):
-        if chk.is_file():
-            r = json.loads(chk.read_text())
-            o, s, t = r["orfs"], r["signoff"], r["signoff"].get("timing", {})
-            slack = ", ".join(f"{c} setup {t[c]['setup_ff']:.0f} / hold {t[c]['hold_ff']:.0f} ns" for c in ("tt", "ss")
-                              if c in t and t[c].get("setup_ff") is not None and t[c].get("hold_ff") is not None)
-            out.append(f"stage wake_seq clocked design through ORFS (background): ORFS {o.get('seconds', '?')} s, "
-                       f"{sum(o['cells'].values())} cells, route violations {o['route_violations']}, KLayout "
-                       f"{o['klayout_drc']}, Magic {s['magic']['drc']}, LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, "
-                       f"{slack or 'no flip-flop slack'}, {len(t.get('failures', []))} timing failures")
-        else:
-            out.append(f"stage wake_seq clocked design through ORFS (background): no {chk}")
+    for top, bg, what in (("wake_detect", "orfs_wake.bg.log", "wake_detect RTL through ORFS"),
+                          ("wake_seq", "orfs_seq.bg.log", "wake_seq clocked design through ORFS")):
+        chk = paths.BUILD / "orfs" / f"{top}.check.json"
+        if not ran(paths.BUILD / bg):
+            continue
+        if not chk.is_file():
+            out.append(f"stage {what} (background): no {chk}")
+            continue
+        r = json.loads(chk.read_text())
+        o, s, t = r["orfs"], r["signoff"], r["signoff"].get("timing", {})
+        line = (f"stage {what} (background): ORFS {o.get('seconds', '?')} s, {sum(o['cells'].values())} cells, "
+                f"route violations {o['route_violations']}, KLayout {o['klayout_drc']}, Magic {s['magic']['drc']}, "
+                f"LVS {'match' if s['lvs']['match'] else 'MISMATCH'}")
+        if "rtlcheck" in r:
+            line += f", {r['rtlcheck']['compared']} bits compared, {len(r['rtlcheck']['bad'])} wrong"
+        slack = ", ".join(f"{c} setup {t[c]['setup_ff']:.0f} / hold {t[c]['hold_ff']:.0f} ns" for c in ("tt", "ss")
+                          if c in t and t[c].get("setup_ff") is not None and t[c].get("hold_ff") is not None)
+        out.append(line + (f", {slack}" if slack else "") + f", {len(t.get('failures', []))} timing failures")
     return out
 
 

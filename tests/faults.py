@@ -111,39 +111,31 @@ def first_pair(name: str) -> dict[str, str]:
     return {f"{i}_P": f"{i}_N"}
 
 
-def select_swap(name: str) -> dict[str, str]:
-    """A mux's select pair exchanged with its first data input's pair."""
-    return {"S_P": "A_P", "S_N": "A_N"}
-
-
+# the request's three planted faults: (the cells each applies to, the mutation of one cell)
 PLANTED = {
-    # the request's three planted faults: what each damages, and the cells it applies to
-    "pair swapped": "one input's _P and _N swapped (every cell with a differential input)",
-    "select swapped": "a mux's select swapped with a data input (every mux)",
-    "tie cut": "one load's drain-bulk tie cut (every cell whose loads tie bulk to drain)",
+    # one input's _P and _N swapped, on every cell with a differential input
+    "pair swapped": (lambda c: bool(c.inputs), lambda name: partial(swap_pins, pairs=first_pair(name))),
+    # a mux's select pair swapped with its first data input's, on every mux
+    "select swapped": (lambda c: "S" in c.inputs, lambda name: partial(swap_pins, pairs={"S_P": "A_P", "S_N": "A_N"})),
+    # one load's drain-bulk tie cut, on every cell whose loads tie bulk to drain
+    "tie cut": (lambda c: c.load != "vpwr", lambda name: cut_bulk_tie),
 }
+
+
+def _planted(fault: str):
+    if fault not in PLANTED:
+        raise KeyError(f"unknown planted fault {fault!r} (known: {', '.join(PLANTED)})")
+    return PLANTED[fault]
 
 
 def applies(fault: str) -> list[str]:
     """The cells ``fault`` applies to, in table order: a fixed list, the same on every run."""
-    cells = celltable.CELLS
-    if fault == "pair swapped":
-        return [n for n, c in cells.items() if c.inputs]
-    if fault == "select swapped":
-        return [n for n, c in cells.items() if "S" in c.inputs]
-    if fault == "tie cut":
-        return [n for n, c in cells.items() if c.load != "vpwr"]
-    raise KeyError(f"unknown planted fault {fault!r} (known: {', '.join(PLANTED)})")
+    return [n for n, c in celltable.CELLS.items() if _planted(fault)[0](c)]
 
 
 def mutation(fault: str, name: str):
-    if fault == "pair swapped":
-        return partial(swap_pins, pairs=first_pair(name))
-    if fault == "select swapped":
-        return partial(swap_pins, pairs=select_swap(name))
-    if fault == "tie cut":
-        return cut_bulk_tie
-    raise KeyError(f"unknown planted fault {fault!r} (known: {', '.join(PLANTED)})")
+    """The mutation that plants ``fault`` in a generated ``name``."""
+    return _planted(fault)[1](name)
 
 
 # ---------------------------------------------------------------------------
@@ -169,10 +161,11 @@ def single_instance(def_file: Path, fault: str) -> tuple[str, str]:
 
 def check_block_copy(run: Path, top: str, cell: str, mutate, d: Path) -> dict:
     """The routed block ``top`` of folder ``run`` (its DEF and LVS reference, stscl.flow) extracted
-    again with ``cell``'s layout damaged by ``mutate`` (``None``: undamaged, the control), then
-    compared by netgen with the block's own reference, as stscl.flow.signoff does."""
-    from stscl.flow import tclscript
-    from stscl.flow.views import cell_dir, tlef
+    again (the flow's own Magic script, extraction only) with ``cell``'s layout damaged by
+    ``mutate`` (``None``: undamaged, the control), then compared by netgen with the block's own
+    reference, as stscl.flow.signoff does."""
+    import shutil
+    from stscl.flow import signoff
     from stscl.layout.mag import write_mag
     from stscl.verify import tools
     d = Path(d)
@@ -180,11 +173,8 @@ def check_block_copy(run: Path, top: str, cell: str, mutate, d: Path) -> dict:
     own.mkdir(parents=True, exist_ok=True)
     lay = build.generate(cell)
     write_mag(mutate(lay) if mutate else lay, own / f"{cell}.mag")
-    cells = sorted({c for _, c in block_components(run / f"{top}.def") if c in build.LAYOUT_CELLS})
-    dirs = [own] + [cell_dir(c) for c in cells if c != cell]
-    tcl = Path(__file__).parent / "cases" / "magic_extract_block.tcl"
-    script = "\n".join(f"set {k} {tclscript.word(v)}" for k, v in
-                       (("cell_dirs", dirs), ("tlef", tlef()), ("def_file", run / f"{top}.def"), ("top", top)))
-    tools.magic(script + "\n" + tcl.read_text(), d, "extract", f"{top} with {cell} damaged: Magic extraction")
+    shutil.copyfile(run / f"{top}.def", d / f"{top}.def")
+    cells = sorted({c for _, c in block_components(run / f"{top}.def") if c in build.LAYOUT_CELLS} - {cell})
+    signoff.run_magic(d, top, cells, full=False, first_dirs=[own])
     r = tools.netgen_lvs(d / f"{top}_lvs.spice", top, run / f"{top}_ref.spice", top, d, f"{top}: netgen LVS")
     return {"match": r.match, "reasons": r.reasons, "text": r.text}

@@ -360,23 +360,34 @@ def counting():
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 
 
-def subckt_ports(path: Path, name: str) -> list[str]:
-    """Port names of ``.subckt name`` in ``path``, in their order (continuation
-    lines ``+`` followed).  A missing file or subcircuit is a clear error."""
+def subckts(path: Path) -> dict[str, list[str]]:
+    """{subcircuit name (lower case): its port names in order} of every ``.subckt`` of a
+    netlist (continuation lines ``+`` followed, ``name=value`` parameters dropped).  A missing
+    file is a clear error."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"netlist {path} missing")
-    lines = path.read_text().splitlines()
+    lines = path.read_text(errors="replace").splitlines()
+    out: dict[str, list[str]] = {}
     for k, ln in enumerate(lines):
         m = _SUBCKT.match(ln)
-        if m and m.group(1).lower() == name.lower():
+        if m:
             ports = m.group(2).split()
             for nxt in lines[k + 1:]:
                 if not nxt.startswith("+"):
                     break
                 ports += nxt[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise KeyError(f"no .subckt {name} in {path}")
+            out.setdefault(m.group(1).lower(), [p for p in ports if "=" not in p])
+    return out
+
+
+def subckt_ports(path: Path, name: str) -> list[str]:
+    """Port names of ``.subckt name`` in ``path``, in their order (:func:`subckts`).  A missing
+    file or subcircuit is a clear error."""
+    ports = subckts(path).get(name.lower())
+    if ports is None:
+        raise KeyError(f"no .subckt {name} in {path}")
+    return ports
 
 
 def instance(iname: str, name: str, path: Path, conn: dict) -> str:

@@ -22,25 +22,21 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from stscl.cells import celltable
 from stscl.flow import tclscript
+from stscl.flow.timing import without_physical
+from stscl.flow import views
 from stscl.flow.views import FlowError
 from stscl.verify import tools
 
 PERIOD_NS = 20000.0
 MAX_FANOUT = 16  # = the bias cluster (stscl.synth.run.CLUSTER): one bias cell's VBN/VBP feeds at most 16 cells
-SEQ = ("scl_dff", "scl_dffr", "scl_dlatch")
-_INST = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", re.S | re.M)
-_CONN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+SEQ = tuple(n for n, c in celltable.CELLS.items() if c.seq)  # latches and flip-flops
 
 
 def instances(verilog: Path) -> list[tuple[str, str, dict]]:
-    """(cell, instance, {pin: net}) of a structural netlist."""
-    out = []
-    for cell, name, conns in _INST.findall(Path(verilog).read_text()):
-        if cell in ("module", "input", "output", "wire", "inout", "assign"):
-            continue
-        out.append((cell, name, dict(_CONN.findall(conns))))
-    return out
+    """(cell, instance, {pin: net}) of a structural netlist file (stscl.flow.views.instances)."""
+    return views.instances(Path(verilog).read_text())
 
 
 def clock_port(verilog: Path) -> str | None:
@@ -79,21 +75,13 @@ def write_sdc(path: Path, verilog: Path, period_ns: float = PERIOD_NS, clock: st
             "max_fanout": MAX_FANOUT}
 
 
-def logic_netlist(verilog: Path, out: Path) -> Path:
-    """The routed netlist without the kit's physical-only cells (tap, fill, decap): no Liberty."""
-    text = Path(verilog).read_text()
-    text = re.sub(r"^\s*sky130_fd_sc_hd__(?:fill|tapvpwrvgnd|decap)\w*\s+\S+\s*\([^;]*\);\s*$", "", text,
-                  flags=re.M | re.S)
-    out.write_text(text)
-    return out
-
-
 def check(run: Path, top: str, verilog: Path, sdc: Path, lib: Path, corner: str, spef: Path | None) -> dict:
     """OpenSTA on one corner of the routed block (``tcl/block_timing.tcl``)."""
     run = Path(run)
     tcl = run / f"timing_{corner}.tcl"
-    tcl.write_text(tclscript.script("block_timing.tcl", lib=lib, verilog=logic_netlist(verilog, run / f"{top}_logic.v"),
-                                    top=top, spef=spef or "", sdc=sdc))
+    tcl.write_text(tclscript.script(("sta_link.tcl", "block_timing.tcl"), libs=[lib],
+                                    verilog=without_physical(verilog, run / f"{top}_logic.v"), top=top, spef=spef or "",
+                                    sdc=sdc))
     out = tools.run([tools.tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], run,
                     run / f"timing_{corner}.log", f"{top}: OpenSTA timing {corner}")
     if "TIMING_DONE" not in out:
@@ -110,11 +98,11 @@ def parse(out: str, corner: str) -> dict:
     line or report section is an error (never a pass)."""
     r: dict = {"corner": corner}
     for key in ("SETUP_FF", "HOLD_FF", "SETUP_ALL", "HOLD_ALL", "SKEW", "LATENCY_MIN", "LATENCY_MAX", "FF_PATHS",
-                "UNLINKED"):
+                "UNLINKED_COUNT"):
         m = re.search(rf"^{key} (\S+)$", out, re.M)
         if not m:
             raise FlowError(f"OpenSTA timing {corner}: no {key} line in its output")
-        r[key.lower()] = _num(m.group(1))
+        r[key.lower().replace("_count", "")] = _num(m.group(1))
     m = re.search(r"^CLOCK_SLEW (\S+) (\S+)$", out, re.M)
     if not m:
         raise FlowError(f"OpenSTA timing {corner}: no CLOCK_SLEW line in its output")

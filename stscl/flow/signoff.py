@@ -11,7 +11,7 @@ from pathlib import Path
 
 from stscl.characterize import spice
 from stscl.flow import block as blk, tclscript
-from stscl.flow.views import CDL_DIR, FILLS, HD, FlowError, cell_dir, kit, tlef
+from stscl.flow.views import CDL_DIR, FILLS, HD, FlowError, cell_dir, instances, kit, tlef
 from stscl.verify import tools
 
 
@@ -19,11 +19,16 @@ from stscl.verify import tools
 # Magic: DEF -> layout, DRC, extraction, GDS; KLayout DRC
 
 
-def run_magic(run: Path, top: str, cells) -> dict:
-    script = tclscript.script("magic_block.tcl", cell_dirs=[cell_dir(c) for c in sorted(cells)], tlef=tlef(),
-                              def_file=run / f"{top}.def", top=top,
-                              drc_script=tools.MAGIC_DRC_TCL.replace("puts MAGIC_DONE", ""))
+def run_magic(run: Path, top: str, cells, full: bool = True, first_dirs=()) -> dict:
+    """Magic on ``run/<top>.def``: GDS, extraction and drc(full) of a flattened copy; with
+    ``full`` False the extraction only.  ``first_dirs``: folders searched for cells before the
+    build's (a damaged copy of one cell, in the fault tests)."""
+    script = tclscript.script("magic_block.tcl", cell_dirs=[*first_dirs, *(cell_dir(c) for c in sorted(cells))],
+                              tlef=tlef(), def_file=run / f"{top}.def", top=top,
+                              drc_script=tools.MAGIC_DRC_TCL.replace("puts MAGIC_DONE", ""), full=full)
     out = tools.magic(script, run, "magic", f"{top}: Magic DEF read / DRC / extraction")
+    if not full:
+        return {"extracted": (run / f"{top}_lvs.spice").is_file()}
     if (run / f"{top}_pex.spice").is_file():
         tools.canonical_pex(run / f"{top}_pex.spice")
     drc = tools.parse_magic_drc(out)
@@ -64,10 +69,7 @@ def verilog_to_spice(vfile: Path, out: Path, cells) -> Path:
     L += [f".include {CDL_DIR / (c + '.cdl')}" for c in sorted(cells)]
     L.append(f".include {hd_spice}")
     L.append(f".subckt {top} {' '.join(ports)}")
-    for cell, name, conns in re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", body, re.S | re.M):
-        if cell in ("input", "output", "wire", "inout", "assign"):
-            continue
-        conn = dict(re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", conns))
+    for cell, name, conn in instances(body):
         if cell in FILLS:
             continue  # fill cells hold no devices: nothing to compare
         conn.setdefault("VPB", conn.get("VPWR", ""))  # kit well pins tie to the rails (global connect)

@@ -24,7 +24,9 @@ def word(value) -> str:
     return "{" + text + "}"
 
 
-def script(name: str, **params) -> str:
-    """``set`` lines for ``params`` (in order) followed by ``tcl/<name>``."""
+def script(name: str | tuple[str, ...], **params) -> str:
+    """``set`` lines for ``params`` (in order) followed by ``tcl/<name>`` (several names: their
+    texts one after the other, e.g. ``("sta_link.tcl", "block_sta.tcl")``)."""
     lines = [f"set {k} {word(v)}" for k, v in params.items()]
-    return "\n".join(lines) + "\n" + (TCL_DIR / name).read_text()
+    names = (name,) if isinstance(name, str) else name
+    return "\n".join(lines) + "\n" + "".join((TCL_DIR / n).read_text() for n in names)

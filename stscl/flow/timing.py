@@ -10,19 +10,23 @@ from stscl.flow.views import FILLS, TAP, FlowError, hd_lib
 from stscl.verify import tools
 
 
-def logic_netlist(run: Path, top: str) -> Path:
-    """The routed netlist without the physical-only kit cells (tap, fill): they have no Liberty."""
-    routed = (run / f"{top}_route.v").read_text()
+def without_physical(src: Path, out: Path) -> Path:
+    """Netlist ``src`` without the physical-only kit cells (tap, fill): they have no Liberty."""
+    routed = Path(src).read_text()
     logic = re.sub(rf"^\s*(?:{'|'.join(FILLS)}|{TAP})\s+\S+\s*\([^;]*\);\s*$", "", routed, flags=re.M | re.S)
-    out = run / f"{top}_sta.v"
     out.write_text(logic)
     return out
+
+
+def logic_netlist(run: Path, top: str) -> Path:
+    """The routed netlist of the block flow without its tap and fill cells."""
+    return without_physical(run / f"{top}_route.v", run / f"{top}_sta.v")
 
 
 def run_sta(run: Path, top: str, libs: dict, corner: str) -> dict:
     spef = run / f"{top}.spef"
     tcl = run / f"sta_{corner}.tcl"
-    tcl.write_text(tclscript.script("block_sta.tcl", hd_lib=hd_lib(corner), our_lib=libs[corner],
+    tcl.write_text(tclscript.script(("sta_link.tcl", "block_sta.tcl"), libs=[hd_lib(corner), libs[corner]],
                                     verilog=logic_netlist(run, top), top=top,
                                     spef=spef if spef.is_file() else ""))
     out = tools.run([tools.tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], run,

@@ -29,6 +29,19 @@ class FlowError(RuntimeError):
 # the kit (through stscl.tech.paths)
 
 
+_INST = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", re.S | re.M)
+_CONN = re.compile(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)")
+_NOT_CELLS = ("module", "input", "output", "wire", "inout", "assign")
+
+
+def instances(text: str) -> list[tuple[str, str, dict]]:
+    """(cell, instance, {pin: net}) of every instance of a structural Verilog text (comments
+    removed first); declarations are not instances."""
+    text = re.sub(r"//.*", "", text)
+    return [(cell, name, dict(_CONN.findall(conns))) for cell, name, conns in _INST.findall(text)
+            if cell not in _NOT_CELLS]
+
+
 def kit(rel: str) -> Path:
     """A file of the kit's hd library, e.g. kit('lef/sky130_fd_sc_hd.lef')."""
     try:

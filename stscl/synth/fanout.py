@@ -31,13 +31,13 @@ from pathlib import Path
 
 import numpy as np
 
-from stscl.cells.logic import PLAIN, out_level
+from stscl.cells.logic import PLAIN, SFB, out_level
 from stscl.characterize import libparse
 
 SLEW_MARGIN = 0.5  # target transition: this fraction of the sinks' max_transition
 CAP_MARGIN = 0.5  # and at most this fraction of the driver's max_capacitance
 WIRE_PF = 0.002  # routed wire per sink (pF): ~10 um of met1/met2 and the pin's own stub
-BUFFER = {PLAIN: "scl_buf", "sfb": "scl_buf_sfb_4"}
+BUFFER = {PLAIN: "scl_buf", SFB: "scl_buf_sfb_4"}
 C2S = "cmos2scl"
 
 

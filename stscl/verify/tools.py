@@ -186,30 +186,13 @@ class LvsResult:
     reasons: tuple[str, ...] = ()  # why it is not a match, one line each
 
 
-def subckt_ports(path: Path) -> dict[str, list[str]]:
-    """{subcircuit name (lower case): its ports in order} of every ``.subckt`` of a netlist
-    (``+`` continuation lines followed, ``name=value`` parameters dropped)."""
-    out: dict[str, list[str]] = {}
-    lines = Path(path).read_text(errors="replace").splitlines()
-    for k, ln in enumerate(lines):
-        t = ln.split()
-        if len(t) < 2 or t[0].lower() != ".subckt":
-            continue
-        ports = t[2:]
-        for nxt in lines[k + 1:]:
-            if not nxt.startswith("+"):
-                break
-            ports += nxt[1:].split()
-        out[t[1].lower()] = [p for p in ports if "=" not in p]
-    return out
-
-
 def port_order_errors(layout: Path, ref: Path, names=None) -> list[str]:
     """One line per subcircuit that both netlists define (or each of ``names``) whose
     ``.subckt`` lines list the same ports in another order: a netlist that instantiates the
     cell by position (a SPICE deck, a block's CDL) would be miswired, while netgen, which pairs
     pins by name, still says "match".  The line names the first two ports out of place."""
-    lay, rf = subckt_ports(layout), subckt_ports(ref)
+    from stscl.characterize.spice import subckts  # the project's one .subckt reader
+    lay, rf = subckts(layout), subckts(ref)
     out = []
     for n in (sorted(set(lay) & set(rf)) if names is None else names):
         a, b = rf.get(n.lower()), lay.get(n.lower())
@@ -266,7 +249,8 @@ def netgen_lvs(layout: Path, cell: str, ref: Path, ref_cell: str, cwd: Path, wha
     # GDS, not a view of this project; the top of a block is bound by name)
     from stscl.cells import celltable
     ours = set(celltable.CELLS) | set(celltable.CIRCUITS)
-    common = set(subckt_ports(Path(layout))) & set(subckt_ports(Path(ref)))
+    from stscl.characterize.spice import subckts
+    common = set(subckts(Path(layout))) & set(subckts(Path(ref)))
     order = port_order_errors(Path(layout), Path(ref), sorted(n for n in common if n in ours))
     reasons += tuple(f"port order: {e}" for e in order)
     return LvsResult(ok and not order, text, out, tuple(reasons))

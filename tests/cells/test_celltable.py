@@ -46,12 +46,10 @@ def test_hand_cdl_has_the_table_pins(name):
     c = celltable.CELLS[name]
     cdl = paths.CDL / f"{name}.cdl"
     assert cdl.is_file(), f"{name}: no hand-written reference {cdl}"
-    want = {f"{i}_{r}" for i in c.inputs for r in "PN"} | {f"{c.output}_{r}" for r in "PN"} | {
-        "VBN", "VBP", "VGND", "VNB", "VPWR"}
+    # the table's pins in the table's order (celltable.port_order: every positional view's order;
+    # LVS compares the extracted netlist's with it too)
     got = spice.subckt_ports(cdl, name)
-    assert set(got) == want, f"{cdl}: ports differ from the table's pins"
-    # and in the table's order (the order of every positional view; LVS compares it too)
-    assert tuple(got) == celltable.port_order(name), f"{cdl}: ports {got}, the table's order {celltable.port_order(name)}"
+    assert tuple(got) == celltable.port_order(name), f"{cdl}: ports {got}, the table's {celltable.port_order(name)}"
 
 
 @pytest.mark.parametrize("name", [n for n in CELLS if celltable.CELLS[n].hd])

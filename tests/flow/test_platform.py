@@ -92,59 +92,57 @@ puts "INSTANCES [llength [get_cells *]]"
     assert not re.search(r"INSTANCES 70\b", bare), "repair_design inserted nothing even without dont_touch"
 
 
-@pytest.mark.slow
-def test_orfs_routes_the_wake_detector_rtl(background_wait):
-    """Issue 14 item 4: the wake-up detector RTL (tests/cases/wake_detect.v: sampled input,
-    comparator, saturating counter, sticky flag with clear; 7 scl_dff) -> make synth -> ORFS ->
-    Magic/KLayout DRC 0, LVS match, every gate on a bias cell's VBN/VBP -> ngspice on the
-    extracted block equal to the RTL on its random clocked vectors at tt."""
-    rc, log = background_wait("test_orfs_routes_the_wake_detector_rtl")  # tests/conftest.py
-    out = paths.BUILD / "orfs" / "wake_detect.check.json"
+def _orfs_check(background_wait, test: str, top: str, vectors: int, log_name: str) -> dict:
+    """The RTL -> make synth -> ORFS -> sign-off result of tests/cases/<top>.v (the background job
+    of tests/conftest.py, else run here), with every check both CI designs share: route 0, the
+    routed netlist the synthesised one (no hd logic cell), KLayout 0, every pin drawn, Magic 0,
+    LVS match, every gate on a bias cell's VBN/VBP (at most a cluster each), timing with the
+    SPEF and no failure at tt and ss."""
+    rc, log = background_wait(test)
+    out = paths.BUILD / "orfs" / f"{top}.check.json"
     if rc is None:  # not started with the session: run it here
-        orfs.rtl_to_checked_block(CASES / "wake_detect.v", "wake_detect", 24, out)
-    assert out.is_file(), f"RTL -> ORFS -> sign-off -> ngspice stopped (build/orfs_wake.bg.log):\n{log}"
+        orfs.rtl_to_checked_block(CASES / f"{top}.v", top, vectors, out)
+    assert out.is_file(), f"RTL -> ORFS -> sign-off stopped (build/{log_name}):\n{log}"
     res = json.loads(out.read_text())
-    r, s, c = res["orfs"], res["signoff"], res["rtlcheck"]
+    r, s = res["orfs"], res["signoff"]
     assert r["route_violations"] == 0, r
     assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
-    assert r["cells"].get("scl_dff", 0) >= 7, r["cells"]
     assert r["klayout_drc"] == 0, r["klayout_summary"]
     assert r["pins_undrawn"] == 0, "a block pin is only on its metal's pin datatype (stscl.lyt)"
     assert s["magic"]["drc"] == 0, s["magic"]["summary"]
     assert s["lvs"]["match"], s["lvs"]["final"]
     assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]
-    assert c["compared"] >= 60 and not c["bad"], c["bad"][:5]
     t = s["timing"]
     assert t["sequential"] and t["spef"] and t["failures"] == [], t["failures"][:5]
+    return res
+
+
+@pytest.mark.slow
+def test_orfs_routes_the_wake_detector_rtl(background_wait):
+    """The wake-up detector RTL (tests/cases/wake_detect.v: sampled input, comparator, saturating
+    counter, sticky flag with clear; 7 scl_dff) -> make synth -> ORFS -> the shared checks of
+    _orfs_check -> ngspice on the extracted block equal to the RTL on its random clocked vectors
+    at tt."""
+    res = _orfs_check(background_wait, "test_orfs_routes_the_wake_detector_rtl", "wake_detect", 24,
+                      "orfs_wake.bg.log")
+    assert res["orfs"]["cells"].get("scl_dff", 0) >= 7, res["orfs"]["cells"]
+    c = res["rtlcheck"]
+    assert c["compared"] >= 60 and not c["bad"], c["bad"][:5]
 
 
 @pytest.mark.slow
 def test_orfs_signs_off_the_clocked_design(background_wait):
     """A clocked RTL design of 32 flip-flops (tests/cases/wake_seq.v) -> make synth (the library's
     buffer tree on the clock and every net past its driver's limit, stscl/synth/fanout.py) ->
-    ORFS with the clock on its port -> Magic DRC 0, KLayout 0, LVS match, bias reach; OpenSTA on
-    the routed block with ORFS's SPEF at tt and ss: flip-flop-to-flip-flop setup and hold timed
-    with positive slack, 0 max-slew, max-capacitance and max-fan-out violations."""
-    rc, log = background_wait("test_orfs_signs_off_the_clocked_design")  # tests/conftest.py
-    out = paths.BUILD / "orfs" / "wake_seq.check.json"
-    if rc is None:  # not started with the session: run it here
-        orfs.rtl_to_checked_block(CASES / "wake_seq.v", "wake_seq", 0, out)
-    assert out.is_file(), f"RTL -> ORFS -> sign-off stopped (build/orfs_seq.bg.log):\n{log}"
-    res = json.loads(out.read_text())
-    y, r, s = res["synth"], res["orfs"], res["signoff"]
+    ORFS with the clock on its port -> the shared checks of _orfs_check; at tt and ss
+    flip-flop-to-flip-flop setup and hold timed with positive slack, insertion delay and skew
+    reported."""
+    res = _orfs_check(background_wait, "test_orfs_signs_off_the_clocked_design", "wake_seq", 0, "orfs_seq.bg.log")
+    y = res["synth"]
     assert y["cells"].get("scl_dff", 0) >= 32, y["cells"]
     clk = [f for f in y["fanout"] if f["clock"]]
     assert clk and clk[0]["depth"] >= 1, y["fanout"]
-    assert r["route_violations"] == 0, r
-    assert r["netlist_unchanged"] and r["hd_logic_cells"] == 0, r["cells"]
-    assert r["klayout_drc"] == 0 and r["pins_undrawn"] == 0, r["klayout_summary"]
-    assert s["magic"]["drc"] == 0, s["magic"]["summary"]
-    assert s["lvs"]["match"], s["lvs"]["final"]
-    assert not s["bias"]["bad"], s["bias"]
-    t = s["timing"]
-    assert t["sequential"] and t["spef"], t
-    assert t["failures"] == [], t["failures"][:5]
     for corner in ("tt", "ss"):
-        c = t[corner]
+        c = res["signoff"]["timing"][corner]
         assert c["ff_paths"] and c["setup_ff"] > 0 and c["hold_ff"] > 0, c
         assert c["latency_max"] is not None and c["skew"] is not None, c

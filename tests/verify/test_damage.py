@@ -26,6 +26,7 @@ def _netgen_says_no(o) -> list[str]:
     return list(why)
 
 
+@pytest.mark.slow  # every cell: an extraction and LVS each (make test; test-quick leaves them out)
 @pytest.mark.parametrize("name", faults.applies("pair swapped"))
 def test_planted_input_pair_swapped(tmp_path, name):
     pair = faults.first_pair(name)
@@ -36,6 +37,7 @@ def test_planted_input_pair_swapped(tmp_path, name):
     assert named or "Netlists do not match" in o["lvs_text"], why
 
 
+@pytest.mark.slow  # every cell: an extraction and LVS each (make test; test-quick leaves them out)
 @pytest.mark.parametrize("name", faults.applies("select swapped"))
 def test_planted_mux_select_swapped_with_data_input(tmp_path, name):
     o = faults.check_copy(name, faults.mutation("select swapped", name), tmp_path)
@@ -44,6 +46,7 @@ def test_planted_mux_select_swapped_with_data_input(tmp_path, name):
                                                    f"A_{r} **Mismatch**" in o["lvs_text"] for r in "PN"), why
 
 
+@pytest.mark.slow  # every cell: an extraction and LVS each (make test; test-quick leaves them out)
 @pytest.mark.parametrize("name", faults.applies("tie cut"))
 def test_planted_load_drain_bulk_tie_cut(tmp_path, name):
     o = faults.check_copy(name, faults.mutation("tie cut", name), tmp_path)

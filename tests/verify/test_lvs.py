@@ -116,10 +116,10 @@ def test_ports_swapped_in_subckt_line_fail_lvs(built, tmp_path, cell, a, b):
 
 @pytest.mark.parametrize("name", build.LAYOUT_CELLS)
 def test_extracted_port_order_is_the_cdl_order(built, name):
-    """Magic numbers the ports in celltable.port_order, which every hand CDL follows."""
+    """Magic numbers the ports in celltable.port_order (which every hand CDL follows:
+    tests/cells/test_celltable.py)."""
     got = spice.subckt_ports(layout_netlist(built, name), name)
     assert tuple(got) == celltable.port_order(name), f"{name}: extracted {got}"
-    assert tuple(spice.subckt_ports(build.CDL / f"{name}.cdl", name)) == celltable.port_order(name)
 
 
 def test_port_order_errors_names_both_ports(tmp_path):

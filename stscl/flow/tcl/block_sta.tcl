@@ -1,17 +1,6 @@
-# OpenSTA on the routed block (stscl/flow/timing.py writes the `set` preamble):
-# hd_lib, our_lib (Liberty of the corner), verilog (the routed netlist without
-# tap/fill cells), top, spef (a SPEF file, or empty when there is none).
-read_liberty $hd_lib
-read_liberty $our_lib
-read_verilog $verilog
-link_design $top
-set n 0
-foreach inst [get_cells *] {
-    set ref [get_property $inst ref_name]
-    if {[llength [get_lib_cells -quiet */$ref]] == 0} { puts "UNLINKED [get_name $inst] $ref"; incr n }
-}
-puts "UNLINKED_COUNT $n"
-if {$spef ne ""} { read_spef $spef }
+# OpenSTA on the routed block (stscl/flow/timing.py writes the `set` preamble), after
+# sta_link.tcl (libs: the hd and our Liberty of the corner; verilog: the routed netlist without
+# tap/fill cells; top; spef, or empty when there is none).
 create_clock -name vclk -period 1000000
 set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]

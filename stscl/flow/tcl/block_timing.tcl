@@ -1,16 +1,7 @@
-# OpenSTA timing verdict of a routed block (stscl/flow/blocktiming.py writes the `set` preamble):
-# lib (our Liberty of the corner), verilog (routed netlist without tap/fill), top, spef (or
-# empty), sdc (the block's constraints).  Prints KEY value lines and the check-type report.
-read_liberty $lib
-read_verilog $verilog
-link_design $top
-set n 0
-foreach inst [get_cells *] {
-    set ref [get_property $inst ref_name]
-    if {[llength [get_lib_cells -quiet */$ref]] == 0} { puts "UNLINKED_CELL [get_name $inst] $ref"; incr n }
-}
-puts "UNLINKED $n"
-if {$spef ne ""} { read_spef $spef }
+# OpenSTA timing verdict of a routed block (stscl/flow/blocktiming.py writes the `set` preamble),
+# after sta_link.tcl (libs: our Liberty of the corner; verilog: the routed netlist without
+# tap/fill; top; spef, or empty) and with sdc (the block's constraints).  Prints KEY value lines
+# and the check-type report.
 read_sdc $sdc
 set_propagated_clock [all_clocks]
 proc worst {delay args} {

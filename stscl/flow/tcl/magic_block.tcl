@@ -1,6 +1,7 @@
 # Magic on the routed block (stscl/flow/signoff.py writes the `set` preamble):
 # cell_dirs (folders of our cells' .mag), tlef, def_file, top, drc_script (the
-# drc(full) count of stscl.verify.tools, evaluated on the flattened copy).
+# drc(full) count of stscl.verify.tools, evaluated on the flattened copy), full (0: the
+# DEF read and the extraction only, no GDS and no DRC: the fault tests' extraction again).
 foreach d $cell_dirs { addpath $d }
 set t0 [tcl::clock::milliseconds]
 lef read $tlef
@@ -9,8 +10,10 @@ load $top
 select top cell
 expand
 save $top.mag
-gds write $top.gds
-puts "GDS_WRITTEN"
+if {$full} {
+    gds write $top.gds
+    puts "GDS_WRITTEN"
+}
 # extraction (hierarchical: cells as subcircuits)
 extract do local
 extract all
@@ -21,9 +24,11 @@ ext2spice rthresh 0
 ext2spice -o ${top}_pex.spice
 puts "EXTRACTED"
 # DRC on a flattened copy (subcell-alone errors that vanish in context are not counted twice)
-flatten ${top}_flat
-load ${top}_flat
-select top cell
-eval $drc_script
+if {$full} {
+    flatten ${top}_flat
+    load ${top}_flat
+    select top cell
+    eval $drc_script
+}
 puts "MAGIC_MS [expr {[tcl::clock::milliseconds] - $t0}]"
 puts MAGIC_DONE
