@@ -15,7 +15,7 @@ from stscl.tech import paths
 from stscl.cells.logic import ccell, liberty_expr, n_rail_expr, when_of
 from stscl.characterize.arcs import CMOS_SLEWS_NS, LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, pin_caps, tables
 from stscl.characterize.netlists import ALL_CELLS, BIAS
-from stscl.characterize.seqsearch import RES_NS
+from stscl.characterize.seqsearch import GUARD_NS, RES_NS
 from stscl.tech.oppoint import IREF, TEMP, VDD, corner_name
 
 LIB_DIR = paths.LIB_DIR
@@ -105,7 +105,10 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
          " * zero crossing: it has no arcs).  Setup/hold/min pulse width: k-section search (stscl/characterize/",
          f" * seqsearch.py) at input slews {REF_SLEW_NS:g} ns and load {REF_LOAD_PF * 1000:g} fF, passing while the clock-to-Q (latch",
          " * setup: D-to-Q) delay stays within 10 % of its value far from the edge and the right state is taken",
-         f" * (a latch's hold: Q keeps the held value), to {RES_NS:g} ns (the passing end of the last interval).",
+         f" * (a latch's hold: Q keeps the held value), to {RES_NS:g} ns.  The written value is the passing end of the",
+         f" * last interval plus {GUARD_NS:g} ns, simulated again in a deck of its own beside a far reference (moved out",
+         f" * by {RES_NS:g} ns while it fails there): never on the optimistic side.  Pin capacitance: the",
+         " * charge into each rail while its pair moves, both directions (rise / fall; capacitance the larger).",
          " * No internal power on sequential cells; leakage = mean static current.",
          ]
     if missing:
@@ -298,10 +301,11 @@ def seq_cell_group(name: str, res: dict, area: float, dtpl: str, ptpl: str, vdd:
     cons, ns = res["constraints"], 1e9
     for i in c.inputs:
         for rail in "PN":
-            cap = res["caps"][i][0 if rail == "P" else 1]
+            rise, fall = res["caps"][i][rail]
             pin = f"{i}_{rail}"
-            L += [f"{ind}pin (\"{pin}\") {{", f"{ind}    direction : \"input\";", f"{ind}    capacitance : {fmt(cap)};",
-                  f"{ind}    max_transition : {fmt(max(SLEWS_NS))};",
+            L += [f"{ind}pin (\"{pin}\") {{", f"{ind}    direction : \"input\";",
+                  f"{ind}    capacitance : {fmt(max(rise, fall))};", f"{ind}    rise_capacitance : {fmt(rise)};",
+                  f"{ind}    fall_capacitance : {fmt(fall)};", f"{ind}    max_transition : {fmt(max(SLEWS_NS))};",
                   f"{ind}    related_ground_pin : \"VGND\";", f"{ind}    related_power_pin : \"VPWR\";"]
             if pin == ck:
                 L += [f"{ind}    clock : true;",

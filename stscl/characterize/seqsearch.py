@@ -25,6 +25,13 @@ same slopes, :meth:`sequential.Copy.pulse`).
   reported as that low end (a bound).
 * All searches of a cell run in lockstep, one deck per round, with the same preamble and
   the clock edge at one time in every copy (only the moving event differs: few breakpoints).
+* The written value is never on the optimistic side (:func:`verify`): the passing end plus
+  :data:`GUARD_NS`, simulated again in a deck of its own beside a far reference of the same
+  search, at half the search's step limit; a value that fails there moves out by RES_NS and
+  runs again, at most :data:`VERIFY_TRIES` times.  Near the edge the push-out is steep
+  (scl_dff tt hold: 10 % at -124 ns, 19 % at -132.5 ns), so a pass in one deck of the search
+  could fail in another deck by more than RES_NS; before this check scl_dff's written
+  hold (-132.5 ns) failed an independent re-simulation.
 """
 from __future__ import annotations
 
@@ -45,6 +52,9 @@ REF_TOL = 0.02  # the delay at x_far and the tables' delay of the same arc agree
 # reference delay needs the data further out (scl_dff tt 1 nA: 3170 against 3245 ns in the tables
 # at 15 us; scl_dffr tt 0.70 V: 475.6 against 487.9 ns at 3952 ns), within 2 % further out.
 FAR_TRIES = 6
+GUARD_NS = RES_NS  # the written value: one resolution step beyond the search's passing end
+VERIFY_TRIES = 4  # moves of RES_NS out while the verification deck fails (then a CharError)
+VERIFY_STEP = 0.5  # the verification deck's step limit, in units of the search's
 
 
 def searches(c: celltable.Cell) -> list[tuple[str, str, int]]:
@@ -213,4 +223,51 @@ def constraints(nl: Netlists, c: celltable.Cell, corner: str, lv, scale: float, 
         if log:
             log(f"{c.name} @ {corner}: constraints round {rnd} ({len(copies)} copies, "
                 f"{len(todo) - len(out)} searches left)", flush=True)
-    return {"values": {s: out[s] for s in todo}, "log": hist}
+    values = verify(nl, c, corner, lv, {s: out[s] + GUARD_NS * 1e-9 for s in todo}, far, tmax * VERIFY_STEP,
+                    vdd, temp, log, hist)
+    return {"values": values, "log": hist}
+
+
+def verify(nl: Netlists, c: celltable.Cell, corner: str, lv, cand: dict, far: dict, tmax: float,
+           vdd: float = VDD, temp: float = TEMP, log=None, hist: list | None = None) -> dict:
+    """Each search's candidate value ``cand[s]`` (s) simulated in one deck beside the same
+    search at its far point ``far[s]`` (the reference delay of the verdict); a candidate that
+    fails moves out by RES_NS and runs again (:data:`VERIFY_TRIES`).  Returns the passing
+    values; ``hist`` gets (search, "verify", x ns, pass, delay ns, reference ns)."""
+    res = RES_NS * 1e-9
+    cand, done = dict(cand), {}
+    for tries in range(VERIFY_TRIES + 1):
+        todo = [s for s in cand if s not in done]
+        if not todo:
+            break
+        lead = max(max(abs(cand[s]), abs(far[s])) for s in todo) + 1e-7
+
+        def build(settle):
+            copies, where = [], []
+            for s in todo:
+                for x in (far[s], cand[s]):
+                    cp, spec = search_copy(c, s[0], s[1], s[2], x, settle, lead)
+                    copies.append(cp)
+                    where.append((s, x, spec))
+            return copies, where
+        copies, where, ws = settled_deck(nl, c, corner, lv, build, REF_LOAD_PF, f"constraints verify {tries + 1}",
+                                         vdd, temp, log, tmax=tmax)
+        for k, s in enumerate(todo):
+            (_, xf, pf), (_, xc, pc) = where[2 * k], where[2 * k + 1]
+            okf, dref = verdict(c, s[0], ws[2 * k], pf, None)
+            if not okf:
+                raise CharError(c.name, corner, f"{s}: the far point {1e9 * xf:.0f} ns fails in the verification deck")
+            ok, d = verdict(c, s[0], ws[2 * k + 1], pc, dref)
+            if hist is not None:
+                hist.append((s, "verify", round(1e9 * xc, 3), ok, d and round(1e9 * d, 3), dref and round(1e9 * dref, 3)))
+            if ok:
+                done[s] = xc
+            else:
+                cand[s] = xc + res
+        if log:
+            log(f"{c.name} @ {corner}: constraints verified {len(done)} of {len(cand)}", flush=True)
+    if len(done) < len(cand):
+        bad = [s for s in cand if s not in done]
+        raise CharError(c.name, corner, f"{bad}: no passing value within {VERIFY_TRIES} steps of {RES_NS:g} ns "
+                        f"beyond the search's")
+    return done

@@ -338,23 +338,35 @@ def c2q_tables(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, tem
 
 def pin_caps(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp: float, log=None,
              tmax: float | None = None) -> dict:
-    """Input capacitance (pF) of every input pair's rails: the charge each source gives
-    while its pair moves (REF_SLEW_NS) from a held state, / the level step."""
+    """Input capacitance (pF) of every input pair's rails in both directions: the charge each
+    source gives while its pair moves (REF_SLEW_NS) away from a held state and, a settling
+    window later, back, over the level step.  Returns {input: {"P": (rise, fall), "N": (rise,
+    fall)}}: rise when that rail rises (its pair moves to 1 for P, to 0 for N)."""
+    def wait(settle):  # the pair's rails settle within 2 us (x tscale)
+        return max(settle, 2e-6 * nl.tscale)
+
     def build(settle):
         copies = []
         for i in c.inputs:
             cp = prep(c, side_of(c, "D"), "D", 1, REF_LOAD_PF, settle)
-            cp.then(i, 1 - cp.value(i), REF_SLEW_NS, max(settle, 2e-6 * nl.tscale))
+            v0 = cp.value(i)
+            cp.then(i, 1 - v0, REF_SLEW_NS, wait(settle))
+            cp.then(i, v0, REF_SLEW_NS, wait(settle))
             copies.append(cp)
         return copies, None
     copies, _, ws = settled_deck(nl, c, corner, lv, build, REF_LOAD_PF, "pin caps", vdd, temp, log, currents=True,
                                 tmax=tmax)
     caps = {}
+    dv = lv[0] - lv[1]
     for i, cp, w in zip(c.inputs, copies, ws):
-        t0 = cp.events[i][-1][0]
-        m = (w["t"] >= t0) & (w["t"] <= t0 + ramp(REF_SLEW_NS) + 2e-6 * nl.tscale)
-        qp, qn = (abs(float(np.trapezoid(w[f"i_{i}_{r}"][m], w["t"][m]))) for r in "PN")
-        caps[i] = (qp / (lv[0] - lv[1]) * 1e12, qn / (lv[0] - lv[1]) * 1e12)
+        got = {"P": {}, "N": {}}
+        for t0, val, _tr in sorted(cp.events[i])[-2:]:  # the two measured moves
+            m = (w["t"] >= t0) & (w["t"] <= t0 + ramp(REF_SLEW_NS) + 2e-6 * nl.tscale)
+            for r in "PN":
+                q = abs(float(np.trapezoid(w[f"i_{i}_{r}"][m], w["t"][m])))
+                up = bool(val) == (r == "P")  # this rail rises
+                got[r]["rise" if up else "fall"] = q / dv * 1e12
+        caps[i] = {r: (got[r]["rise"], got[r]["fall"]) for r in "PN"}
     return caps
 
 
