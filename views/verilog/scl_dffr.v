@@ -64,12 +64,12 @@ module scl_dffr (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 146.4:146.4:139.3);
+        $setup(D_P, posedge CLK_P, 154.4:154.4:147.3);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $setup(RESET_P, posedge CLK_P, 188.2:188.2:188.1);
+        $setup(RESET_P, posedge CLK_P, 196.2:196.2:196.1);
         $hold(posedge CLK_P, RESET_P, 0:0:0);
-        $width(posedge CLK_P, 374.2:374.2:370.4);
-        $width(negedge CLK_P, 216.2:216.2:229.9);
+        $width(posedge CLK_P, 390.2:390.2:386.4);
+        $width(negedge CLK_P, 232.2:232.2:237.9);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */

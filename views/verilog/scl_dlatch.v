@@ -59,9 +59,9 @@ module scl_dlatch (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, negedge CLK_P, 375.8:375.8:375.1);
+        $setup(D_P, negedge CLK_P, 383.8:383.8:383.1);
         $hold(negedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 401.5:401.5:400.8);
+        $width(posedge CLK_P, 409.5:409.5:408.8);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */

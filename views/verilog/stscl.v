@@ -803,9 +803,9 @@ module scl_dlatch (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, negedge CLK_P, 375.8:375.8:375.1);
+        $setup(D_P, negedge CLK_P, 383.8:383.8:383.1);
         $hold(negedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 401.5:401.5:400.8);
+        $width(posedge CLK_P, 409.5:409.5:408.8);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -875,10 +875,10 @@ module scl_dff (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 160.3:160.3:160.2);
+        $setup(D_P, posedge CLK_P, 168.3:168.3:168.2);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 377.6:377.6:377.3);
-        $width(negedge CLK_P, 188.4:188.4:188.3);
+        $width(posedge CLK_P, 385.6:385.6:385.3);
+        $width(negedge CLK_P, 196.4:196.4:196.3);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -951,12 +951,12 @@ module scl_dffr (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 146.4:146.4:139.3);
+        $setup(D_P, posedge CLK_P, 154.4:154.4:147.3);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $setup(RESET_P, posedge CLK_P, 188.2:188.2:188.1);
+        $setup(RESET_P, posedge CLK_P, 196.2:196.2:196.1);
         $hold(posedge CLK_P, RESET_P, 0:0:0);
-        $width(posedge CLK_P, 374.2:374.2:370.4);
-        $width(negedge CLK_P, 216.2:216.2:229.9);
+        $width(posedge CLK_P, 390.2:390.2:386.4);
+        $width(negedge CLK_P, 232.2:232.2:237.9);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
