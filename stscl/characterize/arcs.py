@@ -45,6 +45,12 @@ CMOS_REF_SLEW_NS = 30.0
 # 0.5 ns step (a quarter of the 2 ns ramp) in delay and transition, 5x faster (measured on
 # cmos2scl tt, 1 fF, every CMOS slew); 20 ns was 19 % off at 100 ns.
 CMOS_TMAX = 2.5e-9
+# ... and through each ramp of a CMOS input (and CMOS_IN_WINDOW either side) the step is at most
+# CMOS_IN_STEP: its input inverter's crowbar and charge are an energy the 2.5 ns step did not
+# resolve (cmos2scl tt, 10 ns, 10 fF: 122 aJ in the tables against 463 aJ at a 0.5 ns step, which
+# a 1 ns step over the whole deck repeats within 2 %; the independent bench, 18 Dec).
+CMOS_IN_STEP = 0.5e-9
+CMOS_IN_WINDOW = 20e-9
 
 
 def slews_of(c: CCell) -> tuple[float, ...]:
@@ -334,11 +340,14 @@ def arc_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list,
     if not c.out_diff and not TMAX:
         return _windowed(simulate, crossings, c, corner, i, first_step(c, slews), tmax)
     tmax = TMAX or tmax or first_step(c, slews)
+    # a CMOS input: CMOS_IN_STEP through each of its ramps (the slowest of the deck's, both ends)
+    ramps = None if c.in_diff else [(ta - CMOS_IN_WINDOW, ta + tr_max + CMOS_IN_WINDOW, CMOS_IN_STEP)
+                                    for ta in (t0, t1, t2)]
     # Checked after each run: the step at most a quarter of the fastest output transition and a
     # third of the shortest delay (scl_buf_vpwr at the 3000 ns slew, 1 fF: 79 ns of delay inside a
     # 5 us ramp and a 1.2 us edge; with 50 ns steps its delay came out 5 % long, 0.6 % at 20 ns).
     for _ in range(3):
-        events = simulate(tmax)
+        events = simulate(tmax, ramps)
         fastest = min(e["trans"] for e in events)
         quick = min(abs(e["delay"]) for e in events)
         if TMAX or (tmax <= fastest / 4 and tmax <= quick / 3):
@@ -438,7 +447,10 @@ def settled_deck(nl: Netlists, c: CCell, corner: str, lv, i: str, sides: list, v
     windows = ([T_SETTLE_SFB * nl.tscale] if c.sfb and c.name not in T_SETTLE_CELL else []) + [full, SETTLE_MORE * full]
     for k, settle in enumerate(windows):
         try:
-            return slew_decks(nl, c, corner, lv, i, sides, settle=settle, qs=qs, vdd=vdd, temp=temp, **kw)
+            ev = slew_decks(nl, c, corner, lv, i, sides, settle=settle, qs=qs, vdd=vdd, temp=temp, **kw)
+            for e in ev:  # the window is part of the tables' definition (the Liberty header states it)
+                e["settle"] = settle
+            return ev
         except CharError as e:
             if "settling window too short" not in str(e) or k == len(windows) - 1:
                 raise

@@ -62,6 +62,40 @@ def _table(kind: str, template: str, t: np.ndarray, ind: str, slews=SLEWS_NS) ->
     return L
 
 
+def windows_lines(results: dict, iref: float = IREF) -> list[str]:
+    """The header's statement of the settling windows, part of the tables' definition: a cell's
+    internal nodes settle over tens of us, so the delay after a window and a closed cycle's energy
+    move with it (scl2cmos tt, 300 ns, 10 fF: cell_fall 575.6 ns after 14 us, 586.8 after 20 us;
+    scl_and3_sfb_1 internal power 19.3 aJ with 6 us, 21.0 with 20 us)."""
+    from stscl.characterize.arcs import T_SETTLE, T_SETTLE_CELL, T_SETTLE_SFB
+    from stscl.characterize.seqsearch import VERIFY_SETTLE
+    from stscl.characterize.sequential import SETTLE_SHORT
+    ts = max(1.0, IREF / iref)
+    us = 1e6 * ts
+    longer = []
+    for n, r in sorted(results.items()):
+        if "arcs" in r and isinstance(r["arcs"], dict) and "static" in r:
+            c = ccell(n)
+            base = T_SETTLE_CELL.get(n, T_SETTLE_SFB if c.sfb else T_SETTLE) * ts
+            for i, evs in r["arcs"].items():
+                w = max((e.get("settle", base) for e in evs), default=base)
+                if w > base * (1 + 1e-9):
+                    longer.append(f"{n} {i} {1e6 * w:g} us")
+        for s_ns, w in sorted(r.get("c2q_windows", {}).items()):
+            if w > SETTLE_SHORT[max(LOADS_PF)] * ts * (1 + 1e-9):
+                longer.append(f"{n} clock-to-Q {s_ns:g} ns {1e6 * w:g} us")
+    extra = ", ".join(longer) or "none"
+    cells = ", ".join(f"{n} {T_SETTLE_CELL[n] * us:g} us" for n in sorted(T_SETTLE_CELL))
+    return [f" * Settling windows at this IREF (10 nA / IREF = {ts:g} times those at 10 nA), after each input event:",
+            f" * combinational cells {T_SETTLE * us:g} us (SFB cells {T_SETTLE_SFB * us:g} us; {cells});",
+            f" * latches and flip-flops: clock-to-Q {SETTLE_SHORT[max(LOADS_PF)] * us:g} us, pin capacitance "
+            f"{max(SETTLE_SHORT[REF_LOAD_PF], 2e-6) * us:g} us,",
+            f" * constraint verification {VERIFY_SETTLE * us:g} us; longer where a copy had not settled: {extra}.",
+            " * The internal energy's cycle is two segments (the deck's slowest input ramp and its window);",
+            f" * pin capacitance: the charge from the start of the pair's ramp to 5 delays + {ts:g} us after its",
+            f" * end (latches and flip-flops: {2 * ts:g} us after it)."]
+
+
 def area_of(result: dict) -> float:
     return result["width_um"] * result["height_um"]
 
@@ -97,6 +131,7 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
          " * Internal power = energy drawn from VPWR over a closed input cycle beyond the quasi-static",
          " * current (a CMOS input: the settled states' currents), half to each edge, shared by the output",
          " * rails (stscl/characterize/power.py).",
+         ] + windows_lines(results, iref) + [
          " *",
          " * Latches and flip-flops (stscl/characterize/sequential.py): ff/latch groups on CLK_P (a latch is",
          " * transparent while CLK_P is high; a flip-flop takes next_state at its rising edge); Q_P and Q_N",

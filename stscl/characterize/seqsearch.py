@@ -27,8 +27,9 @@ same slopes, :meth:`sequential.Copy.pulse`).
   the clock edge at one time in every copy (only the moving event differs: few breakpoints).
 * The written value is never on the optimistic side (:func:`verify`): the passing end plus
   :data:`GUARD_NS`, simulated again in a deck of its own beside a far reference of the same
-  search, at half the search's step limit; a value that fails there moves out by RES_NS and
-  runs again, at most :data:`VERIFY_TRIES` times.  Near the edge the push-out is steep
+  search, at half the search's step limit, with long settling windows (:data:`VERIFY_SETTLE`)
+  and a delay criterion :data:`VERIFY_MARGIN` under the search's; a value that fails there
+  moves out by RES_NS and runs again, at most :data:`VERIFY_TRIES` times.  Near the edge the push-out is steep
   (scl_dff tt hold: 10 % at -124 ns, 19 % at -132.5 ns), so a pass in one deck of the search
   could fail in another deck by more than RES_NS; before this check scl_dff's written
   hold (-132.5 ns) failed an independent re-simulation.
@@ -38,8 +39,8 @@ from __future__ import annotations
 from stscl.cells import celltable
 from stscl.characterize.arcs import REF_LOAD_PF, REF_SLEW_NS
 from stscl.characterize.netlists import CharError, Netlists
-from stscl.characterize.sequential import (Copy, data_inputs, f_of, prep, q_edge, ramp, settled_deck, side_of,
-                                           _at)
+from stscl.characterize.sequential import (DRIFT, Copy, data_inputs, drift, f_of, prep, q_edge, ramp, run_deck,
+                                           settled_deck, side_of, _at)
 from stscl.tech.oppoint import TEMP, VDD, VSW as VSW_MIN
 
 PUSH_OUT = 0.10  # a constraint passes while the clock-to-Q delay grows by at most 10 %
@@ -53,8 +54,20 @@ REF_TOL = 0.02  # the delay at x_far and the tables' delay of the same arc agree
 # at 15 us; scl_dffr tt 0.70 V: 475.6 against 487.9 ns at 3952 ns), within 2 % further out.
 FAR_TRIES = 6
 GUARD_NS = RES_NS  # the written value: one resolution step beyond the search's passing end
-VERIFY_TRIES = 4  # moves of RES_NS out while the verification deck fails (then a CharError)
+VERIFY_TRIES = 6  # moves of RES_NS out while the verification deck fails (then a CharError)
 VERIFY_STEP = 0.5  # the verification deck's step limit, in units of the search's
+# The verification deck's settling window after each event (x tscale): the search's windows (3 us
+# at 10 fF) are enough for Q, not for the nodes inside: scl_dff's clock-to-Q still moves 1-2 %
+# between windows of 6, 20 and 60 us (387.3 / 391.0 / 394.3 ns at tt), and its high pulse width
+# passed at 385.6 ns after 3 us, failed after 20 us.
+VERIFY_SETTLE = 20e-6
+# A delay criterion is verified this far under PUSH_OUT (10 % -> 8 %): near the edge the
+# push-out rises ~0.4 % a ns (scl_dff tt hold), and the settling windows alone move it ~1 %.
+VERIFY_MARGIN = 0.02
+# A criterion without a delay (a high pulse width, a latch's hold: the state alone) is verified
+# this much before the written value, its margin (scl_dffr tt high pulse: 390.2 ns passed in the
+# verification deck, failed in the independent bench's)
+STATE_MARGIN_NS = RES_NS / 2
 
 
 def searches(c: celltable.Cell) -> list[tuple[str, str, int]]:
@@ -120,7 +133,8 @@ def search_copy(c: celltable.Cell, kind: str, pin: str, edge: int, x: float, set
     return cp, {**spec, "new": new, "end": cp.t}
 
 
-def verdict(c: celltable.Cell, kind: str, w: dict, spec: dict, ref: float | None) -> tuple[bool, float | None]:
+def verdict(c: celltable.Cell, kind: str, w: dict, spec: dict, ref: float | None,
+            push_out: float = PUSH_OUT) -> tuple[bool, float | None]:
     """(pass, delay) of one search point; ``ref`` is the same search's delay far from the edge."""
     end = spec["end"] - 1e-7
     final = _at(w, "q", end)
@@ -133,7 +147,12 @@ def verdict(c: celltable.Cell, kind: str, w: dict, spec: dict, ref: float | None
     delay = (e["t"] - spec["t_ref"]) if e else None
     if not ok or delay is None:
         return False, delay
-    return (ref is None or delay <= (1 + PUSH_OUT) * ref), delay
+    return (ref is None or delay <= (1 + push_out) * ref), delay
+
+
+def state_only(c: celltable.Cell, s: tuple) -> bool:
+    """A search whose pass criterion has no delay: a high pulse width, a latch's hold."""
+    return s[0] == "mpw_high" or (s[0] == "hold" and c.seq == "latch")
 
 
 def table_arc(c: celltable.Cell, s: tuple) -> tuple | None:
@@ -245,25 +264,29 @@ def verify(nl: Netlists, c: celltable.Cell, corner: str, lv, cand: dict, far: di
         def build(settle):
             copies, where = [], []
             for s in todo:
-                for x in (far[s], cand[s]):
+                for x in (far[s], cand[s] - (STATE_MARGIN_NS * 1e-9 if state_only(c, s) else 0.0)):
                     cp, spec = search_copy(c, s[0], s[1], s[2], x, settle, lead)
                     copies.append(cp)
                     where.append((s, x, spec))
             return copies, where
-        copies, where, ws = settled_deck(nl, c, corner, lv, build, REF_LOAD_PF, f"constraints verify {tries + 1}",
-                                         vdd, temp, log, tmax=tmax)
+        copies, where = build(VERIFY_SETTLE * nl.tscale)
+        ws = run_deck(nl, c, corner, lv, copies, f"constraints verify {tries + 1}", vdd, temp, tmax=tmax)
+        moved = max(drift(cp, w) for cp, w in zip(copies, ws))
+        if moved > DRIFT:
+            raise CharError(c.name, corner, f"constraints verify: Q still moves {100 * moved:.2f} % (> "
+                            f"{100 * DRIFT:g} %) at the end of a {1e6 * VERIFY_SETTLE * nl.tscale:g} us window")
         for k, s in enumerate(todo):
             (_, xf, pf), (_, xc, pc) = where[2 * k], where[2 * k + 1]
             okf, dref = verdict(c, s[0], ws[2 * k], pf, None)
             if not okf:
                 raise CharError(c.name, corner, f"{s}: the far point {1e9 * xf:.0f} ns fails in the verification deck")
-            ok, d = verdict(c, s[0], ws[2 * k + 1], pc, dref)
+            ok, d = verdict(c, s[0], ws[2 * k + 1], pc, dref, PUSH_OUT - VERIFY_MARGIN)
             if hist is not None:
                 hist.append((s, "verify", round(1e9 * xc, 3), ok, d and round(1e9 * d, 3), dref and round(1e9 * dref, 3)))
             if ok:
-                done[s] = xc
+                done[s] = cand[s]
             else:
-                cand[s] = xc + res
+                cand[s] += res
         if log:
             log(f"{c.name} @ {corner}: constraints verified {len(done)} of {len(cand)}", flush=True)
     if len(done) < len(cand):

@@ -305,6 +305,7 @@ def c2q_tables(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, tem
     of the fastest Q transition of its own when that is faster (as :func:`arcs.arc_deck`)."""
     tabs: dict = {}
     idd = []
+    windows: dict = {}  # slew -> the settling window its deck ran with (s)
     fastest = {cl: float("inf") for cl in LOADS_PF}
     for s in SLEWS_NS:
         def build(settle, s=s):
@@ -316,6 +317,7 @@ def c2q_tables(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, tem
         for _ in range(3):
             copies, evs, ws = settled_deck(nl, c, corner, lv, build, max(LOADS_PF), f"clock-to-Q {s:g} ns",
                                            vdd, temp, log, tmax=tmax)
+            windows[s] = copies[0].quiet[0][1] - copies[0].quiet[0][0]
             ev = c2q_events(c, corner, s, copies, evs, ws)
             step = min([cp.swing_time() / 4 for cp in copies] + ([tmax] if tmax else []))
             quick = min(e[5] for e in ev)
@@ -333,7 +335,7 @@ def c2q_tables(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, tem
             t["trans"][a, b] = trans * 1e9
             fastest[cl] = min(fastest[cl], trans)
             idd.append(i)
-    return {"tables": tabs, "idd": idd, "fastest": fastest}
+    return {"tables": tabs, "idd": idd, "fastest": fastest, "windows": windows}
 
 
 def pin_caps(nl: Netlists, c: celltable.Cell, corner: str, lv, vdd: float, temp: float, log=None,
@@ -387,4 +389,4 @@ def characterise(nl: Netlists, name: str, corner: str, levels: dict, vdd: float 
     bias_caps = power.bias_pin_caps(nl, ccell(name), corner, lv, vdd, temp)
     return {"cell": name, "corner": corner, "seq": c.seq, "levels": lv, "arcs": arcs["tables"],
             "idd": float(np.mean(arcs["idd"])), "constraints": cons["values"], "search": cons["log"],
-            "caps": caps, "bias_caps": bias_caps, "seconds": time.time() - t0}
+            "caps": caps, "bias_caps": bias_caps, "c2q_windows": arcs["windows"], "seconds": time.time() - t0}
