@@ -812,7 +812,8 @@ def seq_copies(cv: CellView, entries: list[Entry], values: dict, win: dict) -> l
             w["D"].move(t, d, tr)
             t += tr + settle
             w[ck].move(t, 1, _ramp(slew))
-            evs.append(("c2q", t + _ramp(slew) / 2, bool(d)))
+            # (arc, reference crossing, new Q, the end of the window it settles in)
+            evs.append(("c2q", t + _ramp(slew) / 2, bool(d), t + _ramp(slew) + settle))
             t += _ramp(slew) + settle
             w[ck].move(t, 0, _ramp(slew))
             t += _ramp(slew) + settle
@@ -822,7 +823,7 @@ def seq_copies(cv: CellView, entries: list[Entry], values: dict, win: dict) -> l
             t += tr + settle
             for d in (0, 1):
                 w["D"].move(t, d, tr)
-                evs.append(("d2q", t + tr / 2, bool(d)))
+                evs.append(("d2q", t + tr / 2, bool(d), t + tr + settle))
                 t += tr + settle
         out.append(SeqCopy(w, load, t, {"kind": "c2q", "slew": slew, "events": evs}))
     settle = win["verify"]
@@ -895,14 +896,12 @@ def seq_copies(cv: CellView, entries: list[Entry], values: dict, win: dict) -> l
             out.append(SeqCopy(w, REF_LOAD_PF, t_end, {"kind": "constraint", "entry": e, "x": x, "expect": expect, **chk}))
     settle = win["cap"]
     for pin in sorted({e.pin[:-2] for e in entries if e.kind in CAP_KINDS}):  # pin capacitance
-        w = base(1, 0)
+        w = base(1, 1 if latch else 0)  # Q = f(D = 1), the clock low: taken at an edge, or a latch closed on it
         t = 1e-6
         if not latch:
             w[ck].move(t, 1, tr)
-            w[ck].move(t + tr + settle, 0, tr)
-            t += 2 * (tr + settle)
-        else:
-            t += settle
+        w[ck].move(t + (0 if latch else tr + settle), 0, tr)
+        t += (1 if latch else 2) * (tr + settle)
         v0 = w[pin].ev[-1][1] if w[pin].ev else w[pin].v0
         moves = []
         for v in (1 - v0, v0):
@@ -960,10 +959,8 @@ def _seq_deck(pt: Point, cv: CellView, copies: list[SeqCopy], res: dict) -> None
         t, q, idd = a[:, 0], a[:, 1], -a[:, 3]
         ch = cp.check
         if ch["kind"] == "c2q":
-            times = [x[1] for x in ch["events"]]
-            for n, (arc, tref, new) in enumerate(ch["events"]):
+            for arc, tref, new, t_to in ch["events"]:
                 t_from = tref - _ramp(max(ch["slew"], REF_SLEW_NS)) / 2
-                t_to = times[n + 1] - _ramp(REF_SLEW_NS) if n + 1 < len(times) else cp.tstop
                 before = _at(t, q, t_from - 1e-8)
                 after = _at(t, q, t_to - 1e-8)
                 if min(abs(before), abs(after)) < VSW or (after > 0) != new:
@@ -1027,6 +1024,7 @@ class Result:
     bench: float | None  # None: a constraint (pass/fail at two points)
     ok: bool
     note: str = ""
+    swap: str = ""  # "yes" / "-" / "n/a": the entry and its counterpart differ by > 2 x tolerance
 
     def line(self) -> str:
         if self.bench is None:
@@ -1045,7 +1043,7 @@ def _comb_results(pt: Point, cv: CellView, entries: list[Entry], values: dict) -
         cur = static_currents(pt, cv, states)
         for e, i in zip(leak, cur):
             b = i * pt.lf.vdd * 1e9
-            out.append(Result(e, values[e], b, abs(values[e] - b) <= tolerance(e, b)))
+            out.append(Result(e, values[e], b, agrees(e, values[e], b)))
     by_input: dict = {}
     for e in timing:
         rel = e.related if e.kind in TABLE_KINDS else e.pin
@@ -1067,7 +1065,7 @@ def _comb_results(pt: Point, cv: CellView, entries: list[Entry], values: dict) -
             # this pin rises when its pair rises (P) or falls (N)
             want_up = (e.kind == "rise_capacitance") != neg_in
             dv = (_levels(pt, cv)[0] - _levels(pt, cv)[1])
-            b = max(x[f"q_{rail}"] for x in ev if (x["in"] == "rise") == want_up) / dv * 1e12
+            b = worst(x[f"q_{rail}"] for x in ev if (x["in"] == "rise") == want_up) / dv * 1e12
         else:
             neg_out = e.pin.endswith("_N")
             ev = [x for x in evs[i] if (x["slew"], x["load"]) == e.point]
@@ -1084,8 +1082,8 @@ def _comb_results(pt: Point, cv: CellView, entries: list[Entry], values: dict) -
             key = {"cell": "delay", "transition": "trans", "power": "energy"}[
                 "cell" if e.kind.startswith("cell") else e.kind.split("_")[1]]
             scale = 1e12 if key == "energy" else 1e9
-            b = max(x[key] for x in sel) * scale
-        out.append(Result(e, values[e], b, abs(values[e] - b) <= tolerance(e, b)))
+            b = worst(x[key] for x in sel) * scale
+        out.append(Result(e, values[e], b, agrees(e, values[e], b)))
     return out
 
 
@@ -1099,15 +1097,15 @@ def _seq_results(pt: Point, cv: CellView, entries: list[Entry], values: dict) ->
             sel = [x for x in r["arcs"] if x["arc"] == "c2q" and x["edge"] == edge and (x["slew"], x["load"]) == e.point]
             if not sel:
                 raise BenchError(f"{pt.lf.path}: {e.label()}: not simulated")
-            b = max(x[key] for x in sel) * 1e9
-            out.append(Result(e, values[e], b, abs(values[e] - b) <= tolerance(e, b)))
+            b = worst(x[key] for x in sel) * 1e9
+            out.append(Result(e, values[e], b, agrees(e, values[e], b)))
         elif e.kind in CAP_KINDS:
             got = r["caps"][e.pin[:-2]]
             b = got[(e.pin[-1], "rise" if e.kind == "rise_capacitance" else "fall")]
-            out.append(Result(e, values[e], b, abs(values[e] - b) <= tolerance(e, b)))
+            out.append(Result(e, values[e], b, agrees(e, values[e], b)))
         elif e.kind == "leakage":
             b = float(np.mean(r["held"])) * pt.lf.vdd * 1e9
-            out.append(Result(e, values[e], b, abs(values[e] - b) <= tolerance(e, b)))
+            out.append(Result(e, values[e], b, agrees(e, values[e], b)))
         else:
             vs = [v for v in r["verdicts"] if v["entry"] == e]
             if len(vs) != 2:
@@ -1142,17 +1140,72 @@ def check_file(path: Path, workers: int = 1, only: tuple = (), log=None, memo: d
         return res
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         got = list(ex.map(one, cells))
-    return [r for rs in got for r in rs]
+    out = [r for rs in got for r in rs]
+    for r in out:
+        o = counterpart(lf, r.entry)
+        r.swap = "n/a" if o is None else ("yes" if swap_visible(lf, r.entry)[0] else "-")
+    return out
+
+
+def agrees(e: Entry, table: float, bench: float) -> bool:
+    """The verdict of one re-simulated value: within :func:`tolerance` of the bench's."""
+    return abs(table - bench) <= tolerance(e, bench)
+
+
+def worst(values) -> float:
+    """The worst (largest) of several simulated values: a table holds the worst sensitising
+    state, input edge or event (``cell_rise``, internal power, pin capacitance)."""
+    vs = list(values)
+    if not vs:
+        raise BenchError("no value to take the worst of")
+    return max(vs)
+
+
+REPORT = paths.REPORTS / "libcheck.md"
+
+
+def report(results: dict, run: str) -> str:
+    """reports/libcheck.md: every entry of the fixed list with its table and bench values."""
+    L = ["# Liberty files against the independent bench", "",
+         "Written by `python -m stscl.verify.libcheck --report` (stscl/verify/libcheck.py): the fixed list of",
+         "entries of each file re-simulated with the bench's own decks and compared with the file.  Tolerances:",
+         ", ".join(f"{k} {100 * r:g} % (at least {f:g})" for k, (r, f) in TOL.items()) +
+         f" in the files' units (ns, pJ, nW, pF); a constraint passes at its value and fails {CONSTRAINT_STEP_NS:g} ns",
+         "earlier.  Swap: the entry and its counterpart (the other edge, state or level) differ by more than twice",
+         "the tolerance, so a swap of the two shows (`-`: they do not, `n/a`: no counterpart).", "",
+         f"Run: {run}", ""]
+    for name, rs in results.items():
+        n_ok = sum(r.ok for r in rs)
+        L += [f"## {name}: {n_ok} of {len(rs)} entries agree", "",
+              "| cell | pin | related | entry | index (ns, pF) / state | table | bench | deviation | swap | verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for r in rs:
+            e = r.entry
+            idx = f"{e.point[0]:g}, {e.point[1]:g}" if e.point else (e.when or "-")
+            if r.bench is None:
+                bench, dev = r.note.replace("|", "/"), "-"
+            else:
+                bench = f"{r.bench:.5g}"
+                dev = f"{100 * (r.table / r.bench - 1):+.2f} %" if r.bench else "-"
+            vis = r.swap if r.swap else "-"
+            L.append(f"| {e.cell} | {e.pin or '-'} | {e.related or '-'} | {e.kind} | {idx} | {r.table:g} | {bench} | "
+                     f"{dev} | {vis} | {'agrees' if r.ok else 'DIFFERS'} |")
+        L.append("")
+    return "\n".join(L)
 
 
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python -m stscl.verify.libcheck", description=__doc__.split("\n")[0])
-    ap.add_argument("libs", nargs="+", type=Path)
+    ap.add_argument("libs", nargs="*", type=Path, help="Liberty files (default with --report: the list's files)")
     ap.add_argument("--workers", type=int, default=1)
     ap.add_argument("--only", nargs="*", default=())
+    ap.add_argument("--report", action="store_true", help=f"write {REPORT.relative_to(paths.ROOT)}")
     a = ap.parse_args(argv)
-    bad = 0
-    for p in a.libs:
+    libs = a.libs or ([paths.LIB_DIR / f"{n}.lib" for n in NOMINAL + CORNER_FILES] if a.report else [])
+    if not libs:
+        ap.error("no Liberty file given")
+    bad, got = 0, {}
+    for p in libs:
         try:
             rs = check_file(p, a.workers, tuple(a.only), log=lambda m: print(m, flush=True))
         except BenchError as e:
@@ -1161,7 +1214,19 @@ def main(argv: list[str]) -> int:
         for r in rs:
             print(r.line())
         bad += sum(not r.ok for r in rs)
+        got[Path(p).stem] = rs
         print(f"libcheck {p}: {sum(r.ok for r in rs)} of {len(rs)} entries agree", flush=True)
+    if a.report:
+        import datetime
+        import subprocess
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, capture_output=True,
+                              text=True).stdout.strip() or "unknown"
+        run = (f"`python -m stscl.verify.libcheck --report`, {datetime.date.today().isoformat()}, "
+               f"commit {head}")
+        tmp = REPORT.with_suffix(".md.tmp")
+        tmp.write_text(report(got, run))
+        tmp.replace(REPORT)
+        print(f"libcheck: {REPORT.relative_to(paths.ROOT)} written", flush=True)
     return 1 if bad else 0
 
 

@@ -36,8 +36,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 30 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (346.7:346.7:349.4, 323.4:323.4:322.5);
-        (A => X_N) = (323.4:323.4:322.5, 346.7:346.7:349.4);
+        (A => X_P) = (346.8:346.8:349.6, 323.3:323.3:322.4);
+        (A => X_N) = (323.3:323.3:322.4, 346.8:346.8:349.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

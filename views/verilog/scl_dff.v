@@ -61,10 +61,10 @@ module scl_dff (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 168.3:168.3:168.2);
+        $setup(D_P, posedge CLK_P, 176.3:176.3:168.2);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 385.6:385.6:385.3);
-        $width(negedge CLK_P, 196.4:196.4:196.3);
+        $width(posedge CLK_P, 393.6:393.6:393.3);
+        $width(negedge CLK_P, 204.4:204.4:204.3);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */

@@ -66,10 +66,10 @@ module scl_dffr (
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
         $setup(D_P, posedge CLK_P, 154.4:154.4:147.3);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $setup(RESET_P, posedge CLK_P, 196.2:196.2:196.1);
+        $setup(RESET_P, posedge CLK_P, 204.2:204.2:204.1);
         $hold(posedge CLK_P, RESET_P, 0:0:0);
-        $width(posedge CLK_P, 390.2:390.2:386.4);
-        $width(negedge CLK_P, 232.2:232.2:237.9);
+        $width(posedge CLK_P, 398.2:398.2:394.4);
+        $width(negedge CLK_P, 248.2:248.2:245.9);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */

@@ -59,7 +59,7 @@ module scl_dlatch (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, negedge CLK_P, 383.8:383.8:383.1);
+        $setup(D_P, negedge CLK_P, 392.7:392.7:392);
         $hold(negedge CLK_P, D_P, 0:0:0);
         $width(posedge CLK_P, 409.5:409.5:408.8);
 `endif

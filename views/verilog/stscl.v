@@ -803,7 +803,7 @@ module scl_dlatch (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, negedge CLK_P, 383.8:383.8:383.1);
+        $setup(D_P, negedge CLK_P, 392.7:392.7:392);
         $hold(negedge CLK_P, D_P, 0:0:0);
         $width(posedge CLK_P, 409.5:409.5:408.8);
 `endif
@@ -875,10 +875,10 @@ module scl_dff (
         // Icarus Verilog parses timing checks but does not support them (a warning each)
 `ifndef __ICARUS__
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
-        $setup(D_P, posedge CLK_P, 168.3:168.3:168.2);
+        $setup(D_P, posedge CLK_P, 176.3:176.3:168.2);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $width(posedge CLK_P, 385.6:385.6:385.3);
-        $width(negedge CLK_P, 196.4:196.4:196.3);
+        $width(posedge CLK_P, 393.6:393.6:393.3);
+        $width(negedge CLK_P, 204.4:204.4:204.3);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -953,10 +953,10 @@ module scl_dffr (
         // a $hold limit is not negative: a negative hold (views/lib) is written as 0
         $setup(D_P, posedge CLK_P, 154.4:154.4:147.3);
         $hold(posedge CLK_P, D_P, 0:0:0);
-        $setup(RESET_P, posedge CLK_P, 196.2:196.2:196.1);
+        $setup(RESET_P, posedge CLK_P, 204.2:204.2:204.1);
         $hold(posedge CLK_P, RESET_P, 0:0:0);
-        $width(posedge CLK_P, 390.2:390.2:386.4);
-        $width(negedge CLK_P, 232.2:232.2:237.9);
+        $width(posedge CLK_P, 398.2:398.2:394.4);
+        $width(negedge CLK_P, 248.2:248.2:245.9);
 `endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -1768,8 +1768,8 @@ module cmos2scl (
     /* verilator lint_off SPECIFYIGN */
     specify
         // ns at input slew 30 ns, load 10 fF from views/lib: (tt:tt:ss)
-        (A => X_P) = (346.7:346.7:349.4, 323.4:323.4:322.5);
-        (A => X_N) = (323.4:323.4:322.5, 346.7:346.7:349.4);
+        (A => X_P) = (346.8:346.8:349.6, 323.3:323.3:322.4);
+        (A => X_N) = (323.3:323.3:322.4, 346.8:346.8:349.6);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
