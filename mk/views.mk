@@ -5,7 +5,10 @@
 #   make views-verilog  only the Verilog models (from the committed Liberty)
 #   make sta            OpenSTA reads both Liberty files and times tests/cases/sta_block.v
 #   make pexcheck       post-extraction logic check table (every cell, tt and ss)
-.PHONY: views views-lib views-verilog sta pexcheck
+#   make libcheck       the independent bench's fixed list on the nominal and three corner Liberty files,
+#                       reports/libcheck.md (stscl/verify/libcheck.py)
+.PHONY: views views-lib views-verilog sta pexcheck libcheck
+LIBCHECK_JOBS ?= $(shell nproc)
 
 views: $(STAMP)
 	$(PYTHON) -m stscl.characterize.charlib
@@ -22,3 +25,6 @@ sta: $(STAMP)
 
 pexcheck: $(STAMP)
 	$(PYTHON) -m stscl.characterize.pexcheck
+
+libcheck: $(STAMP)
+	$(PYTHON) -m stscl.verify.libcheck --report --workers $(LIBCHECK_JOBS)

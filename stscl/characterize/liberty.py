@@ -15,7 +15,7 @@ from stscl.tech import paths
 from stscl.cells.logic import ccell, liberty_expr, n_rail_expr, when_of
 from stscl.characterize.arcs import CMOS_SLEWS_NS, LOADS_PF, REF_LOAD_PF, REF_SLEW_NS, SLEWS_NS, pin_caps, tables
 from stscl.characterize.netlists import ALL_CELLS, BIAS
-from stscl.characterize.seqsearch import GUARD_NS, RES_NS
+from stscl.characterize.seqsearch import GUARD_NS, PUSH_OUT, RES_NS, STATE_MARGIN_NS, VERIFY_MARGIN
 from stscl.tech.oppoint import IREF, TEMP, VDD, corner_name
 
 LIB_DIR = paths.LIB_DIR
@@ -62,6 +62,11 @@ def _table(kind: str, template: str, t: np.ndarray, ind: str, slews=SLEWS_NS) ->
     return L
 
 
+def _ts(iref: float) -> float:
+    """How much slower every gate is than at the nominal IREF (Netlists.tscale)."""
+    return max(1.0, IREF / iref)
+
+
 def windows_lines(results: dict, iref: float = IREF) -> list[str]:
     """The header's statement of the settling windows, part of the tables' definition: a cell's
     internal nodes settle over tens of us, so the delay after a window and a closed cycle's energy
@@ -70,7 +75,7 @@ def windows_lines(results: dict, iref: float = IREF) -> list[str]:
     from stscl.characterize.arcs import T_SETTLE, T_SETTLE_CELL, T_SETTLE_SFB
     from stscl.characterize.seqsearch import VERIFY_SETTLE
     from stscl.characterize.sequential import SETTLE_SHORT
-    ts = max(1.0, IREF / iref)
+    ts = _ts(iref)
     us = 1e6 * ts
     longer = []
     for n, r in sorted(results.items()):
@@ -141,8 +146,10 @@ def liberty(corner: str, results: dict, areas: dict, bias_kind: str, missing: li
          f" * seqsearch.py) at input slews {REF_SLEW_NS:g} ns and load {REF_LOAD_PF * 1000:g} fF, passing while the clock-to-Q (latch",
          " * setup: D-to-Q) delay stays within 10 % of its value far from the edge and the right state is taken",
          f" * (a latch's hold: Q keeps the held value), to {RES_NS:g} ns.  The written value is the passing end of the",
-         f" * last interval plus {GUARD_NS:g} ns, simulated again in a deck of its own beside a far reference (moved out",
-         f" * by {RES_NS:g} ns while it fails there): never on the optimistic side.  Pin capacitance: the",
+         f" * last interval plus {GUARD_NS * _ts(iref):g} ns, simulated again in a deck of its own beside a far reference",
+         f" * (its delay within {100 * (PUSH_OUT - VERIFY_MARGIN):g} %; a criterion of the state alone {STATE_MARGIN_NS * _ts(iref):g} ns "
+         f"before the value; moved out",
+         f" * by {RES_NS * _ts(iref):g} ns while it fails there): never on the optimistic side.  Pin capacitance: the",
          " * charge into each rail while its pair moves, both directions (rise / fall; capacitance the larger).",
          " * No internal power on sequential cells; leakage = mean static current.",
          ]

@@ -53,7 +53,9 @@ REF_TOL = 0.02  # the delay at x_far and the tables' delay of the same arc agree
 # reference delay needs the data further out (scl_dff tt 1 nA: 3170 against 3245 ns in the tables
 # at 15 us; scl_dffr tt 0.70 V: 475.6 against 487.9 ns at 3952 ns), within 2 % further out.
 FAR_TRIES = 6
-GUARD_NS = RES_NS  # the written value: one resolution step beyond the search's passing end
+GUARD_NS = RES_NS  # the written value: one resolution step beyond the search's passing end (x tscale, as the
+# verification's steps and STATE_MARGIN_NS: at 1 nA six 8 ns steps did not reach a passing value where the
+# delays are 10x longer; scl_dff and scl_dffr at tt 1 nA, 18 Dec)
 VERIFY_TRIES = 6  # moves of RES_NS out while the verification deck fails (then a CharError)
 VERIFY_STEP = 0.5  # the verification deck's step limit, in units of the search's
 # The verification deck's settling window after each event (x tscale): the search's windows (3 us
@@ -242,7 +244,7 @@ def constraints(nl: Netlists, c: celltable.Cell, corner: str, lv, scale: float, 
         if log:
             log(f"{c.name} @ {corner}: constraints round {rnd} ({len(copies)} copies, "
                 f"{len(todo) - len(out)} searches left)", flush=True)
-    values = verify(nl, c, corner, lv, {s: out[s] + GUARD_NS * 1e-9 for s in todo}, far, tmax * VERIFY_STEP,
+    values = verify(nl, c, corner, lv, {s: out[s] + GUARD_NS * nl.tscale * 1e-9 for s in todo}, far, tmax * VERIFY_STEP,
                     vdd, temp, log, hist)
     return {"values": values, "log": hist}
 
@@ -253,7 +255,7 @@ def verify(nl: Netlists, c: celltable.Cell, corner: str, lv, cand: dict, far: di
     search at its far point ``far[s]`` (the reference delay of the verdict); a candidate that
     fails moves out by RES_NS and runs again (:data:`VERIFY_TRIES`).  Returns the passing
     values; ``hist`` gets (search, "verify", x ns, pass, delay ns, reference ns)."""
-    res = RES_NS * 1e-9
+    res = RES_NS * nl.tscale * 1e-9  # every delay of a 1 nA cell is 10x a 10 nA one's
     cand, done = dict(cand), {}
     for tries in range(VERIFY_TRIES + 1):
         todo = [s for s in cand if s not in done]
@@ -264,7 +266,7 @@ def verify(nl: Netlists, c: celltable.Cell, corner: str, lv, cand: dict, far: di
         def build(settle):
             copies, where = [], []
             for s in todo:
-                for x in (far[s], cand[s] - (STATE_MARGIN_NS * 1e-9 if state_only(c, s) else 0.0)):
+                for x in (far[s], cand[s] - (STATE_MARGIN_NS * nl.tscale * 1e-9 if state_only(c, s) else 0.0)):
                     cp, spec = search_copy(c, s[0], s[1], s[2], x, settle, lead)
                     copies.append(cp)
                     where.append((s, x, spec))
@@ -291,6 +293,6 @@ def verify(nl: Netlists, c: celltable.Cell, corner: str, lv, cand: dict, far: di
             log(f"{c.name} @ {corner}: constraints verified {len(done)} of {len(cand)}", flush=True)
     if len(done) < len(cand):
         bad = [s for s in cand if s not in done]
-        raise CharError(c.name, corner, f"{bad}: no passing value within {VERIFY_TRIES} steps of {RES_NS:g} ns "
-                        f"beyond the search's")
+        raise CharError(c.name, corner, f"{bad}: no passing value within {VERIFY_TRIES} steps of "
+                        f"{1e9 * res:g} ns beyond the search's")
     return done

@@ -33,6 +33,8 @@ The definitions (each file's header):
   (a CMOS output's own C VPWR^2 per cycle left out); the worst (largest) sensitising state.
 * Leakage: the static current drawn from VPWR in each ``when`` state, x VPWR (a latch or
   flip-flop: the mean over its held states).
+* Settling windows: the header's, after each input event (:func:`windows`): a cell's inner nodes
+  settle over tens of us, so delays and energies move with the window before an edge.
 * Pin capacitance: the charge each rail's source gives while its pair moves at the
   reference point (a combinational cell: its arc's reference slew and 10 fF, the worst
   sensitising state; a latch or flip-flop: the pair alone moves, clock low), over the level
@@ -67,12 +69,15 @@ from stscl.tech import paths
 # --------------------------------------------------------------------------
 # tolerances: (relative, absolute floor in the file's unit)
 # --------------------------------------------------------------------------
+# Each at least twice the largest deviation seen on the committed files (18 Dec: delays 0.52 %,
+# transitions 0.39 %, pin capacitance 0.51 %, leakage 0.04 %, internal power 0.75 % or the files'
+# 1 aJ print step), and under half of a factor of 2, a swapped edge or a min for a max.
 TOL = {
     "delay": (0.01, 0.5),  # ns
-    "transition": (0.015, 0.2),  # ns (scl2cmos X: 6..9 ns edges)
-    "power": (0.05, 2e-6),  # pJ: 2 aJ, twice the files' printed resolution (1 aJ)
-    "leakage": (0.005, 0.02),  # nW
-    "capacitance": (0.02, 2e-5),  # pF: 0.02 fF
+    "transition": (0.01, 0.2),  # ns (scl2cmos X: 6..9 ns edges)
+    "power": (0.02, 1e-6),  # pJ: 1 aJ, twice the half print step (the files print 1 aJ)
+    "leakage": (0.002, 0.02),  # nW
+    "capacitance": (0.01, 1e-5),  # pF: 0.01 fF
 }
 CONSTRAINT_STEP_NS = 32.0  # a constraint must fail this much earlier (4 x the search's 8 ns resolution)
 PUSH_OUT = 0.10  # the header's pass criterion: clock-to-Q at most 10 % above its far value
@@ -89,7 +94,7 @@ SEQ_STEP_S = 20e-9  # a latch's / flip-flop's decks: its Q edges take >= 270 ns 
 KIND_CLASS = {"cell_rise": "delay", "cell_fall": "delay", "c2q_rise": "delay", "c2q_fall": "delay",
               "rise_transition": "transition", "fall_transition": "transition",
               "rise_power": "power", "fall_power": "power", "leakage": "leakage",
-              "rise_capacitance": "capacitance", "fall_capacitance": "capacitance",
+              "rise_capacitance": "capacitance", "fall_capacitance": "capacitance", "capacitance": "capacitance",
               "setup_rise": "constraint", "setup_fall": "constraint", "hold_rise": "constraint",
               "hold_fall": "constraint", "mpw_high": "constraint", "mpw_low": "constraint"}
 
@@ -125,17 +130,17 @@ class Entry:
 NOMINAL = ("stscl__tt_025C_1v00", "stscl__ss_025C_1v00")
 CORNER_FILES = ("stscl_1na__tt_025C_1v00", "stscl__tt_025C_1v80", "stscl__tt_n40C_1v00")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-CAP_KINDS = ("rise_capacitance", "fall_capacitance")
+CAP_KINDS = ("rise_capacitance", "fall_capacitance", "capacitance")  # capacitance: the larger of the two
 SEQ_CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 
 # (family, cell, input pair, output pin, table points): combinational cells, the input whose
 # rise and fall differ (a plain and3/and2 on its lowest input, an SFB and3/and2, the converters)
 COMB = (
-    ("plain", "scl_and3", "C", "X_P", ((300.0, 0.01), (1000.0, 0.03))),
-    ("plain", "scl_and2", "B", "X_N", ((1000.0, 0.01),)),
-    ("SFB x1", "scl_and3_sfb_1", "C", "X_P", ((300.0, 0.01), (1000.0, 0.03))),
+    ("plain", "scl_and3", "C", "X_P", ((300.0, 0.03), (1000.0, 0.01))),
+    ("plain", "scl_and2", "B", "X_N", ((300.0, 0.03),)),
+    ("SFB x1", "scl_and3_sfb_1", "C", "X_P", ((300.0, 0.03), (1000.0, 0.03))),
     ("SFB x2", "scl_and2_sfb_2", "B", "X_P", ((300.0, 0.03),)),
-    ("SFB x4", "scl_and3_sfb_4", "C", "X_P", ((1000.0, 0.01),)),
+    ("SFB x4", "scl_and3_sfb_4", "C", "X_P", ((300.0, 0.03),)),
     ("converters", "cmos2scl", "A", "X_P", ((10.0, 0.01), (30.0, 0.03))),
     ("converters", "scl2cmos", "A", "X", ((300.0, 0.01), (1000.0, 0.03))),
 )
@@ -162,8 +167,9 @@ def fixed_list(lib_name: str) -> list[Entry]:
     comb = COMB[:1] + COMB[6:] if corner else COMB
     for _fam, cell, i, out_pin, points in comb:
         rel = i if cell == "cmos2scl" else (f"{i}_N" if out_pin.endswith("_N") else f"{i}_P")
-        for pt in points[:1] if corner else points:
-            out += [Entry(lib_name, cell, k, out_pin, rel, pt) for k in TABLE_KINDS]
+        for n, pt in enumerate(points[:1] if corner else points):  # internal power at the first point (its
+            # largest: a plain cell's is a few aJ)
+            out += [Entry(lib_name, cell, k, out_pin, rel, pt) for k in TABLE_KINDS if n == 0 or "power" not in k]
         out += [Entry(lib_name, cell, k, rel) for k in CAP_KINDS]
         out.append(Entry(lib_name, cell, "leakage", when="*"))  # every state: expanded below
     for _fam, cell, points in (SEQ[1:2] if corner else SEQ):
@@ -209,6 +215,9 @@ def read_lib(path: Path) -> LibFile:
     if not path.is_file():
         raise BenchError(f"{path}: no such Liberty file")
     text = path.read_text()
+    body = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    if body.count("{") != body.count("}") or not body.rstrip().endswith("}"):
+        raise BenchError(f"{path}: not a whole Liberty file ({body.count('{')} '{{' against {body.count('}')} '}}')")
     try:
         lib = libparse.parse(text)
     except (ValueError, IndexError, KeyError) as e:
@@ -390,6 +399,8 @@ def counterpart(lf: LibFile, e: Entry) -> Entry | None:
         me = table_value(lf, e)
         return max((Entry(e.lib, e.cell, "leakage", when=w) for w in ws),
                    key=lambda o: abs(table_value(lf, o) - me))
+    if e.kind not in _SWAP:  # capacitance: the larger of rise and fall, no counterpart of its own
+        return None
     o = Entry(e.lib, e.cell, _SWAP[e.kind], e.pin, e.related, e.point, e.when)
     if o.kind.startswith("mpw") and not lf.cell(e.cell).find("ff"):
         return None
@@ -1062,10 +1073,11 @@ def _comb_results(pt: Point, cv: CellView, entries: list[Entry], values: dict) -
             pt0 = ((REF_SLEW_NS if cv.diff_in else CMOS_REF_SLEW_NS), REF_LOAD_PF)
             ev = [x for x in evs[i] if (x["slew"], x["load"]) == pt0]
             rail = "n" if neg_in else "p"
-            # this pin rises when its pair rises (P) or falls (N)
-            want_up = (e.kind == "rise_capacitance") != neg_in
             dv = (_levels(pt, cv)[0] - _levels(pt, cv)[1])
-            b = worst(x[f"q_{rail}"] for x in ev if (x["in"] == "rise") == want_up) / dv * 1e12
+
+            def cap(rising):  # this pin rises when its pair rises (P) or falls (N)
+                return worst(x[f"q_{rail}"] for x in ev if (x["in"] == "rise") == (rising != neg_in)) / dv * 1e12
+            b = worst([cap(True), cap(False)]) if e.kind == "capacitance" else cap(e.kind == "rise_capacitance")
         else:
             neg_out = e.pin.endswith("_N")
             ev = [x for x in evs[i] if (x["slew"], x["load"]) == e.point]
@@ -1101,7 +1113,8 @@ def _seq_results(pt: Point, cv: CellView, entries: list[Entry], values: dict) ->
             out.append(Result(e, values[e], b, agrees(e, values[e], b)))
         elif e.kind in CAP_KINDS:
             got = r["caps"][e.pin[:-2]]
-            b = got[(e.pin[-1], "rise" if e.kind == "rise_capacitance" else "fall")]
+            b = (worst([got[(e.pin[-1], "rise")], got[(e.pin[-1], "fall")]]) if e.kind == "capacitance"
+                 else got[(e.pin[-1], "rise" if e.kind == "rise_capacitance" else "fall")])
             out.append(Result(e, values[e], b, agrees(e, values[e], b)))
         elif e.kind == "leakage":
             b = float(np.mean(r["held"])) * pt.lf.vdd * 1e9

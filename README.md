@@ -271,6 +271,56 @@ activity: an STSCL gate costs I·VPWR per second whatever it does, an hd gate a�
 leakage, so hd uses less energy below the break-even a·f = (I − I_leak)·VPWR / E_tr and the
 STSCL gate above it -- where it is fast enough to run at all (reports/datasheet_corners.md).
 
+## Checking the Liberty files against an independent bench
+
+`make libcheck` (stscl/verify/libcheck.py; `python -m stscl.verify.libcheck LIB ...`) re-simulates
+a fixed list of entries of each Liberty file with decks and measurements of its own, written from
+the definitions the file's header states, not from the characteriser's deck builder, and compares
+them with the file: exit 0 when every entry agrees, 1 with a line naming file, cell, arc and entry
+for each that does not, 2 when it cannot run (a missing or garbled file, a header without its
+operating point or settling windows, no ngspice, no extracted netlist).  What it shares with the
+characteriser is what a user of the files shares with it: the extracted netlists, the kit's
+models through the project's ngspice runner, and the Liberty reader.
+
+* **The list** (every entry with its table value, bench value and deviation: reports/libcheck.md):
+  every entry type of the files -- cell_rise, cell_fall, rise/fall_transition, rise/fall_power,
+  leakage in each `when` state, rise/fall_capacitance; for the latch and flip-flops clock-to-Q
+  rise and fall, setup and hold for rising and falling data, min_pulse_width high and low -- on
+  each family: plain (scl_and3 C, scl_and2 B on its N rails), SFB x1/x2/x4 (scl_and3_sfb_1 C,
+  scl_and2_sfb_2 B, scl_and3_sfb_4 C), converters (cmos2scl, scl2cmos), latch (scl_dlatch) and
+  flip-flops (scl_dff, scl_dffr), at interior table points, in both nominal files; one entry of
+  each type in stscl_1na__tt_025C_1v00 (1 nA), stscl__tt_025C_1v80 (1.80 V) and
+  stscl__tt_n40C_1v00 (−40 °C).  The inputs are those whose rise and fall differ most (an and's
+  last input), so that a swap shows.
+* **Tolerances** (relative, with an absolute floor): delays 1 % (0.5 ns), transitions 1 % (0.2 ns),
+  internal power 2 % (1 aJ, the files print 1 aJ), leakage 0.2 % (0.02 nW), pin capacitance 1 %
+  (0.01 fF).  A setup, hold or pulse width passes at its written value (the right state, the
+  clock-to-Q delay within 10 % of its value far from the edge) and fails 32 ns earlier.  Each
+  entry and its counterpart (the other edge, state or level) differ by more than twice the
+  tolerance, or the pair is a row of reports/unmet.md: where rise and fall are equal by the
+  library's definition (internal power) or by a differential circuit's symmetry.
+* **What it found and what changed.**  Before this bench (18 Dec, at commit 629c7bd): scl_dff's
+  hold (−132.5 ns for both data edges) failed at its own value (clock-to-Q 10.6 % over); the
+  searches' decks let the cell's inner nodes settle 3 µs, and the written value had no margin.
+  Every setup, hold and pulse width is now simulated again in a deck of its own with 20 µs
+  windows, one 8 ns step beyond the search, its delay within 8 % (a state-only criterion 4 ns
+  before the value), and moved out while it fails there (seqsearch.verify): tt scl_dff setup
+  176.3 ns (was 160.3), hold −116.5 ns for both data edges (was −132.5), high/low pulse
+  393.6/204.4 ns (was 377.6/188.4); every value of the three cells in both nominal files is in
+  reports/libcheck.md.  The latch's and
+  flip-flops' pin capacitance is measured in both directions.  cmos2scl's internal power was
+  off by up to 74 % (tt, 10 ns, 10 fF: 122 aJ written, 463 aJ at a 0.5 ns step; its 2.5 ns
+  step did not resolve the input inverter's edge; its ramps now run
+  at 0.5 ns).  Delays, transitions and energies move by up to 2 % (scl2cmos cell_fall) and
+  40 % (scl_and3_sfb_4 C, tt, 1000 ns, 10 fF: 7.6 aJ after 6 µs windows, 10.6 aJ after 20 µs)
+  with the settling window before an edge, so each file's header now
+  states the windows as part of the tables' definition, and the bench uses them.
+* **CI** (tests/verify/test_libcheck.py) runs the bench on the five files, and on damaged copies
+  that must fail: every cell_rise/cell_fall and rise/fall_transition group exchanged, internal
+  power halved, one entry moved just past its tolerance on either side (alone failing; just
+  inside, passing), a setup moved 40 ns either way, truncated or garbled files, no ngspice, no
+  extracted netlist.
+
 ## Unmet figures and releases
 
 `reports/unmet.md` is the one list of every figure the project states, or an issue asks for,
