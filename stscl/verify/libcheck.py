@@ -407,11 +407,18 @@ def counterpart(lf: LibFile, e: Entry) -> Entry | None:
     return o
 
 
+def lib_tscale(lib_name: str) -> float:
+    """10 nA / IREF of a library named in the kit's style (``stscl_1na__...``: 10)."""
+    m = _LIBNAME.match(lib_name)
+    return 10.0 / int(m.group(1)) if m and m.group(1) else 1.0
+
+
 def tolerance(e: Entry, value: float) -> float:
-    """The allowed |bench - table| of an entry whose table value is ``value``."""
+    """The allowed |bench - table| of an entry whose table value is ``value`` (a constraint: how
+    much earlier it must fail, x 10 nA / IREF as every delay)."""
     cls = KIND_CLASS[e.kind]
     if cls == "constraint":
-        return CONSTRAINT_STEP_NS
+        return CONSTRAINT_STEP_NS * lib_tscale(e.lib)
     rel, floor = TOL[cls]
     return max(rel * abs(value), floor)
 
@@ -688,7 +695,7 @@ def comb_measure(pt: Point, cv: CellView, i: str, points: list[tuple]) -> list[d
         if not cv.diff_in:  # a CMOS input: its inverter switches in ns, FINE_STEP_S through each ramp
             body += _breakpoints([t0 + ramp / 2, t1 + ramp / 2, t2 + ramp / 2], ramp / 2 + CMOS_IN_WINDOW_S, t3,
                                  CMOS_IN_STEP_S)
-        r = pt.run(body, ctl, label, files=files, klu=True)
+        r = pt.run(body, ctl, label, files=files)
         if not cv.diff_out:  # a CMOS output's ns edges: again, FINE_STEP_S around each crossing
             cross = []
             for k in range(len(sides)):
@@ -698,7 +705,7 @@ def comb_measure(pt: Point, cv: CellView, i: str, points: list[tuple]) -> list[d
                     if x is None:
                         raise BenchError(f"{pt.lf.path}: {label}: X does not switch")
                     cross.append(x)
-            r = pt.run(body + _breakpoints(cross, 4 * step + 300e-9, t3), ctl, label, files=files, klu=True)
+            r = pt.run(body + _breakpoints(cross, 4 * step + 300e-9, t3), ctl, label, files=files)
         for k, st in enumerate(sides):
             a = r.data[f"w{k}.txt"]
             t, y, idd, ip, inn = a[:, 0], a[:, 1], -a[:, 3], a[:, 5], a[:, 7]
@@ -842,7 +849,7 @@ def seq_copies(cv: CellView, entries: list[Entry], values: dict, win: dict) -> l
         if KIND_CLASS[e.kind] != "constraint":
             continue
         v = values[e] * 1e-9
-        for x, expect in ((v, True), (v - CONSTRAINT_STEP_NS * 1e-9, False)):
+        for x, expect in ((v, True), (v - tolerance(e, values[e]) * 1e-9, False)):
             edge = e.kind.endswith("rise")
             t = 1e-6
             if e.kind.startswith("setup"):  # Q = f(1 - edge); D -> edge x before the (closing) edge
@@ -963,6 +970,8 @@ def _seq_deck(pt: Point, cv: CellView, copies: list[SeqCopy], res: dict) -> None
     ctl = f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}\n"
     ctl += "".join(f"wrdata w{k}.txt " + " ".join(p) + "\n" for k, p in enumerate(probes))
     kinds = sorted({cp.check["kind"] for cp in copies})
+    # KLU: these decks hold tens of copies (3-4x faster); the small combinational decks keep ngspice's
+    # default solver, whose operating point converges where KLU's gmin stepping failed (scl2cmos, tt 1 nA)
     r = pt.run(body, ctl, f"{cv.name} {'+'.join(kinds)}", files=tuple(f"w{k}.txt" for k in range(len(copies))), klu=True)
     dv = hi - lo
     for k, cp in enumerate(copies):
@@ -1207,6 +1216,40 @@ def report(results: dict, run: str) -> str:
     return "\n".join(L)
 
 
+UNMET_ROW = re.compile(r"^\| Liberty bench: ")
+
+
+def unmet_rows(results: dict) -> list[str]:
+    """The rows of reports/unmet.md this bench writes: entries whose counterpart lies within twice
+    the tolerance (a swap there cannot show), by type, and entries that differ from the bench."""
+    quiet: dict = {}
+    for rs in results.values():
+        for r in rs:
+            if r.swap == "-":
+                quiet.setdefault(r.entry.kind, []).append(r.entry.cell)
+    rows = []
+    if quiet:
+        by = "; ".join(f"{k}: {', '.join(dict.fromkeys(cs))}" for k, cs in quiet.items())
+        power = [k for k in quiet if k.endswith("_power")]
+        rows.append(
+            "| Liberty bench: entries whose counterpart lies within twice the tolerance (a swap of the two "
+            "cannot show) | each entry of the fixed list and its counterpart (the other edge, state or level) "
+            "differ by more than twice the bench's tolerance | "
+            + (f"{', '.join(power)} equal by the library's definition (half the closed cycle's energy to "
+               "each edge); " if power else "")
+            + "the others within twice the tolerance: a differential gate's rise and fall mirror each other "
+            "(transitions, pin capacitance, a flip-flop's clock-to-Q at 300 ns), an STSCL gate draws its tail "
+            "current in every state (leakage), rising and falling data meet a constraint within one 8 ns "
+            f"search step of each other (against 2 x {CONSTRAINT_STEP_NS:g} ns). By type: {by} "
+            "| `python -m stscl.verify.libcheck --report`, reports/libcheck.md |")
+    bad = [r for rs in results.values() for r in rs if not r.ok]
+    if bad:
+        rows.append("| Liberty bench: entries that differ from the bench | every entry within its tolerance | "
+                    + "; ".join(r.line().replace("|", "/") for r in bad)
+                    + " | `python -m stscl.verify.libcheck --report`, reports/libcheck.md |")
+    return rows
+
+
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python -m stscl.verify.libcheck", description=__doc__.split("\n")[0])
     ap.add_argument("libs", nargs="*", type=Path, help="Liberty files (default with --report: the list's files)")
@@ -1239,7 +1282,9 @@ def main(argv: list[str]) -> int:
         tmp = REPORT.with_suffix(".md.tmp")
         tmp.write_text(report(got, run))
         tmp.replace(REPORT)
-        print(f"libcheck: {REPORT.relative_to(paths.ROOT)} written", flush=True)
+        from stscl.characterize.rangedoc import replace_unmet_rows
+        n = replace_unmet_rows(UNMET_ROW, unmet_rows(got))
+        print(f"libcheck: {REPORT.relative_to(paths.ROOT)} written; {n} row(s) in reports/unmet.md", flush=True)
     return 1 if bad else 0
 
 

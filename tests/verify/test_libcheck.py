@@ -94,14 +94,17 @@ def test_report_is_current(results):
 
 
 def test_every_entry_shows_a_swap_or_is_listed(results):
-    """Item 2: each entry and its counterpart differ by more than twice the tolerance; those that
-    cannot (rise and fall equal by the definition or by the circuit's symmetry) are rows of
-    reports/unmet.md, by type and cell."""
+    """Each entry and its counterpart differ by more than twice the tolerance; those that do not
+    (rise and fall equal by the definition or by the circuit's symmetry) are the rows of
+    reports/unmet.md this bench writes, as its results give them."""
+    rows = L.unmet_rows(results.all())
     text = _unmet_text()
-    quiet = sorted({(r.entry.kind, r.entry.cell) for rs in results.all().values() for r in rs if r.swap != "yes"})
-    row = re.search(r"^\| Liberty bench: entries whose counterpart.*$", text, re.M)
-    assert row, "reports/unmet.md lacks the row of the entries that cannot show a swap"
-    lost = [f"{k} {c}" for k, c in quiet if f"{k} {c}" not in row.group(0)]
+    assert all(r in text for r in rows), "reports/unmet.md: `make libcheck` (its bench rows are not current)"
+    # and the rows name every such entry: by type, its cells
+    quiet = {(r.entry.kind, r.entry.cell) for rs in results.all().values() for r in rs if r.swap == "-"}
+    row = next((r for r in rows if "counterpart" in r), "")
+    by = dict(re.findall(r"(\w+): ([\w, ]+?)(?=;|\s\|)", row.split("By type: ", 1)[-1]))
+    lost = [(k, c) for k, c in quiet if c not in by.get(k, "").split(", ")]
     assert not lost, lost
 
 
