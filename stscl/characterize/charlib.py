@@ -277,7 +277,9 @@ def run(corners=CORNERS, cells=None, workers: int = 2, out_dir: Path | None = No
             check_counts(decks, limits, committed)
         out_dir.mkdir(parents=True, exist_ok=True)
         files = {lib_path(corner, temp, vdd, iref).name: text for corner, text in texts.items()}
-        if nominal:
+        # the counts file is the nominal files' (every corner of CORNERS): a corner file at the nominal
+        # supply, temperature and IREF (ff_025C_1v00 of `make corners`) overwrote it with its own decks
+        if nominal and tuple(corners) == tuple(CORNERS):
             files[COUNTS_NAME] = counts_text(counts)
         for name, text in files.items():  # whole files only: a good one is never half overwritten
             dst = out_dir / name
