@@ -1192,7 +1192,7 @@ def report(results: dict, run: str) -> str:
          "Written by `python -m stscl.verify.libcheck --report` (stscl/verify/libcheck.py): the fixed list of",
          "entries of each file re-simulated with the bench's own decks and compared with the file.  Tolerances:",
          ", ".join(f"{k} {100 * r:g} % (at least {f:g})" for k, (r, f) in TOL.items()) +
-         f" in the files' units (ns, pJ, nW, pF); a constraint passes at its value and fails {CONSTRAINT_STEP_NS:g} ns",
+         f" in the files' units (ns, pJ, nW, pF); a constraint passes at its value and fails {CONSTRAINT_STEP_NS:g} ns x 10 nA / IREF",
          "earlier.  Swap: the entry and its counterpart (the other edge, state or level) differ by more than twice",
          "the tolerance, so a swap of the two shows (`-`: they do not, `n/a`: no counterpart).", "",
          f"Run: {run}", ""]

@@ -2,7 +2,7 @@
 
 Written by `python -m stscl.verify.libcheck --report` (stscl/verify/libcheck.py): the fixed list of
 entries of each file re-simulated with the bench's own decks and compared with the file.  Tolerances:
-delay 1 % (at least 0.5), transition 1 % (at least 0.2), power 2 % (at least 1e-06), leakage 0.2 % (at least 0.02), capacitance 1 % (at least 1e-05) in the files' units (ns, pJ, nW, pF); a constraint passes at its value and fails 32 ns
+delay 1 % (at least 0.5), transition 1 % (at least 0.2), power 2 % (at least 1e-06), leakage 0.2 % (at least 0.02), capacitance 1 % (at least 1e-05) in the files' units (ns, pJ, nW, pF); a constraint passes at its value and fails 32 ns x 10 nA / IREF
 earlier.  Swap: the entry and its counterpart (the other edge, state or level) differ by more than twice
 the tolerance, so a swap of the two shows (`-`: they do not, `n/a`: no counterpart).
 
