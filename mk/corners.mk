@@ -1,4 +1,4 @@
-# Liberty corners (issue 15): stscl/characterize/corners.py.
+# Liberty corners (the request's next release: 1 nA, 0.7 / 1.8 V, temperature): stscl/characterize/corners.py.
 #   make corners          every corner file of its POINTS (supply, temperature, process, 1 nA) into
 #                         views/lib/, then reports/corners.md; CORNERS_JOBS cores, 2 ngspice workers a file
 #   make corners-report   reports/corners.md from the committed files

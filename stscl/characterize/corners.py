@@ -1,4 +1,4 @@
-"""Liberty files over supply, temperature, process and tail current (issue 15): ``make corners``.
+"""Liberty files over supply, temperature, process and tail current (the request's next release): ``make corners``.
 
     python -m stscl.characterize.corners [--jobs N] [--only NAME ...] [--list] [--report-only]
 
@@ -71,7 +71,7 @@ class Point:
         return lib_path(self.corner, self.temp, self.vdd, self.iref)
 
 
-# The request of issue 15: tt at 0.70/1.00/1.80 V x 10 and 1 nA at 25 C; tt 1.00 V at
+# The request's next release (a 1 nA tail, 0.7 V and 1.8 V supplies, a temperature sweep): tt at 0.70/1.00/1.80 V x 10 and 1 nA at 25 C; tt 1.00 V at
 # -40/25/85/125 C; ss and ff at 0.70/1.00/1.80 V, 25 C; ss_n40C_0v70 and ff_125C_1v80.
 POINTS = (
     Point("tt", TEMP, 0.70, IREF), Point("tt", TEMP, 1.80, IREF),
@@ -212,12 +212,12 @@ def unmet_rows() -> list[str]:
         s = summary_of(p.path)
         where = f"`make corners`, {p.path.relative_to(paths.ROOT)}"
         if s is None:
-            rows.append(f"| Liberty corner {p.name} (issue 15) | the file, every output >= 200 mV and > 4 n UT | "
+            rows.append(f"| Liberty corner {p.name} | the file, every output >= 200 mV and > 4 n UT (request, \"How we will know it works\") | "
                         f"not written | {where} |")
         elif not s.get("pass", False):
             why = "; ".join(_why(n, m) for n, m in sorted(s["fails"])).replace("|", "/")
             sw = f"min swing {s['swing_mv']:.1f} mV ({s['cell']}), 4 n UT {s['4nut_mv']:.1f} mV" if "swing_mv" in s else ""
-            rows.append(f"| Liberty corner {p.name} (issue 15) | every output >= 200 mV and > 4 n UT | "
+            rows.append(f"| Liberty corner {p.name} | every output >= 200 mV and > 4 n UT (request, \"How we will know it works\") | "
                         f"{'; '.join(x for x in (sw, why) if x)} | {where} |")
     return rows
 
@@ -264,7 +264,7 @@ def negative_row() -> list[str]:
         worst = min(neg, key=lambda e: e[-1])
         files = sorted({e[0] for e in neg})
         rows.append(
-            f"| Liberty corner delays (issue 15) | every delay > 0 in every corner file | {len(neg)} entries <= 0 in "
+            f"| Liberty corner delays | every delay > 0 in every corner file | {len(neg)} entries <= 0 in "
             f"{len(files)} files ({', '.join(f.removesuffix('.lib') for f in files)}); corner delay min {-worst[-1]:.3f} ns "
             f"below 0 ({worst[0]} {worst[1]} {worst[2]} from {worst[3]} {worst[4]}, slew index {worst[5]}, load index "
             f"{worst[6]}): the output crosses before the input's midpoint on the slowest ramp (the nominal files have none) "
@@ -275,7 +275,7 @@ def negative_row() -> list[str]:
         files = sorted({e[0] for e in neg})
         cells = sorted({e[1] for e in neg})
         rows.append(
-            f"| Liberty corner internal power (issues 14, 15) | no internal power below 0 in any corner file | "
+            f"| Liberty corner internal power | no internal power below 0 in any corner file | "
             f"{len(neg)} entries < 0 in {len(files)} files, {len(cells)} cells ({', '.join(cells)}); corner internal "
             f"power min {-worst[-1]:.3f} fJ below 0 ({worst[0]} {worst[1]} {worst[2]} from {worst[3]} {worst[4]}, "
             f"slew index {worst[5]}, load index {worst[6]}); the cause as in the row 'Liberty views a flow eats' "
@@ -283,7 +283,7 @@ def negative_row() -> list[str]:
     return rows
 
 
-ROW = re.compile(r"^\| Liberty corner (\S+ \(issue 15\)|delays \(issue 15\)|internal power \(issues 14, 15\)) \|")
+ROW = re.compile(r"^\| Liberty corner (stscl\S*|delays|internal power) \|")
 
 
 def install_unmet(path: Path = paths.REPORTS / "unmet.md") -> int:

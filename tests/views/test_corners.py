@@ -1,4 +1,4 @@
-"""The committed Liberty corner files of `make corners` (issue 15, stscl/characterize/corners.py):
+"""The committed Liberty corner files of `make corners` (the request's next release, stscl/characterize/corners.py):
 each is there, OpenSTA reads it with no warning and times a path, it has the nominal files' slew/load
 grid and structure, its header states the corner's swing against 200 mV and 4 n UT (a failing
 corner is a row of reports/unmet.md), and one arc of each re-simulates within 10 % of its table."""
@@ -96,7 +96,7 @@ def test_corner_swing_stated_and_failures_listed(p):
     assert ok == s["pass"], s
     if not ok:
         unmet = (paths.REPORTS / "unmet.md").read_text()
-        assert f"Liberty corner {p.name} (issue 15)" in unmet, f"{p.name} fails ({s}) and has no row in reports/unmet.md"
+        assert f"| Liberty corner {p.name} |" in unmet, f"{p.name} fails ({s}) and has no row in reports/unmet.md"
 
 
 @pytest.mark.parametrize("p", POINTS, ids=IDS)
@@ -108,7 +108,7 @@ def test_opensta_reads_every_corner_file(p):
     missing = [n for n in block if not lib.find("cell", n)]
     if missing:
         assert all(n in {m for m, _ in corners.summary_of(p.path)["fails"]} for n in missing), missing
-        assert f"Liberty corner {p.name} (issue 15)" in (paths.REPORTS / "unmet.md").read_text()
+        assert f"| Liberty corner {p.name} |" in (paths.REPORTS / "unmet.md").read_text()
         return
     r = sta.run(p.corner, lib=p.path)
     assert not r.warnings, r.warnings
@@ -122,7 +122,7 @@ def test_corners_report_is_current():
 @pytest.mark.slow
 @pytest.mark.parametrize("p", POINTS, ids=IDS)
 def test_one_arc_per_corner_file_within_10pct(p):
-    """Issue 15 item 3: one arc of each committed corner file (scl_buf A -- or the first cell of
+    """One arc of each committed corner file (scl_buf A -- or the first cell of
     corners.SPOT_CELLS the file holds --, both edges, every sensitising state, at the reference
     slew and load) re-simulated on the extracted cell."""
     _, lib = _lib(p)

@@ -77,7 +77,7 @@ cells: the grid of corners × VDD × temperature × IREF, Monte-Carlo, power-up,
 ripple, and the best swing any VBP gives where the cells themselves limit the range -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
 `make range-expect` (rewrites tests/cases/range_expect.json, which points of the CI subset pass),
 `make range-unmet` (puts the last run's failing points and figures into reports/unmet.md),
-`make corners` (the Liberty corner files of issue 15 into views/lib/: tt 0.70/1.80 V, 1 nA at
+`make corners` (the Liberty corner files of the request's next release into views/lib/: tt 0.70/1.80 V, 1 nA at
 0.70/1.00/1.80 V, tt 1.00 V at −40/85/125 °C, ss and ff 0.70/1.00/1.80 V, ss_n40C_0v70 and
 ff_125C_1v80; then reports/corners.md and the failing corners' rows of reports/unmet.md;
 `CORNERS_JOBS` cores), `make corners-report`, `make corners-datasheet` (ours beside hd and2_1,
@@ -253,7 +253,7 @@ adds its measured C_M and swing to `stscl/cells/drive_inputs.json` (a test re-me
 ## Corners
 
 `make corners` (stscl/characterize/corners.py) writes one Liberty file per point of its `POINTS`
-(the request of issue 15): tt at 0.70 and 1.80 V; the 1 nA library `stscl_1na` at tt
+(the request's next release: a 1 nA tail, 0.7 and 1.8 V, a temperature sweep): tt at 0.70 and 1.80 V; the 1 nA library `stscl_1na` at tt
 0.70/1.00/1.80 V; tt 1.00 V at −40, 85 and 125 °C; ss and ff at 0.70/1.00/1.80 V; and the
 extremes `ss_n40C_0v70` and `ff_125C_1v80`, all at 25 °C unless named.  Each is
 `charlib.run` at that point: the extracted replica bias re-solved there from its IREF, every row

@@ -144,16 +144,16 @@ A row leaves the table only in the change that meets its figure, with the measur
 | operating grid: cmos2scl @ fs (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 16 of 18; fails: 0.7 V 125 °C 1 nA: 191 mV; 1 V 125 °C 1 nA: 193 mV | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | operating grid: scl2cmos @ ss (issue 12) | ≥ 200 mV and the right logic in every input state at each point | passes 17 of 18; fails: 0.7 V -40 °C 10 nA: no DC solution at gmin 1e-15 S; at 1e-12 S 700 mV, cell 0.2 nA | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
 | powerup of scl_replica_bias + scl_buf (issue 12) | settles to the DC point with ≥ 200 mV | tt 0.7 V 10 nA: settles, 369 mV after, 2.0 mV from the DC point; ss 0.7 V 10 nA: not settled in 1000 µs (output still rings 9 mV p-p), 381 mV after, 21.4 mV from the DC point; fs 0.7 V 10 nA: settles, 247 mV after, 20.8 mV from the DC point | `make range`, reports/operating_range.md (extracted cells and scl_replica_bias, ideal IREF) |
-| Liberty corner stscl__tt_025C_0v70 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 383.0 mV (scl_and3), 4 n UT 136.2 mV; scl_and2_sfb_1 34.7 mV; scl_and2_sfb_2 34.7 mV; scl_and2_sfb_4 34.7 mV; scl_and3_sfb_1 34.7 mV; scl_and3_sfb_2 34.7 mV; scl_and3_sfb_4 34.7 mV; scl_buf_sfb_1 34.7 mV; scl_buf_sfb_2 34.7 mV; scl_buf_sfb_4 34.7 mV; scl_maj3_sfb_1 12.3 mV; scl_maj3_sfb_2 12.3 mV; scl_maj3_sfb_4 12.3 mV; scl_mux2_sfb_1 12.3 mV; scl_mux2_sfb_2 12.3 mV; scl_mux2_sfb_4 12.3 mV; scl_xor2_sfb_1 12.3 mV; scl_xor2_sfb_2 12.3 mV; scl_xor2_sfb_4 12.3 mV | `make corners`, views/lib/stscl__tt_025C_0v70.lib |
-| Liberty corner stscl_1na__tt_025C_0v70 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 267.9 mV (scl_and3), 4 n UT 136.2 mV; scl_and2_sfb_1 197.8 mV; scl_and2_sfb_2 197.8 mV; scl_and2_sfb_4 197.7 mV; scl_and3_sfb_1 197.8 mV; scl_and3_sfb_2 197.8 mV; scl_and3_sfb_4 197.7 mV; scl_buf_sfb_1 197.4 mV; scl_buf_sfb_2 197.3 mV; scl_buf_sfb_4 197.3 mV; scl_buf_vpwr 32.7 mV; scl_maj3_sfb_1 187.6 mV; scl_maj3_sfb_2 187.6 mV; scl_maj3_sfb_4 187.6 mV; scl_mux2_sfb_1 187.2 mV; scl_mux2_sfb_2 187.2 mV; scl_mux2_sfb_4 187.2 mV; scl_xor2_sfb_1 186.5 mV; scl_xor2_sfb_2 186.5 mV; scl_xor2_sfb_4 186.5 mV | `make corners`, views/lib/stscl_1na__tt_025C_0v70.lib |
-| Liberty corner stscl_1na__tt_025C_1v00 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 219.3 mV (scl_and3_sfb_4), 4 n UT 136.2 mV; scl_buf_vpwr 41.3 mV | `make corners`, views/lib/stscl_1na__tt_025C_1v00.lib |
-| Liberty corner stscl_1na__tt_025C_1v80 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 249.9 mV (scl_and3_sfb_4), 4 n UT 136.2 mV; scl_buf_vpwr 82.6 mV | `make corners`, views/lib/stscl_1na__tt_025C_1v80.lib |
-| Liberty corner stscl__tt_n40C_1v00 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 204.4 mV (scl_and2_sfb_4), 4 n UT 107.2 mV; scl_and3_sfb_1 186.2 mV; scl_and3_sfb_2 186.1 mV; scl_and3_sfb_4 186.1 mV; scl_maj3_sfb_1 186.1 mV; scl_maj3_sfb_2 186.0 mV; scl_maj3_sfb_4 186.0 mV | `make corners`, views/lib/stscl__tt_n40C_1v00.lib |
-| Liberty corner stscl__ss_025C_0v70 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 415.6 mV (scl_and3), 4 n UT 134.1 mV; scl2cmos: A rise {} slew 80.0 ns load 0.001 pF: X moves only 0.000 V; scl_and2_sfb_1 4.8 mV; scl_and2_sfb_2 4.8 mV; scl_and2_sfb_4 4.8 mV; scl_and3_sfb_1 4.8 mV; scl_and3_sfb_2 4.8 mV; scl_and3_sfb_4 4.8 mV; scl_buf_sfb_1 4.8 mV; scl_buf_sfb_2 4.8 mV; scl_buf_sfb_4 4.8 mV; scl_maj3_sfb_1 1.9 mV; scl_maj3_sfb_2 1.9 mV; scl_maj3_sfb_4 1.9 mV; scl_mux2_sfb_1 1.9 mV; scl_mux2_sfb_2 1.9 mV; scl_mux2_sfb_4 1.9 mV; scl_xor2_sfb_1 1.9 mV; scl_xor2_sfb_2 1.9 mV; scl_xor2_sfb_4 1.9 mV | `make corners`, views/lib/stscl__ss_025C_0v70.lib |
-| Liberty corner stscl__ff_025C_0v70 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 356.9 mV (scl_and3), 4 n UT 137.7 mV; scl_and2_sfb_1 196.4 mV; scl_and2_sfb_2 196.3 mV; scl_and2_sfb_4 196.2 mV; scl_and3_sfb_1 196.4 mV; scl_and3_sfb_2 196.3 mV; scl_and3_sfb_4 196.2 mV; scl_buf_sfb_1 196.4 mV; scl_buf_sfb_2 196.3 mV; scl_buf_sfb_4 196.2 mV; scl_maj3_sfb_1 123.6 mV; scl_maj3_sfb_2 123.6 mV; scl_maj3_sfb_4 123.6 mV; scl_mux2_sfb_1 123.6 mV; scl_mux2_sfb_2 123.6 mV; scl_mux2_sfb_4 123.6 mV; scl_xor2_sfb_1 123.5 mV; scl_xor2_sfb_2 123.5 mV; scl_xor2_sfb_4 123.5 mV | `make corners`, views/lib/stscl__ff_025C_0v70.lib |
-| Liberty corner stscl__ss_n40C_0v70 (issue 15) | every output >= 200 mV and > 4 n UT | min swing 665.9 mV (cmos2scl), 4 n UT 105.7 mV; scl2cmos: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and3_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_buf_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_vpwr: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dff: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dffr: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dlatch: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_maj3: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_maj3_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_maj3_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_maj3_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_mux2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_tie: Warning: Dynamic gmin stepping failed; scl_xor2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_xor2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_xor2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_xor2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs) | `make corners`, views/lib/stscl__ss_n40C_0v70.lib |
-| Liberty corner delays (issue 15) | every delay > 0 in every corner file | 36 entries <= 0 in 3 files (stscl__ff_125C_1v80, stscl__tt_125C_1v00, stscl__tt_n40C_1v00); corner delay min 117.200 ns below 0 (stscl__ff_125C_1v80.lib scl_dlatch Q_P from CLK_P cell_fall, slew index 3, load index 0): the output crosses before the input's midpoint on the slowest ramp (the nominal files have none) | `make corners`, views/lib/ |
-| Liberty corner internal power (issues 14, 15) | no internal power below 0 in any corner file | 8980 entries < 0 in 15 files, 24 cells (cmos2scl, scl_and2, scl_and2_sfb_1, scl_and2_sfb_2, scl_and2_sfb_4, scl_and3_sfb_1, scl_and3_sfb_2, scl_and3_sfb_4, scl_buf, scl_buf_sfb_1, scl_buf_sfb_2, scl_buf_sfb_4, scl_maj3, scl_maj3_sfb_1, scl_maj3_sfb_2, scl_maj3_sfb_4, scl_mux2, scl_mux2_sfb_1, scl_mux2_sfb_2, scl_mux2_sfb_4, scl_xor2, scl_xor2_sfb_1, scl_xor2_sfb_2, scl_xor2_sfb_4); corner internal power min 13060.000 fJ below 0 (stscl_1na__tt_025C_1v80.lib cmos2scl X_P from A rise_power, slew index 0, load index 0); the cause as in the row 'Liberty views a flow eats' | `make corners`, views/lib/ |
-| Liberty corner one-arc check (issue 15) | one arc of every corner file re-simulates within 10 % of its table | one arc of stscl__ss_n40C_0v70 re-simulates 15.4 % off its table (cmos2scl A -> X_P cell_fall at 30 ns, 10 fF: 855 ns in the table, 740.7 ns in a deck of its own); at that corner no STSCL driver reaches 200 mV (scl_buf 90.1 mV) and scl_tie has no DC solution at gmin 1e-15 S, so only cmos2scl and the bias cell are in the file; the other 14 files are within 10 % | tests/views/test_corners.py (17 Dec) |
+| Liberty corner stscl__tt_025C_0v70 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 383.0 mV (scl_and3), 4 n UT 136.2 mV; scl_and2_sfb_1 34.7 mV; scl_and2_sfb_2 34.7 mV; scl_and2_sfb_4 34.7 mV; scl_and3_sfb_1 34.7 mV; scl_and3_sfb_2 34.7 mV; scl_and3_sfb_4 34.7 mV; scl_buf_sfb_1 34.7 mV; scl_buf_sfb_2 34.7 mV; scl_buf_sfb_4 34.7 mV; scl_maj3_sfb_1 12.3 mV; scl_maj3_sfb_2 12.3 mV; scl_maj3_sfb_4 12.3 mV; scl_mux2_sfb_1 12.3 mV; scl_mux2_sfb_2 12.3 mV; scl_mux2_sfb_4 12.3 mV; scl_xor2_sfb_1 12.3 mV; scl_xor2_sfb_2 12.3 mV; scl_xor2_sfb_4 12.3 mV | `make corners`, views/lib/stscl__tt_025C_0v70.lib |
+| Liberty corner stscl_1na__tt_025C_0v70 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 267.9 mV (scl_and3), 4 n UT 136.2 mV; scl_and2_sfb_1 197.8 mV; scl_and2_sfb_2 197.8 mV; scl_and2_sfb_4 197.7 mV; scl_and3_sfb_1 197.8 mV; scl_and3_sfb_2 197.8 mV; scl_and3_sfb_4 197.7 mV; scl_buf_sfb_1 197.4 mV; scl_buf_sfb_2 197.3 mV; scl_buf_sfb_4 197.3 mV; scl_buf_vpwr 32.7 mV; scl_maj3_sfb_1 187.6 mV; scl_maj3_sfb_2 187.6 mV; scl_maj3_sfb_4 187.6 mV; scl_mux2_sfb_1 187.2 mV; scl_mux2_sfb_2 187.2 mV; scl_mux2_sfb_4 187.2 mV; scl_xor2_sfb_1 186.5 mV; scl_xor2_sfb_2 186.5 mV; scl_xor2_sfb_4 186.5 mV | `make corners`, views/lib/stscl_1na__tt_025C_0v70.lib |
+| Liberty corner stscl_1na__tt_025C_1v00 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 219.3 mV (scl_and3_sfb_4), 4 n UT 136.2 mV; scl_buf_vpwr 41.3 mV | `make corners`, views/lib/stscl_1na__tt_025C_1v00.lib |
+| Liberty corner stscl_1na__tt_025C_1v80 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 249.9 mV (scl_and3_sfb_4), 4 n UT 136.2 mV; scl_buf_vpwr 82.6 mV | `make corners`, views/lib/stscl_1na__tt_025C_1v80.lib |
+| Liberty corner stscl__tt_n40C_1v00 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 204.4 mV (scl_and2_sfb_4), 4 n UT 107.2 mV; scl_and3_sfb_1 186.2 mV; scl_and3_sfb_2 186.1 mV; scl_and3_sfb_4 186.1 mV; scl_maj3_sfb_1 186.1 mV; scl_maj3_sfb_2 186.0 mV; scl_maj3_sfb_4 186.0 mV | `make corners`, views/lib/stscl__tt_n40C_1v00.lib |
+| Liberty corner stscl__ss_025C_0v70 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 415.6 mV (scl_and3), 4 n UT 134.1 mV; scl2cmos: A rise {} slew 80.0 ns load 0.001 pF: X moves only 0.000 V; scl_and2_sfb_1 4.8 mV; scl_and2_sfb_2 4.8 mV; scl_and2_sfb_4 4.8 mV; scl_and3_sfb_1 4.8 mV; scl_and3_sfb_2 4.8 mV; scl_and3_sfb_4 4.8 mV; scl_buf_sfb_1 4.8 mV; scl_buf_sfb_2 4.8 mV; scl_buf_sfb_4 4.8 mV; scl_maj3_sfb_1 1.9 mV; scl_maj3_sfb_2 1.9 mV; scl_maj3_sfb_4 1.9 mV; scl_mux2_sfb_1 1.9 mV; scl_mux2_sfb_2 1.9 mV; scl_mux2_sfb_4 1.9 mV; scl_xor2_sfb_1 1.9 mV; scl_xor2_sfb_2 1.9 mV; scl_xor2_sfb_4 1.9 mV | `make corners`, views/lib/stscl__ss_025C_0v70.lib |
+| Liberty corner stscl__ff_025C_0v70 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 356.9 mV (scl_and3), 4 n UT 137.7 mV; scl_and2_sfb_1 196.4 mV; scl_and2_sfb_2 196.3 mV; scl_and2_sfb_4 196.2 mV; scl_and3_sfb_1 196.4 mV; scl_and3_sfb_2 196.3 mV; scl_and3_sfb_4 196.2 mV; scl_buf_sfb_1 196.4 mV; scl_buf_sfb_2 196.3 mV; scl_buf_sfb_4 196.2 mV; scl_maj3_sfb_1 123.6 mV; scl_maj3_sfb_2 123.6 mV; scl_maj3_sfb_4 123.6 mV; scl_mux2_sfb_1 123.6 mV; scl_mux2_sfb_2 123.6 mV; scl_mux2_sfb_4 123.6 mV; scl_xor2_sfb_1 123.5 mV; scl_xor2_sfb_2 123.5 mV; scl_xor2_sfb_4 123.5 mV | `make corners`, views/lib/stscl__ff_025C_0v70.lib |
+| Liberty corner stscl__ss_n40C_0v70 | every output >= 200 mV and > 4 n UT (request, "How we will know it works") | min swing 665.9 mV (cmos2scl), 4 n UT 105.7 mV; scl2cmos: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_and3_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_and3_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_buf_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_buf_vpwr: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dff: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dffr: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_dlatch: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_maj3: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_maj3_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_maj3_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_maj3_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_mux2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_mux2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_tie: Warning: Dynamic gmin stepping failed; scl_xor2: driver swing 90.1 mV < 200 mV (the plain driver of its inputs); scl_xor2_sfb_1: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_xor2_sfb_2: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs); scl_xor2_sfb_4: driver swing 0.0 mV < 200 mV (the sfb driver of its inputs) | `make corners`, views/lib/stscl__ss_n40C_0v70.lib |
+| Liberty corner delays | every delay > 0 in every corner file | 36 entries <= 0 in 3 files (stscl__ff_125C_1v80, stscl__tt_125C_1v00, stscl__tt_n40C_1v00); corner delay min 117.200 ns below 0 (stscl__ff_125C_1v80.lib scl_dlatch Q_P from CLK_P cell_fall, slew index 3, load index 0): the output crosses before the input's midpoint on the slowest ramp (the nominal files have none) | `make corners`, views/lib/ |
+| Liberty corner internal power | no internal power below 0 in any corner file | 8980 entries < 0 in 15 files, 24 cells (cmos2scl, scl_and2, scl_and2_sfb_1, scl_and2_sfb_2, scl_and2_sfb_4, scl_and3_sfb_1, scl_and3_sfb_2, scl_and3_sfb_4, scl_buf, scl_buf_sfb_1, scl_buf_sfb_2, scl_buf_sfb_4, scl_maj3, scl_maj3_sfb_1, scl_maj3_sfb_2, scl_maj3_sfb_4, scl_mux2, scl_mux2_sfb_1, scl_mux2_sfb_2, scl_mux2_sfb_4, scl_xor2, scl_xor2_sfb_1, scl_xor2_sfb_2, scl_xor2_sfb_4); corner internal power min 13060.000 fJ below 0 (stscl_1na__tt_025C_1v80.lib cmos2scl X_P from A rise_power, slew index 0, load index 0); the cause as in the row 'Liberty views a flow eats' | `make corners`, views/lib/ |
+| Liberty corner one-arc check | one arc of every corner file re-simulates within 10 % of its table (request, CI checks: "one arc a cell re-simulates within 10% of its table") | one arc of stscl__ss_n40C_0v70 re-simulates 15.4 % off its table (cmos2scl A -> X_P cell_fall at 30 ns, 10 fF: 855 ns in the table, 740.7 ns in a deck of its own); at that corner no STSCL driver reaches 200 mV (scl_buf 90.1 mV) and scl_tie has no DC solution at gmin 1e-15 S, so only cmos2scl and the bias cell are in the file; the other 14 files are within 10 % | tests/views/test_corners.py (17 Dec) |
 | Liberty bench: entries whose counterpart lies within twice the tolerance (a swap of the two cannot show) | each entry of the fixed list and its counterpart (the other edge, state or level) differ by more than twice the bench's tolerance | rise_power, fall_power equal by the library's definition (half the closed cycle's energy to each edge); the others within twice the tolerance: a differential gate's rise and fall mirror each other (transitions, pin capacitance, a flip-flop's clock-to-Q at 300 ns), an STSCL gate draws its tail current in every state (leakage), rising and falling data meet a constraint within one 8 ns search step of each other (against 2 x 32 ns). By type: rise_transition: scl_and3, scl_and2, scl_and3_sfb_1, cmos2scl, scl_dlatch, scl_dff, scl_dffr, scl2cmos; fall_transition: scl_and3, scl_and2, scl_and3_sfb_1, cmos2scl, scl_dlatch, scl_dff, scl_dffr, scl2cmos; rise_power: scl_and3, scl_and2, scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl, scl2cmos; fall_power: scl_and3, scl_and2, scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl, scl2cmos; rise_capacitance: scl_and2, cmos2scl, scl2cmos, scl_dlatch, scl_dff, scl_dffr; fall_capacitance: scl_and2, cmos2scl, scl2cmos, scl_dlatch, scl_dff, scl_dffr; leakage: scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl; cell_rise: scl2cmos; cell_fall: scl2cmos; c2q_rise: scl_dlatch, scl_dff, scl_dffr; c2q_fall: scl_dlatch, scl_dff, scl_dffr; setup_rise: scl_dlatch, scl_dff, scl_dffr; setup_fall: scl_dlatch, scl_dff, scl_dffr; hold_rise: scl_dlatch, scl_dff, scl_dffr; hold_fall: scl_dlatch, scl_dff, scl_dffr | `python -m stscl.verify.libcheck --report`, reports/libcheck.md |
 | CI run time on 2 cores | the project's 45 min (README, "Set-up on a fresh machine"; the request's limit is 60) | 53 min 12 s, 5927 CPU s, 1073 passed, 0 failed: `.ci/run` on a clean clone of 1c14d17 (18 Dec, taskset -c 0,1, HOME empty, the other cores idle). The host ran slower than in the 30 min 58 s run of 629c7bd the same morning (its unchanged build stage 175 s against 107 s); the Liberty bench's tests add about 330 s to lane B and the regeneration's work rose 5.6 % (2,619,020,123 -> 2,765,082,472) | `.ci/run`, /usr/bin/time -v |
