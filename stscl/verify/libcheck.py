@@ -144,6 +144,8 @@ COMB = (
     ("converters", "cmos2scl", "A", "X_P", ((10.0, 0.01), (30.0, 0.03))),
     ("converters", "scl2cmos", "A", "X", ((300.0, 0.01), (1000.0, 0.03))),
 )
+# a corner file's cells: every type once (the first point of each)
+CORNER_CELLS = ("scl_and3", "scl2cmos", "scl_dff")
 # (family, cell, clock-to-Q points): latches and flip-flops
 SEQ = (
     ("latch", "scl_dlatch", ((300.0, 0.01), (3000.0, 0.001))),
@@ -164,7 +166,7 @@ def fixed_list(lib_name: str) -> list[Entry]:
     corner = lib_name in CORNER_FILES
     if lib_name not in NOMINAL + CORNER_FILES:
         raise BenchError(f"{lib_name}: not a file of the fixed list ({', '.join(NOMINAL + CORNER_FILES)})")
-    comb = COMB[:1] + COMB[6:] if corner else COMB
+    comb = [c for c in COMB if c[1] in CORNER_CELLS] if corner else COMB
     for _fam, cell, i, out_pin, points in comb:
         rel = i if cell == "cmos2scl" else (f"{i}_N" if out_pin.endswith("_N") else f"{i}_P")
         for n, pt in enumerate(points[:1] if corner else points):  # internal power at the first point (its
@@ -172,7 +174,7 @@ def fixed_list(lib_name: str) -> list[Entry]:
             out += [Entry(lib_name, cell, k, out_pin, rel, pt) for k in TABLE_KINDS if n == 0 or "power" not in k]
         out += [Entry(lib_name, cell, k, rel) for k in CAP_KINDS]
         out.append(Entry(lib_name, cell, "leakage", when="*"))  # every state: expanded below
-    for _fam, cell, points in (SEQ[1:2] if corner else SEQ):
+    for _fam, cell, points in ([c for c in SEQ if c[1] in CORNER_CELLS] if corner else SEQ):
         for pt in points[:1] if corner else points:
             out += [Entry(lib_name, cell, k, "Q_P", "CLK_P", pt) for k in ("c2q_rise", "c2q_fall")]
             out += [Entry(lib_name, cell, k, "Q_P", "CLK_P", pt) for k in ("rise_transition", "fall_transition")]
@@ -182,8 +184,8 @@ def fixed_list(lib_name: str) -> list[Entry]:
             out.append(Entry(lib_name, cell, "mpw_low", "CLK_P"))
         out += [Entry(lib_name, cell, k, p) for p in ("D_P", "CLK_P") for k in CAP_KINDS]
         out.append(Entry(lib_name, cell, "leakage"))
-    if corner:  # one leakage state of scl2cmos, its counterpart the other
-        out = [e for e in out if not (e.kind == "leakage" and e.cell not in ("scl2cmos", "scl_dff"))]
+    if corner:  # leakage of scl2cmos (its states differ) and scl_dff only
+        out = [e for e in out if not (e.kind == "leakage" and e.cell == "scl_and3")]
     return out
 
 

@@ -79,6 +79,7 @@ def test_corner_files_one_entry_of_each_type():
 
 
 # ---- the committed files ----------------------------------------------------------------
+@pytest.mark.slow  # re-simulates: out of `make test-quick`, in `make test`
 @pytest.mark.parametrize("name", FILES)
 def test_bench_agrees_with_the_committed_file(results, name):
     bad = [r.line() for r in results[name] if not r.ok]
@@ -86,6 +87,7 @@ def test_bench_agrees_with_the_committed_file(results, name):
     assert not missed, "\n".join(missed)
 
 
+@pytest.mark.slow  # re-simulates: out of `make test-quick`, in `make test`
 def test_report_is_current(results):
     """reports/libcheck.md: the bench's figures of this run, but for its run line."""
     got = L.report(results.all(), "x").split("\n")
@@ -93,6 +95,7 @@ def test_report_is_current(results):
     assert [ln for ln in have if not ln.startswith("Run: ")] == [ln for ln in got if not ln.startswith("Run: ")]
 
 
+@pytest.mark.slow  # re-simulates: out of `make test-quick`, in `make test`
 def test_every_entry_shows_a_swap_or_is_listed(results):
     """Each entry and its counterpart differ by more than twice the tolerance; those that do not
     (rise and fall equal by the definition or by the circuit's symmetry) are the rows of
@@ -129,6 +132,7 @@ def _copy(tmp_path: Path, text: str) -> Path:
     return p
 
 
+@pytest.mark.slow  # re-simulates: out of `make test-quick`, in `make test`
 def test_swapped_rise_and_fall_fail(results, tmp_path):
     """Every cell_rise/cell_fall and rise/fall_transition group exchanged: each such entry that
     shows a swap differs, and nothing else does."""
@@ -144,6 +148,7 @@ def test_swapped_rise_and_fall_fail(results, tmp_path):
                for e in failed), sorted(e.label() for e in failed)
 
 
+@pytest.mark.slow  # re-simulates: out of `make test-quick`, in `make test`
 def test_halved_internal_power_fails(results, tmp_path):
     rs = L.check_file(_copy(tmp_path, _scaled_power(TT.read_text(), 0.5)), memo=MEMO)
     power = [r for r in rs if r.entry.kind.endswith("_power")]
@@ -193,6 +198,7 @@ def _set_value(text: str, cell: str, pin: str, related: str, table: str, a: int,
     return text[:v0] + new + text[v1:]
 
 
+@pytest.mark.slow  # re-simulates: out of `make test-quick`, in `make test`
 def test_one_entry_past_its_limit_fails_alone(results, tmp_path):
     """scl_and3 C_P -> X_P cell_rise at (300 ns, 30 fF) moved to just past the tolerance above,
     then below the bench's value: only that entry fails; just inside, every entry passes."""
@@ -218,6 +224,7 @@ def _set_scalar(text: str, cell: str, pin: str, ttype: str, which: str, value: f
     return text[:v0] + f"{value:g}" + text[v1:]
 
 
+@pytest.mark.slow  # re-simulates: out of `make test-quick`, in `make test`
 @pytest.mark.parametrize("delta, ok", [(0.0, True), (-40.0, False), (+40.0, False)])
 def test_constraint_moved_either_way_fails(results, tmp_path, delta, ok):
     """scl_dff setup (data rising): the written value passes; 40 ns earlier it fails at the value,
