@@ -305,22 +305,28 @@ models through the project's ngspice runner, and the Liberty reader.
   entry and its counterpart (the other edge, state or level) differ by more than twice the
   tolerance, or the pair is a row of reports/unmet.md: where rise and fall are equal by the
   library's definition (internal power) or by a differential circuit's symmetry.
-* **What it found and what changed.**  Before this bench (18 Dec, at commit 629c7bd): scl_dff's
-  hold (−132.5 ns for both data edges) failed at its own value (clock-to-Q 10.6 % over); the
-  searches' decks let the cell's inner nodes settle 3 µs, and the written value had no margin.
+* **What it found and what changed** (18 Dec; the bench's runs on the working tree between the
+  commits named).  At 629c7bd scl_dff's hold was −132.5 ns for both data edges, and an
+  independent re-simulation had reported −124.0 / −119.0 ns.  A first fix (the search's passing
+  end + 8 ns, simulated again in a deck with the search's 3 µs windows) wrote −124.5 ns
+  (commit 8d88a6d's regeneration); the bench found that value failing at itself, clock-to-Q
+  432.5 ns, 10.6 % over its 391.2 ns far value, at steps of 5, 20 and 60 ns alike, and its high
+  pulse width 385.6 ns not taking the data: the cell's inner nodes settle over tens of µs.
   Every setup, hold and pulse width is now simulated again in a deck of its own with 20 µs
   windows, one 8 ns step beyond the search, its delay within 8 % (a state-only criterion 4 ns
-  before the value), and moved out while it fails there (seqsearch.verify): tt scl_dff setup
-  176.3 ns (was 160.3), hold −116.5 ns for both data edges (was −132.5), high/low pulse
-  393.6/204.4 ns (was 377.6/188.4); every value of the three cells in both nominal files is in
-  reports/libcheck.md.  The latch's and
-  flip-flops' pin capacitance is measured in both directions.  cmos2scl's internal power was
-  off by up to 74 % (tt, 10 ns, 10 fF: 122 aJ written, 463 aJ at a 0.5 ns step; its 2.5 ns
-  step did not resolve the input inverter's edge; its ramps now run
-  at 0.5 ns).  Delays, transitions and energies move by up to 2 % (scl2cmos cell_fall) and
-  40 % (scl_and3_sfb_4 C, tt, 1000 ns, 10 fF: 7.6 aJ after 6 µs windows, 10.6 aJ after 20 µs)
-  with the settling window before an edge, so each file's header now
-  states the windows as part of the tables' definition, and the bench uses them.
+  before the value), and moved out while it fails there (seqsearch.verify; all steps x 10 nA /
+  IREF): tt scl_dff setup 176.3 ns (was 160.3), hold −116.5 ns for both data edges (was
+  −132.5), high/low pulse 393.6/204.4 ns (was 377.6/188.4); every value of the three cells in
+  both nominal files is in reports/libcheck.md.  The latch's and flip-flops' pin capacitance is
+  measured in both directions.  cmos2scl's internal power was off by up to 74 % (tt, 10 ns,
+  10 fF: 122 aJ in the file at 629c7bd; the bench 482.5 aJ at its 0.83 ns step, 463.2 aJ with
+  0.5 ns steps through the ramps and 463.3 aJ at 1 ns over the whole deck): its 2.5 ns step did
+  not resolve the input inverter's edge; its ramps now run at 0.5 ns, and the file holds 463.2
+  aJ (reports/libcheck.md).  With the settling window before an edge, scl2cmos cell_fall (tt,
+  300 ns, 10 fF) is 575.6 ns after 14 µs and 586.8 ns after 20 µs, and scl_and3_sfb_4 C's
+  internal energy (tt, 1000 ns, 10 fF) 7.6 aJ after 6 µs and 10.6 aJ after 20 µs (the bench's
+  decks at those windows); each file's header now states the windows as part of the tables'
+  definition, and the bench uses them.
 * **CI** (tests/verify/test_libcheck.py) runs the bench on the five files, and on damaged copies
   that must fail: every cell_rise/cell_fall and rise/fall_transition group exchanged, internal
   power halved, one entry moved just past its tolerance on either side (alone failing; just
