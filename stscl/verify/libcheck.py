@@ -69,9 +69,10 @@ from stscl.tech import paths
 # --------------------------------------------------------------------------
 # tolerances: (relative, absolute floor in the file's unit)
 # --------------------------------------------------------------------------
-# Each at least twice the largest deviation seen on the committed files (18 Dec: delays 0.52 %,
-# transitions 0.39 %, pin capacitance 0.51 %, leakage 0.04 %, internal power 0.75 % or the files'
-# 1 aJ print step), and under half of a factor of 2, a swapped edge or a min for a max.
+# Each above the largest deviation seen on the committed files (reports/libcheck.md, the run at e501ffb,
+# 18 Dec): delays 0.52 %, transitions 0.39 %, pin capacitance 0.51 %, leakage 0.16 % (scl_dff's mean
+# held current at 1 nA; 0.04 % in the nominal files), internal power 0.75 % or the files' 1 aJ print
+# step; and under half of a factor of 2, a swapped edge or a min for a max.
 TOL = {
     "delay": (0.01, 0.5),  # ns
     "transition": (0.01, 0.2),  # ns (scl2cmos X: 6..9 ns edges)
