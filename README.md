@@ -57,11 +57,12 @@ only the named tests (each in its lane).  On 2 cores (18 Dec, two clean clones o
 after the other, `taskset -c 0,1`, HOME empty, the other 6 cores idle) `.ci/run` took 33 min 08 s
 and 34 min 24 s (3812 and 3978 CPU s), 1037 passed, 0 failed; a clean clone of 629c7bd 30 min 58 s
 (3553 CPU s, 1037 passed).  A clean clone of 1c14d17 (the independent Liberty bench, 18 Dec, the
-same commands) took 53 min 12 s (5927 CPU s), 1073 passed, 0 failed: inside the request's 60
-minutes, over the project's 45 (a row of reports/unmet.md).  The host was slower during that run:
-its unchanged build stage took 175 s against 107 s in the run of 629c7bd, and unchanged tests
-1.4-2.4x longer (tests/characterize/test_seqbench.py scl_dff 271 s against 164 s); the bench's own
-tests took about 330 s of lane B.  The same commands on 2199e30 took 37 min 28 s (897 passed).
+same commands) took 53 min 12 s (5927 CPU s), and one of 71478f8 47 min 02 s (5204 CPU s), each
+1073 passed, 0 failed: inside the request's 60 minutes, over the project's 45 (a row of
+reports/unmet.md).  The host was slower during those runs: its unchanged build stage took 175 s
+and 152 s against 107 s in the run of 629c7bd, and unchanged tests 1.4-2.4x longer in the first
+(tests/characterize/test_seqbench.py scl_dff 271 s against 164 s); the bench's own tests took
+about 330 s of lane B.  The same commands on 2199e30 took 37 min 28 s (897 passed).
 A host's speed moves these figures: the regeneration's fixed ngspice work (2,619,020,123 before
 the bench, 2,765,082,472 after it; the counts file) cost 1067–1561 CPU s on this host before
 (1846 CPU s in the 1c14d17 run) and 2843 on the host of an earlier session, where 81a01d9 took
