@@ -88,6 +88,21 @@ export MATCH_CELL_FOOTPRINT = 0
 #---------------------------------------------------------
 # Place / route
 # --------------------------------------------------------
+# Antennas: OpenROAD's repair_antennas hops layers, then connects the kit's antenna diode
+# (sky130_fd_sc_hd__diode_2) to a net still over its ratio, after global and after detailed
+# routing.  Every net of our cells is dont_touch (above), which stops a diode's connection, so the
+# nets are opened for those two steps only (antenna_open.tcl) and closed after them
+# (antenna_close.tcl; after detailed routing the repair loop is the platform's own, antenna_drt.tcl,
+# which turns each new diode to its row before routing it).  Nothing else may change the netlist meanwhile: no incremental repair after
+# global routing (it would buffer), no power recovery (antenna_open.tcl checks both).  A diode adds
+# its junction to one rail (reports/antenna_diode.md); the sign-off's OpenROAD check_antennas and
+# Magic antennacheck must find no violation left (stscl/flow/antenna.py).
+export SKIP_INCREMENTAL_REPAIR = 1
+export RECOVER_POWER = 0
+export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/antenna_open.tcl
+export POST_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/antenna_close.tcl
+export POST_DETAIL_ROUTE_TCL ?= $(PLATFORM_DIR)/antenna_drt.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export PLACE_DENSITY ?= 0.55
 export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3

@@ -27,10 +27,11 @@ from stscl.flow import tclscript
 from stscl.flow.timing import without_physical
 from stscl.flow import views
 from stscl.flow.views import FlowError
+from stscl.synth import fanout
 from stscl.verify import tools
 
 PERIOD_NS = 20000.0
-MAX_FANOUT = 16  # = the bias cluster (stscl.synth.run.CLUSTER): one bias cell's VBN/VBP feeds at most 16 cells
+MAX_FANOUT = fanout.MAX_FANOUT  # = the bias cluster (stscl.synth.run.CLUSTER), also the trees' limit
 SEQ = tuple(n for n, c in celltable.CELLS.items() if c.seq)  # latches and flip-flops
 
 
@@ -75,11 +76,13 @@ def write_sdc(path: Path, verilog: Path, period_ns: float = PERIOD_NS, clock: st
             "max_fanout": MAX_FANOUT}
 
 
-def check(run: Path, top: str, verilog: Path, sdc: Path, lib: Path, corner: str, spef: Path | None) -> dict:
-    """OpenSTA on one corner of the routed block (``tcl/block_timing.tcl``)."""
+def check(run: Path, top: str, verilog: Path, sdc: Path, lib: Path, corner: str, spef: Path | None,
+          extra_libs=()) -> dict:
+    """OpenSTA on one corner of the routed block (``tcl/block_timing.tcl``); ``extra_libs``: the
+    kit's Liberty for the antenna diodes."""
     run = Path(run)
     tcl = run / f"timing_{corner}.tcl"
-    tcl.write_text(tclscript.script(("sta_link.tcl", "block_timing.tcl"), libs=[lib],
+    tcl.write_text(tclscript.script(("sta_link.tcl", "block_timing.tcl"), libs=[lib, *extra_libs],
                                     verilog=without_physical(verilog, run / f"{top}_logic.v"), top=top, spef=spef or "",
                                     sdc=sdc))
     out = tools.run([tools.tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], run,

@@ -119,6 +119,16 @@ def pins_undrawn(gds: Path) -> int:
     return n
 
 
+def sized_util(netlist: Path, default: float = 0.35) -> float:
+    """The core utilisation ``make synth`` placed ``netlist`` at to size its buffer trees (the
+    ``util`` of report.txt beside it), else ``default``: the block is placed as it was sized."""
+    rep = Path(netlist).parent / "report.txt"
+    try:
+        return float(json.loads(rep.read_text()).get("util", default))
+    except (OSError, ValueError):
+        return default
+
+
 def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: float, sdc_in: Path | None = None,
                   clock: str | None = None) -> Path:
     """The design config a user writes for a block (here written for them): the user's SDC when
@@ -215,15 +225,75 @@ def _cells(verilog: Path) -> dict[str, int]:
     return out
 
 
+DIODE = "sky130_fd_sc_hd__diode_2"  # the tech LEF's ANTENNACELL, the only cell the antenna repair adds
+
+
+def antenna_diodes(def_file: Path) -> dict:
+    """The antenna diodes of a routed DEF: their count and, per net, how many (the diode's DIODE
+    pin is the only connection it has)."""
+    text = Path(def_file).read_text()
+    names = set(re.findall(rf"^\s*-\s+(\S+)\s+{DIODE}\b", text, re.M))
+    nets: dict[str, int] = {}
+    body = text.split("\nNETS ", 1)[1] if "\nNETS " in text else ""
+    for m in re.finditer(r"^\s*-\s+(\S+)(.*?);\s*$", body, re.M | re.S):
+        k = sum(1 for inst in re.findall(r"\(\s*(\S+)\s+DIODE\s*\)", m.group(2)) if inst in names)
+        if k:
+            nets[m.group(1).replace("\\", "")] = k
+    if sum(nets.values()) != len(names):
+        raise FlowError(f"{def_file}: {len(names)} antenna diodes but {sum(nets.values())} found on nets")
+    return {"count": len(names), "nets": nets}
+
+
+def diode_liberty(out: Path) -> Path:
+    """A Liberty with the antenna diode alone, for the timing verdict: its DIODE pin's capacitance
+    as the kit's tt Liberty gives it (0.878 fF at 1.8 V, more than the junction alone in the kit's
+    model, 0.50 fF at 1.0 V: reports/antenna_diode.md) and nothing else.  The kit's own cell also
+    carries max_transition 1.5 ns, a limit of its 1.8 V characterisation that a junction does not
+    have; read from the kit's file, it would fail every STSCL net with a diode."""
+    from stscl.flow.views import hd_lib
+    lib = hd_lib("tt")
+    text = lib.read_text()
+    m = re.search(rf'cell \("{DIODE}"\)(.*?)pin \("DIODE"\)\s*\{{\s*capacitance : ([\d.eE+-]+);', text, re.S)
+    area = re.search(r"area : ([\d.]+);", m.group(1)) if m else None
+    if not (m and area):
+        raise FlowError(f"{lib}: no {DIODE} cell with a DIODE pin capacitance")
+    out.write_text(f"""/* {DIODE} for the timing verdict of stscl/flow/orfs.py: the DIODE pin's capacitance of
+   {lib.name} and no limit (written by stscl/flow/orfs.py:diode_liberty) */
+library (stscl_antenna_diode) {{
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.0;
+  cell ("{DIODE}") {{
+    area : {area.group(1)};
+    dont_use : true;
+    pin ("DIODE") {{
+      direction : input;
+      capacitance : {m.group(2)};
+    }}
+  }}
+}}
+""")
+    return out
+
+
 def check_result(res: dict, netlist: Path, run: Path, top: str) -> dict:
     """The routed netlist holds exactly the synthesised instances (no buffer, no hd logic cell,
-    nothing resized); KLayout's sky130A_mr.drc on the merged GDS."""
+    nothing resized; ORFS writes 6_final.v without physical-only cells, the antenna diodes among
+    them, which are counted from the DEF); KLayout's sky130A_mr.drc on the merged GDS."""
     from stscl.verify import tools
-    final = run / "results" / "stscl" / top / "base" / "6_final.v"
+    base = run / "results" / "stscl" / top / "base"
+    final = base / "6_final.v"
     want, got = _cells(netlist), _cells(final)
     res["cells"] = got
     res["netlist_unchanged"] = want == got
     res["hd_logic_cells"] = sum(n for c, n in got.items() if c.startswith("sky130_fd_sc_hd__"))
+    res["antenna_diodes"] = antenna_diodes(base / "6_final.def")
     d = run / "drc"
     d.mkdir(exist_ok=True)
     k = tools.klayout_drc(Path(res["gds"]).resolve(), top, d.resolve(), f"{top}: KLayout DRC on the ORFS GDS")
@@ -236,7 +306,7 @@ def check_result(res: dict, netlist: Path, run: Path, top: str) -> dict:
 def signoff(top: str, log=print) -> dict:
     """Magic (DEF read, drc(full), extraction) and netgen LVS of ORFS's routed block, with the
     block flow's own steps (stscl/flow/signoff.py), in build/orfs/<TOP>/signoff/."""
-    from stscl.flow import signoff as so
+    from stscl.flow import antenna, signoff as so
     from stscl.verify import tools
     run = RUNS / top
     base = run / "results" / "stscl" / top / "base"
@@ -248,6 +318,10 @@ def signoff(top: str, log=print) -> dict:
     cells = sorted(_cells(base / "6_final.v"))
     log(f"[{top}] Magic DRC / extraction, netgen LVS on the ORFS result ...")
     res = {"magic": so.run_magic(d, top, cells)}
+    odb = run / "results" / "stscl" / top / "base" / "6_final.odb"
+    ant = {"openroad": antenna.openroad_check(odb, d / "antenna"), "magic": res["magic"]["antenna"]}
+    ant["failures"] = antenna.failures(ant["openroad"], ant["magic"])
+    res["antenna"] = ant
     res["lvs"] = so.run_lvs(d, top, cells)
     res["bias"] = so.bias_reach(d, top)
     res["timing"] = timing(top)
@@ -261,6 +335,7 @@ def timing(top: str) -> dict:
     delay, and ``failures`` (one line per violation, naming the pin)."""
     from stscl.characterize.liberty import lib_path
     from stscl.flow import blocktiming
+    from stscl.verify import tools
     run = RUNS / top
     base = run / "results" / "stscl" / top / "base"
     d = run / "timing"
@@ -268,10 +343,16 @@ def timing(top: str) -> dict:
     spef = base / "6_final.spef"
     seq = any(c in blocktiming.SEQ for c in _cells(base / "6_final.v"))
     out = {"sequential": seq, "spef": spef.is_file()}
+    # the routed netlist with its antenna diodes (6_final.v leaves them out): each adds its DIODE
+    # pin's capacitance (the kit's Liberty) to its net's load
+    (d / "netlist.tcl").write_text(f"read_db {base / '6_final.odb'}\nwrite_verilog {d / (top + '_final.v')}\n")
+    tools.run([tools.tool("openroad"), "-exit", "-no_init", "netlist.tcl"], d, d / "netlist.log",
+              f"{top}: write_verilog for timing")
+    diode = diode_liberty(d / "antenna_diode.lib")
     fails = []
     for corner in ("tt", "ss"):
-        r = blocktiming.check(d, top, base / "6_final.v", run / "constraint.sdc", lib_path(corner), corner,
-                              spef if spef.is_file() else None)
+        r = blocktiming.check(d, top, d / f"{top}_final.v", run / "constraint.sdc", lib_path(corner), corner,
+                              spef if spef.is_file() else None, extra_libs=[diode])
         out[corner] = r
         fails += blocktiming.failures(r, seq)
     if not spef.is_file():
@@ -280,15 +361,14 @@ def timing(top: str) -> dict:
     return out
 
 
-def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None) -> dict:
+def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None, allow_latch: bool = False) -> dict:
     """RTL -> `make synth` -> ORFS -> sign-off -> ngspice on the extracted block against the RTL
     (:mod:`stscl.flow.rtlcheck`, tt; none with ``vectors`` 0): every result, no verdict (the tests
     judge it; ``signoff.timing.failures`` lists the timing violations).  ``out``:
     also written there as JSON, whole or not at all (CI runs this in the background)."""
-    from stscl.flow import rtlcheck
-    from stscl.synth import run as synth
-    rep = synth.synthesise([Path(rtl)], top, log=lambda *a, **k: None)
-    res = {"synth": rep, "orfs": run_orfs(top)}
+    from stscl.flow import rtlcheck, sizing
+    rep = sizing.synthesise_placed([Path(rtl)], top, log=lambda *a, **k: None, allow_latch=allow_latch)
+    res = {"synth": rep, "orfs": run_orfs(top, util=rep["util"])}
     res["signoff"] = signoff(top)
     if vectors:
         res["rtlcheck"] = rtlcheck.check([Path(rtl)], top, "tt", n=vectors)
@@ -304,7 +384,8 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python -m stscl.flow.orfs")
     ap.add_argument("top", nargs="?")
     ap.add_argument("--netlist", type=Path)
-    ap.add_argument("--util", type=float, default=0.35, help="core utilisation (default 0.35)")
+    ap.add_argument("--util", type=float, help="core utilisation (default: the one make synth sized the trees "
+                                               "at, its report.txt; else 0.35)")
     ap.add_argument("--sdc", type=Path, help="the block's SDC (default: written by stscl/flow/blocktiming.py)")
     ap.add_argument("--clock", help="the clock port (default: the port whose converters clock the flip-flops)")
     ap.add_argument("--period", type=float, default=20000.0, help="clock period in ns (default 20000)")
@@ -325,17 +406,46 @@ def main(argv: list[str]) -> int:
         if a.prepare or not a.top:
             prepare()
             return 0
-        r = run_orfs(a.top, a.netlist, a.util, a.period, sdc=a.sdc, clock=a.clock)
+        r = run_orfs(a.top, a.netlist, a.util or sized_util(a.netlist or paths.BUILD / "synth" / a.top / f"{a.top}.v"),
+                     a.period, sdc=a.sdc, clock=a.clock)
         if a.signoff:
             r["signoff"] = signoff(a.top)
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(json.dumps(r, indent=1))
-    fails = r.get("signoff", {}).get("timing", {}).get("failures", [])
+    fails = verdict(r)
     for f in fails:
-        print(f"FAIL {a.top}: timing: {f}", file=sys.stderr)
+        print(f"FAIL {a.top}: {f}", file=sys.stderr)
+    print(f"{a.top}: {'sign-off' if 'signoff' in r else 'route'} {'FAILED, ' + str(len(fails)) + ' failures' if fails else 'clean'}",
+          file=sys.stderr)
     return 1 if fails else 0
+
+
+def verdict(r: dict) -> list[str]:
+    """One line per failure of a ``run_orfs`` result (with ``signoff`` when it ran): route
+    violations, a changed netlist, KLayout DRC, undrawn pins; Magic DRC, LVS, antennas (OpenROAD
+    and Magic), bias reach and timing (slack, slew, capacitance, fan-out) at tt and ss."""
+    out = []
+    if r.get("route_violations"):
+        out.append(f"route: {r['route_violations']} violations after detailed routing")
+    if not r.get("netlist_unchanged") or r.get("hd_logic_cells"):
+        out.append(f"netlist: the routed netlist is not the synthesised one ({r.get('hd_logic_cells')} hd logic cells)")
+    if r.get("klayout_drc"):
+        out.append(f"KLayout DRC: {r['klayout_drc']} ({r.get('klayout_summary', '')[:200]})")
+    if r.get("pins_undrawn"):
+        out.append(f"{r['pins_undrawn']} block pins only on a pin datatype")
+    s = r.get("signoff")
+    if s is None:
+        return out
+    if s["magic"]["drc"]:
+        out.append(f"Magic DRC: {s['magic']['drc']} ({s['magic']['summary'][:200]})")
+    if not s["lvs"]["match"]:
+        out.append(f"LVS: {' '.join(s['lvs']['final'])[:200]}")
+    out += s["antenna"]["failures"]
+    out += [f"bias: {b}" for b in s["bias"]["bad"]]
+    out += [f"timing: {f}" for f in s["timing"]["failures"]]
+    return out
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import re
 from pathlib import Path
 
 from stscl.characterize import spice
-from stscl.flow import block as blk, tclscript
+from stscl.flow import antenna, block as blk, tclscript
 from stscl.flow.views import CDL_DIR, FILLS, HD, FlowError, cell_dir, instances, kit, tlef
 from stscl.verify import tools
 
@@ -25,7 +25,8 @@ def run_magic(run: Path, top: str, cells, full: bool = True, first_dirs=()) -> d
     build's (a damaged copy of one cell, in the fault tests)."""
     script = tclscript.script("magic_block.tcl", cell_dirs=[*first_dirs, *(cell_dir(c) for c in sorted(cells))],
                               tlef=tlef(), def_file=run / f"{top}.def", top=top,
-                              drc_script=tools.MAGIC_DRC_TCL.replace("puts MAGIC_DONE", ""), full=full)
+                              drc_script=tools.MAGIC_DRC_TCL.replace("puts MAGIC_DONE", ""), full=full,
+                              antenna_script=antenna.MAGIC_ANTENNA_TCL)
     out = tools.magic(script, run, "magic", f"{top}: Magic DEF read / DRC / extraction")
     if not full:
         return {"extracted": (run / f"{top}_lvs.spice").is_file()}
@@ -35,7 +36,8 @@ def run_magic(run: Path, top: str, cells, full: bool = True, first_dirs=()) -> d
     miss = re.findall(r"(?:Cell|cell) (\S+) (?:couldn't be read|not found)", out)
     if miss:
         raise FlowError(f"{top}: Magic could not find cells {sorted(set(miss))}; log {run / 'magic.log'}")
-    return {"drc": drc.count, "rules": {k: list(v) for k, v in drc.rules.items()}, "summary": drc.summary()}
+    return {"drc": drc.count, "rules": {k: list(v) for k, v in drc.rules.items()}, "summary": drc.summary(),
+            "antenna": antenna.magic_parse(out, run / "magic.log")}
 
 
 def run_klayout(run: Path, top: str) -> dict:

@@ -118,10 +118,11 @@ def _port_bit(name: str, p: dict, k: int) -> str:
     return f"{name}[{off + k}]"
 
 
-def build(mod: dict, top: str, rtl: str, cluster: int, limits=None) -> Netlist:
+def build(mod: dict, top: str, rtl: str, cluster: int, limits=None, pos: dict | None = None) -> Netlist:
     """The dual-rail netlist of Yosys JSON module ``mod``; with ``limits``
     (:func:`stscl.synth.fanout.limits`) every pair over its driver's load limit gets the
-    library's buffer tree (:func:`stscl.synth.fanout.buffer_tree`, listed in ``nl.fanout``)."""
+    library's buffer tree (:func:`stscl.synth.fanout.buffer_tree`, listed in ``nl.fanout``), cut by
+    place when ``pos`` holds a placement of an earlier pass ({(instance, pin): (x, y) um})."""
     nl = Netlist(top, [])
     names = _bit_names(mod)
     used_names: set[str] = set()
@@ -239,7 +240,7 @@ def build(mod: dict, top: str, rtl: str, cluster: int, limits=None) -> Netlist:
             b = fresh(base)
             nl.wires += [f"{b}_p", f"{b}_n"]
             return f"{b}_p", f"{b}_n"
-        nl.fanout = fanout.buffer_tree(nl, limits, pair, add)
+        nl.fanout = fanout.buffer_tree(nl, limits, pair, add, pos)
     _bias(nl, cluster)
     return nl
 

@@ -30,6 +30,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from stscl.cells import celltable
 from stscl.characterize.arcs import BIAS_GROUP
 from stscl.characterize.liberty import lib_path
 from stscl.synth import dualrail, libview
@@ -41,7 +42,6 @@ OUT = paths.BUILD / "synth"
 # switching together (delays within 1 % of a bias cell per copy, stscl/characterize/arcs.py)
 CLUSTER = BIAS_GROUP
 _ERR = re.compile(r"ERROR:\s*(.*)")
-_LATCH = re.compile(r"Latch inferred for signal `\\?([^']+)' from process `\\?[^$]*\$proc\$([^$']+)")
 _FF_TYPES = re.compile(r"^\$_(S?DFF|DFFE|SDFFE|SDFFCE|ALDFF|DFFSR|DFFSRE)")
 
 
@@ -80,8 +80,33 @@ def _yosys_error(log: str, rtl: list[Path]) -> str:
     return f"{rtl[0]}: yosys failed (no ERROR line)"
 
 
+def sizing_libs(lib: Path | None = None) -> list[Path]:
+    """The Liberty files the buffer trees are sized with: the tt and ss files, or the one given."""
+    lib = Path(lib) if lib else lib_path("tt")
+    return [lib, lib_path("ss")] if lib == lib_path("tt") else [lib]
+
+
+def latches_left(mod: dict) -> list[tuple[str, str]]:
+    """(source location, signal) of every latch in Yosys's optimised, mapped module ``mod``: a
+    latch cell of the library (``scl_dlatch``) or one left unmapped (``$_DLATCH_*``, ``$dlatch``).
+    Yosys's ``proc`` reports a latch for every signal an always block leaves unassigned on some
+    path; the optimisation after it removes those whose value is never used (ORFS's gcd has two),
+    so only what is left here is a latch of the design."""
+    seq_latches = {n for n, c in celltable.CELLS.items() if c.seq and "latch" in n}
+    out = []
+    for cname, c in mod["cells"].items():
+        if c["type"] in seq_latches or c["type"].startswith(("$_DLATCH", "$dlatch", "$adlatch")):
+            q = set(c["connections"].get("Q", []))
+            names = [n for n, nn in mod["netnames"].items() if not nn.get("hide_name") and set(nn["bits"]) & q]
+            src = c.get("attributes", {}).get("src", "?").split("|")[0]
+            out.append((re.sub(r"\.\d+-\d+\.\d+$", "", src), names[0].lstrip(chr(92)) if names else cname))
+    return sorted(out)
+
+
 def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: int = CLUSTER,
-               lib: Path | None = None, allow_latch: bool = False, log=print) -> dict:
+               lib: Path | None = None, allow_latch: bool = False, log=print, pos: dict | None = None) -> dict:
+    """RTL -> ``out_dir/<top>.v`` (module notes); ``pos``: a placement of an earlier pass of the same
+    RTL ({(instance, pin): (x, y) um}, stscl/flow/sizing.py) to cut the buffer trees by place."""
     t0 = time.time()
     rtl = [Path(p) for p in rtl]
     for p in rtl:
@@ -108,14 +133,15 @@ def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: 
                 shutil.copyfile(d / f, out_dir / f)
         if p.returncode != 0:
             raise SynthError(_yosys_error(ylog + p.stderr, rtl))
-        latches = _LATCH.findall(ylog)
-        if latches and not allow_latch:
-            sig, where = latches[0]
-            raise SynthError(f"{where}: latch inferred for {sig.split('.')[-1].lstrip(chr(92))} (an always block "
-                             "leaves it unassigned on some path; assign it on every path or clock it)")
         data = json.loads((d / f"{top}.json").read_text())
         shutil.copyfile(d / f"{top}.json", out_dir / f"{top}.json")
     mod = data["modules"][top]
+    kept = latches_left(mod)
+    if kept and not allow_latch:
+        src, q = kept[0]
+        raise SynthError(f"{src}: latch inferred for {q} (an always block leaves it unassigned on some path; assign "
+                         f"it on every path or clock it; {len(kept)} latch(es) left after optimisation, "
+                         "ALLOW_LATCH=1 keeps them as scl_dlatch)")
     for cname, c in mod["cells"].items():
         src = c.get("attributes", {}).get("src", "?").split("|")[0]
         if _FF_TYPES.match(c["type"]):
@@ -126,8 +152,8 @@ def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: 
         if c["type"].startswith("$"):
             raise SynthError(f"{src}: {c['type']} ({cname.lstrip(chr(92))}) could not be mapped onto the library")
     from stscl.synth import fanout
-    limits = fanout.limits([lib, lib_path("ss")] if lib == lib_path("tt") else [lib])
-    nl = dualrail.build(mod, top, str(rtl[0]), cluster, limits)
+    limits = fanout.limits(sizing_libs(lib))
+    nl = dualrail.build(mod, top, str(rtl[0]), cluster, limits, pos)
     text = nl.verilog(f"synthesised by stscl.synth from {', '.join(p.name for p in rtl)} onto the stscl cells "
                       f"({lib.name}); do not edit")
     target = out_dir / f"{top}.v"
@@ -141,7 +167,7 @@ def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: 
            "bias_cells": cells.get(dualrail.BIAS, 0), "irefs": nl.irefs, "cluster": cluster,
            "swaps_folded": sum(1 for c in mod["cells"].values() if c["type"] == libview.SWAP),
            "seconds": round(time.time() - t0, 2), "liberty": str(lib), "sequential_cells": view["sequential"],
-           "fanout": nl.fanout}
+           "fanout": nl.fanout, "placed": pos is not None}
     (out_dir / "report.txt").write_text(json.dumps(rep, indent=1) + "\n")
     log(f"{target}: {gates} gates, {rep['bias_cells']} bias cell(s), cells {cells} "
         f"({rep['swaps_folded']} inversions folded into rail swaps; {rep['seconds']} s)")

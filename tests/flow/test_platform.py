@@ -18,8 +18,9 @@ CASES = paths.ROOT / "tests" / "cases"
 
 def test_platform_reads_the_kit_never_copies_it():
     files = sorted(p.name for p in PLATFORM.iterdir())
-    assert files == ["config.mk", "cts_post.tcl", "cts_pre.tcl", "dont_touch.tcl", "fastroute.tcl", "make_tracks.tcl",
-                     "pdn.tcl", "setRC.tcl", "tapcell.tcl"], files
+    assert files == ["antenna_close.tcl", "antenna_drt.tcl", "antenna_open.tcl", "config.mk", "cts_post.tcl",
+                     "cts_pre.tcl", "dont_touch.tcl", "fastroute.tcl", "make_tracks.tcl", "pdn.tcl", "setRC.tcl",
+                     "tapcell.tcl"], files
     cfg = (PLATFORM / "config.mk").read_text()
     for var in ("TECH_LEF", "SC_LEF", "LIB_FILES", "GDS_FILES"):
         assert re.search(rf"^export {var}\s*=\s*\$\(HD_DIR\)/", cfg, re.M), var
@@ -27,6 +28,14 @@ def test_platform_reads_the_kit_never_copies_it():
     assert "ADDITIONAL_SITES ?= unithddbl" in cfg and "dont_touch.tcl" in cfg
     assert "PRE_CTS_TCL ?= $(PLATFORM_DIR)/cts_pre.tcl" in cfg and "POST_CTS_TCL ?= $(PLATFORM_DIR)/cts_post.tcl" in cfg
     assert "sky130_fd_sc_hd__fill_1" in cfg and "sky130_fd_sc_hd__tapvpwrvgnd_1" in cfg
+    # antennas: the nets opened to the repair only where nothing else may change them
+    for line in ("export SKIP_INCREMENTAL_REPAIR = 1", "export RECOVER_POWER = 0",
+                 "export SKIP_ANTENNA_REPAIR_POST_DRT = 1",
+                 "export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/antenna_open.tcl",
+                 "export POST_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/antenna_close.tcl",
+                 "export POST_DETAIL_ROUTE_TCL ?= $(PLATFORM_DIR)/antenna_drt.tcl"):
+        assert re.search(rf"^{re.escape(line)}$", cfg, re.M), line
+    assert not re.search(r"^export SKIP_ANTENNA_REPAIR\s*=", cfg, re.M), "the repair after global routing stays on"
 
 
 def test_stream_out_draws_every_block_pin(tmp_path):

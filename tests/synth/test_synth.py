@@ -130,3 +130,29 @@ def test_wake_detector_rtl(tmp_path):
     run.synthesise([CASES / "wake_detect.v"], "wake_detect", tmp_path, log=lambda *a: None)
     r = equiv.check([CASES / "wake_detect.v"], "wake_detect", tmp_path / "wake_detect.v", n=1000, clock="clk")
     assert r["mismatches"] == 0 and r["checked"] > 900, r
+
+
+def test_latch_check_counts_latches_left_after_optimisation(tmp_path):
+    """Yosys's proc reports a latch for `spare` (tests/cases/synth_dead_latch.v), which nothing
+    reads: the optimisation removes it and the RTL synthesises.  A latch the design keeps
+    (synth_bad_latch.v) stops synthesis, and with --allow-latch (make synth ALLOW_LATCH=1) it is
+    mapped onto scl_dlatch."""
+    rc, out, err = _cli(CASES / "synth_dead_latch.v", "--top", "synth_dead_latch", "--out", tmp_path / "dead")
+    assert rc == 0, err
+    assert "Latch inferred for signal" in (tmp_path / "dead" / "yosys.log").read_text()  # proc saw one
+    assert "scl_dlatch" not in (tmp_path / "dead" / "synth_dead_latch.v").read_text()
+    rc, out, err = _cli(CASES / "synth_bad_latch.v", "--top", "synth_bad_latch", "--out", tmp_path / "bad")
+    assert rc == 1 and "1 latch(es) left after optimisation" in err, err
+    rc, out, err = _cli(CASES / "synth_bad_latch.v", "--top", "synth_bad_latch", "--out", tmp_path / "ok",
+                        "--allow-latch")
+    assert rc == 0, err
+    assert len(re.findall(r"^\s*scl_dlatch ", (tmp_path / "ok" / "synth_bad_latch.v").read_text(), re.M)) == 1
+
+
+def test_make_synth_passes_allow_latch():
+    """`make synth ALLOW_LATCH=1` gives the CLI --allow-latch (mk/synth.mk)."""
+    p = subprocess.run(["make", "-n", "synth", "RTL=x.v", "TOP=x", "ALLOW_LATCH=1"], capture_output=True, text=True,
+                       cwd=paths.ROOT)
+    assert p.returncode == 0 and "--allow-latch" in p.stdout, p.stdout + p.stderr
+    p = subprocess.run(["make", "-n", "synth", "RTL=x.v", "TOP=x"], capture_output=True, text=True, cwd=paths.ROOT)
+    assert p.returncode == 0 and "--allow-latch" not in p.stdout, p.stdout + p.stderr
