@@ -100,7 +100,10 @@ def background_lines(since: float = 0.0) -> list[str]:
         else:
             out.append(f"stage stscl_wake block flow (background): no {res}")
     for top, bg, what in (("wake_detect", "orfs_wake.bg.log", "wake_detect RTL through ORFS"),
-                          ("wake_seq", "orfs_seq.bg.log", "wake_seq clocked design through ORFS")):
+                          ("wake_seq", "orfs_seq.bg.log", "wake_seq clocked design through ORFS"),
+                          ("gcd", "orfs_gcd.bg.log", "ORFS's gcd through ORFS"),
+                          ("gcd_no_tree_rebuild", "orfs_gcd_plant.bg.log",
+                           "gcd with the planted no_tree_rebuild.patch (must fail on slew)")):
         chk = paths.BUILD / "orfs" / f"{top}.check.json"
         if not ran(paths.BUILD / bg):
             continue
@@ -110,13 +113,18 @@ def background_lines(since: float = 0.0) -> list[str]:
         r = json.loads(chk.read_text())
         o, s, t = r["orfs"], r["signoff"], r["signoff"].get("timing", {})
         line = (f"stage {what} (background): ORFS {o.get('seconds', '?')} s, {sum(o['cells'].values())} cells, "
-                f"route violations {o['route_violations']}, KLayout {o['klayout_drc']}, Magic {s['magic']['drc']}, "
-                f"LVS {'match' if s['lvs']['match'] else 'MISMATCH'}")
+                f"route violations {o['route_violations']}, KLayout {o['klayout_drc']}")
+        if "magic" in s:
+            line += (f", Magic {s['magic']['drc']}, LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, antenna "
+                     f"violations {len(s['antenna']['failures'])}, diodes {o['antenna_diodes']['count']}")
         if "rtlcheck" in r:
             line += f", {r['rtlcheck']['compared']} bits compared, {len(r['rtlcheck']['bad'])} wrong"
         slack = ", ".join(f"{c} setup {t[c]['setup_ff']:.0f} / hold {t[c]['hold_ff']:.0f} ns" for c in ("tt", "ss")
                           if c in t and t[c].get("setup_ff") is not None and t[c].get("hold_ff") is not None)
-        out.append(line + (f", {slack}" if slack else "") + f", {len(t.get('failures', []))} timing failures")
+        sl = ", ".join(f"{c} worst STSCL input slew {t[c]['stscl_slew']:.0f} ns" for c in ("tt", "ss")
+                       if c in t and t[c].get("stscl_slew") is not None)
+        out.append(line + (f", {slack}" if slack else "") + (f", {sl}" if sl else "")
+                   + f", {len(t.get('failures', []))} timing failures")
     return out
 
 

@@ -1,7 +1,9 @@
 import json
+import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -13,8 +15,10 @@ from stscl.tech import paths
 # half of the run): the Liberty regeneration
 # (tests/views/test_views.py::test_committed_liberty_equals_regenerated), the block flow of
 # stscl_wake (tests/flow/test_block.py, build/block/result.json) and the wake detector RTL
-# through ORFS (tests/flow/test_platform.py, build/orfs/wake_detect.check.json), and the clocked
-# design wake_seq through ORFS and sign-off (the same file, build/orfs/wake_seq.check.json).  A test that
+# through ORFS (tests/flow/test_platform.py, build/orfs/wake_detect.check.json), the clocked
+# design wake_seq through ORFS and sign-off (the same file, build/orfs/wake_seq.check.json), ORFS's
+# own gcd the same way (build/orfs/gcd.check.json) and gcd through a copy of the package with a
+# deliberate test bug (tests/planted_flow.py, build/orfs/gcd_no_tree_rebuild.check.json).  A test that
 # needs one waits for it; one whose test is not in the session is not started.
 REGEN = build.BUILD / "lib_regen"
 REGEN_TEST = "test_committed_liberty_equals_regenerated"
@@ -24,6 +28,13 @@ ORFS_JSON = build.BUILD / "orfs" / "wake_detect.check.json"
 ORFS_VECTORS = 24  # CI time: 24 of the CLI's 40
 SEQ_TEST = "test_orfs_signs_off_the_clocked_design"
 SEQ_JSON = build.BUILD / "orfs" / "wake_seq.check.json"
+# ORFS's own gcd, read where ORFS keeps it (never copied): RTL the project did not write
+GCD_RTL = Path(os.environ.get("FLOW_HOME", "")) / "designs" / "src" / "gcd" / "gcd.v"
+GCD_TEST = "test_orfs_signs_off_orfs_gcd"
+GCD_JSON = build.BUILD / "orfs" / "gcd.check.json"
+# the same RTL through a copy of the package with tests/patches/no_tree_rebuild.patch
+PLANT_TEST = "test_planted_no_tree_rebuild_fails_the_routed_slew"
+PLANT_JSON = build.BUILD / "orfs" / "gcd_no_tree_rebuild.check.json"
 
 
 def _jobs():
@@ -40,6 +51,12 @@ def _jobs():
         SEQ_TEST: (build.BUILD / "orfs_seq.bg.log",
                    [sys.executable, "-m", "stscl.flow.orfs", "wake_seq", "--rtl", str(paths.CASES / "wake_seq.v"),
                     "--check", str(SEQ_JSON), "--vectors", "0"], [SEQ_JSON]),
+        GCD_TEST: (build.BUILD / "orfs_gcd.bg.log",
+                   [sys.executable, "-m", "stscl.flow.orfs", "gcd", "--rtl", str(GCD_RTL), "--check", str(GCD_JSON),
+                    "--vectors", "0"], [GCD_JSON]),
+        PLANT_TEST: (build.BUILD / "orfs_gcd_plant.bg.log",
+                     [sys.executable, str(paths.ROOT / "tests" / "planted_flow.py"), "no_tree_rebuild", "gcd", "--rtl",
+                      str(GCD_RTL), "--check", str(PLANT_JSON), "--vectors", "0", "--timing-only"], [PLANT_JSON]),
     }
 
 

@@ -110,6 +110,10 @@ def parse(out: str, corner: str) -> dict:
     if not m:
         raise FlowError(f"OpenSTA timing {corner}: no CLOCK_SLEW line in its output")
     r["clock_slew"], r["clock_slew_pin"] = _num(m.group(1)), m.group(2)
+    m = re.search(r"^STSCL_SLEW (\S+) (\S+)$", out, re.M)
+    if not m:
+        raise FlowError(f"OpenSTA timing {corner}: no STSCL_SLEW line in its output")
+    r["stscl_slew"], r["stscl_slew_pin"] = _num(m.group(1)), m.group(2)
     for mark in ("CHECKS_WORST", "CHECKS_VIOLATORS", "CHECKS_END"):
         if mark not in out:
             raise FlowError(f"OpenSTA timing {corner}: no {mark} section in its output")

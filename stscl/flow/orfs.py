@@ -361,7 +361,8 @@ def timing(top: str) -> dict:
     return out
 
 
-def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None, allow_latch: bool = False) -> dict:
+def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None, allow_latch: bool = False,
+                         timing_only: bool = False) -> dict:
     """RTL -> `make synth` -> ORFS -> sign-off -> ngspice on the extracted block against the RTL
     (:mod:`stscl.flow.rtlcheck`, tt; none with ``vectors`` 0): every result, no verdict (the tests
     judge it; ``signoff.timing.failures`` lists the timing violations).  ``out``:
@@ -369,7 +370,7 @@ def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = N
     from stscl.flow import rtlcheck, sizing
     rep = sizing.synthesise_placed([Path(rtl)], top, log=lambda *a, **k: None, allow_latch=allow_latch)
     res = {"synth": rep, "orfs": run_orfs(top, util=rep["util"])}
-    res["signoff"] = signoff(top)
+    res["signoff"] = {"timing": timing(top)} if timing_only else signoff(top)
     if vectors:
         res["rtlcheck"] = rtlcheck.check([Path(rtl)], top, "tt", n=vectors)
     if out:
@@ -395,13 +396,16 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--check", type=Path, metavar="JSON",
                     help="RTL -> synth -> ORFS -> sign-off -> ngspice against the RTL, results into JSON")
     ap.add_argument("--vectors", type=int, default=40)
+    ap.add_argument("--timing-only", action="store_true",
+                    help="with --check: the timing verdict alone after ORFS (no Magic, LVS or antenna check)")
+    ap.add_argument("--allow-latch", action="store_true", help="with --check: keep the latches left after optimisation")
     a = ap.parse_args(argv)
     try:
         if a.check:
             if not (a.top and a.rtl):
                 print("error: --check needs TOP and --rtl", file=sys.stderr)
                 return 2
-            rtl_to_checked_block(a.rtl, a.top, a.vectors, a.check)
+            rtl_to_checked_block(a.rtl, a.top, a.vectors, a.check, a.allow_latch, a.timing_only)
             return 0
         if a.prepare or not a.top:
             prepare()

@@ -24,10 +24,32 @@ def safe(n: str) -> str:
     return n.replace("/", "__").replace("#", "_h")
 
 
+def with_diodes(text: str) -> str:
+    """An extracted netlist made simulable where it holds the kit's antenna diode
+    (``sky130_fd_pr__diode_pw2nd_05v5``, the device of ``sky130_fd_sc_hd__diode_2``): its
+    area/perim, written in the kit's scaled units, turned into um^2 / um (this ngspice does not
+    scale a diode's area and perimeter: as written the junction is 1e12 times too large,
+    reports/antenna_diode.md) and the kit's subcircuit of the device appended (the runner's model
+    file holds the transistors only)."""
+    from stscl.characterize import diode
+    if diode.DEVICE not in text:
+        return text
+    k = diode.kit_files()
+    sc = diode.kit_scale(k)
+
+    def conv(m):
+        return re.sub(r"\b(area|perim)=(\S+)",
+                      lambda q: f"{q.group(1)}={float(q.group(2)) * (sc * sc if q.group(1) == 'area' else sc):.6g}",
+                      m.group(0))
+    text = re.sub(rf"^X\S+\s+\S+\s+\S+\s+{diode.DEVICE}\s.*$", conv, text, flags=re.M)
+    return text + "\n" + diode.device_text(k)
+
+
 def sim_copy(pex: Path, run: Path, top: str) -> Path:
-    """``<top>_pex_sim.spice`` in ``run``: the extracted netlist with :func:`safe` net names."""
+    """``<top>_pex_sim.spice`` in ``run``: the extracted netlist with :func:`safe` net names and
+    its antenna diodes made simulable (:func:`with_diodes`)."""
     sim = run / f"{top}_pex_sim.spice"
-    sim.write_text(re.sub(r"\S*[/#]\S*", lambda m: safe(m.group(0)), pex.read_text()))
+    sim.write_text(with_diodes(re.sub(r"\S*[/#]\S*", lambda m: safe(m.group(0)), pex.read_text())))
     return sim
 
 

@@ -308,3 +308,68 @@ def test_openroad_report_garbled_fails():
         antenna.openroad_parse(OR_LOG, "\n".join(lines[:i - 1] + lines[i + 1:]))
     with pytest.raises(FlowError, match="required ratio"):  # a ratio left without its limit
         antenna.openroad_parse(OR_LOG, "\n".join(lines[:i]))
+
+
+# ---------------------------------------------------------------------------
+# the platform's antenna hooks and the diode in the post-layout simulation
+
+PLATFORM = paths.ROOT / "platform" / "stscl"
+
+
+def test_diode_turned_to_its_row(tmp_path):
+    """antenna_close.tcl turns an antenna diode placed MX in an R0 single-height row (as OpenROAD's
+    repair placed all five of gcd's, beside our MX double-height cells) to R0 at the same place,
+    and leaves one that already matches its row as it is."""
+    hd = paths.kit("libs.ref/sky130_fd_sc_hd")
+    (tmp_path / "t.v").write_text("module t ();\n  sky130_fd_sc_hd__diode_2 a (.DIODE());\n"
+                                  "  sky130_fd_sc_hd__diode_2 b (.DIODE());\nendmodule\n")
+    (tmp_path / "t.tcl").write_text(f"""
+read_lef {hd}/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef {hd}/lef/sky130_fd_sc_hd.lef
+read_lef {paths.ROOT / 'views' / 'lef' / 'stscl.lef'}
+read_liberty {hd}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_verilog {tmp_path / 't.v'}
+link_design t
+initialize_floorplan -site unithd -additional_sites unithddbl -die_area {{0 0 40 40}} -core_area {{5.52 5.44 34.5 35.36}}
+set block [ord::get_db_block]
+set r0 ""
+foreach row [$block getRows] {{
+    if {{[[$row getSite] getHeight] == 2720 && [$row getOrient] eq "R0" && $r0 eq ""}} {{ set r0 $row }}
+}}
+set y [lindex [$r0 getOrigin] 1]
+set a [$block findInst a]
+$a setOrient MX
+$a setLocation 10120 $y
+$a setPlacementStatus PLACED
+set b [$block findInst b]
+$b setOrient R0
+$b setLocation 20240 $y
+$b setPlacementStatus PLACED
+source {PLATFORM / 'antenna_close.tcl'}
+foreach i [list $a $b] {{ puts "AFTER [$i getName] [$i getOrient] [$i getLocation]" }}
+puts "ROWY $y"
+exit
+""")
+    p = tools.run([tools.tool("openroad"), "-no_init", "-exit", "t.tcl"], tmp_path, tmp_path / "t.log", "diode turn")
+    y = re.search(r"^ROWY (\d+)", p, re.M).group(1)
+    assert f"AFTER a R0 10120 {y}" in p, p[-2000:]
+    assert f"AFTER b R0 20240 {y}" in p, p[-2000:]
+    assert "stscl: 2 antenna diodes in the block, 1 turned to their row's orientation" in p, p[-2000:]
+
+
+def test_extracted_diode_made_simulable():
+    """postroute.with_diodes: the extracted diode's area/perim in um^2/um (the kit's 0.4347 um^2 and
+    2.64 um, stscl.characterize.diode.geometry) and the device's subcircuit appended; a netlist
+    without a diode is left as it is."""
+    from stscl.characterize import diode
+    from stscl.flow import postroute
+    line = "X0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.347e+11"
+    text = f".subckt sky130_fd_sc_hd__diode_2 DIODE VGND VNB VPB VPWR\n{line}\n.ends\n"
+    out = postroute.with_diodes(text)
+    g = diode.geometry(diode.kit_files())
+    m = re.search(r"perim=(\S+) area=(\S+)", out)
+    assert float(m.group(1)) == pytest.approx(g["perim_um"], rel=1e-6) == pytest.approx(2.64)
+    assert float(m.group(2)) == pytest.approx(g["area_um2"], rel=1e-6) == pytest.approx(0.4347)
+    assert out.count(".subckt  sky130_fd_pr__diode_pw2nd_05v5") + out.count(".subckt sky130_fd_pr__diode_pw2nd_05v5") == 1
+    plain = ".subckt x a b\nR1 a b 1k\n.ends\n"
+    assert postroute.with_diodes(plain) == plain

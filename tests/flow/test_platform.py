@@ -1,8 +1,11 @@
 """The OpenROAD-flow-scripts platform (platform/stscl) and what keeps resizers off the STSCL nets:
 function classes in the Liberty, dont_touch nets in the flow scripts.  The ORFS run itself is slow."""
 import json
+import os
 import re
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -14,6 +17,8 @@ from stscl.tech import paths
 
 PLATFORM = paths.ROOT / "platform" / "stscl"
 CASES = paths.ROOT / "tests" / "cases"
+MAX_TRANSITION_NS = 3000.0  # the differential inputs' max_transition in the Liberty (test_views checks it)
+SLEW_SIGNOFF = 0.8  # the stated margin: a routed STSCL input slew at most 80 % of it
 
 
 def test_platform_reads_the_kit_never_copies_it():
@@ -123,6 +128,15 @@ def _orfs_check(background_wait, test: str, top: str, vectors: int, log_name: st
     assert not s["bias"]["bad"] and max(s["bias"]["vbn_fanout"]) <= synth.CLUSTER, s["bias"]
     t = s["timing"]
     assert t["sequential"] and t["spef"] and t["failures"] == [], t["failures"][:5]
+    # antennas: OpenROAD's check on the final database and Magic's on the extraction, both clean
+    a = s["antenna"]
+    assert a["openroad"]["nets"] == 0 and a["magic"]["count"] == 0 and a["failures"] == [], a["failures"][:5]
+    # the routed slew at every differential input of our cells inside the stated margin:
+    # SLEW_SIGNOFF of the inputs' max_transition (README, "Fan-out and the clock tree")
+    for corner in ("tt", "ss"):
+        c = t[corner]
+        assert c["stscl_slew"] is not None and c["stscl_slew"] <= SLEW_SIGNOFF * MAX_TRANSITION_NS, \
+            (corner, c["stscl_slew"], c["stscl_slew_pin"])
     return res
 
 
@@ -155,3 +169,46 @@ def test_orfs_signs_off_the_clocked_design(background_wait):
         c = res["signoff"]["timing"][corner]
         assert c["ff_paths"] and c["setup_ff"] > 0 and c["hold_ff"] > 0, c
         assert c["latency_max"] is not None and c["skew"] is not None, c
+
+
+@pytest.mark.slow
+def test_orfs_signs_off_orfs_gcd(background_wait):
+    """ORFS's own gcd (read from $FLOW_HOME/designs/src/gcd, RTL this project did not write) ->
+    make synth (its trees cut on its own placement, stscl/flow/sizing.py; the two latches Yosys's
+    proc reports are gone after optimisation) -> ORFS with antenna repair -> the shared checks of
+    _orfs_check (route, DRC, LVS, antennas, bias, timing with 0 slew, capacitance and fan-out
+    violations and positive setup/hold slack at tt and ss); and make synth-check's comparison of
+    the netlist with the RTL on random clocked vectors."""
+    from conftest import GCD_RTL
+    from stscl.flow.blocktiming import clock_port
+    from stscl.synth import equiv
+    res = _orfs_check(background_wait, "test_orfs_signs_off_orfs_gcd", "gcd", 0, "orfs_gcd.bg.log")
+    y = res["synth"]
+    assert y["cells"].get("scl_dff", 0) >= 32 and y["placed"], y["cells"]
+    assert y["sizing"][-1]["over"] == [] or y["kept_pass"] < len(y["sizing"]), y["sizing"]
+    for corner in ("tt", "ss"):
+        c = res["signoff"]["timing"][corner]
+        assert c["ff_paths"] and c["setup_ff"] > 0 and c["hold_ff"] > 0, c
+    netlist = paths.BUILD / "synth" / "gcd" / "gcd.v"
+    r = equiv.check([GCD_RTL], "gcd", netlist, n=500, clock=clock_port(netlist))
+    assert r["checked"] and r["mismatches"] == 0, r["first"]
+
+
+@pytest.mark.slow
+def test_planted_no_tree_rebuild_fails_the_routed_slew(background_wait):
+    """gcd through a copy of the package with tests/patches/no_tree_rebuild.patch (the trees never
+    cut again on a placement: the wire per sink alone): the routed timing verdict fails on max slew
+    and names the pin."""
+    from conftest import PLANT_JSON
+    rc, log = background_wait("test_planted_no_tree_rebuild_fails_the_routed_slew")
+    if rc is None:  # not started with the session: run it here
+        subprocess.run([sys.executable, str(paths.ROOT / "tests" / "planted_flow.py"), "no_tree_rebuild", "gcd",
+                        "--rtl", str(Path(os.environ["FLOW_HOME"]) / "designs/src/gcd/gcd.v"), "--check",
+                        str(PLANT_JSON), "--vectors", "0", "--timing-only"], check=True)
+    assert PLANT_JSON.is_file(), f"the planted run stopped (build/orfs_gcd_plant.bg.log):\n{log}"
+    res = json.loads(PLANT_JSON.read_text())
+    y = res["synth"]
+    assert len(y["sizing"]) == 2 and y["sizing"][0]["over"], "the planted copy still cut its trees"
+    fails = res["signoff"]["timing"]["failures"]
+    slew = [f for f in fails if re.match(r"^(tt|ss): max slew at \S+/[A-Z]+_[PN]: [\d.]+ against the limit 3000$", f)]
+    assert slew, fails[:10]

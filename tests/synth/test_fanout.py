@@ -155,6 +155,7 @@ LATENCY_MAX 100.5
 FF_PATHS 4
 UNLINKED_COUNT 0
 CLOCK_SLEW 1200 g1/CLK_P
+STSCL_SLEW 1300 g2/A_P
 CHECKS_WORST
 max slew
 
@@ -177,7 +178,8 @@ def test_one_pin_over_the_limit_is_named():
     assert f == ["tt: max slew at a/X_P: 3000.1 against the limit 3000"], f
 
 
-@pytest.mark.parametrize("cut", ["HOLD_FF 6.0\n", "CHECKS_END\n", "CHECKS_VIOLATORS\n", "CLOCK_SLEW 1200 g1/CLK_P\n"])
+@pytest.mark.parametrize("cut", ["HOLD_FF 6.0\n", "CHECKS_END\n", "CHECKS_VIOLATORS\n", "CLOCK_SLEW 1200 g1/CLK_P\n",
+                                 "STSCL_SLEW 1300 g2/A_P\n"])
 def test_garbled_report_is_an_error(cut):
     text = _REPORT.format(s1="1", k1="1", st1="MET", viol="").replace(cut, "")
     with pytest.raises(FlowError):

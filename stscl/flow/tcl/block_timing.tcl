@@ -52,6 +52,21 @@ foreach pin $regs_ck {
     }
 }
 puts "CLOCK_SLEW [expr {$ws < 0 ? "none" : $ws}] $wp"
+# the worst slew at any differential input pin of a cell of this library (the figure the fan-out
+# trees are sized for, beside the check-type report's worst slack)
+set ws -1
+set wp none
+foreach inst [get_cells *] {
+    if {![regexp {^(scl_|cmos2scl$|scl2cmos$)} [get_property $inst ref_name]]} continue
+    foreach pin [get_pins -of_objects $inst -filter "direction == input"] {
+        if {![regexp {_[PN]$} [get_property $pin lib_pin_name]]} continue
+        foreach q {slew_max_rise slew_max_fall} {
+            set v [get_property $pin $q]
+            if {[string is double -strict $v] && $v > $ws} { set ws $v; set wp [get_full_name $pin] }
+        }
+    }
+}
+puts "STSCL_SLEW [expr {$ws < 0 ? "none" : $ws}] $wp"
 report_checks -path_delay max -digits 1
 report_checks -path_delay min -digits 1
 puts CHECKS_WORST

@@ -441,7 +441,7 @@ writes keeps the rule; an inversion is free (the two rails of a pair exchange pl
 **Synthesis.**
 
 ```
-make synth RTL=<file.v> TOP=<module>        # or: python -m stscl.synth <file.v> --top <module>
+make synth RTL=<file.v> TOP=<module> [UTIL=0.35] [ALLOW_LATCH=1]   # python -m stscl.flow.sizing <file.v> --top <module>
 make synth-check RTL=<file.v> TOP=<module>  # and simulate it against the RTL (iverilog, 2000 random vectors)
 ```
 
@@ -453,9 +453,15 @@ elaborates and optimises the RTL and maps it with ABC onto a synthesis view of t
 zero-area inverter standing for a rail swap; `dfflibmap` maps flip-flops onto `scl_dff`, a
 synchronous reset or enable becomes logic in front of it); `stscl/synth/dualrail.py` folds the
 inversions into rail swaps, wires both rails, puts constants on `scl_tie` and adds the converters
-and the bias cells. Bad RTL stops with one line naming the file and the construct (a syntax error,
+and the bias cells; then the netlist is placed and its fan-out trees cut on that placement (next
+paragraph). Bad RTL stops with one line naming the file and the construct (a syntax error,
 a latch, an asynchronous set or reset — `scl_dffr` resets synchronously —, a cell ABC could not
-map). The library's Verilog models (`views/verilog/stscl.v`) compute X_N from the N rails and
+map). A latch counts when it is left after Yosys's optimisation: `proc` reports one for every
+signal an always block leaves unassigned on some path, and the optimisation removes those whose
+value nothing reads (ORFS's `gcd` has two, `do_sub` and `do_swap`; `tests/cases/synth_dead_latch.v`
+is such a case). `make synth ALLOW_LATCH=1` (`--allow-latch`) keeps the latches that are left, as
+`scl_dlatch`. `python -m stscl.synth` alone is the synthesis without the placement (trees sized
+with 2 fF of wire a sink). The library's Verilog models (`views/verilog/stscl.v`) compute X_N from the N rails and
 give `x` when a pair is known bad (both rails equal, or one floating), a bias pin is not 1 or
 (with `USE_POWER_PINS`) a supply is wrong; an `x` input goes through the function (so a register
 cleared by logic leaves `x`), and a flip-flop takes its data when the clock pair goes from (0, 1)
@@ -465,16 +471,36 @@ converters drive the flip-flops' CLK pairs, or `CLOCK=<port>`).
 
 **Fan-out and the clock tree.** No tool buffers an STSCL net (the platform keeps ORFS's resizer
 off every net of a cell of this library, and CTS knows no differential clock), so `make synth`
-builds the tree itself (`stscl/synth/fanout.py`): every pair whose load (the sink pins'
-Liberty capacitance, the larger of tt and ss, plus 2 fF of wire a sink) is over its driver's
-limit is split, the clock first. A driver's limit is the load at which its tt/ss output transition
-reaches half the inputs' `max_transition` (1500 of 3000 ns), at most half its `max_capacitance`
-(~31 fF for `cmos2scl` and `scl_buf`, 50 fF for `scl_buf_sfb_4`). Behind a `cmos2scl` on an input
-port (the clock, a reset) the converter is repeated, one per group of sinks, all on the port: the
-clock tree is one converter deep and the CMOS port net carries the fan-out. Any other net gets a
-tree of buffers of its level (`scl_buf`; `scl_buf_sfb_4` on an SFB net). Each buffer or converter
-adds its tail current (~10 nA). `build/synth/<TOP>/report.txt` lists each net, its load, limit,
-tree and depth; skew and insertion delay come from OpenSTA on the routed block.
+builds the tree itself (`stscl/synth/fanout.py`, `stscl/flow/sizing.py`): every pair whose load
+is over its driver's limit is split, the clock first. A driver's limit is the load at which its
+tt/ss output transition reaches half the inputs' `max_transition` (1500 of 3000 ns), at most
+half its `max_capacitance` (~31 fF for `cmos2scl` and `scl_buf`, 50 fF for `scl_buf_sfb_4`).
+A load is the sink pins' Liberty capacitance (the larger of tt and ss) plus the wire, and the
+wire comes from a placement: `make synth` places the netlist with ORFS and this platform up to
+detailed placement (the floorplan, taps, pre-placed bias cells and placer of `make orfs`, at
+`UTIL`, default 0.35), reads every pin's position back and estimates each net's wire as 0.2 fF
+per µm of the rectilinear spanning tree of its pins (the routed `gcd`: 0.153 fF/µm median, 0.192
+at the 90th percentile over 356 nets, SPEF against the spanning tree). A net over its driver's
+limit gets buffers on that tree (`fanout.plan_tree`: a buffer where a subtree would load it past
+its limit, repeaters along a wire too long for what hangs under it, at most 16 sinks a driver);
+behind a `cmos2scl` on an input port (the clock, a reset) the converter is repeated, one per group
+of nearby sinks (at most 16 on the port), each group over the limit buffered behind its
+converter. The new netlist is placed again (the placer is deterministic: the same netlist and
+`UTIL` give `make orfs` the same placement) and every net's load estimated on it; a net over
+two-thirds of `max_transition` / `max_capacitance` there (the acceptance, `fanout.ACCEPT_MARGIN`)
+is cut again on that placement while the others keep theirs, at most 6 placements; the netlist
+kept is the one whose worst net is lowest. The rest of the Liberty's limit is the margin of the
+routed wire over its estimate; CI holds every routed STSCL input slew at or under 80 % of
+`max_transition` (2400 ns) at tt and ss. Each buffer or converter adds its tail current (~10 nA).
+`build/synth/<TOP>/report.txt` lists each split net (its load, limit, tree, depth, rails), each
+placement's nets over the limit and the kept netlist's estimate of every net;
+`build/synth/<TOP>/place/` holds the last placement. `make orfs` places the block at the `UTIL`
+the trees were sized at unless told otherwise. Skew and insertion delay come from OpenSTA on the
+routed block. ORFS's `gcd` (18 Dec, `python -m stscl.flow.sizing $FLOW_HOME/designs/src/gcd/gcd.v
+--top gcd`, commit "Antennas and placed fan-out trees"): 254 gates synthesised, 33 of 301 nets over
+the acceptance on the first placement with the per-sink wire (worst 2.58× of it); after 4
+placements 286 gates (+32 `scl_buf`, +4 `cmos2scl`), 23 bias cells, 19 nets split, every net
+inside the acceptance (worst 0.96).
 
 **Place and route with OpenROAD-flow-scripts.** `platform/stscl/` is an ORFS platform: the
 kit's hd tech LEF, LEF, Liberty and GDS read from `$PDK_ROOT`, this library's LEF (the detailed
@@ -543,6 +569,33 @@ Magic 0, LVS match, every pin drawn (worst path 3469 / 3556 / 3357 / 3406 ns; OR
 IR-drop analysis is off in the platform (a gate draws 10 nA; PSM takes the bias cell's li1 VNB
 taps for open pins).
 
+**Antennas.** ORFS repairs antennas after global routing and after detailed routing; OpenROAD's
+`repair_antennas` first moves a wire to another layer (a jumper) and then connects the kit's
+antenna diode `sky130_fd_sc_hd__diode_2` to a net still over its ratio. Every net of our cells is
+`dont_touch`, which stops a diode's connection (`[ERROR ODB-0373]`), so the platform opens the
+nets for the repair after global routing only (`antenna_open.tcl`; the incremental repair and
+the power recovery that could buffer them meanwhile are off, `SKIP_INCREMENTAL_REPAIR=1`,
+`RECOVER_POWER=0`, and the script refuses to run otherwise) and runs the repair after detailed
+routing itself (`antenna_drt.tcl`, the same loop as ORFS's); each diode is turned to its
+single-height row's orientation before it is routed (OpenROAD placed gcd's five diodes upside down
+beside our double-height cells: KLayout and Magic DRC errors and an LVS mismatch), and `dont_touch`
+is put back after each step (`antenna_close.tcl`). A diode adds a reverse-biased junction to one
+rail: 0.50 fF at 1.0 V and 1.9 fA at 27 °C, 43 pA at 125 °C in the kit's model (0.4 % of a 10 nA
+tail; `reports/antenna_diode.md`); the timing verdict counts the kit Liberty's 0.878 fF for it.
+The ORFS result lists the diodes and their nets (`antenna_diodes`). The sign-off checks antennas
+twice, and either failing fails it (`stscl/flow/antenna.py`): OpenROAD's `check_antennas` on the
+final database (the tech LEF's ratios over the LEF's `ANTENNAGATEAREA`/`ANTENNADIFFAREA`) and
+Magic's `antennacheck` on the extracted layout (the kit's Magic rules, Magic's own layer
+thicknesses, the gate area it extracts). Neither DRC deck checks antennas. Tests: a met3 wire on
+`cmos2scl`'s input 1 % past each tool's ratio fails and one 1 % inside passes, in each tool
+(`tests/flow/test_antenna.py`); the LEF's antenna areas equal the extracted gate and diffusion
+areas of every pin (`stscl/verify/antennalef.py`: the gate's W×L; Magic's diffusion includes
+the source/drain and the output's n-well tap, as `lef write` counts it), and a copy with one
+pin's area halved fails. This ngspice reads the kit's diode device with its area and perimeter
+unscaled (a junction 10^12 times too large); the post-layout check converts them
+(`stscl/flow/postroute.py:with_diodes`). A diode-free block needs none of this: the routed `gcd`
+of the figures below needed jumpers only.
+
 **Constraints and the timing verdict.** `make orfs` takes your SDC (`SDC=<file>`) or writes one
 (`stscl/flow/blocktiming.py`): a sequential netlist gets its clock on its clock port (the port
 whose converters drive the flip-flops, or `CLOCK=<port>`), period `PERIOD` (default 20000 ns,
@@ -556,6 +609,9 @@ the CMOS clock net and leaves it alone; the routed netlist holds the synthesised
 With `SIGNOFF=1` OpenSTA reads the routed netlist and ORFS's SPEF at tt and ss and reports the
 worst setup and hold slack (flip-flop to flip-flop, and every path), the max-slew,
 max-capacitance and max-fan-out violators, and the clock's insertion delay and skew (the arrival
-at the flip-flops' CLK_P pins); any violation, a negative slack or a sequential block with no
-flip-flop-to-flip-flop path fails the flow with one line naming the pin.
+at the flip-flops' CLK_P pins), and the worst slew at any differential input of our cells; any
+violation, a negative slack or a sequential block with no flip-flop-to-flip-flop path fails the
+flow with one line naming the pin. `make orfs SIGNOFF=1` prints one `FAIL <top>: ...` line per
+failure of the route, KLayout and Magic DRC, LVS, antennas, bias reach and timing, then one line
+`<top>: sign-off clean` or `<top>: sign-off FAILED, N failures`, and exits 1 on any failure.
 
