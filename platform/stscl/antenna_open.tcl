@@ -1,6 +1,6 @@
 # Before ORFS's global routing (sourced as PRE_GLOBAL_ROUTE_TCL): the nets are opened to the
-# antenna repair that follows it (antenna_drt.tcl opens them the same way for its own repair).  OpenROAD's repair_antennas
-# first hops layers (jumpers, no new cell) and then connects the kit's antenna diode
+# antenna repair that follows it (antenna_drt.tcl opens them the same way for its own repair).
+# OpenROAD's repair_antennas first hops layers (jumpers, no new cell) and then connects the kit's antenna diode
 # (sky130_fd_sc_hd__diode_2, the tech LEF's ANTENNACELL) to a net still over its ratio; on a
 # dont_touch net that connection stops it (ODB-0373).  In this step nothing else may change the
 # netlist: the incremental repair after global routing and the power recovery are off (checked

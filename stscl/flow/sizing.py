@@ -11,17 +11,21 @@ on one scl_buf, against 2 fF a sink).  So synthesis runs in passes:
 2. the netlist placed by OpenROAD-flow-scripts with the project's platform, up to its detailed
    placement (``make place``: the same floorplan, taps, pre-placed bias cells and placer as
    ``make orfs`` at the same utilisation), and every pin's position read back (:func:`place`);
-3. synthesis again with that placement: every net's load is its pins' capacitance plus
-   ``fanout.WIRE_PF_PER_UM`` times the spanning tree of its placed pins, and a net over its
-   driver's limit is cut by place (:func:`stscl.synth.fanout.partition`);
-4. the new netlist placed again and every net's load estimated on its own placement
-   (:func:`stscl.synth.fanout.estimate`); while a net is over its driver's limit, once more from 3
-   on that placement, at most :data:`PASSES` placements (a count, never a time).
+   the placement is deterministic (the same netlist placed twice: every pin at the same place),
+   so ``make orfs`` places the kept netlist exactly as its last placement here;
+3. every net's load on that placement (:func:`stscl.synth.fanout.estimate`: pin capacitance plus
+   ``fanout.WIRE_PF_PER_UM`` times the spanning tree of its placed pins) against the acceptance,
+   ``fanout.ACCEPT_MARGIN`` (two-thirds) of the Liberty's ``max_transition`` / ``max_capacitance``;
+4. while a net is over it: synthesis again, that net's tree cut on this placement
+   (:func:`stscl.synth.fanout.plan_tree`, to the sizing limit, half the Liberty's), every other
+   net's on the placement it was cut on (so the netlist changes little and the placement with
+   it), then 2 and 3 again, at most :data:`PASSES` placements (a count, never a time); the
+   netlist kept is the one whose worst net is lowest.
 
-The limits are the sizing's (half the sinks' ``max_transition``, half ``max_capacitance``,
-:mod:`stscl.synth.fanout`); the routed block's OpenSTA verdict against the Liberty's own limits is
-``make orfs SIGNOFF=1``'s.  ``build/synth/<TOP>/report.txt`` gives the passes, the nets over the
-limit in each, and the final estimate of every split net; ``build/synth/<TOP>/place/`` the last
+The routed block's OpenSTA verdict against the Liberty's own limits is ``make orfs
+SIGNOFF=1``'s; the margin between the acceptance and the limit is the routed wire's over its
+estimate.  ``build/synth/<TOP>/report.txt`` gives the passes, the nets over the acceptance in
+each, and the kept netlist's estimate of every net; ``build/synth/<TOP>/place/`` the last
 placement.
 """
 from __future__ import annotations

@@ -23,10 +23,13 @@ before the bias cells are shared out, :func:`buffer_tree` looks at each pair's l
 With a placement (``pos``: the placed position of every pin of the cells Yosys mapped, from a
 placement of an earlier pass, stscl/flow/sizing.py) the wire is estimated from where the pins are,
 not per sink: :data:`WIRE_PF_PER_UM` times the rectilinear minimum spanning tree of the driver's
-and the sinks' pins (:func:`mst_um`), and a net over its limit is cut by place: the sinks are
-split in two across the longer side of their bounding box, at half their pin capacitance, until
-each group with its buffer at the group's centre fits the buffer's limit (:func:`partition`).
-Behind a port's ``cmos2scl`` each group gets its own converter, placed at the group's centre.
+and the sinks' pins (:func:`mst_um`), and a net over its limit gets buffers on that tree
+(:func:`plan_tree`: a buffer where a subtree would load it past its limit, repeaters along a
+wire too long for what hangs under it, at most :data:`MAX_FANOUT` sinks a driver).  Behind a
+port's ``cmos2scl`` the sinks are split by place (:func:`partition`: in two across the longer
+side of their bounding box, at half their pin capacitance, until each group fits from its
+centre; at most :data:`MAX_FANOUT` groups, :func:`split_count`), each group gets its own
+converter at the group's centre and, still over, buffers behind it.
 :func:`estimate` gives every net's load on a placement, the figure the sizing loop judges.
 
 The result lists every net it touched (driver, sinks, load before, limit, tree depth, buffers);

@@ -66,6 +66,8 @@ def _rects(block: str, layer: str) -> list[tuple[float, ...]]:
 
 
 def _defs() -> dict:
+    from stscl.flow import orfs
+    orfs._prepared(log=lambda *a, **k: None)  # build/platform/: the detailed LEF of the built cells
     tech = tlef().read_text()
     met3 = _lef_block(tech, "LAYER", "met3")
     via23 = _lef_block(tech, "VIA", "M2M3_PR")
@@ -87,7 +89,16 @@ def _defs() -> dict:
     }
 
 
-DEFS = _defs()
+class _Defs(dict):
+    """The definitions, read on first use (at collection the platform LEF may not be built yet)."""
+    def __missing__(self, key):
+        if not self:
+            self.update(_defs())
+            return self[key]
+        raise KeyError(key)
+
+
+DEFS = _Defs()
 
 
 def met3_perimeter(length_nm: int) -> float:

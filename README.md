@@ -169,31 +169,38 @@ stscl/
   build.py      python -m stscl.build [CELL...]: the one pipeline for cells, macros and damaged copies:
                 .mag -> Magic views -> Magic DRC (taps, array) -> KLayout DRC -> netgen LVS; fails loudly
   verify/       tools.py (Magic/KLayout/netgen drivers, the LVS verdict and port order), context.py
-                (tap and abutment arrangements), lefcheck.py, pinaccess.py, xorcheck.py (no kit copy)
+                (tap and abutment arrangements), lefcheck.py, pinaccess.py, xorcheck.py (no kit copy),
+                antennalef.py (the LEF's antenna areas against the extraction)
   characterize/ spice.py (ngspice runner), design.py (schematic benches -> reports/circuit.md),
                 netlists.py, arcs.py, power.py (internal energy, bias-pin capacitance), liberty.py,
                 charlib.py (Liberty from the extracted cells), sequential.py (latches, flip-flops),
                 pexcheck.py (post-extraction logic check), cellbench.py (ours vs hd), libparse.py,
                 drivemeas.py (C_M, swing, follower current of the extracted SFB cells)
                 oprange.py (the operating grid), montecarlo.py (*_mm mismatch), disturb.py (power-up,
-                step, ripple), rangerun.py (`make range`, CI subset), rangedoc.py (report, plots, unmet rows)
+                step, ripple), rangerun.py (`make range`, CI subset), rangedoc.py (report, plots, unmet rows),
+                diode.py (the kit's antenna diode on our rails -> reports/antenna_diode.md)
   views/        library.py (library LEF, library abutment array, reports/cells.md), verilog.py (models)
   flow/         block.py (generated blocks), run.py, pnr.py (OpenROAD), timing.py (OpenSTA),
                 signoff.py (Magic/KLayout DRC, LVS, bias reach), postroute.py (ngspice), report.py,
                 sta.py (OpenSTA reads the Liberty), tcl/*.tcl (every Tcl script of the flow),
-                orfs.py (a synthesised netlist through OpenROAD-flow-scripts on platform/stscl)
+                orfs.py (a synthesised netlist through OpenROAD-flow-scripts on platform/stscl),
+                sizing.py (`make synth`: synthesis with its fan-out trees cut on its own placement),
+                antenna.py (the antenna verdict: OpenROAD check_antennas, Magic antennacheck)
   synth/        python -m stscl.synth: libview.py (synthesis view of the Liberty), run.py (yosys,
-                errors), dualrail.py (rail swaps, pairs, converters, bias clusters), equiv.py (iverilog)
+                errors, latches), dualrail.py (rail swaps, pairs, converters, bias clusters),
+                fanout.py (buffer trees, placed or not), equiv.py (iverilog)
   macros/       ring.py, ringpins.py, capcell.py (ring oscillators and load capacitors),
                 ringsim.py (measurements), datasheet.py, pngplot.py
 cdl/            hand-written CDL: the LVS references (never generated from the layout)
-platform/stscl/ the OpenROAD-flow-scripts platform (config.mk, tracks, taps, PDN, dont_touch, RC)
+platform/stscl/ the OpenROAD-flow-scripts platform (config.mk, tracks, taps, PDN, dont_touch, RC,
+                the antenna repair's antenna_open/close/drt.tcl)
 views/          committed LEF, Liberty (tt, ss) with its decks' ngspice work (lib/stscl_counts.json) and
                 Verilog; compared with the regenerated ones by the tests
 reports/        cells.md, circuit.md, block.md, datasheet.md (written by the tools), unmet.md (by hand)
 tests/          pytest by room; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/;
                 faults.py: the damage helpers of the fault tests (planted faults, damaged copies);
                 patches/: deliberate test bugs, each applied by its test to a copy of the package
+                (planted_flow.py: a flow run of such a copy, started in the background)
 ```
 
 Generated views (GDS, extracted netlists, logs, routed blocks) go to `build/` and are never
@@ -496,11 +503,7 @@ routed wire over its estimate; CI holds every routed STSCL input slew at or unde
 placement's nets over the limit and the kept netlist's estimate of every net;
 `build/synth/<TOP>/place/` holds the last placement. `make orfs` places the block at the `UTIL`
 the trees were sized at unless told otherwise. Skew and insertion delay come from OpenSTA on the
-routed block. ORFS's `gcd` (18 Dec, `python -m stscl.flow.sizing $FLOW_HOME/designs/src/gcd/gcd.v
---top gcd`, commit "Antennas and placed fan-out trees"): 254 gates synthesised, 33 of 301 nets over
-the acceptance on the first placement with the per-sink wire (worst 2.58× of it); after 4
-placements 286 gates (+32 `scl_buf`, +4 `cmos2scl`), 23 bias cells, 19 nets split, every net
-inside the acceptance (worst 0.96).
+routed block (figures below, "ORFS's gcd in CI").
 
 **Place and route with OpenROAD-flow-scripts.** `platform/stscl/` is an ORFS platform: the
 kit's hd tech LEF, LEF, Liberty and GDS read from `$PDK_ROOT`, this library's LEF (the detailed
@@ -595,6 +598,27 @@ pin's area halved fails. This ngspice reads the kit's diode device with its area
 unscaled (a junction 10^12 times too large); the post-layout check converts them
 (`stscl/flow/postroute.py:with_diodes`). A diode-free block needs none of this: the routed `gcd`
 of the figures below needed jumpers only.
+
+**ORFS's gcd in CI.** `tests/flow/test_platform.py` takes ORFS's own `gcd` (read from
+`$FLOW_HOME/designs/src/gcd/gcd.v`, never copied; RTL this project did not write) through `make
+synth`'s steps, `make synth-check`'s comparison (500 random clocked vectors) and `make orfs
+SIGNOFF=1`'s, and a copy of the package with `tests/patches/no_tree_rebuild.patch` (a deliberate
+test bug: the trees never cut again on a placement) through ORFS and the timing verdict, which
+must fail on max slew at a named pin. Figures of `python -m stscl.testrun
+tests/flow/test_platform.py` (18 Dec, commit d750833, 8 cores; tt / ss):
+
+| design | gates (bias cells) | trees: nets split; scl_buf + cmos2scl copies added | placements (nets over the acceptance) | antenna diodes | worst STSCL input slew (of 3000 ns) | worst max-capacitance | setup / hold slack ff-to-ff (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| wake_detect | 29 (3) | 1; 0 + 3 | 2 (0, 0) | 0 | 957 / 944 ns | 17 fF of 100 | 17458 / 743, 17469 / 731 |
+| wake_seq | 105 (9) | 2; 0 + 21 | 2 (2, 0) | 0 | 1543 / 1522 ns | 32 fF of 100 | 12928 / 605, 12906 / 595 |
+| gcd | 286 (23) | 19; 49 + 15 | 4 (17, 4, 4, 0) | 7 (clk and 6 req_msg port nets) | 1736 / 1712 ns | 37 fF of 100 | 8449 / 626, 8565 / 614 |
+| gcd, planted patch | 254 (20) | 8; 17 + 11 | 2 (17, 17) | 4 | **4068 / 4012 ns** (g154/B_N) | 92 fF of 100 | 206 timing failures |
+
+Every design: route 0, KLayout 0, Magic 0, LVS match, OpenROAD and Magic antenna checks 0 (gcd's
+nearest net 286 of 400, met3 side area on the clock port), 0 slew, capacitance or fan-out
+violations; gcd's ORFS run 187 s. On gcd's 83 tree rails the routed wire (SPEF) was 0.77 of the
+estimate at the median and 1.14 at most (3.7 against 4.9 fF a sink); over all its 300 nets 0.72
+median, 0.97 at the 90th percentile, 2.28 at most (a short net).
 
 **Constraints and the timing verdict.** `make orfs` takes your SDC (`SDC=<file>`) or writes one
 (`stscl/flow/blocktiming.py`): a sequential netlist gets its clock on its clock port (the port
