@@ -7,11 +7,12 @@ set stscl_dir [file dirname [info script]]
 source [file join $stscl_dir antenna_close.tcl]
 set stscl_iter 0
 while {[check_antennas] && $stscl_iter < $::env(MAX_REPAIR_ANTENNAS_ITER_DRT)} {
-    foreach net [[ord::get_db_block] getNets] { if {[$net isDoNotTouch]} { $net setDoNotTouch 0 } }
+    source [file join $stscl_dir antenna_open.tcl]
     repair_antennas
     stscl_orient_diodes
     detailed_route {*}$::all_args
     incr stscl_iter
+    stscl_close
     source [file join $stscl_dir dont_touch.tcl]
 }
 puts "stscl: $stscl_iter antenna repair passes after detailed routing"

@@ -10,8 +10,10 @@ if {$::env(SKIP_INCREMENTAL_REPAIR) != 1 || $::env(RECOVER_POWER) != 0} {
     error "stscl: antenna_open.tcl needs SKIP_INCREMENTAL_REPAIR=1 and RECOVER_POWER=0 (the platform's\
            config.mk): with either on, a resizer could buffer an STSCL net while dont_touch is off"
 }
-set stscl_open 0
+# the nets opened, by name, for antenna_close.tcl (the same OpenROAD process) to close again:
+# dont_touch.tcl's nets and any other ORFS marked
+set ::stscl_opened {}
 foreach net [[ord::get_db_block] getNets] {
-    if {[$net isDoNotTouch]} { $net setDoNotTouch 0; incr stscl_open }
+    if {[$net isDoNotTouch]} { $net setDoNotTouch 0; lappend ::stscl_opened [$net getName] }
 }
-puts "stscl: dont_touch off on $stscl_open nets for the antenna repair"
+puts "stscl: dont_touch off on [llength $::stscl_opened] nets for the antenna repair"
