@@ -4,6 +4,7 @@
 # detailed_route again at most MAX_REPAIR_ANTENNAS_ITER_DRT times, with every new diode turned
 # to its row's orientation before it is routed (antenna_close.tcl); then dont_touch back.
 set stscl_dir [file dirname [info script]]
+set ::stscl_stage drt
 source [file join $stscl_dir antenna_close.tcl]
 set stscl_iter 0
 while {[check_antennas] && $stscl_iter < $::env(MAX_REPAIR_ANTENNAS_ITER_DRT)} {

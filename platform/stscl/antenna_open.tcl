@@ -6,7 +6,10 @@
 # netlist: the incremental repair after global routing and the power recovery are off (checked
 # here), so no buffer or resized cell can enter an STSCL net while it is open.  antenna_close.tcl
 # puts dont_touch back after it.
-if {$::env(SKIP_INCREMENTAL_REPAIR) != 1 || $::env(RECOVER_POWER) != 0} {
+# (after detailed routing ORFS has erased both variables: nothing there resizes; antenna_drt.tcl
+# sets stscl_stage to drt before it sources this file)
+if {!([info exists ::stscl_stage] && $::stscl_stage eq "drt")
+    && ($::env(SKIP_INCREMENTAL_REPAIR) != 1 || $::env(RECOVER_POWER) != 0)} {
     error "stscl: antenna_open.tcl needs SKIP_INCREMENTAL_REPAIR=1 and RECOVER_POWER=0 (the platform's\
            config.mk): with either on, a resizer could buffer an STSCL net while dont_touch is off"
 }
