@@ -67,12 +67,16 @@ A host's speed moves these figures: the regeneration's fixed ngspice work (2,619
 the bench, 2,765,082,472 after it; the counts file) cost 1067–1561 CPU s on this host before
 (1846 CPU s in the 1c14d17 run) and 2843 on the host of an earlier session, where 81a01d9 took
 69 min 30 s.
+With ORFS's `gcd` and its planted run added (the same commands on a clean clone of 309ee8b, 18 Dec;
+for its first 20 minutes a flow run of the platform tests shared the host on other cores)
+`.ci/run` took 49 min 41 s (5674 CPU s), 1169 passed, 0 failed: inside the request's 60 minutes,
+over the project's 45 (a row of reports/unmet.md).
 `make test-quick` runs the tests without the `slow` marker, for edits.
 Further targets (after `make`): `make views` (Liberty from ngspice on the extracted cells +
 Verilog models), `make block` (the OpenROAD block, reports/block.md), `make block-big`
 (200-gate bias-distribution block, outside CI), `make ring` (ring-oscillator macros,
 measurements and reports/datasheet.md, ~20 min), `make synth RTL=<file.v> TOP=<module>`
-(RTL to a netlist of these cells), `make platform` / `make orfs TOP=<module>` (that netlist
+(RTL to a netlist of these cells, its fan-out trees sized on its own placement), `make platform` / `make orfs TOP=<module>` (that netlist
 through OpenROAD-flow-scripts): see "Using the library in your flow"; `make range` (operating range on the extracted
 cells: the grid of corners × VDD × temperature × IREF, Monte-Carlo, power-up, supply step and
 ripple, and the best swing any VBP gives where the cells themselves limit the range -> reports/operating_range.md, plots in build/range/; `RANGE_WORKERS=2`, `RANGE_MC=200`),
@@ -605,7 +609,7 @@ synth`'s steps, `make synth-check`'s comparison (500 random clocked vectors) and
 SIGNOFF=1`'s, and a copy of the package with `tests/patches/no_tree_rebuild.patch` (a deliberate
 test bug: the trees never cut again on a placement) through ORFS and the timing verdict, which
 must fail on max slew at a named pin. Figures of `python -m stscl.testrun
-tests/flow/test_platform.py` (18 Dec, commit d750833, 8 cores; tt / ss):
+tests/flow/test_platform.py` (18 Dec, commit 309ee8b, on 6 of the 8 cores beside a CI run; tt / ss):
 
 | design | gates (bias cells) | trees: nets split; scl_buf + cmos2scl copies added | placements (nets over the acceptance) | antenna diodes | worst STSCL input slew (of 3000 ns) | worst max-capacitance | setup / hold slack ff-to-ff (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |

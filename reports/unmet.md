@@ -156,4 +156,4 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Liberty corner internal power | no internal power below 0 in any corner file | 8980 entries < 0 in 15 files, 24 cells (cmos2scl, scl_and2, scl_and2_sfb_1, scl_and2_sfb_2, scl_and2_sfb_4, scl_and3_sfb_1, scl_and3_sfb_2, scl_and3_sfb_4, scl_buf, scl_buf_sfb_1, scl_buf_sfb_2, scl_buf_sfb_4, scl_maj3, scl_maj3_sfb_1, scl_maj3_sfb_2, scl_maj3_sfb_4, scl_mux2, scl_mux2_sfb_1, scl_mux2_sfb_2, scl_mux2_sfb_4, scl_xor2, scl_xor2_sfb_1, scl_xor2_sfb_2, scl_xor2_sfb_4); corner internal power min 13060.000 fJ below 0 (stscl_1na__tt_025C_1v80.lib cmos2scl X_P from A rise_power, slew index 0, load index 0); the cause as in the row 'Liberty views a flow eats' | `make corners`, views/lib/ |
 | Liberty corner one-arc check | one arc of every corner file re-simulates within 10 % of its table (request, CI checks: "one arc a cell re-simulates within 10% of its table") | one arc of stscl__ss_n40C_0v70 re-simulates 15.4 % off its table (cmos2scl A -> X_P cell_fall at 30 ns, 10 fF: 855 ns in the table, 740.7 ns in a deck of its own); at that corner no STSCL driver reaches 200 mV (scl_buf 90.1 mV) and scl_tie has no DC solution at gmin 1e-15 S, so only cmos2scl and the bias cell are in the file; the other 14 files are within 10 % | tests/views/test_corners.py (17 Dec) |
 | Liberty bench: entries whose counterpart lies within twice the tolerance (a swap of the two cannot show) | each entry of the fixed list and its counterpart (the other edge, state or level) differ by more than twice the bench's tolerance | rise_power, fall_power equal by the library's definition (half the closed cycle's energy to each edge); the others within twice the tolerance: a differential gate's rise and fall mirror each other (transitions, pin capacitance, a flip-flop's clock-to-Q at 300 ns), an STSCL gate draws its tail current in every state (leakage), rising and falling data meet a constraint within one 8 ns search step of each other (against 2 x 32 ns). By type: rise_transition: scl_and3, scl_and2, scl_and3_sfb_1, cmos2scl, scl_dlatch, scl_dff, scl_dffr, scl2cmos; fall_transition: scl_and3, scl_and2, scl_and3_sfb_1, cmos2scl, scl_dlatch, scl_dff, scl_dffr, scl2cmos; rise_power: scl_and3, scl_and2, scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl, scl2cmos; fall_power: scl_and3, scl_and2, scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl, scl2cmos; rise_capacitance: scl_and2, cmos2scl, scl2cmos, scl_dlatch, scl_dff, scl_dffr; fall_capacitance: scl_and2, cmos2scl, scl2cmos, scl_dlatch, scl_dff, scl_dffr; leakage: scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl; cell_rise: scl2cmos; cell_fall: scl2cmos; c2q_rise: scl_dlatch, scl_dff, scl_dffr; c2q_fall: scl_dlatch, scl_dff, scl_dffr; setup_rise: scl_dlatch, scl_dff, scl_dffr; setup_fall: scl_dlatch, scl_dff, scl_dffr; hold_rise: scl_dlatch, scl_dff, scl_dffr; hold_fall: scl_dlatch, scl_dff, scl_dffr | `python -m stscl.verify.libcheck --report`, reports/libcheck.md |
-| CI run time on 2 cores | the project's 45 min (README, "Set-up on a fresh machine"; the request's limit is 60) | 47 min 02 s, 5204 CPU s, 1073 passed, 0 failed: `.ci/run` on a clean clone of 71478f8 (run m2, 18 Dec, taskset -c 0,1, HOME empty, the other cores idle); 53 min 12 s, 5927 CPU s on 1c14d17 (run m1). The host ran slower than in the 30 min 58 s run of 629c7bd the same morning (the unchanged build stage 152 s in m2 and 175 s in m1 against 107 s); the Liberty bench's tests take about 330 s of lane B (m1's durations) and the regeneration's work rose 5.6 % (2,619,020,123 -> 2,765,082,472) | `.ci/run`, /usr/bin/time -v |
+| CI run time on 2 cores | the project's 45 min (README, "Set-up on a fresh machine"; the request's limit is 60) | 49 min 41 s, 5674 CPU s, 1169 passed, 0 failed: `.ci/run` on a clean clone of 309ee8b (18 Dec, taskset -c 0,1, HOME empty; for its first 20 minutes a flow run of the platform tests shared the host on cores 2-7). Lane A 2601 s, lane B 2861 s; the four ORFS designs run in the background beside both lanes (ORFS alone: wake_detect 532 s, wake_seq 836 s, gcd 984 s, gcd with the planted patch 1476 s, on the two shared cores). ORFS's gcd and its planted run are new in this tree; before them, 47 min 02 s on 71478f8 (1073 passed) | `.ci/run`, /usr/bin/time -v |
