@@ -6,7 +6,13 @@
 #                           (build/orfs/<TOP>/results/stscl/<TOP>/base/6_final.gds); the SDC is yours or
 #                           written (stscl/flow/blocktiming.py: the clock on the clock port of a
 #                           sequential netlist); SIGNOFF=1 adds Magic DRC, LVS and OpenSTA at tt and ss,
-#                           and any timing violation fails it (one line naming the pin)
+#                           and any timing violation fails it (one line naming the pin).
+#                           Every argument is checked first (a bad one: one line `error: <TOP>: ...`, the
+#                           last run in build/orfs/<TOP>/ untouched), the netlist too: refused unless the
+#                           last `make synth` of TOP ended ok after every change of its RTL
+#                           (build/synth/<TOP>/status.json).  The result goes into build/orfs/<TOP>/result.json,
+#                           the failures one a line into failures.txt; the terminal gets one verdict line
+#                           last.  The exit status is the flow's: non-zero on a bad argument or a failure.
 .PHONY: platform orfs
 platform: $(STAMP)
 	$(PYTHON) -m stscl.flow.orfs --prepare

@@ -118,7 +118,10 @@ def background_lines(since: float = 0.0) -> list[str]:
             line += (f", Magic {s['magic']['drc']}, LVS {'match' if s['lvs']['match'] else 'MISMATCH'}, antenna "
                      f"violations {len(s['antenna']['failures'])}, diodes {o['antenna_diodes']['count']}")
         if "rtlcheck" in r:
-            line += f", {r['rtlcheck']['compared']} bits compared, {len(r['rtlcheck']['bad'])} wrong"
+            c = r["rtlcheck"]
+            line += (f", rtlcheck {c['compared']} bits compared, {len(c['bad'])} wrong, "
+                     f"{len(c['never'])} of {len(c['toggles'])} output bits never toggled ({c['seconds']:.0f} s, "
+                     f"ngspice {c['ngspice_maxrss_mb']} MB)")
         slack = ", ".join(f"{c} setup {t[c]['setup_ff']:.0f} / hold {t[c]['hold_ff']:.0f} ns" for c in ("tt", "ss")
                           if c in t and t[c].get("setup_ff") is not None and t[c].get("hold_ff") is not None)
         sl = ", ".join(f"{c} worst STSCL input slew {t[c]['stscl_slew']:.0f} ns" for c in ("tt", "ss")

@@ -5,7 +5,8 @@ started by tests/conftest.py in the background like the other flow runs:
 
 The copy is build/planted/<patch name>/ (the package with the patch applied; cdl/, views/,
 platform/ and the built cells linked read only), so its runs land in its own build/ and never
-over the real ones.  The arguments are those of ``python -m stscl.flow.orfs``."""
+over the real ones.  The arguments are those of ``python -m stscl.flow.rtlflow`` (RTL -> make synth
+-> ORFS -> sign-off, results into a JSON file)."""
 from __future__ import annotations
 
 import os
@@ -37,11 +38,11 @@ def patched_copy(name: str) -> Path:
 
 def main(argv: list[str]) -> int:
     if len(argv) < 2:
-        print("usage: python tests/planted_flow.py <patch name> <stscl.flow.orfs arguments>", file=sys.stderr)
+        print("usage: python tests/planted_flow.py <patch name> <stscl.flow.rtlflow arguments>", file=sys.stderr)
         return 2
     root = patched_copy(argv[0])
     env = {**os.environ, "PYTHONPATH": str(root)}
-    return subprocess.run([sys.executable, "-m", "stscl.flow.orfs", *argv[1:]], cwd=root, env=env).returncode
+    return subprocess.run([sys.executable, "-m", "stscl.flow.rtlflow", *argv[1:]], cwd=root, env=env).returncode
 
 
 if __name__ == "__main__":

@@ -32,7 +32,13 @@ source tree.
   (131 s -> 35 s, measured), the delays move < 3e-4 relative, and two runs
   give identical waveforms.  It is for the big transient decks only: on some
   hand-CDL operating points its gmin stepping fails (source stepping then
-  converges), and such a warning stays fatal here.
+  converges), and such a warning stays fatal here, except in a run with
+  ``recover=True`` (the post-layout check against the RTL, whose starting state
+  the vectors' reset sets): there a failed stepping is fatal only when ngspice
+  does not go on to find the operating point.
+* ``log_to``: ngspice's output is read while it runs, kept in that file, and a
+  fatal line stops the run at once (the deck of a routed block runs for tens
+  of minutes); its progress lines feed a ``progress`` callback.
 * ``.option gmin=1e-15`` (the default 1e-12 S swamps pA..nA currents) and a
   tight ``abstol``.
 * Work counts: every deck ends with ngspice's ``rusage`` of its Newton iterations (all and
@@ -55,6 +61,7 @@ import shutil
 import subprocess
 import tempfile
 import threading
+import time
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
@@ -108,6 +115,112 @@ _FATAL = (
 _BENIGN = (
     re.compile(r"error on line.*\.option", re.I),
 )
+# a failed stepping of the operating-point search, and the lines that say ngspice found the
+# operating point after it (a later method completed, or the transient op it falls back to)
+_STEPPING_FAILED = re.compile(r"stepping failed", re.I)
+_RECOVERED = re.compile(r"stepping completed|op finished successfully", re.I)
+_REFERENCE = re.compile(r"^\s*Reference value\s*:\s*(" + r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?" + r")\s*$")
+
+
+def fatal_line(log: str, recover: bool = False) -> str | None:
+    """The first line of an ngspice output that makes the run untrustworthy, or None.  With
+    ``recover``, a failed stepping of the operating-point search (gmin or source stepping) is
+    fatal only when no later line says a stepping completed or the transient op finished."""
+    pending = None
+    for ln in log.splitlines():
+        if any(b.search(ln) for b in _BENIGN):
+            continue
+        if recover and _STEPPING_FAILED.search(ln):
+            pending = pending or ln
+            continue
+        if recover and pending and _RECOVERED.search(ln):
+            pending = None
+            continue
+        if any(f.search(ln) for f in _FATAL):
+            return ln
+    return pending
+
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(tok: str) -> float:
+    """A SPICE number with its scale suffix (``20m``, ``1.5meg``, ``2.4e-3``, ``10ns``)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", tok.strip().lower())
+    if not m:
+        raise ValueError(f"{tok!r} is not a SPICE number")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def _tstop(control: str) -> float | None:
+    """The end time of the control block's ``tran`` (None without one)."""
+    m = re.search(r"^\s*tran\s+\S+\s+(\S+)", control, re.M)
+    return spice_number(m.group(1)) if m else None
+
+
+_clock = time.monotonic  # the hang guard's clock (a test replaces it)
+
+
+def _stream(d: Path, log_to: Path, cell: str, corner: str, timeout: float, progress, recover: bool,
+            control: str) -> tuple[str, int, int]:
+    """ngspice on ``d/deck.sp``, its output read as it comes: kept in ``log_to`` (not its progress
+    lines), a fatal line ends the run at once, ``progress(fraction)`` from its reference value.
+    The hang guard is on silence: ngspice is stopped when it has printed nothing, not even a
+    progress line (it prints one every 0.25 s while the transient moves), for ``timeout``
+    seconds; a long run that moves is not stopped.  (log, exit status, peak memory in kB)."""
+    import select
+    tstop = _tstop(control)
+    log_to.parent.mkdir(parents=True, exist_ok=True)
+    kept: list[str] = []
+    ended = False
+    with open(log_to, "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, bufsize=0)
+        fd, buf, last = p.stdout.fileno(), b"", _clock()
+
+        def line(raw: bytes) -> None:
+            ln = raw.decode(errors="replace")
+            m = _REFERENCE.match(ln)
+            if m:
+                if progress and tstop:
+                    progress(min(1.0, float(m.group(1)) / tstop))
+                return
+            kept.append(ln)
+            out.write(ln + "\n")
+            out.flush()
+            bad = fatal_line(ln)
+            if bad is not None and not (recover and _STEPPING_FAILED.search(bad)):  # else: judged at the end
+                raise SpiceError(cell, corner, bad, f"ngspice stopped at a fatal line (log {log_to})")
+
+        try:
+            while True:
+                if _clock() - last > timeout:
+                    raise SpiceError(cell, corner, f"nothing printed for {timeout:g} s, not even its progress "
+                                     f"(a hang guard, not a budget; log {log_to})", "ngspice hung")
+                ready, _, _ = select.select([fd], [], [], min(10.0, timeout))
+                if not ready:
+                    continue
+                chunk = os.read(fd, 1 << 16)
+                if not chunk:
+                    ended = True  # ngspice closed its output: it is ending (reaped below)
+                    if buf:
+                        line(buf)
+                    break
+                last = _clock()
+                *lines, buf = re.split(rb"\r\n|\r|\n", buf + chunk)  # its progress lines end in '\r'
+                for raw in lines:
+                    line(raw)
+        finally:  # reaped here (not by Popen) for its peak memory: os.wait4's rusage
+            if not ended:
+                try:
+                    os.kill(p.pid, 9)
+                except ProcessLookupError:
+                    pass
+            _, status, ru = os.wait4(p.pid, 0)
+            p.returncode = os.waitstatus_to_exitcode(status)
+            p.stdout.close()
+    return "\n".join(kept), p.returncode, ru.ru_maxrss
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUM})(?:\s|$)")
 _RES = re.compile(rf"^\s*RES\s+([A-Za-z_]\w*)\s+({_NUM})\s*$")
@@ -127,6 +240,7 @@ class Result:
     data: dict  # wrdata file name -> ndarray
     log: str
     counts: dict  # COUNTS key -> ngspice's count for the whole deck
+    maxrss_kb: int | None = None  # ngspice's peak resident memory (a streamed run, ``log_to``)
 
     def __getitem__(self, k: str) -> float:
         return self.values[k]
@@ -253,6 +367,9 @@ def run(
     klu: bool = False,
     full_models: bool = False,
     seed: int | None = None,
+    log_to: Path | None = None,
+    progress=None,
+    recover: bool = False,
 ) -> Result:
     """Run one deck.
 
@@ -263,6 +380,13 @@ def run(
     load (columns as written); ``seed`` seeds a mismatch draw (see :func:`header`).
     ``timeout``: a hang guard (seconds), not a budget.  The deck's counts go to
     ``Result.counts`` and to the list of an open :func:`counting` of this thread.
+    ``log_to``: ngspice's output is read as it runs and kept in that file (without its progress
+    lines); a fatal line stops the run at once, and ``progress(fraction)`` is called with
+    ngspice's own progress (its "Reference value" over the transient's end, ``tstop``); the
+    hang guard ``timeout`` is then on ngspice's silence, not on the whole run (:func:`_stream`).
+    ``recover``: a failed stepping of the operating-point search that ngspice recovers from (a
+    later "stepping completed" or "op finished successfully" line) is not fatal; one it does not
+    recover from stays fatal (:func:`fatal_line`).  ``Result.maxrss_kb``: ngspice's peak memory (streamed runs).
     """
     if shutil.which("ngspice") is None:
         raise SpiceError(cell, corner, "ngspice not found on PATH")
@@ -281,23 +405,26 @@ def run(
         if keep is not None:
             keep.mkdir(parents=True, exist_ok=True)
             (keep / f"{cell}_{corner}.sp").write_text(deck)
-        try:
-            p = subprocess.run(
-                ["ngspice", "-b", "deck.sp"],
-                cwd=d,
-                capture_output=True,
-                text=True,
-                timeout=timeout,
-            )
-        except subprocess.TimeoutExpired:
-            raise SpiceError(cell, corner, f"no end after {timeout:g} s (a hang guard, not a budget: a deck's "
-                             f"budget is its count of work)", "ngspice hung") from None
-        log = p.stdout + "\n" + p.stderr
-        for ln in log.splitlines():
-            if any(b.search(ln) for b in _BENIGN):
-                continue
-            if any(f.search(ln) for f in _FATAL):
-                raise SpiceError(cell, corner, ln)
+        maxrss = None
+        if log_to is not None:
+            log, rc, maxrss = _stream(d, Path(log_to), cell, corner, timeout, progress, recover, control)
+            p = subprocess.CompletedProcess(["ngspice"], rc)
+        else:
+            try:
+                p = subprocess.run(
+                    ["ngspice", "-b", "deck.sp"],
+                    cwd=d,
+                    capture_output=True,
+                    text=True,
+                    timeout=timeout,
+                )
+            except subprocess.TimeoutExpired:
+                raise SpiceError(cell, corner, f"no end after {timeout:g} s (a hang guard, not a budget: a deck's "
+                                 f"budget is its count of work)", "ngspice hung") from None
+            log = p.stdout + "\n" + p.stderr
+        bad = fatal_line(log, recover)
+        if bad is not None:
+            raise SpiceError(cell, corner, bad)
         if klu and "Using KLU" not in log and p.returncode == 0:
             # another solver gives other last digits: the committed Liberty would not regenerate
             raise SpiceError(cell, corner, "(no 'Using KLU' line)", "this ngspice was built without KLU")
@@ -336,7 +463,7 @@ def run(
             if arr.size == 0 or not np.all(np.isfinite(arr)):
                 raise SpiceError(cell, corner, f"wrdata file {f} empty or not finite", "bad data")
             data[f] = arr
-    return Result(values=values, data=data, log=log, counts=counts)
+    return Result(values=values, data=data, log=log, counts=counts, maxrss_kb=maxrss)
 
 
 _counting = threading.local()

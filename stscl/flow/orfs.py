@@ -2,7 +2,8 @@
 (``platform/stscl``), to a routed GDS.
 
     make platform                      # build/platform/: detailed LEF + GDS of every cell
-    python -m stscl.flow.orfs TOP [--netlist build/synth/TOP/TOP.v] [--util 0.4]
+    python -m stscl.flow.orfs TOP [--netlist build/synth/TOP/TOP.v] [--util 0.4] [--sdc F] [--clock P]
+                                  [--period NS] [--signoff]
     make orfs TOP=<module>             # the same after `make synth`
 
 ``TOP`` runs in ``build/orfs/<TOP>/`` (config.mk, constraint.sdc, ORFS's logs,
@@ -10,10 +11,20 @@ objects, reports and results; ``results/stscl/<TOP>/base/6_final.gds``).  The
 design config is what a user writes by hand for their own block (README, "Using the
 library in your flow"); this module writes it and reads the results back:
 cells, area, worst path (OpenSTA in ORFS's final report), route DRC count, time.
+
+Every argument is checked before anything of ``build/orfs/<TOP>/`` is touched
+(:func:`check_args`): a bad one is one line ``error: <TOP>: ...`` naming it, exit status 1
+(2 for a usage error), and the previous run stays as it was.  The result, with the
+sign-off's, is ``build/orfs/<TOP>/result.json``, its failures one a line in
+``failures.txt``; the terminal gets the progress and one verdict line (:func:`report`).
+RTL through synthesis, ORFS, sign-off and a simulation against the RTL is
+:mod:`stscl.flow.rtlflow`.
 """
 from __future__ import annotations
 
+import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -26,6 +37,7 @@ from stscl import build
 from stscl.flow import taps
 from stscl.flow.block import BIAS
 from stscl.flow.views import FlowError, detailed_lef
+from stscl.synth import run as synth
 from stscl.tech import paths
 
 PLATFORM_DIR = paths.ROOT / "platform" / "stscl"
@@ -160,14 +172,112 @@ def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: fl
     return cfg
 
 
-def run_orfs(top: str, netlist: Path | None = None, util: float = 0.35, period_ns: float = 20000.0,
-             log=print, sdc: Path | None = None, clock: str | None = None) -> dict:
+def _flow_home(top: str) -> Path:
     flow = os.environ.get("FLOW_HOME")
     if not flow or not (Path(flow) / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ folder")
+        raise FlowError(f"{top}: FLOW_HOME ({flow or 'not set'}) does not point at OpenROAD-flow-scripts' flow/ "
+                        "folder (no Makefile in it)")
+    return Path(flow)
+
+
+def synth_state(netlist: Path, top: str) -> None:
+    """The netlist as the last synthesis into its folder left it (``status.json`` beside it,
+    :func:`stscl.synth.run.recorded`, written by ``make synth``): refused unless that synthesis
+    ended ok and the netlist is newer than every RTL file it read.  A netlist with no status.json
+    beside it (one the user gives with ``--netlist``, or one written before synthesis recorded its
+    state) is taken as is."""
+    st_file = netlist.parent / synth.STATUS
+    if not st_file.is_file():
+        return
+    try:
+        st = json.loads(st_file.read_text())
+    except (OSError, ValueError):
+        st = None
+    if not isinstance(st, dict):
+        raise FlowError(f"{top}: {_shown(st_file)} unreadable: run make synth again")
+    if st.get("netlist", netlist.name) != netlist.name:  # the state of another netlist in that folder
+        return
+    if st.get("state") == "failed":
+        raise FlowError(f"{top}: the last `make synth` of {top} failed: {st.get('error', '?')} "
+                        f"(netlist {_shown(netlist)} is stale; {_shown(st_file)})")
+    if st.get("state") != "ok":
+        raise FlowError(f"{top}: the last `make synth` of {top} did not finish ({_shown(st_file)}: {st.get('state')}): "
+                        "run make synth again")
+    made = netlist.stat().st_mtime
+    for f in map(Path, st.get("rtl", [])):
+        if f.is_file() and f.stat().st_mtime > made:
+            raise FlowError(f"{top}: netlist {_shown(netlist)} is older than its RTL {_shown(f)}: run make synth again")
+
+
+def _inputs(module: str) -> list[str]:
+    """The input ports of a Verilog module's text (port list and body, comments removed)."""
+    out = []
+    for m in re.finditer(r"\binput\b((?:[^;,)]|,(?!\s*(?:input|output|inout)\b))*)", module):
+        decl = re.sub(r"\[[^\]]*\]|\b(?:wire|reg|logic|signed)\b", " ", m.group(1))
+        out += [n.strip() for n in decl.split(",") if n.strip()]
+    return out
+
+
+def check_args(top: str, netlist: Path | None = None, util: float = 0.35, period_ns: float = 20000.0,
+               sdc: Path | None = None, clock: str | None = None) -> Path:
+    """Every argument of :func:`run_orfs`, before anything of ``build/orfs/<TOP>/`` is touched:
+    TOP a module name, FLOW_HOME, the netlist (default build/synth/<TOP>/<TOP>.v) holding
+    ``module <TOP>`` of library cells and fresh (:func:`synth_state`), the SDC a readable
+    non-empty file, 0 < util < 1, period > 0, the clock an input port of the netlist.  Returns the
+    netlist; a bad argument is a FlowError "<TOP>: ..." naming it."""
+    if not isinstance(top, str) or not re.fullmatch(r"[A-Za-z_]\w*", top):
+        raise FlowError(f"{top!r}: TOP is not a Verilog module name")
+    _flow_home(top)
     netlist = Path(netlist) if netlist else paths.BUILD / "synth" / top / f"{top}.v"
     if not netlist.is_file():
-        raise FlowError(f"{netlist} missing: run `make synth RTL=... TOP={top}` first")
+        raise FlowError(f"{top}: netlist {_shown(netlist)} missing: run `make synth RTL=... TOP={top}` first")
+    try:
+        text = re.sub(r"//[^\n]*|/\*.*?\*/", "", netlist.read_text(errors="replace"), flags=re.S)
+    except OSError as e:
+        raise FlowError(f"{top}: netlist {_shown(netlist)} unreadable ({e.strerror})") from None
+    mod = re.search(rf"\bmodule\s+{top}\b(.*?)\bendmodule\b", text, re.S)
+    if not mod:
+        raise FlowError(f"{top}: netlist {_shown(netlist)} holds no module {top}")
+    cells = _cells(netlist)
+    alien = sorted(set(cells) - set(build.LAYOUT_CELLS))
+    if not cells or alien:
+        raise FlowError(f"{top}: netlist {_shown(netlist)} " + (f"uses cells not in the library: {', '.join(alien[:5])}"
+                                                        if alien else "has no cell instance"))
+    synth_state(netlist, top)
+    if sdc is not None:
+        sdc = Path(sdc)
+        if not sdc.is_file():
+            raise FlowError(f"{top}: SDC {_shown(sdc)}: " + ("not a file" if sdc.exists() else "no such file"))
+        try:
+            body = sdc.read_text(errors="replace")
+        except OSError as e:
+            raise FlowError(f"{top}: SDC {_shown(sdc)} unreadable ({e.strerror})") from None
+        if not body.strip():
+            raise FlowError(f"{top}: SDC {_shown(sdc)} is empty")
+    if isinstance(util, bool) or not isinstance(util, (int, float)) or not 0 < util < 1:
+        raise FlowError(f"{top}: UTIL {util!r}: the core utilisation must be above 0 and below 1")
+    if isinstance(period_ns, bool) or not isinstance(period_ns, (int, float)) or not 0 < period_ns < math.inf:
+        raise FlowError(f"{top}: PERIOD {period_ns!r}: the clock period must be above 0 ns")
+    if clock is not None:
+        ins = _inputs(mod.group(1))
+        if clock not in ins:
+            raise FlowError(f"{top}: CLOCK {clock}: no input port {clock} in netlist {_shown(netlist)} "
+                            f"(inputs: {', '.join(ins[:8])}{', ...' if len(ins) > 8 else ''})")
+    elif sdc is None:  # the SDC written from the netlist needs one clock port (blocktiming.clock_port)
+        from stscl.flow import blocktiming
+        try:
+            blocktiming.clock_port(netlist)
+        except FlowError as e:
+            raise FlowError(f"{top}: {e} (CLOCK=<port>)") from None
+    return netlist
+
+
+def run_orfs(top: str, netlist: Path | None = None, util: float = 0.35, period_ns: float = 20000.0,
+             log=print, sdc: Path | None = None, clock: str | None = None) -> dict:
+    """``netlist`` (default build/synth/<TOP>/<TOP>.v) through ORFS in build/orfs/<TOP>/: every
+    argument checked first (:func:`check_args`), only then the previous run removed."""
+    netlist = check_args(top, netlist, util, period_ns, sdc, clock)
+    flow = _flow_home(top)
     _prepared(log)
     run = RUNS / top
     shutil.rmtree(run, ignore_errors=True)
@@ -176,7 +286,7 @@ def run_orfs(top: str, netlist: Path | None = None, util: float = 0.35, period_n
     env = {**os.environ, "WORK_HOME": str(run), "NUM_CORES": "2"}
     log(f"[{top}] ORFS (make -f $FLOW_HOME/Makefile DESIGN_CONFIG={cfg}) ...")
     try:  # a hang guard, not a budget
-        p = subprocess.run(["make", "-f", str(Path(flow) / "Makefile"), f"DESIGN_CONFIG={cfg}", "finish"],
+        p = subprocess.run(["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={cfg}", "finish"],
                            cwd=flow, env=env, capture_output=True, text=True, timeout=7200)
     except subprocess.TimeoutExpired:
         raise FlowError(f"{top}: ORFS (make finish in {run}) no end after 7200 s: stopped by the hang guard "
@@ -187,11 +297,11 @@ def run_orfs(top: str, netlist: Path | None = None, util: float = 0.35, period_n
     res["gds"] = str(base / "6_final.gds") if (base / "6_final.gds").is_file() else None
     res.update(_metrics(run, top))
     if p.returncode or not res["gds"]:
-        (run / "result.json").write_text(json.dumps(res, indent=1))
+        paths.atomic_write(run / "result.json", json.dumps(res, indent=1))
         tail = [ln for ln in (p.stdout + p.stderr).splitlines() if "ERROR" in ln or "Error" in ln][:3]
         raise FlowError(f"{top}: ORFS failed (exit {p.returncode}): {' | '.join(tail) or 'see ' + res['log']}")
     check_result(res, netlist, run, top)
-    (run / "result.json").write_text(json.dumps(res, indent=1))
+    paths.atomic_write(run / "result.json", json.dumps(res, indent=1))
     return res
 
 
@@ -361,69 +471,65 @@ def timing(top: str) -> dict:
     return out
 
 
-def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None, allow_latch: bool = False,
-                         timing_only: bool = False) -> dict:
-    """RTL -> `make synth` -> ORFS -> sign-off -> ngspice on the extracted block against the RTL
-    (:mod:`stscl.flow.rtlcheck`, tt; none with ``vectors`` 0): every result, no verdict (the tests
-    judge it; ``signoff.timing.failures`` lists the timing violations).  ``out``:
-    also written there as JSON, whole or not at all (CI runs this in the background)."""
-    from stscl.flow import rtlcheck, sizing
-    rep = sizing.synthesise_placed([Path(rtl)], top, log=lambda *a, **k: None, allow_latch=allow_latch)
-    res = {"synth": rep, "orfs": run_orfs(top, util=rep["util"])}
-    res["signoff"] = {"timing": timing(top)} if timing_only else signoff(top)
-    if vectors:
-        res["rtlcheck"] = rtlcheck.check([Path(rtl)], top, "tt", n=vectors)
-    if out:
-        tmp = Path(out).with_suffix(".tmp")
-        tmp.write_text(json.dumps(res, indent=1, default=str))
-        os.replace(tmp, out)
-    return res
+class OneLineParser(argparse.ArgumentParser):
+    """argparse with a usage error on one line (``error: ...``, exit status 2)."""
+
+    def error(self, message):
+        self.exit(2, f"error: {message} (see {self.prog} -h)\n")
+
+
+def _shown(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
+def report(top: str, r: dict, log=print) -> int:
+    """The whole result ``r`` into build/orfs/<TOP>/result.json and its failures (:func:`verdict`)
+    one a line into failures.txt, each whole or not at all; one verdict line; 1 if anything
+    failed."""
+    run = RUNS / top
+    fails = [" ".join(f.split()) for f in verdict(r)]
+    paths.atomic_write(run / "result.json", json.dumps(r, indent=1, default=str))
+    paths.atomic_write(run / "failures.txt", "".join(f + "\n" for f in fails))
+    what = "sign-off" if "signoff" in r else "route"
+    if fails:
+        log(f"{top}: {what} FAILED, {len(fails)} failure{'s' if len(fails) > 1 else ''}, first: {fails[0]} "
+            f"(all: {_shown(run / 'failures.txt')})")
+    else:
+        log(f"{top}: {what} clean (details: {_shown(run / 'result.json')})")
+    return 1 if fails else 0
 
 
 def main(argv: list[str]) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(prog="python -m stscl.flow.orfs")
+    ap = OneLineParser(prog="python -m stscl.flow.orfs")
     ap.add_argument("top", nargs="?")
-    ap.add_argument("--netlist", type=Path)
-    ap.add_argument("--util", type=float, help="core utilisation (default: the one make synth sized the trees "
-                                               "at, its report.txt; else 0.35)")
+    ap.add_argument("--netlist", type=Path, help="default: build/synth/TOP/TOP.v, refused unless the last make "
+                                                 "synth of TOP ended ok after every change of its RTL")
+    ap.add_argument("--util", type=float, help="core utilisation, above 0 and below 1 (default: the one make synth "
+                                               "sized the trees at, its report.txt; else 0.35)")
     ap.add_argument("--sdc", type=Path, help="the block's SDC (default: written by stscl/flow/blocktiming.py)")
     ap.add_argument("--clock", help="the clock port (default: the port whose converters clock the flip-flops)")
     ap.add_argument("--period", type=float, default=20000.0, help="clock period in ns (default 20000)")
     ap.add_argument("--prepare", action="store_true", help="only write build/platform/")
     ap.add_argument("--signoff", action="store_true", help="also Magic DRC and netgen LVS of the result")
-    ap.add_argument("--rtl", type=Path, help="with --check: synthesise this RTL first")
-    ap.add_argument("--check", type=Path, metavar="JSON",
-                    help="RTL -> synth -> ORFS -> sign-off -> ngspice against the RTL, results into JSON")
-    ap.add_argument("--vectors", type=int, default=40)
-    ap.add_argument("--timing-only", action="store_true",
-                    help="with --check: the timing verdict alone after ORFS (no Magic, LVS or antenna check)")
-    ap.add_argument("--allow-latch", action="store_true", help="with --check: keep the latches left after optimisation")
+    moved = [x for x in argv if x.split("=")[0] in ("--rtl", "--check", "--vectors", "--timing-only", "--allow-latch")]
+    if moved:
+        ap.error(f"{moved[0].split('=')[0]} is python -m stscl.flow.rtlflow's now (RTL -> synth -> ORFS -> sign-off)")
     a = ap.parse_args(argv)
     try:
-        if a.check:
-            if not (a.top and a.rtl):
-                print("error: --check needs TOP and --rtl", file=sys.stderr)
-                return 2
-            rtl_to_checked_block(a.rtl, a.top, a.vectors, a.check, a.allow_latch, a.timing_only)
-            return 0
         if a.prepare or not a.top:
             prepare()
             return 0
-        r = run_orfs(a.top, a.netlist, a.util or sized_util(a.netlist or paths.BUILD / "synth" / a.top / f"{a.top}.v"),
-                     a.period, sdc=a.sdc, clock=a.clock)
+        util = a.util if a.util is not None else sized_util(a.netlist or paths.BUILD / "synth" / a.top / f"{a.top}.v")
+        r = run_orfs(a.top, a.netlist, util, a.period, sdc=a.sdc, clock=a.clock)
         if a.signoff:
             r["signoff"] = signoff(a.top)
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    print(json.dumps(r, indent=1))
-    fails = verdict(r)
-    for f in fails:
-        print(f"FAIL {a.top}: {f}", file=sys.stderr)
-    print(f"{a.top}: {'sign-off' if 'signoff' in r else 'route'} {'FAILED, ' + str(len(fails)) + ' failures' if fails else 'clean'}",
-          file=sys.stderr)
-    return 1 if fails else 0
+    return report(a.top, r)
 
 
 def verdict(r: dict) -> list[str]:

@@ -24,9 +24,10 @@ on one scl_buf, against 2 fF a sink).  So synthesis runs in passes:
 
 The routed block's OpenSTA verdict against the Liberty's own limits is ``make orfs
 SIGNOFF=1``'s; the margin between the acceptance and the limit is the routed wire's over its
-estimate.  ``build/synth/<TOP>/report.txt`` gives the passes, the nets over the acceptance in
-each, and the kept netlist's estimate of every net; ``build/synth/<TOP>/place/`` the last
-placement.
+estimate.  ``build/synth/<TOP>/report.txt`` gives the RTL files read, the passes, the nets over
+the acceptance in each, and the kept netlist's estimate of every net; ``build/synth/<TOP>/place/``
+the last placement; ``build/synth/<TOP>/status.json`` the state of the last ``make synth``
+(running, failed with its error, ok), which ``make orfs`` checks.
 """
 from __future__ import annotations
 
@@ -115,8 +116,15 @@ def _roots(rep: dict) -> dict[str, str]:
 def synthesise_placed(rtl: list[Path], top: str, out_dir: Path | None = None, util: float = UTIL,
                       passes: int = PASSES, log=print, **kw) -> dict:
     """Synthesis whose buffer trees are sized on the netlist's own placement (module notes);
-    the report of the pass kept, with ``sizing``: one record per placement."""
-    out_dir = Path(out_dir) if out_dir else synth.OUT / top
+    the report of the pass kept, with ``sizing``: one record per placement.  Its state is in
+    status.json beside the netlist (:func:`stscl.synth.run.recorded`): running from the start,
+    failed with the error of any pass (a placement's too), ok only once the kept netlist and its
+    report.txt are written; ``make orfs`` routes nothing else."""
+    with synth.recorded(rtl, top, out_dir) as out_dir:
+        return _sized(rtl, top, out_dir, util, passes, log, **kw)
+
+
+def _sized(rtl: list[Path], top: str, out_dir: Path, util: float, passes: int, log, **kw) -> dict:
     lim = fanout.limits(synth.sizing_libs(kw.get("lib")))
 
     def quiet(*a, **k):

@@ -9,11 +9,10 @@ child's .mag is written beside the parent by the caller), plain labels
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from pathlib import Path
 
 from stscl.layout.geom import Cell, Rect
+from stscl.tech import paths
 from stscl.tech.rules import MAG_UNIT
 
 
@@ -61,9 +60,4 @@ def write_mag(cell: Cell, path: Path) -> Path:
     """Write atomically: a failed write never leaves a half file where a good one stood."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = mag_text(cell)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
-    return path
+    return paths.atomic_write(path, mag_text(cell))

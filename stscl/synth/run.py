@@ -21,13 +21,13 @@ a tie cell.  Nothing half-written is left where a good netlist stood.
 from __future__ import annotations
 
 import json
-import os
 import re
 import shutil
 import subprocess
 import sys
 import tempfile
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from stscl.cells import celltable
@@ -36,6 +36,7 @@ from stscl.characterize.liberty import lib_path
 from stscl.synth import dualrail, libview
 from stscl.synth.dualrail import SynthError
 from stscl.tech import paths
+from stscl.tech.paths import atomic_write
 
 OUT = paths.BUILD / "synth"
 # gates per bias cell: the characterisation shares one replica bias among BIAS_GROUP copies
@@ -43,6 +44,41 @@ OUT = paths.BUILD / "synth"
 CLUSTER = BIAS_GROUP
 _ERR = re.compile(r"ERROR:\s*(.*)")
 _FF_TYPES = re.compile(r"^\$_(S?DFF|DFFE|SDFFE|SDFFCE|ALDFF|DFFSR|DFFSRE)")
+STATUS = "status.json"  # beside the netlist (recorded)
+
+
+def _check_top(rtl: list[Path], top: str) -> None:
+    if not re.fullmatch(r"[A-Za-z_]\w*", top):
+        raise SynthError(f"{rtl[0] if rtl else 'RTL'}: top module name {top!r} is not a Verilog identifier")
+
+
+def write_status(out_dir: Path, top: str, rtl: list[Path], state: str, error: str | None = None) -> Path:
+    """``out_dir/status.json``: ``state`` (running, failed with ``error``, ok) of the synthesis of
+    ``top`` into ``out_dir`` from ``rtl`` (resolved paths)."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    st = {"top": top, "netlist": f"{top}.v", "state": state, "rtl": [str(Path(p).resolve()) for p in rtl],
+          "time": time.strftime("%Y-%m-%d %H:%M:%S")}
+    if error is not None:
+        st["error"] = error
+    return atomic_write(out_dir / STATUS, json.dumps(st, indent=1) + "\n")
+
+
+@contextmanager
+def recorded(rtl: list[Path], top: str, out_dir: Path | None = None):
+    """The state of a synthesis into ``out_dir`` (default build/synth/<top>/) in its status.json:
+    running from the start, failed with the error on any exception (the error's first line;
+    an interrupt too), ok once the block ends; the netlist of a killed run stays "running"."""
+    rtl = [Path(p) for p in rtl]
+    _check_top(rtl, top)
+    out_dir = Path(out_dir) if out_dir else OUT / top
+    write_status(out_dir, top, rtl, "running")
+    try:
+        yield out_dir
+    except BaseException as e:
+        msg = (str(e).strip().splitlines() or [type(e).__name__])[0]
+        write_status(out_dir, top, rtl, "failed", msg)
+        raise
+    write_status(out_dir, top, rtl, "ok")
 
 
 def yosys_script(rtl: list[Path], top: str, lib: Path, has_ff: bool, json_out: Path) -> str:
@@ -112,8 +148,7 @@ def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: 
     for p in rtl:
         if not p.is_file():
             raise SynthError(f"{p}: no such RTL file")
-    if not re.fullmatch(r"[A-Za-z_]\w*", top):
-        raise SynthError(f"{rtl[0]}: top module name {top!r} is not a Verilog identifier")
+    _check_top(rtl, top)
     if shutil.which("yosys") is None:
         raise SynthError("yosys not found on PATH")
     lib = Path(lib) if lib else lib_path("tt")
@@ -157,17 +192,15 @@ def synthesise(rtl: list[Path], top: str, out_dir: Path | None = None, cluster: 
     text = nl.verilog(f"synthesised by stscl.synth from {', '.join(p.name for p in rtl)} onto the stscl cells "
                       f"({lib.name}); do not edit")
     target = out_dir / f"{top}.v"
-    fd, tmp = tempfile.mkstemp(dir=out_dir, prefix=f".{top}.")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, target)
+    atomic_write(target, text)
     cells = nl.cells_used()
     gates = sum(n for c, n in cells.items() if c not in (dualrail.BIAS, dualrail.C2S, dualrail.S2C))
     rep = {"top": top, "netlist": str(target), "cells": cells, "gates": gates,
            "bias_cells": cells.get(dualrail.BIAS, 0), "irefs": nl.irefs, "cluster": cluster,
            "swaps_folded": sum(1 for c in mod["cells"].values() if c["type"] == libview.SWAP),
            "seconds": round(time.time() - t0, 2), "liberty": str(lib), "sequential_cells": view["sequential"],
-           "fanout": nl.fanout, "placed": pos is not None}
+           "fanout": nl.fanout, "placed": pos is not None,
+           "rtl": [str(p.resolve()) for p in rtl]}
     (out_dir / "report.txt").write_text(json.dumps(rep, indent=1) + "\n")
     log(f"{target}: {gates} gates, {rep['bias_cells']} bias cell(s), cells {cells} "
         f"({rep['swaps_folded']} inversions folded into rail swaps; {rep['seconds']} s)")
@@ -190,7 +223,8 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--allow-latch", action="store_true")
     a = ap.parse_args(argv)
     try:
-        synthesise(a.rtl, a.top, a.out, a.cluster, a.lib, a.allow_latch)
+        with recorded(a.rtl, a.top, a.out) as out:
+            synthesise(a.rtl, a.top, out, a.cluster, a.lib, a.allow_latch)
     except (SynthError, libview.SynthViewError) as e:
         msg = str(e)
         for p in a.rtl:  # name the file as the user gave it

@@ -56,3 +56,24 @@ def hd_lef() -> Path:
 def models_lib() -> Path:
     """The combined sky130 model library (corner sections tt, ss, ff, sf, fs, *_mm)."""
     return kit("libs.tech/combined/sky130.lib.spice")
+
+
+def atomic_write(path: Path, text: str) -> Path:
+    """``text`` into ``path``, whole or not at all (a temporary file beside it, then os.replace),
+    with the mode of a file opened for writing: 0666 minus the umask (mkstemp's own is 0600)."""
+    import os
+    import tempfile
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        mask = os.umask(0o022)
+        os.umask(mask)
+        os.fchmod(fd, 0o666 & ~mask)
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path

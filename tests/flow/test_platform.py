@@ -115,7 +115,8 @@ def _orfs_check(background_wait, test: str, top: str, vectors: int, log_name: st
     rc, log = background_wait(test)
     out = paths.BUILD / "orfs" / f"{top}.check.json"
     if rc is None:  # not started with the session: run it here
-        orfs.rtl_to_checked_block(CASES / f"{top}.v", top, vectors, out)
+        from stscl.flow import rtlflow
+        rtlflow.rtl_to_checked_block(CASES / f"{top}.v", top, vectors, out)
     assert out.is_file(), f"RTL -> ORFS -> sign-off stopped (build/{log_name}):\n{log}"
     res = json.loads(out.read_text())
     r, s = res["orfs"], res["signoff"]
@@ -144,13 +145,15 @@ def _orfs_check(background_wait, test: str, top: str, vectors: int, log_name: st
 def test_orfs_routes_the_wake_detector_rtl(background_wait):
     """The wake-up detector RTL (tests/cases/wake_detect.v: sampled input, comparator, saturating
     counter, sticky flag with clear; 7 scl_dff) -> make synth -> ORFS -> the shared checks of
-    _orfs_check -> ngspice on the extracted block equal to the RTL on its random clocked vectors
-    at tt."""
+    _orfs_check -> ngspice on the extracted block equal to the RTL on make rtlcheck's default
+    vectors (24 of them; clr asserted in the first), every output bit toggled, ngspice's log kept."""
     res = _orfs_check(background_wait, "test_orfs_routes_the_wake_detector_rtl", "wake_detect", 24,
                       "orfs_wake.bg.log")
     assert res["orfs"]["cells"].get("scl_dff", 0) >= 7, res["orfs"]["cells"]
     c = res["rtlcheck"]
     assert c["compared"] >= 60 and not c["bad"], c["bad"][:5]
+    assert c["never"] == [] and c["exit"] == 0, c["verdict"]  # every output bit toggled: a verdict, PASSED
+    assert "Circuit Equations" in Path(c["log"]).read_text()  # ngspice's log, kept beside the result
 
 
 @pytest.mark.slow
@@ -159,7 +162,7 @@ def test_orfs_signs_off_the_clocked_design(background_wait):
     buffer tree on the clock and every net past its driver's limit, stscl/synth/fanout.py) ->
     ORFS with the clock on its port -> the shared checks of _orfs_check; at tt and ss
     flip-flop-to-flip-flop setup and hold timed with positive slack, insertion delay and skew
-    reported."""
+    reported; its netlist equal to the RTL on a vector file that toggles every output bit."""
     res = _orfs_check(background_wait, "test_orfs_signs_off_the_clocked_design", "wake_seq", 0, "orfs_seq.bg.log")
     y = res["synth"]
     assert y["cells"].get("scl_dff", 0) >= 32, y["cells"]
@@ -169,6 +172,14 @@ def test_orfs_signs_off_the_clocked_design(background_wait):
         c = res["signoff"]["timing"][corner]
         assert c["ff_paths"] and c["setup_ff"] > 0 and c["hold_ff"] > 0, c
         assert c["latency_max"] is not None and c["skew"] is not None, c
+    # make synth-check of the routed block's netlist: the default vectors never toggle hit or the
+    # counter (a row of reports/unmet.md, tests/synth/test_vectors.py); tests/cases/wake_seq_full.vec
+    # (491551 vectors) toggles every output bit, and the netlist equals the RTL on all of them
+    from stscl.synth import equiv
+    netlist = paths.BUILD / "synth" / "wake_seq" / "wake_seq.v"
+    r = equiv.check([CASES / "wake_seq.v"], "wake_seq", netlist, clock="clk", vector_file=CASES / "wake_seq_full.vec")
+    assert r["vectors"] == 491551 and r["mismatches"] == 0 and r["never"] == [], r["toggles"]
+    assert r["toggles"]["cnt_hi[3]"] == 1 and r["toggles"]["cnt_hi[0]"] == 8, r["toggles"]
 
 
 @pytest.mark.slow
@@ -178,7 +189,8 @@ def test_orfs_signs_off_orfs_gcd(background_wait):
     proc reports are gone after optimisation) -> ORFS with antenna repair -> the shared checks of
     _orfs_check (route, DRC, LVS, antennas, bias, timing with 0 slew, capacitance and fan-out
     violations and positive setup/hold slack at tt and ss); and make synth-check's comparison of
-    the netlist with the RTL on random clocked vectors."""
+    the netlist with the RTL on its default vectors (2000, reset asserted in the first and then
+    rarely), which toggle every output bit."""
     from conftest import GCD_RTL
     from stscl.flow.blocktiming import clock_port
     from stscl.synth import equiv
@@ -190,8 +202,13 @@ def test_orfs_signs_off_orfs_gcd(background_wait):
         c = res["signoff"]["timing"][corner]
         assert c["ff_paths"] and c["setup_ff"] > 0 and c["hold_ff"] > 0, c
     netlist = paths.BUILD / "synth" / "gcd" / "gcd.v"
-    r = equiv.check([GCD_RTL], "gcd", netlist, n=500, clock=clock_port(netlist))
-    assert r["checked"] and r["mismatches"] == 0, r["first"]
+    r = equiv.check([GCD_RTL], "gcd", netlist, clock=clock_port(netlist))  # make synth-check's default vectors
+    assert r["checked"] >= 1999 and r["mismatches"] == 0, r["first"]
+    # every output bit toggled: resp_val rises only when a result comes back between two resets
+    assert r["never"] == [] and r["toggles"]["resp_val"] >= 20, r["toggles"]
+    # the 41 vectors of tests/cases/gcd_handshake.vec (what make rtlcheck can afford) toggle every bit too
+    r = equiv.check([GCD_RTL], "gcd", netlist, clock=clock_port(netlist), vector_file=CASES / "gcd_handshake.vec")
+    assert r["vectors"] == 41 and r["mismatches"] == 0 and r["never"] == [], r["toggles"]
 
 
 @pytest.mark.slow

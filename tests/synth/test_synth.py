@@ -125,11 +125,12 @@ def test_sequential_rtl_maps_onto_flip_flops(tmp_path):
 
 
 def test_wake_detector_rtl(tmp_path):
-    """The wake-up detector RTL, synthesised and equal to its RTL on random vectors (clocked,
-    clear asserted at random)."""
+    """The wake-up detector RTL, synthesised and equal to its RTL on make synth-check's default
+    vectors (clocked, clr asserted in the first vector and then rarely), every output bit toggled."""
     run.synthesise([CASES / "wake_detect.v"], "wake_detect", tmp_path, log=lambda *a: None)
-    r = equiv.check([CASES / "wake_detect.v"], "wake_detect", tmp_path / "wake_detect.v", n=1000, clock="clk")
-    assert r["mismatches"] == 0 and r["checked"] > 900, r
+    r = equiv.check([CASES / "wake_detect.v"], "wake_detect", tmp_path / "wake_detect.v", clock="clk")
+    assert r["mismatches"] == 0 and r["checked"] > 1900, r
+    assert r["never"] == [] and equiv.verdict("wake_detect", r)[1] == 0, r["toggles"]  # every output bit toggled
 
 
 def test_latch_check_counts_latches_left_after_optimisation(tmp_path):

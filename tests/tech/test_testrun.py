@@ -30,3 +30,24 @@ def test_lanes_of_named_tests_and_a_stray_one():
         ("A", ["-q", "-ra", "--durations=25", "-x", "tests/flow/test_block.py"])]
     with pytest.raises(SystemExit, match="not under a lane"):
         testrun.lanes_of(["tests/nosuch/test_x.py"])
+
+
+def test_background_line_gives_the_rtlcheck_verdicts_figures(tmp_path, monkeypatch):
+    """The closing stage line of an ORFS job with make rtlcheck's result: its compared and wrong
+    bits, how many output bits never toggled, its time and ngspice's memory (read from the
+    job's JSON, each figure where it stands)."""
+    import json
+
+    from stscl import testrun
+    monkeypatch.setattr(testrun.paths, "BUILD", tmp_path)
+    (tmp_path / "orfs").mkdir()
+    (tmp_path / "orfs_wake.bg.log").write_text("ran\n")
+    res = {"orfs": {"seconds": 12.5, "cells": {"scl_buf": 3}, "route_violations": 0, "klayout_drc": 0},
+           "signoff": {"timing": {}},
+           "rtlcheck": {"compared": 72, "bad": ["x"], "never": ["wake"], "toggles": {"wake": 0, "count[1]": 4,
+                                                                                    "count[0]": 9},
+                        "seconds": 151.4, "ngspice_maxrss_mb": 210}}
+    (tmp_path / "orfs" / "wake_detect.check.json").write_text(json.dumps(res))
+    line = testrun.background_lines()[0]
+    assert line.startswith("stage wake_detect RTL through ORFS (background): ORFS 12.5 s, 3 cells, ")
+    assert ", rtlcheck 72 bits compared, 1 wrong, 1 of 3 output bits never toggled (151 s, ngspice 210 MB)" in line
