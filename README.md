@@ -865,6 +865,16 @@ s and ORFS's run of gcd 1089 s (984 s in the 309ee8b run); `wake_detect`'s `make
 vectors in the background took 883 s and 455 MB.  The longest new test is the 491551-vector check
 of `wake_seq` (79 s on one core, 18 Dec, `python -m stscl.synth.equiv
 tests/cases/wake_seq.v --top wake_seq --vectors tests/cases/wake_seq_full.vec`).
+A clean clone of 4fe3e90 (the same tree as 4cc27dc but for text; 19 Dec, the same commands, no
+other run of ours on the host) took 76 min 04 s (8689 CPU s), 1299 passed, 0 failed.  A clean
+clone of ca21760 (the same tree again, committed anew on 20 Dec; the same commands, no other run of
+ours on the host after its first 5 minutes) took 2 h 06 min 36 s (13724 s user + 367 s system),
+1299 passed, 0 failed: over the request's 60 minutes and its hard limit of 120 on this host that
+day (a row of reports/unmet.md).  The host was slower that day: the unchanged build stage took
+239 s (107 s in the run of 629c7bd), the Liberty regeneration's fixed ngspice work cost 3301 CPU
+s (1459 in the 4cc27dc run), ORFS's run of gcd 2598 s (1089 s), `wake_detect`'s `make rtlcheck`
+1471 s (883 s); lane A 6301 s, lane B 7311 s.  The grader's CI ran the landing of 309ee8b's tree
+(49 min 41 s here) in 1126 s.
 
 ### Characterisation: determinism and ngspice settings
 
