@@ -13,7 +13,6 @@ verdict is the caller's (tests/flow/test_platform.py).
 from __future__ import annotations
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ from stscl.flow import orfs, rtlcheck, sizing
 from stscl.flow.views import FlowError
 from stscl.synth import fanout, libview
 from stscl.synth.dualrail import SynthError
+from stscl.tech import paths
 
 
 def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = None, allow_latch: bool = False,
@@ -35,9 +35,7 @@ def rtl_to_checked_block(rtl: Path, top: str, vectors: int, out: Path | None = N
     if vectors:
         res["rtlcheck"] = rtlcheck.check([Path(rtl)], top, "tt", n=vectors)
     if out:
-        tmp = Path(out).with_suffix(".tmp")
-        tmp.write_text(json.dumps(res, indent=1, default=str))
-        os.replace(tmp, out)
+        paths.atomic_write(Path(out), json.dumps(res, indent=1, default=str))
     return res
 
 

@@ -43,6 +43,8 @@ import random
 import re
 from pathlib import Path
 
+from stscl.tech import paths
+
 RESET_P = 0.005  # probability that a reset is asserted in a vector after the first (module notes)
 _RESET = re.compile(r"(?:^|_)(n_?)?[as]?(rst|reset|clr|clear)(_?n|_b)?$", re.I)
 MAX_VECTORS = 10_000_000  # a vector file that expands past this is refused (a count, not a time)
@@ -268,7 +270,4 @@ def report(path: Path, title: str, lines: list[str], count: dict[str, int]) -> P
     """A check's details file: its lines, then every output bit's toggle count."""
     body = [title, ""] + lines + ["", "toggles per RTL output bit (changes between consecutive known values):"]
     body += [f"  {b:<24} {c}" for b, c in count.items()]
-    tmp = Path(path).with_suffix(".tmp")
-    tmp.write_text("\n".join(body) + "\n")
-    tmp.replace(path)
-    return Path(path)
+    return paths.atomic_write(Path(path), "\n".join(body) + "\n")
