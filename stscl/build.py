@@ -13,12 +13,16 @@ and the macros (``stscl.macros.ring.build_macro``); only their steps differ:
   the flat copy (:func:`macro_steps`).
 
 Outputs go to build/<cell>/ (ignored by git).  A target is built in
-<folder>.tmp and moved into place only when every step ran, so a failed run
-never leaves a GDS/LEF that looks current.  Every check that finds something
-(a DRC count above 0, an LVS mismatch) is a failure (:func:`failures`):
-``main`` prints one line per failure, naming the cell, the check and its
-report, and exits 1; an unknown cell, a missing tool or a missing kit is one
-line and exit status 2 (:func:`cli`).
+<folder>.tmp and replaces <folder> only when every step ran and every check
+passed; a run that failed (a check that found something, or a step that could
+not run) is kept as <folder>.failed for its reports, and the last good
+<folder> stays as it was.  Every check that finds something (a DRC count
+above 0, an LVS mismatch) is a failure (:func:`failures`): ``main`` prints one
+line per failure, naming the cell, the check, the instances of the
+arrangement its markers lie in, and its report, and exits 1.  The kit's files
+and the tools are looked for before any work (:func:`need_tools`): an unknown
+cell, a missing tool or kit file is one ``error:`` line and exit status 2
+(:func:`cli`).
 """
 from __future__ import annotations
 
@@ -33,6 +37,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from stscl import InputError
 from stscl.cells import celltable
 from stscl.layout import scl as layout_scl
 from stscl.layout.geom import Cell
@@ -58,7 +63,7 @@ LAYOUT_CELLS = STSCL_CELLS + CIRCUIT_CELLS
 TOOLS = ("magic", "klayout", "netgen")
 
 
-class UnknownCell(KeyError):
+class UnknownCell(InputError, KeyError):
     def __str__(self) -> str:  # KeyError would print the message in quotes
         return str(self.args[0])
 
@@ -90,12 +95,24 @@ class Run:
     """One pipeline run: the working folder, the final folder, the results so far."""
     name: str
     d: Path  # where the steps write (final.tmp)
-    final: Path  # where the folder goes when every step ran
+    final: Path  # where the folder goes when every check passed
     res: dict
 
     def file(self, fname: str) -> str:
-        """Where a file the steps write will be once the run is in place."""
-        return str(self.final / fname)
+        """A file the steps write, in the working folder (moved with it at the end: :func:`moved`)."""
+        return str(self.d / fname)
+
+
+def moved(value, old: Path, new: Path):
+    """``value`` (a result, or any part of it) with every path under folder ``old`` put under ``new``."""
+    a, b = str(old) + "/", str(new) + "/"
+    if isinstance(value, str):
+        return b + value[len(a):] if value.startswith(a) else value
+    if isinstance(value, dict):
+        return {k: moved(v, old, new) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return type(value)(moved(v, old, new) for v in value)
+    return value
 
 
 Step = tuple[str, Callable[[Run], None]]  # (label for the timings, step)
@@ -103,29 +120,50 @@ Step = tuple[str, Callable[[Run], None]]  # (label for the timings, step)
 
 def pipeline(name: str, final: Path, cells: list[Cell], steps: list[Step], info: dict | None = None) -> dict:
     """Build `name` in final.tmp: write every cell's .mag (children before their
-    parent), run the steps (each adds its results), write result.json and move
-    the folder to `final`.  A step that cannot run raises (ToolError and kin);
-    the old views are gone by then, the new ones never moved into place."""
+    parent), run the steps (each adds its results) and write result.json.  When
+    every check passed (:func:`failures` finds none), the folder replaces `final`;
+    otherwise it becomes final.failed, the result's paths name the files there, and
+    the last good `final` stays untouched.  A step that cannot run raises (ToolError
+    and kin): the folder becomes final.failed too, the error names its files there."""
     d = final.with_name(final.name + ".tmp")
-    for p in (final, d):
+    failed = final.with_name(final.name + ".failed")
+    for p in (d, failed):
         if p.exists():
-            shutil.rmtree(p)  # never leave stale views that look current
+            shutil.rmtree(p)  # a failed or cut-short run before this one; `final` is kept
     d.mkdir(parents=True)
     run = Run(name, d, final, {"name": name, **(info or {})})
     t0 = t = time.time()
     times = {}
-    for c in cells:
-        write_mag(c, d / f"{c.name}.mag")
-    for label, step in [("write_mag", lambda _run: None)] + steps:
-        step(run)
-        now = time.time()
-        times[label] = round(now - t, 2)
-        t = now
+    try:
+        for c in cells:
+            write_mag(c, d / f"{c.name}.mag")
+        for label, step in [("write_mag", lambda _run: None)] + steps:
+            step(run)
+            now = time.time()
+            times[label] = round(now - t, 2)
+            t = now
+    except InputError:
+        d.rename(failed)
+        raise  # a missing tool or kit file: its own one line, no folder to name
+    except Exception as e:
+        d.rename(failed)
+        text = str(e).replace(str(d) + "/", str(failed) + "/")
+        raise ToolError(text) from e
     run.res["times_s"] = times
     run.res["build_s"] = round(time.time() - t0, 1)
-    (d / "result.json").write_text(json.dumps(run.res, indent=1, sort_keys=True))
-    d.rename(final)
-    return run.res
+    dest = failed if failures(run.res) else final
+    res = moved(run.res, d, dest)
+    (d / "result.json").write_text(json.dumps(res, indent=1, sort_keys=True))
+    if dest == final and final.exists():
+        old = final.with_name(final.name + ".old")
+        if old.exists():
+            shutil.rmtree(old)
+        final.rename(old)  # the good folder is away only between these two renames
+        d.rename(final)
+        shutil.rmtree(old)
+    else:
+        d.rename(dest)
+    return res
 
 
 def require(d: Path, files: list[str], what: str, log_file: Path) -> None:
@@ -135,8 +173,13 @@ def require(d: Path, files: list[str], what: str, log_file: Path) -> None:
             raise ToolError(f"{what}: Magic wrote no {f} (log {log_file})")
 
 
-def drc_entry(res: DrcResult, file: str) -> dict:
-    return {"count": res.count, "rules": res.rules, "summary": res.summary(), "file": file}
+def drc_entry(res: DrcResult, file: str, top: str = "", places=None) -> dict:
+    """A DRC result as result.json keeps it; with the arrangement's ``places``, also "where":
+    {instance label: markers} (context.where), so a failure names the instance it lies in."""
+    e = {"count": res.count, "rules": res.rules, "summary": res.summary(), "file": file}
+    if places is not None:
+        e["where"] = context.where(res.marks, top, places)
+    return e
 
 
 # names of the checks in result.json, for the failure lines
@@ -145,10 +188,10 @@ CHECKS = {"drc_taps": "Magic DRC between taps", "drc_array": "Magic DRC in the a
           "klayout_drc": "KLayout DRC"}
 
 
-def klayout_step(key: str, gds: Callable[[Run], Path], top: str, what: str) -> Step:
+def klayout_step(key: str, gds: Callable[[Run], Path], top: str, what: str, places=None) -> Step:
     def step(run: Run) -> None:
         k = klayout_drc(gds(run), top, run.d, f"{run.name}: {what}")
-        run.res[key] = drc_entry(k, run.file(f"{top}.lyrdb"))
+        run.res[key] = drc_entry(k, run.file(f"{top}.lyrdb"), top, places)
     return key, step
 
 
@@ -167,7 +210,9 @@ def failures(res: dict) -> list[str]:
     for key, check in CHECKS.items():
         c = res.get(key)
         if c and c["count"] > 0:
-            out.append(f"{res['name']}: {check}: {c['count']} errors: {c['summary']} ({c.get('file', '?')})")
+            at = "; ".join(f"{lb}: {n}" for lb, n in sorted(c.get("where", {}).items()))
+            at = f"; in {at}" if at else ""
+            out.append(f"{res['name']}: {check}: {c['count']} errors: {c['summary']}{at} ({c.get('file', '?')})")
     if "lvs" in res and not res["lvs"]["match"]:
         why = "; ".join(res["lvs"].get("reasons") or ["the layout does not match the reference"])
         out.append(f"{res['name']}: LVS: {why} ({res['lvs']['log']})")
@@ -212,13 +257,33 @@ load {top}_flat
 select top cell
 """ + MAGIC_DRC_TCL.replace("puts MAGIC_DONE", after + "\nputs MAGIC_DONE"), d, top,
                 f"{name}: Magic drc(full) on {top}")
-    return drc_entry(parse_magic_drc(out), str(d / f"{top}.log"))
+    what = f"{name}: Magic drc(full) on {top}"
+    return drc_entry(parse_magic_drc(out, what, d / f"{top}.log"), str(d / f"{top}.log"), top, places)
 
 
 def context_drc_step(key: str, top: str, places) -> Step:
     def step(run: Run) -> None:
         run.res[key] = {**magic_context_drc(run.name, top, places, run.d), "file": run.file(f"{top}.log")}
     return key, step
+
+
+def array_drc(name: str, places, cells: list[Cell], d: Path) -> dict:
+    """Magic drc(full) and KLayout's deck on an arrangement of ``places`` whose own cells are
+    ``cells`` (geom.Cells, e.g. a damaged copy under another name beside the undamaged cell),
+    in folder ``d``: {"drc_array": entry, "klayout_array": entry}, each entry naming the
+    instances its markers lie in ("where")."""
+    d = Path(d)
+    d.mkdir(parents=True, exist_ok=True)
+    top = f"{name}_array"
+    for c in cells:
+        write_mag(c, d / f"{c.name}.mag")
+    magic("\n".join(f"load {c.name}\ngds write {c.name}.gds" for c in cells) + "\nputs MAGIC_DONE", d,
+          f"{top}_gds", f"{name}: Magic GDS of the array's cells")
+    require(d, [f"{c.name}.gds" for c in cells], f"{name}: Magic GDS of the array's cells", d / f"{top}_gds.log")
+    gds = context.klayout_gds(top, places, {c.name: d / f"{c.name}.gds" for c in cells}, d / f"{top}.gds")
+    k = klayout_drc(gds, top, d, f"{name}: KLayout DRC on the abutment array")
+    return {"drc_array": magic_context_drc(name, top, places, d),
+            "klayout_array": drc_entry(k, str(d / f"{top}.lyrdb"), top, places)}
 
 
 def bulk_nets(spice: Path) -> list[tuple[str, str, str]]:
@@ -244,7 +309,7 @@ def cell_steps(name: str, cell: Cell, ref: Path) -> list[Step]:
         context_drc_step("drc_array", f"{name}_array", arr),
         klayout_step("klayout_array", lambda run: context.klayout_gds(
             f"{name}_array", arr, {name: run.d / f"{name}.gds"}, run.d / f"{name}_array.gds"),
-            f"{name}_array", "KLayout DRC on the abutment array"),
+            f"{name}_array", "KLayout DRC on the abutment array", arr),
         lvs_step(name, ref, name),
         ("loads", loads),
     ]
@@ -254,7 +319,7 @@ def build_cell(name: str, cell: Cell | None = None, folder: Path | None = None) 
     """Build a library cell into build/<name>/ (or `folder`); `cell` replaces
     the generated layout (e.g. a damaged copy for the fault tests)."""
     known(name)
-    pdk_root()
+    need_kit()
     cell = cell or generate(name)
     info = {"cell": name, "sites": cell.width // r("site.w"), "rows": cell.height // r("row.h"),
             "width_um": cell.width / 1000, "height_um": cell.height / 1000}
@@ -288,7 +353,8 @@ select top cell
         require(d, [f"{name}_lvs.spice", f"{name}_pex.spice", f"{name}.gds", f"{name}.lef"],
                 f"{name}: Magic", d / f"{name}_magic.log")
         canonical_pex(d / f"{name}_pex.spice")
-        run.res["magic_drc"] = drc_entry(parse_magic_drc(out), run.file(f"{name}_magic.log"))
+        run.res["magic_drc"] = drc_entry(parse_magic_drc(out, f"{name}: Magic DRC", d / f"{name}_magic.log"),
+                                         run.file(f"{name}_magic.log"))
 
     return [
         ("magic", views),
@@ -315,9 +381,24 @@ def exception_line(name: str, e: BaseException) -> str:
     return line if line.startswith(f"{name}") else f"{name}: {line}"
 
 
+# the kit's files a build reads (Magic's start-up file and tech file, KLayout's deck, netgen's set-up,
+# the hd cells' layouts beside ours): each is looked for before any work, so an empty or partial kit
+# is one line and never a half-made build
+KIT_FILES = ("libs.tech/magic/sky130A.magicrc", "libs.tech/magic/sky130A.tech",
+             "libs.tech/klayout/drc/sky130A_mr.drc", "libs.tech/netgen/sky130A_setup.tcl",
+             "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+             "libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__tapvpwrvgnd_1.mag")
+
+
+def need_kit() -> None:
+    """Every kit file of :data:`KIT_FILES` (KitError naming the first one missing)."""
+    for rel in KIT_FILES:
+        paths.kit(rel)
+
+
 def need_tools() -> None:
     """The kit and every tool, before any work (KitError / MissingTool)."""
-    pdk_root()
+    need_kit()
     for t in TOOLS:
         tool(t)
 
@@ -336,17 +417,19 @@ JOBS = int(os.environ.get("STSCL_JOBS", "2"))  # cells built at once (CI has 2 c
 
 def _build_one(n: str) -> tuple[dict | None, list[str], str]:
     """(result, failure lines, progress text) of one cell; any error is a failure of that cell."""
+    kept = f"; the last good {BUILD / n} kept" if (BUILD / n / "result.json").is_file() else ""
     try:
         res = build_cell(n)
     except MissingTool:
         raise
     except Exception as e:  # noqa: BLE001 -- a generator or tool error fails this cell, loudly, not the run
-        return None, [exception_line(n, e)], f"FAILED: {e}"
+        return None, [exception_line(n, e)], f"FAILED: {str(e).splitlines()[0] if str(e) else type(e).__name__}{kept}"
     text = (f"{res['sites']} sites x {res['rows']} rows; Magic DRC taps "
             f"{res['drc_taps']['count']}, array {res['drc_array']['count']}; KLayout array "
             f"{res['klayout_array']['count']}; LVS {'match' if res['lvs']['match'] else 'MISMATCH'}; "
             f"times {res['times_s']}")
-    return res, failures(res), text
+    fails = failures(res)
+    return res, fails, text + (kept if fails else "")
 
 
 def main(argv: list[str]) -> int:

@@ -146,9 +146,10 @@ def conn_of(c: CCell, tag: str, vdd: str, inputs: dict, outputs: dict, bias_tag:
 
 
 def wait_for_rebuilds(timeout: float = 1800.0, log=print) -> None:
-    """build.py rebuilds a cell in build/<cell>.tmp with build/<cell> removed:
-    wait until no cell of ours is half-built, so none is taken for missing.  ``timeout``: a hang
-    guard, not a budget (a rebuild of every cell takes ~10 min on 3 cores)."""
+    """build.py rebuilds a cell in build/<cell>.tmp and swaps it for build/<cell> when its checks
+    pass: wait until no cell of ours is half-built, so a characterisation reads the new views, not
+    the ones about to be replaced.  ``timeout``: a hang guard, not a budget (a rebuild of every
+    cell takes ~10 min on 3 cores)."""
     t0 = time.time()
     while True:
         now = time.time()

@@ -32,7 +32,7 @@ def run_magic(run: Path, top: str, cells, full: bool = True, first_dirs=()) -> d
         return {"extracted": (run / f"{top}_lvs.spice").is_file()}
     if (run / f"{top}_pex.spice").is_file():
         tools.canonical_pex(run / f"{top}_pex.spice")
-    drc = tools.parse_magic_drc(out)
+    drc = tools.parse_magic_drc(out, f"{top}: Magic DRC", run / "magic.log")
     miss = re.findall(r"(?:Cell|cell) (\S+) (?:couldn't be read|not found)", out)
     if miss:
         raise FlowError(f"{top}: Magic could not find cells {sorted(set(miss))}; log {run / 'magic.log'}")

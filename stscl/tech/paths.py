@@ -9,6 +9,8 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+from stscl import InputError
+
 ROOT = Path(__file__).resolve().parents[2]  # the project (stscl/tech/paths.py -> ..)
 BUILD = ROOT / "build"  # everything generated; ignored by git
 CDL = ROOT / "cdl"  # hand-written LVS references
@@ -20,7 +22,7 @@ REPORTS = ROOT / "reports"
 CASES = ROOT / "tests" / "cases"
 
 
-class KitError(RuntimeError):
+class KitError(InputError, RuntimeError):
     """The process kit is missing or incomplete."""
 
 

@@ -11,6 +11,8 @@ Nothing outside this module may hold a geometry number.
 """
 from __future__ import annotations
 
+from stscl import InputError
+
 GRID = 5  # MANUFACTURINGGRID 0.005 [L]
 MAG_UNIT = 5  # nm per Magic internal unit with "magscale 1 2"
 
@@ -102,7 +104,7 @@ TABLE: dict[str, tuple[int, str]] = {
 }
 
 
-class RuleError(ValueError):
+class RuleError(InputError, ValueError):
     pass
 
 

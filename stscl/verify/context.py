@@ -112,3 +112,28 @@ def klayout_gds(top: str, places: list[Place], own_gds: dict[str, Path], out: Pa
     ly.write(str(tmp))
     tmp.replace(out)
     return out
+
+
+def place_label(p: Place) -> str:
+    """How a report names one placed instance: its cell, its lower-left corner (um) and its orientation."""
+    orient = "R180" if (p.mirror_x and p.flip_y) else "MY" if p.mirror_x else "MX" if p.flip_y else "R0"
+    return f"{p.cell} at ({p.x / 1000:.3f}, {p.y / 1000:.3f}) {orient}"
+
+
+def where(marks, top: str, places: list[Place]) -> dict[str, int]:
+    """{instance label: markers} of DRC markers (rule, cell, x um, y um): a marker in the top's own
+    coordinates (cell "" or ``top``) counts for every instance whose box holds it (both, on a shared
+    edge), one outside every instance for "<top> (between instances) at (x, y)"; a marker found inside
+    a cell (KLayout's deep mode reports it once, in the cell's own coordinates) counts for every
+    instance of that cell."""
+    out: dict[str, int] = {}
+    for _rule, cell, x, y in marks:
+        if cell in ("", top):
+            xn, yn = round(x * 1000), round(y * 1000)
+            hit = [p for p in places if p.x <= xn <= p.x + p.w and p.y <= yn <= p.y + p.h]
+            labels = [place_label(p) for p in hit] or [f"{top} (between instances) at ({x:.3f}, {y:.3f})"]
+        else:
+            labels = [place_label(p) for p in places if p.cell == cell] or [f"{cell} (not placed in {top})"]
+        for lb in labels:
+            out[lb] = out.get(lb, 0) + 1
+    return out

@@ -12,6 +12,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
+from stscl import InputError
 from stscl.tech.paths import KitError, pdk_root  # noqa: F401  (re-exported for the verify modules)
 
 
@@ -19,7 +20,7 @@ class ToolError(RuntimeError):
     pass
 
 
-class MissingTool(ToolError):
+class MissingTool(ToolError, InputError):
     """A tool the flow needs is not installed."""
 
 
@@ -59,7 +60,31 @@ def magic(script: str, cwd: Path, name: str, what: str) -> str:
     if "MAGIC_DONE" not in out:
         tail = "\n".join(out.splitlines()[-15:])
         raise ToolError(f"{what}: Magic stopped before the end of {tcl}; log {cwd / (name + '.log')}\n{tail}")
+    bad = read_problems(out, cwd)
+    if bad:
+        raise ToolError(f"{what}: {bad[0]} (log {cwd / (name + '.log')})")
     return out
+
+
+# what Magic prints, and goes on, when a layout it reads holds something it cannot use: the
+# cell would then be checked without it (a layer it does not know is left out of DRC and of
+# every view), so any of these fails the run
+_MAGIC_READ_BAD = re.compile(r"Unrecognized layer|couldn't be read|could not be read|Error while reading", re.I)
+
+
+def read_problems(out: str, cwd: Path) -> list[str]:
+    """One line per problem Magic printed while reading a layout: the problem and the .mag file
+    it read last before it (Magic names the cell it reads, not the file, in its message)."""
+    last = ""
+    found = []
+    for line in out.splitlines():
+        if m := re.match(r"Cell (\S+) read from (.*)$", line.strip()):
+            where = re.sub(r"^path ", "", m.group(2).strip())
+            last = str(Path(cwd) / f"{m.group(1)}.mag") if where == "current working directory" \
+                else f"{where.rstrip('/')}/{m.group(1)}.mag"
+        elif _MAGIC_READ_BAD.search(line):
+            found.append(f"Magic could not read all of {last or 'the layout'}: {line.strip()}")
+    return found
 
 
 PEX_CAP_DIGITS = 3
@@ -117,6 +142,9 @@ def canonical_pex(path: Path) -> None:
 class DrcResult:
     count: int
     rules: dict  # rule text -> (count, first location "x,y um")
+    # every marker: (rule, cell, x um, y um); cell "" when (x, y) is in the checked top's own
+    # coordinates (Magic's flattened copy), else the cell the marker lies in (KLayout's deep mode)
+    marks: tuple = ()
 
     def summary(self, n: int = 5) -> str:
         items = sorted(self.rules.items(), key=lambda kv: -kv[1][0])[:n]
@@ -133,15 +161,29 @@ puts "DRC_TOTAL $n"
 foreach {msg boxes} [drc listall why] {
     set b [lindex $boxes 0]
     puts "DRC_RULE [llength $boxes] {[lindex $b 0] [lindex $b 1]} $msg"
+    foreach b $boxes {
+        puts "DRC_BOX {[expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]} $msg"
+    }
 }
+puts "DRC_END $n"
 puts MAGIC_DONE
 """
 
 
-def parse_magic_drc(out: str) -> DrcResult:
+def parse_magic_drc(out: str, what: str = "Magic DRC", log: Path | str = "") -> DrcResult:
+    """The count, the rules and every marker of a run of :data:`MAGIC_DRC_TCL`.  A report
+    without its total or its closing line (``DRC_END`` with the same total) is not a pass:
+    a ToolError naming ``what`` (the cell and the check) and the log."""
     m = re.search(r"^DRC_TOTAL (\d+)", out, re.M)
+    end = re.search(r"^DRC_END (\d+)", out, re.M)
+    where = f" (log {log})" if log else ""
     if not m:
-        raise ToolError("Magic DRC printed no total")
+        raise ToolError(f"{what}: Magic printed no DRC total: no verdict{where}")
+    if not end or end.group(1) != m.group(1):
+        raise ToolError(f"{what}: Magic's DRC report has no closing line: cut short, no verdict{where}")
+    marks = []
+    for x, y, msg in re.findall(r"^DRC_BOX \{(\S+) (\S+)\} (.*)$", out, re.M):
+        marks.append((msg.strip(), "", float(x) * 0.005, float(y) * 0.005))
     rules = {}
     for cnt, loc, msg in re.findall(r"^DRC_RULE (\d+) \{(.*?)\} (.*)$", out, re.M):
         xy = loc.split()
@@ -150,7 +192,10 @@ def parse_magic_drc(out: str) -> DrcResult:
         except (ValueError, IndexError):
             pass
         rules[msg.strip()] = (int(cnt), loc)
-    return DrcResult(int(m.group(1)), rules)
+    return DrcResult(int(m.group(1)), rules, tuple(marks))
+
+
+KLAYOUT_END = re.compile(r"^\s*release \S+\s*$", re.M)  # sky130A_mr.drc's last logger line
 
 
 def klayout_drc(gds: Path, top: str, cwd: Path, what: str) -> DrcResult:
@@ -158,24 +203,45 @@ def klayout_drc(gds: Path, top: str, cwd: Path, what: str) -> DrcResult:
     report = Path(cwd) / f"{top}.lyrdb"
     if report.exists():
         report.unlink()
-    run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
-         "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
-         "-rd", "thr=2"], Path(cwd), Path(cwd) / f"{top}.klayout.log", what)
+    log = Path(cwd) / f"{top}.klayout.log"
+    out = run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+               "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
+               "-rd", "thr=2"], Path(cwd), log, what)
     if not report.exists():
         raise ToolError(f"{what}: KLayout wrote no report {report}")
-    root = ET.parse(report).getroot()
+    if not KLAYOUT_END.search(out):  # the deck's last line: every rule section ran
+        raise ToolError(f"{what}: the deck's closing line ('release ...') is not in {log}: cut short, no verdict")
+    return read_lyrdb(report, what)
+
+
+_XY = re.compile(r"\(\s*(-?[\d.]+(?:e-?\d+)?)\s*,\s*(-?[\d.]+(?:e-?\d+)?)")
+
+
+def read_lyrdb(report: Path, what: str = "KLayout DRC") -> DrcResult:
+    """The count, the rules and every marker of a KLayout report database.  A report that is
+    not whole (no XML root, no ``items`` section) or an item without its category or a
+    location is not a pass: a ToolError naming ``what`` and the file."""
+    try:
+        root = ET.parse(report).getroot()
+    except (ET.ParseError, OSError) as e:
+        raise ToolError(f"{what}: KLayout report {report} cannot be read ({e}): no verdict") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise ToolError(f"{what}: KLayout report {report} has no items section: no verdict")
     rules: dict = {}
-    total = 0
-    for item in root.iter("item"):
-        cat = (item.findtext("category") or "?").strip("'")
+    marks = []
+    for item in items.iter("item"):
+        cat = (item.findtext("category") or "").strip("'")
         vals = item.find("values")
-        loc = ""
-        if vals is not None and len(vals):
-            loc = (vals[0].text or "")[:60]
-        n, first = rules.get(cat, (0, loc))
+        text = (vals[0].text or "") if vals is not None and len(vals) else ""
+        xy = _XY.search(text)
+        if not cat or not xy:
+            raise ToolError(f"{what}: KLayout report {report}: an item without a rule or a location: no verdict")
+        cell = (item.findtext("cell") or "").split("$")[0]
+        marks.append((cat, cell, float(xy.group(1)), float(xy.group(2))))
+        n, first = rules.get(cat, (0, text[:60]))
         rules[cat] = (n + 1, first)
-        total += 1
-    return DrcResult(total, rules)
+    return DrcResult(len(marks), rules, tuple(marks))
 
 
 @dataclass

@@ -30,16 +30,68 @@ def test_unknown_cell_stops_before_any_work(capsys, monkeypatch):
     assert out == "" and err.count("\n") == 1 and "unknown cell 'scl_nosuchcell'" in err, err
 
 
-def test_failed_build_leaves_no_stale_views(monkeypatch, tmp_path):
-    """A build that fails half-way removes the old views instead of leaving them looking current."""
+def test_failed_build_keeps_the_last_good_one(monkeypatch, tmp_path):
+    """A build that fails half-way leaves the last good folder as it was and keeps its own
+    files in <cell>.failed, named by the error."""
     monkeypatch.setattr(build, "BUILD", tmp_path)
     monkeypatch.setattr(build, "CDL", tmp_path / "no_cdl_here")
-    old = tmp_path / "scl_buf"
-    old.mkdir()
-    (old / "scl_buf.gds").write_text("stale")
-    with pytest.raises(tools.ToolError, match="scl_buf: no hand-written reference"):
+    monkeypatch.setattr(build, "magic_views", lambda name, d: None)
+    monkeypatch.setattr(build, "context_drc_step", lambda key, top, places: (key, lambda run: None))
+    monkeypatch.setattr(build, "klayout_step", lambda key, *a, **k: (key, lambda run: None))
+    good = tmp_path / "scl_buf"
+    good.mkdir()
+    (good / "scl_buf.gds").write_text("good")
+    (good / "result.json").write_text("{}")
+    with pytest.raises(tools.ToolError, match="scl_buf: no hand-written reference") as e:
         build.build_cell("scl_buf")
-    assert not old.exists()
+    assert (good / "scl_buf.gds").read_text() == "good" and sorted(p.name for p in good.iterdir()) == \
+        ["result.json", "scl_buf.gds"]
+    assert (tmp_path / "scl_buf.failed" / "scl_buf.mag").is_file() and not (tmp_path / "scl_buf.tmp").exists()
+    # a step's error names its files where they are now
+    monkeypatch.setattr(build, "CDL", tmp_path)
+    (tmp_path / "scl_buf.cdl").write_text("* no subckt\n")
+    monkeypatch.setattr(build, "lvs_step", lambda *a: ("netgen_lvs", lambda run: (_ for _ in ()).throw(
+        tools.ToolError(f"scl_buf: netgen LVS: netgen exited 1; log {run.d / 'scl_buf.netgen.log'}"))))
+    with pytest.raises(tools.ToolError) as e:
+        build.build_cell("scl_buf")
+    assert str(tmp_path / "scl_buf.failed" / "scl_buf.netgen.log") in str(e.value), e.value
+    assert (good / "scl_buf.gds").read_text() == "good"
+
+
+def test_passing_build_replaces_the_last_good_one(monkeypatch, tmp_path):
+    """A build whose checks all pass replaces the folder whole; its result names files there."""
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    good = tmp_path / "scl_x"
+    good.mkdir()
+    (good / "old.txt").write_text("old")
+
+    def step(run):
+        (run.d / "new.txt").write_text("new")
+        run.res["lvs"] = {"match": True, "log": run.file("new.txt")}
+
+    res = build.pipeline("scl_x", good, [], [("s", step)])
+    assert sorted(p.name for p in good.iterdir()) == ["new.txt", "result.json"]
+    assert res["lvs"]["log"] == str(good / "new.txt")
+    assert not any(p.name.startswith("scl_x.") for p in tmp_path.iterdir())
+
+
+def test_failing_check_goes_to_failed_and_names_it(monkeypatch, tmp_path):
+    """A check that finds something: the run lands in <cell>.failed, its result names the files
+    there, the last good folder stays."""
+    good = tmp_path / "scl_x"
+    good.mkdir()
+    (good / "old.txt").write_text("old")
+
+    def step(run):
+        (run.d / "x.lyrdb").write_text("report")
+        run.res["klayout_array"] = {"count": 1, "summary": "li.3: 1", "file": run.file("x.lyrdb")}
+
+    res = build.pipeline("scl_x", good, [], [("s", step)])
+    assert [p.name for p in good.iterdir()] == ["old.txt"]
+    assert res["klayout_array"]["file"] == str(tmp_path / "scl_x.failed" / "x.lyrdb")
+    assert build.failures(res) == [f"scl_x: KLayout DRC on the abutment array: 1 errors: li.3: 1 "
+                                   f"({tmp_path / 'scl_x.failed' / 'x.lyrdb'})"]
+    assert (tmp_path / "scl_x.failed" / "x.lyrdb").is_file()
 
 
 def test_canonical_pex_orders_capacitors(tmp_path):
@@ -89,3 +141,94 @@ def test_cut_down_models_equal_the_kit_section(corner):
     assert all(abs(cut[w]) > 1e-12 for w in want), cut.values  # every device conducts
     for w in want:
         assert cut[w] == full[w], f"{corner} {w}: cut-down {cut[w]!r} vs kit section {full[w]!r}"
+
+
+# ---- a report without its verdict is no pass -------------------------------------------
+_MAGIC_OK = ("DRC_TOTAL 1\nDRC_RULE 1 {10 20} Local interconnect spacing < 0.17um (li.3)\n"
+             "DRC_BOX {10.0 20.0} Local interconnect spacing < 0.17um (li.3)\nDRC_END 1\nMAGIC_DONE\n")
+
+
+def test_magic_drc_report_is_read_whole():
+    res = tools.parse_magic_drc(_MAGIC_OK, "scl_x: Magic drc(full) on scl_x_taps", "b/scl_x_taps.log")
+    assert res.count == 1 and res.marks == (("Local interconnect spacing < 0.17um (li.3)", "", 0.05, 0.1),)
+
+
+@pytest.mark.parametrize("cut,said", [("DRC_TOTAL 1\n", "printed no DRC total"),
+                                      ("DRC_END 1\n", "has no closing line"),
+                                      ("DRC_END 1", "DRC_END 2")])
+def test_magic_drc_report_without_its_verdict_fails(cut, said):
+    """The total or the closing line missing, or a closing line with another total: a ToolError
+    naming the cell, the check and the log (never a count of 0)."""
+    out = _MAGIC_OK.replace(cut, said if said.startswith("DRC_END") else "")
+    with pytest.raises(tools.ToolError) as e:
+        tools.parse_magic_drc(out, "scl_x: Magic drc(full) on scl_x_taps", "b/scl_x_taps.log")
+    msg = str(e.value)
+    assert msg.startswith("scl_x: Magic drc(full) on scl_x_taps: ") and "b/scl_x_taps.log" in msg, msg
+    assert ("no DRC total" in msg) if cut.startswith("DRC_TOTAL") else ("no closing line" in msg), msg
+
+
+_LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories/>
+ <items>
+  <item>
+   <category>'li.3'</category>
+   <cell>scl_x$1</cell>
+   <values>
+    <value>edge-pair: (3.71,0.425;3.71,1.23)|(3.545,1.271;3.545,0.415)</value>
+   </values>
+  </item>
+ </items>
+</report-database>
+"""
+
+
+def test_lyrdb_is_read_whole(tmp_path):
+    (tmp_path / "r.lyrdb").write_text(_LYRDB)
+    res = tools.read_lyrdb(tmp_path / "r.lyrdb", "scl_x: KLayout DRC")
+    assert res.count == 1 and res.marks == (("li.3", "scl_x", 3.71, 0.425),) and res.rules["li.3"][0] == 1
+    (tmp_path / "e.lyrdb").write_text(_LYRDB.replace(_LYRDB[_LYRDB.index("  <item>"):_LYRDB.index(" </items>")], ""))
+    assert tools.read_lyrdb(tmp_path / "e.lyrdb").count == 0  # a whole report with no item: clean
+
+
+@pytest.mark.parametrize("damage", ["cut", "no items", "no category", "no location", "empty"])
+def test_lyrdb_without_its_verdict_fails(tmp_path, damage):
+    text = {"cut": _LYRDB[:_LYRDB.index("</values>")],
+            "no items": _LYRDB.replace("<items>", "<itemz>").replace("</items>", "</itemz>"),
+            "no category": _LYRDB.replace("<category>'li.3'</category>", ""),
+            "no location": _LYRDB.replace("edge-pair: (3.71,0.425;3.71,1.23)|(3.545,1.271;3.545,0.415)", "?"),
+            "empty": ""}[damage]
+    (tmp_path / "r.lyrdb").write_text(text)
+    with pytest.raises(tools.ToolError) as e:
+        tools.read_lyrdb(tmp_path / "r.lyrdb", "scl_x: KLayout DRC")
+    assert str(e.value).startswith("scl_x: KLayout DRC: ") and str(tmp_path / "r.lyrdb") in str(e.value), e.value
+
+
+@pytest.mark.parametrize("log_end,ok", [("release 2024.2.11_01.09\n", True), ("END: 64/20 (nwell)\n", False)])
+def test_klayout_log_without_the_decks_last_line_fails(monkeypatch, tmp_path, log_end, ok):
+    """KLayout exits 0 and writes a whole report, but its log lacks the deck's last line
+    ('release ...'): the deck did not run to its end, no verdict."""
+    def fake_run(cmd, cwd, log, what, timeout=1800):
+        (tmp_path / "t.lyrdb").write_text(_LYRDB)
+        return "DRC section\n" + log_end
+
+    monkeypatch.setattr(tools, "run", fake_run)
+    monkeypatch.setattr(tools, "tool", lambda n: n)
+    if ok:
+        assert tools.klayout_drc(tmp_path / "t.gds", "t", tmp_path, "scl_x: KLayout DRC").count == 1
+    else:
+        with pytest.raises(tools.ToolError, match=r"scl_x: KLayout DRC: the deck's closing line .* cut short"):
+            tools.klayout_drc(tmp_path / "t.gds", "t", tmp_path, "scl_x: KLayout DRC")
+
+
+def test_where_names_the_instance_of_each_marker():
+    """Markers in the top's coordinates go to the instance whose box holds them; a marker KLayout
+    found inside a cell goes to each instance of that cell; one between instances is named so."""
+    from stscl.verify import context
+    P = context.Place
+    places = [P("scl_a", 0, 0, 1000, 2720), P("scl_b", 1000, 0, 1000, 2720, mirror_x=True),
+              P("scl_b", 2000, 0, 1000, 2720, flip_y=True)]
+    marks = [("li.3", "", 0.5, 1.0), ("li.3", "", 1.5, 1.0), ("li.3", "scl_b", 0.1, 0.1), ("li.3", "", 9.0, 9.0)]
+    assert context.where(marks, "top", places) == {
+        "scl_a at (0.000, 0.000) R0": 1, "scl_b at (1.000, 0.000) MY": 2, "scl_b at (2.000, 0.000) MX": 1,
+        "top (between instances) at (9.000, 9.000)": 1}
