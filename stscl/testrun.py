@@ -134,6 +134,7 @@ def background_lines(since: float = 0.0) -> list[str]:
 def main(argv: list[str]) -> int:
     py = sys.executable
     lanes = lanes_of(argv)
+    paths.pdk_root()  # the kit before any stage (KitError: one line on stderr, exit 2)
     summary, ok = [], True
     for name, cmd in (("build", [py, "-m", "stscl.build"]), ("library", [py, "-m", "stscl.views.library"])):
         rc, dt, last = _stage(name, cmd)

@@ -304,6 +304,7 @@ def main(argv: list[str]) -> int:
         for p in POINTS:
             print(p.name)
         return 0
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
     try:
         todo = [point_named(n) for n in a.only] if a.only else list(POINTS)
     except KeyError as e:

@@ -239,6 +239,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--report-only", action="store_true", help="from build/datasheet_corners/measure.json")
     a = ap.parse_args(argv)
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
     OUT.mkdir(parents=True, exist_ok=True)
     js = OUT / "measure.json"
     if a.report_only:

@@ -208,6 +208,7 @@ def main(argv: list[str]) -> int:
     if bad or a.workers < 1 or a.mc_samples < 2:
         print(f"error: parts must be among {','.join(PARTS)}, workers >= 1, mc-samples >= 2", file=sys.stderr)
         return 2
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
     t0 = time.time()
     if a.expect:
         res = run_jobs(ci_jobs(), a.workers)

@@ -443,6 +443,7 @@ def write(b: Block, out_dir: Path) -> Path:
 
 
 def main(argv: list[str]) -> int:
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
     which = argv[0] if argv else "wake"
     if which == "wake":
         b = wake_block()

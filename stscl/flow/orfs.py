@@ -14,7 +14,8 @@ cells, area, worst path (OpenSTA in ORFS's final report), route DRC count, time.
 
 Every argument is checked before anything of ``build/orfs/<TOP>/`` is touched
 (:func:`check_args`): a bad one is one line ``error: <TOP>: ...`` naming it, exit status 1
-(2 for a usage error), and the previous run stays as it was.  The result, with the
+(2 for a usage error, or for a netlist, SDC or FLOW_HOME that is not there: :class:`MissingInput`),
+and the previous run stays as it was.  The result, with the
 sign-off's, is ``build/orfs/<TOP>/result.json``, its failures one a line in
 ``failures.txt``; the terminal gets the progress and one verdict line (:func:`report`).
 RTL through synthesis, ORFS, sign-off and a simulation against the RTL is
@@ -33,7 +34,7 @@ import sys
 import time
 from pathlib import Path
 
-from stscl import build
+from stscl import InputError, build
 from stscl.flow import taps
 from stscl.flow.block import BIAS
 from stscl.flow.views import FlowError, detailed_lef
@@ -172,10 +173,14 @@ def design_config(top: str, netlist: Path, run: Path, util: float, period_ns: fl
     return cfg
 
 
+class MissingInput(FlowError, InputError):
+    """An input file or folder of the run is not there (exit status 2, as for every tool)."""
+
+
 def _flow_home(top: str) -> Path:
     flow = os.environ.get("FLOW_HOME")
     if not flow or not (Path(flow) / "Makefile").is_file():
-        raise FlowError(f"{top}: FLOW_HOME ({flow or 'not set'}) does not point at OpenROAD-flow-scripts' flow/ "
+        raise MissingInput(f"{top}: FLOW_HOME ({flow or 'not set'}) does not point at OpenROAD-flow-scripts' flow/ "
                         "folder (no Makefile in it)")
     return Path(flow)
 
@@ -230,7 +235,7 @@ def check_args(top: str, netlist: Path | None = None, util: float = 0.35, period
     _flow_home(top)
     netlist = Path(netlist) if netlist else paths.BUILD / "synth" / top / f"{top}.v"
     if not netlist.is_file():
-        raise FlowError(f"{top}: netlist {_shown(netlist)} missing: run `make synth RTL=... TOP={top}` first")
+        raise MissingInput(f"{top}: netlist {_shown(netlist)} missing: run `make synth RTL=... TOP={top}` first")
     try:
         text = re.sub(r"//[^\n]*|/\*.*?\*/", "", netlist.read_text(errors="replace"), flags=re.S)
     except OSError as e:
@@ -247,7 +252,7 @@ def check_args(top: str, netlist: Path | None = None, util: float = 0.35, period
     if sdc is not None:
         sdc = Path(sdc)
         if not sdc.is_file():
-            raise FlowError(f"{top}: SDC {_shown(sdc)}: " + ("not a file" if sdc.exists() else "no such file"))
+            raise MissingInput(f"{top}: SDC {_shown(sdc)}: " + ("not a file" if sdc.exists() else "no such file"))
         try:
             body = sdc.read_text(errors="replace")
         except OSError as e:
@@ -518,6 +523,7 @@ def main(argv: list[str]) -> int:
     if moved:
         ap.error(f"{moved[0].split('=')[0]} is python -m stscl.flow.rtlflow's now (RTL -> synth -> ORFS -> sign-off)")
     a = ap.parse_args(argv)
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
     try:
         if a.prepare or not a.top:
             prepare()
@@ -528,7 +534,7 @@ def main(argv: list[str]) -> int:
             r["signoff"] = signoff(a.top)
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)
-        return 1
+        return 2 if isinstance(e, MissingInput) else 1
     return report(a.top, r)
 
 

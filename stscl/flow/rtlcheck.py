@@ -212,6 +212,12 @@ def main(argv: list[str]) -> int:
                     help=f"probability a reset is asserted in a vector after the first (default {vec.RESET_P})")
     ap.add_argument("--vectors", type=Path, metavar="FILE", help="a vector file (stscl/synth/vectors.py)")
     a = ap.parse_args(argv)
+    from stscl.tech import paths
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
+    for p in a.rtl:
+        if not p.is_file():
+            print(f"error: {a.top}: {p}: no such RTL file", file=sys.stderr)
+            return 2
     try:
         r = check(a.rtl, a.top, a.corner, a.n, a.seed, a.clock, reset=a.reset, reset_p=a.reset_p,
                   vector_file=a.vectors)

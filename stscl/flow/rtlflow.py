@@ -50,6 +50,9 @@ def main(argv: list[str]) -> int:
                     help="the timing verdict alone after ORFS (no Magic, LVS or antenna check)")
     ap.add_argument("--allow-latch", action="store_true", help="keep the latches left after optimisation")
     a = ap.parse_args(argv)
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
+    if not a.rtl.is_file():
+        raise FileNotFoundError(f"{a.rtl}: no such RTL file")  # one line, exit 2 (stscl/__init__.py)
     try:
         rtl_to_checked_block(a.rtl, a.top, a.vectors, a.check, a.allow_latch, a.timing_only)
     except (SynthError, FlowError, fanout.FanoutError, libview.SynthViewError) as e:

@@ -93,6 +93,8 @@ def main_big(argv: list[str]) -> int:
 
 
 def main(argv: list[str]) -> int:
+    from stscl.tech import paths
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
     if argv and argv[0] == "big":
         return main_big(argv)
     b = blk.wake_block()

@@ -181,6 +181,11 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--cluster", type=int, default=synth.CLUSTER, help="cells per bias cell")
     ap.add_argument("--allow-latch", action="store_true")
     a = ap.parse_args(argv)
+    from stscl.tech import paths
+    paths.pdk_root()  # the kit first, before any work or write (KitError: one line, exit 2)
+    for p in a.rtl:
+        if not p.is_file():
+            raise FileNotFoundError(f"{p}: no such RTL file")  # one line, exit 2 (stscl/__init__.py)
     try:
         synthesise_placed(a.rtl, a.top, a.out, a.util, cluster=a.cluster, allow_latch=a.allow_latch)
     except (SynthError, FlowError, fanout.FanoutError, libview.SynthViewError) as e:

@@ -1,7 +1,12 @@
 """OpenSTA on the stscl Liberty files: read, link a small structural block,
 report the worst path.
 
-    python -m stscl.flow.sta [netlist.v top]     (default: tests/cases/sta_block.v)
+    python -m stscl.flow.sta [netlist.v top] [--lib LIB]   (default: tests/cases/sta_block.v, every
+                                                            corner's committed Liberty)
+
+A Liberty file is read by :func:`check_liberty` before OpenSTA sees it (OpenSTA reads some
+broken files without a word): a file cut short or garbled, a missing netlist or Liberty, no
+``sta`` on PATH: one ``error:`` line naming it, exit status 2.
 
 How the differential pins are modelled (see the Liberty header): OpenSTA
 ignores ``complementary_pin``, so both rails are explicit outputs: X_P has
@@ -20,6 +25,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from stscl import InputError
 from stscl.tech import paths
 from stscl.characterize.arcs import REF_LOAD_PF, REF_SLEW_NS
 from stscl.characterize.liberty import lib_path
@@ -28,6 +34,66 @@ from stscl.tech.oppoint import CORNERS
 from stscl.tech.paths import ROOT
 BLOCK = paths.CASES / "sta_block.v"
 _WARN = re.compile(r"^\s*(warning|error)\b.*$", re.I | re.M)
+
+
+class LibertyError(InputError):
+    """A Liberty file that cannot be read: cut short or garbled."""
+
+
+def check_liberty(lib: Path) -> None:
+    """The Liberty grammar, strictly: ``name : value ;`` and ``name ( args ) { ... }`` or
+    ``name ( args ) ;`` (the ``;`` may be left out), one ``library`` group, nothing after it.
+    LibertyError naming the file and line of the first statement that breaks it."""
+    from stscl.characterize.libparse import _TOKEN
+
+    text = Path(lib).read_text(errors="replace")
+    toks = [(m.group(0), m.start()) for m in _TOKEN.finditer(text)
+            if not m.group(0).startswith("/*") and m.group(0) != "\\\n"]
+
+    def fail(k: int, what: str):
+        at = toks[k][1] if k < len(toks) else len(text)
+        raise LibertyError(f"{lib}: line {text.count(chr(10), 0, at) + 1}: {what}")
+    k, depth, groups = 0, [], 0
+    while k < len(toks):
+        t = toks[k][0]
+        if t == "}":
+            if not depth:
+                fail(k, "'}' closes no group")
+            depth.pop()
+            k += 1
+            continue
+        if t in "{}();:,\"" or t.startswith('"'):
+            fail(k, f"{t!r} where a name should be")
+        if not depth and groups:
+            fail(k, f"{t!r} after the library group")
+        nxt = toks[k + 1][0] if k + 1 < len(toks) else None
+        if nxt == ":":
+            j = k + 2
+            while j < len(toks) and toks[j][0] not in (";", "{", "}", ":"):
+                j += 1
+            if j >= len(toks) or toks[j][0] != ";" or j == k + 2:
+                fail(k, f"attribute {t} not ended by a value and ';'")
+            k = j + 1
+        elif nxt == "(":
+            j = k + 2
+            while j < len(toks) and toks[j][0] not in (")", "(", "{", "}", ";", ":"):
+                j += 1
+            if j >= len(toks) or toks[j][0] != ")":
+                fail(k, f"{t} ( ... not closed by ')'")
+            if j + 1 < len(toks) and toks[j + 1][0] == "{":
+                if not depth and t != "library":
+                    fail(k, f"group {t} outside the library group")
+                groups += not depth
+                depth.append(t)
+                k = j + 2
+            else:
+                k = j + 2 if j + 1 < len(toks) and toks[j + 1][0] == ";" else j + 1
+        else:
+            fail(k, f"{t!r} is neither an attribute nor a group")
+    if depth:
+        fail(len(toks), f"the file ends inside group {depth[-1]} (cut short?)")
+    if not groups:
+        fail(len(toks), "no library group")
 
 
 @dataclass
@@ -85,10 +151,14 @@ exit
 def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | None = None,
         slew_ns: float = REF_SLEW_NS, load_pf: float = REF_LOAD_PF, make_script=script) -> StaResult:
     if shutil.which("sta") is None:
-        raise RuntimeError("OpenSTA (sta) not on PATH")
+        from stscl.verify.tools import MissingTool
+        raise MissingTool("tool 'sta' (OpenSTA) is not on PATH")
     lib = lib or lib_path(corner)
     if not Path(lib).is_file():
         raise FileNotFoundError(f"{lib} missing: run `make views`")
+    if not Path(netlist).is_file():
+        raise FileNotFoundError(f"{netlist}: no such netlist")
+    check_liberty(lib)
     with tempfile.TemporaryDirectory(prefix="stscl_sta_") as td:
         tcl = Path(td) / "run.tcl"
         tcl.write_text(make_script(Path(lib), Path(netlist), top, slew_ns, load_pf))
@@ -108,10 +178,18 @@ def run(corner: str, netlist: Path = BLOCK, top: str = "sta_block", lib: Path | 
 
 
 def main(argv: list[str]) -> int:
+    libs = {}
+    if "--lib" in argv:  # one given Liberty instead of every corner's
+        i = argv.index("--lib")
+        if i + 1 >= len(argv):
+            raise InputError("usage: python -m stscl.flow.sta [netlist.v top] [--lib LIB]")
+        libs = {Path(argv[i + 1]).name: Path(argv[i + 1])}
+        argv = argv[:i] + argv[i + 2:]
     netlist, top = (Path(argv[0]), argv[1]) if len(argv) >= 2 else (BLOCK, "sta_block")
+    paths.pdk_root()  # the project's tools run with the kit (stscl/tech/paths.py): KitError, one line, exit 2
     rc = 0
-    for corner in CORNERS:
-        r = run(corner, netlist, top)
+    for corner in libs or CORNERS:
+        r = run(corner, netlist, top, lib=libs.get(corner))
         print(f"== {corner}: worst arrival {r.arrival:.3f} ns; warnings: {len(r.warnings)}")
         for w in r.warnings:
             print("   " + w)

@@ -435,6 +435,9 @@ def write(m: dict | None = None) -> str:
 
 def main(argv: list[str]) -> int:
     cmd = argv[0] if argv else "all"
+    if cmd not in ("measure", "write", "all", "drives", "seq"):
+        print("usage: python -m stscl.macros.datasheet [measure | write | all | drives | seq]", file=sys.stderr)
+        return 2
     if cmd == "drives":  # the drive comparison alone (2 workers), printed
         print("\n".join(drive_section(measure_drives())))
         return 0

@@ -210,6 +210,8 @@ def main(argv: list[str]) -> int:
                     help=f"probability a reset is asserted in a vector after the first (default {vec.RESET_P})")
     ap.add_argument("--vectors", type=Path, metavar="FILE", help="a vector file (stscl/synth/vectors.py)")
     a = ap.parse_args(argv)
+    from stscl.tech import paths
+    paths.pdk_root()  # the project's tools run with the kit (stscl/tech/paths.py): KitError, one line, exit 2
     from stscl.flow.blocktiming import clock_port
     from stscl.flow.views import FlowError
     net = a.netlist or OUT / a.top / f"{a.top}.v"

@@ -278,12 +278,13 @@ def main(argv: list[str] | None = None) -> int:
                     "build/platform/stscl_cells.lef when present")
     ap.add_argument("--build", type=Path, default=paths.BUILD, help="folder of the built cells (build/)")
     args = ap.parse_args(argv)
+    paths.pdk_root()  # the kit first (the tech file's types): KitError, one line on stderr, exit 2
     rc = 0
     for lef in args.lef or [f for i, f in enumerate(LEFS) if i == 0 or f.is_file()]:
         try:
             res = check_lef(lef, args.build)
         except (AntennaError, paths.KitError) as e:
-            print("\n".join(f"error: {m}" for m in getattr(e, "errors", [str(e)])))
+            print("\n".join(f"error: {m}" for m in getattr(e, "errors", [str(e)])), file=sys.stderr, flush=True)
             rc = 2
             continue
         probs = [m for pins in res.values() for r in pins.values() for m in r.problems]

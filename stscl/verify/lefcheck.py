@@ -1,7 +1,32 @@
 """LEF-vs-layout check: every LEF pin rectangle must lie on the cell's own
-shape of that pin (the li1/met1 polygon that carries the pin's label in the GDS).
+shape of that pin (the li1/met1 polygon that carries the pin's label in the GDS), and the LEF
+holds the macros it should, readable.
 
-    python -m stscl.verify.lefcheck LEF GDS_DIR     (prints one line per problem)
+    python -m stscl.verify.lefcheck LEF GDS_DIR [CELL ...]    (one line per problem)
+
+The cells the LEF must hold: the CELLs given; else, for a library LEF (views/lef/*.lef,
+build/library/*.lef, as :mod:`stscl.views.library` writes and installs it, or a file named
+stscl.lef anywhere), the library's cells (``stscl.build.LAYOUT_CELLS``); else, for a cell's own
+LEF (build/<cell>/<cell>.lef), that cell; else every MACRO the file holds (nothing is then
+missing or unexpected).  Each cell's GDS is GDS_DIR/<cell>/<cell>.gds.
+
+Findings (one line each, naming the cell where there is one and the file; exit status 1):
+
+* a statement of a MACRO, PIN, PORT or OBS section this reader cannot read (:func:`read_lef`):
+  a RECT that is not ``RECT x1 y1 x2 y2 ;`` with four numbers and x1 < x2, y1 < y2; a geometry
+  statement other than LAYER and RECT (POLYGON, PATH, VIA, WIDTH, ...: the check could not
+  verify their shapes, so they are refused rather than skipped); a shape before any LAYER; a
+  line of a MACRO or PIN section that is neither a section nor a ``... ;`` statement; an END
+  that closes nothing or the wrong name; a file that ends inside a section or without
+  END LIBRARY (cut short).  Magic writes one statement a line; this reader reads them so;
+* an expected cell with no MACRO in the file, a MACRO that is not an expected cell, a file
+  with no MACRO at all (one line, not one per cell);
+* a MACRO with no PIN; a pin with no RECT; a pin other than the body pins VNB / VPB with no
+  RECT on li1 or met1 (the layers a router reaches it on; the body pins are wells: pwell/nwell);
+* a li1/met1 pin rectangle that is not on the drawn shape of its own net (:func:`check_macro`).
+
+A missing LEF or a missing GDS of a cell to check is an input error, found before any GDS is
+read: one ``error:`` line naming the cell and the file, exit status 2.
 """
 from __future__ import annotations
 
@@ -9,32 +34,136 @@ import re
 import sys
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.tech.rules import r
 
 # GDS (drawing, label) layers of the pin layers (sky130 layer map)
 PIN_LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5))}
+LIBRARY_LEF = "stscl.lef"  # the library LEF's name, wherever it is (a copy is checked as one)
+BODY_PINS = ("VNB", "VPB")  # reached through the wells, not on li1/met1
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_RECT = re.compile(rf"RECT\s+({_NUM})\s+({_NUM})\s+({_NUM})\s+({_NUM})\s*;$")
+_GEOMETRY = ("POLYGON", "PATH", "VIA", "WIDTH", "MASK", "ITERATE", "SPACING", "DESIGNRULEWIDTH")
 
 
-def parse_lef(text: str) -> dict[str, dict[str, list[tuple[str, tuple[float, ...]]]]]:
-    """{macro: {pin: [(layer, (x1, y1, x2, y2)), ...]}} from a LEF text."""
+class LefError(Exception):
+    """A LEF this reader cannot read; ``problems`` holds one line per statement."""
+
+    def __init__(self, problems: list[str]):
+        super().__init__(problems[0] if len(problems) == 1 else f"{problems[0]} (and {len(problems) - 1} more)")
+        self.problems = problems
+
+
+def read_lef(text: str, source: str = "LEF") -> tuple[dict, list[str], set]:
+    """({macro: {pin: [(layer, (x1, y1, x2, y2)), ...]}}, problems, {(macro, pin) with a
+    problem}) of a LEF text: every statement of a MACRO, PIN, PORT or OBS section is read or is
+    a problem naming ``source``, the line and the macro (see the module's findings).  A macro is
+    returned once its END is read; a pin with a statement that could not be read keeps the
+    shapes that could."""
     out: dict = {}
-    macro = pin = layer = None
-    for raw in text.splitlines():
-        line = raw.strip()
-        if m := re.match(r"MACRO\s+(\S+)", line):
-            macro, pin = m.group(1), None
-            out[macro] = {}
-        elif macro and (m := re.match(r"PIN\s+(\S+)", line)):
-            pin = m.group(1)
-            out[macro][pin] = []
-        elif macro and pin and (m := re.match(r"LAYER\s+(\S+)\s*;", line)):
-            layer = m.group(1)
-        elif macro and pin and (m := re.match(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", line)):
-            out[macro][pin].append((layer, tuple(float(v) for v in m.groups())))
-        elif pin and re.match(rf"END\s+{re.escape(pin)}\b", line):
-            pin = None
-        elif macro and re.match(rf"END\s+{re.escape(macro)}\b", line):
-            macro = pin = None
+    probs: list[str] = []
+    broken: set = set()
+    macro = pin = layer = None  # the open MACRO and PIN
+    body: dict = {}
+    geo = None  # "PORT" / "OBS" while one is open
+    ended = False
+
+    def bad(n: int, what: str) -> None:
+        probs.append(f"{macro + ': ' if macro else ''}{source}:{n}: {what}")
+        broken.add((macro, pin))
+
+    lines = text.splitlines()
+    for n, raw in enumerate(lines, 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        word = line.split()[0]
+        if macro is None:  # the library header: only MACRO and END LIBRARY matter here
+            if word == "MACRO":
+                if m := re.fullmatch(r"MACRO\s+(\S+)", line):
+                    macro, body, pin, geo, layer = m.group(1), {}, None, None, None
+                else:
+                    bad(n, f"cannot read {line!r}")
+            elif line == "END LIBRARY":
+                ended = True
+            continue
+        if geo is not None:  # inside PORT or OBS: LAYER and RECT only, until END
+            if line == "END":
+                geo = None
+            elif m := re.fullmatch(r"LAYER\s+(\S+)\s*;", line):
+                layer = m.group(1)
+            elif word == "RECT":
+                m = _RECT.fullmatch(line)
+                if not m:
+                    bad(n, f"{'pin ' + pin if geo == 'PORT' else 'OBS'}: cannot read {line!r} "
+                           f"(want RECT x1 y1 x2 y2 ;)")
+                elif layer is None:
+                    bad(n, f"{'pin ' + pin if geo == 'PORT' else 'OBS'}: {line!r} before any LAYER")
+                else:
+                    x1, y1, x2, y2 = (float(v) for v in m.groups())
+                    if not (x1 < x2 and y1 < y2):
+                        bad(n, f"{'pin ' + pin if geo == 'PORT' else 'OBS'}: {line!r} has no area")
+                    elif geo == "PORT":
+                        body[pin].append((layer, (x1, y1, x2, y2)))
+            else:
+                what = "a geometry statement this check does not read" if word in _GEOMETRY else "cannot read"
+                bad(n, f"{'pin ' + pin if geo == 'PORT' else 'OBS'}: {what}: {line!r}")
+            continue
+        if line in ("PORT", "OBS"):
+            if (line == "PORT") != (pin is not None):
+                bad(n, f"{line} {'outside a PIN' if line == 'PORT' else 'inside PIN ' + pin}")
+            geo, layer = line, None
+        elif word == "PIN":
+            if pin is not None or not (m := re.fullmatch(r"PIN\s+(\S+)", line)):
+                bad(n, f"cannot read {line!r}" + (f" (PIN {pin} not ended)" if pin else ""))
+            else:
+                pin = m.group(1)
+                body[pin] = []
+        elif word == "END":
+            name = line[3:].strip()
+            if pin is not None and name == pin:
+                pin = None
+            elif pin is None and name == macro:
+                out[macro] = body
+                macro = None
+            else:
+                bad(n, f"{line!r} does not close {'PIN ' + pin if pin else 'MACRO ' + macro}")
+        elif word == "MACRO":
+            bad(n, f"{line!r} inside MACRO {macro} (END {macro} missing)")
+        elif not line.endswith(";"):
+            bad(n, f"cannot read {line!r} (not a ... ; statement)")
+    if macro is not None:
+        where = f"PIN {pin} of " if pin else ""
+        bad(len(lines), f"the file ends inside {where}MACRO {macro} (cut short?)")
+    elif out and not ended:
+        probs.append(f"{source}:{len(lines)}: no END LIBRARY (cut short?)")
+    return out, probs, broken
+
+
+def parse_lef(text: str, source: str = "LEF") -> dict[str, dict[str, list[tuple[str, tuple[float, ...]]]]]:
+    """{macro: {pin: [(layer, (x1, y1, x2, y2)), ...]}} from a LEF text; LefError when a
+    statement cannot be read (:func:`read_lef`)."""
+    out, probs, _ = read_lef(text, source)
+    if probs:
+        raise LefError(probs)
+    return out
+
+
+def pin_problems(name: str, pins: dict, source: str = "LEF", broken=()) -> list[str]:
+    """A macro with no PIN, a pin with no RECT, a pin (not a body pin) with no li1/met1 RECT;
+    not for the pins in ``broken`` ({(macro, pin)}: a statement of theirs was unreadable,
+    already one line)."""
+    if not pins:
+        return [f"{name}: MACRO {name} has no PIN in {source}"]
+    out = []
+    for pin, rects in pins.items():
+        if (name, pin) in broken:
+            continue
+        if not rects:
+            out.append(f"{name}: pin {pin} has no RECT in {source}")
+        elif pin not in BODY_PINS and not any(layer in PIN_LAYERS for layer, _ in rects):
+            out.append(f"{name}: pin {pin} has no RECT on li1 or met1 in {source}")
     return out
 
 
@@ -86,12 +215,55 @@ def check_macro(name: str, pins: dict, gds: Path) -> list[str]:
     return problems
 
 
-def check(lef: Path, gds_for) -> list[str]:
-    """gds_for(macro) -> Path of that cell's GDS."""
-    problems = []
-    for macro, pins in parse_lef(Path(lef).read_text()).items():
-        problems += check_macro(macro, pins, gds_for(macro))
-    return problems
+def expected_cells(lef: Path) -> list[str] | None:
+    """The cells a LEF must hold (see the module's text); None: whatever it holds."""
+    from stscl import build  # here: build imports the layout generators, which import this module
+
+    lef = Path(lef).resolve()
+    if lef.parent in (paths.LEF_DIR.resolve(), (build.BUILD / "library").resolve()) or lef.name == LIBRARY_LEF:
+        return list(build.LAYOUT_CELLS)
+    return [lef.stem] if lef.stem in build.LAYOUT_CELLS else None
+
+
+def check(lef: Path, gds_for, expect: list[str] | None = None) -> list[str]:
+    """One line per finding of ``lef`` (see the module's text); gds_for(macro) -> Path of that
+    cell's GDS; ``expect``: the cells the LEF must hold (None: whatever it holds).  A missing
+    LEF or GDS raises FileNotFoundError naming it, before any GDS is read."""
+    lef = Path(lef)
+    if not lef.is_file():
+        raise FileNotFoundError(f"no LEF {lef}")
+    macros, probs, broken = read_lef(lef.read_text(), str(lef))
+    if not macros and not probs:
+        return [f"{lef}: no MACRO in it (empty or not a LEF)"]
+    if expect is not None:
+        probs += [f"{c}: no MACRO {c} in {lef}" for c in expect if c not in macros]
+        probs += [f"{m}: MACRO {m} in {lef} is not one of the {len(expect)} cells it should hold"
+                  for m in macros if m not in expect]
+    todo = [m for m in macros if expect is None or m in expect]
+    for m in todo:
+        if not Path(gds_for(m)).is_file():
+            raise FileNotFoundError(f"{m}: no GDS {gds_for(m)} for MACRO {m} of {lef}")
+    for m in todo:
+        probs += pin_problems(m, macros[m], str(lef), broken)
+        probs += check_macro(m, macros[m], Path(gds_for(m)))
+    return probs
+
+
+def main(argv: list[str]) -> int:
+    from stscl import InputError, build
+
+    if len(argv) < 2:
+        raise InputError("usage: python -m stscl.verify.lefcheck LEF GDS_DIR [CELL ...]")
+    lef, gdir = Path(argv[0]), Path(argv[1])
+    expect = [build.known(c) for c in argv[2:]] or expected_cells(lef)
+    paths.pdk_root()  # the project's tools run with the kit (stscl/tech/paths.py)
+    if not lef.is_file():
+        raise FileNotFoundError(f"no LEF {lef}")
+    if not gdir.is_dir():
+        raise FileNotFoundError(f"no GDS folder {gdir}")
+    probs = check(lef, lambda m: gdir / m / f"{m}.gds", expect)
+    print("\n".join(probs) or f"{lef}: {len(expect) if expect else 'its'} macros read, LEF pins all on their shapes")
+    return 1 if probs else 0
 
 
 # ---------------------------------------------------------------------------
@@ -198,7 +370,4 @@ def escape_problems(lef_text: str, power=("VPWR", "VGND", "VNB", "VPB")) -> list
 
 
 if __name__ == "__main__":
-    lef, gdir = Path(sys.argv[1]), Path(sys.argv[2])
-    probs = check(lef, lambda m: gdir / m / f"{m}.gds")
-    print("\n".join(probs) or "LEF pins all on their shapes")
-    sys.exit(1 if probs else 0)
+    sys.exit(main(sys.argv[1:]))

@@ -69,7 +69,10 @@ def magic(script: str, cwd: Path, name: str, what: str) -> str:
 # what Magic prints, and goes on, when a layout it reads holds something it cannot use: the
 # cell would then be checked without it (a layer it does not know is left out of DRC and of
 # every view), so any of these fails the run
-_MAGIC_READ_BAD = re.compile(r"Unrecognized layer|couldn't be read|could not be read|Error while reading", re.I)
+# ("Creating new cell": a cell loaded by name whose .mag is not there is made empty, and an empty
+# cell passes DRC)
+_MAGIC_READ_BAD = re.compile(r"Unrecognized layer|couldn't be read|could not be read|Error while reading|"
+                             r"Creating new cell", re.I)
 
 
 def read_problems(out: str, cwd: Path) -> list[str]:
@@ -83,7 +86,9 @@ def read_problems(out: str, cwd: Path) -> list[str]:
             last = str(Path(cwd) / f"{m.group(1)}.mag") if where == "current working directory" \
                 else f"{where.rstrip('/')}/{m.group(1)}.mag"
         elif _MAGIC_READ_BAD.search(line):
-            found.append(f"Magic could not read all of {last or 'the layout'}: {line.strip()}")
+            m = re.search(r"[Cc]ell (\S+) (?:couldn't|could not) be read", line)
+            file = str(Path(cwd) / f"{m.group(1)}.mag") if m else last or "the layout"
+            found.append(f"Magic could not read all of {file}: {line.strip()}")
     return found
 
 
@@ -195,6 +200,15 @@ def parse_magic_drc(out: str, what: str = "Magic DRC", log: Path | str = "") -> 
     return DrcResult(int(m.group(1)), rules, tuple(marks))
 
 
+def has_shapes(gds: Path, top: str) -> bool:
+    """Whether cell ``top`` of ``gds`` (with its children) holds any shape."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    return c is not None and not c.dbbox().empty()
+
+
 KLAYOUT_END = re.compile(r"^\s*release \S+\s*$", re.M)  # sky130A_mr.drc's last logger line
 
 
@@ -209,6 +223,8 @@ def klayout_drc(gds: Path, top: str, cwd: Path, what: str) -> DrcResult:
                "-rd", "thr=2"], Path(cwd), log, what)
     if not report.exists():
         raise ToolError(f"{what}: KLayout wrote no report {report}")
+    if not has_shapes(gds, top):
+        raise ToolError(f"{what}: {top} in {gds} holds no shape: nothing to check, no verdict")
     if not KLAYOUT_END.search(out):  # the deck's last line: every rule section ran
         raise ToolError(f"{what}: the deck's closing line ('release ...') is not in {log}: cut short, no verdict")
     return read_lyrdb(report, what)

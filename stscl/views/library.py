@@ -173,6 +173,11 @@ def array_failures(arr: dict) -> list[str]:
 def main(argv: list[str]) -> int:
     names = build.LAYOUT_CELLS
     build.need_tools()
+    for n in names:  # every view the run reads, before Magic starts: a missing one is one line, exit 2
+        for what, f in (("GDS", f"{n}.gds"), ("LEF", f"{n}.lef"), ("Magic view", f"{n}.mag"),
+                        ("build result", "result.json"), ("extracted netlist", f"{n}_lvs.spice")):
+            if not (build.BUILD / n / f).is_file():
+                raise FileNotFoundError(f"{n}: no {what} {build.BUILD / n / f}: build the cell first (make)")
     try:
         atomic_write(NEW_LEF, merged_lef(names))
         print(f"library: wrote {NEW_LEF.relative_to(ROOT)} ({len(names)} macros)", flush=True)

@@ -266,6 +266,7 @@ def write(out_dir: Path | None = None) -> list[Path]:
 
 
 def main(argv: list[str]) -> int:
+    paths.pdk_root()  # the project's tools run with the kit (stscl/tech/paths.py): KitError, one line, exit 2
     for p in write(Path(argv[0]) if argv else None):
         print(p)
     return 0

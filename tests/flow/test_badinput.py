@@ -93,7 +93,7 @@ def _passes(**kw):
 
 def test_missing_sdc_refused_previous_run_kept(probe):
     rc, out, err = _orfs(probe, "--sdc", "/nonexistent.sdc")
-    line = _refused(probe, rc, err, f"error: {TOP}:", "SDC", "/nonexistent.sdc", "no such file")
+    line = _refused(probe, rc, err, f"error: {TOP}:", "SDC", "/nonexistent.sdc", "no such file", status=2)
     assert line.startswith(f"error: {TOP}: ")
     sdc = probe.tmp / "good.sdc"
     sdc.write_text("create_clock -name vclk -period 100\n")
@@ -140,7 +140,7 @@ def test_empty_sdc_refused(probe, body):
 
 def test_sdc_that_is_a_folder_refused(probe):
     rc, out, err = _orfs(probe, "--sdc", probe.tmp)
-    _refused(probe, rc, err, "SDC", str(probe.tmp), "not a file")
+    _refused(probe, rc, err, "SDC", str(probe.tmp), "not a file", status=2)
     (probe.tmp / "c.sdc").write_text("set_load 0.005 [all_outputs]\n")
     assert _passes(sdc=probe.tmp / "c.sdc") == NETLIST
 
@@ -200,16 +200,16 @@ def test_clock_on_an_input_port_passes(probe):
 
 def test_flow_home_not_orfs_refused(probe):
     rc, out, err = _orfs(probe, env={**probe.env, "FLOW_HOME": str(probe.tmp / "nowhere")})
-    _refused(probe, rc, err, "FLOW_HOME", str(probe.tmp / "nowhere"))
+    _refused(probe, rc, err, "FLOW_HOME", str(probe.tmp / "nowhere"), status=2)
     assert _passes() == NETLIST  # the probe's FLOW_HOME: a folder with a Makefile
 
 
 def test_missing_netlist_refused(probe):
     NETLIST.unlink()
     rc, out, err = _orfs(probe)
-    _refused(probe, rc, err, "netlist", f"{TOP}.v", "missing", "make synth")
+    _refused(probe, rc, err, "netlist", f"{TOP}.v", "missing", "make synth", status=2)
     rc, out, err = _orfs(probe, "--netlist", probe.tmp / "none.v")
-    _refused(probe, rc, err, "netlist", str(probe.tmp / "none.v"), "missing")
+    _refused(probe, rc, err, "netlist", str(probe.tmp / "none.v"), "missing", status=2)
     NETLIST.write_text((CASES / "sta_block.v").read_text().replace("module sta_block", f"module {TOP}"))
     assert _passes() == NETLIST and _passes(netlist=NETLIST) == NETLIST
 

@@ -169,7 +169,7 @@ def test_removed_line_stops_the_check(committed, tmp_path, cell, pin, key, capsy
     assert len(e.value.errors) == 1, e.value.errors
     assert e.value.errors[0].startswith(f"{bad}: {cell}: pin {pin}: no {key} line")
     assert A.main([str(bad)]) == 2
-    assert f"{cell}: pin {pin}: no {key} line" in capsys.readouterr().out
+    assert f"{cell}: pin {pin}: no {key} line" in capsys.readouterr().err
 
 
 def test_garbled_number_names_the_file(committed, tmp_path):
@@ -179,7 +179,7 @@ def test_garbled_number_names_the_file(committed, tmp_path):
     assert "0.14y000" in str(e.value)
     p = _cli(bad)
     assert p.returncode == 2, p.stdout + p.stderr
-    assert p.stdout.startswith(f"error: {bad}:") and "ANTENNAGATEAREA 0.14y000" in p.stdout
+    assert p.stderr.startswith(f"error: {bad}:") and "ANTENNAGATEAREA 0.14y000" in p.stderr
 
 
 def test_missing_lef_exit_2(tmp_path):
@@ -202,7 +202,7 @@ def test_missing_extraction_is_one_error_naming_the_cell(committed, tmp_path, ca
         A.check_lef(LEF, d)
     assert e.value.errors == [f"{LEF}: scl_mux2: no extraction {d}/scl_mux2/scl_mux2.ext (the cell is not built)"]
     assert A.main(["--build", str(d), str(LEF)]) == 2
-    out = capsys.readouterr().out.splitlines()
+    out = capsys.readouterr().err.splitlines()
     assert len(out) == 1 and "scl_mux2" in out[0], out
 
 

@@ -212,6 +212,10 @@ def test_klayout_log_without_the_decks_last_line_fails(monkeypatch, tmp_path, lo
         (tmp_path / "t.lyrdb").write_text(_LYRDB)
         return "DRC section\n" + log_end
 
+    import klayout.db as db
+    ly = db.Layout()
+    ly.create_cell("t").shapes(ly.layer(67, 20)).insert(db.Box(0, 0, 170, 170))
+    ly.write(str(tmp_path / "t.gds"))
     monkeypatch.setattr(tools, "run", fake_run)
     monkeypatch.setattr(tools, "tool", lambda n: n)
     if ok:
@@ -232,3 +236,28 @@ def test_where_names_the_instance_of_each_marker():
     assert context.where(marks, "top", places) == {
         "scl_a at (0.000, 0.000) R0": 1, "scl_b at (1.000, 0.000) MY": 2, "scl_b at (2.000, 0.000) MX": 1,
         "top (between instances) at (9.000, 9.000)": 1}
+
+
+def test_klayout_drc_of_an_empty_cell_fails(tmp_path):
+    """A GDS whose top cell holds no shape: the kit deck finds 0 errors in it; that is no verdict."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.create_cell("scl_x")
+    ly.write(str(tmp_path / "e.gds"))
+    with pytest.raises(tools.ToolError, match=r"scl_x: KLayout DRC: scl_x in .*e.gds holds no shape"):
+        tools.klayout_drc(tmp_path / "e.gds", "scl_x", tmp_path, "scl_x: KLayout DRC")
+
+
+@pytest.mark.parametrize("cell", ["scl_buf", "nosuch"])
+def test_magic_reading_a_missing_cell_fails(tmp_path, cell):
+    """Magic makes an empty cell when the .mag of a cell it loads is missing (and an empty cell
+    passes DRC): the run fails naming the file; the cell that is there loads clean."""
+    from stscl import build
+    from stscl.layout.mag import write_mag
+    write_mag(build.generate("scl_buf"), tmp_path / "scl_buf.mag")
+    script = f"load {cell}\nputs MAGIC_DONE"
+    if cell == "scl_buf":
+        assert "MAGIC_DONE" in tools.magic(script, tmp_path, "t", "scl_x: Magic")
+    else:
+        with pytest.raises(tools.ToolError, match=r"scl_x: Magic: Magic could not read all of .*/nosuch.mag: "):
+            tools.magic(script, tmp_path, "t", "scl_x: Magic")

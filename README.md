@@ -564,7 +564,7 @@ stscl/
   build.py      python -m stscl.build [CELL...]: the one pipeline for cells, macros and damaged copies:
                 .mag -> Magic views -> Magic DRC (taps, array) -> KLayout DRC -> netgen LVS; fails loudly
   verify/       tools.py (Magic/KLayout/netgen drivers, the LVS verdict and port order), context.py
-                (tap and abutment arrangements), lefcheck.py, pinaccess.py, xorcheck.py (no kit copy),
+                (tap and abutment arrangements), lefcheck.py, pinaccess.py, xorcheck.py (no kit copy or near copy),
                 antennalef.py (the LEF's antenna areas against the extraction)
   characterize/ spice.py (ngspice runner), design.py (schematic benches -> reports/circuit.md),
                 netlists.py, arcs.py, power.py (internal energy, bias-pin capacitance), liberty.py,
@@ -594,7 +594,7 @@ platform/stscl/ the OpenROAD-flow-scripts platform (config.mk, tracks, taps, PDN
                 the antenna repair's antenna_open/close/drt.tcl)
 views/          committed LEF, Liberty (tt, ss) with its decks' ngspice work (lib/stscl_counts.json) and
                 Verilog; compared with the regenerated ones by the tests
-reports/        cells.md, circuit.md, block.md, datasheet.md (written by the tools), unmet.md (by hand)
+reports/        cells.md, circuit.md, block.md, datasheet.md (written by the tools), unmet.md (written, not generated)
 tests/          pytest by room; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/;
                 faults.py: the damage helpers of the fault tests (planted faults, damaged copies);
                 patches/: deliberate test bugs, each applied by its test to a copy of the package
@@ -784,6 +784,75 @@ as in the kit's files); the tests hold it to the same pins.  The fault tests
 copies: a W or L 1.01 % off on a pair device, the tail and a load (fails; 0.99 % matches), ports
 swapped in the `.subckt` line, and the request's three faults on every cell each applies to and
 in one instance of the routed block.
+
+## What the build and DRC check
+
+`python -m stscl.build` (`make`) builds each cell in `build/<cell>.tmp/`: Magic writes the views
+and extracts, Magic drc(full) runs between tap cells and in the abutment array, the kit's KLayout
+deck (`sky130A_mr.drc`) on the array's GDS, netgen LVS against the CDL.  The folder replaces
+`build/<cell>/` only when every check passed.  A run that failed — a check that found something,
+or a step that could not run — is kept as `build/<cell>.failed/` for its reports, and the last
+good `build/<cell>/` stays as it was; each failure is one line naming the cell, the check, the
+instances of the arrangement its markers lie in (e.g. `scl_buf at (1.840, 5.440) MX: 14`) and the
+report.  Before any work the build looks for the kit's files it reads (Magic's start-up and tech
+files, the KLayout deck, netgen's set-up, the hd GDS and tap cell) and the three tools: a missing
+one is one `error:` line naming it, exit status 2, and nothing under `build/` is touched.
+
+A check that cannot give a verdict fails, never passes:
+- Magic: a layout it reads with something it cannot use (a layer its tech file does not know,
+  a cell whose `.mag` is missing, which Magic would make empty) fails the run, naming the `.mag`
+  file; a DRC report without its total or its closing line (`DRC_END` with the same total) fails.
+- KLayout: a report that is not whole XML with its `items` section, an item without a rule or a
+  location, a log without the deck's last line (`release ...`), or a top cell that holds no shape
+  fails.
+- netgen: see "What LVS compares".
+- LEF (`python -m stscl.verify.lefcheck`): a line of a MACRO, PIN or OBS section it cannot read
+  (a RECT that is not four numbers, a POLYGON), a file cut short, a missing or unexpected macro
+  (the library LEF must hold every cell) and a pin with no li1/met1 shape are findings naming the
+  cell, the file and the line.
+- The rule table (`stscl/tech/rules.py`) is checked when it is read: a value that is not a
+  positive whole number of nanometres on the 5 nm grid, or a rule a module asks for and the table
+  lacks, is one `error:` line naming the rule, exit status 2.  Every command line tool
+  (`python -m stscl.<tool>`) answers a missing file, tool or kit the same way: one `error:` line,
+  exit status 2, no traceback (`tests/tech/test_cli_errors.py` runs each with the kit unset and,
+  where it reads a file, with that file missing).
+
+**DRC at its limits** (`tests/verify/test_drc_limits.py`): for each rule family the generators
+draw at exactly its value, one cell is measured at the rule (KLayout on the built GDS: nothing at
+the rule value, the spot at the rule + 5 nm) and passes both checkers, and a copy damaged one grid
+step (5 nm) under the rule at that spot must fail Magic drc(full) naming that rule and the kit
+deck reporting it, and no other rule:
+
+| family | cell | spot | damaged copy: Magic | damaged copy: kit deck |
+| --- | --- | --- | --- | --- |
+| li.3 | scl_buf | input pin strip beside its contact stub | (li.3) | li.3 |
+| met1.2 | scl_dffr | met1 pad below the next track's bar | (met1.2) | m1.2 |
+| licon.2 | scl_buf | a load island's n-tap contact below its drain contact | (licon.2) | licon.2 |
+| difftap.3 | scl_and2 | end contact columns of two pair strips | (diff/tap.3) | difftap.3 |
+| nwell.2a | scl_buf | the two load islands of a core | (nwell.2a) | nwell.2a |
+| poly.2 | scl2cmos | gate plate beside the next poly | (poly.2) | poly.2 |
+| met1.4 | scl_buf | a landing pad's met1 around its mcon | (met1.4) | 791_m1.4 |
+| li.1 | scl_buf | a li1 stub of the cell router | (li.1) | li.1 |
+| met1.1 | scl_buf | a met1 bar of the cell router | (met1.1) | m1.1 |
+| licon.8 | scl_buf | poly past an input's poly contact | (licon.8) | no marker: the deck has no licon.8 check (a row of reports/unmet.md) |
+| difftap.9 | scl_buf | a load island's n-well beside the tail's n-diffusion | (diff/tap.9) | no marker: the deck has no difftap.9 check (a row of reports/unmet.md) |
+
+(`pytest tests/verify/test_drc_limits.py`, 20 Dec, 2 failed as listed, 23 passed.)  The abutment
+array with one instance damaged (scl_buf's li.3 copy placed as `scl_buf_dmg`, at R0 and then at
+MX, the other two clean) fails both checkers, and each names that instance alone.
+
+**No copy of a kit cell** (`python -m stscl.verify.xorcheck [GDS ...]`, default every built
+cell): diffusion, poly, li1 and met1 of each project cell against every sky130_fd_sc_hd cell, in
+the orientations a placer makes (R0, MX, MY, R180), at the alignments that put each layer's
+bounding-box edges (and the cell's) on the kit cell's.  The measure is
+d = Σ area(ours XOR kit) / Σ (area ours + area kit) over the four layers at the best alignment
+(0: equal; 1: nothing in common); a cell with d ≤ 0.10 is reported as a copy or near copy.  A kit
+cell with a 5 nm sliver added (d = 0.00015), shifted by one grid step (whole: 0; li1 alone:
+0.0048), or with added area up to d = 0.0999 is reported; at d = 0.1000 it is not
+(`tests/verify/test_xorcheck.py`).  An empty GDS, one with shapes on other layers only, or a
+missing one fails.  Over the 32 cells the smallest d is 0.4355 (scl_buf_vpwr against
+lpflow_lsbuf_lh_isowell_4, R180).  Not covered: a project cell that holds a whole kit cell plus
+more than about 22 % more area scores above 0.10 and is not reported.
 
 ## Pins
 
