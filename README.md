@@ -826,18 +826,34 @@ deck reporting it, and no other rule:
 | family | cell | spot | damaged copy: Magic | damaged copy: kit deck |
 | --- | --- | --- | --- | --- |
 | li.3 | scl_buf | input pin strip beside its contact stub | (li.3) | li.3 |
+| li.1 | scl_buf | a li1 stub of the cell router | (li.1) | li.1 |
+| li.5 | scl_buf | a pair contact's li1 pad | (li.5) | li.5 |
+| met1.1 | scl_buf | a met1 bar of the cell router | (met1.1) | m1.1 |
 | met1.2 | scl_dffr | met1 pad below the next track's bar | (met1.2) | m1.2 |
+| met1.4 | scl_buf | a landing pad's met1 around its mcon | (met1.4) | 791_m1.4 |
+| met1.5 | scl_buf | a router bar's end past its mcon | (met1.5) | m1.5 |
+| met2.1, met2.2 | scl_dffr | a met2 strap; the gap between two | (met2.1), (met2.2) | m2.1, m2.2 |
 | licon.2 | scl_buf | a load island's n-tap contact below its drain contact | (licon.2) | licon.2 |
 | difftap.3 | scl_and2 | end contact columns of two pair strips | (diff/tap.3) | difftap.3 |
 | nwell.2a | scl_buf | the two load islands of a core | (nwell.2a) | nwell.2a |
+| poly.1a | scl_replica_bias | a poly bar along the mirror strip | (poly.1a) | poly.1a |
 | poly.2 | scl2cmos | gate plate beside the next poly | (poly.2) | poly.2 |
-| met1.4 | scl_buf | a landing pad's met1 around its mcon | (met1.4) | 791_m1.4 |
-| li.1 | scl_buf | a li1 stub of the cell router | (li.1) | li.1 |
-| met1.1 | scl_buf | a met1 bar of the cell router | (met1.1) | m1.1 |
-| licon.8 | scl_buf | poly past an input's poly contact | (licon.8) | no marker: the deck has no licon.8 check (a row of reports/unmet.md) |
-| difftap.9 | scl_buf | a load island's n-well beside the tail's n-diffusion | (diff/tap.9) | no marker: the deck has no difftap.9 check (a row of reports/unmet.md) |
+| poly.4, poly.8 | cmos2scl, scl_buf | poly 75 nm from diffusion; a tail's endcap | (poly.4), (poly.8) | no marker* |
+| licon.8, licon.8a, licon.9, licon.11, licon.14 | scl_buf, cmos2scl, scl_replica_bias | poly around and beside poly contacts, a source contact beside its gate | each its own rule | no marker* |
+| difftap.2, difftap.8, difftap.9, difftap.10 | scl_buf | a 420 nm tail FET; a load island's n-well past its source, tap and the tail's n-diffusion | each its own rule | no marker* |
 
-(`pytest tests/verify/test_drc_limits.py`, 20 Dec, 2 failed as listed, 23 passed.)  The abutment
+\* The kit deck holds no check of these rules (its `difftap.2` is a diffusion width inside
+`areaid:ce`): Magic alone reports them, and the build fails on Magic's report.  Each is a row of
+reports/unmet.md, which the test asks to remove when the deck reports it.  Measured above the
+rule (smallest margin over the 32 cells): licon.7 5 nm, licon.5a 20, licon.5b 25, difftap.4 25,
+poly.7 30, lvtn.2 40, ct.2 60, licon.5c 65, psdm.1 145; the test measures licon.5a, 5b, 5c, 7,
+ct.2, lvtn.2 and psdm.1 in the cell that holds the smallest margin and fails when an edit brings
+one of them to the rule there.  At the rule with no damaged case (reports/unmet.md):
+nsdm.1 (the hd implant band gap; Magic does not check it) and li.6 (li1 pads of exactly
+0.0561 µm², which no 5 nm damage shrinks without breaking li.1 or li.5).  The contact sizes are
+Magic's contact types, written as 170 nm squares whatever is drawn.
+(`pytest tests/verify/test_drc_limits.py`, 20 Dec, working tree after commit 971c329: 63 passed
+with tests/tech/test_unmet.py, 271 s on two cores.)  The abutment
 array with one instance damaged (scl_buf's li.3 copy placed as `scl_buf_dmg`, at R0 and then at
 MX, the other two clean) fails both checkers, and each names that instance alone.
 
@@ -850,8 +866,9 @@ d = Σ area(ours XOR kit) / Σ (area ours + area kit) over the four layers at th
 cell with a 5 nm sliver added (d = 0.00015), shifted by one grid step (whole: 0; li1 alone:
 0.0048), or with added area up to d = 0.0999 is reported; at d = 0.1000 it is not
 (`tests/verify/test_xorcheck.py`).  An empty GDS, one with shapes on other layers only, or a
-missing one fails.  Over the 32 cells the smallest d is 0.4355 (scl_buf_vpwr against
-lpflow_lsbuf_lh_isowell_4, R180).  Not covered: a project cell that holds a whole kit cell plus
+missing one fails.  Over the 32 cells the smallest d is 0.4356 (scl_buf_vpwr against
+lpflow_lsbuf_lh_isowell_4, R180; every cell between 0.4356 and 0.8860, `python -m
+stscl.verify.xorcheck` on the built cells, 20 Dec, xorcheck.py of commit 971c329, 38 s).  Not covered: a project cell that holds a whole kit cell plus
 more than about 22 % more area scores above 0.10 and is not reported.
 
 ## Pins

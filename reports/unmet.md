@@ -161,3 +161,13 @@ A row leaves the table only in the change that meets its figure, with the measur
 | CI run time on 2 cores | the project's 45 min and the request's 60 min (README, "CI run time and solver notes") | 2 h 06 min 36 s, 14091 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of ca21760 (20 Dec, taskset -c 0,1, HOME empty; the host slower that day: build stage 239 s against 107 s, the Liberty regeneration 3301 CPU s against 1459; lane A 6301 s, lane B 7311 s; over the hard limit of 120 min on this host). 76 min 04 s, 8689 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of 4fe3e90 (19 Dec, taskset -c 0,1, HOME empty, no other run of ours on the host; lane A 4019 s, lane B 4419 s, ORFS's gcd 1612 s). 63 min 34 s, 7296 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of 4cc27dc (18–19 Dec, taskset -c 0,1, HOME empty; two `make rtlcheck` runs of gcd, 3.2 GB each, on two other cores for the whole run). Lane A 3361 s, lane B 3652 s; the Liberty regeneration 3291 s (1459 CPU s), ORFS's gcd 1089 s, its planted run 1920 s in the background. Before: 64 min 36 s on ea3fccb (same load for 50 min), 49 min 41 s on 309ee8b (5674 CPU s, 1169 passed). The CI of the landing before this work passed in 1126 s on its own host | `.ci/run`, /usr/bin/time -v |
 | KLayout deck reports licon.8 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no licon.8 check (no category of that name in the deck). Magic drc(full) reports (licon.8) once and the build fails on it; the undamaged cell is at the rule (poly 50 nm past the input's poly contact) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
 | KLayout deck reports difftap.9 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no difftap.9 check (n-diffusion to n-well spacing). Magic drc(full) reports (diff/tap.9) 3 times and the build fails on it; the undamaged cell is at the rule (a load island's n-well 340 nm from the tail's n-diffusion) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports poly.4 5 nm under the rule (cmos2scl, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no poly.4 check (poly spacing to diffusion). Magic drc(full) reports (poly.4) and the build fails on it; the undamaged cell is at the rule (a poly bar 75 nm below the next diffusion) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports poly.8 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no poly.8 check (poly endcap past the transistor). Magic drc(full) reports (poly.8) and the build fails on it; the undamaged cell is at the rule (a tail transistor's poly endcap) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports licon.8a 5 nm under the rule (cmos2scl, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no licon.8a check (poly enclosure of a poly contact, one direction). Magic drc(full) reports (licon.8a) and the build fails on it; the undamaged cell is at the rule (a poly contact's pad, 80 nm on both sides in x) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports licon.9 5 nm under the rule (scl_replica_bias, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no licon.9 check (poly contact to p-diffusion). Magic drc(full) reports (licon.9 + psdm.5a) and the build fails on it; the undamaged cell is at the rule (a poly contact above the p strip) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports licon.11 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no licon.11 check (diffusion contact to gate). Magic drc(full) reports (licon.11) and the build fails on it; the undamaged cell is at the rule (a load's source contact beside its gate) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports licon.14 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no licon.14 check (poly contact to diffusion). Magic drc(full) reports (licon.14) and the build fails on it; the undamaged cell is at the rule (a pair strip under an input's poly contact) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports difftap.2 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no difftap.2 check (transistor width (the deck's category of that name checks diffusion width inside areaid:ce, 0.14 um)). Magic drc(full) reports (diff/tap.2) and the build fails on it; the undamaged cell is at the rule (a 420 nm tail transistor) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports difftap.8 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no difftap.8 check (n-well overlap of p-diffusion). Magic drc(full) reports (diff/tap.8) and the build fails on it; the undamaged cell is at the rule (a load island's n-well above its source) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| KLayout deck reports difftap.10 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no difftap.10 check (n-well overlap of n-tap). Magic drc(full) reports (diff/tap.10) and the build fails on it; the undamaged cell is at the rule (a load island's n-well below its n-tap) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
+| DRC at its limits: nsdm.1 and li.6, drawn at the rule, without a damaged case | for each rule family drawn at its value, a copy one grid step under the rule fails both checkers | nsdm.1 (380 nm, the hd implant band gap, y 1015..1395): Magic's tech file holds no nsdm.1 check, the kit deck does; no case built. li.6 (li1 area 0.0561 um^2, pads 170 x 330 nm in scl_tie, cmos2scl, scl2cmos, scl_dff, scl_dffr, scl_replica_bias): a pad 5 nm smaller breaks li.1 or li.5 too, so no copy fails li.6 alone; no case built | measured on the built GDS (KLayout), 20 Dec |
