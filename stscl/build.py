@@ -52,14 +52,11 @@ from stscl.verify.tools import (MAGIC_DRC_TCL, DrcResult, MissingTool, ToolError
 BUILD = paths.BUILD
 CDL = paths.CDL
 
+from stscl.layout import circuits as layout_circuits  # the bias cell's and the converters' generators
+
 STSCL_CELLS = list(celltable.CELLS)
-try:  # layouts of the non-STSCL cells (bias cell, converters), where a generator exists
-    from stscl.layout import circuits as layout_circuits
-    CIRCUIT_CELLS = [n for n in celltable.CIRCUITS if n in layout_circuits.GENERATORS]
-except ImportError:
-    layout_circuits = None
-    CIRCUIT_CELLS = []
-LAYOUT_CELLS = STSCL_CELLS + CIRCUIT_CELLS
+CIRCUIT_CELLS = list(celltable.CIRCUITS)
+LAYOUT_CELLS = list(celltable.LAYOUT_CELLS)
 TOOLS = ("magic", "klayout", "netgen")
 
 

@@ -312,6 +312,9 @@ CIRCUITS: dict[str, Circuit] = {
     )
 }
 
+# every cell the library lays out and builds: the STSCL cells in table order, then the circuits
+LAYOUT_CELLS: tuple[str, ...] = (*CELLS, *CIRCUITS)
+
 
 def cell(name: str) -> Cell:
     """Look a cell up by name; unknown names are a clear error."""

@@ -6,7 +6,7 @@ holds the macros it should, readable.
 
 The cells the LEF must hold: the CELLs given; else, for a library LEF (views/lef/*.lef,
 build/library/*.lef, as :mod:`stscl.views.library` writes and installs it, or a file named
-stscl.lef anywhere), the library's cells (``stscl.build.LAYOUT_CELLS``); else, for a cell's own
+stscl.lef anywhere), the library's cells (``celltable.LAYOUT_CELLS``); else, for a cell's own
 LEF (build/<cell>/<cell>.lef), that cell; else every MACRO the file holds (nothing is then
 missing or unexpected).  Each cell's GDS is GDS_DIR/<cell>/<cell>.gds.
 
@@ -34,6 +34,7 @@ import re
 import sys
 from pathlib import Path
 
+from stscl.cells import celltable
 from stscl.tech import paths
 from stscl.tech.rules import r
 
@@ -217,12 +218,10 @@ def check_macro(name: str, pins: dict, gds: Path) -> list[str]:
 
 def expected_cells(lef: Path) -> list[str] | None:
     """The cells a LEF must hold (see the module's text); None: whatever it holds."""
-    from stscl import build  # here: build imports the layout generators, which import this module
-
     lef = Path(lef).resolve()
-    if lef.parent in (paths.LEF_DIR.resolve(), (build.BUILD / "library").resolve()) or lef.name == LIBRARY_LEF:
-        return list(build.LAYOUT_CELLS)
-    return [lef.stem] if lef.stem in build.LAYOUT_CELLS else None
+    if lef.parent in (paths.LEF_DIR.resolve(), (paths.BUILD / "library").resolve()) or lef.name == LIBRARY_LEF:
+        return list(celltable.LAYOUT_CELLS)
+    return [lef.stem] if lef.stem in celltable.LAYOUT_CELLS else None
 
 
 def check(lef: Path, gds_for, expect: list[str] | None = None) -> list[str]:
@@ -250,12 +249,15 @@ def check(lef: Path, gds_for, expect: list[str] | None = None) -> list[str]:
 
 
 def main(argv: list[str]) -> int:
-    from stscl import InputError, build
+    from stscl import InputError
 
     if len(argv) < 2:
         raise InputError("usage: python -m stscl.verify.lefcheck LEF GDS_DIR [CELL ...]")
     lef, gdir = Path(argv[0]), Path(argv[1])
-    expect = [build.known(c) for c in argv[2:]] or expected_cells(lef)
+    unknown = [c for c in argv[2:] if c not in celltable.LAYOUT_CELLS]
+    if unknown:
+        raise InputError(f"unknown cell '{unknown[0]}' (known: {', '.join(celltable.LAYOUT_CELLS)})")
+    expect = list(argv[2:]) or expected_cells(lef)
     paths.pdk_root()  # the project's tools run with the kit (stscl/tech/paths.py)
     if not lef.is_file():
         raise FileNotFoundError(f"no LEF {lef}")

@@ -22,7 +22,7 @@ stays far above it.  Measured with this module on the kit mux2_1 (tests/verify/t
 a 5 nm x 1 um li1 sliver gives d = 0.00015, li1 alone moved by 5 nm 0.0048, the whole cell moved
 0; a disjoint added area reaches d = 0.10 only at 2T/(1-T) = 22 % of the kit cell's own area on
 these layers.  The 32 project cells (build/<cell>/<cell>.gds, `python -m stscl.verify.xorcheck`)
-are at smallest d 0.4355 (scl_buf_vpwr) to 0.886, so the margin is over 0.33.
+are at smallest d 0.4356 (scl_buf_vpwr) to 0.886, so the margin is over 0.33.
 
 Exact bounds, no false negative: on each layer, area(A XOR B) = area(A) + area(B) - 2 area(A AND
 B), and area(A AND B) is at most the smaller area, and at most the most of either cell's layer
