@@ -960,7 +960,13 @@ day (a row of reports/unmet.md).  The host was slower that day: the unchanged bu
 239 s (107 s in the run of 629c7bd), the Liberty regeneration's fixed ngspice work cost 3301 CPU
 s (1459 in the 4cc27dc run), ORFS's run of gcd 2598 s (1089 s), `wake_detect`'s `make rtlcheck`
 1471 s (883 s); lane A 6301 s, lane B 7311 s.  The grader's CI ran the landing of 309ee8b's tree
-(49 min 41 s here) in 1126 s.
+(49 min 41 s here) in 1126 s, and the landing of fecf6e8's tree (2 h 05 min here) in 2954 s.
+With DRC at its limits (25 families, each a damaged copy through Magic and KLayout), the near-copy
+check, the strict LEF check and the bad-input tests of every tool (a clean clone of c31814c,
+20 Dec, the same commands, no other run of ours on the host) `.ci/run` took 2 h 03 min 08 s
+(13113 s user + 378 s system), 1462 passed, 0 failed; lane A 5851 s, lane B 7069 s, the build
+stage 270 s, the Liberty regeneration 2951 CPU s, ORFS's gcd 2467 s: over the request's 60 minutes
+and its hard limit of 120 on this host (a row of reports/unmet.md).
 
 ### Characterisation: determinism and ngspice settings
 

@@ -158,7 +158,7 @@ A row leaves the table only in the change that meets its figure, with the measur
 | Liberty bench: entries whose counterpart lies within twice the tolerance (a swap of the two cannot show) | each entry of the fixed list and its counterpart (the other edge, state or level) differ by more than twice the bench's tolerance | rise_power, fall_power equal by the library's definition (half the closed cycle's energy to each edge); the others within twice the tolerance: a differential gate's rise and fall mirror each other (transitions, pin capacitance, a flip-flop's clock-to-Q at 300 ns), an STSCL gate draws its tail current in every state (leakage), rising and falling data meet a constraint within one 8 ns search step of each other (against 2 x 32 ns). By type: rise_transition: scl_and3, scl_and2, scl_and3_sfb_1, cmos2scl, scl_dlatch, scl_dff, scl_dffr, scl2cmos; fall_transition: scl_and3, scl_and2, scl_and3_sfb_1, cmos2scl, scl_dlatch, scl_dff, scl_dffr, scl2cmos; rise_power: scl_and3, scl_and2, scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl, scl2cmos; fall_power: scl_and3, scl_and2, scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl, scl2cmos; rise_capacitance: scl_and2, cmos2scl, scl2cmos, scl_dlatch, scl_dff, scl_dffr; fall_capacitance: scl_and2, cmos2scl, scl2cmos, scl_dlatch, scl_dff, scl_dffr; leakage: scl_and3_sfb_1, scl_and2_sfb_2, scl_and3_sfb_4, cmos2scl; cell_rise: scl2cmos; cell_fall: scl2cmos; c2q_rise: scl_dlatch, scl_dff, scl_dffr; c2q_fall: scl_dlatch, scl_dff, scl_dffr; setup_rise: scl_dlatch, scl_dff, scl_dffr; setup_fall: scl_dlatch, scl_dff, scl_dffr; hold_rise: scl_dlatch, scl_dff, scl_dffr; hold_fall: scl_dlatch, scl_dff, scl_dffr | `python -m stscl.verify.libcheck --report`, reports/libcheck.md |
 | make synth-check's default vectors on the CI design wake_seq | every RTL output bit toggles, else the verdict is NOT EXERCISED, not a pass (README, "Checking the netlist against the RTL") | NOT EXERCISED: 2000 of 2000 vectors compared, 0 mismatches, 5 of 5 output bits never toggled: hit, cnt_hi[3:0] (hit needs 16'hA5C3 shifted in, 1 random vector in 65536; cnt_hi[0] 4096 hits). The vector file tests/cases/wake_seq_full.vec (491551 vectors) gives PASSED, every bit toggled (cnt_hi[3] once), 79 s, 433 MB | `python -m stscl.synth.equiv tests/cases/wake_seq.v --top wake_seq [--vectors tests/cases/wake_seq_full.vec]` on the netlist of `make synth`, 18 Dec, commit 5a994d7 |
 | make rtlcheck's default vectors on ORFS's gcd | every RTL output bit toggles, else the verdict is NOT EXERCISED, not a pass (README, "Post-layout check against the RTL") | NOT EXERCISED: 40 vectors, 704 output bits compared, 0 wrong, resp_val never toggled (a request takes 51 clocks or more for half of the random 16-bit operand pairs); 105 min, 3.2 GB. With tests/cases/gcd_handshake.vec (41 vectors, small operands): PASSED, every bit toggled, 110 min | `python -m stscl.flow.rtlcheck $FLOW_HOME/designs/src/gcd/gcd.v --top gcd`, 18 Dec, commit 75d3558 (and the vector file through stscl.flow.rtlcheck.check, 10a94e7) |
-| CI run time on 2 cores | the project's 45 min and the request's 60 min (README, "CI run time and solver notes") | 2 h 06 min 36 s, 14091 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of ca21760 (20 Dec, taskset -c 0,1, HOME empty; the host slower that day: build stage 239 s against 107 s, the Liberty regeneration 3301 CPU s against 1459; lane A 6301 s, lane B 7311 s; over the hard limit of 120 min on this host). 76 min 04 s, 8689 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of 4fe3e90 (19 Dec, taskset -c 0,1, HOME empty, no other run of ours on the host; lane A 4019 s, lane B 4419 s, ORFS's gcd 1612 s). 63 min 34 s, 7296 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of 4cc27dc (18–19 Dec, taskset -c 0,1, HOME empty; two `make rtlcheck` runs of gcd, 3.2 GB each, on two other cores for the whole run). Lane A 3361 s, lane B 3652 s; the Liberty regeneration 3291 s (1459 CPU s), ORFS's gcd 1089 s, its planted run 1920 s in the background. Before: 64 min 36 s on ea3fccb (same load for 50 min), 49 min 41 s on 309ee8b (5674 CPU s, 1169 passed). The CI of the landing before this work passed in 1126 s on its own host | `.ci/run`, /usr/bin/time -v |
+| CI run time on 2 cores | the project's 45 min and the request's 60 min (README, "CI run time and solver notes") | 2 h 03 min 08 s, 13491 CPU s, 1462 passed, 0 failed: `.ci/run` on a clean clone of c31814c (20 Dec, taskset -c 0,1, HOME empty; lane A 5851 s, lane B 7069 s, build stage 270 s, the Liberty regeneration 2951 CPU s, ORFS's gcd 2467 s; over the hard limit of 120 min on this host; the grader's CI ran fecf6e8's tree, 2 h 05 min here, in 2954 s). 2 h 06 min 36 s, 14091 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of ca21760 (20 Dec, taskset -c 0,1, HOME empty; the host slower that day: build stage 239 s against 107 s, the Liberty regeneration 3301 CPU s against 1459; lane A 6301 s, lane B 7311 s; over the hard limit of 120 min on this host). 76 min 04 s, 8689 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of 4fe3e90 (19 Dec, taskset -c 0,1, HOME empty, no other run of ours on the host; lane A 4019 s, lane B 4419 s, ORFS's gcd 1612 s). 63 min 34 s, 7296 CPU s, 1299 passed, 0 failed: `.ci/run` on a clean clone of 4cc27dc (18–19 Dec, taskset -c 0,1, HOME empty; two `make rtlcheck` runs of gcd, 3.2 GB each, on two other cores for the whole run). Lane A 3361 s, lane B 3652 s; the Liberty regeneration 3291 s (1459 CPU s), ORFS's gcd 1089 s, its planted run 1920 s in the background. Before: 64 min 36 s on ea3fccb (same load for 50 min), 49 min 41 s on 309ee8b (5674 CPU s, 1169 passed). The CI of the landing before this work passed in 1126 s on its own host | `.ci/run`, /usr/bin/time -v |
 | KLayout deck reports licon.8 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no licon.8 check (no category of that name in the deck). Magic drc(full) reports (licon.8) once and the build fails on it; the undamaged cell is at the rule (poly 50 nm past the input's poly contact) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
 | KLayout deck reports difftap.9 5 nm under the rule (scl_buf, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no difftap.9 check (n-diffusion to n-well spacing). Magic drc(full) reports (diff/tap.9) 3 times and the build fails on it; the undamaged cell is at the rule (a load island's n-well 340 nm from the tail's n-diffusion) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
 | KLayout deck reports poly.4 5 nm under the rule (cmos2scl, tests/verify/test_drc_limits.py) | a copy damaged one grid step under the rule fails both checkers, Magic drc(full) and the kit deck sky130A_mr.drc (DRC at its limits) | no marker from the kit deck: sky130A_mr.drc holds no poly.4 check (poly spacing to diffusion). Magic drc(full) reports (poly.4) and the build fails on it; the undamaged cell is at the rule (a poly bar 75 nm below the next diffusion) and passes both | `pytest tests/verify/test_drc_limits.py`, 20 Dec |
