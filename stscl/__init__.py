@@ -36,7 +36,7 @@ def _hook(kind, e, tb):
     if isinstance(e, (InputError, FileNotFoundError)):
         try:
             sys.stdout.flush()
-        except Exception:  # noqa: BLE001 -- a closed stdout must not hide the error line
+        except (OSError, ValueError):  # a broken pipe, a closed stdout: the error line still goes out
             pass
         sys.stderr.write(error_line(e) + "\n")
         sys.stderr.flush()

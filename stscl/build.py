@@ -383,7 +383,7 @@ def exception_line(name: str, e: BaseException) -> str:
 # is one line and never a half-made build
 KIT_FILES = ("libs.tech/magic/sky130A.magicrc", "libs.tech/magic/sky130A.tech",
              "libs.tech/klayout/drc/sky130A_mr.drc", "libs.tech/netgen/sky130A_setup.tcl",
-             "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+             paths.HD_GDS,
              "libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__tapvpwrvgnd_1.mag")
 
 

@@ -119,8 +119,8 @@ _BENIGN = (
 # operating point after it (a later method completed, or the transient op it falls back to)
 _STEPPING_FAILED = re.compile(r"stepping failed", re.I)
 _RECOVERED = re.compile(r"stepping completed|op finished successfully", re.I)
-_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"  # a number as ngspice prints it
-_REFERENCE = re.compile(rf"^\s*Reference value\s*:\s*({_NUM})\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"  # a number as ngspice (and a LEF, a KLayout report) prints it
+_REFERENCE = re.compile(rf"^\s*Reference value\s*:\s*({NUMBER})\s*$")
 
 
 def fatal_line(log: str, recover: bool = False) -> str | None:
@@ -148,7 +148,7 @@ _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 
 def spice_number(tok: str) -> float:
     """A SPICE number with its scale suffix (``20m``, ``1.5meg``, ``2.4e-3``, ``10ns``)."""
-    m = re.fullmatch(rf"({_NUM})(meg|mil|[tgkmunpf])?[a-z]*", tok.strip().lower())
+    m = re.fullmatch(rf"({NUMBER})(meg|mil|[tgkmunpf])?[a-z]*", tok.strip().lower())
     if not m:
         raise ValueError(f"{tok!r} is not a SPICE number")
     return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
@@ -222,8 +222,10 @@ def _stream(d: Path, log_to: Path, cell: str, corner: str, timeout: float, progr
             p.returncode = os.waitstatus_to_exitcode(status)
             p.stdout.close()
     return "\n".join(kept), p.returncode, ru.ru_maxrss
-_MEAS = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUM})(?:\s|$)")
-_RES = re.compile(rf"^\s*RES\s+([A-Za-z_]\w*)\s+({_NUM})\s*$")
+
+
+_MEAS = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+_RES = re.compile(rf"^\s*RES\s+([A-Za-z_]\w*)\s+({NUMBER})\s*$")
 
 
 class SpiceError(RuntimeError):

@@ -45,10 +45,15 @@ def kit(rel: str) -> Path:
 
 
 HD = "sky130_fd_sc_hd"
+HD_GDS = f"libs.ref/{HD}/gds/{HD}.gds"  # the hd cells' layouts, within sky130A
 
 
 def hd_spice() -> Path:
     return kit(f"libs.ref/{HD}/spice/{HD}.spice")
+
+
+def hd_gds() -> Path:
+    return kit(HD_GDS)
 
 
 def hd_lef() -> Path:

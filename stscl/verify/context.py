@@ -6,8 +6,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+from stscl.tech import paths
 from stscl.tech.rules import r
-from stscl.verify.tools import pdk_root
 
 HD = "sky130_fd_sc_hd__"
 HD_W = {"tapvpwrvgnd_1": 1, "inv_1": 3, "fill_1": 1, "fill_2": 2}  # width in sites
@@ -84,7 +84,7 @@ def klayout_gds(top: str, places: list[Place], own_gds: dict[str, Path], out: Pa
 
     ly = db.Layout()
     ly.dbu = 0.001
-    ly.read(str(pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+    ly.read(str(paths.hd_gds()))
     for g in own_gds.values():
         ly.read(str(g))
     topc = ly.create_cell(top)

@@ -35,6 +35,7 @@ import sys
 from pathlib import Path
 
 from stscl.cells import celltable
+from stscl.characterize.spice import NUMBER
 from stscl.tech import paths
 from stscl.tech.rules import r
 
@@ -43,8 +44,7 @@ PIN_LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5))}
 LIBRARY_LEF = "stscl.lef"  # the library LEF's name, wherever it is (a copy is checked as one)
 BODY_PINS = ("VNB", "VPB")  # reached through the wells, not on li1/met1
 
-_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_RECT = re.compile(rf"RECT\s+({_NUM})\s+({_NUM})\s+({_NUM})\s+({_NUM})\s*;$")
+_RECT = re.compile(rf"RECT\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*;$")
 _GEOMETRY = ("POLYGON", "PATH", "VIA", "WIDTH", "MASK", "ITERATE", "SPACING", "DESIGNRULEWIDTH")
 
 

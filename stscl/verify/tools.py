@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from stscl import InputError
+from stscl.characterize.spice import NUMBER
 from stscl.tech.paths import KitError, pdk_root  # noqa: F401  (re-exported for the verify modules)
 
 
@@ -230,7 +231,7 @@ def klayout_drc(gds: Path, top: str, cwd: Path, what: str) -> DrcResult:
     return read_lyrdb(report, what)
 
 
-_XY = re.compile(r"\(\s*(-?[\d.]+(?:e-?\d+)?)\s*,\s*(-?[\d.]+(?:e-?\d+)?)")
+_XY = re.compile(rf"\(\s*({NUMBER})\s*,\s*({NUMBER})")  # a marker's first point: "(x,y"
 
 
 def read_lyrdb(report: Path, what: str = "KLayout DRC") -> DrcResult:

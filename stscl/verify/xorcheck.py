@@ -82,7 +82,7 @@ class UnknownKitCell(InputError):
 
 
 def kit_gds() -> Path:
-    return paths.kit(f"libs.ref/{paths.HD}/gds/{paths.HD}.gds")
+    return paths.hd_gds()
 
 
 @dataclass
